@@ -1,0 +1,453 @@
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import prbs  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BIT_RATE = 12e9
+UI = 1 / BIT_RATE
+CLOCK_PERIOD = 2 * UI
+WORD_PERIOD = 8 * UI
+EDGE = 20e-12
+LANE_TAP = 15  # the data lane sits at the far end of the spine
+
+# TIMING OF THE RUN
+CLOCK_START = 50e-12
+TX_RESET_END = 0.43e-9  # mid low phase of ck, between two rising edges
+CLOCK_LANE_START = 1.2e-9
+RX_RESET_END = 2.9e-9
+IDLE_WORDS = 4  # words of zeros before the preamble
+CK15_FIRST_RISE = 0  # ck cycles from the first ck rise after reset to the first ck15 rise
+SETTLING_BITS = 40
+COMPARED_BITS = 136
+TAIL_BITS = 16
+PREAMBLE = [0] * 8 + [1] * 8
+
+# CODES NOT YET FROM THE LOGIC
+# Training picks hyst[1:0] and slew is set at bring-up; until the logic runs on the model these are fixed here.
+HYST_CODE = {"typical": 1, "slow": 0, "fast": 2}
+SLEW_CODE = {"typical": 2, "slow": 3, "fast": 1}
+
+
+class BenchError(Exception):
+    pass
+
+
+# CORNER
+def corner_from_environment():
+    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"run through signoff: {', '.join(missing)} not set")
+    return {
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+    }
+
+
+# NGSPICE
+def run_ngspice(deck_path, minutes=30):
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice timed out after {minutes} minutes on {deck_path}")
+    log = done.stdout + done.stderr
+    deck_path.with_suffix(".log").write_text(log)
+    bad = [line for line in log.split("\n")
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|singular matrix", line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck_path.name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
+    return log
+
+
+def tie(name, node, level, supply):
+    return f"R{name} {node} {supply if level else '0'} 1k"
+
+
+def pwl(name, node_source, node, times, levels, vdd, resistance):
+    """A PWL source with EDGE-wide ramps, behind a series resistance."""
+    points = [(0.0, levels[0])]
+    for time, level in zip(times, levels):
+        if level != points[-1][1]:
+            start = max(time - EDGE / 2, points[-1][0] + 1e-15)
+            points += [(start, points[-1][1]), (start + EDGE, level)]
+    text = " ".join(f"{t * 1e12:.3f}p {v * vdd:.4f}" for t, v in points)
+    return [f"V{name} {node_source} 0 PWL({text})", f"R{name} {node_source} {node} {resistance}"]
+
+
+def bit_source(name, node, bits, t0, vdd, resistance, complement=False):
+    levels = [1 - b if complement else b for b in bits]
+    times = [t0 + k * UI for k in range(len(bits))]
+    return pwl(name, f"{node}_src", node, times, levels, vdd, resistance)
+
+
+# STREAMS
+def data_words(prbs_words):
+    """Serial bits of the data lane word by word: idle zeros, preamble, PRBS7."""
+    stream = [0] * (8 * IDLE_WORDS) + PREAMBLE + list(prbs.prbs7(8 * prbs_words, seed=0x7F))
+    return [stream[8 * k:8 * k + 8] for k in range(len(stream) // 8)]
+
+
+def first_capture():
+    """The first rising edge of the TX ck15 after reset, by the divider's documented start."""
+    first_ck_rise = CLOCK_START + EDGE / 2 + np.ceil((TX_RESET_END - CLOCK_START) / CLOCK_PERIOD) * CLOCK_PERIOD
+    return first_ck_rise + CK15_FIRST_RISE * CLOCK_PERIOD
+
+
+# LANE DECK
+def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file):
+    vdd = corner["vdd"]
+    lines = [f"* pawpulselane lane at {corner['name']}",
+             f".include {corner['header']}",
+             f".include {corner['netlist']}",
+             f".include {ROOT}/cells/tx_lane.sp",
+             f".include {ROOT}/cells/rx_lane.sp",
+             f".include {ROOT}/cells/rx_clock_lane.sp",
+             f".include {ROOT}/channel/channel_6db.sp",
+             f".include {ROOT}/channel/pair_6db.sp",
+             "",
+             "* SUPPLIES",
+             "Vdd_tx vdd_tx 0 {vdd}",
+             "Vdd_rx vdd_rx 0 {vdd}",
+             "",
+             "* TX CLOCK",
+             f"Vck ck_src 0 PULSE(0 {vdd} {CLOCK_START * 1e12:.3f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
+             f"{(CLOCK_PERIOD / 2 - EDGE) * 1e12:.3f}p {CLOCK_PERIOD * 1e12:.3f}p)",
+             "Rck ck_src tx_ck 100",
+             f"Vckb ckb_src 0 PULSE({vdd} 0 {CLOCK_START * 1e12:.3f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
+             f"{(CLOCK_PERIOD / 2 - EDGE) * 1e12:.3f}p {CLOCK_PERIOD * 1e12:.3f}p)",
+             "Rckb ckb_src tx_ckb 100",
+             *pwl("rst_tx", "rst_tx_src", "rst_tx", [0, TX_RESET_END], [1, 0], vdd, 200),
+             "Xdivider tx_ck tx_ckb rst_tx tx_ck3 tx_ck3b tx_ck15 tx_ck15b tx_word vdd_tx 0 tx_divider",
+             "Xvtt_tx vtt_tx vdd_tx 0 vtt_source",
+             ""]
+
+    # data lane TX: each word is captured on a ck15 rising edge, so its bits change half a word earlier
+    lines.append("* DATA LANE TX")
+    for bit in range(8):
+        levels = [word[bit] for word in words]
+        times = [t - WORD_PERIOD / 2 for t in capture_times[:len(words)]]
+        lines += pwl(f"d{bit}", f"d{bit}_src", f"tx_d{bit}", times, levels, vdd, 200)
+    data_start = capture_times[IDLE_WORDS]
+    lines += pwl("idle_data", "idle_data_src", "idle_data", [0, data_start], [1, 0], vdd, 200)
+    slew = codes["slew"]
+    lines += [tie("en_data", "en_data", 1, "vdd_tx"), tie("slew0_data", "slew0_data", slew & 1, "vdd_tx"),
+              tie("slew1_data", "slew1_data", slew >> 1 & 1, "vdd_tx"),
+              "Xtx_data " + " ".join(f"tx_d{bit}" for bit in range(8)) +
+              " tx_ck tx_ckb tx_ck3 tx_ck3b tx_ck15 tx_ck15b en_data idle_data slew0_data slew1_data vtt_tx"
+              " tx_padp tx_padn vdd_tx 0 tx_lane", ""]
+
+    lines.append("* CLOCK LANE TX")
+    for bit in range(8):
+        lines.append(tie(f"dclk{bit}", f"tx_dclk{bit}", bit % 2, "vdd_tx"))
+    lines += pwl("idle_clock", "idle_clock_src", "idle_clock", [0, CLOCK_LANE_START], [1, 0], vdd, 200)
+    lines += [tie("en_clock", "en_clock", 1, "vdd_tx"), tie("slew0_clock", "slew0_clock", slew & 1, "vdd_tx"),
+              tie("slew1_clock", "slew1_clock", slew >> 1 & 1, "vdd_tx"),
+              "Xtx_clock " + " ".join(f"tx_dclk{bit}" for bit in range(8)) +
+              " tx_ck tx_ckb tx_ck3 tx_ck3b tx_ck15 tx_ck15b en_clock idle_clock slew0_clock slew1_clock vtt_tx"
+              " txc_padp txc_padn vdd_tx 0 tx_lane", ""]
+
+    # neighbours: bench sources with their own PRBS behind a driver's output resistance
+    lines.append("* NEIGHBOURS")
+    neighbour_bits = int(np.ceil(tstop / UI)) + 2
+    for index, seed in ((1, 0x25), (3, 0x5A)):
+        bits = list(prbs.prbs7(neighbour_bits, seed=seed))
+        lines += bit_source(f"agg{index}p", f"agg{index}_outp", bits, CLOCK_LANE_START, vdd, 25)
+        lines += bit_source(f"agg{index}n", f"agg{index}_outn", bits, CLOCK_LANE_START, vdd, 25, complement=True)
+        lines.append(f"Xcoupler_agg{index} agg{index}_outp agg{index}_outn vtt_tx agg{index}_padp agg{index}_padn 0 tx_coupler")
+        lines.append(f"Xtermination_agg{index} agg{index}_rxp agg{index}_rxn vtt_rx 0 rx_termination")
+    lines.append("")
+
+    lines += ["* CHANNELS",
+              "Xchannel agg1_padp agg1_padn tx_padp tx_padn agg3_padp agg3_padn"
+              " agg1_rxp agg1_rxn rx_padp rx_padn agg3_rxp agg3_rxn channel_6db",
+              "Xchannel_clock txc_padp txc_padn rxc_padp rxc_padn channel_pair_6db", ""]
+
+    lines += ["* RX DIE",
+              "Xvtt_rx vtt_rx vdd_rx 0 vtt_source",
+              "Xbias vbn vbp vdd_rx 0 bias_source"]
+    hyst = codes["hyst"]
+    for lane, trim in (("data", codes["trim_data"]), ("clock", codes["trim_clock"])):
+        lines += [tie(f"trim{bit}_{lane}", f"trim{bit}_{lane}", trim >> bit & 1, "vdd_rx") for bit in range(5)]
+        lines += [tie(f"hyst{bit}_{lane}", f"hyst{bit}_{lane}", hyst >> bit & 1, "vdd_rx") for bit in range(2)]
+        lines += [tie(f"hyst_en_{lane}", f"hyst_en_{lane}", 1, "vdd_rx"), tie(f"en_rx_{lane}", f"en_rx_{lane}", 1, "vdd_rx")]
+    lines += [tie(f"code{bit}", f"code{bit}", codes["delay"] >> bit & 1, "vdd_rx") for bit in range(6)]
+    lines += pwl("rst_rx", "rst_rx_src", "rst_rx", [0, RX_RESET_END], [1, 0], vdd, 200)
+    taps = " ".join(f"tap{k}" for k in range(16))
+    lines += ["Xrx_clock rxc_padp rxc_padn vtt_rx vbn " + " ".join(f"trim{bit}_clock" for bit in range(5)) +
+              " hyst0_clock hyst1_clock hyst_en_clock en_rx_clock " + taps + " cal_clock vdd_rx 0 rx_clock_lane",
+              "Xrx rx_padp rx_padn vtt_rx vbn " + f"tap{LANE_TAP} " + " ".join(f"trim{bit}_data" for bit in range(5)) +
+              " hyst0_data hyst1_data hyst_en_data en_rx_data " + " ".join(f"code{bit}" for bit in range(6)) +
+              " rst_rx " + " ".join(f"rx_q{bit}" for bit in range(8)) + " rx_ck15 cal_data vdd_rx 0 rx_lane"]
+    # the other fifteen delay lines load the spine with their first stage
+    for tap in range(16):
+        if tap != LANE_TAP:
+            lines.append(f"Xspine_load{tap} tap{tap} spine_load{tap} vdd_rx 0 rx_delay_line_input")
+    lines += [f"Ccal_data cal_data 0 {{0.6f*cap_scale}}", f"Ccal_clock cal_clock 0 {{0.6f*cap_scale}}"]
+    lines += [f"Cq{bit} rx_q{bit} 0 {{0.6f*cap_scale}}" for bit in range(8)]
+    lines += [f"Cspine_load{tap} spine_load{tap} 0 {{0.15f*cap_scale*wire_scale}}" for tap in range(16) if tap != LANE_TAP]
+    lines.append("")
+
+    lines += ["* ANALYSIS",
+              ".save " + " ".join(saves),
+              f".tran 1p {tstop * 1e12:.1f}p 0 1p",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "run",
+              f"wrdata {data_file} " + " ".join(saves),
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+# CALIBRATION STAND-IN
+def calibration_deck(corner, result_file):
+    """Both pre-amplifiers with shorted inputs at vtt and hysteresis off, trim swept from 0 upward."""
+    lines = [f"* pre-amplifier trim sweep at {corner['name']}",
+             f".include {corner['header']}", f".include {corner['netlist']}",
+             "Vdd vdd 0 {vdd}",
+             "Xvtt vtt vdd 0 vtt_source", "Xbias vbn vbp vdd 0 bias_source"]
+    for lane in ("data", "clock"):
+        lines += [f"Xtermination_{lane} padp_{lane} padn_{lane} vtt 0 rx_termination"]
+        lines += [f"Vtrim{bit}_{lane} trim{bit}_{lane}_src 0 0" for bit in range(5)]
+        lines += [f"Rtrim{bit}_{lane} trim{bit}_{lane}_src trim{bit}_{lane} 1k" for bit in range(5)]
+        lines += [tie(f"h0_{lane}", f"h0_{lane}", 0, "vdd"), tie(f"h1_{lane}", f"h1_{lane}", 0, "vdd"),
+                  tie(f"hen_{lane}", f"hen_{lane}", 0, "vdd"), tie(f"en_{lane}", f"en_{lane}", 1, "vdd"),
+                  f"Xpreamp_{lane} padp_{lane} padn_{lane} " + " ".join(f"trim{bit}_{lane}" for bit in range(5)) +
+                  f" h0_{lane} h1_{lane} hen_{lane} en_{lane} vbn outp_{lane} outn_{lane} cal_{lane} vdd 0 rx_preamp",
+                  f"Cload_{lane} outp_{lane} 0 2f", f"Cloadn_{lane} outn_{lane} 0 2f", f"Ccal_{lane} cal_{lane} 0 0.6f"]
+    lines += [".control"]
+    for code in range(32):
+        for lane in ("data", "clock"):
+            lines += [f"alter vtrim{bit}_{lane} dc = {corner['vdd'] if code >> bit & 1 else 0}" for bit in range(5)]
+        lines += ["op", f"echo {code} $&v(outp_data) $&v(outp_clock) >> {result_file}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def calibrate(corner):
+    folder = corner["folder"]
+    result = folder / "calibration.txt"
+    result.unlink(missing_ok=True)
+    deck = folder / "calibration.sp"
+    deck.write_text(calibration_deck(corner, result.name))
+    run_ngspice(deck, minutes=10)
+    rows = np.loadtxt(result, ndmin=2) if result.exists() else np.empty((0, 3))
+    if rows.shape != (32, 3):
+        raise BenchError(f"the trim sweep gave {rows.shape[0]} of 32 codes; see {deck.with_suffix('.log')}")
+    codes = {}
+    for column, lane in ((1, "data"), (2, "clock")):
+        flipped = np.nonzero(rows[:, column] > corner["vdd"] / 2)[0]
+        if len(flipped) == 0 or flipped[0] == 0:
+            raise BenchError(f"the {lane} pre-amplifier's output flips at no trim code above 0")
+        codes[f"trim_{lane}"] = int(rows[flipped[0], 0])
+    return codes
+
+
+# DELAY TABLE
+def delay_table_deck(corner, result_file):
+    """Clock pre-amplifier output to the lane's SAFF clock pin, through the spine and the delay line, at every code.
+
+    The spine carries its real loads: the lane's delay line with both samplers and the divider on tap LANE_TAP,
+    and the first stage of a delay line on every other tap.
+    """
+    vdd = corner["vdd"]
+    taps = " ".join(f"tap{k}" for k in range(16))
+    lines = [f"* clock path delay at every code at {corner['name']}",
+             f".include {corner['header']}", f".include {corner['netlist']}",
+             "Vdd vdd 0 {vdd}",
+             f"Vin in_src 0 PULSE(0 {vdd} 20p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
+             f"{(CLOCK_PERIOD / 2 - EDGE) * 1e12:.3f}p {CLOCK_PERIOD * 1e12:.3f}p)",
+             "Rin in_src in 100",
+             f"Xspine in {taps} vdd 0 clock_spine",
+             *[f"Xspine_load{tap} tap{tap} spine_load{tap} vdd 0 rx_delay_line_input" for tap in range(16) if tap != LANE_TAP],
+             *[f"Vcode{bit} code{bit}_src 0 0" for bit in range(6)],
+             *[f"Rcode{bit} code{bit}_src code{bit} 1k" for bit in range(6)],
+             f"Xdelay tap{LANE_TAP} " + " ".join(f"code{bit}" for bit in range(6)) + " ck ckb vdd 0 rx_delay_line",
+             "Xeven pd pn ck e eb vdd 0 rx_saff", "Xodd pd pn ckb o ob vdd 0 rx_saff",
+             "Rpd pd 0 1k", "Rpn pn vdd 1k", "Rrst rst 0 1k",
+             "Xdivider ck ckb rst c3 c3b c15 c15b vdd 0 rx_divider",
+             ".control"]
+    for code in range(64):
+        lines += [f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(6)]
+        # the third edge, so the line and the spine carry a settled clock; rise and fall averaged for ck and ckb
+        lines += [f"tran 1p {5 * CLOCK_PERIOD * 1e12:.0f}p 0 1p",
+                  f"meas tran rise{code} trig v(in) val={vdd / 2} rise=3 targ v(ck) val={vdd / 2} rise=3",
+                  f"meas tran fall{code} trig v(in) val={vdd / 2} fall=3 targ v(ck) val={vdd / 2} fall=3",
+                  f"echo {code} $&rise{code} $&fall{code} >> {result_file}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def delay_table(corner):
+    folder = corner["folder"]
+    result = folder / "delay_table.txt"
+    result.unlink(missing_ok=True)
+    deck = folder / "delay_table.sp"
+    deck.write_text(delay_table_deck(corner, result.name))
+    run_ngspice(deck, minutes=15)
+    try:
+        rows = np.loadtxt(result, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"the clock path table is unreadable ({error}); see {deck.with_suffix('.log')}")
+    if rows.shape != (64, 3) or not np.all(np.isfinite(rows)) or np.any(rows[:, 1:] <= 0):
+        raise BenchError(f"the clock path table has {rows.shape[0]} of 64 good codes; see {deck.with_suffix('.log')}")
+    return rows[:, 1:].mean(axis=1)
+
+
+def choose_delay_code(delays):
+    """The code that puts the sampling edge half a UI after the pre-amplifier's edges, modulo one UI.
+
+    Data and clock leave the same serializer stage and pass through the same driver, coupler, channel and
+    pre-amplifier, so their pre-amplifier outputs switch together; the clock then reaches the SAFF through
+    the spine and the delay line.
+    """
+    misses = np.abs(delays % UI - UI / 2)
+    return int(np.argmin(misses)), float(np.min(misses))
+
+
+def circular_phase(times):
+    angles = 2 * np.pi * (np.asarray(times) % UI) / UI
+    return (np.angle(np.mean(np.exp(1j * angles))) % (2 * np.pi)) * UI / (2 * np.pi)
+
+
+# MAIN
+SAVES = (["v(tx_ck15)", "v(rx_ck15)", "v(rx_padp)", "v(rx_padn)", "v(xrx.outp)", "v(xrx.outn)", "v(xrx.ck)",
+          "i(vdd_tx)", "i(vdd_rx)"] + [f"v(tx_d{bit})" for bit in range(8)] + [f"v(rx_q{bit})" for bit in range(8)])
+
+
+def simulate_lane(corner, codes, name="lane"):
+    prbs_words = (SETTLING_BITS + COMPARED_BITS + TAIL_BITS) // 8
+    words = data_words(prbs_words)
+    first = first_capture()
+    capture_times = [first + k * WORD_PERIOD for k in range(len(words))]
+    tstop = capture_times[-1] + 3 * WORD_PERIOD
+    folder = corner["folder"]
+    data_file = f"{name}.txt"
+    (folder / data_file).unlink(missing_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(lane_deck(corner, codes, words, capture_times, tstop, SAVES, data_file))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run_ngspice(deck, minutes=40)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    table = measure.read_table(folder / data_file, SAVES)
+    if table["time"][-1] < tstop * 0.999:
+        raise BenchError(f"{name} stopped at {table['time'][-1] * 1e9:.3f} ns of {tstop * 1e9:.3f} ns")
+    return table, words, capture_times, tstop, cpu
+
+
+def check_capture_timing(table, vdd):
+    """The bench changes d at ck15's falling edge by the divider's documented start; check it against the run."""
+    time = table["time"]
+    captures = measure.crossings(time, table["v(tx_ck15)"], vdd / 2, "rise")
+    changes = np.concatenate([measure.crossings(time, table[f"v(tx_d{bit})"], vdd / 2, "both") for bit in range(8)])
+    if len(captures) < 4:
+        raise BenchError("the TX divider gave fewer than 4 word clocks")
+    if len(changes):
+        closest = np.min(np.abs(changes[:, None] - captures[None, :]))
+        if closest < WORD_PERIOD / 4:
+            raise BenchError(f"parallel data changes {closest * 1e12:.0f} ps from a ck15 capture edge")
+    return captures
+
+
+def received_bits(table, vdd):
+    time = table["time"]
+    rises = measure.crossings(time, table["v(rx_ck15)"], vdd / 2, "rise")
+    rises = rises[rises > RX_RESET_END + 2 * WORD_PERIOD]
+    at = rises + WORD_PERIOD / 2
+    at = at[at < time[-1]]
+    if len(at) < 4:
+        raise BenchError("the RX divider gave fewer than 4 word clocks after reset")
+    bits = np.stack([measure.sample(time, table[f"v(rx_q{bit})"], at) > vdd / 2 for bit in range(8)], axis=1)
+    return bits.astype(np.uint8).reshape(-1)
+
+
+def serial_stream(words):
+    return np.array([bit for word in words for bit in word], dtype=np.uint8)
+
+
+def run_lane(corner):
+    vdd = corner["vdd"]
+    codes = {"hyst": HYST_CODE[corner["name"]], "slew": SLEW_CODE[corner["name"]]}
+    codes |= calibrate(corner)
+    delays = delay_table(corner)
+    codes["delay"], miss = choose_delay_code(delays)
+
+    table, words, capture_times, tstop, cpu = simulate_lane(corner, codes)
+    time = table["time"]
+    check_capture_timing(table, vdd)
+
+    # bits
+    sent = serial_stream(words)
+    prbs_start = 8 * IDLE_WORDS + len(PREAMBLE)
+    compared = sent[prbs_start + SETTLING_BITS:prbs_start + SETTLING_BITS + COMPARED_BITS]
+    received = received_bits(table, vdd)
+    if len(received) < len(compared):
+        raise BenchError(f"{len(received)} bits received, fewer than the {len(compared)} to compare")
+    lag, errors, bits = measure.compare_bits(received, compared, max_lag=len(received) - len(compared))
+
+    # energy over the compared bits at the transmitter
+    window_start = capture_times[0] + (prbs_start + SETTLING_BITS) * UI
+    window_stop = window_start + COMPARED_BITS * UI
+    supply_power = -vdd * (table["i(vdd_tx)"] + table["i(vdd_rx)"])
+    energy = measure.energy_pj_per_bit(time, supply_power, window_start, window_stop, BIT_RATE)
+
+    # pulses at the receiver pad
+    pad = table["v(rx_padp)"] - table["v(rx_padn)"]
+    edge_times, signs = measure.transitions(sent, capture_times[0], UI)
+    keep = (edge_times >= window_start) & (edge_times < window_stop)
+    latency = measure.find_latency(time, pad, edge_times[keep], signs[keep], np.arange(0, 1.5e-9, 1e-12))
+    peak_mv = measure.worst_pulse_peak_mv(time, pad, edge_times[keep] + latency - UI / 4, signs[keep], UI / 2)
+
+    # eye at the pre-amplifier output, and where the sampling edge sits in it
+    preamp = table["v(xrx.outp)"] - table["v(xrx.outn)"]
+    eye = measure.eye_width_ui(time, preamp, window_start + latency, window_stop + latency, UI)
+    crossings = measure.crossings(time, preamp, 0.0, "both")
+    crossings = crossings[(crossings > window_start + latency) & (crossings < window_stop + latency)]
+    clock = measure.crossings(time, table["v(xrx.ck)"], vdd / 2, "both")
+    clock = clock[(clock > window_start + latency) & (clock < window_stop + latency)]
+    if len(clock) < 4:
+        raise BenchError("the sampling clock shows fewer than 4 edges in the compared window")
+    offset = (circular_phase(clock) - circular_phase(crossings)) % UI - UI / 2
+
+    return {
+        "errors": errors, "bits": bits, "energy_pj": energy, "eye_width_ui": eye, "peak_mv": peak_mv,
+        "cpu_s_per_bit": cpu / (tstop / UI),
+        "sample_offset_ps": offset * 1e12, "trim_data_code": codes["trim_data"], "trim_clock_code": codes["trim_clock"],
+        "delay_code": codes["delay"], "delay_code_miss_ps": miss * 1e12, "hyst_code": codes["hyst"],
+        "slew_code": codes["slew"], "clock_path_min_ps": delays[0] * 1e12, "clock_path_max_ps": delays[-1] * 1e12,
+        "alignment_lag_bits": lag, "simulated_bits": int(tstop / UI),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="PRBS7 through the channel on transistors")
+    parser.parse_args()
+    try:
+        corner = corner_from_environment()
+        figures = run_lane(corner)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

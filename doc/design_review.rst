@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each
+finding below was shown by arithmetic on a concrete case. A second set of cases came later from reading the
+plan and the specification again; nothing was simulated for them. This table keeps each finding with its
+failing case, its severity, the fix, and the test or run that covers it. "Not built yet" means the part that
+the fix lives in does not exist yet, and the case is listed in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-01
+     - At slow, a 255 fF coupling capacitor with a 30 ps edge gives about 247 mV at the TX pad, and the
+       channel takes 8 to 9 dB off a 30 ps pulse, so the worst PRBS7 peak at the RX pad is 80 to 90 mV
+       rather than 110 mV.
+     - high
+     - Cc is 500 fF nominal (425 fF at slow) and the driver edge is at most 35 ps at slow. The pulse budget
+       carries the channel's loss on the pulse, not its loss at 6 GHz.
+     - ``pulse`` bench at slow (row pulse_peak). The model's pulse side at slow is not built yet.
+   * - DR-02
+     - Hysteresis follows ID/gm, which rises with temperature, so a fixed ±50 mV becomes about ±65 mV at
+       slow and ±39 mV at fast. The fast hold side goes negative.
+     - high
+     - hyst[1:0] sets the cross-coupled strength over ±35 to ±100 mV, and training picks the code. The model
+       budgets both sides at every corner.
+     - Pre-amplifier characterisation bench prints both trip points per code and corner. The offset bench,
+       the model and the logic case with hysteresis off by ×0.6 and ×1.6 are not built yet.
+   * - DR-03
+     - Calibration read each pre-amplifier through the SAFF and demultiplexer on the forwarded clock, so with
+       every driver idle no clock arrives and every lane times out.
+     - high
+     - All 17 pre-amplifiers calibrate together with every driver idle, each read through cal_out and a
+       two-flop synchronizer on the free-running word clock.
+     - cal_out exists on rx_preamp and is loaded in the lane bench. The logic case with every driver idle
+       and the offset bench on the clock lane's pre-amplifier are not built yet.
+   * - DR-04
+     - With hysteresis switched off the cross-coupled pair left the circuit, so its mismatch went untrimmed,
+       and a trim current above It/α removed a trip point.
+     - high
+     - The cross-coupled pair stays in circuit in both modes. hyst_en low adds diode-load width instead. Full
+       scale trim current is at most half the current that removes a trip point.
+     - rx_preamp keeps the pair in circuit (see its netlist). The offset bench over 20 seeds is not built
+       yet.
+   * - DR-05
+     - The model fitted only relative delay steps, so its codes missed the deck's absolute clock path delay
+       and the sampling edge fell outside the eye.
+     - high
+     - The model fits absolute delays through the spine tap and every delay code.
+     - The lane bench takes its delay code from the absolute delay from the clock pre-amplifier's output to
+       the SAFF clock pin at all 64 codes, and prints the sampling edge's offset from the eye centre. The
+       model fit is not built yet.
+   * - DR-06
+     - No word alignment, so lanes return the same word rotated and in different cycles.
+     - high
+     - Known-seed alignment with a bit slip in rx_gearbox and FIFO read pointers.
+     - Not built yet (logic). The lane bench's comparator searches the alignment itself.
+   * - DR-07
+     - Leaving idle from VTT, the first transition is half size, so the latch keeps a random state and the
+       first run comes out inverted.
+     - high
+     - The TX sends a preamble of eight 0s and eight 1s when it leaves idle, and the RX discards it.
+     - The lane bench sends the preamble and compares only after it and 40 settling bits. The idle-to-active
+       bench at slow and fast and the logic case are not built yet.
+   * - DR-08
+     - The delay range exceeds one UI, so error-free runs repeat and merged runs give a false eye.
+     - medium
+     - Deskew takes the widest run that touches neither end. The scan keeps the run around the trained code.
+     - Not built yet (logic).
+   * - DR-09
+     - Sixteen full delay lines on the spine make the lane deck too slow for CI.
+     - medium
+     - The spine is loaded by the first stage of each other delay line, and the lane prints cpu_s_per_bit.
+     - Lane bench, figure cpu_s_per_bit (recorded in the README).
+   * - DR-10
+     - The scan counted words that still belonged to the previous code.
+     - medium
+     - Settle for the measured path latency plus 2 cycles and count 20 words.
+     - Not built yet (logic and model).
+   * - DR-11
+     - The energy budget left out the 16 delay lines' clock load.
+     - low
+     - Energy budget restated at 0.73 pJ/bit against 1.2.
+     - Lane bench, figure energy_pj at typical, with the whole clock path charged to the one bit.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 28 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2-1
+     - The spine and delay line sit only in the clock path, so about 300 ps at slow is untracked. Trained
+       once, a 10 % drift in supply and temperature moves the sampling edge by about 30 ps against a 6 ps
+       budget, and no bench trains at one condition and samples at another.
+     - high
+     - The sequencer must retrain delay and hysteresis at a stated interval or on a condition change, with the
+       drift between retrainings budgeted from block simulations. The model gets a case that trains at one
+       condition and samples at another.
+     - Not built yet (sequencer, model). The lane bench prints the absolute clock path delay at each corner
+       (clock_path_min_ps, clock_path_max_ps) for the drift budget.
+   * - R2-2
+     - Deskew accepts only an error-free run that touches neither end. With a 110 ps range at fast, a 63 ps
+       run and a 20 ps error band, no run qualifies for about 43 % of clock phases.
+     - high
+     - Either a switchable delay of about half a UI per lane, used when no run qualifies, or a delay range at
+       fast of at least one UI plus the widest run. The logic and the delay line are checked against it
+       together.
+     - Not built yet (deskew logic). The delay line's range at fast is reported by the lane bench.
+   * - R2-3
+     - A self-seeded PRBS checker seeded with zeros predicts zeros, so a lane stuck at 0 shows no errors and a
+       dead hysteresis code can win hysteresis selection.
+     - high
+     - The checker counts a word as an error whenever its seed or state is all zeros. A logic case holds a lane
+       at 0 during hysteresis selection.
+     - Not built yet (logic).
+   * - R2-4
+     - The agreement figure compared the sampling edge's distance from the eye centre, which is zero for any
+       centred edge however wide the eye.
+     - high
+     - margin_error_pct compares the distance from the sampling edge to the nearer transistor eye edge with the
+       same distance from the model, for the same pattern and codes.
+     - Not built yet (model). The lane bench prints the eye width and the offset from the centre, from which
+       the distance to the nearer edge follows.
+   * - R2-5
+     - A scan step from code 63 back to 0 with the clock running removes up to 220 ps at once, so edges in
+       flight can leave the line as a burst that slips the lane's divider and rotates the lane.
+     - medium
+     - The scan sweeps delay up and down on alternate rows and walks one code a step to and from the trained
+       code, and alignment is checked after the scan. Code changes are simulated on the delay line with its
+       divider.
+     - Not built yet (margin scan logic, code-change bench).

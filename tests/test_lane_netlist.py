@@ -1,0 +1,201 @@
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import lane  # noqa: E402
+
+# The specification makes these ideal resistors and capacitors, so they hold no transistor.
+PASSIVE = {"tx_coupler", "vtt_source", "rx_termination"}
+SUPPLY_PORTS = {"vdd", "vss"}
+SOURCE_LETTERS = "VIEFGHBSWA"
+
+
+# NETLIST READING
+def logical_lines(text):
+    lines = []
+    for raw in text.split("\n"):
+        line = re.sub(r"\s\$\s.*$|;.*$", "", raw).rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_subcircuits(text):
+    """{name: (ports, [element words])} of every .subckt in the text; elements keep their words."""
+    found, current = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        first = words[0].lower()
+        if first == ".subckt":
+            current = words[1].lower()
+            found[current] = ([w.lower() for w in words[2:] if "=" not in w], [])
+        elif first == ".ends":
+            current = None
+        elif current and not first.startswith("."):
+            found[current][1].append([w for w in words if "=" not in w])
+    return found
+
+
+def top_elements(text):
+    elements, inside, control = [], 0, False
+    for line in logical_lines(text):
+        first = line.split()[0].lower()
+        control = first == ".control" or control and first != ".endc"
+        if control or first == ".endc":
+            continue
+        inside += first == ".subckt"
+        inside -= first == ".ends"
+        if not inside and not first.startswith(".") and first != ".ends":
+            elements.append([w for w in line.split() if "=" not in w])
+    return elements
+
+
+def holds_transistor(name, subcircuits, seen=()):
+    ports, elements = subcircuits[name]
+    for words in elements:
+        letter = words[0][0].upper()
+        if letter == "N":
+            return True
+        if letter == "X" and words[-1].lower() in subcircuits and words[-1].lower() not in seen:
+            if holds_transistor(words[-1].lower(), subcircuits, (*seen, name)):
+                return True
+    return False
+
+
+def foreign_elements(name, subcircuits, seen=()):
+    """Elements other than transistors, resistors, capacitors and subcircuits, anywhere under the block."""
+    bad = []
+    for words in subcircuits[name][1]:
+        letter = words[0][0].upper()
+        if letter not in "NRCX":
+            bad.append(f"{name}: {words[0]}")
+        if letter == "X" and words[-1].lower() in subcircuits and words[-1].lower() not in seen:
+            bad += foreign_elements(words[-1].lower(), subcircuits, (*seen, name))
+    return bad
+
+
+# THE DECK THE LANE BENCH SIMULATES
+def lane_cells():
+    config = tomllib.loads((ROOT / "signoff/pawpulselane.toml").read_text())
+    return next(bench["cell"] for bench in config["bench"] if bench["name"] == "lane")
+
+
+@pytest.fixture(scope="module")
+def deck(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lane")
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join((ROOT / f"cells/{cell}.sp").read_text() for cell in lane_cells()))
+    header = folder / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    corner = {"folder": folder, "header": header, "netlist": netlist, "name": "typical", "vdd": 0.7}
+    codes = {"hyst": 1, "slew": 2, "trim_data": 16, "trim_clock": 16, "delay": 0}
+    words = lane.data_words(2)
+    captures = [lane.first_capture() + k * lane.WORD_PERIOD for k in range(len(words))]
+    text = lane.lane_deck(corner, codes, words, captures, captures[-1] + 1e-9, lane.SAVES, "lane.txt")
+    included = [Path(path) for path in re.findall(r"(?m)^\.include (\S+)", text)]
+    library = "\n".join(path.read_text() for path in included if path.exists())
+    return text, read_subcircuits(library), included
+
+
+def blocks_in(subcircuits):
+    own = {path.stem for path in (ROOT / "cells").glob("*.sp")}
+    return {name for name in subcircuits if name in own}
+
+
+def test_every_include_exists(deck):
+    _, _, included = deck
+    missing = [str(path) for path in included if not path.exists() and path.name != "header.spice"]
+    assert not missing, f"the lane deck includes files that are not there: {missing}"
+
+
+def test_every_lane_cell_is_instantiated(deck):
+    text, subcircuits, _ = deck
+    used = set()
+
+    def walk(name):
+        for words in subcircuits[name][1]:
+            if words[0][0].upper() == "X" and words[-1].lower() in subcircuits and words[-1].lower() not in used:
+                used.add(words[-1].lower())
+                walk(words[-1].lower())
+
+    for words in top_elements(text):
+        if words[0][0].upper() == "X" and words[-1].lower() in subcircuits:
+            used.add(words[-1].lower())
+            walk(words[-1].lower())
+    absent = [cell for cell in lane_cells() if cell not in used]
+    assert not absent, f"the lane deck never instantiates {absent}"
+
+
+def test_every_block_instance_is_transistors(deck):
+    text, subcircuits, _ = deck
+    blocks = blocks_in(subcircuits)
+    empty = [name for name in blocks if name not in PASSIVE and not holds_transistor(name, subcircuits)]
+    assert not empty, f"blocks with no transistor in the lane deck: {empty}"
+    foreign = [item for name in blocks for item in foreign_elements(name, subcircuits)]
+    assert not foreign, f"blocks holding sources, switches or behavioural elements: {foreign}"
+    passive_active = [name for name in PASSIVE & blocks if holds_transistor(name, subcircuits)]
+    assert not passive_active, f"passive blocks holding transistors: {passive_active}"
+
+
+def sources_on_signal_nets(text, subcircuits, blocks):
+    """Sources, switches and controlled sources wired straight to a block's signal port, not through a resistor."""
+    signal_nets = set()
+    for words in top_elements(text):
+        if words[0][0].upper() == "X" and words[-1].lower() in blocks:
+            ports = subcircuits[words[-1].lower()][0]
+            signal_nets |= {net.lower() for port, net in zip(ports, words[1:-1]) if port not in SUPPLY_PORTS}
+    touching = []
+    for words in top_elements(text):
+        if words[0][0].upper() in SOURCE_LETTERS:
+            touching += [f"{words[0]} on {net}" for net in (n.lower() for n in words[1:3]) if net in signal_nets]
+    return touching
+
+
+def test_no_ideal_element_between_blocks(deck):
+    text, subcircuits, _ = deck
+    touching = sources_on_signal_nets(text, subcircuits, blocks_in(subcircuits))
+    assert not touching, f"ideal sources or switches wired straight to a block's signal pin: {touching}"
+
+
+# THE CHECKS THEMSELVES
+def test_checks_catch_a_behavioural_block():
+    text = """
+.subckt fake a y vdd vss
+B1 y vss V = v(a)
+.ends
+.subckt real a y vdd vss
+N1 y a vss vss nmos_slvt l=20n nfin=1
+.ends
+"""
+    subcircuits = read_subcircuits(text)
+    assert not holds_transistor("fake", subcircuits)
+    assert holds_transistor("real", subcircuits)
+    assert foreign_elements("fake", subcircuits) == ["fake: B1"]
+    assert foreign_elements("real", subcircuits) == []
+
+
+def test_checks_catch_a_source_between_blocks():
+    text = """
+.subckt blk a y vdd vss
+N1 y a vss vss nmos_slvt l=20n nfin=1
+.ends
+Vdd vdd 0 0.7
+Vin in_src 0 PULSE(0 0.7 10p 20p 20p 60p 160p)
+Rin in_src in 100
+X1 in mid vdd 0 blk
+E1 mid2 0 mid 0 1
+X2 mid2 out vdd 0 blk
+"""
+    subcircuits = read_subcircuits(text)
+    assert sources_on_signal_nets(text, subcircuits, {"blk"}) == ["E1 on mid2", "E1 on mid"]
+    clean = text.replace("E1 mid2 0 mid 0 1", "R1 mid mid2 1")
+    assert sources_on_signal_nets(clean, subcircuits, {"blk"}) == []
