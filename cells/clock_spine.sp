@@ -1,0 +1,57 @@
+.subckt clock_spine in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vdd vss
+
+* TAPERED DRIVER
+* Four inverters with a fan-out near three, so the taps keep the polarity of in and the two edge
+* delays of each inverter pair cancel in the duty cycle.
+N1n a1 in vss vss nmos_slvt l=20n nfin=4 $ fo4.csv typical slvt nfin=4 extra 1 fF: 7.5 ps, a light load on the pre-amplifier's nfin 4 output
+N1p a1 in vdd vdd pmos_slvt l=20n nfin=4
+N2n a2 a1 vss vss nmos_slvt l=20n nfin=12 $ fan-out 3 from nfin 4
+N2p a2 a1 vdd vdd pmos_slvt l=20n nfin=12
+N3n a3 a2 vss vss nmos_slvt l=20n nfin=32 $ fan-out 2.7
+N3p a3 a2 vdd vdd pmos_slvt l=20n nfin=32
+N4n spine a3 vss vss nmos_slvt l=20n nfin=88 $ fo4.csv typical slvt nfin=16 extra 16 fF: 13.8 ps, scaled by 5.5 to the 135 fF spine
+N4p spine a3 vdd vdd pmos_slvt l=20n nfin=104 $ fo4.csv slow slvt tplh 1.26 times tphl, less here because the rising edge of a3 is the quicker one
+
+* SPINE WIRE
+* The driver sits at the middle of the spine, between tap7 and tap8, so the farthest tap is 300 um away.
+* Each tap carries the 40 um of wire around it. The wire is a wide upper-metal track taken as
+* 0.5 ohm/um (20 ohm for 40 um), with its resistance in series between taps.
+Rmid7 spine tap7 {10*res_scale*wire_scale}
+Rmid8 spine tap8 {10*res_scale*wire_scale}
+R7 tap7 tap6 {20*res_scale*wire_scale}
+R6 tap6 tap5 {20*res_scale*wire_scale}
+R5 tap5 tap4 {20*res_scale*wire_scale}
+R4 tap4 tap3 {20*res_scale*wire_scale}
+R3 tap3 tap2 {20*res_scale*wire_scale}
+R2 tap2 tap1 {20*res_scale*wire_scale}
+R1 tap1 tap0 {20*res_scale*wire_scale}
+R8 tap8 tap9 {20*res_scale*wire_scale}
+R9 tap9 tap10 {20*res_scale*wire_scale}
+R10 tap10 tap11 {20*res_scale*wire_scale}
+R11 tap11 tap12 {20*res_scale*wire_scale}
+R12 tap12 tap13 {20*res_scale*wire_scale}
+R13 tap13 tap14 {20*res_scale*wire_scale}
+R14 tap14 tap15 {20*res_scale*wire_scale}
+Cwire0 tap0 vss {8f*cap_scale*wire_scale}
+Cwire1 tap1 vss {8f*cap_scale*wire_scale}
+Cwire2 tap2 vss {8f*cap_scale*wire_scale}
+Cwire3 tap3 vss {8f*cap_scale*wire_scale}
+Cwire4 tap4 vss {8f*cap_scale*wire_scale}
+Cwire5 tap5 vss {8f*cap_scale*wire_scale}
+Cwire6 tap6 vss {8f*cap_scale*wire_scale}
+Cwire7 tap7 vss {8f*cap_scale*wire_scale}
+Cwire8 tap8 vss {8f*cap_scale*wire_scale}
+Cwire9 tap9 vss {8f*cap_scale*wire_scale}
+Cwire10 tap10 vss {8f*cap_scale*wire_scale}
+Cwire11 tap11 vss {8f*cap_scale*wire_scale}
+Cwire12 tap12 vss {8f*cap_scale*wire_scale}
+Cwire13 tap13 vss {8f*cap_scale*wire_scale}
+Cwire14 tap14 vss {8f*cap_scale*wire_scale}
+Cwire15 tap15 vss {8f*cap_scale*wire_scale}
+
+* WIRE LOADS
+Cw_a1 a1 vss {0.15f*cap_scale*wire_scale}
+Cw_a2 a2 vss {0.15f*cap_scale*wire_scale}
+Cw_a3 a3 vss {0.15f*cap_scale*wire_scale}
+Cw_spine spine vss {0.15f*cap_scale*wire_scale}
+.ends clock_spine
