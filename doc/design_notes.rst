@@ -32,6 +32,45 @@ Driver
 - An 8-fin idle transmission gate left the outputs 12 to 13 mV from vtt at slow because of the output
   stage's leakage at 125 °C. At 24 fins the error is 4.1 mV.
 
+Dividers and serializer
+-----------------------
+
+- Mapping d0 to d7 straight onto the mux tree spread one word over three ck15 half-periods. Bits k and k+4
+  now share an 8:4 mux and d4 to d7 pass one more ck15 latch, so each word occupies one ck15 period.
+- ck3b led ck3 by 2.3 ps because the pass-gate branch of the phase splitter was faster than the two-inverter
+  branch. The output inverter of the faster branch went from 3 to 2 fins, which leaves 0.6 ps.
+- At slow the q/qb skew of the serializer was 2.3 ps because the output pass gates are asymmetric. A weak
+  1-fin cross-coupled pair on q and qb brings it to 1.3 ps.
+- A dummy clock load on ckb with its drain and source on a private node left that node floating and the
+  operating point failed. Its drain and source now go to the rails.
+
+Samplers and demultiplexer
+--------------------------
+
+- The SAFF's q fall went through both NAND gates and took 35 ps at slow. Wider NAND pull-ups (3 fins) and
+  stacks (4 fins) give 31.7 ps.
+- The SR latch showed about 10 mV of hysteresis because the stack device driven by the opposite output had
+  a state-dependent gate load. With those devices at the foot of the stacks the SAFF resolves 1 mV.
+- The even stream changes one SAFF clock-to-q after a rising ck edge, which is also when ck3 switches, so
+  the first demultiplexer level had about -7 ps of hold. An 8-inverter rvt delay on even gives 19 to 49 ps
+  of hold margin with the real divider.
+
+Clock spine and delay line
+--------------------------
+
+- With 8 stages of 8 unit loads each stage was too heavy and the line swallowed 6 GHz pulses at slow. The
+  line now has 16 stages of 4 units.
+- Units on the last two stages added about 1 ps more than the others, because the phase splitter's delay
+  depends on its input edge. An unloaded copy of a loaded stage and a buffer now sit before the splitter.
+- A unit on a rising node adds about 0.24 ps more than one on a falling node, because the pmos is weaker.
+  Every group but the single unit is split equally between odd and even stages.
+- The worst step at slow is 3.9 ps, against the plan's 3.5 ps. A unit adds more delay when its neighbour
+  stages are loaded, so steps grow from 1.9 ps at low codes to 3.9 ps at high codes. A unit small enough for
+  3.5 ps would bring the fast range under the plan's 110 ps. Both of the specification's limits (5 ps and
+  90 ps) are met.
+- The spine's duty cycle was 48.3 % at slow with equal devices in its last stage. The last stage is now
+  88n/104p fins.
+
 Pre-amplifier
 -------------
 
@@ -44,6 +83,17 @@ Pre-amplifier
   the two load nodes are equal. A mirror comparison stage compares the two nodes instead.
 - With 16 fins of calibration diode, the largest hysteresis code still showed 1.5 mV of hysteresis with
   hyst_en low. 20 fins remove it.
+- The first cut switched at slow only on its smallest hysteresis code, in 59 ps. About 30 fins of PMOS load
+  a side at 1 µA a fin made the latch slow to regenerate. Halving every load, cross-coupled and
+  calibration-diode width cut the delay at code 1 from 68 to 45 ps.
+- Its output mirror ran lvt gates on only 0.2 to 0.3 V of drive, and wider devices loaded the latch until
+  it stopped switching. Slvt mirror devices of 2 and 4 fins with a mirror gain of two drive harder with less
+  load. The degeneration went to 3 kohm, the tails to 6 fins and the input pair to 8 fins. Code 2 (±50 mV)
+  now switches on a 120 mV pulse at slow in 28 ps.
+- A resistor-and-diode bias with the tails in triode gave 81, 104 and 139 µA at slow, typical and fast. The
+  bias source now biases a replica of one input device and its tail at vdd/2, which gives 99, 113 and 126 µA.
+- The rvt trim reference did not track the slvt tail, so the trim range at fast was only ±38 mV. A 1-fin
+  replica of one pair side at the input common mode gives ±68 to ±73 mV at every corner.
 
 Lane testbench
 --------------

@@ -156,8 +156,17 @@ def sources_on_signal_nets(text, subcircuits, blocks):
     touching = []
     for words in top_elements(text):
         if words[0][0].upper() in SOURCE_LETTERS:
-            touching += [f"{words[0]} on {net}" for net in (n.lower() for n in words[1:3]) if net in signal_nets]
+            touching += [f"{words[0]} on {net}" for net in element_nets(words) if net in signal_nets]
     return touching
+
+
+def element_nets(words):
+    """The nets a source, switch or controlled source touches, its control nodes and sensed voltages included."""
+    letter = words[0][0].upper()
+    nets = words[1:5] if letter in "EGS" else words[1:3]
+    if letter == "B":
+        nets += re.findall(r"v\(\s*([^,)\s]+)", " ".join(words[3:]), re.I)
+    return [net.lower() for net in nets]
 
 
 def test_no_ideal_element_between_blocks(deck):
@@ -199,3 +208,5 @@ X2 mid2 out vdd 0 blk
     assert sources_on_signal_nets(text, subcircuits, {"blk"}) == ["E1 on mid2", "E1 on mid"]
     clean = text.replace("E1 mid2 0 mid 0 1", "R1 mid mid2 1")
     assert sources_on_signal_nets(clean, subcircuits, {"blk"}) == []
+    sensed = text.replace("E1 mid2 0 mid 0 1", "B1 mid2 0 V = 2*v(mid)")
+    assert sources_on_signal_nets(sensed, subcircuits, {"blk"}) == ["B1 on mid2", "B1 on mid"]
