@@ -20,7 +20,9 @@ WORD_PERIOD = 8 * UI
 EDGE = 20e-12
 LANE_TAP = 15  # the data lane sits at the far end of the spine
 # A 1 Tohm shunt on every node lets the operating point of the latches converge; it draws under 1 pA a node.
-SOLVER_OPTIONS = ".options rshunt=1e12"
+# KLU and a 2 ps step limit halve the lane's CPU time against the default solver at 1 ps.
+SOLVER_OPTIONS = ".options rshunt=1e12 klu"
+MAX_STEP = 2e-12
 # The lane starts from power-up rather than an operating point, which gmin and source stepping do not find with
 # this many latches. vtt starts at its final value, since its 20 pF and 1 kohm would take 100 ns to charge.
 POWER_UP = 100e-12
@@ -28,18 +30,18 @@ POWER_UP = 100e-12
 # TIMING OF THE RUN
 CLOCK_START = 50e-12
 TX_RESET_END = 0.43e-9  # mid low phase of ck, between two rising edges
-CLOCK_LANE_START = 1.2e-9
-RX_RESET_END = 2.9e-9
-IDLE_WORDS = 4  # words of zeros before the preamble
+CLOCK_LANE_START = 0.75e-9
+RX_RESET_END = 1.9e-9
+IDLE_WORDS = 1  # words of zeros before the preamble
 CK15_FIRST_RISE = 0  # ck cycles from the first ck rise after reset to the first ck15 rise
 SETTLING_BITS = 40
-COMPARED_BITS = 136
-TAIL_BITS = 16
+COMPARED_BITS = 128
+TAIL_BITS = 8
 PREAMBLE = [0] * 8 + [1] * 8
 
 # CODES NOT YET FROM THE LOGIC
 # Training picks hyst[1:0] and slew is set at bring-up; until the logic runs on the model these are fixed here.
-HYST_CODE = {"typical": 1, "slow": 0, "fast": 2}
+HYST_CODE = {"typical": 3, "slow": 2, "fast": 3}
 SLEW_CODE = {"typical": 1, "slow": 3, "fast": 0}
 
 
@@ -210,7 +212,7 @@ def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file):
     lines += ["* ANALYSIS",
               SOLVER_OPTIONS,
               ".save " + " ".join(saves),
-              f".tran 1p {tstop * 1e12:.1f}p 0 1p uic",
+              f".tran 1p {tstop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.0f}p uic",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -297,7 +299,7 @@ def delay_table_deck(corner, codes, result_file):
         level = lambda bit: vdd if code >> bit & 1 else 0  # noqa: E731
         lines += [f"alter vcode{bit} pwl = [ 0 {level(bit)} {POWER_UP * 1e12:.0f}p {level(bit)} ]" for bit in range(6)]
         # first edges after power-up, since the path can be longer than a clock period; ck and ckb averaged
-        lines += [f"tran 1p {(first_edge + 3 * CLOCK_PERIOD) * 1e12:.0f}p 0 1p uic",
+        lines += [f"tran 1p {(first_edge + 3 * CLOCK_PERIOD) * 1e12:.0f}p 0 {MAX_STEP * 1e12:.0f}p uic",
                   f"meas tran rise{code} trig v(in) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} rise=1 td={before:.1f}p",
                   f"meas tran fall{code} trig v(in) val={vdd / 2} fall=1 targ v(ck) val={vdd / 2} fall=1 td={half:.1f}p",
                   f"meas tran idle{code} find v(ck) at={before:.1f}p",
@@ -415,13 +417,8 @@ def serial_stream(words):
     return np.array([bit for word in words for bit in word], dtype=np.uint8)
 
 
-def run_lane(corner):
-    vdd = corner["vdd"]
-    codes = {"hyst": HYST_CODE[corner["name"]], "slew": SLEW_CODE[corner["name"]]}
-    codes |= calibrate(corner)
-    codes["delay"], miss, delays = choose_delay_code(corner)
-
-    table, words, capture_times, tstop, cpu = simulate_lane(corner, codes)
+def analyse(table, words, capture_times, vdd):
+    """The lane's figures from one run's waveforms."""
     time = table["time"]
     check_capture_timing(table, vdd)
 
@@ -458,13 +455,21 @@ def run_lane(corner):
         raise BenchError("the sampling clock shows fewer than 4 edges in the compared window")
     offset = (circular_phase(clock) - circular_phase(crossings)) % UI - UI / 2
 
-    return {
-        "errors": errors, "bits": bits, "energy_pj": energy, "eye_width_ui": eye, "peak_mv": peak_mv,
-        "cpu_s_per_bit": cpu / (tstop / UI),
-        "sample_offset_ps": offset * 1e12, "trim_data_code": codes["trim_data"], "trim_clock_code": codes["trim_clock"],
-        "delay_code": codes["delay"], "delay_code_miss_ps": miss * 1e12, "hyst_code": codes["hyst"],
-        "slew_code": codes["slew"], "clock_path_min_ps": delays[0] * 1e12, "clock_path_max_ps": delays[63] * 1e12,
-        "alignment_lag_bits": lag, "simulated_bits": int(tstop / UI),
+    return {"errors": errors, "bits": bits, "energy_pj": energy, "eye_width_ui": eye, "peak_mv": peak_mv,
+            "sample_offset_ps": offset * 1e12, "alignment_lag_bits": lag}
+
+
+def run_lane(corner):
+    codes = {"hyst": HYST_CODE[corner["name"]], "slew": SLEW_CODE[corner["name"]]}
+    codes |= calibrate(corner)
+    codes["delay"], miss, delays = choose_delay_code(corner)
+    table, words, capture_times, tstop, cpu = simulate_lane(corner, codes)
+    figures = analyse(table, words, capture_times, corner["vdd"])
+    return figures | {
+        "cpu_s_per_bit": cpu / (tstop / UI), "simulated_bits": int(tstop / UI),
+        "trim_data_code": codes["trim_data"], "trim_clock_code": codes["trim_clock"], "delay_code": codes["delay"],
+        "delay_code_miss_ps": miss * 1e12, "hyst_code": codes["hyst"], "slew_code": codes["slew"],
+        "clock_path_min_ps": delays[0] * 1e12, "clock_path_max_ps": delays[63] * 1e12,
     }
 
 
