@@ -268,7 +268,7 @@ def calibrate(corner):
 
 
 # DELAY TABLE
-def delay_table_deck(corner, codes, result_file):
+def delay_table_deck(corner, codes, result_file, max_step=MAX_STEP):
     """Clock pre-amplifier output to the lane's SAFF clock pin, through the spine and the delay line, at some codes.
 
     The spine carries its real loads: the lane's delay line with both samplers and the divider on tap LANE_TAP,
@@ -299,7 +299,7 @@ def delay_table_deck(corner, codes, result_file):
         level = lambda bit: vdd if code >> bit & 1 else 0  # noqa: E731
         lines += [f"alter vcode{bit} pwl = [ 0 {level(bit)} {POWER_UP * 1e12:.0f}p {level(bit)} ]" for bit in range(6)]
         # first edges after power-up, since the path can be longer than a clock period; ck and ckb averaged
-        lines += [f"tran 1p {(first_edge + 3 * CLOCK_PERIOD) * 1e12:.0f}p 0 {MAX_STEP * 1e12:.0f}p uic",
+        lines += [f"tran 1p {(first_edge + 3 * CLOCK_PERIOD) * 1e12:.0f}p 0 {max_step * 1e12:.1f}p uic",
                   f"meas tran rise{code} trig v(in) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} rise=1 td={before:.1f}p",
                   f"meas tran fall{code} trig v(in) val={vdd / 2} fall=1 targ v(ck) val={vdd / 2} fall=1 td={half:.1f}p",
                   f"meas tran idle{code} find v(ck) at={before:.1f}p",
@@ -308,13 +308,13 @@ def delay_table_deck(corner, codes, result_file):
     return "\n".join(lines)
 
 
-def measure_delays(corner, codes, name):
+def measure_delays(corner, codes, name, max_step=MAX_STEP, minutes=15):
     folder = corner["folder"]
     result = folder / f"{name}.txt"
     result.unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
-    deck.write_text(delay_table_deck(corner, codes, result.name))
-    run_ngspice(deck, minutes=15)
+    deck.write_text(delay_table_deck(corner, codes, result.name, max_step))
+    run_ngspice(deck, minutes=minutes)
     try:
         rows = np.loadtxt(result, ndmin=2)
     except (OSError, ValueError) as error:

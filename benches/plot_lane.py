@@ -55,7 +55,7 @@ def main():
     axes[1].set_xlabel("time in two UI (ps); red: SAFF clock edges")
     axes[0].set_title(args.title or f"{lane.COMPARED_BITS} PRBS7 bits at 12 Gb/s, 6 dB channel")
     figure.tight_layout()
-    figure.savefig(args.out, dpi=90)
+    figure.savefig(args.out, dpi=72)
 
 
 if __name__ == "__main__":

@@ -95,6 +95,55 @@ Pre-amplifier
 - The rvt trim reference did not track the slvt tail, so the trim range at fast was only ±38 mV. A 1-fin
   replica of one pair side at the input common mode gives ±68 to ±73 mV at every corner.
 
+Bring-up of the lane
+--------------------
+
+The lane was first closed at typical on behavioural stand-ins of the ten active blocks (XSPICE flops and
+B-source comparators, written for bring-up only and not kept), with the transistor-free coupler,
+termination, vtt source and channel as they are. The stand-ins were then swapped for transistor cells a
+group at a time, and the lane stayed closed at every step. Each step below is one run of the lane bench
+at typical (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocks on transistors
+     - Errors / bits
+     - Worst RX pad pulse (mV)
+     - CPU s a bit
+   * - none
+     - 0 / 136
+     - 101
+     - 0.56
+   * - rx_saff
+     - 0 / 136
+     - 101
+     - 0.99
+   * - and tx_driver
+     - 0 / 128
+     - 130
+     - 2.4
+   * - and bias_source, rx_preamp
+     - 0 / 128
+     - 130
+     - 3.3
+   * - and rx_demux, rx_divider
+     - 0 / 128
+     - 131
+     - 5.1
+   * - and tx_divider, tx_serializer
+     - 0 / 128
+     - 126
+     - 9.5
+   * - and clock_spine, rx_delay_line (all)
+     - 0 / 128
+     - 127
+     - 4.5
+
+The CPU figures of the later steps were taken with up to seven simulations sharing eight cores. The
+behavioural delay line (a B-source current into a capacitor) forced short steps, so the step before the
+last cost more than the whole lane on transistors.
+
 Lane testbench
 --------------
 

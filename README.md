@@ -25,7 +25,54 @@ vtt_source (one a die), bias_source (one a slice)
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn on ASAP7), from one `signoff run
+signoff/pawpulselane.toml` on 2026-12-19 (figures in `build/signoff/pawpulselane/report.json`). "Not built yet"
+rows are listed in `signoff/pending`.
+
+| Row of the specification | Limit | Figure | Run |
+|---|---|---|---|
+| PRBS7 bit errors at 12 Gb/s, 6 dB channel, on transistors | 0, with at least 127 bits | 0 errors in 128 bits at typical, slow and fast | lane bench |
+| Differential pulse peak at the receiver pad, slow | at least 80 mV | 103.1 mV | pulse bench |
+| Energy per bit, whole clock path charged to the bit, typical | at most 1.2 pJ/bit | 0.478 pJ/bit | lane bench |
+| Eye width at the pre-amplifier output, slow (stretch) | at least 0.7 UI | 0.723 UI | lane bench |
+| Delay line monotonic, step at slow, range at fast | step at least 0, at most 5 ps, range at least 90 ps | see the delay bench below | delay bench |
+| Offset after trim | at most 10 mV | not built yet | offset bench |
+| Margins at 1e-12 (6 dB and 9 dB), training and scan time | 20 mV and 0.2 UI, 10 µs, 100 µs | not built yet | model |
+| Model against transistors | within 20 % | not built yet | lane bench with the model |
+| Logic bench, reset test, flow | no failure, no unknown, no violation | not built yet | logic, flow |
+
+The lane bench at each corner (one data lane and the clock lane through the 6 dB channel, both neighbours
+driven with their own PRBS7, every block of the data path on transistors):
+
+| Lane bench | typical | slow | fast |
+|---|---|---|---|
+| Errors in compared bits | 0 of 128 | 0 of 128 | 0 of 128 |
+| Energy (pJ/bit) | 0.478 | 0.455 | 0.562 |
+| Worst pulse at the RX pad (mV) | 126.8 | 101.3 | 163.6 |
+| Eye at the pre-amplifier output (UI) | 0.806 | 0.723 | 0.840 |
+| Sampling edge from the eye centre (ps) | 2.5 | 3.0 | 1.9 |
+| Trim code, data and clock pre-amplifier | 16, 16 | 16, 16 | 16, 16 |
+| Delay code | 1 | 14 | 60 |
+| Hysteresis code, slew code | 3, 1 | 2, 3 | 3, 0 |
+| Clock path, pre-amplifier to SAFF, code 0 to 63 (ps) | 124 to 280 | 168 to 384 | 96 to 215 |
+| CPU seconds a simulated bit | 4.2 | 4.2 | 4.4 |
+
+The codes are not yet the logic's. The trim codes come from a transistor sweep of the lane's own two
+pre-amplifiers by the calibration rule (inputs at vtt, hysteresis off, the first code where the output goes
+high). The delay code is the one that puts the SAFF clock half a UI after the pre-amplifier's edges, from the
+measured absolute delay of the clock path at each code. Hysteresis and slew codes are fixed per corner in
+`benches/lane.py`. The lane compares 128 bits after an idle start, the preamble and 40 settling bits. A run
+this short proves no low error rate, and ngspice's devices carry no noise in transient.
+
+The lane costs about 4.2 CPU seconds a simulated bit (222 bits, 16 minutes a corner) with three corners
+sharing eight cores. The 1,789 BSIM-CMG transistors, evaluated through OSDI at a 2 ps step limit, dominate.
+The two channel ladders alone take 13 s of a run. The sign-off check of all benches took 19 minutes of wall
+time on eight cores.
+
+![Lane eye at typical](doc/lane_eye_typical.png)
+
+The plot is made by `benches/plot_lane.py` from the typical lane run's waveforms (`doc/lane_eye_slow.png`
+is the slow one). The channel's loss is in `doc/channel_loss.png`, made by `channel/ladder.py --plot`.
 
 ## Tools
 
