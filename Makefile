@@ -1,4 +1,5 @@
 PYTHON ?= .venv/bin/python
+BASE_PYTHON ?= python3
 CONFIG := signoff/pawpulselane.toml
 CORNER ?= typical
 
@@ -7,7 +8,7 @@ CORNER ?= typical
 venv: .venv/.installed
 
 .venv/.installed: requirements.txt
-	python3 -m venv .venv
+	$(BASE_PYTHON) -m venv .venv
 	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 

@@ -64,7 +64,8 @@ Clock spine and delay line
   depends on its input edge. An unloaded copy of a loaded stage and a buffer now sit before the splitter.
 - A unit on a rising node adds about 0.24 ps more than one on a falling node, because the pmos is weaker.
   Every group but the single unit is split equally between odd and even stages.
-- The worst step at slow is 3.9 ps, against the plan's 3.5 ps. A unit adds more delay when its neighbour
+- The worst step at slow is 3.9 ps with a 3 fF divider load and 4.2 ps with the real divider and the spine
+  (delay bench), against the plan's 3.5 ps. A unit adds more delay when its neighbour
   stages are loaded, so steps grow from 1.9 ps at low codes to 3.9 ps at high codes. A unit small enough for
   3.5 ps would bring the fast range under the plan's 110 ps. Both of the specification's limits (5 ps and
   90 ps) are met.
@@ -154,3 +155,9 @@ Lane testbench
 - The clock path from the pre-amplifier to the SAFF is longer than one clock period at most codes, so a
   delay measured between the second input edge and the second output edge came out one period short. The
   delay table now measures the first edges after power-up and checks that ck idles low before them.
+- At a 1 ps step limit with the default solver the lane cost 7.6 CPU seconds a bit. KLU and a 2 ps step
+  limit halve that. The same deck run at both step limits gave the same errors, energy (0.4778 and
+  0.4779 pJ/bit) and eye (0.823 UI), the pulse peak within 0.4 % and the sampling edge's offset from the
+  eye centre within 1.3 ps. The delay bench keeps the 1 ps limit, since its steps are 1 to 4 ps.
+- The first-cut pre-amplifier (before its second round) also closed the lane at typical, with 0 errors in
+  136 bits and a 0.73 UI eye, but it could not switch on the slow corner's pulse.

@@ -144,4 +144,7 @@ Cases from the second reading
      - The scan sweeps delay up and down on alternate rows and walks one code a step to and from the trained
        code, and alignment is checked after the scan. Code changes are simulated on the delay line with its
        divider.
-     - Not built yet (margin scan logic, code-change bench).
+     - The case holds. ``benches/rx_delay_code_step_tb.sp`` steps the code from 63 to 0 at slow with the
+       clock running: the shortest ck phase after the step is 18 ps against 83 ps, and the divider counts
+       every runt pulse, so the lane's phase jumps by about 2.6 UI. The scan logic that must walk the code is
+       not built yet.

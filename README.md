@@ -35,7 +35,9 @@ rows are listed in `signoff/pending`.
 | Differential pulse peak at the receiver pad, slow | at least 80 mV | 103.1 mV | pulse bench |
 | Energy per bit, whole clock path charged to the bit, typical | at most 1.2 pJ/bit | 0.478 pJ/bit | lane bench |
 | Eye width at the pre-amplifier output, slow (stretch) | at least 0.7 UI | 0.723 UI | lane bench |
-| Delay line monotonic, step at slow, range at fast | step at least 0, at most 5 ps, range at least 90 ps | see the delay bench below | delay bench |
+| Delay line monotonic (every corner) | smallest step at least 0 | 1.51, 2.12, 1.11 ps at typical, slow, fast | delay bench |
+| Delay line step, slow | at most 5 ps | 4.21 ps (worst at code 28) | delay bench |
+| Delay line range, fast | at least 90 ps | 120.5 ps | delay bench |
 | Offset after trim | at most 10 mV | not built yet | offset bench |
 | Margins at 1e-12 (6 dB and 9 dB), training and scan time | 20 mV and 0.2 UI, 10 µs, 100 µs | not built yet | model |
 | Model against transistors | within 20 % | not built yet | lane bench with the model |
@@ -63,6 +65,9 @@ high). The delay code is the one that puts the SAFF clock half a UI after the pr
 measured absolute delay of the clock path at each code. Hysteresis and slew codes are fixed per corner in
 `benches/lane.py`. The lane compares 128 bits after an idle start, the preamble and 40 settling bits. A run
 this short proves no low error rate, and ngspice's devices carry no noise in transient.
+
+The delay bench measures the clock path from the spine input through tap 15 and the delay line to the SAFF
+clock pin at all 64 codes (the spine adds a constant), with the line's own samplers and divider as load.
 
 The lane costs about 4.2 CPU seconds a simulated bit (222 bits, 16 minutes a corner) with three corners
 sharing eight cores. The 1,789 BSIM-CMG transistors, evaluated through OSDI at a 2 ps step limit, dominate.
