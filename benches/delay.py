@@ -5,7 +5,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane  # noqa: E402
-import measure  # noqa: E402
 
 CODES = 64
 # Steps are 1 to 4 ps, so the edges are resolved at a 1 ps step limit rather than the lane's 2 ps.
@@ -24,18 +23,9 @@ def delay_figures(delays):
             "worst_step_code": int(np.argmax(steps)) + 1}
 
 
-def main():
-    try:
-        corner = lane.corner_from_environment()
-        delays = lane.measure_delays(corner, list(range(CODES)), "delay", max_step=MAX_STEP, minutes=40)
-        figures = delay_figures(delays)
-    except (lane.BenchError, measure.MeasureError) as error:
-        print(f"delay bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+def run_delay(corner):
+    return delay_figures(lane.measure_delays(corner, list(range(CODES)), "delay", max_step=MAX_STEP, minutes=40))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(lane.run_bench("delay", run_delay))

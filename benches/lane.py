@@ -115,6 +115,14 @@ def first_capture():
 
 
 # LANE DECK
+def tx_lane_lines(lane, data_nodes, slew, pads):
+    """A TX lane on the shared divider clocks, enabled, at a slew code, leaving idle on the idle_<lane> net."""
+    return [tie(f"en_{lane}", f"en_{lane}", 1, "vdd_tx"), tie(f"slew0_{lane}", f"slew0_{lane}", slew & 1, "vdd_tx"),
+            tie(f"slew1_{lane}", f"slew1_{lane}", slew >> 1 & 1, "vdd_tx"),
+            f"Xtx_{lane} " + " ".join(data_nodes) + " tx_ck tx_ckb tx_ck3 tx_ck3b tx_ck15 tx_ck15b"
+            f" en_{lane} idle_{lane} slew0_{lane} slew1_{lane} vtt_tx {pads} vdd_tx 0 tx_lane", ""]
+
+
 def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file):
     vdd = corner["vdd"]
     lines = [f"* pawpulselane lane at {corner['name']}",
@@ -149,24 +157,13 @@ def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file):
         levels = [word[bit] for word in words]
         times = [t - WORD_PERIOD / 2 for t in capture_times[:len(words)]]
         lines += pwl(f"d{bit}", f"d{bit}_src", f"tx_d{bit}", times, levels, vdd, 200)
-    data_start = capture_times[IDLE_WORDS]
-    lines += pwl("idle_data", "idle_data_src", "idle_data", [0, data_start], [1, 0], vdd, 200)
-    slew = codes["slew"]
-    lines += [tie("en_data", "en_data", 1, "vdd_tx"), tie("slew0_data", "slew0_data", slew & 1, "vdd_tx"),
-              tie("slew1_data", "slew1_data", slew >> 1 & 1, "vdd_tx"),
-              "Xtx_data " + " ".join(f"tx_d{bit}" for bit in range(8)) +
-              " tx_ck tx_ckb tx_ck3 tx_ck3b tx_ck15 tx_ck15b en_data idle_data slew0_data slew1_data vtt_tx"
-              " tx_padp tx_padn vdd_tx 0 tx_lane", ""]
+    lines += pwl("idle_data", "idle_data_src", "idle_data", [0, capture_times[IDLE_WORDS]], [1, 0], vdd, 200)
+    lines += tx_lane_lines("data", [f"tx_d{bit}" for bit in range(8)], codes["slew"], "tx_padp tx_padn")
 
     lines.append("* CLOCK LANE TX")
-    for bit in range(8):
-        lines.append(tie(f"dclk{bit}", f"tx_dclk{bit}", bit % 2, "vdd_tx"))
+    lines += [tie(f"dclk{bit}", f"tx_dclk{bit}", bit % 2, "vdd_tx") for bit in range(8)]
     lines += pwl("idle_clock", "idle_clock_src", "idle_clock", [0, CLOCK_LANE_START], [1, 0], vdd, 200)
-    lines += [tie("en_clock", "en_clock", 1, "vdd_tx"), tie("slew0_clock", "slew0_clock", slew & 1, "vdd_tx"),
-              tie("slew1_clock", "slew1_clock", slew >> 1 & 1, "vdd_tx"),
-              "Xtx_clock " + " ".join(f"tx_dclk{bit}" for bit in range(8)) +
-              " tx_ck tx_ckb tx_ck3 tx_ck3b tx_ck15 tx_ck15b en_clock idle_clock slew0_clock slew1_clock vtt_tx"
-              " txc_padp txc_padn vdd_tx 0 tx_lane", ""]
+    lines += tx_lane_lines("clock", [f"tx_dclk{bit}" for bit in range(8)], codes["slew"], "txc_padp txc_padn")
 
     # neighbours: bench sources with their own PRBS behind a driver's output resistance
     lines.append("* NEIGHBOURS")
@@ -473,18 +470,22 @@ def run_lane(corner):
     }
 
 
+def run_bench(name, figures_of):
+    """Run a command bench at signoff's corner and print its figures; a failed simulation exits non-zero."""
+    try:
+        figures = figures_of(corner_from_environment())
+    except (BenchError, measure.MeasureError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description="PRBS7 through the channel on transistors")
     parser.parse_args()
-    try:
-        corner = corner_from_environment()
-        figures = run_lane(corner)
-    except (BenchError, measure.MeasureError) as error:
-        print(f"lane bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return run_bench("lane", run_lane)
 
 
 if __name__ == "__main__":

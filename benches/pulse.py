@@ -89,17 +89,5 @@ def run_pulse(corner):
     return figures
 
 
-def main():
-    try:
-        corner = lane.corner_from_environment()
-        figures = run_pulse(corner)
-    except (lane.BenchError, measure.MeasureError) as error:
-        print(f"pulse bench failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(lane.run_bench("pulse", run_pulse))

@@ -149,3 +149,16 @@ def test_delay_figures_need_every_code():
     del delays[17]
     with pytest.raises(lane.BenchError):
         delay.delay_figures(delays)
+
+
+# BENCH ENTRY
+def test_run_bench_prints_figures_and_fails_on_a_bench_error(monkeypatch, capsys):
+    monkeypatch.setattr(lane, "corner_from_environment", lambda: {"name": "typical"})
+    assert lane.run_bench("lane", lambda corner: {"errors": 0, "energy_pj": 0.5}) == 0
+    assert capsys.readouterr().out.split("\n")[:2] == ["errors = 0", "energy_pj = 0.5"]
+
+    def broken(corner):
+        raise lane.BenchError("ngspice failed")
+
+    assert lane.run_bench("lane", broken) == 1
+    assert "lane bench failed: ngspice failed" in capsys.readouterr().err

@@ -1,0 +1,54 @@
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "cells"))
+sys.path.insert(0, str(ROOT / "tests"))
+import make_slice  # noqa: E402
+from test_lane_netlist import lane_cells, read_subcircuits  # noqa: E402
+
+
+def library():
+    return read_subcircuits("\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.sp"))))
+
+
+def instances(name, subcircuits):
+    """(instance, subcircuit, nets) of every subcircuit call below the named one."""
+    found = []
+    for words in subcircuits[name][1]:
+        if words[0][0].upper() == "X":
+            found.append((words[0], words[-1].lower(), words[1:-1]))
+            if words[-1].lower() in subcircuits:
+                found += instances(words[-1].lower(), subcircuits)
+    return found
+
+
+def test_slice_netlists_are_generated(tmp_path):
+    (tmp_path / "slice_tx.sp").write_text(make_slice.tx_slice())
+    (tmp_path / "slice_rx.sp").write_text(make_slice.rx_slice())
+    for name in ("slice_tx.sp", "slice_rx.sp"):
+        assert (tmp_path / name).read_text() == (ROOT / "cells" / name).read_text(), f"{name} differs from make_slice.py"
+
+
+def test_every_call_in_the_slice_matches_its_definition():
+    subcircuits = library()
+    for top in ("slice_tx", "slice_rx"):
+        for instance, called, nets in instances(top, subcircuits):
+            assert called in subcircuits, f"{top}: {instance} calls {called}, which no cell defines"
+            ports = subcircuits[called][0]
+            assert len(nets) == len(ports), f"{top}: {instance} gives {called} {len(nets)} nets for {len(ports)} ports"
+
+
+def test_slice_holds_every_lane_and_block():
+    subcircuits = library()
+    tx = [called for _, called, _ in instances("slice_tx", subcircuits)]
+    rx = [called for _, called, _ in instances("slice_rx", subcircuits)]
+    assert tx.count("tx_lane") == 17 and tx.count("tx_divider") == 1
+    assert rx.count("rx_lane") == 16 and rx.count("rx_clock_lane") == 1
+    assert set(lane_cells()) <= set(tx) | set(rx)
+
+
+def test_each_rx_lane_takes_its_own_spine_tap():
+    subcircuits = library()
+    taps = [nets[4] for _, called, nets in instances("slice_rx", subcircuits) if called == "rx_lane"]
+    assert taps == [f"tap{lane}" for lane in range(16)]
