@@ -25,8 +25,9 @@ vtt_source (one a die), bias_source (one a slice)
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn on ASAP7), from one `signoff run
-signoff/pawpulselane.toml` on 2026-12-19 (figures in `build/signoff/pawpulselane/report.json`). "Not built yet"
+Every figure below is from the schematic (no layout is drawn on ASAP7), from the `signoff run
+signoff/pawpulselane.toml` that `.ci/run` made on a clean clone on 2026-12-19 (figures in
+`build/signoff/pawpulselane/report.json`). Repeated runs give the same figures but for CPU time. "Not built yet"
 rows are listed in `signoff/pending`.
 
 | Row of the specification | Limit | Figure | Run |
@@ -57,7 +58,7 @@ driven with their own PRBS7, every block of the data path on transistors):
 | Delay code | 1 | 14 | 60 |
 | Hysteresis code, slew code | 3, 1 | 2, 3 | 3, 0 |
 | Clock path, pre-amplifier to SAFF, code 0 to 63 (ps) | 124 to 280 | 168 to 384 | 96 to 215 |
-| CPU seconds a simulated bit | 4.2 | 4.2 | 4.4 |
+| CPU seconds a simulated bit | 4.4 | 4.3 | 4.5 |
 
 The codes are not yet the logic's. The trim codes come from a transistor sweep of the lane's own two
 pre-amplifiers by the calibration rule (inputs at vtt, hysteresis off, the first code where the output goes
@@ -69,15 +70,32 @@ this short proves no low error rate, and ngspice's devices carry no noise in tra
 The delay bench measures the clock path from the spine input through tap 15 and the delay line to the SAFF
 clock pin at all 64 codes (the spine adds a constant), with the line's own samplers and divider as load.
 
-The lane costs about 4.2 CPU seconds a simulated bit (222 bits, 16 minutes a corner) with three corners
-sharing eight cores. The 1,789 BSIM-CMG transistors, evaluated through OSDI at a 2 ps step limit, dominate.
-The two channel ladders alone take 13 s of a run. The sign-off check of all benches took 19 minutes of wall
-time on eight cores.
+The lane costs about 4.4 CPU seconds a simulated bit (222 bits, 16 minutes a corner) with its three corners,
+the delay bench's three and the pulse bench sharing eight cores. The 1,789 BSIM-CMG transistors, evaluated
+through OSDI at a 2 ps step limit, dominate. The two channel ladders alone take 13 s of a run. The whole
+`.ci/run` on a clean clone (venv install, pytest, `signoff run`) took 1,199 s of wall time on eight cores.
 
 ![Lane eye at typical](doc/lane_eye_typical.png)
 
 The plot is made by `benches/plot_lane.py` from the typical lane run's waveforms (`doc/lane_eye_slow.png`
 is the slow one). The channel's loss is in `doc/channel_loss.png`, made by `channel/ladder.py --plot`.
+
+## Blocks
+
+Each block has a characterisation deck in `benches/`, run by hand at the three corners (schematic). Their key
+figures, at typical, slow and fast:
+
+| Block | Design | Figures (typical / slow / fast) | Deck |
+|---|---|---|---|
+| tx_divider, rx_divider | three TSPC divide-by-2 stages, complementary outputs, asynchronous reset | ck15 edge spread 1.3 / 1.5 / 1.3 ps | `tx_divider_tb.sp`, `rx_divider_tb.sp` |
+| tx_serializer | capture flops on ck15, 8:4, 4:2 and 2:1 latch-retimed muxes, d0 first | edge jitter 0.28 / 0.38 / 0.26 ps pk-pk, 1.9 fJ/bit at typical | `tx_serializer_tb.sp` |
+| tx_driver | tapered predriver with thermometer slew, tri-state output, idle gates to vtt | TX pad pulse 364 / 352 / 444 mV at slew codes 1 / 3 / 0, 20 to 80 % edge 25 / 18 / 25 ps | `tx_driver_tb.sp` |
+| tx_coupler, rx_termination, vtt_source | Cc 500 fF, pad 150 fF, 50 ohm to vtt, 2 x 2 kohm with 20 pF | ideal passives at the corner's spread | |
+| rx_preamp, bias_source | slvt pair with split tails, cross-coupled pair always in circuit, 5-bit trim, mirror level restore | hysteresis codes ±29 to ±71 / ±21 to ±62 / ±32 to ±71 mV, trim ±68 / ±73 / ±69 mV, delay at the lane's code 16 / 28 / 7 ps, 113 / 99 / 126 µA | `rx_preamp_tb.sp`, `rx_preamp_cal_tb.sp` |
+| rx_saff | StrongARM latch and NAND SR latch | aperture 6.6 / 8.8 / 5.2 ps, clock-to-q 22 / 32 / 16 ps | `rx_saff_tb.sp` |
+| rx_demux | two levels of 1:2 flops, q0 the oldest bit | no error over 14 words at every corner | `rx_demux_tb.sp` |
+| clock_spine | four tapered inverters driving from the middle, 8 fF and 20 ohm a tap | tap skew 4.9 / 4.6 / 5.0 ps | `clock_spine_tb.sp` |
+| rx_delay_line | 16 equal stages, 63 unit MOS loads in binary groups spread over them | range 157 / 217 / 121 ps, largest step 3.1 / 4.2 / 2.4 ps (delay bench) | `rx_delay_line_tb.sp` |
 
 ## Tools
 
