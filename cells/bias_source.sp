@@ -6,7 +6,7 @@ Rn vdd vbn {17k*res_scale} $ about 20 uA at typical
 Rtop vdd vmid {100k*res_scale}
 Rbottom vmid vss {100k*res_scale}
 Nbin vbn vmid vs vss nmos_slvt l=20n nfin=4 $ half the input device, devices.csv typical nmos_slvt vgs=0.275: 5.1 uA a fin
-Nbt vs vbn vss vss nmos_slvt l=20n nfin=3 $ half the tail device
+Nbt vs vbn vss vss nmos_slvt l=20n nfin=3 $ half the tail device, devices.csv typical nmos_slvt vgs=0.35: 11.4 uA a fin saturated, in triode here
 
 * PMOS BIAS
 Rp vbp vss {60k*res_scale} $ about 5 uA at typical

@@ -4,11 +4,11 @@
 * Four inverters with a fan-out near three, so the taps keep the polarity of in and the two edge
 * delays of each inverter pair cancel in the duty cycle.
 N1n a1 in vss vss nmos_slvt l=20n nfin=4 $ fo4.csv typical slvt nfin=4 extra 1 fF: 7.5 ps, a light load on the pre-amplifier's nfin 4 output
-N1p a1 in vdd vdd pmos_slvt l=20n nfin=4
-N2n a2 a1 vss vss nmos_slvt l=20n nfin=12 $ fan-out 3 from nfin 4
-N2p a2 a1 vdd vdd pmos_slvt l=20n nfin=12
-N3n a3 a2 vss vss nmos_slvt l=20n nfin=32 $ fan-out 2.7
-N3p a3 a2 vdd vdd pmos_slvt l=20n nfin=32
+N1p a1 in vdd vdd pmos_slvt l=20n nfin=4 $ as N1n
+N2n a2 a1 vss vss nmos_slvt l=20n nfin=12 $ fan-out 3 from nfin 4, fo4.csv typical slvt no extra load: 5.3 ps at fan-out 4
+N2p a2 a1 vdd vdd pmos_slvt l=20n nfin=12 $ as N2n
+N3n a3 a2 vss vss nmos_slvt l=20n nfin=32 $ fan-out 2.7, fo4.csv typical slvt no extra load: 5.3 ps at fan-out 4
+N3p a3 a2 vdd vdd pmos_slvt l=20n nfin=32 $ as N3n
 N4n spine a3 vss vss nmos_slvt l=20n nfin=88 $ fo4.csv typical slvt nfin=16 extra 16 fF: 13.8 ps, scaled by 5.5 to the 135 fF spine
 N4p spine a3 vdd vdd pmos_slvt l=20n nfin=104 $ fo4.csv slow slvt tplh 1.26 times tphl, less here because the rising edge of a3 is the quicker one
 

@@ -1,11 +1,11 @@
 .subckt rx_delay_line_input in out vdd vss
 N1 out in vss vss nmos_slvt l=20n nfin=2 $ fo4.csv typical slvt nfin=2 no extra load: 5.3 ps, 0.19 fF at the tap (devices.csv cgg 47 aF a fin)
-N2 out in vdd vdd pmos_slvt l=20n nfin=2
+N2 out in vdd vdd pmos_slvt l=20n nfin=2 $ as N1
 .ends rx_delay_line_input
 
 .subckt rx_delay_line_load node on onb vdd vss
 N1 node on cap vss nmos_slvt l=20n nfin=1 $ devices.csv typical nmos_slvt vgs=0.7: 42 uA a fin, quick against the stage
-N2 node onb cap vdd pmos_slvt l=20n nfin=1
+N2 node onb cap vdd pmos_slvt l=20n nfin=1 $ as N1
 N3 vss cap vss vss nmos_slvt l=20n nfin=2 $ devices.csv typical nmos_slvt vgs=0.7: cgg 61 aF a fin, 0.25 fF a unit with the pmos
 N4 vdd cap vdd vdd pmos_slvt l=20n nfin=2 $ devices.csv typical pmos_slvt vgs=0.7: cgg 61 aF a fin
 Cw_cap cap vss {0.15f*cap_scale*wire_scale}
@@ -14,67 +14,67 @@ Cw_cap cap vss {0.15f*cap_scale*wire_scale}
 .subckt rx_delay_line in code0 code1 code2 code3 code4 code5 ck ckb vdd vss
 
 * CODE BUFFERS
-Non0bn on0b code0 vss vss nmos_rvt l=20n nfin=1 $ static, rvt for leakage
-Non0bp on0b code0 vdd vdd pmos_rvt l=20n nfin=1
-Non0n on0 on0b vss vss nmos_rvt l=20n nfin=1
-Non0p on0 on0b vdd vdd pmos_rvt l=20n nfin=1
-Non1bn on1b code1 vss vss nmos_rvt l=20n nfin=1
-Non1bp on1b code1 vdd vdd pmos_rvt l=20n nfin=1
-Non1n on1 on1b vss vss nmos_rvt l=20n nfin=1
-Non1p on1 on1b vdd vdd pmos_rvt l=20n nfin=1
-Non2bn on2b code2 vss vss nmos_rvt l=20n nfin=1
-Non2bp on2b code2 vdd vdd pmos_rvt l=20n nfin=1
-Non2n on2 on2b vss vss nmos_rvt l=20n nfin=1
-Non2p on2 on2b vdd vdd pmos_rvt l=20n nfin=1
-Non3bn on3b code3 vss vss nmos_rvt l=20n nfin=1
-Non3bp on3b code3 vdd vdd pmos_rvt l=20n nfin=1
-Non3n on3 on3b vss vss nmos_rvt l=20n nfin=1
-Non3p on3 on3b vdd vdd pmos_rvt l=20n nfin=1
-Non4bn on4b code4 vss vss nmos_rvt l=20n nfin=1
-Non4bp on4b code4 vdd vdd pmos_rvt l=20n nfin=1
-Non4n on4 on4b vss vss nmos_rvt l=20n nfin=1
-Non4p on4 on4b vdd vdd pmos_rvt l=20n nfin=1
-Non5bn on5b code5 vss vss nmos_rvt l=20n nfin=1
-Non5bp on5b code5 vdd vdd pmos_rvt l=20n nfin=1
-Non5n on5 on5b vss vss nmos_rvt l=20n nfin=1
-Non5p on5 on5b vdd vdd pmos_rvt l=20n nfin=1
+Non0bn on0b code0 vss vss nmos_rvt l=20n nfin=1 $ devices.csv typical nmos_rvt vgs=0.7: 32 uA a fin, static, rvt for leakage
+Non0bp on0b code0 vdd vdd pmos_rvt l=20n nfin=1 $ devices.csv typical pmos_rvt vgs=0.7: 25 uA a fin, static, rvt for leakage
+Non0n on0 on0b vss vss nmos_rvt l=20n nfin=1 $ as Non0bn
+Non0p on0 on0b vdd vdd pmos_rvt l=20n nfin=1 $ as Non0bp
+Non1bn on1b code1 vss vss nmos_rvt l=20n nfin=1 $ as Non0bn
+Non1bp on1b code1 vdd vdd pmos_rvt l=20n nfin=1 $ as Non0bp
+Non1n on1 on1b vss vss nmos_rvt l=20n nfin=1 $ as Non0bn
+Non1p on1 on1b vdd vdd pmos_rvt l=20n nfin=1 $ as Non0bp
+Non2bn on2b code2 vss vss nmos_rvt l=20n nfin=1 $ as Non0bn
+Non2bp on2b code2 vdd vdd pmos_rvt l=20n nfin=1 $ as Non0bp
+Non2n on2 on2b vss vss nmos_rvt l=20n nfin=1 $ as Non0bn
+Non2p on2 on2b vdd vdd pmos_rvt l=20n nfin=1 $ as Non0bp
+Non3bn on3b code3 vss vss nmos_rvt l=20n nfin=1 $ as Non0bn
+Non3bp on3b code3 vdd vdd pmos_rvt l=20n nfin=1 $ as Non0bp
+Non3n on3 on3b vss vss nmos_rvt l=20n nfin=1 $ as Non0bn
+Non3p on3 on3b vdd vdd pmos_rvt l=20n nfin=1 $ as Non0bp
+Non4bn on4b code4 vss vss nmos_rvt l=20n nfin=1 $ as Non0bn
+Non4bp on4b code4 vdd vdd pmos_rvt l=20n nfin=1 $ as Non0bp
+Non4n on4 on4b vss vss nmos_rvt l=20n nfin=1 $ as Non0bn
+Non4p on4 on4b vdd vdd pmos_rvt l=20n nfin=1 $ as Non0bp
+Non5bn on5b code5 vss vss nmos_rvt l=20n nfin=1 $ as Non0bn
+Non5bp on5b code5 vdd vdd pmos_rvt l=20n nfin=1 $ as Non0bp
+Non5n on5 on5b vss vss nmos_rvt l=20n nfin=1 $ as Non0bn
+Non5p on5 on5b vdd vdd pmos_rvt l=20n nfin=1 $ as Non0bp
 
 * INPUT STAGE
 Xinput in d0 vdd vss rx_delay_line_input
 
 * LOADED STAGES
 Nd1n d1 d0 vss vss nmos_slvt l=20n nfin=2 $ fo4.csv slow slvt nfin=2 extra 2 fF: 20.8 ps rising, every unit in still settles in the 83 ps half period
-Nd1p d1 d0 vdd vdd pmos_slvt l=20n nfin=2
-Nd2n d2 d1 vss vss nmos_slvt l=20n nfin=2
-Nd2p d2 d1 vdd vdd pmos_slvt l=20n nfin=2
-Nd3n d3 d2 vss vss nmos_slvt l=20n nfin=2
-Nd3p d3 d2 vdd vdd pmos_slvt l=20n nfin=2
-Nd4n d4 d3 vss vss nmos_slvt l=20n nfin=2
-Nd4p d4 d3 vdd vdd pmos_slvt l=20n nfin=2
-Nd5n d5 d4 vss vss nmos_slvt l=20n nfin=2
-Nd5p d5 d4 vdd vdd pmos_slvt l=20n nfin=2
-Nd6n d6 d5 vss vss nmos_slvt l=20n nfin=2
-Nd6p d6 d5 vdd vdd pmos_slvt l=20n nfin=2
-Nd7n d7 d6 vss vss nmos_slvt l=20n nfin=2
-Nd7p d7 d6 vdd vdd pmos_slvt l=20n nfin=2
-Nd8n d8 d7 vss vss nmos_slvt l=20n nfin=2
-Nd8p d8 d7 vdd vdd pmos_slvt l=20n nfin=2
-Nd9n d9 d8 vss vss nmos_slvt l=20n nfin=2
-Nd9p d9 d8 vdd vdd pmos_slvt l=20n nfin=2
-Nd10n d10 d9 vss vss nmos_slvt l=20n nfin=2
-Nd10p d10 d9 vdd vdd pmos_slvt l=20n nfin=2
-Nd11n d11 d10 vss vss nmos_slvt l=20n nfin=2
-Nd11p d11 d10 vdd vdd pmos_slvt l=20n nfin=2
-Nd12n d12 d11 vss vss nmos_slvt l=20n nfin=2
-Nd12p d12 d11 vdd vdd pmos_slvt l=20n nfin=2
-Nd13n d13 d12 vss vss nmos_slvt l=20n nfin=2
-Nd13p d13 d12 vdd vdd pmos_slvt l=20n nfin=2
-Nd14n d14 d13 vss vss nmos_slvt l=20n nfin=2
-Nd14p d14 d13 vdd vdd pmos_slvt l=20n nfin=2
-Nd15n d15 d14 vss vss nmos_slvt l=20n nfin=2
-Nd15p d15 d14 vdd vdd pmos_slvt l=20n nfin=2
-Nd16n d16 d15 vss vss nmos_slvt l=20n nfin=2
-Nd16p d16 d15 vdd vdd pmos_slvt l=20n nfin=2
+Nd1p d1 d0 vdd vdd pmos_slvt l=20n nfin=2 $ as Nd1n
+Nd2n d2 d1 vss vss nmos_slvt l=20n nfin=2 $ as Nd1n
+Nd2p d2 d1 vdd vdd pmos_slvt l=20n nfin=2 $ as Nd1n
+Nd3n d3 d2 vss vss nmos_slvt l=20n nfin=2 $ as Nd1n
+Nd3p d3 d2 vdd vdd pmos_slvt l=20n nfin=2 $ as Nd1n
+Nd4n d4 d3 vss vss nmos_slvt l=20n nfin=2 $ as Nd1n
+Nd4p d4 d3 vdd vdd pmos_slvt l=20n nfin=2 $ as Nd1n
+Nd5n d5 d4 vss vss nmos_slvt l=20n nfin=2 $ as Nd1n
+Nd5p d5 d4 vdd vdd pmos_slvt l=20n nfin=2 $ as Nd1n
+Nd6n d6 d5 vss vss nmos_slvt l=20n nfin=2 $ as Nd1n
+Nd6p d6 d5 vdd vdd pmos_slvt l=20n nfin=2 $ as Nd1n
+Nd7n d7 d6 vss vss nmos_slvt l=20n nfin=2 $ as Nd1n
+Nd7p d7 d6 vdd vdd pmos_slvt l=20n nfin=2 $ as Nd1n
+Nd8n d8 d7 vss vss nmos_slvt l=20n nfin=2 $ as Nd1n
+Nd8p d8 d7 vdd vdd pmos_slvt l=20n nfin=2 $ as Nd1n
+Nd9n d9 d8 vss vss nmos_slvt l=20n nfin=2 $ as Nd1n
+Nd9p d9 d8 vdd vdd pmos_slvt l=20n nfin=2 $ as Nd1n
+Nd10n d10 d9 vss vss nmos_slvt l=20n nfin=2 $ as Nd1n
+Nd10p d10 d9 vdd vdd pmos_slvt l=20n nfin=2 $ as Nd1n
+Nd11n d11 d10 vss vss nmos_slvt l=20n nfin=2 $ as Nd1n
+Nd11p d11 d10 vdd vdd pmos_slvt l=20n nfin=2 $ as Nd1n
+Nd12n d12 d11 vss vss nmos_slvt l=20n nfin=2 $ as Nd1n
+Nd12p d12 d11 vdd vdd pmos_slvt l=20n nfin=2 $ as Nd1n
+Nd13n d13 d12 vss vss nmos_slvt l=20n nfin=2 $ as Nd1n
+Nd13p d13 d12 vdd vdd pmos_slvt l=20n nfin=2 $ as Nd1n
+Nd14n d14 d13 vss vss nmos_slvt l=20n nfin=2 $ as Nd1n
+Nd14p d14 d13 vdd vdd pmos_slvt l=20n nfin=2 $ as Nd1n
+Nd15n d15 d14 vss vss nmos_slvt l=20n nfin=2 $ as Nd1n
+Nd15p d15 d14 vdd vdd pmos_slvt l=20n nfin=2 $ as Nd1n
+Nd16n d16 d15 vss vss nmos_slvt l=20n nfin=2 $ as Nd1n
+Nd16p d16 d15 vdd vdd pmos_slvt l=20n nfin=2 $ as Nd1n
 
 * UNIT LOADS
 * Four slots a stage. Every group but the single unit has as many units on odd stages as on even ones
@@ -146,41 +146,41 @@ Xspare d16 vss vdd vdd vss rx_delay_line_load
 
 * END STAGE
 * A copy of a loaded stage with its units off, so the last loaded stage sees the load of any other.
-Nen e d16 vss vss nmos_slvt l=20n nfin=2
-Nep e d16 vdd vdd pmos_slvt l=20n nfin=2
+Nen e d16 vss vss nmos_slvt l=20n nfin=2 $ as Nd1n
+Nep e d16 vdd vdd pmos_slvt l=20n nfin=2 $ as Nd1n
 Xend1 e vss vdd vdd vss rx_delay_line_load
 Xend2 e vss vdd vdd vss rx_delay_line_load
 Xend3 e vss vdd vdd vss rx_delay_line_load
 Xend4 e vss vdd vdd vss rx_delay_line_load
 Nfn f e vss vss nmos_slvt l=20n nfin=2 $ fo4.csv typical slvt nfin=2 extra 1 fF: 9.6 ps
-Nfp f e vdd vdd pmos_slvt l=20n nfin=2
+Nfp f e vdd vdd pmos_slvt l=20n nfin=2 $ as Nfn
 
 * PHASE SPLITTER
 * The pass gate stands in for an inverter's delay on the ckb side.
-Nt1n t1 f vss vss nmos_slvt l=20n nfin=2
-Nt1p t1 f vdd vdd pmos_slvt l=20n nfin=2
-Nc1n f vdd c1 vss nmos_slvt l=20n nfin=2
-Nc1p f vss c1 vdd pmos_slvt l=20n nfin=2
-Nt2n t2 t1 vss vss nmos_slvt l=20n nfin=2
-Nt2p t2 t1 vdd vdd pmos_slvt l=20n nfin=2
-Nc2n c2 c1 vss vss nmos_slvt l=20n nfin=2
-Nc2p c2 c1 vdd vdd pmos_slvt l=20n nfin=2
+Nt1n t1 f vss vss nmos_slvt l=20n nfin=2 $ as Nfn
+Nt1p t1 f vdd vdd pmos_slvt l=20n nfin=2 $ as Nfn
+Nc1n f vdd c1 vss nmos_slvt l=20n nfin=2 $ as Nfn
+Nc1p f vss c1 vdd pmos_slvt l=20n nfin=2 $ as Nfn
+Nt2n t2 t1 vss vss nmos_slvt l=20n nfin=2 $ as Nfn
+Nt2p t2 t1 vdd vdd pmos_slvt l=20n nfin=2 $ as Nfn
+Nc2n c2 c1 vss vss nmos_slvt l=20n nfin=2 $ as Nfn
+Nc2p c2 c1 vdd vdd pmos_slvt l=20n nfin=2 $ as Nfn
 
 * EDGE ALIGNMENT
-Nx1n c1 t1 vss vss nmos_slvt l=20n nfin=1 $ half the path inverter, pulls the edges together without holding them
-Nx1p c1 t1 vdd vdd pmos_slvt l=20n nfin=1
-Nx2n t1 c1 vss vss nmos_slvt l=20n nfin=1
-Nx2p t1 c1 vdd vdd pmos_slvt l=20n nfin=1
-Nx3n c2 t2 vss vss nmos_slvt l=20n nfin=1
-Nx3p c2 t2 vdd vdd pmos_slvt l=20n nfin=1
-Nx4n t2 c2 vss vss nmos_slvt l=20n nfin=1
-Nx4p t2 c2 vdd vdd pmos_slvt l=20n nfin=1
+Nx1n c1 t1 vss vss nmos_slvt l=20n nfin=1 $ devices.csv typical nmos_slvt vgs=0.7: 42 uA a fin, half the path inverter, pulls the edges together without holding them
+Nx1p c1 t1 vdd vdd pmos_slvt l=20n nfin=1 $ as Nx1n
+Nx2n t1 c1 vss vss nmos_slvt l=20n nfin=1 $ as Nx1n
+Nx2p t1 c1 vdd vdd pmos_slvt l=20n nfin=1 $ as Nx1n
+Nx3n c2 t2 vss vss nmos_slvt l=20n nfin=1 $ as Nx1n
+Nx3p c2 t2 vdd vdd pmos_slvt l=20n nfin=1 $ as Nx1n
+Nx4n t2 c2 vss vss nmos_slvt l=20n nfin=1 $ as Nx1n
+Nx4p t2 c2 vdd vdd pmos_slvt l=20n nfin=1 $ as Nx1n
 
 * OUTPUT DRIVERS
 Nckn ck t2 vss vss nmos_slvt l=20n nfin=4 $ fo4.csv slow slvt nfin=4 extra 8 fF: 34 ps rising, the sampler and the divider
-Nckp ck t2 vdd vdd pmos_slvt l=20n nfin=4
-Nckbn ckb c2 vss vss nmos_slvt l=20n nfin=4
-Nckbp ckb c2 vdd vdd pmos_slvt l=20n nfin=4
+Nckp ck t2 vdd vdd pmos_slvt l=20n nfin=4 $ as Nckn
+Nckbn ckb c2 vss vss nmos_slvt l=20n nfin=4 $ as Nckn
+Nckbp ckb c2 vdd vdd pmos_slvt l=20n nfin=4 $ as Nckn
 
 * WIRE LOADS
 Cw_on0b on0b vss {0.15f*cap_scale*wire_scale}
