@@ -1,8 +1,5 @@
 import argparse
-import os
-import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,21 +8,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import prbs  # noqa: E402
+from clock_path import LANE_TAP, measure_delays  # noqa: E402
+from codes import HYST_CODE, SLEW_CODE  # noqa: E402
+from spice import (BIT_RATE, CLOCK_PERIOD, EDGE, MAX_STEP, POWER_UP, ROOT, SOLVER_OPTIONS, UI,  # noqa: E402
+                   WORD_PERIOD, BenchError, bit_source, pwl, run_bench, run_ngspice, tie)
 
-ROOT = Path(__file__).resolve().parent.parent
-BIT_RATE = 12e9
-UI = 1 / BIT_RATE
-CLOCK_PERIOD = 2 * UI
-WORD_PERIOD = 8 * UI
-EDGE = 20e-12
-LANE_TAP = 15  # the data lane sits at the far end of the spine
-# A 1 Tohm shunt on every node lets the operating point of the latches converge; it draws under 1 pA a node.
-# KLU and a 2 ps step limit halve the lane's CPU time against the default solver at 1 ps.
-SOLVER_OPTIONS = ".options rshunt=1e12 klu"
-MAX_STEP = 2e-12
-# The lane starts from power-up rather than an operating point, which gmin and source stepping do not find with
-# this many latches. vtt starts at its final value, since its 20 pF and 1 kohm would take 100 ns to charge.
-POWER_UP = 100e-12
 
 # TIMING OF THE RUN
 CLOCK_START = 50e-12
@@ -38,67 +25,6 @@ SETTLING_BITS = 40
 COMPARED_BITS = 128
 TAIL_BITS = 8
 PREAMBLE = [0] * 8 + [1] * 8
-
-# CODES NOT YET FROM THE LOGIC
-# Training picks hyst[1:0] and slew is set at bring-up; until the logic runs on the model these are fixed here.
-HYST_CODE = {"typical": 3, "slow": 2, "fast": 3}
-SLEW_CODE = {"typical": 1, "slow": 3, "fast": 0}
-
-
-class BenchError(Exception):
-    pass
-
-
-# CORNER
-def corner_from_environment():
-    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"run through signoff: {', '.join(missing)} not set")
-    return {
-        "folder": Path(os.environ["SIGNOFF_DIR"]),
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-        "name": os.environ["SIGNOFF_CORNER"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-    }
-
-
-# NGSPICE
-def run_ngspice(deck_path, minutes=30):
-    try:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice timed out after {minutes} minutes on {deck_path}")
-    log = done.stdout + done.stderr
-    deck_path.with_suffix(".log").write_text(log)
-    bad = [line for line in log.split("\n")
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small", line)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {deck_path.name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
-    return log
-
-
-def tie(name, node, level, supply):
-    return f"R{name} {node} {supply if level else '0'} 1k"
-
-
-def pwl(name, node_source, node, times, levels, vdd, resistance):
-    """A PWL source with EDGE-wide ramps, behind a series resistance."""
-    points = [(0.0, levels[0])]
-    for time, level in zip(times, levels):
-        if level != points[-1][1]:
-            start = max(time - EDGE / 2, points[-1][0] + 1e-15)
-            points += [(start, points[-1][1]), (start + EDGE, level)]
-    text = " ".join(f"{t * 1e12:.3f}p {v * vdd:.4f}" for t, v in points)
-    return [f"V{name} {node_source} 0 PWL({text})", f"R{name} {node_source} {node} {resistance}"]
-
-
-def bit_source(name, node, bits, t0, vdd, resistance, complement=False):
-    levels = [1 - b if complement else b for b in bits]
-    times = [t0 + k * UI for k in range(len(bits))]
-    return pwl(name, f"{node}_src", node, times, levels, vdd, resistance)
 
 
 # STREAMS
@@ -264,65 +190,6 @@ def calibrate(corner):
     return codes
 
 
-# DELAY TABLE
-def delay_table_deck(corner, codes, result_file, max_step=MAX_STEP):
-    """Clock pre-amplifier output to the lane's SAFF clock pin, through the spine and the delay line, at some codes.
-
-    The spine carries its real loads: the lane's delay line with both samplers and the divider on tap LANE_TAP,
-    and the first stage of a delay line on every other tap.
-    """
-    vdd = corner["vdd"]
-    taps = " ".join(f"tap{k}" for k in range(16))
-    first_edge = POWER_UP + 150e-12
-    lines = [f"* clock path delay at {corner['name']}",
-             f".include {corner['header']}", f".include {corner['netlist']}",
-             f"Vdd vdd 0 PWL(0 0 {POWER_UP * 1e12:.0f}p {{vdd}})",
-             f"Vin in_src 0 PULSE(0 {vdd} {(first_edge - EDGE / 2) * 1e12:.1f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
-             f"{(CLOCK_PERIOD / 2 - EDGE) * 1e12:.3f}p {CLOCK_PERIOD * 1e12:.3f}p)",
-             "Rin in_src in 100",
-             f"Xspine in {taps} vdd 0 clock_spine",
-             *[f"Xspine_load{tap} tap{tap} spine_load{tap} vdd 0 rx_delay_line_input" for tap in range(16) if tap != LANE_TAP],
-             *[f"Vcode{bit} code{bit}_src 0 PWL(0 0 {POWER_UP * 1e12:.0f}p 0)" for bit in range(6)],
-             *[f"Rcode{bit} code{bit}_src code{bit} 1k" for bit in range(6)],
-             f"Xdelay tap{LANE_TAP} " + " ".join(f"code{bit}" for bit in range(6)) + " ck ckb vdd 0 rx_delay_line",
-             "Xeven pd pn ck e eb vdd 0 rx_saff", "Xodd pd pn ckb o ob vdd 0 rx_saff",
-             "Rpd pd 0 1k", "Rpn pn vdd 1k", "Rrst rst 0 1k",
-             "Xdivider ck ckb rst c3 c3b c15 c15b vdd 0 rx_divider",
-             SOLVER_OPTIONS,
-             ".control"]
-    before = (first_edge - 5e-12) * 1e12
-    half = (first_edge + CLOCK_PERIOD / 2 - 5e-12) * 1e12
-    for code in codes:
-        level = lambda bit: vdd if code >> bit & 1 else 0  # noqa: E731
-        lines += [f"alter vcode{bit} pwl = [ 0 {level(bit)} {POWER_UP * 1e12:.0f}p {level(bit)} ]" for bit in range(6)]
-        # first edges after power-up, since the path can be longer than a clock period; ck and ckb averaged
-        lines += [f"tran 1p {(first_edge + 3 * CLOCK_PERIOD) * 1e12:.0f}p 0 {max_step * 1e12:.1f}p uic",
-                  f"meas tran rise{code} trig v(in) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} rise=1 td={before:.1f}p",
-                  f"meas tran fall{code} trig v(in) val={vdd / 2} fall=1 targ v(ck) val={vdd / 2} fall=1 td={half:.1f}p",
-                  f"meas tran idle{code} find v(ck) at={before:.1f}p",
-                  f"echo {code} $&rise{code} $&fall{code} $&idle{code} >> {result_file}"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def measure_delays(corner, codes, name, max_step=MAX_STEP, minutes=15):
-    folder = corner["folder"]
-    result = folder / f"{name}.txt"
-    result.unlink(missing_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(delay_table_deck(corner, codes, result.name, max_step))
-    run_ngspice(deck, minutes=minutes)
-    try:
-        rows = np.loadtxt(result, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"the clock path table is unreadable ({error}); see {deck.with_suffix('.log')}")
-    if rows.shape != (len(codes), 4) or not np.all(np.isfinite(rows)) or np.any(rows[:, 1:3] <= 0):
-        raise BenchError(f"the clock path table has {rows.shape[0]} of {len(codes)} good codes; see {deck.with_suffix('.log')}")
-    if np.any(rows[:, 3] > corner["vdd"] / 2):
-        raise BenchError("ck idles high after power-up, so its first rising edge is not the input's")
-    return {int(row[0]): float(row[1:3].mean()) for row in rows}
-
-
 def eye_miss(delay):
     """How far an edge that long after the pre-amplifier's edges falls from the middle of the data eye."""
     return abs(delay % UI - UI / 2)
@@ -468,18 +335,6 @@ def run_lane(corner):
         "delay_code_miss_ps": miss * 1e12, "hyst_code": codes["hyst"], "slew_code": codes["slew"],
         "clock_path_min_ps": delays[0] * 1e12, "clock_path_max_ps": delays[63] * 1e12,
     }
-
-
-def run_bench(name, figures_of):
-    """Run a command bench at signoff's corner and print its figures; a failed simulation exits non-zero."""
-    try:
-        figures = figures_of(corner_from_environment())
-    except (BenchError, measure.MeasureError) as error:
-        print(f"{name} bench failed: {error}", file=sys.stderr)
-        return 1
-    for figure, value in figures.items():
-        print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
-    return 0
 
 
 def main():

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import lane  # noqa: E402
+import spice  # noqa: E402
 
 UI = lane.UI
 
@@ -117,7 +118,7 @@ def test_corner_needs_signoff_environment(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(lane.BenchError):
-        lane.corner_from_environment()
+        spice.corner_from_environment()
 
 
 # DELAY LINE FIGURES
@@ -153,12 +154,12 @@ def test_delay_figures_need_every_code():
 
 # BENCH ENTRY
 def test_run_bench_prints_figures_and_fails_on_a_bench_error(monkeypatch, capsys):
-    monkeypatch.setattr(lane, "corner_from_environment", lambda: {"name": "typical"})
-    assert lane.run_bench("lane", lambda corner: {"errors": 0, "energy_pj": 0.5}) == 0
+    monkeypatch.setattr(spice, "corner_from_environment", lambda: {"name": "typical"})
+    assert spice.run_bench("lane", lambda corner: {"errors": 0, "energy_pj": 0.5}) == 0
     assert capsys.readouterr().out.split("\n")[:2] == ["errors = 0", "energy_pj = 0.5"]
 
     def broken(corner):
         raise lane.BenchError("ngspice failed")
 
-    assert lane.run_bench("lane", broken) == 1
+    assert spice.run_bench("lane", broken) == 1
     assert "lane bench failed: ngspice failed" in capsys.readouterr().err

@@ -1,0 +1,63 @@
+import numpy as np
+
+from spice import CLOCK_PERIOD, EDGE, MAX_STEP, POWER_UP, SOLVER_OPTIONS, BenchError, run_ngspice
+
+LANE_TAP = 15  # the data lane sits at the far end of the spine
+
+
+def delay_table_deck(corner, codes, result_file, max_step=MAX_STEP):
+    """Clock pre-amplifier output to the lane's SAFF clock pin, through the spine and the delay line, at some codes.
+
+    The spine carries its real loads: the lane's delay line with both samplers and the divider on tap LANE_TAP,
+    and the first stage of a delay line on every other tap.
+    """
+    vdd = corner["vdd"]
+    taps = " ".join(f"tap{k}" for k in range(16))
+    first_edge = POWER_UP + 150e-12
+    lines = [f"* clock path delay at {corner['name']}",
+             f".include {corner['header']}", f".include {corner['netlist']}",
+             f"Vdd vdd 0 PWL(0 0 {POWER_UP * 1e12:.0f}p {{vdd}})",
+             f"Vin in_src 0 PULSE(0 {vdd} {(first_edge - EDGE / 2) * 1e12:.1f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
+             f"{(CLOCK_PERIOD / 2 - EDGE) * 1e12:.3f}p {CLOCK_PERIOD * 1e12:.3f}p)",
+             "Rin in_src in 100",
+             f"Xspine in {taps} vdd 0 clock_spine",
+             *[f"Xspine_load{tap} tap{tap} spine_load{tap} vdd 0 rx_delay_line_input" for tap in range(16) if tap != LANE_TAP],
+             *[f"Vcode{bit} code{bit}_src 0 PWL(0 0 {POWER_UP * 1e12:.0f}p 0)" for bit in range(6)],
+             *[f"Rcode{bit} code{bit}_src code{bit} 1k" for bit in range(6)],
+             f"Xdelay tap{LANE_TAP} " + " ".join(f"code{bit}" for bit in range(6)) + " ck ckb vdd 0 rx_delay_line",
+             "Xeven pd pn ck e eb vdd 0 rx_saff", "Xodd pd pn ckb o ob vdd 0 rx_saff",
+             "Rpd pd 0 1k", "Rpn pn vdd 1k", "Rrst rst 0 1k",
+             "Xdivider ck ckb rst c3 c3b c15 c15b vdd 0 rx_divider",
+             SOLVER_OPTIONS,
+             ".control"]
+    before = (first_edge - 5e-12) * 1e12
+    half = (first_edge + CLOCK_PERIOD / 2 - 5e-12) * 1e12
+    for code in codes:
+        level = lambda bit: vdd if code >> bit & 1 else 0  # noqa: E731
+        lines += [f"alter vcode{bit} pwl = [ 0 {level(bit)} {POWER_UP * 1e12:.0f}p {level(bit)} ]" for bit in range(6)]
+        # first edges after power-up, since the path can be longer than a clock period; ck and ckb averaged
+        lines += [f"tran 1p {(first_edge + 3 * CLOCK_PERIOD) * 1e12:.0f}p 0 {max_step * 1e12:.1f}p uic",
+                  f"meas tran rise{code} trig v(in) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} rise=1 td={before:.1f}p",
+                  f"meas tran fall{code} trig v(in) val={vdd / 2} fall=1 targ v(ck) val={vdd / 2} fall=1 td={half:.1f}p",
+                  f"meas tran idle{code} find v(ck) at={before:.1f}p",
+                  f"echo {code} $&rise{code} $&fall{code} $&idle{code} >> {result_file}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_delays(corner, codes, name, max_step=MAX_STEP, minutes=15):
+    folder = corner["folder"]
+    result = folder / f"{name}.txt"
+    result.unlink(missing_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(delay_table_deck(corner, codes, result.name, max_step))
+    run_ngspice(deck, minutes=minutes)
+    try:
+        rows = np.loadtxt(result, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"the clock path table is unreadable ({error}); see {deck.with_suffix('.log')}")
+    if rows.shape != (len(codes), 4) or not np.all(np.isfinite(rows)) or np.any(rows[:, 1:3] <= 0):
+        raise BenchError(f"the clock path table has {rows.shape[0]} of {len(codes)} good codes; see {deck.with_suffix('.log')}")
+    if np.any(rows[:, 3] > corner["vdd"] / 2):
+        raise BenchError("ck idles high after power-up, so its first rising edge is not the input's")
+    return {int(row[0]): float(row[1:3].mean()) for row in rows}

@@ -1,0 +1,89 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+BIT_RATE = 12e9
+UI = 1 / BIT_RATE
+CLOCK_PERIOD = 2 * UI
+WORD_PERIOD = 8 * UI
+EDGE = 20e-12
+# A 1 Tohm shunt on every node lets the operating point of the latches converge; it draws under 1 pA a node.
+# KLU and a 2 ps step limit halve the lane's CPU time against the default solver at 1 ps.
+SOLVER_OPTIONS = ".options rshunt=1e12 klu"
+MAX_STEP = 2e-12
+# Decks start from power-up rather than an operating point, which gmin and source stepping do not find with
+# this many latches.
+POWER_UP = 100e-12
+
+
+class BenchError(Exception):
+    pass
+
+
+# CORNER
+def corner_from_environment():
+    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"run through signoff: {', '.join(missing)} not set")
+    return {
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+    }
+
+
+# NGSPICE
+def run_ngspice(deck_path, minutes=30):
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice timed out after {minutes} minutes on {deck_path}")
+    log = done.stdout + done.stderr
+    deck_path.with_suffix(".log").write_text(log)
+    bad = [line for line in log.split("\n")
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small", line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck_path.name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
+    return log
+
+
+def tie(name, node, level, supply):
+    return f"R{name} {node} {supply if level else '0'} 1k"
+
+
+def pwl(name, node_source, node, times, levels, vdd, resistance):
+    """A PWL source with EDGE-wide ramps, behind a series resistance."""
+    points = [(0.0, levels[0])]
+    for time, level in zip(times, levels):
+        if level != points[-1][1]:
+            start = max(time - EDGE / 2, points[-1][0] + 1e-15)
+            points += [(start, points[-1][1]), (start + EDGE, level)]
+    text = " ".join(f"{t * 1e12:.3f}p {v * vdd:.4f}" for t, v in points)
+    return [f"V{name} {node_source} 0 PWL({text})", f"R{name} {node_source} {node} {resistance}"]
+
+
+def bit_source(name, node, bits, t0, vdd, resistance, complement=False):
+    levels = [1 - b if complement else b for b in bits]
+    times = [t0 + k * UI for k in range(len(bits))]
+    return pwl(name, f"{node}_src", node, times, levels, vdd, resistance)
+
+
+def run_bench(name, figures_of):
+    """Run a command bench at signoff's corner and print its figures; a failed simulation exits non-zero."""
+    try:
+        figures = figures_of(corner_from_environment())
+    except (BenchError, measure.MeasureError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
+    return 0
