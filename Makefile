@@ -3,7 +3,7 @@ BASE_PYTHON ?= python3
 CONFIG := signoff/pawpulselane.toml
 CORNER ?= typical
 
-.PHONY: venv check test signoff lane pulse tables channel budget scan wireload2x datasheet clean
+.PHONY: venv check test signoff lane pulse tables channel rtl-lint rtl-synth budget scan wireload2x datasheet clean
 
 venv: .venv/.installed
 
@@ -35,6 +35,19 @@ tables:
 
 channel: venv
 	$(PYTHON) channel/ladder.py
+
+# LOGIC
+RTL := $(wildcard rtl/*.sv)
+
+rtl-lint:
+	mkdir -p build
+	iverilog -g2012 -o build/slice_logic.vvp -s slice_logic $(RTL)
+	verilator --lint-only -Wall --top-module slice_logic $(RTL)
+
+rtl-synth:
+	mkdir -p build
+	yosys -q -l build/slice_logic_synth.log -p "read_slang $(RTL); synth -top slice_logic; tee -o build/slice_logic_stat.txt stat"
+	grep -E "cells|DFF" build/slice_logic_stat.txt
 
 # NOT BUILT YET
 budget scan wireload2x datasheet:
