@@ -12,20 +12,32 @@ module rx_gearbox (
     output logic [15:0] aligned
 );
 
-    // RECEIVE CLOCK DOMAIN
+    logic        clk_rst_n;
     logic        rx_rst_n;
+
+    // RESETS
+    synchronizer #(.WIDTH(1), .RESET_VALUE(1'b0)) clk_reset (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .d     (1'b1),
+        .q     (clk_rst_n)
+    );
+
+    // The receive clock may be stopped while rst_n is low, so its reset is asserted from the word
+    // clock's, which always runs, and released on rx_clk15.
+    synchronizer #(.WIDTH(1), .RESET_VALUE(1'b0)) rx_reset (
+        .clk   (rx_clk15),
+        .rst_n (clk_rst_n),
+        .d     (1'b1),
+        .q     (rx_rst_n)
+    );
+
+    // RECEIVE CLOCK DOMAIN
     logic        second;
     logic [7:0]  low_byte;
     logic [1:0]  write_count;
     logic [1:0]  write_gray;
     logic [15:0] entries [4];
-
-    synchronizer #(.WIDTH(1), .RESET_VALUE(1'b0)) rx_reset (
-        .clk   (rx_clk15),
-        .rst_n (rst_n),
-        .d     (1'b1),
-        .q     (rx_rst_n)
-    );
 
     always_ff @(posedge rx_clk15 or negedge rx_rst_n) begin
         if (!rx_rst_n) begin
@@ -48,7 +60,6 @@ module rx_gearbox (
     end
 
     // WORD CLOCK DOMAIN
-    logic        clk_rst_n;
     logic [1:0]  write_gray_sync;
     logic [1:0]  write_gray_last;
     logic [1:0]  write_seen;
@@ -58,12 +69,6 @@ module rx_gearbox (
     logic [15:0] slipped;
     logic [15:0] history [3];
 
-    synchronizer #(.WIDTH(1), .RESET_VALUE(1'b0)) clk_reset (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .d     (1'b1),
-        .q     (clk_rst_n)
-    );
 
     synchronizer #(.WIDTH(2), .RESET_VALUE(2'b00)) pointer_sync (
         .clk   (clk),

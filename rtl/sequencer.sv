@@ -84,6 +84,7 @@ module sequencer #(
     logic [16:0] limit;
     logic [31:0] since_retrain;
     logic        entered;          // first cycle of a state
+    logic        launch;
     logic        realigned;
     logic [LANES-1:0] check_errors;
 
@@ -110,13 +111,16 @@ module sequencer #(
     assign count_enable  = state == S_READY;
     assign ready         = state == S_READY && (lane_enable & lane_failed) == '0 && !clock_failed;
 
-    assign calibration_start = entered && state == S_CALIBRATE;
-    assign deskew_full       = entered && (state == S_DESKEW || state == S_FULL_DESKEW);
-    assign deskew_retrain    = entered && (state == S_RECENTRE || state == S_RETRAIN_DESKEW);
-    assign slew_start        = entered && state == S_SLEW;
-    assign hysteresis_start  = entered && (state == S_HYSTERESIS || state == S_RETRAIN_HYST);
-    assign alignment_start   = entered && state == S_ALIGN;
-    assign scan_start        = entered && state == S_SCAN;
+    // Engines start in the second cycle of their step, so that they see the lanes and failures
+    // set on entry.
+    assign launch            = timer == 17'd1;
+    assign calibration_start = launch && state == S_CALIBRATE;
+    assign deskew_full       = launch && (state == S_DESKEW || state == S_FULL_DESKEW);
+    assign deskew_retrain    = launch && (state == S_RECENTRE || state == S_RETRAIN_DESKEW);
+    assign slew_start        = launch && state == S_SLEW;
+    assign hysteresis_start  = launch && (state == S_HYSTERESIS || state == S_RETRAIN_HYST);
+    assign alignment_start   = launch && state == S_ALIGN;
+    assign scan_start        = launch && state == S_SCAN;
     assign check_restart     = entered && state == S_CHECK;
     assign rx_restart        = state == S_CLOCK && timer == 17'(CLOCK_WAIT - 1);
 
