@@ -13,18 +13,6 @@ module prbs_checker (
     output logic [31:0] error_count
 );
 
-    function automatic logic [15:0] next_word(input logic [15:0] previous, input logic polynomial);
-        logic [31:0] stream;
-        stream = {16'h0000, previous};
-        for (int i = 16; i < 32; i++) begin
-            if (polynomial)
-                stream[i] = stream[i-15] ^ stream[i-14];
-            else
-                stream[i] = stream[i-7] ^ stream[i-6];
-        end
-        return stream[31:16];
-    endfunction
-
     logic [15:0] state;
     logic [15:0] predicted;
     logic [15:0] expected;
@@ -34,13 +22,14 @@ module prbs_checker (
     logic [32:0] sum;
 
     // PREDICTION
-    always_comb begin
-        predicted = next_word(state, poly);
-        expected = use_reference ? reference : predicted;
-        mismatches = '0;
-        for (int i = 0; i < 16; i++)
-            mismatches = mismatches + {4'b0000, data[i] ^ expected[i]};
-    end
+    prbs_step step (
+        .previous (state),
+        .poly     (poly),
+        .next     (predicted)
+    );
+
+    assign expected   = use_reference ? reference : predicted;
+    assign mismatches = 5'($countones(data ^ expected));
 
     // A state whose last 7 (or 15) bits are zero predicts zeros for ever, so every word it checks
     // is charged with at least one error and a lane stuck at 0 never looks error-free.

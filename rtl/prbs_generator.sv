@@ -11,25 +11,19 @@ module prbs_generator (
     // run of six 0s and a 1, and PRBS15 as fourteen 0s and a 1.
     localparam logic [15:0] SEED = 16'hFFFF;
 
-    function automatic logic [15:0] next_word(input logic [15:0] previous, input logic polynomial);
-        logic [31:0] stream;
-        stream = {16'h0000, previous};
-        for (int i = 16; i < 32; i++) begin
-            if (polynomial)
-                stream[i] = stream[i-15] ^ stream[i-14];
-            else
-                stream[i] = stream[i-7] ^ stream[i-6];
-        end
-        return stream[31:16];
-    endfunction
+    logic [15:0] next;
+
+    prbs_step step (
+        .previous (restart ? SEED : word),
+        .poly     (poly),
+        .next     (next)
+    );
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             word <= SEED;
-        else if (restart)
-            word <= next_word(SEED, poly);
         else
-            word <= next_word(word, poly);
+            word <= next;
     end
 
 endmodule

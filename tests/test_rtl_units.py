@@ -11,8 +11,8 @@ BENCHES = os.path.join(ROOT, "benches")
 BUILD = os.path.join(ROOT, "build", "rtl_units")
 
 UNITS = {
-    "prbs_generator": ("test_prbs_generator", ["prbs_generator.sv"], {}),
-    "prbs_checker": ("test_prbs_checker", ["prbs_checker.sv"], {}),
+    "prbs_generator": ("test_prbs_generator", ["prbs_step.sv", "prbs_generator.sv"], {}),
+    "prbs_checker": ("test_prbs_checker", ["prbs_step.sv", "prbs_checker.sv"], {}),
     "tx_gearbox": ("test_tx_gearbox", ["tx_gearbox.sv"], {}),
     "rx_gearbox": ("test_rx_gearbox", ["synchronizer.sv", "rx_gearbox.sv"], {}),
     "offset_calibration": (
