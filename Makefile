@@ -3,7 +3,7 @@ BASE_PYTHON ?= python3
 CONFIG := signoff/pawpulselane.toml
 CORNER ?= typical
 
-.PHONY: venv check test signoff lane pulse tables channel rtl-lint rtl-synth budget scan wireload2x datasheet clean
+.PHONY: venv check test signoff lane pulse tables channel rtl-lint rtl-synth rtl-loopback budget scan wireload2x datasheet clean
 
 venv: .venv/.installed
 
@@ -48,6 +48,10 @@ rtl-synth:
 	mkdir -p build
 	yosys -q -l build/slice_logic_synth.log -p "read_slang $(RTL); synth -top slice_logic; tee -o build/slice_logic_stat.txt stat"
 	grep -E "cells|DFF" build/slice_logic_stat.txt
+
+# slice_logic closed on an ideal loopback: bring-up, failures, retraining and the margin scan
+rtl-loopback: venv
+	$(PYTHON) tb/unit/run_loopback.py $(TESTS)
 
 # NOT BUILT YET
 budget scan wireload2x datasheet:

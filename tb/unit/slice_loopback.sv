@@ -5,9 +5,6 @@ module slice_loopback;
 
     localparam int     LANES     = 16;
     localparam longint HALF_FS   = 333_333;
-    localparam int     STEPS_UI  = 24;       // delay codes a UI
-    localparam int     EYE_LOW   = 5;        // error-free sampling phases within a UI, in code steps
-    localparam int     EYE_HIGH  = 19;
 
     logic clk = 1'b0;
     logic tx_clk15 = 1'b0;
@@ -52,15 +49,19 @@ module slice_loopback;
     int latency_bits [LANES];
     int stuck [LANES];
     int clock_phase_fs [LANES];
+    int steps_ui [LANES];                    // delay codes a UI
+    int inject [LANES];                      // bit errors still to be injected
 
     initial begin
         for (int lane = 0; lane < 17; lane++)
             flip_code[lane] = 10 + lane;
         for (int lane = 0; lane < LANES; lane++) begin
-            skew_steps[lane]     = (lane * 7) % STEPS_UI;
+            skew_steps[lane]     = (lane * 7) % 24;
             latency_bits[lane]   = 20 + (lane * 5) % 16;
             stuck[lane]          = -1;
             clock_phase_fs[lane] = (lane * 41_667) % 666_666 + 1000;
+            steps_ui[lane]       = 24;
+            inject[lane]         = 0;
         end
     end
 
@@ -86,12 +87,17 @@ module slice_loopback;
             for (int i = 0; i < 8; i++)
                 bits[7 - i] = tx_idle[lane] ? 1'b0 : tx_data[8*lane + i];
             sent[lane] = {sent[lane][247:0], bits};
-            phase = int'(delay[6*lane +: 6]) + (half[lane] ? STEPS_UI / 2 : 0) + skew_steps[lane];
-            shift = latency_bits[lane] - phase / STEPS_UI;
+            // error-free over the middle 15 of every 24 phases of a UI
+            phase = int'(delay[6*lane +: 6]) + (half[lane] ? steps_ui[lane] / 2 : 0) + skew_steps[lane];
+            shift = latency_bits[lane] - phase / steps_ui[lane];
             for (int i = 0; i < 8; i++)
                 bits[i] = sent[lane][shift + 7 - i];
-            if ((phase % STEPS_UI) < EYE_LOW || (phase % STEPS_UI) > EYE_HIGH)
+            if (24 * (phase % steps_ui[lane]) < 5 * steps_ui[lane] || 24 * (phase % steps_ui[lane]) > 19 * steps_ui[lane])
                 bits = bits ^ noise[7:0] ^ noise[15:8];
+            if (inject[lane] > 0) begin
+                bits[3] = !bits[3];
+                inject[lane] = inject[lane] - 1;
+            end
             if (stuck[lane] >= 0)
                 bits = {8{stuck[lane][0]}};
             received[lane] = bits;

@@ -56,6 +56,14 @@ async def bring_up(dut, apb, limit_cycles):
 
 
 async def reset(dut):
+    for lane in range(17):
+        dut.flip_code[lane].value = 10 + lane
+    for lane in range(LANES):
+        dut.skew_steps[lane].value = (lane * 7) % 24
+        dut.latency_bits[lane].value = 20 + (lane * 5) % 16
+        dut.stuck[lane].value = -1
+        dut.steps_ui[lane].value = 24
+        dut.inject[lane].value = 0
     dut.rst_n.value = 0
     await ClockCycles(dut.clk, 4)
     await ReadOnly()
@@ -88,3 +96,97 @@ async def bring_up_reaches_ready_with_clean_lanes(dut):
     counts = [await apb.read(0x200 + 4 * lane) for lane in range(LANES)]
     assert counts == [0] * LANES, f"errors {counts}"
 
+
+
+async def read_codes(apb):
+    codes = []
+    for lane in range(17):
+        code = await apb.read(0x100 + 4 * lane)
+        codes.append({"trim": code & 31, "hyst": (code >> 8) & 3, "delay": (code >> 16) & 63,
+                      "half": (code >> 24) & 1, "slew": (code >> 28) & 3})
+    return codes
+
+
+@cocotb.test()
+async def failed_lanes_are_flagged_and_the_others_go_on(dut):
+    apb = Apb(dut)
+    await reset(dut)
+    dut.stuck[6].value = 0
+    dut.flip_code[9].value = 32      # never flips
+    dut.steps_ui[5].value = 80       # no run clear of both ends without half
+    dut.skew_steps[5].value = 50
+    status = await bring_up(dut, apb, 20000)
+    lanes = await apb.read(0x00C)
+    calibration = await apb.read(0x010)
+    training = await apb.read(0x014)
+    codes = await read_codes(apb)
+    assert status & 0x1F == READY_STATE and not status & 0x100
+    assert calibration == 1 << 9, f"calibration fail 0x{calibration:05x}"
+    assert training & 0xFFFF == 1 << 6, f"deskew fail 0x{training:08x}"
+    assert lanes >> 16 == (1 << 6) | (1 << 9), f"lane status 0x{lanes:08x}"
+    assert lanes & 0xFFFF == 0xFFFF & ~((1 << 6) | (1 << 9))
+    assert codes[5]["half"] == 1 and 25 <= codes[5]["delay"] <= 35, codes[5]
+    await apb.write(0x000, 0x18)
+    await ClockCycles(dut.clk, 300)
+    counts = [await apb.read(0x200 + 4 * lane) for lane in range(LANES)]
+    assert all(counts[lane] == 0 for lane in range(LANES) if lane not in (6, 9)), counts
+
+
+@cocotb.test()
+async def injected_errors_are_counted_exactly_and_prbs15_checks_clean(dut):
+    apb = Apb(dut)
+    await reset(dut)
+    await bring_up(dut, apb, 20000)
+    await apb.write(0x000, 0x18)
+    dut.inject[2].value = 5
+    dut.inject[11].value = 1
+    await ClockCycles(dut.clk, 200)
+    counts = [await apb.read(0x200 + 4 * lane) for lane in range(LANES)]
+    assert counts == [5 if lane == 2 else 1 if lane == 11 else 0 for lane in range(LANES)], f"{counts}"
+    await apb.write(0x204 + 4, 0)     # clears lane 2 alone
+    assert await apb.read(0x208) == 0 and await apb.read(0x22C) == 1
+
+    await apb.write(0x000, 0x14)      # PRBS15
+    await ClockCycles(dut.clk, 400)
+    status = await apb.read(0x008)
+    assert status & 0x1F == READY_STATE and status & 0x100 and status & (1 << 22), f"status 0x{status:08x}"
+    await apb.write(0x000, 0x1C)
+    await ClockCycles(dut.clk, 300)
+    counts = [await apb.read(0x200 + 4 * lane) for lane in range(LANES)]
+    assert counts == [0] * LANES, counts
+
+
+@cocotb.test()
+async def retrain_follows_drift_without_leaving_the_run(dut):
+    apb = Apb(dut)
+    await reset(dut)
+    await bring_up(dut, apb, 20000)
+    before = await read_codes(apb)
+    for lane in (0, 4, 12):
+        dut.skew_steps[lane].value = int(dut.skew_steps[lane].value) + 3
+    await apb.write(0x000, 0x12)
+    await ClockCycles(dut.clk, 400)
+    for _ in range(60):
+        status = await apb.read(0x008)
+        if status & 0x1F == READY_STATE:
+            break
+        await ClockCycles(dut.clk, 200)
+    after = await read_codes(apb)
+    for name, address in (("lanes", 0x00C), ("calibration", 0x010), ("deskew, hysteresis", 0x014), ("alignment, check", 0x018)):
+        dut._log.info("%s 0x%08x", name, await apb.read(address))
+    for lane in range(LANES):
+        dut._log.info("lane %d before %s after %s", lane, before[lane], after[lane])
+    assert status & 0x100, f"status 0x{status:08x}"
+    # lanes 0 and 12 walk to the centre of the moved run; lane 4's run now holds code 0 (skew 7,
+    # error-free codes 0 to 12), so it is deskewed again and takes the next run, 22 to 36
+    for lane in range(LANES):
+        if lane == 4:
+            expected = 29
+        else:
+            expected = before[lane]["delay"] - (3 if lane in (0, 12) else 0)
+        assert after[lane]["delay"] == expected, (lane, before[lane], after[lane])
+        assert after[lane]["half"] == before[lane]["half"]
+    await apb.write(0x000, 0x18)
+    await ClockCycles(dut.clk, 300)
+    counts = [await apb.read(0x200 + 4 * lane) for lane in range(LANES)]
+    assert counts == [0] * LANES, counts
