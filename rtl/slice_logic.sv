@@ -28,7 +28,12 @@ module slice_logic (
 
     localparam int          LANES        = 16;
     localparam int          CLOCK_LANE   = 16;
-    localparam int          SETTLE       = 10;  // PATH_LATENCY plus 2
+    // Word cycles from a code register to the first checker flag that holds only words sampled
+    // with the new code: the code output register 1, the lane model's two 1.5 GHz steps 1, the
+    // byte taken on rx_clk15 0.5, the byte pair 1, the FIFO from write to its read register 3,
+    // and the checker flag 1, which is 7.5.
+    localparam int          PATH_LATENCY = 8;
+    localparam int          SETTLE       = PATH_LATENCY + 2;
     localparam logic [15:0] PREAMBLE     = 16'hFF00;  // eight 0s, then eight 1s
     localparam logic [15:0] CLOCK_WORD   = 16'hAAAA;  // 0101... with bit 0 first
     localparam logic [1:0]  MIDDLE_HYST  = 2'd2;

@@ -94,6 +94,9 @@ module slice_loopback;
                 bits[i] = sent[lane][shift + 7 - i];
             if (24 * (phase % steps_ui[lane]) < 5 * steps_ui[lane] || 24 * (phase % steps_ui[lane]) > 19 * steps_ui[lane])
                 bits = bits ^ noise[7:0] ^ noise[15:8];
+            // error-free only within 8 trim codes of the calibrated one
+            if (int'(trim[5*lane +: 5]) > flip_code[lane] + 8 || int'(trim[5*lane +: 5]) < flip_code[lane] - 8)
+                bits = bits ^ noise[11:4];
             if (inject[lane] > 0) begin
                 bits[3] = !bits[3];
                 inject[lane] = inject[lane] - 1;

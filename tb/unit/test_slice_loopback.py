@@ -190,3 +190,60 @@ async def retrain_follows_drift_without_leaving_the_run(dut):
     await ClockCycles(dut.clk, 300)
     counts = [await apb.read(0x200 + 4 * lane) for lane in range(LANES)]
     assert counts == [0] * LANES, counts
+
+
+async def watch_steps(dut, lane, record):
+    previous = None
+    while True:
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        codes = (int(dut.delay.value) >> (6 * lane)) & 63, (int(dut.trim.value) >> (5 * lane)) & 31
+        if previous is not None and (abs(codes[0] - previous[0]) > 1 or abs(codes[1] - previous[1]) > 1):
+            record.append((previous, codes))
+        previous = codes
+
+
+@cocotb.test()
+async def scan_keeps_the_run_around_the_trained_delay(dut):
+    apb = Apb(dut)
+    await reset(dut)
+    await bring_up(dut, apb, 20000)
+    codes = await read_codes(apb)
+    assert codes[3]["delay"] == 15
+
+    jumps = []
+    watcher = cocotb.start_soon(watch_steps(dut, 3, jumps))
+    await apb.write(0x024, 0x103)
+    cycles = 0
+    while True:
+        await ClockCycles(dut.clk, 1000)
+        cycles += 1000
+        scan = await apb.read(0x024)
+        if scan & (1 << 17):
+            break
+        assert cycles < 80000, "scan did not finish"
+    watcher.cancel()
+    assert not jumps, f"codes moved by more than one step: {jumps[:4]}"
+    assert cycles <= 75000
+
+    # lane 3: skew 21, error-free delay codes 8 to 22 around the trained 15, trim 13 +- 8
+    for row in range(32):
+        result = await apb.read(0x300 + 4 * row)
+        valid, high, low = (result >> 16) & 1, (result >> 8) & 63, result & 63
+        if 5 <= row <= 21:
+            assert (valid, low, high) == (1, 8, 22), f"trim {row}: 0x{result:08x}"
+        else:
+            assert valid == 0, f"trim {row}: 0x{result:08x}"
+
+    for _ in range(10):
+        status = await apb.read(0x008)
+        if status & 0x1F == READY_STATE:
+            break
+        await ClockCycles(dut.clk, 100)
+    assert status & 0x100, f"status 0x{status:08x}"
+    after = await read_codes(apb)
+    assert after[3] == codes[3]
+    await apb.write(0x000, 0x18)
+    await ClockCycles(dut.clk, 300)
+    counts = [await apb.read(0x200 + 4 * lane) for lane in range(LANES)]
+    assert counts == [0] * LANES, counts
