@@ -15,6 +15,7 @@ UNITS = {
     "prbs_checker": ("test_prbs_checker", ["prbs_step.sv", "prbs_checker.sv"], {}),
     "tx_gearbox": ("test_tx_gearbox", ["tx_gearbox.sv"], {}),
     "rx_gearbox": ("test_rx_gearbox", ["synchronizer.sv", "rx_gearbox.sv"], {}),
+    "deskew": ("test_deskew", ["deskew.sv"], {}),
     "offset_calibration": (
         "test_offset_calibration",
         ["synchronizer.sv", "offset_calibration.sv"],

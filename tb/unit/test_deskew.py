@@ -1,0 +1,136 @@
+import cocotb
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
+
+from clocks import CLK_FS, reset, start_clock
+
+LANES = 16
+SETTLE = 10
+POINT = SETTLE + 16
+
+
+class Lanes:
+    """Error flags from each lane's delay code, seen a fixed number of word cycles later."""
+
+    def __init__(self, dut, clean, latency):
+        self.dut = dut
+        self.clean = clean          # lane -> (half -> set of error-free codes)
+        self.latency = latency
+        self.history = []
+        self.jumps = []
+        self.cycles = 0
+
+    async def run(self):
+        dut = self.dut
+        previous = None
+        while True:
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            delay = int(dut.delay.value)
+            half = int(dut.half.value)
+            codes = [(delay >> (6 * lane)) & 63 for lane in range(LANES)]
+            if previous is not None:
+                self.jumps += [lane for lane in range(LANES) if abs(codes[lane] - previous[lane]) > 1]
+            previous = codes
+            self.history.append([(codes[lane], (half >> lane) & 1) for lane in range(LANES)])
+            flags = 0
+            if len(self.history) > self.latency:
+                seen = self.history[-1 - self.latency]
+                for lane in range(LANES):
+                    code, lane_half = seen[lane]
+                    if code not in self.clean.get(lane, {}).get(lane_half, set()):
+                        flags |= 1 << lane
+            await Timer(1, unit="fs")
+            dut.word_error.value = flags
+            self.cycles += 1
+
+
+async def start(dut, lanes, mode="full", select=(1 << LANES) - 1):
+    if not lanes.history:
+        cocotb.start_soon(lanes.run())
+        await RisingEdge(dut.clk)
+    dut.lane_select.value = select
+    getattr(dut, "start_" + mode).value = 1
+    await RisingEdge(dut.clk)
+    getattr(dut, "start_" + mode).value = 0
+    begin = lanes.cycles
+    while True:
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        if int(dut.done.value):
+            break
+        await Timer(1, unit="fs")
+        assert lanes.cycles - begin < 5000, "deskew did not finish"
+    codes = [(int(dut.delay.value) >> (6 * lane)) & 63 for lane in range(LANES)]
+    halves = [(int(dut.half.value) >> lane) & 1 for lane in range(LANES)]
+    await Timer(1, unit="fs")
+    return codes, halves, lanes.cycles - begin
+
+
+async def prepare(dut):
+    start_clock(dut.clk, CLK_FS)
+    dut.start_full.value = 0
+    dut.start_retrain.value = 0
+    dut.lane_select.value = 0
+    dut.word_error.value = 0
+    await reset(dut.rst_n, dut.clk)
+
+
+def runs(*ranges):
+    return {code for low, high in ranges for code in range(low, high + 1)}
+
+
+@cocotb.test()
+@cocotb.parametrize(latency=[4, 8, 10, 11])
+async def errors_of_the_previous_code_are_never_charged(dut, latency):
+    # error-free codes 20 to 35, an even width, so that a run shortened at its start by one code
+    # moves the centre from 27 to 28
+    await prepare(dut)
+    lanes = Lanes(dut, {lane: {0: runs((20, 35))} for lane in range(LANES)}, latency)
+    codes, halves, cycles = await start(dut, lanes)
+    expected = 27 if latency <= SETTLE else 28
+    assert codes == [expected] * LANES, f"latency {latency}: {codes}"
+    assert not lanes.jumps
+    assert cycles <= 64 * POINT + 64 + 4, cycles
+
+
+@cocotb.test()
+async def widest_run_clear_of_both_ends_and_half(dut):
+    await prepare(dut)
+    clean = {
+        0: {0: runs((0, 30), (40, 50))},            # the wider run holds code 0
+        1: {0: runs((3, 10), (30, 63))},             # the wider run holds code 63
+        2: {0: runs((5, 12), (20, 33), (50, 60))},   # widest of three
+        3: {0: runs((0, 20), (44, 63)), 1: runs((12, 40))},   # only with half
+        4: {0: set(), 1: set()},                     # stuck lane
+    }
+    for lane in range(5, LANES):
+        clean[lane] = {0: runs((8, 22), (32, 46))}
+    lanes = Lanes(dut, clean, 8)
+    codes, halves, cycles = await start(dut, lanes)
+    assert codes[0] == 45 and halves[0] == 0
+    assert codes[1] == 6 and halves[1] == 0
+    assert codes[2] == 26 and halves[2] == 0
+    assert codes[3] == 26 and halves[3] == 1
+    assert int(dut.fail.value) == 1 << 4
+    assert codes[5:] == [15] * (LANES - 5)
+    assert not lanes.jumps
+    assert cycles <= 2 * 64 * POINT + 2 * 64 + 4, cycles
+
+
+@cocotb.test()
+async def retrain_walks_to_the_centre_of_the_run_it_is_in(dut):
+    await prepare(dut)
+    lanes = Lanes(dut, {lane: {0: runs((10, 25), (40, 55))} for lane in range(LANES)}, 8)
+    codes, _, _ = await start(dut, lanes)
+    assert codes == [17] * LANES
+
+    # drift: the runs move down by 4 codes on lanes 0 to 7 and up by 3 on the others; lane 15's
+    # run now reaches code 0, which stops it for a full deskew
+    moved = {lane: {0: runs((6, 21), (36, 51)) if lane < 8 else runs((13, 28), (43, 58))} for lane in range(LANES)}
+    moved[15] = {0: runs((0, 20), (40, 55))}
+    lanes.clean = moved
+    codes, _, cycles = await start(dut, lanes, "retrain")
+    assert codes[:8] == [13] * 8, codes
+    assert codes[8:15] == [20] * 7, codes
+    assert int(dut.range_end.value) == 1 << 15
+    assert not lanes.jumps
