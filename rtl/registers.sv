@@ -71,20 +71,34 @@ module registers #(
     logic [31:0] read_data;
     logic        mapped;
     logic        scan_finished;
+    logic [3:0]  page;
+    logic [7:0]  offset;
     logic [5:0]  index;
+    logic [4:0]  code_lane;
+    logic [3:0]  data_lane;
+    logic        word_aligned;
+    logic [12:0] scan_entry;
+    logic [31:0] scan_word;
 
     assign setup  = psel && !penable;
     assign write  = psel && penable && pwrite && !pslverr;
     assign pready = 1'b1;
-    assign index  = paddr[7:2];
+    assign page         = paddr[11:8];
+    assign offset       = paddr[7:0];
+    assign index        = paddr[7:2];
+    assign code_lane    = paddr[6:2];
+    assign data_lane    = paddr[5:2];
+    assign word_aligned = paddr[1:0] == 2'b00;
+    assign scan_entry   = scan_results[13*paddr[6:2] +: 13];
+    assign scan_word    = {15'd0, scan_entry[12], 2'b00, scan_entry[11:6], 2'b00, scan_entry[5:0]};
 
     // READ DECODE
     always_comb begin
         read_data = '0;
         mapped    = 1'b1;
-        case (paddr[11:8])
+        case (page)
             4'h0: begin
-                case (paddr[7:0])
+                case (offset)
                     8'h00: read_data = {27'd0, retrain_enable, 1'b0, prbs15, 2'b00};
                     8'h04: read_data = {16'd0, lane_enable};
                     8'h08: read_data = {engine_busy, 8'd0, poly, 1'b0, latency, clock_failed, timeout_state,
@@ -102,29 +116,27 @@ module registers #(
                 endcase
             end
             4'h1: begin
-                if (paddr[1:0] == 2'b00 && index <= 6'(LANES)) begin
-                    read_data[31]    = code_override[index[4:0]];
-                    read_data[29:28] = slew[2*index +: 2];
-                    read_data[9:8]   = hyst[2*index +: 2];
-                    read_data[4:0]   = trim[5*index +: 5];
-                    if (index < 6'(LANES)) begin
-                        read_data[24]    = half[index[3:0]];
-                        read_data[21:16] = delay[6*index +: 6];
-                    end
+                if (word_aligned && index <= 6'(LANES)) begin
+                    if (index < 6'(LANES))
+                        read_data = {code_override[code_lane], 1'b0, slew[2*code_lane +: 2], 3'd0,
+                                     half[data_lane], 2'b00, delay[6*data_lane +: 6], 6'd0,
+                                     hyst[2*code_lane +: 2], 3'd0, trim[5*code_lane +: 5]};
+                    else
+                        read_data = {code_override[code_lane], 1'b0, slew[2*code_lane +: 2], 18'd0,
+                                     hyst[2*code_lane +: 2], 3'd0, trim[5*code_lane +: 5]};
                 end else begin
                     mapped = 1'b0;
                 end
             end
             4'h2: begin
-                if (paddr[1:0] == 2'b00 && index < 6'(LANES))
-                    read_data = error_count[32*index +: 32];
+                if (word_aligned && index < 6'(LANES))
+                    read_data = error_count[32*data_lane +: 32];
                 else
                     mapped = 1'b0;
             end
             4'h3: begin
-                if (paddr[1:0] == 2'b00 && index < 6'd32)
-                    read_data = {15'd0, scan_results[13*index + 12], 2'b00,
-                                 scan_results[13*index + 6 +: 6], 2'b00, scan_results[13*index +: 6]};
+                if (word_aligned && index < 6'd32)
+                    read_data = scan_word;
                 else
                     mapped = 1'b0;
             end
@@ -174,9 +186,9 @@ module registers #(
                 scan_finished <= 1'b1;
 
             if (write) begin
-                case (paddr[11:8])
+                case (page)
                     4'h0: begin
-                        case (paddr[7:0])
+                        case (offset)
                             8'h00: begin
                                 start           <= pwdata[0];
                                 retrain_request <= pwdata[1];
@@ -197,16 +209,16 @@ module registers #(
                         endcase
                     end
                     4'h1: begin
-                        code_override[index[4:0]]            <= pwdata[31];
-                        override_slew[2*index +: 2] <= pwdata[29:28];
-                        override_hyst[2*index +: 2] <= pwdata[9:8];
-                        override_trim[5*index +: 5] <= pwdata[4:0];
+                        code_override[code_lane]            <= pwdata[31];
+                        override_slew[2*code_lane +: 2] <= pwdata[29:28];
+                        override_hyst[2*code_lane +: 2] <= pwdata[9:8];
+                        override_trim[5*code_lane +: 5] <= pwdata[4:0];
                         if (index < 6'(LANES)) begin
-                            override_half[index[3:0]]         <= pwdata[24];
-                            override_delay[6*index +: 6] <= pwdata[21:16];
+                            override_half[data_lane]         <= pwdata[24];
+                            override_delay[6*data_lane +: 6] <= pwdata[21:16];
                         end
                     end
-                    4'h2: clear_errors[index[3:0]] <= 1'b1;
+                    4'h2: clear_errors[data_lane] <= 1'b1;
                     default: ;
                 endcase
             end

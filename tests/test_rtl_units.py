@@ -16,6 +16,7 @@ UNITS = {
     "tx_gearbox": ("test_tx_gearbox", ["tx_gearbox.sv"], {}),
     "rx_gearbox": ("test_rx_gearbox", ["synchronizer.sv", "rx_gearbox.sv"], {}),
     "deskew": ("test_deskew", ["deskew.sv"], {}),
+    "registers": ("test_registers", ["registers.sv"], {}),
     "offset_calibration": (
         "test_offset_calibration",
         ["synchronizer.sv", "offset_calibration.sv"],
