@@ -247,3 +247,25 @@ async def scan_keeps_the_run_around_the_trained_delay(dut):
     await ClockCycles(dut.clk, 300)
     counts = [await apb.read(0x200 + 4 * lane) for lane in range(LANES)]
     assert counts == [0] * LANES, counts
+
+
+@cocotb.test()
+async def step_lengths_of_the_bring_up(dut):
+    apb = Apb(dut)
+    await reset(dut)
+    await apb.write(0x000, 0x11)
+    lengths = {}
+    state, cycles, total = None, 0, 0
+    while state != READY_STATE:
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        now = int(dut.dut.state.value)
+        if now != state:
+            if state is not None:
+                lengths[state] = lengths.get(state, 0) + cycles
+            state, cycles = now, 0
+        cycles += 1
+        total += 1
+        assert total < 20000
+    dut._log.info("word cycles a step: %s, total %d", lengths, total)
+    assert lengths[1] + lengths[5] <= 7500
