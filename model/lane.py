@@ -1,0 +1,254 @@
+import numpy as np
+
+from .parameters import CURSORS, DELAY_CODES, HYSTERESIS_CODES, SLEW_CODES
+
+UI_PS = 1e12 / 12e9
+BITS = 8  # bits a lane a 1.5 GHz cycle
+DATA_LANES = 16
+CLOCK = 16  # index of the clock lane
+LANES = DATA_LANES + 1
+TRIM_CODES = 32
+OFFSET_SIGMA_MV = 12.0
+BASE_LATENCY_BITS = 16
+HISTORY = 64  # latched slots kept for sampling
+DELAY_TABLE_MV, DELAY_TABLE_PER_MV = 1000, 10  # pre-amplifier delay looked up in 0.1 mV steps
+CLOCK_LOCK_SLOTS = 24  # tracked clock-lane slots before the forwarded clock counts as running
+CONTROLS = {"trim": (LANES, TRIM_CODES), "hyst": (LANES, HYSTERESIS_CODES), "hyst_en": (LANES, 2),
+            "tx_idle": (LANES, 2), "tx_en": (LANES, 2), "slew": (LANES, SLEW_CODES),
+            "delay": (DATA_LANES, DELAY_CODES), "half": (DATA_LANES, 2)}
+NEAR_SLOTS = np.arange(-2, 2)
+DECISION_COLUMNS = np.arange(BITS + 1)
+DECISION_ROWS = np.arange(LANES)[:, None] * (BITS + 1)
+WINDOWS = np.arange(BITS)[:, None] + np.arange(CURSORS)[None, :]
+CONTROL_LIMITS = np.concatenate([np.full(size, limit) for size, limit in CONTROLS.values()])
+
+
+# PLAIN FUNCTIONS
+def offset_after_trim_mv(parameters, trim_code, offset_mv):
+    """Trip point of the latch without hysteresis; it falls as the trim code rises."""
+    return np.asarray(offset_mv) + parameters.trim_step_mv * (parameters.trim_mid_code - np.asarray(trim_code))
+
+
+def trip_points_mv(parameters, hyst_code, trim_code, offset_mv, hysteresis_scale=1.0, hysteresis=True):
+    """(up, down): the pad voltage that sets the latch, and the one that clears it."""
+    centre = offset_after_trim_mv(parameters, trim_code, offset_mv)
+    half_width = parameters.hysteresis_mv[np.asarray(hyst_code)] * hysteresis_scale * np.asarray(hysteresis, bool)
+    return centre + half_width, centre - half_width
+
+
+def sampling_phase_ps(parameters, delay_code, half):
+    """Clock edge at the SAFF after the data edge, when both pre-amplifiers switch with equal delay."""
+    return parameters.clock_path_ps[np.asarray(half), np.asarray(delay_code)] - parameters.data_path_ps
+
+
+def pulse_response(parameters, slew_code):
+    """Differential pulse at the RX pad of one rising transition, times from its peak."""
+    return parameters.pulse_shape_ps.copy(), parameters.pulse_shape_mv[slew_code] / 1000
+
+
+def preamp_delay_ps(parameters, overdrive_mv):
+    """Pulse peak to output edge: log-linear between the fitted points, rising below the smallest overdrive and
+    held above the largest, and never more than 1.5 UI past the fastest point."""
+    log_points = np.log(parameters.delay_overdrive_mv)
+    delays = parameters.delay_ps
+    log_overdrive = np.log(np.maximum(overdrive_mv, 0.01))
+    slope = (delays[1] - delays[0]) / (log_points[1] - log_points[0])
+    below = delays[0] + slope * (log_overdrive - log_points[0])
+    delay = np.where(log_overdrive < log_points[0], below, np.interp(log_overdrive, log_points, delays))
+    return np.minimum(delay, delays.min() + 1.5 * UI_PS)
+
+
+# SLICE
+class SliceModel:
+    """16 data lanes and the clock lane, bit by bit, one 1.5 GHz cycle a call."""
+
+    def __init__(self, parameters, seed=1):
+        self.parameters = parameters
+        setup = np.random.default_rng([seed, 0])
+        self._random = np.random.default_rng([seed, 1])
+
+        # knobs
+        self.offset_mv = setup.normal(0.0, OFFSET_SIGMA_MV, LANES)
+        self.offset_mv[0] = 0.0  # the transistor deck's own pre-amplifier, no offset drawn
+        self.hysteresis_scale = 1.0
+        self.rotation = np.zeros(DATA_LANES, dtype=int)
+        self.latch_state = setup.integers(0, 2, LANES)
+        self.stuck = np.full(DATA_LANES, -1)
+        self.clock_shift_ps = np.zeros(DATA_LANES)
+        self.errors_injected = np.zeros(DATA_LANES, dtype=int)
+        self._errors_pending = np.zeros(DATA_LANES, dtype=int)
+
+        # lane skew: lane k on spine tap 15 - k, so lane 0 sits on the deck's own tap
+        routing = setup.uniform(-parameters.routing_skew_ps, parameters.routing_skew_ps, DATA_LANES)
+        routing[0] = 0.0
+        self.lane_skew_ps = parameters.spine_tap_ps[15 - np.arange(DATA_LANES)] + routing
+
+        # histories; the last column of the latched ones is the slot before the newest TX slot
+        self._level = np.zeros(LANES)  # driver level of the newest TX slot
+        self._transitions = np.zeros((LANES, BITS + CURSORS - 1))
+        self._state = np.repeat(self.latch_state[:, None], HISTORY, axis=1)
+        self._edge_ps = np.zeros((LANES, HISTORY))
+        self._flip = np.zeros((LANES, HISTORY), dtype=bool)
+        self._clock_tracked = 0
+        self.clock_running = False
+
+        # fixed per parameter set
+        self._cursors_reversed = parameters.pulse_cursors_mv[:, ::-1]
+        self._crosstalk_reversed = parameters.crosstalk_cursors_mv[:, ::-1]
+        self._earliest_edge_ps = (parameters.pulse_latency_ps.min() + min(parameters.data_path_ps, 0.0)
+                                  + parameters.delay_ps.min() - 1.0)
+        self._nominal_delay = float(np.median(parameters.delay_ps))
+        self._lane_rows = np.arange(DATA_LANES)[:, None] * HISTORY
+        self._sample_columns = np.arange(BITS)[None, :] + HISTORY - BITS + 1 - BASE_LATENCY_BITS
+        self._data_path = np.concatenate([np.full(DATA_LANES, parameters.data_path_ps), [0.0]])
+        self._delay_table = preamp_delay_ps(parameters, (np.arange(DELAY_TABLE_MV * DELAY_TABLE_PER_MV) + 0.5)
+                                            / DELAY_TABLE_PER_MV)
+
+    @property
+    def corner(self):
+        return self.parameters.corner
+
+    def inject_errors(self, lane, count):
+        if not 0 <= lane < DATA_LANES or count < 0:
+            raise ValueError(f"inject_errors: lane {lane}, count {count}")
+        self._errors_pending[lane] += int(count)
+
+    # CONTROLS
+    def _controls(self, controls):
+        checked = {}
+        for name, (size, limit) in CONTROLS.items():
+            if name not in controls:
+                raise ValueError(f"controls: '{name}' missing")
+            value = np.asarray(controls[name])
+            if value.shape != (size,) or value.dtype.kind not in "iu":
+                raise ValueError(f"controls: '{name}' must be {size} integers, got {value.dtype} {value.shape}")
+            checked[name] = value
+        values = np.concatenate(list(checked.values()))
+        if values.min() < 0 or np.any(values >= CONTROL_LIMITS):
+            bad = [name for name, (_, limit) in CONTROLS.items() if checked[name].min() < 0 or checked[name].max() >= limit]
+            raise ValueError(f"controls: {', '.join(bad)} out of range")
+        return checked
+
+    def _trip_points(self, controls):
+        return trip_points_mv(self.parameters, controls["hyst"], controls["trim"], self.offset_mv,
+                              self.hysteresis_scale, controls["hyst_en"] == 1)
+
+    # ONE CYCLE
+    def step(self, tx_bytes, controls):
+        parameters = self.parameters
+        controls = self._controls(controls)
+        tx_bytes = np.asarray(tx_bytes)
+        if tx_bytes.shape != (LANES,) or tx_bytes.min() < 0 or tx_bytes.max() > 255:
+            raise ValueError(f"tx_bytes: expected {LANES} bytes, got {tx_bytes!r}")
+        bits = np.unpackbits(tx_bytes.astype(np.uint8)[:, None], axis=1, bitorder="little")
+
+        # driver levels and transitions: a step from or to VTT is a smaller pulse
+        active = (controls["tx_en"] == 1) & (controls["tx_idle"] == 0)
+        level = np.where(active[:, None], 2.0 * bits - 1.0, 0.0)
+        previous = np.concatenate([self._level[:, None], level[:, :-1]], axis=1)
+        step = (level - previous) / 2
+        slew = controls["slew"]
+        if not active.all() or (self._level == 0).any():
+            leaving = (step != 0) & (previous == 0)
+            entering = (step != 0) & (level == 0)
+            step = np.where(leaving, np.sign(step) * parameters.idle_leave_ratio[slew][:, None], step)
+            step = np.where(entering, np.sign(step) * parameters.idle_enter_ratio[slew][:, None], step)
+        self._transitions = np.concatenate([self._transitions[:, BITS:], step], axis=1)
+
+        # pad voltage at the peak of slots S-1 to S+6, S the first slot of this call
+        windows = self._transitions[:, WINDOWS]
+        own = np.einsum("lwj,lj->lw", windows, self._cursors_reversed[slew])
+        aggressor = np.einsum("lwj,lj->lw", windows, self._crosstalk_reversed[slew])
+        pad = own
+        pad[1:] += aggressor[:-1]
+        pad[:-1] += aggressor[1:]
+        pad += self._random.normal(0.0, parameters.noise_mv_rms, pad.shape)
+
+        # latch with two trip points: each slot sets, clears or holds
+        # A pulse must pass a trip point by the switching overdrive, the slower residue between pulses only
+        # has to reach it.
+        up, down = self._trip_points(controls)
+        pulse = (self._transitions[:, BITS:2 * BITS] != 0) & (controls["hyst_en"] == 1)[:, None]
+        margin = pulse * parameters.switch_overdrive_mv
+        decided = np.where(pad > up[:, None] + margin, 1, np.where(pad < down[:, None] - margin, 0, -1))
+        decided = np.concatenate([self.latch_state[:, None], decided], axis=1)
+        last_decision = np.maximum.accumulate((decided >= 0) * DECISION_COLUMNS, axis=1)
+        history = decided.take(last_decision + DECISION_ROWS)
+        state = history[:, 1:]
+        flip = state != history[:, :-1]
+        overdrive = np.where(state == 1, pad - up[:, None], down[:, None] - pad)
+        stuck = np.flatnonzero(self.stuck >= 0)
+        if len(stuck):
+            state[stuck] = self.stuck[stuck, None]
+            flip[stuck] = False
+        self.latch_state = state[:, -1].copy()
+        delay = self._delay_table[np.clip((overdrive * DELAY_TABLE_PER_MV).astype(int), 0, len(self._delay_table) - 1)]
+        edge = (parameters.pulse_latency_ps[slew] + self._data_path)[:, None] + np.where(flip, delay, self._nominal_delay)
+
+        self._state = np.concatenate([self._state[:, BITS:], state], axis=1)
+        self._edge_ps = np.concatenate([self._edge_ps[:, BITS:], edge], axis=1)
+        self._flip = np.concatenate([self._flip[:, BITS:], flip], axis=1)
+
+        # forwarded clock: runs once its latch has followed its own bits for a while
+        clock_level = np.concatenate([self._level[CLOCK:], level[CLOCK, :-1]])
+        tracked = (clock_level != 0) & ((clock_level > 0) == (state[CLOCK] == 1))
+        missed = np.nonzero(~tracked)[0]
+        self._clock_tracked = self._clock_tracked + BITS if len(missed) == 0 else BITS - 1 - missed[-1]
+        self.clock_running = bool(self._clock_tracked >= CLOCK_LOCK_SLOTS)
+        self._level = level[:, -1].copy()
+
+        if not self.clock_running:
+            return np.zeros(DATA_LANES, dtype=int)
+        return self._demultiplex(self._sample(controls))
+
+    # SAMPLERS
+    def _sample(self, controls):
+        """Each data lane's SAFF decisions for the byte due this call, in columns of the latched history."""
+        parameters = self.parameters
+
+        # the clock-lane flip of slot m samples: rising flips clock the even SAFF, falling ones the odd
+        column = self._sample_columns - self.rotation[:, None]
+        clock = CLOCK * HISTORY + column
+        falling = self._state.take(clock) == 0
+        time = (column * UI_PS + self._edge_ps.take(clock)
+                + (parameters.clock_path_ps[controls["half"], controls["delay"]] + self.clock_shift_ps
+                   + self.lane_skew_ps)[:, None]
+                + falling * parameters.duty_error_ps
+                + self._random.normal(0.0, parameters.jitter_ps_rms, column.shape))
+
+        # latch state at that time: the newest slot that can have switched, less flips still to come
+        slot = np.floor((time - self._earliest_edge_ps) / UI_PS).astype(int)
+        if slot.max() + 1 >= HISTORY or slot.min() - 2 < 0:
+            raise ValueError("sampling phase outside the model's history; clock_shift_ps too large")
+        flat = self._lane_rows + slot
+        candidates = flat[:, :, None] + NEAR_SLOTS
+        flips = self._flip.take(candidates)
+        after_edge = time[:, :, None] - (slot[:, :, None] + NEAR_SLOTS) * UI_PS - self._edge_ps.take(candidates)
+        late = flips[:, :, :3] & (after_edge[:, :, :3] < 0)
+        value = self._state.take(flat) ^ (late.sum(axis=2) & 1)
+
+        # a flip inside the aperture leaves the SAFF's decision to chance
+        metastable = np.any(flips & (np.abs(after_edge) < parameters.aperture_ps / 2), axis=2)
+        if metastable.any():
+            value = np.where(metastable, self._random.integers(0, 2, value.shape), value)
+        return value
+
+    def _demultiplex(self, received):
+        pending = np.minimum(self._errors_pending, BITS)
+        flips = np.arange(BITS)[None, :] < pending[:, None]
+        self._errors_pending -= pending
+        self.errors_injected += pending
+        received = received ^ flips
+        return np.packbits(received.astype(np.uint8), axis=1, bitorder="little")[:, 0].astype(int)
+
+    # CALIBRATION READ-OUT
+    def cal_out(self, controls):
+        """Each pre-amplifier's output. With hysteresis off and the driver idle it compares VTT with its trip point."""
+        controls = self._controls(controls)
+        centre = offset_after_trim_mv(self.parameters, controls["trim"], self.offset_mv)
+        noise = self._random.normal(0.0, self.parameters.cal_noise_mv_rms, LANES)
+        comparing = (controls["hyst_en"] == 0) & ((controls["tx_idle"] == 1) | (controls["tx_en"] == 0))
+        self.latch_state = np.where(comparing, (noise > centre).astype(int), self.latch_state)
+        stuck = np.nonzero(self.stuck >= 0)[0]
+        self.latch_state[stuck] = self.stuck[stuck]
+        return self.latch_state.copy()

@@ -1,0 +1,130 @@
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+DEFAULT_FILE = Path(__file__).resolve().parent / "parameters.toml"
+SLEW_CODES = 4
+HYSTERESIS_CODES = 4
+CURSORS = 10  # h(-1 UI) to h(8 UI), the peak at index 1
+DELAY_CODES = 64
+TAPS = 16
+
+
+class ParameterError(Exception):
+    pass
+
+
+# FIELDS
+# group, field, attribute, shape (None for a scalar, 0 for a length of at least 2 shared within the group)
+FIELDS = [
+    ("pulse", "cursors_mv", "pulse_cursors_mv", (SLEW_CODES, CURSORS)),
+    ("pulse", "crosstalk_mv", "crosstalk_cursors_mv", (SLEW_CODES, CURSORS)),
+    ("pulse", "latency_ps", "pulse_latency_ps", (SLEW_CODES,)),
+    ("pulse", "idle_leave_ratio", "idle_leave_ratio", (SLEW_CODES,)),
+    ("pulse", "idle_enter_ratio", "idle_enter_ratio", (SLEW_CODES,)),
+    ("pulse", "shape_ps", "pulse_shape_ps", (0,)),
+    ("pulse", "shape_mv", "pulse_shape_mv", (SLEW_CODES, 0)),
+    ("preamp", "hysteresis_mv", "hysteresis_mv", (HYSTERESIS_CODES,)),
+    ("preamp", "trim_step_mv", "trim_step_mv", None),
+    ("preamp", "trim_mid_code", "trim_mid_code", None),
+    ("preamp", "switch_overdrive_mv", "switch_overdrive_mv", None),
+    ("preamp", "delay_overdrive_mv", "delay_overdrive_mv", (0,)),
+    ("preamp", "delay_ps", "delay_ps", (0,)),
+    ("sampler", "aperture_ps", "aperture_ps", None),
+    ("sampler", "clock_to_q_ps", "clock_to_q_ps", None),
+    ("sampler", "data_path_ps", "data_path_ps", None),
+    ("clock", "path_ps", "clock_path_ps", (2, DELAY_CODES)),
+    ("clock", "spine_tap_ps", "spine_tap_ps", (TAPS,)),
+    ("clock", "duty_error_ps", "duty_error_ps", None),
+    ("clock", "routing_skew_ps", "routing_skew_ps", None),
+    ("assumed", "noise_mv_rms", "noise_mv_rms", None),
+    ("assumed", "jitter_ps_rms", "jitter_ps_rms", None),
+    ("assumed", "cal_noise_mv_rms", "cal_noise_mv_rms", None),
+]
+
+
+@dataclass(frozen=True)
+class Parameters:
+    corner: str
+    pulse_cursors_mv: np.ndarray  # slew code x cursor, the peak at index 1
+    crosstalk_cursors_mv: np.ndarray  # at the victim's pad, by the aggressor's slew code
+    pulse_latency_ps: np.ndarray  # TX edge to the pad peak, by slew code
+    idle_leave_ratio: np.ndarray  # first transition from VTT against a full one, by slew code
+    idle_enter_ratio: np.ndarray  # return to VTT against a full one, by slew code
+    pulse_shape_ps: np.ndarray  # from the peak
+    pulse_shape_mv: np.ndarray
+    hysteresis_mv: np.ndarray  # half the trip point separation, by hysteresis code
+    trim_step_mv: float
+    trim_mid_code: float  # trim code where the deck's trip point crosses zero
+    switch_overdrive_mv: float  # a pulse must pass the trip point by this much to switch the latch
+    delay_overdrive_mv: np.ndarray
+    delay_ps: np.ndarray  # pulse peak to pre-amplifier output edge
+    aperture_ps: float
+    clock_to_q_ps: float
+    data_path_ps: float  # pre-amplifier output to the SAFF's decision point
+    clock_path_ps: np.ndarray  # half x delay code, clock pre-amplifier output to SAFF clock pin
+    spine_tap_ps: np.ndarray  # each spine tap against the deck's tap 15
+    duty_error_ps: float  # falling clock edges late by this much
+    routing_skew_ps: float  # lane-to-lane routing skew bound
+    noise_mv_rms: float
+    jitter_ps_rms: float
+    cal_noise_mv_rms: float
+    runs: dict = field(default_factory=dict, compare=False)
+
+
+def _array(value, shape, where):
+    try:
+        array = np.array(value, dtype=float)
+    except (TypeError, ValueError):
+        raise ParameterError(f"{where}: not numeric")
+    if shape is None:
+        if array.ndim != 0:
+            raise ParameterError(f"{where}: expected a number")
+        if not np.isfinite(array):
+            raise ParameterError(f"{where}: not finite")
+        return float(array)
+    if array.ndim != len(shape):
+        raise ParameterError(f"{where}: expected {len(shape)} dimensions, got shape {array.shape}")
+    for size, wanted in zip(array.shape, shape):
+        if (wanted and size != wanted) or (not wanted and size < 2):
+            raise ParameterError(f"{where}: shape {array.shape} against {tuple(w or 'n' for w in shape)}")
+    if not np.all(np.isfinite(array)):
+        raise ParameterError(f"{where}: not finite")
+    array.setflags(write=False)
+    return array
+
+
+def load_parameters(corner, path=DEFAULT_FILE):
+    """One corner of the parameter file; ParameterError on a missing, garbled or incomplete file or corner."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise ParameterError(f"{path}: {error.strerror or error}")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ParameterError(f"{path}: {error}")
+    if corner not in table or not isinstance(table[corner], dict):
+        raise ParameterError(f"{path}: no corner '{corner}'")
+    groups = table[corner]
+    values, runs = {}, {}
+    for group, name, attribute, shape in FIELDS:
+        where = f"{path.name} [{corner}.{group}] {name}"
+        if not isinstance(groups.get(group), dict):
+            raise ParameterError(f"{path.name}: no group [{corner}.{group}]")
+        if name not in groups[group]:
+            raise ParameterError(f"{where}: missing")
+        values[attribute] = _array(groups[group][name], shape, where)
+        run = groups[group].get("run")
+        if not isinstance(run, str) or not run.strip():
+            raise ParameterError(f"{path.name} [{corner}.{group}]: no run named")
+        runs[group] = run
+
+    if values["pulse_shape_mv"].shape[1] != len(values["pulse_shape_ps"]):
+        raise ParameterError(f"{path.name} [{corner}.pulse]: shape_mv and shape_ps differ in length")
+    if len(values["delay_ps"]) != len(values["delay_overdrive_mv"]):
+        raise ParameterError(f"{path.name} [{corner}.preamp]: delay_ps and delay_overdrive_mv differ in length")
+    if np.any(np.diff(values["delay_overdrive_mv"]) <= 0) or values["delay_overdrive_mv"][0] <= 0:
+        raise ParameterError(f"{path.name} [{corner}.preamp]: delay_overdrive_mv must be positive and rising")
+    return Parameters(corner=corner, runs=runs, **values)

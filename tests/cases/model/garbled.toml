@@ -1,0 +1,3 @@
+[typical.pulse
+run = "x"
+cursors_mv = [1, 2

@@ -1,0 +1,3 @@
+[typical.pulse]
+run = "a cursor that is text"
+cursors_mv = [[0, "peak", 20, 5, 2, 1, 0, 0, 0, 0], [0, 110, 22, 5, 2, 1, 0, 0, 0, 0], [0, 120, 24, 6, 2, 1, 0, 0, 0, 0], [0, 130, 26, 6, 2, 1, 0, 0, 0, 0]]

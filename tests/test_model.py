@@ -1,0 +1,433 @@
+import dataclasses
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import (ParameterError, Parameters, SliceModel, load_parameters, pulse_response,  # noqa: E402
+                   sampling_phase_ps, trip_points_mv)
+from model.lane import UI_PS, preamp_delay_ps  # noqa: E402
+
+import prbs  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "model"
+CORNERS = ["typical", "slow", "fast"]
+STAND_IN = {"typical": (3, 1), "slow": (2, 3), "fast": (3, 0)}  # hysteresis and slew codes of the lane bench
+PRBS_CYCLES = 500  # 4,000 bits a lane
+PARAMETERS = {corner: load_parameters(corner) for corner in CORNERS}
+
+
+# SYNTHETIC PARAMETERS
+def ideal(**changes):
+    """A lane with a 100 mV single-cursor pulse, no crosstalk, noise or jitter, and a 20 ps pre-amplifier."""
+    cursors = np.zeros((4, 10))
+    cursors[:, 1] = 100.0
+    values = dict(corner="ideal", pulse_cursors_mv=cursors, crosstalk_cursors_mv=np.zeros((4, 10)),
+                  pulse_latency_ps=np.zeros(4), idle_leave_ratio=np.full(4, 0.5), idle_enter_ratio=np.full(4, 0.5),
+                  pulse_shape_ps=np.array([-50.0, 0.0, 50.0]), pulse_shape_mv=np.tile([0.0, 100.0, 0.0], (4, 1)),
+                  hysteresis_mv=np.array([20.0, 40.0, 60.0, 80.0]), trim_step_mv=4.0, trim_mid_code=15.5,
+                  switch_overdrive_mv=0.0,
+                  delay_overdrive_mv=np.array([10.0, 100.0]), delay_ps=np.array([20.0, 20.0]),
+                  aperture_ps=10.0, clock_to_q_ps=20.0, data_path_ps=0.0,
+                  clock_path_ps=np.array([100.0 + np.arange(64) * 2.0, 100.0 + UI_PS / 2 + np.arange(64) * 2.0]),
+                  spine_tap_ps=np.zeros(16), duty_error_ps=0.0, routing_skew_ps=0.0,
+                  noise_mv_rms=0.0, jitter_ps_rms=0.0, cal_noise_mv_rms=0.0)
+    values.update(changes)
+    return Parameters(**values)
+
+
+def controls(trim=None, hyst=2, hyst_en=1, tx_idle=0, tx_en=1, slew=1, delay=0, half=0):
+    full = lambda value, size: np.full(size, value, dtype=int) if np.isscalar(value) else np.asarray(value)  # noqa: E731
+    return {"trim": full(16 if trim is None else trim, 17), "hyst": full(hyst, 17), "hyst_en": full(hyst_en, 17),
+            "tx_idle": full(tx_idle, 17), "tx_en": full(tx_en, 17), "slew": full(slew, 17),
+            "delay": full(delay, 16), "half": full(half, 16)}
+
+
+def quiet_model(parameters, **knobs):
+    model = SliceModel(parameters, seed=3)
+    model.offset_mv[:] = 0.0
+    model.lane_skew_ps[:] = 0.0
+    for name, value in knobs.items():
+        setattr(model, name, value)
+    return model
+
+
+def bytes_of(stream_bits):
+    """Serial bits (lanes x bits, bit 0 first) to one byte a lane a cycle."""
+    return np.packbits(np.asarray(stream_bits, dtype=np.uint8).reshape(17, -1, 8), axis=2, bitorder="little")[:, :, 0]
+
+
+def clock_bytes(cycles):
+    return np.full(cycles, 0x55)
+
+
+def run(model, data_bits, settings):
+    """Send lanes x bits through the model; returns the received bits of the 16 data lanes."""
+    sent = bytes_of(data_bits)
+    received = [model.step(sent[:, cycle], settings) for cycle in range(sent.shape[1])]
+    received = np.array(received).T.astype(np.uint8)
+    return np.unpackbits(received[:, :, None], axis=2, bitorder="little").reshape(16, -1)
+
+
+def streams(cycles, seed=0x7F):
+    data = np.tile(np.array(list(prbs.prbs7(8 * cycles, seed=seed)), dtype=int), (17, 1))
+    data[16] = np.tile([1, 0], 4 * cycles)
+    return data
+
+
+def best_lag(sent, received, lags=range(0, 48)):
+    """Lag of least errors of received against sent, with the error count; the first 64 bits are settling."""
+    scores = [(np.count_nonzero(received[64 + lag:] != sent[64:len(sent) - lag]), lag) for lag in lags]
+    errors, lag = min(scores)
+    return lag, errors
+
+
+def centred_code(parameters, hyst, slew, half=0):
+    """The delay code clear of the range ends whose edge sits nearest half a UI after lane 0's data edges."""
+    phase = sampling_phase_ps(parameters, np.arange(64), half)
+    miss = np.abs(np.mod(phase, UI_PS) - UI_PS / 2)
+    inner = slice(4, 60)
+    return 4 + int(np.argmin(miss[inner]))
+
+
+# PRE-AMPLIFIER: PULSES AGAINST TRIP POINTS
+@pytest.mark.parametrize("offset, rising_flips, falling_flips", [(30.0, False, True), (-30.0, True, False)])
+def test_pulse_against_trip_points_both_ways(offset, rising_flips, falling_flips):
+    # 70 mV pulses against trips at +80/-20 (offset +30) and +20/-80 (offset -30), hysteresis 50 mV
+    parameters = ideal(pulse_cursors_mv=np.tile([0, 70.0, 0, 0, 0, 0, 0, 0, 0, 0], (4, 1)),
+                       hysteresis_mv=np.array([20.0, 50.0, 60.0, 80.0]))
+    up, down = trip_points_mv(parameters, 1, 15.5, offset)
+    assert (up, down) == pytest.approx((50 + offset, -50 + offset))
+    assert trip_points_mv(parameters, 1, 15, offset - 2.0) == pytest.approx((up, down))
+    for start, before, after, flips in ((0, 0x00, 0xFF, rising_flips), (1, 0xFF, 0x00, falling_flips)):
+        model = quiet_model(parameters)
+        model.offset_mv[:] = offset - parameters.trim_step_mv * 0.5
+        settings = controls(hyst=1, trim=15)
+        model.step(np.full(17, before), settings)
+        model.latch_state[:] = start
+        model.step(np.full(17, after), settings)
+        assert np.all(model.latch_state[:16] == (1 - start if flips else start)), (offset, start)
+
+
+def test_pulse_above_and_below_trip_point():
+    for peak, flips in ((61.0, True), (59.0, False)):
+        parameters = ideal(pulse_cursors_mv=np.tile([0, peak, 0, 0, 0, 0, 0, 0, 0, 0], (4, 1)))
+        for start, before, after in ((0, 0x00, 0xFF), (1, 0xFF, 0x00)):
+            model = quiet_model(parameters)
+            model.offset_mv[:] = -parameters.trim_step_mv * 0.5
+            settings = controls(hyst=2, trim=15)  # trips at +/-60 mV
+            model.step(np.full(17, before), settings)
+            model.latch_state[:] = start
+            model.step(np.full(17, after), settings)
+            assert np.all(model.latch_state == (1 - start if flips else start)), (peak, start)
+
+
+def test_pulse_needs_switching_overdrive():
+    # 100 mV pulses against trips at +/-60 mV: 40 mV of overdrive
+    for threshold, flips in ((45.0, False), (35.0, True)):
+        parameters = ideal(switch_overdrive_mv=threshold)
+        for start, before, after in ((0, 0x00, 0xFF), (1, 0xFF, 0x00)):
+            model = quiet_model(parameters)
+            model.offset_mv[:] = -parameters.trim_step_mv * 0.5
+            settings = controls(hyst=2, trim=15)
+            model.step(np.full(17, before), settings)
+            model.latch_state[:] = start
+            model.step(np.full(17, after), settings)
+            assert np.all(model.latch_state[:16] == (1 - start if flips else start)), (threshold, start)
+
+
+def test_residue_crossing_near_trip_point_flips_back():
+    # a negative tail of -70 mV one UI after the peak crosses the -60 mV trip point and clears the latch, since
+    # the switching overdrive applies to pulses only
+    parameters = ideal(pulse_cursors_mv=np.tile([0, 100.0, -70.0, 0, 0, 0, 0, 0, 0, 0], (4, 1)),
+                       switch_overdrive_mv=30.0)
+    model = quiet_model(parameters)
+    model.offset_mv[:] = -parameters.trim_step_mv * 0.5
+    settings = controls(hyst=2, trim=15)
+    model.step(np.zeros(17, dtype=int), settings)
+    model.latch_state[:] = 0
+    model.step(np.full(17, 0x80), settings)  # one rising transition at bit 7
+    model.step(np.full(17, 0xFF), settings)
+    assert np.all(model.latch_state == 0)
+
+
+def test_idle_half_pulse_does_not_flip_opposite_latch():
+    for leave, flips in ((0.5, False), (0.65, True)):
+        model = quiet_model(ideal(idle_leave_ratio=np.full(4, leave)))
+        model.offset_mv[:] = -2.0
+        model.step(np.zeros(17, dtype=int), controls(hyst=2, trim=15, tx_idle=1))
+        model.latch_state[:] = 1
+        model.step(np.zeros(17, dtype=int), controls(hyst=2, trim=15))  # leaves idle with 0s: -50 or -65 mV
+        assert np.all(model.latch_state == (0 if flips else 1))
+
+
+@pytest.mark.parametrize("corner", ["slow", "fast"])
+def test_idle_first_transition_is_smaller_than_full(corner):
+    parameters = PARAMETERS[corner]
+    assert np.all(parameters.idle_leave_ratio > 0.3) and np.all(parameters.idle_leave_ratio < 0.7)
+    assert np.all(parameters.idle_enter_ratio < 0.7)
+
+
+def test_no_pulses_while_idle_or_disabled():
+    model = quiet_model(ideal())
+    model.latch_state[:] = 0
+    for settings in (controls(tx_idle=1), controls(tx_en=0)):
+        for byte in (0x0F, 0xF0, 0x55):
+            model.step(np.full(17, byte), settings)
+            assert np.all(model.latch_state == 0)
+
+
+# HYSTERESIS SCALE AND TRIM
+def test_hysteresis_scale_moves_trip_points():
+    parameters = PARAMETERS["typical"]
+    for scale in (0.6, 1.6):
+        for code in range(4):
+            up, down = trip_points_mv(parameters, code, 16, 5.0, hysteresis_scale=scale)
+            centre = 5.0 + parameters.trim_step_mv * (parameters.trim_mid_code - 16)
+            assert up - centre == pytest.approx(scale * parameters.hysteresis_mv[code])
+            assert centre - down == pytest.approx(scale * parameters.hysteresis_mv[code])
+    single = trip_points_mv(parameters, 2, 16, 0.0, hysteresis=False)
+    assert single[0] == single[1] == pytest.approx(trip_points_mv(parameters, 2, 16, 0.0)[0] - parameters.hysteresis_mv[2])
+
+
+def flip_code(model, lane):
+    """First trim code from 0 upward whose cal_out is high, as the calibration rule sweeps."""
+    for code in range(32):
+        if model.cal_out(controls(trim=code, hyst_en=0, tx_idle=1))[lane]:
+            return code
+    return None
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_trim_sign(corner):
+    model = SliceModel(PARAMETERS[corner], seed=5)
+    model.offset_mv[:] = np.linspace(-30, 30, 17)
+    assert np.all(model.cal_out(controls(trim=0, hyst_en=0, tx_idle=1)) == 0)
+    assert np.all(model.cal_out(controls(trim=31, hyst_en=0, tx_idle=1)) == 1)
+    codes = [flip_code(model, lane) for lane in range(17)]
+    assert codes == sorted(codes) and codes[-1] - codes[0] >= 10
+    assert flip_code(model, 0) < flip_code(model, 16)
+
+
+def test_cal_out_with_hysteresis_is_latch_state():
+    model = quiet_model(ideal())
+    model.latch_state[:] = np.arange(17) % 2
+    assert np.all(model.cal_out(controls(trim=0, hyst_en=1, tx_idle=1)) == np.arange(17) % 2)
+    assert np.all(model.cal_out(controls(trim=31, hyst_en=1, tx_idle=1)) == np.arange(17) % 2)
+
+
+def test_lane_zero_has_no_drawn_offset():
+    model = SliceModel(PARAMETERS["typical"], seed=9)
+    assert model.offset_mv[0] == 0.0
+    assert 4 < np.std(model.offset_mv[1:]) < 25
+    assert np.all(SliceModel(PARAMETERS["typical"], seed=9).offset_mv == model.offset_mv)
+
+
+# SAMPLING PHASE
+def phase_errors(extra_ps):
+    """Errors of an ideal lane whose clock edge sits extra_ps after its data edge (20 ps pre-amplifier on both)."""
+    parameters = ideal()
+    model = quiet_model(parameters)
+    model.clock_shift_ps[:] = extra_ps - 100.0
+    data = streams(60)
+    received = run(model, data, controls(delay=0, hyst=2, trim=15))
+    return best_lag(data[0], received[0])
+
+
+@pytest.mark.parametrize("inside", [UI_PS / 2, 20.0, UI_PS - 20.0])
+def test_sampling_inside_eye_is_clean(inside):
+    lag, errors = phase_errors(inside)
+    assert errors == 0
+
+
+@pytest.mark.parametrize("edge", [2.0, UI_PS - 2.0])
+def test_sampling_at_eye_edge_fails(edge):
+    lag, errors = phase_errors(edge)
+    assert errors > 20
+
+
+def test_phase_past_a_ui_moves_stream_by_whole_bits():
+    lags = [phase_errors(extra) for extra in (UI_PS / 2, 1.5 * UI_PS, 2.5 * UI_PS)]
+    assert [errors for _, errors in lags] == [0, 0, 0]
+    assert lags[1][0] - lags[0][0] == -1 and lags[2][0] - lags[0][0] == -2
+
+
+def test_sampling_phase_follows_code_and_half():
+    parameters = PARAMETERS["slow"]
+    assert sampling_phase_ps(parameters, 63, 0) > sampling_phase_ps(parameters, 0, 0)
+    assert sampling_phase_ps(parameters, 10, 1) - sampling_phase_ps(parameters, 10, 0) == pytest.approx(
+        parameters.clock_path_ps[1, 10] - parameters.clock_path_ps[0, 10])
+    assert np.all(np.diff(parameters.clock_path_ps, axis=1) >= 0)
+
+
+# ROTATION, STUCK LANES, INJECTED ERRORS
+def test_rotation_delays_stream_by_exactly_r_bits():
+    model = quiet_model(ideal())
+    model.rotation = np.arange(16) % 16
+    data = streams(40)
+    received = run(model, data, controls(delay=0, hyst=2, trim=15))
+    base, errors = best_lag(data[0], received[0])
+    assert errors == 0
+    for lane in range(1, 16):
+        assert best_lag(data[lane], received[lane]) == (base + lane, 0)
+
+
+def test_stuck_lane_gives_constant_bytes():
+    model = quiet_model(ideal())
+    model.stuck[4], model.stuck[9] = 0, 1
+    data = streams(30)
+    sent = bytes_of(data)
+    bytes_out = np.array([model.step(sent[:, cycle], controls(delay=0, trim=15)) for cycle in range(30)])[10:]
+    assert np.all(bytes_out[:, 4] == 0) and np.all(bytes_out[:, 9] == 0xFF)
+    assert len(set(bytes_out[:, 5])) > 3
+    assert model.cal_out(controls())[4] == 0 and model.cal_out(controls())[9] == 1
+
+
+def test_injected_errors_are_counted():
+    data = streams(40)
+    clean = run(quiet_model(ideal()), data, controls(delay=0, trim=15))
+    model = quiet_model(ideal())
+    sent = bytes_of(data)
+    received = []
+    for cycle in range(40):
+        if cycle == 20:
+            model.inject_errors(2, 11)
+        received.append(model.step(sent[:, cycle], controls(delay=0, trim=15)))
+    received = np.unpackbits(np.array(received).T.astype(np.uint8)[:, :, None], axis=2, bitorder="little").reshape(16, -1)
+    assert np.count_nonzero(received != clean) == 11
+    assert np.count_nonzero(received[2] != clean[2]) == 11
+    assert list(model.errors_injected) == [0, 0, 11] + [0] * 13
+
+
+# FORWARDED CLOCK
+def test_clock_runs_only_when_clock_lane_switches():
+    model = quiet_model(ideal())
+    idle = controls(tx_idle=1, trim=15)
+    for _ in range(5):
+        assert not np.any(model.step(np.full(17, 0x55), idle))
+        assert not model.clock_running
+    for _ in range(5):
+        model.step(np.full(17, 0x55), controls(trim=15))
+    assert model.clock_running
+
+    # a clock lane whose offset puts its up trip above its pulse stops the clock
+    model.offset_mv[16] = 50.0
+    for _ in range(5):
+        model.step(np.full(17, 0x55), controls(trim=15))
+    assert not model.clock_running
+
+
+def test_clock_lane_offset_shifts_odd_samples():
+    parameters = ideal(delay_overdrive_mv=np.array([10.0, 100.0]), delay_ps=np.array([40.0, 10.0]))
+    shifts = []
+    for offset in (0.0, 20.0):
+        model = quiet_model(parameters)
+        model.offset_mv[16] = offset
+        # the edge 7 ps after the data edge: the even samples move away from it and the odd ones into it
+        model.clock_shift_ps[:] = 7.0 - 100.0
+        received = run(model, streams(40), controls(trim=15, hyst=1))
+        shifts.append(best_lag(streams(40)[0], received[0])[1])
+    assert shifts[0] == 0 and shifts[1] > 0
+
+
+# PARAMETER FILES
+def test_parameter_sets_load_and_name_their_runs():
+    for corner, parameters in PARAMETERS.items():
+        assert parameters.corner == corner
+        assert set(parameters.runs) == {"pulse", "preamp", "sampler", "clock", "assumed"}
+        assert all(corner in run or "assum" in run for run in parameters.runs.values())
+    first = (ROOT / "model" / "parameters.toml").read_text().splitlines()[0]
+    assert first.startswith("# Generated by model/characterise.py")
+
+
+def test_slow_pulse_is_smaller_than_fast():
+    slow, fast = PARAMETERS["slow"], PARAMETERS["fast"]
+    assert slow.pulse_cursors_mv[3, 1] < fast.pulse_cursors_mv[0, 1]
+    times, volts = pulse_response(slow, 3)
+    assert volts.max() == pytest.approx(slow.pulse_cursors_mv[3, 1] / 1000, rel=0.05)
+    assert times[np.argmax(volts)] == pytest.approx(0.0, abs=8.0)
+
+
+def test_preamp_delay_falls_with_overdrive():
+    for parameters in PARAMETERS.values():
+        delays = preamp_delay_ps(parameters, np.array([5.0, 20.0, 60.0, 150.0]))
+        assert np.all(np.diff(delays) <= 0) and delays[0] > delays[-1]
+
+
+@pytest.mark.parametrize("name, message", [("garbled.toml", "garbled.toml"), ("missing_field.toml", "missing"),
+                                           ("wrong_length.toml", "shape"), ("non_numeric.toml", "not numeric"),
+                                           ("no_run.toml", "no run")])
+def test_bad_parameter_file_raises(name, message):
+    with pytest.raises(ParameterError, match=message):
+        load_parameters("typical", CASES / name)
+
+
+def test_missing_corner_and_file_raise():
+    with pytest.raises(ParameterError, match="no corner 'nokit'"):
+        load_parameters("nokit")
+    with pytest.raises(ParameterError, match="No such file"):
+        load_parameters("typical", CASES / "absent.toml")
+
+
+def test_bad_inputs_raise():
+    model = SliceModel(PARAMETERS["typical"])
+    with pytest.raises(ValueError, match="hyst"):
+        settings = controls()
+        del settings["hyst"]
+        model.step(np.zeros(17, dtype=int), settings)
+    with pytest.raises(ValueError, match="trim"):
+        model.step(np.zeros(17, dtype=int), controls(trim=32))
+    with pytest.raises(ValueError, match="delay"):
+        model.step(np.zeros(17, dtype=int), {**controls(), "delay": np.zeros(17, dtype=int)})
+    with pytest.raises(ValueError, match="tx_bytes"):
+        model.step(np.zeros(16, dtype=int), controls())
+    with pytest.raises(ValueError, match="tx_bytes"):
+        model.step(np.full(17, 256), controls())
+
+
+# PRBS7 AT EACH CORNER
+def prbs_errors(corner, code_of):
+    parameters = PARAMETERS[corner]
+    hyst, slew = STAND_IN[corner]
+    model = SliceModel(parameters, seed=11)
+    model.offset_mv[:] = 0.0
+    trim = int(np.ceil(parameters.trim_mid_code))
+    code = code_of(parameters, hyst, slew)
+    data = streams(PRBS_CYCLES)
+    data[1:16] = [np.array(list(prbs.prbs7(8 * PRBS_CYCLES, seed=seed))) for seed in range(3, 48, 3)]
+    preamble = np.tile(np.r_[np.zeros(8), np.ones(8)].astype(int), (17, 1))
+    settings = controls(trim=trim, hyst=hyst, slew=slew, delay=code)
+    received = run(model, np.concatenate([preamble, data], axis=1), settings)
+    return best_lag(np.r_[np.zeros(8, int), np.ones(8, int), data[0]], received[0])[1], code
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_prbs7_centred_code_is_error_free(corner):
+    errors, code = prbs_errors(corner, centred_code)
+    assert errors == 0, f"{errors} errors in {8 * PRBS_CYCLES} bits at code {code}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_prbs7_code_at_eye_edge_gives_errors(corner):
+    def edge_code(parameters, hyst, slew):
+        centre = centred_code(parameters, hyst, slew)
+        step = np.diff(parameters.clock_path_ps[0]).mean()
+        return int(np.clip(centre + round(UI_PS / 2 / step), 0, 63))
+    errors, code = prbs_errors(corner, edge_code)
+    assert errors > 50, f"{errors} errors at code {code}"
+
+
+# SPEED
+def test_step_is_fast():
+    model = SliceModel(PARAMETERS["typical"], seed=1)
+    settings = controls(delay=1)
+    for _ in range(20):
+        model.step(np.full(17, 0x55), settings)
+    start = time.perf_counter()
+    for _ in range(500):
+        model.step(np.full(17, 0x5A), settings)
+    assert (time.perf_counter() - start) / 500 < 2e-3
