@@ -18,7 +18,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from spice import EDGE, UI, bit_source, pwl, tie  # noqa: E402
+from codes import SLEW_CODE  # noqa: E402
+from spice import UI, bit_source, pwl, tie  # noqa: E402
 
 BUILD = ROOT / "build" / "characterise"
 OUTPUT = ROOT / "model" / "parameters.toml"
@@ -239,12 +240,44 @@ DELAY_SECTION = "* DELAY FROM PULSE PEAK"
 TRIP_SECTION = "* TRIP POINTS WITH HYSTERESIS"
 
 
-def preamp_deck(corner, peak, delay_only):
+def channel_pulse_source(shape_mv):
+    """The bench deck's two pulses (negative at 1.04 ns, positive at 2.04 ns) in the channel's own shape at the
+    pad, since the switching overdrive depends on the pulse width."""
+    shape = np.array(shape_mv) / max(shape_mv)
+    points = []
+    for centre, sign in ((1040, -1), (2040, 1)):
+        points.append((centre + SHAPE_PS[0] - 16, 0.0))
+        points += [(centre + time, sign * value) for time, value in zip(SHAPE_PS, shape)]
+        points.append((centre + SHAPE_PS[-1] + 60, 0.0))
+    text = " ".join(f"{time:.1f}p {{{value:.4f}*drive}}" for time, value in points)
+    return f"Vpulse sum ramp pwl(0 0 {text})"
+
+
+def preamp_deck(corner, peak, delay_only, shape_mv):
     text = from_bench_deck("rx_preamp_tb.sp", corner, replace=[(".param peak=", f".param peak={peak:.4f}")])
+    lines, skipping = [], False
+    for line in text.splitlines():
+        if line.startswith("Vpulse sum ramp"):
+            lines.append(channel_pulse_source(shape_mv))
+            skipping = True
+        elif not (skipping and line.startswith("+")):
+            lines.append(line)
+            skipping = False
+    text = "\n".join(lines) + "\n"
     if delay_only:
         head, rest = text.split(TRIP_SECTION, 1)
         text = head + DELAY_SECTION + rest.split(DELAY_SECTION, 1)[1]
     return text
+
+
+def preamp_figures(log, deck):
+    """The deck's figures, and the time of the pad's peak, which its delays are moved to."""
+    figures = echoed(log, deck)
+    peaks = re.findall(r"^\s*pad_peak\s*=\s*\S+\s+at=\s*(\S+)", log, flags=re.MULTILINE)
+    if not peaks or "lead" not in figures or "trail" not in figures:
+        raise CharacteriseError(f"{deck} printed no pulse peak time")
+    figures["peak_shift_ps"] = ((figures["lead"] + figures["trail"]) / 2 - float(peaks[-1])) * 1e12
+    return figures
 
 
 def run_preamp(corner, factor):
@@ -252,8 +285,9 @@ def run_preamp(corner, factor):
     peak = PREAMP_PEAK[corner["name"]] * factor
     name = f"rx_preamp_peak{round(factor * 100)}"
     deck = folder / f"{name}.sp"
-    deck.write_text(preamp_deck(corner, peak, delay_only=factor != 1.0))
-    figures = echoed(run_ngspice(deck, may_fail=True), deck)
+    shape = stored(corner, ("pulse", SLEW_CODE[corner["name"]]))["shape_mv"]
+    deck.write_text(preamp_deck(corner, peak, factor != 1.0, shape))
+    figures = preamp_figures(run_ngspice(deck, may_fail=True), deck)
     (folder / f"{name}.json").write_text(json.dumps(figures, indent=1))
     return figures
 
@@ -317,17 +351,17 @@ def delay_fit(points, count=7):
 
 
 def delay_points(figures, trips):
-    """(overdrive, delay or None) for each hysteresis code; None where the pre-amplifier did not switch. A measure
-    that failed can keep the previous code's value in ngspice, so a delay equal to the previous code's counts as
-    not switched too."""
+    """(overdrive, delay from the pad's peak or None) for each hysteresis code; None where the pre-amplifier did
+    not switch. A measure that failed can keep the previous code's value in ngspice, so a delay equal to the
+    previous code's counts as not switched too. A wide pulse can switch the pre-amplifier before its peak."""
     points, previous = [], None
     for code in range(4):
         if f"pad_peak_mv_h{code}" not in figures:
             raise CharacteriseError(f"the pre-amplifier deck printed no pulse peak for hysteresis code {code}")
         overdrive = figures[f"pad_peak_mv_h{code}"] - trips[f"trip_up_h{code}"]
         delay = figures.get(f"delay_outp_ps_h{code}")
-        switched = delay is not None and delay != previous and 0 < delay < 2 * UI * 1e12
-        points.append((overdrive, delay if switched else None))
+        switched = delay is not None and delay != previous and -UI * 1e12 < delay < 2 * UI * 1e12
+        points.append((overdrive, delay + figures["peak_shift_ps"] if switched else None))
         previous = delay
     return points
 
@@ -399,16 +433,17 @@ def corner_parameters(corner, results, today):
             "data_path_ps": round(WIRE_PS - aperture_centre, 2),
         },
         "clock": {
-            "run": f"clock path {clock_path_run}; spine taps and duty cycle from benches/clock_spine_tb.sp through "
-                   f"model/characterise.py, {schematic}; routing skew from the architecture's budget",
+            "run": f"path_ps from runs/clock_path_{name}.csv ({clock_path_run.rstrip('.')}); spine taps and duty cycle "
+                   f"from benches/clock_spine_tb.sp through model/characterise.py, {schematic}; routing skew bound "
+                   f"from pawpulselane architecture, section Budgets, an assumption",
             "path_ps": [[round(value, 2) for value in row] for row in clock_path],
             "spine_tap_ps": [round(value - tap[15], 2) for value in tap],
             "duty_error_ps": round(duty_error, 2),
             "routing_skew_ps": ROUTING_SKEW_PS,
         },
         "assumed": {
-            "run": "assumptions, not runs: random jitter 0.7 ps rms and voltage noise 1 mV rms from the architecture's "
-                   "budgets, calibration noise 1 mV rms",
+            "run": "assumptions, not runs: random jitter 0.7 ps rms and voltage noise 1 mV rms from pawpulselane "
+                   "architecture, section Budgets, and calibration noise 1 mV rms",
             "noise_mv_rms": NOISE_MV_RMS,
             "jitter_ps_rms": JITTER_PS_RMS,
             "cal_noise_mv_rms": CAL_NOISE_MV_RMS,
@@ -470,13 +505,16 @@ def main():
     try:
         results = {name: {} for name in table}
         if not arguments.write_only:
-            work = [(name, key, function, args) for name in chosen for key, function, args in jobs_of(table[name])
-                    if arguments.fresh or not stored_path(table[name], key).exists()]
-            with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-                futures = [(name, key, pool.submit(function, *args)) for name, key, function, args in work]
-                for name, key, future in futures:
-                    results[name][key] = future.result()
-                    print(f"{name} {' '.join(map(str, key))}: done", flush=True)
+            # pulses first, since the pre-amplifier decks take the pulse shape from them
+            for phase in ("pulse", "blocks"):
+                work = [(name, key, function, args) for name in chosen for key, function, args in jobs_of(table[name])
+                        if (key[0] == "pulse") == (phase == "pulse")
+                        and (arguments.fresh or not stored_path(table[name], key).exists())]
+                with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+                    futures = [(name, key, pool.submit(function, *args)) for name, key, function, args in work]
+                    for name, key, future in futures:
+                        results[name][key] = future.result()
+                        print(f"{name} {' '.join(map(str, key))}: done", flush=True)
         for name in table:
             for key, _, _ in jobs_of(table[name]):
                 results[name].setdefault(key, stored(table[name], key))
