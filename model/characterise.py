@@ -1,9 +1,3 @@
-"""Block runs behind model/parameters.toml, and the writer of that file.
-
-    .venv/bin/python model/characterise.py                 # simulate what build/ lacks, then write the file
-    .venv/bin/python model/characterise.py --write-only    # write the file from the runs already in build/
-    .venv/bin/python model/characterise.py --fresh         # rerun blocks already run
-"""
 import argparse
 import datetime
 import json
@@ -493,7 +487,8 @@ def stored(corner, key):
 
 
 def main():
-    parser = argparse.ArgumentParser()
+    parser = argparse.ArgumentParser(description="Block runs behind model/parameters.toml, and the writer of that file. "
+                                                 "Runs already in build/characterise are reused.")
     parser.add_argument("--corner", action="append", help="simulate only these corners (default all)")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--write-only", action="store_true", help="write the file from runs already in build/")

@@ -1,4 +1,3 @@
-import dataclasses
 import sys
 import time
 from pathlib import Path
@@ -364,6 +363,17 @@ def test_preamp_delay_falls_with_overdrive():
 def test_bad_parameter_file_raises(name, message):
     with pytest.raises(ParameterError, match=message):
         load_parameters("typical", CASES / name)
+
+
+def test_short_array_in_a_later_group_raises(tmp_path):
+    lines = (ROOT / "model" / "parameters.toml").read_text().splitlines()
+    at = lines.index("[slow.clock]") + 2
+    assert lines[at].startswith("path_ps = [[")
+    lines[at] = lines[at].split(", ", 1)[0] + "]]"  # one code of one half
+    (tmp_path / "short.toml").write_text("\n".join(lines))
+    load_parameters("typical", tmp_path / "short.toml")
+    with pytest.raises(ParameterError, match="path_ps: shape"):
+        load_parameters("slow", tmp_path / "short.toml")
 
 
 def test_missing_corner_and_file_raise():
