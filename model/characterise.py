@@ -58,7 +58,8 @@ def folder_of(name):
 
 # A pre-amplifier that does not switch on a small pulse fails its delay measures, and the figures that
 # follow from them; nothing else may print an error.
-MAY_FAIL = r"Error: (measure\s+(rise|fall)_time .*out of interval|RHS .*_time - peak_time.* invalid|&delay(_n)?: no such variable)"
+MAY_FAIL = (r"Error: (measure\s+(rise|fall)_time .*out of interval|RHS .*_time - peak_time.* invalid"
+            r"|&delay(_n)?: no such variable)")
 
 
 def run_ngspice(deck, may_fail=False):
@@ -211,7 +212,8 @@ def pulse_figures(time, pad):
         raise CharacteriseError("the victim's pulse has no positive peak")
     return {"cursors_rise_mv": rise.tolist(), "cursors_fall_mv": fall.tolist(),
             "cursors_mv": ((rise + fall) / 2).tolist(), "shape_mv": shape.tolist(),
-            "latency_ps": latency * 1e12, "latency_rise_ps": latency_rise * 1e12, "latency_fall_ps": latency_fall * 1e12,
+            "latency_ps": latency * 1e12, "latency_rise_ps": latency_rise * 1e12,
+            "latency_fall_ps": latency_fall * 1e12,
             "crosstalk_1_mv": crosstalk[1].tolist(), "crosstalk_3_mv": crosstalk[3].tolist(),
             "crosstalk_mv": ((crosstalk[1] + crosstalk[3]) / 2).tolist(),
             "idle_leave_ratio": leave / cursor, "idle_enter_ratio": enter / cursor}
@@ -411,7 +413,8 @@ def corner_parameters(corner, results, today):
             "shape_mv": [[round(value, 2) for value in pulse["shape_mv"]] for pulse in pulses],
         },
         "preamp": {
-            "run": f"benches/rx_preamp_tb.sp through model/characterise.py at {len(PEAK_FACTORS)} pulse peaks, {schematic}; "
+            "run": f"benches/rx_preamp_tb.sp through model/characterise.py at {len(PEAK_FACTORS)} pulse peaks in "
+                   f"the channel's pulse shape, {schematic}; "
                    f"switching overdrive bracketed within {bracket:.1f} mV",
             "hysteresis_mv": [round(preamp[f"hysteresis_h{code}"], 2) for code in range(4)],
             "trim_step_mv": round(step, 3),
@@ -487,8 +490,8 @@ def stored(corner, key):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Block runs behind model/parameters.toml, and the writer of that file. "
-                                                 "Runs already in build/characterise are reused.")
+    parser = argparse.ArgumentParser(description="Block runs behind model/parameters.toml, and the writer of that "
+                                                 "file. Runs already in build/characterise are reused.")
     parser.add_argument("--corner", action="append", help="simulate only these corners (default all)")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--write-only", action="store_true", help="write the file from runs already in build/")

@@ -93,8 +93,8 @@ class SliceModel:
         self.clock_running = False
 
         # fixed per parameter set
-        self._cursors_reversed = parameters.pulse_cursors_mv[:, ::-1]
-        self._crosstalk_reversed = parameters.crosstalk_cursors_mv[:, ::-1]
+        self._cursors_reversed = parameters.pulse_cursors_mv[:, ::-1].copy()
+        self._crosstalk_reversed = parameters.crosstalk_cursors_mv[:, ::-1].copy()
         self._earliest_edge_ps = (parameters.pulse_latency_ps.min() + min(parameters.data_path_ps, 0.0)
                                   + parameters.delay_ps.min() - 1.0)
         self._nominal_delay = float(np.median(parameters.delay_ps))
@@ -125,13 +125,10 @@ class SliceModel:
             checked[name] = value
         values = np.concatenate(list(checked.values()))
         if values.min() < 0 or np.any(values >= CONTROL_LIMITS):
-            bad = [name for name, (_, limit) in CONTROLS.items() if checked[name].min() < 0 or checked[name].max() >= limit]
+            bad = [name for name, (_, limit) in CONTROLS.items()
+                   if checked[name].min() < 0 or checked[name].max() >= limit]
             raise ValueError(f"controls: {', '.join(bad)} out of range")
         return checked
-
-    def _trip_points(self, controls):
-        return trip_points_mv(self.parameters, controls["hyst"], controls["trim"], self.offset_mv,
-                              self.hysteresis_scale, controls["hyst_en"] == 1)
 
     # ONE CYCLE
     def step(self, tx_bytes, controls):
@@ -167,23 +164,30 @@ class SliceModel:
         # latch with two trip points: each slot sets, clears or holds
         # A pulse must pass a trip point by the switching overdrive, the slower residue between pulses only
         # has to reach it.
-        up, down = self._trip_points(controls)
-        pulse = (self._transitions[:, BITS:2 * BITS] != 0) & (controls["hyst_en"] == 1)[:, None]
-        margin = pulse * parameters.switch_overdrive_mv
-        decided = np.where(pad > up[:, None] + margin, 1, np.where(pad < down[:, None] - margin, 0, -1))
-        decided = np.concatenate([self.latch_state[:, None], decided], axis=1)
+        hysteresis = controls["hyst_en"] == 1
+        centre = offset_after_trim_mv(parameters, controls["trim"], self.offset_mv)[:, None]
+        half_width = (parameters.hysteresis_mv[controls["hyst"]] * self.hysteresis_scale * hysteresis)[:, None]
+        above = pad - centre
+        switching = (hysteresis * parameters.switch_overdrive_mv)[:, None]
+        needed = half_width + (self._transitions[:, BITS:2 * BITS] != 0) * switching
+        decided = np.empty((LANES, BITS + 1), dtype=int)
+        decided[:, 0] = self.latch_state
+        decided[:, 1:] = 2 * (above > needed) + (above < -needed) - 1
         last_decision = np.maximum.accumulate((decided >= 0) * DECISION_COLUMNS, axis=1)
         history = decided.take(last_decision + DECISION_ROWS)
         state = history[:, 1:]
         flip = state != history[:, :-1]
-        overdrive = np.where(state == 1, pad - up[:, None], down[:, None] - pad)
+        overdrive = (2 * state - 1) * above - half_width
         stuck = np.flatnonzero(self.stuck >= 0)
         if len(stuck):
             state[stuck] = self.stuck[stuck, None]
             flip[stuck] = False
         self.latch_state = state[:, -1].copy()
-        delay = self._delay_table[np.clip((overdrive * DELAY_TABLE_PER_MV).astype(int), 0, len(self._delay_table) - 1)]
-        edge = (parameters.pulse_latency_ps[slew] + self._data_path)[:, None] + np.where(flip, delay, self._nominal_delay)
+        # overdrive is positive wherever the latch flipped, and unused elsewhere
+        index = np.abs((overdrive * DELAY_TABLE_PER_MV).astype(int))
+        delay = self._delay_table[np.minimum(index, len(self._delay_table) - 1, out=index)]
+        edge = ((parameters.pulse_latency_ps[slew] + self._data_path)[:, None]
+                + np.where(flip, delay, self._nominal_delay))
 
         self._state = np.concatenate([self._state[:, BITS:], state], axis=1)
         self._edge_ps = np.concatenate([self._edge_ps[:, BITS:], edge], axis=1)

@@ -40,7 +40,9 @@ def ideal(**changes):
 
 
 def controls(trim=None, hyst=2, hyst_en=1, tx_idle=0, tx_en=1, slew=1, delay=0, half=0):
-    full = lambda value, size: np.full(size, value, dtype=int) if np.isscalar(value) else np.asarray(value)  # noqa: E731
+    def full(value, size):
+        return np.full(size, value, dtype=int) if np.isscalar(value) else np.asarray(value)
+
     return {"trim": full(16 if trim is None else trim, 17), "hyst": full(hyst, 17), "hyst_en": full(hyst_en, 17),
             "tx_idle": full(tx_idle, 17), "tx_en": full(tx_en, 17), "slew": full(slew, 17),
             "delay": full(delay, 16), "half": full(half, 16)}
@@ -190,7 +192,8 @@ def test_hysteresis_scale_moves_trip_points():
             assert up - centre == pytest.approx(scale * parameters.hysteresis_mv[code])
             assert centre - down == pytest.approx(scale * parameters.hysteresis_mv[code])
     single = trip_points_mv(parameters, 2, 16, 0.0, hysteresis=False)
-    assert single[0] == single[1] == pytest.approx(trip_points_mv(parameters, 2, 16, 0.0)[0] - parameters.hysteresis_mv[2])
+    with_hysteresis = trip_points_mv(parameters, 2, 16, 0.0)
+    assert single[0] == single[1] == pytest.approx(with_hysteresis[0] - parameters.hysteresis_mv[2])
 
 
 def flip_code(model, lane):
@@ -296,7 +299,8 @@ def test_injected_errors_are_counted():
         if cycle == 20:
             model.inject_errors(2, 11)
         received.append(model.step(sent[:, cycle], controls(delay=0, trim=15)))
-    received = np.unpackbits(np.array(received).T.astype(np.uint8)[:, :, None], axis=2, bitorder="little").reshape(16, -1)
+    received = np.array(received).T.astype(np.uint8)[:, :, None]
+    received = np.unpackbits(received, axis=2, bitorder="little").reshape(16, -1)
     assert np.count_nonzero(received != clean) == 11
     assert np.count_nonzero(received[2] != clean[2]) == 11
     assert list(model.errors_injected) == [0, 0, 11] + [0] * 13
