@@ -166,6 +166,22 @@ def test_idle_half_pulse_does_not_flip_opposite_latch():
         assert np.all(model.latch_state == (0 if flips else 1))
 
 
+def test_slow_first_transition_from_idle_keeps_opposite_latch():
+    # the first pulse from VTT is about half a full one, 58 mV at slow against 50 mV of hysteresis and 34 of
+    # switching overdrive; the full transition after it does switch
+    parameters = PARAMETERS["slow"]
+    hyst, slew = STAND_IN["slow"]
+    model = SliceModel(parameters, seed=4)
+    model.offset_mv[:] = 0.0
+    settings = controls(trim=16, hyst=hyst, slew=slew)
+    model.step(np.zeros(17, dtype=int), {**settings, "tx_idle": np.ones(17, dtype=int)})
+    model.latch_state[:] = 1
+    model.step(np.zeros(17, dtype=int), settings)
+    assert np.all(model.latch_state == 1)
+    model.step(np.full(17, 0x0F), settings)
+    assert np.all(model.latch_state == 0)
+
+
 @pytest.mark.parametrize("corner", ["slow", "fast"])
 def test_idle_first_transition_is_smaller_than_full(corner):
     parameters = PARAMETERS[corner]
@@ -353,6 +369,22 @@ def test_slow_pulse_is_smaller_than_fast():
     times, volts = pulse_response(slow, 3)
     assert volts.max() == pytest.approx(slow.pulse_cursors_mv[3, 1] / 1000, rel=0.05)
     assert times[np.argmax(volts)] == pytest.approx(0.0, abs=8.0)
+
+
+# worst PRBS7 pulse at the RX pad in the lane bench (schematic, 2026-12-19) at its slew codes
+LANE_PEAK_MV = {"typical": 126.8, "slow": 101.3, "fast": 163.6}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_worst_prbs7_pulse_agrees_with_lane(corner):
+    parameters = PARAMETERS[corner]
+    slew = STAND_IN[corner][1]
+    bits = np.array(list(prbs.prbs7(127 * 3, seed=0x7F)), dtype=int)
+    steps = np.diff(np.r_[bits[0], bits])
+    cursors = parameters.pulse_cursors_mv[slew]
+    pad = sum(cursors[k + 1] * np.roll(steps, k) for k in range(-1, 9))
+    worst = np.min(np.abs(pad[steps != 0][20:]))
+    assert worst == pytest.approx(LANE_PEAK_MV[corner], rel=0.2)
 
 
 def test_preamp_delay_falls_with_overdrive():
