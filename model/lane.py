@@ -48,14 +48,15 @@ def pulse_response(parameters, slew_code):
 
 def preamp_delay_ps(parameters, overdrive_mv):
     """Pulse peak to output edge: log-linear between the fitted points, rising below the smallest overdrive and
-    held above the largest, and never more than 1.5 UI past the fastest point."""
+    held above the largest, and never more than 1 UI past the fastest point, so that a late edge stays within
+    the samplers' reach."""
     log_points = np.log(parameters.delay_overdrive_mv)
     delays = parameters.delay_ps
     log_overdrive = np.log(np.maximum(overdrive_mv, 0.01))
     slope = (delays[1] - delays[0]) / (log_points[1] - log_points[0])
     below = delays[0] + slope * (log_overdrive - log_points[0])
     delay = np.where(log_overdrive < log_points[0], below, np.interp(log_overdrive, log_points, delays))
-    return np.minimum(delay, delays.min() + 1.5 * UI_PS)
+    return np.minimum(delay, delays.min() + UI_PS)
 
 
 # SLICE
@@ -68,7 +69,7 @@ class SliceModel:
         self._random = np.random.default_rng([seed, 1])
 
         # knobs
-        self.offset_mv = setup.normal(0.0, OFFSET_SIGMA_MV, LANES)
+        self.offset_mv = setup.normal(0.0, OFFSET_SIGMA_MV, LANES)  # trip midpoint at the mid trim code
         self.offset_mv[0] = 0.0  # the transistor deck's own pre-amplifier, no offset drawn
         self.hysteresis_scale = 1.0
         self.rotation = np.zeros(DATA_LANES, dtype=int)
