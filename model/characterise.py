@@ -289,12 +289,19 @@ def run_preamp(corner, factor):
 
 
 # SAMPLER AND SPINE
+REQUIRED = {"rx_saff": ["aperture", "setup", "hold", "clock_to_q_rise", "clock_to_q_fall", "small_differential_errors"],
+            "clock_spine": ["failed_measures"]}
+
+
 def run_echo_deck(corner, source, name):
     folder = folder_of(corner["name"])
     deck = folder / f"{name}.sp"
     deck.write_text(from_bench_deck(source, corner))
     log = run_ngspice(deck)
     figures = echoed(log, deck)
+    missing = [figure for figure in REQUIRED[name] if figure not in figures]
+    if missing or figures.get("small_differential_errors", 0) != 0:
+        raise CharacteriseError(f"{deck}: {', '.join(missing) or 'small differential errors'}")
     if name == "clock_spine":
         taps = re.findall(r"tap (\d+): rise_ps = (\S+) fall_ps = (\S+) duty_percent = (\S+)", log)
         if len(taps) != 16:
@@ -306,9 +313,8 @@ def run_echo_deck(corner, source, name):
 
 
 # CLOCK PATH TABLE
-def clock_path_table(name):
-    """runs/clock_path_<corner>.csv: '#' lines naming the run, then code,half,delay_ps for 64 codes and both halves."""
-    path = ROOT / "runs" / f"clock_path_{name}.csv"
+def clock_path_table(path):
+    """'#' lines naming the run, then code,half,delay_ps for 64 codes and both halves."""
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
@@ -395,7 +401,7 @@ def corner_parameters(corner, results, today):
     threshold, bracket = switch_threshold(points)
     overdrive, delay = delay_fit([point for point in points if point[1] is not None])
     step, mid = trim_fit(preamp)
-    clock_path, clock_path_run = clock_path_table(name)
+    clock_path, clock_path_run = clock_path_table(ROOT / "runs" / f"clock_path_{name}.csv")
     tap = np.array(spine["tap_ps"])
     duty_error = (spine["tap_duty_percent"][15] - 50) / 100 * 2 * UI * 1e12
     aperture_centre = (saff["hold"] - saff["setup"]) / 2 * 1e12
