@@ -3,7 +3,7 @@ BASE_PYTHON ?= python3
 CONFIG := signoff/pawpulselane.toml
 CORNER ?= typical
 
-.PHONY: venv check test signoff lane pulse tables channel budget scan wireload2x datasheet clean
+.PHONY: venv check test signoff lane pulse tables channel parameters budget scan wireload2x datasheet clean
 
 venv: .venv/.installed
 
@@ -35,6 +35,9 @@ tables:
 
 channel: venv
 	$(PYTHON) channel/ladder.py
+
+parameters: venv
+	$(PYTHON) model/characterise.py
 
 # NOT BUILT YET
 budget scan wireload2x datasheet:

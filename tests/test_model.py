@@ -16,7 +16,7 @@ import prbs  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "model"
 CORNERS = ["typical", "slow", "fast"]
 STAND_IN = {"typical": (3, 1), "slow": (2, 3), "fast": (3, 0)}  # hysteresis and slew codes of the lane bench
-PRBS_CYCLES = 500  # 4,000 bits a lane
+PRBS_CYCLES = 500  # 4,000 bits on each of 16 lanes
 PARAMETERS = {corner: load_parameters(corner) for corner in CORNERS}
 
 
@@ -447,14 +447,15 @@ def prbs_errors(corner, code_of):
     data[1:16] = [np.array(list(prbs.prbs7(8 * PRBS_CYCLES, seed=seed))) for seed in range(3, 48, 3)]
     preamble = np.tile(np.r_[np.zeros(8), np.ones(8)].astype(int), (17, 1))
     settings = controls(trim=trim, hyst=hyst, slew=slew, delay=code)
-    received = run(model, np.concatenate([preamble, data], axis=1), settings)
-    return best_lag(np.r_[np.zeros(8, int), np.ones(8, int), data[0]], received[0])[1], code
+    sent = np.concatenate([preamble, data], axis=1)
+    received = run(model, sent, settings)
+    return sum(best_lag(sent[lane], received[lane])[1] for lane in range(16)), code
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_prbs7_centred_code_is_error_free(corner):
     errors, code = prbs_errors(corner, centred_code)
-    assert errors == 0, f"{errors} errors in {8 * PRBS_CYCLES} bits at code {code}"
+    assert errors == 0, f"{errors} errors in 16 x {8 * PRBS_CYCLES} bits at code {code}"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
