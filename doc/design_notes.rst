@@ -163,3 +163,63 @@ Lane testbench
   eye centre within 1.3 ps. The delay bench keeps the 1 ps limit, since its steps are 1 to 4 ps.
 - The first-cut pre-amplifier (before its second round) also closed the lane at typical, with 0 errors in
   136 bits and a 0.73 UI eye, but it could not switch on the slow corner's pulse.
+
+Logic
+-----
+
+The slice's logic (``rtl/``) was first closed on an ideal loopback (``tb/unit/slice_loopback.sv``, a delay-code
+eye with no channel), then on the bit-level model in the logic bench.
+
+- Each lane's FIFO holds four 16-bit entries, written on the lane's rx_clk15 and read on the word clock. The
+  read side starts on the entry written last, two to three word cycles behind the write, which leaves more
+  than a word cycle of margin on both sides. Only two read points of a 4-entry FIFO keep that margin, while
+  lanes differ by two to three words, so the read point is fixed and alignment adds a delay of 0 to 3 words
+  after the bit slip.
+- The receive flops stayed unknown in Icarus when rst_n was low from time zero and rx_clk15 was stopped,
+  because no reset edge and no clock arrived. The receive reset is now asserted from the word clock's
+  synchronised reset and released on rx_clk15.
+- Engines first started in the same cycle as the sequencer set their lane mask, so the first deskew took no
+  lane. Every engine now starts in the second cycle of its step.
+- A PRBS function with a loop inside ``always_comb`` re-triggered itself in Icarus. ``prbs_step`` is now
+  continuous assignments, which made the simulation about three times faster.
+- Alignment sends 8 zero words, then restarts PRBS7 from the all-ones seed, whose first 1 is bit 6. Each lane
+  arms on a zero word and takes the first 1 of its next non-zero word, which gives its offset in bits. The slip
+  is the offset modulo 16, and the word delay brings every lane to the longest lane's latency. The reference
+  generator then restarts at that latency after every TX restart.
+- The path latency from a code register to the checker is 8 word cycles: the code register 1, the lane 1,
+  the byte taken on rx_clk15 0.5, the byte pair 1, the FIFO 3, the checker flag 1. Errors are counted from 10
+  cycles after a code change. The deskew unit test with a fixed-latency lane gives the right centre up to a
+  settling time of 10 cycles, and at 11 the previous code's errors are charged.
+
+Bit-level model
+---------------
+
+The bit-level model (``model/``) steps the 16 data lanes and the clock lane one 1.5 GHz cycle at a time. Its
+parameters come from block runs at each corner by ``model/characterise.py`` (schematic, 2026-12-20), which
+writes ``model/parameters.toml``.
+
+- The pad voltage at each bit is the sum of the lane's own pulse responses at whole UIs (one before the peak
+  to eight after), both neighbours' crosstalk at the same instants and 1 mV rms of assumed noise. The pulses
+  come from one transition of the transistor driver at each slew code through the coupler, the 6 dB channel
+  and the termination into the pre-amplifier, with both neighbours on their own drivers.
+- On the pre-amplifier deck's 40 ps raised-cosine pulse the latch switched only with 45 to 52 mV beyond its
+  static trip point, which left the slow corner's hysteresis code 2 no pulse side against its 102 mV worst
+  pulse, although the lane closes there on transistors. The channel's pulse is 60 to 76 ps wide at half
+  height. Driven with that shape, the latch switches with 25, 34 and 33 mV of overdrive at typical, slow and
+  fast, so the model takes its switching overdrive and its delay from runs in the channel's shape. A residue
+  between pulses only has to reach the static trip point.
+- A wide pulse switches the pre-amplifier before the pad's peak. At fast, above about 130 mV of overdrive,
+  the delay from the peak is negative.
+- Leaving idle, the first pulse is 0.47 to 0.53 of a full one. The return to VTT on entering idle gives only
+  0.08 to 0.18, because the idle transmission gates pull the outputs to VTT more slowly than the output stage
+  switches. In the model, entering idle flips no held bit at any corner, while leaving idle flips an opposite
+  latch at fast with hysteresis code 3 but not at slow with code 2.
+- Crosstalk at the victim's sampling instants is 0.8 to 5.6 mV from one neighbour, since far-end crosstalk
+  peaks near the aggressor's edge rather than at the victim's pulse peak.
+- The clock lane's duty-cycle error follows from its residual offset, because its rising and falling flips
+  see overdrives that differ by twice the offset. At the first lane's codes 10 mV gives 7.6, 15.1 and 3.2 ps
+  at typical, slow and fast, and at slow 20 mV stops the forwarded clock.
+- The received stream lags the sent one by 16 bits plus the lane's rotation, less the whole UIs in the
+  sampling phase.
+- The model's worst PRBS7 pulse at the RX pad is 130.8, 102.9 and 169.4 mV at typical, slow and fast, against
+  126.8, 101.3 and 163.6 mV in the first lane's transistor runs (``tests/test_model.py``).

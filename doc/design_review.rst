@@ -148,3 +148,63 @@ Cases from the second reading
        clock running: the shortest ck phase after the step is 18 ps against 83 ps, and the divider counts
        every runt pulse, so the lane's phase jumps by about 2.6 UI. The scan logic that must walk the code is
        not built yet.
+
+Findings of the review of the first lane
+----------------------------------------
+
+The built lane was read (netlists, lane deck, waveforms and figures), and each finding below was checked by
+arithmetic against the first lane's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-12
+     - The TX slice has one divider, so ck, ckb, ck3 and ck15 cross all 17 lanes, but the lane deck loads the
+       divider and the 6 GHz source with two serializers and no wire. The divider's small outputs would see
+       about 8 times the load, and the edges at slow are unknown.
+     - high
+     - A TX clock spine with one tapered driver a clock from the middle of the TX slice, each lane buffering
+       its clocks locally. The lane deck loads every tap with the other lanes' local buffers as transistors.
+     - Not built yet (tx_clock_spine and its block deck).
+   * - DR-13
+     - The energy figure charges only the lane deck's supplies, so the other 15 lanes' delay lines, dividers,
+       SAFF and demultiplexer clocks and the TX clock distribution (about 0.4 to 0.5 pJ/bit) are missing.
+     - high
+     - The lane script adds a short transistor run of one lane's clock load at the same corner and codes,
+       times 15, and the TX spine's own supply.
+     - Not built yet (lane bench energy with its parts).
+   * - DR-14
+     - A drift within budget makes an error-free run touch code 0, and a retrain by full deskew centres on
+       the copy one UI later, so the even and odd SAFF swap and the word rotates by one bit. Retraining ran
+       no alignment.
+     - high
+     - A retrain keeps to the run that holds the current code, walks to its centre one code at a time and
+       leaves half alone. A run that touches an end stops traffic for a full deskew and alignment, and every
+       retrain ends with the alignment check against the TX seed.
+     - LOGIC_DR14
+   * - DR-15
+     - Deskew centres on the eye of the hysteresis code in force, then hysteresis select changes the code,
+       which moves the pre-amplifier's crossing of the slow pulse by about 9 ps against a 5 ps allowance.
+     - high
+     - Deskew re-centres on the current run after hysteresis select. The model's timing margin uses the codes
+       that the logic ends with.
+     - LOGIC_DR15
+   * - DR-16
+     - The deck's data and clock serializers sit on different TX spine taps, 5 to 10 ps apart, and the model
+       fitted delays only from the pre-amplifiers onward, which uses the whole 20 % agreement allowance.
+     - medium
+     - The model fits the delay from the TX spine input through each tap, local buffer and serializer, and
+       model lane 0 carries the deck's own TX and RX taps.
+     - Not built yet (TX spine and the model's fits at the corner).
+   * - DR-17
+     - Slew had no owner: the lane set slew[1:0] from the corner's name, which a chip does not know. With
+       code 3 at fast the hold side thins, and with code 0 at slow the pulse side fails.
+     - medium
+     - slew_select picks the TX slew code in training from the receiver's error-free offset range.
+     - LOGIC_DR17

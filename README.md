@@ -80,6 +80,40 @@ through OSDI at a 2 ps step limit, dominate. The two channel ladders alone take 
 The plot is made by `benches/plot_lane.py` from the typical lane run's waveforms (`doc/lane_eye_slow.png`
 is the slow one). The channel's loss is in `doc/channel_loss.png`, made by `channel/ladder.py --plot`.
 
+## Logic
+
+The slice's logic (`rtl/`, SystemVerilog) runs on the 750 MHz word clock with 1.5 GHz gearbox stages. It
+calibrates all 17 pre-amplifiers together with every driver idle and hysteresis off, reading each cal_out
+through a two-flop synchronizer, so it needs no forwarded clock. It then starts the clock lane, sends the
+preamble and PRBS7, and trains each data lane in turn: deskew by delay code (with half when no error-free run
+clears both range ends), slew select, hysteresis select, a re-centring deskew on the final hysteresis code,
+and word alignment against the TX seed. Every delay code moves one step at a time. A retrain keeps to the run
+that holds the current code, and every retrain and scan ends with the alignment check. The logic is proved on
+the bit-level model (`model/`) by the cocotb bench `logic` (`tb/`).
+
+The registers are on APB3 (byte addresses, 32-bit words, `pready` tied high, `pslverr` on any other address):
+
+| Address | Name | Fields | Reset | Access |
+|---|---|---|---|---|
+| 0x000 | CONTROL | [0] START, [1] RETRAIN, [2] PRBS15 (0 selects PRBS7), [3] CLEAR_ERRORS (every counter), [4] RETRAIN_ENABLE | 0x0000_0010 | [0], [1], [3] write 1 (read 0); [2], [4] RW |
+| 0x004 | LANE_ENABLE | [15:0] data lanes trained and counted | 0x0000_FFFF | RW |
+| 0x008 | STATUS | [4:0] state, [8] ready, [9] timed out, [14:10] state that timed out, [15] clock lane calibration failed, [20:16] aligned latency (word cycles), [22] PRBS15 in use, [31] an engine busy | 0 | RO |
+| 0x00C | LANES | [15:0] passed (in ready only), [31:16] failed | 0 | RO |
+| 0x010 | CALIBRATION_FAIL | [16:0] no trim code flipped (bit 16 the clock lane) | 0 | RO |
+| 0x014 | TRAINING_FAIL | [15:0] deskew failed, [31:16] hysteresis select failed | 0 | RO |
+| 0x018 | ALIGNMENT_FAIL | [15:0] alignment failed, [31:16] check against the TX seed failed after one realignment | 0 | RO |
+| 0x01C | RETRAIN_INTERVAL | [31:0] word cycles between retrains in ready (0 never) | 750,000 (1 ms) | RW |
+| 0x020 | SLEW_TARGET | [4:0] error-free offset range wanted, in trim codes | 10 | RW |
+| 0x024 | SCAN_CONTROL | [3:0] lane, [8] START, [16] busy, [17] done (cleared by a start) | 0 | [3:0] RW, [8] write 1, [17:16] RO |
+| 0x028 | RX_STATUS | [15:0] lane FIFO read side started | 0 | RO |
+| 0x100 + 4k (k 0 to 16) | LANE_CODES | [4:0] trim, [9:8] hyst, [21:16] delay, [24] half, [29:28] slew, [31] override; reads give the codes on the outputs, writes set the override codes; lane 16 has no delay or half | 0 (override codes trim 16, hyst 2, slew 1, delay 0) | RW |
+| 0x200 + 4k (k 0 to 15) | ERROR_COUNT | [31:0] bit errors in ready, saturating | 0 | RO, a write clears it |
+| 0x300 + 4r (r 0 to 31) | SCAN_RESULT | [5:0] low and [13:8] high delay code of the error-free run that holds the trained delay at trim code r, [16] valid | 0 | RO |
+
+STATUS[4:0] counts the steps: 0 idle, 1 calibrate, 2 clock, 3 preamble, 4 PRBS, 5 deskew, 6 slew select,
+7 hysteresis select, 8 re-centre, 9 full deskew, 10 alignment, 11 check, 12 ready, 13 retrain hysteresis,
+14 retrain deskew, 15 scan, 16 time-out.
+
 ## Blocks
 
 Each block has a characterisation deck in `benches/`, run by hand at the three corners (schematic). Their key
