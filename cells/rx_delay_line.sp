@@ -11,7 +11,7 @@ N4 vdd cap vdd vdd pmos_slvt l=20n nfin=2 $ devices.csv typical pmos_slvt vgs=0.
 Cw_cap cap vss {0.15f*cap_scale*wire_scale}
 .ends rx_delay_line_load
 
-.subckt rx_delay_line in code0 code1 code2 code3 code4 code5 ck ckb vdd vss
+.subckt rx_delay_line in code0 code1 code2 code3 code4 code5 half ck ckb vdd vss
 
 * CODE BUFFERS
 Non0bn on0b code0 vss vss nmos_rvt l=20n nfin=1 $ devices.csv typical nmos_rvt vgs=0.7: 32 uA a fin, static, rvt for leakage
@@ -38,9 +38,51 @@ Non5bn on5b code5 vss vss nmos_rvt l=20n nfin=1 $ as Non0bn
 Non5bp on5b code5 vdd vdd pmos_rvt l=20n nfin=1 $ as Non0bp
 Non5n on5 on5b vss vss nmos_rvt l=20n nfin=1 $ as Non0bn
 Non5p on5 on5b vdd vdd pmos_rvt l=20n nfin=1 $ as Non0bp
+Nonhbn on_halfb half vss vss nmos_rvt l=20n nfin=1 $ as Non0bn
+Nonhbp on_halfb half vdd vdd pmos_rvt l=20n nfin=1 $ as Non0bp
+Nonhn on_half on_halfb vss vss nmos_rvt l=20n nfin=1 $ as Non0bn
+Nonhp on_half on_halfb vdd vdd pmos_rvt l=20n nfin=1 $ as Non0bp
 
 * INPUT STAGE
-Xinput in d0 vdd vss rx_delay_line_input
+Xinput in entry vdd vss rx_delay_line_input
+
+* HALF STEP
+* With half high the input reaches d0 through four more stages of two units each. They sit ahead of the
+* loaded stages, so the extra delay does not depend on the code, and the branch not selected is held static.
+* The NOR's fins are set by simulation so that half leaves ck's duty cycle at fast as it was.
+Nh1na half1 entry vss vss nmos_slvt l=20n nfin=3 $ fo4.csv fast slvt nfin=1 extra 1 fF: 10.6 ps, fall matched to its pmos stack
+Nh1nb half1 on_halfb vss vss nmos_slvt l=20n nfin=3 $ as Nh1na
+Nh1pa h1s entry vdd vdd pmos_slvt l=20n nfin=5 $ stack of two, as Nh1na
+Nh1pb half1 on_halfb h1s vdd pmos_slvt l=20n nfin=5 $ stack of two, as Nh1na
+Nh2n half2 half1 vss vss nmos_slvt l=20n nfin=1 $ fo4.csv fast slvt nfin=1 extra 1 fF: 10.6 ps, four stages for half a UI at fast
+Nh2p half2 half1 vdd vdd pmos_slvt l=20n nfin=1 $ as Nh2n
+Nh3n half3 half2 vss vss nmos_slvt l=20n nfin=1 $ as Nh2n
+Nh3p half3 half2 vdd vdd pmos_slvt l=20n nfin=1 $ as Nh2n
+Nh4n half4 half3 vss vss nmos_slvt l=20n nfin=1 $ as Nh2n
+Nh4p half4 half3 vdd vdd pmos_slvt l=20n nfin=1 $ as Nh2n
+Xhalf1_1 half1 vdd vss vdd vss rx_delay_line_load
+Xhalf1_2 half1 vdd vss vdd vss rx_delay_line_load
+Xhalf2_1 half2 vdd vss vdd vss rx_delay_line_load
+Xhalf2_2 half2 vdd vss vdd vss rx_delay_line_load
+Xhalf3_1 half3 vdd vss vdd vss rx_delay_line_load
+Xhalf3_2 half3 vdd vss vdd vss rx_delay_line_load
+Xhalf4_1 half4 vdd vss vdd vss rx_delay_line_load
+Xhalf4_2 half4 vdd vss vdd vss rx_delay_line_load
+
+* HALF SELECT
+* The NAND pair's slow rise on late and fast fall on d0 meet on the same edge, so they cancel.
+Nean early entry es vss nmos_slvt l=20n nfin=2 $ stack of two, fo4.csv typical slvt nfin=1 extra 1 fF: 13.8 ps
+Nebn es on_halfb vss vss nmos_slvt l=20n nfin=2 $ stack of two, as Nean
+Neap early entry vdd vdd pmos_slvt l=20n nfin=1 $ as Nean
+Nebp early on_halfb vdd vdd pmos_slvt l=20n nfin=1 $ as Nean
+Nlan late half4 ls vss nmos_slvt l=20n nfin=2 $ as Nean
+Nlbn ls on_half vss vss nmos_slvt l=20n nfin=2 $ as Nean
+Nlap late half4 vdd vdd pmos_slvt l=20n nfin=1 $ as Nean
+Nlbp late on_half vdd vdd pmos_slvt l=20n nfin=1 $ as Nean
+Nsan d0 early ss vss nmos_slvt l=20n nfin=4 $ stack of two, fo4.csv typical slvt nfin=2 no extra load: 5.3 ps, drives the first loaded stage as the input stage did
+Nsbn ss late vss vss nmos_slvt l=20n nfin=4 $ as Nsan
+Nsap d0 early vdd vdd pmos_slvt l=20n nfin=2 $ as Nsan
+Nsbp d0 late vdd vdd pmos_slvt l=20n nfin=2 $ as Nsap
 
 * LOADED STAGES
 Nd1n d1 d0 vss vss nmos_slvt l=20n nfin=2 $ fo4.csv slow slvt nfin=2 extra 2 fF: 20.8 ps rising, every unit in still settles in the 83 ps half period
@@ -195,6 +237,19 @@ Cw_on2 on2 vss {0.15f*cap_scale*wire_scale}
 Cw_on3 on3 vss {0.15f*cap_scale*wire_scale}
 Cw_on4 on4 vss {0.15f*cap_scale*wire_scale}
 Cw_on5 on5 vss {0.15f*cap_scale*wire_scale}
+Cw_on_halfb on_halfb vss {0.15f*cap_scale*wire_scale}
+Cw_on_half on_half vss {0.15f*cap_scale*wire_scale}
+Cw_entry entry vss {0.15f*cap_scale*wire_scale}
+Cw_half1 half1 vss {0.15f*cap_scale*wire_scale}
+Cw_h1s h1s vss {0.15f*cap_scale*wire_scale}
+Cw_half2 half2 vss {0.15f*cap_scale*wire_scale}
+Cw_half3 half3 vss {0.15f*cap_scale*wire_scale}
+Cw_half4 half4 vss {0.15f*cap_scale*wire_scale}
+Cw_early early vss {0.15f*cap_scale*wire_scale}
+Cw_es es vss {0.15f*cap_scale*wire_scale}
+Cw_late late vss {0.15f*cap_scale*wire_scale}
+Cw_ls ls vss {0.15f*cap_scale*wire_scale}
+Cw_ss ss vss {0.15f*cap_scale*wire_scale}
 Cw_d0 d0 vss {0.15f*cap_scale*wire_scale}
 Cw_d1 d1 vss {0.15f*cap_scale*wire_scale}
 Cw_d2 d2 vss {0.15f*cap_scale*wire_scale}
