@@ -5,8 +5,9 @@ from spice import CLOCK_PERIOD, EDGE, MAX_STEP, POWER_UP, SOLVER_OPTIONS, BenchE
 LANE_TAP = 15  # the data lane sits at the far end of the spine
 
 
-def delay_table_deck(corner, codes, result_file, max_step=MAX_STEP):
-    """Clock pre-amplifier output to the lane's SAFF clock pin, through the spine and the delay line, at some codes.
+def delay_table_deck(corner, codes, result_file, half, max_step=MAX_STEP):
+    """Clock pre-amplifier output to the lane's SAFF clock pin, through the spine and the delay line, at some codes
+    with half held high or low.
 
     The spine carries its real loads: the lane's delay line with both samplers and the divider on tap LANE_TAP,
     and the first stage of a delay line on every other tap.
@@ -14,7 +15,7 @@ def delay_table_deck(corner, codes, result_file, max_step=MAX_STEP):
     vdd = corner["vdd"]
     taps = " ".join(f"tap{k}" for k in range(16))
     first_edge = POWER_UP + 150e-12
-    lines = [f"* clock path delay at {corner['name']}",
+    lines = [f"* clock path delay at {corner['name']}, half {'high' if half else 'low'}",
              f".include {corner['header']}", f".include {corner['netlist']}",
              f"Vdd vdd 0 PWL(0 0 {POWER_UP * 1e12:.0f}p {{vdd}})",
              f"Vin in_src 0 PULSE(0 {vdd} {(first_edge - EDGE / 2) * 1e12:.1f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
@@ -24,7 +25,9 @@ def delay_table_deck(corner, codes, result_file, max_step=MAX_STEP):
              *[f"Xspine_load{tap} tap{tap} spine_load{tap} vdd 0 rx_delay_line_input" for tap in range(16) if tap != LANE_TAP],
              *[f"Vcode{bit} code{bit}_src 0 PWL(0 0 {POWER_UP * 1e12:.0f}p 0)" for bit in range(6)],
              *[f"Rcode{bit} code{bit}_src code{bit} 1k" for bit in range(6)],
-             f"Xdelay tap{LANE_TAP} " + " ".join(f"code{bit}" for bit in range(6)) + " ck ckb vdd 0 rx_delay_line",
+             f"Vhalf half_src 0 PWL(0 {vdd if half else 0} {POWER_UP * 1e12:.0f}p {vdd if half else 0})",
+             "Rhalf half_src half 1k",
+             f"Xdelay tap{LANE_TAP} " + " ".join(f"code{bit}" for bit in range(6)) + " half ck ckb vdd 0 rx_delay_line",
              "Xeven pd pn ck e eb vdd 0 rx_saff", "Xodd pd pn ckb o ob vdd 0 rx_saff",
              "Rpd pd 0 1k", "Rpn pn vdd 1k", "Rrst rst 0 1k",
              "Xdivider ck ckb rst c3 c3b c15 c15b vdd 0 rx_divider",
@@ -45,12 +48,12 @@ def delay_table_deck(corner, codes, result_file, max_step=MAX_STEP):
     return "\n".join(lines)
 
 
-def measure_delays(corner, codes, name, max_step=MAX_STEP, minutes=15):
+def measure_delays(corner, codes, name, half=False, max_step=MAX_STEP, minutes=15):
     folder = corner["folder"]
     result = folder / f"{name}.txt"
     result.unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
-    deck.write_text(delay_table_deck(corner, codes, result.name, max_step))
+    deck.write_text(delay_table_deck(corner, codes, result.name, half, max_step))
     run_ngspice(deck, minutes=minutes)
     try:
         rows = np.loadtxt(result, ndmin=2)

@@ -116,13 +116,14 @@ def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file):
         lines += [tie(f"hyst{bit}_{lane}", f"hyst{bit}_{lane}", hyst >> bit & 1, "vdd_rx") for bit in range(2)]
         lines += [tie(f"hyst_en_{lane}", f"hyst_en_{lane}", 1, "vdd_rx"), tie(f"en_rx_{lane}", f"en_rx_{lane}", 1, "vdd_rx")]
     lines += [tie(f"code{bit}", f"code{bit}", codes["delay"] >> bit & 1, "vdd_rx") for bit in range(6)]
+    lines.append(tie("half", "half", 0, "vdd_rx"))
     lines += pwl("rst_rx", "rst_rx_src", "rst_rx", [0, RX_RESET_END], [1, 0], vdd, 200)
     taps = " ".join(f"tap{k}" for k in range(16))
     lines += ["Xrx_clock rxc_padp rxc_padn vtt_rx vbn " + " ".join(f"trim{bit}_clock" for bit in range(5)) +
               " hyst0_clock hyst1_clock hyst_en_clock en_rx_clock " + taps + " cal_clock vdd_rx 0 rx_clock_lane",
               "Xrx rx_padp rx_padn vtt_rx vbn " + f"tap{LANE_TAP} " + " ".join(f"trim{bit}_data" for bit in range(5)) +
               " hyst0_data hyst1_data hyst_en_data en_rx_data " + " ".join(f"code{bit}" for bit in range(6)) +
-              " rst_rx " + " ".join(f"rx_q{bit}" for bit in range(8)) + " rx_ck15 cal_data vdd_rx 0 rx_lane"]
+              " half rst_rx " + " ".join(f"rx_q{bit}" for bit in range(8)) + " rx_ck15 cal_data vdd_rx 0 rx_lane"]
     # the other fifteen delay lines load the spine with their first stage
     for tap in range(16):
         if tap != LANE_TAP:

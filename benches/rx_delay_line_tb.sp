@@ -1,4 +1,4 @@
-rx_delay_line characterisation: delay at every code, ck and ckb alignment, duty cycle, power
+rx_delay_line characterisation: delay at every code, half, ck and ckb alignment, duty cycle, power
 
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../cells/rx_delay_line.sp
@@ -39,8 +39,12 @@ Rcode3 code3_src code3 1k
 Rcode4 code4_src code4 1k
 Rcode5 code5_src code5 1k
 
+* HALF
+Vhalf half_src 0 0
+Rhalf half_src half 1k
+
 * DEVICE UNDER TEST
-Xline in code0 code1 code2 code3 code4 code5 ck ckb vdd_line 0 rx_delay_line
+Xline in code0 code1 code2 code3 code4 code5 half ck ckb vdd_line 0 rx_delay_line
 
 * LOADS
 * Each output clocks one sense-amplifier flip-flop. The divider's clock input is taken as 3 fF.
@@ -108,8 +112,9 @@ let range_ps = (delay[63] - delay[0])*1e12
 let delay_code0_ps = delay[0]*1e12
 let delay_code63_ps = delay[63]*1e12
 
-* CLOCK AT 6 GHZ, FIRST AND LAST CODE
-* Eight periods, measured on the fifth and sixth rising edges.
+* HALF AT THE FIRST AND LAST CODE
+let half_delay = vector(2)*0
+alter vhalf dc = $&vsupply
 let setting = 0
 while setting < 2
   let bit = 0
@@ -118,6 +123,38 @@ while setting < 2
     alter vcode$&bit dc = $&level
     let bit = bit + 1
   end
+  let tstop = delay[63*setting] + 150p
+  tran 1p $&tstop 0 1p
+  set run = $curplot
+  meas tran rising trig v(in) val=$vhalf rise=1 targ v(ck) val=$vhalf rise=1
+  setplot $scratch
+  let found = {$run}.rising
+  destroy $run
+  if found > 0
+    let half_delay[setting] = found - delay[63*setting]
+  else
+    let failed = failed + 1
+  end
+  let setting = setting + 1
+end
+alter vhalf dc = 0
+let half_code0_ps = half_delay[0]*1e12
+let half_code63_ps = half_delay[1]*1e12
+
+* CLOCK AT 6 GHZ, FIRST AND LAST CODE, HALF LOW AND HIGH
+* Eight periods, measured on the fifth and sixth rising edges.
+let setting = 0
+while setting < 4
+  let code_high = setting - 2*floor(setting/2)
+  let half_high = floor(setting/2)
+  let bit = 0
+  while bit < 6
+    let level = code_high*vsupply
+    alter vcode$&bit dc = $&level
+    let bit = bit + 1
+  end
+  let level = half_high*vsupply
+  alter vhalf dc = $&level
   tran 1p 1400p 0 1p
   set run = $curplot
   meas tran settled trig v(in) val=$vhalf rise=5 targ v(ck) val=$vhalf rise=5
@@ -134,7 +171,7 @@ while setting < 2
   meas tran t_stop when v(ck)=$vhalf rise=6
   meas tran supply avg i(vline) from=t_start to=t_stop
   setplot $scratch
-  let first = {$run}.settled - delay[63*setting]
+  let first = {$run}.settled - delay[63*code_high] - half_delay[code_high]*half_high
   let period = {$run}.ck_next - {$run}.ck_rise
   let edge_rise = ({$run}.ckb_fall - {$run}.ck_rise)*1e12
   let edge_fall = ({$run}.ckb_rise - {$run}.ck_fall)*1e12
@@ -145,19 +182,19 @@ while setting < 2
   let power_uw = -{$run}.supply*vsupply*1e6
   let first_ps = first*1e12
   let period_ps = period*1e12
-  let check = 63*setting
+  let check = 63*code_high
   if period < 160p or period > 173p or swing < 0.95
     let failed = failed + 1
   end
-  echo code $&check: settled_minus_first_edge_ps = $&first_ps
-  echo code $&check: ck_period_ps = $&period_ps
-  echo code $&check: ckb_fall_minus_ck_rise_ps = $&edge_rise
-  echo code $&check: ckb_rise_minus_ck_fall_ps = $&edge_fall
-  echo code $&check: duty_ck_percent = $&duty_ck
-  echo code $&check: duty_ckb_percent = $&duty_ckb
-  echo code $&check: ck_swing_of_vdd = $&swing
-  echo code $&check: last_stage_swing_of_vdd = $&inner
-  echo code $&check: power_uw = $&power_uw
+  echo code $&check half $&half_high: settled_minus_first_edge_ps = $&first_ps
+  echo code $&check half $&half_high: ck_period_ps = $&period_ps
+  echo code $&check half $&half_high: ckb_fall_minus_ck_rise_ps = $&edge_rise
+  echo code $&check half $&half_high: ckb_rise_minus_ck_fall_ps = $&edge_fall
+  echo code $&check half $&half_high: duty_ck_percent = $&duty_ck
+  echo code $&check half $&half_high: duty_ckb_percent = $&duty_ckb
+  echo code $&check half $&half_high: ck_swing_of_vdd = $&swing
+  echo code $&check half $&half_high: last_stage_swing_of_vdd = $&inner
+  echo code $&check half $&half_high: power_uw = $&power_uw
   destroy $run
   let setting = setting + 1
 end
@@ -170,6 +207,8 @@ if failed = 0
   echo min_step_ps = $&min_step_ps
   echo max_step_ps = $&max_step_ps
   echo range_ps = $&range_ps
+  echo half_code0_ps = $&half_code0_ps
+  echo half_code63_ps = $&half_code63_ps
   print step*1e12 > steps.txt
 else
   quit 1

@@ -49,7 +49,7 @@ def tx_slice():
 # RX SLICE
 def rx_controls(lane, with_code=True):
     names = [*(f"trim{bit}" for bit in range(5)), "hyst0", "hyst1", "hyst_en", "en"]
-    names += [f"code{bit}" for bit in range(6)] if with_code else []
+    names += [*(f"code{bit}" for bit in range(6)), "half"] if with_code else []
     return [f"{name}_{lane}" for name in names]
 
 

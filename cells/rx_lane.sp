@@ -1,12 +1,12 @@
 .subckt rx_lane padp padn vtt vbn clock trim0 trim1 trim2 trim3 trim4 hyst0 hyst1 hyst_en en
-+ code0 code1 code2 code3 code4 code5 rst q0 q1 q2 q3 q4 q5 q6 q7 ck15 cal_out vdd vss
++ code0 code1 code2 code3 code4 code5 half rst q0 q1 q2 q3 q4 q5 q6 q7 ck15 cal_out vdd vss
 
 * FRONT END
 Xtermination padp padn vtt vss rx_termination
 Xpreamp padp padn trim0 trim1 trim2 trim3 trim4 hyst0 hyst1 hyst_en en vbn outp outn cal_out vdd vss rx_preamp
 
 * SAMPLING CLOCK
-Xdelay clock code0 code1 code2 code3 code4 code5 ck ckb vdd vss rx_delay_line
+Xdelay clock code0 code1 code2 code3 code4 code5 half ck ckb vdd vss rx_delay_line
 Xdivider ck ckb rst ck3 ck3b ck15 ck15b vdd vss rx_divider
 
 * SAMPLERS AND DEMULTIPLEXER

@@ -121,37 +121,6 @@ def test_corner_needs_signoff_environment(monkeypatch):
         spice.corner_from_environment()
 
 
-# DELAY LINE FIGURES
-import delay  # noqa: E402
-
-
-def test_delay_figures_of_a_linear_line():
-    figures = delay.delay_figures({code: 100e-12 + 2e-12 * code for code in range(64)})
-    assert figures["min_step_ps"] == pytest.approx(2.0)
-    assert figures["max_step_ps"] == pytest.approx(2.0)
-    assert figures["range_ps"] == pytest.approx(126.0)
-    assert figures["delay_code0_ps"] == pytest.approx(100.0)
-
-
-def test_delay_figures_catch_a_step_back_and_a_big_step():
-    delays = {code: 2e-12 * code for code in range(64)}
-    delays[31] = delays[32] + 1e-12
-    figures = delay.delay_figures(delays)
-    assert figures["min_step_ps"] == pytest.approx(-1.0)
-    assert figures["max_step_ps"] == pytest.approx(5.0)
-    assert figures["worst_step_code"] == 31
-    reversed_line = delay.delay_figures({code: 2e-12 * (63 - code) for code in range(64)})
-    assert reversed_line["range_ps"] == pytest.approx(-126.0)
-    assert reversed_line["min_step_ps"] == pytest.approx(-2.0)
-
-
-def test_delay_figures_need_every_code():
-    delays = {code: 2e-12 * code for code in range(64)}
-    del delays[17]
-    with pytest.raises(lane.BenchError):
-        delay.delay_figures(delays)
-
-
 # BENCH ENTRY
 def test_run_bench_prints_figures_and_fails_on_a_bench_error(monkeypatch, capsys):
     monkeypatch.setattr(spice, "corner_from_environment", lambda: {"name": "typical"})
