@@ -25,9 +25,10 @@ Rcode2 code_src code2 1k
 Rcode3 code_src code3 1k
 Rcode4 code_src code4 1k
 Rcode5 code_src code5 1k
+Rhalf half 0 1k
 
 * DELAY LINE, SAMPLERS AND DIVIDER
-Xline in code0 code1 code2 code3 code4 code5 ck ckb vdd 0 rx_delay_line
+Xline in code0 code1 code2 code3 code4 code5 half ck ckb vdd 0 rx_delay_line
 Xeven pd pn ck even evenb vdd 0 rx_saff
 Xodd pd pn ckb odd oddb vdd 0 rx_saff
 Rpd pd 0 1k
