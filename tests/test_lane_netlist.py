@@ -210,3 +210,12 @@ X2 mid2 out vdd 0 blk
     assert sources_on_signal_nets(clean, subcircuits, {"blk"}) == []
     sensed = text.replace("E1 mid2 0 mid 0 1", "B1 mid2 0 V = 2*v(mid)")
     assert sources_on_signal_nets(sensed, subcircuits, {"blk"}) == ["B1 on mid2", "B1 on mid"]
+
+
+def test_lane_deck_holds_half_low(deck):
+    text, subcircuits, _ = deck
+    lane_call = next(words for words in top_elements(text) if words[-1].lower() == "rx_lane")
+    net = lane_call[1:-1][subcircuits["rx_lane"][0].index("half")].lower()
+    ties = [words for words in top_elements(text) if net in (word.lower() for word in words[1:3])]
+    assert ties, "nothing drives the lane's half input"
+    assert all(words[0][0].upper() == "R" and "0" in words[1:3] for words in ties), f"half is not tied low: {ties}"

@@ -52,3 +52,13 @@ def test_each_rx_lane_takes_its_own_spine_tap():
     subcircuits = library()
     taps = [nets[4] for _, called, nets in instances("slice_rx", subcircuits) if called == "rx_lane"]
     assert taps == [f"tap{lane}" for lane in range(16)]
+
+
+def test_each_rx_lane_takes_its_own_code_and_half():
+    subcircuits = library()
+    ports = subcircuits["rx_lane"][0]
+    for lane, (_, called, nets) in enumerate(item for item in instances("slice_rx", subcircuits) if item[1] == "rx_lane"):
+        named = dict(zip(ports, nets))
+        assert named["half"] == f"half_{lane}"
+        assert [named[f"code{bit}"] for bit in range(6)] == [f"code{bit}_{lane}" for bit in range(6)]
+    assert "half_clock" not in subcircuits["slice_rx"][0]
