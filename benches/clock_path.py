@@ -1,6 +1,6 @@
 import numpy as np
 
-from spice import CLOCK_PERIOD, EDGE, MAX_STEP, POWER_UP, SOLVER_OPTIONS, BenchError, run_ngspice
+from spice import CLOCK_PERIOD, EDGE, MAX_STEP, POWER_UP, SOLVER_OPTIONS, UI, BenchError, run_ngspice
 
 LANE_TAP = 15  # the data lane sits at the far end of the spine
 
@@ -34,16 +34,15 @@ def delay_table_deck(corner, codes, result_file, half, max_step=MAX_STEP):
              SOLVER_OPTIONS,
              ".control"]
     before = (first_edge - 5e-12) * 1e12
-    half = (first_edge + CLOCK_PERIOD / 2 - 5e-12) * 1e12
+    falling = (first_edge + CLOCK_PERIOD / 2 - 5e-12) * 1e12
     for code in codes:
         level = lambda bit: vdd if code >> bit & 1 else 0  # noqa: E731
         lines += [f"alter vcode{bit} pwl = [ 0 {level(bit)} {POWER_UP * 1e12:.0f}p {level(bit)} ]" for bit in range(6)]
         # first edges after power-up, since the path can be longer than a clock period; ck and ckb averaged
         lines += [f"tran 1p {(first_edge + 3 * CLOCK_PERIOD) * 1e12:.0f}p 0 {max_step * 1e12:.1f}p uic",
                   f"meas tran rise{code} trig v(in) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} rise=1 td={before:.1f}p",
-                  f"meas tran fall{code} trig v(in) val={vdd / 2} fall=1 targ v(ck) val={vdd / 2} fall=1 td={half:.1f}p",
-                  f"meas tran idle{code} find v(ck) at={before:.1f}p",
-                  f"echo {code} $&rise{code} $&fall{code} $&idle{code} >> {result_file}"]
+                  f"meas tran fall{code} trig v(in) val={vdd / 2} fall=1 targ v(ck) val={vdd / 2} fall=1 td={falling:.1f}p",
+                  f"echo {code} $&rise{code} $&fall{code} >> {result_file}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -59,8 +58,23 @@ def measure_delays(corner, codes, name, half=False, max_step=MAX_STEP, minutes=1
         rows = np.loadtxt(result, ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"the clock path table is unreadable ({error}); see {deck.with_suffix('.log')}")
-    if rows.shape != (len(codes), 4) or not np.all(np.isfinite(rows)) or np.any(rows[:, 1:3] <= 0):
-        raise BenchError(f"the clock path table has {rows.shape[0]} of {len(codes)} good codes; see {deck.with_suffix('.log')}")
-    if np.any(rows[:, 3] > corner["vdd"] / 2):
-        raise BenchError("ck idles high after power-up, so its first rising edge is not the input's")
+    return first_edge_delays(rows, codes, deck.with_suffix(".log"))
+
+
+def first_edge_delays(rows, codes, log):
+    """{code: delay} from rows of code, rising and falling delay, the two averaged.
+
+    At the longest settings the line is still settling from the supply ramp when the input's first edge enters,
+    so ck is still high then. It falls once before that edge arrives, so the first rise is still the input's, but
+    a fall taken on the settling would lie half a period or more ahead of the rise. Rise and fall must agree.
+    """
+    if rows.ndim != 2 or rows.shape != (len(codes), 3) or not np.all(np.isfinite(rows)) or np.any(rows[:, 1:3] <= 0):
+        raise BenchError(f"the clock path table has {len(rows)} rows for {len(codes)} codes or bad values; see {log}")
+    if sorted(rows[:, 0].astype(int).tolist()) != sorted(codes):
+        raise BenchError(f"the clock path table has other codes than those asked for; see {log}")
+    apart = np.abs(rows[:, 2] - rows[:, 1])
+    if np.any(apart > UI / 4):
+        code = int(rows[np.argmax(apart), 0])
+        raise BenchError(f"ck's first fall is {apart.max() * 1e12:.0f} ps from its first rise at code {code},"
+                         " so one of them is not the input's")
     return {int(row[0]): float(row[1:3].mean()) for row in rows}

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -147,3 +148,31 @@ def test_recorded_clock_path_is_complete(corner):
     notes, named, delays = record_clock_path.read_table((RUNS / f"clock_path_{corner}.csv").read_text())
     assert named == corner
     assert all(delays[code + 1, half] >= delays[code, half] for half in (0, 1) for code in range(63))
+
+
+# FIRST EDGE DELAYS
+import clock_path  # noqa: E402
+
+
+def test_first_edge_delays_average_rise_and_fall():
+    rows = np.array([[0, 100e-12, 104e-12], [1, 103e-12, 105e-12]])
+    assert clock_path.first_edge_delays(rows, [0, 1], "log") == pytest.approx({0: 102e-12, 1: 104e-12})
+
+
+@pytest.mark.parametrize("rise, fall", [(260e-12, 170e-12), (170e-12, 260e-12)])
+def test_first_edge_delays_reject_an_edge_from_the_settling(rise, fall):
+    rows = np.array([[0, 100e-12, 104e-12], [1, rise, fall]])
+    with pytest.raises(BenchError):
+        clock_path.first_edge_delays(rows, [0, 1], "log")
+
+
+@pytest.mark.parametrize("rows", [
+    np.array([[0, 100e-12, 104e-12]]),
+    np.array([[0, 100e-12, 104e-12], [1, -1.0, 104e-12]]),
+    np.array([[0, 100e-12, 104e-12], [1, np.nan, 104e-12]]),
+    np.array([[0, 100e-12, 104e-12], [2, 100e-12, 104e-12]]),
+    np.array([[0, 100e-12, 104e-12, 0.0], [1, 100e-12, 104e-12, 0.0]]),
+], ids=["row missing", "negative", "not a number", "other code", "extra column"])
+def test_first_edge_delays_reject_a_bad_table(rows):
+    with pytest.raises(BenchError):
+        clock_path.first_edge_delays(rows, [0, 1], "log")
