@@ -3,6 +3,13 @@ import numpy as np
 from spice import CLOCK_PERIOD, EDGE, MAX_STEP, POWER_UP, SOLVER_OPTIONS, UI, BenchError, run_ngspice
 
 LANE_TAP = 15  # the data lane sits at the far end of the spine
+# The line settles from the supply ramp for about its own delay, and at the longest settings ck toggles
+# while it does. The first input edge therefore comes 250 ps after the ramp, and each code looks for ck's
+# edges only from 100 ps before the delay of the code below it. Code 0 is measured first for that reason.
+SETTLING = 250e-12
+LEAD = 100e-12
+LONGEST = 600e-12  # longest path a first code may have
+STEP_BOUND = 6e-12  # largest step a code, above the specification's 5 ps
 
 
 def delay_table_deck(corner, codes, result_file, half, max_step=MAX_STEP):
@@ -14,7 +21,7 @@ def delay_table_deck(corner, codes, result_file, half, max_step=MAX_STEP):
     """
     vdd = corner["vdd"]
     taps = " ".join(f"tap{k}" for k in range(16))
-    first_edge = POWER_UP + 150e-12
+    first_edge = POWER_UP + SETTLING
     lines = [f"* clock path delay at {corner['name']}, half {'high' if half else 'low'}",
              f".include {corner['header']}", f".include {corner['netlist']}",
              f"Vdd vdd 0 PWL(0 0 {POWER_UP * 1e12:.0f}p {{vdd}})",
@@ -33,18 +40,31 @@ def delay_table_deck(corner, codes, result_file, half, max_step=MAX_STEP):
              "Xdivider ck ckb rst c3 c3b c15 c15b vdd 0 rx_divider",
              SOLVER_OPTIONS,
              ".control"]
-    before = (first_edge - 5e-12) * 1e12
-    falling = (first_edge + CLOCK_PERIOD / 2 - 5e-12) * 1e12
-    for code in codes:
+    previous = None
+    for code in measured_codes(codes):
         level = lambda bit: vdd if code >> bit & 1 else 0  # noqa: E731
         lines += [f"alter vcode{bit} pwl = [ 0 {level(bit)} {POWER_UP * 1e12:.0f}p {level(bit)} ]" for bit in range(6)]
+        if previous is None:
+            lines += [f"set start = {first_edge - 5e-12:.4e}", f"set stop = {first_edge + CLOCK_PERIOD / 2 + LONGEST:.4e}"]
+        else:
+            lines += [f"let start = $last + {first_edge - LEAD:.4e}",
+                      f"let stop = $last + {first_edge + CLOCK_PERIOD / 2 + LEAD + (code - previous) * STEP_BOUND:.4e}",
+                      'set start = "$&start"', 'set stop = "$&stop"']
+        lines += [f"let falling = $start + {CLOCK_PERIOD / 2:.4e}", 'set falling = "$&falling"']
         # first edges after power-up, since the path can be longer than a clock period; ck and ckb averaged
-        lines += [f"tran 1p {(first_edge + 3 * CLOCK_PERIOD) * 1e12:.0f}p 0 {max_step * 1e12:.1f}p uic",
-                  f"meas tran rise{code} trig v(in) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} rise=1 td={before:.1f}p",
-                  f"meas tran fall{code} trig v(in) val={vdd / 2} fall=1 targ v(ck) val={vdd / 2} fall=1 td={falling:.1f}p",
-                  f"echo {code} $&rise{code} $&fall{code} >> {result_file}"]
+        lines += [f"tran 1p $stop 0 {max_step * 1e12:.1f}p uic",
+                  f"meas tran rise{code} trig v(in) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} rise=1 td=$start",
+                  f"meas tran fall{code} trig v(in) val={vdd / 2} fall=1 targ v(ck) val={vdd / 2} fall=1 td=$falling",
+                  f"echo {code} $&rise{code} $&fall{code} >> {result_file}",
+                  f'set last = "$&rise{code}"']
+        previous = code
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def measured_codes(codes):
+    """The codes in rising order, from code 0 whether asked for or not."""
+    return sorted(set(codes) | {0})
 
 
 def measure_delays(corner, codes, name, half=False, max_step=MAX_STEP, minutes=15):
@@ -58,7 +78,8 @@ def measure_delays(corner, codes, name, half=False, max_step=MAX_STEP, minutes=1
         rows = np.loadtxt(result, ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"the clock path table is unreadable ({error}); see {deck.with_suffix('.log')}")
-    return first_edge_delays(rows, codes, deck.with_suffix(".log"))
+    delays = first_edge_delays(rows, measured_codes(codes), deck.with_suffix(".log"))
+    return {code: delays[code] for code in codes}
 
 
 def first_edge_delays(rows, codes, log):

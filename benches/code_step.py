@@ -22,6 +22,7 @@ STOP_TIME = 4400e-12
 BEFORE = (1500e-12, STEP_TIME)
 AFTER = (STOP_TIME - 900e-12, STOP_TIME)
 SAVES = ["v(in)", "v(ck)", "v(ckb)", "v(ck15)"]
+SPICEINIT = f"set num_threads=1\nosdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n"
 
 
 # CORNER
@@ -152,6 +153,7 @@ def main():
         shift = expected_shift(args.corner, before, after)
         name = f"step_{args.corner}_{before[0]}_{before[1]}_to_{after[0]}_{after[1]}"
         args.out.mkdir(parents=True, exist_ok=True)
+        (args.out / ".spiceinit").write_text(SPICEINIT)
         data = args.out / f"{name}.txt"
         data.unlink(missing_ok=True)
         deck = args.out / f"{name}.sp"
