@@ -104,6 +104,11 @@ def shortest_phase(rises, falls, window):
 
 
 def step_figures(wave, vdd, expected_shift):
+    """Phase shifts of ck and ck15 across the step against the input clock, and the shortest ck or ckb phase.
+
+    ck15_slip_periods is ck15's shift less the expected one in ck periods. Any whole number but 0 means the lane's
+    divided clock slipped, whether the divider counted a runt or the line swallowed a pulse.
+    """
     level = vdd / 2
     time = wave["time"]
     crossings = {name: {kind: measure.crossings(time, wave[f"v({name})"], level, kind) for kind in ("rise", "fall")}
@@ -116,7 +121,7 @@ def step_figures(wave, vdd, expected_shift):
                              DIVIDED_PERIOD)
     slip = (divided_shift - expected_shift) / CLOCK_PERIOD
     return {"expected_shift_ps": expected_shift * 1e12, "ck_shift_ps": ck_shift * 1e12,
-            "ck15_shift_ps": divided_shift * 1e12, "divider_slip_periods": slip,
+            "ck15_shift_ps": divided_shift * 1e12, "ck15_slip_periods": slip,
             "ck_phase_before_ps": shortest(crossings, BEFORE) * 1e12,
             "ck_phase_after_step_ps": shortest(crossings, (STEP_TIME, STOP_TIME)) * 1e12}
 

@@ -32,7 +32,7 @@ def test_a_clean_step_shifts_ck_and_ck15_alike(before, after):
     figures = code_step.step_figures(waveforms(before, after), VDD, after - before)
     assert figures["ck_shift_ps"] == pytest.approx((after - before) * 1e12, abs=0.6)
     assert figures["ck15_shift_ps"] == pytest.approx((after - before) * 1e12, abs=0.6)
-    assert figures["divider_slip_periods"] == pytest.approx(0, abs=0.01)
+    assert figures["ck15_slip_periods"] == pytest.approx(0, abs=0.01)
     assert figures["ck_phase_before_ps"] == pytest.approx(P / 2 * 1e12, abs=0.6)
 
 
@@ -44,9 +44,9 @@ def test_a_step_down_shortens_the_phase_it_lands_in():
 
 
 @pytest.mark.parametrize("extra, slip", [(P, 1), (-P, -1), (2 * P, 2)])
-def test_a_divider_slip_shows_in_whole_periods(extra, slip):
+def test_a_slip_of_ck15_shows_in_whole_periods(extra, slip):
     figures = code_step.step_figures(waveforms(30e-12, 26e-12, extra), VDD, -4e-12)
-    assert figures["divider_slip_periods"] == pytest.approx(slip, abs=0.01)
+    assert figures["ck15_slip_periods"] == pytest.approx(slip, abs=0.01)
 
 
 def test_phase_about_a_wrap_is_not_torn():
