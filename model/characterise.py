@@ -334,7 +334,7 @@ def clock_path_table(path):
         table[half, code] = delay
     if np.isnan(table).any() or len(rows) != 128 or not comments:
         raise CharacteriseError(f"{path}: needs a '#' line naming its run and 128 rows of code,half,delay_ps")
-    return table, " ".join(comments)
+    return table, "; ".join(comments)
 
 
 # FITS

@@ -463,7 +463,9 @@ def test_prbs7_code_at_eye_edge_gives_errors(corner):
     def edge_code(parameters, hyst, slew):
         centre = centred_code(parameters, hyst, slew)
         step = np.diff(parameters.clock_path_ps[0]).mean()
-        return int(np.clip(centre + round(UI_PS / 2 / step), 0, 63))
+        # half a UI from the centre, on whichever side the code range reaches
+        shift = round(UI_PS / 2 / step)
+        return centre + shift if centre + shift <= 63 else centre - shift
     errors, code = prbs_errors(corner, edge_code)
     assert errors > 50, f"{errors} errors at code {code}"
 
