@@ -73,6 +73,33 @@ Clock spine and delay line
   90 ps) are met.
 - The spine's duty cycle was 48.3 % at slow with equal devices in its last stage. The last stage is now
   88n/104p fins.
+- The first cut of half put four stages of four unit loads behind a 1-fin NOR and added 78 ps at fast,
+  against 33.3 to 50 ps. A 1-fin stage with four units switches in about 19.5 ps at fast, not the 10.6 ps the
+  FO4 table gives for 1 fF. Two units a stage give 38.7 to 38.9 ps over the 64 codes (delay bench at fast).
+  The 78 ps came from a block run of the first cut that was not kept.
+- With half high, ck's high and low phases at fast were 85.4 and 81.5 ps with a 1-fin NOR at the head of the
+  half stages, and 78.3 and 88.6 ps with 2 nmos fins, because the NOR's rise and fall did not match the
+  inverters behind it. With 3 nmos fins and a 5-fin pmos stack they are 83.7 and 83.2 ps, against 83.4 and
+  83.4 ps with half low (block runs at fast that were not kept). ``rx_delay_line_tb.sp`` at typical gives a
+  ck duty cycle at code 0 of 51.36 % with half low and 51.50 % with half high, against 51.14 % before half.
+- With half low the input now passes two NAND levels, which costs 11 ps and about 5 µW: 103.2 against
+  91.8 ps and 76.4 against 71.6 µW at code 0 (``rx_delay_line_tb.sp`` at typical). The untracked clock path
+  of second-reading case R2-1 grows by as much.
+- The delay table took ck's first edges after power-up and required ck to idle low before the first input
+  edge. At the longest settings the line is still settling from the supply ramp when that edge enters, and
+  ck toggles while it settles. The check failed with half high at fast (codes 60 to 63), and at slow an edge
+  of the settling was taken (a negative delay at code 39). The first edge now comes 250 ps after the ramp
+  and code 0 is measured first. Each code looks for ck's edges from 100 ps before the delay of the code
+  below, and the first rise and fall must agree within a quarter UI (delay bench at fast and slow).
+- One-code steps at the largest step (code 27 to 28 and back) with the clock running slip nothing at slow or
+  fast. ck and ck15 move by the recorded step, and the shortest ck or ckb phase is 78.7 ps at slow and
+  79.7 ps at fast (``benches/code_step.py``, one step time each). The step from 63 to 0 at slow still gives
+  a 20.7 ps ck phase, and the divider counts it (``rx_delay_code_step_tb.sp``).
+- Switching half off at slow with the clock running drops a whole ck period. The phase that a 72 ps step
+  would cut to about 9 ps is swallowed inside the line, so no runt reaches the SAFF or the divider, but ck15
+  lands 95.2 ps late instead of 71.5 ps early, and the lane rotates by two bits. At fast the cut phase is
+  44 ps and the divider counts it correctly (``benches/code_step.py`` at slow and fast). The logic changes
+  half only between deskew sweeps, and every full deskew is followed by alignment against the TX seed.
 
 Pre-amplifier
 -------------
