@@ -1,7 +1,9 @@
 import numpy as np
 
-from spice import CLOCK_PERIOD, EDGE, MAX_STEP, POWER_UP, SOLVER_OPTIONS, UI, BenchError, run_ngspice
+from spice import CLOCK_PERIOD, EDGE, POWER_UP, SOLVER_OPTIONS, UI, BenchError, run_ngspice
 
+# Steps are 1 to 4 ps, and at fast a 2 ps step limit stops on the delay line's loads during power-up.
+TABLE_STEP = 1e-12
 LANE_TAP = 15  # the data lane sits at the far end of the spine
 # The line settles from the supply ramp for about its own delay, and at the longest settings ck toggles
 # while it does. The first input edge therefore comes 250 ps after the ramp, and each code looks for ck's
@@ -12,7 +14,7 @@ LONGEST = 600e-12  # longest path a first code may have
 STEP_BOUND = 6e-12  # largest step a code, above the specification's 5 ps
 
 
-def delay_table_deck(corner, codes, result_file, half, max_step=MAX_STEP):
+def delay_table_deck(corner, codes, result_file, half, max_step=TABLE_STEP):
     """Clock pre-amplifier output to the lane's SAFF clock pin, through the spine and the delay line, at some codes
     with half held high or low.
 
@@ -67,7 +69,7 @@ def measured_codes(codes):
     return sorted(set(codes) | {0})
 
 
-def measure_delays(corner, codes, name, half=False, max_step=MAX_STEP, minutes=15):
+def measure_delays(corner, codes, name, half=False, max_step=TABLE_STEP, minutes=15):
     folder = corner["folder"]
     result = folder / f"{name}.txt"
     result.unlink(missing_ok=True)

@@ -10,8 +10,6 @@ from clock_path import measure_delays  # noqa: E402
 from spice import BenchError, run_bench  # noqa: E402
 
 CODES = 64
-# Steps are 1 to 4 ps, so the edges are resolved at a 1 ps step limit rather than the lane's 2 ps.
-MAX_STEP = 1e-12
 TABLE = "clock_path.csv"
 TABLE_HEADER = "code,half,delay_ps"
 
@@ -57,7 +55,7 @@ def table_text(corner_name, off, on, date):
 def run_delay(corner):
     # the two tables run as two ngspice processes side by side
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(measure_delays, corner, list(range(CODES)), name, half=half, max_step=MAX_STEP,
+        runs = [pool.submit(measure_delays, corner, list(range(CODES)), name, half=half,
                             minutes=40)
                 for name, half in (("delay", False), ("delay_half", True))]
         off, on = [run.result() for run in runs]
