@@ -1,0 +1,177 @@
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+TB = Path(__file__).resolve().parent
+ROOT = TB.parent
+sys.path.insert(0, str(TB))
+from results import case_outcome, read_figures  # noqa: E402
+
+TOPLEVEL = "slice_harness"
+WORKERS = 4
+SEED = 20261219
+OUTPUT_BITS = 487  # every output bit of slice_logic, charged as unknown when the reset test can't run
+
+# CASES
+# name: (test module, cocotb test)
+CASES = {
+    "calibration_idle": ("test_training", "calibration_idle"),
+    "trim_out_of_range": ("test_training", "trim_out_of_range"),
+    "hysteresis_scale_low": ("test_training", "hysteresis_scale_low"),
+    "hysteresis_scale_high": ("test_training", "hysteresis_scale_high"),
+    "unequal_rotations": ("test_alignment", "unequal_rotations"),
+    "random_latch_states": ("test_training", "random_latch_states"),
+    "repeated_and_cut_eyes": ("test_deskew", "repeated_and_cut_eyes"),
+    "previous_code_errors": ("test_scan", "previous_code_errors"),
+    "stuck_lane_hysteresis": ("test_training", "stuck_lane_hysteresis"),
+    "fast_phases_low": ("test_deskew", "fast_phases_low"),
+    "fast_phases_high": ("test_deskew", "fast_phases_high"),
+    "drift_without_retraining": ("test_alignment", "drift_without_retraining"),
+    "drift_with_retraining": ("test_alignment", "drift_with_retraining"),
+    "drift_toward_code_0": ("test_alignment", "drift_toward_code_0"),
+    "drift_toward_code_63": ("test_alignment", "drift_toward_code_63"),
+    "scan_keeps_alignment": ("test_scan", "scan_keeps_alignment"),
+    "prbs15_injected_errors": ("test_prbs", "prbs15_injected_errors"),
+    "hysteresis_moves_eye": ("test_deskew", "hysteresis_moves_eye"),
+    "slew_select_corners": ("test_training", "slew_select_corners"),
+    "reset_outputs": ("test_reset", "reset_outputs"),
+}
+
+
+def sources():
+    return sorted((ROOT / "rtl").glob("*.sv")) + [TB / "slice_harness.sv"]
+
+
+def build(build_dir):
+    from cocotb_tools.runner import get_runner
+    runner = get_runner("icarus")
+    runner.build(sources=sources(), hdl_toplevel=TOPLEVEL, build_args=["-g2012"], build_dir=build_dir,
+                 timescale=("1fs", "1fs"), always=True, log_file=build_dir / "build.log")
+
+
+def run_case(name, build_dir, case_dir):
+    from cocotb_tools.runner import get_runner
+    module, testcase = CASES[name]
+    runner = get_runner("icarus")
+    environment = {
+        "PYTHONPATH": os.pathsep.join([str(TB), str(ROOT)]),
+        "LOGIC_FIGURES": str(case_dir / "figures.json"),
+        "COCOTB_TRUST_INERTIAL_WRITES": "1",
+    }
+    runner.test(test_module=module, testcase=testcase, hdl_toplevel=TOPLEVEL, build_dir=build_dir,
+                test_dir=case_dir, results_xml=str(case_dir / "results.xml"), seed=SEED, extra_env=environment,
+                timescale=("1fs", "1fs"))
+
+
+def launch(name, build_dir, work):
+    case_dir = work / name
+    if case_dir.exists():
+        shutil.rmtree(case_dir)
+    case_dir.mkdir(parents=True)
+    with open(case_dir / "case.log", "w") as log:
+        process = subprocess.run([sys.executable, str(Path(__file__).resolve()), "--case", name,
+                                  "--build-dir", str(build_dir), "--case-dir", str(case_dir)],
+                                 stdout=log, stderr=subprocess.STDOUT, cwd=ROOT)
+    results = case_dir / "results.xml"
+    text = results.read_text() if results.exists() else None
+    outcome = case_outcome(text, CASES[name][1], process.returncode)
+    try:
+        figures = read_figures(case_dir / "figures.json")
+    except ValueError:
+        figures = {}
+        outcome = "crashed" if outcome == "passed" else outcome
+    return name, outcome, figures
+
+
+def summary_line(name, outcome, figures):
+    numbers = ", ".join(f"{key} {value}" for key, value in figures.items() if not isinstance(value, (list, dict)))
+    return f"case {name}: {outcome}" + (f" ({numbers})" if numbers else "")
+
+
+def whole_number(figures, key):
+    value = figures.get(key)
+    return int(value) if isinstance(value, (int, float)) and not isinstance(value, bool) else None
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--case", help="run one case in this process (used by the bench itself)")
+    parser.add_argument("--build-dir")
+    parser.add_argument("--case-dir")
+    parser.add_argument("--only", nargs="*", help="cases to run; default every case")
+    arguments = parser.parse_args()
+
+    if arguments.case:
+        run_case(arguments.case, Path(arguments.build_dir), Path(arguments.case_dir))
+        return 0
+
+    # TOOLS
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        print("logic: Icarus Verilog (iverilog, vvp) is not installed, so the bench can't run")
+        return 2
+    try:
+        import cocotb_tools.runner  # noqa: F401
+    except ImportError:
+        print("logic: cocotb is not installed, so the bench can't run")
+        return 2
+
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    build_dir = work / "sim_build"
+    names = arguments.only or list(CASES)
+    unknown = [name for name in names if name not in CASES]
+    if unknown:
+        print(f"logic: no such case: {', '.join(unknown)}")
+        return 2
+
+    # BUILD
+    # An RTL that does not compile fails every case; the bench itself still ran, so it exits with 0.
+    try:
+        build(build_dir)
+        built = True
+    except Exception as error:  # the runner raises on a compiler error
+        print(f"logic: the RTL did not build ({error}); every case counts as failed, see {build_dir / 'build.log'}")
+        built = False
+
+    results = {}
+    if built:
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            for name, outcome, figures in pool.map(lambda name: launch(name, build_dir, work), names):
+                results[name] = (outcome, figures)
+                print(summary_line(name, outcome, figures), flush=True)
+    for name in names:
+        results.setdefault(name, ("not built", {}))
+
+    # FIGURES
+    failures = sum(1 for outcome, _ in results.values() if outcome != "passed")
+    stuck_outcome, stuck_figures = results.get("trim_out_of_range", ("missing", {}))
+    flagged = 1 if stuck_outcome == "passed" and stuck_figures.get("stuck_lane_flagged") == 1 else 0
+    reset_outcome, reset_figures = results.get("reset_outputs", ("missing", {}))
+    unknown_outputs = whole_number(reset_figures, "unknown_outputs")
+    if reset_outcome in ("crashed", "missing", "not built") or unknown_outputs is None:
+        unknown_outputs = OUTPUT_BITS
+    training = whole_number(results.get("calibration_idle", ("", {}))[1], "training_cycles")
+    bringup = whole_number(results.get("calibration_idle", ("", {}))[1], "bringup_cycles")
+    scan = whole_number(results.get("scan_keeps_alignment", ("", {}))[1], "scan_cycles")
+
+    print(f"cases = {len(names)}")
+    print(f"failures = {failures}")
+    print(f"stuck_lane_flagged = {flagged}")
+    print(f"unknown_outputs = {unknown_outputs}")
+    for key, value in (("training_cycles", training), ("bringup_cycles", bringup), ("scan_cycles", scan)):
+        if value is None:
+            print(f"logic: {key} not measured, its case did not pass")
+        else:
+            print(f"{key} = {value}")
+    (work / "summary.json").write_text(json.dumps({name: {"outcome": outcome, "figures": figures}
+                                                  for name, (outcome, figures) in results.items()}, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

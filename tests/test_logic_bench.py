@@ -1,0 +1,98 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+from results import case_outcome, count_unknown_bits, read_figures  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "logic"
+
+
+def xunit(name):
+    return (CASES / name).read_text()
+
+
+# CASE OUTCOMES
+def test_a_passing_case_passes():
+    assert case_outcome(xunit("passed.xml"), "calibration_idle", 0) == "passed"
+
+
+def test_a_failing_case_fails_whatever_the_exit_code():
+    assert case_outcome(xunit("failed.xml"), "calibration_idle", 1) == "failed"
+    assert case_outcome(xunit("failed.xml"), "calibration_idle", 0) == "failed"
+
+
+def test_an_error_in_the_case_fails_it():
+    assert case_outcome(xunit("error.xml"), "calibration_idle", 1) == "failed"
+
+
+def test_a_crash_with_no_results_file_is_a_crash():
+    assert case_outcome(None, "calibration_idle", 134) == "crashed"
+    assert case_outcome(None, "calibration_idle", 0) == "crashed"
+
+
+def test_a_cut_results_file_is_a_crash():
+    assert case_outcome(xunit("truncated.xml"), "calibration_idle", 0) == "crashed"
+    assert case_outcome("", "calibration_idle", 0) == "crashed"
+
+
+def test_a_passing_file_with_a_simulator_crash_is_a_crash():
+    assert case_outcome(xunit("passed.xml"), "calibration_idle", 139) == "crashed"
+
+
+def test_a_case_absent_from_its_file_did_not_run():
+    assert case_outcome(xunit("passed.xml"), "trim_out_of_range", 0) == "missing"
+    assert case_outcome(xunit("empty_suite.xml"), "calibration_idle", 0) == "missing"
+    assert case_outcome(xunit("empty_suite.xml"), "calibration_idle", 1) == "crashed"
+
+
+def test_a_skipped_case_did_not_run():
+    assert case_outcome(xunit("skipped.xml"), "calibration_idle", 0) == "missing"
+
+
+def test_only_the_named_case_counts():
+    # the file holds a passing calibration_idle and a failing trim_out_of_range, in that order
+    assert case_outcome(xunit("two_cases.xml"), "calibration_idle", 0) == "passed"
+    assert case_outcome(xunit("two_cases.xml"), "trim_out_of_range", 0) == "failed"
+    # and in the other order
+    assert case_outcome(xunit("two_cases_swapped.xml"), "calibration_idle", 0) == "passed"
+    assert case_outcome(xunit("two_cases_swapped.xml"), "trim_out_of_range", 0) == "failed"
+
+
+# UNKNOWN BITS
+def test_unknown_bits_counts_x_and_z_of_either_case():
+    assert count_unknown_bits("01xz10ZX") == 4
+    assert count_unknown_bits("0000") == 0
+    assert count_unknown_bits("1111") == 0
+    assert count_unknown_bits("z") == 1
+    assert count_unknown_bits("x" * 136) == 136
+
+
+def test_unknown_bits_counts_every_weak_and_undefined_state():
+    assert count_unknown_bits("UWLH-01") == 5
+
+
+@pytest.mark.parametrize("garbled", ["", "01a1", "0 1", "12", None, 5])
+def test_unknown_bits_refuses_what_is_no_logic_value(garbled):
+    with pytest.raises(ValueError):
+        count_unknown_bits(garbled)
+
+
+# FIGURES
+def test_figures_read_back(tmp_path):
+    path = tmp_path / "figures.json"
+    path.write_text(json.dumps({"training_cycles": 3301, "stuck_lane_flagged": 1}))
+    assert read_figures(path) == {"training_cycles": 3301, "stuck_lane_flagged": 1}
+
+
+def test_missing_figures_are_empty_and_garbled_ones_raise(tmp_path):
+    assert read_figures(tmp_path / "absent.json") == {}
+    path = tmp_path / "figures.json"
+    path.write_text("{training_cycles: ")
+    with pytest.raises(ValueError):
+        read_figures(path)
+    path.write_text("[1, 2]")
+    with pytest.raises(ValueError):
+        read_figures(path)
