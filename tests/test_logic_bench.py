@@ -96,3 +96,47 @@ def test_missing_figures_are_empty_and_garbled_ones_raise(tmp_path):
     path.write_text("[1, 2]")
     with pytest.raises(ValueError):
         read_figures(path)
+
+
+# ERROR-FREE RUNS
+def test_runs_are_found_with_their_ends():
+    from eye import error_free_runs
+    clean = [False, True, True, False, False, True, True, True, False, True]
+    assert error_free_runs(clean) == [(1, 2), (5, 7), (9, 9)]
+    assert error_free_runs([True, True, False]) == [(0, 1)]
+    assert error_free_runs([False] * 4) == []
+    assert error_free_runs([True] * 4) == [(0, 3)]
+
+
+def test_the_run_holding_a_code_is_that_one_only():
+    from eye import run_containing, touches_an_end
+    clean = [True, True, False, True, True, True, False, True]
+    assert run_containing(clean, 4) == (3, 5)
+    assert run_containing(clean, 1) == (0, 1)
+    assert run_containing(clean, 2) is None
+    assert touches_an_end((0, 1), codes=8) and touches_an_end((7, 7), codes=8)
+    assert not touches_an_end((3, 5), codes=8)
+
+
+def test_prbs7_has_its_period_and_run_lengths():
+    from eye import prbs7_bits
+    bits = prbs7_bits(254)
+    assert (bits[:127] == bits[127:]).all()
+    assert int(bits[:127].sum()) == 64
+    text = "".join(map(str, bits[:127])) * 2
+    assert "1" * 7 in text and "1" * 8 not in text
+    assert "0" * 6 in text and "0" * 7 not in text
+
+
+def test_best_latency_finds_a_delayed_copy_and_counts_errors():
+    import numpy as np
+    from eye import best_match_errors, prbs7_bits
+    sent = prbs7_bits(200)
+    received = sent[200 - 64 - 13:200 - 13].copy()
+    assert best_match_errors(sent, received, range(40)) == 0
+    assert best_match_errors(sent, received, range(10)) > 0
+    received[5] ^= 1
+    received[40] ^= 1
+    assert best_match_errors(sent, received, range(40)) == 2
+    with pytest.raises(ValueError):
+        best_match_errors(sent[:10], np.zeros(64, dtype=np.uint8), range(4))

@@ -1,0 +1,98 @@
+import copy
+
+import numpy as np
+
+DATA_LANES = 16
+CODES = 64
+
+
+# RUNS OF ERROR-FREE CODES
+def error_free_runs(clean):
+    """(first, last) of every run of True codes, in code order."""
+    runs = []
+    start = None
+    for code, good in enumerate(clean):
+        if good and start is None:
+            start = code
+        if not good and start is not None:
+            runs.append((start, code - 1))
+            start = None
+    if start is not None:
+        runs.append((start, len(clean) - 1))
+    return runs
+
+
+def run_containing(clean, code):
+    for first, last in error_free_runs(clean):
+        if first <= code <= last:
+            return first, last
+    return None
+
+
+def touches_an_end(run, codes=CODES):
+    return run[0] == 0 or run[1] == codes - 1
+
+
+# PRBS7 ON THE MODEL
+def prbs7_bits(count, state=0x7F):
+    bits = np.empty(count, dtype=np.uint8)
+    for index in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits[index] = bit
+    return bits
+
+
+def best_match_errors(sent, received, latencies):
+    """Fewest mismatches of the received bits against the sent ones at any latency in bits."""
+    best = None
+    for latency in latencies:
+        if latency > len(sent) - len(received):
+            continue
+        count = int(np.count_nonzero(sent[len(sent) - len(received) - latency:len(sent) - latency] != received))
+        best = count if best is None else min(best, count)
+    if best is None:
+        raise ValueError("no latency fits the sent bits")
+    return best
+
+
+def model_eye(model, controls, clock_byte, codes=range(CODES), half=None, settle_cycles=8, count_cycles=24,
+              max_latency_bits=96):
+    """Error-free delay codes of every data lane on a copy of the model, PRBS7 on each lane.
+
+    Each code is measured after settle_cycles 1.5 GHz cycles, over count_cycles cycles. The model itself is
+    left untouched.
+    """
+    trial = copy.deepcopy(model)
+    controls = {name: np.array(value, copy=True) for name, value in controls.items()}
+    if half is not None:
+        controls["half"][:] = half
+    cycles = settle_cycles + count_cycles
+    history_cycles = cycles + max_latency_bits // 8 + 2
+    clean = np.zeros((DATA_LANES, CODES), dtype=bool)
+    period = prbs7_bits(127)
+    streams = np.tile(period, 8 * (history_cycles + 127) // 127 + 8)
+    starts = [(lane * 37) % 127 for lane in range(DATA_LANES)]
+    position = 0
+    for code in codes:
+        controls["delay"][:] = code
+        sent = np.empty((DATA_LANES, 8 * history_cycles), dtype=np.uint8)
+        received = np.empty((DATA_LANES, 8 * count_cycles), dtype=np.uint8)
+        for cycle in range(history_cycles):
+            tx_bytes = []
+            for lane in range(DATA_LANES):
+                start = (starts[lane] + position) % 127
+                bits = streams[start:start + 8]
+                sent[lane, 8 * cycle:8 * cycle + 8] = bits
+                tx_bytes.append(int(np.packbits(bits, bitorder="little")[0]))
+            tx_bytes.append(clock_byte)
+            position += 8
+            rx = trial.step(tx_bytes, controls)
+            slot = cycle - (history_cycles - count_cycles)
+            if slot >= 0:
+                received[:, 8 * slot:8 * slot + 8] = np.unpackbits(
+                    np.asarray(rx, dtype=np.uint8)[:, None], axis=1, bitorder="little")
+        for lane in range(DATA_LANES):
+            errors = best_match_errors(sent[lane], received[lane], range(max_latency_bits + 1))
+            clean[lane, code] = errors == 0
+    return clean
