@@ -57,7 +57,7 @@ def best_match_errors(sent, received, latencies):
 
 
 def model_eye(model, controls, clock_byte, codes=range(CODES), half=None, settle_cycles=8, count_cycles=24,
-              max_latency_bits=96):
+              max_latency_bits=96, warmup_cycles=0):
     """Error-free delay codes of every data lane on a copy of the model, PRBS7 on each lane.
 
     Each code is measured after settle_cycles 1.5 GHz cycles, over count_cycles cycles. The model itself is
@@ -74,6 +74,8 @@ def model_eye(model, controls, clock_byte, codes=range(CODES), half=None, settle
     streams = np.tile(period, 8 * (history_cycles + 127) // 127 + 8)
     starts = [(lane * 37) % 127 for lane in range(DATA_LANES)]
     position = 0
+    for _ in range(warmup_cycles):
+        trial.step([0] * DATA_LANES + [clock_byte], controls)
     for code in codes:
         controls["delay"][:] = code
         sent = np.empty((DATA_LANES, 8 * history_cycles), dtype=np.uint8)

@@ -103,7 +103,6 @@ class SliceBench:
         falling = FallingEdge(dut.tx_clk15)
         tx_handle = dut.tx_data
         control_handle = dut.controls
-        model = self.model
         observers = self.observers
         run_mask = (1 << DATA_LANES) - 1
         running = None
@@ -116,6 +115,7 @@ class SliceBench:
                     self.controls = decode_controls(control_word)
                     self.calibrating = not self.controls["hyst_en"].any()
                 tx_word = read_int(tx_handle)
+                model = self.model
                 rx_bytes = model.step(list(tx_word.to_bytes(LANES, "little")), self.controls)
                 dut.model_bytes.value = int.from_bytes(np.asarray(rx_bytes, dtype=np.uint8).tobytes(), "little")
 

@@ -27,7 +27,7 @@ CASES = {
     "unequal_rotations": ("test_alignment", "unequal_rotations"),
     "random_latch_states": ("test_training", "random_latch_states"),
     "repeated_and_cut_eyes": ("test_deskew", "repeated_and_cut_eyes"),
-    "previous_code_errors": ("test_scan", "previous_code_errors"),
+    "previous_code_errors": ("test_deskew", "previous_code_errors"),
     "stuck_lane_hysteresis": ("test_training", "stuck_lane_hysteresis"),
     "fast_phases_low": ("test_deskew", "fast_phases_low"),
     "fast_phases_high": ("test_deskew", "fast_phases_high"),
@@ -38,7 +38,8 @@ CASES = {
     "scan_keeps_alignment": ("test_scan", "scan_keeps_alignment"),
     "prbs15_injected_errors": ("test_prbs", "prbs15_injected_errors"),
     "hysteresis_moves_eye": ("test_deskew", "hysteresis_moves_eye"),
-    "slew_select_corners": ("test_training", "slew_select_corners"),
+    "slew_select_slow": ("test_training", "slew_select_slow"),
+    "slew_select_fast": ("test_training", "slew_select_fast"),
     "reset_outputs": ("test_reset", "reset_outputs"),
 }
 
@@ -47,17 +48,19 @@ def sources():
     return sorted((ROOT / "rtl").glob("*.sv")) + [TB / "slice_harness.sv"]
 
 
-def build(build_dir):
+def build(build_dir, always=True):
     from cocotb_tools.runner import get_runner
     runner = get_runner("icarus")
+    build_dir.mkdir(parents=True, exist_ok=True)
     runner.build(sources=sources(), hdl_toplevel=TOPLEVEL, build_args=["-g2012"], build_dir=build_dir,
-                 timescale=("1fs", "1fs"), always=True, log_file=build_dir / "build.log")
+                 timescale=("1fs", "1fs"), always=always, log_file=build_dir / "build.log")
+    return runner
 
 
 def run_case(name, build_dir, case_dir):
-    from cocotb_tools.runner import get_runner
     module, testcase = CASES[name]
-    runner = get_runner("icarus")
+    # The runner keeps its sources from build(), which finds the simulation up to date and compiles nothing.
+    runner = build(build_dir, always=False)
     environment = {
         "PYTHONPATH": os.pathsep.join([str(TB), str(ROOT)]),
         "LOGIC_FIGURES": str(case_dir / "figures.json"),

@@ -1,0 +1,199 @@
+import cocotb
+import numpy as np
+
+from eye import error_free_runs, model_eye, run_containing, touches_an_end
+from harness import DATA_LANES
+from slice import READY, SLEW, Slice, bits, case_seed, load_model, record
+from test_alignment import CLOCK_BYTE, estimated_controls
+from test_training import trained_without_errors
+
+CENTRE_TOLERANCE = 2  # codes; the model's eye edges move by a code with its noise and jitter
+
+
+def centred_runs(bench, model, half=None):
+    """For every lane: the run of the trained code on the model with the final controls, its centre and the miss."""
+    clean = model_eye(model, bench.controls, CLOCK_BYTE, half=half)
+    found = []
+    for lane in range(DATA_LANES):
+        code = int(bench.controls["delay"][lane])
+        run = run_containing(clean[lane], code)
+        centre = None if run is None else (run[0] + run[1]) / 2
+        found.append((code, run, centre))
+    return clean, found
+
+
+def off_centre(found):
+    """Lanes whose trained code sits in no run, in a run at a range end, or off its centre."""
+    misses = {}
+    for lane, (code, run, centre) in enumerate(found):
+        if run is None or touches_an_end(run) or abs(code - centre) > CENTRE_TOLERANCE:
+            misses[lane] = (code, run)
+    return misses
+
+
+# CASES
+@cocotb.test()
+async def repeated_and_cut_eyes(dut):
+    """DR-08: even lanes have a run cut by code 0 and a whole one above it, odd lanes one cut by code 63 and a
+    whole one below; deskew must centre on the whole run."""
+    model = load_model(seed=case_seed("repeated_and_cut_eyes"))
+    clean = model_eye(model, estimated_controls(model), CLOCK_BYTE, warmup_cycles=8)
+    step_ps = float(np.mean(np.diff(model.parameters.clock_path_ps[0])))
+    shifts = np.zeros(DATA_LANES)
+    for lane in range(DATA_LANES):
+        runs = [run for run in error_free_runs(clean[lane]) if not touches_an_end(run)]
+        assert runs, f"lane {lane}: no whole run on the model"
+        width = runs[0][1] - runs[0][0] + 1
+        if lane % 2 == 0:
+            # lowest whole run moved down until a third of it falls below code 0
+            shifts[lane] = (runs[0][0] + width // 3) * step_ps
+        else:
+            shifts[lane] = (runs[-1][1] - 63 - width // 3) * step_ps
+    model.clock_shift_ps = shifts
+
+    bench = Slice(dut, model)
+    bench.set_rx_phase_ps([43 * lane for lane in range(DATA_LANES)])
+    await bench.bring_up()
+    clean, found = centred_runs(bench, model)
+    cut = {lane: [run for run in error_free_runs(clean[lane]) if touches_an_end(run)] for lane in range(DATA_LANES)}
+    record(delay=[code for code, _, _ in found], runs=[list(run) if run else None for _, run, _ in found],
+           lanes_with_a_cut_run=[lane for lane in range(DATA_LANES) if cut[lane]], **bench.training_figures())
+    misses = off_centre(found)
+    assert not misses, f"trained code and its run, off centre or at an end: {misses}"
+    live = [lane for lane in range(DATA_LANES) if cut[lane]]
+    assert len(live) >= 8, f"only lanes {live} have a run cut by a range end: the case is not live"
+    await trained_without_errors(bench)
+
+
+async def phases(dut, name, first, last):
+    """R2-2: fast parameters with the clock path shifted 1 ps a phase; lane k takes phase first + 16 t + k in
+    training t. Half must be used exactly where no run at half off qualifies."""
+    summary = {"phases": 0, "with_half": [], "half_with_a_run": []}
+    bench = None
+    failures = []
+    for start in range(first, last + 1, DATA_LANES):
+        model = load_model("fast", seed=case_seed(name) + start)
+        shifts = np.array([min(start + lane, last) for lane in range(DATA_LANES)], dtype=float)
+        model.clock_shift_ps = shifts
+        if bench is None:
+            bench = Slice(dut, model)
+            bench.set_rx_phase_ps([47 * lane for lane in range(DATA_LANES)])
+        else:
+            bench.model = model
+        await bench.bring_up()
+        status = await bench.status()
+        trained, failed = await bench.lane_status()
+        if status["state"] != READY or failed:
+            failures.append((start, f"failed lanes {bits(failed)}, {bench.state_names()}"))
+            continue
+        off_half = model_eye(model, bench.controls, CLOCK_BYTE, half=0)
+        clean, found = centred_runs(bench, model)
+        for lane in range(DATA_LANES):
+            phase = int(shifts[lane])
+            qualifies = any(not touches_an_end(run) for run in error_free_runs(off_half[lane]))
+            half = int(bench.controls["half"][lane])
+            if half:
+                summary["with_half"].append(phase)
+            if not half and not qualifies:
+                failures.append((phase, "half off where no run at half off qualifies"))
+            if half and qualifies:
+                summary["half_with_a_run"].append(phase)
+        misses = off_centre(found)
+        failures += [(int(shifts[lane]), f"code and run {miss}") for lane, miss in misses.items()]
+        errors = await bench.measure_errors(500)
+        failures += [(int(shifts[lane]), f"{count} errors") for lane, count in enumerate(errors) if count]
+        summary["phases"] = int(shifts.max()) - first + 1
+    record(first_phase_ps=first, last_phase_ps=last, phases=summary["phases"],
+           phases_with_half=sorted(set(summary["with_half"])),
+           half_where_the_model_sees_a_run=sorted(set(summary["half_with_a_run"])), failures=len(failures))
+    assert not failures, f"phases that failed (ps, why): {failures}"
+
+
+@cocotb.test()
+async def fast_phases_low(dut):
+    await phases(dut, "fast_phases_low", 0, 47)
+
+
+@cocotb.test()
+async def fast_phases_high(dut):
+    await phases(dut, "fast_phases_high", 48, 82)
+
+
+@cocotb.test()
+async def hysteresis_moves_eye(dut):
+    """DR-15: at slow, the hysteresis code that selection picks moves the eye; the final code is centred on the
+    final eye."""
+    model = load_model("slow", seed=case_seed("hysteresis_moves_eye"))
+    bench = Slice(dut, model)
+    bench.set_rx_phase_ps([13 * lane for lane in range(DATA_LANES)])
+    await bench.bring_up()
+    clean, found = centred_runs(bench, model)
+
+    # the same lanes with the hysteresis code of deskew time, to show how far the eye moved
+    first = {name: np.array(value, copy=True) for name, value in bench.controls.items()}
+    first["hyst"][:DATA_LANES] = 2
+    clean_first = model_eye(model, first, CLOCK_BYTE)
+    moved = []
+    for lane in range(DATA_LANES):
+        code, run, centre = found[lane]
+        run_first = run_containing(clean_first[lane], code)
+        if run and run_first:
+            moved.append(centre - (run_first[0] + run_first[1]) / 2)
+    changed = [lane for lane in range(DATA_LANES) if bench.controls["hyst"][lane] != 2]
+    record(hyst=[int(code) for code in bench.controls["hyst"][:DATA_LANES]],
+           delay=[code for code, _, _ in found], centre_moved_codes=[round(value, 1) for value in moved],
+           **bench.training_figures())
+    misses = off_centre(found)
+    assert not misses, f"trained code and its run, off centre or at an end: {misses}"
+    assert changed and max(abs(value) for value in moved) >= 1, \
+        f"no lane's eye moved with its hysteresis code (changed lanes {changed}): the case is not live"
+    await trained_without_errors(bench)
+
+
+@cocotb.test()
+async def previous_code_errors(dut):
+    """DR-10: during the deskew sweep the model makes every code outside a window of six clean codes erroneous.
+    Errors of the code before the window must not be charged to its first code, so the sweep's centre must be
+    exactly two codes above the window's low end; a charged first code gives three."""
+    from slice import DESKEW
+    model = load_model(seed=case_seed("previous_code_errors"))
+    bench = Slice(dut, model)
+    bench.set_rx_phase_ps([59 * lane for lane in range(DATA_LANES)])
+    windows = {}
+    injected = {"cycles": 0}
+    taken = {}
+
+    def inject(bench_, tx_word, rx_bytes):
+        state = bench_._last_state
+        if state == DESKEW and not windows:
+            # the window sits inside each lane's own error-free run, measured on the model as deskew starts
+            controls = {name: np.array(value, copy=True) for name, value in bench_.controls.items()}
+            controls["hyst_en"][:] = 1
+            controls["tx_idle"][:] = 0
+            clean = model_eye(model, controls, CLOCK_BYTE, warmup_cycles=8)
+            for lane in range(DATA_LANES):
+                runs = [run for run in error_free_runs(clean[lane]) if not touches_an_end(run)
+                        and run[1] - run[0] >= 9]
+                windows[lane] = (runs[0][0] + 2, runs[0][0] + 7) if runs else None
+        if state == DESKEW and windows:
+            for lane, window in windows.items():
+                code = int(bench_.controls["delay"][lane])
+                if window is not None and not window[0] <= code <= window[1]:
+                    model.inject_errors(lane, 8)
+                    injected["cycles"] += 1
+        if state == SLEW and not taken:
+            taken["delay"] = [int(code) for code in bench_.controls["delay"]]
+            taken["half"] = [int(half) for half in bench_.controls["half"]]
+
+    bench.observers.append(inject)
+    await bench.reset()
+    await bench.control(1)
+    await bench.wait_state(SLEW, 8000)
+    await bench.word_cycles(4)
+    record(windows=[list(window) if window else None for window in windows.values()], delay=taken.get("delay"),
+           injected_cycles=injected["cycles"], errors_injected=int(np.sum(model.errors_injected)))
+    assert windows and all(window is not None for window in windows.values()), f"no window on some lane: {windows}"
+    expected = {lane: window[0] + 2 for lane, window in windows.items()}
+    misses = {lane: (taken["delay"][lane], expected[lane]) for lane in range(DATA_LANES)
+              if taken["delay"][lane] != expected[lane] or taken["half"][lane]}
+    assert not misses, f"deskew code against the window's centre, by lane: {misses}"

@@ -1,0 +1,224 @@
+import cocotb
+import numpy as np
+
+from harness import DATA_LANES, LANES
+from slice import (ALL_DATA, CALIBRATE, CALIBRATION_FAIL, CLOCK, HYSTERESIS, READY, TRAINING_FAIL, Slice, bits,
+                   case_seed, load_model, record)
+
+ERROR_WORDS = 2000  # word cycles of PRBS checked after training
+
+
+def expected_trim(model, lane):
+    """First trim code, from 0 upward, at which the model's pre-amplifier compares VTT high."""
+    from model import trip_points_mv
+    for code in range(32):
+        up, down = trip_points_mv(model.parameters, 2, code, model.offset_mv[lane], model.hysteresis_scale)
+        if (up + down) / 2 < 0:
+            return code
+    return None
+
+
+async def trained_without_errors(bench, lanes=ALL_DATA):
+    """Every lane in lanes trained, and error-free over ERROR_WORDS word cycles against the TX seed."""
+    status = await bench.status()
+    trained, failed = await bench.lane_status()
+    assert status["state"] == READY, f"not ready: {bench.state_names()}"
+    assert trained & lanes == lanes, f"lanes not trained: {bits(lanes & ~trained)}, failed {bits(failed)}"
+    errors = await bench.measure_errors(ERROR_WORDS)
+    bad = {lane: count for lane, count in enumerate(errors) if lanes >> lane & 1 and count}
+    assert not bad, f"errors after training: {bad}"
+    return errors
+
+
+# CASES
+@cocotb.test()
+async def calibration_idle(dut):
+    """DR-03: 17 lanes calibrate with every driver idle and no forwarded clock."""
+    model = load_model(seed=case_seed("calibration_idle"))
+    bench = Slice(dut, model)
+    bench.set_rx_phase_ps([29 * lane for lane in range(DATA_LANES)])
+
+    # edges of every rx_clk15 over the calibration, and the drivers' state throughout it
+    seen = {"start": None, "end": None, "not_idle": 0, "hysteresis_on": 0}
+
+    def watch(bench_, tx_word, rx_bytes):
+        # the controls are registered, so they follow the state a word cycle or two later
+        if bench_._last_state == CALIBRATE and bench_.word_cycle - bench_.entered(CALIBRATE) >= 4:
+            controls = bench_.controls
+            seen["not_idle"] += int(np.count_nonzero(controls["tx_idle"] == 0))
+            seen["hysteresis_on"] += int(np.count_nonzero(controls["hyst_en"] == 1))
+            if seen["start"] is None:
+                seen["start"] = sum(bench_.rx_edges())
+        elif seen["start"] is not None and seen["end"] is None:
+            seen["end"] = sum(bench_.rx_edges())
+
+    bench.observers.append(watch)
+    await bench.bring_up()
+    figures = bench.training_figures()
+
+    # trims against the model's own offsets
+    codes = await bench.all_codes()
+    misses = {}
+    for lane in range(LANES):
+        want = expected_trim(model, lane)
+        if want is None or abs(codes[lane]["trim"] - want) > 1:
+            misses[lane] = (codes[lane]["trim"], want, round(float(model.offset_mv[lane]), 1))
+    calibration_fail = await bench.apb_read(CALIBRATION_FAIL)
+    rx_edges = seen["end"] - seen["start"] if seen["end"] is not None else None
+    record(trims=[code["trim"] for code in codes],
+           expected=[expected_trim(model, lane) for lane in range(LANES)],
+           calibration_cycles=bench.entered(CLOCK) - bench.entered(CALIBRATE),
+           rx_edges_in_calibration=rx_edges, **figures)
+
+    assert seen["end"] is not None, "calibration was never seen"
+    assert rx_edges == 0, f"{rx_edges} rx_clk15 edges during calibration"
+    assert seen["not_idle"] == 0 and seen["hysteresis_on"] == 0, f"drivers or hysteresis active: {seen}"
+    assert calibration_fail == 0, f"calibration failed on lanes {bits(calibration_fail, LANES)}"
+    assert not misses, f"trim code, model's code and offset (mV) by lane: {misses}"
+    await trained_without_errors(bench)
+
+
+@cocotb.test()
+async def trim_out_of_range(dut):
+    """A lane whose offset is beyond the trim range reports failure at the calibration time-out."""
+    stuck_lane = 7
+    model = load_model(seed=case_seed("trim_out_of_range"))
+    model.offset_mv[stuck_lane] = 100.0  # the trim reaches about 64 mV
+    bench = Slice(dut, model)
+    bench.set_rx_phase_ps([41 * lane for lane in range(DATA_LANES)])
+    await bench.bring_up()
+
+    calibration_fail = await bench.apb_read(CALIBRATION_FAIL)
+    trained, failed = await bench.lane_status()
+    status = await bench.status()
+    calibration_cycles = bench.entered(CLOCK) - bench.entered(CALIBRATE)
+    flagged = int(calibration_fail == 1 << stuck_lane and failed == 1 << stuck_lane)
+    others = ALL_DATA & ~(1 << stuck_lane)
+    record(stuck_lane_flagged=flagged, calibration_fail=bits(calibration_fail, LANES), failed=bits(failed),
+           calibration_cycles=calibration_cycles, ready_output=int(dut.ready.value))
+
+    # the sweep is 32 codes of 24 word cycles; the failure is reported when it ends, not before
+    assert 32 * 24 <= calibration_cycles <= 32 * 24 + 16, f"calibration took {calibration_cycles} word cycles"
+    assert flagged, f"calibration_fail {bits(calibration_fail, LANES)}, failed lanes {bits(failed)}"
+    assert status["state"] == READY and not status["ready"], f"status {status}"
+    assert int(dut.ready.value) == 0, "ready asserted with a failed lane"
+    await trained_without_errors(bench, others)
+
+
+async def hysteresis_scaled(dut, scale, name):
+    model = load_model(seed=case_seed(name))
+    model.hysteresis_scale = scale
+    bench = Slice(dut, model)
+    bench.set_rx_phase_ps([53 * lane for lane in range(DATA_LANES)])
+    await bench.bring_up()
+    codes = await bench.all_codes()
+    try:
+        errors = await trained_without_errors(bench)
+    finally:
+        record(hysteresis_scale=scale, hyst=[code["hyst"] for code in codes[:DATA_LANES]],
+               delay=[code["delay"] for code in codes[:DATA_LANES]], **bench.training_figures())
+    record(errors=sum(errors), words_checked=ERROR_WORDS)
+
+
+@cocotb.test()
+async def hysteresis_scale_low(dut):
+    """DR-02: the model's hysteresis 0.6 times the fitted one."""
+    await hysteresis_scaled(dut, 0.6, "hysteresis_scale_low")
+
+
+@cocotb.test()
+async def hysteresis_scale_high(dut):
+    """DR-02: the model's hysteresis 1.6 times the fitted one."""
+    await hysteresis_scaled(dut, 1.6, "hysteresis_scale_high")
+
+
+@cocotb.test()
+async def random_latch_states(dut):
+    """DR-07: every latch takes a random state when calibration ends; the preamble must set it."""
+    model = load_model(seed=case_seed("random_latch_states"))
+    bench = Slice(dut, model)
+    bench.set_rx_phase_ps([17 * lane for lane in range(DATA_LANES)])
+    random = np.random.default_rng(case_seed("random_latch_states"))
+    drawn = {}
+
+    def scramble(bench_, tx_word, rx_bytes):
+        if not drawn and bench_._last_state == CLOCK:
+            drawn["states"] = random.integers(0, 2, LANES)
+            model.latch_state = drawn["states"].copy()
+
+    bench.observers.append(scramble)
+    await bench.bring_up()
+    record(latch_states=[int(state) for state in drawn.get("states", [])], **bench.training_figures())
+    assert drawn, "calibration end never seen"
+    await trained_without_errors(bench)
+
+
+@cocotb.test()
+async def stuck_lane_hysteresis(dut):
+    """R2-3: a lane stuck at 0 during hysteresis selection is flagged, never passed as error-free."""
+    stuck_lane = 11
+    model = load_model(seed=case_seed("stuck_lane_hysteresis"))
+    bench = Slice(dut, model)
+    bench.set_rx_phase_ps([23 * lane for lane in range(DATA_LANES)])
+    held = {}
+
+    def hold(bench_, tx_word, rx_bytes):
+        if not held and bench_._last_state == HYSTERESIS:
+            held["cycle"] = bench_.word_cycle
+            model.stuck[stuck_lane] = 0
+
+    bench.observers.append(hold)
+    await bench.bring_up()
+    fails = await bench.apb_read(TRAINING_FAIL)
+    trained, failed = await bench.lane_status()
+    hysteresis_fail = fails >> 16
+    record(hysteresis_fail=bits(hysteresis_fail), failed=bits(failed), trained=bits(trained),
+           stuck_from_cycle=held.get("cycle"))
+    assert held, "hysteresis selection never seen"
+    assert hysteresis_fail >> stuck_lane & 1, f"stuck lane not flagged by hysteresis select: {bits(hysteresis_fail)}"
+    assert failed >> stuck_lane & 1 and not trained >> stuck_lane & 1, "stuck lane passed"
+    assert failed == 1 << stuck_lane, f"other lanes failed: {bits(failed)}"
+    await trained_without_errors(bench, ALL_DATA & ~(1 << stuck_lane))
+
+
+async def slew_case(dut, corner, name):
+    """DR-17: the chosen slew code's pulse clears the far trip point and its residue stays inside the near one."""
+    from model import pulse_response, trip_points_mv
+    model = load_model(corner, seed=case_seed(name))
+    bench = Slice(dut, model)
+    bench.set_rx_phase_ps([31 * lane for lane in range(DATA_LANES)])
+    await bench.bring_up()
+    codes = await bench.all_codes()
+    unit_interval = 1e12 / 12e9
+    report = []
+    misses = []
+    for lane in range(DATA_LANES):
+        slew = codes[lane]["slew"]
+        times_ps, volts = pulse_response(model.parameters, slew)
+        millivolts = np.asarray(volts) * 1000
+        peak_index = int(np.argmax(millivolts))
+        peak = float(millivolts[peak_index])
+        tail = np.asarray(times_ps) >= np.asarray(times_ps)[peak_index] + unit_interval
+        residue = float(np.max(np.abs(millivolts[tail]))) if tail.any() else 0.0
+        up, down = trip_points_mv(model.parameters, codes[lane]["hyst"], codes[lane]["trim"],
+                                  model.offset_mv[lane], model.hysteresis_scale)
+        far = max(float(up), float(-down))
+        near = min(float(up), float(-down))
+        report.append((slew, round(peak, 1), round(residue, 1), round(far, 1), round(near, 1)))
+        if not (peak > far and residue < near):
+            misses.append(lane)
+    record(corner=corner, slew=[code["slew"] for code in codes[:DATA_LANES]],
+           lane0_slew_peak_residue_far_near=list(report[0]), **bench.training_figures())
+    assert not misses, f"lanes whose pulse or residue fails (slew, peak, residue, far, near): " \
+                       f"{[(lane, report[lane]) for lane in misses]}"
+    await trained_without_errors(bench)
+
+
+@cocotb.test()
+async def slew_select_slow(dut):
+    await slew_case(dut, "slow", "slew_select_slow")
+
+
+@cocotb.test()
+async def slew_select_fast(dut):
+    await slew_case(dut, "fast", "slew_select_fast")
