@@ -13,7 +13,7 @@ sys.path.insert(0, str(TB))
 from results import case_outcome, read_figures  # noqa: E402
 
 TOPLEVEL = "slice_harness"
-WORKERS = 4
+WORKERS = int(os.environ.get("LOGIC_WORKERS", "4"))  # simulator processes at once
 SEED = 20261219
 OUTPUT_BITS = 487  # every output bit of slice_logic, charged as unknown when the reset test can't run
 
@@ -62,7 +62,7 @@ def run_case(name, build_dir, case_dir):
     # The runner keeps its sources from build(), which finds the simulation up to date and compiles nothing.
     runner = build(build_dir, always=False)
     environment = {
-        "PYTHONPATH": os.pathsep.join([str(TB), str(ROOT)]),
+        "PYTHONPATH": os.pathsep.join([str(TB), str(ROOT)] + [os.environ["PYTHONPATH"]] * ("PYTHONPATH" in os.environ)),
         "LOGIC_FIGURES": str(case_dir / "figures.json"),
         "COCOTB_TRUST_INERTIAL_WRITES": "1",
     }

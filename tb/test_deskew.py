@@ -34,34 +34,66 @@ def off_centre(found):
 # CASES
 @cocotb.test()
 async def repeated_and_cut_eyes(dut):
-    """DR-08: even lanes have a run cut by code 0 and a whole one above it, odd lanes one cut by code 63 and a
-    whole one below; deskew must centre on the whole run."""
+    """DR-08: even lanes have a run cut by code 0 below a whole copy of it, odd lanes one cut by code 63 above a
+    whole copy. During the first deskew the model narrows each whole run by six codes at either end, so the
+    cut run is the wider: deskew must still take the whole one, and the final code is centred on it."""
+    from slice import DESKEW
     model = load_model(seed=case_seed("repeated_and_cut_eyes"))
-    clean = model_eye(model, estimated_controls(model), CLOCK_BYTE, warmup_cycles=8)
     step_ps = float(np.mean(np.diff(model.parameters.clock_path_ps[0])))
+    clean = model_eye(model, estimated_controls(model), CLOCK_BYTE, warmup_cycles=8)
     shifts = np.zeros(DATA_LANES)
     for lane in range(DATA_LANES):
         runs = [run for run in error_free_runs(clean[lane]) if not touches_an_end(run)]
         assert runs, f"lane {lane}: no whole run on the model"
         width = runs[0][1] - runs[0][0] + 1
         if lane % 2 == 0:
-            # lowest whole run moved down until a third of it falls below code 0
             shifts[lane] = (runs[0][0] + width // 3) * step_ps
         else:
             shifts[lane] = (runs[-1][1] - 63 - width // 3) * step_ps
     model.clock_shift_ps = shifts
 
+    # whole and cut runs after the shift, and the codes made erroneous during the first deskew
+    clean = model_eye(model, estimated_controls(model), CLOCK_BYTE, warmup_cycles=8)
+    whole_runs, narrowed, cut_widths = {}, {}, {}
+    for lane in range(DATA_LANES):
+        whole = [run for run in error_free_runs(clean[lane]) if not touches_an_end(run)]
+        cut = [run for run in error_free_runs(clean[lane]) if touches_an_end(run)]
+        if whole:
+            low, high = max(whole, key=lambda run: run[1] - run[0])
+            whole_runs[lane] = (low, high)
+            narrowed[lane] = (low + 6, high - 6)
+        cut_widths[lane] = max((run[1] - run[0] + 1 for run in cut), default=0)
+
     bench = Slice(dut, model)
     bench.set_rx_phase_ps([43 * lane for lane in range(DATA_LANES)])
+    taken = {}
+
+    def narrow(bench_, tx_word, rx_bytes):
+        state = bench_._last_state
+        if state == DESKEW and not taken:
+            for lane, (low, high) in whole_runs.items():
+                code = int(bench_.controls["delay"][lane])
+                if low <= code < low + 6 or high - 6 < code <= high:
+                    model.inject_errors(lane, 8)
+        if state == SLEW and not taken:
+            taken["delay"] = [int(code) for code in bench_.controls["delay"]]
+
+    bench.observers.append(narrow)
     await bench.bring_up()
     clean, found = centred_runs(bench, model)
-    cut = {lane: [run for run in error_free_runs(clean[lane]) if touches_an_end(run)] for lane in range(DATA_LANES)}
-    record(delay=[code for code, _, _ in found], runs=[list(run) if run else None for _, run, _ in found],
-           lanes_with_a_cut_run=[lane for lane in range(DATA_LANES) if cut[lane]], **bench.training_figures())
+    sharp = [lane for lane in range(DATA_LANES) if lane in narrowed
+             and cut_widths[lane] > narrowed[lane][1] - narrowed[lane][0] + 1]
+    record(narrowed_runs=[list(narrowed.get(lane, ())) for lane in range(DATA_LANES)],
+           cut_run_widths=[cut_widths[lane] for lane in range(DATA_LANES)], deskew_delay=taken.get("delay"),
+           delay=[code for code, _, _ in found], lanes_with_a_wider_cut_run=sharp, **bench.training_figures())
+
+    assert len(narrowed) == DATA_LANES, f"lanes with no whole run after the shift: {set(range(DATA_LANES)) - set(narrowed)}"
+    assert len(sharp) >= 4, f"only lanes {sharp} have a cut run wider than the narrowed whole one: the case is not live"
+    wrong = {lane: (taken["delay"][lane], narrowed[lane]) for lane in range(DATA_LANES)
+             if taken["delay"][lane] != narrowed[lane][0] + (narrowed[lane][1] - narrowed[lane][0]) // 2}
+    assert not wrong, f"deskew code against the narrowed whole run, by lane: {wrong}"
     misses = off_centre(found)
-    assert not misses, f"trained code and its run, off centre or at an end: {misses}"
-    live = [lane for lane in range(DATA_LANES) if cut[lane]]
-    assert len(live) >= 8, f"only lanes {live} have a run cut by a range end: the case is not live"
+    assert not misses, f"final code and its run, off centre or at an end: {misses}"
     await trained_without_errors(bench)
 
 
