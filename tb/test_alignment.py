@@ -11,8 +11,8 @@ from test_training import ERROR_WORDS, expected_trim, trained_without_errors
 # bench compresses time: the drift of one stated interval is applied over DRIFT_PERIOD word cycles, and the
 # retrain interval is programmed short enough that a retraining always falls inside that period.
 DRIFT_PER_INTERVAL_PS = 6.0
-DRIFT_PERIOD = 3000
-SHORT_INTERVAL = 1000
+DRIFT_PERIOD = 2400
+SHORT_INTERVAL = 300
 WORD_CHECK_CYCLES = 96
 
 
@@ -71,7 +71,8 @@ async def drift_case(dut, name, retrain, corner="typical", direction=1, end=None
     bench = Slice(dut, model)
     bench.set_rx_phase_ps([19 * lane for lane in range(DATA_LANES)])
     if end is not None:
-        place_runs_at_end(model, end)
+        others = place_runs_at_end(model, end)
+        bench.observers.append(FirstDeskewErrors(model, others))
     await bench.bring_up()
     assert (await bench.status())["state"] == READY, f"not ready: {bench.state_names()}"
     trained = [code["delay"] for code in await bench.all_codes()][:DATA_LANES]
@@ -114,7 +115,7 @@ def retrain_count(bench):
 async def drift_without_retraining(dut):
     """R2-1, the live half: the same drift with retraining off must give errors."""
     bench, model, drift, trained = await drift_case(dut, "drift_without_retraining", retrain=False)
-    errors, first_error = await run_drift(bench, drift, 10 * DRIFT_PER_INTERVAL_PS, stop_on_errors=True)
+    errors, first_error = await run_drift(bench, drift, 7 * DRIFT_PER_INTERVAL_PS, stop_on_errors=True)
     record(first_error_cycle_and_drift_ps=first_error, errors=sum(errors), retrains=retrain_count(bench))
     assert retrain_count(bench) == 0, "retrained with retraining off"
     assert first_error is not None, f"no error after {drift.drift_ps:.1f} ps of drift: the case is not live"
@@ -125,14 +126,14 @@ async def drift_with_retraining(dut):
     """R2-1: retraining at the interval keeps every lane error-free and aligned through the same drift."""
     bench, model, drift, trained = await drift_case(dut, "drift_with_retraining", retrain=True)
     latency_before = await check_alignment(bench, "after training")
-    errors, first_error = await run_drift(bench, drift, 10 * DRIFT_PER_INTERVAL_PS)
+    errors, first_error = await run_drift(bench, drift, 7 * DRIFT_PER_INTERVAL_PS)
     await bench.wait_state(READY, 4000)
     latency_after = await check_alignment(bench, "after the drift")
     final = [code["delay"] for code in await bench.all_codes()][:DATA_LANES]
     trained_lanes, failed = await bench.lane_status()
     record(drift_ps=round(drift.drift_ps, 1), retrains=retrain_count(bench), errors=sum(errors),
            delay_before=trained, delay_after=final, word_latency=[latency_before, latency_after])
-    assert retrain_count(bench) >= 5, f"only {retrain_count(bench)} retrains"
+    assert retrain_count(bench) >= 6, f"only {retrain_count(bench)} retrains"
     assert sum(errors) == 0, f"errors between retrainings: {errors}"
     assert failed == 0, f"lanes failed: {bits(failed)}"
     assert latency_after == latency_before, f"word latency moved from {latency_before} to {latency_after}"
@@ -156,7 +157,8 @@ CLOCK_BYTE = 0xAA  # the clock lane's 0101..., bit 0 first
 
 
 def place_runs_at_end(model, end):
-    """Moves every lane's clock path so that its run nearest the range end sits two codes from it."""
+    """Moves every lane's clock path so that its whole run nearest the range end sits two codes from it, and
+    returns, by lane, the codes of its other runs."""
     clean = model_eye(model, estimated_controls(model), CLOCK_BYTE, warmup_cycles=8)
     step_ps = float(np.mean(np.diff(model.parameters.clock_path_ps[0])))
     shifts = np.zeros(DATA_LANES)
@@ -169,6 +171,33 @@ def place_runs_at_end(model, end):
         else:
             shifts[lane] = (runs[-1][1] - 61) * step_ps
     model.clock_shift_ps = np.array(model.clock_shift_ps, dtype=float) + shifts
+
+    clean = model_eye(model, estimated_controls(model), CLOCK_BYTE, warmup_cycles=8)
+    others = {}
+    for lane in range(DATA_LANES):
+        runs = error_free_runs(clean[lane])
+        kept = min(runs, key=lambda run: run[0]) if end == 0 else max(runs, key=lambda run: run[1])
+        others[lane] = {code for run in runs if run != kept for code in range(run[0], run[1] + 1)}
+    return others
+
+
+class FirstDeskewErrors:
+    """Errors on the given codes of each lane during the first deskew only, so that training takes the run
+    next to the range end even where a copy of it one UI away is as wide."""
+
+    def __init__(self, model, codes):
+        self.model = model
+        self.codes = codes
+        self.done = False
+
+    def __call__(self, bench, tx_word, rx_bytes):
+        from slice import DESKEW, SLEW
+        if self.done or bench._last_state != DESKEW:
+            self.done = self.done or bench._last_state == SLEW
+            return
+        for lane, codes in self.codes.items():
+            if int(bench.controls["delay"][lane]) in codes:
+                self.model.inject_errors(lane, 8)
 
 
 def near_end(bench, model, end):
