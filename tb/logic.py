@@ -61,8 +61,9 @@ def run_case(name, build_dir, case_dir):
     module, testcase = CASES[name]
     # The runner keeps its sources from build(), which finds the simulation up to date and compiles nothing.
     runner = build(build_dir, always=False)
+    # The runner hands its own sys.path to the simulator's Python, so the cases and the model go there.
+    sys.path[:0] = [str(TB), str(ROOT)]
     environment = {
-        "PYTHONPATH": os.pathsep.join([str(TB), str(ROOT)] + [os.environ["PYTHONPATH"]] * ("PYTHONPATH" in os.environ)),
         "LOGIC_FIGURES": str(case_dir / "figures.json"),
         "COCOTB_TRUST_INERTIAL_WRITES": "1",
     }

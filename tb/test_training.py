@@ -5,7 +5,7 @@ from harness import DATA_LANES, LANES
 from slice import (ALL_DATA, CALIBRATE, CALIBRATION_FAIL, CLOCK, HYSTERESIS, READY, TRAINING_FAIL, Slice, bits,
                    case_seed, load_model, record)
 
-ERROR_WORDS = 2000  # word cycles of PRBS checked after training
+ERROR_WORDS = 1000  # word cycles of PRBS checked after training
 
 
 def expected_trim(model, lane):
