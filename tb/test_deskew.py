@@ -35,8 +35,9 @@ def off_centre(found):
 @cocotb.test()
 async def repeated_and_cut_eyes(dut):
     """DR-08: even lanes have a run cut by code 0 below a whole copy of it, odd lanes one cut by code 63 above a
-    whole copy. During the first deskew the model narrows each whole run by six codes at either end, so the
-    cut run is the wider: deskew must still take the whole one, and the final code is centred on it."""
+    whole copy. During the first deskew the model narrows the widest whole run by six codes at either end, so
+    the cut run is the wider, and makes any other whole run erroneous: deskew must still take the narrowed
+    whole run, and the final code is centred on the whole run."""
     from slice import DESKEW
     model = load_model(seed=case_seed("repeated_and_cut_eyes"))
     step_ps = float(np.mean(np.diff(model.parameters.clock_path_ps[0])))
@@ -54,7 +55,7 @@ async def repeated_and_cut_eyes(dut):
 
     # whole and cut runs after the shift, and the codes made erroneous during the first deskew
     clean = model_eye(model, estimated_controls(model), CLOCK_BYTE, warmup_cycles=8)
-    whole_runs, narrowed, cut_widths = {}, {}, {}
+    whole_runs, narrowed, cut_widths, others = {}, {}, {}, {}
     for lane in range(DATA_LANES):
         whole = [run for run in error_free_runs(clean[lane]) if not touches_an_end(run)]
         cut = [run for run in error_free_runs(clean[lane]) if touches_an_end(run)]
@@ -62,6 +63,7 @@ async def repeated_and_cut_eyes(dut):
             low, high = max(whole, key=lambda run: run[1] - run[0])
             whole_runs[lane] = (low, high)
             narrowed[lane] = (low + 6, high - 6)
+            others[lane] = {code for run in whole if run != (low, high) for code in range(run[0], run[1] + 1)}
         cut_widths[lane] = max((run[1] - run[0] + 1 for run in cut), default=0)
 
     bench = Slice(dut, model)
@@ -73,7 +75,7 @@ async def repeated_and_cut_eyes(dut):
         if state == DESKEW and not taken:
             for lane, (low, high) in whole_runs.items():
                 code = int(bench_.controls["delay"][lane])
-                if low <= code < low + 6 or high - 6 < code <= high:
+                if low <= code < low + 6 or high - 6 < code <= high or code in others[lane]:
                     model.inject_errors(lane, 8)
         if state == SLEW and not taken:
             taken["delay"] = [int(code) for code in bench_.controls["delay"]]
