@@ -29,6 +29,10 @@ lane: venv
 pulse: venv
 	signoff sim $(CONFIG) pulse --corner $(CORNER)
 
+# LOGIC ON THE MODEL
+logic: venv
+	signoff sim $(CONFIG) logic
+
 # GENERATED SOURCES
 tables:
 	python3 sizing/sweep.py

@@ -20,6 +20,14 @@ OUTPUT_BITS = 487  # every output bit of slice_logic, charged as unknown when th
 # CASES
 # name: (test module, cocotb test)
 CASES = {
+    # longest first, so that the pool's last cases are short
+    "scan_keeps_alignment": ("test_scan", "scan_keeps_alignment"),
+    "fast_phases_low": ("test_deskew", "fast_phases_low"),
+    "fast_phases_high": ("test_deskew", "fast_phases_high"),
+    "drift_with_retraining": ("test_alignment", "drift_with_retraining"),
+    "drift_without_retraining": ("test_alignment", "drift_without_retraining"),
+    "drift_toward_code_0": ("test_alignment", "drift_toward_code_0"),
+    "drift_toward_code_63": ("test_alignment", "drift_toward_code_63"),
     "calibration_idle": ("test_training", "calibration_idle"),
     "trim_out_of_range": ("test_training", "trim_out_of_range"),
     "hysteresis_scale_low": ("test_training", "hysteresis_scale_low"),
@@ -27,19 +35,12 @@ CASES = {
     "unequal_rotations": ("test_alignment", "unequal_rotations"),
     "random_latch_states": ("test_training", "random_latch_states"),
     "repeated_and_cut_eyes": ("test_deskew", "repeated_and_cut_eyes"),
-    "previous_code_errors": ("test_deskew", "previous_code_errors"),
     "stuck_lane_hysteresis": ("test_training", "stuck_lane_hysteresis"),
-    "fast_phases_low": ("test_deskew", "fast_phases_low"),
-    "fast_phases_high": ("test_deskew", "fast_phases_high"),
-    "drift_without_retraining": ("test_alignment", "drift_without_retraining"),
-    "drift_with_retraining": ("test_alignment", "drift_with_retraining"),
-    "drift_toward_code_0": ("test_alignment", "drift_toward_code_0"),
-    "drift_toward_code_63": ("test_alignment", "drift_toward_code_63"),
-    "scan_keeps_alignment": ("test_scan", "scan_keeps_alignment"),
     "prbs15_injected_errors": ("test_prbs", "prbs15_injected_errors"),
     "hysteresis_moves_eye": ("test_deskew", "hysteresis_moves_eye"),
     "slew_select_slow": ("test_training", "slew_select_slow"),
     "slew_select_fast": ("test_training", "slew_select_fast"),
+    "previous_code_errors": ("test_deskew", "previous_code_errors"),
     "reset_outputs": ("test_reset", "reset_outputs"),
 }
 

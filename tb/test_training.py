@@ -23,7 +23,13 @@ async def trained_without_errors(bench, lanes=ALL_DATA):
     status = await bench.status()
     trained, failed = await bench.lane_status()
     assert status["state"] == READY, f"not ready: {bench.state_names()}"
-    assert trained & lanes == lanes, f"lanes not trained: {bits(lanes & ~trained)}, failed {bits(failed)}"
+    if trained & lanes != lanes:
+        from slice import ALIGNMENT_FAIL
+        training = await bench.apb_read(TRAINING_FAIL)
+        alignment = await bench.apb_read(ALIGNMENT_FAIL)
+        raise AssertionError(f"lanes not trained: {bits(lanes & ~trained)}; deskew failed {bits(training & 0xFFFF)}, "
+                             f"hysteresis {bits(training >> 16)}, alignment {bits(alignment & 0xFFFF)}, "
+                             f"check {bits(alignment >> 16)}; {bench.state_names()}")
     errors = await bench.measure_errors(ERROR_WORDS)
     bad = {lane: count for lane, count in enumerate(errors) if lanes >> lane & 1 and count}
     assert not bad, f"errors after training: {bad}"
