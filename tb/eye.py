@@ -98,3 +98,41 @@ def model_eye(model, controls, clock_byte, codes=range(CODES), half=None, settle
             errors = best_match_errors(sent[lane], received[lane], range(max_latency_bits + 1))
             clean[lane, code] = errors == 0
     return clean
+
+
+# PULSE AND RESIDUE BY PEAK DISTORTION
+UI_PS = 1e12 / 12e9
+TAIL_SLOTS = 8
+
+
+def cursors_mv(times_ps, millivolts, tail_slots=TAIL_SLOTS):
+    """The pulse at one UI before its peak, the peak, and tail_slots UIs after it."""
+    times_ps = np.asarray(times_ps, dtype=float)
+    millivolts = np.asarray(millivolts, dtype=float)
+    if times_ps.ndim != 1 or times_ps.shape != millivolts.shape or len(times_ps) < 3:
+        raise ValueError("a pulse needs matching time and voltage vectors")
+    if np.any(np.diff(times_ps) <= 0):
+        raise ValueError("pulse times must rise")
+    peak = times_ps[int(np.argmax(millivolts))]
+    return np.interp(peak + UI_PS * np.arange(-1, tail_slots + 1), times_ps, millivolts, left=0.0, right=0.0)
+
+
+def pulse_and_residue(cursors):
+    """(weakest pulse, largest residue against the held state), in the cursors' unit.
+
+    Transitions alternate in sign. A pulse arrives after earlier transitions whose tails work against it, and
+    between pulses the tails of earlier transitions work against the state that the last one set. The
+    precursor of the next transition is charged against both.
+    """
+    cursors = np.asarray(cursors, dtype=float)
+    if cursors.ndim != 1 or len(cursors) < 3:
+        raise ValueError("cursors: the precursor, the peak and at least one tail slot")
+    precursor, peak, tails = abs(cursors[0]), cursors[1], cursors[2:]
+    strongest = 0.0   # earlier tails with the sign of the newest earlier transition
+    against = 0.0
+    for mask in range(1, 1 << len(tails)):
+        slots = [slot for slot in range(len(tails)) if mask >> slot & 1]
+        total = sum(tails[slot] * (1 if index % 2 == 0 else -1) for index, slot in enumerate(slots))
+        strongest = max(strongest, total)
+        against = max(against, -total)
+    return peak - strongest - precursor, against + precursor

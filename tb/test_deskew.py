@@ -155,32 +155,41 @@ async def fast_phases_high(dut):
 
 @cocotb.test()
 async def hysteresis_moves_eye(dut):
-    """DR-15: at slow, the hysteresis code that selection picks moves the eye; the final code is centred on the
-    final eye."""
-    model = load_model("slow", seed=case_seed("hysteresis_moves_eye"))
+    """DR-15: hysteresis select changes the code that deskew ran with, which moves the eye through the
+    pre-amplifier's delay against overdrive; the final delay code is centred on the final code's eye. Fast
+    parameters, where selection moves every lane off the code of the first deskew."""
+    from slice import DESKEW
+    model = load_model("fast", seed=case_seed("hysteresis_moves_eye"))
     bench = Slice(dut, model)
     bench.set_rx_phase_ps([13 * lane for lane in range(DATA_LANES)])
+    first = {}
+
+    def deskew_codes(bench_, tx_word, rx_bytes):
+        if not first and bench_._last_state == DESKEW:
+            first.update({name: np.array(value, copy=True) for name, value in bench_.controls.items()})
+
+    bench.observers.append(deskew_codes)
     await bench.bring_up()
     clean, found = centred_runs(bench, model)
 
-    # the same lanes with the hysteresis code of deskew time, to show how far the eye moved
-    first = {name: np.array(value, copy=True) for name, value in bench.controls.items()}
-    first["hyst"][:DATA_LANES] = 2
-    clean_first = model_eye(model, first, CLOCK_BYTE)
+    # the same lanes with the hysteresis code of the first deskew, to show how far the eye moved
+    earlier = {name: np.array(value, copy=True) for name, value in bench.controls.items()}
+    earlier["hyst"][:DATA_LANES] = first["hyst"][:DATA_LANES]
+    clean_first = model_eye(model, earlier, CLOCK_BYTE)
     moved = []
     for lane in range(DATA_LANES):
         code, run, centre = found[lane]
         run_first = run_containing(clean_first[lane], code)
-        if run and run_first:
+        if run and run_first and bench.controls["hyst"][lane] != first["hyst"][lane]:
             moved.append(centre - (run_first[0] + run_first[1]) / 2)
-    changed = [lane for lane in range(DATA_LANES) if bench.controls["hyst"][lane] != 2]
-    record(hyst=[int(code) for code in bench.controls["hyst"][:DATA_LANES]],
+    record(hyst_at_deskew=[int(code) for code in first["hyst"][:DATA_LANES]],
+           hyst=[int(code) for code in bench.controls["hyst"][:DATA_LANES]],
            delay=[code for code, _, _ in found], centre_moved_codes=[round(value, 1) for value in moved],
            **bench.training_figures())
     misses = off_centre(found)
     assert not misses, f"trained code and its run, off centre or at an end: {misses}"
-    assert changed and max(abs(value) for value in moved) >= 1, \
-        f"no lane's eye moved with its hysteresis code (changed lanes {changed}): the case is not live"
+    assert moved and max(abs(value) for value in moved) >= 1, \
+        "no lane's eye moved by a code with its hysteresis code: the case is not live"
     await trained_without_errors(bench)
 
 

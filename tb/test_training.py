@@ -188,34 +188,34 @@ async def stuck_lane_hysteresis(dut):
 
 
 async def slew_case(dut, corner, name):
-    """DR-17: the chosen slew code's pulse clears the far trip point and its residue stays inside the near one."""
+    """DR-17: the chosen slew code's weakest pulse clears the far trip point by the model's switching overdrive,
+    and its largest residue stays inside the near one, on every lane, by peak distortion of the model's pulse."""
+    from eye import cursors_mv, pulse_and_residue
     from model import pulse_response, trip_points_mv
     model = load_model(corner, seed=case_seed(name))
     bench = Slice(dut, model)
     bench.set_rx_phase_ps([31 * lane for lane in range(DATA_LANES)])
     await bench.bring_up()
     codes = await bench.all_codes()
-    unit_interval = 1e12 / 12e9
-    report = []
-    misses = []
+    overdrive = model.parameters.switch_overdrive_mv
+    report, misses = [], []
     for lane in range(DATA_LANES):
         slew = codes[lane]["slew"]
         times_ps, volts = pulse_response(model.parameters, slew)
-        millivolts = np.asarray(volts) * 1000
-        peak_index = int(np.argmax(millivolts))
-        peak = float(millivolts[peak_index])
-        tail = np.asarray(times_ps) >= np.asarray(times_ps)[peak_index] + unit_interval
-        residue = float(np.max(np.abs(millivolts[tail]))) if tail.any() else 0.0
+        pulse, residue = pulse_and_residue(cursors_mv(times_ps, np.asarray(volts) * 1000))
         up, down = trip_points_mv(model.parameters, codes[lane]["hyst"], codes[lane]["trim"],
                                   model.offset_mv[lane], model.hysteresis_scale)
-        far = max(float(up), float(-down))
-        near = min(float(up), float(-down))
-        report.append((slew, round(peak, 1), round(residue, 1), round(far, 1), round(near, 1)))
-        if not (peak > far and residue < near):
+        far, near = max(float(up), float(-down)), min(float(up), float(-down))
+        report.append([slew, codes[lane]["hyst"], round(float(pulse), 1), round(float(residue), 1), round(far, 1),
+                       round(near, 1)])
+        if not (pulse > far + overdrive and residue < near):
             misses.append(lane)
     record(corner=corner, slew=[code["slew"] for code in codes[:DATA_LANES]],
-           lane0_slew_peak_residue_far_near=list(report[0]), **bench.training_figures())
-    assert not misses, f"lanes whose pulse or residue fails (slew, peak, residue, far, near): " \
+           hyst=[code["hyst"] for code in codes[:DATA_LANES]], switch_overdrive_mv=overdrive,
+           lane0_slew_hyst_pulse_residue_far_near=report[0],
+           worst_pulse_side_mv=round(min(row[2] - row[4] - overdrive for row in report), 1),
+           worst_hold_side_mv=round(min(row[5] - row[3] for row in report), 1), **bench.training_figures())
+    assert not misses, f"lanes whose pulse or residue fails (slew, hyst, pulse, residue, far, near): " \
                        f"{[(lane, report[lane]) for lane in misses]}"
     await trained_without_errors(bench)
 

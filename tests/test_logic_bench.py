@@ -140,3 +140,53 @@ def test_best_latency_finds_a_delayed_copy_and_counts_errors():
     assert best_match_errors(sent, received, range(40)) == 2
     with pytest.raises(ValueError):
         best_match_errors(sent[:10], np.zeros(64, dtype=np.uint8), range(4))
+
+
+# PULSE AND RESIDUE
+def test_a_lone_pulse_is_its_peak_and_leaves_no_residue():
+    from eye import pulse_and_residue
+    assert pulse_and_residue([0, 100, 0, 0, 0]) == pytest.approx((100, 0))
+
+
+def test_a_positive_tail_weakens_the_pulse_by_its_largest_cursor_and_never_works_against_the_state():
+    from eye import pulse_and_residue
+    pulse, residue = pulse_and_residue([0, 100, 20, 5, 1])
+    assert pulse == pytest.approx(100 - 20 + 0)   # one transition one UI earlier, of the other sign
+    assert residue == pytest.approx(0)
+
+
+def test_an_undershoot_works_against_the_state_and_strengthens_no_pulse():
+    from eye import pulse_and_residue
+    pulse, residue = pulse_and_residue([0, 100, -10, 0, 0])
+    assert residue == pytest.approx(10)
+    assert pulse == pytest.approx(100)
+
+
+def test_alternating_tails_add_up_against_the_pulse():
+    from eye import pulse_and_residue
+    # transitions one and three UIs earlier, of the other sign and of the pulse's own: 20 + 8 against it
+    pulse, residue = pulse_and_residue([0, 100, 20, 0, -8])
+    assert pulse == pytest.approx(100 - 28)
+    assert residue == pytest.approx(8)
+
+
+def test_the_precursor_is_charged_against_both_sides_whatever_its_sign():
+    from eye import pulse_and_residue
+    assert pulse_and_residue([-2, 100, 0, 0]) == pytest.approx((98, 2))
+    assert pulse_and_residue([2, 100, 0, 0]) == pytest.approx((98, 2))
+
+
+def test_cursors_are_taken_one_ui_apart_from_the_peak():
+    import numpy as np
+    from eye import UI_PS, cursors_mv
+    times = np.arange(-200.0, 1000.0, 1.0)
+    pulse = np.where(times >= 0, 100 * np.exp(-times / UI_PS), 0.0)
+    found = cursors_mv(times, pulse, tail_slots=3)
+    assert found == pytest.approx([0, 100, 100 / np.e, 100 / np.e ** 2, 100 / np.e ** 3], rel=1e-3)
+
+
+@pytest.mark.parametrize("times, volts", [([0, 1], [0, 1]), ([0, 2, 1], [0, 1, 0]), ([0, 1, 2], [0, 1])])
+def test_a_garbled_pulse_is_refused(times, volts):
+    from eye import cursors_mv
+    with pytest.raises(ValueError):
+        cursors_mv(times, volts)
