@@ -88,6 +88,11 @@ class SliceBench:
             await FallingEdge(dut.tx_clk15)
         dut.rst_n.value = 1
 
+        # the logic synchronises the release of reset in every domain, so registers take writes a few
+        # word cycles later
+        for _ in range(2 * word_cycles):
+            await FallingEdge(dut.tx_clk15)
+
     def start(self):
         import cocotb
         if self._loop is None:
