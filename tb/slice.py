@@ -110,17 +110,20 @@ class Slice(SliceBench):
 
     # FLOWS
     async def wait_state(self, states, limit, poll=16):
-        """Word cycles until the sequencer is in one of the states; fails past limit word cycles."""
+        """Word cycles until the sequencer enters one of the states, or is in one; fails past limit word cycles.
+        The state log is read as well, so a state held for a single word cycle is not missed."""
         states = {states} if isinstance(states, int) else set(states)
         begun = self.word_cycle
+        logged = len(self.state_log)
         while self.word_cycle - begun < limit:
             await self.word_cycles(poll)
-            state = read_int(self._state_handle)
-            if state in states:
+            entered = [cycle for cycle, state in self.state_log[logged:] if state in states]
+            if entered or read_int(self._state_handle) in states:
                 return self.word_cycle - begun
         names = ", ".join(STATE_NAMES[state] for state in sorted(states))
+        recent = " ".join(f"{STATE_NAMES[state]}@{cycle}" for cycle, state in self.state_log[-12:])
         raise AssertionError(f"sequencer not in {names} after {limit} word cycles, "
-                             f"in {STATE_NAMES[read_int(self._state_handle)]}")
+                             f"in {STATE_NAMES[read_int(self._state_handle)]}; last states {recent}")
 
     async def bring_up(self, limit=40000):
         """Reset, start and wait for ready or a time-out; returns the word cycles from start."""
