@@ -13,6 +13,7 @@ from test_training import ERROR_WORDS, expected_trim, trained_without_errors
 DRIFT_PER_INTERVAL_PS = 6.0
 DRIFT_PERIOD = 2400
 SHORT_INTERVAL = 300
+DRIFT_PERIOD_UNTRAINED = 600  # with retraining off nothing has to keep up, so the same drift runs faster
 WORD_CHECK_CYCLES = 96
 
 
@@ -85,7 +86,7 @@ async def drift_case(dut, name, retrain, corner="typical", direction=1, end=None
     else:
         bench.mode &= ~RETRAIN_ENABLE
     await bench.control()
-    drift = Drift(model, direction * DRIFT_PER_INTERVAL_PS / DRIFT_PERIOD)
+    drift = Drift(model, direction * DRIFT_PER_INTERVAL_PS / (DRIFT_PERIOD if retrain else DRIFT_PERIOD_UNTRAINED))
     bench.observers.append(drift)
     return bench, model, drift, trained
 
@@ -114,7 +115,7 @@ def retrain_count(bench):
 async def drift_without_retraining(dut):
     """R2-1, the live half: the same drift with retraining off must give errors."""
     bench, model, drift, trained = await drift_case(dut, "drift_without_retraining", retrain=False)
-    errors, first_error = await run_drift(bench, drift, 7 * DRIFT_PER_INTERVAL_PS, stop_on_errors=True)
+    errors, first_error = await run_drift(bench, drift, 7 * DRIFT_PER_INTERVAL_PS, stop_on_errors=True, step=250)
     record(first_error_cycle_and_drift_ps=first_error, errors=sum(errors), retrains=retrain_count(bench))
     assert retrain_count(bench) == 0, "retrained with retraining off"
     assert first_error is not None, f"no error after {drift.drift_ps:.1f} ps of drift: the case is not live"
@@ -164,8 +165,9 @@ def end_run(runs, end):
 
 
 class FirstDeskewErrors:
-    """During the first deskew, errors on every code outside each lane's run nearest the range end, measured
-    on the model as deskew starts, so that training takes that run even where a copy one UI away is as wide."""
+    """During the first deskew, errors on every code outside each lane's whole run nearest the range end,
+    measured on the model as deskew starts, so that training takes that run even where a copy one UI away is
+    as wide."""
 
     def __init__(self, model, end):
         self.model = model
@@ -182,7 +184,7 @@ class FirstDeskewErrors:
             clean = model_eye(self.model, active_controls(bench), CLOCK_BYTE, warmup_cycles=8)
             self.keep = {}
             for lane in range(DATA_LANES):
-                runs = error_free_runs(clean[lane])
+                runs = [run for run in error_free_runs(clean[lane]) if not touches_an_end(run)]
                 self.keep[lane] = end_run(runs, self.end) if runs else (0, 63)
         for lane, (low, high) in self.keep.items():
             if not low <= int(bench.controls["delay"][lane]) <= high:
@@ -190,13 +192,13 @@ class FirstDeskewErrors:
 
 
 def nearest_runs(bench, model, end):
-    """Lanes whose trained code sits in the model's run nearest the range end."""
+    """Lanes whose trained code sits in the model's whole run nearest the range end."""
     clean = model_eye(model, bench.controls, CLOCK_BYTE)
     lanes = []
     for lane in range(DATA_LANES):
-        runs = error_free_runs(clean[lane])
+        runs = [run for run in error_free_runs(clean[lane]) if not touches_an_end(run)]
         run = run_containing(clean[lane], int(bench.controls["delay"][lane]))
-        if run and run == end_run(runs, end):
+        if run and runs and run == end_run(runs, end):
             lanes.append(lane)
     return lanes
 
