@@ -3,7 +3,7 @@ BASE_PYTHON ?= python3
 CONFIG := signoff/pawpulselane.toml
 CORNER ?= typical
 
-.PHONY: venv check test signoff lane pulse tables channel rtl-lint rtl-synth rtl-loopback budget scan wireload2x datasheet clean
+.PHONY: venv check test signoff lane pulse logic tables channel parameters rtl-lint rtl-synth rtl-loopback budget scan wireload2x datasheet clean
 
 venv: .venv/.installed
 
@@ -39,6 +39,9 @@ tables:
 
 channel: venv
 	$(PYTHON) channel/ladder.py
+
+parameters: venv
+	$(PYTHON) model/characterise.py
 
 # LOGIC
 RTL := $(wildcard rtl/*.sv)

@@ -1,9 +1,3 @@
-"""Block runs behind model/parameters.toml, and the writer of that file.
-
-    .venv/bin/python model/characterise.py                 # simulate what build/ lacks, then write the file
-    .venv/bin/python model/characterise.py --write-only    # write the file from the runs already in build/
-    .venv/bin/python model/characterise.py --fresh         # rerun blocks already run
-"""
 import argparse
 import datetime
 import json
@@ -18,7 +12,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from spice import EDGE, UI, bit_source, pwl, tie  # noqa: E402
+from codes import SLEW_CODE  # noqa: E402
+from spice import UI, bit_source, pwl, tie  # noqa: E402
 
 BUILD = ROOT / "build" / "characterise"
 OUTPUT = ROOT / "model" / "parameters.toml"
@@ -63,7 +58,8 @@ def folder_of(name):
 
 # A pre-amplifier that does not switch on a small pulse fails its delay measures, and the figures that
 # follow from them; nothing else may print an error.
-MAY_FAIL = r"Error: (measure\s+(rise|fall)_time .*out of interval|RHS .*_time - peak_time.* invalid|&delay(_n)?: no such variable)"
+MAY_FAIL = (r"Error: (measure\s+(rise|fall)_time .*out of interval|RHS .*_time - peak_time.* invalid"
+            r"|&delay(_n)?: no such variable)")
 
 
 def run_ngspice(deck, may_fail=False):
@@ -216,7 +212,8 @@ def pulse_figures(time, pad):
         raise CharacteriseError("the victim's pulse has no positive peak")
     return {"cursors_rise_mv": rise.tolist(), "cursors_fall_mv": fall.tolist(),
             "cursors_mv": ((rise + fall) / 2).tolist(), "shape_mv": shape.tolist(),
-            "latency_ps": latency * 1e12, "latency_rise_ps": latency_rise * 1e12, "latency_fall_ps": latency_fall * 1e12,
+            "latency_ps": latency * 1e12, "latency_rise_ps": latency_rise * 1e12,
+            "latency_fall_ps": latency_fall * 1e12,
             "crosstalk_1_mv": crosstalk[1].tolist(), "crosstalk_3_mv": crosstalk[3].tolist(),
             "crosstalk_mv": ((crosstalk[1] + crosstalk[3]) / 2).tolist(),
             "idle_leave_ratio": leave / cursor, "idle_enter_ratio": enter / cursor}
@@ -239,12 +236,44 @@ DELAY_SECTION = "* DELAY FROM PULSE PEAK"
 TRIP_SECTION = "* TRIP POINTS WITH HYSTERESIS"
 
 
-def preamp_deck(corner, peak, delay_only):
+def channel_pulse_source(shape_mv):
+    """The bench deck's two pulses (negative at 1.04 ns, positive at 2.04 ns) in the channel's own shape at the
+    pad, since the switching overdrive depends on the pulse width."""
+    shape = np.array(shape_mv) / max(shape_mv)
+    points = []
+    for centre, sign in ((1040, -1), (2040, 1)):
+        points.append((centre + SHAPE_PS[0] - 16, 0.0))
+        points += [(centre + time, sign * value) for time, value in zip(SHAPE_PS, shape)]
+        points.append((centre + SHAPE_PS[-1] + 60, 0.0))
+    text = " ".join(f"{time:.1f}p {{{value:.4f}*drive}}" for time, value in points)
+    return f"Vpulse sum ramp pwl(0 0 {text})"
+
+
+def preamp_deck(corner, peak, delay_only, shape_mv):
     text = from_bench_deck("rx_preamp_tb.sp", corner, replace=[(".param peak=", f".param peak={peak:.4f}")])
+    lines, skipping = [], False
+    for line in text.splitlines():
+        if line.startswith("Vpulse sum ramp"):
+            lines.append(channel_pulse_source(shape_mv))
+            skipping = True
+        elif not (skipping and line.startswith("+")):
+            lines.append(line)
+            skipping = False
+    text = "\n".join(lines) + "\n"
     if delay_only:
         head, rest = text.split(TRIP_SECTION, 1)
         text = head + DELAY_SECTION + rest.split(DELAY_SECTION, 1)[1]
     return text
+
+
+def preamp_figures(log, deck):
+    """The deck's figures, and the time of the pad's peak, which its delays are moved to."""
+    figures = echoed(log, deck)
+    peaks = re.findall(r"^\s*pad_peak\s*=\s*\S+\s+at=\s*(\S+)", log, flags=re.MULTILINE)
+    if not peaks or "lead" not in figures or "trail" not in figures:
+        raise CharacteriseError(f"{deck} printed no pulse peak time")
+    figures["peak_shift_ps"] = ((figures["lead"] + figures["trail"]) / 2 - float(peaks[-1])) * 1e12
+    return figures
 
 
 def run_preamp(corner, factor):
@@ -252,19 +281,27 @@ def run_preamp(corner, factor):
     peak = PREAMP_PEAK[corner["name"]] * factor
     name = f"rx_preamp_peak{round(factor * 100)}"
     deck = folder / f"{name}.sp"
-    deck.write_text(preamp_deck(corner, peak, delay_only=factor != 1.0))
-    figures = echoed(run_ngspice(deck, may_fail=True), deck)
+    shape = stored(corner, ("pulse", SLEW_CODE[corner["name"]]))["shape_mv"]
+    deck.write_text(preamp_deck(corner, peak, factor != 1.0, shape))
+    figures = preamp_figures(run_ngspice(deck, may_fail=True), deck)
     (folder / f"{name}.json").write_text(json.dumps(figures, indent=1))
     return figures
 
 
 # SAMPLER AND SPINE
+REQUIRED = {"rx_saff": ["aperture", "setup", "hold", "clock_to_q_rise", "clock_to_q_fall", "small_differential_errors"],
+            "clock_spine": ["failed_measures"]}
+
+
 def run_echo_deck(corner, source, name):
     folder = folder_of(corner["name"])
     deck = folder / f"{name}.sp"
     deck.write_text(from_bench_deck(source, corner))
     log = run_ngspice(deck)
     figures = echoed(log, deck)
+    missing = [figure for figure in REQUIRED[name] if figure not in figures]
+    if missing or figures.get("small_differential_errors", 0) != 0:
+        raise CharacteriseError(f"{deck}: {', '.join(missing) or 'small differential errors'}")
     if name == "clock_spine":
         taps = re.findall(r"tap (\d+): rise_ps = (\S+) fall_ps = (\S+) duty_percent = (\S+)", log)
         if len(taps) != 16:
@@ -276,9 +313,8 @@ def run_echo_deck(corner, source, name):
 
 
 # CLOCK PATH TABLE
-def clock_path_table(name):
-    """runs/clock_path_<corner>.csv: '#' lines naming the run, then code,half,delay_ps for 64 codes and both halves."""
-    path = ROOT / "runs" / f"clock_path_{name}.csv"
+def clock_path_table(path):
+    """'#' lines naming the run, then code,half,delay_ps for 64 codes and both halves."""
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
@@ -317,17 +353,17 @@ def delay_fit(points, count=7):
 
 
 def delay_points(figures, trips):
-    """(overdrive, delay or None) for each hysteresis code; None where the pre-amplifier did not switch. A measure
-    that failed can keep the previous code's value in ngspice, so a delay equal to the previous code's counts as
-    not switched too."""
+    """(overdrive, delay from the pad's peak or None) for each hysteresis code; None where the pre-amplifier did
+    not switch. A measure that failed can keep the previous code's value in ngspice, so a delay equal to the
+    previous code's counts as not switched too. A wide pulse can switch the pre-amplifier before its peak."""
     points, previous = [], None
     for code in range(4):
         if f"pad_peak_mv_h{code}" not in figures:
             raise CharacteriseError(f"the pre-amplifier deck printed no pulse peak for hysteresis code {code}")
         overdrive = figures[f"pad_peak_mv_h{code}"] - trips[f"trip_up_h{code}"]
         delay = figures.get(f"delay_outp_ps_h{code}")
-        switched = delay is not None and delay != previous and 0 < delay < 2 * UI * 1e12
-        points.append((overdrive, delay if switched else None))
+        switched = delay is not None and delay != previous and -UI * 1e12 < delay < 2 * UI * 1e12
+        points.append((overdrive, delay + figures["peak_shift_ps"] if switched else None))
         previous = delay
     return points
 
@@ -365,7 +401,7 @@ def corner_parameters(corner, results, today):
     threshold, bracket = switch_threshold(points)
     overdrive, delay = delay_fit([point for point in points if point[1] is not None])
     step, mid = trim_fit(preamp)
-    clock_path, clock_path_run = clock_path_table(name)
+    clock_path, clock_path_run = clock_path_table(ROOT / "runs" / f"clock_path_{name}.csv")
     tap = np.array(spine["tap_ps"])
     duty_error = (spine["tap_duty_percent"][15] - 50) / 100 * 2 * UI * 1e12
     aperture_centre = (saff["hold"] - saff["setup"]) / 2 * 1e12
@@ -383,7 +419,8 @@ def corner_parameters(corner, results, today):
             "shape_mv": [[round(value, 2) for value in pulse["shape_mv"]] for pulse in pulses],
         },
         "preamp": {
-            "run": f"benches/rx_preamp_tb.sp through model/characterise.py at {len(PEAK_FACTORS)} pulse peaks, {schematic}; "
+            "run": f"benches/rx_preamp_tb.sp through model/characterise.py at {len(PEAK_FACTORS)} pulse peaks in "
+                   f"the channel's pulse shape, {schematic}; "
                    f"switching overdrive bracketed within {bracket:.1f} mV",
             "hysteresis_mv": [round(preamp[f"hysteresis_h{code}"], 2) for code in range(4)],
             "trim_step_mv": round(step, 3),
@@ -399,16 +436,17 @@ def corner_parameters(corner, results, today):
             "data_path_ps": round(WIRE_PS - aperture_centre, 2),
         },
         "clock": {
-            "run": f"clock path {clock_path_run}; spine taps and duty cycle from benches/clock_spine_tb.sp through "
-                   f"model/characterise.py, {schematic}; routing skew from the architecture's budget",
+            "run": f"path_ps from runs/clock_path_{name}.csv ({clock_path_run.rstrip('.')}); spine taps and duty cycle "
+                   f"from benches/clock_spine_tb.sp through model/characterise.py, {schematic}; routing skew bound "
+                   f"from pawpulselane architecture, section Budgets, an assumption",
             "path_ps": [[round(value, 2) for value in row] for row in clock_path],
             "spine_tap_ps": [round(value - tap[15], 2) for value in tap],
             "duty_error_ps": round(duty_error, 2),
             "routing_skew_ps": ROUTING_SKEW_PS,
         },
         "assumed": {
-            "run": "assumptions, not runs: random jitter 0.7 ps rms and voltage noise 1 mV rms from the architecture's "
-                   "budgets, calibration noise 1 mV rms",
+            "run": "assumptions, not runs: random jitter 0.7 ps rms and voltage noise 1 mV rms from pawpulselane "
+                   "architecture, section Budgets, and calibration noise 1 mV rms",
             "noise_mv_rms": NOISE_MV_RMS,
             "jitter_ps_rms": JITTER_PS_RMS,
             "cal_noise_mv_rms": CAL_NOISE_MV_RMS,
@@ -458,7 +496,8 @@ def stored(corner, key):
 
 
 def main():
-    parser = argparse.ArgumentParser()
+    parser = argparse.ArgumentParser(description="Block runs behind model/parameters.toml, and the writer of that "
+                                                 "file. Runs already in build/characterise are reused.")
     parser.add_argument("--corner", action="append", help="simulate only these corners (default all)")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--write-only", action="store_true", help="write the file from runs already in build/")
@@ -470,13 +509,16 @@ def main():
     try:
         results = {name: {} for name in table}
         if not arguments.write_only:
-            work = [(name, key, function, args) for name in chosen for key, function, args in jobs_of(table[name])
-                    if arguments.fresh or not stored_path(table[name], key).exists()]
-            with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-                futures = [(name, key, pool.submit(function, *args)) for name, key, function, args in work]
-                for name, key, future in futures:
-                    results[name][key] = future.result()
-                    print(f"{name} {' '.join(map(str, key))}: done", flush=True)
+            # pulses first, since the pre-amplifier decks take the pulse shape from them
+            for phase in ("pulse", "blocks"):
+                work = [(name, key, function, args) for name in chosen for key, function, args in jobs_of(table[name])
+                        if (key[0] == "pulse") == (phase == "pulse")
+                        and (arguments.fresh or not stored_path(table[name], key).exists())]
+                with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+                    futures = [(name, key, pool.submit(function, *args)) for name, key, function, args in work]
+                    for name, key, future in futures:
+                        results[name][key] = future.result()
+                        print(f"{name} {' '.join(map(str, key))}: done", flush=True)
         for name in table:
             for key, _, _ in jobs_of(table[name]):
                 results[name].setdefault(key, stored(table[name], key))

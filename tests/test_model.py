@@ -1,4 +1,3 @@
-import dataclasses
 import sys
 import time
 from pathlib import Path
@@ -17,7 +16,7 @@ import prbs  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "model"
 CORNERS = ["typical", "slow", "fast"]
 STAND_IN = {"typical": (3, 1), "slow": (2, 3), "fast": (3, 0)}  # hysteresis and slew codes of the lane bench
-PRBS_CYCLES = 500  # 4,000 bits a lane
+PRBS_CYCLES = 500  # 4,000 bits on each of 16 lanes
 PARAMETERS = {corner: load_parameters(corner) for corner in CORNERS}
 
 
@@ -41,7 +40,9 @@ def ideal(**changes):
 
 
 def controls(trim=None, hyst=2, hyst_en=1, tx_idle=0, tx_en=1, slew=1, delay=0, half=0):
-    full = lambda value, size: np.full(size, value, dtype=int) if np.isscalar(value) else np.asarray(value)  # noqa: E731
+    def full(value, size):
+        return np.full(size, value, dtype=int) if np.isscalar(value) else np.asarray(value)
+
     return {"trim": full(16 if trim is None else trim, 17), "hyst": full(hyst, 17), "hyst_en": full(hyst_en, 17),
             "tx_idle": full(tx_idle, 17), "tx_en": full(tx_en, 17), "slew": full(slew, 17),
             "delay": full(delay, 16), "half": full(half, 16)}
@@ -165,6 +166,22 @@ def test_idle_half_pulse_does_not_flip_opposite_latch():
         assert np.all(model.latch_state == (0 if flips else 1))
 
 
+def test_slow_first_transition_from_idle_keeps_opposite_latch():
+    # the first pulse from VTT is about half a full one, 58 mV at slow against 50 mV of hysteresis and 34 of
+    # switching overdrive; the full transition after it does switch
+    parameters = PARAMETERS["slow"]
+    hyst, slew = STAND_IN["slow"]
+    model = SliceModel(parameters, seed=4)
+    model.offset_mv[:] = 0.0
+    settings = controls(trim=16, hyst=hyst, slew=slew)
+    model.step(np.zeros(17, dtype=int), {**settings, "tx_idle": np.ones(17, dtype=int)})
+    model.latch_state[:] = 1
+    model.step(np.zeros(17, dtype=int), settings)
+    assert np.all(model.latch_state == 1)
+    model.step(np.full(17, 0x0F), settings)
+    assert np.all(model.latch_state == 0)
+
+
 @pytest.mark.parametrize("corner", ["slow", "fast"])
 def test_idle_first_transition_is_smaller_than_full(corner):
     parameters = PARAMETERS[corner]
@@ -191,7 +208,8 @@ def test_hysteresis_scale_moves_trip_points():
             assert up - centre == pytest.approx(scale * parameters.hysteresis_mv[code])
             assert centre - down == pytest.approx(scale * parameters.hysteresis_mv[code])
     single = trip_points_mv(parameters, 2, 16, 0.0, hysteresis=False)
-    assert single[0] == single[1] == pytest.approx(trip_points_mv(parameters, 2, 16, 0.0)[0] - parameters.hysteresis_mv[2])
+    with_hysteresis = trip_points_mv(parameters, 2, 16, 0.0)
+    assert single[0] == single[1] == pytest.approx(with_hysteresis[0] - parameters.hysteresis_mv[2])
 
 
 def flip_code(model, lane):
@@ -297,7 +315,8 @@ def test_injected_errors_are_counted():
         if cycle == 20:
             model.inject_errors(2, 11)
         received.append(model.step(sent[:, cycle], controls(delay=0, trim=15)))
-    received = np.unpackbits(np.array(received).T.astype(np.uint8)[:, :, None], axis=2, bitorder="little").reshape(16, -1)
+    received = np.array(received).T.astype(np.uint8)[:, :, None]
+    received = np.unpackbits(received, axis=2, bitorder="little").reshape(16, -1)
     assert np.count_nonzero(received != clean) == 11
     assert np.count_nonzero(received[2] != clean[2]) == 11
     assert list(model.errors_injected) == [0, 0, 11] + [0] * 13
@@ -352,6 +371,22 @@ def test_slow_pulse_is_smaller_than_fast():
     assert times[np.argmax(volts)] == pytest.approx(0.0, abs=8.0)
 
 
+# worst PRBS7 pulse at the RX pad in the lane bench (schematic, 2026-12-19) at its slew codes
+LANE_PEAK_MV = {"typical": 126.8, "slow": 101.3, "fast": 163.6}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_worst_prbs7_pulse_agrees_with_lane(corner):
+    parameters = PARAMETERS[corner]
+    slew = STAND_IN[corner][1]
+    bits = np.array(list(prbs.prbs7(127 * 3, seed=0x7F)), dtype=int)
+    steps = np.diff(np.r_[bits[0], bits])
+    cursors = parameters.pulse_cursors_mv[slew]
+    pad = sum(cursors[k + 1] * np.roll(steps, k) for k in range(-1, 9))
+    worst = np.min(np.abs(pad[steps != 0][20:]))
+    assert worst == pytest.approx(LANE_PEAK_MV[corner], rel=0.2)
+
+
 def test_preamp_delay_falls_with_overdrive():
     for parameters in PARAMETERS.values():
         delays = preamp_delay_ps(parameters, np.array([5.0, 20.0, 60.0, 150.0]))
@@ -364,6 +399,17 @@ def test_preamp_delay_falls_with_overdrive():
 def test_bad_parameter_file_raises(name, message):
     with pytest.raises(ParameterError, match=message):
         load_parameters("typical", CASES / name)
+
+
+def test_short_array_in_a_later_group_raises(tmp_path):
+    lines = (ROOT / "model" / "parameters.toml").read_text().splitlines()
+    at = lines.index("[slow.clock]") + 2
+    assert lines[at].startswith("path_ps = [[")
+    lines[at] = lines[at].split(", ", 1)[0] + "]]"  # one code of one half
+    (tmp_path / "short.toml").write_text("\n".join(lines))
+    load_parameters("typical", tmp_path / "short.toml")
+    with pytest.raises(ParameterError, match="path_ps: shape"):
+        load_parameters("slow", tmp_path / "short.toml")
 
 
 def test_missing_corner_and_file_raise():
@@ -401,14 +447,15 @@ def prbs_errors(corner, code_of):
     data[1:16] = [np.array(list(prbs.prbs7(8 * PRBS_CYCLES, seed=seed))) for seed in range(3, 48, 3)]
     preamble = np.tile(np.r_[np.zeros(8), np.ones(8)].astype(int), (17, 1))
     settings = controls(trim=trim, hyst=hyst, slew=slew, delay=code)
-    received = run(model, np.concatenate([preamble, data], axis=1), settings)
-    return best_lag(np.r_[np.zeros(8, int), np.ones(8, int), data[0]], received[0])[1], code
+    sent = np.concatenate([preamble, data], axis=1)
+    received = run(model, sent, settings)
+    return sum(best_lag(sent[lane], received[lane])[1] for lane in range(16)), code
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_prbs7_centred_code_is_error_free(corner):
     errors, code = prbs_errors(corner, centred_code)
-    assert errors == 0, f"{errors} errors in {8 * PRBS_CYCLES} bits at code {code}"
+    assert errors == 0, f"{errors} errors in 16 x {8 * PRBS_CYCLES} bits at code {code}"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
