@@ -94,7 +94,7 @@ def launch(name, build_dir, work):
 
 
 def summary_line(name, outcome, figures):
-    numbers = ", ".join(f"{key} {value}" for key, value in figures.items() if not isinstance(value, (list, dict)))
+    numbers = "; ".join(f"{key} {value}" for key, value in figures.items())
     return f"case {name}: {outcome}" + (f" ({numbers})" if numbers else "")
 
 
