@@ -1,5 +1,5 @@
 import numpy as np
-from cocotb.triggers import FallingEdge, RisingEdge, ReadOnly, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, Timer
 
 LANES = 17
 DATA_LANES = 16

@@ -3,7 +3,7 @@ import numpy as np
 
 from eye import error_free_runs, model_eye, run_containing, touches_an_end
 from harness import DATA_LANES, LANES
-from slice import (ALIGNMENT_FAIL, ALL_DATA, FULL_DESKEW, READY, RETRAIN_DESKEW, RETRAIN_ENABLE, RETRAIN_INTERVAL,
+from slice import (ALIGNMENT_FAIL, FULL_DESKEW, READY, RETRAIN_ENABLE, RETRAIN_INTERVAL,
                    RETRAIN_HYSTERESIS, Slice, bits, case_seed, delivered_words, load_model, record, word_latency)
 from test_training import ERROR_WORDS, expected_trim, trained_without_errors
 
