@@ -76,9 +76,10 @@ module deskew #(
             walking[lane]    = lane_state[lane] == LANE_WALK && code[lane] != target[lane];
             at_start[lane]   = lane_state[lane] != LANE_SWEEP || code[lane] == '0;
 
-            // a run closed by this point, if it holds neither range end and is the widest so far
+            // a run closed by this point, if it clears both range ends by a code and is the widest so
+            // far; one error missed at an end code would otherwise pass a run that the end cuts
             closing[lane]    = lane_state[lane] == LANE_SWEEP && in_run[lane] && !clean[lane] &&
-                               run_low[lane] != 6'd0 && run_high[lane] != 6'd63 &&
+                               run_low[lane] > 6'd1 && run_high[lane] < 6'd62 &&
                                (!best_valid[lane] ||
                                 (run_high[lane] - run_low[lane]) > (best_high[lane] - best_low[lane]));
             next_valid[lane] = best_valid[lane] || closing[lane];
@@ -244,7 +245,8 @@ module deskew #(
                 end
 
                 // Retraining keeps to the run that holds the current code: down to its low end,
-                // back up through the codes already seen to its high end, then to its centre.
+                // back up through the codes already seen to its high end, then to its centre. A run
+                // found clean within a code of a range end counts as reaching it, as in the sweep.
                 RETRAIN: begin
                     for (int lane = 0; lane < LANES; lane++) begin
                         case (lane_state[lane])
@@ -257,8 +259,8 @@ module deskew #(
                                         run_low[lane]    <= code[lane] + 6'd1;
                                         code[lane]       <= code[lane] + 6'd1;
                                         lane_state[lane] <= LANE_UP;
-                                    end else if (code[lane] == 6'd0) begin
-                                        run_low[lane]    <= 6'd0;
+                                    end else if (code[lane] <= 6'd1) begin
+                                        run_low[lane]    <= code[lane];
                                         lane_state[lane] <= LANE_IDLE;
                                         range_end[lane]  <= 1'b1;
                                     end else begin
@@ -269,7 +271,7 @@ module deskew #(
                             end
                             LANE_UP: begin
                                 if (point_end && code[lane] <= origin[lane]) begin
-                                    if (code[lane] == 6'd63) begin
+                                    if (code[lane] >= 6'd62) begin
                                         lane_state[lane] <= LANE_IDLE;
                                         range_end[lane]  <= 1'b1;
                                     end else begin
@@ -280,7 +282,7 @@ module deskew #(
                                         lane_state[lane] <= LANE_WALK;
                                         target[lane]     <= run_low[lane] + ((code[lane] - 6'd1 - run_low[lane]) >> 1);
                                         code[lane]       <= code[lane] - 6'd1;
-                                    end else if (code[lane] == 6'd63) begin
+                                    end else if (code[lane] >= 6'd62) begin
                                         lane_state[lane] <= LANE_IDLE;
                                         range_end[lane]  <= 1'b1;
                                     end else begin

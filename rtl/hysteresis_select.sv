@@ -21,6 +21,7 @@ module hysteresis_select #(
     localparam int         POINT_CYCLES = SETTLE + WORDS;
     localparam int         TIMER_WIDTH  = $clog2(POINT_CYCLES);
     localparam logic [1:0] MIDDLE_CODE  = 2'd2;
+    localparam logic [1:0] WEAKEST_CODE = 2'd0;  // in force until the first selection, for deskew
 
     logic [TIMER_WIDTH-1:0] timer;
     logic [LANES-1:0]       errored;
@@ -67,7 +68,7 @@ module hysteresis_select #(
             code     <= '0;
             point    <= '0;
             for (int lane = 0; lane < LANES; lane++) begin
-                chosen[lane] <= MIDDLE_CODE;
+                chosen[lane] <= WEAKEST_CODE;
                 run[lane]    <= '0;
                 widest[lane] <= '0;
                 best[lane]   <= '0;

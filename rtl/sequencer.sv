@@ -249,10 +249,12 @@ module sequencer #(
                             since_retrain <= '0;
                         else
                             since_retrain <= since_retrain + 32'd1;
+                        // since_retrain still holds the last interval's count on the first cycle here,
+                        // so the interval is only judged from the second
                         if (start)
                             go(S_CALIBRATE);
                         else if (retrain_request ||
-                                 (retrain_enable && retrain_interval != '0 && since_retrain >= retrain_interval))
+                                 (!entered && retrain_enable && retrain_interval != '0 && since_retrain >= retrain_interval))
                             go(S_RETRAIN_HYST);
                         else if (scan_request)
                             go(S_SCAN);
