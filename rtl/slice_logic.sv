@@ -38,6 +38,7 @@ module slice_logic (
     localparam logic [15:0] CLOCK_WORD   = 16'hAAAA;  // 0101... with bit 0 first
     localparam logic [1:0]  MIDDLE_HYST  = 2'd2;
     localparam logic [1:0]  WEAKEST_HYST = 2'd0;
+    localparam logic [1:0]  CALIBRATION_HYST = 2'd3;  // most front-end gain with hyst_en low, so the least offset from the output stage
     localparam logic [1:0]  SLEW_HYST    = 2'd1;  // lower middle code; on the model the upper one leaves no eye at slow
 
     // RESETS
@@ -512,7 +513,8 @@ module slice_logic (
                         trim[5*lane +: 5] <= slew_trim;
                     else
                         trim[5*lane +: 5] <= calibration_trim[5*lane +: 5];
-                    hyst[2*lane +: 2] <= slew_active ? SLEW_HYST : hysteresis_codes[2*lane +: 2];
+                    hyst[2*lane +: 2] <= calibrating ? CALIBRATION_HYST :
+                                         slew_active ? SLEW_HYST : hysteresis_codes[2*lane +: 2];
                     slew[2*lane +: 2] <= slew_codes[2*lane +: 2];
                     half[lane]        <= deskew_half[lane];
                 end
@@ -529,7 +531,7 @@ module slice_logic (
                 slew[2*CLOCK_LANE +: 2] <= override_slew[2*CLOCK_LANE +: 2];
             end else begin
                 trim[5*CLOCK_LANE +: 5] <= calibration_trim[5*CLOCK_LANE +: 5];
-                hyst[2*CLOCK_LANE +: 2] <= WEAKEST_HYST;
+                hyst[2*CLOCK_LANE +: 2] <= calibrating ? CALIBRATION_HYST : WEAKEST_HYST;
                 slew[2*CLOCK_LANE +: 2] <= clock_slew;
             end
         end

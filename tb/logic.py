@@ -109,6 +109,7 @@ def main():
     parser.add_argument("--build-dir")
     parser.add_argument("--case-dir")
     parser.add_argument("--only", nargs="*", help="cases to run; default every case")
+    parser.add_argument("--strict", action="store_true", help="exit with 1 when a case fails, as an own test")
     arguments = parser.parse_args()
 
     if arguments.case:
@@ -175,7 +176,7 @@ def main():
             print(f"{key} = {value}")
     (work / "summary.json").write_text(json.dumps({name: {"outcome": outcome, "figures": figures}
                                                   for name, (outcome, figures) in results.items()}, indent=1))
-    return 0
+    return 1 if arguments.strict and failures else 0
 
 
 if __name__ == "__main__":
