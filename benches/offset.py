@@ -1,0 +1,560 @@
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from spice import BenchError, run_bench, run_ngspice, tie  # noqa: E402
+
+# MISMATCH RUN
+# 8.5 mV a device is 12 mV a pair. The same seeds serve every corner, so a corner sees the same devices.
+SIGMA = 8.5e-3
+SEEDS = tuple(range(1, 21))
+KINDS = ("data", "clock")
+WORKERS = 2
+
+# CODES
+CODES = tuple(range(32))
+MID_CODE = 16
+HYST_CODES = (0, 1, 2, 3)
+WIDEST_HYST = 3
+UNTRIMMED_HYST = 3
+CALIBRATION_HYST = 0
+
+# RAMPS (V/s and V)
+SLOW_RATE = 0.2e9
+FAST_RATE = 1e9
+STEP_RATE = 14e9
+UNTRIMMED_WINDOW = 55e-3
+TRIMMED_WINDOW = 25e-3
+GUARD = 8e-3
+OVERSHOOT = 30e-3
+SWEEP_LIMIT = 0.35
+WIDE_LIMIT = 0.25
+HOLD = 60e-12
+SWEEP_HOLD = 100e-12
+SETTLE = 100e-12
+CONTROL_EDGE = 20e-12
+MAX_STEPS = (10e-12, 5e-12, 2e-12)
+
+CONTROLS = ("trim0", "trim1", "trim2", "trim3", "trim4", "hyst0", "hyst1")
+
+
+# MEASUREMENT
+def calibration_code(table, vdd):
+    """The calibration rule on a table of (code, cal_out) rows: the first code from 0 upward whose output is high.
+
+    Returns (code, failure). A failure still returns the code the sweep ends on: 0 when the output is high
+    there already, 31 when it never goes high.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[0] != len(CODES) or table.shape[1] < 2:
+        raise measure.MeasureError(f"calibration table: expected {len(CODES)} rows of code and level, got shape {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise measure.MeasureError("calibration table: contains NaN or infinity")
+    if not np.array_equal(table[:, 0], np.arange(len(CODES))):
+        raise measure.MeasureError("calibration table: codes are not 0 to 31 in order")
+    high = np.flatnonzero(table[:, 1] > vdd / 2)
+    if len(high) == 0:
+        return CODES[-1], "never high"
+    if high[0] == 0:
+        return 0, "high at code 0"
+    return int(high[0]), None
+
+
+def trip_point(time, diff, out, vdd, start, stop, rising):
+    """The input difference at the first crossing of vdd/2 by the output between start and stop, or None."""
+    time, diff = measure._waveform(time, diff, "diff")
+    out = measure._vector(out, "out")
+    if len(out) != len(time):
+        raise measure.MeasureError(f"out: {len(out)} samples against {len(time)} time points")
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise measure.MeasureError(f"trip window {start:.6e} to {stop:.6e} s lies outside the record")
+    times = measure.crossings(time, out, vdd / 2, "rise" if rising else "fall")
+    times = times[(times >= start) & (times <= stop)]
+    if len(times) == 0:
+        return None
+    return float(np.interp(times[0], time, diff))
+
+
+def midpoint(up, down):
+    if up is None or down is None:
+        return None
+    if not up > down:
+        raise measure.MeasureError(f"trip points out of order: up {up * 1e3:.3f} mV is not above down {down * 1e3:.3f} mV")
+    return 0.5 * (up + down)
+
+
+def in_window(trip, window, rising):
+    """Whether a trip lies inside its slow window, clear of the end the ramp enters from."""
+    if trip is None or window is None:
+        return False
+    low, high = window
+    return (low + GUARD if rising else low) <= trip <= (high if rising else high - GUARD)
+
+
+def worst(values):
+    """The key and value of largest magnitude; on a tie the first key in sorted order."""
+    if not values:
+        raise measure.MeasureError("nothing to pick a worst from")
+    for key, value in values.items():
+        if value is None or not np.isfinite(value):
+            raise measure.MeasureError(f"{key}: no value")
+    key = max(sorted(values), key=lambda item: abs(values[item]))
+    return key, values[key]
+
+
+def states_exist(levels, vdd):
+    """Both trip points exist when the output is low before the up ramp, high at the top and low again after."""
+    low_before, high_top, low_after = levels
+    return low_before < vdd / 2 < high_top and low_after < vdd / 2
+
+
+# MISMATCH COPIES
+def preamp_subcircuit(netlist_text):
+    lines = netlist_text.replace("\n+", " ").split("\n")
+    start = [k for k, line in enumerate(lines) if re.match(r"\s*\.subckt\s+rx_preamp\s", line, re.I)]
+    if len(start) != 1:
+        raise BenchError(f"the netlist holds {len(start)} rx_preamp subcircuits, expected 1")
+    end = next((k for k in range(start[0], len(lines)) if re.match(r"\s*\.ends\b", lines[k], re.I)), None)
+    if end is None:
+        raise BenchError("the rx_preamp subcircuit has no .ends")
+    body = lines[start[0]:end + 1]
+    if not any(line.strip()[:1].lower() == "n" for line in body[1:-1]):
+        raise BenchError("the rx_preamp subcircuit holds no transistor")
+    return body
+
+
+def device_names(body):
+    return [line.split()[0] for line in body[1:-1] if line.strip()[:1].lower() == "n"]
+
+
+def draw_shifts(seed, count):
+    """Threshold shifts in volts for the data and the clock pre-amplifier of one seed."""
+    rng = np.random.default_rng(seed)
+    return {"data": rng.normal(0.0, SIGMA, count), "clock": rng.normal(0.0, SIGMA, count)}
+
+
+def mismatched_copy(body, name, shifts):
+    devices = [k for k, line in enumerate(body) if 0 < k < len(body) - 1 and line.strip()[:1].lower() == "n"]
+    if len(devices) != len(shifts):
+        raise BenchError(f"{len(shifts)} shifts for {len(devices)} transistors")
+    lines = list(body)
+    lines[0] = re.sub(r"(\.subckt\s+)rx_preamp\b", rf"\g<1>{name}", lines[0], flags=re.I)
+    for k, shift in zip(devices, shifts):
+        if re.search(r"\bdelvtrand\s*=", lines[k], re.I):
+            raise BenchError(f"{lines[k].split()[0]} already carries a delvtrand")
+        lines[k] = f"{lines[k].rstrip()} delvtrand={shift:.7f}"
+    return "\n".join(lines) + "\n"
+
+
+# DELVTRAND
+def check_delvtrand(corner):
+    """A threshold shift of +10 mV must move a device's current as 10 mV more gate voltage does."""
+    folder = corner["folder"]
+    result = folder / "delvtrand.txt"
+    lines = [f"* delvtrand check at {corner['name']}", f".include {corner['header']}",
+             "Vd d 0 {vdd/2}", "Vg g 0 0.3", "Vg_up g_up 0 0.31",
+             "Vplain d_plain 0 {vdd/2}", "Vshift d_shift 0 {vdd/2}", "Vraised d_raised 0 {vdd/2}",
+             "Nplain d_plain g 0 0 nmos_slvt l=20n nfin=1",
+             "Nshift d_shift g 0 0 nmos_slvt l=20n nfin=1 delvtrand=0.01",
+             "Nraised d_raised g_up 0 0 nmos_slvt l=20n nfin=1",
+             ".control", "op", f"echo $&i(vplain) $&i(vshift) $&i(vraised) > {result.name}", ".endc", ".end", ""]
+    run_deck(folder / "delvtrand.sp", "\n".join(lines), result)
+    plain, shifted, raised = np.loadtxt(result)
+    if not abs(shifted - raised) < 0.01 * abs(raised) or not abs(shifted - plain) > 0.05 * abs(plain):
+        raise BenchError(f"delvtrand does not reach the device: {plain:.4e}, {shifted:.4e} and {raised:.4e} A")
+
+
+# DECKS
+def preamble(corner, title, subcircuits):
+    lines = [f"* {title}", f".include {corner['header']}", f".include {corner['netlist']}"]
+    lines += [f".include {path}" for path in subcircuits]
+    lines += ["", "* SUPPLY AND BIAS", "Vdd vdd 0 {vdd}", "Xvtt vtt vdd 0 vtt_source", "Xbias vbn vbp vdd 0 bias_source", ""]
+    return lines
+
+
+def preamp_lines(unit, kind, hyst_en):
+    # data: two SAFF inputs; clock: the spine's first inverter on outp
+    # The clock lane leaves outn on its wire alone. It carries 1 fF here because the time step fails on a node
+    # that small at a 10 ps step limit; a slow ramp's trip points do not depend on the load.
+    load_p, load_n = ("{2f*cap_scale}", "{2f*cap_scale}") if kind == "data" else ("{1f*cap_scale}", "{1f*cap_scale}")
+    return [tie("hen", "hyst_en", hyst_en, "vdd"), tie("en", "en", 1, "vdd"),
+            "Xterm padp padn vtt 0 rx_termination",
+            f"Xpreamp padp padn {' '.join(CONTROLS)} hyst_en en vbn outp outn cal_out vdd 0 {unit}",
+            f"Cload_p outp 0 {load_p}", f"Cload_n outn 0 {load_n}", "Ccal cal_out 0 {0.6f*cap_scale}"]
+
+
+def calibration_deck(corner, instance, result_file):
+    """Trim swept from code 0 upward with hysteresis off and the pads idle at vtt."""
+    vdd = corner["vdd"]
+    lines = preamble(corner, f"{instance['label']} calibration at {corner['name']}", instance["includes"])
+    lines += ["* IDLE PADS AND CONTROLS"]
+    levels = {name: 0 for name in CONTROLS}
+    levels.update({f"hyst{bit}": vdd * (CALIBRATION_HYST >> bit & 1) for bit in range(2)})
+    lines += [f"V{name} {name}_src 0 {levels[name]}" for name in CONTROLS] + [f"R{name} {name}_src {name} 1k" for name in CONTROLS]
+    lines += preamp_lines(instance["unit"], instance["kind"], 0)
+    # With every input at DC the 16 synchronized samples of the logic's majority vote are equal, so one
+    # operating point a code stands for the vote.
+    lines += ["", ".control"]
+    for code in CODES:
+        lines += [f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5)]
+        lines += ["op", f"echo {code} $&v(cal_out) $&v(outp) >> {result_file}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ramp_schedule(segments, vdd):
+    """Breakpoints of the pad difference and the control levels for a list of ramp segments.
+
+    Each segment holds its codes from a low level, ramps up through its up window to its top, holds, and ramps
+    down through its down window back to its low level. Ramps are slow inside a window and fast outside it.
+    """
+    diff = [(0.0, segments[0]["low"])]
+    controls = {name: [(0.0, 0.0)] for name in CONTROLS}
+    marks = []
+    time = 0.0
+
+    def ramp_to(level, windows):
+        nonlocal time
+        here = diff[-1][1]
+        rising = level > here
+        edges = sorted((edge for window in windows if window for edge in window), reverse=not rising)
+        for edge in edges + [level]:
+            edge = min(edge, level) if rising else max(edge, level)
+            if (edge - here) * (1 if rising else -1) <= 0:
+                continue
+            slow = any(window and min(window) <= min(here, edge) + 1e-12 and max(edge, here) <= max(window) + 1e-12
+                       for window in windows)
+            time += abs(edge - here) / (SLOW_RATE if slow else rate)
+            diff.append((time, edge))
+            here = edge
+
+    def hold(duration):
+        nonlocal time
+        time += duration
+        diff.append((time, diff[-1][1]))
+
+    for segment in segments:
+        rate = segment.get("rate", FAST_RATE)
+        hold_time = segment.get("hold", HOLD)
+        ramp_to(segment["low"], [])
+        hold(CONTROL_EDGE)
+        bits = {f"trim{bit}": segment["trim"] >> bit & 1 for bit in range(5)}
+        bits.update({f"hyst{bit}": segment["hyst"] >> bit & 1 for bit in range(2)})
+        for name, bit in bits.items():
+            level = bit * vdd
+            if controls[name][-1][1] != level:
+                controls[name] += [(time, controls[name][-1][1]), (time + CONTROL_EDGE, level)]
+        hold(SETTLE)
+        mark = {"segment": segment, "low_before": time}
+        up_window = segment.get("up_window")
+        ramp_to(segment["top"], [up_window] if up_window else [])
+        hold(hold_time)
+        mark["top"] = time
+        down_window = segment.get("down_window")
+        ramp_to(segment["low"], [down_window] if down_window else [])
+        hold(hold_time)
+        mark["low_after"] = time
+        marks.append(mark)
+    return diff, controls, marks, time
+
+
+def pwl_text(points, scale=1.0):
+    return " ".join(f"{t * 1e12:.4f}p {v * scale:.6f}" for t, v in points)
+
+
+def ramp_deck(corner, instance, segments, result_file, max_step):
+    """Pads driven by a floating source of 100 ohm differential impedance, so the common mode stays at vtt."""
+    diff, controls, marks, stop = ramp_schedule(segments, corner["vdd"])
+    lines = preamble(corner, f"{instance['label']} trip points at {corner['name']}", instance["includes"])
+    lines += ["* DIFFERENTIAL DRIVE",
+              # the floating source sees its own 100 ohm and the two 50 ohm terminations, so it moves twice the pad difference
+              f"Vdrive srcp srcn pwl({pwl_text(diff, 2.0)})",
+              "Rlinep srcp padp 50", "Rlinen srcn padn 50", "", "* CONTROLS"]
+    lines += [f"V{name} {name}_src 0 pwl({pwl_text(points)})" for name, points in controls.items()]
+    lines += [f"R{name} {name}_src {name} 1k" for name in CONTROLS]
+    lines += preamp_lines(instance["unit"], instance["kind"], 1)
+    lines += ["", ".control", f"tran {max_step * 1e12:g}p {stop * 1e12 + 1:.3f}p 0 {max_step * 1e12:g}p",
+              "let diff = v(padp) - v(padn)", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {result_file} diff v(outp)", ".endc", ".end", ""]
+    return "\n".join(lines), marks, stop
+
+
+# RUNS
+def run_deck(path, text, result, minutes=10):
+    path.write_text(text)
+    result.unlink(missing_ok=True)
+    run_ngspice(path, minutes=minutes)
+    if not result.exists():
+        raise BenchError(f"{path.name} wrote no {result.name}")
+
+
+def calibrate(corner, instance):
+    folder = corner["folder"]
+    result = folder / f"{instance['label']}_calibration.txt"
+    run_deck(folder / f"{instance['label']}_calibration.sp", calibration_deck(corner, instance, result.name), result)
+    try:
+        table = np.loadtxt(result, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{result.name}: {error}")
+    code, failure = calibration_code(table, corner["vdd"])
+    instance.update(code=code, failure=failure, calibration=table)
+    return instance
+
+
+def measure_segments(corner, instance, segments, name):
+    """Trip points of every segment; a run that stops on a time step is repeated with a shorter step limit."""
+    folder = corner["folder"]
+    deck = folder / f"{instance['label']}_{name}.sp"
+    result = folder / f"{instance['label']}_{name}.txt"
+    for max_step in MAX_STEPS:
+        text, marks, stop = ramp_deck(corner, instance, segments, result.name, max_step)
+        try:
+            run_deck(deck, text, result)
+            break
+        except BenchError:
+            log = deck.with_suffix(".log")
+            if max_step == MAX_STEPS[-1] or not log.exists() or "Timestep too small" not in log.read_text():
+                raise
+            instance["shorter_steps"] = instance.get("shorter_steps", 0) + 1
+    table = measure.read_table(result, ["diff", "v(outp)"])
+    time, diff, out = table["time"], table["diff"], table["v(outp)"]
+    if time[-1] < stop:
+        raise BenchError(f"{result.name} stops at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+    vdd = corner["vdd"]
+    trips = []
+    for mark in marks:
+        segment = mark["segment"]
+        levels = measure.sample(time, out, [mark["low_before"], mark["top"], mark["low_after"]])
+        up = trip_point(time, diff, out, vdd, mark["low_before"], mark["top"], True)
+        down = trip_point(time, diff, out, vdd, mark["top"], mark["low_after"], False)
+        trips.append({"trim": segment["trim"], "hyst": segment["hyst"], "up": up, "down": down,
+                      "exists": states_exist(levels, vdd) and up is not None and down is not None,
+                      "accurate": in_window(up, segment.get("up_window"), True) and
+                      in_window(down, segment.get("down_window"), False)})
+    return trips
+
+
+def windowed(trim, hyst, up, down, half_width, low):
+    """A segment that ramps slowly through half_width either side of the expected trips."""
+    return {"trim": trim, "hyst": hyst, "low": low, "top": up + half_width + OVERSHOOT,
+            "up_window": (up - half_width, up + half_width), "down_window": (down - half_width, down + half_width)}
+
+
+def wide(trim, hyst):
+    return {"trim": trim, "hyst": hyst, "low": -WIDE_LIMIT, "top": WIDE_LIMIT,
+            "up_window": (-WIDE_LIMIT, WIDE_LIMIT), "down_window": (-WIDE_LIMIT, WIDE_LIMIT)}
+
+
+def sweep(trim):
+    """Hysteresis code 3 with the input stepped to either end of the range and held, for the existence of both trips."""
+    return {"trim": trim, "hyst": WIDEST_HYST, "low": -SWEEP_LIMIT, "top": SWEEP_LIMIT, "rate": STEP_RATE,
+            "hold": SWEEP_HOLD}
+
+
+def common_low(expected, half_width):
+    return max(min(down for _, down in expected) - half_width - OVERSHOOT, -SWEEP_LIMIT)
+
+
+def accurate_trips(corner, instance, segments, name):
+    """Windowed trip points, with any segment whose trip fell outside its window measured again on a wide ramp."""
+    trips = measure_segments(corner, instance, segments, name)
+    again = [k for k, trip in enumerate(trips) if not trip["accurate"]]
+    if again:
+        retried = measure_segments(corner, instance, [wide(trips[k]["trim"], trips[k]["hyst"]) for k in again],
+                                   name + "_wide")
+        for k, trip in zip(again, retried):
+            trips[k] = trip
+    instance["wide_segments"] = instance.get("wide_segments", 0) + len(again)
+    return trips
+
+
+# NOMINAL DEVICE
+def characterise_nominal(corner, nominal):
+    """Trip points of the nominal device at code 16 and its trim slope, for the windows of every other run."""
+    calibrate(corner, nominal)
+    if nominal["failure"]:
+        raise BenchError(f"the nominal pre-amplifier fails calibration ({nominal['failure']})")
+    segments = [wide(MID_CODE, hyst) for hyst in HYST_CODES] + [wide(CODES[0], WIDEST_HYST), wide(CODES[-1], WIDEST_HYST)]
+    trips = measure_segments(corner, nominal, segments, "wide")
+    missing = [trip for trip in trips if trip["up"] is None or trip["down"] is None]
+    if missing:
+        raise BenchError(f"the nominal pre-amplifier has no trip point on the wide ramp at trim code {missing[0]['trim']}, "
+                         f"hysteresis code {missing[0]['hyst']}")
+    nominal["untrimmed"] = {trip["hyst"]: trip for trip in trips[:len(HYST_CODES)]}
+    first, last = (midpoint(trip["up"], trip["down"]) for trip in trips[len(HYST_CODES):])
+    nominal["ends"] = (first, last)
+    nominal["slope"] = (last - first) / (CODES[-1] - CODES[0])
+    return nominal
+
+
+def check_all_codes(corner, instance):
+    trips = measure_segments(corner, instance, [sweep(code) for code in CODES], "all_codes")
+    instance["all_codes"] = trips
+    return instance
+
+
+# MISMATCH SEEDS
+def untrimmed_trips(corner, instance, nominal):
+    """Trip points at code 16, in windows wide enough for the spread of the seeds."""
+    trip = nominal["untrimmed"][UNTRIMMED_HYST]
+    segment = windowed(MID_CODE, UNTRIMMED_HYST, trip["up"], trip["down"], UNTRIMMED_WINDOW,
+                       common_low([(trip["up"], trip["down"])], UNTRIMMED_WINDOW))
+    instance["untrimmed"] = accurate_trips(corner, instance, [segment], "untrimmed")[0]
+    return instance
+
+
+def expected_trims(instance, nominal):
+    """Expected trips at the trimmed code: the seed's own centre at code 16 moved by the nominal slope, and the
+    nominal hysteresis of each code scaled as the seed's hysteresis at code 16 stands to the nominal one."""
+    own, typical = instance["untrimmed"], nominal["untrimmed"][UNTRIMMED_HYST]
+    centre = midpoint(own["up"], own["down"]) + (instance["code"] - MID_CODE) * nominal["slope"]
+    scale = (own["up"] - own["down"]) / (typical["up"] - typical["down"])
+    expected = []
+    for hyst in HYST_CODES:
+        trip = nominal["untrimmed"][hyst]
+        half = 0.5 * (trip["up"] - trip["down"]) * scale
+        expected.append((centre + half, centre - half))
+    return expected
+
+
+def trimmed_trips(corner, instance, nominal):
+    if instance["untrimmed"]["up"] is None or instance["untrimmed"]["down"] is None:
+        segments = [wide(instance["code"], hyst) for hyst in HYST_CODES]
+    else:
+        expected = expected_trims(instance, nominal)
+        low = common_low(expected, TRIMMED_WINDOW)
+        segments = [windowed(instance["code"], hyst, up, down, TRIMMED_WINDOW, low)
+                    for hyst, (up, down) in zip(HYST_CODES, expected)]
+    instance["trimmed"] = {trip["hyst"]: trip for trip in accurate_trips(corner, instance, segments, "trimmed")}
+    return instance
+
+
+def seed_trips(corner, instance, nominal):
+    calibrate(corner, instance)
+    untrimmed_trips(corner, instance, nominal)
+    return trimmed_trips(corner, instance, nominal)
+
+
+def extremes(instances):
+    """The pre-amplifiers of most positive and most negative untrimmed midpoint, and any without one."""
+    values = {item["label"]: midpoint(item["untrimmed"]["up"], item["untrimmed"]["down"]) for item in instances}
+    known = {label: value for label, value in values.items() if value is not None}
+    picks = {label for label, value in values.items() if value is None}
+    if known:
+        picks |= {max(sorted(known), key=lambda label: known[label]), min(sorted(known), key=lambda label: known[label])}
+    return [item for item in instances if item["label"] in picks]
+
+
+def run_offset(corner):
+    folder = corner["folder"]
+    body = preamp_subcircuit(corner["netlist"].read_text())
+    count = len(device_names(body))
+
+    # mismatched copies, one file a seed
+    copies = folder / "mismatch"
+    copies.mkdir(exist_ok=True)
+    instances = []
+    for seed in SEEDS:
+        shifts = draw_shifts(seed, count)
+        path = copies / f"rx_preamp_seed{seed:02d}.sp"
+        path.write_text("".join(mismatched_copy(body, f"rx_preamp_seed{seed:02d}_{kind}", shifts[kind]) for kind in KINDS))
+        for kind in KINDS:
+            instances.append({"label": f"seed{seed:02d}_{kind}", "seed": seed, "kind": kind,
+                              "unit": f"rx_preamp_seed{seed:02d}_{kind}", "includes": [path]})
+    nominal = {"label": "nominal", "seed": 0, "kind": "data", "unit": "rx_preamp", "includes": []}
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    check_delvtrand(corner)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        # the nominal device first, beside its own sweep of every trim code
+        sweep_job = pool.submit(check_all_codes, corner, nominal)
+        characterise_nominal(corner, nominal)
+        jobs = [pool.submit(seed_trips, corner, instance, nominal) for instance in instances]
+        sweep_job.result()
+        for job in jobs:
+            job.result()
+
+        # every trim code again on the seeds of largest offset
+        checked = extremes(instances)
+        for job in [pool.submit(check_all_codes, corner, instance) for instance in checked]:
+            job.result()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    write_summary(folder / "offset_seeds.csv", instances)
+    return figures(nominal, instances, checked, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime)
+
+
+def write_summary(path, instances):
+    rows = [f"seed,kind,trim_code,calibration,untrimmed_h{UNTRIMMED_HYST}_mv," + ",".join(f"trimmed_h{hyst}_mv" for hyst in HYST_CODES)]
+    for instance in instances:
+        values = []
+        for trip in [instance["untrimmed"]] + [instance["trimmed"][hyst] for hyst in HYST_CODES]:
+            value = midpoint(trip["up"], trip["down"])
+            values.append("" if value is None else f"{value * 1e3:.3f}")
+        rows.append(f"{instance['seed']},{instance['kind']},{instance['code']},{instance['failure'] or 'ok'}," + ",".join(values))
+    path.write_text("\n".join(rows) + "\n")
+
+
+# FIGURES
+def figures(nominal, instances, checked, cpu):
+    mv = 1e3
+    missing = 0
+    trimmed, untrimmed = {}, {}
+    for instance in instances:
+        trips = [(trimmed, hyst, instance["trimmed"][hyst]) for hyst in HYST_CODES]
+        for store, hyst, trip in trips + [(untrimmed, UNTRIMMED_HYST, instance["untrimmed"])]:
+            value = midpoint(trip["up"], trip["down"])
+            missing += (trip["up"] is None) + (trip["down"] is None)
+            if value is not None:
+                store[(instance["kind"], instance["seed"], hyst)] = value
+    sweeps = [nominal] + checked
+    missing += sum(not trip["exists"] for instance in sweeps for trip in instance["all_codes"])
+    failures = [instance for instance in instances if instance["failure"]]
+    for instance in failures:
+        print(f"calibration failure: seed {instance['seed']} {instance['kind']}, {instance['failure']}")
+
+    results = {"trip_points_missing": missing,
+               "trim_codes_checked": sum(len(instance["all_codes"]) for instance in sweeps),
+               "calibration_failures": len(failures),
+               "trim_step_mv": abs(nominal["slope"]) * mv,
+               "nominal_trim_code": nominal["code"]}
+    for hyst in HYST_CODES:
+        trip = nominal["untrimmed"][hyst]
+        results[f"nominal_trip_up_h{hyst}_mv"] = trip["up"] * mv
+        results[f"nominal_trip_down_h{hyst}_mv"] = trip["down"] * mv
+
+    expected = len(instances) * len(HYST_CODES)
+    if len(trimmed) == expected:
+        (kind, seed, hyst), value = worst(trimmed)
+        code = next(item["code"] for item in instances if item["kind"] == kind and item["seed"] == seed)
+        print(f"worst trimmed offset: seed {seed} {kind}, hysteresis code {hyst}, trim code {code}")
+        results["trimmed_mv"] = abs(value) * mv
+        results["worst_trim_code"] = code
+        for name in KINDS:
+            results[f"trimmed_{name}_mv"] = abs(worst({key: v for key, v in trimmed.items() if key[0] == name})[1]) * mv
+    else:
+        print(f"trimmed offset not reported: {expected - len(trimmed)} of {expected} midpoints lack a trip point")
+    if len(untrimmed) == len(instances):
+        (kind, seed, hyst), value = worst(untrimmed)
+        print(f"worst untrimmed offset: seed {seed} {kind}, trim code 16, hysteresis code {hyst}")
+        results["untrimmed_mv"] = abs(value) * mv
+        for name in KINDS:
+            results[f"untrimmed_{name}_mv"] = abs(worst({key: v for key, v in untrimmed.items() if key[0] == name})[1]) * mv
+    codes = [instance["code"] for instance in instances]
+    results["trim_code_min"] = min(codes)
+    results["trim_code_max"] = max(codes)
+    results["wide_segments"] = sum(instance.get("wide_segments", 0) for instance in instances)
+    results["shorter_steps"] = sum(instance.get("shorter_steps", 0) for instance in instances + [nominal])
+    results["cpu_s"] = cpu
+    print("trip points checked at every trim code on: nominal, " +
+          ", ".join(f"seed {instance['seed']} {instance['kind']}" for instance in checked))
+    return results
+
+
+if __name__ == "__main__":
+    sys.exit(run_bench("offset", run_offset))
