@@ -3,7 +3,7 @@ BASE_PYTHON ?= python3
 CONFIG := signoff/pawpulselane.toml
 CORNER ?= typical
 
-.PHONY: venv check test signoff lane pulse tables channel budget scan wireload2x datasheet clean
+.PHONY: venv check test signoff lane pulse offset tables channel budget scan wireload2x datasheet clean
 
 venv: .venv/.installed
 
@@ -28,6 +28,9 @@ lane: venv
 
 pulse: venv
 	signoff sim $(CONFIG) pulse --corner $(CORNER)
+
+offset: venv
+	signoff sim $(CONFIG) offset --corner $(CORNER)
 
 # GENERATED SOURCES
 tables:

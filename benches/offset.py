@@ -26,7 +26,9 @@ UNTRIMMED_HYST = 3
 CALIBRATION_HYST = 0
 
 # RAMPS (V/s and V)
-SLOW_RATE = 0.2e9
+SLOW_RATE = 0.05e9
+COARSE_RATE = 0.2e9
+COARSE_LAG = 12e-3
 FAST_RATE = 1e9
 STEP_RATE = 14e9
 UNTRIMMED_WINDOW = 55e-3
@@ -45,6 +47,21 @@ CONTROLS = ("trim0", "trim1", "trim2", "trim3", "trim4", "hyst0", "hyst1")
 
 
 # MEASUREMENT
+def read_calibration(path):
+    """Rows of code, cal_out and outp, one a trim code."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: {error}") from error
+    if table.shape != (len(CODES), 3):
+        raise measure.MeasureError(f"{path}: {table.shape[0]} rows of {table.shape[1] if table.ndim == 2 else 0} columns, "
+                                   f"expected {len(CODES)} of 3")
+    return table
+
+
 def calibration_code(table, vdd):
     """The calibration rule on a table of (code, cal_out) rows: the first code from 0 upward whose output is high.
 
@@ -79,6 +96,11 @@ def trip_point(time, diff, out, vdd, start, stop, rising):
     if len(times) == 0:
         return None
     return float(np.interp(times[0], time, diff))
+
+
+def read_ramp(path):
+    table = measure.read_table(path, ["diff", "v(outp)"])
+    return table["time"], table["diff"], table["v(outp)"]
 
 
 def midpoint(up, down):
@@ -165,7 +187,10 @@ def check_delvtrand(corner):
              "Nraised d_raised g_up 0 0 nmos_slvt l=20n nfin=1",
              ".control", "op", f"echo $&i(vplain) $&i(vshift) $&i(vraised) > {result.name}", ".endc", ".end", ""]
     run_deck(folder / "delvtrand.sp", "\n".join(lines), result)
-    plain, shifted, raised = np.loadtxt(result)
+    try:
+        plain, shifted, raised = np.loadtxt(result)
+    except ValueError as error:
+        raise BenchError(f"{result.name}: {error}") from error
     if not abs(shifted - raised) < 0.01 * abs(raised) or not abs(shifted - plain) > 0.05 * abs(plain):
         raise BenchError(f"delvtrand does not reach the device: {plain:.4e}, {shifted:.4e} and {raised:.4e} A")
 
@@ -230,7 +255,7 @@ def ramp_schedule(segments, vdd):
                 continue
             slow = any(window and min(window) <= min(here, edge) + 1e-12 and max(edge, here) <= max(window) + 1e-12
                        for window in windows)
-            time += abs(edge - here) / (SLOW_RATE if slow else rate)
+            time += abs(edge - here) / (slow_rate if slow else rate)
             diff.append((time, edge))
             here = edge
 
@@ -241,6 +266,7 @@ def ramp_schedule(segments, vdd):
 
     for segment in segments:
         rate = segment.get("rate", FAST_RATE)
+        slow_rate = segment.get("slow_rate", SLOW_RATE)
         hold_time = segment.get("hold", HOLD)
         ramp_to(segment["low"], [])
         hold(CONTROL_EDGE)
@@ -298,10 +324,7 @@ def calibrate(corner, instance):
     folder = corner["folder"]
     result = folder / f"{instance['label']}_calibration.txt"
     run_deck(folder / f"{instance['label']}_calibration.sp", calibration_deck(corner, instance, result.name), result)
-    try:
-        table = np.loadtxt(result, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{result.name}: {error}")
+    table = read_calibration(result)
     code, failure = calibration_code(table, corner["vdd"])
     instance.update(code=code, failure=failure, calibration=table)
     return instance
@@ -322,8 +345,7 @@ def measure_segments(corner, instance, segments, name):
             if max_step == MAX_STEPS[-1] or not log.exists() or "Timestep too small" not in log.read_text():
                 raise
             instance["shorter_steps"] = instance.get("shorter_steps", 0) + 1
-    table = measure.read_table(result, ["diff", "v(outp)"])
-    time, diff, out = table["time"], table["diff"], table["v(outp)"]
+    time, diff, out = read_ramp(result)
     if time[-1] < stop:
         raise BenchError(f"{result.name} stops at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     vdd = corner["vdd"]
@@ -347,8 +369,8 @@ def windowed(trim, hyst, up, down, half_width, low):
 
 
 def wide(trim, hyst):
-    return {"trim": trim, "hyst": hyst, "low": -WIDE_LIMIT, "top": WIDE_LIMIT,
-            "up_window": (-WIDE_LIMIT, WIDE_LIMIT), "down_window": (-WIDE_LIMIT, WIDE_LIMIT)}
+    """A coarse ramp over the whole range, for trips too far from where they were expected."""
+    return {"trim": trim, "hyst": hyst, "low": -WIDE_LIMIT, "top": WIDE_LIMIT, "rate": COARSE_RATE}
 
 
 def sweep(trim):
@@ -361,14 +383,33 @@ def common_low(expected, half_width):
     return max(min(down for _, down in expected) - half_width - OVERSHOOT, -SWEEP_LIMIT)
 
 
+def refined(trips, lag):
+    """Windowed segments around trips found on a faster ramp, which lag the slow ramp's trips by about lag."""
+    expected = [(trip["up"] - lag, trip["down"] + lag) for trip in trips]
+    low = common_low(expected, TRIMMED_WINDOW)
+    return [windowed(trip["trim"], trip["hyst"], up, down, TRIMMED_WINDOW, low) for trip, (up, down) in zip(trips, expected)]
+
+
+def coarse_then_refined(corner, instance, codes, name):
+    """Trips of (trim, hysteresis) pairs found on a coarse ramp over the whole range, then measured in windows
+    around what was found."""
+    trips = measure_segments(corner, instance, [wide(trim, hyst) for trim, hyst in codes], name + "_coarse")
+    found = [k for k, trip in enumerate(trips) if trip["up"] is not None and trip["down"] is not None]
+    if found:
+        segments = refined([trips[k] for k in found], COARSE_LAG)
+        for k, trip in zip(found, measure_segments(corner, instance, segments, name + "_refined")):
+            trips[k] = trip
+    instance["inexact_segments"] = instance.get("inexact_segments", 0) + sum(not trip["accurate"] for trip in trips)
+    return trips
+
+
 def accurate_trips(corner, instance, segments, name):
-    """Windowed trip points, with any segment whose trip fell outside its window measured again on a wide ramp."""
+    """Windowed trip points, with any segment whose trips fell outside its windows found again from a coarse ramp."""
     trips = measure_segments(corner, instance, segments, name)
     again = [k for k, trip in enumerate(trips) if not trip["accurate"]]
     if again:
-        retried = measure_segments(corner, instance, [wide(trips[k]["trim"], trips[k]["hyst"]) for k in again],
-                                   name + "_wide")
-        for k, trip in zip(again, retried):
+        codes = [(trips[k]["trim"], trips[k]["hyst"]) for k in again]
+        for k, trip in zip(again, coarse_then_refined(corner, instance, codes, name)):
             trips[k] = trip
     instance["wide_segments"] = instance.get("wide_segments", 0) + len(again)
     return trips
@@ -380,11 +421,11 @@ def characterise_nominal(corner, nominal):
     calibrate(corner, nominal)
     if nominal["failure"]:
         raise BenchError(f"the nominal pre-amplifier fails calibration ({nominal['failure']})")
-    segments = [wide(MID_CODE, hyst) for hyst in HYST_CODES] + [wide(CODES[0], WIDEST_HYST), wide(CODES[-1], WIDEST_HYST)]
-    trips = measure_segments(corner, nominal, segments, "wide")
+    codes = [(MID_CODE, hyst) for hyst in HYST_CODES] + [(CODES[0], WIDEST_HYST), (CODES[-1], WIDEST_HYST)]
+    trips = coarse_then_refined(corner, nominal, codes, "trips")
     missing = [trip for trip in trips if trip["up"] is None or trip["down"] is None]
     if missing:
-        raise BenchError(f"the nominal pre-amplifier has no trip point on the wide ramp at trim code {missing[0]['trim']}, "
+        raise BenchError(f"the nominal pre-amplifier has no trip point at trim code {missing[0]['trim']}, "
                          f"hysteresis code {missing[0]['hyst']}")
     nominal["untrimmed"] = {trip["hyst"]: trip for trip in trips[:len(HYST_CODES)]}
     first, last = (midpoint(trip["up"], trip["down"]) for trip in trips[len(HYST_CODES):])
@@ -425,13 +466,14 @@ def expected_trims(instance, nominal):
 
 def trimmed_trips(corner, instance, nominal):
     if instance["untrimmed"]["up"] is None or instance["untrimmed"]["down"] is None:
-        segments = [wide(instance["code"], hyst) for hyst in HYST_CODES]
+        trips = coarse_then_refined(corner, instance, [(instance["code"], hyst) for hyst in HYST_CODES], "trimmed")
+        instance["trimmed"] = {trip["hyst"]: trip for trip in trips}
     else:
         expected = expected_trims(instance, nominal)
         low = common_low(expected, TRIMMED_WINDOW)
         segments = [windowed(instance["code"], hyst, up, down, TRIMMED_WINDOW, low)
                     for hyst, (up, down) in zip(HYST_CODES, expected)]
-    instance["trimmed"] = {trip["hyst"]: trip for trip in accurate_trips(corner, instance, segments, "trimmed")}
+        instance["trimmed"] = {trip["hyst"]: trip for trip in accurate_trips(corner, instance, segments, "trimmed")}
     return instance
 
 
@@ -549,6 +591,7 @@ def figures(nominal, instances, checked, cpu):
     results["trim_code_min"] = min(codes)
     results["trim_code_max"] = max(codes)
     results["wide_segments"] = sum(instance.get("wide_segments", 0) for instance in instances)
+    results["inexact_segments"] = sum(instance.get("inexact_segments", 0) for instance in instances + [nominal])
     results["shorter_steps"] = sum(instance.get("shorter_steps", 0) for instance in instances + [nominal])
     results["cpu_s"] = cpu
     print("trip points checked at every trim code on: nominal, " +

@@ -1,0 +1,307 @@
+import os
+
+import numpy as np
+import pytest
+
+import offset
+from measure import MeasureError
+from spice import BenchError
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "offset")
+VDD = 0.7
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def table(first_high):
+    return np.array([[code, VDD if code >= first_high else 0.0] for code in range(32)])
+
+
+def ramp_record(up, down, rate=0.2e9, step=5e-12, limit=0.2):
+    """An ideal comparator with hysteresis on a triangle from -limit to +limit and back."""
+    rise = 2 * limit / rate
+    time = np.arange(0, 2 * rise + step / 2, step)
+    diff = np.where(time <= rise, -limit + rate * time, limit - rate * (time - rise))
+    out = np.zeros_like(time)
+    state = 0.0
+    for k, value in enumerate(diff):
+        if state == 0 and value >= up:
+            state = VDD
+        elif state == VDD and value <= down:
+            state = 0.0
+        out[k] = state
+    return time, diff, out, rise
+
+
+# CALIBRATION RULE
+def test_first_high_code_is_taken():
+    assert offset.calibration_code(table(19), VDD) == (19, None)
+    assert offset.calibration_code(table(1), VDD) == (1, None)
+    assert offset.calibration_code(table(31), VDD) == (31, None)
+
+
+def test_a_later_low_code_does_not_move_the_choice():
+    levels = table(5)
+    levels[6, 1] = 0.0
+    assert offset.calibration_code(levels, VDD) == (5, None)
+
+
+def test_high_at_code_zero_and_never_high_are_failures():
+    assert offset.calibration_code(table(0), VDD) == (0, "high at code 0")
+    assert offset.calibration_code(table(32), VDD) == (31, "never high")
+
+
+def test_threshold_is_half_the_supply():
+    levels = table(32)
+    levels[10, 1] = 0.36
+    levels[4, 1] = 0.34
+    assert offset.calibration_code(levels, VDD) == (10, None)
+
+
+def test_calibration_file_gives_its_code():
+    assert offset.calibration_code(offset.read_calibration(case("calibration_code19.txt")), VDD) == (19, None)
+
+
+@pytest.mark.parametrize("name", ["calibration_short.txt", "calibration_garbled.txt", "no_such_file.txt"])
+def test_bad_calibration_file_fails(name):
+    with pytest.raises(MeasureError):
+        offset.read_calibration(case(name))
+
+
+def test_bad_calibration_table_fails():
+    with pytest.raises(MeasureError):
+        offset.calibration_code(table(5)[:31], VDD)
+    shuffled = table(5)
+    shuffled[[3, 4]] = shuffled[[4, 3]]
+    with pytest.raises(MeasureError):
+        offset.calibration_code(shuffled, VDD)
+    broken = table(5)
+    broken[9, 1] = np.nan
+    with pytest.raises(MeasureError):
+        offset.calibration_code(broken, VDD)
+
+
+# TRIP POINTS AND MIDPOINT
+def test_trip_points_of_a_known_comparator():
+    time, diff, out, rise = ramp_record(0.05, -0.03)
+    up = offset.trip_point(time, diff, out, VDD, 0, rise, True)
+    down = offset.trip_point(time, diff, out, VDD, rise, time[-1], False)
+    assert up == pytest.approx(0.05, abs=1.5e-3)
+    assert down == pytest.approx(-0.03, abs=1.5e-3)
+    assert offset.midpoint(up, down) == pytest.approx(0.01, abs=1e-3)
+
+
+def test_trip_in_the_wrong_direction_or_window_is_none():
+    time, diff, out, rise = ramp_record(0.05, -0.03)
+    assert offset.trip_point(time, diff, out, VDD, 0, rise, False) is None
+    assert offset.trip_point(time, diff, out, VDD, rise, time[-1], True) is None
+
+
+def test_a_comparator_that_never_switches_has_no_trip():
+    time, diff, out, rise = ramp_record(0.5, -0.5)
+    assert offset.trip_point(time, diff, out, VDD, 0, rise, True) is None
+    assert offset.midpoint(None, -0.03) is None
+    assert offset.midpoint(0.05, None) is None
+
+
+def test_midpoint_keeps_its_sign():
+    assert offset.midpoint(0.05, -0.03) == pytest.approx(0.01)
+    assert offset.midpoint(0.03, -0.05) == pytest.approx(-0.01)
+    assert offset.midpoint(0.09, 0.01) == pytest.approx(0.05)
+
+
+def test_trips_out_of_order_fail():
+    with pytest.raises(MeasureError):
+        offset.midpoint(-0.03, 0.05)
+
+
+def test_garbled_records_fail():
+    time, diff, out, rise = ramp_record(0.05, -0.03)
+    with pytest.raises(MeasureError):
+        offset.trip_point(time, diff, out[:-3], VDD, 0, rise, True)
+    with pytest.raises(MeasureError):
+        offset.trip_point(time, diff, out, VDD, 0, time[-1] * 2, True)
+    for name in ["ramp_garbled.txt", "ramp_no_output.txt", "no_such_file.txt"]:
+        with pytest.raises(MeasureError):
+            offset.read_ramp(case(name))
+
+
+def test_window_guard_is_on_the_entry_side():
+    window = (0.040, 0.090)
+    assert offset.in_window(0.050, window, True)
+    assert not offset.in_window(0.045, window, True)
+    assert offset.in_window(0.045, window, False)
+    assert not offset.in_window(0.085, window, False)
+    assert not offset.in_window(0.095, window, True)
+    assert not offset.in_window(None, window, True)
+
+
+def test_both_states_must_be_reached():
+    assert offset.states_exist((0.0, VDD, 0.0), VDD)
+    assert not offset.states_exist((0.0, 0.0, 0.0), VDD)
+    assert not offset.states_exist((VDD, VDD, 0.0), VDD)
+    assert not offset.states_exist((0.0, VDD, VDD), VDD)
+
+
+# WORST
+def test_worst_picks_the_largest_magnitude_in_either_order():
+    assert offset.worst({"a": 0.004, "b": -0.009}) == ("b", -0.009)
+    assert offset.worst({"b": -0.009, "a": 0.004}) == ("b", -0.009)
+    assert offset.worst({"a": 0.009, "b": -0.004}) == ("a", 0.009)
+    assert offset.worst({"b": -0.004, "a": 0.009}) == ("a", 0.009)
+
+
+def test_worst_breaks_ties_by_key():
+    assert offset.worst({"b": 0.005, "a": -0.005})[0] == "a"
+
+
+def test_worst_of_nothing_or_a_missing_value_fails():
+    with pytest.raises(MeasureError):
+        offset.worst({})
+    with pytest.raises(MeasureError):
+        offset.worst({"a": 0.001, "b": None})
+    with pytest.raises(MeasureError):
+        offset.worst({"a": np.nan})
+
+
+# MISMATCH COPIES
+NETLIST = """* cells
+.subckt other a b
+Rx a b 1k
+.ends other
+.subckt rx_preamp inp inn outp vdd vss
+N1 a inp s1 vss nmos_slvt l=20n nfin=8
+N2 b inn s1 vss nmos_slvt
++ l=20n nfin=8
+Rdeg s1 vss 3k
+Nda a a vdd vdd pmos_lvt l=20n nfin=3
+Cw_a a vss 0.15f
+.ends rx_preamp
+"""
+
+
+def test_copy_shifts_every_transistor_and_nothing_else():
+    body = offset.preamp_subcircuit(NETLIST)
+    assert offset.device_names(body) == ["N1", "N2", "Nda"]
+    text = offset.mismatched_copy(body, "rx_preamp_seed01_data", [0.001, -0.002, 0.0125])
+    lines = text.splitlines()
+    assert lines[0].startswith(".subckt rx_preamp_seed01_data inp inn outp")
+    assert lines[1].endswith("delvtrand=0.0010000")
+    assert "nfin=8 delvtrand=-0.0020000" in lines[2]
+    assert lines[4].endswith("delvtrand=0.0125000")
+    assert "delvtrand" not in lines[3] and "delvtrand" not in lines[5]
+
+
+def test_copy_needs_one_shift_a_transistor():
+    body = offset.preamp_subcircuit(NETLIST)
+    with pytest.raises(BenchError):
+        offset.mismatched_copy(body, "copy", [0.001, 0.002])
+
+
+def test_netlist_without_the_preamp_fails():
+    with pytest.raises(BenchError):
+        offset.preamp_subcircuit(".subckt other a b\nRx a b 1k\n.ends other\n")
+    with pytest.raises(BenchError):
+        offset.preamp_subcircuit(".subckt rx_preamp a b\nRx a b 1k\n.ends rx_preamp\n")
+
+
+def test_shifts_are_fixed_and_have_the_stated_sigma():
+    first, again = offset.draw_shifts(7, 73), offset.draw_shifts(7, 73)
+    assert np.array_equal(first["data"], again["data"]) and np.array_equal(first["clock"], again["clock"])
+    assert not np.allclose(first["data"], first["clock"])
+    large = offset.draw_shifts(1, 40000)["data"]
+    assert np.std(large) == pytest.approx(8.5e-3, rel=0.02)
+    assert np.std(large) * np.sqrt(2) == pytest.approx(12e-3, rel=0.02)
+
+
+# RAMP SCHEDULE
+def test_ramps_are_slow_inside_windows_only():
+    segment = offset.windowed(16, 3, 0.08, -0.08, 0.02, -0.15)
+    diff, controls, marks, stop = offset.ramp_schedule([segment], VDD)
+    points = np.array(diff)
+    for (t0, v0), (t1, v1) in zip(points[:-1], points[1:]):
+        if v1 == v0:
+            continue
+        rate = abs(v1 - v0) / (t1 - t0)
+        inside = 0.06 - 1e-9 <= min(v0, v1) and max(v0, v1) <= 0.10 + 1e-9 or \
+            -0.10 - 1e-9 <= min(v0, v1) and max(v0, v1) <= -0.06 + 1e-9
+        assert rate == pytest.approx(offset.SLOW_RATE if inside else offset.FAST_RATE)
+    mark = marks[0]
+    assert mark["low_before"] < mark["top"] < mark["low_after"] <= stop
+    assert max(points[:, 1]) == pytest.approx(0.08 + 0.02 + offset.OVERSHOOT)
+    assert min(points[:, 1]) == pytest.approx(-0.15)
+
+
+def test_codes_change_while_the_input_is_low():
+    segments = [offset.windowed(5, 1, 0.05, -0.05, 0.02, -0.2), offset.windowed(26, 2, 0.07, -0.07, 0.02, -0.2)]
+    diff, controls, marks, stop = offset.ramp_schedule(segments, VDD)
+    for name, bit in (("trim0", 1), ("trim2", 1), ("trim4", 0), ("hyst0", 1), ("hyst1", 0)):
+        assert np.interp(marks[0]["low_before"], *np.array(controls[name]).T) == pytest.approx(bit * VDD)
+    for name, bit in (("trim0", 0), ("trim1", 1), ("trim3", 1), ("trim4", 1), ("hyst0", 0), ("hyst1", 1)):
+        assert np.interp(marks[1]["low_before"], *np.array(controls[name]).T) == pytest.approx(bit * VDD)
+    times, levels = np.array(diff).T
+    for name, points in controls.items():
+        for time, _ in points[1:]:
+            assert np.interp(time, times, levels) == pytest.approx(-0.2)
+
+
+# FIGURES
+def trip(up, down, trim=16, hyst=3, exists=True):
+    return {"trim": trim, "hyst": hyst, "up": up, "down": down, "exists": exists, "accurate": True}
+
+
+def instances_with(trimmed_values, untrimmed_values):
+    instances = []
+    for (kind, seed), values in trimmed_values.items():
+        instances.append({"label": f"seed{seed:02d}_{kind}", "seed": seed, "kind": kind, "code": 10 + seed,
+                          "failure": None,
+                          "trimmed": {hyst: trip(0.05 + value, -0.05 + value, hyst=hyst) for hyst, value in enumerate(values)},
+                          "untrimmed": trip(0.09 + untrimmed_values[(kind, seed)], -0.09 + untrimmed_values[(kind, seed)]),
+                          "all_codes": [trip(0.1, -0.1, code) for code in range(32)]})
+    return instances
+
+
+def nominal_record():
+    return {"code": 16, "slope": -4.8e-3, "untrimmed": {hyst: trip(0.05 + 0.01 * hyst, -0.05 - 0.01 * hyst, hyst=hyst)
+                                                      for hyst in range(4)},
+            "all_codes": [trip(0.1, -0.1, code) for code in range(32)]}
+
+
+def test_figures_of_a_known_run():
+    instances = instances_with({("data", 1): [0.001, -0.002, 0.003, 0.0], ("clock", 1): [0.0, -0.006, 0.002, 0.001],
+                                ("data", 2): [0.004, 0.0, 0.0, 0.0], ("clock", 2): [0.0, 0.0, 0.0, 0.0025]},
+                               {("data", 1): 0.02, ("clock", 1): -0.031, ("data", 2): 0.0, ("clock", 2): 0.01})
+    results = offset.figures(nominal_record(), instances, instances[:1], 12.0)
+    assert results["trimmed_mv"] == pytest.approx(6.0)
+    assert results["trimmed_clock_mv"] == pytest.approx(6.0)
+    assert results["trimmed_data_mv"] == pytest.approx(4.0)
+    assert results["worst_trim_code"] == 11
+    assert results["untrimmed_mv"] == pytest.approx(31.0)
+    assert results["untrimmed_data_mv"] == pytest.approx(20.0)
+    assert results["trim_step_mv"] == pytest.approx(4.8)
+    assert results["trip_points_missing"] == 0
+    assert results["trim_codes_checked"] == 64
+    assert results["calibration_failures"] == 0
+
+
+def test_a_missing_trip_point_is_counted_and_withholds_the_figure():
+    instances = instances_with({("data", 1): [0.001, 0.0, 0.0, 0.0], ("clock", 1): [0.0, 0.0, 0.0, 0.0]},
+                               {("data", 1): 0.0, ("clock", 1): 0.0})
+    instances[1]["trimmed"][2]["down"] = None
+    instances[0]["all_codes"][31]["exists"] = False
+    instances[0]["failure"] = "never high"
+    results = offset.figures(nominal_record(), instances, instances[:1], 1.0)
+    assert results["trip_points_missing"] == 2
+    assert results["calibration_failures"] == 1
+    assert "trimmed_mv" not in results
+    assert "untrimmed_mv" in results
+
+
+def test_extremes_are_the_most_positive_and_most_negative():
+    instances = instances_with({("data", 1): [0.0] * 4, ("clock", 1): [0.0] * 4, ("data", 2): [0.0] * 4},
+                               {("data", 1): 0.02, ("clock", 1): -0.031, ("data", 2): 0.025})
+    assert sorted(item["label"] for item in offset.extremes(instances)) == ["seed01_clock", "seed02_data"]
+    instances.reverse()
+    assert sorted(item["label"] for item in offset.extremes(instances)) == ["seed01_clock", "seed02_data"]
