@@ -26,6 +26,9 @@ UNTRIMMED_HYST = 3
 CALIBRATION_HYST = 0
 
 # RAMPS (V/s and V)
+# Up and down trips lag a ramp alike, so the midpoint keeps little of the lag. Checked once at typical on eight
+# pre-amplifiers against 0.02 V/ns at a 2 ps step limit: 0.05 V/ns agrees within 0.6 mV (1.8 mV at hysteresis
+# code 0 far from code 16), where 0.2 V/ns was up to 5.8 mV off.
 SLOW_RATE = 0.05e9
 COARSE_RATE = 0.2e9
 COARSE_LAG = 12e-3
