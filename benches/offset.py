@@ -23,7 +23,7 @@ MID_CODE = 16
 HYST_CODES = (0, 1, 2, 3)
 WIDEST_HYST = 3
 UNTRIMMED_HYST = 3
-CALIBRATION_HYST = 0
+CALIBRATION_HYST = 3  # the logic holds the highest hysteresis code in calibration, the highest front-end gain with hyst_en low
 
 # RAMPS (V/s and V)
 # Up and down trips lag a ramp alike, so the midpoint keeps little of the lag. Checked once at typical on eight
@@ -218,7 +218,7 @@ def preamp_lines(unit, kind, hyst_en):
 
 
 def calibration_deck(corner, instance, result_file):
-    """Trim swept from code 0 upward with hysteresis off and the pads idle at vtt."""
+    """Trim swept from code 0 upward with hyst_en low, hysteresis code 3 and the pads idle at vtt."""
     vdd = corner["vdd"]
     lines = preamble(corner, f"{instance['label']} calibration at {corner['name']}", instance["includes"])
     lines += ["* IDLE PADS AND CONTROLS"]
