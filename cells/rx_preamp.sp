@@ -34,9 +34,11 @@ Ntail2 s2 tg vss vss nmos_slvt l=20n nfin=6 $ as Ntail1
 Nda a a vdd vdd pmos_lvt l=20n nfin=3 $ devices.csv slow pmos_lvt vgs=0.325: 3.6 uA a fin, narrow to keep a and b light
 Ndb b b vdd vdd pmos_lvt l=20n nfin=3 $ as Nda
 
-* CALIBRATION LOAD
-* The calibration load is a triode device across a and b, not a diode to each side. It carries no current at balance, so its mismatch adds no offset and calibration sees the bias of normal operation.
-Ncal a hyst_en b vdd pmos_rvt l=20n nfin=4 $ devices.csv typical pmos_rvt vgs=0.4: 3.6 uA a fin saturated, in triode here, front-end gain about 3.7 at typical with hyst_en low at hysteresis code 3
+* CALIBRATION DIODES
+Nsca ya hyst_en vdd vdd pmos_lvt l=20n nfin=12 $ devices.csv typical pmos_lvt vgs=0.7: 30 uA a fin, switch wider than the Nsa diode
+Nsa a a ya vdd pmos_lvt l=20n nfin=10 $ devices.csv slow pmos_lvt vgs=0.325: 3.6 uA a fin, diode width above the widest cross-coupled setting, loop gain below one
+Nscb yb hyst_en vdd vdd pmos_lvt l=20n nfin=12 $ as Nsca
+Nsb b b yb vdd pmos_lvt l=20n nfin=10 $ as Nsa
 
 * CROSS-COUPLED PAIR
 Nxa a b vdd vdd pmos_lvt l=20n nfin=6 $ devices.csv slow pmos_lvt vgs=0.325: 3.6 uA a fin, twice the diode, about 30 mV of hysteresis at typical
@@ -56,52 +58,20 @@ Rcmp inp vcm {50k*res_scale}
 Rcmn inn vcm {50k*res_scale}
 Nrefin vp vcm vr vss nmos_slvt l=20n nfin=1 $ devices.csv typical nmos_slvt vgs=0.275: 5.1 uA a fin
 Nref vr tg vss vss nmos_slvt l=20n nfin=1 $ matched to Ntail1, one-fin replica
-* Each weight is built from one-fin units behind its own switch pair, so the weights keep their binary ratios under mismatch.
 Nrefd vp vp vdd vdd pmos_rvt l=20n nfin=7 $ devices.csv typical pmos_rvt vgs=0.325: 1.0 uA a fin, about 0.9 uA a unit fin, 4.4 mV a code at typical
-
-Nu0_0 u0 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
+Nu0 u0 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
 Nu0a a trim0 u0 vdd pmos_slvt l=20n nfin=1 $ devices.csv typical pmos_slvt vgs=0.7: 34 uA a fin, well above the step current
 Nu0b b trimb0 u0 vdd pmos_slvt l=20n nfin=1 $ as Nu0a
-
-Nu1_0 u1 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu1_1 u1 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
+Nu1 u1 vp vdd vdd pmos_rvt l=20n nfin=2 $ matched to Nrefd, two units
 Nu1a a trim1 u1 vdd pmos_slvt l=20n nfin=1 $ as Nu0a
 Nu1b b trimb1 u1 vdd pmos_slvt l=20n nfin=1 $ as Nu0a
-
-Nu2_0 u2 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu2_1 u2 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu2_2 u2 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu2_3 u2 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
+Nu2 u2 vp vdd vdd pmos_rvt l=20n nfin=4 $ matched to Nrefd, four units
 Nu2a a trim2 u2 vdd pmos_slvt l=20n nfin=1 $ as Nu0a
 Nu2b b trimb2 u2 vdd pmos_slvt l=20n nfin=1 $ as Nu0a
-
-Nu3_0 u3 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu3_1 u3 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu3_2 u3 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu3_3 u3 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu3_4 u3 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu3_5 u3 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu3_6 u3 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu3_7 u3 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
+Nu3 u3 vp vdd vdd pmos_rvt l=20n nfin=8 $ matched to Nrefd, eight units
 Nu3a a trim3 u3 vdd pmos_slvt l=20n nfin=1 $ as Nu0a
 Nu3b b trimb3 u3 vdd pmos_slvt l=20n nfin=1 $ as Nu0a
-
-Nu4_0 u4 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu4_1 u4 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu4_2 u4 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu4_3 u4 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu4_4 u4 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu4_5 u4 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu4_6 u4 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu4_7 u4 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu4_8 u4 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu4_9 u4 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu4_10 u4 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu4_11 u4 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu4_12 u4 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu4_13 u4 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu4_14 u4 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu4_15 u4 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
+Nu4 u4 vp vdd vdd pmos_rvt l=20n nfin=16 $ matched to Nrefd, sixteen units
 Nu4a a trim4 u4 vdd pmos_slvt l=20n nfin=2 $ devices.csv typical pmos_slvt vgs=0.7: 34 uA a fin, two fins for sixteen units
 Nu4b b trimb4 u4 vdd pmos_slvt l=20n nfin=2 $ as Nu4a
 
@@ -141,6 +111,8 @@ Cw_a a vss {0.15f*cap_scale*wire_scale}
 Cw_b b vss {0.15f*cap_scale*wire_scale}
 Cw_s1 s1 vss {0.15f*cap_scale*wire_scale}
 Cw_s2 s2 vss {0.15f*cap_scale*wire_scale}
+Cw_ya ya vss {0.15f*cap_scale*wire_scale}
+Cw_yb yb vss {0.15f*cap_scale*wire_scale}
 Cw_za0 za0 vss {0.15f*cap_scale*wire_scale}
 Cw_zb0 zb0 vss {0.15f*cap_scale*wire_scale}
 Cw_za1 za1 vss {0.15f*cap_scale*wire_scale}
