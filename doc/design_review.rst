@@ -33,24 +33,27 @@ Findings of the first review
      - high
      - hyst[1:0] sets the cross-coupled strength over ±35 to ±100 mV, and training picks the code. The model
        budgets both sides at every corner.
-     - Pre-amplifier characterisation bench prints both trip points per code and corner. The offset bench,
-       the model and the logic case with hysteresis off by ×0.6 and ×1.6 are not built yet.
+     - Pre-amplifier characterisation bench prints both trip points per code and corner. Logic bench cases
+       hysteresis_scale_low and hysteresis_scale_high (the model's hysteresis ×0.6 and ×1.6): every lane
+       trains and is error-free over 1,000 words. The model's margin_voltage is not built yet.
    * - DR-03
      - Calibration read each pre-amplifier through the SAFF and demultiplexer on the forwarded clock, so with
        every driver idle no clock arrives and every lane times out.
      - high
      - All 17 pre-amplifiers calibrate together with every driver idle, each read through cal_out and a
        two-flop synchronizer on the free-running word clock.
-     - cal_out exists on rx_preamp and is loaded in the lane bench. The logic case with every driver idle
-       and the offset bench on the clock lane's pre-amplifier are not built yet.
+     - Logic bench case calibration_idle: 17 pre-amplifiers calibrate with every driver idle and no rx_clk15
+       edge, each on the trim code that the model's offset gives. The offset bench draws 20 seeds on the
+       clock lane's pre-amplifier beside 20 on the data one.
    * - DR-04
      - With hysteresis switched off the cross-coupled pair left the circuit, so its mismatch went untrimmed,
        and a trim current above It/α removed a trip point.
      - high
      - The cross-coupled pair stays in circuit in both modes. hyst_en low adds diode-load width instead. Full
        scale trim current is at most half the current that removes a trip point.
-     - rx_preamp keeps the pair in circuit (see its netlist). The offset bench over 20 seeds is not built
-       yet.
+     - Offset bench at every corner: trimmed_mv, the midpoint with hysteresis on at the trimmed code over 20
+       seeds on the data and clock pre-amplifiers (unmet, see ``signoff/pending``), and trip_points_missing
+       at every trim code with hysteresis code 3.
    * - DR-05
      - The model fitted only relative delay steps, so its codes missed the deck's absolute clock path delay
        and the sampling edge fell outside the eye.
@@ -63,19 +66,21 @@ Findings of the first review
      - No word alignment, so lanes return the same word rotated and in different cycles.
      - high
      - Known-seed alignment with a bit slip in rx_gearbox and FIFO read pointers.
-     - Not built yet (logic). The lane bench's comparator searches the alignment itself.
+     - Logic bench case unequal_rotations: rotations 0 to 15 on the 16 lanes, every lane delivering the TX
+       generator's words at one latency.
    * - DR-07
      - Leaving idle from VTT, the first transition is half size, so the latch keeps a random state and the
        first run comes out inverted.
      - high
      - The TX sends a preamble of eight 0s and eight 1s when it leaves idle, and the RX discards it.
-     - The lane bench sends the preamble and compares only after it and 40 settling bits. The idle-to-active
-       bench at slow and fast and the logic case are not built yet.
+     - The lane bench sends the preamble and compares only after it and 40 settling bits. Logic bench case
+       random_latch_states. The idle-to-active bench at slow and fast on transistors is not built yet.
    * - DR-08
      - The delay range exceeds one UI, so error-free runs repeat and merged runs give a false eye.
      - medium
      - Deskew takes the widest run that touches neither end. The scan keeps the run around the trained code.
-     - Not built yet (logic).
+     - Logic bench cases repeated_and_cut_eyes and scan_keeps_alignment (each offset code's run holds the
+       trained code), and the planted fault deskew_run_at_range_end.
    * - DR-09
      - Sixteen full delay lines on the spine make the lane deck too slow for CI.
      - medium
@@ -85,7 +90,9 @@ Findings of the first review
      - The scan counted words that still belonged to the previous code.
      - medium
      - Settle for the measured path latency plus 2 cycles and count 20 words.
-     - Not built yet (logic and model).
+     - Logic bench case previous_code_errors: errors on every code outside a six-code window, and deskew
+       centres exactly on the window. The scan takes 61,513 word cycles (82 µs) in scan_keeps_alignment. The
+       model's scan_us at every corner is not built yet.
    * - DR-11
      - The energy budget left out the 16 delay lines' clock load.
      - low
@@ -112,8 +119,9 @@ Cases from the second reading
      - The sequencer must retrain delay and hysteresis at a stated interval or on a condition change, with the
        drift between retrainings budgeted from block simulations. The model gets a case that trains at one
        condition and samples at another.
-     - Not built yet (sequencer, model). The lane bench prints the absolute clock path delay at each corner
-       (clock_path_min_ps, clock_path_max_ps) for the drift budget.
+     - Logic bench cases drift_without_retraining (errors after 32.7 ps of drift) and drift_with_retraining
+       (52 ps over 7 retrains, no error, alignment kept), at 6 ps of drift a retraining interval from the
+       architecture's timing budget. The default interval from the model's drift budget is not built yet.
    * - R2-2
      - Deskew accepts only an error-free run that touches neither end. With a 110 ps range at fast, a 63 ps
        run and a 20 ps error band, no run qualifies for about 43 % of clock phases.
@@ -121,14 +129,17 @@ Cases from the second reading
      - Either a switchable delay of about half a UI per lane, used when no run qualifies, or a delay range at
        fast of at least one UI plus the widest run. The logic and the delay line are checked against it
        together.
-     - Not built yet (deskew logic). The delay line's range at fast is reported by the lane bench.
+     - Delay bench: half adds 38.7 to 38.9 ps at fast at every code (half_ps, half_max_ps). Logic bench
+       cases fast_phases_low and fast_phases_high: fast parameters, the clock path shifted 0 to 82 ps in 1 ps
+       steps, and every phase trains, with half wherever no run qualifies with half low.
    * - R2-3
      - A self-seeded PRBS checker seeded with zeros predicts zeros, so a lane stuck at 0 shows no errors and a
        dead hysteresis code can win hysteresis selection.
      - high
      - The checker counts a word as an error whenever its seed or state is all zeros. A logic case holds a lane
        at 0 during hysteresis selection.
-     - Not built yet (logic).
+     - prbs_checker unit test (an all-zero seed counts as an error) and logic bench case
+       stuck_lane_hysteresis: a lane stuck at 0 from hysteresis selection on is flagged and never trained.
    * - R2-4
      - The agreement figure compared the sampling edge's distance from the eye centre, which is zero for any
        centred edge however wide the eye.
@@ -144,10 +155,10 @@ Cases from the second reading
      - The scan sweeps delay up and down on alternate rows and walks one code a step to and from the trained
        code, and alignment is checked after the scan. Code changes are simulated on the delay line with its
        divider.
-     - The case holds. ``benches/rx_delay_code_step_tb.sp`` steps the code from 63 to 0 at slow with the
-       clock running: the shortest ck phase after the step is 18 ps against 83 ps, and the divider counts
-       every runt pulse, so the lane's phase jumps by about 2.6 UI. The scan logic that must walk the code is
-       not built yet.
+     - ``benches/rx_delay_code_step_tb.sp`` shows the case: a step from 63 to 0 at slow gives a 20.7 ps ck
+       phase, which the divider counts. ``benches/code_step.py``: one-code steps at the largest step slip
+       nothing at slow and fast. Logic bench case scan_keeps_alignment: every code moves one step at a time,
+       the trained codes are restored, and the lane stays aligned.
 
 Findings of the review of the first lane
 ----------------------------------------
@@ -187,14 +198,17 @@ arithmetic against the first lane's figures.
      - A retrain keeps to the run that holds the current code, walks to its centre one code at a time and
        leaves half alone. A run that touches an end stops traffic for a full deskew and alignment, and every
        retrain ends with the alignment check against the TX seed.
-     - LOGIC_DR14
+     - Logic bench cases drift_toward_code_0 (typical) and drift_toward_code_63 (fast): retraining reaches
+       the range end, then a full deskew and alignment leave every lane on the TX words at one latency.
    * - DR-15
      - Deskew centres on the eye of the hysteresis code in force, then hysteresis select changes the code,
        which moves the pre-amplifier's crossing of the slow pulse by about 9 ps against a 5 ps allowance.
      - high
      - Deskew re-centres on the current run after hysteresis select. The model's timing margin uses the codes
        that the logic ends with.
-     - LOGIC_DR15
+     - Logic bench case hysteresis_moves_eye (fast): selection moves every lane from code 0 to 2, the eye
+       moves by 0.5 to 2.5 codes, and the final code is centred on the final eye. The model's margin_timing
+       from the logic's final codes is not built yet.
    * - DR-16
      - The deck's data and clock serializers sit on different TX spine taps, 5 to 10 ps apart, and the model
        fitted delays only from the pre-amplifiers onward, which uses the whole 20 % agreement allowance.
@@ -207,4 +221,6 @@ arithmetic against the first lane's figures.
        code 3 at fast the hold side thins, and with code 0 at slow the pulse side fails.
      - medium
      - slew_select picks the TX slew code in training from the receiver's error-free offset range.
-     - LOGIC_DR17
+     - Logic bench cases slew_select_slow and slew_select_fast: on every lane the chosen slew code's weakest
+       pulse clears the far trip point by the switching overdrive, and its residue stays inside the near one.
+       The lane bench still takes slew from the first lane's fixed codes.
