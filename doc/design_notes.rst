@@ -125,6 +125,35 @@ Pre-amplifier
 - The rvt trim reference did not track the slvt tail, so the trim range at fast was only ±38 mV. A 1-fin
   replica of one pair side at the input common mode gives ±68 to ±73 mV at every corner.
 
+- The offset bench (``benches/offset.py``, schematic, 20 seeds of DELVTRAND at 8.5 mV a device on a data
+  and a clock pre-amplifier) missed the specification's 10 mV after trim when calibrating at hysteresis
+  code 0: 45.1, 33.6 and 61.2 mV at typical, slow and fast, against 39.5, 32.0 and 53.0 mV untrimmed. Two
+  causes were found. The trim weights are single pmos_rvt devices in weak inversion, so one device's
+  threshold shift moves its weight by tens of percent: the data pre-amplifier of seed 18 steps from
+  +18.7 mV at code 15 to -27.9 mV at code 16 at typical, where the nominal step is 4.7 mV. And the
+  calibration threshold with hyst_en low differs from the midpoint with hysteresis on, because the
+  calibration diodes and the comparison stage set it through a front-end gain of about two. A one-off DC
+  sweep of the nominal cell in calibration mode at typical put 0.64 to 0.66 mV a mV on Nsa and Nsb, 0.46 to
+  0.51 on Npa1 and Npb1 and 0.37 to 0.40 on Nmp and Nop. Over the 40 pre-amplifiers at typical the two
+  thresholds differ by 19.2 mV rms.
+- Attempt 1 calibrates with hyst[1:0] = 3 held, the highest front-end gain with hyst_en low: 27.9 mV at
+  typical (offset bench). The logic and the offset bench now calibrate this way. Attempt 2 narrowed the
+  calibration diodes to 5 fins with hysteresis code 0 held: also 27.9 mV at typical. Neither touches the
+  gap of seed 18's trim weight.
+- Attempt 3 built every trim weight from one-fin units behind its own switch pair, and replaced the
+  calibration diodes with a 4-fin triode device across a and b, which carries no current at balance. Its
+  front-end gain at hysteresis code 3 with hyst_en low was 3.7, 2.1 and 2.4 at typical, slow and fast, and
+  ``rx_preamp_tb.sp`` kept its hysteresis codes, trim range and step, current and delay at every corner. In
+  the offset bench at typical the calibration operating points of two pre-amplifiers did not converge, so
+  the run gave no figure. Its trimmed ramps for 29 of the 40 pre-amplifiers give a worst midpoint of
+  21.9 mV, and at one trim code the midpoint moves by up to 7.3 mV between hysteresis codes. With 100 kohm
+  of degeneration on the units, operating points also failed below the trip, and a 2-fin lvt device left
+  too little loop-gain margin for mismatch (seeds with a front-end gain of 110 and 325 at code 16). The cell
+  was kept as it was, and the row stays unmet with its best figure after three recorded attempts.
+- In the offset bench the clock pre-amplifier's outn carries 1 fF rather than its 0.15 fF wire, because the
+  time step fails on the smaller node at a 10 ps step limit. A slow ramp's trip points do not depend on the
+  load.
+
 Bring-up of the lane
 --------------------
 
@@ -217,6 +246,20 @@ eye with no channel), then on the bit-level model in the logic bench.
   the byte taken on rx_clk15 0.5, the byte pair 1, the FIFO 3, the checker flag 1. Errors are counted from 10
   cycles after a code change. The deskew unit test with a fixed-latency lane gives the right centre up to a
   settling time of 10 cycles, and at 11 the previous code's errors are charged.
+
+- On the bit-level model, deskew at hysteresis code 2 failed on every lane with the model's hysteresis ×1.6
+  and at slow, so hysteresis select now starts from code 0 and the first deskew runs on the weakest code.
+  The clock lane runs at code 0, since with code 2 no data lane had an eye at slow on the model, and slew
+  select runs at code 1, where at code 2 no slew code had an error-free offset range at slow. These codes
+  follow the model's switching overdrive (25 to 34 mV beyond the trip point), while the transistor lane
+  closes at slow on hysteresis code 2. They are to be checked when the lane takes the logic's codes.
+- The ready state read the retrain interval's count on its first cycle, so every other ready period lasted
+  one cycle and retraining ran twice as often. The count is now judged from the second cycle of ready.
+- One noisy error at code 63 let deskew centre on a run that the range end cuts, and case fast_phases_low
+  failed at 25 ps. A run now qualifies only if it clears both range ends by a code, and the retrain walk
+  treats a clean code 1 or 62 as the end.
+- The logic bench takes about 10 minutes of wall time on four processes, 37.5 CPU minutes, most of it in
+  the model's step (about 1 ms a call, two calls a word cycle). The scan case alone takes about 9 minutes.
 
 Bit-level model
 ---------------
