@@ -1,10 +1,10 @@
 Design notes
 ============
 
-Each design failure met on the way to the first lane, with its cause and the fix. Every figure is from the
-schematic. Block figures come from that block's characterisation deck in ``benches/`` (``tx_driver_tb.sp``,
-``rx_preamp_tb.sp`` and so on), run by hand at the corner named. Lane figures come from the lane bench
-(``benches/lane.py``) at typical.
+Each design failure met so far, with its cause and the fix. Circuit figures are from the schematic, and the
+logic's come from the bit-level model, as each note says. Block figures come from that block's
+characterisation deck in ``benches/`` (``tx_driver_tb.sp``, ``rx_preamp_tb.sp`` and so on), run by hand at the
+corner named. Lane figures come from the lane bench (``benches/lane.py``) at typical unless a corner is named.
 
 Channel
 -------
