@@ -25,10 +25,11 @@ vtt_source (one a die), bias_source (one a slice)
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn on ASAP7), from the `signoff run
-signoff/pawpulselane.toml` that `.ci/run` made on a clean clone on 2026-12-19 (figures in
-`build/signoff/pawpulselane/report.json`). Repeated runs give the same figures but for CPU time. "Not built yet"
-rows are listed in `signoff/pending`.
+Every circuit figure below is from the schematic (no layout is drawn on ASAP7), and the logic's from the
+bit-level model. They come from `signoff sim signoff/pawpulselane.toml BENCH --corner CORNER` runs of each
+bench on 2026-12-20, and `.ci/run` repeats them in a whole `signoff run` (figures in
+`build/signoff/pawpulselane/report.json`). Repeated runs give the same figures but for CPU time. Unmet rows
+and "not built yet" rows are listed in `signoff/pending`.
 
 | Row of the specification | Limit | Figure | Run |
 |---|---|---|---|
@@ -36,13 +37,17 @@ rows are listed in `signoff/pending`.
 | Differential pulse peak at the receiver pad, slow | at least 80 mV | 103.1 mV | pulse bench |
 | Energy per bit, whole clock path charged to the bit, typical | at most 1.2 pJ/bit | 0.478 pJ/bit | lane bench |
 | Eye width at the pre-amplifier output, slow (stretch) | at least 0.7 UI | 0.723 UI | lane bench |
-| Delay line monotonic (every corner) | smallest step at least 0 | 1.51, 2.12, 1.11 ps at typical, slow, fast | delay bench |
-| Delay line step, slow | at most 5 ps | 4.21 ps (worst at code 28) | delay bench |
+| Delay line monotonic (every corner) | smallest step at least 0 | 1.55, 2.17, 1.12 ps at typical, slow, fast; 1.41, 2.05, 1.05 ps with half high | delay bench |
+| Delay line step, slow | at most 5 ps | 4.21 ps (worst at code 28), 4.18 ps with half high | delay bench |
 | Delay line range, fast | at least 90 ps | 120.5 ps | delay bench |
-| Offset after trim | at most 10 mV | not built yet | offset bench |
+| Delay line half, fast (the project's rows) | 33.3 to 50 ps at every code | 38.7 to 38.9 ps | delay bench |
+| Offset after trim, worst of 20 seeds on the data and clock pre-amplifiers | at most 10 mV | OFFSET_TRIMMED (unmet) | offset bench |
+| Offset at trim code 16 (stretch) | reported | OFFSET_UNTRIMMED | offset bench |
+| Both trip points at every trim code, hysteresis code 3 (the project's row) | none missing | OFFSET_MISSING | offset bench |
 | Margins at 1e-12 (6 dB and 9 dB), training and scan time | 20 mV and 0.2 UI, 10 µs, 100 µs | not built yet | model |
 | Model against transistors | within 20 % | not built yet | lane bench with the model |
-| Logic bench, reset test, flow | no failure, no unknown, no violation | not built yet | logic, flow |
+| Logic bench on the model (21 cases) and reset test in Icarus | no failure, the trim time-out flagged, no unknown output | 0 failures of 21, stuck_lane_flagged 1, unknown_outputs 0 | logic |
+| Flow of the logic | no violation, no negative slack | not built yet | flow |
 
 The lane bench at each corner (one data lane and the clock lane through the 6 dB channel, both neighbours
 driven with their own PRBS7, every block of the data path on transistors):
@@ -50,17 +55,18 @@ driven with their own PRBS7, every block of the data path on transistors):
 | Lane bench | typical | slow | fast |
 |---|---|---|---|
 | Errors in compared bits | 0 of 128 | 0 of 128 | 0 of 128 |
-| Energy (pJ/bit) | 0.478 | 0.455 | 0.562 |
+| Energy (pJ/bit) | 0.485 | 0.457 | 0.556 |
 | Worst pulse at the RX pad (mV) | 126.8 | 101.3 | 163.6 |
 | Eye at the pre-amplifier output (UI) | 0.806 | 0.723 | 0.840 |
-| Sampling edge from the eye centre (ps) | 2.5 | 3.0 | 1.9 |
+| Sampling edge from the eye centre (ps) | 2.8 | 2.6 | 3.2 |
 | Trim code, data and clock pre-amplifier | 16, 16 | 16, 16 | 16, 16 |
-| Delay code | 1 | 14 | 60 |
+| Delay code (half low) | 63 | 33 | 14 |
 | Hysteresis code, slew code | 3, 1 | 2, 3 | 3, 0 |
-| Clock path, pre-amplifier to SAFF, code 0 to 63 (ps) | 124 to 280 | 168 to 384 | 96 to 215 |
-| CPU seconds a simulated bit | 4.4 | 4.3 | 4.5 |
+| Clock path, spine input to SAFF, code 0 to 63 (ps) | 136 to 293 | 185 to 401 | 104 to 224 |
+| CPU seconds a simulated bit | 4.2 | 4.0 | 4.3 |
 
-The codes are not yet the logic's. The trim codes come from a transistor sweep of the lane's own two
+The codes are not yet the logic's (the lane takes them from the logic on the model in the next step of
+work). The trim codes come from a transistor sweep of the lane's own two
 pre-amplifiers by the calibration rule (inputs at vtt, hysteresis off, the first code where the output goes
 high). The delay code is the one that puts the SAFF clock half a UI after the pre-amplifier's edges, from the
 measured absolute delay of the clock path at each code. Hysteresis and slew codes are fixed per corner in
@@ -112,6 +118,32 @@ The registers are on APB3 (byte addresses, 32-bit words, `pready` tied high, `ps
 | 0x100 + 4k (k 0 to 16) | LANE_CODES | [4:0] trim, [9:8] hyst, [21:16] delay, [24] half, [29:28] slew, [31] override; reads give the codes on the outputs, writes set the override codes; lane 16 has no delay or half | 0 (override codes trim 16, hyst 2, slew 1, delay 0) | RW |
 | 0x200 + 4k (k 0 to 15) | ERROR_COUNT | [31:0] bit errors in ready, saturating | 0 | RO, a write clears it |
 | 0x300 + 4r (r 0 to 31) | SCAN_RESULT | [5:0] low and [13:8] high delay code of the error-free run that holds the trained delay at trim code r, [16] valid | 0 | RO |
+
+The logic bench (`tb/logic.py`, `make logic`) runs slice_logic in Icarus under cocotb, closed around the
+bit-level model one 1.5 GHz cycle at a time, with each of its 21 cases in its own simulator process, at most
+four at once. On the model at typical, bring-up takes 6,140 word cycles (8.2 µs), calibration and the first
+deskew 2,601 (3.5 µs), and one scan 61,513 (82 µs). These are the logic's cycle counts on the model; the
+specification's training and scan rows are judged by the model bench, which is not built yet. The bench
+takes about 10 minutes of wall time on four cores, most of it in the model's step. Its cases:
+
+| Case | What it shows |
+|---|---|
+| calibration_idle | 17 pre-amplifiers calibrate with every driver idle and no forwarded clock, each on the trim code of its offset |
+| trim_out_of_range | a lane whose offset is beyond the trim range fails at the time-out and the other lanes train |
+| hysteresis_scale_low, hysteresis_scale_high | the model's hysteresis ×0.6 and ×1.6: every lane trains, error-free |
+| unequal_rotations | divider start phases 0 to 15: every lane delivers the TX words in the same cycle |
+| random_latch_states | random latch states after calibration: the preamble sets them |
+| repeated_and_cut_eyes | deskew keeps to a run clear of both range ends when a wider one is cut by an end |
+| previous_code_errors | no error of the previous code's words is charged to the new code |
+| stuck_lane_hysteresis | a lane stuck at 0 in hysteresis select is flagged, never trained |
+| fast_phases_low, fast_phases_high | fast corner, every clock phase over one UI in 1 ps steps trains, with half where needed |
+| drift_without_retraining, drift_with_retraining | drift of the clock path breaks a lane without retraining and not with it |
+| drift_toward_code_0, drift_toward_code_63 | a retrain that reaches a range end falls back to a full deskew and alignment, checked against the TX seed |
+| scan_keeps_alignment | a scan moves codes one step at a time, restores the trained codes and leaves the lane aligned |
+| prbs15_injected_errors | injected errors on PRBS15 are counted exactly |
+| hysteresis_moves_eye | after hysteresis select the edge is re-centred on the final code's eye |
+| slew_select_slow, slew_select_fast | the chosen slew code closes both voltage sides at slow and at fast |
+| reset_outputs | no output of slice_logic is unknown after reset (Icarus) |
 
 STATUS[4:0] counts the steps: 0 idle, 1 calibrate, 2 clock, 3 preamble, 4 PRBS, 5 deskew, 6 slew select,
 7 hysteresis select, 8 re-centre, 9 full deskew, 10 alignment, 11 check, 12 ready, 13 retrain hysteresis,
