@@ -228,7 +228,9 @@ def calibration_deck(corner, instance, result_file):
     lines += preamp_lines(instance["unit"], instance["kind"], 0)
     # With every input at DC the 16 synchronized samples of the logic's majority vote are equal, so one
     # operating point a code stands for the vote.
-    lines += ["", ".control"]
+    # A 1 Tohm shunt on every node lets the operating point converge next to the flip code with hysteresis
+    # code 3 held, where one seed at fast found none; it draws under 1 pA a node.
+    lines += ["", ".options rshunt=1e12", ".control"]
     for code in CODES:
         lines += [f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5)]
         lines += ["op", f"echo {code} $&v(cal_out) $&v(outp) >> {result_file}"]
