@@ -136,8 +136,10 @@ Pre-amplifier
   sweep of the nominal cell in calibration mode at typical put 0.64 to 0.66 mV a mV on Nsa and Nsb, 0.46 to
   0.51 on Npa1 and Npb1 and 0.37 to 0.40 on Nmp and Nop. Over the 40 pre-amplifiers at typical the two
   thresholds differ by 19.2 mV rms.
-- Attempt 1 calibrates with hyst[1:0] = 3 held, the highest front-end gain with hyst_en low: 27.9 mV at
-  typical (offset bench). The logic and the offset bench now calibrate this way. Attempt 2 narrowed the
+- Attempt 1 calibrates with hyst[1:0] = 3 held, the highest front-end gain with hyst_en low: 27.9, 19.6 and
+  41.1 mV at typical, slow and fast, against 39.5, 32.0 and 53.0 mV untrimmed (offset bench at each corner).
+  The logic and the offset bench now calibrate this way. At fast one seed's calibration operating point
+  found no solution next to its flip code until the deck got a 1 Tohm shunt on every node. Attempt 2 narrowed the
   calibration diodes to 5 fins with hysteresis code 0 held: also 27.9 mV at typical. Neither touches the
   gap of seed 18's trim weight.
 - Attempt 3 built every trim weight from one-fin units behind its own switch pair, and replaced the

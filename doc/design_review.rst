@@ -91,7 +91,7 @@ Findings of the first review
      - medium
      - Settle for the measured path latency plus 2 cycles and count 20 words.
      - Logic bench case previous_code_errors: errors on every code outside a six-code window, and deskew
-       centres exactly on the window. The scan takes 61,513 word cycles (82 µs) in scan_keeps_alignment. The
+       centres exactly on the window. The scan takes 61,507 word cycles (82 µs) in scan_keeps_alignment. The
        model's scan_us at every corner is not built yet.
    * - DR-11
      - The energy budget left out the 16 delay lines' clock load.

@@ -41,13 +41,21 @@ and "not built yet" rows are listed in `signoff/pending`.
 | Delay line step, slow | at most 5 ps | 4.21 ps (worst at code 28), 4.18 ps with half high | delay bench |
 | Delay line range, fast | at least 90 ps | 120.5 ps | delay bench |
 | Delay line half, fast (the project's rows) | 33.3 to 50 ps at every code | 38.7 to 38.9 ps | delay bench |
-| Offset after trim, worst of 20 seeds on the data and clock pre-amplifiers | at most 10 mV | OFFSET_TRIMMED (unmet) | offset bench |
-| Offset at trim code 16 (stretch) | reported | OFFSET_UNTRIMMED | offset bench |
-| Both trip points at every trim code, hysteresis code 3 (the project's row) | none missing | OFFSET_MISSING | offset bench |
+| Offset after trim, worst of 20 seeds on the data and clock pre-amplifiers | at most 10 mV | 27.9, 19.6, 41.1 mV at typical, slow, fast (unmet after three recorded attempts) | offset bench |
+| Offset at trim code 16 (stretch) | reported | 39.5, 32.0, 53.0 mV, hysteresis code 3 | offset bench |
+| Both trip points at every trim code, hysteresis code 3 (the project's row) | none missing | 0 of 96 codes checked at each corner | offset bench |
 | Margins at 1e-12 (6 dB and 9 dB), training and scan time | 20 mV and 0.2 UI, 10 µs, 100 µs | not built yet | model |
 | Model against transistors | within 20 % | not built yet | lane bench with the model |
 | Logic bench on the model (21 cases) and reset test in Icarus | no failure, the trim time-out flagged, no unknown output | 0 failures of 21, stuck_lane_flagged 1, unknown_outputs 0 | logic |
 | Flow of the logic | no violation, no negative slack | not built yet | flow |
+
+The offset bench gives every transistor of a data and a clock pre-amplifier a threshold shift (DELVTRAND,
+8.5 mV sigma) for each of 20 fixed seeds, calibrates each by the logic's rule (trim swept from code 0 upward
+with hyst_en low and hysteresis code 3 held, the first code whose cal_out is high) and takes the midpoint of
+the two trip points with hysteresis on from slow transient ramps, at every hysteresis code. It costs 450 to
+860 CPU seconds a corner on two ngspice processes. The row is missed because the calibration threshold with
+hyst_en low is not the midpoint with hysteresis on and the trim weights are single devices; three recorded
+attempts are in `doc/design_notes.rst`.
 
 The lane bench at each corner (one data lane and the clock lane through the 6 dB channel, both neighbours
 driven with their own PRBS7, every block of the data path on transistors):
@@ -121,10 +129,10 @@ The registers are on APB3 (byte addresses, 32-bit words, `pready` tied high, `ps
 
 The logic bench (`tb/logic.py`, `make logic`) runs slice_logic in Icarus under cocotb, closed around the
 bit-level model one 1.5 GHz cycle at a time, with each of its 21 cases in its own simulator process, at most
-four at once. On the model at typical, bring-up takes 6,140 word cycles (8.2 µs), calibration and the first
-deskew 2,601 (3.5 µs), and one scan 61,513 (82 µs). These are the logic's cycle counts on the model; the
+four at once. On the model at typical, bring-up takes 6,064 word cycles (8.1 µs), calibration and the first
+deskew 2,604 (3.5 µs), and one scan 61,507 (82 µs). These are the logic's cycle counts on the model; the
 specification's training and scan rows are judged by the model bench, which is not built yet. The bench
-takes about 10 minutes of wall time on four cores, most of it in the model's step. Its cases:
+takes 10 to 14 minutes of wall time on four cores, most of it in the model's step. Its cases:
 
 | Case | What it shows |
 |---|---|
