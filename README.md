@@ -26,9 +26,9 @@ vtt_source (one a die), bias_source (one a slice)
 ## Results
 
 Every circuit figure below is from the schematic (no layout is drawn on ASAP7), and the logic's from the
-bit-level model. They come from `signoff sim signoff/pawpulselane.toml BENCH --corner CORNER` runs of each
-bench on 2026-12-20, and `.ci/run` repeats them in a whole `signoff run` (figures in
-`build/signoff/pawpulselane/report.json`). Repeated runs give the same figures but for CPU time. Unmet rows
+bit-level model. They come from the whole `signoff run signoff/pawpulselane.toml` that `.ci/run` made on a
+clean clone on 2026-12-20 (figures in `build/signoff/pawpulselane/report.json`), which ended SIGNOFF OPEN with
+both planted faults caught. Repeated runs give the same figures but for CPU time. Unmet rows
 and "not built yet" rows are listed in `signoff/pending`.
 
 | Row of the specification | Limit | Figure | Run |
@@ -63,15 +63,15 @@ driven with their own PRBS7, every block of the data path on transistors):
 | Lane bench | typical | slow | fast |
 |---|---|---|---|
 | Errors in compared bits | 0 of 128 | 0 of 128 | 0 of 128 |
-| Energy (pJ/bit) | 0.485 | 0.457 | 0.556 |
+| Energy (pJ/bit) | 0.485 | 0.460 | 0.556 |
 | Worst pulse at the RX pad (mV) | 126.8 | 101.3 | 163.6 |
 | Eye at the pre-amplifier output (UI) | 0.806 | 0.723 | 0.840 |
-| Sampling edge from the eye centre (ps) | 2.8 | 2.6 | 3.2 |
+| Sampling edge from the eye centre (ps) | 2.8 | 2.4 | 3.2 |
 | Trim code, data and clock pre-amplifier | 16, 16 | 16, 16 | 16, 16 |
-| Delay code (half low) | 63 | 33 | 14 |
+| Delay code (half low) | 63 | 56 | 14 |
 | Hysteresis code, slew code | 3, 1 | 2, 3 | 3, 0 |
-| Clock path, spine input to SAFF, code 0 to 63 (ps) | 136 to 293 | 185 to 401 | 104 to 224 |
-| CPU seconds a simulated bit | 4.2 | 4.0 | 4.3 |
+| Clock path, spine input to SAFF, code 0 to 63 (ps) | 135 to 292 | 184 to 401 | 104 to 224 |
+| CPU seconds a simulated bit | 3.9 | 3.7 | 4.0 |
 
 The codes are not yet the logic's (the lane takes them from the logic on the model in the next step of
 work). The trim codes come from a transistor sweep of the lane's own two
@@ -87,10 +87,11 @@ own samplers and divider as load. The two tables run as two ngspice processes si
 writes them to `clock_path.csv` in its run folder. `benches/record_clock_path.py` copies a run's table into
 `runs/clock_path_<corner>.csv` for the bit-level model.
 
-The lane costs about 4.4 CPU seconds a simulated bit (222 bits, 16 minutes a corner) with its three corners,
-the delay bench's three and the pulse bench sharing eight cores. The 1,789 BSIM-CMG transistors, evaluated
-through OSDI at a 2 ps step limit, dominate. The two channel ladders alone take 13 s of a run. The whole
-`.ci/run` on a clean clone (venv install, pytest, `signoff run`) took 1,199 s of wall time on eight cores.
+The lane costs about 3.7 to 4.0 CPU seconds a simulated bit (222 bits, about 15 minutes a corner). The
+1,789 BSIM-CMG transistors, evaluated through OSDI at a 2 ps step limit, dominate, and the two channel
+ladders alone take 13 s of a run. The whole `.ci/run` on a clean clone (venv install, 318 pytest tests,
+`signoff run` with both faults) took 1,872 s of wall time on eight cores, with the lane, delay, offset, pulse
+and logic benches sharing them (the spec check 1,702 s, the faults 96 s).
 
 ![Lane eye at typical](doc/lane_eye_typical.png)
 
