@@ -67,8 +67,17 @@ rtl-synth:
 rtl-loopback: venv
 	$(PYTHON) tb/unit/run_loopback.py $(TESTS)
 
+# MODEL BUDGET, ALL THREE CORNERS UNLESS CORNER IS GIVEN
+LOSS_DB ?= 6
+PARAMETERS ?= model/parameters.toml
+BUDGET_CORNERS := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),typical slow fast)
+
+budget: venv
+	$(PYTHON) -m model.report --loss-db $(LOSS_DB) --corner $(BUDGET_CORNERS) --parameters $(PARAMETERS) \
+		--plot doc/bathtub_$(LOSS_DB)db.png
+
 # NOT BUILT YET
-budget scan wireload2x datasheet:
+scan wireload2x datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -1,0 +1,398 @@
+import dataclasses
+import itertools
+import math
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import SliceModel, load_parameters  # noqa: E402
+from model.budget import (BudgetError, alternating_peak, bathtub_ber, budget, drift_ps, lane_draws,  # noqa: E402
+                          peak_distortion, q_at, retrain_interval_cycles, sampling_margin_ps, worst_crosstalk)
+from model.lane import UI_PS, preamp_delay_ps  # noqa: E402
+from model import report  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+STAND_IN = CASES / "budget" / "parameters_stand_in.toml"
+Q = 7.034484
+
+
+# SYNTHETIC PARAMETERS
+def flat(**changes):
+    """A 100 mV single-cursor pulse, no crosstalk, noise, jitter, skew or drift, and a 20 ps pre-amplifier."""
+    cursors = np.zeros((4, 10))
+    cursors[:, 1] = 100.0
+    values = dict(corner="flat", pulse_cursors_mv=cursors, crosstalk_cursors_mv=np.zeros((4, 10)),
+                  pulse_latency_ps=np.zeros(4), cursors_9db_mv=cursors * 0.7, crosstalk_9db_mv=np.zeros((4, 10)),
+                  latency_9db_ps=np.zeros(4), hysteresis_mv=np.array([20.0, 40.0, 60.0, 80.0]), trim_step_mv=4.0,
+                  trim_mid_code=15.5, switch_overdrive_mv=0.0, delay_overdrive_mv=np.array([10.0, 100.0]),
+                  delay_ps=np.array([20.0, 20.0]), aperture_ps=0.0, clock_to_q_ps=20.0, data_path_ps=0.0,
+                  clock_path_ps=np.array([100.0 + np.arange(64) * 2.0, 100.0 + UI_PS / 2 + np.arange(64) * 2.0]),
+                  spine_tap_ps=np.zeros(16), duty_error_ps=0.0, routing_skew_ps=0.0, noise_mv_rms=0.0,
+                  jitter_ps_rms=0.0, cal_noise_mv_rms=0.0, drift_supply_ps_per_pct=0.0,
+                  drift_temperature_ps_per_c=0.0, tx_path_ps=np.zeros(17))
+    values.update(changes)
+    return SimpleNamespace(**values)
+
+
+def codes(lanes=2, trim=15, delay=5, half=0, hyst=1, slew=0, clock=None):
+    def per_lane(value):
+        return np.full(lanes, value, dtype=int) if np.isscalar(value) else np.asarray(value, dtype=int)
+
+    return {"trim": per_lane(trim), "delay": per_lane(delay), "half": per_lane(half), "hyst": per_lane(hyst),
+            "slew": per_lane(slew), "clock": clock or {"trim": 15, "hyst": 0, "slew": 0}}
+
+
+def trimmed(parameters, seed=1):
+    """Trim codes that leave lanes 0 and 1 with no offset: the trim step is set to an eighth of lane 1's drawn
+    offset, and lane 0 has none drawn."""
+    offset, _ = lane_draws(parameters, seed)
+    parameters.trim_step_mv = abs(offset[1]) / 8
+    parameters.trim_mid_code = 15.0
+    return [15, 15 + 8 * int(np.sign(offset[1]))]
+
+
+def pad_at_peak(cursors, bits):
+    """Pad voltage at the peak of the second-to-last bit, summed transition by transition."""
+    levels = np.asarray(bits)
+    transitions = np.diff(levels)  # transition at bit k is bits[k] - bits[k-1]
+    n = len(levels) - 2
+    return sum(cursors[i] * transitions[n + 1 - i - 1] for i in range(len(cursors)) if 0 <= n + 1 - i - 1)
+
+
+# Q
+def test_q_at_closed_form_and_table():
+    assert q_at(1e-12) == pytest.approx(Q, abs=1e-5)
+    assert q_at(1e-9) == pytest.approx(5.9978, abs=1e-3)
+    assert q_at(0.5 * math.erfc(3 / math.sqrt(2))) == pytest.approx(3.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("ber", [0.0, -1e-12, 0.5, 1.0, float("nan")])
+def test_q_at_rejects_a_rate_out_of_range(ber):
+    with pytest.raises(ValueError):
+        q_at(ber)
+
+
+# PEAK DISTORTION
+HAND_MADE = [2.0, 100.0, 30.0, -10.0, 0, 0, 0, 0, 0, 0]
+
+
+def test_peak_distortion_of_a_hand_made_pulse():
+    # steps 2, 98, -70, -40, 10: the worst rising transition follows a rise two bits back and precedes a fall
+    eye = peak_distortion(HAND_MADE)
+    assert eye.worst_peak_mv == pytest.approx(58.0)
+    assert eye.worst_pattern == (0, 0, 0, 0, 0, 0, 0, 1, 0, 1, 0)
+    assert eye.best_peak_mv == pytest.approx(110.0)
+    assert eye.best_pattern == (0, 0, 0, 0, 0, 0, 1, 0, 0, 1, 1)
+    assert eye.residue_mv == pytest.approx(12.0)
+    assert eye.residue_pattern == (0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 0)
+
+
+def test_peak_distortion_patterns_give_their_values():
+    eye = peak_distortion(HAND_MADE)
+    assert pad_at_peak(HAND_MADE, eye.worst_pattern) == pytest.approx(eye.worst_peak_mv)
+    assert pad_at_peak(HAND_MADE, eye.best_pattern) == pytest.approx(eye.best_peak_mv)
+    assert pad_at_peak(HAND_MADE, eye.residue_pattern) == pytest.approx(-eye.residue_mv)
+
+
+def test_peak_distortion_against_every_pattern():
+    cursors = np.random.default_rng(5).normal(0, 10, 10)
+    cursors[1] = 100.0
+    rising, held = [], []
+    for bits in itertools.product((0, 1), repeat=11):
+        if bits[-3:-1] == (0, 1):
+            rising.append(pad_at_peak(cursors, bits))
+        if bits[-3:-1] == (1, 1):
+            held.append(pad_at_peak(cursors, bits))
+    eye = peak_distortion(cursors)
+    assert eye.worst_peak_mv == pytest.approx(min(rising))
+    assert eye.best_peak_mv == pytest.approx(max(rising))
+    assert eye.residue_mv == pytest.approx(-min(held))
+
+
+def test_peak_distortion_of_an_inverted_pulse_is_caught():
+    # a pulse of the wrong sign has no positive peak: the worst peak must come out negative
+    assert peak_distortion([-value for value in HAND_MADE]).worst_peak_mv == pytest.approx(-110.0)
+
+
+def test_crosstalk_either_sign_and_both_orders():
+    assert worst_crosstalk([0, -3.0, 1.0, 0, 0])[0] == pytest.approx(4.0)
+    assert worst_crosstalk([0, 3.0, -1.0, 0, 0])[0] == pytest.approx(4.0)
+    value, pattern = worst_crosstalk([0, -3.0, 1.0, 0, 0])
+    assert abs(pad_at_peak([0, -3.0, 1.0, 0, 0], pattern)) == pytest.approx(value)
+
+
+def test_clock_pattern_peak():
+    assert alternating_peak(HAND_MADE) == pytest.approx(100 - 2 - 30 - 10)
+
+
+@pytest.mark.parametrize("cursors", [[], [1.0, 2.0], [0, 100.0, float("nan")], [[0, 100.0, 1.0]]])
+def test_peak_distortion_rejects_garbled_cursors(cursors):
+    with pytest.raises(ValueError):
+        peak_distortion(cursors)
+
+
+# VOLTAGE BUDGET
+def test_voltage_sides_of_a_known_lane():
+    parameters = flat(switch_overdrive_mv=10.0, noise_mv_rms=1.0)
+    result = budget(parameters, codes(trim=trimmed(parameters), hyst=1), lanes=2)
+    assert result["voltage"]["offset_mv"] == pytest.approx([0.0, 0.0], abs=1e-9)
+    assert result["voltage"]["pulse_side_mv"] == pytest.approx([100 - 40 - 10 - Q] * 2)
+    assert result["voltage"]["hold_side_mv"] == pytest.approx([40 - Q] * 2)
+    assert result["margin_mv"] == pytest.approx(40 - Q)
+
+
+def test_residue_closes_the_hold_side():
+    parameters = flat(pulse_cursors_mv=np.tile(HAND_MADE, (4, 1)))
+    result = budget(parameters, codes(trim=trimmed(parameters), hyst=1), lanes=2)
+    assert result["voltage"]["residue_mv"] == pytest.approx([12.0, 12.0])
+    assert result["voltage"]["pulse_side_mv"] == pytest.approx([58 - 40] * 2)
+    assert result["voltage"]["hold_side_mv"] == pytest.approx([40 - 12] * 2)
+
+
+def test_offset_after_trim_closes_both_sides():
+    parameters = flat(switch_overdrive_mv=10.0)
+    trim = trimmed(parameters)
+    result = budget(parameters, codes(trim=[trim[0] + 1, trim[1]], hyst=1), lanes=2)
+    step = parameters.trim_step_mv
+    assert result["voltage"]["offset_mv"] == pytest.approx([step, 0.0], abs=1e-9)
+    assert result["voltage"]["pulse_side_mv"] == pytest.approx([50 - step, 50])
+    assert result["voltage"]["hold_side_mv"] == pytest.approx([40 - step, 40])
+
+
+@pytest.mark.parametrize("hyst, worst", [((0, 2), "0"), ((2, 0), "1")])
+def test_worst_lane_in_both_orders(hyst, worst):
+    parameters = flat()
+    result = budget(parameters, codes(trim=trimmed(parameters), hyst=hyst), lanes=2)
+    assert result["worst_lane_voltage"] == worst
+    assert result["margin_mv"] == pytest.approx(20.0)
+
+
+def test_clock_lane_can_be_the_worst():
+    cursors = np.zeros((4, 10))
+    cursors[:, 1] = 100.0
+    cursors[1, 1:3] = [60.0, 30.0]  # 0101 peak 30 mV, below the clock lane's 40 mV trip point
+    parameters = flat(pulse_cursors_mv=cursors)
+    clock = {"trim": 15, "hyst": 1, "slew": 1}
+    result = budget(parameters, codes(trim=trimmed(parameters), clock=clock), lanes=2)
+    assert result["worst_lane_voltage"] == "clock"
+    assert result["margin_mv"] == pytest.approx(30 - 40 - abs(result["codes"]["clock"]["offset_mv"]))
+
+
+@pytest.mark.parametrize("switch, expected", [(50.0, 100 - 40 - 50), (0.0, 40)])
+def test_margin_is_the_smaller_side_either_way(switch, expected):
+    parameters = flat(switch_overdrive_mv=switch)
+    result = budget(parameters, codes(trim=trimmed(parameters), hyst=1), lanes=2)
+    assert result["margin_mv"] == pytest.approx(expected)
+
+
+def test_crosstalk_from_both_neighbours():
+    crosstalk = np.zeros((4, 10))
+    crosstalk[:, 1] = -3.0
+    parameters = flat(crosstalk_cursors_mv=crosstalk)
+    result = budget(parameters, codes(trim=trimmed(parameters)), lanes=2)
+    assert result["voltage"]["crosstalk_mv"] == pytest.approx([6.0, 6.0])
+
+
+def test_own_codes_pick_hysteresis_and_slew_as_the_logic():
+    # offset ranges at each hysteresis code: 2 min(100 - h, h - 0) with 2 x 0 crosstalk
+    for hysteresis, chosen in (([45.0, 30.0, 20.0, 10.0], 0), ([10.0, 20.0, 30.0, 45.0], 3)):
+        result = budget(flat(hysteresis_mv=np.array(hysteresis)), lanes=2)
+        assert list(result["codes"]["hyst"]) == [chosen, chosen]
+        assert result["codes_from"] == "budget"
+    # at hysteresis code 1 (40 mV) the ranges are 20, 50, 80 and 80 mV against 10 codes of 4 mV
+    cursors = np.zeros((4, 10))
+    cursors[:, 1] = [50.0, 65.0, 80.0, 100.0]
+    result = budget(flat(pulse_cursors_mv=cursors), lanes=2)
+    assert list(result["codes"]["slew"]) == [1, 1]
+    assert result["codes"]["clock"]["slew"] == 1
+
+
+def test_own_trim_follows_calibration():
+    parameters = flat(cal_noise_mv_rms=1.0)
+    offset, _ = lane_draws(parameters, 1)
+    result = budget(parameters, lanes=2)
+    first_below = [next(code for code in range(32) if offset[lane] + 4.0 * (15.5 - code) < 0) for lane in (0, 1)]
+    assert list(result["codes"]["trim"]) == first_below
+    residual = offset[:2] + 4.0 * (15.5 - np.array(first_below))
+    assert result["voltage"]["offset_mv"] == pytest.approx(np.abs(residual) + 3.0)
+
+
+# TIMING BUDGET
+def test_sampling_margin_of_a_known_edge():
+    assert sampling_margin_ps(10.0, 0.0, [50.0], 0.0) == pytest.approx((40.0, UI_PS - 50.0))
+    assert sampling_margin_ps(10.0, 0.0, [50.0 + 3 * UI_PS], 0.0) == pytest.approx((40.0, UI_PS - 50.0))
+    assert sampling_margin_ps(10.0, 0.0, [48.0, 52.0], 5.0) == pytest.approx((33.0, UI_PS - 57.0))
+
+
+def test_timing_margin_of_a_known_lane():
+    # data edges at 20 ps, sampling at 100 + 2 x 5 + 20 ps: 26.7 ps after the eye opens, 56.7 before it closes
+    parameters = flat(aperture_ps=10.0, jitter_ps_rms=1.0)
+    result = budget(parameters, codes(trim=trimmed(parameters), delay=5), lanes=2)
+    left, right = 130.0 - 20.0 - UI_PS, 20.0 + 2 * UI_PS - 130.0
+    assert result["timing"]["eye_ps"] == pytest.approx([UI_PS, UI_PS])
+    assert result["timing"]["left_ps"] == pytest.approx([left - 5 - Q] * 2, abs=1e-4)
+    assert result["timing"]["right_ps"] == pytest.approx([right - 5 - Q] * 2, abs=1e-4)
+    assert result["margin_ui"] == pytest.approx((left - 5 - Q) / UI_PS, abs=1e-6)
+
+
+@pytest.mark.parametrize("change, left_shift, right_shift", [
+    ({"duty_error_ps": 4.0}, 0.0, -4.0),                            # falling clock edges late
+    ({"tx_path_ps": np.r_[3.0, 3.0, np.zeros(15)]}, -3.0, 3.0),      # data lanes later
+    ({"tx_path_ps": np.r_[np.zeros(16), 3.0]}, 3.0, -3.0),           # clock lane later
+    ({"data_path_ps": 3.0}, -3.0, 3.0),
+    ({"spine_tap_ps": np.r_[np.zeros(15), 3.0]}, 3.0, -3.0),        # lane 0 sits on tap 15
+])
+def test_timing_terms_move_the_edge_the_right_way(change, left_shift, right_shift):
+    base, moved = flat(), flat(**change)
+    before = budget(base, codes(trim=trimmed(base), delay=5), lanes=2)["timing"]
+    after = budget(moved, codes(trim=trimmed(moved), delay=5), lanes=2)["timing"]
+    assert after["left_ps"][0] - before["left_ps"][0] == pytest.approx(left_shift)
+    assert after["right_ps"][0] - before["right_ps"][0] == pytest.approx(right_shift)
+
+
+def test_weaker_pulse_makes_a_later_edge():
+    # delay falls with overdrive: the lane with the smaller peak has the later, not the earlier, edge
+    parameters = flat(delay_ps=np.array([40.0, 20.0]))
+    cursors = np.zeros((4, 10))
+    cursors[:, 1] = [100.0, 60.0, 100.0, 100.0]
+    weak = flat(delay_ps=np.array([40.0, 20.0]), pulse_cursors_mv=cursors)
+    strong_left = budget(parameters, codes(trim=trimmed(parameters), delay=5), lanes=2)["timing"]["left_ps"]
+    weak_left = budget(weak, codes(trim=trimmed(weak), delay=5, slew=[1, 0]), lanes=2)["timing"]["left_ps"]
+    assert weak_left[0] < strong_left[0]
+    assert weak_left[1] == pytest.approx(strong_left[1])
+
+
+def test_clock_offset_delays_the_rising_edge():
+    # a positive clock-lane offset raises both trip points: rising flips see less overdrive and come later
+    parameters = flat(delay_ps=np.array([40.0, 20.0]), duty_error_ps=4.0)
+    result = budget(parameters, codes(trim=trimmed(parameters)), lanes=2)
+    offset = result["codes"]["clock"]["offset_mv"]
+    over = 100.0 - 20.0
+    rising = preamp_delay_ps(parameters, over - offset)
+    falling = preamp_delay_ps(parameters, over + offset) + 4.0
+    swapped = preamp_delay_ps(parameters, over + offset) - preamp_delay_ps(parameters, over - offset) - 4.0
+    assert abs(offset) > 0.1
+    assert result["timing"]["clock_spread_ps"][0] == pytest.approx(abs(falling - rising))
+    assert abs(falling - rising) != pytest.approx(abs(swapped), abs=0.05)
+
+
+@pytest.mark.parametrize("delay, worst", [((5, 10), 0), ((10, 5), 1)])
+def test_worst_timing_lane_in_both_orders(delay, worst):
+    parameters = flat()
+    result = budget(parameters, codes(trim=trimmed(parameters), delay=delay), lanes=2)
+    assert result["worst_lane_timing"] == worst
+    assert result["margin_ps"] == pytest.approx(130.0 - 20.0 - UI_PS)
+
+
+def test_own_codes_centre_the_edge():
+    result = budget(flat(), lanes=2)
+    assert np.all(np.abs(result["timing"]["position_ps"]) <= 1.0)
+    assert np.all(result["codes"]["half"] == 0)
+
+
+def test_bathtub_crosses_the_target_at_the_margin():
+    parameters = flat(jitter_ps_rms=1.0)
+    result = budget(parameters, codes(trim=trimmed(parameters), delay=5), lanes=2)
+    placed = result["timing"]["eye_ps"][0] / 2 + result["timing"]["position_ps"][0]
+    edge = placed - result["margin_ps"]
+    assert bathtub_ber(result, 0, [placed])[0] < 1e-12
+    assert bathtub_ber(result, 0, [edge])[0] == pytest.approx(1e-12, rel=1e-3)
+
+
+# DRIFT AND RETRAINING
+def test_retrain_interval_known_answer():
+    # 2 ps from 2 % of supply, 1 ps a ms from 0.5 ps/degC at 2 degC/ms: 4 ms of a 6 ps share
+    parameters = flat(drift_supply_ps_per_pct=1.0, drift_temperature_ps_per_c=-0.5)
+    assert retrain_interval_cycles(parameters) == 3_000_000
+    assert drift_ps(parameters, 3_000_000) == pytest.approx(6.0)
+    assert retrain_interval_cycles(flat(drift_supply_ps_per_pct=3.5, drift_temperature_ps_per_c=0.5)) == 0
+
+
+def test_drift_closes_both_sides():
+    parameters = flat(drift_supply_ps_per_pct=1.0, drift_temperature_ps_per_c=0.5)
+    quiet = flat()
+    drifting = budget(parameters, codes(trim=trimmed(parameters), delay=5), lanes=2, retrain_cycles=3_000_000)
+    still = budget(quiet, codes(trim=trimmed(quiet), delay=5), lanes=2, retrain_cycles=3_000_000)
+    drifting, still = drifting["timing"], still["timing"]
+    assert drifting["drift_ps"] == pytest.approx(6.0)
+    assert drifting["left_ps"] - still["left_ps"] == pytest.approx([-6.0, -6.0])
+    assert drifting["right_ps"] - still["right_ps"] == pytest.approx([-6.0, -6.0])
+
+
+# DRAWS
+def test_draws_match_the_bit_level_model():
+    parameters = load_parameters("slow")
+    model = SliceModel(parameters, seed=4)
+    offset, routing = lane_draws(parameters, 4)
+    assert offset == pytest.approx(model.offset_mv)
+    assert routing == pytest.approx(model.lane_skew_ps - parameters.spine_tap_ps[15 - np.arange(16)])
+
+
+# MISSING OR GARBLED INPUTS
+@pytest.mark.parametrize("name", ["tx_path_ps", "drift_supply_ps_per_pct", "pulse_cursors_mv", "hysteresis_mv"])
+def test_missing_field_fails(name):
+    parameters = flat()
+    delattr(parameters, name)
+    with pytest.raises(BudgetError, match=name):
+        budget(parameters, lanes=2)
+
+
+def test_missing_9db_field_fails_only_at_9db():
+    parameters = flat()
+    del parameters.cursors_9db_mv
+    budget(parameters, lanes=2)
+    with pytest.raises(BudgetError, match="cursors_9db_mv"):
+        budget(parameters, loss_db=9, lanes=2)
+
+
+@pytest.mark.parametrize("name, value", [("noise_mv_rms", float("nan")), ("tx_path_ps", np.zeros(16)),
+                                         ("jitter_ps_rms", "fast"), ("delay_ps", np.array([20.0, np.inf]))])
+def test_garbled_field_fails(name, value):
+    with pytest.raises(BudgetError, match=name):
+        budget(flat(**{name: value}), lanes=2)
+
+
+@pytest.mark.parametrize("change", [{"trim": [15]}, {"hyst": [1, 4]}, {"delay": [5.0, 5.0]}, {"clock": {"trim": 15}},
+                                    {"slew": [-1, 0]}])
+def test_garbled_codes_fail(change):
+    given = codes()
+    given.update({name: np.asarray(value) if name != "clock" else value for name, value in change.items()})
+    with pytest.raises(BudgetError):
+        budget(flat(), given, lanes=2)
+
+
+def test_unfitted_channel_fails():
+    with pytest.raises(BudgetError):
+        budget(flat(), loss_db=7, lanes=2)
+
+
+def test_report_fails_without_the_budget_fields(capsys):
+    assert report.main(["--corner", "typical"]) == 1
+    assert "no field" in capsys.readouterr().err
+
+
+def test_report_fails_on_a_garbled_file(capsys):
+    assert report.main(["--parameters", str(CASES / "model" / "garbled.toml")]) == 1
+
+
+def test_report_on_the_stand_in_file(tmp_path, capsys):
+    plot = tmp_path / "bathtub.png"
+    assert report.main(["--parameters", str(STAND_IN), "--corner", "slow", "fast", "--plot", str(plot)]) == 0
+    printed = capsys.readouterr().out
+    assert "not results" in printed and "budget's own, not the logic's" in printed
+    assert printed.count("margin_mv") >= 2 and plot.stat().st_size > 10_000
+
+
+def test_stand_in_file_keeps_the_fitted_fields():
+    for corner in ("typical", "slow", "fast"):
+        fitted = load_parameters(corner)
+        laid, note = report.load_budget_parameters(corner, STAND_IN)
+        assert "stand-in" in note
+        for field in dataclasses.fields(fitted):
+            if field.name != "runs":
+                assert np.array_equal(getattr(laid, field.name), getattr(fitted, field.name)), field.name
