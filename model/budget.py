@@ -350,7 +350,7 @@ def budget(parameters, codes=None, loss_db=6, lanes=DATA_LANES, seed=1, retrain_
     calibration_mv = CALIBRATION_NOISE_SIGMAS * parameters.cal_noise_mv_rms if own_codes else 0.0
     residual = offset_after_trim_mv(parameters, np.concatenate([trim, [clock["trim"]]]),
                                     np.concatenate([offset_mv[data], [offset_mv[CLOCK]]]))
-    residual = residual + np.sign(residual) * calibration_mv
+    residual = residual + np.copysign(calibration_mv, residual)
     clock["offset_mv"] = float(residual[-1])
     clock["crosstalk_mv"] = float(crosstalk_mv[DATA_LANES])
 
@@ -368,6 +368,8 @@ def budget(parameters, codes=None, loss_db=6, lanes=DATA_LANES, seed=1, retrain_
 
     # timing
     drift_cycles = retrain_interval_cycles(parameters) if retrain_cycles is None else retrain_cycles
+    if not 0 <= drift_cycles <= RETRAIN_REGISTER_MAX:
+        raise BudgetError(f"retrain interval {drift_cycles} word cycles outside the register's range")
     drift = drift_ps(parameters, drift_cycles)
     jitter = q * parameters.jitter_ps_rms
     closing = parameters.aperture_ps / 2 + jitter + drift
@@ -388,6 +390,9 @@ def budget(parameters, codes=None, loss_db=6, lanes=DATA_LANES, seed=1, retrain_
         for key, value in parts.items():
             timing[key][lane] = value
     margin_ps = np.minimum(timing["left_ps"], timing["right_ps"])
+    unswitched = [str(lane) for lane in data if peak[lane] - hysteresis[lane] - offset[lane] - crosstalk[lane] <= 0]
+    if channel["clock_peak"][clock["slew"]] - parameters.hysteresis_mv[clock["hyst"]] - abs(clock["offset_mv"]) <= 0:
+        unswitched.append("clock")
 
     # worst lanes
     voltage_lane = np.minimum(pulse_side, hold_side)
@@ -406,7 +411,7 @@ def budget(parameters, codes=None, loss_db=6, lanes=DATA_LANES, seed=1, retrain_
         "margin_mv": margin_mv, "margin_ui": float(margin_ps[worst_timing] / UI_PS),
         "margin_ps": float(margin_ps[worst_timing]),
         "pulse_side_mv": float(min(pulse_side.min(), clock_pulse_side)), "hold_side_mv": float(hold_side.min()),
-        "worst_lane_voltage": worst_voltage_name, "worst_lane_timing": worst_timing,
+        "worst_lane_voltage": worst_voltage_name, "worst_lane_timing": worst_timing, "unswitched": unswitched,
         "voltage": {"peak_mv": peak, "hysteresis_mv": hysteresis, "switch_overdrive_mv": parameters.switch_overdrive_mv,
                     "offset_mv": offset, "crosstalk_mv": crosstalk, "noise_mv": noise_mv, "residue_mv": residue,
                     "pulse_side_mv": pulse_side, "hold_side_mv": hold_side, "clock_pulse_side_mv": clock_pulse_side,

@@ -114,6 +114,10 @@ def report(result, source, stand_in, loss_db):
               f"{result['q']:.2f} and the drift)",
               table(header, rows)]
 
+    if result["unswitched"]:
+        lines.append(f"The worst pulse does not reach the far trip point on lane(s) {', '.join(result['unswitched'])}: "
+                     "their eyes are closed and their timing figures only bound the delay.")
+
     # margins
     sides = (f"pulse side {result['pulse_side_mv']:.1f} mV, hold side {result['hold_side_mv']:.1f} mV")
     limit_mv, limit_ui = (LIMIT_MV, LIMIT_UI) if loss_db == 6 else (0.0, 0.0)
@@ -142,7 +146,8 @@ def plot_bathtub(results, path, source, stand_in, loss_db):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(8, 5))
+    figure, axes = plt.subplots(figsize=(8, 5.4))
+    figure.subplots_adjust(bottom=0.17)
     from_centre_ps = np.linspace(-UI_PS / 2, UI_PS / 2, 801)
     for result in results:
         lane = result["worst_lane_timing"]
@@ -162,8 +167,9 @@ def plot_bathtub(results, path, source, stand_in, loss_db):
         title += "\nwith stand-in fields (TX paths, drift, 9 dB channel), not a result"
     axes.set_title(title, fontsize=9)
     jitter = results[0]["timing"]["jitter_ps"] / results[0]["q"]
-    figure.text(0.01, 0.01, f"Made by model/report.py (make budget LOSS_DB={loss_db}). Random jitter {jitter:g} ps rms, the budget's deterministic "
-                f"terms per side; dotted lines mark the sampling edges.", fontsize=7)
+    figure.text(0.01, 0.01, f"Made by model/report.py (make budget LOSS_DB={loss_db}). Random jitter {jitter:g} ps rms and "
+                f"the budget's deterministic terms on each side.\nDotted lines mark each lane's sampling edges.",
+                fontsize=7)
     axes.legend(fontsize=8, loc="lower center")
     axes.grid(True, which="both", alpha=0.3)
     figure.savefig(path, dpi=110)

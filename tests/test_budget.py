@@ -181,6 +181,7 @@ def test_clock_lane_can_be_the_worst():
     result = budget(parameters, codes(trim=trimmed(parameters), clock=clock), lanes=2)
     assert result["worst_lane_voltage"] == "clock"
     assert result["margin_mv"] == pytest.approx(30 - 40 - abs(result["codes"]["clock"]["offset_mv"]))
+    assert result["unswitched"] == ["clock"]
 
 
 @pytest.mark.parametrize("switch, expected", [(50.0, 100 - 40 - 50), (0.0, 40)])
@@ -396,3 +397,13 @@ def test_stand_in_file_keeps_the_fitted_fields():
         for field in dataclasses.fields(fitted):
             if field.name != "runs":
                 assert np.array_equal(getattr(laid, field.name), getattr(fitted, field.name)), field.name
+
+
+@pytest.mark.parametrize("corners", [["slow", "fast"], ["fast", "slow"]])
+def test_slice_interval_is_the_shortest_corner_in_either_order(corners, capsys):
+    assert report.main(["--parameters", str(STAND_IN), "--corner", *corners]) == 0
+    printed = capsys.readouterr().out
+    slow = retrain_interval_cycles(report.load_budget_parameters("slow", STAND_IN)[0])
+    fast = retrain_interval_cycles(report.load_budget_parameters("fast", STAND_IN)[0])
+    assert slow < fast
+    assert f"slice    {slow:>12,d} word cycles" in printed
