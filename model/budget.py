@@ -390,8 +390,8 @@ def budget(parameters, codes=None, loss_db=6, lanes=DATA_LANES, seed=1, retrain_
         for key, value in parts.items():
             timing[key][lane] = value
     margin_ps = np.minimum(timing["left_ps"], timing["right_ps"])
-    unswitched = [str(lane) for lane in data if peak[lane] - hysteresis[lane] - offset[lane] - crosstalk[lane] <= 0]
-    if channel["clock_peak"][clock["slew"]] - parameters.hysteresis_mv[clock["hyst"]] - abs(clock["offset_mv"]) <= 0:
+    unswitched = [str(lane) for lane in data if pulse_side[lane] + noise_mv <= 0]
+    if clock_pulse_side + noise_mv <= 0:
         unswitched.append("clock")
 
     # worst lanes

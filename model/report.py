@@ -115,7 +115,7 @@ def report(result, source, stand_in, loss_db):
               table(header, rows)]
 
     if result["unswitched"]:
-        lines.append(f"The worst pulse does not reach the far trip point on lane(s) {', '.join(result['unswitched'])}: "
+        lines.append(f"The worst pulse does not pass the far trip point by the switching overdrive on lane(s) {', '.join(result['unswitched'])}: "
                      "their eyes are closed and their timing figures only bound the delay.")
 
     # margins
