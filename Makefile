@@ -74,7 +74,7 @@ BUDGET_CORNERS := $(if $(filter command line environment,$(origin CORNER)),$(COR
 
 budget: venv
 	$(PYTHON) -m model.report --loss-db $(LOSS_DB) --corner $(BUDGET_CORNERS) --parameters $(PARAMETERS) \
-		--plot doc/bathtub_$(LOSS_DB)db.png
+		$(if $(CODES),--codes $(CODES)) --plot doc/bathtub_$(LOSS_DB)db.png
 
 # NOT BUILT YET
 scan wireload2x datasheet:

@@ -1,4 +1,5 @@
 import argparse
+import json
 import sys
 import tomllib
 from dataclasses import fields
@@ -35,6 +36,24 @@ def load_budget_parameters(corner, path=DEFAULT_FILE):
     for name, value in extra.items():
         values[name] = np.array(value, dtype=float) if isinstance(value, list) else float(value)
     return SimpleNamespace(**values), note
+
+
+def load_codes(path, corners):
+    """The logic's final codes at each corner from a JSON file: {corner: {trim, delay, half, hyst, slew, clock}}."""
+    try:
+        table = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise BudgetError(f"{path}: {error}")
+    missing = [corner for corner in corners if not isinstance(table, dict) or corner not in table]
+    if missing:
+        raise BudgetError(f"{path}: no codes for {', '.join(missing)}")
+    codes = {}
+    for corner in corners:
+        entry = table[corner]
+        if not isinstance(entry, dict):
+            raise BudgetError(f"{path}: codes for {corner} are not a table")
+        codes[corner] = {name: (value if name == "clock" else np.asarray(value)) for name, value in entry.items()}
+    return codes
 
 
 # PRINTING
@@ -183,6 +202,7 @@ def main(argv=None):
     options.add_argument("--parameters", type=Path, default=DEFAULT_FILE)
     options.add_argument("--seed", type=int, default=1)
     options.add_argument("--plot", type=Path, help="bathtub PNG to write")
+    options.add_argument("--codes", type=Path, help="the logic's final codes (JSON, by corner)")
     arguments = options.parse_args(argv)
     try:
         source = arguments.parameters.resolve().relative_to(ROOT)
@@ -193,7 +213,8 @@ def main(argv=None):
         loaded = {corner: load_budget_parameters(corner, arguments.parameters) for corner in arguments.corner}
         intervals = {corner: retrain_interval_cycles(parameters) for corner, (parameters, _) in loaded.items()}
         slice_cycles = min(intervals.values())
-        results = {corner: budget(parameters, loss_db=arguments.loss_db, seed=arguments.seed,
+        codes = load_codes(arguments.codes, arguments.corner) if arguments.codes else {}
+        results = {corner: budget(parameters, codes.get(corner), loss_db=arguments.loss_db, seed=arguments.seed,
                                   retrain_cycles=slice_cycles) for corner, (parameters, _) in loaded.items()}
     except (ParameterError, ValueError) as error:
         print(f"budget: {error}", file=sys.stderr)

@@ -407,3 +407,21 @@ def test_slice_interval_is_the_shortest_corner_in_either_order(corners, capsys):
     fast = retrain_interval_cycles(report.load_budget_parameters("fast", STAND_IN)[0])
     assert slow < fast
     assert f"slice    {slow:>12,d} word cycles" in printed
+
+
+def test_report_takes_the_logic_codes(capsys):
+    codes = report.load_codes(CASES / "budget" / "codes_slow.json", ["slow"])
+    assert report.main(["--parameters", str(STAND_IN), "--corner", "slow", "--codes",
+                        str(CASES / "budget" / "codes_slow.json")]) == 0
+    assert "codes are the logic's" in capsys.readouterr().out
+    result = budget(report.load_budget_parameters("slow", STAND_IN)[0], codes["slow"])
+    assert result["codes_from"] == "logic"
+    assert list(result["codes"]["slew"]) == [3] * 16 and list(result["codes"]["delay"]) == [8] * 16
+
+
+@pytest.mark.parametrize("name, corners", [("codes_garbled.json", ["slow"]), ("codes_slow.json", ["slow", "fast"]),
+                                           ("no_such_file.json", ["slow"])])
+def test_report_fails_on_garbled_or_missing_codes(name, corners, capsys):
+    arguments = ["--parameters", str(STAND_IN), "--codes", str(CASES / "budget" / name), "--corner", *corners]
+    assert report.main(arguments) == 1
+    assert capsys.readouterr().err.startswith("budget:")
