@@ -239,7 +239,9 @@ def _neighbour_crosstalk(crosstalk, slews, clock_slew):
 
 def _eye_and_edges(parameters, channel, lane, slew, hyst, offset_mv, crosstalk_mv, routing_ps, clock):
     """Data edges (fastest, slowest) of one lane and its clock lane's sampling edges before the delay line."""
-    delay = lambda overdrive: float(preamp_delay_ps(parameters, overdrive))  # noqa: E731
+    def delay(overdrive):
+        return float(preamp_delay_ps(parameters, overdrive))
+
     distortion = channel["distortion"][slew]
     hysteresis = parameters.hysteresis_mv[hyst]
     start = parameters.tx_path_ps[lane] + channel["latency"][slew] + parameters.data_path_ps
