@@ -1,4 +1,5 @@
 import dataclasses
+import importlib.util
 import itertools
 import math
 import sys
@@ -17,8 +18,18 @@ from model.lane import UI_PS, preamp_delay_ps  # noqa: E402
 from model import report  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-STAND_IN = CASES / "budget" / "parameters_stand_in.toml"
 Q = 7.034484
+STAND_IN_FIELDS = {"tx_path_ps", "drift_supply_ps_per_pct", "drift_temperature_ps_per_c", "cursors_9db_mv",
+                   "crosstalk_9db_mv", "latency_9db_ps", "shape_9db_mv"}
+
+
+@pytest.fixture(scope="module")
+def stand_in_file(tmp_path_factory):
+    """The model's current parameter file with the stand-in fields laid over it, written afresh."""
+    spec = importlib.util.spec_from_file_location("stand_in", CASES / "budget" / "stand_in.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.write(output=tmp_path_factory.mktemp("budget") / "parameters_stand_in.toml")
 
 
 # SYNTHETIC PARAMETERS
@@ -372,56 +383,59 @@ def test_unfitted_channel_fails():
         budget(flat(), loss_db=7, lanes=2)
 
 
-def test_report_fails_without_the_budget_fields(capsys):
-    assert report.main(["--corner", "typical"]) == 1
-    assert "no field" in capsys.readouterr().err
+def test_report_fails_without_the_budget_fields(stand_in_file, tmp_path, capsys):
+    stripped = tmp_path / "no_tx_path.toml"
+    stripped.write_text("".join(line for line in stand_in_file.read_text().splitlines(keepends=True)
+                                if not line.startswith("tx_path_ps")))
+    assert report.main(["--parameters", str(stripped), "--corner", "typical"]) == 1
+    assert capsys.readouterr().err.startswith("budget:")
 
 
 def test_report_fails_on_a_garbled_file(capsys):
     assert report.main(["--parameters", str(CASES / "model" / "garbled.toml")]) == 1
 
 
-def test_report_on_the_stand_in_file(tmp_path, capsys):
+def test_report_on_the_stand_in_file(stand_in_file, tmp_path, capsys):
     plot = tmp_path / "bathtub.png"
-    assert report.main(["--parameters", str(STAND_IN), "--corner", "slow", "fast", "--plot", str(plot)]) == 0
+    assert report.main(["--parameters", str(stand_in_file), "--corner", "slow", "fast", "--plot", str(plot)]) == 0
     printed = capsys.readouterr().out
     assert "not results" in printed and "budget's own, not the logic's" in printed
     assert printed.count("margin_mv") >= 2 and plot.stat().st_size > 10_000
 
 
-def test_stand_in_file_keeps_the_fitted_fields():
+def test_stand_in_file_keeps_the_fitted_fields(stand_in_file):
     for corner in ("typical", "slow", "fast"):
         fitted = load_parameters(corner)
-        laid, note = report.load_budget_parameters(corner, STAND_IN)
+        laid, note = report.load_budget_parameters(corner, stand_in_file)
         assert "stand-in" in note
         for field in dataclasses.fields(fitted):
-            if field.name != "runs":
+            if field.name != "runs" and field.name not in STAND_IN_FIELDS:
                 assert np.array_equal(getattr(laid, field.name), getattr(fitted, field.name)), field.name
 
 
 @pytest.mark.parametrize("corners", [["slow", "fast"], ["fast", "slow"]])
-def test_slice_interval_is_the_shortest_corner_in_either_order(corners, capsys):
-    assert report.main(["--parameters", str(STAND_IN), "--corner", *corners]) == 0
+def test_slice_interval_is_the_shortest_corner_in_either_order(corners, stand_in_file, capsys):
+    assert report.main(["--parameters", str(stand_in_file), "--corner", *corners]) == 0
     printed = capsys.readouterr().out
-    slow = retrain_interval_cycles(report.load_budget_parameters("slow", STAND_IN)[0])
-    fast = retrain_interval_cycles(report.load_budget_parameters("fast", STAND_IN)[0])
+    slow = retrain_interval_cycles(report.load_budget_parameters("slow", stand_in_file)[0])
+    fast = retrain_interval_cycles(report.load_budget_parameters("fast", stand_in_file)[0])
     assert slow < fast
     assert f"slice    {slow:>12,d} word cycles" in printed
 
 
-def test_report_takes_the_logic_codes(capsys):
+def test_report_takes_the_logic_codes(stand_in_file, capsys):
     codes = report.load_codes(CASES / "budget" / "codes_slow.json", ["slow"])
-    assert report.main(["--parameters", str(STAND_IN), "--corner", "slow", "--codes",
+    assert report.main(["--parameters", str(stand_in_file), "--corner", "slow", "--codes",
                         str(CASES / "budget" / "codes_slow.json")]) == 0
     assert "codes are the logic's" in capsys.readouterr().out
-    result = budget(report.load_budget_parameters("slow", STAND_IN)[0], codes["slow"])
+    result = budget(report.load_budget_parameters("slow", stand_in_file)[0], codes["slow"])
     assert result["codes_from"] == "logic"
     assert list(result["codes"]["slew"]) == [3] * 16 and list(result["codes"]["delay"]) == [8] * 16
 
 
 @pytest.mark.parametrize("name, corners", [("codes_garbled.json", ["slow"]), ("codes_slow.json", ["slow", "fast"]),
                                            ("no_such_file.json", ["slow"])])
-def test_report_fails_on_garbled_or_missing_codes(name, corners, capsys):
-    arguments = ["--parameters", str(STAND_IN), "--codes", str(CASES / "budget" / name), "--corner", *corners]
+def test_report_fails_on_garbled_or_missing_codes(name, corners, stand_in_file, capsys):
+    arguments = ["--parameters", str(stand_in_file), "--codes", str(CASES / "budget" / name), "--corner", *corners]
     assert report.main(arguments) == 1
     assert capsys.readouterr().err.startswith("budget:")
