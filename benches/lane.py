@@ -227,8 +227,13 @@ def circular_phase(times):
 
 
 # MAIN
+# Both lanes' TX pads, the clock lane's RX pad and pre-amplifier output, and the lane's spine tap split the
+# sampling edge into the terms that the model's agreement is checked on.
+AGREEMENT_SAVES = ["v(tx_padp)", "v(tx_padn)", "v(txc_padp)", "v(txc_padn)", "v(rxc_padp)", "v(rxc_padn)",
+                   "v(xrx_clock.outp)", "v(xrx_clock.outn)", f"v(tap{LANE_TAP})"]
 SAVES = (["v(tx_ck15)", "v(rx_ck15)", "v(rx_padp)", "v(rx_padn)", "v(xrx.outp)", "v(xrx.outn)", "v(xrx.ck)",
-          "i(vdd_tx)", "i(vdd_rx)"] + [f"v(tx_d{bit})" for bit in range(8)] + [f"v(rx_q{bit})" for bit in range(8)])
+          "i(vdd_tx)", "i(vdd_rx)"] + [f"v(tx_d{bit})" for bit in range(8)] + [f"v(rx_q{bit})" for bit in range(8)]
+         + AGREEMENT_SAVES)
 
 
 def simulate_lane(corner, codes, name="lane"):
