@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import agreement  # noqa: E402
 import measure  # noqa: E402
 import prbs  # noqa: E402
 from clock_path import LANE_TAP, measure_delays  # noqa: E402
@@ -324,9 +325,13 @@ def analyse(table, words, capture_times, vdd):
     if len(clock) < 4:
         raise BenchError("the sampling clock shows fewer than 4 edges in the compared window")
     offset = (circular_phase(clock) - circular_phase(crossings)) % UI - UI / 2
+    margin, before, after = agreement.sampling_margin_ps(time, preamp, table["v(xrx.ck)"],
+                                                         (window_start + latency, window_stop + latency), UI,
+                                                         level=vdd / 2)
 
     return {"errors": errors, "bits": bits, "energy_pj": energy, "eye_width_ui": eye, "peak_mv": peak_mv,
-            "sample_offset_ps": offset * 1e12, "alignment_lag_bits": lag}
+            "sample_offset_ps": offset * 1e12, "sampling_margin_ps": margin, "sampling_before_ps": before,
+            "sampling_after_ps": after, "alignment_lag_bits": lag}
 
 
 def run_lane(corner):
