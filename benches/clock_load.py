@@ -118,7 +118,9 @@ def load_parts(supply_fj):
 
 
 def rx_clock_load_energy(corner, delay_code, half):
-    """One more lane's RX clock load on transistors, in fJ per 12 Gb/s bit, with its parts."""
+    """One more lane's RX clock load on transistors, in fJ per 12 Gb/s bit, with its parts by supply. A clock
+    pin is charged by the block that drives it, so the SAFF and demultiplexer clock pins fall to the delay line
+    and the divider."""
     if not (isinstance(delay_code, int) and 0 <= delay_code < 64) or half not in (0, 1, False, True):
         raise BenchError(f"delay code {delay_code} and half {half} out of range")
     half = int(half)

@@ -160,7 +160,7 @@ def model_lane(parameters, data_bits, clock_bits, window, codes, *, tx_skew_ps):
     data_delay = data_edges[compared] - edge_times[compared]
     clock_delay = clock_edges[clock_compared] - clock_times[clock_compared]
     return {"peak_mv": peak_mv, "margin_ps": margin * 1e12, "before_ps": before * 1e12, "after_ps": after * 1e12,
-            "eye_width_ui": eye_width(data_edges[compared], UI),
+            "eye_width_ui": float(eye_width(data_edges[compared], UI)),
             "latency_ps": found * 1e12,
             "data_edge_ps": float(np.mean(data_delay)) * 1e12,
             "data_edge_spread_ps": float(np.ptp(data_delay)) * 1e12,
