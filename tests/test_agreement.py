@@ -110,6 +110,14 @@ def test_edge_distances_fold_across_the_ui():
     assert eye_edge_distances(crossings, sampling + 50.0, 100.0) == pytest.approx((20.0, 60.0, 20.0))
 
 
+@pytest.mark.parametrize("late", [0, 1])
+def test_each_side_takes_its_worst_sampling_edge_in_either_order(late):
+    # crossings from 70 to 90 ps in a 100 ps UI; one edge of each pair 4 ps late sets after, the other sets before
+    sampling = np.arange(10) * 100.0 + np.where(np.arange(10) % 2 == late, 4.0, 0.0)
+    crossings = np.concatenate([np.arange(10) * 100.0 + 70.0, np.arange(10) * 100.0 + 90.0])
+    assert eye_edge_distances(crossings, sampling, 100.0) == pytest.approx((10.0, 10.0, 66.0))
+
+
 # AGREEMENT ERRORS
 def test_errors_are_relative_to_the_transistors():
     assert peak_error_pct(110.0, 100.0) == pytest.approx(10.0)
