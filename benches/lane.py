@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import agreement  # noqa: E402
 import measure  # noqa: E402
 import prbs  # noqa: E402
 from clock_path import LANE_TAP, measure_delays  # noqa: E402
@@ -227,8 +228,13 @@ def circular_phase(times):
 
 
 # MAIN
+# Both lanes' TX pads, the clock lane's RX pad and pre-amplifier output, and the lane's spine tap split the
+# sampling edge into the terms that the model's agreement is checked on.
+AGREEMENT_SAVES = ["v(tx_padp)", "v(tx_padn)", "v(txc_padp)", "v(txc_padn)", "v(rxc_padp)", "v(rxc_padn)",
+                   "v(xrx_clock.outp)", "v(xrx_clock.outn)", f"v(tap{LANE_TAP})"]
 SAVES = (["v(tx_ck15)", "v(rx_ck15)", "v(rx_padp)", "v(rx_padn)", "v(xrx.outp)", "v(xrx.outn)", "v(xrx.ck)",
-          "i(vdd_tx)", "i(vdd_rx)"] + [f"v(tx_d{bit})" for bit in range(8)] + [f"v(rx_q{bit})" for bit in range(8)])
+          "i(vdd_tx)", "i(vdd_rx)"] + [f"v(tx_d{bit})" for bit in range(8)] + [f"v(rx_q{bit})" for bit in range(8)]
+         + AGREEMENT_SAVES)
 
 
 def simulate_lane(corner, codes, name="lane"):
@@ -319,9 +325,13 @@ def analyse(table, words, capture_times, vdd):
     if len(clock) < 4:
         raise BenchError("the sampling clock shows fewer than 4 edges in the compared window")
     offset = (circular_phase(clock) - circular_phase(crossings)) % UI - UI / 2
+    margin, before, after = agreement.sampling_margin_ps(time, preamp, table["v(xrx.ck)"],
+                                                         (window_start + latency, window_stop + latency), UI,
+                                                         level=vdd / 2)
 
     return {"errors": errors, "bits": bits, "energy_pj": energy, "eye_width_ui": eye, "peak_mv": peak_mv,
-            "sample_offset_ps": offset * 1e12, "alignment_lag_bits": lag}
+            "sample_offset_ps": offset * 1e12, "sampling_margin_ps": margin, "sampling_before_ps": before,
+            "sampling_after_ps": after, "alignment_lag_bits": lag}
 
 
 def run_lane(corner):
