@@ -26,6 +26,10 @@ FIELDS = [
     ("pulse", "idle_enter_ratio", "idle_enter_ratio", (SLEW_CODES,)),
     ("pulse", "shape_ps", "pulse_shape_ps", (0,)),
     ("pulse", "shape_mv", "pulse_shape_mv", (SLEW_CODES, 0)),
+    ("pulse_9db", "cursors_mv", "cursors_9db_mv", (SLEW_CODES, CURSORS)),
+    ("pulse_9db", "crosstalk_mv", "crosstalk_9db_mv", (SLEW_CODES, CURSORS)),
+    ("pulse_9db", "latency_ps", "latency_9db_ps", (SLEW_CODES,)),
+    ("pulse_9db", "shape_mv", "shape_9db_mv", (SLEW_CODES, 0)),
     ("preamp", "hysteresis_mv", "hysteresis_mv", (HYSTERESIS_CODES,)),
     ("preamp", "trim_step_mv", "trim_step_mv", None),
     ("preamp", "trim_mid_code", "trim_mid_code", None),
@@ -39,6 +43,8 @@ FIELDS = [
     ("clock", "spine_tap_ps", "spine_tap_ps", (TAPS,)),
     ("clock", "duty_error_ps", "duty_error_ps", None),
     ("clock", "routing_skew_ps", "routing_skew_ps", None),
+    ("drift", "supply_ps_per_pct", "drift_supply_ps_per_pct", None),
+    ("drift", "temperature_ps_per_c", "drift_temperature_ps_per_c", None),
     ("assumed", "noise_mv_rms", "noise_mv_rms", None),
     ("assumed", "jitter_ps_rms", "jitter_ps_rms", None),
     ("assumed", "cal_noise_mv_rms", "cal_noise_mv_rms", None),
@@ -55,6 +61,10 @@ class Parameters:
     idle_enter_ratio: np.ndarray  # return to VTT against a full one, by slew code
     pulse_shape_ps: np.ndarray  # from the peak
     pulse_shape_mv: np.ndarray
+    cursors_9db_mv: np.ndarray  # as above, through the 9 dB channel
+    crosstalk_9db_mv: np.ndarray
+    latency_9db_ps: np.ndarray
+    shape_9db_mv: np.ndarray  # on pulse_shape_ps
     hysteresis_mv: np.ndarray  # half the trip point separation, by hysteresis code
     trim_step_mv: float
     trim_mid_code: float  # trim code where the deck's trip point crosses zero
@@ -68,6 +78,8 @@ class Parameters:
     spine_tap_ps: np.ndarray  # each spine tap against the deck's tap 15
     duty_error_ps: float  # falling clock edges late by this much
     routing_skew_ps: float  # lane-to-lane routing skew bound
+    drift_supply_ps_per_pct: float  # untracked clock path, RX spine and delay line at a middle code
+    drift_temperature_ps_per_c: float
     noise_mv_rms: float
     jitter_ps_rms: float
     cal_noise_mv_rms: float
@@ -123,6 +135,8 @@ def load_parameters(corner, path=DEFAULT_FILE):
 
     if values["pulse_shape_mv"].shape[1] != len(values["pulse_shape_ps"]):
         raise ParameterError(f"{path.name} [{corner}.pulse]: shape_mv and shape_ps differ in length")
+    if values["shape_9db_mv"].shape[1] != len(values["pulse_shape_ps"]):
+        raise ParameterError(f"{path.name} [{corner}.pulse_9db]: shape_mv and [{corner}.pulse] shape_ps differ in length")
     if len(values["delay_ps"]) != len(values["delay_overdrive_mv"]):
         raise ParameterError(f"{path.name} [{corner}.preamp]: delay_ps and delay_overdrive_mv differ in length")
     if np.any(np.diff(values["delay_overdrive_mv"]) <= 0) or values["delay_overdrive_mv"][0] <= 0:
