@@ -1,0 +1,337 @@
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT))
+import fit  # noqa: E402
+from fit import FitError  # noqa: E402
+from model import ParameterError, load_parameters  # noqa: E402
+
+UI = fit.UI
+PERIOD = fit.CLOCK_PERIOD
+
+
+# CLOCK PATH FIT
+KNOWN = [130.0, 0.7, 18.0, 1.8, 3.9, 7.3, 15.0, 33.0, 74.0]  # start, gain, knee, six bit weights (ps)
+
+
+def measured(parameters, check_error=0.0):
+    table = fit.load_law(parameters, np.arange(64))
+    delays = {code: float(table[code]) for code in fit.FIT_CODES}
+    delays[fit.CHECK_CODE] = float(table[fit.CHECK_CODE]) + check_error
+    return table, delays
+
+
+def test_clock_path_fit_recovers_every_code_of_a_known_table():
+    table, delays = measured(KNOWN)
+    fitted, residual, check = fit.fit_clock_path(delays)
+    assert np.abs(fitted - table).max() < 0.05
+    assert residual < 0.05 and abs(check) < 0.05
+    assert fitted[63] - fitted[0] > sum(KNOWN[3:])  # the law adds more than the bit weights alone
+
+
+def test_clock_path_fit_recovers_plain_superposition():
+    table, delays = measured([130.0, 0.0, 18.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0])
+    fitted, _, _ = fit.fit_clock_path(delays)
+    assert fitted[63] - fitted[0] == pytest.approx(126.0, abs=0.05)
+    assert np.abs(fitted - table).max() < 0.05
+
+
+@pytest.mark.parametrize("error", [fit.CHECK_BOUND_PS + 0.3, -(fit.CHECK_BOUND_PS + 0.3)])
+def test_clock_path_fit_fails_on_its_check_code(error):
+    _, delays = measured(KNOWN, check_error=error)
+    with pytest.raises(FitError, match=f"check code {fit.CHECK_CODE}"):
+        fit.fit_clock_path(delays)
+    _, delays = measured(KNOWN, check_error=np.sign(error) * (fit.CHECK_BOUND_PS - 0.3))
+    fit.fit_clock_path(delays)
+
+
+def test_clock_path_fit_rejects_missing_and_garbled_codes():
+    _, delays = measured(KNOWN)
+    del delays[16]
+    with pytest.raises(FitError, match=r"no delay at codes \[16\]"):
+        fit.fit_clock_path(delays)
+    _, delays = measured(KNOWN)
+    delays[8] = float("nan")
+    with pytest.raises(FitError, match="not all numbers"):
+        fit.fit_clock_path(delays)
+    _, delays = measured(KNOWN)
+    delays[4] = delays[0] - 1.0
+    with pytest.raises(FitError, match="does not add delay"):
+        fit.fit_clock_path(delays)
+
+
+def test_half_table_adds_half_between_its_codes():
+    low = np.arange(64) * 2.0 + 100.0
+    high = fit.half_table(low, {0: 150.0, 63: 226.0 + 52.0})
+    assert high[0] - low[0] == pytest.approx(50.0) and high[63] - low[63] == pytest.approx(52.0)
+    assert high[21] - low[21] == pytest.approx(50.0 + 2.0 * 21 / 63)
+    with pytest.raises(FitError, match="half high"):
+        fit.half_table(low, {0: 150.0})
+
+
+# CLOCK WAVEFORMS
+def square(time, start, high, period, delay=0.0, vdd=0.7, edge=10e-12):
+    """A square wave of a given high time, first rising at start + delay, with linear edges."""
+    phase = np.mod(time - start - delay, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - high) / edge, 0, 1)
+    level = np.where(time - start - delay < 0, 0.0, rising - falling)
+    return vdd * level
+
+
+@pytest.mark.parametrize("high, expected", [(90e-12, 90e-12 - PERIOD / 2), (PERIOD - 90e-12, PERIOD / 2 - 90e-12)])
+def test_duty_error_of_unequal_halves_in_both_orders(high, expected):
+    time = np.arange(0, 2e-9, 0.25e-12)
+    ck = square(time, 0.1e-9, high, PERIOD)
+    ckb = 0.7 - ck
+    assert fit.duty_error_ps(time, ck, ckb, 0.7) == pytest.approx(expected, abs=0.05e-12)
+    assert abs(expected) == pytest.approx(90e-12 - PERIOD / 2)
+
+
+def test_duty_error_rejects_a_missing_edge():
+    time = np.arange(0, 2e-9, 0.25e-12)
+    ck = square(time, 0.1e-9, PERIOD / 2, PERIOD)
+    with pytest.raises(FitError, match="ckb rises 0 times"):
+        fit.duty_error_ps(time, ck, np.zeros_like(ck), 0.7)
+    with pytest.raises(FitError, match="fewer than the 2"):
+        fit.duty_error_ps(time, np.zeros_like(ck), ck, 0.7)
+
+
+def stepped_table(delays, settings, duty=0.0):
+    """Input, taps and ck of a clock path whose delay follows each setting's own delay from the edge on."""
+    schedule, stop = fit.clock_schedule(settings)
+    time = np.arange(0, stop + 1e-12, 0.5e-12)
+    table = {"time": time, "v(in)": square(time, fit.FIRST_EDGE, PERIOD / 2, PERIOD)}
+    ck = np.zeros_like(time)
+    edges = fit.FIRST_EDGE + np.arange(int((stop - fit.FIRST_EDGE) / PERIOD) + 1) * PERIOD
+    for edge in edges:
+        setting = [index for index, (_, _, switch, _) in enumerate(schedule) if switch <= edge][-1]
+        delay = delays[schedule[setting][:2]] * 1e-12
+        pulse = square(time, edge, PERIOD / 2 + duty, 10 * PERIOD, delay)
+        pulse[time > edge + delay + PERIOD - 2e-12] = 0.0
+        ck = np.maximum(ck, pulse)
+    table["v(ck)"] = ck
+    table["v(ckb)"] = 0.7 - ck
+    for tap in range(16):
+        table[f"v(tap{tap})"] = square(time, fit.FIRST_EDGE, PERIOD / 2, PERIOD, (20 + tap) * 1e-12)
+    return table, schedule, stop
+
+
+def test_clock_pair_delays_follow_paths_longer_than_a_period():
+    settings = [(0, 1, 3), (0, 0, 2), (16, 0, 3), (63, 0, 4), (63, 1, 4)]
+    delays = {(0, 1): 200.0, (0, 0): 150.0, (16, 0): 230.0, (63, 0): 390.0, (63, 1): 440.0}
+    table, schedule, stop = stepped_table(delays, settings)
+    found = fit.clock_pair_delays(table, schedule, stop, 0.7)
+    assert found == pytest.approx(delays, abs=0.05)
+    taps = fit.tap_delays(table, 0.7, (fit.FIRST_EDGE, stop - PERIOD))
+    assert taps == pytest.approx([20.0 + tap for tap in range(16)], abs=0.05)
+
+
+def test_clock_pair_delays_reject_a_code_held_too_short():
+    settings = [(0, 0, 2), (32, 0, 2), (63, 0, 4)]
+    table, schedule, stop = stepped_table({(0, 0): 150.0, (32, 0): 230.0, (63, 0): 300.0}, settings)
+    with pytest.raises(FitError, match="code 32 with half low is held too short"):
+        fit.clock_pair_delays(table, schedule, stop, 0.7)
+
+
+def test_clock_pair_delays_reject_a_fall_that_is_not_the_inputs():
+    settings = [(0, 0, 3)]
+    table, schedule, stop = stepped_table({(0, 0): 150.0}, settings, duty=40e-12)
+    with pytest.raises(FitError, match="is not the input's"):
+        fit.clock_pair_delays(table, schedule, stop, 0.7)
+
+
+# PULSE RUN
+def synthetic_pad(group="pulse", peak_mv=160.0, fall_mv=None, crosstalk_mv=-3.0, latency=150e-12, width=25e-12,
+                  end_slot=None):
+    """Gaussian pulses where the pulse deck puts its events, with known heights and latency."""
+    events = fit.EVENTS[group]
+    fall_mv = peak_mv if fall_mv is None else fall_mv
+    end = fit.slot_time(end_slot or events["slots"])
+    time = np.arange(0.0, end + 1e-12, 0.5e-12)
+    pad = np.zeros_like(time)
+    heights = [(events["neighbours"], 2 * crosstalk_mv), (events["rise"], peak_mv), (events["fall"], -fall_mv)]
+    if "release" in events:
+        heights += [(events["release"], -0.5 * peak_mv), (events["enter"], 0.15 * peak_mv)]
+    for slot, height in heights:
+        centre = fit.slot_time(slot) + latency
+        pad += height * 1e-3 * np.exp(-0.5 * ((time - centre) / width) ** 2)
+    return time, pad
+
+
+def test_pulse_figures_known_pulses():
+    figures = fit.pulse_figures(*synthetic_pad())
+    assert figures["latency_ps"] == pytest.approx(150.0, abs=0.1)
+    assert figures["cursors_mv"][1] == pytest.approx(160.0, rel=1e-3)
+    assert figures["cursors_mv"][2] == pytest.approx(160.0 * np.exp(-0.5 * (UI / 25e-12) ** 2), abs=0.05)
+    assert figures["crosstalk_mv"][1] == pytest.approx(-3.0, abs=0.01)
+    assert figures["idle_leave_ratio"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["idle_enter_ratio"] == pytest.approx(0.15, rel=1e-3)
+    shape = np.array(figures["shape_mv"])
+    assert fit.SHAPE_PS[np.argmax(shape)] == 0.0 and shape.max() == pytest.approx(160.0, rel=1e-3)
+
+
+def test_pulse_figures_average_unequal_edges_in_both_orders():
+    larger_rise = fit.pulse_figures(*synthetic_pad(peak_mv=170.0, fall_mv=150.0))
+    larger_fall = fit.pulse_figures(*synthetic_pad(peak_mv=150.0, fall_mv=170.0))
+    assert larger_rise["cursors_mv"][1] == pytest.approx(160.0, rel=1e-3)
+    assert larger_fall["cursors_mv"][1] == pytest.approx(160.0, rel=1e-3)
+
+
+def test_pulse_figures_of_the_9db_run_and_opposite_crosstalk():
+    figures = fit.pulse_figures(*synthetic_pad("pulse_9db", peak_mv=110.0, crosstalk_mv=2.5, latency=180e-12),
+                                "pulse_9db")
+    assert figures["cursors_mv"][1] == pytest.approx(110.0, rel=1e-3)
+    assert figures["latency_ps"] == pytest.approx(180.0, abs=0.1)
+    assert figures["crosstalk_mv"][1] == pytest.approx(2.5, abs=0.01)
+    assert "idle_leave_ratio" not in figures
+
+
+def test_pulse_figures_reject_inverted_and_short_runs():
+    time, pad = synthetic_pad()
+    with pytest.raises(FitError, match="no positive peak"):
+        fit.pulse_figures(time, -pad)
+    with pytest.raises(FitError, match="stopped"):
+        fit.pulse_figures(*synthetic_pad(end_slot=30))
+
+
+def test_read_waveforms_rejects_garbled_missing_and_short_files(tmp_path):
+    bad = tmp_path / "pulse.txt"
+    bad.write_text("time v(rxp_v) v(rxn_v)\n1e-12 0.35 x\n2e-12 0.35 0.35\n")
+    with pytest.raises(FitError, match="bad number"):
+        fit.read_waveforms(bad, ["v(rxp_v)", "v(rxn_v)"], 2e-12)
+    with pytest.raises(FitError, match="no such file"):
+        fit.read_waveforms(tmp_path / "absent.txt", ["v(rxp_v)"], 1e-9)
+    short = tmp_path / "short.txt"
+    short.write_text("time v(rxp_v)\n1e-12 0.35\n2e-12 0.35\n")
+    with pytest.raises(FitError, match="stops at"):
+        fit.read_waveforms(short, ["v(rxp_v)"], 1e-9)
+
+
+# PRE-AMPLIFIER
+def train(peaks_mv, switches, delay=20e-12, vdd=0.7, start_high=False):
+    """A pad carrying the tests in a 30 ps wide shape and an output that toggles delay after each peak that
+    switches."""
+    time = np.arange(0, fit.train_stop(len(peaks_mv)) + 1e-12, 0.5e-12)
+    pad = np.zeros_like(time)
+    out = np.full_like(time, vdd if start_high else 0.0)
+    for centre, peak, switch in zip(fit.train_times(len(peaks_mv)), peaks_mv, switches):
+        pad += peak / 1000 * np.exp(-0.5 * ((time - centre) / 30e-12) ** 2)
+        if switch:
+            out[time > centre + delay] = vdd if peak > 0 else 0.0
+    return time, pad, out
+
+
+def test_train_points_both_signs_and_void_tests():
+    peaks = fit.train_peaks([10.0, 40.0], 30.0, -28.0)
+    assert peaks == [40.0, -38.0, 70.0, -68.0]
+    time, pad, out = train(peaks, [False, False, True, True])
+    points = fit.train_points(time, pad, out, 0.7, peaks, 30.0, -28.0)
+    # the first negative test finds the output low already, so it tells nothing
+    assert [overdrive for overdrive, _ in points] == pytest.approx([10.0, 40.0, 40.0], abs=0.05)
+    assert points[0][1] is None
+    assert points[1][1] == pytest.approx(20.0, abs=0.5) and points[2][1] == pytest.approx(20.0, abs=0.5)
+
+
+def test_switch_threshold_in_both_orders():
+    points = [(70.0, 15.0), (55.0, 22.0), (40.0, None), (30.0, None), (80.0, None)]
+    assert fit.switch_threshold(points) == (47.5, 15.0)
+    assert fit.switch_threshold(points[::-1]) == (47.5, 15.0)
+    with pytest.raises(FitError, match="not bracketed"):
+        fit.switch_threshold([(70.0, 15.0), (55.0, 22.0)])
+    with pytest.raises(FitError, match="no pulse switched"):
+        fit.switch_threshold([(70.0, None)])
+
+
+def test_delay_fit_follows_log_law_and_never_rises():
+    overdrive = np.geomspace(30, 200, 20)
+    centres, delays = fit.delay_fit(list(zip(overdrive, 50 - 10 * np.log(overdrive))))
+    assert np.allclose(delays, 50 - 10 * np.log(centres))
+    noisy = [(30.0, 40.0), (40.0, 30.0), (41.0, 33.0), (80.0, 10.0), (160.0, 2.0)]
+    assert np.all(np.diff(fit.delay_fit(noisy)[1]) <= 0)
+    with pytest.raises(FitError):
+        fit.delay_fit([(30.0, 40.0), (40.0, 30.0)])
+
+
+def test_trim_fit_step_and_mid_code():
+    run = {f"trim_trip_c{code}": 4.4 * (15.5 - code) for code in fit.TRIM_CODES}
+    assert fit.trim_fit(run) == pytest.approx((4.4, 15.5))
+    with pytest.raises(FitError, match="does not fall"):
+        fit.trim_fit({name: -value for name, value in run.items()})
+
+
+def test_echoed_figures_empty_log_and_missing_figure():
+    log = "Circuit: x\naperture = 6.58e-12\nnote = text\nclock_to_q_rise = 1.4e-11\ntrim_trip_c31 = \n"
+    figures = fit.echoed(log, "deck")
+    assert figures == {"aperture": 6.58e-12, "clock_to_q_rise": 1.4e-11}
+    with pytest.raises(FitError, match="printed no trim_trip_c31"):
+        fit.require(figures, ["aperture", "trim_trip_c31"], "deck")
+    with pytest.raises(FitError, match="no figures"):
+        fit.echoed("Circuit: x\nError: no such vector\n", "deck")
+
+
+# CORNERS
+def test_retargeted_header_and_its_check(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* slow\n.include models.pm\n.temp 125\n.param vdd=0.665\n.param res_scale=0.85\n")
+    corner = {"folder": tmp_path, "header": header, "netlist": tmp_path / "cells.spice", "name": "slow",
+              "vdd": 0.665}
+    moved = fit.retargeted_corner(corner, "drift", temperature=145.0)
+    text = moved["header"].read_text()
+    assert ".temp 145\n" in text and ".param vdd=0.665\n" in text and "fit_supply" in text
+    good = "Doing analysis at TEMP = 145.000000 and TNOM = 27.000000\nfit_supply          =  6.650000e-01\n"
+    fit.check_retargeted(good, moved, "deck")
+    with pytest.raises(FitError, match="not at 145"):
+        fit.check_retargeted(good.replace("145.000000", "125.000000"), moved, "deck")
+    with pytest.raises(FitError, match="supply measured"):
+        fit.check_retargeted(good.replace("6.650000e-01", "6.783000e-01"), moved, "deck")
+    with pytest.raises(FitError, match="not one each"):
+        header.write_text("* slow\n.param vdd=0.665\n")
+        fit.retargeted_corner(corner, "drift", temperature=145.0)
+
+
+def test_development_corner_holds_the_specifications_corner(tmp_path):
+    corner = fit.development_corner("slow", tmp_path)
+    header = corner["header"].read_text()
+    assert ".temp 125" in header and ".param vdd=0.665" in header and "7nm_SS.pm" in header
+    assert ".subckt rx_delay_line " in corner["netlist"].read_text() and corner["vdd"] == 0.665
+    with pytest.raises(FitError, match="no corner 'nokit'"):
+        fit.development_corner("nokit", tmp_path)
+
+
+# PARAMETER FILES
+def test_written_file_loads_one_corner_and_three(tmp_path):
+    table = tomllib.loads((ROOT / "model" / "parameters.toml").read_text())
+    fit.write_parameters(tmp_path / "one.toml", {"typical": table["typical"]})
+    assert load_parameters("typical", tmp_path / "one.toml").cursors_9db_mv.shape == (4, 10)
+    fit.write_parameters(tmp_path / "three.toml", table, generator="model/characterise.py")
+    for corner in ("typical", "slow", "fast"):
+        loaded = load_parameters(corner, tmp_path / "three.toml")
+        assert np.isfinite(loaded.drift_supply_ps_per_pct) and np.isfinite(loaded.drift_temperature_ps_per_c)
+
+
+def without(lines, group, field=None):
+    """The lines of a parameter file with a typical group, or one field of it, left out."""
+    start = lines.index(f"[typical.{group}]")
+    end = lines.index("", start)
+    if field is None:
+        return lines[:start] + lines[end:]
+    return [line for number, line in enumerate(lines) if not (start < number < end and line.startswith(f"{field} ="))]
+
+
+@pytest.mark.parametrize("group, field, message", [("drift", None, r"no group \[typical.drift\]"),
+                                                   ("pulse_9db", None, r"no group \[typical.pulse_9db\]"),
+                                                   ("pulse_9db", "shape_mv", r"pulse_9db\] shape_mv: missing"),
+                                                   ("drift", "supply_ps_per_pct", "supply_ps_per_pct: missing")])
+def test_loader_rejects_a_file_without_the_new_fields(tmp_path, group, field, message):
+    lines = (ROOT / "model" / "parameters.toml").read_text().splitlines()
+    (tmp_path / "cut.toml").write_text("\n".join(without(lines, group, field)) + "\n")
+    with pytest.raises(ParameterError, match=message):
+        load_parameters("typical", tmp_path / "cut.toml")
+    load_parameters("slow", tmp_path / "cut.toml")
