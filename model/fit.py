@@ -311,6 +311,7 @@ TRAIN_START = 0.2e-9
 PREAMP_STEP = 2e-12
 DELAY_CODES = (0, 3)
 OVERDRIVES_MV = {0: (8, 16, 24, 32, 40, 60, 90, 140, 200), 3: (12, 20, 28, 36, 44, 70, 110, 170)}
+SETTLED_BEFORE = 70e-12  # the output is judged this long before the next test's centre, ahead of its pulse
 SWEEP = (-0.2, 0.2, 0.001)  # V; every trip point lies within 0.15 V
 
 
@@ -319,7 +320,7 @@ def train_times(count):
 
 
 def train_stop(count):
-    return TRAIN_START + count * PULSE_SPACING - PULSE_SPACING / 4
+    return TRAIN_START + count * PULSE_SPACING - SETTLED_BEFORE + 10e-12
 
 
 def train_peaks(overdrives_mv, trip_up_mv, trip_down_mv):
@@ -400,8 +401,8 @@ def train_points(time, pad, out, vdd, peaks_mv, trip_up_mv, trip_down_mv):
         edges = measure.crossings(time, out, vdd / 2, "rise" if sign > 0 else "fall")
         edges = edges[(edges > before) & (edges < centre + PULSE_SPACING * 0.75)]
         delay = (edges[0] - peak_at) * 1e12 if len(edges) else None
-        # a runt that crosses mid-rail and falls back has not switched
-        settled = (np.interp(centre + PULSE_SPACING * 0.75, time, out) > vdd / 2) == (sign > 0)
+        # a runt or a slow decision that crosses mid-rail and falls back before the next test has not switched
+        settled = (np.interp(centre + PULSE_SPACING - SETTLED_BEFORE, time, out) > vdd / 2) == (sign > 0)
         switched = delay is not None and settled and -UI * 1e12 < delay < 2 * UI * 1e12
         overdrive = sign * pad[index] * 1e3 - (trip_up_mv if sign > 0 else -trip_down_mv)
         points.append((overdrive, delay if switched else None))
@@ -511,7 +512,7 @@ MIDDLE_CODE = 32
 CODE_BITS = ((np.arange(64)[:, None] >> np.arange(6)) & 1).astype(float)
 FIRST_EDGE = POWER_UP + 250e-12  # the clock path deck's first input edge
 PATH_BOUND = (230e-12, 3.6e-12, 75e-12)  # longest path at code 0, per code and for half, with slow's own margin
-CLOCK_STEP = 2e-12
+CLOCK_STEP = 1e-12  # as the delay bench and the lane, since 2 ps stops in the power-up at fast and -60 C
 TAIL = 30e-12
 
 
@@ -879,20 +880,29 @@ def write_parameters(path, corners_groups, generator="model/fit.py"):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Fit the model's parameters at one corner outside signoff, in "
-                                                 "build/fit/CORNER, and write them there.")
-    parser.add_argument("--corner", required=True)
+    parser = argparse.ArgumentParser(description="Fit the model's parameters at one corner and write them beside "
+                                                 "the runs: in build/fit/CORNER, or in signoff's run folder.")
+    where = parser.add_mutually_exclusive_group(required=True)
+    where.add_argument("--corner", help="a corner of the specification, outside signoff")
+    where.add_argument("--signoff", action="store_true", help="signoff's corner, from its environment")
     parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args()
     try:
-        corner = development_corner(arguments.corner)
+        if arguments.signoff:
+            from spice import BenchError, corner_from_environment
+            try:
+                corner = corner_from_environment()
+            except BenchError as error:
+                raise FitError(str(error))
+        else:
+            corner = development_corner(arguments.corner)
         groups = fit_corner(corner, arguments.jobs)
     except FitError as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1
-    path = corner["folder"] / "parameters.toml"
-    write_parameters(path, {arguments.corner: groups})
-    print(f"wrote {path.relative_to(ROOT)}")
+    path = Path(corner["folder"]) / "parameters.toml"
+    write_parameters(path, {corner["name"]: groups})
+    print(f"wrote {path}")
     return 0
 
 

@@ -239,6 +239,15 @@ def test_train_points_both_signs_and_void_tests():
     assert points[1][1] == pytest.approx(20.0, abs=0.5) and points[2][1] == pytest.approx(20.0, abs=0.5)
 
 
+def test_train_points_reject_a_runt():
+    peaks = fit.train_peaks([10.0], 30.0, -28.0)
+    time, pad, out = train(peaks, [True, False])
+    centre = fit.train_times(2)[0]
+    out[time > centre + 100e-12] = 0.0  # back low before the next test
+    points = fit.train_points(time, pad, out, 0.7, peaks, 30.0, -28.0)
+    assert len(points) == 1 and points[0][1] is None
+
+
 def test_switch_threshold_in_both_orders():
     points = [(70.0, 15.0), (55.0, 22.0), (40.0, None), (30.0, None), (80.0, None)]
     assert fit.switch_threshold(points) == (47.5, 15.0)
