@@ -54,9 +54,11 @@ def decode_scan_row(word):
     return word & 0x3F, word >> 8 & 0x3F
 
 
-def load_model(corner="typical", seed=1):
+def load_model(corner="typical", seed=1, path=None):
+    """The model at a corner of model/parameters.toml, or of another file of the same layout."""
     from model import SliceModel, load_parameters
-    return SliceModel(load_parameters(corner), seed=seed)
+    parameters = load_parameters(corner) if path is None else load_parameters(corner, path)
+    return SliceModel(parameters, seed=seed)
 
 
 class Slice(SliceBench):

@@ -1,0 +1,319 @@
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+TB = Path(__file__).resolve().parent
+ROOT = TB.parent
+for folder in (ROOT, TB):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+from results import case_outcome  # noqa: E402
+
+TOPLEVEL = "slice_harness"
+MODULE, TESTCASE = "test_corner", "train_at_corner"
+SEED = 20261220
+WORD_CLOCK_MHZ = 750.0
+DATA_LANES = 16
+SCAN_CODES = (32, 64)  # offset (trim) codes, delay codes
+LANE_CODES = {"trim": 32, "delay": 64, "half": 2, "hyst": 4, "slew": 4}
+CLOCK_CODES = {"trim": 32, "hyst": 4, "slew": 4}
+
+
+class CornerRunError(Exception):
+    """The logic did not train on the model, the simulation failed or a figure is missing. results holds what the
+    run wrote, if anything."""
+
+    def __init__(self, message, results=None):
+        super().__init__(message)
+        self.results = results
+
+
+# RESULTS FILE
+def _whole(value, where, low=0, high=None):
+    if not isinstance(value, int) or isinstance(value, bool) or value < low or (high is not None and value >= high):
+        raise ValueError(f"{where}: {value!r} is not a whole number in [{low}, {high})")
+    return value
+
+
+def _codes(table, limits, count, where):
+    if not isinstance(table, dict):
+        raise ValueError(f"{where}: not a table")
+    codes = {}
+    for name, limit in limits.items():
+        value = table.get(name)
+        if count is None:
+            codes[name] = _whole(value, f"{where}.{name}", 0, limit)
+        else:
+            if not isinstance(value, list) or len(value) != count:
+                raise ValueError(f"{where}.{name}: expected {count} codes, got {value!r}")
+            codes[name] = [_whole(code, f"{where}.{name}[{lane}]", 0, limit) for lane, code in enumerate(value)]
+    return codes
+
+
+def parse_results(text, scan=False, trace=False):
+    """The figures of one corner run from the text of its results file; ValueError when the text is garbled, the
+    run stopped early or a figure is missing. Times are added in microseconds of the 750 MHz word clock."""
+    try:
+        stored = json.loads(text)
+    except (TypeError, json.JSONDecodeError) as error:
+        raise ValueError(f"results file garbled: {error}") from None
+    if not isinstance(stored, dict):
+        raise ValueError("results file is not a table")
+    if stored.get("complete") is not True:
+        raise ValueError("results file is from a run that did not complete")
+
+    results = {"corner": stored.get("corner"), "parameters": stored.get("parameters")}
+    for key in ("corner", "parameters"):
+        if not isinstance(results[key], str) or not results[key]:
+            raise ValueError(f"{key}: missing")
+    for key in ("seed", "calibration_cycles", "training_cycles", "bringup_cycles", "error_words"):
+        results[key] = _whole(stored.get(key), key, 1 if key != "seed" else 0)
+    if not results["calibration_cycles"] < results["training_cycles"] < results["bringup_cycles"]:
+        raise ValueError("calibration, training and bring-up cycles out of order: "
+                         f"{[results[key] for key in ('calibration_cycles', 'training_cycles', 'bringup_cycles')]}")
+    results["training_us"] = results["training_cycles"] / WORD_CLOCK_MHZ
+    results["bringup_us"] = results["bringup_cycles"] / WORD_CLOCK_MHZ
+
+    codes = stored.get("codes")
+    results["codes"] = _codes(codes, LANE_CODES, DATA_LANES, "codes")
+    results["codes"]["clock"] = _codes(codes.get("clock"), CLOCK_CODES, None, "codes.clock")
+    errors = stored.get("errors")
+    if not isinstance(errors, list) or len(errors) != DATA_LANES:
+        raise ValueError(f"errors: expected {DATA_LANES} counts, got {errors!r}")
+    results["errors"] = [_whole(count, f"errors[{lane}]") for lane, count in enumerate(errors)]
+    states = stored.get("states")
+    if not isinstance(states, list) or not states:
+        raise ValueError("states: missing")
+    results["states"] = states
+
+    if scan:
+        results["scan_lane"] = _whole(stored.get("scan_lane"), "scan_lane", 0, DATA_LANES)
+        results["scan_cycles"] = _whole(stored.get("scan_cycles"), "scan_cycles", 1)
+        results["scan_us"] = results["scan_cycles"] / WORD_CLOCK_MHZ
+        trained = stored.get("scan_trained")
+        if not isinstance(trained, list) or len(trained) != 2:
+            raise ValueError(f"scan_trained: {trained!r}")
+        results["scan_trained"] = [_whole(trained[0], "scan_trained trim", 0, SCAN_CODES[0]),
+                                   _whole(trained[1], "scan_trained delay", 0, SCAN_CODES[1])]
+        rows = stored.get("scan_rows")
+        if not isinstance(rows, list) or len(rows) != SCAN_CODES[0]:
+            raise ValueError(f"scan_rows: expected {SCAN_CODES[0]} rows")
+        results["scan_rows"] = []
+        for trim, row in enumerate(rows):
+            if row is not None:
+                if not isinstance(row, list) or len(row) != 2:
+                    raise ValueError(f"scan_rows[{trim}]: {row!r}")
+                low, high = (_whole(code, f"scan_rows[{trim}]", 0, SCAN_CODES[1]) for code in row)
+                if low > high:
+                    raise ValueError(f"scan_rows[{trim}]: run {low} to {high} is reversed")
+                row = [low, high]
+            results["scan_rows"].append(row)
+        results["scan_map"] = scan_map(results["scan_rows"])
+
+    if trace:
+        found = stored.get("trace")
+        if not isinstance(found, dict):
+            raise ValueError("trace: missing")
+        lane = _whole(found.get("lane"), "trace.lane", 0, DATA_LANES)
+        error_bin = _whole(found.get("error_bin"), "trace.error_bin", 1)
+        codes_seen, counts = found.get("codes"), found.get("errors")
+        if not isinstance(codes_seen, list) or not codes_seen or not isinstance(counts, list) or not counts:
+            raise ValueError("trace: no codes or no error counts")
+        points = []
+        for point in codes_seen:
+            if not isinstance(point, list) or len(point) != 5:
+                raise ValueError(f"trace.codes: {point!r}")
+            points.append([_whole(point[0], "trace cycle"),
+                           *(_whole(code, f"trace {name}", 0, LANE_CODES[name])
+                             for name, code in zip(("trim", "delay", "half", "hyst"), point[1:]))])
+        cycles = [point[0] for point in points]
+        if cycles != sorted(cycles):
+            raise ValueError("trace.codes: cycles not in order")
+        results["trace"] = {"lane": lane, "error_bin": error_bin, "codes": points,
+                            "errors": [_whole(count, "trace errors", 0, error_bin + 1) for count in counts]}
+    return results
+
+
+def scan_map(rows):
+    """Offset code x delay code: True where the scan found the point error-free, in the run around the trained
+    delay code that the logic keeps for each offset code."""
+    return [[row is not None and row[0] <= delay <= row[1] for delay in range(SCAN_CODES[1])] for row in rows]
+
+
+def failure_message(results_xml):
+    """The failure or error text of the corner case in its xUnit file, or None."""
+    try:
+        root = ElementTree.fromstring(results_xml)
+    except (ElementTree.ParseError, TypeError):
+        return None
+    for element in root.iter("testcase"):
+        for kind in ("failure", "error"):
+            found = element.find(kind)
+            if found is not None:
+                return found.get("message") or found.text or kind
+    return None
+
+
+# SIMULATION
+def build(build_dir, always=True):
+    from cocotb_tools.runner import get_runner
+    runner = get_runner("icarus")
+    build_dir.mkdir(parents=True, exist_ok=True)
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [TB / "slice_harness.sv"]
+    runner.build(sources=sources, hdl_toplevel=TOPLEVEL, build_args=["-g2012"], build_dir=build_dir,
+                 timescale=("1fs", "1fs"), always=always, log_file=build_dir / "build.log")
+    return runner
+
+
+def simulate(build_dir, run_dir):
+    """Runs the corner case in this process; the settings arrive in CORNER_RUN."""
+    # The runner keeps its sources from build(), which finds the simulation up to date and compiles nothing.
+    runner = build(build_dir, always=False)
+    # The runner hands its own sys.path to the simulator's Python, so the bench and the model go there.
+    sys.path[:0] = [str(TB), str(ROOT)]
+    runner.test(test_module=MODULE, testcase=TESTCASE, hdl_toplevel=TOPLEVEL, build_dir=build_dir,
+                test_dir=run_dir, results_xml=str(run_dir / "results.xml"), seed=SEED,
+                extra_env={"COCOTB_TRUST_INERTIAL_WRITES": "1", "CORNER_RUN": os.environ["CORNER_RUN"]},
+                timescale=("1fs", "1fs"))
+
+
+def train_at_corner(parameters_path, corner, work_dir, scan_lane=None, trace_lane=None, seed=SEED):
+    """slice_logic from reset to ready on SliceModel(load_parameters(corner, parameters_path)) in Icarus, then an
+    error check, and with scan_lane a margin scan of that lane, with trace_lane a trace of its codes and errors.
+    Returns the figures of parse_results with the run's CPU and wall seconds; raises CornerRunError when the
+    logic does not reach ready, the case fails or a figure is missing."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise CornerRunError("Icarus Verilog (iverilog, vvp) is not installed, so the logic can't run")
+    for lane, name in ((scan_lane, "scan_lane"), (trace_lane, "trace_lane")):
+        if lane is not None and not 0 <= lane < DATA_LANES:
+            raise ValueError(f"{name} {lane} is not a data lane")
+    parameters_path = Path(parameters_path).resolve()
+    from model import load_parameters
+    load_parameters(corner, parameters_path)  # a bad file fails here, before the simulator starts
+
+    work_dir = Path(work_dir).resolve()
+    build_dir = work_dir / "sim_build"
+    run_dir = work_dir / f"run_{corner}"
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    try:
+        build(build_dir)
+    except Exception as error:  # the runner raises on a compiler error
+        raise CornerRunError(f"the RTL did not build ({error}), see {build_dir / 'build.log'}") from None
+
+    results_path = run_dir / "corner.json"
+    settings = {"parameters": str(parameters_path), "corner": corner, "seed": int(seed), "scan_lane": scan_lane,
+                "trace_lane": trace_lane, "results": str(results_path)}
+    environment = dict(os.environ, CORNER_RUN=json.dumps(settings))
+    began = time.perf_counter()
+    with open(run_dir / "simulation.log", "w") as log:
+        process = subprocess.Popen([sys.executable, str(Path(__file__).resolve()), "--simulate",
+                                    "--build-dir", str(build_dir), "--run-dir", str(run_dir)],
+                                   stdout=log, stderr=subprocess.STDOUT, cwd=ROOT, env=environment)
+        # wait4 charges the run its own CPU time and that of the simulator under it, and nothing else
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.perf_counter() - began
+
+    xml_path = run_dir / "results.xml"
+    xml_text = xml_path.read_text() if xml_path.exists() else None
+    outcome = case_outcome(xml_text, TESTCASE, process.returncode)
+    stored = None
+    if results_path.exists():
+        try:
+            stored = json.loads(results_path.read_text())
+        except json.JSONDecodeError:
+            stored = None
+    if outcome != "passed":
+        reason = failure_message(xml_text) if xml_text else None
+        raise CornerRunError(f"{corner}: the corner case {outcome}" + (f": {reason}" if reason else "")
+                             + f" (log {run_dir / 'simulation.log'})", stored)
+    try:
+        results = parse_results(results_path.read_text() if results_path.exists() else None,
+                                scan=scan_lane is not None, trace=trace_lane is not None)
+    except ValueError as error:
+        raise CornerRunError(f"{corner}: {error} ({results_path})", stored) from None
+    results["cpu_s"] = usage.ru_utime + usage.ru_stime
+    results["wall_s"] = wall
+    return results
+
+
+# PRINTING
+def format_codes(codes):
+    lines = [" ".join(f"{name:>5}" for name in ("lane", *LANE_CODES))]
+    for lane in range(DATA_LANES):
+        lines.append(" ".join(f"{value:>5}" for value in (lane, *(codes[name][lane] for name in LANE_CODES))))
+    clock = codes["clock"]
+    lines.append(f"{'clock':>5} {clock['trim']:>5} {'':>5} {'':>5} {clock['hyst']:>5} {clock['slew']:>5}")
+    return "\n".join(lines)
+
+
+def format_map(rows, trained):
+    """The scan map as text: offset code rows, delay code columns, '#' error-free, '.' not, '@' the trained point."""
+    trim_trained, delay_trained = trained
+    lines = ["trim  delay " + "".join(str(delay // 10) if delay % 10 == 0 else " " for delay in range(SCAN_CODES[1]))]
+    for trim, line in enumerate(scan_map(rows)):
+        marks = ["#" if clean else "." for clean in line]
+        if trim == trim_trained:
+            marks[delay_trained] = "@"
+        lines.append(f"{trim:>4}        " + "".join(marks))
+    return "\n".join(lines)
+
+
+def summary(results):
+    lines = [f"corner = {results['corner']}",
+             f"parameters = {results['parameters']}",
+             f"training_cycles = {results['training_cycles']}",
+             f"training_us = {results['training_us']:.2f}",
+             f"bringup_cycles = {results['bringup_cycles']}",
+             f"bringup_us = {results['bringup_us']:.2f}"]
+    if "scan_cycles" in results:
+        lines += [f"scan_lane = {results['scan_lane']}", f"scan_cycles = {results['scan_cycles']}",
+                  f"scan_us = {results['scan_us']:.2f}"]
+    lines += [f"errors_once_ready = {sum(results['errors'])} in {results['error_words']} words a lane",
+              f"cpu_s = {results['cpu_s']:.1f}", f"wall_s = {results['wall_s']:.1f}",
+              format_codes(results["codes"])]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="The logic trained on the model fitted at one corner.")
+    parser.add_argument("--parameters", default=str(ROOT / "model" / "parameters.toml"))
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--work-dir", default=str(ROOT / "build" / "corner"))
+    parser.add_argument("--scan-lane", type=int)
+    parser.add_argument("--trace-lane", type=int)
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--json", help="also write the figures to this file")
+    parser.add_argument("--simulate", action="store_true", help=argparse.SUPPRESS)
+    parser.add_argument("--build-dir", help=argparse.SUPPRESS)
+    parser.add_argument("--run-dir", help=argparse.SUPPRESS)
+    arguments = parser.parse_args()
+
+    if arguments.simulate:
+        simulate(Path(arguments.build_dir), Path(arguments.run_dir))
+        return 0
+
+    try:
+        results = train_at_corner(arguments.parameters, arguments.corner, arguments.work_dir,
+                                  scan_lane=arguments.scan_lane, trace_lane=arguments.trace_lane, seed=arguments.seed)
+    except Exception as error:
+        print(f"corner: {error}", file=sys.stderr)
+        return 1
+    print(summary(results))
+    if "scan_rows" in results:
+        print(format_map(results["scan_rows"], results["scan_trained"]))
+    if arguments.json:
+        Path(arguments.json).write_text(json.dumps(results, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
