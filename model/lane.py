@@ -21,6 +21,8 @@ DECISION_COLUMNS = np.arange(BITS + 1)
 DECISION_ROWS = np.arange(LANES)[:, None] * (BITS + 1)
 WINDOWS = np.arange(BITS)[:, None] + np.arange(CURSORS)[None, :]
 CONTROL_LIMITS = np.concatenate([np.full(size, limit) for size, limit in CONTROLS.values()])
+LEVELS = 2.0 * np.unpackbits(np.arange(256, dtype=np.uint8)[:, None], axis=1, bitorder="little") - 1.0
+BYTE_WEIGHTS = 1 << np.arange(BITS)
 
 
 # PLAIN FUNCTIONS
@@ -104,6 +106,10 @@ class SliceModel:
         self._data_path = np.concatenate([np.full(DATA_LANES, parameters.data_path_ps), [0.0]])
         self._delay_table = preamp_delay_ps(parameters, (np.arange(DELAY_TABLE_MV * DELAY_TABLE_PER_MV) + 0.5)
                                             / DELAY_TABLE_PER_MV)
+        self._settings_key = None
+        self._settings = None
+        self._sampling_key = None
+        self._sampling = None
 
     @property
     def corner(self):
@@ -131,33 +137,80 @@ class SliceModel:
             raise ValueError(f"controls: {', '.join(bad)} out of range")
         return checked
 
-    # ONE CYCLE
-    def step(self, tx_bytes, controls):
+    def _prepare(self, controls):
+        """What depends only on the controls, the parameters, the offsets and the hysteresis scale, computed again
+        only when one of them changes. A controls table that can't be keyed is checked and prepared every call."""
+        try:
+            key = (id(self.parameters), self.hysteresis_scale, self.offset_mv.tobytes(),
+                   *((controls[name].dtype.char, controls[name].tobytes()) for name in CONTROLS))
+        except (KeyError, AttributeError, TypeError):
+            key = None
+        if key is not None and key == self._settings_key:
+            return self._settings
+
         parameters = self.parameters
-        controls = self._controls(controls)
+        checked = self._controls(controls)
+        slew = checked["slew"]
+        hysteresis = checked["hyst_en"] == 1
+        active = (checked["tx_en"] == 1) & (checked["tx_idle"] == 0)
+        centre = offset_after_trim_mv(parameters, checked["trim"], self.offset_mv)
+        settings = {
+            "controls": checked,
+            "active": active,
+            "all_active": bool(active.all()),
+            "leave_ratio": parameters.idle_leave_ratio[slew][:, None],
+            "enter_ratio": parameters.idle_enter_ratio[slew][:, None],
+            "cursors": self._cursors_reversed[slew],
+            "crosstalk": self._crosstalk_reversed[slew],
+            "centre": centre,
+            "centre_column": centre[:, None],
+            "half_width": (parameters.hysteresis_mv[checked["hyst"]] * self.hysteresis_scale * hysteresis)[:, None],
+            "switching": (hysteresis * parameters.switch_overdrive_mv)[:, None],
+            "latency": (parameters.pulse_latency_ps[slew] + self._data_path)[:, None],
+            "clock_path": parameters.clock_path_ps[checked["half"], checked["delay"]],
+            "comparing": (checked["hyst_en"] == 0) & ((checked["tx_idle"] == 1) | (checked["tx_en"] == 0)),
+        }
+        self._settings_key = key
+        self._settings = settings
+        return settings
+
+    def _tx_bytes(self, tx_bytes):
+        if isinstance(tx_bytes, (bytes, bytearray)):
+            if len(tx_bytes) != LANES:
+                raise ValueError(f"tx_bytes: expected {LANES} bytes, got {tx_bytes!r}")
+            return np.frombuffer(tx_bytes, dtype=np.uint8)
         tx_bytes = np.asarray(tx_bytes)
         if tx_bytes.shape != (LANES,) or tx_bytes.min() < 0 or tx_bytes.max() > 255:
             raise ValueError(f"tx_bytes: expected {LANES} bytes, got {tx_bytes!r}")
-        bits = np.unpackbits(tx_bytes.astype(np.uint8)[:, None], axis=1, bitorder="little")
+        return tx_bytes.astype(np.uint8)
+
+    # ONE CYCLE
+    def step(self, tx_bytes, controls):
+        parameters = self.parameters
+        settings = self._prepare(controls)
+        tx_bytes = self._tx_bytes(tx_bytes)
 
         # driver levels and transitions: a step from or to VTT is a smaller pulse
-        active = (controls["tx_en"] == 1) & (controls["tx_idle"] == 0)
-        level = np.where(active[:, None], 2.0 * bits - 1.0, 0.0)
-        previous = np.concatenate([self._level[:, None], level[:, :-1]], axis=1)
+        level = LEVELS[tx_bytes]
+        if not settings["all_active"]:
+            level = np.where(settings["active"][:, None], level, 0.0)
+        previous = np.empty((LANES, BITS))
+        previous[:, 0] = self._level
+        previous[:, 1:] = level[:, :-1]
         step = (level - previous) / 2
-        slew = controls["slew"]
-        if not active.all() or (self._level == 0).any():
+        if not settings["all_active"] or (self._level == 0).any():
             leaving = (step != 0) & (previous == 0)
             entering = (step != 0) & (level == 0)
-            step = np.where(leaving, np.sign(step) * parameters.idle_leave_ratio[slew][:, None], step)
-            step = np.where(entering, np.sign(step) * parameters.idle_enter_ratio[slew][:, None], step)
-        self._transitions = np.concatenate([self._transitions[:, BITS:], step], axis=1)
+            step = np.where(leaving, np.sign(step) * settings["leave_ratio"], step)
+            step = np.where(entering, np.sign(step) * settings["enter_ratio"], step)
+        transitions = self._transitions
+        transitions[:, :CURSORS - 1] = transitions[:, BITS:]
+        transitions[:, CURSORS - 1:] = step
 
         # pad voltage at the peak of slots S-1 to S+6, S the first slot of this call
-        windows = self._transitions[:, WINDOWS]
-        own = np.einsum("lwj,lj->lw", windows, self._cursors_reversed[slew])
-        aggressor = np.einsum("lwj,lj->lw", windows, self._crosstalk_reversed[slew])
-        pad = own
+        windows = transitions[:, WINDOWS]
+        pad = np.einsum("lwj,lj->lw", windows, settings["cursors"])
+        aggressor = np.einsum("lwj,lj->lw", windows, settings["crosstalk"])
         pad[1:] += aggressor[:-1]
         pad[:-1] += aggressor[1:]
         pad += self._random.normal(0.0, parameters.noise_mv_rms, pad.shape)
@@ -165,12 +218,9 @@ class SliceModel:
         # latch with two trip points: each slot sets, clears or holds
         # A pulse must pass a trip point by the switching overdrive, the slower residue between pulses only
         # has to reach it.
-        hysteresis = controls["hyst_en"] == 1
-        centre = offset_after_trim_mv(parameters, controls["trim"], self.offset_mv)[:, None]
-        half_width = (parameters.hysteresis_mv[controls["hyst"]] * self.hysteresis_scale * hysteresis)[:, None]
-        above = pad - centre
-        switching = (hysteresis * parameters.switch_overdrive_mv)[:, None]
-        needed = half_width + (self._transitions[:, BITS:2 * BITS] != 0) * switching
+        half_width = settings["half_width"]
+        above = pad - settings["centre_column"]
+        needed = half_width + (transitions[:, BITS:2 * BITS] != 0) * settings["switching"]
         decided = np.empty((LANES, BITS + 1), dtype=int)
         decided[:, 0] = self.latch_state
         decided[:, 1:] = 2 * (above > needed) + (above < -needed) - 1
@@ -179,45 +229,55 @@ class SliceModel:
         state = history[:, 1:]
         flip = state != history[:, :-1]
         overdrive = (2 * state - 1) * above - half_width
-        stuck = np.flatnonzero(self.stuck >= 0)
-        if len(stuck):
+        if self.stuck.max() >= 0:
+            stuck = np.flatnonzero(self.stuck >= 0)
             state[stuck] = self.stuck[stuck, None]
             flip[stuck] = False
         self.latch_state = state[:, -1].copy()
         # overdrive is positive wherever the latch flipped, and unused elsewhere
         index = np.abs((overdrive * DELAY_TABLE_PER_MV).astype(int))
         delay = self._delay_table[np.minimum(index, len(self._delay_table) - 1, out=index)]
-        edge = ((parameters.pulse_latency_ps[slew] + self._data_path)[:, None]
-                + np.where(flip, delay, self._nominal_delay))
+        edge = settings["latency"] + np.where(flip, delay, self._nominal_delay)
 
         self._state = np.concatenate([self._state[:, BITS:], state], axis=1)
         self._edge_ps = np.concatenate([self._edge_ps[:, BITS:], edge], axis=1)
         self._flip = np.concatenate([self._flip[:, BITS:], flip], axis=1)
 
         # forwarded clock: runs once its latch has followed its own bits for a while
-        clock_level = np.concatenate([self._level[CLOCK:], level[CLOCK, :-1]])
+        clock_level = previous[CLOCK]
         tracked = (clock_level != 0) & ((clock_level > 0) == (state[CLOCK] == 1))
-        missed = np.nonzero(~tracked)[0]
-        self._clock_tracked = self._clock_tracked + BITS if len(missed) == 0 else BITS - 1 - missed[-1]
+        if tracked.all():
+            self._clock_tracked += BITS
+        else:
+            self._clock_tracked = BITS - 1 - int(np.flatnonzero(~tracked)[-1])
         self.clock_running = bool(self._clock_tracked >= CLOCK_LOCK_SLOTS)
         self._level = level[:, -1].copy()
 
         if not self.clock_running:
             return np.zeros(DATA_LANES, dtype=int)
-        return self._demultiplex(self._sample(controls))
+        return self._demultiplex(self._sample(settings["controls"]))
 
     # SAMPLERS
+    def _sampling_columns(self):
+        """Columns of the history each lane's SAFFs sample, and what follows from them, kept while the rotation
+        stays."""
+        key = self.rotation.tobytes()
+        if key != self._sampling_key:
+            column = self._sample_columns - self.rotation[:, None]
+            self._sampling = (column, CLOCK * HISTORY + column, column * UI_PS)
+            self._sampling_key = key
+        return self._sampling
+
     def _sample(self, controls):
         """Each data lane's SAFF decisions for the byte due this call, in columns of the latched history."""
         parameters = self.parameters
+        settings = self._prepare(controls)
 
         # the clock-lane flip of slot m samples: rising flips clock the even SAFF, falling ones the odd
-        column = self._sample_columns - self.rotation[:, None]
-        clock = CLOCK * HISTORY + column
+        column, clock, column_ps = self._sampling_columns()
         falling = self._state.take(clock) == 0
-        time = (column * UI_PS + self._edge_ps.take(clock)
-                + (parameters.clock_path_ps[controls["half"], controls["delay"]] + self.clock_shift_ps
-                   + self.lane_skew_ps)[:, None]
+        time = (column_ps + self._edge_ps.take(clock)
+                + (settings["clock_path"] + self.clock_shift_ps + self.lane_skew_ps)[:, None]
                 + falling * parameters.duty_error_ps
                 + self._random.normal(0.0, parameters.jitter_ps_rms, column.shape))
 
@@ -239,21 +299,20 @@ class SliceModel:
         return value
 
     def _demultiplex(self, received):
-        pending = np.minimum(self._errors_pending, BITS)
-        flips = np.arange(BITS)[None, :] < pending[:, None]
-        self._errors_pending -= pending
-        self.errors_injected += pending
-        received = received ^ flips
-        return np.packbits(received.astype(np.uint8), axis=1, bitorder="little")[:, 0].astype(int)
+        if self._errors_pending.any():
+            pending = np.minimum(self._errors_pending, BITS)
+            flips = np.arange(BITS)[None, :] < pending[:, None]
+            self._errors_pending -= pending
+            self.errors_injected += pending
+            received = received ^ flips
+        return received @ BYTE_WEIGHTS
 
     # CALIBRATION READ-OUT
     def cal_out(self, controls):
         """Each pre-amplifier's output. With hysteresis off and the driver idle it compares VTT with its trip point."""
-        controls = self._controls(controls)
-        centre = offset_after_trim_mv(self.parameters, controls["trim"], self.offset_mv)
+        settings = self._prepare(controls)
         noise = self._random.normal(0.0, self.parameters.cal_noise_mv_rms, LANES)
-        comparing = (controls["hyst_en"] == 0) & ((controls["tx_idle"] == 1) | (controls["tx_en"] == 0))
-        self.latch_state = np.where(comparing, (noise > centre).astype(int), self.latch_state)
+        self.latch_state = np.where(settings["comparing"], (noise > settings["centre"]).astype(int), self.latch_state)
         stuck = np.nonzero(self.stuck >= 0)[0]
         self.latch_state[stuck] = self.stuck[stuck]
         return self.latch_state.copy()

@@ -108,9 +108,11 @@ class SliceBench:
         falling = FallingEdge(dut.tx_clk15)
         tx_handle = dut.tx_data
         control_handle = dut.controls
+        model_handle = dut.model_bytes
         observers = self.observers
         run_mask = (1 << DATA_LANES) - 1
         running = None
+        model_word = None
         try:
             while True:
                 await falling
@@ -121,8 +123,11 @@ class SliceBench:
                     self.calibrating = not self.controls["hyst_en"].any()
                 tx_word = read_int(tx_handle)
                 model = self.model
-                rx_bytes = model.step(list(tx_word.to_bytes(LANES, "little")), self.controls)
-                dut.model_bytes.value = int.from_bytes(np.asarray(rx_bytes, dtype=np.uint8).tobytes(), "little")
+                rx_bytes = model.step(tx_word.to_bytes(LANES, "little"), self.controls)
+                word = int.from_bytes(np.asarray(rx_bytes, dtype=np.uint8).tobytes(), "little")
+                if word != model_word:
+                    model_word = word
+                    model_handle.value = word
 
                 if model.clock_running != running:
                     running = model.clock_running

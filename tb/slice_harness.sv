@@ -38,8 +38,8 @@ module slice_harness;
   // Staging half a picosecond after tx_clk15 rises keeps the copy clear of every rx_clk15 edge at a whole
   // picosecond phase, so no lane samples a byte while it changes.
   logic [8*DATA_LANES-1:0] staged_bytes = '0;
-  wire [DATA_LANES-1:0] rx_clk15;
-  wire [8*DATA_LANES-1:0] rx_data;
+  logic [DATA_LANES-1:0] rx_clk15 = '0;
+  logic [8*DATA_LANES-1:0] rx_data = '0;
 
   always @(posedge tx_clk15) staged_bytes <= #500 model_bytes;
 
@@ -47,21 +47,20 @@ module slice_harness;
     int unsigned phase_fs = 0;  // rising edge of rx_clk15 after tx_clk15 rises
     int unsigned edges = 0;
     logic clock = 1'b0;
-    logic [7:0] rx_byte = '0;
     logic run;
 
     assign run = rx_run[lane];
-    assign rx_clk15[lane] = clock;
-    assign rx_data[8*lane +: 8] = rx_byte;
 
     always @(posedge tx_clk15) begin
       if (run) begin
         clock <= #(phase_fs) 1'b1;
         clock <= #(phase_fs + TX_HALF_FS) 1'b0;
+        rx_clk15[lane] <= #(phase_fs) 1'b1;
+        rx_clk15[lane] <= #(phase_fs + TX_HALF_FS) 1'b0;
       end
     end
 
-    always @(negedge clock) rx_byte <= staged_bytes[8*lane +: 8];
+    always @(negedge clock) rx_data[8*lane +: 8] <= staged_bytes[8*lane +: 8];
 
     always @(posedge clock) edges <= edges + 1;
   end
