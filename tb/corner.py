@@ -160,6 +160,33 @@ def failure_message(results_xml):
     return None
 
 
+def collect(run_dir, corner, returncode, scan=False, trace=False):
+    """The figures of a finished run from its xUnit file and results file; CornerRunError when the case did not
+    pass, whatever the results file holds, or when the results file is missing, garbled or short of a figure."""
+    run_dir = Path(run_dir)
+    xml_path = run_dir / "results.xml"
+    results_path = run_dir / "corner.json"
+    xml_text = xml_path.read_text() if xml_path.exists() else None
+    outcome = case_outcome(xml_text, TESTCASE, returncode)
+    stored = None
+    if results_path.exists():
+        try:
+            stored = json.loads(results_path.read_text())
+        except json.JSONDecodeError:
+            stored = None
+    if outcome != "passed":
+        reason = failure_message(xml_text) if xml_text else None
+        raise CornerRunError(f"{corner}: the corner case {outcome}" + (f": {reason}" if reason else "")
+                             + f" (log {run_dir / 'simulation.log'})", stored)
+    try:
+        results = parse_results(results_path.read_text() if results_path.exists() else None, scan=scan, trace=trace)
+    except ValueError as error:
+        raise CornerRunError(f"{corner}: {error} ({results_path})", stored) from None
+    if results["corner"] != corner:
+        raise CornerRunError(f"{corner}: the results file is from a run at {results['corner']}", stored)
+    return results
+
+
 # SIMULATION
 def build(build_dir, always=True):
     from cocotb_tools.runner import get_runner
@@ -194,8 +221,11 @@ def train_at_corner(parameters_path, corner, work_dir, scan_lane=None, trace_lan
         if lane is not None and not 0 <= lane < DATA_LANES:
             raise ValueError(f"{name} {lane} is not a data lane")
     parameters_path = Path(parameters_path).resolve()
-    from model import load_parameters
-    load_parameters(corner, parameters_path)  # a bad file fails here, before the simulator starts
+    from model import ParameterError, load_parameters
+    try:
+        load_parameters(corner, parameters_path)  # a bad file fails here, before the simulator starts
+    except ParameterError as error:
+        raise CornerRunError(f"{corner}: {error}") from None
 
     work_dir = Path(work_dir).resolve()
     build_dir = work_dir / "sim_build"
@@ -222,24 +252,7 @@ def train_at_corner(parameters_path, corner, work_dir, scan_lane=None, trace_lan
         process.returncode = os.waitstatus_to_exitcode(status)
     wall = time.perf_counter() - began
 
-    xml_path = run_dir / "results.xml"
-    xml_text = xml_path.read_text() if xml_path.exists() else None
-    outcome = case_outcome(xml_text, TESTCASE, process.returncode)
-    stored = None
-    if results_path.exists():
-        try:
-            stored = json.loads(results_path.read_text())
-        except json.JSONDecodeError:
-            stored = None
-    if outcome != "passed":
-        reason = failure_message(xml_text) if xml_text else None
-        raise CornerRunError(f"{corner}: the corner case {outcome}" + (f": {reason}" if reason else "")
-                             + f" (log {run_dir / 'simulation.log'})", stored)
-    try:
-        results = parse_results(results_path.read_text() if results_path.exists() else None,
-                                scan=scan_lane is not None, trace=trace_lane is not None)
-    except ValueError as error:
-        raise CornerRunError(f"{corner}: {error} ({results_path})", stored) from None
+    results = collect(run_dir, corner, process.returncode, scan=scan_lane is not None, trace=trace_lane is not None)
     results["cpu_s"] = usage.ru_utime + usage.ru_stime
     results["wall_s"] = wall
     return results
