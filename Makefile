@@ -4,7 +4,7 @@ CONFIG := signoff/pawpulselane.toml
 CORNER ?= typical
 
 .PHONY: venv check test signoff lane pulse delay offset logic tables channel parameters rtl-lint rtl-synth rtl-loopback \
-	budget scan wireload2x datasheet clean
+	scan trace budget wireload2x datasheet clean
 
 venv: .venv/.installed
 
@@ -67,8 +67,22 @@ rtl-synth:
 rtl-loopback: venv
 	$(PYTHON) tb/unit/run_loopback.py $(TESTS)
 
+# THE LOGIC ON THE MODEL AT ONE CORNER
+# A margin scan of lane LANE at CORNER, and the training of lane TRACE_LANE at slow, each from reset
+LANE ?= 3
+TRACE_LANE ?= 0
+MODEL_PARAMETERS ?= model/parameters.toml
+
+scan: venv
+	$(PYTHON) tb/margin_map.py --lane $(LANE) --corner $(CORNER) --parameters $(MODEL_PARAMETERS) \
+		--png doc/margin_scan_lane$(LANE).png
+
+trace: venv
+	$(PYTHON) tb/training_trace.py --lane $(TRACE_LANE) --corner slow --parameters $(MODEL_PARAMETERS) \
+		--png doc/training_trace_slow.png
+
 # NOT BUILT YET
-budget scan wireload2x datasheet:
+budget wireload2x datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

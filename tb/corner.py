@@ -68,7 +68,7 @@ def parse_results(text, scan=False, trace=False):
     if stored.get("complete") is not True:
         raise ValueError("results file is from a run that did not complete")
 
-    results = {"corner": stored.get("corner"), "parameters": stored.get("parameters")}
+    results = {"complete": True, "corner": stored.get("corner"), "parameters": stored.get("parameters")}
     for key in ("corner", "parameters"):
         if not isinstance(results[key], str) or not results[key]:
             raise ValueError(f"{key}: missing")
@@ -137,6 +137,17 @@ def parse_results(text, scan=False, trace=False):
             raise ValueError("trace.codes: cycles not in order")
         results["trace"] = {"lane": lane, "error_bin": error_bin, "codes": points,
                             "errors": [_whole(count, "trace errors", 0, error_bin + 1) for count in counts]}
+    return results
+
+
+def earlier_run(path, scan=False, trace=False):
+    """The figures of an earlier run as written by --json, read and checked again."""
+    text = Path(path).read_text()
+    results = parse_results(text, scan=scan, trace=trace)
+    stored = json.loads(text)
+    for key in ("cpu_s", "wall_s"):
+        if isinstance(stored.get(key), (int, float)):
+            results[key] = float(stored[key])
     return results
 
 
@@ -290,9 +301,9 @@ def summary(results):
     if "scan_cycles" in results:
         lines += [f"scan_lane = {results['scan_lane']}", f"scan_cycles = {results['scan_cycles']}",
                   f"scan_us = {results['scan_us']:.2f}"]
-    lines += [f"errors_once_ready = {sum(results['errors'])} in {results['error_words']} words a lane",
-              f"cpu_s = {results['cpu_s']:.1f}", f"wall_s = {results['wall_s']:.1f}",
-              format_codes(results["codes"])]
+    lines.append(f"errors_once_ready = {sum(results['errors'])} in {results['error_words']} words a lane")
+    lines += [f"{key} = {results[key]:.1f}" for key in ("cpu_s", "wall_s") if key in results]
+    lines.append(format_codes(results["codes"]))
     return "\n".join(lines)
 
 
