@@ -34,7 +34,9 @@ module slice_harness;
   logic [31:0] pwdata = '0;
 
   // RX CLOCKS
-  // Each lane keeps its clock, byte and edge count in scalars of its own, so an edge wakes only its lane.
+  // Each lane keeps its clock and edge count in scalars of its own, so an edge wakes only its lane. The RX
+  // clock and data ports are variables written a lane at a time, because a net assigned in parts becomes a
+  // strength-resolved concatenation in Icarus that is evaluated whole at every edge of every lane.
   // Staging half a picosecond after tx_clk15 rises keeps the copy clear of every rx_clk15 edge at a whole
   // picosecond phase, so no lane samples a byte while it changes.
   logic [8*DATA_LANES-1:0] staged_bytes = '0;
