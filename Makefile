@@ -4,7 +4,7 @@ CONFIG := signoff/pawpulselane.toml
 CORNER ?= typical
 
 .PHONY: venv check test signoff lane pulse delay offset logic tables channel parameters rtl-lint rtl-synth rtl-loopback \
-	budget scan wireload2x datasheet clean
+	scan trace budget wireload2x datasheet clean
 
 venv: .venv/.installed
 
@@ -76,8 +76,22 @@ budget: venv
 	$(PYTHON) -m model.report --loss-db $(LOSS_DB) --corner $(BUDGET_CORNERS) --parameters $(PARAMETERS) \
 		$(if $(CODES),--codes $(CODES)) --plot doc/bathtub_$(LOSS_DB)db.png
 
+# THE LOGIC ON THE MODEL AT ONE CORNER
+# A margin scan of lane LANE at CORNER, and the training of lane TRACE_LANE at slow, each from reset
+LANE ?= 3
+TRACE_LANE ?= 0
+MODEL_PARAMETERS ?= model/parameters.toml
+
+scan: venv
+	$(PYTHON) tb/margin_map.py --lane $(LANE) --corner $(CORNER) --parameters $(MODEL_PARAMETERS) \
+		--png doc/margin_scan_lane$(LANE).png
+
+trace: venv
+	$(PYTHON) tb/training_trace.py --lane $(TRACE_LANE) --corner slow --parameters $(MODEL_PARAMETERS) \
+		--png doc/training_trace_slow.png
+
 # NOT BUILT YET
-scan wireload2x datasheet:
+wireload2x datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
