@@ -1,0 +1,45 @@
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+from characterise import PDK, CharacteriseError, corners, echoed, from_bench_deck, run_ngspice  # noqa: E402
+
+BUILD = ROOT / "build" / "decks"
+
+
+def run_at_corner(source, corner_name):
+    """A block deck of benches/ at one corner of the limits file; returns its echoed figures and its log."""
+    table = corners()
+    if corner_name not in table:
+        raise CharacteriseError(f"no corner {corner_name}; the corners are {', '.join(table)}")
+    folder = BUILD / corner_name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {PDK / 'osdi' / 'bsimcmg.osdi'}\n")
+    deck = folder / Path(source).name
+    deck.write_text(from_bench_deck(Path(source).name, table[corner_name]))
+    log = run_ngspice(deck)
+    figures = echoed(log, deck)
+    if figures.get("failed_measures", 0) != 0:
+        raise CharacteriseError(f"{deck}: {figures['failed_measures']:.0f} measures failed")
+    return figures, log
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run a block deck of benches/ at a corner and print its figures")
+    parser.add_argument("deck", help="a deck in benches/, for example tx_clock_spine_tb.sp")
+    parser.add_argument("--corner", default="typical")
+    arguments = parser.parse_args()
+    try:
+        figures, _ = run_at_corner(arguments.deck, arguments.corner)
+    except CharacteriseError as error:
+        print(f"{arguments.deck} failed at {arguments.corner}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
