@@ -10,6 +10,7 @@ import measure  # noqa: E402
 import prbs  # noqa: E402
 from clock_path import LANE_TAP, measure_delays  # noqa: E402
 from codes import HYST_CODE, SLEW_CODE  # noqa: E402
+from tx_clock_path import TX_TAP, clock_load_lines, spine_lines, tap_nets  # noqa: E402
 from spice import (BIT_RATE, CLOCK_PERIOD, EDGE, MAX_STEP, POWER_UP, ROOT, SOLVER_OPTIONS, UI,  # noqa: E402
                    WORD_PERIOD, BenchError, bit_source, pwl, run_bench, run_ngspice, tie)
 
@@ -41,11 +42,12 @@ def first_capture():
 
 
 # LANE DECK
-def tx_lane_lines(lane, data_nodes, slew, pads):
-    """A TX lane on the shared divider clocks, enabled, at a slew code, leaving idle on the idle_<lane> net."""
+def tx_lane_lines(lane, data_nodes, slew, pads, position):
+    """A TX lane on the spine taps of its slice position, enabled, at a slew code, leaving idle on the idle_<lane>
+    net."""
     return [tie(f"en_{lane}", f"en_{lane}", 1, "vdd_tx"), tie(f"slew0_{lane}", f"slew0_{lane}", slew & 1, "vdd_tx"),
             tie(f"slew1_{lane}", f"slew1_{lane}", slew >> 1 & 1, "vdd_tx"),
-            f"Xtx_{lane} " + " ".join(data_nodes) + " tx_ck tx_ckb tx_ck3 tx_ck3b tx_ck15 tx_ck15b"
+            f"Xtx_{lane} " + " ".join(data_nodes) + " " + " ".join(tap_nets("tx_", position)) +
             f" en_{lane} idle_{lane} slew0_{lane} slew1_{lane} vtt_tx {pads} vdd_tx 0 tx_lane", ""]
 
 
@@ -63,6 +65,8 @@ def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file):
              "* SUPPLIES",
              f"Vdd_tx vdd_tx 0 PWL(0 0 {POWER_UP * 1e12:.0f}p {{vdd}})",
              f"Vdd_rx vdd_rx 0 PWL(0 0 {POWER_UP * 1e12:.0f}p {{vdd}})",
+             f"Vdd_txclk vdd_txclk 0 PWL(0 0 {POWER_UP * 1e12:.0f}p {{vdd}})",
+             f"Vdd_txload vdd_txload 0 PWL(0 0 {POWER_UP * 1e12:.0f}p {{vdd}})",
              ".ic v(vtt_tx)={vdd/2} v(vtt_rx)={vdd/2}",
              "",
              "* TX CLOCK",
@@ -75,21 +79,32 @@ def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file):
              *pwl("rst_tx", "rst_tx_src", "rst_tx", [0, TX_RESET_END], [1, 0], vdd, 200),
              "Xdivider tx_ck tx_ckb rst_tx tx_ck3 tx_ck3b tx_ck15 tx_ck15b tx_word vdd_tx 0 tx_divider",
              "Xvtt_tx vtt_tx vdd_tx 0 vtt_source",
+             "",
+             "* TX CLOCK SPINES",
+             *spine_lines("tx_", "vdd_txclk"),
              ""]
 
-    # data lane TX: each word is captured on a ck15 rising edge, so its bits change half a word earlier
+    # every other lane position loads the spines with its local clock buffer, on a supply of its own
+    lines.append("* OTHER TX LANES' CLOCK LOADS")
+    for position in range(len(TX_TAP)):
+        if position not in (TX_TAP[0], TX_TAP[16]):
+            lines += clock_load_lines("tx_", position, "vdd_txload")
+    lines.append("")
+
+    # data lane TX, logic lane 0 at its own slice position: each word is captured on a ck15 rising edge, so its
+    # bits change half a word earlier
     lines.append("* DATA LANE TX")
     for bit in range(8):
         levels = [word[bit] for word in words]
         times = [t - WORD_PERIOD / 2 for t in capture_times[:len(words)]]
         lines += pwl(f"d{bit}", f"d{bit}_src", f"tx_d{bit}", times, levels, vdd, 200)
     lines += pwl("idle_data", "idle_data_src", "idle_data", [0, capture_times[IDLE_WORDS]], [1, 0], vdd, 200)
-    lines += tx_lane_lines("data", [f"tx_d{bit}" for bit in range(8)], codes["slew"], "tx_padp tx_padn")
+    lines += tx_lane_lines("data", [f"tx_d{bit}" for bit in range(8)], codes["slew"], "tx_padp tx_padn", TX_TAP[0])
 
     lines.append("* CLOCK LANE TX")
     lines += [tie(f"dclk{bit}", f"tx_dclk{bit}", bit % 2, "vdd_tx") for bit in range(8)]
     lines += pwl("idle_clock", "idle_clock_src", "idle_clock", [0, CLOCK_LANE_START], [1, 0], vdd, 200)
-    lines += tx_lane_lines("clock", [f"tx_dclk{bit}" for bit in range(8)], codes["slew"], "txc_padp txc_padn")
+    lines += tx_lane_lines("clock", [f"tx_dclk{bit}" for bit in range(8)], codes["slew"], "txc_padp txc_padn", TX_TAP[16])
 
     # neighbours: bench sources with their own PRBS behind a driver's output resistance
     lines.append("* NEIGHBOURS")
@@ -228,7 +243,8 @@ def circular_phase(times):
 
 # MAIN
 SAVES = (["v(tx_ck15)", "v(rx_ck15)", "v(rx_padp)", "v(rx_padn)", "v(xrx.outp)", "v(xrx.outn)", "v(xrx.ck)",
-          "i(vdd_tx)", "i(vdd_rx)"] + [f"v(tx_d{bit})" for bit in range(8)] + [f"v(rx_q{bit})" for bit in range(8)])
+          "i(vdd_tx)", "i(vdd_rx)", "i(vdd_txclk)", "i(vdd_txload)"]
+         + [f"v(tx_d{bit})" for bit in range(8)] + [f"v(rx_q{bit})" for bit in range(8)])
 
 
 def simulate_lane(corner, codes, name="lane"):

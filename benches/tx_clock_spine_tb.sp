@@ -60,108 +60,210 @@ Xbuffer13 ck_tap13 ckb_tap13 ck3_tap13 ck3b_tap13 ck15_tap13 ck15b_tap13 ck_out1
 Xbuffer14 ck_tap14 ckb_tap14 ck3_tap14 ck3b_tap14 ck15_tap14 ck15b_tap14 ck_out14 ckb_out14 ck3_out14 ck3b_out14 ck15_out14 ck15b_out14 vdd_buffers 0 tx_clock_buffer
 Xbuffer15 ck_tap15 ckb_tap15 ck3_tap15 ck3b_tap15 ck15_tap15 ck15b_tap15 ck_out15 ckb_out15 ck3_out15 ck3b_out15 ck15_out15 ck15b_out15 vdd_buffers 0 tx_clock_buffer
 Xbuffer16 ck_tap16 ckb_tap16 ck3_tap16 ck3b_tap16 ck15_tap16 ck15b_tap16 ck_out16 ckb_out16 ck3_out16 ck3b_out16 ck15_out16 ck15b_out16 vdd_buffers 0 tx_clock_buffer
-Cpin_ck_0 ck_out0 0 {0.67f*cap_scale}
-Cpin_ckb_0 ckb_out0 0 {0.64f*cap_scale}
-Cpin_ck3_0 ck3_out0 0 {0.53f*cap_scale}
-Cpin_ck3b_0 ck3b_out0 0 {0.62f*cap_scale}
-Cpin_ck15_0 ck15_out0 0 {2.00f*cap_scale}
-Cpin_ck15b_0 ck15b_out0 0 {1.79f*cap_scale}
-Cpin_ck_1 ck_out1 0 {0.67f*cap_scale}
-Cpin_ckb_1 ckb_out1 0 {0.64f*cap_scale}
-Cpin_ck3_1 ck3_out1 0 {0.53f*cap_scale}
-Cpin_ck3b_1 ck3b_out1 0 {0.62f*cap_scale}
-Cpin_ck15_1 ck15_out1 0 {2.00f*cap_scale}
-Cpin_ck15b_1 ck15b_out1 0 {1.79f*cap_scale}
-Cpin_ck_2 ck_out2 0 {0.67f*cap_scale}
-Cpin_ckb_2 ckb_out2 0 {0.64f*cap_scale}
-Cpin_ck3_2 ck3_out2 0 {0.53f*cap_scale}
-Cpin_ck3b_2 ck3b_out2 0 {0.62f*cap_scale}
-Cpin_ck15_2 ck15_out2 0 {2.00f*cap_scale}
-Cpin_ck15b_2 ck15b_out2 0 {1.79f*cap_scale}
-Cpin_ck_3 ck_out3 0 {0.67f*cap_scale}
-Cpin_ckb_3 ckb_out3 0 {0.64f*cap_scale}
-Cpin_ck3_3 ck3_out3 0 {0.53f*cap_scale}
-Cpin_ck3b_3 ck3b_out3 0 {0.62f*cap_scale}
-Cpin_ck15_3 ck15_out3 0 {2.00f*cap_scale}
-Cpin_ck15b_3 ck15b_out3 0 {1.79f*cap_scale}
-Cpin_ck_4 ck_out4 0 {0.67f*cap_scale}
-Cpin_ckb_4 ckb_out4 0 {0.64f*cap_scale}
-Cpin_ck3_4 ck3_out4 0 {0.53f*cap_scale}
-Cpin_ck3b_4 ck3b_out4 0 {0.62f*cap_scale}
-Cpin_ck15_4 ck15_out4 0 {2.00f*cap_scale}
-Cpin_ck15b_4 ck15b_out4 0 {1.79f*cap_scale}
-Cpin_ck_5 ck_out5 0 {0.67f*cap_scale}
-Cpin_ckb_5 ckb_out5 0 {0.64f*cap_scale}
-Cpin_ck3_5 ck3_out5 0 {0.53f*cap_scale}
-Cpin_ck3b_5 ck3b_out5 0 {0.62f*cap_scale}
-Cpin_ck15_5 ck15_out5 0 {2.00f*cap_scale}
-Cpin_ck15b_5 ck15b_out5 0 {1.79f*cap_scale}
-Cpin_ck_6 ck_out6 0 {0.67f*cap_scale}
-Cpin_ckb_6 ckb_out6 0 {0.64f*cap_scale}
-Cpin_ck3_6 ck3_out6 0 {0.53f*cap_scale}
-Cpin_ck3b_6 ck3b_out6 0 {0.62f*cap_scale}
-Cpin_ck15_6 ck15_out6 0 {2.00f*cap_scale}
-Cpin_ck15b_6 ck15b_out6 0 {1.79f*cap_scale}
-Cpin_ck_7 ck_out7 0 {0.67f*cap_scale}
-Cpin_ckb_7 ckb_out7 0 {0.64f*cap_scale}
-Cpin_ck3_7 ck3_out7 0 {0.53f*cap_scale}
-Cpin_ck3b_7 ck3b_out7 0 {0.62f*cap_scale}
-Cpin_ck15_7 ck15_out7 0 {2.00f*cap_scale}
-Cpin_ck15b_7 ck15b_out7 0 {1.79f*cap_scale}
-Cpin_ck_8 ck_out8 0 {0.67f*cap_scale}
-Cpin_ckb_8 ckb_out8 0 {0.64f*cap_scale}
-Cpin_ck3_8 ck3_out8 0 {0.53f*cap_scale}
-Cpin_ck3b_8 ck3b_out8 0 {0.62f*cap_scale}
-Cpin_ck15_8 ck15_out8 0 {2.00f*cap_scale}
-Cpin_ck15b_8 ck15b_out8 0 {1.79f*cap_scale}
-Cpin_ck_9 ck_out9 0 {0.67f*cap_scale}
-Cpin_ckb_9 ckb_out9 0 {0.64f*cap_scale}
-Cpin_ck3_9 ck3_out9 0 {0.53f*cap_scale}
-Cpin_ck3b_9 ck3b_out9 0 {0.62f*cap_scale}
-Cpin_ck15_9 ck15_out9 0 {2.00f*cap_scale}
-Cpin_ck15b_9 ck15b_out9 0 {1.79f*cap_scale}
-Cpin_ck_10 ck_out10 0 {0.67f*cap_scale}
-Cpin_ckb_10 ckb_out10 0 {0.64f*cap_scale}
-Cpin_ck3_10 ck3_out10 0 {0.53f*cap_scale}
-Cpin_ck3b_10 ck3b_out10 0 {0.62f*cap_scale}
-Cpin_ck15_10 ck15_out10 0 {2.00f*cap_scale}
-Cpin_ck15b_10 ck15b_out10 0 {1.79f*cap_scale}
-Cpin_ck_11 ck_out11 0 {0.67f*cap_scale}
-Cpin_ckb_11 ckb_out11 0 {0.64f*cap_scale}
-Cpin_ck3_11 ck3_out11 0 {0.53f*cap_scale}
-Cpin_ck3b_11 ck3b_out11 0 {0.62f*cap_scale}
-Cpin_ck15_11 ck15_out11 0 {2.00f*cap_scale}
-Cpin_ck15b_11 ck15b_out11 0 {1.79f*cap_scale}
-Cpin_ck_12 ck_out12 0 {0.67f*cap_scale}
-Cpin_ckb_12 ckb_out12 0 {0.64f*cap_scale}
-Cpin_ck3_12 ck3_out12 0 {0.53f*cap_scale}
-Cpin_ck3b_12 ck3b_out12 0 {0.62f*cap_scale}
-Cpin_ck15_12 ck15_out12 0 {2.00f*cap_scale}
-Cpin_ck15b_12 ck15b_out12 0 {1.79f*cap_scale}
-Cpin_ck_13 ck_out13 0 {0.67f*cap_scale}
-Cpin_ckb_13 ckb_out13 0 {0.64f*cap_scale}
-Cpin_ck3_13 ck3_out13 0 {0.53f*cap_scale}
-Cpin_ck3b_13 ck3b_out13 0 {0.62f*cap_scale}
-Cpin_ck15_13 ck15_out13 0 {2.00f*cap_scale}
-Cpin_ck15b_13 ck15b_out13 0 {1.79f*cap_scale}
-Cpin_ck_14 ck_out14 0 {0.67f*cap_scale}
-Cpin_ckb_14 ckb_out14 0 {0.64f*cap_scale}
-Cpin_ck3_14 ck3_out14 0 {0.53f*cap_scale}
-Cpin_ck3b_14 ck3b_out14 0 {0.62f*cap_scale}
-Cpin_ck15_14 ck15_out14 0 {2.00f*cap_scale}
-Cpin_ck15b_14 ck15b_out14 0 {1.79f*cap_scale}
-Cpin_ck_15 ck_out15 0 {0.67f*cap_scale}
-Cpin_ckb_15 ckb_out15 0 {0.64f*cap_scale}
-Cpin_ck3_15 ck3_out15 0 {0.53f*cap_scale}
-Cpin_ck3b_15 ck3b_out15 0 {0.62f*cap_scale}
-Cpin_ck15_15 ck15_out15 0 {2.00f*cap_scale}
-Cpin_ck15b_15 ck15b_out15 0 {1.79f*cap_scale}
-Cpin_ck_16 ck_out16 0 {0.67f*cap_scale}
-Cpin_ckb_16 ckb_out16 0 {0.64f*cap_scale}
-Cpin_ck3_16 ck3_out16 0 {0.53f*cap_scale}
-Cpin_ck3b_16 ck3b_out16 0 {0.62f*cap_scale}
-Cpin_ck15_16 ck15_out16 0 {2.00f*cap_scale}
-Cpin_ck15b_16 ck15b_out16 0 {1.79f*cap_scale}
+Cpin_ck_0 ck_out0 0 {0.52f*cap_scale}
+Cwire_ck_0 ck_out0 0 {0.15f*cap_scale*wire_scale}
+Cpin_ckb_0 ckb_out0 0 {0.49f*cap_scale}
+Cwire_ckb_0 ckb_out0 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3_0 ck3_out0 0 {0.38f*cap_scale}
+Cwire_ck3_0 ck3_out0 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3b_0 ck3b_out0 0 {0.47f*cap_scale}
+Cwire_ck3b_0 ck3b_out0 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15_0 ck15_out0 0 {1.85f*cap_scale}
+Cwire_ck15_0 ck15_out0 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15b_0 ck15b_out0 0 {1.64f*cap_scale}
+Cwire_ck15b_0 ck15b_out0 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck_1 ck_out1 0 {0.52f*cap_scale}
+Cwire_ck_1 ck_out1 0 {0.15f*cap_scale*wire_scale}
+Cpin_ckb_1 ckb_out1 0 {0.49f*cap_scale}
+Cwire_ckb_1 ckb_out1 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3_1 ck3_out1 0 {0.38f*cap_scale}
+Cwire_ck3_1 ck3_out1 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3b_1 ck3b_out1 0 {0.47f*cap_scale}
+Cwire_ck3b_1 ck3b_out1 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15_1 ck15_out1 0 {1.85f*cap_scale}
+Cwire_ck15_1 ck15_out1 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15b_1 ck15b_out1 0 {1.64f*cap_scale}
+Cwire_ck15b_1 ck15b_out1 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck_2 ck_out2 0 {0.52f*cap_scale}
+Cwire_ck_2 ck_out2 0 {0.15f*cap_scale*wire_scale}
+Cpin_ckb_2 ckb_out2 0 {0.49f*cap_scale}
+Cwire_ckb_2 ckb_out2 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3_2 ck3_out2 0 {0.38f*cap_scale}
+Cwire_ck3_2 ck3_out2 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3b_2 ck3b_out2 0 {0.47f*cap_scale}
+Cwire_ck3b_2 ck3b_out2 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15_2 ck15_out2 0 {1.85f*cap_scale}
+Cwire_ck15_2 ck15_out2 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15b_2 ck15b_out2 0 {1.64f*cap_scale}
+Cwire_ck15b_2 ck15b_out2 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck_3 ck_out3 0 {0.52f*cap_scale}
+Cwire_ck_3 ck_out3 0 {0.15f*cap_scale*wire_scale}
+Cpin_ckb_3 ckb_out3 0 {0.49f*cap_scale}
+Cwire_ckb_3 ckb_out3 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3_3 ck3_out3 0 {0.38f*cap_scale}
+Cwire_ck3_3 ck3_out3 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3b_3 ck3b_out3 0 {0.47f*cap_scale}
+Cwire_ck3b_3 ck3b_out3 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15_3 ck15_out3 0 {1.85f*cap_scale}
+Cwire_ck15_3 ck15_out3 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15b_3 ck15b_out3 0 {1.64f*cap_scale}
+Cwire_ck15b_3 ck15b_out3 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck_4 ck_out4 0 {0.52f*cap_scale}
+Cwire_ck_4 ck_out4 0 {0.15f*cap_scale*wire_scale}
+Cpin_ckb_4 ckb_out4 0 {0.49f*cap_scale}
+Cwire_ckb_4 ckb_out4 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3_4 ck3_out4 0 {0.38f*cap_scale}
+Cwire_ck3_4 ck3_out4 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3b_4 ck3b_out4 0 {0.47f*cap_scale}
+Cwire_ck3b_4 ck3b_out4 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15_4 ck15_out4 0 {1.85f*cap_scale}
+Cwire_ck15_4 ck15_out4 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15b_4 ck15b_out4 0 {1.64f*cap_scale}
+Cwire_ck15b_4 ck15b_out4 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck_5 ck_out5 0 {0.52f*cap_scale}
+Cwire_ck_5 ck_out5 0 {0.15f*cap_scale*wire_scale}
+Cpin_ckb_5 ckb_out5 0 {0.49f*cap_scale}
+Cwire_ckb_5 ckb_out5 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3_5 ck3_out5 0 {0.38f*cap_scale}
+Cwire_ck3_5 ck3_out5 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3b_5 ck3b_out5 0 {0.47f*cap_scale}
+Cwire_ck3b_5 ck3b_out5 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15_5 ck15_out5 0 {1.85f*cap_scale}
+Cwire_ck15_5 ck15_out5 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15b_5 ck15b_out5 0 {1.64f*cap_scale}
+Cwire_ck15b_5 ck15b_out5 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck_6 ck_out6 0 {0.52f*cap_scale}
+Cwire_ck_6 ck_out6 0 {0.15f*cap_scale*wire_scale}
+Cpin_ckb_6 ckb_out6 0 {0.49f*cap_scale}
+Cwire_ckb_6 ckb_out6 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3_6 ck3_out6 0 {0.38f*cap_scale}
+Cwire_ck3_6 ck3_out6 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3b_6 ck3b_out6 0 {0.47f*cap_scale}
+Cwire_ck3b_6 ck3b_out6 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15_6 ck15_out6 0 {1.85f*cap_scale}
+Cwire_ck15_6 ck15_out6 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15b_6 ck15b_out6 0 {1.64f*cap_scale}
+Cwire_ck15b_6 ck15b_out6 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck_7 ck_out7 0 {0.52f*cap_scale}
+Cwire_ck_7 ck_out7 0 {0.15f*cap_scale*wire_scale}
+Cpin_ckb_7 ckb_out7 0 {0.49f*cap_scale}
+Cwire_ckb_7 ckb_out7 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3_7 ck3_out7 0 {0.38f*cap_scale}
+Cwire_ck3_7 ck3_out7 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3b_7 ck3b_out7 0 {0.47f*cap_scale}
+Cwire_ck3b_7 ck3b_out7 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15_7 ck15_out7 0 {1.85f*cap_scale}
+Cwire_ck15_7 ck15_out7 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15b_7 ck15b_out7 0 {1.64f*cap_scale}
+Cwire_ck15b_7 ck15b_out7 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck_8 ck_out8 0 {0.52f*cap_scale}
+Cwire_ck_8 ck_out8 0 {0.15f*cap_scale*wire_scale}
+Cpin_ckb_8 ckb_out8 0 {0.49f*cap_scale}
+Cwire_ckb_8 ckb_out8 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3_8 ck3_out8 0 {0.38f*cap_scale}
+Cwire_ck3_8 ck3_out8 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3b_8 ck3b_out8 0 {0.47f*cap_scale}
+Cwire_ck3b_8 ck3b_out8 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15_8 ck15_out8 0 {1.85f*cap_scale}
+Cwire_ck15_8 ck15_out8 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15b_8 ck15b_out8 0 {1.64f*cap_scale}
+Cwire_ck15b_8 ck15b_out8 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck_9 ck_out9 0 {0.52f*cap_scale}
+Cwire_ck_9 ck_out9 0 {0.15f*cap_scale*wire_scale}
+Cpin_ckb_9 ckb_out9 0 {0.49f*cap_scale}
+Cwire_ckb_9 ckb_out9 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3_9 ck3_out9 0 {0.38f*cap_scale}
+Cwire_ck3_9 ck3_out9 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3b_9 ck3b_out9 0 {0.47f*cap_scale}
+Cwire_ck3b_9 ck3b_out9 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15_9 ck15_out9 0 {1.85f*cap_scale}
+Cwire_ck15_9 ck15_out9 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15b_9 ck15b_out9 0 {1.64f*cap_scale}
+Cwire_ck15b_9 ck15b_out9 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck_10 ck_out10 0 {0.52f*cap_scale}
+Cwire_ck_10 ck_out10 0 {0.15f*cap_scale*wire_scale}
+Cpin_ckb_10 ckb_out10 0 {0.49f*cap_scale}
+Cwire_ckb_10 ckb_out10 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3_10 ck3_out10 0 {0.38f*cap_scale}
+Cwire_ck3_10 ck3_out10 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3b_10 ck3b_out10 0 {0.47f*cap_scale}
+Cwire_ck3b_10 ck3b_out10 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15_10 ck15_out10 0 {1.85f*cap_scale}
+Cwire_ck15_10 ck15_out10 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15b_10 ck15b_out10 0 {1.64f*cap_scale}
+Cwire_ck15b_10 ck15b_out10 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck_11 ck_out11 0 {0.52f*cap_scale}
+Cwire_ck_11 ck_out11 0 {0.15f*cap_scale*wire_scale}
+Cpin_ckb_11 ckb_out11 0 {0.49f*cap_scale}
+Cwire_ckb_11 ckb_out11 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3_11 ck3_out11 0 {0.38f*cap_scale}
+Cwire_ck3_11 ck3_out11 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3b_11 ck3b_out11 0 {0.47f*cap_scale}
+Cwire_ck3b_11 ck3b_out11 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15_11 ck15_out11 0 {1.85f*cap_scale}
+Cwire_ck15_11 ck15_out11 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15b_11 ck15b_out11 0 {1.64f*cap_scale}
+Cwire_ck15b_11 ck15b_out11 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck_12 ck_out12 0 {0.52f*cap_scale}
+Cwire_ck_12 ck_out12 0 {0.15f*cap_scale*wire_scale}
+Cpin_ckb_12 ckb_out12 0 {0.49f*cap_scale}
+Cwire_ckb_12 ckb_out12 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3_12 ck3_out12 0 {0.38f*cap_scale}
+Cwire_ck3_12 ck3_out12 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3b_12 ck3b_out12 0 {0.47f*cap_scale}
+Cwire_ck3b_12 ck3b_out12 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15_12 ck15_out12 0 {1.85f*cap_scale}
+Cwire_ck15_12 ck15_out12 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15b_12 ck15b_out12 0 {1.64f*cap_scale}
+Cwire_ck15b_12 ck15b_out12 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck_13 ck_out13 0 {0.52f*cap_scale}
+Cwire_ck_13 ck_out13 0 {0.15f*cap_scale*wire_scale}
+Cpin_ckb_13 ckb_out13 0 {0.49f*cap_scale}
+Cwire_ckb_13 ckb_out13 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3_13 ck3_out13 0 {0.38f*cap_scale}
+Cwire_ck3_13 ck3_out13 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3b_13 ck3b_out13 0 {0.47f*cap_scale}
+Cwire_ck3b_13 ck3b_out13 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15_13 ck15_out13 0 {1.85f*cap_scale}
+Cwire_ck15_13 ck15_out13 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15b_13 ck15b_out13 0 {1.64f*cap_scale}
+Cwire_ck15b_13 ck15b_out13 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck_14 ck_out14 0 {0.52f*cap_scale}
+Cwire_ck_14 ck_out14 0 {0.15f*cap_scale*wire_scale}
+Cpin_ckb_14 ckb_out14 0 {0.49f*cap_scale}
+Cwire_ckb_14 ckb_out14 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3_14 ck3_out14 0 {0.38f*cap_scale}
+Cwire_ck3_14 ck3_out14 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3b_14 ck3b_out14 0 {0.47f*cap_scale}
+Cwire_ck3b_14 ck3b_out14 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15_14 ck15_out14 0 {1.85f*cap_scale}
+Cwire_ck15_14 ck15_out14 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15b_14 ck15b_out14 0 {1.64f*cap_scale}
+Cwire_ck15b_14 ck15b_out14 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck_15 ck_out15 0 {0.52f*cap_scale}
+Cwire_ck_15 ck_out15 0 {0.15f*cap_scale*wire_scale}
+Cpin_ckb_15 ckb_out15 0 {0.49f*cap_scale}
+Cwire_ckb_15 ckb_out15 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3_15 ck3_out15 0 {0.38f*cap_scale}
+Cwire_ck3_15 ck3_out15 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3b_15 ck3b_out15 0 {0.47f*cap_scale}
+Cwire_ck3b_15 ck3b_out15 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15_15 ck15_out15 0 {1.85f*cap_scale}
+Cwire_ck15_15 ck15_out15 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15b_15 ck15b_out15 0 {1.64f*cap_scale}
+Cwire_ck15b_15 ck15b_out15 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck_16 ck_out16 0 {0.52f*cap_scale}
+Cwire_ck_16 ck_out16 0 {0.15f*cap_scale*wire_scale}
+Cpin_ckb_16 ckb_out16 0 {0.49f*cap_scale}
+Cwire_ckb_16 ckb_out16 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3_16 ck3_out16 0 {0.38f*cap_scale}
+Cwire_ck3_16 ck3_out16 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck3b_16 ck3b_out16 0 {0.47f*cap_scale}
+Cwire_ck3b_16 ck3b_out16 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15_16 ck15_out16 0 {1.85f*cap_scale}
+Cwire_ck15_16 ck15_out16 0 {0.15f*cap_scale*wire_scale}
+Cpin_ck15b_16 ck15b_out16 0 {1.64f*cap_scale}
+Cwire_ck15b_16 ck15b_out16 0 {0.15f*cap_scale*wire_scale}
 
 .options klu
 .tran 1p 2700p 0 1p

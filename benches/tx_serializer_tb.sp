@@ -1,9 +1,10 @@
-tx_divider and tx_serializer lane, PRBS words and clock pattern at 12 Gb/s
+tx_divider, tx_clock_buffer and tx_serializer lane, PRBS words and clock pattern at 12 Gb/s
 .param vdd=0.70 res_scale=1 cap_scale=1 coupling_scale=1 wire_scale=1
 .temp 25
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../cells/tx_divider.sp
 .include ../cells/tx_serializer.sp
+.include ../cells/tx_clock_buffer.sp
 .include ../cells/tx_driver.sp
 .include ../cells/tx_coupler.sp
 .include ../cells/rx_termination.sp
@@ -16,12 +17,15 @@ Vdiv vdd_div 0 {vdd}
 Vser vdd_ser 0 {vdd}
 Vdivc vdd_divc 0 {vdd}
 Vserc vdd_serc 0 {vdd}
+Vbuf vdd_buf 0 {vdd}
+Vbufc vdd_bufc 0 {vdd}
 
 * 6 GHZ CLOCK SOURCES
 Vck cks vss PULSE(0 {vdd} 100p 20p 20p 63.33p 166.67p)
 Vckb ckbs vss PULSE({vdd} 0 100p 20p 20p 63.33p 166.67p)
 
-* DATA LANE CLOCK BUFFERS
+* DATA LANE TAP
+* Two inverters stand in for the spine tap, and the lane buffers its clocks as tx_lane does.
 Rck cks ckr 100
 Rckb ckbs ckbr 100
 Nckp1 ckn ckr vdd vdd pmos_slvt l=20n nfin=4
@@ -33,7 +37,7 @@ Nckbn1 ckbn ckbr vss vss nmos_slvt l=20n nfin=4
 Nckbp2 ckb ckbn vdd vdd pmos_slvt l=20n nfin=8
 Nckbn2 ckb ckbn vss vss nmos_slvt l=20n nfin=8
 
-* CLOCK LANE CLOCK BUFFERS
+* CLOCK LANE TAP
 Rckc cks ckcr 100
 Rckbc ckbs ckbcr 100
 Nckcp1 ckcn ckcr vdd vdd pmos_slvt l=20n nfin=4
@@ -71,7 +75,8 @@ Rd7 ds7 d7 200
 
 * DATA LANE
 Xdiv ck ckb rst ck3 ck3b ck15 ck15b word vdd_div vss tx_divider
-Xser d0 d1 d2 d3 d4 d5 d6 d7 ck ckb ck3 ck3b ck15 ck15b q qb vdd_ser vss tx_serializer
+Xbuf ck ckb ck3 ck3b ck15 ck15b ckl ckbl ck3l ck3bl ck15l ck15bl vdd_buf vss tx_clock_buffer
+Xser d0 d1 d2 d3 d4 d5 d6 d7 ckl ckbl ck3l ck3bl ck15l ck15bl q qb vdd_ser vss tx_serializer
 Cword word vss 2f $ gearbox flops
 
 * CLOCK LANE, D = 0,1,0,1,0,1,0,1
@@ -84,8 +89,23 @@ Rc5 vdd dc5 200
 Rc6 vss dc6 200
 Rc7 vdd dc7 200
 Xdivc ckc ckbc rst ck3c ck3bc ck15c ck15bc wordc vdd_divc vss tx_divider
-Xserc dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 ckc ckbc ck3c ck3bc ck15c ck15bc qc qbc vdd_serc vss tx_serializer
+Xbufc ckc ckbc ck3c ck3bc ck15c ck15bc ckcl ckbcl ck3cl ck3bcl ck15cl ck15bcl vdd_bufc vss tx_clock_buffer
+Xserc dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 ckcl ckbcl ck3cl ck3bcl ck15cl ck15bcl qc qbc vdd_serc vss tx_serializer
 Cwordc wordc vss 2f
+
+* LANE CLOCK WIRES
+Cw_ckl ckl vss {0.15f*cap_scale*wire_scale}
+Cw_ckbl ckbl vss {0.15f*cap_scale*wire_scale}
+Cw_ck3l ck3l vss {0.15f*cap_scale*wire_scale}
+Cw_ck3bl ck3bl vss {0.15f*cap_scale*wire_scale}
+Cw_ck15l ck15l vss {0.15f*cap_scale*wire_scale}
+Cw_ck15bl ck15bl vss {0.15f*cap_scale*wire_scale}
+Cw_ckcl ckcl vss {0.15f*cap_scale*wire_scale}
+Cw_ckbcl ckbcl vss {0.15f*cap_scale*wire_scale}
+Cw_ck3cl ck3cl vss {0.15f*cap_scale*wire_scale}
+Cw_ck3bcl ck3bcl vss {0.15f*cap_scale*wire_scale}
+Cw_ck15cl ck15cl vss {0.15f*cap_scale*wire_scale}
+Cw_ck15bcl ck15bcl vss {0.15f*cap_scale*wire_scale}
 
 * TX DRIVERS
 * Slew code 1, the typical setting, with the pads terminated in place of the line.
@@ -232,9 +252,12 @@ let tfrom = tcap
 let tto = tcap + 32*ui
 meas tran idiv avg i(Vdiv) from=$&tfrom to=$&tto
 meas tran iser avg i(Vser) from=$&tfrom to=$&tto
+meas tran ibuf avg i(Vbuf) from=$&tfrom to=$&tto
 let e_div_fj = -idiv*vsup*ui*1e15
 let e_ser_fj = -iser*vsup*ui*1e15
 echo "divider_energy_fj_per_bit = $&e_div_fj"
+let e_buf_fj = -ibuf*vsup*ui*1e15
 echo "serializer_energy_fj_per_bit = $&e_ser_fj"
+echo "clock_buffer_energy_fj_per_bit = $&e_buf_fj"
 .endc
 .end

@@ -44,6 +44,7 @@ def test_slice_holds_every_lane_and_block():
     tx = [called for _, called, _ in instances("slice_tx", subcircuits)]
     rx = [called for _, called, _ in instances("slice_rx", subcircuits)]
     assert tx.count("tx_lane") == 17 and tx.count("tx_divider") == 1
+    assert tx.count("tx_clock_spine") == 6 and tx.count("tx_clock_buffer") == 17
     assert rx.count("rx_lane") == 16 and rx.count("rx_clock_lane") == 1
     assert set(lane_cells()) <= set(tx) | set(rx)
 
@@ -52,6 +53,29 @@ def test_each_rx_lane_takes_its_own_spine_tap():
     subcircuits = library()
     taps = [nets[4] for _, called, nets in instances("slice_rx", subcircuits) if called == "rx_lane"]
     assert taps == [f"tap{lane}" for lane in range(16)]
+
+
+def test_each_tx_lane_takes_the_taps_of_its_position():
+    subcircuits = library()
+    ports = subcircuits["tx_lane"][0]
+    lanes = {instance: nets for instance, called, nets in instances("slice_tx", subcircuits) if called == "tx_lane"}
+    for lane in [*range(16), "clock"]:
+        named = dict(zip(ports, lanes["Xclock" if lane == "clock" else f"Xlane{lane}"]))
+        position = make_slice.TX_TAP[16 if lane == "clock" else lane]
+        assert [named[clock] for clock in make_slice.CLOCKS] == [f"{clock}_tap{position}" for clock in make_slice.CLOCKS]
+
+
+def test_tx_lane_order_puts_the_clock_lane_in_the_middle():
+    assert sorted(make_slice.TX_TAP) == list(range(17))
+    assert make_slice.TX_TAP[16] == 8 and make_slice.TX_TAP[0] == 0 and make_slice.TX_TAP[15] == 16
+
+
+def test_each_tx_spine_drives_its_own_clock():
+    subcircuits = library()
+    spines = [nets for _, called, nets in instances("slice_tx", subcircuits) if called == "tx_clock_spine"]
+    assert [nets[0] for nets in spines] == list(make_slice.CLOCKS)
+    for nets in spines:
+        assert nets[1:18] == [f"{nets[0]}_tap{tap}" for tap in range(17)] and nets[18] == "vdd_spine"
 
 
 def test_each_rx_lane_takes_its_own_code_and_half():
