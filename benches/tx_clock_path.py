@@ -194,10 +194,10 @@ def path_delays(table, vdd, start=PATH_START, stop=PATH_STOP):
     serializer_ps = (serializer["rise"] + serializer["fall"]) / 2
     position_ps = np.array(buffer_ps) + serializer_ps
     path_ps = [float(position_ps[TX_TAP[lane]]) for lane in range(POSITIONS)]
-    return {"path_ps": path_ps, "skew_ps": max(path_ps) - min(path_ps),
+    return {"path_ps": path_ps, "skew_ps": float(max(path_ps) - min(path_ps)),
             "buffer_ps": [float(buffer_ps[TX_TAP[lane]]) for lane in range(POSITIONS)],
             "tap_ps": [float(tap_ps[TX_TAP[lane]]) for lane in range(POSITIONS)],
-            "tap_skew_ps": max(tap_ps) - min(tap_ps),
+            "tap_skew_ps": float(max(tap_ps) - min(tap_ps)),
             "serializer_ps": serializer_ps, "serializer_rise_ps": serializer["rise"],
             "serializer_fall_ps": serializer["fall"]}
 

@@ -1,14 +1,15 @@
-tx_divider on a 6 GHz clock, loaded by tx_serializer
+tx_divider on a 6 GHz clock, loaded by the TX clock spines
 .param vdd=0.70 res_scale=1 cap_scale=1 coupling_scale=1 wire_scale=1
 .temp 25
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../cells/tx_divider.sp
-.include ../cells/tx_serializer.sp
+.include ../cells/tx_clock_spine.sp
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vdiv vdd_div 0 {vdd}
+Vspine vdd_spine 0 {vdd}
 
 * 6 GHZ CLOCK AND BUFFERS
 Vck cks vss PULSE(0 {vdd} 100p 20p 20p 63.33p 166.67p)
@@ -31,12 +32,14 @@ Rrst rsts rst 200
 
 * DIVIDER AND ITS LOAD
 Xdiv ck ckb rst ck3 ck3b ck15 ck15b word vdd_div vss tx_divider
-Xser vss vdd vss vdd vss vdd vss vdd ck ckb ck3 ck3b ck15 ck15b q qb vdd vss tx_serializer
+* The taps carry their wire only, because the divider sees nothing past each spine's first inverter.
+Xspine_ck ck ck_tap0 ck_tap1 ck_tap2 ck_tap3 ck_tap4 ck_tap5 ck_tap6 ck_tap7 ck_tap8 ck_tap9 ck_tap10 ck_tap11 ck_tap12 ck_tap13 ck_tap14 ck_tap15 ck_tap16 vdd_spine vss tx_clock_spine
+Xspine_ckb ckb ckb_tap0 ckb_tap1 ckb_tap2 ckb_tap3 ckb_tap4 ckb_tap5 ckb_tap6 ckb_tap7 ckb_tap8 ckb_tap9 ckb_tap10 ckb_tap11 ckb_tap12 ckb_tap13 ckb_tap14 ckb_tap15 ckb_tap16 vdd_spine vss tx_clock_spine
+Xspine_ck3 ck3 ck3_tap0 ck3_tap1 ck3_tap2 ck3_tap3 ck3_tap4 ck3_tap5 ck3_tap6 ck3_tap7 ck3_tap8 ck3_tap9 ck3_tap10 ck3_tap11 ck3_tap12 ck3_tap13 ck3_tap14 ck3_tap15 ck3_tap16 vdd_spine vss tx_clock_spine
+Xspine_ck3b ck3b ck3b_tap0 ck3b_tap1 ck3b_tap2 ck3b_tap3 ck3b_tap4 ck3b_tap5 ck3b_tap6 ck3b_tap7 ck3b_tap8 ck3b_tap9 ck3b_tap10 ck3b_tap11 ck3b_tap12 ck3b_tap13 ck3b_tap14 ck3b_tap15 ck3b_tap16 vdd_spine vss tx_clock_spine
+Xspine_ck15 ck15 ck15_tap0 ck15_tap1 ck15_tap2 ck15_tap3 ck15_tap4 ck15_tap5 ck15_tap6 ck15_tap7 ck15_tap8 ck15_tap9 ck15_tap10 ck15_tap11 ck15_tap12 ck15_tap13 ck15_tap14 ck15_tap15 ck15_tap16 vdd_spine vss tx_clock_spine
+Xspine_ck15b ck15b ck15b_tap0 ck15b_tap1 ck15b_tap2 ck15b_tap3 ck15b_tap4 ck15b_tap5 ck15b_tap6 ck15b_tap7 ck15b_tap8 ck15b_tap9 ck15b_tap10 ck15b_tap11 ck15b_tap12 ck15b_tap13 ck15b_tap14 ck15b_tap15 ck15b_tap16 vdd_spine vss tx_clock_spine
 Cword word vss 2f $ gearbox flops
-Nlqp ql q vdd vdd pmos_slvt l=20n nfin=4 $ q and qb do not load the divider, so a light inverter stands in for tx_driver
-Nlqn ql q vss vss nmos_slvt l=20n nfin=4
-Nlqbp qbl qb vdd vdd pmos_slvt l=20n nfin=4
-Nlqbn qbl qb vss vss nmos_slvt l=20n nfin=4
 
 .tran 1p 4200p 0 1p
 
