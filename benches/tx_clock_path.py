@@ -240,7 +240,7 @@ def measure_tx_path(corner, name="tx_clock_path"):
 
 
 # CLOCK LOAD OF ONE MORE LANE
-LOAD_SAVES = ["i(vdd_load)", "i(vdd_bare)", "v(ck)"]
+LOAD_SAVES = ["i(vload)", "i(vbare)", "v(ck)"]
 
 
 def load_deck(corner, data_file):
@@ -252,7 +252,8 @@ def load_deck(corner, data_file):
     taps = [f"{clock}_tap" for clock in CLOCKS]
     lines = [f"* TX clock load of one lane at {corner['name']}",
              f".include {corner['header']}", f".include {corner['netlist']}",
-             *(f"V{name} {name} 0 PWL(0 0 {POWER_UP * 1e12:.0f}p {{vdd}})" for name in ("vdd", "vdd_load", "vdd_bare")),
+             *(f"V{name} {supply} 0 PWL(0 0 {POWER_UP * 1e12:.0f}p {{vdd}})"
+               for name, supply in (("dd", "vdd"), ("load", "vdd_load"), ("bare", "vdd_bare"))),
              *clock_source_lines("ck", "ckb", vdd),
              *divider_lines("ck", "ckb", vdd, taps[2:]),
              "Xvtt vtt vdd 0 vtt_source"]
@@ -283,13 +284,13 @@ def load_energy(table, vdd, start=LOAD_START, length=LOAD_WINDOW):
                          f"{length / CLOCK_PERIOD:.0f} periods")
     begin = edges[0]
     end = begin + length
-    loaded = measure.energy_pj_per_bit(time, -vdd * table["i(vdd_load)"], begin, end, BIT_RATE) * 1e3
-    buffer = measure.energy_pj_per_bit(time, -vdd * table["i(vdd_bare)"], begin, end, BIT_RATE) * 1e3
+    loaded = measure.energy_pj_per_bit(time, -vdd * table["i(vload)"], begin, end, BIT_RATE) * 1e3
+    buffer = measure.energy_pj_per_bit(time, -vdd * table["i(vbare)"], begin, end, BIT_RATE) * 1e3
     if not 0 < buffer < loaded:
         raise BenchError(f"the loaded buffer draws {loaded:.3f} fJ a bit and the bare one {buffer:.3f}, "
                          "which is not a positive load")
-    return {"fj_per_bit": loaded, "buffer_fj": buffer, "clock_pins_fj": loaded - buffer,
-            "power_uw": loaded * 1e-15 * BIT_RATE * 1e6}
+    return {"fj_per_bit": float(loaded), "buffer_fj": float(buffer), "clock_pins_fj": float(loaded - buffer),
+            "power_uw": float(loaded * 1e-15 * BIT_RATE * 1e6)}
 
 
 def load_from_file(path, vdd, start=LOAD_START, length=LOAD_WINDOW):
