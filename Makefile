@@ -2,9 +2,10 @@ PYTHON ?= .venv/bin/python
 BASE_PYTHON ?= python3
 CONFIG := signoff/pawpulselane.toml
 CORNER ?= typical
+DECK ?= tx_clock_spine_tb.sp
 
 .PHONY: venv check test signoff lane pulse delay offset logic tables channel parameters rtl-lint rtl-synth rtl-loopback \
-	budget scan wireload2x datasheet clean
+	budget scan wireload2x datasheet deck clean
 
 venv: .venv/.installed
 
@@ -35,6 +36,10 @@ delay: venv
 
 offset: venv
 	signoff sim $(CONFIG) offset --corner $(CORNER)
+
+# A BLOCK DECK OF BENCHES/, ONE CORNER
+deck: venv
+	$(PYTHON) benches/block_deck.py $(DECK) --corner $(CORNER)
 
 # THE LOGIC ON THE MODEL, NO CORNER
 logic: venv

@@ -7,6 +7,15 @@ sys.path.insert(0, str(ROOT / "model"))
 from characterise import PDK, CharacteriseError, corners, echoed, from_bench_deck, run_ngspice  # noqa: E402
 
 BUILD = ROOT / "build" / "decks"
+# Figures a deck must print; a deck not named here must print failed_measures.
+REQUIRED = {
+    "tx_clock_spine_tb.sp": ["failed_measures", "tap_skew_ps", "tap_edge_max_ps", "spine_power_uw"],
+    "tx_serializer_pins_tb.sp": ["failed_measures", "ck_pin_ff", "ckb_pin_ff", "ck3_pin_ff", "ck3b_pin_ff", "ck15_pin_ff",
+                                 "ck15b_pin_ff"],
+    "tx_serializer_tb.sp": ["serial_errors", "serial_errors_qb", "clock_lane_errors", "q_edges", "q_jitter_pkpk_ps",
+                            "clock_lane_edge_pkpk_ps", "clock_buffer_energy_fj_per_bit"],
+    "tx_divider_tb.sp": ["ck3_edge_error_ps", "ck15_edge_error_ps", "divider_power_uw"],
+}
 
 
 def run_at_corner(source, corner_name):
@@ -21,6 +30,9 @@ def run_at_corner(source, corner_name):
     deck.write_text(from_bench_deck(Path(source).name, table[corner_name]))
     log = run_ngspice(deck)
     figures = echoed(log, deck)
+    missing = [name for name in REQUIRED.get(deck.name, ["failed_measures"]) if name not in figures]
+    if missing:
+        raise CharacteriseError(f"{deck} did not print {', '.join(missing)}")
     if figures.get("failed_measures", 0) != 0:
         raise CharacteriseError(f"{deck}: {figures['failed_measures']:.0f} measures failed")
     return figures, log
