@@ -10,8 +10,8 @@ BUILD = ROOT / "build" / "decks"
 # Figures a deck must print; a deck not named here must print failed_measures.
 REQUIRED = {
     "tx_clock_spine_tb.sp": ["failed_measures", "tap_skew_ps", "tap_edge_max_ps", "spine_power_uw"],
-    "tx_serializer_pins_tb.sp": ["failed_measures", "ck_pin_ff", "ckb_pin_ff", "ck3_pin_ff", "ck3b_pin_ff", "ck15_pin_ff",
-                                 "ck15b_pin_ff"],
+    "tx_serializer_pins_tb.sp": ["failed_measures", "ck_pin_ff", "ckb_pin_ff", "ck3_pin_ff", "ck3b_pin_ff",
+                                 "ck15_pin_ff", "ck15b_pin_ff"],
     "tx_serializer_tb.sp": ["serial_errors", "serial_errors_qb", "clock_lane_errors", "q_edges", "q_jitter_pkpk_ps",
                             "clock_lane_edge_pkpk_ps", "clock_buffer_energy_fj_per_bit"],
     "tx_divider_tb.sp": ["ck3_edge_error_ps", "ck15_edge_error_ps", "divider_power_uw"],

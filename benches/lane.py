@@ -104,7 +104,8 @@ def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file):
     lines.append("* CLOCK LANE TX")
     lines += [tie(f"dclk{bit}", f"tx_dclk{bit}", bit % 2, "vdd_tx") for bit in range(8)]
     lines += pwl("idle_clock", "idle_clock_src", "idle_clock", [0, CLOCK_LANE_START], [1, 0], vdd, 200)
-    lines += tx_lane_lines("clock", [f"tx_dclk{bit}" for bit in range(8)], codes["slew"], "txc_padp txc_padn", TX_TAP[16])
+    lines += tx_lane_lines("clock", [f"tx_dclk{bit}" for bit in range(8)], codes["slew"], "txc_padp txc_padn",
+                           TX_TAP[16])
 
     # neighbours: bench sources with their own PRBS behind a driver's output resistance
     lines.append("* NEIGHBOURS")

@@ -58,8 +58,8 @@ def pin_load_lines(outputs, name):
 def clock_load_lines(prefix, position, supply):
     """A lane's local clock buffer on its spine taps, loaded with its serializer's clock pins."""
     outputs = [f"{prefix}{clock}_out{position}" for clock in CLOCKS]
-    return ([f"Xtx_clock_load{position} " + " ".join(tap_nets(prefix, position) + outputs) + f" {supply} 0 tx_clock_buffer"]
-            + pin_load_lines(outputs, f"load{position}"))
+    buffer = f"Xtx_clock_load{position} " + " ".join(tap_nets(prefix, position) + outputs)
+    return [f"{buffer} {supply} 0 tx_clock_buffer", *pin_load_lines(outputs, f"load{position}")]
 
 
 def serializer_lines(clocks, supply, name):
@@ -72,14 +72,14 @@ def serializer_lines(clocks, supply, name):
               f"Xdriver_{name} q_{name} qb_{name} en_{name} idle_{name} slew0_{name} slew1_{name} vtt"
               f" outp_{name} outn_{name} vdd 0 tx_driver",
               f"Xcoupler_{name} outp_{name} outn_{name} vtt padp_{name} padn_{name} 0 tx_coupler",
-              f"Cw_q_{name} q_{name} 0 {{0.15f*cap_scale*wire_scale}}", f"Cw_qb_{name} qb_{name} 0 {{0.15f*cap_scale*wire_scale}}",
-              f"Cw_outp_{name} outp_{name} 0 {{0.15f*cap_scale*wire_scale}}",
-              f"Cw_outn_{name} outn_{name} 0 {{0.15f*cap_scale*wire_scale}}"]
+              *(f"Cw_{net}_{name} {net}_{name} 0 {{0.15f*cap_scale*wire_scale}}"
+                for net in ("q", "qb", "outp", "outn"))]
     return lines
 
 
 def divider_lines(ck, ckb, vdd, outputs):
-    return [f"Vrst rst_src 0 PWL(0 {vdd} {(RESET_END - EDGE / 2) * 1e12:.0f}p {vdd} {(RESET_END + EDGE / 2) * 1e12:.0f}p 0)",
+    release = f"{(RESET_END - EDGE / 2) * 1e12:.0f}p {vdd} {(RESET_END + EDGE / 2) * 1e12:.0f}p 0"
+    return [f"Vrst rst_src 0 PWL(0 {vdd} {release})",
             "Rrst rst_src rst 200",
             f"Xdivider {ck} {ckb} rst " + " ".join(outputs) + " word vdd 0 tx_divider",
             "Cword word 0 {2f*cap_scale}"]

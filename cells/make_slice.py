@@ -43,8 +43,8 @@ def tx_slice():
              "Xvtt vtt vdd vss vtt_source", "",
              "* CLOCK SPINES"]
     for clock in CLOCKS:
-        lines += wrapped([clock, *(f"{clock}_tap{tap}" for tap in range(LANES + 1)), "vdd_spine", "vss", "tx_clock_spine"],
-                         f"Xspine_{clock}")
+        taps = [f"{clock}_tap{tap}" for tap in range(LANES + 1)]
+        lines += wrapped([clock, *taps, "vdd_spine", "vss", "tx_clock_spine"], f"Xspine_{clock}")
     lines += ["", "* DATA LANES"]
     for lane in range(LANES):
         words = [*(f"d{bit}_{lane}" for bit in range(8)), *tx_taps(lane),

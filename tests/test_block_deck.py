@@ -25,7 +25,8 @@ def ran(monkeypatch, tmp_path):
 
 
 def test_figures_and_the_retargeted_deck(ran):
-    (figures, _), deck = ran("tap_skew_ps = 5.986\ntap_edge_max_ps = 35.2\nspine_power_uw = 1700\nfailed_measures = 0\n")
+    log = "tap_skew_ps = 5.986\ntap_edge_max_ps = 35.2\nspine_power_uw = 1700\nfailed_measures = 0\n"
+    (figures, _), deck = ran(log)
     assert figures["tap_skew_ps"] == pytest.approx(5.986)
     assert "7nm_SS.pm" in deck and "7nm_TT.pm" not in deck and ".temp 125" in deck
     assert f".include {ROOT / 'cells' / 'tx_clock_spine.sp'}" in deck and "../cells/" not in deck
