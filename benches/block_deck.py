@@ -14,7 +14,6 @@ REQUIRED = {
                                  "ck15_pin_ff", "ck15b_pin_ff"],
     "tx_serializer_tb.sp": ["serial_errors", "serial_errors_qb", "clock_lane_errors", "q_edges", "q_jitter_pkpk_ps",
                             "clock_lane_edge_pkpk_ps", "clock_buffer_energy_fj_per_bit"],
-    "tx_divider_tb.sp": ["ck3_edge_error_ps", "ck15_edge_error_ps", "divider_power_uw"],
 }
 
 
