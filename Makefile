@@ -3,7 +3,7 @@ BASE_PYTHON ?= python3
 CONFIG := signoff/pawpulselane.toml
 CORNER ?= typical
 
-.PHONY: venv check test signoff lane pulse delay offset logic tables channel parameters rtl-lint rtl-synth rtl-loopback \
+.PHONY: venv check test signoff lane pulse delay offset crossed logic tables channel parameters rtl-lint rtl-synth rtl-loopback \
 	budget scan wireload2x datasheet clean
 
 venv: .venv/.installed
@@ -35,6 +35,10 @@ delay: venv
 
 offset: venv
 	signoff sim $(CONFIG) offset --corner $(CORNER)
+
+# EVERY BLOCK'S SHORTEST BENCH AT THE CROSSED CORNERS, OUTSIDE CI
+crossed: venv
+	$(PYTHON) benches/crossed.py
 
 # THE LOGIC ON THE MODEL, NO CORNER
 logic: venv
