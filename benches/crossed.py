@@ -76,6 +76,7 @@ def row(block, bench, figure, low=None, high=None, unit="", scale=1.0, binds="al
             "scale": scale, "binds": binds, "note": note}
 
 
+PULSE_BLOCKS = "tx_coupler, rx_termination, vtt_source, bias_source"
 BUDGET = [
     row("tx_divider", "tx_divider", "sim_end_ps", 4199, unit="ps"),
     row("tx_divider", "tx_divider", "ck3_edge_error_ps", high=3, unit="ps"),
@@ -102,6 +103,8 @@ BUDGET = [
     row("tx_driver", "tx_driver", "edge_fall_ps", unit="ps", binds=(), note="about 18 ps at slow, a target"),
 
     row("rx_preamp", "rx_preamp", "hysteresis_h0", 0, unit="mV"),
+    row("rx_preamp", "rx_preamp", "hysteresis_h1", 0, unit="mV"),
+    row("rx_preamp", "rx_preamp", "hysteresis_h2", 0, unit="mV"),
     row("rx_preamp", "rx_preamp", "hysteresis_h3", 0, unit="mV"),
     row("rx_preamp", "rx_preamp", "trim_half_range_mv", 64, unit="mV"),
     row("rx_preamp", "rx_preamp", "full_trim_trip_up_c0", unit="mV"),
@@ -141,12 +144,13 @@ BUDGET = [
     row("rx_delay_line", "rx_delay_line", "half_code63_ps", 33.3, 50, unit="ps", binds=FAST_SIDE,
         note="half serves the fast side"),
 
-    row("rx_termination", "pulse", "peak_mv", 80, unit="mV", note="the specification's limit"),
-    row("tx_coupler", "pulse", "tx_peak_mv", 340, unit="mV"),
-    row("vtt_source, bias_source", "pulse", "pulses", 22, note="every pulse of the pattern found at the pad"),
+    row(PULSE_BLOCKS, "pulse", "peak_mv", 80, unit="mV", note="the specification's limit"),
+    row(PULSE_BLOCKS, "pulse", "tx_peak_mv", 340, unit="mV", note="tx_coupler's budget"),
+    row(PULSE_BLOCKS, "pulse", "latency_ps", unit="ps", binds=()),
 
     row("rx_preamp", "offset", "calibration_failures", high=0),
     row("rx_preamp", "offset", "trip_points_missing", high=0),
+    row("rx_preamp", "offset", "trim_codes_checked", 96),
     row("rx_preamp", "offset", "trimmed_mv", high=10, unit="mV", binds=(),
         note="unmet at the locked corners after three attempts"),
     row("rx_preamp", "offset", "untrimmed_mv", unit="mV", binds=()),
@@ -430,7 +434,7 @@ def describe(crossing):
 
 
 def report(runs, command, date):
-    lines = [f"# {command}", f"# {date}, schematic", "",
+    lines = [f"# Written by {command}", f"# {date}, schematic", "",
              "CROSSINGS"]
     lines += [f"  {name:<20} {describe(name)}" for name in CROSSINGS]
     lines += ["", "RUNS"]
@@ -469,8 +473,8 @@ def main(argv=None):
             elif stored(crossing, bench) is not None:
                 runs[(crossing, bench)] = stored(crossing, bench)
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    text = report(runs, "make crossed (benches/crossed.py" + "".join(f" {item}" for item in (argv or sys.argv[1:])) + ")",
-                  date)
+    command = " ".join(["benches/crossed.py", *(sys.argv[1:] if argv is None else argv)])
+    text = report(runs, command, date)
     REPORT.write_text(text)
     print(text)
     return 0 if "FAIL" not in text.split("BLOCKS", 1)[1] else 1
