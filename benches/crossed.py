@@ -54,9 +54,12 @@ DECKS = {
     "clock_spine": "clock_spine_tb.sp",
     "rx_delay_line": "rx_delay_line_tb.sp",
 }
-COMMANDS = ("pulse", "offset")
+COMMANDS = ("pulse", "offset", "clock_path")
 BENCHES = tuple(DECKS) + COMMANDS
 OFFSET_CELLS = ("rx_preamp", "bias_source", "vtt_source", "rx_termination")
+CLOCK_PATH_CELLS = ("clock_spine", "rx_delay_line", "rx_saff", "rx_divider")
+# The ends of the range and the pairs around the largest step at slow (code 28), half low
+CLOCK_PATH_CODES = (0, 1, 27, 28, 62, 63)
 
 # The dividers' and the serializer's edge loops end on a measure past the last edge. A pre-amplifier that does
 # not switch on the slow pulse at a hysteresis code other than the lane's fails that code's delay measures.
@@ -145,6 +148,10 @@ BUDGET = [
         note="half serves the fast side"),
     row("rx_delay_line", "rx_delay_line", "half_code63_ps", 33.3, 50, unit="ps", binds=FAST_SIDE,
         note="half serves the fast side"),
+
+    row("rx_delay_line, clock path", "clock_path", "min_step_ps", 0, unit="ps"),
+    row("rx_delay_line, clock path", "clock_path", "max_step_ps", high=5, unit="ps"),
+    row("rx_delay_line, clock path", "clock_path", "range_ps", 90, unit="ps"),
 
     row(PULSE_BLOCKS, "pulse", "peak_mv", 80, unit="mV", note="the specification's limit"),
     row(PULSE_BLOCKS, "pulse", "tx_peak_mv", unit="mV", binds=(),
@@ -379,6 +386,17 @@ def netlist_of(cells):
     return "\n".join(lines) + "\n"
 
 
+def command_corner(crossing, name, cells):
+    """The corner a bench script takes from signoff, written here: its folder, header and netlist."""
+    folder = folder_of(crossing) / name
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text((folder.parent / ".spiceinit").read_text())
+    (folder / "header.spice").write_text("\n".join(header(crossing)) + "\n")
+    (folder / "cells.spice").write_text(netlist_of(cells))
+    return {"folder": folder, "header": folder / "header.spice", "netlist": folder / "cells.spice",
+            "name": crossing, "vdd": CROSSINGS[crossing]["vdd"]}
+
+
 def run_offset(crossing):
     """The offset bench at the crossing, on one ngspice at a time.
 
@@ -386,19 +404,38 @@ def run_offset(crossing):
     import offset
     import spice
 
-    folder = folder_of(crossing) / "offset"
-    folder.mkdir(exist_ok=True)
-    (folder / ".spiceinit").write_text((folder.parent / ".spiceinit").read_text())
-    (folder / "header.spice").write_text("\n".join(header(crossing)) + "\n")
-    (folder / "cells.spice").write_text(netlist_of(OFFSET_CELLS))
-    corner = {"folder": folder, "header": folder / "header.spice", "netlist": folder / "cells.spice",
-              "name": crossing, "vdd": CROSSINGS[crossing]["vdd"]}
+    corner = command_corner(crossing, "offset", OFFSET_CELLS)
+    folder = corner["folder"]
     offset.WORKERS = 1
     result = {"figures": {}, "log": str(folder.relative_to(ROOT))}
     try:
         result["figures"] = {name: float(value) for name, value in offset.run_offset(corner).items()}
     except (spice.BenchError, offset.measure.MeasureError) as error:
         result["error"] = f"offset bench: {error}"
+    return result
+
+
+def clock_path_figures(delays):
+    """Steps at the measured code pairs and the range, in ps, from {code: delay in s}."""
+    pairs = [(code, code + 1) for code in CLOCK_PATH_CODES if code + 1 in CLOCK_PATH_CODES]
+    steps = [(delays[high] - delays[low]) * 1e12 for low, high in pairs]
+    return {"min_step_ps": min(steps), "max_step_ps": max(steps),
+            "range_ps": (delays[max(CLOCK_PATH_CODES)] - delays[min(CLOCK_PATH_CODES)]) * 1e12,
+            **{f"delay_code{code}_ps": delays[code] * 1e12 for code in CLOCK_PATH_CODES}}
+
+
+def run_clock_path(crossing):
+    """A few codes of the clock path through benches/clock_path.py, from power-up rather than an operating point."""
+    import clock_path
+    import spice
+
+    corner = command_corner(crossing, "clock_path", CLOCK_PATH_CELLS)
+    result = {"figures": {}, "log": str(corner["folder"].relative_to(ROOT))}
+    try:
+        result["figures"] = clock_path_figures(clock_path.measure_delays(corner, list(CLOCK_PATH_CODES), "clock_path",
+                                                                         minutes=60))
+    except spice.BenchError as error:
+        result["error"] = f"clock path: {error}"
     return result
 
 
@@ -418,6 +455,8 @@ def run(bench, crossing):
             result = run_pulse(crossing)
         elif bench == "offset":
             result = run_offset(crossing)
+        elif bench == "clock_path":
+            result = run_clock_path(crossing)
         else:
             result = run_deck(bench, crossing)
     except (CrossedError, OSError, ValueError, KeyError) as error:
