@@ -82,6 +82,8 @@ def row(block, bench, figure, low=None, high=None, unit="", scale=1.0, binds="al
 
 
 PULSE_BLOCKS = "tx_coupler, rx_termination, vtt_source, bias_source"
+# The clock path codes run only where the delay line's own deck gives no figures.
+CLOCK_PATH_BLOCK = "rx_delay_line, clock path"
 BUDGET = [
     row("tx_divider", "tx_divider", "sim_end_ps", 4199, unit="ps"),
     row("tx_divider", "tx_divider", "ck3_edge_error_ps", high=3, unit="ps"),
@@ -149,9 +151,9 @@ BUDGET = [
     row("rx_delay_line", "rx_delay_line", "half_code63_ps", 33.3, 50, unit="ps", binds=FAST_SIDE,
         note="half serves the fast side"),
 
-    row("rx_delay_line, clock path", "clock_path", "min_step_ps", 0, unit="ps"),
-    row("rx_delay_line, clock path", "clock_path", "max_step_ps", high=5, unit="ps"),
-    row("rx_delay_line, clock path", "clock_path", "range_ps", 90, unit="ps"),
+    row(CLOCK_PATH_BLOCK, "clock_path", "min_step_ps", 0, unit="ps"),
+    row(CLOCK_PATH_BLOCK, "clock_path", "max_step_ps", high=5, unit="ps"),
+    row(CLOCK_PATH_BLOCK, "clock_path", "range_ps", 90, unit="ps"),
 
     row(PULSE_BLOCKS, "pulse", "peak_mv", 80, unit="mV", note="the specification's limit"),
     row(PULSE_BLOCKS, "pulse", "tx_peak_mv", unit="mV", binds=(),
@@ -212,6 +214,9 @@ def bound_text(bound):
 
 def judge_block(block, crossing, runs):
     """Verdict and figure lines of one block at one crossing, from its benches' results."""
+    deck = runs.get((crossing, "rx_delay_line"))
+    if block == CLOCK_PATH_BLOCK and (crossing, "clock_path") not in runs and deck and not deck.get("error"):
+        return "n/a", ["    not run: rx_delay_line_tb.sp gave its figures here"]
     lines, verdict = [], "pass"
     for bound in [item for item in BUDGET if item["block"] == block]:
         run = runs.get((crossing, bound["bench"]))
@@ -494,7 +499,8 @@ def report(runs, command, date):
             lines.append(f"  {block:<24} {crossing:<20} {verdict.upper()}")
             lines += figure_lines
             summary.append(verdict)
-    lines += ["", f"SUMMARY {summary.count('pass')} of {len(summary)} block and crossing pairs pass", ""]
+    judged = [item for item in summary if item != "n/a"]
+    lines += ["", f"SUMMARY {judged.count('pass')} of {len(judged)} block and crossing pairs pass", ""]
     return "\n".join(lines)
 
 

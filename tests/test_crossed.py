@@ -134,3 +134,31 @@ def test_every_crossing_lies_inside_the_specification():
     for setting in crossed.CROSSINGS.values():
         assert 0.665 <= setting["vdd"] <= 0.735 and -40 <= setting["temp"] <= 125
         assert {setting[name] for name in ("res_scale", "cap_scale", "coupling_scale")} <= {0.85, 1.15}
+
+
+# CLOCK PATH CODES
+def test_clock_path_steps_and_range_from_a_few_codes():
+    delays = {0: 100e-12, 1: 102e-12, 27: 150e-12, 28: 154.5e-12, 62: 300e-12, 63: 303e-12}
+    figures = crossed.clock_path_figures(delays)
+    assert figures["min_step_ps"] == pytest.approx(2.0)
+    assert figures["max_step_ps"] == pytest.approx(4.5)
+    assert figures["range_ps"] == pytest.approx(203.0)
+
+
+def test_clock_path_step_backwards_fails_monotonic_bound():
+    figures = crossed.clock_path_figures({0: 100e-12, 1: 99e-12, 27: 150e-12, 28: 154e-12, 62: 300e-12, 63: 303e-12})
+    bound = next(item for item in crossed.BUDGET if item["bench"] == "clock_path" and item["figure"] == "min_step_ps")
+    assert crossed.judge(bound, figures, CROSSING)[1] == "fail"
+
+
+def test_clock_path_missing_code_is_refused():
+    with pytest.raises(KeyError):
+        crossed.clock_path_figures({0: 100e-12, 1: 102e-12})
+
+
+def test_clock_path_is_needed_only_where_the_deck_failed():
+    good = {(CROSSING, "rx_delay_line"): {"figures": {"range_ps": 150.0}}}
+    assert crossed.judge_block(crossed.CLOCK_PATH_BLOCK, CROSSING, good)[0] == "n/a"
+    failed = {(CROSSING, "rx_delay_line"): {"figures": {}, "error": "ngspice: Error: Transient op failed"}}
+    assert crossed.judge_block(crossed.CLOCK_PATH_BLOCK, CROSSING, failed)[0] == "fail"
+    assert crossed.judge_block(crossed.CLOCK_PATH_BLOCK, CROSSING, {})[0] == "fail"
