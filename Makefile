@@ -5,7 +5,7 @@ CORNER ?= typical
 DECK ?= tx_clock_spine_tb.sp
 
 .PHONY: venv check test signoff lane pulse delay offset logic tables channel parameters rtl-lint rtl-synth rtl-loopback \
-	scan trace budget wireload2x datasheet deck clean
+	crossed scan trace budget wireload2x datasheet deck clean
 
 venv: .venv/.installed
 
@@ -40,6 +40,10 @@ offset: venv
 # A BLOCK DECK OF BENCHES/, ONE CORNER
 deck: venv
 	$(PYTHON) benches/block_deck.py $(DECK) --corner $(CORNER)
+
+# EVERY BLOCK'S SHORTEST BENCH AT THE CROSSED CORNERS, OUTSIDE CI
+crossed: venv
+	$(PYTHON) benches/crossed.py
 
 # THE LOGIC ON THE MODEL, NO CORNER
 logic: venv
