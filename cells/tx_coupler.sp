@@ -1,8 +1,8 @@
 .subckt tx_coupler outp outn vtt padp padn vss
 
 * COUPLING CAPACITORS
-Ccp outp padp {500f*coupling_scale} $ 425 fF at slow still gives about 340 mV at the pad with a 35 ps edge
-Ccn outn padn {500f*coupling_scale}
+Ccp outp padp {650f*coupling_scale} $ 553 fF at slow gives 345 mV at the TX pad and a 113 mV worst pulse at the RX pad at slew 3
+Ccn outn padn {650f*coupling_scale}
 
 * PAD AND SOURCE TERMINATION
 Cpadp padp vss {150f*cap_scale}
