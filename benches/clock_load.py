@@ -16,7 +16,7 @@ from spice import (BIT_RATE, CLOCK_PERIOD, EDGE, POWER_UP, SOLVER_OPTIONS, WORD_
 FIRST_EDGE = POWER_UP + 250e-12
 RESET_END = 1.2e-9
 MEASURE_START = 2.0e-9
-MEASURE_WORDS = 12  # 8 ns, a whole number of ck15 periods
+MEASURE_WORDS = 4  # 2.7 ns, a whole number of ck15 periods
 MEASURE_STOP = MEASURE_START + MEASURE_WORDS * WORD_PERIOD
 BLOCKS = ("delay_line", "divider", "saff", "demux")
 STAND_IN = "stand_in"  # first stage of a delay line, which the lane deck already carries on every other tap

@@ -1,4 +1,3 @@
-import argparse
 import resource
 import sys
 from pathlib import Path
@@ -9,11 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import agreement  # noqa: E402
 import measure  # noqa: E402
 import prbs  # noqa: E402
-from clock_path import LANE_TAP, measure_delays  # noqa: E402
-from codes import HYST_CODE, SLEW_CODE  # noqa: E402
+from clock_path import LANE_TAP  # noqa: E402
 from tx_clock_path import TX_TAP, clock_load_lines, spine_lines, tap_nets  # noqa: E402
 from spice import (BIT_RATE, CLOCK_PERIOD, EDGE, MAX_STEP, POWER_UP, ROOT, SOLVER_OPTIONS, UI,  # noqa: E402
-                   WORD_PERIOD, BenchError, bit_source, pwl, run_bench, run_ngspice, tie)
+                   WORD_PERIOD, BenchError, bit_source, pwl, run_ngspice, tie)
 
 
 # TIMING OF THE RUN
@@ -27,6 +25,7 @@ SETTLING_BITS = 40
 COMPARED_BITS = 128
 TAIL_BITS = 8
 PREAMBLE = [0] * 8 + [1] * 8
+OTHER_TX_LANES = 15  # TX lane positions loaded with a clock buffer and pin loads alone
 
 
 # STREAMS
@@ -100,12 +99,12 @@ def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file):
         times = [t - WORD_PERIOD / 2 for t in capture_times[:len(words)]]
         lines += pwl(f"d{bit}", f"d{bit}_src", f"tx_d{bit}", times, levels, vdd, 200)
     lines += pwl("idle_data", "idle_data_src", "idle_data", [0, capture_times[IDLE_WORDS]], [1, 0], vdd, 200)
-    lines += tx_lane_lines("data", [f"tx_d{bit}" for bit in range(8)], codes["slew"], "tx_padp tx_padn", TX_TAP[0])
+    lines += tx_lane_lines("data", [f"tx_d{bit}" for bit in range(8)], codes["slew_data"], "tx_padp tx_padn", TX_TAP[0])
 
     lines.append("* CLOCK LANE TX")
     lines += [tie(f"dclk{bit}", f"tx_dclk{bit}", bit % 2, "vdd_tx") for bit in range(8)]
     lines += pwl("idle_clock", "idle_clock_src", "idle_clock", [0, CLOCK_LANE_START], [1, 0], vdd, 200)
-    lines += tx_lane_lines("clock", [f"tx_dclk{bit}" for bit in range(8)], codes["slew"], "txc_padp txc_padn",
+    lines += tx_lane_lines("clock", [f"tx_dclk{bit}" for bit in range(8)], codes["slew_clock"], "txc_padp txc_padn",
                            TX_TAP[16])
 
     # neighbours: bench sources with their own PRBS behind a driver's output resistance
@@ -127,13 +126,13 @@ def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file):
     lines += ["* RX DIE",
               "Xvtt_rx vtt_rx vdd_rx 0 vtt_source",
               "Xbias vbn vbp vdd_rx 0 bias_source"]
-    hyst = codes["hyst"]
-    for lane, trim in (("data", codes["trim_data"]), ("clock", codes["trim_clock"])):
+    for lane in ("data", "clock"):
+        trim, hyst = codes[f"trim_{lane}"], codes[f"hyst_{lane}"]
         lines += [tie(f"trim{bit}_{lane}", f"trim{bit}_{lane}", trim >> bit & 1, "vdd_rx") for bit in range(5)]
         lines += [tie(f"hyst{bit}_{lane}", f"hyst{bit}_{lane}", hyst >> bit & 1, "vdd_rx") for bit in range(2)]
         lines += [tie(f"hyst_en_{lane}", f"hyst_en_{lane}", 1, "vdd_rx"), tie(f"en_rx_{lane}", f"en_rx_{lane}", 1, "vdd_rx")]
     lines += [tie(f"code{bit}", f"code{bit}", codes["delay"] >> bit & 1, "vdd_rx") for bit in range(6)]
-    lines.append(tie("half", "half", 0, "vdd_rx"))
+    lines.append(tie("half", "half", codes["half"], "vdd_rx"))
     lines += pwl("rst_rx", "rst_rx_src", "rst_rx", [0, RX_RESET_END], [1, 0], vdd, 200)
     taps = " ".join(f"tap{k}" for k in range(16))
     lines += ["Xrx_clock rxc_padp rxc_padn vtt_rx vbn " + " ".join(f"trim{bit}_clock" for bit in range(5)) +
@@ -162,80 +161,6 @@ def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file):
               ".endc",
               ".end", ""]
     return "\n".join(lines)
-
-
-# CALIBRATION STAND-IN
-def calibration_deck(corner, result_file):
-    """Both pre-amplifiers with shorted inputs at vtt and hysteresis off, trim swept from 0 upward."""
-    lines = [f"* pre-amplifier trim sweep at {corner['name']}",
-             f".include {corner['header']}", f".include {corner['netlist']}",
-             "Vdd vdd 0 {vdd}",
-             "Xvtt vtt vdd 0 vtt_source", "Xbias vbn vbp vdd 0 bias_source"]
-    for lane in ("data", "clock"):
-        lines += [f"Xtermination_{lane} padp_{lane} padn_{lane} vtt 0 rx_termination"]
-        lines += [f"Vtrim{bit}_{lane} trim{bit}_{lane}_src 0 0" for bit in range(5)]
-        lines += [f"Rtrim{bit}_{lane} trim{bit}_{lane}_src trim{bit}_{lane} 1k" for bit in range(5)]
-        lines += [tie(f"h0_{lane}", f"h0_{lane}", 0, "vdd"), tie(f"h1_{lane}", f"h1_{lane}", 0, "vdd"),
-                  tie(f"hen_{lane}", f"hen_{lane}", 0, "vdd"), tie(f"en_{lane}", f"en_{lane}", 1, "vdd"),
-                  f"Xpreamp_{lane} padp_{lane} padn_{lane} " + " ".join(f"trim{bit}_{lane}" for bit in range(5)) +
-                  f" h0_{lane} h1_{lane} hen_{lane} en_{lane} vbn outp_{lane} outn_{lane} cal_{lane} vdd 0 rx_preamp",
-                  f"Cload_{lane} outp_{lane} 0 2f", f"Cloadn_{lane} outn_{lane} 0 2f", f"Ccal_{lane} cal_{lane} 0 0.6f"]
-    lines += [".control"]
-    for code in range(32):
-        for lane in ("data", "clock"):
-            lines += [f"alter vtrim{bit}_{lane} dc = {corner['vdd'] if code >> bit & 1 else 0}" for bit in range(5)]
-        lines += ["op", f"echo {code} $&v(outp_data) $&v(outp_clock) >> {result_file}"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def calibrate(corner):
-    folder = corner["folder"]
-    result = folder / "calibration.txt"
-    result.unlink(missing_ok=True)
-    deck = folder / "calibration.sp"
-    deck.write_text(calibration_deck(corner, result.name))
-    run_ngspice(deck, minutes=10)
-    rows = np.loadtxt(result, ndmin=2) if result.exists() else np.empty((0, 3))
-    if rows.shape != (32, 3):
-        raise BenchError(f"the trim sweep gave {rows.shape[0]} of 32 codes; see {deck.with_suffix('.log')}")
-    codes = {}
-    for column, lane in ((1, "data"), (2, "clock")):
-        flipped = np.nonzero(rows[:, column] > corner["vdd"] / 2)[0]
-        if len(flipped) == 0 or flipped[0] == 0:
-            raise BenchError(f"the {lane} pre-amplifier's output flips at no trim code above 0")
-        codes[f"trim_{lane}"] = int(rows[flipped[0], 0])
-    return codes
-
-
-def eye_miss(delay):
-    """How far an edge that long after the pre-amplifier's edges falls from the middle of the data eye."""
-    return abs(delay % UI - UI / 2)
-
-
-def choose_delay_code(corner):
-    """The code that puts the sampling edge half a UI after the pre-amplifier's edges, modulo one UI.
-
-    Data and clock leave the same serializer stage and pass through the same driver, coupler, channel and
-    pre-amplifier, so their pre-amplifier outputs switch together; the clock then reaches the SAFF through
-    the spine and the delay line. Every eighth code is measured first, then the codes around the best one.
-    """
-    coarse = measure_delays(corner, list(range(0, 64, 8)) + [63], "delay_coarse")
-    best = best_code(coarse, interpolate=True)
-    near = [code for code in range(best - 3, best + 4) if 0 <= code < 64 and code not in coarse]
-    measured = coarse | (measure_delays(corner, near, "delay_fine") if near else {})
-    code = best_code(measured)
-    return code, eye_miss(measured[code]), measured
-
-
-def best_code(delays, interpolate=False):
-    """The code of least eye_miss, the lower code on a tie; with interpolate, over every code between those given."""
-    if len(delays) == 0:
-        raise BenchError("no delay measured")
-    if interpolate:
-        codes = np.arange(min(delays), max(delays) + 1)
-        delays = dict(zip(codes.tolist(), np.interp(codes, sorted(delays), [delays[c] for c in sorted(delays)])))
-    return min(delays, key=lambda code: (eye_miss(delays[code]), code))
 
 
 def circular_phase(times):
@@ -322,8 +247,10 @@ def analyse(table, words, capture_times, vdd):
     # energy over the compared bits at the transmitter
     window_start = capture_times[0] + (prbs_start + SETTLING_BITS) * UI
     window_stop = window_start + COMPARED_BITS * UI
-    supply_power = -vdd * (table["i(vdd_tx)"] + table["i(vdd_rx)"])
-    energy = measure.energy_pj_per_bit(time, supply_power, window_start, window_stop, BIT_RATE)
+    energy = {name: measure.energy_pj_per_bit(time, -vdd * sum(table[f"i({supply})"] for supply in supplies),
+                                              window_start, window_stop, BIT_RATE)
+              for name, supplies in (("lane_deck_pj", ("vdd_tx", "vdd_rx")), ("tx_spine_pj", ("vdd_txclk",)),
+                                     ("tx_clock_loads_pj", ("vdd_txload",)))}
 
     # pulses at the receiver pad
     pad = table["v(rx_padp)"] - table["v(rx_padn)"]
@@ -346,30 +273,8 @@ def analyse(table, words, capture_times, vdd):
                                                          (window_start + latency, window_stop + latency), UI,
                                                          level=vdd / 2)
 
-    return {"errors": errors, "bits": bits, "energy_pj": energy, "eye_width_ui": eye, "peak_mv": peak_mv,
+    # the other lanes' TX clock buffers sit on their own supply, one fifteenth of it a lane
+    tx_clock_fj = energy.pop("tx_clock_loads_pj") * 1e3 / OTHER_TX_LANES
+    return energy | {"tx_clock_fj": tx_clock_fj, "errors": errors, "bits": bits, "eye_width_ui": eye, "peak_mv": peak_mv,
             "sample_offset_ps": offset * 1e12, "sampling_margin_ps": margin, "sampling_before_ps": before,
             "sampling_after_ps": after, "alignment_lag_bits": lag}
-
-
-def run_lane(corner):
-    codes = {"hyst": HYST_CODE[corner["name"]], "slew": SLEW_CODE[corner["name"]]}
-    codes |= calibrate(corner)
-    codes["delay"], miss, delays = choose_delay_code(corner)
-    table, words, capture_times, tstop, cpu = simulate_lane(corner, codes)
-    figures = analyse(table, words, capture_times, corner["vdd"])
-    return figures | {
-        "cpu_s_per_bit": cpu / (tstop / UI), "simulated_bits": int(tstop / UI),
-        "trim_data_code": codes["trim_data"], "trim_clock_code": codes["trim_clock"], "delay_code": codes["delay"],
-        "delay_code_miss_ps": miss * 1e12, "hyst_code": codes["hyst"], "slew_code": codes["slew"],
-        "clock_path_min_ps": delays[0] * 1e12, "clock_path_max_ps": delays[63] * 1e12,
-    }
-
-
-def main():
-    parser = argparse.ArgumentParser(description="PRBS7 through the channel on transistors")
-    parser.parse_args()
-    return run_bench("lane", run_lane)
-
-
-if __name__ == "__main__":
-    sys.exit(main())

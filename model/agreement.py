@@ -12,7 +12,7 @@ import measure  # noqa: E402
 UI = UI_PS * 1e-12
 GRID = 0.25e-12  # pad waveform step
 LATENCY_SEARCH = np.arange(0, 1.5e-9, 1e-12)  # as the lane bench searches the transistor pad
-CODE_NAMES = ("slew", "hyst", "trim_data", "trim_clock", "delay", "half")
+CODE_NAMES = ("slew_data", "slew_clock", "hyst_data", "hyst_clock", "trim_data", "trim_clock", "delay", "half")
 
 
 class AgreementError(measure.MeasureError):
@@ -133,8 +133,9 @@ def model_lane(parameters, data_bits, clock_bits, window, codes, *, tx_skew_ps):
     if not (0 < first < stop <= len(data_bits)) or len(clock_bits) != len(data_bits):
         raise AgreementError(f"window {window} against {len(data_bits)} data and {len(clock_bits)} clock bits")
 
-    slew, hyst, half, delay = codes["slew"], codes["hyst"], codes["half"], codes["delay"]
+    slew, hyst, half, delay = codes["slew_data"], codes["hyst_data"], codes["half"], codes["delay"]
     latency = parameters.pulse_latency_ps[slew] * 1e-12
+    clock_latency = parameters.pulse_latency_ps[codes["slew_clock"]] * 1e-12
     time = np.arange(-2 * UI, len(data_bits) * UI + LATENCY_SEARCH[-1] + 2 * UI, GRID)
 
     # data lane: pad, pulse peak as on transistors, pre-amplifier edges
@@ -148,9 +149,10 @@ def model_lane(parameters, data_bits, clock_bits, window, codes, *, tx_skew_ps):
                                               codes["trim_data"], hyst)
 
     # clock lane and the sampling edges
-    clock_pad, clock_times, clock_signs = pad_waveform(parameters, clock_bits, slew, latency, time)
-    clock_edges, clock_overdrive = preamp_edges(parameters, time, clock_pad, clock_times + latency, clock_signs,
-                                                codes["trim_clock"], hyst)
+    clock_pad, clock_times, clock_signs = pad_waveform(parameters, clock_bits, codes["slew_clock"], clock_latency,
+                                                       time)
+    clock_edges, clock_overdrive = preamp_edges(parameters, time, clock_pad, clock_times + clock_latency,
+                                                clock_signs, codes["trim_clock"], codes["hyst_clock"])
     clock_path = parameters.clock_path_ps[half, delay]
     duty = np.where(clock_signs < 0, parameters.duty_error_ps, 0.0)
     sampling = clock_edges + (clock_path + duty + tx_skew_ps) * 1e-12

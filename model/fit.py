@@ -19,6 +19,7 @@ import measure  # noqa: E402
 from clock_path import LANE_TAP, delay_table_deck  # noqa: E402
 from codes import SLEW_CODE  # noqa: E402
 from spice import CLOCK_PERIOD, POWER_UP, UI, bit_source, pwl, tie  # noqa: E402
+from tx_clock_path import measure_tx_path  # noqa: E402
 
 BUILD = ROOT / "build" / "fit"
 LIMITS = ROOT / "signoff" / "pawpulselane.limits.toml"
@@ -814,6 +815,12 @@ def groups_of(corner, results):
             "supply_ps_per_pct": round(supply, 3),
             "temperature_ps_per_c": round(temperature, 4),
         },
+        "tx": {
+            "run": f"TX clock spine, local clock buffers and one serializer through benches/tx_clock_path.py, from "
+                   f"the spine input to each lane position's serializer output, data lanes 0 to 15 then the clock "
+                   f"lane, {schematic}",
+            "path_ps": [round(value, 2) for value in results["tx"]["path_ps"]],
+        },
         "assumed": {
             "run": "assumptions, not runs: random jitter 0.7 ps rms and voltage noise 1 mV rms from pawpulselane "
                    "architecture, section Budgets, and calibration noise 1 mV rms",
@@ -843,7 +850,7 @@ def fit_corner(corner, jobs=2):
     work += [(("pulse_9db", code), run_pulse, (corner, "pulse_9db", code)) for code in SLEW_CODES]
     work += [(("drift", quantity, side), run_drift, (corner, side, quantity))
              for quantity in ("supply", "temperature") for side in (1, -1)]
-    work += [("saff", run_saff, (corner,))]
+    work += [("saff", run_saff, (corner,)), ("tx", measure_tx_path, (corner, "fit_tx_clock_path"))]
     results = {}
     # the pre-amplifier runs in the pulse shape of the lane's slew code, so it is queued once that is known
     with ThreadPoolExecutor(max_workers=jobs) as pool:

@@ -81,10 +81,12 @@ class SliceModel:
         self.errors_injected = np.zeros(DATA_LANES, dtype=int)
         self._errors_pending = np.zeros(DATA_LANES, dtype=int)
 
-        # lane skew: lane k on spine tap 15 - k, so lane 0 sits on the deck's own tap
+        # lane skew: lane k on RX spine tap 15 - k, so lane 0 sits on the deck's own tap, and a data lane that
+        # leaves the TX spine later than the clock lane is sampled that much earlier in its eye
         routing = setup.uniform(-parameters.routing_skew_ps, parameters.routing_skew_ps, DATA_LANES)
         routing[0] = 0.0
-        self.lane_skew_ps = parameters.spine_tap_ps[15 - np.arange(DATA_LANES)] + routing
+        tx_skew = parameters.tx_path_ps[CLOCK] - parameters.tx_path_ps[:DATA_LANES]
+        self.lane_skew_ps = parameters.spine_tap_ps[15 - np.arange(DATA_LANES)] + tx_skew + routing
 
         # histories; the last column of the latched ones is the slot before the newest TX slot
         self._level = np.zeros(LANES)  # driver level of the newest TX slot

@@ -45,6 +45,7 @@ FIELDS = [
     ("clock", "routing_skew_ps", "routing_skew_ps", None),
     ("drift", "supply_ps_per_pct", "drift_supply_ps_per_pct", None),
     ("drift", "temperature_ps_per_c", "drift_temperature_ps_per_c", None),
+    ("tx", "path_ps", "tx_path_ps", (TAPS + 1,)),
     ("assumed", "noise_mv_rms", "noise_mv_rms", None),
     ("assumed", "jitter_ps_rms", "jitter_ps_rms", None),
     ("assumed", "cal_noise_mv_rms", "cal_noise_mv_rms", None),
@@ -80,6 +81,7 @@ class Parameters:
     routing_skew_ps: float  # lane-to-lane routing skew bound
     drift_supply_ps_per_pct: float  # untracked clock path, RX spine and delay line at a middle code
     drift_temperature_ps_per_c: float
+    tx_path_ps: np.ndarray  # TX spine input to the serializer output, data lanes 0 to 15 and the clock lane
     noise_mv_rms: float
     jitter_ps_rms: float
     cal_noise_mv_rms: float

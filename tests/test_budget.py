@@ -216,12 +216,12 @@ def test_own_codes_pick_hysteresis_and_slew_as_the_logic():
         result = budget(flat(hysteresis_mv=np.array(hysteresis)), lanes=2)
         assert list(result["codes"]["hyst"]) == [chosen, chosen]
         assert result["codes_from"] == "budget"
-    # at hysteresis code 1 (40 mV) the ranges are 20, 50, 80 and 80 mV against 10 codes of 4 mV
+    # at hysteresis code 1 (40 mV) the ranges are 20, 50, 80 and 80 mV against 16 codes of 4 mV
     cursors = np.zeros((4, 10))
     cursors[:, 1] = [50.0, 65.0, 80.0, 100.0]
     result = budget(flat(pulse_cursors_mv=cursors), lanes=2)
-    assert list(result["codes"]["slew"]) == [1, 1]
-    assert result["codes"]["clock"]["slew"] == 1
+    assert list(result["codes"]["slew"]) == [2, 2]
+    assert result["codes"]["clock"]["slew"] == 2
 
 
 def test_own_trim_follows_calibration():
@@ -342,7 +342,8 @@ def test_draws_match_the_bit_level_model():
     model = SliceModel(parameters, seed=4)
     offset, routing = lane_draws(parameters, 4)
     assert offset == pytest.approx(model.offset_mv)
-    assert routing == pytest.approx(model.lane_skew_ps - parameters.spine_tap_ps[15 - np.arange(16)])
+    tx_skew = parameters.tx_path_ps[16] - parameters.tx_path_ps[:16]
+    assert routing == pytest.approx(model.lane_skew_ps - parameters.spine_tap_ps[15 - np.arange(16)] - tx_skew)
 
 
 # MISSING OR GARBLED INPUTS
@@ -385,8 +386,13 @@ def test_unfitted_channel_fails():
 
 def test_report_fails_without_the_budget_fields(stand_in_file, tmp_path, capsys):
     stripped = tmp_path / "no_tx_path.toml"
-    stripped.write_text("".join(line for line in stand_in_file.read_text().splitlines(keepends=True)
-                                if not line.startswith("tx_path_ps")))
+    kept, in_tx = [], False
+    for line in stand_in_file.read_text().splitlines(keepends=True):
+        if line.startswith("["):
+            in_tx = line.strip().endswith(".tx]")
+        if not in_tx and not line.startswith("tx_path_ps"):
+            kept.append(line)
+    stripped.write_text("".join(kept))
     assert report.main(["--parameters", str(stripped), "--corner", "typical"]) == 1
     assert capsys.readouterr().err.startswith("budget:")
 

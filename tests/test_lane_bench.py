@@ -11,41 +11,7 @@ import spice  # noqa: E402
 UI = lane.UI
 
 
-# EYE MISS AND CODE CHOICE
-def test_eye_miss_is_zero_half_a_ui_after_the_edge():
-    assert lane.eye_miss(UI / 2) == pytest.approx(0, abs=1e-18)
-    assert lane.eye_miss(1.5 * UI) == pytest.approx(0, abs=1e-18)
-    assert lane.eye_miss(0.0) == pytest.approx(UI / 2)
-    assert lane.eye_miss(UI) == pytest.approx(UI / 2)
-    assert lane.eye_miss(0.6 * UI) == pytest.approx(0.1 * UI)
-    assert lane.eye_miss(0.4 * UI) == pytest.approx(0.1 * UI)
-
-
-def test_best_code_picks_least_miss_in_either_order():
-    good, poor = 0.52 * UI, 0.7 * UI
-    assert lane.best_code({3: good, 5: poor}) == 3
-    assert lane.best_code({3: poor, 5: good}) == 5
-    assert lane.best_code({7: poor, 2: good}) == 2
-
-
-def test_best_code_breaks_ties_to_the_lower_code():
-    assert lane.best_code({9: 0.45 * UI, 4: 0.45 * UI}) == 4
-    assert lane.best_code({4: 0.45 * UI, 9: 0.45 * UI}) == 4
-
-
-def test_best_code_interpolates_between_coarse_codes():
-    # 3 ps a code from 30 ps: half a UI (41.7 ps) falls nearest code 4, a UI and a half (125 ps) nearest code 32
-    coarse = {code: 30e-12 + 3e-12 * code for code in (0, 8, 16, 24, 32, 40, 48, 56, 63)}
-    assert lane.best_code(coarse, interpolate=True) == 4
-    assert lane.best_code({code: 3e-12 * code for code in (0, 8, 63)}, interpolate=True) == 14
-
-
-def test_best_code_fails_with_nothing_measured():
-    with pytest.raises(lane.BenchError):
-        lane.best_code({})
-
-
-# PHASE
+# SAMPLING PHASE
 def test_circular_phase_of_a_known_offset():
     times = np.arange(40) * UI + 5e-12
     assert lane.circular_phase(times) == pytest.approx(5e-12, abs=1e-15)

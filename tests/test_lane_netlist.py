@@ -97,7 +97,8 @@ def deck(tmp_path_factory):
     header = folder / "header.spice"
     header.write_text(".param vdd=0.7\n")
     corner = {"folder": folder, "header": header, "netlist": netlist, "name": "typical", "vdd": 0.7}
-    codes = {"hyst": 1, "slew": 2, "trim_data": 16, "trim_clock": 16, "delay": 0}
+    codes = {"hyst_data": 1, "hyst_clock": 0, "slew_data": 2, "slew_clock": 2, "trim_data": 16, "trim_clock": 16,
+             "delay": 0, "half": 0}
     words = lane.data_words(2)
     captures = [lane.first_capture() + k * lane.WORD_PERIOD for k in range(len(words))]
     text = lane.lane_deck(corner, codes, words, captures, captures[-1] + 1e-9, lane.SAVES, "lane.txt")

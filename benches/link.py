@@ -1,0 +1,153 @@
+import argparse
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path[:0] = [str(HERE), str(ROOT), str(ROOT / "tb")]
+import lane  # noqa: E402
+from clock_load import energy_parts, rx_clock_load_energy  # noqa: E402
+from corner import CornerRunError, train_at_corner  # noqa: E402
+from spice import UI, BenchError, run_bench  # noqa: E402
+
+from model import ParameterError, load_parameters  # noqa: E402
+from model.agreement import AgreementError, margin_error_pct, model_lane, peak_error_pct  # noqa: E402
+from model.budget import BudgetError, budget, retrain_interval_cycles  # noqa: E402
+from model.fit import FitError, development_corner, fit_corner, write_parameters  # noqa: E402
+
+FIT_JOBS = 2  # ngspice processes of the fit at once
+SCAN_LANE = 3
+CLOCK = 16  # the clock lane's index in the model and the TX path table
+DECK_LANE = 0  # the logic lane that the transistor deck carries
+REGISTERS = ROOT / "rtl" / "registers.sv"
+
+
+def retrain_default_cycles():
+    """The retraining interval that the register block resets to, which the timing budget's drift term uses."""
+    found = re.search(r"RETRAIN_INTERVAL\s*=\s*32'd(\d+)", REGISTERS.read_text())
+    if not found:
+        raise BenchError(f"no RETRAIN_INTERVAL reset value in {REGISTERS.relative_to(ROOT)}")
+    return int(found.group(1))
+
+
+# MODEL AT THE CORNER
+def fitted_parameters(corner):
+    """Fits the model from block runs at the corner and writes them where the logic's run can read them."""
+    groups = fit_corner(corner, jobs=FIT_JOBS)
+    path = corner["folder"] / "parameters.toml"
+    write_parameters(path, {corner["name"]: groups}, generator="benches/link.py")
+    return path, load_parameters(corner["name"], path)
+
+
+def trained(corner, path, scan):
+    # the run fails when bring-up does not reach ready or a lane counts an error once ready
+    return train_at_corner(path, corner["name"], corner["folder"] / "logic", scan_lane=SCAN_LANE if scan else None)
+
+
+def model_figures(corner, scan):
+    path, parameters = fitted_parameters(corner)
+    logic = trained(corner, path, scan)
+    # the budget draws the offsets and routing skews of the model instance that the logic trained on
+    codes, interval = logic["codes"], retrain_default_cycles()
+    six = budget(parameters, codes, loss_db=6, seed=logic["seed"], retrain_cycles=interval)
+    nine = budget(parameters, None, loss_db=9, seed=logic["seed"], retrain_cycles=interval)
+    figures = {
+        "margin_mv": six["margin_mv"], "margin_ui": six["margin_ui"],
+        "margin_9db_mv": nine["margin_mv"], "margin_9db_ui": nine["margin_ui"],
+        "pulse_side_mv": six["pulse_side_mv"], "hold_side_mv": six["hold_side_mv"],
+        "training_us": logic["training_us"], "bringup_us": logic["bringup_us"],
+        "training_cycles": logic["training_cycles"], "bringup_cycles": logic["bringup_cycles"],
+        "retrain_interval_cycles": interval, "drift_ps": float(six["retrain"]["drift_ps"]),
+        "drift_bound_interval_cycles": retrain_interval_cycles(parameters),
+        "errors_once_ready": sum(logic["errors"]), "error_words": logic["error_words"],
+        "logic_cpu_s": logic["cpu_s"],
+    }
+    if scan:
+        figures |= {"scan_us": logic["scan_us"], "scan_cycles": logic["scan_cycles"]}
+    return figures, parameters, codes
+
+
+def run_model(corner):
+    figures, _, _ = model_figures(corner, scan=True)
+    return figures
+
+
+# LANE ON TRANSISTORS
+def deck_codes(codes):
+    """The codes of logic lane 0 and the clock lane, as the transistor deck takes them."""
+    clock = codes["clock"]
+    return {"trim_data": codes["trim"][DECK_LANE], "delay": codes["delay"][DECK_LANE],
+            "half": codes["half"][DECK_LANE], "hyst_data": codes["hyst"][DECK_LANE],
+            "slew_data": codes["slew"][DECK_LANE], "trim_clock": clock["trim"], "hyst_clock": clock["hyst"],
+            "slew_clock": clock["slew"]}
+
+
+def run_lane(corner):
+    model, parameters, codes = model_figures(corner, scan=False)
+    deck = deck_codes(codes)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    table, words, capture_times, tstop, cpu = lane.simulate_lane(corner, deck)
+    figures = lane.analyse(table, words, capture_times, corner["vdd"])
+
+    # the whole clock path charged to the bit
+    rx_load = rx_clock_load_energy(corner, deck["delay"], deck["half"])
+    energy = energy_parts(figures["lane_deck_pj"], figures["tx_spine_pj"], rx_load["fj_per_bit"],
+                          figures["tx_clock_fj"]) | {"rx_clock_fj": rx_load["fj_per_bit"]}
+
+    # the model on the same bits and codes
+    data_bits = lane.serial_stream(words)
+    first = 8 * lane.IDLE_WORDS + len(lane.PREAMBLE) + lane.SETTLING_BITS
+    tx_skew = parameters.tx_path_ps[CLOCK] - parameters.tx_path_ps[DECK_LANE]
+    modelled = model_lane(parameters, data_bits, np.arange(len(data_bits)) % 2, (first, first + lane.COMPARED_BITS),
+                          deck, tx_skew_ps=float(tx_skew))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return model | figures | energy | {
+        "peak_error_pct": peak_error_pct(modelled["peak_mv"], figures["peak_mv"]),
+        "margin_error_pct": margin_error_pct(modelled["margin_ps"], figures["sampling_margin_ps"]),
+        "model_peak_mv": modelled["peak_mv"], "model_margin_ps": modelled["margin_ps"],
+        "cpu_s_per_bit": cpu / (tstop / UI), "simulated_bits": int(tstop / UI),
+        "bench_cpu_s": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime),
+        **{f"{name}_code": value for name, value in deck.items()},
+    }
+
+
+# BUDGET ALONE
+def run_budget(corner):
+    """The model fitted at a corner and its budget on the budget's own codes, with no logic run."""
+    path, parameters = fitted_parameters(corner)
+    interval = retrain_default_cycles()
+    six = budget(parameters, None, loss_db=6, retrain_cycles=interval)
+    return {"margin_mv": six["margin_mv"], "margin_ui": six["margin_ui"], "pulse_side_mv": six["pulse_side_mv"],
+            "hold_side_mv": six["hold_side_mv"], "unswitched_lanes": len(six["unswitched"])}
+
+
+def print_figures(figures):
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="The model fitted at the corner, its margins and the logic on it; "
+                                                 "as lane, the transistor lane on the logic's codes")
+    parser.add_argument("bench", choices=("model", "lane", "budget"))
+    parser.add_argument("--corner", help="budget: a corner of the specification, outside signoff")
+    arguments = parser.parse_args()
+    bench = arguments.bench
+    try:
+        if bench == "budget":
+            name = arguments.corner or "slow"
+            corner = development_corner(name, ROOT / "build" / "link" / name)
+            print_figures(run_budget(corner))
+            return 0
+        return run_bench(bench, run_model if bench == "model" else run_lane)
+    except (FitError, CornerRunError, BudgetError, ParameterError, AgreementError, BenchError) as error:
+        print(f"{bench} bench failed: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
