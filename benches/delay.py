@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
-from clock_path import delay_table_deck  # noqa: E402
+from clock_path import TABLE_STEP, delay_table_deck  # noqa: E402
 from fit import CPU_SECONDS, FIRST_EDGE, PATH_BOUND, FitError, paired_edges, read_waveforms, run_ngspice, \
     step_source  # noqa: E402
 from spice import CLOCK_PERIOD, UI, BenchError, pwl, run_bench  # noqa: E402
@@ -77,7 +77,6 @@ GUARD = 10e-12  # falling edge out of the loaded stages to the next code change
 MARGIN = 5e-12  # on the chord through codes 0 and 63, which lies above every code
 TAIL = 80e-12  # last falling edge from the loaded stages out to ck
 PROBE = ((0, 0), (0, 1), (63, 1))
-MAX_STEP = 1e-12  # as the delay table decks
 
 
 def stepped_schedule(settings, enter, leave):
@@ -116,7 +115,7 @@ def stepped_deck(corner, schedule, stop, data_file):
         lines.append(sources.pop(name) if name in sources else line)
     if sources:
         raise BenchError(f"the clock path deck has no source {', '.join(sources)}")
-    lines += [".control", f"tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:.1f}p uic", "set wr_singlescale",
+    lines += [".control", f"tran 1p {stop * 1e12:.0f}p 0 {TABLE_STEP * 1e12:.1f}p uic", "set wr_singlescale",
               "set wr_vecnames", f"wrdata {data_file} {' '.join(COLUMNS)}", ".endc", ".end", ""]
     return "\n".join(lines)
 
