@@ -69,8 +69,8 @@ def table_text(corner_name, off, on, date):
 FIRST_LOADED = "v(xdelay.d0)"
 LAST_LOADED = "v(xdelay.d16)"
 COLUMNS = ["v(in)", "v(ck)", FIRST_LOADED, LAST_LOADED]
-# Code change to the first loaded stage: the code buffers of the widest group that switches drive its units'
-# gates, so the time grows with the group.
+# Code change to the first loaded stage. The code buffers of the widest group that switches drive its units'
+# gates, so the time grows with the group. A flat 100 ps read the step from 31 to 32 0.24 ps short at slow.
 SETTLE = 60e-12
 SETTLE_UNIT = 6e-12
 GUARD = 10e-12  # falling edge out of the loaded stages to the next code change
