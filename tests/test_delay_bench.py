@@ -332,7 +332,7 @@ def test_stepped_deck_steps_every_source(tmp_path):
 # and their smallest and largest must agree to within 0.1 ps. A single step differs by up to 0.11 ps, as each
 # run has its own time points. The delays read up to 0.3 ps short in the stepped run, because its edges follow
 # earlier ones.
-DATA = Path(__file__).resolve().parent / "data"
+DATA = Path(__file__).resolve().parent / "cases" / "delay"
 STEP_FIGURES = ("min_step_ps", "max_step_ps", "min_step_half_ps", "max_step_half_ps")
 STEP_FIGURE_AGREEMENT_PS = 0.1
 STEP_AGREEMENT_PS = 0.15
