@@ -4,7 +4,7 @@ CONFIG := signoff/pawpulselane.toml
 CORNER ?= typical
 DECK ?= tx_clock_spine_tb.sp
 
-.PHONY: venv check test signoff lane pulse delay offset logic tables channel parameters rtl-lint rtl-synth rtl-loopback \
+.PHONY: venv check test signoff model lane pulse delay offset logic tables channel parameters rtl-lint rtl-synth rtl-loopback \
 	crossed scan trace budget wireload2x datasheet deck clean
 
 venv: .venv/.installed
@@ -25,6 +25,9 @@ signoff: venv
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # BENCHES, ONE CORNER
+model: venv
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 lane: venv
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 

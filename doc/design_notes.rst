@@ -267,8 +267,9 @@ Bit-level model
 ---------------
 
 The bit-level model (``model/``) steps the 16 data lanes and the clock lane one 1.5 GHz cycle at a time. Its
-parameters come from block runs at each corner by ``model/characterise.py`` (schematic, 2026-12-20), which
-writes ``model/parameters.toml``.
+parameters come from block runs at the corner by ``model/fit.py``: inside the model and lane benches at
+signoff's corner, and for the logic bench through ``model/characterise.py``, which writes
+``model/parameters.toml`` (schematic, 2026-12-20).
 
 - The pad voltage at each bit is the sum of the lane's own pulse responses at whole UIs (one before the peak
   to eight after), both neighbours' crosstalk at the same instants and 1 mV rms of assumed noise. The pulses
@@ -295,3 +296,168 @@ writes ``model/parameters.toml``.
   sampling phase.
 - The model's worst PRBS7 pulse at the RX pad is 130.8, 102.9 and 169.4 mV at typical, slow and fast, against
   126.8, 101.3 and 163.6 mV in the first lane's transistor runs (``tests/test_model.py``).
+
+TX clock spine
+--------------
+
+The TX slice has one divider, so ck, ckb, ck3, ck3b, ck15 and ck15b cross all 17 lanes. Six identical spines
+(``tx_clock_spine``, one a clock, 20 ohm and 8 fF a 40 um lane) are driven from the middle lane position, and
+each lane buffers its six clocks locally (``tx_clock_buffer``). Data lanes 0 to 7 sit on taps 0 to 7, the
+clock lane on tap 8 and data lanes 8 to 15 on taps 9 to 16. Tap skew is 6.3, 6.0 and 6.3 ps at typical, slow
+and fast (``tx_clock_spine_tb.sp``), the serializer's edge error through the buffer 0.24 to 0.34 ps pk-pk
+(``tx_serializer_tb.sp``), and the divider loaded by the spines stays within 1.35 ps. The spines draw
+142 to 144 fJ/bit.
+
+- The clock-load deck first stopped with "no such vector i(vdd_load)", because ngspice names a branch current
+  by the source, not by its node. The sources are now named after the saved currents.
+- The serializer's clock pins were first loaded with capacitances measured at typical and scaled by
+  cap_scale, while the real gate capacitance does not scale that way. At slow that buffer is 0.5 ps slower
+  than one driving the real serializer. ``measure_tx_path`` carries this offset at slow and fast.
+- The lane's sample offset moved from +2.8 to -3.8 ps at typical with the spine, the 6.4 ps by which the deck's
+  data lane (tap 0) launches after the clock lane (tap 8). The model now carries that skew (DR-16).
+
+Model fitted at the corner
+--------------------------
+
+``model/fit.py`` runs every block deck through the corner's header and netlist. It costs 508 to 585 CPU
+seconds a corner on two ngspice processes, against about 240 planned.
+
+- The clock path was first fitted by adding the six bit weights of the delay line, each measured alone. It
+  missed code 63 by 17 to 26 ps, because a unit load adds more delay behind a slow edge than behind a fast
+  one. The fit is now d = d0 + L + g (L - k (1 - exp(-L/k))) on the weighted load L, from ten codes stepped
+  in one transient, with code 39 as its check (1.5 ps bound). It lands within 0.6 to 1.7 ps of the delay
+  bench's full tables.
+- A 2 ps step limit on the clock circuit stopped at fast in the -60 °C drift run and moved the typical table
+  by 1.5 ps, so the clock runs use 1 ps.
+- The trim sweep first ran with hysteresis on and put the mid code at 22.1. It now runs with hyst_en low, as
+  calibration does.
+- With the neighbours rising at the first UI their bit sources started high and the crosstalk read zero. They
+  now rise one UI later.
+- The duty-cycle error at the SAFF clock pins is 4.5, 5.0 and 3.6 ps at typical, slow and fast, above the 4 ps
+  of the architecture's timing budget at slow.
+- The untracked clock path moves by -1.39, -2.08 and -0.86 ps a percent of supply and by 0.22, 0.20 and
+  0.19 ps a degree.
+- On the 650 fF pulse the clock lane's 0101 pad has a flat top, so the model's peak time for a clock edge
+  wanders by up to 5 ps with the phase of its time grid. The agreement test of lone pulses is kept as a listed
+  miss (``tests/test_agreement.py``).
+
+Budget
+------
+
+``model/budget.py`` holds every lane to 1e-12 and reports the worst one, with noise times 7.03 on each side
+and random jitter times 14.07 across the eye. The worst pattern comes from peak distortion on the bits, since
+transitions alternate in sign. The offsets and routing skews are drawn as the bit-level model draws them, with
+the seed of the model instance that the logic trained on, so the logic's codes fit the lanes they were found
+on.
+
+- The fitted pulses have monotone tails, so the residue against a held level is zero and the hold side is the
+  hysteresis less offset, crosstalk and noise.
+- Drift over one retraining interval is a shift of unknown sign and closes both sides of the eye. The slice
+  retrains every 750,000 word cycles (1 ms, the register's reset value). With a 2 % supply change between
+  retrains and a temperature slew of 2 °C/ms, both assumptions, that is 3.2 ps at typical and 4.6 ps at slow,
+  inside the 6 ps that the architecture's timing budget gives drift. The longest interval that keeps drift
+  within 6 ps is printed beside it.
+- The model bench first gave 17.6 mV and 0.110 UI at typical on the logic's codes, because the budget drew
+  its lanes with another seed than the model the logic trained on. With the same seed it gives 30.0 mV and
+  0.222 UI.
+
+Slow-corner margins
+-------------------
+
+At slow the budget first gave 9.3 mV and 0.163 UI (limits 20 mV and 0.2 UI). The pulse side of lane 7 was
+97.1 mV of worst peak less 36.5 of hysteresis, 33.7 of switching overdrive, 7.6 of offset after trim, 2.9 of
+crosstalk and 7.0 of noise. The sum of both sides is the peak less the switching overdrive and twice the
+offset, crosstalk and noise, so no code choice closes it. Three attempts are recorded:
+
+1. Slew code 3 at slow, no cell change: 14.0 mV and 0.180 UI.
+2. Coupling capacitors of 650 fF instead of 500 fF (kept): at slow and slew 3 the worst pulse is 113 mV (pulse
+   bench 114.9 mV, TX pad 345 mV) and the wider pulse lowers the switching overdrive to 28 mV. The slow margin
+   at slew 3 is 18.6 mV, now held by the hold side of hysteresis code 1 (36.5 mV), and 0.203 UI. Energy rises
+   by about 110 fJ/bit, since the clock lane shares the cell.
+3. A faster pre-amplifier (level-restore inputs at half width, cross-coupled ladder of 7, 2 and 3 fins): 23.3 mV
+   but 0.190 UI at slow and slew 3, since the slower output stage raised the edge spread, and the offset bench
+   stopped on a convergence failure at seed 11. Not kept.
+
+Slew select takes the weakest code whose error-free offset range at hysteresis code 1 reaches 10 trim codes,
+so a larger pulse only moves it to a weaker code (11.9 mV at slow with 650 fF on the budget's own codes). A
+target of 16 codes, where no code reaches it and the widest range wins, gave 18.3 mV at slow on the budget's
+own codes, but on the model with its hysteresis scaled by 0.6 at typical, hysteresis select then found no
+error-free point on 11 lanes (logic bench case hysteresis_scale_low), so the target stays at 10.
+
+Energy with the whole clock path
+--------------------------------
+
+The lane deck carries the lane's own clock path, the TX spines on their own supply and the other 15 TX lane
+positions' local buffers with their serializer pin loads on another. The other 15 lanes' RX clock load comes
+from a short transistor run of one more lane (``benches/clock_load.py``: spine tap, delay line at the lane's
+code and half, divider, both SAFF clocks and the demultiplexer, each on its own supply, 2.7 ns after settling)
+times 15. The lane deck already carries the first stage of every other delay line, so that stage's share is
+taken off. At typical one lane's RX clock load is 7.3, 10.9 and 14.4 fJ/bit at codes 0, 32 and 63.
+
+Agreement
+---------
+
+The sampling margin is the distance from the SAFF clock pin's edge to the nearer edge of the eye at the
+pre-amplifier output. Every crossing in the compared window is folded onto one UI after each sampling edge (both
+ck edges sample), and each side of the eye takes its worst sampling edge. The model uses the same measure on
+its own edges: the pad as the sum of one fitted pulse a transition, each data edge at its pulse's peak plus the
+delay that its overdrive gives, and the sampling edge at the clock lane's pre-amplifier edge plus the clock path
+at the code and half, the duty-cycle error on falling edges and the TX launch skew of the two lanes.
+
+- The lane bench at first saved neither the clock lane's pads nor its pre-amplifier output, so the sampling
+  edge could not be split into terms. Nine saves were added.
+- The SAFF's decision point (data_path_ps) is reported but not added, since the transistor side measures at
+  the clock pin.
+
+Logic on the model at a corner
+------------------------------
+
+``tb/corner.py`` runs slice_logic from reset to ready on the model fitted at one corner, checks 1,000 words a
+lane once ready, and with a scan lane runs one scan. Training costs 50 to 72 CPU seconds and training with a
+scan about 9 CPU minutes.
+
+- Icarus's own evaluation of slice_logic costs about 2 ms a 1.5 GHz cycle, about three quarters of the run;
+  the model's step is about 0.7 ms. The strength-resolved concatenations of the RTL (tx_data, raw, aligned,
+  the error counts and the 18 PRBS step streams) are the largest item.
+- The model's control cache first missed on every call, because its key joined a str with bytes and the
+  TypeError was taken as a key that can't be made. ``tests/test_model_cache.py`` guards it.
+- A net assigned in parts in the harness made Icarus re-evaluate the whole vector at every lane edge; the RX
+  ports are now plain variables.
+
+Crossed corners
+---------------
+
+Every block's shortest bench ran once at four crossings outside CI (``benches/crossed.py``, schematic, one
+ngspice at a time, ``runs/crossed_corners.txt``): ss at 0.665 V and -40 °C with slow passives; ff at 0.665 V
+and 125 °C with fast passives; ss at 0.665 V and 125 °C with fast passives; ff at 0.735 V and -40 °C with slow
+passives. Each used the codes of the locked corner with the same process. 34 of 42 block and crossing pairs
+passed; five were not run by the end of the session. Three failed:
+
+- At ff, 0.665 V and 125 °C, slew code 0 gives a 326.8 mV TX pad pulse against tx_coupler's 340 mV (code 1 gives
+  379.7 mV). The RX pad still gets 111.3 mV in the pulse bench, above the slow corner's.
+- At ss, 0.665 V and -40 °C the trim reaches ±52.3 mV against ±64 mV, because the pair's transconductance per
+  unit current grows at cold while the trim reference follows the tail current. In the offset bench there,
+  seed 2's data pre-amplifier never flips in calibration. A reference that follows the pair's transconductance
+  would hold the range; it was not built.
+- At ss, 0.665 V and -40 °C, ``rx_delay_line_tb.sp`` finds no operating point at any code. Six codes of the
+  clock path from power-up give steps of 2.11 to 3.57 ps and a range of 182.6 ps, so the line works and the
+  deck should start from power-up.
+
+The three are listed in ``signoff/pending``. The pulse at ff, 0.665 V and 125 °C is kept as a row of the
+project's own configuration.
+
+Delay bench
+-----------
+
+The delay bench steps the code through one transient per half setting instead of one run per code from
+power-up, which halves its CPU time (943 against 2,014 CPU seconds at typical).
+
+- A clock held for whole periods on each code, as in the model fit's clock path run, cost as much simulated
+  time as one run per code, so each code now gets a single clock period. The code changes only while no
+  measured edge is in the loaded stages, and the holds come from a probe run at codes 0 and 63.
+- The first edges after power-up read 0.1 to 0.2 ps longer than edges that follow others, which put that
+  offset on the step from code 0 to 1. Code 0 now runs twice and the second reading is kept.
+- With a flat 100 ps from the code change to the first loaded stage, the step from 31 to 32 read 0.24 ps short
+  at slow, because the 32-unit group was still switching. The settling time now grows with the widest group
+  that switches.
+- A 2 ps step limit saved only 15 % of the CPU and moved the delays by 1.4 ps, so the bench keeps 1 ps.

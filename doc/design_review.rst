@@ -26,7 +26,8 @@ Findings of the first review
      - high
      - Cc is 500 fF nominal (425 fF at slow) and the driver edge is at most 35 ps at slow. The pulse budget
        carries the channel's loss on the pulse, not its loss at 6 GHz.
-     - ``pulse`` bench at slow (row pulse_peak). The model's pulse side at slow is not built yet.
+     - ``pulse`` bench at slow (row pulse_peak), with 650 fF since the slow margin attempts. The model bench's
+       pulse side at slow (margin_voltage, see ``signoff/pending``).
    * - DR-02
      - Hysteresis follows ID/gm, which rises with temperature, so a fixed ±50 mV becomes about ±65 mV at
        slow and ±39 mV at fast. The fast hold side goes negative.
@@ -35,7 +36,8 @@ Findings of the first review
        budgets both sides at every corner.
      - Pre-amplifier characterisation bench prints both trip points per code and corner. Logic bench cases
        hysteresis_scale_low and hysteresis_scale_high (the model's hysteresis ×0.6 and ×1.6): every lane
-       trains and is error-free over 1,000 words. The model's margin_voltage is not built yet.
+       trains and is error-free over 1,000 words. The model bench budgets both voltage sides at every corner
+       (margin_voltage).
    * - DR-03
      - Calibration read each pre-amplifier through the SAFF and demultiplexer on the forwarded clock, so with
        every driver idle no clock arrives and every lane times out.
@@ -60,8 +62,9 @@ Findings of the first review
      - high
      - The model fits absolute delays through the spine tap and every delay code.
      - The lane bench takes its delay code from the absolute delay from the clock pre-amplifier's output to
-       the SAFF clock pin at all 64 codes, and prints the sampling edge's offset from the eye centre. The
-       model fit is not built yet.
+       the SAFF clock pin at all 64 codes. The model bench fits the clock path at the corner from ten codes
+       stepped in one run (``model/fit.py``, within 0.6 to 1.7 ps of the delay bench's tables), and the lane
+       bench takes its delay code from the logic trained on that model.
    * - DR-06
      - No word alignment, so lanes return the same word rotated and in different cycles.
      - high
@@ -74,7 +77,8 @@ Findings of the first review
      - high
      - The TX sends a preamble of eight 0s and eight 1s when it leaves idle, and the RX discards it.
      - The lane bench sends the preamble and compares only after it and 40 settling bits. Logic bench case
-       random_latch_states. The idle-to-active bench at slow and fast on transistors is not built yet.
+       random_latch_states. The idle-to-active bench at slow and fast on transistors is not built yet (listed
+       in ``signoff/pending``).
    * - DR-08
      - The delay range exceeds one UI, so error-free runs repeat and merged runs give a false eye.
      - medium
@@ -91,13 +95,14 @@ Findings of the first review
      - medium
      - Settle for the measured path latency plus 2 cycles and count 20 words.
      - Logic bench case previous_code_errors: errors on every code outside a six-code window, and deskew
-       centres exactly on the window. The scan takes 61,507 word cycles (82 µs) in scan_keeps_alignment. The
-       model's scan_us at every corner is not built yet.
+       centres exactly on the window. The model bench's scan_us at every corner (one full scan of lane 3 on
+       the model fitted there).
    * - DR-11
      - The energy budget left out the 16 delay lines' clock load.
      - low
      - Energy budget restated at 0.73 pJ/bit against 1.2.
-     - Lane bench, figure energy_pj at typical, with the whole clock path charged to the one bit.
+     - Lane bench, figure energy_pj at typical with its parts: the lane deck's supplies, the TX spines, and
+       15 times one more lane's RX and TX clock load.
 
 Cases from the second reading
 -----------------------------
@@ -121,7 +126,9 @@ Cases from the second reading
        condition and samples at another.
      - Logic bench cases drift_without_retraining (errors after 32.7 ps of drift) and drift_with_retraining
        (52 ps over 7 retrains, no error, alignment kept), at 6 ps of drift a retraining interval from the
-       architecture's timing budget. The default interval from the model's drift budget is not built yet.
+       architecture's timing budget. The model bench's budget charges the drift of the untracked path over
+       the default interval (750,000 word cycles, 1 ms) from the fitted supply and temperature sensitivities,
+       and prints the longest interval whose drift stays within the 6 ps share.
    * - R2-2
      - Deskew accepts only an error-free run that touches neither end. With a 110 ps range at fast, a 63 ps
        run and a 20 ps error band, no run qualifies for about 43 % of clock phases.
@@ -146,8 +153,9 @@ Cases from the second reading
      - high
      - margin_error_pct compares the distance from the sampling edge to the nearer transistor eye edge with the
        same distance from the model, for the same pattern and codes.
-     - Not built yet (model). The lane bench prints the eye width and the offset from the centre, from which
-       the distance to the nearer edge follows.
+     - Lane bench, figure margin_error_pct at every corner: the distance from the sampling edge to the nearer
+       eye edge at the pre-amplifier output, on transistors and in the model for the same bits and codes
+       (``benches/agreement.py``, ``model/agreement.py``).
    * - R2-5
      - A scan step from code 63 back to 0 with the clock running removes up to 220 ps at once, so edges in
        flight can leave the line as a burst that slips the lane's divider and rotates the lane.
@@ -182,14 +190,16 @@ arithmetic against the first lane's figures.
      - high
      - A TX clock spine with one tapered driver a clock from the middle of the TX slice, each lane buffering
        its clocks locally. The lane deck loads every tap with the other lanes' local buffers as transistors.
-     - Not built yet (tx_clock_spine and its block deck).
+     - ``tx_clock_spine_tb.sp`` at three corners (tap skew at most 6.3 ps), and the lane bench at every corner
+       on the six spines with the other 15 lane positions' local buffers as transistors on their taps.
    * - DR-13
      - The energy figure charges only the lane deck's supplies, so the other 15 lanes' delay lines, dividers,
        SAFF and demultiplexer clocks and the TX clock distribution (about 0.4 to 0.5 pJ/bit) are missing.
      - high
      - The lane script adds a short transistor run of one lane's clock load at the same corner and codes,
        times 15, and the TX spine's own supply.
-     - Not built yet (lane bench energy with its parts).
+     - Lane bench, energy_pj at typical printed with its parts (lane_deck_pj, tx_spine_pj, rx_clock_pj,
+       tx_clock_pj).
    * - DR-14
      - A drift within budget makes an error-free run touch code 0, and a retrain by full deskew centres on
        the copy one UI later, so the even and odd SAFF swap and the word rotates by one bit. Retraining ran
@@ -207,15 +217,16 @@ arithmetic against the first lane's figures.
      - Deskew re-centres on the current run after hysteresis select. The model's timing margin uses the codes
        that the logic ends with.
      - Logic bench case hysteresis_moves_eye (fast): selection moves every lane from code 0 to 2, the eye
-       moves by 0.5 to 2.5 codes, and the final code is centred on the final eye. The model's margin_timing
-       from the logic's final codes is not built yet.
+       moves by 0.5 to 2.5 codes, and the final code is centred on the final eye. The model bench's
+       margin_timing uses the codes that the logic ends with on the model at the corner.
    * - DR-16
      - The deck's data and clock serializers sit on different TX spine taps, 5 to 10 ps apart, and the model
        fitted delays only from the pre-amplifiers onward, which uses the whole 20 % agreement allowance.
      - medium
      - The model fits the delay from the TX spine input through each tap, local buffer and serializer, and
        model lane 0 carries the deck's own TX and RX taps.
-     - Not built yet (TX spine and the model's fits at the corner).
+     - The model fits the TX path to each lane position (``benches/tx_clock_path.py``) and model lane 0 carries
+       the deck's TX and RX taps. Lane bench, margin_error_pct at every corner.
    * - DR-17
      - Slew had no owner: the lane set slew[1:0] from the corner's name, which a chip does not know. With
        code 3 at fast the hold side thins, and with code 0 at slow the pulse side fails.
@@ -223,4 +234,5 @@ arithmetic against the first lane's figures.
      - slew_select picks the TX slew code in training from the receiver's error-free offset range.
      - Logic bench cases slew_select_slow and slew_select_fast: on every lane the chosen slew code's weakest
        pulse clears the far trip point by the switching overdrive, and its residue stays inside the near one.
-       The lane bench still takes slew from the first lane's fixed codes.
+       The lane bench takes slew, hysteresis, trim, delay and half from the logic trained on the model at
+       every corner.

@@ -216,12 +216,12 @@ def test_own_codes_pick_hysteresis_and_slew_as_the_logic():
         result = budget(flat(hysteresis_mv=np.array(hysteresis)), lanes=2)
         assert list(result["codes"]["hyst"]) == [chosen, chosen]
         assert result["codes_from"] == "budget"
-    # at hysteresis code 1 (40 mV) the ranges are 20, 50, 80 and 80 mV against 16 codes of 4 mV
+    # at hysteresis code 1 (40 mV) the ranges are 20, 50, 80 and 80 mV against 10 codes of 4 mV
     cursors = np.zeros((4, 10))
     cursors[:, 1] = [50.0, 65.0, 80.0, 100.0]
     result = budget(flat(pulse_cursors_mv=cursors), lanes=2)
-    assert list(result["codes"]["slew"]) == [2, 2]
-    assert result["codes"]["clock"]["slew"] == 2
+    assert list(result["codes"]["slew"]) == [1, 1]
+    assert result["codes"]["clock"]["slew"] == 1
 
 
 def test_own_trim_follows_calibration():

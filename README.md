@@ -2,7 +2,7 @@
 
 pawpulselane is a die-to-die data slice for chiplets on an organic package. It carries 16 data pairs and one
 forwarded half-rate clock pair (6 GHz) at 12 Gb/s a pair over 15 mm of build-up stripline, with capacitively
-coupled pulsed signalling. Each transition of a full-swing driver injects a current pulse through a 500 fF
+coupled pulsed signalling. Each transition of a full-swing driver injects a current pulse through a 650 fF
 coupling capacitor into a line terminated in 50 ohms to VTT = VDD/2 at both ends. A static pre-amplifier with
 hysteresis turns each pulse back into a level and holds it until the next opposite pulse, so the line carries
 no DC and needs no coding. The clock pair goes through the same serializer, driver, capacitor, channel and
@@ -18,7 +18,8 @@ Architecture and Synchronous Signaling".
 ```
 TX die                                                                       RX die
 d[7:0] @1.5G -> tx_serializer -> tx_driver -> tx_coupler ===== channel ===== rx_termination -> rx_preamp -> rx_saff x2 -> rx_demux -> q[7:0] @1.5G
-6 GHz -> tx_divider (3G, 1.5G, 750M)          (Cc, pad, 50R)    15 mm      (pad, 50R to VTT)     | cal_out    ^ ck, ckb        ^ rx_divider
+6 GHz -> tx_divider -> tx_clock_spine x6 -> tx_clock_buffer (one a lane)       15 mm      (pad, 50R to VTT)  | cal_out ^ ck, ckb   ^ rx_divider
+         (ck, ck3, ck15 and complements to 17 lanes)   (Cc, pad, 50R)
 clock lane: tx_serializer(0101) -> tx_driver -> tx_coupler == channel == rx_termination -> rx_preamp -> clock_spine -> rx_delay_line (one a lane)
 vtt_source (one a die), bias_source (one a slice)
 ```
@@ -83,9 +84,11 @@ this short proves no low error rate, and ngspice's devices carry no noise in tra
 
 The delay bench measures the clock path from the spine input through tap 15 and the delay line to the SAFF
 clock pin at all 64 codes with half low and again with half high (the spine adds a constant), with the line's
-own samplers and divider as load. The two tables run as two ngspice processes side by side, and the bench
-writes them to `clock_path.csv` in its run folder. `benches/record_clock_path.py` copies a run's table into
-`runs/clock_path_<corner>.csv` for the bit-level model.
+own samplers and divider as load. A short probe run at codes 0 and 63 times the schedule. One transient per
+half setting then steps the code from 0 to 63, with one clock period per code, and the two run as two ngspice
+processes side by side. Its step figures agree with one run per code from power-up within 0.072 ps, and it
+takes 870 to 940 CPU seconds a corner against about 2,000. The bench writes `clock_path.csv` in its run folder,
+and `benches/record_clock_path.py` copies a run's table into `runs/clock_path_<corner>.csv`.
 
 The lane costs about 3.7 to 4.0 CPU seconds a simulated bit (222 bits, about 15 minutes a corner). The
 1,789 BSIM-CMG transistors, evaluated through OSDI at a 2 ps step limit, dominate, and the two channel
@@ -121,7 +124,7 @@ The registers are on APB3 (byte addresses, 32-bit words, `pready` tied high, `ps
 | 0x014 | TRAINING_FAIL | [15:0] deskew failed, [31:16] hysteresis select failed | 0 | RO |
 | 0x018 | ALIGNMENT_FAIL | [15:0] alignment failed, [31:16] check against the TX seed failed after one realignment | 0 | RO |
 | 0x01C | RETRAIN_INTERVAL | [31:0] word cycles between retrains in ready (0 never) | 750,000 (1 ms) | RW |
-| 0x020 | SLEW_TARGET | [4:0] error-free offset range wanted, in trim codes | 16 | RW |
+| 0x020 | SLEW_TARGET | [4:0] error-free offset range wanted, in trim codes | 10 | RW |
 | 0x024 | SCAN_CONTROL | [3:0] lane, [8] START, [16] busy, [17] done (cleared by a start) | 0 | [3:0] RW, [8] write 1, [17:16] RO |
 | 0x028 | RX_STATUS | [15:0] lane FIFO read side started | 0 | RO |
 | 0x100 + 4k (k 0 to 16) | LANE_CODES | [4:0] trim, [9:8] hyst, [21:16] delay, [24] half, [29:28] slew, [31] override; reads give the codes on the outputs, writes set the override codes; lane 16 has no delay or half | 0 (override codes trim 16, hyst 2, slew 1, delay 0) | RW |
@@ -168,7 +171,9 @@ figures, at typical, slow and fast:
 | tx_divider, rx_divider | three TSPC divide-by-2 stages, complementary outputs, asynchronous reset | ck15 edge spread 1.3 / 1.5 / 1.3 ps | `tx_divider_tb.sp`, `rx_divider_tb.sp` |
 | tx_serializer | capture flops on ck15, 8:4, 4:2 and 2:1 latch-retimed muxes, d0 first | edge jitter 0.28 / 0.38 / 0.26 ps pk-pk, 1.9 fJ/bit at typical | `tx_serializer_tb.sp` |
 | tx_driver | tapered predriver with thermometer slew, tri-state output, idle gates to vtt | TX pad pulse 364 / 352 / 444 mV at slew codes 1 / 3 / 0, 20 to 80 % edge 25 / 18 / 25 ps | `tx_driver_tb.sp` |
-| tx_coupler, rx_termination, vtt_source | Cc 500 fF, pad 150 fF, 50 ohm to vtt, 2 x 2 kohm with 20 pF | ideal passives at the corner's spread | |
+| tx_clock_spine | tapered driver of 4, 12, 32 and 88/104 fins from the middle lane position, 20 ohm and 8 fF a 40 um lane, one a clock (six) | tap skew 6.3 / 6.0 / 6.3 ps, 144 / 142 / 144 fJ/bit for the six | `tx_clock_spine_tb.sp` |
+| tx_clock_buffer | two inverters a clock in each TX lane, 2 fins then 4 (8 for ck15) | serializer edge error through it 0.24 / 0.34 / 0.27 ps pk-pk | `tx_serializer_tb.sp` |
+| tx_coupler, rx_termination, vtt_source | Cc 650 fF, pad 150 fF, 50 ohm to vtt, 2 x 2 kohm with 20 pF | ideal passives at the corner's spread | |
 | rx_preamp, bias_source | slvt pair with split tails, cross-coupled pair always in circuit, 5-bit trim, mirror level restore | hysteresis codes ±29 to ±71 / ±21 to ±62 / ±32 to ±71 mV, trim ±68 / ±73 / ±69 mV, delay at the lane's code 16 / 28 / 7 ps, 113 / 99 / 126 µA | `rx_preamp_tb.sp`, `rx_preamp_cal_tb.sp` |
 | rx_saff | StrongARM latch and NAND SR latch | aperture 6.6 / 8.8 / 5.2 ps, clock-to-q 22 / 32 / 16 ps | `rx_saff_tb.sp` |
 | rx_demux | two levels of 1:2 flops, q0 the oldest bit | no error over 14 words at every corner | `rx_demux_tb.sp` |
@@ -196,14 +201,20 @@ The project needs these on the machine:
 | `make delay CORNER=fast` | the delay bench at one corner |
 | `make offset CORNER=typical` | the offset bench at one corner |
 | `make logic` | the logic bench on the bit-level model (no corner) |
-| `make parameters` | reruns the block decks behind the model's parameters at every corner (runs already in `build/characterise` are reused) and writes `model/parameters.toml` |
+| `make model CORNER=slow` | the model bench at one corner: fits, margins over 16 lanes, the logic trained on the model and one scan |
+| `make parameters` | fits the model at every corner from block runs (`model/fit.py`) and writes `model/parameters.toml`, which the logic bench uses |
+| `make budget LOSS_DB=6` | the peak-distortion eye and the voltage and timing budget of all 16 lanes at every corner (`CORNER=` for one, `LOSS_DB=9` for the 9 dB channel, `CODES=` for the logic's codes), and `doc/bathtub_<loss>db.png` |
+| `make scan LANE=3` | the logic's margin scan of one lane on the model (`CORNER=typical` by default), printed as a map and drawn in `doc/margin_scan_lane3.png` |
+| `make trace` | the training of lane 0 on the model at slow, drawn in `doc/training_trace_slow.png` |
+| `make deck DECK=tx_clock_spine_tb.sp CORNER=slow` | one block's characterisation deck at a corner |
+| `make crossed` | every block's shortest bench at the four crossed corners, outside CI, written to `runs/crossed_corners.txt` |
 | `make rtl-lint`, `make rtl-synth` | the RTL through Icarus and Verilator's lint, and through Yosys with its cell count |
 | `make rtl-loopback` | the slice logic on an ideal loopback: bring-up, failures, retraining and the scan (about 10 minutes) |
 | `make test` | pytest alone |
 | `make tables` | regenerates the sizing tables in `sizing/` |
 | `make channel` | regenerates the channel netlists in `channel/` |
 
-`make budget`, `make scan`, `make wireload2x` and `make datasheet` are not built yet and fail with a message.
+`make wireload2x` and `make datasheet` are not built yet and fail with a message.
 CI runs `.ci/run`, which installs what is missing and calls `make check`.
 
 ## Files
@@ -213,11 +224,11 @@ CI runs `.ci/run`, which installs what is missing and calls `make check`.
 | `cells/` | one SPICE subcircuit a block; `tx_lane.sp`, `rx_lane.sp` and `rx_clock_lane.sp` are the levels above the blocks, and `slice_tx.sp` and `slice_rx.sp` (generated by `cells/make_slice.py`) the whole slice on each die |
 | `channel/` | the three-pair and one-pair RLGC ladders, generated by `channel/ladder.py` |
 | `sizing/` | gm/ID and inverter delay tables, generated by `sizing/sweep.py` |
-| `benches/` | the lane, pulse, delay and offset benches, their measurement code, and each block's characterisation deck |
+| `benches/` | the model and lane benches (`link.py`, one script for both), the pulse, delay and offset benches, their measurement code, and each block's characterisation deck |
 | `rtl/` | the slice's logic, one SystemVerilog module a file, top `slice_logic` |
 | `tb/` | the logic bench (cocotb on Icarus, closed around the bit-level model) and, in `tb/unit/`, the RTL's unit tests |
-| `model/` | the bit-level slice model, its parameters per corner and `characterise.py`, which makes them from block runs |
-| `runs/` | recorded results of long sweeps: the clock path table (code, half, delay) at each corner from the delay bench, copied by `benches/record_clock_path.py` |
+| `model/` | the bit-level slice model, its fits from block runs (`fit.py`), the budget (`budget.py`, `report.py`), the model side of the agreement, and `parameters.toml` with `characterise.py`, which writes it |
+| `runs/` | recorded results of long sweeps: the clock path table (code, half, delay) at each corner from the delay bench, copied by `benches/record_clock_path.py`, and the crossed corners from `benches/crossed.py` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, plots |
 | `tests/` | pytest, with `cases/` (inputs written here), `fixtures/` (inputs from elsewhere) and `faults/` (the planted faults' patches) |
