@@ -1,10 +1,11 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-from characterise import PDK, CharacteriseError, corners, echoed, from_bench_deck, run_ngspice  # noqa: E402
+from fit import PDK, FitError, corner_table, echoed, header_text, run_ngspice  # noqa: E402
 
 BUILD = ROOT / "build" / "decks"
 # Figures a deck must print; a deck not named here must print failed_measures.
@@ -17,23 +18,43 @@ REQUIRED = {
 }
 
 
+class DeckError(Exception):
+    pass
+
+
+def retargeted(source, corner):
+    """A deck of benches/, written at typical, on the corner's models, temperature, supply and scales, with its
+    cells included from cells/."""
+    lines = []
+    for line in (ROOT / "benches" / source).read_text().splitlines():
+        if re.match(r"^\.include .*7nm_TT\.pm", line) or line.startswith(".temp"):
+            continue
+        if line.startswith(".include ../cells/"):
+            line = f".include {ROOT / 'cells' / line.split('/')[-1]}"
+        elif line.startswith(".param vdd="):
+            lines.append(header_text(corner).rstrip())
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def run_at_corner(source, corner_name):
     """A block deck of benches/ at one corner of the limits file; returns its echoed figures and its log."""
-    table = corners()
+    table = corner_table()
     if corner_name not in table:
-        raise CharacteriseError(f"no corner {corner_name}; the corners are {', '.join(table)}")
+        raise DeckError(f"no corner {corner_name}; the corners are {', '.join(table)}")
     folder = BUILD / corner_name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {PDK / 'osdi' / 'bsimcmg.osdi'}\n")
     deck = folder / Path(source).name
-    deck.write_text(from_bench_deck(Path(source).name, table[corner_name]))
+    deck.write_text(retargeted(Path(source).name, table[corner_name] | {"name": corner_name}))
     log = run_ngspice(deck)
     figures = echoed(log, deck)
     missing = [name for name in REQUIRED.get(deck.name, ["failed_measures"]) if name not in figures]
     if missing:
-        raise CharacteriseError(f"{deck} did not print {', '.join(missing)}")
+        raise DeckError(f"{deck} did not print {', '.join(missing)}")
     if figures.get("failed_measures", 0) != 0:
-        raise CharacteriseError(f"{deck}: {figures['failed_measures']:.0f} measures failed")
+        raise DeckError(f"{deck}: {figures['failed_measures']:.0f} measures failed")
     return figures, log
 
 
@@ -44,7 +65,7 @@ def main():
     arguments = parser.parse_args()
     try:
         figures, _ = run_at_corner(arguments.deck, arguments.corner)
-    except CharacteriseError as error:
+    except (DeckError, FitError) as error:
         print(f"{arguments.deck} failed at {arguments.corner}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

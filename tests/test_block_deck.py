@@ -6,7 +6,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import block_deck  # noqa: E402
-from characterise import CharacteriseError  # noqa: E402
+from fit import FitError  # noqa: E402
+
+ERRORS = (block_deck.DeckError, FitError)
 
 
 @pytest.fixture
@@ -33,20 +35,20 @@ def test_figures_and_the_retargeted_deck(ran):
 
 
 def test_failed_measures_fail(ran):
-    with pytest.raises(CharacteriseError, match="2 measures failed"):
+    with pytest.raises(ERRORS, match="2 measures failed"):
         ran("tap_skew_ps = 5.986\ntap_edge_max_ps = 35.2\nspine_power_uw = 1700\nfailed_measures = 2\n")
 
 
 def test_a_missing_figure_fails(ran):
-    with pytest.raises(CharacteriseError, match="did not print tap_edge_max_ps"):
+    with pytest.raises(ERRORS, match="did not print tap_edge_max_ps"):
         ran("tap_skew_ps = 5.986\nspine_power_uw = 1700\nfailed_measures = 0\n")
 
 
 def test_a_log_without_figures_fails(ran):
-    with pytest.raises(CharacteriseError, match="no figures"):
+    with pytest.raises(ERRORS, match="no figures"):
         ran("Note: no echo\n")
 
 
 def test_an_unknown_corner_fails():
-    with pytest.raises(CharacteriseError, match="no corner"):
+    with pytest.raises(ERRORS, match="no corner"):
         block_deck.run_at_corner("tx_clock_spine_tb.sp", "nominal")
