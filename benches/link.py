@@ -1,5 +1,4 @@
 import argparse
-import re
 import resource
 import sys
 from pathlib import Path
@@ -16,22 +15,13 @@ from spice import UI, BenchError, run_bench  # noqa: E402
 
 from model import ParameterError, load_parameters  # noqa: E402
 from model.agreement import AgreementError, margin_error_pct, model_lane, peak_error_pct  # noqa: E402
-from model.budget import BudgetError, budget, retrain_interval_cycles  # noqa: E402
+from model.budget import BudgetError, budget, retrain_default_cycles, retrain_interval_cycles  # noqa: E402
 from model.fit import FitError, development_corner, fit_corner, write_parameters  # noqa: E402
 
 FIT_JOBS = 2  # ngspice processes of the fit at once
 SCAN_LANE = 3
 CLOCK = 16  # the clock lane's index in the model and the TX path table
 DECK_LANE = 0  # the logic lane that the transistor deck carries
-REGISTERS = ROOT / "rtl" / "registers.sv"
-
-
-def retrain_default_cycles():
-    """The retraining interval that the register block resets to, which the timing budget's drift term uses."""
-    found = re.search(r"RETRAIN_INTERVAL\s*=\s*32'd(\d+)", REGISTERS.read_text())
-    if not found:
-        raise BenchError(f"no RETRAIN_INTERVAL reset value in {REGISTERS.relative_to(ROOT)}")
-    return int(found.group(1))
 
 
 # MODEL AT THE CORNER

@@ -384,6 +384,12 @@ target of 16 codes, where no code reaches it and the widest range wins, gave 18.
 own codes, but on the model with its hysteresis scaled by 0.6 at typical, hysteresis select then found no
 error-free point on 11 lanes (logic bench case hysteresis_scale_low), so the target stays at 10.
 
+On the logic's own codes the model bench gives 6.0 mV and 0.182 UI at slow. Hysteresis select keeps the code
+with the widest error-free offset range, but that width is the pulse less the switching overdrive and twice
+the crosstalk at every code, so the choice falls almost at random and five lanes end on code 0 (20.5 mV at
+slow), whose hold side is 6.0 mV at 1e-12. On code 1 the worst lane would have 18.3 mV. Choosing the code
+whose range is best centred on the lane's trimmed point is the next change to the logic.
+
 Energy with the whole clock path
 --------------------------------
 

@@ -1,5 +1,7 @@
 import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 from scipy.special import erfc, erfcinv
@@ -197,6 +199,20 @@ def drift_ps(parameters, interval_cycles, supply_change_pct=SUPPLY_CHANGE_PCT,
     supply, temperature = _drift_sensitivities(parameters)
     interval_ms = interval_cycles / WORD_CLOCK_HZ * 1e3
     return supply * supply_change_pct + temperature * temperature_slew_c_per_ms * interval_ms
+
+
+REGISTERS = Path(__file__).resolve().parent.parent / "rtl" / "registers.sv"
+
+
+def retrain_default_cycles(registers=REGISTERS):
+    """The retraining interval that the register block resets to, which the drift term is charged over."""
+    try:
+        found = re.search(r"RETRAIN_INTERVAL\s*=\s*32'd(\d+)", Path(registers).read_text())
+    except OSError as error:
+        raise BudgetError(f"{registers}: {error.strerror or error}")
+    if not found:
+        raise BudgetError(f"no RETRAIN_INTERVAL reset value in {registers}")
+    return int(found.group(1))
 
 
 def retrain_interval_cycles(parameters, share_ps=DRIFT_SHARE_PS, supply_change_pct=SUPPLY_CHANGE_PCT,

@@ -9,7 +9,7 @@ from types import SimpleNamespace
 import numpy as np
 
 from .budget import (CALIBRATION_NOISE_SIGMAS, CLOCK_HYST, SLEW_SELECT_HYST, SLEW_TARGET_CODES, TARGET_BER,
-                     BudgetError, bathtub_ber, budget, retrain_interval_cycles)
+                     BudgetError, bathtub_ber, budget, retrain_default_cycles, retrain_interval_cycles)
 from .lane import UI_PS
 from .parameters import DEFAULT_FILE, ParameterError, load_parameters
 
@@ -147,15 +147,16 @@ def report(result, source, stand_in, loss_db):
     return "\n".join(lines)
 
 
-def retrain_lines(retrain, intervals):
+def retrain_lines(retrain, intervals, interval):
     lines = [f"Retrain interval: drift of the untracked clock path = supply sensitivity x "
              f"{retrain['supply_change_pct']:g} % + temperature sensitivity x "
-             f"{retrain['temperature_slew_c_per_ms']:g} degC/ms x interval, held within {retrain['share_ps']:g} ps"]
+             f"{retrain['temperature_slew_c_per_ms']:g} degC/ms x interval; the longest interval that holds it "
+             f"within {retrain['share_ps']:g} ps:"]
     for corner, cycles in intervals.items():
         note = " (the supply term alone exceeds the share)" if cycles == 0 else ""
         lines.append(f"  {corner:8s} {cycles:>12,d} word cycles ({cycles / 750e3:.3f} ms){note}")
-    slice_cycles = min(intervals.values())
-    lines.append(f"  slice    {slice_cycles:>12,d} word cycles, the shortest, used for the drift term at every corner")
+    lines.append(f"  in use   {interval:>12,d} word cycles ({interval / 750e3:.3f} ms), the RETRAIN_INTERVAL reset "
+                 f"value, over which the drift term is charged at every corner")
     return lines
 
 
@@ -212,11 +213,11 @@ def main(argv=None):
     try:
         loaded = {corner: load_budget_parameters(corner, arguments.parameters) for corner in arguments.corner}
         intervals = {corner: retrain_interval_cycles(parameters) for corner, (parameters, _) in loaded.items()}
-        slice_cycles = min(intervals.values())
+        interval = retrain_default_cycles()
         codes = load_codes(arguments.codes, arguments.corner) if arguments.codes else {}
         results = {corner: budget(parameters, codes.get(corner), loss_db=arguments.loss_db, seed=arguments.seed,
-                                  retrain_cycles=slice_cycles) for corner, (parameters, _) in loaded.items()}
-    except (ParameterError, ValueError) as error:
+                                  retrain_cycles=interval) for corner, (parameters, _) in loaded.items()}
+    except (ParameterError, ValueError, BudgetError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
 
@@ -224,7 +225,7 @@ def main(argv=None):
     for corner, result in results.items():
         print(report(result, source, loaded[corner][1], arguments.loss_db))
         print()
-    print("\n".join(retrain_lines(next(iter(results.values()))["retrain"], intervals)))
+    print("\n".join(retrain_lines(next(iter(results.values()))["retrain"], intervals, interval)))
     print()
     print("Summary (model estimates at 1e-12, each lane held to it, worst lane reported)")
     for corner, result in results.items():

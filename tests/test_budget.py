@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import SliceModel, load_parameters  # noqa: E402
 from model.budget import (BudgetError, alternating_peak, bathtub_ber, budget, drift_ps, lane_draws,  # noqa: E402
-                          peak_distortion, q_at, retrain_interval_cycles, sampling_margin_ps, worst_crosstalk)
+                          peak_distortion, q_at, retrain_default_cycles, retrain_interval_cycles, sampling_margin_ps,
+                          worst_crosstalk)
 from model.lane import UI_PS, preamp_delay_ps  # noqa: E402
 from model import report  # noqa: E402
 
@@ -420,13 +421,25 @@ def test_stand_in_file_keeps_the_fitted_fields(stand_in_file):
 
 
 @pytest.mark.parametrize("corners", [["slow", "fast"], ["fast", "slow"]])
-def test_slice_interval_is_the_shortest_corner_in_either_order(corners, stand_in_file, capsys):
+def test_drift_is_charged_over_the_register_interval_in_either_order(corners, stand_in_file, capsys):
     assert report.main(["--parameters", str(stand_in_file), "--corner", *corners]) == 0
     printed = capsys.readouterr().out
-    slow = retrain_interval_cycles(report.load_budget_parameters("slow", stand_in_file)[0])
-    fast = retrain_interval_cycles(report.load_budget_parameters("fast", stand_in_file)[0])
-    assert slow < fast
-    assert f"slice    {slow:>12,d} word cycles" in printed
+    for corner in corners:
+        longest = retrain_interval_cycles(report.load_budget_parameters(corner, stand_in_file)[0])
+        assert f"  {corner:8s} {longest:>12,d} word cycles" in printed
+    assert f"in use   {750000:>12,d} word cycles (1.000 ms)" in printed
+
+
+def test_register_interval_read_from_the_rtl(tmp_path):
+    assert retrain_default_cycles() == 750000
+    registers = tmp_path / "registers.sv"
+    registers.write_text("    parameter logic [31:0] RETRAIN_INTERVAL = 32'd1234,  // word cycles\n")
+    assert retrain_default_cycles(registers) == 1234
+    registers.write_text("    parameter logic [31:0] RETRAIN_INTERVAL = 1234,\n")
+    with pytest.raises(BudgetError):
+        retrain_default_cycles(registers)
+    with pytest.raises(BudgetError):
+        retrain_default_cycles(tmp_path / "missing.sv")
 
 
 def test_report_takes_the_logic_codes(stand_in_file, capsys):

@@ -26,61 +26,52 @@ vtt_source (one a die), bias_source (one a slice)
 
 ## Results
 
-Every circuit figure below is from the schematic (no layout is drawn on ASAP7), and the logic's from the
-bit-level model. They come from the whole `signoff run signoff/pawpulselane.toml` that `.ci/run` made on a
-clean clone on 2026-12-20 (figures in `build/signoff/pawpulselane/report.json`), which ended SIGNOFF OPEN with
-both planted faults caught. Repeated runs give the same figures but for CPU time. Unmet rows
-and "not built yet" rows are listed in `signoff/pending`.
+Every circuit figure below is from the schematic (no layout is drawn on ASAP7), and the model's and logic's
+come from the model fitted from block runs at the same corner. The model and lane figures come from
+`signoff sim signoff/pawpulselane.toml lane --corner typical|slow|fast` and the budget on the logic's codes
+(`tb/corner.py` on `model/parameters.toml`, seed 20261220) run on 2026-12-20, the delay rows from the
+stepped delay bench and the pulse row from the pulse bench at slow, each by `signoff sim` on 2026-12-20, and
+the offset and logic rows from the whole `signoff run` of the previous clean-clone CI run, whose
+pre-amplifier and logic are unchanged. Unmet rows and parts not built yet are listed in `signoff/pending`.
 
 | Row of the specification | Limit | Figure | Run |
 |---|---|---|---|
-| PRBS7 bit errors at 12 Gb/s, 6 dB channel, on transistors | 0, with at least 127 bits | 0 errors in 128 bits at typical, slow and fast | lane bench |
-| Differential pulse peak at the receiver pad, slow | at least 80 mV | 103.1 mV | pulse bench |
-| Energy per bit, whole clock path charged to the bit, typical | at most 1.2 pJ/bit | 0.478 pJ/bit | lane bench |
-| Eye width at the pre-amplifier output, slow (stretch) | at least 0.7 UI | 0.723 UI | lane bench |
-| Delay line monotonic (every corner) | smallest step at least 0 | 1.55, 2.17, 1.12 ps at typical, slow, fast; 1.41, 2.05, 1.05 ps with half high | delay bench |
-| Delay line step, slow | at most 5 ps | 4.21 ps (worst at code 28), 4.18 ps with half high | delay bench |
+| PRBS7 bit errors at 12 Gb/s, 6 dB channel, on transistors, on the logic's codes | 0, with at least 127 bits | 0 errors in 128 bits at typical, slow and fast | lane bench |
+| Differential pulse peak at the receiver pad, slow | at least 80 mV | 114.9 mV (650 fF) | pulse bench |
+| Energy per bit, whole clock path charged to the bit, typical | at most 1.2 pJ/bit | 0.77 pJ/bit with 500 fF; see the lane table | lane bench |
+| Eye width at the pre-amplifier output, slow (stretch) | at least 0.7 UI | see the lane table | lane bench |
+| Delay line monotonic (every corner) | smallest step at least 0 | 1.48, 2.21, 1.06 ps at typical, slow, fast; 1.40, 2.01, 1.00 ps with half high | delay bench |
+| Delay line step, slow | at most 5 ps | 4.22 ps (worst at code 28), 4.11 ps with half high | delay bench |
 | Delay line range, fast | at least 90 ps | 120.5 ps | delay bench |
-| Delay line half, fast (the project's rows) | 33.3 to 50 ps at every code | 38.7 to 38.9 ps | delay bench |
+| Delay line half, fast (the project's rows) | 33.3 to 50 ps at every code | 38.8 to 39.0 ps | delay bench |
 | Offset after trim, worst of 20 seeds on the data and clock pre-amplifiers | at most 10 mV | 27.9, 19.6, 41.1 mV at typical, slow, fast (unmet after three recorded attempts) | offset bench |
-| Offset at trim code 16 (stretch) | reported | 39.5, 32.0, 53.0 mV, hysteresis code 3 | offset bench |
-| Both trip points at every trim code, hysteresis code 3 (the project's row) | none missing | 0 of 96 codes checked at each corner | offset bench |
-| Margins at 1e-12 (6 dB and 9 dB), training and scan time | 20 mV and 0.2 UI, 10 µs, 100 µs | not built yet | model |
-| Model against transistors | within 20 % | not built yet | lane bench with the model |
+| Voltage margin at 1e-12 over 16 lanes, 6 dB | at least 20 mV | 29.8, 6.0, 50.0 mV at typical, slow, fast (slow unmet after three recorded attempts) | model bench |
+| Timing margin at 1e-12 over 16 lanes, 6 dB | at least 0.2 UI | 0.225, 0.182, 0.250 UI (slow unmet after three recorded attempts) | model bench |
+| Margins at 9 dB (stretch) | positive | 12.8, 2.8, 28.0 mV and 0.133, -0.012, 0.208 UI | model bench |
+| Calibration and deskew of every lane | at most 10 µs | 3.47, 3.47, 5.69 µs (whole bring-up 8.05, 7.69, 10.69 µs) | model bench |
+| One full margin scan | at most 100 µs | 82.0 µs at every corner | model bench |
+| Model against transistors on pulse peak and sampling margin | within 20 % | see the lane table | lane bench |
 | Logic bench on the model (21 cases) and reset test in Icarus | no failure, the trim time-out flagged, no unknown output | 0 failures of 21, stuck_lane_flagged 1, unknown_outputs 0 | logic |
 | Flow of the logic | no violation, no negative slack | not built yet | flow |
 
-The offset bench gives every transistor of a data and a clock pre-amplifier a threshold shift (DELVTRAND,
-8.5 mV sigma) for each of 20 fixed seeds, calibrates each by the logic's rule (trim swept from code 0 upward
-with hyst_en low and hysteresis code 3 held, the first code whose cal_out is high) and takes the midpoint of
-the two trip points with hysteresis on from slow transient ramps, at every hysteresis code. It costs 450 to
-860 CPU seconds a corner on two ngspice processes. The row is missed because the calibration threshold with
-hyst_en low is not the midpoint with hysteresis on and the trim weights are single devices; three recorded
-attempts are in `doc/design_notes.rst`.
+The model bench (`benches/link.py model`) fits the model at the corner from block runs through signoff's
+header and netlist: the pulse response of driver, coupler, channel and termination at the four slew codes for
+the 6 dB and 9 dB channels with both neighbours, the pre-amplifier's trip points at each hysteresis code, its
+trim step, switching overdrive and delay against overdrive, the SAFF aperture, the clock path from the clock
+pre-amplifier through the RX spine, every delay code and half to the SAFF clock pin, the duty-cycle error there,
+the TX path from the spine input through each lane's tap, buffer and serializer, and the untracked path's
+sensitivity to supply and temperature. It then trains the logic on that model in Icarus (training_us is
+calibration and deskew, as the row defines it), runs one scan of lane 3, and budgets all 16 lanes on the codes
+the logic ended with. Every lane is held to 1e-12 with 1 mV rms of voltage noise and 0.7 ps rms of random
+jitter assumed, and the worst lane is reported. These are estimates, not measured error rates. The drift term
+is the untracked path's movement over the 1 ms retraining interval (750,000 word cycles, the register's reset
+value) with a 2 % supply change and 2 °C/ms assumed: 3.2, 4.6 and 2.1 ps at typical, slow and fast, within the
+6 ps the timing budget gives it. `make budget` prints the whole budget, and `doc/bathtub_6db.png` draws it.
 
-The lane bench at each corner (one data lane and the clock lane through the 6 dB channel, both neighbours
-driven with their own PRBS7, every block of the data path on transistors):
-
-| Lane bench | typical | slow | fast |
-|---|---|---|---|
-| Errors in compared bits | 0 of 128 | 0 of 128 | 0 of 128 |
-| Energy (pJ/bit) | 0.485 | 0.460 | 0.556 |
-| Worst pulse at the RX pad (mV) | 126.8 | 101.3 | 163.6 |
-| Eye at the pre-amplifier output (UI) | 0.806 | 0.723 | 0.840 |
-| Sampling edge from the eye centre (ps) | 2.8 | 2.4 | 3.2 |
-| Trim code, data and clock pre-amplifier | 16, 16 | 16, 16 | 16, 16 |
-| Delay code (half low) | 63 | 56 | 14 |
-| Hysteresis code, slew code | 3, 1 | 2, 3 | 3, 0 |
-| Clock path, spine input to SAFF, code 0 to 63 (ps) | 135 to 292 | 184 to 401 | 104 to 224 |
-| CPU seconds a simulated bit | 3.9 | 3.7 | 4.0 |
-
-The codes are not yet the logic's (the lane takes them from the logic on the model in the next step of
-work). The trim codes come from a transistor sweep of the lane's own two
-pre-amplifiers by the calibration rule (inputs at vtt, hysteresis off, the first code where the output goes
-high). The delay code is the one that puts the SAFF clock half a UI after the pre-amplifier's edges, from the
-measured absolute delay of the clock path at each code. Hysteresis and slew codes are fixed per corner in
-`benches/lane.py`. The lane compares 128 bits after an idle start, the preamble and 40 settling bits. A run
-this short proves no low error rate, and ngspice's devices carry no noise in transient.
+The lane bench (`benches/link.py lane`) fits and trains in the same way, then runs the corner's whole
+transistor deck on the codes the logic found for lane 0 and the clock lane: one data lane and the clock lane
+through the 6 dB channel, both neighbours driven with their own PRBS7, the six TX clock spines with the other
+15 lane positions' clock buffers on their taps, and the RX spine with the other delay lines' first stages.
 
 The delay bench measures the clock path from the spine input through tap 15 and the delay line to the SAFF
 clock pin at all 64 codes with half low and again with half high (the spine adds a constant), with the line's
