@@ -51,7 +51,7 @@ def tx_lane_lines(lane, data_nodes, slew, pads, position):
             f" en_{lane} idle_{lane} slew0_{lane} slew1_{lane} vtt_tx {pads} vdd_tx 0 tx_lane", ""]
 
 
-def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file):
+def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file, method="trap"):
     vdd = corner["vdd"]
     lines = [f"* pawpulselane lane at {corner['name']}",
              f".include {corner['header']}",
@@ -150,7 +150,7 @@ def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file):
     lines.append("")
 
     lines += ["* ANALYSIS",
-              SOLVER_OPTIONS,
+              SOLVER_OPTIONS + ("" if method == "trap" else f" method={method}"),
               ".save " + " ".join(saves),
               f".tran 1p {tstop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.0f}p uic",
               ".control",
@@ -186,17 +186,27 @@ def simulate_lane(corner, codes, name="lane"):
     capture_times = [first + k * WORD_PERIOD for k in range(len(words))]
     tstop = capture_times[-1] + 3 * WORD_PERIOD
     folder = corner["folder"]
-    data_file = f"{name}.txt"
-    (folder / data_file).unlink(missing_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(lane_deck(corner, codes, words, capture_times, tstop, SAVES, data_file))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run_ngspice(deck, minutes=40)
+    # At fast the trapezoidal rule stops on the channel's far-end nodes at 7.55 ns ("Timestep too small"), where
+    # gear integration runs through, so a run that stops that way is repeated with gear.
+    for method in ("trap", "gear"):
+        run_name = name if method == "trap" else f"{name}_{method}"
+        data_file = f"{run_name}.txt"
+        (folder / data_file).unlink(missing_ok=True)
+        deck = folder / f"{run_name}.sp"
+        deck.write_text(lane_deck(corner, codes, words, capture_times, tstop, SAVES, data_file, method))
+        try:
+            run_ngspice(deck, minutes=40)
+            break
+        except BenchError as error:
+            if method != "trap" or "Timestep too small" not in str(error):
+                raise
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     table = measure.read_table(folder / data_file, SAVES)
     if table["time"][-1] < tstop * 0.999:
-        raise BenchError(f"{name} stopped at {table['time'][-1] * 1e9:.3f} ns of {tstop * 1e9:.3f} ns")
+        raise BenchError(f"{run_name} stopped at {table['time'][-1] * 1e9:.3f} ns of {tstop * 1e9:.3f} ns")
+    table["gear"] = method == "gear"
     return table, words, capture_times, tstop, cpu
 
 

@@ -99,7 +99,7 @@ def run_lane(corner):
         "peak_error_pct": peak_error_pct(modelled["peak_mv"], figures["peak_mv"]),
         "margin_error_pct": margin_error_pct(modelled["margin_ps"], figures["sampling_margin_ps"]),
         "model_peak_mv": modelled["peak_mv"], "model_margin_ps": modelled["margin_ps"],
-        "cpu_s_per_bit": cpu / (tstop / UI), "simulated_bits": int(tstop / UI),
+        "cpu_s_per_bit": cpu / (tstop / UI), "simulated_bits": int(tstop / UI), "gear_integration": int(table["gear"]),
         "bench_cpu_s": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime),
         **{f"{name}_code": value for name, value in deck.items()},
     }

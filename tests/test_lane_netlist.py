@@ -220,3 +220,17 @@ def test_lane_deck_holds_half_low(deck):
     ties = [words for words in top_elements(text) if net in (word.lower() for word in words[1:3])]
     assert ties, "nothing drives the lane's half input"
     assert all(words[0][0].upper() == "R" and "0" in words[1:3] for words in ties), f"half is not tied low: {ties}"
+
+
+def test_lane_deck_integrates_with_the_trapezoidal_rule_unless_gear_is_asked(deck, tmp_path):
+    text, _, _ = deck
+    options = [line for line in text.splitlines() if line.startswith(".options")]
+    assert options == [".options rshunt=1e12 klu"]
+    corner = {"folder": tmp_path, "header": tmp_path / "h", "netlist": tmp_path / "n", "name": "fast", "vdd": 0.735}
+    codes = {"hyst_data": 3, "hyst_clock": 0, "slew_data": 0, "slew_clock": 0, "trim_data": 16, "trim_clock": 16,
+             "delay": 37, "half": 1}
+    words = lane.data_words(2)
+    captures = [lane.first_capture() + k * lane.WORD_PERIOD for k in range(len(words))]
+    gear = lane.lane_deck(corner, codes, words, captures, captures[-1] + 1e-9, lane.SAVES, "lane.txt", "gear")
+    assert [line for line in gear.splitlines() if line.startswith(".options")] == [".options rshunt=1e12 klu method=gear"]
+    assert "Rhalf half vdd_rx 1k" in gear.splitlines() and "Rhalf half 0 1k" in text.splitlines()

@@ -124,10 +124,12 @@ The registers are on APB3 (byte addresses, 32-bit words, `pready` tied high, `ps
 
 The logic bench (`tb/logic.py`, `make logic`) runs slice_logic in Icarus under cocotb, closed around the
 bit-level model one 1.5 GHz cycle at a time, with each of its 21 cases in its own simulator process, at most
-four at once. On the model at typical, bring-up takes 6,064 word cycles (8.1 µs), calibration and the first
-deskew 2,604 (3.5 µs), and one scan 61,507 (82 µs). These are the logic's cycle counts on the model; the
-specification's training and scan rows are judged by the model bench, which is not built yet. The bench
-takes 10 to 14 minutes of wall time on four cores, most of it in the model's step. Its cases:
+four at once. Its model runs on `model/parameters.toml`, which `make parameters` fits at the three corners.
+The specification's training and scan rows are judged by the model bench, which trains the logic on the model
+fitted at its own corner through `tb/corner.py` (the same harness, one run from reset to ready, 1,000 words a
+lane checked once ready, and one scan of lane 3). The logic bench takes about 21 minutes of wall time on three
+cores; Icarus's own evaluation of slice_logic is about three quarters of it (about 2 ms a 1.5 GHz cycle) and
+the model's step the rest. Its cases:
 
 | Case | What it shows |
 |---|---|
