@@ -414,6 +414,11 @@ at the code and half, the duty-cycle error on falling edges and the TX launch sk
   edge could not be split into terms. Nine saves were added.
 - The SAFF's decision point (data_path_ps) is reported but not added, since the transistor side measures at
   the clock pin.
+- With 500 fF and the lane's first codes the model agreed within 12.3 % on the peak and 1.9 % on the sampling
+  margin at typical. With 650 fF and the logic's codes (slew 0) it puts the worst PRBS7 pulse at 134.3 mV
+  against 114.3 mV on transistors and the sampling margin at 29.0 ps against 21.3 ps (36 %), while at slow
+  (slew 2) it agrees within 3.7 % and 2.1 %. The sum of pulses fitted from isolated transitions overestimates
+  the dense pattern at slew 0, and the cause is not yet found.
 
 Logic on the model at a corner
 ------------------------------
