@@ -108,8 +108,11 @@ wider. The model sums pulses fitted from isolated transitions, and on the PRBS7 
 
 The lane costs 5.4 to 6.0 CPU seconds a simulated bit (222 bits, about 22 minutes a corner) with the six TX
 clock spines and 15 lane positions' clock buffers in the deck (about 2,245 BSIM-CMG transistors at a 2 ps step
-limit). The previous clean-clone `.ci/run` (venv install, 318 pytest tests, `signoff run` with two faults) took
-1,872 s of wall time on eight cores; the model bench and the third fault add to it.
+limit). The clean-clone `.ci/run` of 2026-12-20 (556 pytest tests and one listed miss, then `signoff run` with
+three faults) took about 73 minutes of wall time on eight cores: the spec check 3,057 s, ending open with every
+failure on the pending list, and the faults 1,199 s. It ended SIGNOFF FAIL because the model fault's row
+(margin_voltage) is unmet at slow without the fault, so signoff could not count the fault. That fault is now on
+the pending list, and CI has not been rerun since.
 
 ![Lane eye at typical](doc/lane_eye_typical.png)
 
