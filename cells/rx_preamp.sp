@@ -18,6 +18,15 @@ Nt3p trimb3 trim3 vdd vdd pmos_slvt l=20n nfin=1 $ as Nenp
 Nt4n trimb4 trim4 vss vss nmos_slvt l=20n nfin=1 $ as Nenn
 Nt4p trimb4 trim4 vdd vdd pmos_slvt l=20n nfin=1 $ as Nenp
 
+* FEEDBACK ENABLE
+* The output feedback is on only with hyst_en and en both high, so that a disabled pre-amplifier draws no trim current through it.
+Nfen1 fbb hyst_en fbm vss nmos_slvt l=20n nfin=1 $ as Nenn, NAND of hyst_en and en
+Nfen2 fbm en vss vss nmos_slvt l=20n nfin=1 $ as Nenn
+Nfep1 fbb hyst_en vdd vdd pmos_slvt l=20n nfin=1 $ as Nenp
+Nfep2 fbb en vdd vdd pmos_slvt l=20n nfin=1 $ as Nenp
+Nfbn fb fbb vss vss nmos_slvt l=20n nfin=1 $ as Nenn
+Nfbp fb fbb vdd vdd pmos_slvt l=20n nfin=1 $ as Nenp
+
 * TAIL BIAS SWITCH
 Ntgn vbn en tg vss nmos_slvt l=20n nfin=1 $ devices.csv typical nmos_slvt vgs=0.7: 42 uA a fin, passes gate charge only
 Ntgp vbn enb tg vdd pmos_slvt l=20n nfin=1 $ devices.csv typical pmos_slvt vgs=0.7: 34 uA a fin, passes gate charge only
@@ -26,66 +35,82 @@ Ntgoff tg enb vss vss nmos_slvt l=20n nfin=1 $ devices.csv typical nmos_slvt vgs
 * INPUT PAIR
 N1 a inp s1 vss nmos_slvt l=20n nfin=8 $ devices.csv slow nmos_slvt vgs=0.275: 4.8 uA a fin, gm/ID 11
 N2 b inn s2 vss nmos_slvt l=20n nfin=8 $ devices.csv slow nmos_slvt vgs=0.275: 4.8 uA a fin, gm/ID 11
-Rdeg s1 s2 {3k*res_scale} $ keeps the pair linear over hysteresis plus full trim
+Rdeg s1 s2 {6k*res_scale} $ 3 kohm a side against 1/gm of 2.3 kohm, so the trim step in mV follows the resistor ratio more than gm
 Ntail1 s1 tg vss vss nmos_slvt l=20n nfin=6 $ devices.csv typical nmos_slvt vgs=0.35: 11.4 uA a fin saturated, in triode here, twice the bias replica, about 40 uA at typical
 Ntail2 s2 tg vss vss nmos_slvt l=20n nfin=6 $ as Ntail1
 
-* DIODE LOADS
-Nda a a vdd vdd pmos_lvt l=20n nfin=3 $ devices.csv slow pmos_lvt vgs=0.325: 3.6 uA a fin, narrow to keep a and b light
+* LOADS
+* The cross-coupled pair keeps the loop gain near 0.7, below one with mismatch, so the front end never latches on its own.
+Nda a a vdd vdd pmos_lvt l=20n nfin=3 $ devices.csv slow pmos_lvt vgs=0.325: 3.6 uA a fin
 Ndb b b vdd vdd pmos_lvt l=20n nfin=3 $ as Nda
+Nxa a b vdd vdd pmos_lvt l=20n nfin=2 $ two thirds of the diode
+Nxb b a vdd vdd pmos_lvt l=20n nfin=2 $ as Nxa
 
-* CALIBRATION DIODES
-Nsca ya hyst_en vdd vdd pmos_lvt l=20n nfin=12 $ devices.csv typical pmos_lvt vgs=0.7: 30 uA a fin, switch wider than the Nsa diode
-Nsa a a ya vdd pmos_lvt l=20n nfin=10 $ devices.csv slow pmos_lvt vgs=0.325: 3.6 uA a fin, diode width above the widest cross-coupled setting, loop gain below one
-Nscb yb hyst_en vdd vdd pmos_lvt l=20n nfin=12 $ as Nsca
-Nsb b b yb vdd pmos_lvt l=20n nfin=10 $ as Nsa
-
-* CROSS-COUPLED PAIR
-Nxa a b vdd vdd pmos_lvt l=20n nfin=6 $ devices.csv slow pmos_lvt vgs=0.325: 3.6 uA a fin, twice the diode, about 30 mV of hysteresis at typical
-Nxb b a vdd vdd pmos_lvt l=20n nfin=6 $ as Nxa
-Nsw0a za0 hystb0 vdd vdd pmos_lvt l=20n nfin=4 $ devices.csv typical pmos_lvt vgs=0.7: 30 uA a fin, twice the segment
-Nx0a a b za0 vdd pmos_lvt l=20n nfin=2 $ devices.csv slow pmos_lvt vgs=0.325: 3.6 uA a fin, hyst0 segment, about 16 mV more
-Nsw0b zb0 hystb0 vdd vdd pmos_lvt l=20n nfin=4 $ as Nsw0a
-Nx0b b a zb0 vdd pmos_lvt l=20n nfin=2 $ as Nx0a
-Nsw1a za1 hystb1 vdd vdd pmos_lvt l=20n nfin=8 $ devices.csv typical pmos_lvt vgs=0.7: 30 uA a fin, twice the segment
-Nx1a a b za1 vdd pmos_lvt l=20n nfin=4 $ devices.csv slow pmos_lvt vgs=0.325: 3.6 uA a fin, hyst1 segment, about 30 mV more
-Nsw1b zb1 hystb1 vdd vdd pmos_lvt l=20n nfin=8 $ as Nsw1a
-Nx1b b a zb1 vdd pmos_lvt l=20n nfin=4 $ as Nx1a
+* OUTPUT FEEDBACK
+* Hysteresis comes from the restored outputs: outp feeds current into b and outn into a through resistors, so each trip point
+* lies where the input cancels a resistor current with the front end and the comparison in the same state as in calibration.
+* hyst[1:0] adds resistors in parallel; the transmission gates carry a few uA, so their mismatch moves no trip point.
+Nfpn outp fb fp vss nmos_slvt l=20n nfin=1 $ devices.csv typical nmos_slvt vgs=0.7: 42 uA a fin, well above the feedback current
+Nfpp outp fbb fp vdd pmos_slvt l=20n nfin=1 $ devices.csv typical pmos_slvt vgs=0.7: 34 uA a fin
+Rfp fp b {54k*res_scale} $ about 28 mV of hysteresis at code 0
+Nfp0n fp hyst0 fp0 vss nmos_slvt l=20n nfin=1 $ as Nfpn
+Nfp0p fp hystb0 fp0 vdd pmos_slvt l=20n nfin=1 $ as Nfpp
+Rfp0 fp0 b {94k*res_scale} $ hyst0, about 16 mV more
+Nfp1n fp hyst1 fp1 vss nmos_slvt l=20n nfin=1 $ as Nfpn
+Nfp1p fp hystb1 fp1 vdd pmos_slvt l=20n nfin=1 $ as Nfpp
+Rfp1 fp1 b {50k*res_scale} $ hyst1, about 27 mV more
+Nfnn outn fb fn vss nmos_slvt l=20n nfin=1 $ as Nfpn
+Nfnp outn fbb fn vdd pmos_slvt l=20n nfin=1 $ as Nfpp
+Rfn fn a {54k*res_scale} $ as Rfp
+Nfn0n fn hyst0 fn0 vss nmos_slvt l=20n nfin=1 $ as Nfpn
+Nfn0p fn hystb0 fn0 vdd pmos_slvt l=20n nfin=1 $ as Nfpp
+Rfn0 fn0 a {94k*res_scale} $ as Rfp0
+Nfn1n fn hyst1 fn1 vss nmos_slvt l=20n nfin=1 $ as Nfpn
+Nfn1p fn hystb1 fn1 vdd pmos_slvt l=20n nfin=1 $ as Nfpp
+Rfn1 fn1 a {50k*res_scale} $ as Rfp1
 
 * TRIM CURRENT
-* The reference is a one-fin replica of a pair side at the input common mode, so the trim step follows the tail current and the degeneration at every corner.
-Rcmp inp vcm {50k*res_scale}
-Rcmn inn vcm {50k*res_scale}
-Nrefin vp vcm vr vss nmos_slvt l=20n nfin=1 $ devices.csv typical nmos_slvt vgs=0.275: 5.1 uA a fin
-Nref vr tg vss vss nmos_slvt l=20n nfin=1 $ matched to Ntail1, one-fin replica
-Nrefd vp vp vdd vdd pmos_rvt l=20n nfin=7 $ devices.csv typical pmos_rvt vgs=0.325: 1.0 uA a fin, about 0.9 uA a unit fin, 4.4 mV a code at typical
-Nu0 u0 vp vdd vdd pmos_rvt l=20n nfin=1 $ matched to Nrefd, one unit
-Nu0a a trim0 u0 vdd pmos_slvt l=20n nfin=1 $ devices.csv typical pmos_slvt vgs=0.7: 34 uA a fin, well above the step current
-Nu0b b trimb0 u0 vdd pmos_slvt l=20n nfin=1 $ as Nu0a
-Nu1 u1 vp vdd vdd pmos_rvt l=20n nfin=2 $ matched to Nrefd, two units
-Nu1a a trim1 u1 vdd pmos_slvt l=20n nfin=1 $ as Nu0a
-Nu1b b trimb1 u1 vdd pmos_slvt l=20n nfin=1 $ as Nu0a
-Nu2 u2 vp vdd vdd pmos_rvt l=20n nfin=4 $ matched to Nrefd, four units
-Nu2a a trim2 u2 vdd pmos_slvt l=20n nfin=1 $ as Nu0a
-Nu2b b trimb2 u2 vdd pmos_slvt l=20n nfin=1 $ as Nu0a
-Nu3 u3 vp vdd vdd pmos_rvt l=20n nfin=8 $ matched to Nrefd, eight units
-Nu3a a trim3 u3 vdd pmos_slvt l=20n nfin=1 $ as Nu0a
-Nu3b b trimb3 u3 vdd pmos_slvt l=20n nfin=1 $ as Nu0a
-Nu4 u4 vp vdd vdd pmos_rvt l=20n nfin=16 $ matched to Nrefd, sixteen units
-Nu4a a trim4 u4 vdd pmos_slvt l=20n nfin=2 $ devices.csv typical pmos_slvt vgs=0.7: 34 uA a fin, two fins for sixteen units
-Nu4b b trimb4 u4 vdd pmos_slvt l=20n nfin=2 $ as Nu4a
+* Binary resistor weights from vdd, switched at the supply end into a or b. Only the resistors set the ratios, so the trim is
+* monotonic at any mismatch. Switch width follows the weight to keep its on-resistance at the same 1 % of the resistor.
+Nu0a ua0 trim0 vdd vdd pmos_slvt l=20n nfin=1 $ devices.csv typical pmos_slvt vgs=0.7: 34 uA a fin, on-resistance about 1 % of 500 kohm
+Ru0a ua0 a {500k*res_scale} $ one unit, about 0.6 uA and 4.8 mV a code at typical
+Nu0b ub0 trimb0 vdd vdd pmos_slvt l=20n nfin=1 $ as Nu0a
+Ru0b ub0 b {500k*res_scale} $ as Ru0a
+Nu1a ua1 trim1 vdd vdd pmos_slvt l=20n nfin=2 $ as Nu0a, two units
+Ru1a ua1 a {250k*res_scale}
+Nu1b ub1 trimb1 vdd vdd pmos_slvt l=20n nfin=2 $ as Nu1a
+Ru1b ub1 b {250k*res_scale}
+Nu2a ua2 trim2 vdd vdd pmos_slvt l=20n nfin=4 $ as Nu0a, four units
+Ru2a ua2 a {125k*res_scale}
+Nu2b ub2 trimb2 vdd vdd pmos_slvt l=20n nfin=4 $ as Nu2a
+Ru2b ub2 b {125k*res_scale}
+Nu3a ua3 trim3 vdd vdd pmos_slvt l=20n nfin=8 $ as Nu0a, eight units
+Ru3a ua3 a {62.5k*res_scale}
+Nu3b ub3 trimb3 vdd vdd pmos_slvt l=20n nfin=8 $ as Nu3a
+Ru3b ub3 b {62.5k*res_scale}
+Nu4a ua4 trim4 vdd vdd pmos_slvt l=20n nfin=16 $ as Nu0a, sixteen units
+Ru4a ua4 a {31.25k*res_scale}
+Nu4b ub4 trimb4 vdd vdd pmos_slvt l=20n nfin=16 $ as Nu4a
+Ru4b ub4 b {31.25k*res_scale}
+
+* CALIBRATION ROUNDING
+* One more unit into b with hyst_en low moves the calibration threshold by half a code, so the first code of an upward
+* sweep at which cal_out flips is the nearest code, not the next one up.
+Nuh uh hyst_en vdd vdd pmos_slvt l=20n nfin=1 $ as Nu0a
+Ruh uh b {500k*res_scale}
 
 * LEVEL RESTORE
 * Each output compares a against b through a mirror, so that the trip point in calibration is a = b and not an inverter threshold.
 * The pull-up of each output is twice its mirrored pull-down, so the comparison stays at a = b with half the gate load on a and b.
-Npa1 mp a vdd vdd pmos_slvt l=20n nfin=2 $ devices.csv slow pmos_slvt vgs=0.3: 5.1 uA a fin, twice lvt
+* The comparison devices are lvt, so that the side held near its diode level in the held state leaves the other one off.
+Npa1 mp a vdd vdd pmos_lvt l=20n nfin=2 $ devices.csv typical pmos_lvt vgs=0.35: 4.3 uA a fin
 Nmp mp mp vss vss nmos_slvt l=20n nfin=1 $ devices.csv slow nmos_slvt vgs=0.3: 6.1 uA a fin, mirror input
-Npb1 op b vdd vdd pmos_slvt l=20n nfin=4 $ matched to Npa1, twice the width
+Npb1 op b vdd vdd pmos_lvt l=20n nfin=4 $ matched to Npa1, twice the width
 Nop op mp vss vss nmos_slvt l=20n nfin=2 $ devices.csv slow nmos_slvt vgs=0.3: 6.1 uA a fin, mirror gain of two
 Nopoff op en vdd vdd pmos_slvt l=20n nfin=1 $ devices.csv typical pmos_slvt vgs=0.7: 34 uA a fin, holds op high when disabled
-Npb2 mn b vdd vdd pmos_slvt l=20n nfin=2 $ as Npa1
+Npb2 mn b vdd vdd pmos_lvt l=20n nfin=2 $ as Npa1
 Nmn mn mn vss vss nmos_slvt l=20n nfin=1 $ as Nmp
-Npa2 on a vdd vdd pmos_slvt l=20n nfin=4 $ matched to Npa1, twice the width
+Npa2 on a vdd vdd pmos_lvt l=20n nfin=4 $ matched to Npa1, twice the width
 Non on mn vss vss nmos_slvt l=20n nfin=2 $ as Nop
 Nonoff on en vdd vdd pmos_slvt l=20n nfin=1 $ as Nopoff
 
@@ -94,8 +119,20 @@ Noutpn outp op vss vss nmos_slvt l=20n nfin=3 $ fo4.csv slow slvt 4 fins 2 fF ex
 Noutpp outp op vdd vdd pmos_slvt l=20n nfin=3 $ as Noutpn
 Noutnn outn on vss vss nmos_slvt l=20n nfin=3 $ as Noutpn
 Noutnp outn on vdd vdd pmos_slvt l=20n nfin=3 $ as Noutpn
-Ncaln cal_out op vss vss nmos_slvt l=20n nfin=1 $ devices.csv typical nmos_slvt vgs=0.7: 42 uA a fin, calibration readout only
-Ncalp cal_out op vdd vdd pmos_slvt l=20n nfin=1 $ as Ncaln
+
+* CALIBRATION READOUT
+* cal_out compares op with on, not op with an inverter threshold, so calibration weighs both comparison halves as the two
+* trip points do. Its tail is off outside calibration.
+Ncm1 cx on cs vss nmos_slvt l=20n nfin=1 $ devices.csv typical nmos_slvt vgs=0.35: 11.4 uA a fin
+Ncm2 cy op cs vss nmos_slvt l=20n nfin=1 $ as Ncm1
+Ncml1 cx cx vdd vdd pmos_slvt l=20n nfin=1 $ devices.csv typical pmos_slvt vgs=0.35: 8.3 uA a fin, mirror input
+Ncml2 cy cx vdd vdd pmos_slvt l=20n nfin=1 $ as Ncml1
+Ncmt cs tg ct vss nmos_slvt l=20n nfin=1 $ as Ntail1, one fin, a few uA in calibration only
+Ncms ct fbb vss vss nmos_slvt l=20n nfin=1 $ as Nenn, on while the feedback is off
+Ncb1n cz cy vss vss nmos_slvt l=20n nfin=1 $ as Nenn
+Ncb1p cz cy vdd vdd pmos_slvt l=20n nfin=1 $ as Nenp
+Ncaln cal_out cz vss vss nmos_slvt l=20n nfin=1 $ as Nenn, calibration readout only
+Ncalp cal_out cz vdd vdd pmos_slvt l=20n nfin=1 $ as Nenp
 
 * WIRE LOAD
 Cw_enb enb vss {0.15f*cap_scale*wire_scale}
@@ -106,27 +143,38 @@ Cw_trimb1 trimb1 vss {0.15f*cap_scale*wire_scale}
 Cw_trimb2 trimb2 vss {0.15f*cap_scale*wire_scale}
 Cw_trimb3 trimb3 vss {0.15f*cap_scale*wire_scale}
 Cw_trimb4 trimb4 vss {0.15f*cap_scale*wire_scale}
+Cw_fbb fbb vss {0.15f*cap_scale*wire_scale}
+Cw_fbm fbm vss {0.15f*cap_scale*wire_scale}
+Cw_fb fb vss {0.15f*cap_scale*wire_scale}
 Cw_tg tg vss {0.15f*cap_scale*wire_scale}
 Cw_a a vss {0.15f*cap_scale*wire_scale}
 Cw_b b vss {0.15f*cap_scale*wire_scale}
 Cw_s1 s1 vss {0.15f*cap_scale*wire_scale}
 Cw_s2 s2 vss {0.15f*cap_scale*wire_scale}
-Cw_ya ya vss {0.15f*cap_scale*wire_scale}
-Cw_yb yb vss {0.15f*cap_scale*wire_scale}
-Cw_za0 za0 vss {0.15f*cap_scale*wire_scale}
-Cw_zb0 zb0 vss {0.15f*cap_scale*wire_scale}
-Cw_za1 za1 vss {0.15f*cap_scale*wire_scale}
-Cw_zb1 zb1 vss {0.15f*cap_scale*wire_scale}
-Cw_vcm vcm vss {0.15f*cap_scale*wire_scale}
-Cw_vr vr vss {0.15f*cap_scale*wire_scale}
-Cw_vp vp vss {0.15f*cap_scale*wire_scale}
-Cw_u0 u0 vss {0.15f*cap_scale*wire_scale}
-Cw_u1 u1 vss {0.15f*cap_scale*wire_scale}
-Cw_u2 u2 vss {0.15f*cap_scale*wire_scale}
-Cw_u3 u3 vss {0.15f*cap_scale*wire_scale}
-Cw_u4 u4 vss {0.15f*cap_scale*wire_scale}
+Cw_fp fp vss {0.15f*cap_scale*wire_scale}
+Cw_fp0 fp0 vss {0.15f*cap_scale*wire_scale}
+Cw_fp1 fp1 vss {0.15f*cap_scale*wire_scale}
+Cw_fn fn vss {0.15f*cap_scale*wire_scale}
+Cw_fn0 fn0 vss {0.15f*cap_scale*wire_scale}
+Cw_fn1 fn1 vss {0.15f*cap_scale*wire_scale}
+Cw_ua0 ua0 vss {0.15f*cap_scale*wire_scale}
+Cw_ub0 ub0 vss {0.15f*cap_scale*wire_scale}
+Cw_ua1 ua1 vss {0.15f*cap_scale*wire_scale}
+Cw_ub1 ub1 vss {0.15f*cap_scale*wire_scale}
+Cw_ua2 ua2 vss {0.15f*cap_scale*wire_scale}
+Cw_ub2 ub2 vss {0.15f*cap_scale*wire_scale}
+Cw_ua3 ua3 vss {0.15f*cap_scale*wire_scale}
+Cw_ub3 ub3 vss {0.15f*cap_scale*wire_scale}
+Cw_ua4 ua4 vss {0.15f*cap_scale*wire_scale}
+Cw_ub4 ub4 vss {0.15f*cap_scale*wire_scale}
+Cw_uh uh vss {0.15f*cap_scale*wire_scale}
 Cw_mp mp vss {0.15f*cap_scale*wire_scale}
 Cw_op op vss {0.15f*cap_scale*wire_scale}
 Cw_mn mn vss {0.15f*cap_scale*wire_scale}
 Cw_on on vss {0.15f*cap_scale*wire_scale}
+Cw_cx cx vss {0.15f*cap_scale*wire_scale}
+Cw_cy cy vss {0.15f*cap_scale*wire_scale}
+Cw_cs cs vss {0.15f*cap_scale*wire_scale}
+Cw_ct ct vss {0.15f*cap_scale*wire_scale}
+Cw_cz cz vss {0.15f*cap_scale*wire_scale}
 .ends rx_preamp
