@@ -52,22 +52,22 @@ Nxb b a vdd vdd pmos_lvt l=20n nfin=2 $ as Nxa
 * hyst[1:0] adds resistors in parallel; the transmission gates carry a few uA, so their mismatch moves no trip point.
 Nfpn outp fb fp vss nmos_slvt l=20n nfin=1 $ devices.csv typical nmos_slvt vgs=0.7: 42 uA a fin, well above the feedback current
 Nfpp outp fbb fp vdd pmos_slvt l=20n nfin=1 $ devices.csv typical pmos_slvt vgs=0.7: 34 uA a fin
-Rfp fp b {54k*res_scale} $ about 28 mV of hysteresis at code 0
+Rfp fp b {70k*res_scale} $ about 28 mV of hysteresis at code 0
 Nfp0n fp hyst0 fp0 vss nmos_slvt l=20n nfin=1 $ as Nfpn
 Nfp0p fp hystb0 fp0 vdd pmos_slvt l=20n nfin=1 $ as Nfpp
-Rfp0 fp0 b {94k*res_scale} $ hyst0, about 16 mV more
+Rfp0 fp0 b {110k*res_scale} $ hyst0, about 16 mV more
 Nfp1n fp hyst1 fp1 vss nmos_slvt l=20n nfin=1 $ as Nfpn
 Nfp1p fp hystb1 fp1 vdd pmos_slvt l=20n nfin=1 $ as Nfpp
-Rfp1 fp1 b {50k*res_scale} $ hyst1, about 27 mV more
+Rfp1 fp1 b {55k*res_scale} $ hyst1, about 27 mV more
 Nfnn outn fb fn vss nmos_slvt l=20n nfin=1 $ as Nfpn
 Nfnp outn fbb fn vdd pmos_slvt l=20n nfin=1 $ as Nfpp
-Rfn fn a {54k*res_scale} $ as Rfp
+Rfn fn a {70k*res_scale} $ as Rfp
 Nfn0n fn hyst0 fn0 vss nmos_slvt l=20n nfin=1 $ as Nfpn
 Nfn0p fn hystb0 fn0 vdd pmos_slvt l=20n nfin=1 $ as Nfpp
-Rfn0 fn0 a {94k*res_scale} $ as Rfp0
+Rfn0 fn0 a {110k*res_scale} $ as Rfp0
 Nfn1n fn hyst1 fn1 vss nmos_slvt l=20n nfin=1 $ as Nfpn
 Nfn1p fn hystb1 fn1 vdd pmos_slvt l=20n nfin=1 $ as Nfpp
-Rfn1 fn1 a {50k*res_scale} $ as Rfp1
+Rfn1 fn1 a {55k*res_scale} $ as Rfp1
 
 * TRIM CURRENT
 * Binary resistor weights from vdd, switched at the supply end into a or b. Only the resistors set the ratios, so the trim is
