@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 from scipy.special import erfc, erfcinv
 
-from .lane import CLOCK, DATA_LANES, LANES, OFFSET_SIGMA_MV, TRIM_CODES, UI_PS, offset_after_trim_mv, preamp_delay_ps
+from .lane import (CLOCK, DATA_LANES, LANES, TRIM_CODES, UI_PS, calibrated_code, lane_trims, preamp_delay_ps,
+                   trim_curves)
 from .parameters import CURSORS, DELAY_CODES, HYSTERESIS_CODES, SLEW_CODES, ParameterError
 
 # BIT ERROR RATE
@@ -169,22 +170,26 @@ def alternating_peak(cursors_mv, peak_index=1):
 
 
 # OFFSET AND SKEW DRAWS
-def lane_draws(parameters, seed):
-    """Offset at the mid trim code (17 lanes) and routing skew (16 data lanes), drawn as the bit-level model draws
-    them, so that the logic's codes found on the model fit; lane 0 is the transistor deck's and draws neither."""
+def lane_draws(parameters, seed, trims=False):
+    """Offset (17 lanes) and routing skew (16 data lanes), drawn as the bit-level model draws them, so that the
+    logic's codes found on the model fit; lane 0 is the transistor deck's and draws neither. With trims, the
+    lanes' trim curves and midpoint modes come too (lane_trims)."""
     draw = np.random.default_rng([seed, 0])
-    offset_mv = draw.normal(0.0, OFFSET_SIGMA_MV, LANES)
-    offset_mv[0] = 0.0
+    offset_mv, curve_mv, mode_mv = lane_trims(parameters, draw)
     draw.integers(0, 2, LANES)  # the model's initial latch states
     routing_ps = draw.uniform(-parameters.routing_skew_ps, parameters.routing_skew_ps, DATA_LANES)
     routing_ps[0] = 0.0
+    if trims:
+        return offset_mv, routing_ps, curve_mv, mode_mv
     return offset_mv, routing_ps
 
 
-def calibrated_trim(parameters, offset_mv):
-    """The first trim code from 0 upward whose trip point lies below zero, as offset calibration takes it."""
-    code = np.floor(parameters.trim_mid_code + np.asarray(offset_mv) / parameters.trim_step_mv).astype(int) + 1
-    return np.clip(code, 0, TRIM_CODES - 1)
+def calibrated_trim(parameters, offset_mv, curve_mv=None):
+    """The first trim code from 0 upward whose calibration threshold lies below zero, as offset calibration takes
+    it; each lane on its own curve, or on the nominal cell's."""
+    if curve_mv is None:
+        curve_mv = trim_curves(parameters)[1][0]
+    return calibrated_code(offset_mv, curve_mv)
 
 
 # DRIFT AND RETRAINING
@@ -340,15 +345,16 @@ def budget(parameters, codes=None, loss_db=6, lanes=DATA_LANES, seed=1, retrain_
     cursors = np.asarray(getattr(parameters, names["cursors"]), dtype=float)
     channel["distortion"] = [peak_distortion(cursors[code]) for code in range(SLEW_CODES)]
     channel["clock_peak"] = [alternating_peak(cursors[code]) for code in range(SLEW_CODES)]
-    offset_mv, routing_ps = lane_draws(parameters, seed)
+    offset_mv, routing_ps, curve_mv, mode_mv = lane_draws(parameters, seed, trims=True)
     data = np.arange(lanes)
+    with_clock = np.concatenate([data, [CLOCK]])
 
     # codes
     own_codes = codes is None
     if own_codes:
         slew = np.full(lanes, budget_slew(parameters, channel))
         clock_slew = int(slew.max())
-        trims = calibrated_trim(parameters, offset_mv)
+        trims = calibrated_trim(parameters, offset_mv, curve_mv)
         trim, clock_trim = trims[data], int(trims[CLOCK])
         crosstalk_mv = _neighbour_crosstalk(channel["crosstalk"], np.pad(slew, (0, DATA_LANES - lanes), mode="edge"),
                                             clock_slew)
@@ -367,8 +373,9 @@ def budget(parameters, codes=None, loss_db=6, lanes=DATA_LANES, seed=1, retrain_
 
     # offset after trim
     calibration_mv = CALIBRATION_NOISE_SIGMAS * parameters.cal_noise_mv_rms if own_codes else 0.0
-    residual = offset_after_trim_mv(parameters, np.concatenate([trim, [clock["trim"]]]),
-                                    np.concatenate([offset_mv[data], [offset_mv[CLOCK]]]))
+    trims = np.concatenate([trim, [clock["trim"]]])
+    hysts = np.concatenate([hyst, [clock["hyst"]]])
+    residual = (offset_mv[with_clock] + curve_mv[with_clock, trims] + mode_mv[with_clock, hysts])
     residual = residual + np.copysign(calibration_mv, residual)
     clock["offset_mv"] = float(residual[-1])
     clock["crosstalk_mv"] = float(crosstalk_mv[DATA_LANES])

@@ -8,7 +8,9 @@ DATA_LANES = 16
 CLOCK = 16  # index of the clock lane
 LANES = DATA_LANES + 1
 TRIM_CODES = 32
-OFFSET_SIGMA_MV = 12.0
+TRIM_BITS = 5
+OFFSET_SIGMA_MV = 12.0  # a drawn midpoint, for a parameter set without the fitted trim
+DEVICE_SIGMA_MV = 8.5  # threshold shift of one transistor, 12 mV a pair
 BASE_LATENCY_BITS = 16
 HISTORY = 64  # latched slots kept for sampling
 DELAY_TABLE_MV, DELAY_TABLE_PER_MV = 1000, 10  # pre-amplifier delay looked up in 0.1 mV steps
@@ -25,16 +27,78 @@ LEVELS = 2.0 * np.unpackbits(np.arange(256, dtype=np.uint8)[:, None], axis=1, bi
 BYTE_WEIGHTS = 1 << np.arange(BITS)
 
 
+# TRIM
+# A fitted parameter set carries the trim of the transistor cell: each weight's step and its sensitivity to its
+# switches' thresholds, and the calibration threshold's and each hysteresis code's midpoint sensitivity to every
+# transistor. A lane then draws one threshold shift a transistor and is trimmed through them. A parameter set
+# without that fit trims with an ideal linear DAC and a drawn midpoint.
+def trim_bits():
+    """Code x weight: which of the five weights a trim code switches."""
+    return (np.arange(TRIM_CODES)[:, None] >> np.arange(TRIM_BITS)) & 1
+
+
+def fitted_trim(parameters):
+    return getattr(parameters, "cal_sensitivity", None) is not None
+
+
+def trim_curves(parameters, shifts_mv=None):
+    """(offset, curve, mode) of pre-amplifiers whose transistors carry shifts_mv (lanes x transistors, or None for
+    one without mismatch): the calibration threshold at code c is offset + curve[c], and the midpoint with
+    hysteresis at code h is that plus mode[h], all in mV."""
+    if not fitted_trim(parameters):
+        curve = parameters.trim_step_mv * (parameters.trim_mid_code - np.arange(TRIM_CODES))
+        return np.zeros(1), curve[None, :], np.zeros((1, HYSTERESIS_CODES))
+    devices = len(parameters.cal_sensitivity)
+    shifts = np.zeros((1, devices)) if shifts_mv is None else np.atleast_2d(np.asarray(shifts_mv, dtype=float))
+    if shifts.shape[1] != devices or not np.all(np.isfinite(shifts)):
+        raise ValueError(f"shifts: expected finite values for {devices} transistors, got shape {shifts.shape}")
+    weights = parameters.trim_weight_mv[None, :] + shifts @ parameters.trim_weight_sensitivity.T
+    offset = shifts @ parameters.cal_sensitivity
+    curve = parameters.cal_code0_mv - weights @ trim_bits().T
+    mode = parameters.mid_minus_cal_mv[None, :] + shifts @ (parameters.mid_sensitivity - parameters.cal_sensitivity).T
+    return offset, curve, mode
+
+
+def lane_trims(parameters, setup):
+    """Offset, curve and mode of the 17 lanes, drawn from setup; lane 0 is the transistor deck's own pre-amplifier
+    and draws no mismatch."""
+    if not fitted_trim(parameters):
+        offset = setup.normal(0.0, OFFSET_SIGMA_MV, LANES)
+        offset[0] = 0.0
+        _, curve, mode = trim_curves(parameters)
+        return offset, np.repeat(curve, LANES, axis=0), np.repeat(mode, LANES, axis=0)
+    shifts = setup.normal(0.0, DEVICE_SIGMA_MV, (LANES, len(parameters.cal_sensitivity)))
+    shifts[0] = 0.0
+    return trim_curves(parameters, shifts)
+
+
+def calibrated_code(offset_mv, curve_mv):
+    """The logic's calibration rule: the first trim code from 0 upward whose calibration threshold lies below the
+    idle input, or the last code when none does."""
+    threshold = np.asarray(offset_mv, dtype=float)[..., None] + np.asarray(curve_mv, dtype=float)
+    below = threshold < 0
+    return np.where(below.any(axis=-1), below.argmax(axis=-1), TRIM_CODES - 1)
+
+
 # PLAIN FUNCTIONS
 def offset_after_trim_mv(parameters, trim_code, offset_mv):
-    """Trip point of the latch without hysteresis; it falls as the trim code rises."""
-    return np.asarray(offset_mv) + parameters.trim_step_mv * (parameters.trim_mid_code - np.asarray(trim_code))
+    """Trip point of the nominal latch without hysteresis; it falls as the trim code rises."""
+    _, curve, _ = trim_curves(parameters)
+    return np.asarray(offset_mv) + np.interp(trim_code, np.arange(TRIM_CODES), curve[0])
 
 
-def trip_points_mv(parameters, hyst_code, trim_code, offset_mv, hysteresis_scale=1.0, hysteresis=True):
-    """(up, down): the pad voltage that sets the latch, and the one that clears it."""
-    centre = offset_after_trim_mv(parameters, trim_code, offset_mv)
-    half_width = parameters.hysteresis_mv[np.asarray(hyst_code)] * hysteresis_scale * np.asarray(hysteresis, bool)
+def trip_points_mv(parameters, hyst_code, trim_code, offset_mv, hysteresis_scale=1.0, hysteresis=True, curve_mv=None,
+                   mode_mv=None):
+    """(up, down): the pad voltage that sets the latch, and the one that clears it. curve_mv and mode_mv are one
+    lane's own (trim_curves); without them the lane is the nominal cell."""
+    if curve_mv is None or mode_mv is None:
+        _, curve, mode = trim_curves(parameters)
+        curve_mv, mode_mv = curve[0], mode[0]
+    on = np.asarray(hysteresis, bool)
+    # a code between two codes takes the curve between them, as the ideal DAC did
+    centre = np.asarray(offset_mv) + np.interp(trim_code, np.arange(TRIM_CODES), np.asarray(curve_mv, dtype=float)) \
+        + on * np.asarray(mode_mv)[np.asarray(hyst_code)]
+    half_width = parameters.hysteresis_mv[np.asarray(hyst_code)] * hysteresis_scale * on
     return centre + half_width, centre - half_width
 
 
@@ -93,8 +157,9 @@ class SliceModel:
         self._random = np.random.default_rng([seed, 1])
 
         # knobs
-        self.offset_mv = setup.normal(0.0, OFFSET_SIGMA_MV, LANES)  # trip midpoint at the mid trim code
-        self.offset_mv[0] = 0.0  # the transistor deck's own pre-amplifier, no offset drawn
+        # each lane's calibration threshold is offset_mv + trim_curve_mv[code], and its midpoint with hysteresis
+        # adds mode_mv[hysteresis code]; lane 0 is the transistor deck's own pre-amplifier, no mismatch drawn
+        self.offset_mv, self.trim_curve_mv, self.mode_mv = lane_trims(parameters, setup)
         self.hysteresis_scale = 1.0
         self.rotation = np.zeros(DATA_LANES, dtype=int)
         self.latch_state = setup.integers(0, 2, LANES)
@@ -139,6 +204,11 @@ class SliceModel:
     def corner(self):
         return self.parameters.corner
 
+    def lane_trip_points_mv(self, lane, hyst_code, trim_code, hysteresis=True):
+        """(up, down) of one lane's pre-amplifier at the given codes, with its own offset and trim."""
+        return trip_points_mv(self.parameters, hyst_code, trim_code, self.offset_mv[lane], self.hysteresis_scale,
+                              hysteresis, self.trim_curve_mv[lane], self.mode_mv[lane])
+
     def inject_errors(self, lane, count):
         if not 0 <= lane < DATA_LANES or count < 0:
             raise ValueError(f"inject_errors: lane {lane}, count {count}")
@@ -165,7 +235,8 @@ class SliceModel:
         """What depends only on the controls, the parameters, the offsets and the hysteresis scale, computed again
         only when one of them changes. A controls table that can't be keyed is checked and prepared every call."""
         try:
-            key = (id(self.parameters), self.hysteresis_scale, self.offset_mv.tobytes(),
+            key = (id(self.parameters), self.hysteresis_scale, self.offset_mv.tobytes(), self.trim_curve_mv.tobytes(),
+                   self.mode_mv.tobytes(),
                    *((controls[name].dtype.char, controls[name].tobytes()) for name in CONTROLS))
         except (KeyError, AttributeError, TypeError):
             key = None
@@ -177,7 +248,9 @@ class SliceModel:
         slew = checked["slew"]
         hysteresis = checked["hyst_en"] == 1
         active = (checked["tx_en"] == 1) & (checked["tx_idle"] == 0)
-        centre = offset_after_trim_mv(parameters, checked["trim"], self.offset_mv)
+        lanes = np.arange(LANES)
+        centre = (self.offset_mv + self.trim_curve_mv[lanes, checked["trim"]]
+                  + hysteresis * self.mode_mv[lanes, checked["hyst"]])
         settings = {
             "controls": checked,
             "active": active,

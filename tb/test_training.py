@@ -10,9 +10,8 @@ ERROR_WORDS = 1000  # word cycles of PRBS checked after training
 
 def expected_trim(model, lane):
     """First trim code, from 0 upward, at which the model's pre-amplifier compares VTT high."""
-    from model import trip_points_mv
     for code in range(32):
-        up, down = trip_points_mv(model.parameters, 2, code, model.offset_mv[lane], model.hysteresis_scale)
+        up, down = model.lane_trip_points_mv(lane, 2, code, hysteresis=False)
         if (up + down) / 2 < 0:
             return code
     return None
@@ -89,7 +88,7 @@ async def trim_out_of_range(dut):
     """A lane whose offset is beyond the trim range reports failure at the calibration time-out."""
     stuck_lane = 7
     model = load_model(seed=case_seed("trim_out_of_range"))
-    model.offset_mv[stuck_lane] = 100.0  # the trim reaches about 64 mV
+    model.offset_mv[stuck_lane] = 150.0  # the trim reaches 64 to 100 mV
     bench = Slice(dut, model)
     bench.set_rx_phase_ps([41 * lane for lane in range(DATA_LANES)])
     await bench.bring_up()
@@ -191,7 +190,7 @@ async def slew_case(dut, corner, name):
     """DR-17: the chosen slew code's weakest pulse clears the far trip point by the model's switching overdrive,
     and its largest residue stays inside the near one, on every lane, by peak distortion of the model's pulse."""
     from eye import cursors_mv, pulse_and_residue
-    from model import pulse_response, trip_points_mv
+    from model import pulse_response
     model = load_model(corner, seed=case_seed(name))
     bench = Slice(dut, model)
     bench.set_rx_phase_ps([31 * lane for lane in range(DATA_LANES)])
@@ -203,8 +202,7 @@ async def slew_case(dut, corner, name):
         slew = codes[lane]["slew"]
         times_ps, volts = pulse_response(model.parameters, slew)
         pulse, residue = pulse_and_residue(cursors_mv(times_ps, np.asarray(volts) * 1000))
-        up, down = trip_points_mv(model.parameters, codes[lane]["hyst"], codes[lane]["trim"],
-                                  model.offset_mv[lane], model.hysteresis_scale)
+        up, down = model.lane_trip_points_mv(lane, codes[lane]["hyst"], codes[lane]["trim"])
         far, near = max(float(up), float(-down)), min(float(up), float(-down))
         report.append([slew, codes[lane]["hyst"], round(float(pulse), 1), round(float(residue), 1), round(far, 1),
                        round(near, 1)])
