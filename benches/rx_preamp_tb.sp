@@ -70,9 +70,9 @@ Xsaff0 outp outn ck q0 qb0 vdd 0 rx_saff
 Xsaff1 outp outn ck q1 qb1 vdd 0 rx_saff
 Ccal cal_out 0 0.6f
 
-* A 1 Tohm shunt on every node lets the dc sweeps pass the trip points, where the output feedback makes the
-* operating point jump; it draws under 1 pA a node.
-.options rshunt=1e12
+* A 1 Tohm shunt on every node and 500 Newton iterations a point let the dc sweeps pass the trip points, where
+* the output feedback makes the operating point jump; the shunt draws under 1 pA a node.
+.options rshunt=1e12 itl1=500 itl2=500
 
 .control
 op

@@ -35,7 +35,7 @@ Ntgoff tg enb vss vss nmos_slvt l=20n nfin=1 $ devices.csv typical nmos_slvt vgs
 * INPUT PAIR
 N1 a inp s1 vss nmos_slvt l=20n nfin=8 $ devices.csv slow nmos_slvt vgs=0.275: 4.8 uA a fin, gm/ID 11
 N2 b inn s2 vss nmos_slvt l=20n nfin=8 $ devices.csv slow nmos_slvt vgs=0.275: 4.8 uA a fin, gm/ID 11
-Rdeg s1 s2 {6k*res_scale} $ 3 kohm a side against 1/gm of 2.3 kohm, so the trim step in mV follows the resistor ratio more than gm
+Rdeg s1 s2 {12k*res_scale} $ 6 kohm a side against 1/gm of 2.3 kohm, so the trim step follows the resistor ratio more than gm, 4.0 to 4.8 mV over the corners
 Ntail1 s1 tg vss vss nmos_slvt l=20n nfin=6 $ devices.csv typical nmos_slvt vgs=0.35: 11.4 uA a fin saturated, in triode here, twice the bias replica, about 40 uA at typical
 Ntail2 s2 tg vss vss nmos_slvt l=20n nfin=6 $ as Ntail1
 
@@ -43,7 +43,7 @@ Ntail2 s2 tg vss vss nmos_slvt l=20n nfin=6 $ as Ntail1
 * The cross-coupled pair keeps the loop gain near 0.7, below one with mismatch, so the front end never latches on its own.
 Nda a a vdd vdd pmos_lvt l=20n nfin=3 $ devices.csv slow pmos_lvt vgs=0.325: 3.6 uA a fin
 Ndb b b vdd vdd pmos_lvt l=20n nfin=3 $ as Nda
-Nxa a b vdd vdd pmos_lvt l=20n nfin=2 $ two thirds of the diode
+Nxa a b vdd vdd pmos_lvt l=20n nfin=2 $ devices.csv slow pmos_lvt vgs=0.325: 3.6 uA a fin, two thirds of the diode
 Nxb b a vdd vdd pmos_lvt l=20n nfin=2 $ as Nxa
 
 * OUTPUT FEEDBACK
@@ -52,52 +52,52 @@ Nxb b a vdd vdd pmos_lvt l=20n nfin=2 $ as Nxa
 * hyst[1:0] adds resistors in parallel; the transmission gates carry a few uA, so their mismatch moves no trip point.
 Nfpn outp fb fp vss nmos_slvt l=20n nfin=1 $ devices.csv typical nmos_slvt vgs=0.7: 42 uA a fin, well above the feedback current
 Nfpp outp fbb fp vdd pmos_slvt l=20n nfin=1 $ devices.csv typical pmos_slvt vgs=0.7: 34 uA a fin
-Rfp fp b {70k*res_scale} $ about 28 mV of hysteresis at code 0
+Rfp fp b {75k*res_scale} $ about 22 mV of hysteresis at code 0 at typical
 Nfp0n fp hyst0 fp0 vss nmos_slvt l=20n nfin=1 $ as Nfpn
 Nfp0p fp hystb0 fp0 vdd pmos_slvt l=20n nfin=1 $ as Nfpp
-Rfp0 fp0 b {110k*res_scale} $ hyst0, about 16 mV more
+Rfp0 fp0 b {118k*res_scale} $ hyst0, about 14 mV more
 Nfp1n fp hyst1 fp1 vss nmos_slvt l=20n nfin=1 $ as Nfpn
 Nfp1p fp hystb1 fp1 vdd pmos_slvt l=20n nfin=1 $ as Nfpp
-Rfp1 fp1 b {55k*res_scale} $ hyst1, about 27 mV more
+Rfp1 fp1 b {69k*res_scale} $ hyst1, about 23 mV more
 Nfnn outn fb fn vss nmos_slvt l=20n nfin=1 $ as Nfpn
 Nfnp outn fbb fn vdd pmos_slvt l=20n nfin=1 $ as Nfpp
-Rfn fn a {70k*res_scale} $ as Rfp
+Rfn fn a {75k*res_scale} $ as Rfp
 Nfn0n fn hyst0 fn0 vss nmos_slvt l=20n nfin=1 $ as Nfpn
 Nfn0p fn hystb0 fn0 vdd pmos_slvt l=20n nfin=1 $ as Nfpp
-Rfn0 fn0 a {110k*res_scale} $ as Rfp0
+Rfn0 fn0 a {118k*res_scale} $ as Rfp0
 Nfn1n fn hyst1 fn1 vss nmos_slvt l=20n nfin=1 $ as Nfpn
 Nfn1p fn hystb1 fn1 vdd pmos_slvt l=20n nfin=1 $ as Nfpp
-Rfn1 fn1 a {55k*res_scale} $ as Rfp1
+Rfn1 fn1 a {69k*res_scale} $ as Rfp1
 
 * TRIM CURRENT
 * Binary resistor weights from vdd, switched at the supply end into a or b. Only the resistors set the ratios, so the trim is
 * monotonic at any mismatch. Switch width follows the weight to keep its on-resistance at the same 1 % of the resistor.
-Nu0a ua0 trim0 vdd vdd pmos_slvt l=20n nfin=1 $ devices.csv typical pmos_slvt vgs=0.7: 34 uA a fin, on-resistance about 1 % of 500 kohm
-Ru0a ua0 a {500k*res_scale} $ one unit, about 0.6 uA and 4.8 mV a code at typical
+Nu0a ua0 trim0 vdd vdd pmos_slvt l=20n nfin=1 $ devices.csv typical pmos_slvt vgs=0.7: 34 uA a fin, on-resistance under 1 % of the unit
+Ru0a ua0 a {690k*res_scale} $ one unit, about 0.4 uA and 4.0 mV a code at typical, 4.2 at fast for the 64 mV range
 Nu0b ub0 trimb0 vdd vdd pmos_slvt l=20n nfin=1 $ as Nu0a
-Ru0b ub0 b {500k*res_scale} $ as Ru0a
+Ru0b ub0 b {690k*res_scale} $ as Ru0a
 Nu1a ua1 trim1 vdd vdd pmos_slvt l=20n nfin=2 $ as Nu0a, two units
-Ru1a ua1 a {250k*res_scale}
+Ru1a ua1 a {345k*res_scale}
 Nu1b ub1 trimb1 vdd vdd pmos_slvt l=20n nfin=2 $ as Nu1a
-Ru1b ub1 b {250k*res_scale}
+Ru1b ub1 b {345k*res_scale}
 Nu2a ua2 trim2 vdd vdd pmos_slvt l=20n nfin=4 $ as Nu0a, four units
-Ru2a ua2 a {125k*res_scale}
+Ru2a ua2 a {172.5k*res_scale}
 Nu2b ub2 trimb2 vdd vdd pmos_slvt l=20n nfin=4 $ as Nu2a
-Ru2b ub2 b {125k*res_scale}
+Ru2b ub2 b {172.5k*res_scale}
 Nu3a ua3 trim3 vdd vdd pmos_slvt l=20n nfin=8 $ as Nu0a, eight units
-Ru3a ua3 a {62.5k*res_scale}
+Ru3a ua3 a {86.25k*res_scale}
 Nu3b ub3 trimb3 vdd vdd pmos_slvt l=20n nfin=8 $ as Nu3a
-Ru3b ub3 b {62.5k*res_scale}
+Ru3b ub3 b {86.25k*res_scale}
 Nu4a ua4 trim4 vdd vdd pmos_slvt l=20n nfin=16 $ as Nu0a, sixteen units
-Ru4a ua4 a {31.25k*res_scale}
+Ru4a ua4 a {43.125k*res_scale}
 Nu4b ub4 trimb4 vdd vdd pmos_slvt l=20n nfin=16 $ as Nu4a
-Ru4b ub4 b {31.25k*res_scale}
+Ru4b ub4 b {43.125k*res_scale}
 
 * CALIBRATION ROUNDING
 * One more unit into b with hyst_en low moves the calibration threshold by half a code, so the first code of an upward
 * sweep at which cal_out flips is the nearest code, not the next one up.
 Nuh uh hyst_en vdd vdd pmos_slvt l=20n nfin=1 $ as Nu0a
-Ruh uh b {500k*res_scale}
+Ruh uh b {690k*res_scale}
 
 * LEVEL RESTORE
 * Each output compares a against b through a mirror, so that the trip point in calibration is a = b and not an inverter threshold.
