@@ -16,8 +16,10 @@ from fit_store import StoreError, stored_fit  # noqa: E402
 from spice import UI, BenchError, run_bench  # noqa: E402
 
 from model import ParameterError, load_parameters  # noqa: E402
-from model.agreement import AgreementError, margin_error_pct, model_lane, peak_error_pct  # noqa: E402
-from model.budget import BudgetError, budget, retrain_default_cycles, retrain_interval_cycles  # noqa: E402
+from model.agreement import (AgreementError, margin_error_pct, model_lane, peak_error_pct,  # noqa: E402
+                             peak_excess_pct)
+from model.budget import (BudgetError, budget, edge_responses, peak_distortion, retrain_default_cycles,  # noqa: E402
+                          retrain_interval_cycles)
 from model.fit import FitError, development_corner, fit_corner, write_parameters  # noqa: E402
 
 FIT_JOBS = 4  # ngspice processes of the fit at once
@@ -116,9 +118,13 @@ def run_lane(corner):
     tx_skew = parameters.tx_path_ps[CLOCK] - parameters.tx_path_ps[DECK_LANE]
     modelled = model_lane(parameters, data_bits, np.arange(len(data_bits)) % 2, (first, first + lane.COMPARED_BITS),
                           deck, tx_skew_ps=float(tx_skew))
+
+    # the budget's worst peak over every history, at the deck's slew code
+    budget_peak = peak_distortion(edge_responses(parameters)[deck["slew_data"]]).worst_peak_mv
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return model | figures | energy | {
         "peak_error_pct": peak_error_pct(modelled["peak_mv"], figures["peak_mv"]),
+        "peak_excess_pct": peak_excess_pct(budget_peak, figures["peak_mv"]), "budget_peak_mv": budget_peak,
         "margin_error_pct": margin_error_pct(modelled["margin_ps"], figures["sampling_margin_ps"]),
         "model_peak_mv": modelled["peak_mv"], "model_margin_ps": modelled["margin_ps"],
         "cpu_s_per_bit": deck_cpu / simulated_bits, "simulated_bits": simulated_bits,

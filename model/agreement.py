@@ -50,11 +50,15 @@ def eye_width(crossings, ui):
 
 
 # AGREEMENT ERRORS
-def _error_pct(model, transistor, name):
-    for side, value in (("model", model), ("transistor", transistor)):
+def _figures(name, **sides):
+    for side, value in sides.items():
         if value is None or isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
                 or not math.isfinite(value):
             raise AgreementError(f"{name}: the {side} figure is {value!r}")
+
+
+def _error_pct(model, transistor, name):
+    _figures(name, model=model, transistor=transistor)
     if transistor == 0:
         raise AgreementError(f"{name}: the transistor figure is zero")
     return 100 * abs(model - transistor) / abs(transistor)
@@ -66,6 +70,15 @@ def peak_error_pct(model, transistor):
 
 def margin_error_pct(model, transistor):
     return _error_pct(model, transistor, "sampling margin")
+
+
+def peak_excess_pct(budget_mv, transistor_mv):
+    """How far the budget's worst peak stands above the transistor lane's worst pulse, in % of the latter; below
+    it, the budget is conservative and the figure negative."""
+    _figures("budget peak", budget=budget_mv, transistor=transistor_mv)
+    if transistor_mv <= 0:
+        raise AgreementError(f"budget peak: the transistor lane's worst pulse is {transistor_mv} mV")
+    return 100 * (budget_mv - transistor_mv) / transistor_mv
 
 
 # PAD AND PRE-AMPLIFIER

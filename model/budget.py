@@ -7,7 +7,7 @@ import numpy as np
 from scipy.special import erfc, erfcinv
 
 from .lane import CLOCK, DATA_LANES, LANES, OFFSET_SIGMA_MV, TRIM_CODES, UI_PS, offset_after_trim_mv, preamp_delay_ps
-from .parameters import CURSORS, DELAY_CODES, HYSTERESIS_CODES, SLEW_CODES, ParameterError
+from .parameters import CURSORS, DELAY_CODES, HYSTERESIS_CODES, SLEW_CODES, SPACINGS, ParameterError
 
 # BIT ERROR RATE
 # Every lane is held to the target rate on its own and the worst lane is reported, so noise counts Q times
@@ -32,8 +32,10 @@ CLOCK_HYST = 0  # the clock lane keeps the weakest code
 CALIBRATION_NOISE_SIGMAS = 3.0
 
 CHANNELS = {
-    6: {"cursors": "pulse_cursors_mv", "crosstalk": "crosstalk_cursors_mv", "latency": "pulse_latency_ps"},
-    9: {"cursors": "cursors_9db_mv", "crosstalk": "crosstalk_9db_mv", "latency": "latency_9db_ps"},
+    6: {"cursors": "pulse_cursors_mv", "edges": "edge_cursors_mv", "crosstalk": "crosstalk_cursors_mv",
+        "latency": "pulse_latency_ps"},
+    9: {"cursors": "cursors_9db_mv", "edges": "edge_cursors_9db_mv", "crosstalk": "crosstalk_9db_mv",
+        "latency": "latency_9db_ps"},
 }
 SCALARS = ["trim_step_mv", "trim_mid_code", "switch_overdrive_mv", "aperture_ps", "data_path_ps",
            "duty_error_ps", "routing_skew_ps", "noise_mv_rms", "jitter_ps_rms", "cal_noise_mv_rms",
@@ -49,7 +51,7 @@ class BudgetError(ParameterError):
 
 # INPUTS
 def _checked(parameters, name, shape):
-    if not hasattr(parameters, name):
+    if getattr(parameters, name, None) is None:
         raise BudgetError(f"parameters ({getattr(parameters, 'corner', '?')}): no field '{name}'")
     try:
         value = np.asarray(getattr(parameters, name), dtype=float)
@@ -71,6 +73,7 @@ def check_parameters(parameters, loss_db=6):
         raise BudgetError(f"loss_db {loss_db}: only {sorted(CHANNELS)} dB channels are fitted")
     channel = CHANNELS[loss_db]
     _checked(parameters, channel["cursors"], (SLEW_CODES, CURSORS))
+    _checked(parameters, channel["edges"], (SLEW_CODES, SPACINGS - 1, CURSORS))
     _checked(parameters, channel["crosstalk"], (SLEW_CODES, CURSORS))
     _checked(parameters, channel["latency"], (SLEW_CODES,))
     for name in SCALARS:
@@ -100,6 +103,15 @@ def check_codes(codes, lanes=DATA_LANES):
     return checked
 
 
+def edge_responses(parameters, loss_db=6):
+    """Slew code x spacing x cursor: the fitted pulses of a transition 1 and 2 UI after the one before, then the
+    lone transition's for 3 UI and more."""
+    check_parameters(parameters, loss_db)
+    names = CHANNELS[loss_db]
+    lone = np.asarray(getattr(parameters, names["cursors"]), dtype=float)
+    return np.concatenate([np.asarray(getattr(parameters, names["edges"]), dtype=float), lone[:, None, :]], axis=1)
+
+
 # Q AT A BIT ERROR RATE
 def q_at(ber):
     """The Gaussian Q whose one-sided tail is ber: Q(1e-12) = 7.03."""
@@ -113,9 +125,13 @@ def ber_at(q):
 
 
 # PEAK DISTORTION
-# A transition at bit n gives a pulse signed by its direction, so the pad at the peak of bit n is a step
-# response in the bits: v[n] = sum over m of s[m] b[n + p - m], with s[m] = c[m] - c[m-1], b in {0, 1} and the
-# peak at cursor p. Each bit enters once, so each can be chosen on its own.
+# A transition at bit k gives a pulse signed by its direction, and the pulse depends on the spacing d[k] from the
+# transition before it, since the driver has not settled 1 or 2 UI after an edge. With e[d] the cursors of a
+# transition d UI after the one before (the last row standing for every longer spacing) and the peak at cursor p,
+# the pad at the peak of bit n is
+#     v[n] = sum over k of (b[k] - b[k-1]) e[d[k]][n + p - k]
+# A bit enters more than one term, so the bits can't be chosen one at a time. Every history is tried instead,
+# over the cursors' span of transitions and, before the oldest of them, as many bits as its spacing needs.
 @dataclass(frozen=True)
 class PeakDistortion:
     worst_peak_mv: float  # smallest peak of a rising transition
@@ -126,6 +142,70 @@ class PeakDistortion:
     residue_pattern: tuple
 
 
+def _edges(edge_cursors_mv, peak_index):
+    edges = np.asarray(edge_cursors_mv, dtype=float)
+    if edges.ndim != 2 or edges.shape[0] != SPACINGS or edges.shape[1] < peak_index + 2 \
+            or not np.all(np.isfinite(edges)):
+        raise ValueError(f"edge cursors: expected {SPACINGS} rows of finite values from h(-{peak_index} UI) past the "
+                         f"peak, one a spacing, got {edge_cursors_mv!r}")
+    return edges
+
+
+def pad_at_peak(edges, patterns):
+    """v[n] of each pattern, a row of bits oldest first that ends with bit n + p: one bit for each transition in the
+    cursors' span, and one for each row of edges before them."""
+    spacings, cursors = edges.shape
+    patterns = np.atleast_2d(patterns)
+    if patterns.shape[1] != spacings + cursors:
+        raise ValueError(f"patterns of {patterns.shape[1]} bits, {spacings + cursors} needed")
+    pad = np.zeros(len(patterns))
+    for position in range(spacings, spacings + cursors):
+        transition = patterns[:, position] - patterns[:, position - 1]
+        spacing = np.full(len(patterns), spacings)
+        for gap in range(spacings - 1, 0, -1):
+            spacing[patterns[:, position - gap] != patterns[:, position - gap - 1]] = gap
+        pad += transition * edges[spacing - 1, spacings + cursors - 1 - position]
+    return pad
+
+
+def _histories(length):
+    """Every pattern of length bits, oldest first, in counting order."""
+    return (np.arange(2**length)[:, None] >> np.arange(length)[::-1]) & 1
+
+
+def _extreme(pads, patterns, chosen, lowest):
+    """The lowest (or highest) pad among the chosen patterns, and its pattern; the first in counting order on a
+    tie."""
+    index = np.flatnonzero(chosen)
+    best = index[np.argmin(pads[index]) if lowest else np.argmax(pads[index])]
+    return float(pads[best]), tuple(int(bit) for bit in patterns[best])
+
+
+def peak_distortion(edge_cursors_mv, peak_index=1):
+    """Worst and best peaks of a rising transition, and the worst residue against a held level, with their
+    patterns, over every history of the edge responses (spacing x cursor, the peak at peak_index)."""
+    edges = _edges(edge_cursors_mv, peak_index)
+    patterns = _histories(edges.shape[0] + edges.shape[1])
+    pads = pad_at_peak(edges, patterns)
+    bit, before = patterns[:, -1 - peak_index], patterns[:, -2 - peak_index]
+    rising, held = (bit == 1) & (before == 0), (bit == 1) & (before == 1)
+    worst, worst_pattern = _extreme(pads, patterns, rising, lowest=True)
+    best, best_pattern = _extreme(pads, patterns, rising, lowest=False)
+    lowest_held, residue_pattern = _extreme(pads, patterns, held, lowest=True)
+    # an all-ones history leaves no residue, so a negative one is rounding
+    return PeakDistortion(worst, worst_pattern, best, best_pattern, max(-lowest_held, 0.0), residue_pattern)
+
+
+def alternating_peak(edge_cursors_mv, peak_index=1):
+    """Peak of a rising transition in 0101 (the clock lane), where every transition is 1 UI after the one
+    before."""
+    edges = _edges(edge_cursors_mv, peak_index)
+    length = edges.shape[0] + edges.shape[1]
+    pattern = (np.arange(length) - (length - 1 - peak_index) + 1) % 2
+    return float(pad_at_peak(edges, pattern)[0])
+
+
+# The neighbours' crosstalk is fitted from lone transitions only, so each neighbour bit is chosen on its own.
 def _steps(cursors_mv, peak_index):
     cursors = np.asarray(cursors_mv, dtype=float)
     if cursors.ndim != 1 or len(cursors) < peak_index + 2 or not np.all(np.isfinite(cursors)):
@@ -133,39 +213,13 @@ def _steps(cursors_mv, peak_index):
     return np.diff(np.concatenate([[0.0], cursors, [0.0]]))
 
 
-def _extreme(steps, fixed, lowest):
-    """The lowest (or highest) sum of steps[m] b[m] over the free bits, with its bits oldest first."""
-    bits = ((steps < 0) if lowest else (steps > 0)).astype(int)
-    for m, bit in fixed.items():
-        bits[m] = bit
-    return float(steps @ bits), tuple(int(bit) for bit in bits[::-1])
-
-
-def peak_distortion(cursors_mv, peak_index=1):
-    """Worst and best peaks of a transition, and the worst residue against a held level, with their patterns."""
-    steps = _steps(cursors_mv, peak_index)
-    transition = {peak_index: 1, peak_index + 1: 0}
-    held = {peak_index: 1, peak_index + 1: 1}
-    worst, worst_pattern = _extreme(steps, transition, lowest=True)
-    best, best_pattern = _extreme(steps, transition, lowest=False)
-    lowest_held, residue_pattern = _extreme(steps, held, lowest=True)
-    # an all-ones history leaves no residue, so a negative one is rounding
-    return PeakDistortion(worst, worst_pattern, best, best_pattern, max(-lowest_held, 0.0), residue_pattern)
-
-
 def worst_crosstalk(cursors_mv, peak_index=1):
     """Largest crosstalk from one neighbour at the victim's peak, either sign, and the neighbour's bits."""
     steps = _steps(cursors_mv, peak_index)
-    high, high_pattern = _extreme(steps, {}, lowest=False)
-    low, low_pattern = _extreme(steps, {}, lowest=True)
+    high_bits, low_bits = (steps > 0).astype(int), (steps < 0).astype(int)
+    high, low = float(steps @ high_bits), float(steps @ low_bits)
+    high_pattern, low_pattern = tuple(high_bits[::-1].tolist()), tuple(low_bits[::-1].tolist())
     return (high, high_pattern) if high >= -low else (-low, low_pattern)
-
-
-def alternating_peak(cursors_mv, peak_index=1):
-    """Peak of a rising transition in 0101 (the clock lane)."""
-    steps = _steps(cursors_mv, peak_index)
-    bits = (np.arange(len(steps)) - peak_index + 1) % 2
-    return float(steps @ bits)
 
 
 # OFFSET AND SKEW DRAWS
@@ -337,9 +391,9 @@ def budget(parameters, codes=None, loss_db=6, lanes=DATA_LANES, seed=1, retrain_
     names = CHANNELS[loss_db]
     channel = {"crosstalk": np.asarray(getattr(parameters, names["crosstalk"]), dtype=float),
                "latency": np.asarray(getattr(parameters, names["latency"]), dtype=float)}
-    cursors = np.asarray(getattr(parameters, names["cursors"]), dtype=float)
-    channel["distortion"] = [peak_distortion(cursors[code]) for code in range(SLEW_CODES)]
-    channel["clock_peak"] = [alternating_peak(cursors[code]) for code in range(SLEW_CODES)]
+    edges = edge_responses(parameters, loss_db)
+    channel["distortion"] = [peak_distortion(edges[code]) for code in range(SLEW_CODES)]
+    channel["clock_peak"] = [alternating_peak(edges[code]) for code in range(SLEW_CODES)]
     offset_mv, routing_ps = lane_draws(parameters, seed)
     data = np.arange(lanes)
 

@@ -204,13 +204,20 @@ def peak_time(time, signal, index):
 # averaged, since their peaks differ by up to 3 ps at slew code 3. Events are 12 UI apart, where the pulse's
 # tail is under 0.5 % of its peak. As in the pulse bench, the neighbours' pads carry their terminations but no
 # pre-amplifiers, which move the victim's pad by under 0.01 mV.
-# The 6 dB victim also sends one lone bit. Its second edge comes while the driver is still on its first, and at
-# the low slew codes its pulse is up to 20 % smaller and 8 ps earlier than a lone transition's, which no sum of
-# lone transitions gives. That edge's own pulse is the bit's less the lone rising transition's, taken for either
-# sign and for every transition 1 UI after the one before.
+# The victim then sends two lone bits, 1 and 2 UI long, each 12 UI after the edge before. A bit's second edge
+# comes while the driver may still be on its first, and at the low slew codes the pulse of an edge 1 UI after the
+# one before is up to 20 % smaller and 8 ps earlier than a lone transition's, which no sum of lone transitions
+# gives. Each second edge's own pulse is the bit's less the lone rising transition's, taken for either sign and
+# for every transition that far after the one before. The lone fall comes 13 UI after the rise, so that the
+# rise's tail is clear of it as far as the 2 UI bit's second edge is measured.
+# From 3 UI on the driver has settled: at slow and slew code 0, the slowest edge, a 3 UI bit added to this deck
+# gave the lone transition's pulse within 0.6 mV at every cursor, and within 0.3 mV at slew code 1 and at
+# typical. The lone transition therefore stands for every spacing of 3 UI or more.
 START = 0.1e-9
-EVENTS = {"pulse": {"neighbours": 1, "release": 13, "rise": 25, "fall": 37, "bit": 49, "enter": 62, "slots": 74},
-          "pulse_9db": {"neighbours": 1, "rise": 13, "fall": 25, "slots": 37}}
+EVENTS = {"pulse": {"neighbours": 1, "release": 13, "rise": 25, "fall": 38, "bits": {1: 50, 2: 63}, "enter": 77,
+                    "slots": 89},
+          "pulse_9db": {"neighbours": 1, "rise": 13, "fall": 26, "bits": {1: 38, 2: 51}, "slots": 65}}
+EDGE_SPACINGS = (1, 2)  # UI after the transition before
 PULSE_STEP = 2e-12
 
 
@@ -231,7 +238,9 @@ def pulse_deck(corner, group, slew, data_file):
              "Xbias vbn vbp vdd_rx 0 bias_source", "", "* TRANSMITTERS"]
     for lane, rise, fall in (("v", events["rise"], events["fall"]), ("a1", events["neighbours"], len(slots)),
                              ("a3", events["neighbours"], len(slots))):
-        bits = [1 if rise <= slot < fall or (lane == "v" and slot == events.get("bit")) else 0 for slot in slots]
+        bits = [1 if rise <= slot < fall or (lane == "v" and any(start <= slot < start + spacing
+                                                                 for spacing, start in events["bits"].items()))
+                else 0 for slot in slots]
         lines += bit_source(f"d_{lane}", f"d_{lane}", bits, START, vdd, 200)
         lines += bit_source(f"db_{lane}", f"db_{lane}", bits, START, vdd, 200, complement=True)
         if lane == "v" and "release" in events:
@@ -291,13 +300,16 @@ def pulse_figures(time, pad, group="pulse"):
                "latency_ps": latency * 1e12, "latency_rise_ps": latency_rise * 1e12,
                "latency_fall_ps": latency_fall * 1e12,
                "crosstalk_mv": (at(slot_time(events["neighbours"]) + latency + CURSORS * UI) / 2).tolist()}
-    if "bit" in events:
-        # the lone rise comes 12 UI after the release and the bit's rise 12 UI after the fall, whose tails there
-        # differ by under 0.5 mV
-        second = slot_time(events["bit"]) + UI + latency
-        figures["bit_cursors_mv"] = (-(at(second + CURSORS * UI) - at(rise + latency + UI + CURSORS * UI))).tolist()
-        figures["bit_shape_mv"] = (-(at(second + SHAPE_PS * 1e-12)
-                                     - at(rise + latency + UI + SHAPE_PS * 1e-12))).tolist()
+    # the lone rise comes 12 UI after the release and each bit 12 UI after the edge before, whose tails there
+    # differ by under 0.5 mV
+    def second_edge(spacing, offsets):
+        second = slot_time(events["bits"][spacing] + spacing) + latency
+        return -(at(second + offsets) - at(rise + latency + spacing * UI + offsets))
+
+    figures["edge_cursors_mv"] = [second_edge(spacing, CURSORS * UI).tolist() for spacing in EDGE_SPACINGS]
+    if group == "pulse":
+        figures["bit_cursors_mv"] = figures["edge_cursors_mv"][0]
+        figures["bit_shape_mv"] = second_edge(1, SHAPE_PS * 1e-12).tolist()
     if "release" in events:
         leave = -at(slot_time(events["release"]) + peak_after(events["release"], -1))
         enter = at(slot_time(events["enter"]) + peak_after(events["enter"], +1))
@@ -867,6 +879,8 @@ def pulse_group(pulses, group, name):
         fields["idle_enter_ratio"] = [round(pulse["idle_enter_ratio"], 3) for pulse in pulses]
         fields["shape_ps"] = SHAPE_PS.tolist()
     fields["shape_mv"] = [[round(value, 2) for value in pulse["shape_mv"]] for pulse in pulses]
+    fields["edge_cursors_mv"] = [[[round(value, 3) for value in edge] for edge in pulse["edge_cursors_mv"]]
+                                 for pulse in pulses]
     if group == "pulse":
         fields["bit_cursors_mv"] = [[round(value, 3) for value in pulse["bit_cursors_mv"]] for pulse in pulses]
         fields["bit_shape_mv"] = [[round(value, 2) for value in pulse["bit_shape_mv"]] for pulse in pulses]

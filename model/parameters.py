@@ -8,6 +8,7 @@ DEFAULT_FILE = Path(__file__).resolve().parent / "parameters.toml"
 SLEW_CODES = 4
 HYSTERESIS_CODES = 4
 CURSORS = 10  # h(-1 UI) to h(8 UI), the peak at index 1
+SPACINGS = 3  # a transition 1, 2, and 3 or more UI after the one before, the last giving the lone pulse
 DELAY_CODES = 64
 TAPS = 16
 
@@ -50,8 +51,11 @@ FIELDS = [
     ("assumed", "jitter_ps_rms", "jitter_ps_rms", None),
     ("assumed", "cal_noise_mv_rms", "cal_noise_mv_rms", None),
 ]
-# fields that only the agreement with the transistor lane reads; a file without them loads with None there
+# fields that a file fitted before them lacks; it loads with None there, and the agreement with the transistor
+# lane and the budget refuse it
 OPTIONAL_FIELDS = [
+    ("pulse", "edge_cursors_mv", "edge_cursors_mv", (SLEW_CODES, SPACINGS - 1, CURSORS)),
+    ("pulse_9db", "edge_cursors_mv", "edge_cursors_9db_mv", (SLEW_CODES, SPACINGS - 1, CURSORS)),
     ("pulse", "bit_cursors_mv", "bit_cursors_mv", (SLEW_CODES, CURSORS)),
     ("pulse", "bit_shape_mv", "bit_shape_mv", (SLEW_CODES, 0)),
     ("preamp", "regeneration_per_ps", "regeneration_per_ps", (HYSTERESIS_CODES,)),
@@ -93,6 +97,8 @@ class Parameters:
     noise_mv_rms: float
     jitter_ps_rms: float
     cal_noise_mv_rms: float
+    edge_cursors_mv: np.ndarray | None = None  # slew code x 1 and 2 UI after the edge before x cursor
+    edge_cursors_9db_mv: np.ndarray | None = None  # as above, through the 9 dB channel
     bit_cursors_mv: np.ndarray | None = None  # the second edge of a lone bit, as pulse_cursors_mv
     bit_shape_mv: np.ndarray | None = None  # the second edge of a lone bit, on pulse_shape_ps
     regeneration_per_ps: np.ndarray | None = None  # latch feedback on the integrated overdrive, by hysteresis code

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from agreement import margin_error_pct, peak_error_pct, sampling_margin_ps  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model import load_parameters, trip_points_mv  # noqa: E402
-from model.agreement import AgreementError, eye_edge_distances, model_lane, reversals  # noqa: E402
+from model.agreement import AgreementError, eye_edge_distances, model_lane, peak_excess_pct, reversals  # noqa: E402
 from model.lane import charge_time_ps  # noqa: E402
 
 UI = 1 / 12e9
@@ -139,6 +139,20 @@ def test_errors_fail_without_a_transistor_figure(transistor):
 def test_errors_fail_without_a_model_figure():
     with pytest.raises(AgreementError):
         margin_error_pct(None, 20.0)
+
+
+@pytest.mark.parametrize("budget_mv, transistor_mv, expected", [(103.0, 100.0, 3.0), (100.0, 103.0, -300 / 103),
+                                                                 (93.4, 83.1, 100 * 10.3 / 83.1)])
+def test_budget_peak_excess_is_signed_and_relative_to_the_transistors(budget_mv, transistor_mv, expected):
+    assert peak_excess_pct(budget_mv, transistor_mv) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("budget_mv, transistor_mv", [(100.0, 0.0), (100.0, -80.0), (None, 100.0),
+                                                      (float("nan"), 100.0), (100.0, float("inf")), ("100", 100.0),
+                                                      (True, 100.0)])
+def test_budget_peak_excess_fails_on_a_missing_or_garbled_figure(budget_mv, transistor_mv):
+    with pytest.raises(AgreementError):
+        peak_excess_pct(budget_mv, transistor_mv)
 
 
 # MODEL SIDE

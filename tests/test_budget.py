@@ -12,16 +12,16 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import SliceModel, load_parameters  # noqa: E402
-from model.budget import (BudgetError, alternating_peak, bathtub_ber, budget, drift_ps, lane_draws,  # noqa: E402
-                          peak_distortion, q_at, retrain_default_cycles, retrain_interval_cycles, sampling_margin_ps,
-                          worst_crosstalk)
+from model.budget import (BudgetError, alternating_peak, bathtub_ber, budget, drift_ps, edge_responses,  # noqa: E402
+                          lane_draws, peak_distortion, q_at, retrain_default_cycles, retrain_interval_cycles,
+                          sampling_margin_ps, worst_crosstalk)
 from model.lane import UI_PS, preamp_delay_ps  # noqa: E402
 from model import report  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 Q = 7.034484
 STAND_IN_FIELDS = {"tx_path_ps", "drift_supply_ps_per_pct", "drift_temperature_ps_per_c", "cursors_9db_mv",
-                   "crosstalk_9db_mv", "latency_9db_ps", "shape_9db_mv"}
+                   "crosstalk_9db_mv", "latency_9db_ps", "shape_9db_mv", "edge_cursors_mv", "edge_cursors_9db_mv"}
 
 
 @pytest.fixture(scope="module")
@@ -34,8 +34,15 @@ def stand_in_file(tmp_path_factory):
 
 
 # SYNTHETIC PARAMETERS
+def settled(cursors):
+    """Edge responses of a driver that settles within 1 UI: the lone pulse 1 and 2 UI after the edge before."""
+    cursors = np.asarray(cursors, dtype=float)
+    return np.repeat(cursors[..., None, :], 2, axis=-2)
+
+
 def flat(**changes):
-    """A 100 mV single-cursor pulse, no crosstalk, noise, jitter, skew or drift, and a 20 ps pre-amplifier."""
+    """A 100 mV single-cursor pulse, no crosstalk, noise, jitter, skew or drift, and a 20 ps pre-amplifier; a
+    driver that settles within 1 UI unless edge responses are given."""
     cursors = np.zeros((4, 10))
     cursors[:, 1] = 100.0
     values = dict(corner="flat", pulse_cursors_mv=cursors, crosstalk_cursors_mv=np.zeros((4, 10)),
@@ -48,6 +55,8 @@ def flat(**changes):
                   jitter_ps_rms=0.0, cal_noise_mv_rms=0.0, drift_supply_ps_per_pct=0.0,
                   drift_temperature_ps_per_c=0.0, tx_path_ps=np.zeros(17))
     values.update(changes)
+    values.setdefault("edge_cursors_mv", settled(values["pulse_cursors_mv"]))
+    values.setdefault("edge_cursors_9db_mv", settled(values["cursors_9db_mv"]))
     return SimpleNamespace(**values)
 
 
@@ -93,19 +102,39 @@ def test_q_at_rejects_a_rate_out_of_range(ber):
 HAND_MADE = [2.0, 100.0, 30.0, -10.0, 0, 0, 0, 0, 0, 0]
 
 
+def lone(cursors):
+    """The same pulse at every spacing."""
+    return np.tile(np.asarray(cursors, dtype=float), (3, 1))
+
+
+def pad_of_history(edges, bits):
+    """Pad voltage at the peak of the second-to-last bit, transition by transition, each with the pulse of its
+    spacing from the transition before it (the last row for 3 UI and more)."""
+    edges = np.asarray(edges)
+    n = len(bits) - 2
+    pad = 0.0
+    for k in range(1, len(bits)):
+        if bits[k] == bits[k - 1] or not 0 <= n + 1 - k < edges.shape[1]:
+            continue
+        earlier = [j for j in range(max(k - 2, 1), k) if bits[j] != bits[j - 1]]
+        spacing = k - earlier[-1] if earlier else 3
+        pad += (bits[k] - bits[k - 1]) * edges[spacing - 1, n + 1 - k]
+    return pad
+
+
 def test_peak_distortion_of_a_hand_made_pulse():
     # steps 2, 98, -70, -40, 10: the worst rising transition follows a rise two bits back and precedes a fall
-    eye = peak_distortion(HAND_MADE)
+    eye = peak_distortion(lone(HAND_MADE))
     assert eye.worst_peak_mv == pytest.approx(58.0)
-    assert eye.worst_pattern == (0, 0, 0, 0, 0, 0, 0, 1, 0, 1, 0)
+    assert eye.worst_pattern == (0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 0, 1, 0)
     assert eye.best_peak_mv == pytest.approx(110.0)
-    assert eye.best_pattern == (0, 0, 0, 0, 0, 0, 1, 0, 0, 1, 1)
+    assert eye.best_pattern == (0, 0, 0, 0, 0, 0, 0, 0, 1, 0, 0, 1, 1)
     assert eye.residue_mv == pytest.approx(12.0)
-    assert eye.residue_pattern == (0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 0)
+    assert eye.residue_pattern == (0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 0)
 
 
 def test_peak_distortion_patterns_give_their_values():
-    eye = peak_distortion(HAND_MADE)
+    eye = peak_distortion(lone(HAND_MADE))
     assert pad_at_peak(HAND_MADE, eye.worst_pattern) == pytest.approx(eye.worst_peak_mv)
     assert pad_at_peak(HAND_MADE, eye.best_pattern) == pytest.approx(eye.best_peak_mv)
     assert pad_at_peak(HAND_MADE, eye.residue_pattern) == pytest.approx(-eye.residue_mv)
@@ -120,15 +149,65 @@ def test_peak_distortion_against_every_pattern():
             rising.append(pad_at_peak(cursors, bits))
         if bits[-3:-1] == (1, 1):
             held.append(pad_at_peak(cursors, bits))
-    eye = peak_distortion(cursors)
+    eye = peak_distortion(lone(cursors))
     assert eye.worst_peak_mv == pytest.approx(min(rising))
     assert eye.best_peak_mv == pytest.approx(max(rising))
     assert eye.residue_mv == pytest.approx(-min(held))
 
 
+# The edges of a driver that has not settled: 1 UI after the edge before, 2 UI after, and 3 UI or more.
+UNSETTLED = [[4.0, 80.0, 10.0, 0, 0, 0, 0, 0, 0, 0],
+             [0.0, 90.0, 20.0, 0, 0, 0, 0, 0, 0, 0],
+             [-2.0, 100.0, 30.0, -8.0, 0, 0, 0, 0, 0, 0]]
+
+
+def test_peak_distortion_of_hand_made_edge_responses():
+    # worst: 0111 before the rise, so the rise is 1 UI after a fall that is 3 UI after its own rise, then a fall:
+    # 80 - 30 - 4; the lone pulse alone would give 100 - 30 - 8 + 0 = 62
+    eye = peak_distortion(UNSETTLED)
+    assert eye.worst_peak_mv == pytest.approx(46.0)
+    assert eye.worst_pattern == (0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 0, 1, 0)
+    # best: three bits low before the rise
+    assert eye.best_peak_mv == pytest.approx(100.0)
+    assert eye.best_pattern == (0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1)
+    # residue: a rise 3 UI after the edge before, two bits ahead of the held bit
+    assert eye.residue_mv == pytest.approx(8.0)
+    assert eye.residue_pattern == (0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1)
+    for pattern, value in ((eye.worst_pattern, 46.0), (eye.best_pattern, 100.0), (eye.residue_pattern, -8.0)):
+        assert pad_of_history(UNSETTLED, pattern) == pytest.approx(value)
+
+
+def test_peak_distortion_of_edge_responses_against_every_pattern():
+    edges = np.random.default_rng(7).normal(0, 8, (3, 10))
+    edges[:, 1] = [70.0, 90.0, 100.0]
+    rising, held = [], []
+    for bits in itertools.product((0, 1), repeat=13):
+        if bits[-3:-1] == (0, 1):
+            rising.append(pad_of_history(edges, bits))
+        if bits[-3:-1] == (1, 1):
+            held.append(pad_of_history(edges, bits))
+    eye = peak_distortion(edges)
+    assert eye.worst_peak_mv == pytest.approx(min(rising))
+    assert eye.best_peak_mv == pytest.approx(max(rising))
+    assert eye.residue_mv == pytest.approx(max(-min(held), 0.0))
+    assert pad_of_history(edges, eye.worst_pattern) == pytest.approx(eye.worst_peak_mv)
+
+
+@pytest.mark.parametrize("one, two, pattern", [(60.0, 80.0, (1, 0, 1, 0)), (80.0, 60.0, (1, 0, 0, 1, 0))])
+def test_worst_peak_follows_the_weaker_spacing_in_both_orders(one, two, pattern):
+    edges = np.zeros((3, 10))
+    edges[:, 1] = [one, two, 100.0]
+    eye = peak_distortion(edges)
+    assert eye.worst_peak_mv == pytest.approx(60.0)
+    assert eye.worst_pattern[-len(pattern):] == pattern and sum(eye.worst_pattern) == 2
+    assert eye.best_peak_mv == pytest.approx(100.0)
+    assert eye.residue_mv == pytest.approx(0.0)
+
+
 def test_peak_distortion_of_an_inverted_pulse_is_caught():
     # a pulse of the wrong sign has no positive peak: the worst peak must come out negative
-    assert peak_distortion([-value for value in HAND_MADE]).worst_peak_mv == pytest.approx(-110.0)
+    assert peak_distortion(lone([-value for value in HAND_MADE])).worst_peak_mv == pytest.approx(-110.0)
+    assert peak_distortion(-np.array(UNSETTLED)).worst_peak_mv == pytest.approx(-100.0)
 
 
 def test_crosstalk_either_sign_and_both_orders():
@@ -139,13 +218,19 @@ def test_crosstalk_either_sign_and_both_orders():
 
 
 def test_clock_pattern_peak():
-    assert alternating_peak(HAND_MADE) == pytest.approx(100 - 2 - 30 - 10)
+    assert alternating_peak(lone(HAND_MADE)) == pytest.approx(100 - 2 - 30 - 10)
+    # every edge of 0101 comes 1 UI after the one before: 80 - 4 - 10, not the lone 100 + 2 - 30 - 8
+    assert alternating_peak(UNSETTLED) == pytest.approx(66.0)
 
 
-@pytest.mark.parametrize("cursors", [[], [1.0, 2.0], [0, 100.0, float("nan")], [[0, 100.0, 1.0]]])
-def test_peak_distortion_rejects_garbled_cursors(cursors):
+@pytest.mark.parametrize("edges", [[], [1.0, 2.0], HAND_MADE, [HAND_MADE, HAND_MADE], lone([0, 100.0]),
+                                   lone([0, 100.0, float("nan")]), np.r_[UNSETTLED[:2], [[0, 100.0, np.inf] + [0] * 7]],
+                                   [UNSETTLED]])
+def test_peak_distortion_rejects_garbled_edges(edges):
     with pytest.raises(ValueError):
-        peak_distortion(cursors)
+        peak_distortion(edges)
+    with pytest.raises(ValueError):
+        alternating_peak(edges)
 
 
 # VOLTAGE BUDGET
@@ -164,6 +249,52 @@ def test_residue_closes_the_hold_side():
     assert result["voltage"]["residue_mv"] == pytest.approx([12.0, 12.0])
     assert result["voltage"]["pulse_side_mv"] == pytest.approx([58 - 40] * 2)
     assert result["voltage"]["hold_side_mv"] == pytest.approx([40 - 12] * 2)
+
+
+def unsettled_at_1ui(one_mv, two_mv=100.0):
+    """Single-cursor edges, one_mv 1 UI and two_mv 2 UI after the edge before, 100 mV after 3 UI or more."""
+    edges = np.zeros((4, 2, 10))
+    edges[:, :, 1] = [one_mv, two_mv]
+    return edges
+
+
+def test_edge_responses_stack_in_order_of_spacing():
+    parameters = flat(edge_cursors_mv=unsettled_at_1ui(60.0, 80.0))
+    edges = edge_responses(parameters)
+    assert edges.shape == (4, 3, 10)
+    assert edges[:, :, 1] == pytest.approx(np.tile([60.0, 80.0, 100.0], (4, 1)))
+    assert edge_responses(parameters, 9)[:, :, 1] == pytest.approx(np.full((4, 3), 70.0))
+
+
+@pytest.mark.parametrize("one, two", [(60.0, 80.0), (80.0, 60.0)])
+def test_voltage_budget_takes_the_weaker_edge_in_both_orders(one, two):
+    parameters = flat(switch_overdrive_mv=10.0, edge_cursors_mv=unsettled_at_1ui(one, two))
+    result = budget(parameters, codes(trim=trimmed(parameters), hyst=1), lanes=2)
+    assert result["voltage"]["peak_mv"] == pytest.approx([60.0, 60.0])
+    assert result["voltage"]["pulse_side_mv"] == pytest.approx([60 - 40 - 10] * 2)
+    assert result["voltage"]["residue_mv"] == pytest.approx([0.0, 0.0])
+    assert result["eye"]["distortion"].best_peak_mv == pytest.approx(100.0)
+
+
+def test_timing_isi_comes_from_the_same_search():
+    # delay 40 ps at 10 mV of overdrive to 20 ps at 100 mV: edges 1 UI after the one before cross later
+    parameters = flat(delay_ps=np.array([40.0, 20.0]), edge_cursors_mv=unsettled_at_1ui(60.0))
+    result = budget(parameters, codes(trim=trimmed(parameters), hyst=1), lanes=2)
+    expected = preamp_delay_ps(parameters, 60.0 - 40.0) - preamp_delay_ps(parameters, 100.0 - 40.0)
+    assert expected > 5.0
+    assert result["timing"]["isi_ps"] == pytest.approx([expected, expected])
+    quiet = flat(delay_ps=np.array([40.0, 20.0]))
+    settled_lane = budget(quiet, codes(trim=trimmed(quiet), hyst=1), lanes=2)
+    assert settled_lane["timing"]["isi_ps"] == pytest.approx([0.0, 0.0])
+    assert result["timing"]["eye_ps"] == pytest.approx(settled_lane["timing"]["eye_ps"] - expected)
+
+
+def test_clock_lane_peak_takes_the_edge_1ui_after_the_one_before():
+    parameters = flat(edge_cursors_mv=unsettled_at_1ui(50.0))
+    clock = {"trim": 15, "hyst": 1, "slew": 0}
+    result = budget(parameters, codes(trim=trimmed(parameters), hyst=1, clock=clock), lanes=2)
+    assert result["voltage"]["clock_peak_mv"] == pytest.approx(50.0)
+    assert result["worst_lane_voltage"] == "clock"
 
 
 def test_offset_after_trim_closes_both_sides():
@@ -348,7 +479,8 @@ def test_draws_match_the_bit_level_model():
 
 
 # MISSING OR GARBLED INPUTS
-@pytest.mark.parametrize("name", ["tx_path_ps", "drift_supply_ps_per_pct", "pulse_cursors_mv", "hysteresis_mv"])
+@pytest.mark.parametrize("name", ["tx_path_ps", "drift_supply_ps_per_pct", "pulse_cursors_mv", "hysteresis_mv",
+                                  "edge_cursors_mv"])
 def test_missing_field_fails(name):
     parameters = flat()
     delattr(parameters, name)
@@ -356,16 +488,28 @@ def test_missing_field_fails(name):
         budget(parameters, lanes=2)
 
 
-def test_missing_9db_field_fails_only_at_9db():
+def test_edge_responses_left_out_of_a_file_fail():
+    # a file fitted before the edge responses loads them as None
+    with pytest.raises(BudgetError, match="no field 'edge_cursors_mv'"):
+        budget(flat(edge_cursors_mv=None), lanes=2)
+    with pytest.raises(BudgetError, match="edge_cursors_mv"):
+        edge_responses(flat(edge_cursors_mv=None))
+
+
+@pytest.mark.parametrize("name", ["cursors_9db_mv", "edge_cursors_9db_mv"])
+def test_missing_9db_field_fails_only_at_9db(name):
     parameters = flat()
-    del parameters.cursors_9db_mv
+    delattr(parameters, name)
     budget(parameters, lanes=2)
-    with pytest.raises(BudgetError, match="cursors_9db_mv"):
+    with pytest.raises(BudgetError, match=name):
         budget(parameters, loss_db=9, lanes=2)
 
 
 @pytest.mark.parametrize("name, value", [("noise_mv_rms", float("nan")), ("tx_path_ps", np.zeros(16)),
-                                         ("jitter_ps_rms", "fast"), ("delay_ps", np.array([20.0, np.inf]))])
+                                         ("jitter_ps_rms", "fast"), ("delay_ps", np.array([20.0, np.inf])),
+                                         ("edge_cursors_mv", np.zeros((4, 3, 10))),
+                                         ("edge_cursors_mv", np.zeros((4, 10))),
+                                         ("edge_cursors_mv", np.full((4, 2, 10), np.nan))])
 def test_garbled_field_fails(name, value):
     with pytest.raises(BudgetError, match=name):
         budget(flat(**{name: value}), lanes=2)

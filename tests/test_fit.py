@@ -166,11 +166,12 @@ def test_clock_pair_delays_reject_a_fall_that_is_not_the_inputs():
 
 # PULSE RUN
 def synthetic_pad(group="pulse", peak_mv=160.0, fall_mv=None, crosstalk_mv=-3.0, latency=150e-12, width=25e-12,
-                  end_slot=None, bit_mv=None, bit_shift=0.0):
-    """Gaussian pulses where the pulse deck puts its events, with known heights and latency; the lone bit's second
-    edge bit_mv high and bit_shift late."""
+                  end_slot=None, edge_mv=None, edge_shift=0.0):
+    """Gaussian pulses where the pulse deck puts its events, with known heights and latency; the second edge of the
+    lone bit of each spacing edge_mv[spacing] high and edge_shift late."""
     events = fit.EVENTS[group]
     fall_mv = peak_mv if fall_mv is None else fall_mv
+    edge_mv = edge_mv or {}
     end = fit.slot_time(end_slot or events["slots"])
     time = np.arange(0.0, end + 1e-12, 0.5e-12)
     pad = np.zeros_like(time)
@@ -178,8 +179,8 @@ def synthetic_pad(group="pulse", peak_mv=160.0, fall_mv=None, crosstalk_mv=-3.0,
                (events["fall"], -fall_mv, 0.0)]
     if "release" in events:
         heights += [(events["release"], -0.5 * peak_mv, 0.0), (events["enter"], 0.15 * peak_mv, 0.0)]
-    if "bit" in events:
-        heights += [(events["bit"], peak_mv, 0.0), (events["bit"] + 1, -(bit_mv or fall_mv), bit_shift)]
+    for spacing, start in events["bits"].items():
+        heights += [(start, peak_mv, 0.0), (start + spacing, -edge_mv.get(spacing, fall_mv), edge_shift)]
     for slot, height, shift in heights:
         centre = fit.slot_time(slot) + latency + shift
         pad += height * 1e-3 * np.exp(-0.5 * ((time - centre) / width) ** 2)
@@ -201,12 +202,62 @@ def test_pulse_figures_known_pulses():
 def test_pulse_figures_lone_bit_second_edge():
     linear = fit.pulse_figures(*synthetic_pad())
     assert linear["bit_cursors_mv"] == pytest.approx(linear["cursors_mv"], abs=0.05)
-    figures = fit.pulse_figures(*synthetic_pad(bit_mv=130.0, bit_shift=-8e-12))
+    figures = fit.pulse_figures(*synthetic_pad(edge_mv={1: 130.0}, edge_shift=-8e-12))
     shape = np.array(figures["bit_shape_mv"])
     assert fit.SHAPE_PS[np.argmax(shape)] == -8.0 and shape.max() == pytest.approx(130.0, rel=1e-3)
     assert figures["bit_cursors_mv"][1] == pytest.approx(130.0 * np.exp(-0.5 * (8 / 25) ** 2), rel=1e-3)
     assert figures["cursors_mv"][1] == pytest.approx(160.0, rel=1e-3)
     assert "bit_cursors_mv" not in fit.pulse_figures(*synthetic_pad("pulse_9db"), "pulse_9db")
+
+
+@pytest.mark.parametrize("group", ["pulse", "pulse_9db"])
+@pytest.mark.parametrize("one, two", [(130.0, 150.0), (150.0, 130.0)])
+def test_pulse_figures_edge_of_each_spacing_in_both_orders(group, one, two):
+    figures = fit.pulse_figures(*synthetic_pad(group, edge_mv={1: one, 2: two}, edge_shift=-8e-12), group)
+    edges = np.array(figures["edge_cursors_mv"])
+    assert edges.shape == (len(fit.EDGE_SPACINGS), len(fit.CURSORS))
+    shrink = np.exp(-0.5 * (8 / 25) ** 2)
+    assert edges[:, 1] == pytest.approx([one * shrink, two * shrink], rel=1e-3)
+    assert np.abs(edges[:, 3:]).max() < 0.05
+    linear = np.array(fit.pulse_figures(*synthetic_pad(group), group)["edge_cursors_mv"])
+    assert linear == pytest.approx(np.tile(fit.pulse_figures(*synthetic_pad(group), group)["cursors_mv"], (2, 1)),
+                                   abs=0.05)
+
+
+def test_pulse_events_leave_every_measured_pulse_clear_of_the_next():
+    for group, events in fit.EVENTS.items():
+        spans = [(events[name], events[name]) for name in ("neighbours", "release", "rise", "fall", "enter", "slots")
+                 if name in events]
+        spans += [(start, start + spacing) for spacing, start in events["bits"].items()]
+        spans.sort()
+        assert all(later[0] - earlier[1] >= 12 for earlier, later in zip(spans, spans[1:])), group
+        assert tuple(events["bits"]) == fit.EDGE_SPACINGS
+        # the lone rise is read up to 8 UI past the peak of the widest bit's second edge, about 2.4 UI after it, and
+        # the lone fall's own pulse must not have begun by then
+        assert events["fall"] - events["rise"] >= max(fit.EDGE_SPACINGS) + 11, group
+
+
+def pwl_levels(line, times):
+    values = line.split("PWL(")[1].rstrip(")").split()
+    return np.interp(times, [float(time.rstrip("p")) * 1e-12 for time in values[0::2]],
+                     [float(level) for level in values[1::2]])
+
+
+@pytest.mark.parametrize("group", list(fit.EVENTS))
+def test_pulse_deck_sends_each_lone_bit_on_the_victim_only(tmp_path, group):
+    corner = {"name": "slow", "vdd": 0.7, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    events = fit.EVENTS[group]
+    lines = fit.pulse_deck(corner, group, 1, "pulse.txt").splitlines()
+    middles = fit.slot_time(np.arange(events["slots"])) + UI / 2
+    victim = [pwl_levels(line, middles) for line in lines if line.startswith("Vd_v ")]
+    neighbour = [pwl_levels(line, middles) for line in lines if line.startswith("Vd_a1 ")]
+    expected = np.zeros(events["slots"])
+    expected[events["rise"]:events["fall"]] = 0.7
+    for spacing, start in events["bits"].items():
+        expected[start:start + spacing] = 0.7
+    assert len(victim) == 1 and victim[0] == pytest.approx(expected)
+    assert len(neighbour) == 1 and neighbour[0] == pytest.approx(np.where(np.arange(events["slots"])
+                                                                          >= events["neighbours"], 0.7, 0.0))
 
 
 def test_pulse_figures_average_unequal_edges_in_both_orders():
@@ -418,6 +469,33 @@ def test_written_file_loads_one_corner_and_three(tmp_path):
     for corner in ("typical", "slow", "fast"):
         loaded = load_parameters(corner, tmp_path / "three.toml")
         assert np.isfinite(loaded.drift_supply_ps_per_pct) and np.isfinite(loaded.drift_temperature_ps_per_c)
+
+
+def test_written_edge_responses_load_for_both_channels(tmp_path):
+    table = tomllib.loads((ROOT / "model" / "parameters.toml").read_text())["typical"]
+    for group in ("pulse", "pulse_9db"):
+        pulses = [fit.pulse_figures(*synthetic_pad(group, edge_mv={1: 120.0 + slew, 2: 150.0 + slew}), group)
+                  for slew in range(4)]
+        table[group] = fit.pulse_group(pulses, group, "typical")
+    fit.write_parameters(tmp_path / "edges.toml", {"typical": table})
+    loaded = load_parameters("typical", tmp_path / "edges.toml")
+    for edges in (loaded.edge_cursors_mv, loaded.edge_cursors_9db_mv):
+        assert edges.shape == (4, 2, 10)
+        expected = np.array([[120.0 + slew, 150.0 + slew] for slew in range(4)])
+        assert edges[:, :, 1] == pytest.approx(expected, rel=1e-3)
+    assert loaded.bit_cursors_mv == pytest.approx(loaded.edge_cursors_mv[:, 0])
+
+    lines = (tmp_path / "edges.toml").read_text().splitlines()
+    at = lines.index("[typical.pulse_9db]")
+    at += next(number for number, line in enumerate(lines[at:]) if line.startswith("edge_cursors_mv ="))
+    lines[at] = "edge_cursors_mv = " + str(np.zeros((4, 1, 10)).tolist())
+    (tmp_path / "short.toml").write_text("\n".join(lines))
+    with pytest.raises(ParameterError, match=r"pulse_9db\] edge_cursors_mv: shape"):
+        load_parameters("typical", tmp_path / "short.toml")
+    lines[at] = "edge_cursors_mv = " + str(np.full((4, 2, 10), 1.0).tolist()).replace("1.0", "nan", 1)
+    (tmp_path / "nan.toml").write_text("\n".join(lines))
+    with pytest.raises(ParameterError, match="not finite"):
+        load_parameters("typical", tmp_path / "nan.toml")
 
 
 def without(lines, group, field=None):

@@ -22,12 +22,22 @@ def row(values):
     return "[" + ", ".join(f"{value:.3f}" for value in values) + "]"
 
 
+def table(values):
+    return "[" + ", ".join(table(line) if np.ndim(line) > 1 else row(line) for line in values) + "]"
+
+
+def through_9db(cursors):
+    lossier = cursors * TAIL_9DB
+    lossier[..., 0] = cursors[..., 0]
+    lossier[..., 1] = cursors[..., 1] * PEAK_9DB
+    return lossier
+
+
 def stand_in(corner, groups):
     pulse, clock = groups["pulse"], groups["clock"]
     cursors = np.array(pulse["cursors_mv"])
-    cursors_9db = cursors * TAIL_9DB
-    cursors_9db[:, 0] = cursors[:, 0]
-    cursors_9db[:, 1] = cursors[:, 1] * PEAK_9DB
+    cursors_9db = through_9db(cursors)
+    edges = np.stack([np.array(pulse.get("bit_cursors_mv", cursors)), cursors], axis=1)
     taps = np.array(clock["spine_tap_ps"])
     tx_path = np.concatenate([TX_BASE_PS[corner] + taps[::-1], [TX_BASE_PS[corner]]])
     untracked = np.array(clock["path_ps"])[0, 32]
@@ -36,7 +46,8 @@ def stand_in(corner, groups):
         'run = "stand-in values, not runs: TX paths mirror the RX spine taps about a fixed base, clock path drift '
         f'{SUPPLY_SHARE_PER_PCT:.0%} of the untracked delay at code 32 per % of supply and '
         f'{TEMPERATURE_SHARE_PER_C:.1%} per degree C, the 9 dB pulse with its peak 3.1 dB lower and post-cursors '
-        f'x{TAIL_9DB}, made by tests/cases/budget/stand_in.py"',
+        f'x{TAIL_9DB}, the edges 1 UI after the one before as the lone bit\'s second edge and 2 UI after as a lone '
+        'transition, made by tests/cases/budget/stand_in.py"',
         f"tx_path_ps = {row(tx_path)}",
         f"drift_supply_ps_per_pct = {SUPPLY_SHARE_PER_PCT * untracked:.3f}",
         f"drift_temperature_ps_per_c = {TEMPERATURE_SHARE_PER_C * untracked:.4f}",
@@ -44,6 +55,8 @@ def stand_in(corner, groups):
         "crosstalk_9db_mv = [" + ", ".join(row(line) for line in pulse["crosstalk_mv"]) + "]",
         f"latency_9db_ps = {row(np.array(pulse['latency_ps']) + LATENCY_9DB_PS)}",
         "shape_9db_mv = [" + ", ".join(row(line) for line in np.array(pulse["shape_mv"]) * PEAK_9DB) + "]",
+        "edge_cursors_mv = " + table(edges),
+        "edge_cursors_9db_mv = " + table(through_9db(edges)),
     ]
     return "\n".join(lines)
 
