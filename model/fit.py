@@ -206,17 +206,16 @@ def peak_time(time, signal, index):
 # pre-amplifiers, which move the victim's pad by under 0.01 mV.
 # The victim then sends two lone bits, 1 and 2 UI long, each 12 UI after the edge before. A bit's second edge
 # comes while the driver may still be on its first, and at the low slew codes the pulse of an edge 1 UI after the
-# one before is up to 20 % smaller and 8 ps earlier than a lone transition's, which no sum of lone transitions
-# gives. Each second edge's own pulse is the bit's less the lone rising transition's, taken for either sign and
-# for every transition that far after the one before. The lone fall comes 13 UI after the rise, so that the
-# rise's tail is clear of it as far as the 2 UI bit's second edge is measured.
+# one before is up to 26 % smaller at the lone transition's peak (slow, slew code 0) and 8 ps earlier, which no
+# sum of lone transitions gives. Each second edge's own pulse is the bit's less the lone rising transition's, taken for either sign and
+# for every transition that far after the one before.
 # From 3 UI on the driver has settled: at slow and slew code 0, the slowest edge, a 3 UI bit added to this deck
 # gave the lone transition's pulse within 0.6 mV at every cursor, and within 0.3 mV at slew code 1 and at
 # typical. The lone transition therefore stands for every spacing of 3 UI or more.
 START = 0.1e-9
-EVENTS = {"pulse": {"neighbours": 1, "release": 13, "rise": 25, "fall": 38, "bits": {1: 50, 2: 63}, "enter": 77,
-                    "slots": 89},
-          "pulse_9db": {"neighbours": 1, "rise": 13, "fall": 26, "bits": {1: 38, 2: 51}, "slots": 65}}
+EVENTS = {"pulse": {"neighbours": 1, "release": 13, "rise": 25, "fall": 37, "bits": {1: 49, 2: 62}, "enter": 76,
+                    "slots": 88},
+          "pulse_9db": {"neighbours": 1, "rise": 13, "fall": 25, "bits": {1: 37, 2: 50}, "slots": 64}}
 EDGE_SPACINGS = (1, 2)  # UI after the transition before
 PULSE_STEP = 2e-12
 

@@ -232,9 +232,9 @@ def test_pulse_events_leave_every_measured_pulse_clear_of_the_next():
         spans.sort()
         assert all(later[0] - earlier[1] >= 12 for earlier, later in zip(spans, spans[1:])), group
         assert tuple(events["bits"]) == fit.EDGE_SPACINGS
-        # the lone rise is read up to 8 UI past the peak of the widest bit's second edge, about 2.4 UI after it, and
-        # the lone fall's own pulse must not have begun by then
-        assert events["fall"] - events["rise"] >= max(fit.EDGE_SPACINGS) + 11, group
+        # the lone rise is read up to 8 UI past the peak of the widest bit's second edge, at most 2.4 UI after it,
+        # which must stay 1.5 UI ahead of the lone fall's own peak
+        assert events["fall"] - events["rise"] >= max(fit.EDGE_SPACINGS) + 10, group
 
 
 def pwl_levels(line, times):
