@@ -348,7 +348,9 @@ seconds a corner, against about 240 planned, on four ngspice processes with the 
 path run (about 190 CPU seconds) sets its wall time. The model and lane benches at one corner fit the same
 inputs, so the second takes the first's parameter file from ``build/fits``, keyed by a SHA-256 of the corner's
 header and netlist and of every source in ``cells/``, ``channel/``, ``benches/`` and ``model/``
-(``benches/fit_store.py``), and says so in its log.
+(``benches/fit_store.py``), and says so in its log. The pulse decks' lone bits 1 and 2 UI long add 14 slots to
+a 6 dB deck and 27 to a 9 dB one: the eight pulse decks at slow took 107 CPU seconds without them and 157 to
+175 with them, in three fits on a shared machine.
 
 - The clock path was first fitted by adding the six bit weights of the delay line, each measured alone. It
   missed code 63 by 17 to 26 ps, because a unit load adds more delay behind a slow edge than behind a fast
@@ -373,13 +375,34 @@ Budget
 ------
 
 ``model/budget.py`` holds every lane to 1e-12 and reports the worst one, with noise times 7.03 on each side
-and random jitter times 14.07 across the eye. The worst pattern comes from peak distortion on the bits, since
-transitions alternate in sign. The offsets and routing skews are drawn as the bit-level model draws them, with
-the seed of the model instance that the logic trained on, so the logic's codes fit the lanes they were found
-on.
+and random jitter times 14.07 across the eye. The worst pattern comes from peak distortion: each transition
+gives the pulse fitted for its spacing from the transition before (1 UI, 2 UI, or the lone pulse from 3 UI on),
+and every history over the cursors' span is tried. The offsets and routing skews are drawn as the bit-level
+model draws them, with the seed of the model instance that the logic trained on, so the logic's codes fit the
+lanes they were found on.
 
-- The fitted pulses have monotone tails, so the residue against a held level is zero and the hold side is the
-  hysteresis less offset, crosstalk and noise.
+- The budget first summed lone-transition pulses bit by bit. Its worst peak was 131.5 mV at typical and slew
+  code 0, where the transistor lane's worst pulse is 114.1 mV, and 93.4 mV at slow and slew code 1 against
+  81.9 mV, because the driver has not settled 1 UI after an edge. With the pulses of every spacing the worst
+  peak is 113.8 mV at typical and 83.1 mV at slow, and the lane bench compares it with the transistors' as
+  peak_excess_pct (1.5 % at slow and slew code 1, where the project's row peak_budget_excess allows 3 %). The
+  worst history is a long run of ones, one zero, one one and a zero, so the rise comes 1 UI after a fall that
+  gives the lone pulse, and a fall follows 1 UI later.
+- Every bit enters more than one term, so the bits can't be chosen one at a time. The search covers 13 bits:
+  the ten cursors' transitions and the three bits the oldest transition's spacing needs (8,192 histories).
+- The timing budget's isi term takes the worst and best peaks of the same search. At typical and slew code 0 it
+  grew from 6.8 to 12.9 ps at hysteresis code 1 and from 9.7 to 17.3 ps at code 2, and the clock lane's 0101
+  peak fell from 142.3 to 131.4 mV. On the logic's codes at typical (lane 1 on hysteresis code 2, every other
+  lane on code 1) the margins fell from 29.8 mV and 0.235 UI to 21.7 mV and 0.149 UI. Lane 1 holds both: its
+  worst peak of 113.9 mV less 59.5 mV of hysteresis leaves 21.7 mV on the pulse side, and its delay code sits
+  4.8 ps early of the budget's eye centre, because the logic trains on the bit-level model, which still sums
+  lone pulses. Centred, the worst lane would keep 0.207 UI. At slow, on slew code 2, the margins stay at
+  21.2 mV and move from 0.174 to 0.171 UI.
+- At slow and slew code 0 the pulse of an edge 1 UI after the one before is 81.9 mV at the lone pulse's peak
+  time and already 46.8 mV a UI earlier, so in the worst history a rise there reaches only 6.3 mV at that
+  instant. Neither the logic nor the budget's own slew select takes that code at slow.
+- The fitted pulses of every spacing have monotone tails, so the residue against a held level is zero and the
+  hold side is the hysteresis less offset, crosstalk and noise.
 - Drift over one retraining interval is a shift of unknown sign and closes both sides of the eye. The slice
   retrains every 750,000 word cycles (1 ms, the register's reset value). With a 2 % supply change between
   retrains and a temperature slew of 2 °C/ms, both assumptions, that is 3.2 ps at typical and 4.6 ps at slow,
@@ -426,6 +449,11 @@ gives 21.2 mV at slow (lane 12: 36.5 mV of hysteresis less 4.7 of offset after t
 noise), 29.8 mV at typical and 50.0 mV at fast. On this model the widest-run rule with the same tie rule picks the
 same codes. The slow timing margin fell from 0.182 to 0.168 UI, because lane 2 samples 4.0 ps off its eye
 centre.
+
+Slew and hysteresis select sit close to a tie on lane 0 at slow. The pulse fit with the lone fall 13 UI after
+the rise moved the lone pulse by at most 0.05 mV, and the logic then put lane 0 on slew code 1 and hysteresis
+code 0 instead of 2 and 1, which left it 7.5 mV on its hold side and 0.134 UI (lane bench at slow). The fall
+is back at 12 UI, where the fit gives the earlier pulse and the earlier codes.
 
 Energy with the whole clock path
 --------------------------------

@@ -52,9 +52,18 @@ parts not built yet are listed in `signoff/pending`.
 | Logic bench on the model (21 cases, Verilator) and reset test in Icarus | no failure, the trim time-out flagged, no unknown output | 0 failures of 21, stuck_lane_flagged 1, unknown_outputs 0 | logic |
 | Flow of the logic | no violation, no negative slack | not built yet | flow |
 
+The model rows above predate the budget's peak distortion over the pulses of every edge spacing (design notes,
+Budget). With it, the model fitted at commit bd27650 and the logic trained on it give 21.7 mV and 0.149 UI at
+typical and 21.2 mV and 0.171 UI at slow on the logic's codes (fits and logic runs outside signoff, budgeted as
+the model bench does; fast not run), so margin_timing is now missed at typical too. The budget's worst peak at the lane deck's slew code stands 1.5 % above the
+transistors' worst pulse at slow (83.1 against 81.9 mV at slew code 1, lane bench of commit 331e94f, project row
+peak_budget_excess at most 3 %), and 113.8 against 114.1 mV at typical and slew code 0 (the transistors' from the
+table below).
+
 The model bench (`benches/link.py model`) fits the model at the corner from block runs through signoff's
 header and netlist: the pulse response of driver, coupler, channel and termination at the four slew codes for
-the 6 dB and 9 dB channels with both neighbours, the pre-amplifier's trip points at each hysteresis code, its
+the 6 dB and 9 dB channels with both neighbours (a lone transition's, and an edge's 1 and 2 UI after the one
+before, which comes before the driver has settled), the pre-amplifier's trip points at each hysteresis code, its
 trim step, switching overdrive and delay against overdrive, the SAFF aperture, the clock path from the clock
 pre-amplifier through the RX spine, every delay code and half to the SAFF clock pin, the duty-cycle error there,
 the TX path from the spine input through each lane's tap, buffer and serializer, and the untracked path's
@@ -246,7 +255,7 @@ The project needs these on the machine:
 | `make logic` | the logic bench on the bit-level model (no corner) |
 | `make model CORNER=slow` | the model bench at one corner: fits, margins over 16 lanes, the logic trained on the model and one scan |
 | `make parameters` | fits the model at every corner from block runs (`model/fit.py`) and writes `model/parameters.toml`, which the logic bench uses |
-| `make budget LOSS_DB=6` | the peak-distortion eye and the voltage and timing budget of all 16 lanes at every corner (`CORNER=` for one, `LOSS_DB=9` for the 9 dB channel, `CODES=` for the logic's codes), and `doc/bathtub_<loss>db.png` |
+| `make budget LOSS_DB=6` | the peak-distortion eye and the voltage and timing budget of all 16 lanes at every corner (`CORNER=` for one, `LOSS_DB=9` for the 9 dB channel, `CODES=` for the logic's codes), and `doc/bathtub_<loss>db.png`; it needs a parameter file with the edge pulses, which `model/parameters.toml` lacks until `make parameters` is run again |
 | `make scan LANE=3` | the logic's margin scan of one lane on the model (`CORNER=typical` by default), printed as a map and drawn in `doc/margin_scan_lane3.png` |
 | `make trace` | the training of lane 0 on the model at slow, drawn in `doc/training_trace_slow.png` |
 | `make deck DECK=tx_clock_spine_tb.sp CORNER=slow` | one block's characterisation deck at a corner |
