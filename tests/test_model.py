@@ -503,3 +503,64 @@ def test_step_is_fast():
     for _ in range(500):
         model.step(np.full(17, 0x5A), settings)
     assert (time.perf_counter() - start) / 500 < 2e-3
+
+
+# FITTED TRIM
+def fitted_stand_in(weight_mv=(4.0, 8.0, 16.0, 32.0, 64.0), devices=3):
+    """A parameter set carrying a fitted trim: an ideal 4 mV DAC whose calibration threshold crosses zero
+    between codes 15 and 16, a midpoint 2 mV above the calibration threshold, and three transistors."""
+    from types import SimpleNamespace
+    return SimpleNamespace(
+        trim_weight_mv=np.array(weight_mv), trim_weight_sensitivity=np.zeros((5, devices)),
+        cal_sensitivity=np.array([1.0, -1.0, 0.2]), cal_code0_mv=62.0,
+        mid_sensitivity=np.array([[1.0, -1.0, 0.2], [1.0, -1.0, 0.3], [1.0, -1.0, 0.2], [1.0, -1.0, 0.2]]),
+        mid_minus_cal_mv=np.array([2.0, 2.0, 2.0, 2.0]), hysteresis_mv=np.array([20.0, 30.0, 40.0, 50.0]))
+
+
+def test_fitted_trim_rounds_to_the_nearest_code():
+    from model.lane import calibrated_code, trim_curves
+    parameters = fitted_stand_in()
+    # 5.0 mV of offset: thresholds at codes 16 and 17 are 62 - 64 + 5 = 3 and -1, so calibration keeps 17 and
+    # the midpoint sits at -1 + 2 = 1 mV
+    offset, curve, mode = trim_curves(parameters, np.array([[5.0, 0.0, 0.0]]))
+    assert offset == pytest.approx([5.0])
+    code = int(calibrated_code(offset, curve)[0])
+    assert code == 17
+    assert offset[0] + curve[0, code] + mode[0, 1] == pytest.approx(1.0)
+    # the sign of the shift matters: -5 mV keeps code 15, where the threshold is 62 - 60 - 5 = -3 mV
+    offset, curve, _ = trim_curves(parameters, np.array([[-5.0, 0.0, 0.0]]))
+    assert int(calibrated_code(offset, curve)[0]) == 15
+
+
+def test_fitted_trim_mode_follows_each_transistor():
+    from model.lane import trim_curves
+    parameters = fitted_stand_in()
+    # the third transistor moves the code-1 midpoint 0.1 mV a mV more than the calibration threshold
+    _, _, mode = trim_curves(parameters, np.array([[0.0, 0.0, 10.0], [0.0, 0.0, -10.0]]))
+    assert mode[:, 1] == pytest.approx([3.0, 1.0])
+    assert mode[:, 0] == pytest.approx([2.0, 2.0])
+
+
+def test_fitted_trim_weight_error_moves_its_codes_only():
+    from model.lane import trim_curves
+    parameters = fitted_stand_in()
+    parameters.trim_weight_sensitivity[4, 2] = 0.5  # the 16-unit weight grows 0.5 mV a mV of the third device
+    _, curve, _ = trim_curves(parameters, np.array([[0.0, 0.0, 2.0]]))
+    _, nominal, _ = trim_curves(parameters)
+    assert curve[0, :16] == pytest.approx(nominal[0, :16])
+    assert curve[0, 16:] == pytest.approx(nominal[0, 16:] - 1.0)
+
+
+def test_calibrated_code_ends_of_range():
+    from model.lane import calibrated_code
+    curve = np.linspace(60.0, -64.0, 32)
+    assert calibrated_code(np.array([-70.0, 100.0]), np.array([curve, curve])).tolist() == [0, 31]
+
+
+def test_fitted_trim_garbled_shifts_fail():
+    from model.lane import trim_curves
+    parameters = fitted_stand_in()
+    with pytest.raises(ValueError):
+        trim_curves(parameters, np.array([[1.0, np.nan, 0.0]]))
+    with pytest.raises(ValueError):
+        trim_curves(parameters, np.array([[1.0, 0.0]]))
