@@ -1,6 +1,6 @@
 import numpy as np
 
-from .parameters import CURSORS, DELAY_CODES, HYSTERESIS_CODES, SLEW_CODES
+from .parameters import CURSORS, DELAY_CODES, HYSTERESIS_CODES, SLEW_CODES, SPACINGS
 
 UI_PS = 1e12 / 12e9
 BITS = 8  # bits a lane a 1.5 GHz cycle
@@ -178,6 +178,8 @@ class SliceModel:
         # histories; the last column of the latched ones is the slot before the newest TX slot
         self._level = np.zeros(LANES)  # driver level of the newest TX slot
         self._transitions = np.zeros((LANES, BITS + CURSORS - 1))
+        self._spacing = np.full((LANES, BITS + CURSORS - 1), SPACINGS - 1)  # pulse row of each transition
+        self._since_edge = np.full(LANES, SPACINGS)  # UIs from the last transition to the newest slot
         self._state = np.repeat(self.latch_state[:, None], HISTORY, axis=1)
         self._edge_ps = np.zeros((LANES, HISTORY))
         self._flip = np.zeros((LANES, HISTORY), dtype=bool)
@@ -185,7 +187,12 @@ class SliceModel:
         self.clock_running = False
 
         # fixed per parameter set
-        self._cursors_reversed = parameters.pulse_cursors_mv[:, ::-1].copy()
+        # slew code x spacing x cursor, reversed: a transition 1 or 2 UI after the one before gives its own pulse,
+        # since the driver has not settled, and a later one the lone transition's
+        lone = parameters.pulse_cursors_mv[:, None, :]
+        edges = getattr(parameters, "edge_cursors_mv", None)
+        stacked = lone.repeat(SPACINGS, axis=1) if edges is None else np.concatenate([edges, lone], axis=1)
+        self._cursors_reversed = stacked[:, :, ::-1].copy()
         self._crosstalk_reversed = parameters.crosstalk_cursors_mv[:, ::-1].copy()
         self._earliest_edge_ps = (parameters.pulse_latency_ps.min() + min(parameters.data_path_ps, 0.0)
                                   + parameters.delay_ps.min() - 1.0)
@@ -303,10 +310,19 @@ class SliceModel:
         transitions = self._transitions
         transitions[:, :CURSORS - 1] = transitions[:, BITS:]
         transitions[:, CURSORS - 1:] = step
+        spacing = self._spacing
+        spacing[:, :CURSORS - 1] = spacing[:, BITS:]
+        since = self._since_edge
+        for bit in range(BITS):
+            edge = step[:, bit] != 0
+            spacing[:, CURSORS - 1 + bit] = np.minimum(since, SPACINGS) - 1
+            since = np.where(edge, 1, since + 1)
+        self._since_edge = np.minimum(since, SPACINGS)
 
         # pad voltage at the peak of slots S-1 to S+6, S the first slot of this call
         windows = transitions[:, WINDOWS]
-        pad = np.einsum("lwj,lj->lw", windows, settings["cursors"])
+        pulses = np.take_along_axis(settings["cursors"][:, None, :, :], spacing[:, WINDOWS][:, :, None, :], axis=2)
+        pad = np.einsum("lwj,lwj->lw", windows, pulses[:, :, 0, :])
         aggressor = np.einsum("lwj,lj->lw", windows, settings["crosstalk"])
         pad[1:] += aggressor[:-1]
         pad[:-1] += aggressor[1:]

@@ -564,3 +564,36 @@ def test_fitted_trim_garbled_shifts_fail():
         trim_curves(parameters, np.array([[1.0, np.nan, 0.0]]))
     with pytest.raises(ValueError):
         trim_curves(parameters, np.array([[1.0, 0.0]]))
+
+
+# EDGE RESPONSES
+@pytest.mark.parametrize("second_edge_mv, returns", [(100.0, True), (50.0, False)])
+def test_second_edge_of_a_lone_bit_takes_its_own_pulse(second_edge_mv, returns):
+    # a lone high bit: the rise is a lone transition (100 mV against trips at +/-60 mV), the fall comes 1 UI after
+    # it and takes the 1 UI pulse, which clears the latch only when it passes the trip point
+    lone = np.tile([0, 100.0, 0, 0, 0, 0, 0, 0, 0, 0], (4, 1))
+    edges = np.stack([lone * second_edge_mv / 100.0, lone], axis=1)
+    parameters = ideal(edge_cursors_mv=edges)
+    model = quiet_model(parameters)
+    model.offset_mv[:] = -parameters.trim_step_mv * 0.5
+    settings = controls(hyst=2, trim=15)
+    model.step(np.zeros(17, dtype=int), settings)
+    model.latch_state[:] = 0
+    model.step(np.full(17, 0x08), settings)  # bit 3 high alone
+    model.step(np.zeros(17, dtype=int), settings)
+    assert np.all(model.latch_state == (0 if returns else 1))
+
+
+def test_edge_two_ui_after_takes_the_two_ui_pulse():
+    # two high bits: the fall comes 2 UI after the rise, so a small 2 UI pulse keeps the latch high while the
+    # 1 UI pulse, large here, is not used
+    lone = np.tile([0, 100.0, 0, 0, 0, 0, 0, 0, 0, 0], (4, 1))
+    parameters = ideal(edge_cursors_mv=np.stack([lone, lone * 0.5], axis=1))
+    model = quiet_model(parameters)
+    model.offset_mv[:] = -parameters.trim_step_mv * 0.5
+    settings = controls(hyst=2, trim=15)
+    model.step(np.zeros(17, dtype=int), settings)
+    model.latch_state[:] = 0
+    model.step(np.full(17, 0x18), settings)  # bits 3 and 4 high
+    model.step(np.zeros(17, dtype=int), settings)
+    assert np.all(model.latch_state == 1)
