@@ -54,7 +54,9 @@ def pulse_deck(corner, bits, tstop, saves, data_file):
               "Xtermination rx_padp rx_padn vtt_rx 0 rx_termination",
               "Xpreamp rx_padp rx_padn trim0 trim1 trim2 trim3 trim4 hyst0 hyst1 hyst_en en_rx vbn rx_outp rx_outn"
               " cal vdd_rx 0 rx_preamp",
-              "Cload_p rx_outp 0 {2f*cap_scale}", "Cload_n rx_outn 0 {2f*cap_scale}", "Ccal cal 0 {0.6f*cap_scale}", ""]
+              "Cload_p rx_outp 0 {2f*cap_scale}", "Cload_n rx_outn 0 {2f*cap_scale}", "Ccal cal 0 {0.6f*cap_scale}",
+              # the pre-amplifier holds either state at zero input; the nodeset picks one for the operating point
+              ".nodeset v(rx_outp)=0 v(rx_outn)={vdd}", ""]
 
     lines += ["* ANALYSIS", ".save " + " ".join(saves), f".tran 1p {tstop * 1e12:.1f}p 0 1p", ".control",
               "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data_file} " + " ".join(saves),

@@ -265,7 +265,9 @@ def pulse_deck(corner, group, slew, data_file):
     lines += ["Xpreamp rxp_v rxn_v trim0 trim1 trim2 trim3 trim4 hyst0 hyst1 hyst_en en_rx vbn preamp_outp"
               " preamp_outn cal vdd_rx 0 rx_preamp",
               "Cload_p preamp_outp 0 {2f*cap_scale}", "Cload_n preamp_outn 0 {2f*cap_scale}",
-              "Ccal cal 0 {0.6f*cap_scale}"]
+              "Ccal cal 0 {0.6f*cap_scale}",
+              # the pre-amplifier holds either state at zero input; the nodeset picks one for the operating point
+              ".nodeset v(preamp_outp)=0 v(preamp_outn)={vdd}"]
     saves = ["v(rxp_v)", "v(rxn_v)"]
     lines += ["", "* ANALYSIS", ".options rshunt=1e12 klu", ".save " + " ".join(saves),
               f".tran 1p {slot_time(events['slots']) * 1e12:.1f}p 0 {PULSE_STEP * 1e12:.0f}p", ".control",
