@@ -22,7 +22,7 @@ Xvtt vtt vdd 0 vtt_source
 Xbias vbn vbp vdd 0 bias_source
 
 * LINE AND TERMINATION
-* The pad difference equals v(sum) because each side sees 50 ohms of source into 50 ohms of termination.
+* The pad difference is v(sum) only where the termination is 50 ohms, so every trip point is measured on the pads.
 * The ramp after 4 ns sweeps the input slowly up and down for the full-trim check.
 Vramp ramp 0 dc 0 pwl(0 0 4n 0 4.1n -0.35 8.1n 0.35 12.1n -0.35)
 Vpulse sum ramp pwl(0 0 1000p {-0.0000*drive} 1005p {-0.0381*drive} 1010p {-0.1464*drive} 
@@ -92,10 +92,12 @@ foreach code 0 1 2 3
   let level = bit1*$vhi
   alter vh1 dc = $&level
   dc vramp -0.35 0.35 0.0005
-  meas dc up find v(sum) when v(outp)=$vmid rise=1
+  let pad = v(padp) - v(padn)
+  meas dc up find pad when v(outp)=$vmid rise=1
   set upper = "$&up"
   dc vramp 0.35 -0.35 -0.0005
-  meas dc down find v(sum) when v(outp)=$vmid fall=1
+  let pad = v(padp) - v(padn)
+  meas dc down find pad when v(outp)=$vmid fall=1
   set lower = "$&down"
   let hyst = ($upper - $lower)/2*1000
   let middle = ($upper + $lower)/2*1000
@@ -110,10 +112,12 @@ end
 * SINGLE TRIP POINT WITH HYST_EN LOW
 alter vhen dc = 0
 dc vramp -0.35 0.35 0.0005
-meas dc up find v(sum) when v(outp)=$vmid rise=1
+let pad = v(padp) - v(padn)
+meas dc up find pad when v(outp)=$vmid rise=1
 set upper = "$&up"
 dc vramp 0.35 -0.35 -0.0005
-meas dc down find v(sum) when v(outp)=$vmid fall=1
+let pad = v(padp) - v(padn)
+meas dc down find pad when v(outp)=$vmid fall=1
 set lower = "$&down"
 let split = ($upper - $lower)*1000
 echo "cal_trip_split_mv = $&split"
@@ -140,7 +144,8 @@ foreach code 0 8 16 24 31
   let level = bit4*$vhi
   alter vt4 dc = $&level
   dc vramp -0.35 0.35 0.0005
-  meas dc up find v(sum) when v(outp)=$vmid rise=1
+  let pad = v(padp) - v(padn)
+  meas dc up find pad when v(outp)=$vmid rise=1
   let trip_mv = up*1000
   echo "trim_trip_c$code = $&trip_mv"
   if $code = 0
@@ -168,18 +173,19 @@ foreach code 0 31
   set upper = "none"
   set lower = "none"
   tran 1p 12.1n 4n 1p
+  let pad = v(padp) - v(padn)
   meas tran start find v(outp) at=4.15n
   meas tran middle find v(outp) at=8.05n
   meas tran finish find v(outp) at=12.05n
   let crossed = (start lt $vmid) and (middle gt $vmid)
   if crossed
-    meas tran up find v(ramp) when v(outp)=$vmid rise=1 from=4.1n
+    meas tran up find pad when v(outp)=$vmid rise=1 from=4.1n
     let trip_mv = up*1000
     set upper = "$&trip_mv"
   end
   let crossed = (middle gt $vmid) and (finish lt $vmid)
   if crossed
-    meas tran down find v(ramp) when v(outp)=$vmid fall=1 from=8.1n
+    meas tran down find pad when v(outp)=$vmid fall=1 from=8.1n
     let trip_mv = down*1000
     set lower = "$&trip_mv"
   end

@@ -386,9 +386,9 @@ def trip_deck(corner):
               "  let bit0 = $code - 2*floor($code/2)", "  let bit1 = floor($code/2)",
               "  let level = bit0*$vhi", "  alter vh0 dc = $&level", "  let level = bit1*$vhi",
               "  alter vh1 dc = $&level",
-              f"  dc vramp {sweep}", "  meas dc up find v(sum) when v(outp)=$vmid rise=1", '  set upper = "$&up"',
-              "  dc vramp {1} {0} -{2}".format(*SWEEP),
-              "  meas dc down find v(sum) when v(outp)=$vmid fall=1", '  set lower = "$&down"',
+              f"  dc vramp {sweep}", "  let pad = v(padp) - v(padn)", "  meas dc up find pad when v(outp)=$vmid rise=1", '  set upper = "$&up"',
+              "  dc vramp {1} {0} -{2}".format(*SWEEP), "  let pad = v(padp) - v(padn)",
+              "  meas dc down find pad when v(outp)=$vmid fall=1", '  set lower = "$&down"',
               "  let hyst = ($upper - $lower)/2*1000", "  let upper_mv = $upper*1000", "  let lower_mv = $lower*1000",
               '  echo "trip_up_h$code = $&upper_mv"', '  echo "trip_down_h$code = $&lower_mv"',
               '  echo "hysteresis_h$code = $&hyst"', "end", "", "* TRIM STEP",
@@ -397,7 +397,8 @@ def trip_deck(corner):
     for bit in range(5):
         lines += [f"  let level = (floor($code/{1 << bit}) - 2*floor($code/{2 << bit}))*$vhi",
                   f"  alter vt{bit} dc = $&level"]
-    lines += [f"  dc vramp {sweep}", "  meas dc up find v(sum) when v(outp)=$vmid rise=1",
+    # with hysteresis off the logic reads cal_out, which compares both comparison halves
+    lines += [f"  dc vramp {sweep}", "  let pad = v(padp) - v(padn)", "  meas dc up find pad when v(cal_out)=$vmid rise=1",
               "  let trip_mv = up*1000", '  echo "trim_trip_c$code = $&trip_mv"', "end", ".endc", ".end", ""]
     return "\n".join(lines)
 
