@@ -156,6 +156,52 @@ Pre-amplifier
   time step fails on the smaller node at a 10 ps step limit. A slow ramp's trip points do not depend on the
   load.
 
+Trim and calibration
+--------------------
+
+The pre-amplifier was rebuilt so that calibration with hysteresis off lands where the midpoint with hysteresis
+on lies. Each design was judged by one-at-a-time sensitivities: one transistor's DELVTRAND moved by 10 mV, the
+calibration threshold and the hysteresis-on midpoint at every code found again by dc sweeps on the pads (a
+script run by hand at typical, not kept). The rms over the transistors at 8.5 mV each gives the spread of the
+calibration mode's error and of the midpoint between hysteresis codes.
+
+- The landed cell had a calibration error of 7.6 to 7.9 mV rms and a spread between hysteresis codes of 3.2 mV
+  rms. The calibration diodes alone gave 0.56 mV a mV each, and the cross-coupled pair and its segments
+  entered the trip points with other weights than in calibration. Its 16-unit trim weight moved the offset by
+  0.82 mV a mV of its own threshold.
+- Resistor trim weights from vdd into a and b are exact in ratio, but at first the 16-unit weight's 4-fin
+  switch had 8 % of its resistor as on-resistance against 2 % for the unit's, so the step from code 16 to 17
+  was 6.5 mV against 5.0 mV from 15 to 16. Switch width now follows the weight.
+- A resistor across a and b, switched in by hyst_en low, carries no current at balance and adds no offset. A
+  fixed resistor could not serve every corner: 3 kohm that kept calibration from latching at fast left too
+  little gain at slow, and resistors for the hysteresis codes gave 6 mV of hysteresis at slow against 65 mV
+  at fast. A triode PMOS in its place did not track either.
+- Switching the segments' gates between a (diode) and b (cross-coupled) keeps every transistor's current at
+  balance, but the trip points lie far from balance at large hysteresis, and the sensitivities there moved by
+  up to 40 % between codes: 6 to 7 mV rms of calibration error.
+- Hysteresis from resistive feedback of the restored outputs (outp into b, outn into a) puts each trip point
+  where the input cancels a resistor current, with the front end and the comparison in the state they have in
+  calibration. The spread between codes fell to 0.3 to 0.5 mV rms. A cal_out taken from op alone weighed one
+  comparison half where both trip points weigh both, which left 3.8 mV rms. cal_out now compares op with on,
+  and the calibration error is 0.4 to 1.0 mV rms at typical.
+- The extra calibration current first used half a unit, which moved the threshold by a quarter step, because a
+  code step moves one unit from a to b and so changes the difference by two units. It is one unit.
+- With slvt comparison devices, the held side near its diode level (b at 0.39 V) kept both comparison halves
+  on, and the pre-amplifier drew 180 µA at typical. Lvt comparison devices leave the held-off side off: 140
+  µA.
+- With 6 kohm of degeneration the trim step was 4.8, 5.9 and 4.5 mV at typical, slow and fast, because the
+  pair's 1/gm grows hot while the resistors only follow res_scale. A 2-code grid of 11.8 mV at slow then left
+  four lanes without a trimmed point in hysteresis select on the model. 12 kohm gives 4.0, 4.8 and 4.2 mV, and
+  at least ±64 mV at every corner and at ss, 0.665 V, −40 °C (``rx_preamp_tb.sp``).
+- A disabled pre-amplifier drew 77 µA at slow through the trim resistors and the feedback into outn. The
+  feedback is now on only with hyst_en and en both high.
+- The output feedback makes the operating point jump at each trip point. At fast the characterisation deck's
+  dc sweep stopped there until it got 500 Newton iterations a point, and the fit's pulse decks found no
+  operating point until a nodeset picked one of the two held states.
+- The characterisation deck and the fit took v(sum) as the pad difference, which holds only with 50 ohm
+  terminations, so at slow (42.5 ohm) every trip point and the trim step read 8.8 % high and at fast 7 %
+  low. Both now measure the pads.
+
 Bring-up of the lane
 --------------------
 

@@ -238,3 +238,169 @@ arithmetic against the first lane's figures.
        pulse clears the far trip point by the switching overdrive, and its residue stays inside the near one.
        The lane bench takes slew, hysteresis, trim, delay and half from the logic trained on the model at
        every corner.
+
+Findings of the review of the logic and the model at every corner
+-----------------------------------------------------------------
+
+The landed logic, model and lane were read, and the model and logic were checked against independent
+peak-distortion arithmetic on the committed parameter file and independent PRBS references and an APB3
+master. Each finding below was shown with numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-18
+     - Each trim weight was one pmos_rvt device in weak inversion, where 8.5 mV of threshold shift moves a
+       weight by about 18 %, so the 16-unit weight erred by about 3 LSB at 1σ and the trim was not monotonic
+       (one seed stepped from +18.7 to −27.9 mV between codes 15 and 16). Offset after trim was 27.9, 19.6 and
+       41.1 mV.
+     - high
+     - The weights are binary resistors from vdd, switched at the supply end into either load node, with each
+       switch's width following its weight. Only the resistors set the ratios.
+     - Offset bench at every corner: dnl_lsb over 32 codes and 40 pre-amplifiers (project row
+       offset_trim_dnl, below 0.5 LSB) and trimmed_mv (the specification's 10 mV).
+   * - DR-19
+     - With hyst_en low the calibration threshold differed from the hysteresis-on midpoint by 19.2 mV rms,
+       because the calibration diodes and the comparison stage entered with another gain than in operation,
+       and the midpoint moved by up to 7.3 mV between hysteresis codes.
+     - high
+     - Hysteresis comes from resistive feedback of the restored outputs into the load nodes, and hyst_en low
+       switches that feedback off. Each trip point then lies where the input cancels a resistor current with
+       the front end and the comparison in the state they have in calibration. cal_out compares the two
+       comparison halves, as both trip points do.
+     - Offset bench at every corner: mode_difference_mv (project row offset_calibration_mode, 3 mV) and
+       trimmed_mv worst over all four hysteresis codes.
+   * - DR-20
+     - The budget trimmed each lane with an ideal linear DAC, so its offset after trim was one step plus 0 to
+       3 mV against the transistors' 19.6 to 41.1 mV.
+     - high
+     - The model fits the trim from block runs at the corner (``model/trim.py``): each weight's step and its
+       sensitivity to its switches, and the calibration threshold's and each hysteresis code's midpoint
+       sensitivity to every transistor. Each lane draws a threshold shift a transistor and is calibrated
+       through them by the logic's rule.
+     - Offset bench at every corner: model_error_pct, the model's worst offset after trim on the same seeds
+       against the transistors' (project row offset_model_agreement, 20 %). The model bench's margins use the
+       drawn lanes.
+   * - DR-21
+     - Peak distortion summed lone-transition pulses, but a transition 1 UI after another gives a smaller
+       pulse because the driver has not settled, so the budget's worst peak stood 17 mV above the transistor
+       lane's at typical.
+     - high
+     - Peak distortion searches every history of 13 bits over the pulses of a transition 1 UI, 2 UI and 3 or
+       more UI after the one before, each fitted at the corner.
+     - Lane bench at every corner: peak_excess_pct, the budget's worst peak against the transistor lane's
+       worst pulse (project row peak_budget_excess, 3 %). The model bench's margins on that search.
+   * - DR-22
+     - Slew select keeps the weakest code whose error-free offset range reaches 10 trim codes and never weighs
+       timing, so at slow it took slew 2 (0.174 UI) where slew 3 gives 0.203 UI.
+     - high
+     - Training chooses slew and hysteresis on both margins.
+     - Not built yet (listed in ``signoff/pending``).
+   * - DR-23
+     - ``benches/fit_store.py`` handed one bench's fit to the other bench at the same corner.
+     - medium
+     - Each of the model and lane benches fits for itself, and the fit gets cheaper.
+     - Not built yet (listed in ``signoff/pending``).
+   * - DR-24
+     - CI took 53.5 and 81 minutes against 30.
+     - medium
+     - A CPU budget for the whole run, printed beside its wall time.
+     - Not built yet (listed in ``signoff/pending``).
+   * - DR-25
+     - The register table gave 0 as the reset value of RX_STATUS and LANE_CODES, and a PRBS15 checker seeded
+       from a word with a bit error counted errors until the next training.
+     - low
+     - The table gives the values as read, and the checker seeds again when the words after seeding don't
+       match.
+     - Not built yet (listed in ``signoff/pending``).
+
+Findings of the review of the revised plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-26
+     - Calibration kept the first code of an upward sweep where cal_out flipped, so the residual was 0 to a
+       whole step, all of one sign.
+     - high
+     - One more trim unit flows into the b side while hyst_en is low. It moves the calibration threshold by
+       half a code, so the kept code is the nearest one. The model calibrates through the same fitted
+       threshold.
+     - Offset bench trimmed_mv at every corner, and the model's draw through the same rule
+       (``tests/test_model.py``, test_fitted_trim_rounds_to_the_nearest_code).
+   * - DR-27
+     - Counted to the end of the re-centring after the selects, the landed bring-up reached 10.3 µs at fast.
+     - high
+     - training_us counts to the end of the last deskew step, with bisection in the selects.
+     - Not built yet (listed in ``signoff/pending``).
+   * - DR-28
+     - Fit and training run nine times in a whole run, 7,400 to 8,400 CPU seconds, so cutting the lane deck
+       alone can't close CI's budget.
+     - medium
+     - A CPU allotment for each bench, fit and training first.
+     - Not built yet (listed in ``signoff/pending``).
+   * - DR-29
+     - At slow two slew codes' delay runs tie in about one clock phase in ten, and a rule on both margins
+       could still keep the weaker one.
+     - high
+     - Equal runs go to the faster slew code whose offset range meets its target.
+     - Not built yet (listed in ``signoff/pending``).
+
+Findings from the landed lane's waveforms
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-30
+     - The SAFF clock edge sat 4.2, 5.7 and 1.5 ps before the centre of the pre-amplifier's output eye at
+       typical, slow and fast.
+     - medium
+     - The SAFF bench gives its aperture centre against the clock crossing, and the model and the lane measure
+       the sampling margin from it, or deskew's centre is corrected.
+     - Not built yet (listed in ``signoff/pending``).
+
+Findings from a trial run of the logic through the stock flow
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-31
+     - The logic mapped to 54,126 asap7 cells, and the flow took 30 minutes to global route, 12 minutes a
+       detailed-routing pass and 18.6 GB.
+     - high
+     - A smaller logic, synchronous resets where the clock runs, and a floorplan with room to route.
+     - Not built yet (listed in ``signoff/pending``).
+   * - DR-32
+     - The word clock missed by 1,890 ps at the slow library corner in the lane checkers, word alignment and
+       deskew.
+     - high
+     - Register the checkers' error count and seed compare, the alignment's rotation search and deskew's run
+       arithmetic.
+     - Not built yet (listed in ``signoff/pending``).
