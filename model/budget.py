@@ -27,7 +27,7 @@ WORD_CLOCK_HZ = 750e6
 RETRAIN_REGISTER_MAX = 2**32 - 1
 
 # THE LOGIC'S CHOICES MIMICKED
-SLEW_TARGET_CODES = 13  # error-free offset range slew select wants, in trim codes (its reset value)
+SLEW_TARGET_CODES = 10  # error-free offset range slew select wants, in trim codes (its reset value)
 SLEW_SELECT_HYST = 1  # hysteresis code in force while slew select sweeps
 CLOCK_HYST = 0  # the clock lane keeps the weakest code
 CALIBRATION_NOISE_SIGMAS = 3.0

@@ -2,7 +2,7 @@
 module registers #(
     parameter int          LANES            = 16,
     parameter logic [31:0] RETRAIN_INTERVAL = 32'd750000,  // word cycles, 1 ms
-    parameter logic [4:0]  SLEW_TARGET      = 5'd13         // trim codes of error-free offset range
+    parameter logic [4:0]  SLEW_TARGET      = 5'd10         // trim codes of error-free offset range
 ) (
     input  logic                  clk,
     input  logic                  rst_n,

@@ -1,4 +1,4 @@
-// TX slew code per lane: the lowest code whose error-free offset range meets the target.
+// TX slew code per lane: the lowest code whose error-free offset run through the trimmed point meets the target.
 module slew_select #(
     parameter int LANES  = 16,
     parameter int SETTLE = 10,  // path latency plus 2 word cycles
@@ -9,6 +9,7 @@ module slew_select #(
     input  logic               start,
     input  logic [LANES-1:0]   lane_select,
     input  logic [4:0]         target,       // error-free offset range wanted, in trim codes
+    input  logic [5*LANES-1:0] trimmed,      // each lane's calibrated trim code
     input  logic [LANES-1:0]   word_error,
     output logic               seed,
     output logic               active,       // trim, slew and the middle hysteresis code are swept
@@ -32,6 +33,7 @@ module slew_select #(
     logic [3:0]             point;
     logic [1:0]             chosen [LANES];
     logic [4:0]             run [LANES];
+    logic [3:0]             origin [LANES];   // first point of the current run in sweep order
     logic [4:0]             widest [LANES];
     logic [4:0]             best [LANES];
     logic [4:0]             widest_next [LANES];
@@ -46,10 +48,22 @@ module slew_select #(
     assign row_end    = upward ? point == 4'd15 : point == 4'd0;
     assign sweep_trim = {point, 1'b0};
 
+    // WIDTH OF THE RUN THROUGH THE TRIMMED POINT
+    // Only a run that holds the trimmed point counts, as in hysteresis select: a wide run beside it says nothing
+    // of the lane once trimmed. A trimmed code of 31 lies past the last swept point and is taken as 30.
     always_comb begin
         for (int lane = 0; lane < LANES; lane++) begin
+            logic [4:0] centre;
+            logic [4:0] first;
+            logic [4:0] low;
+            logic [4:0] high;
+
             clean[lane] = !(errored[lane] || word_error[lane]);
-            if (clean[lane] && run[lane] + 5'd1 > widest[lane])
+            centre      = trimmed[5*lane +: 5] > 5'd30 ? 5'd30 : trimmed[5*lane +: 5];
+            first       = {run[lane] != 5'd0 ? origin[lane] : point, 1'b0};
+            low         = upward ? first : sweep_trim;
+            high        = upward ? sweep_trim : first;
+            if (clean[lane] && low <= centre && centre <= high && run[lane] + 5'd1 > widest[lane])
                 widest_next[lane] = run[lane] + 5'd1;
             else
                 widest_next[lane] = widest[lane];
@@ -79,6 +93,7 @@ module slew_select #(
             for (int lane = 0; lane < LANES; lane++) begin
                 chosen[lane] <= RESET_CODE;
                 run[lane]    <= '0;
+                origin[lane] <= '0;
                 widest[lane] <= '0;
                 best[lane]   <= '0;
             end
@@ -95,6 +110,7 @@ module slew_select #(
                 point    <= '0;
                 for (int lane = 0; lane < LANES; lane++) begin
                     run[lane]    <= '0;
+                    origin[lane] <= '0;
                     widest[lane] <= '0;
                     best[lane]   <= '0;
                 end
@@ -108,6 +124,8 @@ module slew_select #(
                 if (point_end) begin
                     for (int lane = 0; lane < LANES; lane++) begin
                         run[lane]    <= (clean[lane] && !row_end) ? run[lane] + 5'd1 : 5'd0;
+                        if (run[lane] == 5'd0)
+                            origin[lane] <= point;
                         widest[lane] <= row_end ? 5'd0 : widest_next[lane];
 
                         // each point stands for two trim codes

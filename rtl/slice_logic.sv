@@ -292,6 +292,7 @@ module slice_logic (
         .start       (slew_start),
         .lane_select (active_lanes),
         .target      (slew_target),
+        .trimmed     (calibration_trim[5*LANES-1:0]),
         .word_error  (word_error),
         .seed        (slew_seed),
         .active      (slew_active),

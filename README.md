@@ -172,7 +172,7 @@ The registers are on APB3 (byte addresses, 32-bit words, `pready` tied high, `ps
 | 0x014 | TRAINING_FAIL | [15:0] deskew failed, [31:16] hysteresis select failed | 0 | RO |
 | 0x018 | ALIGNMENT_FAIL | [15:0] alignment failed, [31:16] check against the TX seed failed after one realignment | 0 | RO |
 | 0x01C | RETRAIN_INTERVAL | [31:0] word cycles between retrains in ready (0 never) | 750,000 (1 ms) | RW |
-| 0x020 | SLEW_TARGET | [4:0] error-free offset range wanted, in trim codes | 13 | RW |
+| 0x020 | SLEW_TARGET | [4:0] error-free offset range wanted, in trim codes | 10 | RW |
 | 0x024 | SCAN_CONTROL | [3:0] lane, [8] START, [16] busy, [17] done (cleared by a start) | 0 | [3:0] RW, [8] write 1, [17:16] RO |
 | 0x028 | RX_STATUS | [15:0] lane FIFO read side started | 0 | RO |
 | 0x100 + 4k (k 0 to 16) | LANE_CODES | [4:0] trim, [9:8] hyst, [21:16] delay, [24] half, [29:28] slew, [31] override; reads give the codes on the outputs, writes set the override codes; lane 16 has no delay or half | 0 (override codes trim 16, hyst 2, slew 1, delay 0) | RW |
