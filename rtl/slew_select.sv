@@ -22,7 +22,7 @@ module slew_select #(
 
     localparam int         POINT_CYCLES = SETTLE + WORDS;
     localparam int         TIMER_WIDTH  = $clog2(POINT_CYCLES);
-    localparam logic [1:0] RESET_CODE   = 2'd1;
+    localparam logic [1:0] RESET_CODE   = 2'd2;  // in force for the first deskew: at slow code 1 leaves too small an eye to centre on
 
     logic [TIMER_WIDTH-1:0] timer;
     logic [LANES-1:0]       errored;
