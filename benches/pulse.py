@@ -14,7 +14,14 @@ PATTERN_BITS = 48
 START = 0.2e-9
 
 
-def pulse_deck(corner, bits, tstop, saves, data_file):
+# The pre-amplifier holds either state at zero input, so the operating point has three solutions; the deck tries
+# a nodeset on the outputs and comparison nodes, one on the outputs, and none, in turn.
+PREAMP_NODESETS = ([".nodeset v(rx_outp)=0 v(rx_outn)={vdd} v(xpreamp.op)={vdd} v(xpreamp.on)=0"],
+                   [".nodeset v(rx_outp)=0 v(rx_outn)={vdd}"], [])
+OPERATING_POINT_FAILURE = "Transient op failed"
+
+
+def pulse_deck(corner, bits, tstop, saves, data_file, nodeset=0):
     vdd = corner["vdd"]
     slew = SLEW_CODE[corner["name"]]
     hyst = HYST_CODE[corner["name"]]
@@ -54,9 +61,8 @@ def pulse_deck(corner, bits, tstop, saves, data_file):
               "Xtermination rx_padp rx_padn vtt_rx 0 rx_termination",
               "Xpreamp rx_padp rx_padn trim0 trim1 trim2 trim3 trim4 hyst0 hyst1 hyst_en en_rx vbn rx_outp rx_outn"
               " cal vdd_rx 0 rx_preamp",
-              "Cload_p rx_outp 0 {2f*cap_scale}", "Cload_n rx_outn 0 {2f*cap_scale}", "Ccal cal 0 {0.6f*cap_scale}",
-              # the pre-amplifier holds either state at zero input; the nodeset picks one for the operating point
-              ".nodeset v(rx_outp)=0 v(rx_outn)={vdd}", ""]
+              "Cload_p rx_outp 0 {2f*cap_scale}", "Cload_n rx_outn 0 {2f*cap_scale}", "Ccal cal 0 {0.6f*cap_scale}"]
+    lines += PREAMP_NODESETS[nodeset] + [""]
 
     lines += ["* ANALYSIS", ".save " + " ".join(saves), f".tran 1p {tstop * 1e12:.1f}p 0 1p", ".control",
               "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data_file} " + " ".join(saves),
@@ -71,8 +77,14 @@ def run_pulse(corner):
     folder = corner["folder"]
     deck = folder / "pulse.sp"
     (folder / "pulse.txt").unlink(missing_ok=True)
-    deck.write_text(pulse_deck(corner, bits, tstop, saves, "pulse.txt"))
-    run_ngspice(deck, minutes=10)
+    for nodeset in range(len(PREAMP_NODESETS)):
+        deck.write_text(pulse_deck(corner, bits, tstop, saves, "pulse.txt", nodeset))
+        try:
+            run_ngspice(deck, minutes=10)
+            break
+        except BenchError as error:
+            if OPERATING_POINT_FAILURE not in str(error) or nodeset == len(PREAMP_NODESETS) - 1:
+                raise
     table = measure.read_table(folder / "pulse.txt", saves)
     if table["time"][-1] < tstop * 0.999:
         raise BenchError(f"the pulse run stopped at {table['time'][-1] * 1e9:.3f} ns")

@@ -224,7 +224,15 @@ def slot_time(slot):
     return START + slot * UI
 
 
-def pulse_deck(corner, group, slew, data_file):
+# The pre-amplifier holds either state at zero input, so the operating point has three solutions, and with the
+# drivers and the channel around it no one start finds it at every corner and code. Each deck tries these in
+# turn: a nodeset on the outputs and comparison nodes, one on the outputs, and none.
+PREAMP_NODESETS = ([".nodeset v(preamp_outp)=0 v(preamp_outn)={vdd} v(xpreamp.op)={vdd} v(xpreamp.on)=0"],
+                   [".nodeset v(preamp_outp)=0 v(preamp_outn)={vdd}"], [])
+OPERATING_POINT_FAILURE = "Transient op failed"
+
+
+def pulse_deck(corner, group, slew, data_file, nodeset=0):
     vdd = corner["vdd"]
     channel = CHANNELS[group]
     events = EVENTS[group]
@@ -265,9 +273,8 @@ def pulse_deck(corner, group, slew, data_file):
     lines += ["Xpreamp rxp_v rxn_v trim0 trim1 trim2 trim3 trim4 hyst0 hyst1 hyst_en en_rx vbn preamp_outp"
               " preamp_outn cal vdd_rx 0 rx_preamp",
               "Cload_p preamp_outp 0 {2f*cap_scale}", "Cload_n preamp_outn 0 {2f*cap_scale}",
-              "Ccal cal 0 {0.6f*cap_scale}",
-              # the pre-amplifier holds either state at zero input; the nodeset picks one for the operating point
-              ".nodeset v(preamp_outp)=0 v(preamp_outn)={vdd}"]
+              "Ccal cal 0 {0.6f*cap_scale}"]
+    lines += PREAMP_NODESETS[nodeset]
     saves = ["v(rxp_v)", "v(rxn_v)"]
     lines += ["", "* ANALYSIS", ".options rshunt=1e12 klu", ".save " + " ".join(saves),
               f".tran 1p {slot_time(events['slots']) * 1e12:.1f}p 0 {PULSE_STEP * 1e12:.0f}p", ".control",
@@ -322,9 +329,15 @@ def run_pulse(corner, group, slew):
     name = f"fit_{group}_slew{slew}"
     deck = Path(corner["folder"]) / f"{name}.sp"
     data = deck.with_suffix(".txt")
-    data.unlink(missing_ok=True)
-    deck.write_text(pulse_deck(corner, group, slew, data.name))
-    run_ngspice(deck)
+    for nodeset in range(len(PREAMP_NODESETS)):
+        data.unlink(missing_ok=True)
+        deck.write_text(pulse_deck(corner, group, slew, data.name, nodeset))
+        try:
+            run_ngspice(deck)
+            break
+        except FitError as error:
+            if OPERATING_POINT_FAILURE not in str(error) or nodeset == len(PREAMP_NODESETS) - 1:
+                raise
     table = read_waveforms(data, ["v(rxp_v)", "v(rxn_v)"], slot_time(EVENTS[group]["slots"]))
     return pulse_figures(table["time"], table["v(rxp_v)"] - table["v(rxn_v)"], group)
 
