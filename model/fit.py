@@ -23,6 +23,7 @@ from tx_clock_path import measure_tx_path  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 from model.lane import charge_time_ps  # noqa: E402
+from model.trim import TrimError, fit_trim, group_fields  # noqa: E402
 
 BUILD = ROOT / "build" / "fit"
 LIMITS = ROOT / "signoff" / "pawpulselane.limits.toml"
@@ -982,9 +983,23 @@ def fit_corner(corner, jobs=2):
         for key, future in futures.items():
             results[key] = future.result()
     groups = groups_of(corner, results)
+    groups["trim"] = trim_group(corner, jobs)
     decks = ", ".join(f"{name[4:-3]} {seconds:.0f}" for name, seconds in CPU_SECONDS.items())
     print(f"model fit at {corner['name']}: {cpu_seconds() - start:.0f} CPU seconds ({decks})", flush=True)
     return groups
+
+
+def trim_group(corner, jobs):
+    """The pre-amplifier's trim, fitted by model/trim.py from DC runs of the block and of one copy a transistor."""
+    try:
+        fit, details = fit_trim(corner, jobs)
+    except (TrimError, measure.MeasureError) as error:
+        raise FitError(f"trim: {error}")
+    run = (f"model/trim.py: DC runs of rx_preamp and of one copy a transistor shifted by 3 mV, calibration "
+           f"thresholds at every code with a servo on cal_out, trip points at every code and hysteresis code with a "
+           f"servo on a - b, midpoints of {len(details['selected'])} of {len(details['names'])} transistors, "
+           f"{corner['name']}, {today()}, schematic")
+    return {"run": run, **group_fields(fit)}
 
 
 # TOML

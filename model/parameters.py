@@ -10,6 +10,8 @@ HYSTERESIS_CODES = 4
 CURSORS = 10  # h(-1 UI) to h(8 UI), the peak at index 1
 DELAY_CODES = 64
 TAPS = 16
+TRIM_BITS = 5
+TRIM_CODES = 32
 
 
 class ParameterError(Exception):
@@ -58,6 +60,16 @@ OPTIONAL_FIELDS = [
     ("preamp", "charge_mv_ps", "charge_mv_ps", (HYSTERESIS_CODES,)),
     ("preamp", "charge_delay_ps", "charge_delay_ps", (HYSTERESIS_CODES, 2, 2)),
 ]
+# the trim fitted by model/trim.py; a file without the group loads with None in each
+TRIM_FIELDS = [
+    ("trim", "trim_devices", "trim_devices", (TRIM_BITS, 0)),
+    ("trim", "trim_weight_mv", "trim_weight_mv", (TRIM_BITS,)),
+    ("trim", "trim_weight_sensitivity", "trim_weight_sensitivity", (TRIM_BITS, 0)),
+    ("trim", "cal_sensitivity", "cal_sensitivity", (0,)),
+    ("trim", "mid_sensitivity", "mid_sensitivity", (HYSTERESIS_CODES, 0)),
+    ("trim", "cal_code0_mv", "cal_code0_mv", None),
+    ("trim", "mid_minus_cal_mv", "mid_minus_cal_mv", (HYSTERESIS_CODES, TRIM_CODES)),
+]
 
 
 @dataclass(frozen=True)
@@ -98,6 +110,13 @@ class Parameters:
     regeneration_per_ps: np.ndarray | None = None  # latch feedback on the integrated overdrive, by hysteresis code
     charge_mv_ps: np.ndarray | None = None  # integrated overdrive that switches the latch, by hysteresis code
     charge_delay_ps: np.ndarray | None = None  # hysteresis code x data, clock x rising, falling output
+    trim_devices: np.ndarray | None = None  # weight x switch, transistor positions in the netlist
+    trim_weight_mv: np.ndarray | None = None  # step of each weight at the calibration threshold
+    trim_weight_sensitivity: np.ndarray | None = None  # weight x switch, mV of step per mV of threshold shift
+    cal_sensitivity: np.ndarray | None = None  # calibration threshold per mV of each transistor's shift, code 16
+    mid_sensitivity: np.ndarray | None = None  # hysteresis code x transistor, the midpoint's, code 16
+    cal_code0_mv: float | None = None  # code 0 of the straight trim line through the nominal code 16
+    mid_minus_cal_mv: np.ndarray | None = None  # hysteresis code x trim code, nominal
     runs: dict = field(default_factory=dict, compare=False)
 
 
@@ -155,6 +174,7 @@ def load_parameters(corner, path=DEFAULT_FILE):
         raise ParameterError(f"{path.name} [{corner}.pulse]: shape_mv and shape_ps differ in length")
     if "bit_shape_mv" in values and values["bit_shape_mv"].shape[1] != len(values["pulse_shape_ps"]):
         raise ParameterError(f"{path.name} [{corner}.pulse]: bit_shape_mv and shape_ps differ in length")
+    values.update(_trim_values(groups, path, corner, runs))
     if values["shape_9db_mv"].shape[1] != len(values["pulse_shape_ps"]):
         raise ParameterError(f"{path.name} [{corner}.pulse_9db]: shape_mv and [{corner}.pulse] shape_ps differ in length")
     if len(values["delay_ps"]) != len(values["delay_overdrive_mv"]):
@@ -162,3 +182,32 @@ def load_parameters(corner, path=DEFAULT_FILE):
     if np.any(np.diff(values["delay_overdrive_mv"]) <= 0) or values["delay_overdrive_mv"][0] <= 0:
         raise ParameterError(f"{path.name} [{corner}.preamp]: delay_overdrive_mv must be positive and rising")
     return Parameters(corner=corner, runs=runs, **values)
+
+
+def _trim_values(groups, path, corner, runs):
+    """The trim group, whole or absent, with its sizes checked against one another."""
+    if "trim" not in groups:
+        return {}
+    where = f"{path.name} [{corner}.trim]"
+    group = groups["trim"]
+    if not isinstance(group, dict):
+        raise ParameterError(f"{where}: not a group")
+    run = group.get("run")
+    if not isinstance(run, str) or not run.strip():
+        raise ParameterError(f"{where}: no run named")
+    runs["trim"] = run
+    values = {}
+    for _, name, attribute, shape in TRIM_FIELDS:
+        if name not in group:
+            raise ParameterError(f"{where} {name}: missing")
+        values[attribute] = _array(group[name], shape, f"{where} {name}")
+    devices, count = values["trim_devices"], len(values["cal_sensitivity"])
+    if values["trim_weight_sensitivity"].shape != devices.shape:
+        raise ParameterError(f"{where}: trim_weight_sensitivity and trim_devices differ in shape")
+    if values["mid_sensitivity"].shape[1] != count:
+        raise ParameterError(f"{where}: mid_sensitivity and cal_sensitivity differ in length")
+    if np.any(devices != np.round(devices)) or devices.min() < 0 or devices.max() >= count:
+        raise ParameterError(f"{where}: trim_devices must be transistor positions below {count}")
+    values["trim_devices"] = devices.astype(int)
+    values["trim_devices"].setflags(write=False)
+    return values

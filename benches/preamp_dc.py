@@ -1,0 +1,292 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+CODES = tuple(range(32))
+# Codes in Gray order change one weight at a time. Counting up moves up to five at once, and at typical half the
+# seeds then fell back on gmin stepping at every second code, 30 CPU seconds a sweep.
+GRAY_CODES = tuple(code ^ (code >> 1) for code in CODES)
+TRIM_BITS = 5
+CONTROLS = ("trim0", "trim1", "trim2", "trim3", "trim4", "hyst0", "hyst1")
+CALIBRATION_HYST = 3  # the logic holds the highest hysteresis code in calibration
+
+# SERVO
+# The pads are driven by a servo rather than a swept source. In calibration it holds cal_out at vdd/2, so every
+# point of the sweep sits on the calibration threshold. With hysteresis on it holds a - b at a swept target, which
+# walks the S-shaped transfer through its unstable middle, and each trip point is an extreme of the input along
+# it. Both are single valued, so no window has to be guessed and no state has to be set up before a sweep.
+SERVO_DRIVE = 0.4  # V between the sources, twice the largest pad difference
+SERVO_GAIN = 2500.0  # per V of cal_out or of a - b
+# Controls change over CODE_RAMP sweep points, nearly all of them between 35 and 75 % of the supply, where the
+# control inverters and the trim switches turn. With 8 evenly spaced points about half the seeds at typical fell back
+# on gmin stepping at every second code, which costs as much as 500 points, and with 16 shaped points one seed at
+# fast found no operating point at all.
+CODE_RAMP = 32
+CODE_POINTS = CODE_RAMP + 4
+RAMP_SHAPE = ((0.0, 0.0), (0.05, 0.35), (0.95, 0.75), (1.0, 1.0))  # (share of the ramp's points, share of the swing)
+FOLD_SPAN = 0.06  # V of a - b either side of zero, about four times the nominal trip points' own
+FOLD_STEP = 2e-3
+HOLD_TOLERANCE = 5e-3  # cal_out within this of vdd/2 where a threshold is read
+
+
+# MISMATCH COPIES
+def preamp_subcircuit(netlist_text):
+    lines = netlist_text.replace("\n+", " ").split("\n")
+    start = [k for k, line in enumerate(lines) if re.match(r"\s*\.subckt\s+rx_preamp\s", line, re.I)]
+    if len(start) != 1:
+        raise BenchError(f"the netlist holds {len(start)} rx_preamp subcircuits, expected 1")
+    end = next((k for k in range(start[0], len(lines)) if re.match(r"\s*\.ends\b", lines[k], re.I)), None)
+    if end is None:
+        raise BenchError("the rx_preamp subcircuit has no .ends")
+    body = lines[start[0]:end + 1]
+    if not any(line.strip()[:1].lower() == "n" for line in body[1:-1]):
+        raise BenchError("the rx_preamp subcircuit holds no transistor")
+    return body
+
+
+def device_names(body):
+    return [line.split()[0] for line in body[1:-1] if line.strip()[:1].lower() == "n"]
+
+
+def mismatched_copy(body, name, shifts):
+    devices = [k for k, line in enumerate(body) if 0 < k < len(body) - 1 and line.strip()[:1].lower() == "n"]
+    if len(devices) != len(shifts):
+        raise BenchError(f"{len(shifts)} shifts for {len(devices)} transistors")
+    lines = list(body)
+    lines[0] = re.sub(r"(\.subckt\s+)rx_preamp\b", rf"\g<1>{name}", lines[0], flags=re.I)
+    for k, shift in zip(devices, shifts):
+        if re.search(r"\bdelvtrand\s*=", lines[k], re.I):
+            raise BenchError(f"{lines[k].split()[0]} already carries a delvtrand")
+        # a shift written after an inline comment would be read as part of it
+        device = re.sub(r"\s+[$;].*$", "", lines[k].rstrip())
+        lines[k] = f"{device} delvtrand={shift:.7f}"
+    return "\n".join(lines) + "\n"
+
+
+# DECKS
+def control_levels(trim, hyst):
+    levels = {f"trim{bit}": trim >> bit & 1 for bit in range(TRIM_BITS)}
+    levels.update({f"hyst{bit}": hyst >> bit & 1 for bit in range(2)})
+    return levels
+
+
+def stepped_controls(settings, points, vdd):
+    """One B source a control, following a list of (trim, hyst) settings that each hold for points sweep steps
+    and change over CODE_RAMP steps at the start of the next."""
+    lines = []
+    for name in CONTROLS:
+        levels = [control_levels(*setting)[name] * vdd for setting in settings]
+        if len(set(levels)) == 1:
+            lines.append(f"V{name} {name} 0 {levels[0]:g}")
+            continue
+        corners = [(0, levels[0])]
+        for index, level in enumerate(levels[1:], start=1):
+            before = corners[-1][1]
+            if level != before:
+                start = index * points
+                corners += [(start + CODE_RAMP * step, before + (level - before) * share) for step, share in RAMP_SHAPE]
+        corners.append((len(levels) * points, corners[-1][1]))
+        table = ", ".join(f"{step:g}, {level:g}" for step, level in corners)
+        lines.append(f"B{name} {name} 0 V = pwl(v(step), {table})")
+    return lines
+
+
+def dc_circuit(corner, title, unit, includes, hyst_en):
+    lines = [f"* {title}", f".include {corner['header']}", f".include {corner['netlist']}"]
+    lines += [f".include {path}" for path in includes]
+    lines += ["", "* SUPPLY AND BIAS", "Vdd vdd 0 {vdd}", "Xvtt vtt vdd 0 vtt_source",
+              "Xbias vbn vbp vdd 0 bias_source", "",
+              "* PRE-AMPLIFIER", f"Vhyst_en hyst_en 0 {corner['vdd'] if hyst_en else 0:g}", f"Ven en 0 {corner['vdd']:g}",
+              "Xterm padp padn vtt 0 rx_termination",
+              f"Xpreamp padp padn {' '.join(CONTROLS)} hyst_en en vbn outp outn cal_out vdd 0 {unit}",
+              "Cload_p outp 0 {2f*cap_scale}", "Cload_n outn 0 {2f*cap_scale}", "Ccal cal_out 0 {0.6f*cap_scale}",
+              "", "* SERVO", "Rlinep srcp padp 50", "Rlinen srcn padn 50"]
+    return lines
+
+
+def analysis(steps, result_file, columns, nodes_file=None):
+    """One DC sweep of the step source. With nodes_file the operating point at the sweep's start is written there
+    first, for the nodesets of decks that start from the same setting."""
+    lines = ["", ".options rshunt=1e12", ".control", "set wr_singlescale", "set wr_vecnames"]
+    if nodes_file:
+        lines += ["op", "set width=200", f"print all > {nodes_file}", "destroy all"]
+    return lines + [f"dc vstep 0 {steps - 1} 1", "let diff = v(padp) - v(padn)",
+                    f"wrdata {result_file} {' '.join(columns)}", ".endc", ".end", ""]
+
+
+def nodesets(path):
+    """.nodeset lines from an operating point written by print all. A deck whose circuit differs a little from the
+    one written starts Newton there and needs no gmin stepping, which costs 20 times a sweep point."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*([A-Za-z0-9_.]+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                continue
+            lines.append(f".nodeset v({match.group(1)})={value:.9g}")
+    if not lines:
+        raise measure.MeasureError(f"{path}: no node voltages")
+    return lines
+
+
+def threshold_deck(corner, title, unit, includes, codes, result_file, start=(), nodes_file=None):
+    """Calibration thresholds at each trim code of a list, hyst_en low and hysteresis code 3 held. start holds
+    .nodeset lines for the first code."""
+    if not codes:
+        raise BenchError("a threshold deck needs at least one trim code")
+    settings = [(code, CALIBRATION_HYST) for code in codes]
+    steps = len(codes) * CODE_POINTS
+    lines = dc_circuit(corner, title, unit, includes, hyst_en=False)
+    lines += [f"Bservo srcp srcn V = {SERVO_DRIVE:g}*tanh({SERVO_GAIN:g}*({corner['vdd'] / 2:g} - v(cal_out)))",
+              "Vstep step 0 0", "", "* CONTROLS"]
+    lines += stepped_controls(settings, CODE_POINTS, corner["vdd"]) + list(start)
+    lines += analysis(steps, result_file, ["diff", "v(cal_out)"], nodes_file)
+    return "\n".join(lines)
+
+
+def settled(values, count):
+    """The last settled point of each code of a threshold deck's sweep."""
+    values = measure._vector(values, "sweep")
+    if len(values) != count * CODE_POINTS:
+        raise measure.MeasureError(f"{len(values)} sweep points for {count} codes of {CODE_POINTS}")
+    return values[np.arange(1, count + 1) * CODE_POINTS - 1]
+
+
+def fold_points():
+    return int(round(2 * FOLD_SPAN / FOLD_STEP)) + 1
+
+
+def fold_target_corners(count):
+    """a - b along the sweep as pwl corners: each setting's segment holds its start for CODE_RAMP points while the
+    controls change, then crosses the span, the next segment in the other direction."""
+    points = CODE_RAMP + fold_points()
+    corners = []
+    for index in range(count):
+        start, stop = (-FOLD_SPAN, FOLD_SPAN) if index % 2 == 0 else (FOLD_SPAN, -FOLD_SPAN)
+        first = index * points
+        corners += [(first, start), (first + CODE_RAMP, start), (first + points - 1, stop)]
+    return corners, count * points
+
+
+def fold_deck(corner, title, unit, includes, settings, result_file, start=(), nodes_file=None):
+    """The hysteresis-on transfer at each (trim, hysteresis) setting of a list, walked by the a - b servo. start
+    holds .nodeset lines for the first point."""
+    if not settings:
+        raise BenchError("a fold deck needs at least one setting")
+    corners, steps = fold_target_corners(len(settings))
+    table = ", ".join(f"{step}, {target:g}" for step, target in corners)
+    lines = dc_circuit(corner, title, unit, includes, hyst_en=True)
+    lines += [f"Btarget target 0 V = pwl(v(step), {table})",
+              f"Bservo srcp srcn V = {SERVO_DRIVE:g}*tanh({SERVO_GAIN:g}*(v(xpreamp.a) - v(xpreamp.b) - v(target)))",
+              "Vstep step 0 0", "", "* CONTROLS"]
+    lines += stepped_controls(settings, CODE_RAMP + fold_points(), corner["vdd"]) + list(start)
+    lines += analysis(steps, result_file, ["diff", "v(target)", "v(outp)"], nodes_file)
+    return "\n".join(lines)
+
+
+# RESULTS
+def read_sweep(path, columns):
+    """Columns of a DC sweep's wrdata file, by name, with the sweep first."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise measure.MeasureError(f"{path}: cannot be read ({error})") from error
+    if len(lines) < 2:
+        raise measure.MeasureError(f"{path}: no data rows")
+    header = [name.lower() for name in lines[0]]
+    missing = [name for name in columns if name.lower() not in header]
+    if missing:
+        raise measure.MeasureError(f"{path}: no column {', '.join(missing)} in header ({' '.join(lines[0])})")
+    if any(len(row) != len(header) for row in lines[1:]):
+        raise measure.MeasureError(f"{path}: rows of unequal length")
+    try:
+        data = np.array(lines[1:], dtype=float)
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: {error}") from error
+    if not np.all(np.isfinite(data)):
+        raise measure.MeasureError(f"{path}: contains NaN or infinity")
+    if not np.array_equal(data[:, 0], np.arange(len(data))):
+        raise measure.MeasureError(f"{path}: the sweep is not 0, 1, 2 and so on")
+    return {name: data[:, header.index(name.lower())] for name in columns}
+
+
+def thresholds(diff, cal_out, count, vdd):
+    """The pad difference at the last settled point of each code; the servo must hold cal_out there."""
+    diff, cal_out = settled(diff, count), settled(cal_out, count)
+    off = np.flatnonzero(np.abs(cal_out - vdd / 2) > HOLD_TOLERANCE)
+    if len(off):
+        raise measure.MeasureError(f"the servo lost cal_out at code position {off[0]} ({cal_out[off[0]]:.3f} V), "
+                                   "a threshold beyond the servo's range")
+    return diff
+
+
+def extreme(target, level, index, sign):
+    """The largest of sign * level between a sample's neighbours, on a quartic through the sample and two on each
+    side. A parabola through three points is 10 uV off at the 2 mV step, the quartic within 1.5 uV."""
+    window = slice(index - 2, index + 3)
+    offsets = target[window] - target[index]
+    if len(offsets) != 5:
+        raise measure.MeasureError("fold walk: a trip point lies within two points of the end of the a - b span")
+    poly = np.polyfit(offsets, sign * level[window], 4)
+    low, high = offsets[1], offsets[3]
+    roots = np.roots(np.polyder(poly))
+    candidates = [low, 0.0, high] + [root.real for root in roots if abs(root.imag) < 1e-12 and low < root.real < high]
+    return float(sign * max(np.polyval(poly, candidates)))
+
+
+def fold_trips(target, diff):
+    """Up and down trip points of one hysteresis code from the input along the a - b walk.
+
+    On both stable branches the input falls as a - b rises. The up trip is the input's largest value, where the
+    branch of low outp (high a - b) ends, and the down trip its smallest, at lower a - b, where the other ends. A
+    mismatched copy can hold a third stable branch between them, near a = b, which a ramp from either side never
+    reaches, so the walk may rise and fall more than once in between.
+    """
+    target, diff = measure._vector(target, "target"), measure._vector(diff, "diff")
+    if len(target) != len(diff) or len(target) < 5:
+        raise measure.MeasureError(f"fold walk: {len(target)} targets against {len(diff)} inputs")
+    order = np.argsort(target, kind="stable")
+    target, diff = target[order], diff[order]
+    if np.any(np.diff(target) <= 0):
+        raise measure.MeasureError("fold walk: targets repeat")
+    up_index = int(np.argmax(diff))
+    down_index = int(np.argmin(diff[:up_index])) if up_index > 0 else 0
+    if down_index == 0 or up_index == len(target) - 1:
+        raise measure.MeasureError("fold walk: no hysteresis within the a - b span")
+    return extreme(target, diff, up_index, 1), extreme(target, diff, down_index, -1)
+
+
+def fold_segments(table, count):
+    """Each setting's (target, diff) from a fold deck's sweep, the control ramps left out."""
+    points = CODE_RAMP + fold_points()
+    if len(table["diff"]) != count * points:
+        raise measure.MeasureError(f"{len(table['diff'])} sweep points for {count} settings of {points}")
+    segments = []
+    for index in range(count):
+        part = slice(index * points + CODE_RAMP, (index + 1) * points)
+        segments.append((table["v(target)"][part], table["diff"][part]))
+    return segments
+
+
+def fold_midpoints(path, count):
+    """Midpoints of each setting of a fold deck's result file."""
+    table = read_sweep(path, ["v-sweep", "diff", "v(target)"])
+    midpoints = []
+    for target, diff in fold_segments(table, count):
+        up, down = fold_trips(target, diff)
+        midpoints.append(0.5 * (up + down))
+    return np.array(midpoints)

@@ -1,0 +1,326 @@
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+import preamp_dc
+from measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import load_parameters, trim  # noqa: E402
+from model.parameters import ParameterError  # noqa: E402
+
+VDD = 0.7
+DEVICES = 12  # an input device, a comparison device, then the two switches of each weight
+
+
+def ideal_fit(**changes):
+    """A 5 mV step with no mismatch of its own: the threshold is 77.5 - 5 c mV, so the nominal keeps code 16, and
+    every midpoint lies half a step above the threshold."""
+    cal = np.zeros(DEVICES)
+    cal[0], cal[1] = 1.0, 0.2
+    mid = np.tile(cal, (4, 1))
+    mid[:, 1] = [0.25, 0.26, 0.27, 0.28]
+    values = dict(trim_devices=np.arange(2, DEVICES).reshape(5, 2), trim_weight_mv=5.0 * 2.0 ** np.arange(5),
+                  trim_weight_sensitivity=np.zeros((5, 2)), cal_sensitivity=cal, mid_sensitivity=mid,
+                  cal_code0_mv=77.5, mid_minus_cal_mv=np.full((4, 32), 2.5))
+    values.update(changes)
+    return SimpleNamespace(**values)
+
+
+def shifts(**devices):
+    x = np.zeros(DEVICES)
+    for name, value in devices.items():
+        x[int(name[1:])] = value
+    return x
+
+
+# TRIMMED PRE-AMPLIFIER
+def test_nominal_keeps_the_code_below_zero():
+    result = trim.trimmed(ideal_fit(), shifts())
+    assert result.code == 16 and result.failure is None
+    assert result.cal_mv[15] == pytest.approx(2.5) and result.cal_mv[16] == pytest.approx(-2.5)
+    assert result.mid_mv == pytest.approx([0.0] * 4)
+
+
+def test_an_offset_keeps_the_code_that_leaves_it_just_below_zero():
+    up = trim.trimmed(ideal_fit(), shifts(x0=12.4))
+    assert up.code == 18
+    assert up.cal_mv[18] == pytest.approx(-0.1)
+    assert up.mid_mv == pytest.approx([2.4] * 4)
+    down = trim.trimmed(ideal_fit(), shifts(x0=-12.4))
+    assert down.code == 14
+    assert down.cal_mv[14] == pytest.approx(-4.9)
+    assert down.mid_mv == pytest.approx([-2.4] * 4)
+
+
+def test_mode_difference_follows_each_hysteresis_code():
+    result = trim.trimmed(ideal_fit(), shifts(x0=12.4, x1=10.0))
+    assert result.code == 19
+    assert result.cal_mv[19] == pytest.approx(-3.1)
+    assert result.mid_mv == pytest.approx([-0.1, 0.0, 0.1, 0.2])
+
+
+def test_the_midpoint_offset_is_taken_at_the_kept_code():
+    table = np.full((4, 32), 2.5)
+    table[:, 18] = [1.0, 2.0, 3.0, 4.0]
+    result = trim.trimmed(ideal_fit(mid_minus_cal_mv=table), shifts(x0=12.4))
+    assert result.mid_mv == pytest.approx([0.9, 1.9, 2.9, 3.9])
+
+
+def test_weight_sensitivity_moves_only_the_codes_with_that_weight():
+    sensitivity = np.zeros((5, 2))
+    sensitivity[3, 0] = 0.05  # the 8-unit weight grows 0.05 mV a mV of its first switch's shift
+    result = trim.trimmed(ideal_fit(trim_weight_sensitivity=sensitivity), shifts(x8=10.0))
+    expected = 77.5 - 5.0 * np.arange(32) - 0.5 * ((np.arange(32) >> 3) & 1)
+    assert result.cal_mv == pytest.approx(expected)
+
+
+def test_a_switch_seen_at_code_16_is_not_counted_twice():
+    # the 16-unit weight's second switch is on from code 16 up and moves the threshold by 0.01 mV a mV there
+    cal = ideal_fit().cal_sensitivity.copy()
+    cal[11] = 0.01
+    sensitivity = np.zeros((5, 2))
+    sensitivity[4, 1] = -0.01
+    result = trim.trimmed(ideal_fit(cal_sensitivity=cal, trim_weight_sensitivity=sensitivity), shifts(x11=10.0))
+    assert result.cal_mv[15] == pytest.approx(2.5)
+    assert result.cal_mv[16] == pytest.approx(-2.4)
+    assert result.cal_mv[0] == pytest.approx(77.5)
+
+
+def test_calibration_failures_at_either_end():
+    high = trim.trimmed(ideal_fit(), shifts(x0=-80.0))
+    assert (high.code, high.failure) == (0, "high at code 0")
+    never = trim.trimmed(ideal_fit(), shifts(x0=80.0))
+    assert (never.code, never.failure) == (31, "never high")
+
+
+@pytest.mark.parametrize("bad", [np.zeros(DEVICES - 1), np.full(DEVICES, np.nan), np.zeros((2, DEVICES)), "x"])
+def test_garbled_shifts_fail(bad):
+    with pytest.raises(trim.TrimError):
+        trim.trimmed(ideal_fit(), bad)
+
+
+@pytest.mark.parametrize("change", [
+    {"mid_sensitivity": np.zeros((4, DEVICES - 1))},
+    {"trim_devices": np.arange(3, DEVICES + 1).reshape(5, 2)},
+    {"trim_devices": np.arange(2, DEVICES).reshape(5, 2) + 0.5},
+    {"trim_weight_mv": np.array([5.0, 10.0, np.nan, 40.0, 80.0])},
+    {"trim_weight_sensitivity": np.zeros((5, 3))},
+    {"mid_minus_cal_mv": np.full(4, 2.5)},
+    {"cal_code0_mv": None},
+])
+def test_garbled_fit_fails(change):
+    with pytest.raises(trim.TrimError):
+        trim.trimmed(ideal_fit(**change), shifts())
+
+
+def test_a_file_without_the_trim_group_cannot_trim():
+    with pytest.raises(trim.TrimError):
+        trim.trimmed(load_parameters("typical"), np.zeros(80))
+
+
+def test_worst_midpoint_in_either_order():
+    # the first leaves 2.4 mV at every hysteresis code, the second -0.1 to 0.2 mV, the third -2.4 mV
+    vectors = {"a": shifts(x0=12.4), "b": shifts(x0=12.4, x1=10.0), "c": shifts(x0=-12.3)}
+    assert trim.trimmed(ideal_fit(), vectors["c"]).mid_mv == pytest.approx([-2.3] * 4)
+    for order in (["a", "b", "c"], ["c", "b", "a"]):
+        key, hyst, value = trim.worst_midpoint(ideal_fit(), {key: vectors[key] for key in order})
+        assert (key, hyst) == ("a", 0) and value == pytest.approx(2.4)
+    for order in (["b", "c"], ["c", "b"]):
+        assert trim.worst_midpoint(ideal_fit(), {key: vectors[key] for key in order})[0] == "c"
+    with pytest.raises(trim.TrimError):
+        trim.worst_midpoint(ideal_fit(), {})
+
+
+# NETLIST
+NETLIST = """.subckt rx_preamp a b trim0 trim1 trim2 trim3 trim4 vdd vss
+Nt0n trimb0 trim0 vss vss nmos_slvt l=20n nfin=1
+N1 a inp s1 vss nmos_slvt l=20n nfin=8
+""" + "".join(f"""Nu{bit}a ua{bit} trim{bit} vdd vdd pmos_slvt l=20n nfin={1 << bit}
+Ru{bit}a ua{bit} a {{{500 >> bit}k*res_scale}}
+Nu{bit}b ub{bit} trimb{bit} vdd vdd pmos_slvt l=20n nfin={1 << bit}
+Ru{bit}b ub{bit} b {{{500 >> bit}k*res_scale}}
+""" for bit in range(5)) + """Noutpn outp op vss vss nmos_slvt l=20n nfin=3
+Nfpn outp fb fp vss nmos_slvt l=20n nfin=1
+.ends rx_preamp
+"""
+
+
+def test_switches_of_each_weight_are_found_in_netlist_order():
+    body = preamp_dc.preamp_subcircuit(NETLIST)
+    names = preamp_dc.device_names(body)
+    switches = trim.switch_devices(body, names)
+    assert [[names[index] for index in row] for row in switches] == [[f"Nu{bit}a", f"Nu{bit}b"] for bit in range(5)]
+    assert [names[index] for index in trim.on_hysteresis_path(body, names)] == ["Noutpn", "Nfpn"]
+
+
+def test_a_weight_without_its_switches_fails():
+    body = preamp_dc.preamp_subcircuit(NETLIST.replace("Nu3b ub3 trimb3", "Nu3b ub3 other"))
+    with pytest.raises(trim.TrimError):
+        trim.switch_devices(body, preamp_dc.device_names(body))
+
+
+def test_weights_come_from_pairs_centred_on_zero():
+    thresholds = 0.0771 - 0.0048 * np.arange(32)
+    assert trim.centred_pair(thresholds, 0) == (16, 17)
+    assert trim.centred_pair(thresholds, 3) == (16, 24)
+    assert trim.centred_pair(thresholds, 4) == (8, 24)
+    assert trim.centred_pair(-thresholds[::-1], 4) == (7, 23)
+
+
+# DC SWEEPS
+def stepped_table(values, extra=None):
+    """A threshold deck's sweep holding each code's value on its settled points and moving on its ramp."""
+    points = []
+    for index, value in enumerate(values):
+        before = values[index - 1] if index else value
+        for point in range(preamp_dc.CODE_POINTS):
+            share = min(point / preamp_dc.CODE_RAMP, 1.0) if index else 1.0
+            points.append(before + (value - before) * share)
+    return np.array(points)
+
+
+def test_thresholds_are_read_where_each_code_has_settled():
+    values = 0.07 - 0.005 * np.arange(32)
+    found = preamp_dc.thresholds(stepped_table(values), np.full(32 * preamp_dc.CODE_POINTS, VDD / 2), 32, VDD)
+    assert found == pytest.approx(values)
+
+
+def test_a_servo_that_lets_cal_out_go_fails():
+    cal_out = np.full(32 * preamp_dc.CODE_POINTS, VDD / 2)
+    cal_out[5 * preamp_dc.CODE_POINTS + preamp_dc.CODE_POINTS - 1] = VDD
+    with pytest.raises(MeasureError):
+        preamp_dc.thresholds(np.zeros_like(cal_out), cal_out, 32, VDD)
+    with pytest.raises(MeasureError):
+        preamp_dc.thresholds(np.zeros(100), np.full(100, VDD / 2), 32, VDD)
+
+
+def s_curve(middle, height, span=0.06, step=0.002, slope=0.5, width=0.01):
+    """Input against a - b, middle - slope t + height tanh(t / width): falling on both stable branches and rising
+    between the trips. Returns the walk and the trips' half separation."""
+    target = np.arange(-span, span + step / 2, step)
+    turn = width * np.arccosh(np.sqrt(height / (slope * width)))
+    half = height * np.tanh(turn / width) - slope * turn
+    return target, middle - slope * target + height * np.tanh(target / width), half
+
+
+@pytest.mark.parametrize("middle, height", [(-0.0024, 0.05), (0.0031, 0.03)])
+def test_trips_are_the_extremes_of_the_walk(middle, height):
+    target, diff, half = s_curve(middle, height)
+    assert half == pytest.approx(0.038343 if height == 0.05 else 0.020, abs=0.003)
+    for order in (slice(None), slice(None, None, -1)):
+        up, down = preamp_dc.fold_trips(target[order], diff[order])
+        assert up == pytest.approx(middle + half, abs=2e-6)
+        assert down == pytest.approx(middle - half, abs=2e-6)
+
+
+def test_a_third_branch_between_the_trips_is_passed_over():
+    target, diff, half = s_curve(0.002, 0.05)
+    bump = 0.03 * np.exp(-(target / 0.004) ** 2)  # a local maximum and minimum inside the middle
+    up, down = preamp_dc.fold_trips(target, diff + bump)
+    assert np.count_nonzero(np.diff(np.sign(np.diff(diff + bump)))) > 2
+    assert up == pytest.approx(0.002 + half, abs=2e-6)
+    assert down == pytest.approx(0.002 - half, abs=2e-6)
+
+
+def test_a_walk_without_hysteresis_fails():
+    target = np.linspace(-0.06, 0.06, 61)
+    with pytest.raises(MeasureError):
+        preamp_dc.fold_trips(target, -0.5 * target)
+    with pytest.raises(MeasureError):
+        preamp_dc.fold_trips(target, -0.5 * target + 0.003 * np.sin(target * 400))
+    target, diff, _ = s_curve(0.0, 0.05)
+    with pytest.raises(MeasureError):
+        preamp_dc.fold_trips(target, -diff)
+
+
+def test_a_trip_at_the_end_of_the_span_fails():
+    target, diff, _ = s_curve(0.0, 0.05)
+    keep = target < 0.017
+    with pytest.raises(MeasureError):
+        preamp_dc.fold_trips(target[keep], diff[keep])
+
+
+def test_garbled_walks_fail():
+    target, diff, _ = s_curve(0.0, 0.05)
+    with pytest.raises(MeasureError):
+        preamp_dc.fold_trips(target[:-1], diff)
+    broken = diff.copy()
+    broken[10] = np.nan
+    with pytest.raises(MeasureError):
+        preamp_dc.fold_trips(target, broken)
+    with pytest.raises(MeasureError):
+        preamp_dc.fold_trips(np.zeros_like(target), diff)
+
+
+def control_corners(lines, name):
+    line = next(line for line in lines if line.startswith(f"B{name} "))
+    corners = [float(value) for value in line.split("pwl(v(step),")[1].rstrip(")").split(",")]
+    return corners[0::2], corners[1::2]
+
+
+def test_controls_hold_each_setting_and_ramp_at_its_start():
+    points, ramp = preamp_dc.CODE_POINTS, preamp_dc.CODE_RAMP
+    lines = preamp_dc.stepped_controls([(16, 3), (7, 3), (23, 0)], points, VDD)
+    assert not any(line.startswith("Vhyst0 ") for line in lines)
+    assert "Vtrim3 trim3 0 0" in lines
+    steps, levels = control_corners(lines, "trim4")
+    settled = [0, points - 1, points + ramp, 2 * points - 1, 2 * points + ramp, 3 * points - 1]
+    assert np.interp(settled, steps, levels) == pytest.approx([VDD, VDD, 0, 0, VDD, VDD])
+    moving = [step for step, level in zip(steps, levels) if 0 < level < VDD]
+    assert all(points < step < points + ramp or 2 * points < step < 2 * points + ramp for step in moving)
+    steps, levels = control_corners(lines, "hyst1")
+    assert np.interp([2 * points, 2 * points + ramp, 3 * points - 1], steps, levels) == pytest.approx([VDD, 0, 0])
+
+
+def test_ramps_spend_most_points_where_the_switches_turn():
+    points = preamp_dc.CODE_POINTS
+    steps, levels = control_corners(preamp_dc.stepped_controls([(0, 3), (1, 3)], points, VDD), "trim0")
+    share = np.interp(np.arange(points, points + preamp_dc.CODE_RAMP + 1), steps, levels) / VDD
+    inside = np.count_nonzero((share >= 0.3) & (share <= 0.8))
+    assert inside >= 0.75 * preamp_dc.CODE_RAMP
+    assert np.all(np.diff(share) > 0)
+
+
+def test_nodesets_come_from_node_voltages_only(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("bservo#branch = 4.85e-05\ncal_out = 3.500097e-01\nxpreamp.a = 3.07e-01\nvdd = 7.0e-01\n")
+    assert preamp_dc.nodesets(path) == [".nodeset v(cal_out)=0.3500097", ".nodeset v(xpreamp.a)=0.307",
+                                        ".nodeset v(vdd)=0.7"]
+    path.write_text("bservo#branch = 4.85e-05\n")
+    with pytest.raises(MeasureError):
+        preamp_dc.nodesets(path)
+    with pytest.raises(MeasureError):
+        preamp_dc.nodesets(tmp_path / "missing.txt")
+
+
+@pytest.mark.parametrize("text", ["", " v-sweep diff\n 0 1\n 1 2 3\n", " v-sweep diff\n 0 1\n 2 2\n",
+                                  " v-sweep other\n 0 1\n 1 2\n", " v-sweep diff\n 0 nan\n 1 2\n"])
+def test_garbled_sweeps_fail(tmp_path, text):
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        preamp_dc.read_sweep(path, ["v-sweep", "diff"])
+
+
+# PARAMETER FILE
+def test_the_trim_group_loads_and_checks_its_sizes(tmp_path):
+    fit = ideal_fit()
+    source = (ROOT / "model" / "parameters.toml").read_text()
+    group = trim.group_fields(fit)
+    lines = ["[typical.trim]", 'run = "hand-made, typical"'] + [f"{name} = {value}" for name, value in group.items()]
+    path = tmp_path / "parameters.toml"
+    path.write_text(source + "\n" + "\n".join(lines) + "\n")
+    parameters = load_parameters("typical", path)
+    assert parameters.trim_devices.dtype.kind == "i"
+    assert trim.trimmed(parameters, shifts(x0=12.4)).code == 18
+    path.write_text(source + "\n" + "\n".join(lines).replace("cal_sensitivity = [", "cal_sensitivity = [0.0, ") + "\n")
+    with pytest.raises(ParameterError):
+        load_parameters("typical", path)
+    path.write_text(source + "\n" + "\n".join(line for line in lines if not line.startswith("cal_code0_mv")) + "\n")
+    with pytest.raises(ParameterError):
+        load_parameters("typical", path)
