@@ -1,4 +1,3 @@
-import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,7 +7,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from spice import BenchError, run_bench, run_ngspice, tie  # noqa: E402
+import preamp_dc  # noqa: E402
+from preamp_dc import CONTROLS, device_names, mismatched_copy, preamp_subcircuit  # noqa: E402
+from spice import ROOT, BenchError, run_bench, run_ngspice, tie  # noqa: E402
+
+sys.path.insert(0, str(ROOT))
+from model import trim as trim_model  # noqa: E402
 
 # MISMATCH RUN
 # 8.5 mV a device is 12 mV a pair. The same seeds serve every corner, so a corner sees the same devices.
@@ -23,7 +27,6 @@ MID_CODE = 16
 HYST_CODES = (0, 1, 2, 3)
 WIDEST_HYST = 3
 UNTRIMMED_HYST = 3
-CALIBRATION_HYST = 3  # the logic holds the highest hysteresis code in calibration, the highest front-end gain with hyst_en low
 
 # RAMPS (V/s and V)
 # Up and down trips lag a ramp alike, so the midpoint keeps little of the lag. Checked once at typical on eight
@@ -45,40 +48,34 @@ SWEEP_HOLD = 100e-12
 SETTLE = 100e-12
 CONTROL_EDGE = 20e-12
 MAX_STEPS = (10e-12, 5e-12, 2e-12)
-
-CONTROLS = ("trim0", "trim1", "trim2", "trim3", "trim4", "hyst0", "hyst1")
+NOMINAL_OPERATING_POINT = "nominal_calibration_op.txt"
+NOMINAL_FOLD_POINT = "nominal_dc_trips_op.txt"
 
 
 # MEASUREMENT
-def read_calibration(path):
-    """Rows of code, cal_out and outp, one a trim code."""
-    path = Path(path)
-    if not path.is_file():
-        raise measure.MeasureError(f"{path}: no such file")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise measure.MeasureError(f"{path}: {error}") from error
-    if table.shape != (len(CODES), 3):
-        raise measure.MeasureError(f"{path}: {table.shape[0]} rows of {table.shape[1] if table.ndim == 2 else 0} columns, "
-                                   f"expected {len(CODES)} of 3")
-    return table
+def read_thresholds(path, vdd, codes=preamp_dc.GRAY_CODES):
+    """The calibration threshold at every code, in code order, from a sweep through codes in the order given."""
+    table = preamp_dc.read_sweep(path, ["v-sweep", "diff", "v(cal_out)"])
+    found = preamp_dc.thresholds(table["diff"], table["v(cal_out)"], len(codes), vdd)
+    if sorted(codes) != list(CODES):
+        raise measure.MeasureError(f"a sweep through codes {codes}, not every code once")
+    thresholds = np.empty(len(CODES))
+    thresholds[list(codes)] = found
+    return thresholds
 
 
-def calibration_code(table, vdd):
-    """The calibration rule on a table of (code, cal_out) rows: the first code from 0 upward whose output is high.
+def calibration_code(thresholds):
+    """The calibration rule: the first code from 0 upward at which cal_out is high with the pads at rest, that is,
+    whose calibration threshold lies below zero. With hyst_en low the front end's loop gain is below one, so
+    cal_out rises through its threshold once and the threshold's sign gives its level at rest.
 
     Returns (code, failure). A failure still returns the code the sweep ends on: 0 when the output is high
     there already, 31 when it never goes high.
     """
-    table = np.asarray(table, dtype=float)
-    if table.ndim != 2 or table.shape[0] != len(CODES) or table.shape[1] < 2:
-        raise measure.MeasureError(f"calibration table: expected {len(CODES)} rows of code and level, got shape {table.shape}")
-    if not np.all(np.isfinite(table)):
-        raise measure.MeasureError("calibration table: contains NaN or infinity")
-    if not np.array_equal(table[:, 0], np.arange(len(CODES))):
-        raise measure.MeasureError("calibration table: codes are not 0 to 31 in order")
-    high = np.flatnonzero(table[:, 1] > vdd / 2)
+    thresholds = measure._vector(thresholds, "thresholds")
+    if len(thresholds) != len(CODES):
+        raise measure.MeasureError(f"{len(thresholds)} calibration thresholds, expected {len(CODES)}")
+    high = np.flatnonzero(thresholds < 0)
     if len(high) == 0:
         return CODES[-1], "never high"
     if high[0] == 0:
@@ -140,41 +137,10 @@ def states_exist(levels, vdd):
 
 
 # MISMATCH COPIES
-def preamp_subcircuit(netlist_text):
-    lines = netlist_text.replace("\n+", " ").split("\n")
-    start = [k for k, line in enumerate(lines) if re.match(r"\s*\.subckt\s+rx_preamp\s", line, re.I)]
-    if len(start) != 1:
-        raise BenchError(f"the netlist holds {len(start)} rx_preamp subcircuits, expected 1")
-    end = next((k for k in range(start[0], len(lines)) if re.match(r"\s*\.ends\b", lines[k], re.I)), None)
-    if end is None:
-        raise BenchError("the rx_preamp subcircuit has no .ends")
-    body = lines[start[0]:end + 1]
-    if not any(line.strip()[:1].lower() == "n" for line in body[1:-1]):
-        raise BenchError("the rx_preamp subcircuit holds no transistor")
-    return body
-
-
-def device_names(body):
-    return [line.split()[0] for line in body[1:-1] if line.strip()[:1].lower() == "n"]
-
-
 def draw_shifts(seed, count):
     """Threshold shifts in volts for the data and the clock pre-amplifier of one seed."""
     rng = np.random.default_rng(seed)
     return {"data": rng.normal(0.0, SIGMA, count), "clock": rng.normal(0.0, SIGMA, count)}
-
-
-def mismatched_copy(body, name, shifts):
-    devices = [k for k, line in enumerate(body) if 0 < k < len(body) - 1 and line.strip()[:1].lower() == "n"]
-    if len(devices) != len(shifts):
-        raise BenchError(f"{len(shifts)} shifts for {len(devices)} transistors")
-    lines = list(body)
-    lines[0] = re.sub(r"(\.subckt\s+)rx_preamp\b", rf"\g<1>{name}", lines[0], flags=re.I)
-    for k, shift in zip(devices, shifts):
-        if re.search(r"\bdelvtrand\s*=", lines[k], re.I):
-            raise BenchError(f"{lines[k].split()[0]} already carries a delvtrand")
-        lines[k] = f"{lines[k].rstrip()} delvtrand={shift:.7f}"
-    return "\n".join(lines) + "\n"
 
 
 # DELVTRAND
@@ -217,25 +183,13 @@ def preamp_lines(unit, kind, hyst_en):
             f"Cload_p outp 0 {load_p}", f"Cload_n outn 0 {load_n}", "Ccal cal_out 0 {0.6f*cap_scale}"]
 
 
-def calibration_deck(corner, instance, result_file):
-    """Trim swept from code 0 upward with hyst_en low, hysteresis code 3 and the pads idle at vtt."""
-    vdd = corner["vdd"]
-    lines = preamble(corner, f"{instance['label']} calibration at {corner['name']}", instance["includes"])
-    lines += ["* IDLE PADS AND CONTROLS"]
-    levels = {name: 0 for name in CONTROLS}
-    levels.update({f"hyst{bit}": vdd * (CALIBRATION_HYST >> bit & 1) for bit in range(2)})
-    lines += [f"V{name} {name}_src 0 {levels[name]}" for name in CONTROLS] + [f"R{name} {name}_src {name} 1k" for name in CONTROLS]
-    lines += preamp_lines(instance["unit"], instance["kind"], 0)
+def calibration_deck(corner, instance, thresholds_file, start=(), nodes_file=None):
+    """Every trim code with hyst_en low and hysteresis code 3, the servo holding the calibration threshold."""
     # With every input at DC the 16 synchronized samples of the logic's majority vote are equal, so one
     # operating point a code stands for the vote.
-    # A 1 Tohm shunt on every node lets the operating point converge next to the flip code with hysteresis
-    # code 3 held, where one seed at fast found none; it draws under 1 pA a node.
-    lines += ["", ".options rshunt=1e12", ".control"]
-    for code in CODES:
-        lines += [f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5)]
-        lines += ["op", f"echo {code} $&v(cal_out) $&v(outp) >> {result_file}"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return preamp_dc.threshold_deck(corner, f"{instance['label']} calibration at {corner['name']}", instance["unit"],
+                                    instance["includes"], preamp_dc.GRAY_CODES, thresholds_file, start=start,
+                                    nodes_file=nodes_file)
 
 
 def ramp_schedule(segments, vdd):
@@ -310,7 +264,10 @@ def ramp_deck(corner, instance, segments, result_file, max_step):
     lines += [f"V{name} {name}_src 0 pwl({pwl_text(points)})" for name, points in controls.items()]
     lines += [f"R{name} {name}_src {name} 1k" for name in CONTROLS]
     lines += preamp_lines(instance["unit"], instance["kind"], 1)
-    lines += ["", ".control", f"tran {max_step * 1e12:g}p {stop * 1e12 + 1:.3f}p 0 {max_step * 1e12:g}p",
+    # The 1 Tohm shunt on every node lets the operating point converge with hysteresis on, where one seed at
+    # typical found none; it draws under 1 pA a node.
+    lines += ["", ".options rshunt=1e12", ".control",
+              f"tran {max_step * 1e12:g}p {stop * 1e12 + 1:.3f}p 0 {max_step * 1e12:g}p",
               "let diff = v(padp) - v(padn)", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {result_file} diff v(outp)", ".endc", ".end", ""]
     return "\n".join(lines), marks, stop
@@ -325,13 +282,26 @@ def run_deck(path, text, result, minutes=10):
         raise BenchError(f"{path.name} wrote no {result.name}")
 
 
-def calibrate(corner, instance):
+def calibrate(corner, instance, start=(), nodes_file=None):
     folder = corner["folder"]
     result = folder / f"{instance['label']}_calibration.txt"
-    run_deck(folder / f"{instance['label']}_calibration.sp", calibration_deck(corner, instance, result.name), result)
-    table = read_calibration(result)
-    code, failure = calibration_code(table, corner["vdd"])
-    instance.update(code=code, failure=failure, calibration=table)
+    run_deck(folder / f"{instance['label']}_calibration.sp", calibration_deck(corner, instance, result.name, start, nodes_file),
+             result)
+    thresholds = read_thresholds(result, corner["vdd"])
+    code, failure = calibration_code(thresholds)
+    instance.update(code=code, failure=failure, thresholds=thresholds)
+    return instance
+
+
+def dc_trips(corner, instance, start=(), nodes_file=None):
+    """Midpoints at the kept code and every hysteresis code from DC runs, where the ramps' lag leaves no trace."""
+    folder = corner["folder"]
+    result = folder / f"{instance['label']}_dc_trips.txt"
+    text = preamp_dc.fold_deck(corner, f"{instance['label']} DC trip points at {corner['name']}", instance["unit"],
+                               instance["includes"], [(instance["code"], hyst) for hyst in HYST_CODES], result.name,
+                               start, nodes_file)
+    run_deck(folder / f"{instance['label']}_dc_trips.sp", text, result)
+    instance["dc_trimmed"] = dict(zip(HYST_CODES, preamp_dc.fold_midpoints(result, len(HYST_CODES))))
     return instance
 
 
@@ -422,10 +392,12 @@ def accurate_trips(corner, instance, segments, name):
 
 # NOMINAL DEVICE
 def characterise_nominal(corner, nominal):
-    """Trip points of the nominal device at code 16 and its trim slope, for the windows of every other run."""
-    calibrate(corner, nominal)
+    """Trip points of the nominal device at code 16 and its trim slope, for the windows of every other run. Its
+    calibration writes the operating point that starts every seed's."""
+    calibrate(corner, nominal, nodes_file=NOMINAL_OPERATING_POINT)
     if nominal["failure"]:
         raise BenchError(f"the nominal pre-amplifier fails calibration ({nominal['failure']})")
+    dc_trips(corner, nominal, nodes_file=NOMINAL_FOLD_POINT)
     codes = [(MID_CODE, hyst) for hyst in HYST_CODES] + [(CODES[0], WIDEST_HYST), (CODES[-1], WIDEST_HYST)]
     trips = coarse_then_refined(corner, nominal, codes, "trips")
     missing = [trip for trip in trips if trip["up"] is None or trip["down"] is None]
@@ -483,7 +455,8 @@ def trimmed_trips(corner, instance, nominal):
 
 
 def seed_trips(corner, instance, nominal):
-    calibrate(corner, instance)
+    calibrate(corner, instance, preamp_dc.nodesets(corner["folder"] / NOMINAL_OPERATING_POINT))
+    dc_trips(corner, instance, preamp_dc.nodesets(corner["folder"] / NOMINAL_FOLD_POINT))
     untrimmed_trips(corner, instance, nominal)
     return trimmed_trips(corner, instance, nominal)
 
@@ -512,7 +485,7 @@ def run_offset(corner):
         path = copies / f"rx_preamp_seed{seed:02d}.sp"
         path.write_text("".join(mismatched_copy(body, f"rx_preamp_seed{seed:02d}_{kind}", shifts[kind]) for kind in KINDS))
         for kind in KINDS:
-            instances.append({"label": f"seed{seed:02d}_{kind}", "seed": seed, "kind": kind,
+            instances.append({"label": f"seed{seed:02d}_{kind}", "seed": seed, "kind": kind, "shifts": shifts[kind],
                               "unit": f"rx_preamp_seed{seed:02d}_{kind}", "includes": [path]})
     nominal = {"label": "nominal", "seed": 0, "kind": "data", "unit": "rx_preamp", "includes": []}
 
@@ -531,18 +504,32 @@ def run_offset(corner):
         checked = extremes(instances)
         for job in [pool.submit(check_all_codes, corner, instance) for instance in checked]:
             job.result()
+
+    # the model's trim, fitted on the nominal cell, on each seed's own draws
+    fit, details = trim_model.fit_trim(corner, jobs=WORKERS)
+    model = {instance["label"]: trim_model.trimmed(fit, instance["shifts"] * 1e3) for instance in instances}
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    write_summary(folder / "offset_seeds.csv", instances)
-    return figures(nominal, instances, checked, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime)
+    write_summary(folder / "offset_seeds.csv", instances, model)
+    results = figures(nominal, instances, checked, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime)
+    results.update(model_figures(instances, fit, model, results.get("trimmed_mv")))
+    results["trim_fit_cpu_s"] = details["cpu_s"]
+    return results
 
 
-def write_summary(path, instances):
-    rows = [f"seed,kind,trim_code,calibration,untrimmed_h{UNTRIMMED_HYST}_mv," + ",".join(f"trimmed_h{hyst}_mv" for hyst in HYST_CODES)]
+def write_summary(path, instances, model):
+    rows = [f"seed,kind,trim_code,calibration,untrimmed_h{UNTRIMMED_HYST}_mv,"
+            + ",".join(f"trimmed_h{hyst}_mv" for hyst in HYST_CODES) + ","
+            + ",".join(f"dc_trimmed_h{hyst}_mv" for hyst in HYST_CODES) + ",dnl_lsb,model_trim_code,"
+            + ",".join(f"model_trimmed_h{hyst}_mv" for hyst in HYST_CODES)]
     for instance in instances:
         values = []
         for trip in [instance["untrimmed"]] + [instance["trimmed"][hyst] for hyst in HYST_CODES]:
             value = midpoint(trip["up"], trip["down"])
             values.append("" if value is None else f"{value * 1e3:.3f}")
+        values += [f"{instance['dc_trimmed'][hyst] * 1e3:.3f}" for hyst in HYST_CODES]
+        values.append(f"{np.max(np.abs(dnl(instance['thresholds']))):.4f}")
+        predicted = model[instance["label"]]
+        values += [str(predicted.code)] + [f"{value:.3f}" for value in predicted.mid_mv]
         rows.append(f"{instance['seed']},{instance['kind']},{instance['code']},{instance['failure'] or 'ok'}," + ",".join(values))
     path.write_text("\n".join(rows) + "\n")
 
@@ -592,6 +579,24 @@ def figures(nominal, instances, checked, cpu):
         results["untrimmed_mv"] = abs(value) * mv
         for name in KINDS:
             results[f"untrimmed_{name}_mv"] = abs(worst({key: v for key, v in untrimmed.items() if key[0] == name})[1]) * mv
+    dc = {(instance["kind"], instance["seed"], hyst): instance["dc_trimmed"][hyst]
+          for instance in instances for hyst in HYST_CODES}
+    (kind, seed, hyst), value = worst(dc)
+    print(f"worst trimmed offset in DC runs: seed {seed} {kind}, hysteresis code {hyst}")
+    results["trimmed_dc_mv"] = abs(value) * mv
+    if len(trimmed) == expected:
+        results["ramp_midpoint_error_mv"] = abs(worst({key: trimmed[key] - dc[key] for key in dc})[1]) * mv
+    dnls = {(instance["kind"], instance["seed"], step): value
+            for instance in instances for step, value in enumerate(dnl(instance["thresholds"]))}
+    (kind, seed, step), value = worst(dnls)
+    print(f"largest trim DNL: seed {seed} {kind}, code {step} to {step + 1}")
+    results["dnl_lsb"] = abs(value)
+    if len(trimmed) == expected:
+        modes = {key: mode_difference(instance["thresholds"], instance["code"], trimmed[key])
+                 for instance in instances for key in [(instance["kind"], instance["seed"], hyst) for hyst in HYST_CODES]}
+        (kind, seed, hyst), value = worst(modes)
+        print(f"largest calibration mode difference: seed {seed} {kind}, hysteresis code {hyst}")
+        results["mode_difference_mv"] = abs(value) * mv
     codes = [instance["code"] for instance in instances]
     results["trim_code_min"] = min(codes)
     results["trim_code_max"] = max(codes)
@@ -602,6 +607,57 @@ def figures(nominal, instances, checked, cpu):
     print("trip points checked at every trim code on: nominal, " +
           ", ".join(f"seed {instance['seed']} {instance['kind']}" for instance in checked))
     return results
+
+
+
+
+def model_figures(instances, fit, model, transistors_mv):
+    """The model's trimmed offset on each seed's own draws, worst over the same pre-amplifiers and hysteresis codes,
+    and its error against the transistors' figure."""
+    (kind, seed), hyst, value = trim_model.worst_midpoint(fit, {(instance["kind"], instance["seed"]): instance["shifts"] * 1e3
+                                                                for instance in instances})
+    print(f"model's worst trimmed offset: seed {seed} {kind}, hysteresis code {hyst}")
+    results = {"model_trimmed_mv": abs(value),
+               "model_code_mismatches": sum(model[instance["label"]].code != instance["code"] for instance in instances),
+               "model_calibration_failures": sum(model[instance["label"]].failure is not None for instance in instances)}
+    if transistors_mv is not None:
+        results["model_error_pct"] = model_error_pct(abs(value), transistors_mv)
+    return results
+
+
+# TRIM LINEARITY AND CALIBRATION MODE
+def dnl(thresholds):
+    """Each code step of the calibration threshold against the pre-amplifier's own mean step, less one (LSB)."""
+    values = measure._vector(thresholds, "thresholds")
+    if len(values) != len(CODES):
+        raise measure.MeasureError(f"{len(values)} calibration thresholds, expected {len(CODES)}")
+    mean = (values[0] - values[-1]) / (len(values) - 1)
+    if not mean > 0:
+        raise measure.MeasureError("the calibration threshold does not fall as the trim code rises")
+    return (values[:-1] - values[1:]) / mean - 1
+
+
+def local_step(thresholds, code):
+    """The threshold's step about a code, one-sided at the ends of the range."""
+    values = measure._vector(thresholds, "thresholds")
+    if len(values) != len(CODES) or code not in CODES:
+        raise measure.MeasureError(f"code {code} of {len(values)} calibration thresholds")
+    low, high = max(code - 1, CODES[0]), min(code + 1, CODES[-1])
+    return (values[low] - values[high]) / (high - low)
+
+
+def mode_difference(thresholds, code, mid):
+    """The calibration threshold at the kept code with the rounding half step taken out, less the hysteresis-on
+    midpoint there."""
+    if mid is None or not np.isfinite(mid):
+        raise measure.MeasureError(f"no midpoint at code {code}")
+    return thresholds[code] + 0.5 * local_step(thresholds, code) - mid
+
+
+def model_error_pct(model, transistors):
+    if not (np.isfinite(model) and np.isfinite(transistors) and transistors > 0):
+        raise measure.MeasureError(f"model error of {model} against {transistors}")
+    return 100 * abs(model - transistors) / transistors
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import offset
+import preamp_dc
 from measure import MeasureError
 from spice import BenchError
 
@@ -15,8 +16,9 @@ def case(name):
     return os.path.join(CASES, name)
 
 
-def table(first_high):
-    return np.array([[code, VDD if code >= first_high else 0.0] for code in range(32)])
+def thresholds_below_from(first_below, step=0.0048):
+    """Calibration thresholds that cross zero half a step before first_below."""
+    return step * (first_below - 0.5 - np.arange(32))
 
 
 def ramp_record(up, down, rate=0.2e9, step=5e-12, limit=0.2):
@@ -36,51 +38,72 @@ def ramp_record(up, down, rate=0.2e9, step=5e-12, limit=0.2):
 
 
 # CALIBRATION RULE
-def test_first_high_code_is_taken():
-    assert offset.calibration_code(table(19), VDD) == (19, None)
-    assert offset.calibration_code(table(1), VDD) == (1, None)
-    assert offset.calibration_code(table(31), VDD) == (31, None)
+def test_first_code_below_zero_is_taken():
+    assert offset.calibration_code(thresholds_below_from(19)) == (19, None)
+    assert offset.calibration_code(thresholds_below_from(1)) == (1, None)
+    assert offset.calibration_code(thresholds_below_from(31)) == (31, None)
 
 
-def test_a_later_low_code_does_not_move_the_choice():
-    levels = table(5)
-    levels[6, 1] = 0.0
-    assert offset.calibration_code(levels, VDD) == (5, None)
+def test_a_later_code_above_zero_does_not_move_the_choice():
+    thresholds = thresholds_below_from(5)
+    thresholds[6] = 0.001
+    assert offset.calibration_code(thresholds) == (5, None)
 
 
-def test_high_at_code_zero_and_never_high_are_failures():
-    assert offset.calibration_code(table(0), VDD) == (0, "high at code 0")
-    assert offset.calibration_code(table(32), VDD) == (31, "never high")
+def test_below_zero_at_code_zero_and_never_below_are_failures():
+    assert offset.calibration_code(thresholds_below_from(0)) == (0, "high at code 0")
+    assert offset.calibration_code(thresholds_below_from(32)) == (31, "never high")
 
 
-def test_threshold_is_half_the_supply():
-    levels = table(32)
-    levels[10, 1] = 0.36
-    levels[4, 1] = 0.34
-    assert offset.calibration_code(levels, VDD) == (10, None)
+def test_zero_itself_is_not_below():
+    thresholds = thresholds_below_from(10)
+    thresholds[9] = 0.0
+    assert offset.calibration_code(thresholds) == (10, None)
+    thresholds[9] = -1e-7
+    assert offset.calibration_code(thresholds) == (9, None)
 
 
-def test_calibration_file_gives_its_code():
-    assert offset.calibration_code(offset.read_calibration(case("calibration_code19.txt")), VDD) == (19, None)
+def thresholds_file(path, values, lost_at=None, codes=preamp_dc.GRAY_CODES):
+    """A calibration sweep through codes in Gray order, each code's threshold held on all its points."""
+    rows = [" v-sweep diff v(cal_out)"]
+    for position, code in enumerate(codes):
+        for point in range(preamp_dc.CODE_POINTS):
+            level = VDD if code == lost_at else VDD / 2
+            rows.append(f" {position * preamp_dc.CODE_POINTS + point:.8e} {values[code]:.8e} {level:.8e}")
+    path.write_text("\n".join(rows) + "\n")
+    return path
 
 
-@pytest.mark.parametrize("name", ["calibration_short.txt", "calibration_garbled.txt", "no_such_file.txt"])
-def test_bad_calibration_file_fails(name):
+def test_thresholds_file_gives_every_code_in_code_order(tmp_path):
+    path = thresholds_file(tmp_path / "sweep.txt", 0.0744 - 0.0048 * np.arange(32))
+    thresholds = offset.read_thresholds(path, VDD)
+    assert thresholds[0] == pytest.approx(0.0744)
+    assert thresholds[31] == pytest.approx(0.0744 - 31 * 0.0048)
+    assert np.diff(thresholds) == pytest.approx(np.full(31, -0.0048))
+    assert offset.calibration_code(thresholds) == (16, None)
+
+
+def test_bad_thresholds_file_fails(tmp_path):
+    values = 0.0744 - 0.0048 * np.arange(32)
+    for path in (thresholds_file(tmp_path / "lost.txt", values, lost_at=30), case("ramp_garbled.txt"),
+                 tmp_path / "missing.txt", thresholds_file(tmp_path / "short.txt", values, codes=range(31))):
+        with pytest.raises(MeasureError):
+            offset.read_thresholds(path, VDD)
+
+
+def test_a_sweep_in_the_wrong_order_fails(tmp_path):
+    path = thresholds_file(tmp_path / "sweep.txt", 0.0744 - 0.0048 * np.arange(32))
     with pytest.raises(MeasureError):
-        offset.read_calibration(case(name))
+        offset.read_thresholds(path, VDD, codes=tuple(range(31)) + (30,))
 
 
-def test_bad_calibration_table_fails():
+def test_bad_thresholds_fail():
     with pytest.raises(MeasureError):
-        offset.calibration_code(table(5)[:31], VDD)
-    shuffled = table(5)
-    shuffled[[3, 4]] = shuffled[[4, 3]]
+        offset.calibration_code(thresholds_below_from(5)[:31])
+    broken = thresholds_below_from(5)
+    broken[9] = np.nan
     with pytest.raises(MeasureError):
-        offset.calibration_code(shuffled, VDD)
-    broken = table(5)
-    broken[9, 1] = np.nan
-    with pytest.raises(MeasureError):
-        offset.calibration_code(broken, VDD)
+        offset.calibration_code(broken)
 
 
 # TRIP POINTS AND MIDPOINT
@@ -182,6 +205,13 @@ Cw_a a vss 0.15f
 """
 
 
+def test_shift_goes_ahead_of_an_inline_comment():
+    body = offset.preamp_subcircuit(".subckt rx_preamp a b vss\nN1 a b vss vss nmos_slvt l=20n nfin=8 $ gm/ID 11\n"
+                                    ".ends rx_preamp\n")
+    lines = offset.mismatched_copy(body, "copy", [0.004]).splitlines()
+    assert lines[1] == "N1 a b vss vss nmos_slvt l=20n nfin=8 delvtrand=0.0040000"
+
+
 def test_copy_shifts_every_transistor_and_nothing_else():
     body = offset.preamp_subcircuit(NETLIST)
     assert offset.device_names(body) == ["N1", "N2", "Nda"]
@@ -252,15 +282,23 @@ def trip(up, down, trim=16, hyst=3, exists=True):
     return {"trim": trim, "hyst": hyst, "up": up, "down": down, "exists": exists, "accurate": True}
 
 
-def instances_with(trimmed_values, untrimmed_values):
+def instances_with(trimmed_values, untrimmed_values, calibrated=0.002, ramp_error=0.0005):
+    """Seeds whose calibration threshold at the kept code lies half a step below calibrated (V), and whose DC
+    midpoints lie ramp_error below the ramps' ones."""
     instances = []
     for (kind, seed), values in trimmed_values.items():
         instances.append({"label": f"seed{seed:02d}_{kind}", "seed": seed, "kind": kind, "code": 10 + seed,
                           "failure": None,
                           "trimmed": {hyst: trip(0.05 + value, -0.05 + value, hyst=hyst) for hyst, value in enumerate(values)},
                           "untrimmed": trip(0.09 + untrimmed_values[(kind, seed)], -0.09 + untrimmed_values[(kind, seed)]),
-                          "all_codes": [trip(0.1, -0.1, code) for code in range(32)]})
+                          "all_codes": [trip(0.1, -0.1, code) for code in range(32)],
+                          "thresholds": uniform_thresholds(calibrated + 0.0048 * (10 + seed) - 0.0024),
+                          "dc_trimmed": {hyst: value - ramp_error for hyst, value in enumerate(values)}})
     return instances
+
+
+def uniform_thresholds(code_zero, step=0.0048):
+    return code_zero - step * np.arange(32)
 
 
 def nominal_record():
@@ -284,6 +322,11 @@ def test_figures_of_a_known_run():
     assert results["trip_points_missing"] == 0
     assert results["trim_codes_checked"] == 64
     assert results["calibration_failures"] == 0
+    assert results["dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
+    # 2 mV less each midpoint, the largest at seed 1 clock, hysteresis code 1
+    assert results["mode_difference_mv"] == pytest.approx(8.0)
+    assert results["trimmed_dc_mv"] == pytest.approx(6.5)
+    assert results["ramp_midpoint_error_mv"] == pytest.approx(0.5)
 
 
 def test_a_missing_trip_point_is_counted_and_withholds_the_figure():
@@ -305,3 +348,93 @@ def test_extremes_are_the_most_positive_and_most_negative():
     assert sorted(item["label"] for item in offset.extremes(instances)) == ["seed01_clock", "seed02_data"]
     instances.reverse()
     assert sorted(item["label"] for item in offset.extremes(instances)) == ["seed01_clock", "seed02_data"]
+
+
+def test_dc_midpoints_and_the_ramps_error_in_either_order(capsys):
+    for first, second in ((0.003, -0.0042), (-0.0042, 0.003)):
+        instances = instances_with({("data", 1): [first, 0, 0, 0], ("clock", 1): [0, 0, second, 0]},
+                                   {("data", 1): 0.0, ("clock", 1): 0.0})
+        instances[0]["dc_trimmed"][0] = first + 0.0012
+        results = offset.figures(nominal_record(), instances, instances[:1], 1.0)
+        assert results["ramp_midpoint_error_mv"] == pytest.approx(1.2)
+        worst = max((first + 0.0012, "seed 1 data, hysteresis code 0"), (second - 0.0005, "seed 1 clock, hysteresis code 2"),
+                    key=lambda item: abs(item[0]))
+        assert results["trimmed_dc_mv"] == pytest.approx(abs(worst[0]) * 1e3)
+        assert f"worst trimmed offset in DC runs: {worst[1]}" in capsys.readouterr().out
+
+
+# TRIM LINEARITY
+def test_dnl_of_a_known_staircase():
+    thresholds = uniform_thresholds(0.08, 0.005)
+    thresholds[11:] -= 0.0025  # the step from code 10 to 11 is 1.5 steps, every other a little short
+    values = offset.dnl(thresholds)
+    mean = (thresholds[0] - thresholds[31]) / 31
+    assert values[10] == pytest.approx(0.0075 / mean - 1)
+    assert values[10] == pytest.approx(0.4762, abs=1e-3)
+    assert values[0] == pytest.approx(0.005 / mean - 1)
+    assert np.sum(values) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_dnl_of_a_rising_or_garbled_curve_fails():
+    with pytest.raises(MeasureError):
+        offset.dnl(-uniform_thresholds(0.08))
+    with pytest.raises(MeasureError):
+        offset.dnl(uniform_thresholds(0.08)[:31])
+    broken = uniform_thresholds(0.08)
+    broken[4] = np.nan
+    with pytest.raises(MeasureError):
+        offset.dnl(broken)
+
+
+def test_largest_dnl_is_picked_in_either_order(capsys):
+    instances = instances_with({("data", 1): [0.0] * 4, ("clock", 1): [0.0] * 4}, {("data", 1): 0.0, ("clock", 1): 0.0})
+    wide, narrow = uniform_thresholds(0.08), uniform_thresholds(0.08)
+    wide[6:] -= 0.0024  # +0.5 LSB at the step from code 5
+    narrow[20:] += 0.0034  # about -0.7 LSB at the step from code 19
+    for first, second in ((wide, narrow), (narrow, wide)):
+        instances[0]["thresholds"], instances[1]["thresholds"] = first, second
+        results = offset.figures(nominal_record(), instances, instances[:1], 1.0)
+        assert results["dnl_lsb"] == pytest.approx(np.max(np.abs(offset.dnl(narrow))))
+        assert results["dnl_lsb"] == pytest.approx(0.70, abs=0.01)
+        assert "code 19 to 20" in capsys.readouterr().out
+
+
+# CALIBRATION MODE
+def test_local_step_is_centred_and_one_sided_at_the_ends():
+    thresholds = uniform_thresholds(0.08, 0.005)
+    thresholds[16:] -= 0.001
+    assert offset.local_step(thresholds, 15) == pytest.approx(0.0055)
+    assert offset.local_step(thresholds, 0) == pytest.approx(0.005)
+    assert offset.local_step(thresholds, 31) == pytest.approx(0.005)
+    with pytest.raises(MeasureError):
+        offset.local_step(thresholds, 32)
+
+
+def test_mode_difference_takes_the_half_step_out_with_its_sign():
+    thresholds = uniform_thresholds(0.08, 0.005)
+    assert offset.mode_difference(thresholds, 16, 0.0025) == pytest.approx(0.0)
+    assert offset.mode_difference(thresholds, 16, 0.0045) == pytest.approx(-0.002)
+    assert offset.mode_difference(thresholds, 16, 0.0015) == pytest.approx(0.001)
+    with pytest.raises(MeasureError):
+        offset.mode_difference(thresholds, 16, None)
+
+
+def test_largest_mode_difference_is_picked_in_either_order(capsys):
+    for modes in ([0.001, -0.0035], [-0.0035, 0.001]):
+        instances = instances_with({("data", 1): [0.002 - modes[0], 0.002, 0.002, 0.002],
+                                    ("clock", 1): [0.002 - modes[1], 0.002, 0.002, 0.002]},
+                                   {("data", 1): 0.0, ("clock", 1): 0.0})
+        results = offset.figures(nominal_record(), instances, instances[:1], 1.0)
+        assert results["mode_difference_mv"] == pytest.approx(3.5)
+        worst = "seed 1 data" if modes[0] < 0 else "seed 1 clock"
+        assert f"largest calibration mode difference: {worst}, hysteresis code 0" in capsys.readouterr().out
+
+
+# MODEL AGREEMENT
+def test_model_error_is_relative_to_the_transistors():
+    assert offset.model_error_pct(6.0, 5.0) == pytest.approx(20.0)
+    assert offset.model_error_pct(4.0, 5.0) == pytest.approx(20.0)
+    assert offset.model_error_pct(5.0, 4.0) == pytest.approx(25.0)
+    for model, transistors in ((5.0, 0.0), (np.nan, 5.0), (5.0, -1.0)):
+        with pytest.raises(MeasureError):
+            offset.model_error_pct(model, transistors)
