@@ -429,7 +429,7 @@ def budget(parameters, codes=None, loss_db=6, lanes=DATA_LANES, seed=1, retrain_
     calibration_mv = CALIBRATION_NOISE_SIGMAS * parameters.cal_noise_mv_rms if own_codes else 0.0
     trims = np.concatenate([trim, [clock["trim"]]])
     hysts = np.concatenate([hyst, [clock["hyst"]]])
-    residual = (offset_mv[with_clock] + curve_mv[with_clock, trims] + mode_mv[with_clock, hysts])
+    residual = (offset_mv[with_clock] + curve_mv[with_clock, trims] + mode_mv[with_clock, hysts, trims])
     residual = residual + np.copysign(calibration_mv, residual)
     clock["offset_mv"] = float(residual[-1])
     clock["crosstalk_mv"] = float(crosstalk_mv[DATA_LANES])

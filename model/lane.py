@@ -42,20 +42,29 @@ def fitted_trim(parameters):
 
 
 def trim_curves(parameters, shifts_mv=None):
-    """(offset, curve, mode) of pre-amplifiers whose transistors carry shifts_mv (lanes x transistors, or None for
-    one without mismatch): the calibration threshold at code c is offset + curve[c], and the midpoint with
-    hysteresis at code h is that plus mode[h], all in mV."""
+    """(offset, curve, mode) of pre-amplifiers whose transistors carry shifts_mv (lanes x transistors, mV, or None
+    for one without mismatch): the calibration threshold at code c is offset + curve[c], and the midpoint with
+    hysteresis at code h is that plus mode[h, c], all in mV, as model/trim.py takes them."""
+    codes = np.arange(TRIM_CODES)
     if not fitted_trim(parameters):
-        curve = parameters.trim_step_mv * (parameters.trim_mid_code - np.arange(TRIM_CODES))
-        return np.zeros(1), curve[None, :], np.zeros((1, HYSTERESIS_CODES))
+        curve = parameters.trim_step_mv * (parameters.trim_mid_code - codes)
+        return np.zeros(1), curve[None, :], np.zeros((1, HYSTERESIS_CODES, TRIM_CODES))
     devices = len(parameters.cal_sensitivity)
     shifts = np.zeros((1, devices)) if shifts_mv is None else np.atleast_2d(np.asarray(shifts_mv, dtype=float))
     if shifts.shape[1] != devices or not np.all(np.isfinite(shifts)):
         raise ValueError(f"shifts: expected finite values for {devices} transistors, got shape {shifts.shape}")
-    weights = parameters.trim_weight_mv[None, :] + shifts @ parameters.trim_weight_sensitivity.T
-    offset = shifts @ parameters.cal_sensitivity
+    switches, sensitivity = parameters.trim_devices, parameters.trim_weight_sensitivity
+    weights = parameters.trim_weight_mv[None, :] + np.einsum("kj,lkj->lk", sensitivity, shifts[:, switches])
+
+    # the calibration sensitivity was taken at code 16, where the 16-unit weight's switches already move the
+    # threshold; carried back to code 0, so that the weight's own term adds them again
+    at_code0 = np.array(parameters.cal_sensitivity, dtype=float)
+    np.add.at(at_code0, switches, trim_bits()[16][:, None] * sensitivity)
+
+    offset = shifts @ at_code0
     curve = parameters.cal_code0_mv - weights @ trim_bits().T
-    mode = parameters.mid_minus_cal_mv[None, :] + shifts @ (parameters.mid_sensitivity - parameters.cal_sensitivity).T
+    spread = shifts @ (parameters.mid_sensitivity - parameters.cal_sensitivity).T
+    mode = parameters.mid_minus_cal_mv[None, :, :] + spread[:, :, None]
     return offset, curve, mode
 
 
@@ -89,15 +98,18 @@ def offset_after_trim_mv(parameters, trim_code, offset_mv):
 
 def trip_points_mv(parameters, hyst_code, trim_code, offset_mv, hysteresis_scale=1.0, hysteresis=True, curve_mv=None,
                    mode_mv=None):
-    """(up, down): the pad voltage that sets the latch, and the one that clears it. curve_mv and mode_mv are one
-    lane's own (trim_curves); without them the lane is the nominal cell."""
+    """(up, down): the pad voltage that sets the latch, and the one that clears it. curve_mv (trim code) and mode_mv
+    (hysteresis code x trim code) are one lane's own (trim_curves); without them the lane is the nominal cell."""
     if curve_mv is None or mode_mv is None:
         _, curve, mode = trim_curves(parameters)
         curve_mv, mode_mv = curve[0], mode[0]
     on = np.asarray(hysteresis, bool)
-    # a code between two codes takes the curve between them, as the ideal DAC did
-    centre = np.asarray(offset_mv) + np.interp(trim_code, np.arange(TRIM_CODES), np.asarray(curve_mv, dtype=float)) \
-        + on * np.asarray(mode_mv)[np.asarray(hyst_code)]
+    # a code between two codes takes the curves between them, as the ideal DAC did
+    codes = np.arange(TRIM_CODES)
+    mode = np.asarray(mode_mv, dtype=float)[np.asarray(hyst_code)]
+    mode = np.interp(trim_code, codes, mode) if mode.ndim == 1 else \
+        np.array([np.interp(code, codes, row) for code, row in zip(np.broadcast_to(trim_code, len(mode)), mode)])
+    centre = np.asarray(offset_mv) + np.interp(trim_code, codes, np.asarray(curve_mv, dtype=float)) + on * mode
     half_width = parameters.hysteresis_mv[np.asarray(hyst_code)] * hysteresis_scale * on
     return centre + half_width, centre - half_width
 
@@ -257,7 +269,7 @@ class SliceModel:
         active = (checked["tx_en"] == 1) & (checked["tx_idle"] == 0)
         lanes = np.arange(LANES)
         centre = (self.offset_mv + self.trim_curve_mv[lanes, checked["trim"]]
-                  + hysteresis * self.mode_mv[lanes, checked["hyst"]])
+                  + hysteresis * self.mode_mv[lanes, checked["hyst"], checked["trim"]])
         settings = {
             "controls": checked,
             "active": active,

@@ -508,13 +508,14 @@ def test_step_is_fast():
 # FITTED TRIM
 def fitted_stand_in(weight_mv=(4.0, 8.0, 16.0, 32.0, 64.0), devices=3):
     """A parameter set carrying a fitted trim: an ideal 4 mV DAC whose calibration threshold crosses zero
-    between codes 15 and 16, a midpoint 2 mV above the calibration threshold, and three transistors."""
+    between codes 15 and 16, a midpoint 2 mV above the calibration threshold, three transistors, and one switch
+    a weight (the second transistor for the 16-unit weight, the first for the others)."""
     from types import SimpleNamespace
     return SimpleNamespace(
-        trim_weight_mv=np.array(weight_mv), trim_weight_sensitivity=np.zeros((5, devices)),
-        cal_sensitivity=np.array([1.0, -1.0, 0.2]), cal_code0_mv=62.0,
+        trim_devices=np.array([[0], [0], [0], [0], [1]]), trim_weight_mv=np.array(weight_mv),
+        trim_weight_sensitivity=np.zeros((5, 1)), cal_sensitivity=np.array([1.0, -1.0, 0.2]), cal_code0_mv=62.0,
         mid_sensitivity=np.array([[1.0, -1.0, 0.2], [1.0, -1.0, 0.3], [1.0, -1.0, 0.2], [1.0, -1.0, 0.2]]),
-        mid_minus_cal_mv=np.array([2.0, 2.0, 2.0, 2.0]), hysteresis_mv=np.array([20.0, 30.0, 40.0, 50.0]))
+        mid_minus_cal_mv=np.full((4, 32), 2.0), hysteresis_mv=np.array([20.0, 40.0, 60.0, 80.0]))
 
 
 def test_fitted_trim_rounds_to_the_nearest_code():
@@ -526,7 +527,7 @@ def test_fitted_trim_rounds_to_the_nearest_code():
     assert offset == pytest.approx([5.0])
     code = int(calibrated_code(offset, curve)[0])
     assert code == 17
-    assert offset[0] + curve[0, code] + mode[0, 1] == pytest.approx(1.0)
+    assert offset[0] + curve[0, code] + mode[0, 1, code] == pytest.approx(1.0)
     # the sign of the shift matters: -5 mV keeps code 15, where the threshold is 62 - 60 - 5 = -3 mV
     offset, curve, _ = trim_curves(parameters, np.array([[-5.0, 0.0, 0.0]]))
     assert int(calibrated_code(offset, curve)[0]) == 15
@@ -537,18 +538,20 @@ def test_fitted_trim_mode_follows_each_transistor():
     parameters = fitted_stand_in()
     # the third transistor moves the code-1 midpoint 0.1 mV a mV more than the calibration threshold
     _, _, mode = trim_curves(parameters, np.array([[0.0, 0.0, 10.0], [0.0, 0.0, -10.0]]))
-    assert mode[:, 1] == pytest.approx([3.0, 1.0])
-    assert mode[:, 0] == pytest.approx([2.0, 2.0])
+    assert mode[:, 1, 16] == pytest.approx([3.0, 1.0])
+    assert mode[:, 0, 16] == pytest.approx([2.0, 2.0])
 
 
 def test_fitted_trim_weight_error_moves_its_codes_only():
     from model.lane import trim_curves
     parameters = fitted_stand_in()
-    parameters.trim_weight_sensitivity[4, 2] = 0.5  # the 16-unit weight grows 0.5 mV a mV of the third device
-    _, curve, _ = trim_curves(parameters, np.array([[0.0, 0.0, 2.0]]))
+    parameters.trim_weight_sensitivity[4, 0] = 0.5  # the 16-unit weight grows 0.5 mV a mV of its switch's shift
+    offset, curve, _ = trim_curves(parameters, np.array([[0.0, 2.0, 0.0]]))
     _, nominal, _ = trim_curves(parameters)
-    assert curve[0, :16] == pytest.approx(nominal[0, :16])
-    assert curve[0, 16:] == pytest.approx(nominal[0, 16:] - 1.0)
+    # the switch moves code 16's threshold by its calibration sensitivity, -2 mV, of which the weight's 1 mV is
+    # the trim's own share: codes below 16 keep the rest, codes from 16 take it all
+    assert offset[0] + curve[0, :16] == pytest.approx(nominal[0, :16] - 1.0)
+    assert offset[0] + curve[0, 16:] == pytest.approx(nominal[0, 16:] - 2.0)
 
 
 def test_calibrated_code_ends_of_range():
@@ -597,3 +600,20 @@ def test_edge_two_ui_after_takes_the_two_ui_pulse():
     model.step(np.full(17, 0x18), settings)  # bits 3 and 4 high
     model.step(np.zeros(17, dtype=int), settings)
     assert np.all(model.latch_state == 1)
+
+
+def test_fitted_trim_agrees_with_the_offset_bench_model():
+    # the bit-level model and the budget draw lanes through the same equations as model/trim.py
+    from model.lane import calibrated_code, trim_curves
+    from model.trim import trimmed
+    parameters = fitted_stand_in()
+    parameters.trim_weight_sensitivity[4, 0] = 0.3
+    parameters.trim_weight_sensitivity[1, 0] = -0.2
+    shifts = np.random.default_rng(7).normal(0.0, 8.5, (6, 3))
+    offset, curve, mode = trim_curves(parameters, shifts)
+    codes = calibrated_code(offset, curve)
+    for lane, shift in enumerate(shifts):
+        reference = trimmed(parameters, shift)
+        assert offset[lane] + curve[lane] == pytest.approx(reference.cal_mv)
+        assert codes[lane] == reference.code
+        assert offset[lane] + curve[lane, codes[lane]] + mode[lane, :, codes[lane]] == pytest.approx(reference.mid_mv)
