@@ -49,7 +49,6 @@ SETTLE = 100e-12
 CONTROL_EDGE = 20e-12
 MAX_STEPS = (10e-12, 5e-12, 2e-12)
 NOMINAL_OPERATING_POINT = "nominal_calibration_op.txt"
-NOMINAL_FOLD_POINT = "nominal_dc_trips_op.txt"
 
 
 # MEASUREMENT
@@ -293,18 +292,6 @@ def calibrate(corner, instance, start=(), nodes_file=None):
     return instance
 
 
-def dc_trips(corner, instance, start=(), nodes_file=None):
-    """Midpoints at the kept code and every hysteresis code from DC runs, where the ramps' lag leaves no trace."""
-    folder = corner["folder"]
-    result = folder / f"{instance['label']}_dc_trips.txt"
-    text = preamp_dc.fold_deck(corner, f"{instance['label']} DC trip points at {corner['name']}", instance["unit"],
-                               instance["includes"], [(instance["code"], hyst) for hyst in HYST_CODES], result.name,
-                               start, nodes_file)
-    run_deck(folder / f"{instance['label']}_dc_trips.sp", text, result)
-    instance["dc_trimmed"] = dict(zip(HYST_CODES, preamp_dc.fold_midpoints(result, len(HYST_CODES))))
-    return instance
-
-
 def measure_segments(corner, instance, segments, name):
     """Trip points of every segment; a run that stops on a time step is repeated with a shorter step limit."""
     folder = corner["folder"]
@@ -397,7 +384,6 @@ def characterise_nominal(corner, nominal):
     calibrate(corner, nominal, nodes_file=NOMINAL_OPERATING_POINT)
     if nominal["failure"]:
         raise BenchError(f"the nominal pre-amplifier fails calibration ({nominal['failure']})")
-    dc_trips(corner, nominal, nodes_file=NOMINAL_FOLD_POINT)
     codes = [(MID_CODE, hyst) for hyst in HYST_CODES] + [(CODES[0], WIDEST_HYST), (CODES[-1], WIDEST_HYST)]
     trips = coarse_then_refined(corner, nominal, codes, "trips")
     missing = [trip for trip in trips if trip["up"] is None or trip["down"] is None]
@@ -456,7 +442,6 @@ def trimmed_trips(corner, instance, nominal):
 
 def seed_trips(corner, instance, nominal):
     calibrate(corner, instance, preamp_dc.nodesets(corner["folder"] / NOMINAL_OPERATING_POINT))
-    dc_trips(corner, instance, preamp_dc.nodesets(corner["folder"] / NOMINAL_FOLD_POINT))
     untrimmed_trips(corner, instance, nominal)
     return trimmed_trips(corner, instance, nominal)
 
@@ -518,15 +503,13 @@ def run_offset(corner):
 
 def write_summary(path, instances, model):
     rows = [f"seed,kind,trim_code,calibration,untrimmed_h{UNTRIMMED_HYST}_mv,"
-            + ",".join(f"trimmed_h{hyst}_mv" for hyst in HYST_CODES) + ","
-            + ",".join(f"dc_trimmed_h{hyst}_mv" for hyst in HYST_CODES) + ",dnl_lsb,model_trim_code,"
+            + ",".join(f"trimmed_h{hyst}_mv" for hyst in HYST_CODES) + ",dnl_lsb,model_trim_code,"
             + ",".join(f"model_trimmed_h{hyst}_mv" for hyst in HYST_CODES)]
     for instance in instances:
         values = []
         for trip in [instance["untrimmed"]] + [instance["trimmed"][hyst] for hyst in HYST_CODES]:
             value = midpoint(trip["up"], trip["down"])
             values.append("" if value is None else f"{value * 1e3:.3f}")
-        values += [f"{instance['dc_trimmed'][hyst] * 1e3:.3f}" for hyst in HYST_CODES]
         values.append(f"{np.max(np.abs(dnl(instance['thresholds']))):.4f}")
         predicted = model[instance["label"]]
         values += [str(predicted.code)] + [f"{value:.3f}" for value in predicted.mid_mv]
@@ -579,13 +562,6 @@ def figures(nominal, instances, checked, cpu):
         results["untrimmed_mv"] = abs(value) * mv
         for name in KINDS:
             results[f"untrimmed_{name}_mv"] = abs(worst({key: v for key, v in untrimmed.items() if key[0] == name})[1]) * mv
-    dc = {(instance["kind"], instance["seed"], hyst): instance["dc_trimmed"][hyst]
-          for instance in instances for hyst in HYST_CODES}
-    (kind, seed, hyst), value = worst(dc)
-    print(f"worst trimmed offset in DC runs: seed {seed} {kind}, hysteresis code {hyst}")
-    results["trimmed_dc_mv"] = abs(value) * mv
-    if len(trimmed) == expected:
-        results["ramp_midpoint_error_mv"] = abs(worst({key: trimmed[key] - dc[key] for key in dc})[1]) * mv
     dnls = {(instance["kind"], instance["seed"], step): value
             for instance in instances for step, value in enumerate(dnl(instance["thresholds"]))}
     (kind, seed, step), value = worst(dnls)

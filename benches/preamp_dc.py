@@ -22,7 +22,8 @@ CALIBRATION_HYST = 3  # the logic holds the highest hysteresis code in calibrati
 # walks the S-shaped transfer through its unstable middle, and each trip point is an extreme of the input along
 # it. Both are single valued, so no window has to be guessed and no state has to be set up before a sweep.
 SERVO_DRIVE = 0.4  # V between the sources, twice the largest pad difference
-SERVO_GAIN = 2500.0  # per V of cal_out or of a - b
+SERVO_GAIN = 2500.0  # per V of cal_out
+FOLD_GAIN = 2500.0  # per V of a - b
 # Controls change over CODE_RAMP sweep points, nearly all of them between 35 and 75 % of the supply, where the
 # control inverters and the trim switches turn. With 8 evenly spaced points about half the seeds at typical fell back
 # on gmin stepping at every second code, which costs as much as 500 points, and with 16 shaped points one seed at
@@ -30,8 +31,12 @@ SERVO_GAIN = 2500.0  # per V of cal_out or of a - b
 CODE_RAMP = 32
 CODE_POINTS = CODE_RAMP + 4
 RAMP_SHAPE = ((0.0, 0.0), (0.05, 0.35), (0.95, 0.75), (1.0, 1.0))  # (share of the ramp's points, share of the swing)
-FOLD_SPAN = 0.06  # V of a - b either side of zero, about four times the nominal trip points' own
-FOLD_STEP = 2e-3
+FOLD_SPAN = 0.04  # V of a - b either side of zero, more than twice the nominal trip points' own
+# Walks of a fold deck as (a - b step, options), coarse first. At fast a walk can stop on a point where Newton, gmin
+# and source stepping all fail, most often with the 1 Tohm shunt. It is repeated one setting a deck, finer and
+# without the shunt, which got every nominal setting at fast through.
+FOLD_WALKS = ((2e-3, ".options rshunt=1e12"), (1e-3, ".options itl2=400"), (5e-4, ".options itl2=400"))
+DC_OPTIONS = ".options rshunt=1e12"
 HOLD_TOLERANCE = 5e-3  # cal_out within this of vdd/2 where a threshold is read
 
 
@@ -110,10 +115,10 @@ def dc_circuit(corner, title, unit, includes, hyst_en):
     return lines
 
 
-def analysis(steps, result_file, columns, nodes_file=None):
+def analysis(steps, result_file, columns, nodes_file=None, options=DC_OPTIONS):
     """One DC sweep of the step source. With nodes_file the operating point at the sweep's start is written there
     first, for the nodesets of decks that start from the same setting."""
-    lines = ["", ".options rshunt=1e12", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines = ["", options, ".control", "set wr_singlescale", "set wr_vecnames"]
     if nodes_file:
         lines += ["op", "set width=200", f"print all > {nodes_file}", "destroy all"]
     return lines + [f"dc vstep 0 {steps - 1} 1", "let diff = v(padp) - v(padn)",
@@ -163,14 +168,14 @@ def settled(values, count):
     return values[np.arange(1, count + 1) * CODE_POINTS - 1]
 
 
-def fold_points():
-    return int(round(2 * FOLD_SPAN / FOLD_STEP)) + 1
+def fold_points(step):
+    return int(round(2 * FOLD_SPAN / step)) + 1
 
 
-def fold_target_corners(count):
+def fold_target_corners(count, step):
     """a - b along the sweep as pwl corners: each setting's segment holds its start for CODE_RAMP points while the
     controls change, then crosses the span, the next segment in the other direction."""
-    points = CODE_RAMP + fold_points()
+    points = CODE_RAMP + fold_points(step)
     corners = []
     for index in range(count):
         start, stop = (-FOLD_SPAN, FOLD_SPAN) if index % 2 == 0 else (FOLD_SPAN, -FOLD_SPAN)
@@ -179,20 +184,60 @@ def fold_target_corners(count):
     return corners, count * points
 
 
-def fold_deck(corner, title, unit, includes, settings, result_file, start=(), nodes_file=None):
+def fold_deck(corner, title, unit, includes, settings, result_file, start=(), nodes_file=None, walk=FOLD_WALKS[0]):
     """The hysteresis-on transfer at each (trim, hysteresis) setting of a list, walked by the a - b servo. start
     holds .nodeset lines for the first point."""
     if not settings:
         raise BenchError("a fold deck needs at least one setting")
-    corners, steps = fold_target_corners(len(settings))
-    table = ", ".join(f"{step}, {target:g}" for step, target in corners)
+    step, options = walk
+    corners, steps = fold_target_corners(len(settings), step)
+    table = ", ".join(f"{point}, {target:g}" for point, target in corners)
     lines = dc_circuit(corner, title, unit, includes, hyst_en=True)
     lines += [f"Btarget target 0 V = pwl(v(step), {table})",
-              f"Bservo srcp srcn V = {SERVO_DRIVE:g}*tanh({SERVO_GAIN:g}*(v(xpreamp.a) - v(xpreamp.b) - v(target)))",
+              f"Bservo srcp srcn V = {SERVO_DRIVE:g}*tanh({FOLD_GAIN:g}*(v(xpreamp.a) - v(xpreamp.b) - v(target)))",
               "Vstep step 0 0", "", "* CONTROLS"]
-    lines += stepped_controls(settings, CODE_RAMP + fold_points(), corner["vdd"]) + list(start)
-    lines += analysis(steps, result_file, ["diff", "v(target)", "v(outp)"], nodes_file)
+    lines += stepped_controls(settings, CODE_RAMP + fold_points(step), corner["vdd"]) + list(start)
+    lines += analysis(steps, result_file, ["diff", "v(target)", "v(outp)"], nodes_file, options)
     return "\n".join(lines)
+
+
+def walked_midpoints(run, deck_of, settings, name, folder):
+    """Midpoints of each setting, NaN where no walk got through. deck_of(settings, result_file, walk) gives a deck's
+    text and run(deck_name, text, result_file) runs it in folder, raising BenchError when ngspice stops. The
+    settings a stopped deck finished are kept, the one it stopped on is run alone with each finer walk in turn, and
+    the rest go on in a deck of their own."""
+    midpoints = np.full(len(settings), np.nan)
+    first, part = 0, 0
+    while first < len(settings):
+        result = f"{name}_part{part}.txt"
+        step = FOLD_WALKS[0][0]
+        try:
+            run(f"{name}_part{part}.sp", deck_of(settings[first:], result, FOLD_WALKS[0]), result)
+            midpoints[first:] = fold_midpoints(Path(folder) / result, len(settings) - first, step)
+            break
+        except BenchError:
+            done = finished_settings(Path(folder) / result, step)
+        midpoints[first:first + done] = fold_midpoints(Path(folder) / result, done, step, stopped=True) if done else []
+        stopped = first + done
+        for attempt, walk in enumerate(FOLD_WALKS[1:], start=1):
+            alone = f"{name}_setting{stopped}_walk{attempt}"
+            try:
+                run(f"{alone}.sp", deck_of([settings[stopped]], f"{alone}.txt", walk), f"{alone}.txt")
+            except BenchError:
+                continue
+            midpoints[stopped] = fold_midpoints(Path(folder) / f"{alone}.txt", 1, walk[0])[0]
+            break
+        first, part = stopped + 1, part + 1
+    return midpoints
+
+
+def finished_settings(path, step):
+    """Settings that a stopped fold deck walked to the end before it stopped."""
+    try:
+        table = read_sweep(path, ["v-sweep", "diff", "v(target)"])
+    except measure.MeasureError:
+        return 0
+    return max(len(table["diff"]) - 1, 0) // (CODE_RAMP + fold_points(step))
 
 
 # RESULTS
@@ -270,9 +315,9 @@ def fold_trips(target, diff):
     return extreme(target, diff, up_index, 1), extreme(target, diff, down_index, -1)
 
 
-def fold_segments(table, count):
+def fold_segments(table, count, step):
     """Each setting's (target, diff) from a fold deck's sweep, the control ramps left out."""
-    points = CODE_RAMP + fold_points()
+    points = CODE_RAMP + fold_points(step)
     if len(table["diff"]) != count * points:
         raise measure.MeasureError(f"{len(table['diff'])} sweep points for {count} settings of {points}")
     segments = []
@@ -282,11 +327,15 @@ def fold_segments(table, count):
     return segments
 
 
-def fold_midpoints(path, count):
-    """Midpoints of each setting of a fold deck's result file."""
+def fold_midpoints(path, count, step, stopped=False):
+    """Midpoints of each setting of a fold deck's result file, or with stopped of the first count settings of a
+    deck that stopped."""
     table = read_sweep(path, ["v-sweep", "diff", "v(target)"])
+    if stopped:
+        points = count * (CODE_RAMP + fold_points(step))
+        table = {name: values[:points] for name, values in table.items()}
     midpoints = []
-    for target, diff in fold_segments(table, count):
+    for target, diff in fold_segments(table, count, step):
         up, down = fold_trips(target, diff)
         midpoints.append(0.5 * (up + down))
     return np.array(midpoints)

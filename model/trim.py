@@ -18,6 +18,10 @@ TRIM_BITS = 5
 CODE_BITS = (CODES[:, None] >> np.arange(TRIM_BITS)) & 1  # code x weight of 1, 2, 4, 8 and 16 units
 HYST_CODES = (0, 1, 2, 3)
 FIT_CODE = 16
+# The midpoint's offset from the calibration threshold is walked at these codes and follows a parabola in the code
+# between them, within 0.03 mV at typical against a walk of every code. A walk of every code costs four times as
+# much and at fast stops at half the codes.
+OFFSET_CODES = (8, 12, 16, 20, 24)
 DELTA = 3e-3  # V of threshold shift on the one device of a perturbed copy
 # Midpoint sensitivities are run for the devices whose calibration sensitivity is at least MID_SELECT, and for the
 # output inverters and feedback switches, which carry signal only with hysteresis on. The others are the trim
@@ -175,8 +179,8 @@ class Runner:
         self.copies.mkdir(parents=True, exist_ok=True)
         self.decks = []
 
-    def run(self, name, text, result):
-        deck = self.folder / f"trim_{name}.sp"
+    def run(self, deck_name, text, result):
+        deck = self.folder / deck_name
         deck.write_text(text)
         (self.folder / result).unlink(missing_ok=True)
         spice.run_ngspice(deck, minutes=10)
@@ -196,6 +200,17 @@ class Runner:
 def read_thresholds(path, count, vdd):
     table = preamp_dc.read_sweep(path, ["v-sweep", "diff", "v(cal_out)"])
     return preamp_dc.thresholds(table["diff"], table["v(cal_out)"], count, vdd)
+
+
+def offset_curve(codes, offsets):
+    """The midpoint's offset from the threshold at every code, from a parabola through the walked codes that got
+    through; a constant from one code."""
+    codes, offsets = np.asarray(codes, dtype=float), np.asarray(offsets, dtype=float)
+    known = np.isfinite(offsets)
+    if not np.any(known):
+        raise TrimError("no walked code to give the midpoint's offset")
+    degree = min(2, np.count_nonzero(known) - 1)
+    return np.polyval(np.polyfit(codes[known], offsets[known], degree), CODES)
 
 
 def centred_pair(thresholds, bit):
@@ -226,32 +241,37 @@ def fit_runs(corner, jobs, every_device):
     switches = switch_devices(body, names)
     title = f"rx_preamp trim fit at {corner['name']}"
 
-    # nominal thresholds and trip points at every code, code 16 first so that its operating points start every
-    # shifted copy
+    # nominal thresholds at every code and trip points at a few, code 16 first so that its operating points start
+    # every shifted copy
     order = [FIT_CODE] + [code for code in preamp_dc.GRAY_CODES if code != FIT_CODE]
+    walked = [FIT_CODE] + [code for code in OFFSET_CODES if code != FIT_CODE]
 
     def nominal_run(hyst):
         if hyst is None:
-            path = runner.run("nominal_thresholds",
+            path = runner.run("trim_nominal_thresholds.sp",
                               preamp_dc.threshold_deck(corner, f"{title}: nominal thresholds", "rx_preamp", [], order,
                                                        "trim_nominal_thresholds.txt",
                                                        nodes_file="trim_nominal_cal_op.txt"),
                               "trim_nominal_thresholds.txt")
             return read_thresholds(path, len(order), vdd)
-        result = f"trim_nominal_folds_h{hyst}.txt"
-        path = runner.run(f"nominal_folds_h{hyst}",
-                          preamp_dc.fold_deck(corner, f"{title}: nominal trip points, hysteresis code {hyst}",
-                                              "rx_preamp", [], [(code, hyst) for code in order], result,
-                                              nodes_file="trim_nominal_fold_op.txt" if hyst == HYST_CODES[0] else None),
-                          result)
-        return preamp_dc.fold_midpoints(path, len(order))
+
+        def deck_of(settings, result, walk):
+            nodes = "trim_nominal_fold_op.txt" if settings[0] == (FIT_CODE, HYST_CODES[0]) else None
+            return preamp_dc.fold_deck(corner, f"{title}: nominal trip points, hysteresis code {hyst}", "rx_preamp",
+                                       [], settings, result, nodes_file=nodes, walk=walk)
+
+        return preamp_dc.walked_midpoints(runner.run, deck_of, [(code, hyst) for code in walked],
+                                          f"trim_nominal_folds_h{hyst}", runner.folder)
 
     runs = runner.each(nominal_run, [None] + list(HYST_CODES))
     nominal = np.empty(len(CODES))
     nominal[order] = runs[0]
-    nominal_mid = np.empty((len(HYST_CODES), len(CODES)))
-    for row, found in zip(nominal_mid, runs[1:]):
-        row[order] = found
+    walked_mid = np.array(runs[1:])
+    missing = int(np.count_nonzero(np.isnan(walked_mid)))
+    if np.any(np.isnan(walked_mid[:, 0])):
+        raise TrimError(f"no walk got through the nominal trip points at code {FIT_CODE}")
+    mid_minus_cal = np.array([offset_curve(walked, row - nominal[walked]) for row in walked_mid])
+    nominal_mid16 = walked_mid[:, 0]
     cal_start = preamp_dc.nodesets(runner.folder / "trim_nominal_cal_op.txt")
     fold_start = preamp_dc.nodesets(runner.folder / "trim_nominal_fold_op.txt")
 
@@ -276,7 +296,7 @@ def fit_runs(corner, jobs, every_device):
         bit = next((bit for bit in range(TRIM_BITS) if index in switches[bit]), None)
         codes = [FIT_CODE] + (list(pairs[bit]) if bit is not None else [])
         result = f"trim_{unit}_thresholds.txt"
-        path = runner.run(f"{unit}_thresholds",
+        path = runner.run(f"trim_{unit}_thresholds.sp",
                           preamp_dc.threshold_deck(corner, f"{title}: {names[index]} shifted", unit, includes, codes,
                                                    result, start=cal_start), result)
         found = read_thresholds(path, len(codes), vdd)
@@ -295,24 +315,31 @@ def fit_runs(corner, jobs, every_device):
 
     def second_pass(index):
         unit, includes = copy(index)
-        result = f"trim_{unit}_folds.txt"
-        path = runner.run(f"{unit}_folds",
-                          preamp_dc.fold_deck(corner, f"{title}: {names[index]} shifted", unit, includes,
-                                              [(FIT_CODE, hyst) for hyst in HYST_CODES], result, start=fold_start),
-                          result)
-        return (preamp_dc.fold_midpoints(path, len(HYST_CODES)) - nominal_mid[:, FIT_CODE]) / DELTA
 
+        def deck_of(settings, result, walk):
+            return preamp_dc.fold_deck(corner, f"{title}: {names[index]} shifted", unit, includes, settings, result,
+                                       start=fold_start, walk=walk)
+
+        found = preamp_dc.walked_midpoints(runner.run, deck_of, [(FIT_CODE, hyst) for hyst in HYST_CODES],
+                                           f"trim_{unit}_folds", runner.folder)
+        return (found - nominal_mid16) / DELTA
+
+    # a copy whose walk stopped keeps the calibration sensitivity at that hysteresis code
     mid_sensitivity = np.tile(cal_sensitivity, (len(HYST_CODES), 1))
     for index, column in zip(selected, runner.each(second_pass, selected)):
-        mid_sensitivity[:, index] = column
+        known = ~np.isnan(column)
+        mid_sensitivity[known, index] = column[known]
+        missing += int(np.count_nonzero(~known))
 
     fit = TrimFit(trim_devices=switches, trim_weight_mv=weights * 1e3, trim_weight_sensitivity=weight_sensitivity,
                   cal_sensitivity=cal_sensitivity, mid_sensitivity=mid_sensitivity, cal_code0_mv=float(cal_code0 * 1e3),
-                  mid_minus_cal_mv=(nominal_mid - nominal) * 1e3)
+                  mid_minus_cal_mv=mid_minus_cal * 1e3)
     details = {"names": names, "pairs": pairs, "selected": selected, "nominal_mv": nominal * 1e3,
-               "nominal_mid_mv": nominal_mid * 1e3, "decks": len(runner.decks), "cpu_s": runner.cpu()}
+               "walked_mid_mv": walked_mid * 1e3, "decks": len(runner.decks), "cpu_s": runner.cpu(),
+               "walks_missing": missing}
     print(f"trim fit at {corner['name']}: {details['cpu_s']:.1f} CPU seconds, {details['decks']} decks, "
-          f"midpoints of {len(selected)} of {len(names)} devices", flush=True)
+          f"midpoints of {len(selected)} of {len(names)} devices, {missing} walks that no retry got through",
+          flush=True)
     return fit, details
 
 

@@ -282,9 +282,8 @@ def trip(up, down, trim=16, hyst=3, exists=True):
     return {"trim": trim, "hyst": hyst, "up": up, "down": down, "exists": exists, "accurate": True}
 
 
-def instances_with(trimmed_values, untrimmed_values, calibrated=0.002, ramp_error=0.0005):
-    """Seeds whose calibration threshold at the kept code lies half a step below calibrated (V), and whose DC
-    midpoints lie ramp_error below the ramps' ones."""
+def instances_with(trimmed_values, untrimmed_values, calibrated=0.002):
+    """Seeds whose calibration threshold at the kept code lies half a step below calibrated (V)."""
     instances = []
     for (kind, seed), values in trimmed_values.items():
         instances.append({"label": f"seed{seed:02d}_{kind}", "seed": seed, "kind": kind, "code": 10 + seed,
@@ -292,8 +291,7 @@ def instances_with(trimmed_values, untrimmed_values, calibrated=0.002, ramp_erro
                           "trimmed": {hyst: trip(0.05 + value, -0.05 + value, hyst=hyst) for hyst, value in enumerate(values)},
                           "untrimmed": trip(0.09 + untrimmed_values[(kind, seed)], -0.09 + untrimmed_values[(kind, seed)]),
                           "all_codes": [trip(0.1, -0.1, code) for code in range(32)],
-                          "thresholds": uniform_thresholds(calibrated + 0.0048 * (10 + seed) - 0.0024),
-                          "dc_trimmed": {hyst: value - ramp_error for hyst, value in enumerate(values)}})
+                          "thresholds": uniform_thresholds(calibrated + 0.0048 * (10 + seed) - 0.0024)})
     return instances
 
 
@@ -325,8 +323,6 @@ def test_figures_of_a_known_run():
     assert results["dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
     # 2 mV less each midpoint, the largest at seed 1 clock, hysteresis code 1
     assert results["mode_difference_mv"] == pytest.approx(8.0)
-    assert results["trimmed_dc_mv"] == pytest.approx(6.5)
-    assert results["ramp_midpoint_error_mv"] == pytest.approx(0.5)
 
 
 def test_a_missing_trip_point_is_counted_and_withholds_the_figure():
@@ -348,19 +344,6 @@ def test_extremes_are_the_most_positive_and_most_negative():
     assert sorted(item["label"] for item in offset.extremes(instances)) == ["seed01_clock", "seed02_data"]
     instances.reverse()
     assert sorted(item["label"] for item in offset.extremes(instances)) == ["seed01_clock", "seed02_data"]
-
-
-def test_dc_midpoints_and_the_ramps_error_in_either_order(capsys):
-    for first, second in ((0.003, -0.0042), (-0.0042, 0.003)):
-        instances = instances_with({("data", 1): [first, 0, 0, 0], ("clock", 1): [0, 0, second, 0]},
-                                   {("data", 1): 0.0, ("clock", 1): 0.0})
-        instances[0]["dc_trimmed"][0] = first + 0.0012
-        results = offset.figures(nominal_record(), instances, instances[:1], 1.0)
-        assert results["ramp_midpoint_error_mv"] == pytest.approx(1.2)
-        worst = max((first + 0.0012, "seed 1 data, hysteresis code 0"), (second - 0.0005, "seed 1 clock, hysteresis code 2"),
-                    key=lambda item: abs(item[0]))
-        assert results["trimmed_dc_mv"] == pytest.approx(abs(worst[0]) * 1e3)
-        assert f"worst trimmed offset in DC runs: {worst[1]}" in capsys.readouterr().out
 
 
 # TRIM LINEARITY

@@ -7,6 +7,7 @@ import pytest
 
 import preamp_dc
 from measure import MeasureError
+from spice import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -261,6 +262,88 @@ def control_corners(lines, name):
     line = next(line for line in lines if line.startswith(f"B{name} "))
     corners = [float(value) for value in line.split("pwl(v(step),")[1].rstrip(")").split(",")]
     return corners[0::2], corners[1::2]
+
+
+def write_walk(path, settings, step, trips, stop_in=None):
+    """A fold deck's result: each setting's control hold, then the s-curve walk of its (middle, height). With
+    stop_in the file ends a third of the way into that setting's walk, as a deck that stopped there leaves it."""
+    rows = [" v-sweep diff v(target) v(outp)"]
+    point = 0
+    for index, setting in enumerate(settings):
+        target, diff, _ = s_curve(*trips[setting], span=preamp_dc.FOLD_SPAN, step=step)
+        if index % 2:
+            target, diff = target[::-1], diff[::-1]
+        walk = [(diff[0], target[0])] * preamp_dc.CODE_RAMP + list(zip(diff, target))
+        if index == stop_in:
+            walk = walk[:len(walk) // 3]
+        for value, level in walk:
+            rows.append(f" {point} {value:.9e} {level:.9e} 0.1")
+            point += 1
+        if index == stop_in:
+            break
+    path.write_text("\n".join(rows) + "\n")
+
+
+TRIPS = {(16, 0): (0.001, 0.03), (16, 1): (-0.002, 0.04), (16, 2): (0.0005, 0.05), (16, 3): (0.0012, 0.06)}
+
+
+def fake_decks(tmp_path, stops):
+    """deck_of and run for walked_midpoints: run stops in the setting that stops names for its deck, or before
+    writing anything for None."""
+    ran, decks = [], {}
+
+    def deck_of(settings, result, walk):
+        decks[result] = (settings, walk)
+        return result
+
+    def run(deck_name, text, result):
+        settings, walk = decks[text]
+        ran.append(deck_name)
+        if deck_name in stops:
+            if stops[deck_name] is not None:
+                write_walk(tmp_path / result, settings, walk[0], TRIPS, stop_in=stops[deck_name])
+            raise BenchError(f"ngspice failed on {deck_name}")
+        write_walk(tmp_path / result, settings, walk[0], TRIPS)
+
+    return deck_of, run, ran
+
+
+def test_a_stopped_walk_keeps_what_it_finished_and_retries_the_rest(tmp_path):
+    # the first deck stops in the second setting, whose first retry stops too
+    deck_of, run, ran = fake_decks(tmp_path, {"walk_part0.sp": 1, "walk_setting1_walk1.sp": None})
+    found = preamp_dc.walked_midpoints(run, deck_of, list(TRIPS), "walk", tmp_path)
+    assert found == pytest.approx([0.001, -0.002, 0.0005, 0.0012], abs=3e-6)
+    assert ran == ["walk_part0.sp", "walk_setting1_walk1.sp", "walk_setting1_walk2.sp", "walk_part1.sp"]
+
+
+def test_a_walk_that_never_gets_through_is_nan(tmp_path):
+    settings = list(TRIPS)[:2]
+    stops = {"walk_part0.sp": None, "walk_part1.sp": None}
+    stops.update({f"walk_setting{index}_walk{attempt}.sp": None for index in range(2) for attempt in (1, 2)})
+    deck_of, run, ran = fake_decks(tmp_path, stops)
+    found = preamp_dc.walked_midpoints(run, deck_of, settings, "walk", tmp_path)
+    assert np.all(np.isnan(found))
+    assert len(ran) == 6
+
+
+def test_a_whole_deck_gives_every_setting(tmp_path):
+    deck_of, run, ran = fake_decks(tmp_path, {})
+    found = preamp_dc.walked_midpoints(run, deck_of, list(TRIPS), "walk", tmp_path)
+    assert found == pytest.approx([0.001, -0.002, 0.0005, 0.0012], abs=3e-6)
+    assert ran == ["walk_part0.sp"]
+
+
+def test_the_offset_curve_is_a_parabola_through_the_walked_codes():
+    codes = np.array(trim.OFFSET_CODES)
+    offsets = 2.4 - 0.12 * (codes - 16) + 0.002 * (codes - 16) ** 2
+    curve = trim.offset_curve(codes, offsets)
+    assert curve[0] == pytest.approx(2.4 + 1.92 + 0.512)
+    assert curve[31] == pytest.approx(2.4 - 1.8 + 0.45)
+    offsets[1] = np.nan
+    assert trim.offset_curve(codes, offsets) == pytest.approx(curve)
+    assert trim.offset_curve([16], [2.5]) == pytest.approx(np.full(32, 2.5))
+    with pytest.raises(trim.TrimError):
+        trim.offset_curve(codes, np.full(len(codes), np.nan))
 
 
 def test_controls_hold_each_setting_and_ramp_at_its_start():
