@@ -252,7 +252,13 @@ def pwl_text(points, scale=1.0):
     return " ".join(f"{t * 1e12:.4f}p {v * scale:.6f}" for t, v in points)
 
 
-def ramp_deck(corner, instance, segments, result_file, max_step):
+# Every ramp starts below the down trip point, with the output low. A start from the operating point with
+# hysteresis on has three solutions, so the deck first sets the low state by nodeset, and without it on a retry.
+LOW_STATE = ".nodeset v(outp)=0 v(outn)={vdd} v(xpreamp.op)={vdd} v(xpreamp.on)=0"
+OPERATING_POINT_FAILURE = "Transient op failed"
+
+
+def ramp_deck(corner, instance, segments, result_file, max_step, nodeset=True):
     """Pads driven by a floating source of 100 ohm differential impedance, so the common mode stays at vtt."""
     diff, controls, marks, stop = ramp_schedule(segments, corner["vdd"])
     lines = preamble(corner, f"{instance['label']} trip points at {corner['name']}", instance["includes"])
@@ -265,6 +271,7 @@ def ramp_deck(corner, instance, segments, result_file, max_step):
     lines += preamp_lines(instance["unit"], instance["kind"], 1)
     # The 1 Tohm shunt on every node lets the operating point converge with hysteresis on, where one seed at
     # typical found none; it draws under 1 pA a node.
+    lines += [LOW_STATE] if nodeset else []
     lines += ["", ".options rshunt=1e12", ".control",
               f"tran {max_step * 1e12:g}p {stop * 1e12 + 1:.3f}p 0 {max_step * 1e12:g}p",
               "let diff = v(padp) - v(padn)", "set wr_singlescale", "set wr_vecnames",
@@ -297,14 +304,16 @@ def measure_segments(corner, instance, segments, name):
     folder = corner["folder"]
     deck = folder / f"{instance['label']}_{name}.sp"
     result = folder / f"{instance['label']}_{name}.txt"
-    for max_step in MAX_STEPS:
-        text, marks, stop = ramp_deck(corner, instance, segments, result.name, max_step)
+    attempts = [(max_step, True) for max_step in MAX_STEPS] + [(MAX_STEPS[-1], False)]
+    for attempt, (max_step, nodeset) in enumerate(attempts):
+        text, marks, stop = ramp_deck(corner, instance, segments, result.name, max_step, nodeset)
         try:
             run_deck(deck, text, result)
             break
         except BenchError:
             log = deck.with_suffix(".log")
-            if max_step == MAX_STEPS[-1] or not log.exists() or "Timestep too small" not in log.read_text():
+            text = log.read_text() if log.exists() else ""
+            if attempt == len(attempts) - 1 or not ("Timestep too small" in text or OPERATING_POINT_FAILURE in text):
                 raise
             instance["shorter_steps"] = instance.get("shorter_steps", 0) + 1
     time, diff, out = read_ramp(result)
