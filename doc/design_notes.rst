@@ -191,8 +191,9 @@ calibration mode's error and of the midpoint between hysteresis codes.
   µA.
 - With 6 kohm of degeneration the trim step was 4.8, 5.9 and 4.5 mV at typical, slow and fast, because the
   pair's 1/gm grows hot while the resistors only follow res_scale. A 2-code grid of 11.8 mV at slow then left
-  four lanes without a trimmed point in hysteresis select on the model. 12 kohm gives 4.0, 4.8 and 4.2 mV, and
-  at least ±64 mV at every corner and at ss, 0.665 V, −40 °C (``rx_preamp_tb.sp``).
+  four lanes without a trimmed point in hysteresis select on the model. 12 kohm gives 4.0, 4.8 and 4.2 mV
+  (``rx_preamp_tb.sp`` circuit through the fit's dc sweeps), a range of ±62.5 mV at typical, 1.5 mV short of
+  the plan, and ±64.7 mV at fast.
 - A disabled pre-amplifier drew 77 µA at slow through the trim resistors and the feedback into outn. The
   feedback is now on only with hyst_en and en both high.
 - The output feedback makes the operating point jump at each trip point. At fast the characterisation deck's
@@ -201,6 +202,35 @@ calibration mode's error and of the midpoint between hysteresis codes.
 - The characterisation deck and the fit took v(sum) as the pad difference, which holds only with 50 ohm
   terminations, so at slow (42.5 ohm) every trip point and the trim step read 8.8 % high and at fast 7 %
   low. Both now measure the pads.
+
+Residual offset after trim
+--------------------------
+
+The offset after trim is the midpoint with hysteresis on at the code that calibration keeps. Its terms at slow,
+where the step is largest (offset bench, schematic, 20 seeds on a data and a clock pre-amplifier, signoff sim of
+2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Figure at slow
+   * - Rounded step, ±½ LSB of 4.8 mV
+     - ±2.4 mV
+   * - Trim DNL, worst over 32 codes and 40 pre-amplifiers
+     - 0.31 LSB (1.5 mV)
+   * - Calibration mode against the midpoint, rounding taken out, worst of 40 over the four hysteresis codes
+     - 4.7 mV (3.8 mV at typical)
+   * - Spread of the midpoint over hysteresis codes, one-at-a-time sensitivities at typical
+     - 0.4 to 0.7 mV rms
+   * - Noise of the 16-sample majority, 1 mV rms assumed
+     - under 0.5 mV
+   * - Worst offset after trim
+     - 5.6 mV (4.0 mV at typical), against the specification's 10 mV
+
+The plan's 5 mV at 3σ is missed by the calibration mode's error, which comes mostly from the comparison stage:
+its devices weigh about a quarter more at the trip points than in calibration, because at a trip point the
+comparison sits where the output feedback's loop gain reaches one rather than at its own threshold.
 
 Bring-up of the lane
 --------------------

@@ -27,38 +27,61 @@ vtt_source (one a die), bias_source (one a slice)
 ## Results
 
 Every circuit figure below is from the schematic (no layout is drawn on ASAP7), and the model's and logic's
-come from the model fitted from block runs at the same corner. Every figure is from the `signoff run` of the
-clean-clone `.ci/run` of commit 40e9062 on 2026-12-20; the later runs of that day gave the same figures. Unmet rows and
-parts not built yet are listed in `signoff/pending`.
+come from the model fitted from block runs at the same corner. The rows that the reworked pre-amplifier moves
+(offset, margins, agreement, lane) come from `signoff sim` runs of each bench at each corner on 2026-12-21, at
+commits 777ee25 to cb2926d of the pre-amplifier rework; the others are from the `signoff run` of the clean-clone
+`.ci/run` of commit 40e9062 on 2026-12-20. Unmet rows and parts not built yet are listed in `signoff/pending`.
 
 | Row of the specification | Limit | Figure | Run |
 |---|---|---|---|
 | PRBS7 bit errors at 12 Gb/s, 6 dB channel, on transistors, on the logic's codes | 0, with at least 127 bits | 0 errors in 128 bits at typical, slow and fast | lane bench |
 | Differential pulse peak at the receiver pad, slow | at least 80 mV | 114.9 mV (650 fF) | pulse bench |
-| Energy per bit, whole clock path charged to the bit, typical | at most 1.2 pJ/bit | 0.803 pJ/bit (parts in the lane table) | lane bench |
-| Eye width at the pre-amplifier output, slow (stretch) | at least 0.7 UI | 0.765 UI | lane bench |
+| Energy per bit, whole clock path charged to the bit, typical | at most 1.2 pJ/bit | 0.880 pJ/bit (parts in the lane table) | lane bench |
+| Eye width at the pre-amplifier output, slow (stretch) | at least 0.7 UI | 0.702 UI | lane bench |
 | Delay line monotonic (every corner) | smallest step at least 0 | 1.48, 2.21, 1.06 ps at typical, slow, fast; 1.40, 2.01, 1.00 ps with half high | delay bench |
 | Delay line step, slow | at most 5 ps | 4.22 ps (worst at code 28), 4.11 ps with half high | delay bench |
 | Delay line range, fast | at least 90 ps | 120.5 ps | delay bench |
 | Delay line half, fast (the project's rows) | 33.3 to 50 ps at every code | 38.8 to 39.0 ps | delay bench |
-| Offset after trim, worst of 20 seeds on the data and clock pre-amplifiers | at most 10 mV | 27.9, 19.6, 41.1 mV at typical, slow, fast (unmet after three recorded attempts) | offset bench |
-| Voltage margin at 1e-12 over 16 lanes, 6 dB | at least 20 mV | 29.8, 21.2, 50.0 mV at typical, slow, fast | model bench |
-| Timing margin at 1e-12 over 16 lanes, 6 dB | at least 0.2 UI | 0.235, 0.174, 0.281 UI (slow unmet after three recorded attempts) | model bench |
-| Margins at 9 dB (stretch) | positive | 12.8, 2.8, 28.0 mV and 0.144, -0.007, 0.221 UI | model bench |
-| Calibration and deskew of every lane | at most 10 µs | 3.47, 3.47, 5.70 µs (whole bring-up 8.12, 7.66, 10.73 µs) | model bench |
+| Offset after trim, worst of 20 seeds on the data and clock pre-amplifiers, all four hysteresis codes | at most 10 mV | 4.00 and 5.56 mV at typical and slow (untrimmed 51.4 and 41.2 mV) | offset bench |
+| Trim DNL over 32 codes and 40 pre-amplifiers (project row) | below 0.5 LSB | 0.04 and 0.31 LSB at typical and slow | offset bench |
+| Calibration threshold against the hysteresis-on midpoint, rounding taken out (project row) | at most 3 mV | 3.79 and 4.67 mV at typical and slow, unmet | offset bench |
+| Model against transistors on the worst offset after trim (project row) | within 20 % | 21.3 and 30.3 % at typical and slow, unmet | offset bench |
+| Voltage margin at 1e-12 over 16 lanes, 6 dB | at least 20 mV | 41.9 and 24.0 mV at typical and slow | model bench |
+| Timing margin at 1e-12 over 16 lanes, 6 dB | at least 0.2 UI | 0.260 and 0.202 UI at typical and slow | model bench |
+| Margins at 9 dB (stretch) | positive | 20.2 and 7.3 mV, 0.241 and 0.132 UI at typical and slow | model bench |
+| Calibration and deskew of every lane | at most 10 µs | 3.47, 3.47, 5.70 µs (whole bring-up 8.12, 7.73, 10.73 µs) | model bench |
 | One full margin scan | at most 100 µs | 82.0 µs at every corner | model bench |
-| Model against transistors on the pulse peak | within 20 % | 0.7, 2.4, 0.5 % at typical, slow, fast | lane bench |
-| Model against transistors on the sampling margin | within 20 % | 9.5, 5.7, 6.3 % at typical, slow, fast | lane bench |
+| Model against transistors on the pulse peak | within 20 % | 0.4, 2.4, 0.5 % at typical, slow, fast | lane bench |
+| Budget's worst peak over every edge history against the transistors' worst pulse (project row) | at most 3 % above | -0.6, 1.6, -0.6 % at typical, slow, fast | lane bench |
+| Model against transistors on the sampling margin | within 20 % | 0.5, 42.3, 10.0 % at typical, slow, fast (slow unmet) | lane bench |
 | Logic bench on the model (21 cases, Verilator) and reset test in Icarus | no failure, the trim time-out flagged, no unknown output | 0 failures of 21, stuck_lane_flagged 1, unknown_outputs 0 | logic |
 | Flow of the logic | no violation, no negative slack | not built yet | flow |
 
-The model rows above predate the budget's peak distortion over the pulses of every edge spacing (design notes,
-Budget). With it, the model fitted at commit bd27650 and the logic trained on it give 21.7 mV and 0.149 UI at
-typical and 21.2 mV and 0.171 UI at slow on the logic's codes (fits and logic runs outside signoff, budgeted as
-the model bench does; fast not run), so margin_timing is now missed at typical too. The budget's worst peak at the lane deck's slew code stands 1.5 % above the
-transistors' worst pulse at slow (83.1 against 81.9 mV at slew code 1, lane bench of commit 331e94f, project row
-peak_budget_excess at most 3 %), and 113.8 against 114.1 mV at typical and slew code 0 (the transistors' from the
-table below).
+The fast corner's offset and model rows and the lane rows on the fitted trim were not run before the
+clean-clone CI run that this README's last section records.
+
+### Pre-amplifier trim and calibration
+
+The pre-amplifier was rebuilt so that its trim is monotonic under mismatch and its calibration lands where the
+hysteresis-on midpoint lies (`doc/design_notes.rst`, Trim and calibration):
+
+- The five trim weights are binary resistors from vdd, switched at the supply end into either load node, so
+  only ideal resistors set their ratios. 12 kohm of degeneration makes the step 4.0, 4.8 and 4.2 mV at typical,
+  slow and fast, and the range ±62.5, ±75 and ±64.7 mV (±64.3 mV at ss, 0.665 V, -40 °C), so typical falls
+  1.5 mV short of the planned ±64 mV (listed in `signoff/pending`); the worst untrimmed offset there is 51.4 mV.
+- Hysteresis comes from resistive feedback of the restored outputs into the load nodes, switched by hyst[1:0]
+  (about ±22 to ±57 mV at typical), and hyst_en low switches it off. Each trip point then lies where the input
+  cancels a resistor current with the front end and the comparison in their calibration state, so the midpoint
+  moves under 0.5 mV rms between hysteresis codes.
+- cal_out compares the two comparison halves (op with on), as both trip points do.
+- One more trim unit flows into b while hyst_en is low, so calibration's upward sweep keeps the nearest code.
+
+The model fits the trim at the corner (`model/trim.py`: each weight's step and its switches' sensitivity, the
+calibration threshold's and each hysteresis code's midpoint sensitivity to every transistor, by DC runs of the
+cell and of one copy a transistor), and the budget and the bit-level model draw each lane's transistors at
+8.5 mV and trim them by the logic's rule through that fit. The residual at slow (offset bench, 40
+pre-amplifiers) is a rounded step of ±2.4 mV, a DNL of 0.31 LSB (1.5 mV), and the calibration mode's error,
+worst 4.7 mV, which makes up the 5.6 mV worst.
 
 The model bench (`benches/link.py model`) fits the model at the corner from block runs through signoff's
 header and netlist: the pulse response of driver, coupler, channel and termination at the four slew codes for
@@ -141,7 +164,7 @@ Three planted faults are patches that `signoff run` applies to a copy of the pro
 |---|---|---|
 | coupler_dropped_zero | the n-side coupling capacitor 65 fF instead of 650 fF | pulse_peak at slow |
 | deskew_run_at_range_end | deskew takes a run that touches an end of the delay range | logic bench case repeated_and_cut_eyes |
-| preamp_tail_fins | both pre-amplifier tails at 4 fins instead of 6 | margin_voltage on the model bench: 1.2 mV at slow against 21.2 mV (`signoff sim` on a patched copy, 2026-12-20) |
+| preamp_rounding_side | the calibration rounding unit drawn into a instead of b | margin_voltage on the model bench: 19.7 mV at slow against 24.0 mV (`signoff sim` on a patched copy, 2026-12-21) |
 
 ![Lane eye at typical](doc/lane_eye_typical.png)
 
@@ -225,7 +248,7 @@ figures, at typical, slow and fast:
 | tx_clock_spine | tapered driver of 4, 12, 32 and 88/104 fins from the middle lane position, 20 ohm and 8 fF a 40 um lane, one a clock (six) | tap skew 6.3 / 6.0 / 6.3 ps, 144 / 142 / 144 fJ/bit for the six | `tx_clock_spine_tb.sp` |
 | tx_clock_buffer | two inverters a clock in each TX lane, 2 fins then 4 (8 for ck15) | serializer edge error through it 0.24 / 0.34 / 0.27 ps pk-pk | `tx_serializer_tb.sp` |
 | tx_coupler, rx_termination, vtt_source | Cc 650 fF, pad 150 fF, 50 ohm to vtt, 2 x 2 kohm with 20 pF | ideal passives at the corner's spread | |
-| rx_preamp, bias_source | slvt pair with split tails, cross-coupled pair always in circuit, 5-bit trim, mirror level restore | hysteresis codes ±29 to ±71 / ±21 to ±62 / ±32 to ±71 mV, trim ±68 / ±73 / ±69 mV, delay at the lane's code 16 / 28 / 7 ps, 113 / 99 / 126 µA | `rx_preamp_tb.sp`, `rx_preamp_cal_tb.sp` |
+| rx_preamp, bias_source | slvt pair with split tails and 12 kohm degeneration, weak cross-coupled pair, hysteresis by resistive output feedback, 5-bit resistor trim with a rounding unit in calibration, mirror level restore, cal_out comparing both halves | hysteresis codes ±22 to ±57 / ±24 to ±55 / ±26 to ±71 mV, trim ±62 / ±75 / ±65 mV (pads, DC) | `rx_preamp_tb.sp`, `rx_preamp_cal_tb.sp` |
 | rx_saff | StrongARM latch and NAND SR latch | aperture 6.6 / 8.8 / 5.2 ps, clock-to-q 22 / 32 / 16 ps | `rx_saff_tb.sp` |
 | rx_demux | two levels of 1:2 flops, q0 the oldest bit | no error over 14 words at every corner | `rx_demux_tb.sp` |
 | clock_spine | four tapered inverters driving from the middle, 8 fF and 20 ohm a tap | tap skew 4.9 / 4.6 / 5.0 ps | `clock_spine_tb.sp` |
