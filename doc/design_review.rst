@@ -54,7 +54,7 @@ Findings of the first review
      - The cross-coupled pair stays in circuit in both modes. hyst_en low adds diode-load width instead. Full
        scale trim current is at most half the current that removes a trip point.
      - Offset bench at every corner: trimmed_mv, the midpoint with hysteresis on at the trimmed code over 20
-       seeds on the data and clock pre-amplifiers (unmet, see ``signoff/pending``), and trip_points_missing
+       seeds on the data and clock pre-amplifiers (4.0 and 5.6 mV at typical and slow), and trip_points_missing
        at every trim code with hysteresis code 3.
    * - DR-05
      - The model fitted only relative delay steps, so its codes missed the deck's absolute clock path delay
@@ -274,7 +274,8 @@ master. Each finding below was shown with numbers.
        switches that feedback off. Each trip point then lies where the input cancels a resistor current with
        the front end and the comparison in the state they have in calibration. cal_out compares the two
        comparison halves, as both trip points do.
-     - Offset bench at every corner: mode_difference_mv (project row offset_calibration_mode, 3 mV) and
+     - Offset bench at every corner: mode_difference_mv (project row offset_calibration_mode, 3 mV, unmet: 3.8
+       and 4.7 mV at typical and slow, see ``signoff/pending``) and
        trimmed_mv worst over all four hysteresis codes.
    * - DR-20
      - The budget trimmed each lane with an ideal linear DAC, so its offset after trim was one step plus 0 to
@@ -285,7 +286,8 @@ master. Each finding below was shown with numbers.
        sensitivity to every transistor. Each lane draws a threshold shift a transistor and is calibrated
        through them by the logic's rule.
      - Offset bench at every corner: model_error_pct, the model's worst offset after trim on the same seeds
-       against the transistors' (project row offset_model_agreement, 20 %). The model bench's margins use the
+       against the transistors' (project row offset_model_agreement, 20 %, unmet: 21 and 30 % at typical and
+       slow, see ``signoff/pending``). The model bench's margins use the
        drawn lanes.
    * - DR-21
      - Peak distortion summed lone-transition pulses, but a transition 1 UI after another gives a smaller

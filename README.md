@@ -46,9 +46,9 @@ commits 777ee25 to cb2926d of the pre-amplifier rework; the others are from the 
 | Trim DNL over 32 codes and 40 pre-amplifiers (project row) | below 0.5 LSB | 0.04 and 0.31 LSB at typical and slow | offset bench |
 | Calibration threshold against the hysteresis-on midpoint, rounding taken out (project row) | at most 3 mV | 3.79 and 4.67 mV at typical and slow, unmet | offset bench |
 | Model against transistors on the worst offset after trim (project row) | within 20 % | 21.3 and 30.3 % at typical and slow, unmet | offset bench |
-| Voltage margin at 1e-12 over 16 lanes, 6 dB | at least 20 mV | 41.9 and 24.0 mV at typical and slow | model bench |
-| Timing margin at 1e-12 over 16 lanes, 6 dB | at least 0.2 UI | 0.260 and 0.202 UI at typical and slow | model bench |
-| Margins at 9 dB (stretch) | positive | 20.2 and 7.3 mV, 0.241 and 0.132 UI at typical and slow | model bench |
+| Voltage margin at 1e-12 over 16 lanes, 6 dB | at least 20 mV | 41.9, 24.0, 50.8 mV at typical, slow, fast | model bench |
+| Timing margin at 1e-12 over 16 lanes, 6 dB | at least 0.2 UI | 0.260, 0.202, 0.278 UI at typical, slow, fast | model bench |
+| Margins at 9 dB (stretch) | positive | 20.2, 7.3, 25.9 mV and 0.241, 0.132, 0.270 UI at typical, slow, fast | model bench |
 | Calibration and deskew of every lane | at most 10 µs | 3.47, 3.47, 5.70 µs (whole bring-up 8.12, 7.73, 10.73 µs) | model bench |
 | One full margin scan | at most 100 µs | 82.0 µs at every corner | model bench |
 | Model against transistors on the pulse peak | within 20 % | 0.4, 2.4, 0.5 % at typical, slow, fast | lane bench |
@@ -57,8 +57,8 @@ commits 777ee25 to cb2926d of the pre-amplifier rework; the others are from the 
 | Logic bench on the model (21 cases, Verilator) and reset test in Icarus | no failure, the trim time-out flagged, no unknown output | 0 failures of 21, stuck_lane_flagged 1, unknown_outputs 0 | logic |
 | Flow of the logic | no violation, no negative slack | not built yet | flow |
 
-The fast corner's offset and model rows and the lane rows on the fitted trim were not run before the
-clean-clone CI run that this README's last section records.
+The fast corner's offset rows and the lane rows on the fitted trim were not run before the clean-clone CI
+run; the lane rows above come from lane runs whose budget still trimmed with an ideal DAC.
 
 ### Pre-amplifier trim and calibration
 
