@@ -42,10 +42,10 @@ commits 777ee25 to cb2926d of the pre-amplifier rework; the others are from the 
 | Delay line step, slow | at most 5 ps | 4.22 ps (worst at code 28), 4.11 ps with half high | delay bench |
 | Delay line range, fast | at least 90 ps | 120.5 ps | delay bench |
 | Delay line half, fast (the project's rows) | 33.3 to 50 ps at every code | 38.8 to 39.0 ps | delay bench |
-| Offset after trim, worst of 20 seeds on the data and clock pre-amplifiers, all four hysteresis codes | at most 10 mV | 4.00 and 5.56 mV at typical and slow (untrimmed 51.4 and 41.2 mV) | offset bench |
-| Trim DNL over 32 codes and 40 pre-amplifiers (project row) | below 0.5 LSB | 0.04 and 0.31 LSB at typical and slow | offset bench |
-| Calibration threshold against the hysteresis-on midpoint, rounding taken out (project row) | at most 3 mV | 3.79 and 4.67 mV at typical and slow, unmet | offset bench |
-| Model against transistors on the worst offset after trim (project row) | within 20 % | 21.3 and 30.3 % at typical and slow, unmet | offset bench |
+| Offset after trim, worst of 20 seeds on the data and clock pre-amplifiers, all four hysteresis codes | at most 10 mV | 4.00, 5.56, 23.8 mV at typical, slow, fast (untrimmed 51.4, 41.2, 87.8 mV); fast unmet, three pre-amplifiers beyond the trim range | offset bench |
+| Trim DNL over 32 codes and 40 pre-amplifiers (project row) | below 0.5 LSB | 0.04, 0.31, 0.05 LSB at typical, slow, fast | offset bench |
+| Calibration threshold against the hysteresis-on midpoint, rounding taken out (project row) | at most 3 mV | 3.79, 4.67, 3.68 mV at typical, slow, fast, unmet | offset bench |
+| Model against transistors on the worst offset after trim (project row) | within 20 % | 21.3, 30.3, 27.3 % at typical, slow, fast, unmet | offset bench |
 | Voltage margin at 1e-12 over 16 lanes, 6 dB | at least 20 mV | 41.9, 24.0, 50.8 mV at typical, slow, fast | model bench |
 | Timing margin at 1e-12 over 16 lanes, 6 dB | at least 0.2 UI | 0.260, 0.202, 0.278 UI at typical, slow, fast | model bench |
 | Margins at 9 dB (stretch) | positive | 20.2, 7.3, 25.9 mV and 0.241, 0.132, 0.270 UI at typical, slow, fast | model bench |
@@ -57,8 +57,9 @@ commits 777ee25 to cb2926d of the pre-amplifier rework; the others are from the 
 | Logic bench on the model (21 cases, Verilator) and reset test in Icarus | no failure, the trim time-out flagged, no unknown output | 0 failures of 21, stuck_lane_flagged 1, unknown_outputs 0 | logic |
 | Flow of the logic | no violation, no negative slack | not built yet | flow |
 
-The fast corner's offset rows and the lane rows on the fitted trim were not run before the clean-clone CI
-run; the lane rows above come from lane runs whose budget still trimmed with an ideal DAC.
+The lane rows above come from lane runs whose budget still trimmed with an ideal DAC; the lane on the fitted
+trim was not run before the clean-clone CI run. At fast the untrimmed offset reaches 87.8 mV, beyond the trim's
+±64.7 mV, so three pre-amplifiers of the mismatch run fail calibration there (`signoff/pending`).
 
 ### Pre-amplifier trim and calibration
 
