@@ -27,6 +27,7 @@ TAIL_BITS = 8
 PREAMBLE = [0] * 8 + [1] * 8
 OTHER_TX_LANES = 15  # TX lane positions loaded with a clock buffer and pin loads alone
 METHOD = "gear"  # the integration method of the lane's runs at every corner
+RETRY_STEPS = (MAX_STEP, MAX_STEP / 2)  # step limits a deck tries in turn
 
 
 # STREAMS
@@ -103,7 +104,8 @@ def tx_lane_lines(lane, data_nodes, slew, pads, position):
             f" en_{lane} idle_{lane} slew0_{lane} slew1_{lane} vtt_tx {pads} vdd_tx 0 tx_lane", ""]
 
 
-def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file, method="trap", neighbour_start=0):
+def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file, method="trap", neighbour_start=0,
+              max_step=MAX_STEP):
     vdd = corner["vdd"]
     lines = [f"* pawpulselane lane at {corner['name']}",
              f".include {corner['header']}",
@@ -204,7 +206,7 @@ def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file, meth
     lines += ["* ANALYSIS",
               SOLVER_OPTIONS + ("" if method == "trap" else f" method={method}"),
               ".save " + " ".join(saves),
-              f".tran 1p {tstop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.0f}p uic",
+              f".tran 1p {tstop * 1e12:.1f}p 0 {max_step * 1e12:.0f}p uic",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -246,13 +248,23 @@ def simulate_lane(corner, codes, name=None, piece=WHOLE):
     folder = corner["folder"]
     # gear integration at every corner: the trapezoidal rule stops at fast ("Timestep too small" at 7.55 ns), and
     # the two agree at typical on every figure the bench prints (doc/lane_cost.md)
+    # A deck that stops on its time step at 2 ps runs again at 1 ps: at fast one deck of the logic's codes stopped
+    # at 6.9 ns on an aggressor's pad.
     data_file = f"{name}.txt"
-    (folder / data_file).unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
-    deck.write_text(lane_deck(corner, codes, words, capture_times, tstop, SAVES, data_file, METHOD,
-                              neighbour_start=piece.prbs_start))
-    run_ngspice(deck, minutes=55)
-    cpu = CPU_SECONDS[deck.name]
+    cpu = 0.0
+    for max_step in RETRY_STEPS:
+        (folder / data_file).unlink(missing_ok=True)
+        deck.write_text(lane_deck(corner, codes, words, capture_times, tstop, SAVES, data_file, METHOD,
+                                  neighbour_start=piece.prbs_start, max_step=max_step))
+        try:
+            run_ngspice(deck, minutes=55)
+            cpu += CPU_SECONDS[deck.name]
+            break
+        except BenchError as error:
+            cpu += CPU_SECONDS.get(deck.name, 0.0)
+            if "Timestep too small" not in str(error) or max_step == RETRY_STEPS[-1]:
+                raise
     table = measure.read_table(folder / data_file, SAVES)
     if table["time"][-1] < tstop * 0.999:
         raise BenchError(f"{name} stopped at {table['time'][-1] * 1e9:.3f} ns of {tstop * 1e9:.3f} ns")
