@@ -417,9 +417,14 @@ def trip_deck(corner):
     return "\n".join(lines)
 
 
-def delay_deck(corner, shape_mv, code, peaks_mv, data_file):
+# the characterisation deck's pre-amplifier, started from either held state or from none, as PREAMP_NODESETS
+DECK_NODESETS = ([".nodeset v(outp)=0 v(outn)={vdd} v(xpreamp.op)={vdd} v(xpreamp.on)=0"],
+                 [".nodeset v(outp)=0 v(outn)={vdd}"], [])
+
+
+def delay_deck(corner, shape_mv, code, peaks_mv, data_file, nodeset=0):
     vdd = corner["vdd"]
-    lines = preamp_circuit(corner, train_source(shape_mv, peaks_mv))
+    lines = preamp_circuit(corner, train_source(shape_mv, peaks_mv)) + DECK_NODESETS[nodeset]
     for bit in range(2):
         found = [index for index, line in enumerate(lines) if line.split()[:3] == [f"Vh{bit}", f"h{bit}", "0"]]
         if len(found) != 1:
@@ -467,9 +472,15 @@ def run_preamp(corner, shape_mv):
         peaks = train_peaks(OVERDRIVES_MV[code], up, down)
         deck = folder / f"fit_preamp_delay_h{code}.sp"
         data = deck.with_suffix(".txt")
-        data.unlink(missing_ok=True)
-        deck.write_text(delay_deck(corner, shape_mv, code, peaks, data.name))
-        run_ngspice(deck)
+        for nodeset in range(len(DECK_NODESETS)):
+            data.unlink(missing_ok=True)
+            deck.write_text(delay_deck(corner, shape_mv, code, peaks, data.name, nodeset))
+            try:
+                run_ngspice(deck)
+                break
+            except FitError as error:
+                if OPERATING_POINT_FAILURE not in str(error) or nodeset == len(DECK_NODESETS) - 1:
+                    raise
         table = read_waveforms(data, ["v(padp)", "v(padn)", "v(outp)", "v(outn)"], train_stop(len(peaks)))
         pad = table["v(padp)"] - table["v(padn)"]
         found = train_points(table["time"], pad, table["v(outp)"], corner["vdd"], peaks, up, down)
