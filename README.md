@@ -150,6 +150,15 @@ whole signoff run. The two decks simulate 158 and 134 bits against one deck's 22
 wall time for 32 % more deck CPU. The model and lane benches at a corner share one fit, and every bench but
 the lane runs at a lower priority, since the lane sets the run's wall time.
 
+The clean-clone `.ci/run` of commit e3cc2ec on 2026-12-21 (716 pytest tests, then `signoff run`) ended SIGNOFF
+FAIL after about 45 minutes: the spec check took 1,805 s and the faults 680 s. The lane deck at fast stopped on
+its time step at 6.9 ns (2 ps step limit), and the rounding-side fault's typical fit found no operating
+point in one delay deck, so neither row had a value there. Both are mended since, and neither mend was run
+through CI: a lane deck that stops on its time step runs again at 1 ps (the same deck at 1 ps passed 6.9 ns), and
+the fit's delay decks try the same three starts as its pulse decks (the failing deck passed with the first). In
+that run the fault took margin_voltage at slow to 19.7 mV against 24.0 mV, the lane carried 0 errors in 128 bits
+at typical and slow, and agreement_margin at slow read 85.5 %.
+
 The clean-clone `.ci/run` of commit 40e9062 (616 pytest tests, then `signoff run` with three faults) took 53.5
 minutes of wall time on eight cores, against about 30 aimed at: the spec check 2,461 s and the faults 580 s.
 Its figures are those in the tables above. It ended SIGNOFF FAIL, and each cause is mended since: two
