@@ -12,7 +12,6 @@ sys.path[:0] = [str(HERE), str(ROOT), str(ROOT / "tb")]
 import lane  # noqa: E402
 from clock_load import energy_parts, rx_clock_load_energy  # noqa: E402
 from corner import CornerRunError, train_at_corner  # noqa: E402
-from fit_store import StoreError, stored_fit  # noqa: E402
 from spice import UI, BenchError, run_bench  # noqa: E402
 
 from model import ParameterError, load_parameters  # noqa: E402
@@ -31,18 +30,11 @@ DECK_LANE = 0  # the logic lane that the transistor deck carries
 
 # MODEL AT THE CORNER
 def fitted_parameters(corner):
-    """Fits the model from block runs at the corner and writes them where the logic's run can read them. The model
-    and lane benches at one corner fit the same inputs, so the second takes the first's file."""
+    """Fits the model from block runs at the corner and writes them where the logic's run can read them. Each bench
+    fits for itself and keeps no store."""
     path = corner["folder"] / "parameters.toml"
-
-    def fit(target):
-        groups = fit_corner(corner, jobs=FIT_JOBS)
-        write_parameters(target, {corner["name"]: groups}, generator="benches/link.py")
-
-    source = stored_fit(corner, path, fit)
-    if source != "fitted":
-        print(f"model fit at {corner['name']}: 0 CPU seconds, the fit of the same header, netlist and sources "
-              f"from {source.relative_to(ROOT)}", flush=True)
+    groups = fit_corner(corner, jobs=FIT_JOBS)
+    write_parameters(path, {corner["name"]: groups}, generator="benches/link.py")
     return path, load_parameters(corner["name"], path)
 
 
@@ -164,7 +156,7 @@ def main():
             print_figures(run_budget(corner))
             return 0
         return run_bench(bench, run_model if bench == "model" else run_lane, yielding=bench != "lane")
-    except (FitError, CornerRunError, BudgetError, ParameterError, AgreementError, BenchError, StoreError) as error:
+    except (FitError, CornerRunError, BudgetError, ParameterError, AgreementError, BenchError) as error:
         print(f"{bench} bench failed: {error}", file=sys.stderr)
         return 1
 

@@ -421,10 +421,8 @@ Model fitted at the corner
 
 ``model/fit.py`` runs every block deck through the corner's header and netlist. It costs about 600 to 710 CPU
 seconds a corner, against about 240 planned, on four ngspice processes with the longest runs first; the clock
-path run (about 190 CPU seconds) sets its wall time. The model and lane benches at one corner fit the same
-inputs, so the second takes the first's parameter file from ``build/fits``, keyed by a SHA-256 of the corner's
-header and netlist and of every source in ``cells/``, ``channel/``, ``benches/`` and ``model/``
-(``benches/fit_store.py``), and says so in its log. The pulse decks' lone bits 1 and 2 UI long add 14 slots to
+path run (about 190 CPU seconds) sets its wall time. A store that once handed one bench's fit to the other at the same
+corner is removed, and the model and lane benches each fit for themselves. The pulse decks' lone bits 1 and 2 UI long add 14 slots to
 a 6 dB deck and 27 to a 9 dB one: the eight pulse decks at slow took 107 CPU seconds without them and 157 to
 175 with them, in three fits on a shared machine.
 

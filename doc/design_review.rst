@@ -308,7 +308,9 @@ master. Each finding below was shown with numbers.
      - ``benches/fit_store.py`` handed one bench's fit to the other bench at the same corner.
      - medium
      - Each of the model and lane benches fits for itself, and the fit gets cheaper.
-     - Not built yet (listed in ``signoff/pending``).
+     - The store is gone: ``benches/link.py`` fits at the corner in each bench. The fit is not cheaper yet, so a
+       whole run fits six times (about 360 to 530 CPU seconds each, signoff sim runs of 2026-12-21), listed under
+       ci_time in ``signoff/pending``.
    * - DR-24
      - CI took 53.5 and 81 minutes against 30.
      - medium

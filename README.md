@@ -147,7 +147,7 @@ clock pre-amplifier gives (`doc/design_notes.rst`, Agreement).
 The lane costs 6.3 to 7.4 CPU seconds a simulated bit with the six TX clock spines and 15 lane positions'
 clock buffers in the deck (about 2,245 BSIM-CMG transistors at a 2 ps step limit), on a machine shared by the
 whole signoff run. The two decks simulate 158 and 134 bits against one deck's 222, which shortens the bench's
-wall time for 32 % more deck CPU. The model and lane benches at a corner share one fit, and every bench but
+wall time for 32 % more deck CPU. The model and lane benches each fit for themselves (no store), and every bench but
 the lane runs at a lower priority, since the lane sets the run's wall time.
 
 The clean-clone `.ci/run` of commit e3cc2ec on 2026-12-21 (716 pytest tests, then `signoff run`) ended SIGNOFF
