@@ -151,7 +151,8 @@ wall time for 32 % more deck CPU. The model and lane benches each fit for themse
 the lane runs at a lower priority, since the lane sets the run's wall time.
 
 The clean-clone `.ci/run` of commit e3cc2ec on 2026-12-21 (716 pytest tests, then `signoff run`) ended SIGNOFF
-FAIL after about 45 minutes: the spec check took 1,805 s and the faults 680 s. The lane deck at fast stopped on
+FAIL after about 45 minutes of wall time (spec check 1,805 s, faults 680 s; the run's CPU seconds were not recorded).
+The lane deck at fast stopped on
 its time step at 6.9 ns (2 ps step limit), and the rounding-side fault's typical fit found no operating
 point in one delay deck, so neither row had a value there. Both are mended since, and neither mend was run
 through CI: a lane deck that stops on its time step runs again at 1 ps (the same deck at 1 ps passed 6.9 ns), and
