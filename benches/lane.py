@@ -1,3 +1,4 @@
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -104,6 +105,45 @@ def tx_lane_lines(lane, data_nodes, slew, pads, position):
             f" en_{lane} idle_{lane} slew0_{lane} slew1_{lane} vtt_tx {pads} vdd_tx 0 tx_lane", ""]
 
 
+# STARTING STATE
+# The runs start from transient initial conditions, where every node without one starts at 0 V. The channels' pads
+# and ladder nodes sit at vtt in the settled link, and charging them from 0 V drew the vtt sources down to about
+# 0.25 V within 100 ps; with the sources' 20 ns time constant the pre-amplifiers then worked at a common mode 80 mV
+# low for the whole run, and at slow the clock lane's pre-amplifier did not switch cleanly for 4 ns.
+CHANNEL_INSTANCES = (("Xchannel", "channel_6db", "channel/channel_6db.sp",
+                      "agg1_padp agg1_padn tx_padp tx_padn agg3_padp agg3_padn agg1_rxp agg1_rxn rx_padp rx_padn "
+                      "agg3_rxp agg3_rxn"),
+                     ("Xchannel_clock", "channel_pair_6db", "channel/pair_6db.sp", "txc_padp txc_padn rxc_padp rxc_padn"))
+
+
+def subckt_nodes(text, name):
+    """Ports and internal nodes of a subcircuit, the internal ones from its R, C and L lines."""
+    body = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text.replace("\n+", " "), re.M | re.S | re.I)
+    if body is None:
+        raise BenchError(f"no subcircuit {name}")
+    ports = body.group(1).split()
+    internal = []
+    for line in body.group(2).splitlines():
+        fields = line.split()
+        if fields and fields[0][0].lower() in "rcl":
+            for node in fields[1:3]:
+                if node != "0" and node not in ports and node not in internal:
+                    internal.append(node)
+    return ports, internal
+
+
+def channel_initial_conditions(root=ROOT):
+    """.ic lines that start every pad and channel node at vtt, as in the settled link."""
+    names = []
+    for instance, name, path, connections in CHANNEL_INSTANCES:
+        ports, internal = subckt_nodes((Path(root) / path).read_text(), name)
+        if len(ports) != len(connections.split()):
+            raise BenchError(f"{name} has {len(ports)} ports, {len(connections.split())} connected")
+        names += connections.split() + [f"{instance.lower()}.{node}" for node in internal]
+    return [".ic " + " ".join(f"v({node})={{vdd/2}}" for node in names[start:start + 8])
+            for start in range(0, len(names), 8)]
+
+
 def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file, method="trap", neighbour_start=0,
               max_step=MAX_STEP):
     vdd = corner["vdd"]
@@ -122,6 +162,7 @@ def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file, meth
              f"Vdd_txclk vdd_txclk 0 PWL(0 0 {POWER_UP * 1e12:.0f}p {{vdd}})",
              f"Vdd_txload vdd_txload 0 PWL(0 0 {POWER_UP * 1e12:.0f}p {{vdd}})",
              ".ic v(vtt_tx)={vdd/2} v(vtt_rx)={vdd/2}",
+             *channel_initial_conditions(),
              "",
              "* TX CLOCK",
              f"Vck ck_src 0 PULSE(0 {vdd} {CLOCK_START * 1e12:.3f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
@@ -172,10 +213,8 @@ def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file, meth
         lines.append(f"Xtermination_agg{index} agg{index}_rxp agg{index}_rxn vtt_rx 0 rx_termination")
     lines.append("")
 
-    lines += ["* CHANNELS",
-              "Xchannel agg1_padp agg1_padn tx_padp tx_padn agg3_padp agg3_padn"
-              " agg1_rxp agg1_rxn rx_padp rx_padn agg3_rxp agg3_rxn channel_6db",
-              "Xchannel_clock txc_padp txc_padn rxc_padp rxc_padn channel_pair_6db", ""]
+    lines += ["* CHANNELS"] + [f"{instance} {connections} {name}" for instance, name, _, connections in CHANNEL_INSTANCES]
+    lines.append("")
 
     lines += ["* RX DIE",
               "Xvtt_rx vtt_rx vdd_rx 0 vtt_source",

@@ -234,3 +234,24 @@ def test_lane_deck_integrates_with_the_trapezoidal_rule_unless_gear_is_asked(dec
     gear = lane.lane_deck(corner, codes, words, captures, captures[-1] + 1e-9, lane.SAVES, "lane.txt", "gear")
     assert [line for line in gear.splitlines() if line.startswith(".options")] == [".options rshunt=1e12 klu method=gear"]
     assert "Rhalf half vdd_rx 1k" in gear.splitlines() and "Rhalf half 0 1k" in text.splitlines()
+
+
+def test_lane_deck_starts_every_channel_node_at_vtt(deck):
+    text, _, _ = deck
+    started = set()
+    for line in text.splitlines():
+        if line.startswith(".ic "):
+            started |= {match.lower() for match in re.findall(r"v\(([^)]+)\)=\{vdd/2\}", line)}
+    for instance, name, path, connections in lane.CHANNEL_INSTANCES:
+        ports, internal = lane.subckt_nodes((lane.ROOT / path).read_text(), name)
+        assert len(internal) > 100, f"{name}: {len(internal)} internal nodes read"
+        assert {node.lower() for node in connections.split()} <= started
+        assert {f"{instance.lower()}.{node.lower()}" for node in internal} <= started
+    assert {"rx_padp", "rx_padn", "rxc_padp", "rxc_padn", "vtt_rx", "vtt_tx"} <= started
+
+
+def test_subckt_nodes_reads_ports_and_internal_nodes():
+    text = ".subckt pair a b c\nR1 a x 10\nC1 x 0 1f\nL1 x c 1n\nK1 L1 L2 0.1\n.ends pair\n"
+    assert lane.subckt_nodes(text, "pair") == (["a", "b", "c"], ["x"])
+    with pytest.raises(lane.BenchError):
+        lane.subckt_nodes(text, "nopair")
