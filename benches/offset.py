@@ -270,9 +270,10 @@ def ramp_deck(corner, instance, segments, result_file, max_step, nodeset=True):
     lines += [f"R{name} {name}_src {name} 1k" for name in CONTROLS]
     lines += preamp_lines(instance["unit"], instance["kind"], 1)
     # The 1 Tohm shunt on every node lets the operating point converge with hysteresis on, where one seed at
-    # typical found none; it draws under 1 pA a node.
+    # typical found none; it draws under 1 pA a node. With the default 100 and 50 Newton iterations one seed at fast
+    # found no operating point on any of the four attempts, and with 500 it did.
     lines += [LOW_STATE] if nodeset else []
-    lines += ["", ".options rshunt=1e12", ".control",
+    lines += ["", ".options rshunt=1e12 itl1=500 itl2=500", ".control",
               f"tran {max_step * 1e12:g}p {stop * 1e12 + 1:.3f}p 0 {max_step * 1e12:g}p",
               "let diff = v(padp) - v(padn)", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {result_file} diff v(outp)", ".endc", ".end", ""]
