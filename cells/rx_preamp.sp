@@ -34,17 +34,26 @@ Ntgoff tg enb vss vss nmos_slvt l=20n nfin=1 $ devices.csv typical nmos_slvt vgs
 
 * INPUT PAIR
 N1 a inp s1 vss nmos_slvt l=20n nfin=8 $ devices.csv slow nmos_slvt vgs=0.275: 4.8 uA a fin, gm/ID 11
-N2 b inn s2 vss nmos_slvt l=20n nfin=8 $ devices.csv slow nmos_slvt vgs=0.275: 4.8 uA a fin, gm/ID 11
-Rdeg s1 s2 {12k*res_scale} $ 6 kohm a side against 1/gm of 2.3 kohm, so the trim step follows the resistor ratio more than gm, 4.0 to 4.8 mV over the corners
-Ntail1 s1 tg vss vss nmos_slvt l=20n nfin=6 $ devices.csv typical nmos_slvt vgs=0.35: 11.4 uA a fin saturated, in triode here, twice the bias replica, about 40 uA at typical
-Ntail2 s2 tg vss vss nmos_slvt l=20n nfin=6 $ as Ntail1
+N2 b inn s2 vss nmos_slvt l=20n nfin=8 $ as N1
+Rdeg s1 s2 {12k*res_scale} $ 6 kohm a side against 1/gm of 2.3 kohm, so the trim step follows the resistor ratio more than gm, 3.9 to 5.2 mV over the corners
+* Split tails turn a tail's threshold error into offset through Rdeg. Four fins at a gate 70 mV higher than six needed
+* run the tails at gm/ID 3.2 instead of 5.5 at typical and 5.6 instead of 10.5 at fast, so a tail device weighs 0.55 of a
+* pair device at fast, not 1.22.
+Ntail1 s1 tg vss vss nmos_slvt l=20n nfin=4 $ devices.csv typical nmos_slvt vgs=0.425: 18.8 uA a fin saturated; twice the bias replica, 38 uA at typical, 31 at slow, 45 at fast, in triode at 75 to 90 mV
+Ntail2 s2 tg vss vss nmos_slvt l=20n nfin=4 $ as Ntail1
 
 * LOADS
-* The cross-coupled pair keeps the loop gain near 0.7, below one with mismatch, so the front end never latches on its own.
-Nda a a vdd vdd pmos_lvt l=20n nfin=3 $ devices.csv slow pmos_lvt vgs=0.325: 3.6 uA a fin
-Ndb b b vdd vdd pmos_lvt l=20n nfin=3 $ as Nda
-Nxa a b vdd vdd pmos_lvt l=20n nfin=2 $ devices.csv slow pmos_lvt vgs=0.325: 3.6 uA a fin, two thirds of the diode
-Nxb b a vdd vdd pmos_lvt l=20n nfin=2 $ as Nxa
+* A resistor beside each side's diode carries a third of the side's current and sets part of its conductance with no
+* threshold of its own, so the load devices that add offset are single fins at about 8 uA: each weighs 0.44 of a pair
+* device at fast, where the three-fin diodes weighed 1.24 and the two-fin cross-coupled devices 0.83. The cross-coupled
+* device against the diode and the resistor keeps the loop gain near 0.7, below one with mismatch, so the front end never
+* latches on its own.
+Nda a a vdd vdd pmos_lvt l=20n nfin=1 $ devices.csv typical pmos_lvt vgs=0.4: 7.4 uA a fin, gm/ID 9.4
+Ndb b b vdd vdd pmos_lvt l=20n nfin=1 $ as Nda
+Nxa a b vdd vdd pmos_lvt l=20n nfin=1 $ as Nda
+Nxb b a vdd vdd pmos_lvt l=20n nfin=1 $ as Nda
+Rla a vdd {31k*res_scale} $ 13 uA at the 0.4 V load drop at typical, 32 uS beside the diode's 75
+Rlb b vdd {31k*res_scale} $ as Rla
 
 * OUTPUT FEEDBACK
 * Hysteresis comes from the restored outputs: outp feeds current into b and outn into a through resistors, so each trip point
@@ -52,28 +61,28 @@ Nxb b a vdd vdd pmos_lvt l=20n nfin=2 $ as Nxa
 * hyst[1:0] adds resistors in parallel; the transmission gates carry a few uA, so their mismatch moves no trip point.
 Nfpn outp fb fp vss nmos_slvt l=20n nfin=1 $ devices.csv typical nmos_slvt vgs=0.7: 42 uA a fin, well above the feedback current
 Nfpp outp fbb fp vdd pmos_slvt l=20n nfin=1 $ devices.csv typical pmos_slvt vgs=0.7: 34 uA a fin
-Rfp fp b {75k*res_scale} $ about 22 mV of hysteresis at code 0 at typical
+Rfp fp b {89k*res_scale} $ about 19 mV of hysteresis at code 0 at typical and 24 at slow, where the pulse side of the budget binds
 Nfp0n fp hyst0 fp0 vss nmos_slvt l=20n nfin=1 $ as Nfpn
 Nfp0p fp hystb0 fp0 vdd pmos_slvt l=20n nfin=1 $ as Nfpp
-Rfp0 fp0 b {118k*res_scale} $ hyst0, about 14 mV more
+Rfp0 fp0 b {140k*res_scale} $ hyst0, about 13 mV more
 Nfp1n fp hyst1 fp1 vss nmos_slvt l=20n nfin=1 $ as Nfpn
 Nfp1p fp hystb1 fp1 vdd pmos_slvt l=20n nfin=1 $ as Nfpp
-Rfp1 fp1 b {69k*res_scale} $ hyst1, about 23 mV more
+Rfp1 fp1 b {82k*res_scale} $ hyst1, about 21 mV more
 Nfnn outn fb fn vss nmos_slvt l=20n nfin=1 $ as Nfpn
 Nfnp outn fbb fn vdd pmos_slvt l=20n nfin=1 $ as Nfpp
-Rfn fn a {75k*res_scale} $ as Rfp
+Rfn fn a {89k*res_scale} $ as Rfp
 Nfn0n fn hyst0 fn0 vss nmos_slvt l=20n nfin=1 $ as Nfpn
 Nfn0p fn hystb0 fn0 vdd pmos_slvt l=20n nfin=1 $ as Nfpp
-Rfn0 fn0 a {118k*res_scale} $ as Rfp0
+Rfn0 fn0 a {140k*res_scale} $ as Rfp0
 Nfn1n fn hyst1 fn1 vss nmos_slvt l=20n nfin=1 $ as Nfpn
 Nfn1p fn hystb1 fn1 vdd pmos_slvt l=20n nfin=1 $ as Nfpp
-Rfn1 fn1 a {69k*res_scale} $ as Rfp1
+Rfn1 fn1 a {82k*res_scale} $ as Rfp1
 
 * TRIM CURRENT
 * Binary resistor weights from vdd, switched at the supply end into a or b. Only the resistors set the ratios, so the trim is
 * monotonic at any mismatch. Switch width follows the weight to keep its on-resistance at the same 1 % of the resistor.
 Nu0a ua0 trim0 vdd vdd pmos_slvt l=20n nfin=1 $ devices.csv typical pmos_slvt vgs=0.7: 34 uA a fin, on-resistance under 1 % of the unit
-Ru0a ua0 a {690k*res_scale} $ one unit, about 0.4 uA and 4.0 mV a code at typical, 4.2 at fast for the 64 mV range
+Ru0a ua0 a {690k*res_scale} $ one unit, about 0.6 uA and 4.3 mV a code at typical, 5.0 at slow and 3.9 at fast
 Nu0b ub0 trimb0 vdd vdd pmos_slvt l=20n nfin=1 $ as Nu0a
 Ru0b ub0 b {690k*res_scale} $ as Ru0a
 Nu1a ua1 trim1 vdd vdd pmos_slvt l=20n nfin=2 $ as Nu0a, two units
