@@ -227,10 +227,18 @@ def slot_time(slot):
 
 # The pre-amplifier holds either state at zero input, so the operating point has three solutions, and with the
 # drivers and the channel around it no one start finds it at every corner and code. Each deck tries these in
-# turn: a nodeset on the outputs and comparison nodes, one on the outputs, and none.
+# turn: a nodeset on the outputs and comparison nodes, one on the outputs, and none. A start can also be one from
+# which the first time steps fail: the fast delay deck at hysteresis code 3 stopped at 14.6 ps on "Timestep too
+# small" from the first start, and ran from the other two.
 PREAMP_NODESETS = ([".nodeset v(preamp_outp)=0 v(preamp_outn)={vdd} v(xpreamp.op)={vdd} v(xpreamp.on)=0"],
                    [".nodeset v(preamp_outp)=0 v(preamp_outn)={vdd}"], [])
 OPERATING_POINT_FAILURE = "Transient op failed"
+START_FAILURES = (OPERATING_POINT_FAILURE, "Timestep too small")
+
+
+def start_failed(error):
+    """Whether a deck stopped where another start of the operating point may get through."""
+    return any(failure in str(error) for failure in START_FAILURES)
 
 
 def pulse_deck(corner, group, slew, data_file, nodeset=0):
@@ -337,7 +345,7 @@ def run_pulse(corner, group, slew):
             run_ngspice(deck)
             break
         except FitError as error:
-            if OPERATING_POINT_FAILURE not in str(error) or nodeset == len(PREAMP_NODESETS) - 1:
+            if not start_failed(error) or nodeset == len(PREAMP_NODESETS) - 1:
                 raise
     table = read_waveforms(data, ["v(rxp_v)", "v(rxn_v)"], slot_time(EVENTS[group]["slots"]))
     return pulse_figures(table["time"], table["v(rxp_v)"] - table["v(rxn_v)"], group)
@@ -479,7 +487,7 @@ def run_preamp(corner, shape_mv):
                 run_ngspice(deck)
                 break
             except FitError as error:
-                if OPERATING_POINT_FAILURE not in str(error) or nodeset == len(DECK_NODESETS) - 1:
+                if not start_failed(error) or nodeset == len(DECK_NODESETS) - 1:
                     raise
         table = read_waveforms(data, ["v(padp)", "v(padn)", "v(outp)", "v(outn)"], train_stop(len(peaks)))
         pad = table["v(padp)"] - table["v(padn)"]

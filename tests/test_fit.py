@@ -517,3 +517,10 @@ def test_loader_rejects_a_file_without_the_new_fields(tmp_path, group, field, me
     with pytest.raises(ParameterError, match=message):
         load_parameters("typical", tmp_path / "cut.toml")
     load_parameters("slow", tmp_path / "cut.toml")
+
+
+def test_a_deck_tries_another_start_after_an_operating_point_or_first_step_failure():
+    assert fit.start_failed(FitError("ngspice failed on d.sp: Error: Transient op failed, timestep too small"))
+    assert fit.start_failed(FitError("ngspice failed on d.sp: doAnalyses: TRAN:  Timestep too small; time = 1.456e-11"))
+    assert not fit.start_failed(FitError("ngspice failed on d.sp: Error: no such vector v(outp)"))
+    assert not fit.start_failed(FitError(""))
