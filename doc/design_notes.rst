@@ -203,34 +203,75 @@ calibration mode's error and of the midpoint between hysteresis codes.
   terminations, so at slow (42.5 ohm) every trip point and the trim step read 8.8 % high and at fast 7 %
   low. Both now measure the pads.
 
+Untrimmed offset at fast
+------------------------
+
+With three-fin diode loads, two-fin cross-coupled loads and six-fin split tails, the untrimmed offset at fast
+reached 87.8 mV against a trim range of ±64.7 mV, and three pre-amplifiers of the mismatch run (seed 15 and 19
+clock, seed 17 data) failed calibration, so the offset after trim was 23.8 mV there (offset bench, schematic,
+signoff sim of 2026-12-21). One-at-a-time sensitivities of the calibration threshold at fast (10 mV of
+DELVTRAND on one device, dc sweeps of a script run by hand, not kept) gave each device's weight against a pair
+device: diode loads 1.24, cross-coupled loads 0.83, tails 1.22 and the comparison devices about 0.3, for 26.9 mV
+rms at 8.5 mV a device. Cause: at -40 °C the loads run at a higher gm/ID, and the tails, at the low gate voltage
+the bias replica gives fast devices, run at gm/ID 10.5 in triode; split tails turn their current difference
+into offset through the degeneration. The linear sum of those weights over the offset bench's seeds put seed 17
+data at -89.6 mV, against the 87.8 mV it measured.
+
+- Fix, loads: a 31 kohm resistor from vdd beside one-fin diode and one-fin cross-coupled devices. The resistor
+  carries a third of the side's current and has no threshold, so each load device weighs 0.44 at fast. The
+  front end's gain rises, and the comparison devices fall to about 0.13.
+- Fix, tails: four fins at a gate 70 mV higher (the replica's tail device two fins, Rn 14 kohm), gm/ID 5.6
+  at fast, so each tail weighs 0.55. Two-fin tails at 16 input fins weighed 0.26, but the bias current then
+  varied 28 to 45 µA over the corners and the trim range at fast fell to ±58 mV.
+- The feedback resistors went up by 19 % so that the hysteresis codes at slow, where the pulse side of the
+  budget binds, stay at ±24, ±38, ±46 and ±57 mV (``rx_preamp_tb.sp`` at slow); at typical and fast they are
+  ±19 to ±51 and ±18 to ±51 mV.
+- Result (offset bench, schematic, signoff sim of 2026-12-21 at fast and slow): untrimmed 51.0 and 36.0 mV,
+  after trim 4.37 and 4.22 mV, no calibration failure, calibration mode 2.80 and 4.29 mV. The step is 3.96 mV
+  at fast and the range +58.9 to -63.0 mV there, short of the planned ±64 mV (listed in the pending list),
+  while the worst untrimmed offset is 51.0 mV.
+- With the new cell one seed at fast found no operating point for a ramp deck on any of its four starts; 500
+  Newton iterations found it.
+
 Residual offset after trim
 --------------------------
 
 The offset after trim is the midpoint with hysteresis on at the code that calibration keeps. Its terms at slow,
 where the step is largest (offset bench, schematic, 20 seeds on a data and a clock pre-amplifier, signoff sim of
-2026-12-21):
+2026-12-21 on the cell with resistor-shared loads and four-fin tails):
 
 .. list-table::
    :header-rows: 1
 
    * - Term
      - Figure at slow
-   * - Rounded step, ±½ LSB of 4.8 mV
-     - ±2.4 mV
+   * - Rounded step, ±½ LSB of 5.16 mV
+     - ±2.6 mV
    * - Trim DNL, worst over 32 codes and 40 pre-amplifiers
-     - 0.31 LSB (1.5 mV)
+     - 0.32 LSB (1.7 mV)
    * - Calibration mode against the midpoint, rounding taken out, worst of 40 over the four hysteresis codes
-     - 4.7 mV (3.8 mV at typical)
-   * - Spread of the midpoint over hysteresis codes, one-at-a-time sensitivities at typical
+     - 4.3 mV (2.8 mV at fast)
+   * - Spread of the midpoint over hysteresis codes, one-at-a-time sensitivities at typical (earlier cell)
      - 0.4 to 0.7 mV rms
    * - Noise of the 16-sample majority, 1 mV rms assumed
      - under 0.5 mV
    * - Worst offset after trim
-     - 5.6 mV (4.0 mV at typical), against the specification's 10 mV
+     - 4.2 mV (4.4 mV at fast), against the specification's 10 mV
 
-The plan's 5 mV at 3σ is missed by the calibration mode's error, which comes mostly from the comparison stage:
-its devices weigh about a quarter more at the trip points than in calibration, because at a trip point the
-comparison sits where the output feedback's loop gain reaches one rather than at its own threshold.
+The terms do not add at their worsts: the worst offset after trim is one pre-amplifier's sum. The plan's 2.5 mV
+for the calibration mode and the spread together is missed at slow by the calibration mode's error, which comes
+mostly from the comparison stage: its devices weigh about a quarter more at the trip points than in calibration,
+because at a trip point the comparison sits where the output feedback's loop gain reaches one rather than at its
+own threshold. The front end's higher gain with the resistor-shared loads brought it from 4.7 to 4.3 mV at slow
+and from 3.7 to 2.8 mV at fast.
+
+One-at-a-time sensitivities at slow on the resistor-shared cell (script run by hand, not kept) show why more
+front-end gain does not close it: each comparison device weighs 0.15 to 0.19 of a pair device in calibration and
+0.18 to 0.27 at the hysteresis-code-3 midpoint, 0.03 to 0.08 apart, about 1.3 mV rms over the eight devices.
+With 40 kohm instead of 31 kohm beside the loads (more gain, hysteresis ±20 to ±55 mV at slow) the weights stayed
+within 0.02 of those, so the difference comes from the front end's lower gain away from balance, where the
+output feedback holds it at a trip point, not from its gain at balance. The next remedy is a comparison stage
+whose devices weigh less against the front end, by a lower gm/ID or a gain stage before it.
 
 Bring-up of the lane
 --------------------
@@ -288,6 +329,13 @@ Lane testbench
   because it holds dozens of latches and MOS capacitors. The lane starts from power-up instead. Supplies
   ramp from 0 in 100 ps, and both vtt nodes start at vdd/2, since their 20 pF decoupling behind 1 kohm would
   take 100 ns to charge.
+- Every other node started at 0 V, the channels' pads and ladder nodes too. Charging them from the vtt
+  sources drew vtt down to 0.25 V within 100 ps (a 1.5 ns run of the slow deck), and with the sources' 20 ns
+  time constant the pre-amplifiers worked at a common mode 80 mV low for the whole run. At slow the clock
+  lane's pre-amplifier then switched cleanly only after 4.7 ns and the data lane's SAFF clock after 9.3 ns,
+  so the lane bench received 48 bits of the 64 it compares (clean-clone CI run of 85a3581). Every pad and
+  channel node now starts at vdd/2 as in the settled link, and in the same 1.5 ns run vtt stays within
+  0.33 to 0.35 V.
 - The clock path from the pre-amplifier to the SAFF is longer than one clock period at most codes, so a
   delay measured between the second input edge and the second output edge came out one period short. The
   delay table now measures the first edges after power-up and checks that ck idles low before them.

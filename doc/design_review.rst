@@ -262,9 +262,12 @@ master. Each finding below was shown with numbers.
        41.1 mV.
      - high
      - The weights are binary resistors from vdd, switched at the supply end into either load node, with each
-       switch's width following its weight. Only the resistors set the ratios.
+       switch's width following its weight. Only the resistors set the ratios. A resistor beside single-fin
+       load devices and four-fin tails at a higher gate keep the untrimmed offset inside the trim range at fast
+       (87.8 mV before, 51.0 mV after).
      - Offset bench at every corner: dnl_lsb over 32 codes and 40 pre-amplifiers (project row
-       offset_trim_dnl, below 0.5 LSB) and trimmed_mv (the specification's 10 mV).
+       offset_trim_dnl, below 0.5 LSB; 0.026, 0.32 and 0.014 LSB) and trimmed_mv (the specification's 10 mV;
+       3.70, 4.22 and 4.37 mV at typical, slow and fast, clean-clone CI run of 3ca59a9).
    * - DR-19
      - With hyst_en low the calibration threshold differed from the hysteresis-on midpoint by 19.2 mV rms,
        because the calibration diodes and the comparison stage entered with another gain than in operation,
@@ -274,9 +277,9 @@ master. Each finding below was shown with numbers.
        switches that feedback off. Each trip point then lies where the input cancels a resistor current with
        the front end and the comparison in the state they have in calibration. cal_out compares the two
        comparison halves, as both trip points do.
-     - Offset bench at every corner: mode_difference_mv (project row offset_calibration_mode, 3 mV, unmet: 3.8
-       and 4.7 mV at typical and slow, see ``signoff/pending``) and
-       trimmed_mv worst over all four hysteresis codes.
+     - Offset bench at every corner: mode_difference_mv (project row offset_calibration_mode, 3 mV, unmet: 3.09
+       and 4.29 mV at typical and slow, 2.80 mV at fast, clean-clone CI run of 3ca59a9, see ``signoff/pending``)
+       and trimmed_mv worst over all four hysteresis codes.
    * - DR-20
      - The budget trimmed each lane with an ideal linear DAC, so its offset after trim was one step plus 0 to
        3 mV against the transistors' 19.6 to 41.1 mV.
@@ -286,9 +289,9 @@ master. Each finding below was shown with numbers.
        sensitivity to every transistor. Each lane draws a threshold shift a transistor and is calibrated
        through them by the logic's rule.
      - Offset bench at every corner: model_error_pct, the model's worst offset after trim on the same seeds
-       against the transistors' (project row offset_model_agreement, 20 %, unmet: 21 and 30 % at typical and
-       slow, see ``signoff/pending``). The model bench's margins use the
-       drawn lanes.
+       against the transistors' (project row offset_model_agreement, 20 %: 19.0 % at typical, unmet at slow and
+       fast with 22.0 and 32.7 %, clean-clone CI run of 3ca59a9, see ``signoff/pending``). The model bench's
+       margins use the drawn lanes.
    * - DR-21
      - Peak distortion summed lone-transition pulses, but a transition 1 UI after another gives a smaller
        pulse because the driver has not settled, so the budget's worst peak stood 17 mV above the transistor

@@ -361,8 +361,10 @@ TRAIN_START = 0.2e-9
 PREAMP_STEP = 2e-12
 DELAY_CODES = (0, 3)
 CHARGE_CODES = (0, 1, 2, 3)  # the delay table pools the first two, the charge fit takes each code alone
-OVERDRIVES_MV = {0: (8, 16, 24, 32, 40, 60, 90, 140, 200), 1: (10, 18, 26, 34, 42, 64, 100, 150),
-                 2: (11, 19, 27, 35, 43, 67, 105, 160), 3: (12, 20, 28, 36, 44, 70, 110, 170)}
+# The first two overdrives of each code bracket the switching threshold at fast, where the pre-amplifier with
+# resistor-shared loads switched on every test from 8 mV up.
+OVERDRIVES_MV = {0: (2, 5, 8, 16, 24, 32, 40, 60, 90, 140, 200), 1: (2, 5, 10, 18, 26, 34, 42, 64, 100, 150),
+                 2: (2, 5, 11, 19, 27, 35, 43, 67, 105, 160), 3: (2, 5, 12, 20, 28, 36, 44, 70, 110, 170)}
 SETTLED_BEFORE = 70e-12  # the output is judged this long before the next test's centre, ahead of its pulse
 SWEEP = (-0.2, 0.2, 0.001)  # V; every trip point lies within 0.15 V
 

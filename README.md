@@ -67,11 +67,17 @@ The pre-amplifier was rebuilt so that its trim is monotonic under mismatch and i
 hysteresis-on midpoint lies (`doc/design_notes.rst`, Trim and calibration):
 
 - The five trim weights are binary resistors from vdd, switched at the supply end into either load node, so
-  only ideal resistors set their ratios. 12 kohm of degeneration makes the step 4.0, 4.8 and 4.2 mV at typical,
-  slow and fast, and the range ±62.5, ±75 and ±64.7 mV (±64.3 mV at ss, 0.665 V, -40 °C), so typical falls
-  1.5 mV short of the planned ±64 mV (listed in `signoff/pending`); the worst untrimmed offset there is 51.4 mV.
+  only ideal resistors set their ratios. 12 kohm of degeneration makes the step 4.36, 5.16 and 3.96 mV at
+  typical, slow and fast (offset bench), and the range +64.7 to -69.3, +74.9 to -80.8 and +58.9 to -63.0 mV
+  (DC sweeps at codes 0 and 31), so fast falls about 3 mV short of the planned ±64 mV (listed in
+  `signoff/pending`); the worst untrimmed offset there is 51.0 mV.
+- Each load is a one-fin diode and a one-fin cross-coupled device beside a 31 kohm resistor, which carries a
+  third of the current with no threshold of its own, and the split tails are four fins at a gate 70 mV higher
+  than six fins needed. Each load device now weighs 0.44 of a pair device in the offset at fast and each tail
+  0.55, where the three-fin diodes weighed 1.24 and the six-fin tails 1.22, so the untrimmed offset at fast fell
+  from 87.8 to 51.0 mV (`doc/design_notes.rst`, Untrimmed offset at fast).
 - Hysteresis comes from resistive feedback of the restored outputs into the load nodes, switched by hyst[1:0]
-  (about ±22 to ±57 mV at typical), and hyst_en low switches it off. Each trip point then lies where the input
+  (about ±19 to ±51 mV at typical and ±24 to ±57 mV at slow), and hyst_en low switches it off. Each trip point then lies where the input
   cancels a resistor current with the front end and the comparison in their calibration state, so the midpoint
   moves under 0.5 mV rms between hysteresis codes.
 - cal_out compares the two comparison halves (op with on), as both trip points do.
@@ -81,8 +87,8 @@ The model fits the trim at the corner (`model/trim.py`: each weight's step and i
 calibration threshold's and each hysteresis code's midpoint sensitivity to every transistor, by DC runs of the
 cell and of one copy a transistor), and the budget and the bit-level model draw each lane's transistors at
 8.5 mV and trim them by the logic's rule through that fit. The residual at slow (offset bench, 40
-pre-amplifiers) is a rounded step of ±2.4 mV, a DNL of 0.31 LSB (1.5 mV), and the calibration mode's error,
-worst 4.7 mV, which makes up the 5.6 mV worst.
+pre-amplifiers, clean-clone CI run of 3ca59a9) is a rounded step of ±2.6 mV, a DNL of 0.32 LSB (1.7 mV), and
+the calibration mode's error, worst 4.3 mV; the worst pre-amplifier's sum is 4.2 mV.
 
 The model bench (`benches/link.py model`) fits the model at the corner from block runs through signoff's
 header and netlist: the pulse response of driver, coupler, channel and termination at the four slew codes for
@@ -259,7 +265,7 @@ figures, at typical, slow and fast:
 | tx_clock_spine | tapered driver of 4, 12, 32 and 88/104 fins from the middle lane position, 20 ohm and 8 fF a 40 um lane, one a clock (six) | tap skew 6.3 / 6.0 / 6.3 ps, 144 / 142 / 144 fJ/bit for the six | `tx_clock_spine_tb.sp` |
 | tx_clock_buffer | two inverters a clock in each TX lane, 2 fins then 4 (8 for ck15) | serializer edge error through it 0.24 / 0.34 / 0.27 ps pk-pk | `tx_serializer_tb.sp` |
 | tx_coupler, rx_termination, vtt_source | Cc 650 fF, pad 150 fF, 50 ohm to vtt, 2 x 2 kohm with 20 pF | ideal passives at the corner's spread | |
-| rx_preamp, bias_source | slvt pair with split tails and 12 kohm degeneration, weak cross-coupled pair, hysteresis by resistive output feedback, 5-bit resistor trim with a rounding unit in calibration, mirror level restore, cal_out comparing both halves | hysteresis codes ±22 to ±57 / ±24 to ±55 / ±26 to ±71 mV, trim ±62 / ±75 / ±65 mV (pads, DC) | `rx_preamp_tb.sp`, `rx_preamp_cal_tb.sp` |
+| rx_preamp, bias_source | slvt pair with four-fin split tails and 12 kohm degeneration, one-fin diode and weak cross-coupled loads beside a 31 kohm resistor, hysteresis by resistive output feedback, 5-bit resistor trim with a rounding unit in calibration, mirror level restore, cal_out comparing both halves | hysteresis codes ±19 to ±51 / ±24 to ±57 / ±18 to ±51 mV, trim +64.7 to -69.3 / +74.9 to -80.8 / +58.9 to -63.0 mV (pads, DC) | `rx_preamp_tb.sp`, `rx_preamp_cal_tb.sp` |
 | rx_saff | StrongARM latch and NAND SR latch | aperture 6.6 / 8.8 / 5.2 ps, clock-to-q 22 / 32 / 16 ps | `rx_saff_tb.sp` |
 | rx_demux | two levels of 1:2 flops, q0 the oldest bit | no error over 14 words at every corner | `rx_demux_tb.sp` |
 | clock_spine | four tapered inverters driving from the middle, 8 fF and 20 ohm a tap | tap skew 4.9 / 4.6 / 5.0 ps | `clock_spine_tb.sp` |
