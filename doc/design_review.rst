@@ -267,7 +267,8 @@ master. Each finding below was shown with numbers.
        (87.8 mV before, 51.0 mV after).
      - Offset bench at every corner: dnl_lsb over 32 codes and 40 pre-amplifiers (project row
        offset_trim_dnl, below 0.5 LSB; 0.026, 0.32 and 0.014 LSB) and trimmed_mv (the specification's 10 mV;
-       3.70, 4.22 and 4.37 mV at typical, slow and fast, clean-clone CI run of 3ca59a9).
+       3.70, 4.22 and 4.37 mV at typical, slow and fast, clean-clone CI run of 3ca59a9). Planted fault
+       preamp_trim_weight_digit (a dropped decimal point in one trim resistor): DNL 4.47 LSB at typical.
    * - DR-19
      - With hyst_en low the calibration threshold differed from the hysteresis-on midpoint by 19.2 mV rms,
        because the calibration diodes and the comparison stage entered with another gain than in operation,
@@ -347,7 +348,9 @@ Findings of the review of the revised plan
        half a code, so the kept code is the nearest one. The model calibrates through the same fitted
        threshold.
      - Offset bench trimmed_mv at every corner, and the model's draw through the same rule
-       (``tests/test_model.py``, test_fitted_trim_rounds_to_the_nearest_code).
+       (``tests/test_model.py``, test_fitted_trim_rounds_to_the_nearest_code). Planted fault
+       preamp_rounding_side (the unit on the a side) takes mode_difference_mv at slow from 4.29 to 7.40 mV; it is
+       listed as pending, since that row is unmet without it.
    * - DR-27
      - Counted to the end of the re-centring after the selects, the landed bring-up reached 10.3 µs at fast.
      - high

@@ -27,39 +27,40 @@ vtt_source (one a die), bias_source (one a slice)
 ## Results
 
 Every circuit figure below is from the schematic (no layout is drawn on ASAP7), and the model's and logic's
-come from the model fitted from block runs at the same corner. The rows that the reworked pre-amplifier moves
-(offset, margins, agreement, lane) come from `signoff sim` runs of each bench at each corner on 2026-12-21, at
-commits 777ee25 to cb2926d of the pre-amplifier rework; the others are from the `signoff run` of the clean-clone
-`.ci/run` of commit 40e9062 on 2026-12-20. Unmet rows and parts not built yet are listed in `signoff/pending`.
+come from the model fitted from block runs at the same corner. The figures at typical and slow, and the offset,
+pulse, delay and logic figures at every corner, come from the `signoff run` of the clean-clone `.ci/run` of
+commit 3ca59a9 on 2026-12-21. At fast that run's model and lane benches stopped in the fit, and their figures
+come from `signoff sim` runs of those benches at fast on commit af3ec93 the same day. Unmet rows and parts not
+built yet are listed in `signoff/pending`.
 
 | Row of the specification | Limit | Figure | Run |
 |---|---|---|---|
 | PRBS7 bit errors at 12 Gb/s, 6 dB channel, on transistors, on the logic's codes | 0, with at least 127 bits | 0 errors in 128 bits at typical, slow and fast | lane bench |
 | Differential pulse peak at the receiver pad, slow | at least 80 mV | 114.9 mV (650 fF) | pulse bench |
-| Energy per bit, whole clock path charged to the bit, typical | at most 1.2 pJ/bit | 0.880 pJ/bit (parts in the lane table) | lane bench |
-| Eye width at the pre-amplifier output, slow (stretch) | at least 0.7 UI | 0.702 UI | lane bench |
+| Energy per bit, whole clock path charged to the bit, typical | at most 1.2 pJ/bit | 0.882 pJ/bit (parts in the lane table) | lane bench |
+| Eye width at the pre-amplifier output, slow (stretch) | at least 0.7 UI | 0.775 UI | lane bench |
 | Delay line monotonic (every corner) | smallest step at least 0 | 1.48, 2.21, 1.06 ps at typical, slow, fast; 1.40, 2.01, 1.00 ps with half high | delay bench |
 | Delay line step, slow | at most 5 ps | 4.22 ps (worst at code 28), 4.11 ps with half high | delay bench |
 | Delay line range, fast | at least 90 ps | 120.5 ps | delay bench |
 | Delay line half, fast (the project's rows) | 33.3 to 50 ps at every code | 38.8 to 39.0 ps | delay bench |
-| Offset after trim, worst of 20 seeds on the data and clock pre-amplifiers, all four hysteresis codes | at most 10 mV | 4.00, 5.56, 23.8 mV at typical, slow, fast (untrimmed 51.4, 41.2, 87.8 mV); fast unmet, three pre-amplifiers beyond the trim range | offset bench |
-| Trim DNL over 32 codes and 40 pre-amplifiers (project row) | below 0.5 LSB | 0.04, 0.31, 0.05 LSB at typical, slow, fast | offset bench |
-| Calibration threshold against the hysteresis-on midpoint, rounding taken out (project row) | at most 3 mV | 3.79, 4.67, 3.68 mV at typical, slow, fast, unmet | offset bench |
-| Model against transistors on the worst offset after trim (project row) | within 20 % | 21.3, 30.3, 27.3 % at typical, slow, fast, unmet | offset bench |
-| Voltage margin at 1e-12 over 16 lanes, 6 dB | at least 20 mV | 41.9, 24.0, 50.8 mV at typical, slow, fast | model bench |
-| Timing margin at 1e-12 over 16 lanes, 6 dB | at least 0.2 UI | 0.260, 0.202, 0.278 UI at typical, slow, fast | model bench |
-| Margins at 9 dB (stretch) | positive | 20.2, 7.3, 25.9 mV and 0.241, 0.132, 0.270 UI at typical, slow, fast | model bench |
-| Calibration and deskew of every lane | at most 10 µs | 3.47, 3.47, 5.70 µs (whole bring-up 8.12, 7.73, 10.73 µs) | model bench |
+| Offset after trim, worst of 20 seeds on the data and clock pre-amplifiers, all four hysteresis codes | at most 10 mV | 3.70, 4.22, 4.37 mV at typical, slow, fast (untrimmed 37.7, 36.0, 51.0 mV), no calibration failure | offset bench |
+| Trim DNL over 32 codes and 40 pre-amplifiers (project row) | below 0.5 LSB | 0.026, 0.32, 0.014 LSB at typical, slow, fast | offset bench |
+| Calibration threshold against the hysteresis-on midpoint, rounding taken out (project row) | at most 3 mV | 3.09, 4.29, 2.80 mV at typical, slow, fast; typical and slow unmet | offset bench |
+| Model against transistors on the worst offset after trim (project row) | within 20 % | 19.0, 22.0, 32.7 % at typical, slow, fast; slow and fast unmet | offset bench |
+| Voltage margin at 1e-12 over 16 lanes, 6 dB | at least 20 mV | 35.7, 25.1, 31.1 mV at typical, slow, fast | model bench |
+| Timing margin at 1e-12 over 16 lanes, 6 dB | at least 0.2 UI | 0.264, 0.208, 0.299 UI at typical, slow, fast | model bench |
+| Margins at 9 dB (stretch) | positive | 20.1, 8.5, 33.3 mV and 0.233, 0.151, 0.245 UI at typical, slow, fast | model bench |
+| Calibration and deskew of every lane | at most 10 µs | 3.47, 3.47, 5.70 µs (whole bring-up 8.12, 7.73, 10.80 µs) | model bench |
 | One full margin scan | at most 100 µs | 82.0 µs at every corner | model bench |
 | Model against transistors on the pulse peak | within 20 % | 0.4, 2.4, 0.5 % at typical, slow, fast | lane bench |
 | Budget's worst peak over every edge history against the transistors' worst pulse (project row) | at most 3 % above | -0.6, 1.6, -0.6 % at typical, slow, fast | lane bench |
-| Model against transistors on the sampling margin | within 20 % | 0.5, 42.3, 10.0 % at typical, slow, fast (slow unmet) | lane bench |
+| Model against transistors on the sampling margin | within 20 % | 3.0, 25.5, 16.1 % at typical, slow, fast; slow unmet | lane bench |
 | Logic bench on the model (21 cases, Verilator) and reset test in Icarus | no failure, the trim time-out flagged, no unknown output | 0 failures of 21, stuck_lane_flagged 1, unknown_outputs 0 | logic |
 | Flow of the logic | no violation, no negative slack | not built yet | flow |
 
-The lane rows above come from lane runs whose budget still trimmed with an ideal DAC; the lane on the fitted
-trim was not run before the clean-clone CI run. At fast the untrimmed offset reaches 87.8 mV, beyond the trim's
-±64.7 mV, so three pre-amplifiers of the mismatch run fail calibration there (`signoff/pending`).
+The margins at slow are 25.1 mV and 0.208 UI on the codes the logic picks (hysteresis code 2, slew code 2), with
+each lane's offset after trim drawn through the fitted trim. At fast the hold side binds (31.1 mV against a
+pulse side of 95.0 mV), since the hysteresis there is ±18 to ±51 mV.
 
 ### Pre-amplifier trim and calibration
 
@@ -127,15 +128,15 @@ and `benches/record_clock_path.py` copies a run's table into `runs/clock_path_<c
 | Lane bench (schematic, 128 compared bits) | typical | slow | fast |
 |---|---|---|---|
 | Errors in compared bits | 0 of 128 | 0 of 128 | 0 of 128 |
-| Energy (pJ/bit): total | 0.803 | 0.820 | 1.037 |
-| lane deck's supplies, TX spines | 0.466, 0.144 | 0.493, 0.142 | 0.625, 0.145 |
-| 15 more lanes' RX clock load, TX clock load | 0.164, 0.030 | 0.154, 0.032 | 0.235, 0.031 |
-| Worst pulse at the RX pad, transistors and model (mV) | 114.1, 114.9 | 106.2, 108.7 | 176.5, 177.4 |
-| Sampling margin at the pre-amplifier output, transistors and model (ps) | 25.5, 23.1 | 24.6, 26.0 | 30.1, 28.2 |
-| Eye at the pre-amplifier output (UI) | 0.736 | 0.765 | 0.791 |
-| Codes of lane 0 from the logic: trim, delay, half, hysteresis, slew | 16, 32, 0, 1, 0 | 16, 33, 0, 1, 2 | 16, 39, 1, 3, 0 |
-| Codes of the clock lane from the logic: trim, hysteresis, slew | 16, 0, 0 | 16, 0, 2 | 16, 0, 0 |
-| CPU seconds a simulated bit (292 bits in two decks, shared machine) | 7.4 | 6.3 | 7.2 |
+| Energy (pJ/bit): total | 0.882 | 0.820 | 1.040 |
+| lane deck's supplies, TX spines | 0.543, 0.144 | 0.491, 0.142 | 0.628, 0.145 |
+| 15 more lanes' RX clock load, TX clock load | 0.165, 0.030 | 0.155, 0.032 | 0.235, 0.031 |
+| Worst pulse at the RX pad, transistors and model (mV) | 139.8, 140.4 | 106.3, 108.8 | 176.6, 177.5 |
+| Sampling margin at the pre-amplifier output, transistors and model (ps) | 25.1, 24.3 | 17.4, 21.8 | 29.7, 24.9 |
+| Eye at the pre-amplifier output (UI) | 0.800 | 0.775 | 0.803 |
+| Codes of lane 0 from the logic: trim, delay, half, hysteresis, slew | 15, 33, 0, 3, 1 | 15, 34, 0, 2, 2 | 15, 39, 1, 3, 0 |
+| Codes of the clock lane from the logic: trim, hysteresis, slew | 12, 0, 1 | 12, 0, 2 | 12, 0, 0 |
+| CPU seconds a simulated bit (292 bits in two decks, shared machine) | 4.6 | 4.4 | 5.0 |
 
 The lane runs as two decks side by side, with gear integration at every corner. At fast the trapezoidal rule
 stops at 7.55 ns ("Timestep too small", where a sampler's clock edge kicks the pre-amplifier output). At typical
@@ -144,44 +145,40 @@ pulse and 0.07 % on the energy, and the two decks against one within 0.66 ps (`d
 compares 128 bits after an idle start, the preamble and 40 settling bits (16 PRBS bits ahead of the second
 deck's 64). A run this short proves no low error rate, and ngspice's devices carry no noise in transient.
 
-The model agrees with the transistors within 2.4 % on the worst pulse and 9.5 % on the sampling margin at
-every corner. It first missed by 17.5 % and 36 % at typical: its pre-amplifier edges were timed from the
-pulse's peak rather than from the trip-point crossing, it summed lone-transition pulses where the driver at slew
-code 0 has not settled 1 UI after an edge, and its clock path was fitted from a slower input edge than the
-clock pre-amplifier gives (`doc/design_notes.rst`, Agreement).
+The model agrees with the transistors within 2.4 % on the worst pulse at every corner, and on the sampling
+margin within 3.0 % at typical and 16.1 % at fast, but by 25.5 % at slow (model 21.8 ps against 17.4 ps on
+transistors), where the pre-amplifier's delay depends on the pulse before and the model's charge law, fitted on
+lone test pulses, has no such memory (listed in `signoff/pending`). The model first missed by 17.5 % and 36 %
+at typical: its pre-amplifier edges were timed from the pulse's peak rather than from the trip-point crossing,
+it summed lone-transition pulses where the driver at slew code 0 has not settled 1 UI after an edge, and its
+clock path was fitted from a slower input edge than the clock pre-amplifier gives (`doc/design_notes.rst`,
+Agreement).
 
-The lane costs 6.3 to 7.4 CPU seconds a simulated bit with the six TX clock spines and 15 lane positions'
+The lane costs 4.4 to 5.0 CPU seconds a simulated bit with the six TX clock spines and 15 lane positions'
 clock buffers in the deck (about 2,245 BSIM-CMG transistors at a 2 ps step limit), on a machine shared by the
 whole signoff run. The two decks simulate 158 and 134 bits against one deck's 222, which shortens the bench's
 wall time for 32 % more deck CPU. The model and lane benches each fit for themselves (no store), and every bench but
 the lane runs at a lower priority, since the lane sets the run's wall time.
 
-The clean-clone `.ci/run` of commit e3cc2ec on 2026-12-21 (716 pytest tests, then `signoff run`) ended SIGNOFF
-FAIL after about 45 minutes of wall time (spec check 1,805 s, faults 680 s; the run's CPU seconds were not recorded).
-The lane deck at fast stopped on
-its time step at 6.9 ns (2 ps step limit), and the rounding-side fault's typical fit found no operating
-point in one delay deck, so neither row had a value there. Both are mended since, and neither mend was run
-through CI: a lane deck that stops on its time step runs again at 1 ps (the same deck at 1 ps passed 6.9 ns), and
-the fit's delay decks try the same three starts as its pulse decks (the failing deck passed with the first). In
-that run the fault took margin_voltage at slow to 19.7 mV against 24.0 mV, the lane carried 0 errors in 128 bits
-at typical and slow, and agreement_margin at slow read 85.5 %.
+The clean-clone `.ci/run` of commit 85a3581 on 2026-12-21 (701 pytest tests, then `signoff run`) took 60.0
+minutes of wall time and 18,408 CPU seconds (user and system) on eight cores that other runs shared (spec check
+2,654 s, faults 864 s). It ended SIGNOFF FAIL because the lane at slow received 48 of the 64 bits it compares: the
+lane decks started the channels at 0 V, which drew vtt 80 mV low, and the clock lane's pre-amplifier switched
+cleanly only after 4.7 ns (`doc/design_notes.rst`, Lane testbench). The clean-clone `.ci/run` of commit 3ca59a9
+(703 tests) took 35.9 minutes and 13,263 CPU seconds (spec check 1,489 s, faults 570 s) and ended SIGNOFF FAIL:
+at fast the model and lane fits stopped in a delay deck on a time-step failure at 14.6 ps, so the rows of those
+benches had no value there, and the rounding-side fault could judge nothing. The delay decks now try the next
+start after such a failure, and the fit's lowest test overdrive is 2 mV, since on the reworked cell every test
+from 8 mV up switched the pre-amplifier at fast; the `signoff sim` runs at fast above were made after both.
 
-The clean-clone `.ci/run` of commit 40e9062 (616 pytest tests, then `signoff run` with three faults) took 53.5
-minutes of wall time on eight cores, against about 30 aimed at: the spec check 2,461 s and the faults 580 s.
-Its figures are those in the tables above. It ended SIGNOFF FAIL, and each cause is mended since: two
-pending rows (margin_voltage and agreement_margin) were met, and the pre-amplifier fault at 2 fins stopped the
-model bench at slow and fast, so signoff had no value to count. The fault is now at 4 fins. Its row then reads
-1.2 mV at slow against 21.2 mV, and every corner runs. The run of commit daf83f5 gave the same figures, and its
-model benches took the lane benches' fits. Its offset bench at fast ran past its 20-minute time-out at the lower
-priority, and that time-out is now 40 minutes. The CI wall time stays on the pending list.
-
-Three planted faults are patches that `signoff run` applies to a copy of the project (`tests/faults/`):
+Four planted faults are patches that `signoff run` applies to a copy of the project (`tests/faults/`):
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | coupler_dropped_zero | the n-side coupling capacitor 65 fF instead of 650 fF | pulse_peak at slow |
 | deskew_run_at_range_end | deskew takes a run that touches an end of the delay range | logic bench case repeated_and_cut_eyes |
-| preamp_rounding_side | the calibration rounding unit drawn into a instead of b | margin_voltage on the model bench: 19.7 mV at slow against 24.0 mV (`signoff sim` on a patched copy, 2026-12-21) |
+| preamp_rounding_side | the calibration rounding unit drawn into a instead of b | offset_calibration_mode, 7.40 mV at slow against 4.29 mV; listed as pending, since the row is unmet without the fault (offset bench on a patched copy, `signoff sim`, 2026-12-21) |
+| preamp_trim_weight_digit | a dropped decimal point in the a-side resistor of the 8-unit trim weight | offset_trim_dnl, 4.47 LSB at typical against 0.026 (offset bench on a patched copy, `signoff sim`, 2026-12-21) |
 
 ![Lane eye at typical](doc/lane_eye_typical.png)
 
