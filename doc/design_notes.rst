@@ -232,6 +232,12 @@ data at -89.6 mV, against the 87.8 mV it measured.
   while the worst untrimmed offset is 51.0 mV.
 - With the new cell one seed at fast found no operating point for a ramp deck on any of its four starts; 500
   Newton iterations found it.
+- At the crossings (``benches/crossed.py --bench offset --bench rx_preamp``, outside CI, 2026-12-21) the offset
+  after trim is 5.65 mV at ff, 0.665 V, 125 °C, 4.32 mV at ss with fast passives and 3.40 mV at ff, -40 °C
+  with slow passives, with no calibration failure; at ff, 0.665 V, 125 °C the DNL is 0.68 LSB, above the
+  0.5 LSB the project row sets at the locked corners. At ss, 0.665 V, -40 °C both the characterisation deck
+  and the offset bench found no operating point for their first transient, so the cell was not judged there
+  (listed in the pending list).
 
 Residual offset after trim
 --------------------------

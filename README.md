@@ -27,11 +27,9 @@ vtt_source (one a die), bias_source (one a slice)
 ## Results
 
 Every circuit figure below is from the schematic (no layout is drawn on ASAP7), and the model's and logic's
-come from the model fitted from block runs at the same corner. The figures at typical and slow, and the offset,
-pulse, delay and logic figures at every corner, come from the `signoff run` of the clean-clone `.ci/run` of
-commit 3ca59a9 on 2026-12-21. At fast that run's model and lane benches stopped in the fit, and their figures
-come from `signoff sim` runs of those benches at fast on commit af3ec93 the same day. Unmet rows and parts not
-built yet are listed in `signoff/pending`.
+come from the model fitted from block runs at the same corner. Every figure comes from the `signoff run` of the
+clean-clone `.ci/run` of commit 4c19068 on 2026-12-21, which ended SIGNOFF OPEN (exit 0). Unmet rows and parts
+not built yet are listed in `signoff/pending`.
 
 | Row of the specification | Limit | Figure | Run |
 |---|---|---|---|
@@ -136,7 +134,7 @@ and `benches/record_clock_path.py` copies a run's table into `runs/clock_path_<c
 | Eye at the pre-amplifier output (UI) | 0.800 | 0.775 | 0.803 |
 | Codes of lane 0 from the logic: trim, delay, half, hysteresis, slew | 15, 33, 0, 3, 1 | 15, 34, 0, 2, 2 | 15, 39, 1, 3, 0 |
 | Codes of the clock lane from the logic: trim, hysteresis, slew | 12, 0, 1 | 12, 0, 2 | 12, 0, 0 |
-| CPU seconds a simulated bit (292 bits in two decks, shared machine) | 4.6 | 4.4 | 5.0 |
+| CPU seconds a simulated bit (292 bits in two decks, shared machine) | 5.0 | 4.6 | 5.4 |
 
 The lane runs as two decks side by side, with gear integration at every corner. At fast the trapezoidal rule
 stops at 7.55 ns ("Timestep too small", where a sampler's clock edge kicks the pre-amplifier output). At typical
@@ -154,22 +152,26 @@ it summed lone-transition pulses where the driver at slew code 0 has not settled
 clock path was fitted from a slower input edge than the clock pre-amplifier gives (`doc/design_notes.rst`,
 Agreement).
 
-The lane costs 4.4 to 5.0 CPU seconds a simulated bit with the six TX clock spines and 15 lane positions'
+The lane costs 4.6 to 5.4 CPU seconds a simulated bit with the six TX clock spines and 15 lane positions'
 clock buffers in the deck (about 2,245 BSIM-CMG transistors at a 2 ps step limit), on a machine shared by the
 whole signoff run. The two decks simulate 158 and 134 bits against one deck's 222, which shortens the bench's
 wall time for 32 % more deck CPU. The model and lane benches each fit for themselves (no store), and every bench but
 the lane runs at a lower priority, since the lane sets the run's wall time.
 
-The clean-clone `.ci/run` of commit 85a3581 on 2026-12-21 (701 pytest tests, then `signoff run`) took 60.0
-minutes of wall time and 18,408 CPU seconds (user and system) on eight cores that other runs shared (spec check
-2,654 s, faults 864 s). It ended SIGNOFF FAIL because the lane at slow received 48 of the 64 bits it compares: the
-lane decks started the channels at 0 V, which drew vtt 80 mV low, and the clock lane's pre-amplifier switched
-cleanly only after 4.7 ns (`doc/design_notes.rst`, Lane testbench). The clean-clone `.ci/run` of commit 3ca59a9
-(703 tests) took 35.9 minutes and 13,263 CPU seconds (spec check 1,489 s, faults 570 s) and ended SIGNOFF FAIL:
-at fast the model and lane fits stopped in a delay deck on a time-step failure at 14.6 ps, so the rows of those
-benches had no value there, and the rounding-side fault could judge nothing. The delay decks now try the next
+The clean-clone `.ci/run` of commit 4c19068 on 2026-12-21 (704 pytest tests, then `signoff run` with four
+faults) ended SIGNOFF OPEN, exit 0, after 48.4 minutes of wall time and 18,247 CPU seconds (user and system) on
+eight cores (spec check 2,077 s, faults 719 s), against about 30 minutes and 12,000 CPU seconds aimed at; an
+offset run at the crossed corners shared the machine at a lower priority for the whole run. The fits (580 to
+968 CPU s, six a run), the lane decks, the delay bench (about 900 CPU s a corner) and the offset bench at fast
+(772 CPU s) dominate.
+
+Two clean-clone runs before it ended SIGNOFF FAIL. That of commit 85a3581 (60.0 minutes, 18,408 CPU seconds):
+the lane at slow received 48 of the 64 bits it compares, because the lane decks started the channels at 0 V,
+which drew vtt 80 mV low, and the clock lane's pre-amplifier switched cleanly only after 4.7 ns
+(`doc/design_notes.rst`, Lane testbench). That of commit 3ca59a9 (35.9 minutes, 13,263 CPU seconds): at fast the
+model and lane fits stopped in a delay deck on a time-step failure at 14.6 ps; the delay decks now try the next
 start after such a failure, and the fit's lowest test overdrive is 2 mV, since on the reworked cell every test
-from 8 mV up switched the pre-amplifier at fast; the `signoff sim` runs at fast above were made after both.
+from 8 mV up switched the pre-amplifier at fast.
 
 Four planted faults are patches that `signoff run` applies to a copy of the project (`tests/faults/`):
 
