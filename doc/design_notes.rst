@@ -224,7 +224,7 @@ data at -89.6 mV, against the 87.8 mV it measured.
   at fast, so each tail weighs 0.55. Two-fin tails at 16 input fins weighed 0.26, but the bias current then
   varied 28 to 45 µA over the corners and the trim range at fast fell to ±58 mV.
 - The feedback resistors went up by 19 % so that the hysteresis codes at slow, where the pulse side of the
-  budget binds, stay at ±24, ±38, ±46 and ±57 mV (``rx_preamp_tb.sp`` at slow); at typical and fast they are
+  budget binds, stay at ±24, ±38, ±46 and ±57 mV (``rx_preamp_tb.sp`` at slow, schematic, 2026-12-21); at typical and fast they are
   ±19 to ±51 and ±18 to ±51 mV.
 - Result (offset bench, schematic, signoff sim of 2026-12-21 at fast and slow): untrimmed 51.0 and 36.0 mV,
   after trim 4.37 and 4.22 mV, no calibration failure, calibration mode 2.80 and 4.29 mV. The step is 3.96 mV
@@ -271,7 +271,7 @@ because at a trip point the comparison sits where the output feedback's loop gai
 own threshold. The front end's higher gain with the resistor-shared loads brought it from 4.7 to 4.3 mV at slow
 and from 3.7 to 2.8 mV at fast.
 
-One-at-a-time sensitivities at slow on the resistor-shared cell (script run by hand, not kept) show why more
+One-at-a-time sensitivities at slow on the resistor-shared cell (schematic, dc sweeps of a script run by hand, not kept) show why more
 front-end gain does not close it: each comparison device weighs 0.15 to 0.19 of a pair device in calibration and
 0.18 to 0.27 at the hysteresis-code-3 midpoint, 0.03 to 0.08 apart, about 1.3 mV rms over the eight devices.
 With 40 kohm instead of 31 kohm beside the loads (more gain, hysteresis ±20 to ±55 mV at slow) the weights stayed
@@ -473,12 +473,24 @@ and fast (``tx_clock_spine_tb.sp``), the serializer's edge error through the buf
 Model fitted at the corner
 --------------------------
 
-``model/fit.py`` runs every block deck through the corner's header and netlist. It costs about 600 to 710 CPU
-seconds a corner, against about 240 planned, on four ngspice processes with the longest runs first; the clock
+``model/fit.py`` runs every block deck through the corner's header and netlist. It costs 580 to 968 CPU
+seconds a corner in the clean-clone CI run of 4c19068, against about 240 planned, on four ngspice processes with the longest runs first; the clock
 path run (about 190 CPU seconds) sets its wall time. A store that once handed one bench's fit to the other at the same
 corner is removed, and the model and lane benches each fit for themselves. The pulse decks' lone bits 1 and 2 UI long add 14 slots to
 a 6 dB deck and 27 to a 9 dB one: the eight pulse decks at slow took 107 CPU seconds without them and 157 to
 175 with them, in three fits on a shared machine.
+
+- On the cell with resistor-shared loads the fit at fast failed twice in the clean-clone CI run of 3ca59a9.
+  The delay deck at hysteresis code 3 stopped at 14.6 ps on "Timestep too small" from its first
+  operating-point start, and the decks retried only on "Transient op failed"; they now try the next start
+  after either, and the same deck ran from the other two. Then every test pulse from 8 mV of overdrive up
+  switched the pre-amplifier, so its switching threshold was not bracketed; each hysteresis code's tests now
+  start at 2 and 5 mV (``signoff sim`` of the model bench at fast on af3ec93: 31.1 mV of voltage margin).
+- The rounding-side fault took the voltage margin at slow from 24.0 to 19.7 mV on the cell before; on the
+  resistor-shared cell the margin there is 25.1 mV and the fault's offset after trim at slow is 9.29 mV,
+  within 10 mV, so the offset row does not catch it; the model bench with the fault was not run on this cell. It is judged by the calibration-mode row (4.29 to 7.40 mV at slow,
+  offset bench on a patched copy) and listed as pending, since that row is unmet without it; a dropped decimal
+  point in one trim resistor, caught by the DNL row (4.47 LSB at typical), joins the faults.
 
 - The clock path was first fitted by adding the six bit weights of the delay line, each measured alone. It
   missed code 63 by 17 to 26 ps, because a unit load adds more delay behind a slow edge than behind a fast

@@ -67,8 +67,9 @@ hysteresis-on midpoint lies (`doc/design_notes.rst`, Trim and calibration):
 
 - The five trim weights are binary resistors from vdd, switched at the supply end into either load node, so
   only ideal resistors set their ratios. 12 kohm of degeneration makes the step 4.36, 5.16 and 3.96 mV at
-  typical, slow and fast (offset bench), and the range +64.7 to -69.3, +74.9 to -80.8 and +58.9 to -63.0 mV
-  (DC sweeps at codes 0 and 31), so fast falls about 3 mV short of the planned ±64 mV (listed in
+  typical, slow and fast (offset bench, schematic, clean-clone CI run of 4c19068), and the range +64.7 to
+  -69.3, +74.9 to -80.8 and +58.9 to -63.0 mV (DC sweeps of the schematic at codes 0 and 31 by a script run
+  by hand, 2026-12-21), so fast falls about 3 mV short of the planned ±64 mV (listed in
   `signoff/pending`); the worst untrimmed offset there is 51.0 mV.
 - Each load is a one-fin diode and a one-fin cross-coupled device beside a 31 kohm resistor, which carries a
   third of the current with no threshold of its own, and the split tails are four fins at a gate 70 mV higher
@@ -165,7 +166,11 @@ offset run at the crossed corners shared the machine at a lower priority for the
 968 CPU s, six a run), the lane decks, the delay bench (about 900 CPU s a corner) and the offset bench at fast
 (772 CPU s) dominate.
 
-Two clean-clone runs before it ended SIGNOFF FAIL. That of commit 85a3581 (60.0 minutes, 18,408 CPU seconds):
+The clean-clone `.ci/run` of commit 6560beb, which changed only the README, the pending list and the design
+notes after it, ended SIGNOFF OPEN, exit 0, after 34.7 minutes of wall time and 13,093 CPU seconds on eight
+cores with nothing else running (spec check 1,437 s, faults 528 s), with the same figures.
+
+Two clean-clone runs before them ended SIGNOFF FAIL. That of commit 85a3581 (60.0 minutes, 18,408 CPU seconds):
 the lane at slow received 48 of the 64 bits it compares, because the lane decks started the channels at 0 V,
 which drew vtt 80 mV low, and the clock lane's pre-amplifier switched cleanly only after 4.7 ns
 (`doc/design_notes.rst`, Lane testbench). That of commit 3ca59a9 (35.9 minutes, 13,263 CPU seconds): at fast the
@@ -264,7 +269,7 @@ figures, at typical, slow and fast:
 | tx_clock_spine | tapered driver of 4, 12, 32 and 88/104 fins from the middle lane position, 20 ohm and 8 fF a 40 um lane, one a clock (six) | tap skew 6.3 / 6.0 / 6.3 ps, 144 / 142 / 144 fJ/bit for the six | `tx_clock_spine_tb.sp` |
 | tx_clock_buffer | two inverters a clock in each TX lane, 2 fins then 4 (8 for ck15) | serializer edge error through it 0.24 / 0.34 / 0.27 ps pk-pk | `tx_serializer_tb.sp` |
 | tx_coupler, rx_termination, vtt_source | Cc 650 fF, pad 150 fF, 50 ohm to vtt, 2 x 2 kohm with 20 pF | ideal passives at the corner's spread | |
-| rx_preamp, bias_source | slvt pair with four-fin split tails and 12 kohm degeneration, one-fin diode and weak cross-coupled loads beside a 31 kohm resistor, hysteresis by resistive output feedback, 5-bit resistor trim with a rounding unit in calibration, mirror level restore, cal_out comparing both halves | hysteresis codes ±19 to ±51 / ±24 to ±57 / ±18 to ±51 mV, trim +64.7 to -69.3 / +74.9 to -80.8 / +58.9 to -63.0 mV (pads, DC) | `rx_preamp_tb.sp`, `rx_preamp_cal_tb.sp` |
+| rx_preamp, bias_source | slvt pair with four-fin split tails and 12 kohm degeneration, one-fin diode and weak cross-coupled loads beside a 31 kohm resistor, hysteresis by resistive output feedback, 5-bit resistor trim with a rounding unit in calibration, mirror level restore, cal_out comparing both halves | hysteresis codes ±19 to ±51 / ±24 to ±57 / ±18 to ±51 mV, trim +64.7 to -69.3 / +74.9 to -80.8 / +58.9 to -63.0 mV (pads, DC sweeps of the schematic by a script run by hand, 2026-12-21) | `rx_preamp_tb.sp`, `rx_preamp_cal_tb.sp` |
 | rx_saff | StrongARM latch and NAND SR latch | aperture 6.6 / 8.8 / 5.2 ps, clock-to-q 22 / 32 / 16 ps | `rx_saff_tb.sp` |
 | rx_demux | two levels of 1:2 flops, q0 the oldest bit | no error over 14 words at every corner | `rx_demux_tb.sp` |
 | clock_spine | four tapered inverters driving from the middle, 8 fF and 20 ohm a tap | tap skew 4.9 / 4.6 / 5.0 ps | `clock_spine_tb.sp` |
