@@ -1,6 +1,7 @@
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -28,27 +29,25 @@ HYST_CODES = (0, 1, 2, 3)
 WIDEST_HYST = 3
 UNTRIMMED_HYST = 3
 
-# RAMPS (V/s and V)
-# Up and down trips lag a ramp alike, so the midpoint keeps little of the lag. Checked once at typical on eight
-# pre-amplifiers against 0.02 V/ns at a 2 ps step limit: 0.05 V/ns agrees within 0.6 mV (1.8 mV at hysteresis
-# code 0 far from code 16), where 0.2 V/ns was up to 5.8 mV off.
-SLOW_RATE = 0.05e9
-COARSE_RATE = 0.2e9
-COARSE_LAG = 12e-3
-FAST_RATE = 1e9
-STEP_RATE = 14e9
-UNTRIMMED_WINDOW = 55e-3
-TRIMMED_WINDOW = 25e-3
-GUARD = 8e-3
-OVERSHOOT = 30e-3
-SWEEP_LIMIT = 0.35
-WIDE_LIMIT = 0.25
-HOLD = 60e-12
+# TRIP POINTS
+# Trip points are static: preamp_dc's servo walks a - b through each setting's S-shaped transfer and each trip is a
+# turning point of the input along it, as in the model's fit. Slow ramps at 0.05 V/ns, used before, lagged up trips more
+# than down trips where the front end regenerates slowly, and put the midpoints of the mismatch run at slow up to
+# 2.0 mV above the static ones (design notes, Offset measured on ramps).
+# The sweep of every trim code checks that both output states are reached from a step of the input to either end of
+# the range and held, on a transient deck.
+# Each pre-amplifier's walks are centred on the a - b at which its comparison stage balanced in calibration, at its
+# kept code. The mismatch run's folds at slow lay up to 55 mV from zero, and their half width in a - b went from 14 to
+# 43 mV, against 21 mV for the nominal device, so a walk whose trip lies at its end is walked again, wider.
+WALK_SPANS = (0.05, 0.08)  # V of a - b either side of the centre, the first walk and the wider one
+SWEEP_RATE = 14e9  # V/s
+SWEEP_LIMIT = 0.35  # V
 SWEEP_HOLD = 100e-12
 SETTLE = 100e-12
 CONTROL_EDGE = 20e-12
 MAX_STEPS = (10e-12, 5e-12, 2e-12)
 NOMINAL_OPERATING_POINT = "nominal_calibration_op.txt"
+NOMINAL_FOLD_POINT = "nominal_fold_op.txt"
 
 
 # MEASUREMENT
@@ -110,14 +109,6 @@ def midpoint(up, down):
     return 0.5 * (up + down)
 
 
-def in_window(trip, window, rising):
-    """Whether a trip lies inside its slow window, clear of the end the ramp enters from."""
-    if trip is None or window is None:
-        return False
-    low, high = window
-    return (low + GUARD if rising else low) <= trip <= (high if rising else high - GUARD)
-
-
 def worst(values):
     """The key and value of largest magnitude; on a tie the first key in sorted order."""
     if not values:
@@ -174,7 +165,7 @@ def preamble(corner, title, subcircuits):
 def preamp_lines(unit, kind, hyst_en):
     # data: two SAFF inputs; clock: the spine's first inverter on outp
     # The clock lane leaves outn on its wire alone. It carries 1 fF here because the time step fails on a node
-    # that small at a 10 ps step limit; a slow ramp's trip points do not depend on the load.
+    # that small at a 10 ps step limit; whether both states are reached does not depend on the load.
     load_p, load_n = ("{2f*cap_scale}", "{2f*cap_scale}") if kind == "data" else ("{1f*cap_scale}", "{1f*cap_scale}")
     return [tie("hen", "hyst_en", hyst_en, "vdd"), tie("en", "en", 1, "vdd"),
             "Xterm padp padn vtt 0 rx_termination",
@@ -192,30 +183,20 @@ def calibration_deck(corner, instance, thresholds_file, start=(), nodes_file=Non
 
 
 def ramp_schedule(segments, vdd):
-    """Breakpoints of the pad difference and the control levels for a list of ramp segments.
+    """Breakpoints of the pad difference and the control levels for a list of step segments.
 
-    Each segment holds its codes from a low level, ramps up through its up window to its top, holds, and ramps
-    down through its down window back to its low level. Ramps are slow inside a window and fast outside it.
+    Each segment sets its codes with the input held low, steps the input to its top and holds it there, then steps
+    it back to its low level and holds it again.
     """
     diff = [(0.0, segments[0]["low"])]
     controls = {name: [(0.0, 0.0)] for name in CONTROLS}
     marks = []
     time = 0.0
 
-    def ramp_to(level, windows):
+    def ramp_to(level):
         nonlocal time
-        here = diff[-1][1]
-        rising = level > here
-        edges = sorted((edge for window in windows if window for edge in window), reverse=not rising)
-        for edge in edges + [level]:
-            edge = min(edge, level) if rising else max(edge, level)
-            if (edge - here) * (1 if rising else -1) <= 0:
-                continue
-            slow = any(window and min(window) <= min(here, edge) + 1e-12 and max(edge, here) <= max(window) + 1e-12
-                       for window in windows)
-            time += abs(edge - here) / (slow_rate if slow else rate)
-            diff.append((time, edge))
-            here = edge
+        time += abs(level - diff[-1][1]) / SWEEP_RATE
+        diff.append((time, level))
 
     def hold(duration):
         nonlocal time
@@ -223,10 +204,7 @@ def ramp_schedule(segments, vdd):
         diff.append((time, diff[-1][1]))
 
     for segment in segments:
-        rate = segment.get("rate", FAST_RATE)
-        slow_rate = segment.get("slow_rate", SLOW_RATE)
-        hold_time = segment.get("hold", HOLD)
-        ramp_to(segment["low"], [])
+        ramp_to(segment["low"])
         hold(CONTROL_EDGE)
         bits = {f"trim{bit}": segment["trim"] >> bit & 1 for bit in range(5)}
         bits.update({f"hyst{bit}": segment["hyst"] >> bit & 1 for bit in range(2)})
@@ -236,13 +214,11 @@ def ramp_schedule(segments, vdd):
                 controls[name] += [(time, controls[name][-1][1]), (time + CONTROL_EDGE, level)]
         hold(SETTLE)
         mark = {"segment": segment, "low_before": time}
-        up_window = segment.get("up_window")
-        ramp_to(segment["top"], [up_window] if up_window else [])
-        hold(hold_time)
+        ramp_to(segment["top"])
+        hold(SWEEP_HOLD)
         mark["top"] = time
-        down_window = segment.get("down_window")
-        ramp_to(segment["low"], [down_window] if down_window else [])
-        hold(hold_time)
+        ramp_to(segment["low"])
+        hold(SWEEP_HOLD)
         mark["low_after"] = time
         marks.append(mark)
     return diff, controls, marks, time
@@ -252,7 +228,7 @@ def pwl_text(points, scale=1.0):
     return " ".join(f"{t * 1e12:.4f}p {v * scale:.6f}" for t, v in points)
 
 
-# Every ramp starts below the down trip point, with the output low. A start from the operating point with
+# Every step starts below the down trip point, with the output low. A start from the operating point with
 # hysteresis on has three solutions, so the deck first sets the low state by nodeset, and without it on a retry.
 LOW_STATE = ".nodeset v(outp)=0 v(outn)={vdd} v(xpreamp.op)={vdd} v(xpreamp.on)=0"
 OPERATING_POINT_FAILURE = "Transient op failed"
@@ -296,7 +272,9 @@ def calibrate(corner, instance, start=(), nodes_file=None):
              result)
     thresholds = read_thresholds(result, corner["vdd"])
     code, failure = calibration_code(thresholds)
-    instance.update(code=code, failure=failure, thresholds=thresholds)
+    balance = np.empty(len(CODES))
+    balance[list(preamp_dc.GRAY_CODES)] = preamp_dc.balance_points(result, len(CODES))
+    instance.update(code=code, failure=failure, thresholds=thresholds, centre=float(balance[code]))
     return instance
 
 
@@ -328,74 +306,55 @@ def measure_segments(corner, instance, segments, name):
         up = trip_point(time, diff, out, vdd, mark["low_before"], mark["top"], True)
         down = trip_point(time, diff, out, vdd, mark["top"], mark["low_after"], False)
         trips.append({"trim": segment["trim"], "hyst": segment["hyst"], "up": up, "down": down,
-                      "exists": states_exist(levels, vdd) and up is not None and down is not None,
-                      "accurate": in_window(up, segment.get("up_window"), True) and
-                      in_window(down, segment.get("down_window"), False)})
+                      "exists": states_exist(levels, vdd) and up is not None and down is not None})
     return trips
-
-
-def windowed(trim, hyst, up, down, half_width, low):
-    """A segment that ramps slowly through half_width either side of the expected trips."""
-    return {"trim": trim, "hyst": hyst, "low": low, "top": up + half_width + OVERSHOOT,
-            "up_window": (up - half_width, up + half_width), "down_window": (down - half_width, down + half_width)}
-
-
-def wide(trim, hyst):
-    """A coarse ramp over the whole range, for trips too far from where they were expected."""
-    return {"trim": trim, "hyst": hyst, "low": -WIDE_LIMIT, "top": WIDE_LIMIT, "rate": COARSE_RATE}
 
 
 def sweep(trim):
     """Hysteresis code 3 with the input stepped to either end of the range and held, for the existence of both trips."""
-    return {"trim": trim, "hyst": WIDEST_HYST, "low": -SWEEP_LIMIT, "top": SWEEP_LIMIT, "rate": STEP_RATE,
-            "hold": SWEEP_HOLD}
+    return {"trim": trim, "hyst": WIDEST_HYST, "low": -SWEEP_LIMIT, "top": SWEEP_LIMIT}
 
 
-def common_low(expected, half_width):
-    return max(min(down for _, down in expected) - half_width - OVERSHOOT, -SWEEP_LIMIT)
+def static_trips(corner, instance, settings, name, start=(), nodes_file=None):
+    """Static up and down trips of each (trim, hysteresis) setting, None where no walk got through. With nodes_file
+    the first deck writes its starting operating point there."""
+    folder = corner["folder"]
 
+    def deck_of(part, result, walk, span):
+        return preamp_dc.fold_deck(corner, f"{instance['label']} trip points at {corner['name']}", instance["unit"],
+                                   instance["includes"], part, result, start=start,
+                                   nodes_file=nodes_file if part[0] == settings[0] else None, walk=walk,
+                                   centre=instance["centre"], span=span)
 
-def refined(trips, lag):
-    """Windowed segments around trips found on a faster ramp, which lag the slow ramp's trips by about lag."""
-    expected = [(trip["up"] - lag, trip["down"] + lag) for trip in trips]
-    low = common_low(expected, TRIMMED_WINDOW)
-    return [windowed(trip["trim"], trip["hyst"], up, down, TRIMMED_WINDOW, low) for trip, (up, down) in zip(trips, expected)]
+    def run(deck_name, text, result):
+        run_deck(folder / deck_name, text, folder / result)
 
-
-def coarse_then_refined(corner, instance, codes, name):
-    """Trips of (trim, hysteresis) pairs found on a coarse ramp over the whole range, then measured in windows
-    around what was found."""
-    trips = measure_segments(corner, instance, [wide(trim, hyst) for trim, hyst in codes], name + "_coarse")
-    found = [k for k, trip in enumerate(trips) if trip["up"] is not None and trip["down"] is not None]
-    if found:
-        segments = refined([trips[k] for k in found], COARSE_LAG)
-        for k, trip in zip(found, measure_segments(corner, instance, segments, name + "_refined")):
-            trips[k] = trip
-    instance["inexact_segments"] = instance.get("inexact_segments", 0) + sum(not trip["accurate"] for trip in trips)
-    return trips
-
-
-def accurate_trips(corner, instance, segments, name):
-    """Windowed trip points, with any segment whose trips fell outside its windows found again from a coarse ramp."""
-    trips = measure_segments(corner, instance, segments, name)
-    again = [k for k, trip in enumerate(trips) if not trip["accurate"]]
-    if again:
-        codes = [(trips[k]["trim"], trips[k]["hyst"]) for k in again]
-        for k, trip in zip(again, coarse_then_refined(corner, instance, codes, name)):
-            trips[k] = trip
-    instance["wide_segments"] = instance.get("wide_segments", 0) + len(again)
+    for attempt, span in enumerate(WALK_SPANS):
+        try:
+            found = preamp_dc.walked_trips(run, partial(deck_of, span=span), settings,
+                                           f"{instance['label']}_{name}" + ("_wide" if attempt else ""), folder, span)
+            break
+        except preamp_dc.FoldAtEnd:
+            if attempt == len(WALK_SPANS) - 1:
+                raise
+            instance["wide_walks"] = instance.get("wide_walks", 0) + 1
+    trips = []
+    for (trim, hyst), (up, down) in zip(settings, found):
+        known = bool(np.isfinite(up) and np.isfinite(down))
+        trips.append({"trim": trim, "hyst": hyst, "up": float(up) if known else None,
+                      "down": float(down) if known else None})
     return trips
 
 
 # NOMINAL DEVICE
 def characterise_nominal(corner, nominal):
-    """Trip points of the nominal device at code 16 and its trim slope, for the windows of every other run. Its
-    calibration writes the operating point that starts every seed's."""
+    """Trip points of the nominal device at code 16 and at the ends of the trim range. Its calibration and its first
+    trip deck write the operating points that start every seed's."""
     calibrate(corner, nominal, nodes_file=NOMINAL_OPERATING_POINT)
     if nominal["failure"]:
         raise BenchError(f"the nominal pre-amplifier fails calibration ({nominal['failure']})")
     codes = [(MID_CODE, hyst) for hyst in HYST_CODES] + [(CODES[0], WIDEST_HYST), (CODES[-1], WIDEST_HYST)]
-    trips = coarse_then_refined(corner, nominal, codes, "trips")
+    trips = static_trips(corner, nominal, codes, "trips", nodes_file=NOMINAL_FOLD_POINT)
     missing = [trip for trip in trips if trip["up"] is None or trip["down"] is None]
     if missing:
         raise BenchError(f"the nominal pre-amplifier has no trip point at trim code {missing[0]['trim']}, "
@@ -414,46 +373,15 @@ def check_all_codes(corner, instance):
 
 
 # MISMATCH SEEDS
-def untrimmed_trips(corner, instance, nominal):
-    """Trip points at code 16, in windows wide enough for the spread of the seeds."""
-    trip = nominal["untrimmed"][UNTRIMMED_HYST]
-    segment = windowed(MID_CODE, UNTRIMMED_HYST, trip["up"], trip["down"], UNTRIMMED_WINDOW,
-                       common_low([(trip["up"], trip["down"])], UNTRIMMED_WINDOW))
-    instance["untrimmed"] = accurate_trips(corner, instance, [segment], "untrimmed")[0]
+def seed_trips(corner, instance):
+    """Calibration, then the trips at code 16 and at every hysteresis code at the kept code, in one walk."""
+    folder = corner["folder"]
+    calibrate(corner, instance, preamp_dc.nodesets(folder / NOMINAL_OPERATING_POINT))
+    settings = [(MID_CODE, UNTRIMMED_HYST)] + [(instance["code"], hyst) for hyst in HYST_CODES]
+    trips = static_trips(corner, instance, settings, "trips", start=preamp_dc.nodesets(folder / NOMINAL_FOLD_POINT))
+    instance["untrimmed"] = trips[0]
+    instance["trimmed"] = {trip["hyst"]: trip for trip in trips[1:]}
     return instance
-
-
-def expected_trims(instance, nominal):
-    """Expected trips at the trimmed code: the seed's own centre at code 16 moved by the nominal slope, and the
-    nominal hysteresis of each code scaled as the seed's hysteresis at code 16 stands to the nominal one."""
-    own, typical = instance["untrimmed"], nominal["untrimmed"][UNTRIMMED_HYST]
-    centre = midpoint(own["up"], own["down"]) + (instance["code"] - MID_CODE) * nominal["slope"]
-    scale = (own["up"] - own["down"]) / (typical["up"] - typical["down"])
-    expected = []
-    for hyst in HYST_CODES:
-        trip = nominal["untrimmed"][hyst]
-        half = 0.5 * (trip["up"] - trip["down"]) * scale
-        expected.append((centre + half, centre - half))
-    return expected
-
-
-def trimmed_trips(corner, instance, nominal):
-    if instance["untrimmed"]["up"] is None or instance["untrimmed"]["down"] is None:
-        trips = coarse_then_refined(corner, instance, [(instance["code"], hyst) for hyst in HYST_CODES], "trimmed")
-        instance["trimmed"] = {trip["hyst"]: trip for trip in trips}
-    else:
-        expected = expected_trims(instance, nominal)
-        low = common_low(expected, TRIMMED_WINDOW)
-        segments = [windowed(instance["code"], hyst, up, down, TRIMMED_WINDOW, low)
-                    for hyst, (up, down) in zip(HYST_CODES, expected)]
-        instance["trimmed"] = {trip["hyst"]: trip for trip in accurate_trips(corner, instance, segments, "trimmed")}
-    return instance
-
-
-def seed_trips(corner, instance, nominal):
-    calibrate(corner, instance, preamp_dc.nodesets(corner["folder"] / NOMINAL_OPERATING_POINT))
-    untrimmed_trips(corner, instance, nominal)
-    return trimmed_trips(corner, instance, nominal)
 
 
 def extremes(instances):
@@ -490,7 +418,7 @@ def run_offset(corner):
         # the nominal device first, beside its own sweep of every trim code
         sweep_job = pool.submit(check_all_codes, corner, nominal)
         characterise_nominal(corner, nominal)
-        jobs = [pool.submit(seed_trips, corner, instance, nominal) for instance in instances]
+        jobs = [pool.submit(seed_trips, corner, instance) for instance in instances]
         sweep_job.result()
         for job in jobs:
             job.result()
@@ -550,6 +478,10 @@ def figures(nominal, instances, checked, cpu):
                "calibration_failures": len(failures),
                "trim_step_mv": abs(nominal["slope"]) * mv,
                "nominal_trim_code": nominal["code"]}
+    # the nominal device's calibration threshold at the two ends of the trim: the largest offsets of either sign
+    # that calibration can cancel
+    high, low = trim_range(nominal["thresholds"])
+    results.update(trim_range_high_mv=high * mv, trim_range_low_mv=low * mv, trim_range_mv=min(high, -low) * mv)
     for hyst in HYST_CODES:
         trip = nominal["untrimmed"][hyst]
         results[f"nominal_trip_up_h{hyst}_mv"] = trip["up"] * mv
@@ -586,9 +518,8 @@ def figures(nominal, instances, checked, cpu):
     codes = [instance["code"] for instance in instances]
     results["trim_code_min"] = min(codes)
     results["trim_code_max"] = max(codes)
-    results["wide_segments"] = sum(instance.get("wide_segments", 0) for instance in instances)
-    results["inexact_segments"] = sum(instance.get("inexact_segments", 0) for instance in instances + [nominal])
     results["shorter_steps"] = sum(instance.get("shorter_steps", 0) for instance in instances + [nominal])
+    results["wide_walks"] = sum(instance.get("wide_walks", 0) for instance in instances + [nominal])
     results["cpu_s"] = cpu
     print("trip points checked at every trim code on: nominal, " +
           ", ".join(f"seed {instance['seed']} {instance['kind']}" for instance in checked))
@@ -621,6 +552,17 @@ def dnl(thresholds):
     if not mean > 0:
         raise measure.MeasureError("the calibration threshold does not fall as the trim code rises")
     return (values[:-1] - values[1:]) / mean - 1
+
+
+def trim_range(thresholds):
+    """The calibration threshold at code 0 and at code 31 (V): positive at code 0 and negative at code 31 on a
+    trim that can cancel offsets of both signs."""
+    values = measure._vector(thresholds, "thresholds")
+    if len(values) != len(CODES):
+        raise measure.MeasureError(f"{len(values)} calibration thresholds, expected {len(CODES)}")
+    if not values[0] > 0 > values[-1]:
+        raise measure.MeasureError(f"trim ends at {values[0] * 1e3:.2f} and {values[-1] * 1e3:.2f} mV do not straddle zero")
+    return float(values[0]), float(values[-1])
 
 
 def local_step(thresholds, code):

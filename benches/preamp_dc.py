@@ -31,13 +31,19 @@ FOLD_GAIN = 2500.0  # per V of a - b
 CODE_RAMP = 32
 CODE_POINTS = CODE_RAMP + 4
 RAMP_SHAPE = ((0.0, 0.0), (0.05, 0.35), (0.95, 0.75), (1.0, 1.0))  # (share of the ramp's points, share of the swing)
-FOLD_SPAN = 0.04  # V of a - b either side of zero, more than twice the nominal trip points' own
-# Walks of a fold deck as (a - b step, options), coarse first. At fast a walk can stop on a point where Newton, gmin
-# and source stepping all fail, most often with the 1 Tohm shunt. It is repeated one setting a deck, finer and
-# without the shunt, which got every nominal setting at fast through.
-FOLD_WALKS = ((2e-3, ".options rshunt=1e12"), (1e-3, ".options itl2=400"), (5e-4, ".options itl2=400"))
+FOLD_SPAN = 0.04  # V of a - b either side of the walk's centre, more than twice the nominal trip points' own
+MAX_TURNS = 4  # turning points of a walk: two folds, and two more about a third branch
+# Walks of a fold deck as (a - b step, options), coarse first. At fast a walk stopped on points where Newton, gmin and
+# source stepping all failed with a 1 Tohm shunt on every node, on most of the mismatch run's pre-amplifiers; a
+# 1 Gohm shunt, under 1 nA a node, got them through, and moves a trip point by under 0.01 mV (the trim unit is
+# 0.6 uA). A walk that still stops is repeated one setting a deck, finer, and last without the shunt.
+FOLD_WALKS = ((2e-3, ".options rshunt=1e9"), (1e-3, ".options rshunt=1e9 itl2=400"), (5e-4, ".options itl2=400"))
 DC_OPTIONS = ".options rshunt=1e12"
 HOLD_TOLERANCE = 5e-3  # cal_out within this of vdd/2 where a threshold is read
+
+
+class FoldAtEnd(measure.MeasureError):
+    """A trip point at the end of a walk: the walk was too short to show it."""
 
 
 # MISMATCH COPIES
@@ -122,6 +128,7 @@ def analysis(steps, result_file, columns, nodes_file=None, options=DC_OPTIONS):
     if nodes_file:
         lines += ["op", "set width=200", f"print all > {nodes_file}", "destroy all"]
     return lines + [f"dc vstep 0 {steps - 1} 1", "let diff = v(padp) - v(padn)",
+                    "let abdiff = v(xpreamp.a) - v(xpreamp.b)",
                     f"wrdata {result_file} {' '.join(columns)}", ".endc", ".end", ""]
 
 
@@ -156,7 +163,7 @@ def threshold_deck(corner, title, unit, includes, codes, result_file, start=(), 
     lines += [f"Bservo srcp srcn V = {SERVO_DRIVE:g}*tanh({SERVO_GAIN:g}*({corner['vdd'] / 2:g} - v(cal_out)))",
               "Vstep step 0 0", "", "* CONTROLS"]
     lines += stepped_controls(settings, CODE_POINTS, corner["vdd"]) + list(start)
-    lines += analysis(steps, result_file, ["diff", "v(cal_out)"], nodes_file)
+    lines += analysis(steps, result_file, ["diff", "v(cal_out)", "abdiff"], nodes_file)
     return "\n".join(lines)
 
 
@@ -168,56 +175,63 @@ def settled(values, count):
     return values[np.arange(1, count + 1) * CODE_POINTS - 1]
 
 
-def fold_points(step):
-    return int(round(2 * FOLD_SPAN / step)) + 1
+def fold_points(step, span=FOLD_SPAN):
+    return int(round(2 * span / step)) + 1
 
 
-def fold_target_corners(count, step):
+def fold_target_corners(count, step, centre=0.0, span=FOLD_SPAN):
     """a - b along the sweep as pwl corners: each setting's segment holds its start for CODE_RAMP points while the
-    controls change, then crosses the span, the next segment in the other direction."""
-    points = CODE_RAMP + fold_points(step)
+    controls change, then crosses the span about centre, the next segment in the other direction."""
+    points = CODE_RAMP + fold_points(step, span)
     corners = []
     for index in range(count):
-        start, stop = (-FOLD_SPAN, FOLD_SPAN) if index % 2 == 0 else (FOLD_SPAN, -FOLD_SPAN)
+        start, stop = (centre - span, centre + span) if index % 2 == 0 else (centre + span, centre - span)
         first = index * points
         corners += [(first, start), (first + CODE_RAMP, start), (first + points - 1, stop)]
     return corners, count * points
 
 
-def fold_deck(corner, title, unit, includes, settings, result_file, start=(), nodes_file=None, walk=FOLD_WALKS[0]):
-    """The hysteresis-on transfer at each (trim, hysteresis) setting of a list, walked by the a - b servo. start
-    holds .nodeset lines for the first point."""
+def fold_deck(corner, title, unit, includes, settings, result_file, start=(), nodes_file=None, walk=FOLD_WALKS[0],
+              centre=0.0, span=FOLD_SPAN):
+    """The hysteresis-on transfer at each (trim, hysteresis) setting of a list, walked by the a - b servo over span
+    either side of centre. start holds .nodeset lines for the first point."""
     if not settings:
         raise BenchError("a fold deck needs at least one setting")
     step, options = walk
-    corners, steps = fold_target_corners(len(settings), step)
+    corners, steps = fold_target_corners(len(settings), step, centre, span)
     table = ", ".join(f"{point}, {target:g}" for point, target in corners)
     lines = dc_circuit(corner, title, unit, includes, hyst_en=True)
     lines += [f"Btarget target 0 V = pwl(v(step), {table})",
               f"Bservo srcp srcn V = {SERVO_DRIVE:g}*tanh({FOLD_GAIN:g}*(v(xpreamp.a) - v(xpreamp.b) - v(target)))",
               "Vstep step 0 0", "", "* CONTROLS"]
-    lines += stepped_controls(settings, CODE_RAMP + fold_points(step), corner["vdd"]) + list(start)
+    lines += stepped_controls(settings, CODE_RAMP + fold_points(step, span), corner["vdd"]) + list(start)
     lines += analysis(steps, result_file, ["diff", "v(target)", "v(outp)"], nodes_file, options)
     return "\n".join(lines)
 
 
-def walked_midpoints(run, deck_of, settings, name, folder):
-    """Midpoints of each setting, NaN where no walk got through. deck_of(settings, result_file, walk) gives a deck's
-    text and run(deck_name, text, result_file) runs it in folder, raising BenchError when ngspice stops. The
-    settings a stopped deck finished are kept, the one it stopped on is run alone with each finer walk in turn, and
-    the rest go on in a deck of their own."""
-    midpoints = np.full(len(settings), np.nan)
+def walked_midpoints(run, deck_of, settings, name, folder, span=FOLD_SPAN):
+    """Midpoints of each setting, NaN where no walk got through (see walked_trips)."""
+    return walked_trips(run, deck_of, settings, name, folder, span).mean(axis=1)
+
+
+def walked_trips(run, deck_of, settings, name, folder, span=FOLD_SPAN):
+    """Up and down trip points of each setting, one row a setting, NaN where no walk got through. deck_of(settings,
+    result_file, walk) gives a deck's text for walks of the given span and run(deck_name, text, result_file) runs it
+    in folder, raising BenchError when ngspice stops. The settings a stopped deck finished are kept, the one it
+    stopped on is run alone with each finer walk in turn, and the rest go on in a deck of their own."""
+    trips = np.full((len(settings), 2), np.nan)
     first, part = 0, 0
     while first < len(settings):
         result = f"{name}_part{part}.txt"
         step = FOLD_WALKS[0][0]
         try:
             run(f"{name}_part{part}.sp", deck_of(settings[first:], result, FOLD_WALKS[0]), result)
-            midpoints[first:] = fold_midpoints(Path(folder) / result, len(settings) - first, step)
+            trips[first:] = fold_trip_pairs(Path(folder) / result, len(settings) - first, step, span=span)
             break
         except BenchError:
-            done = finished_settings(Path(folder) / result, step)
-        midpoints[first:first + done] = fold_midpoints(Path(folder) / result, done, step, stopped=True) if done else []
+            done = finished_settings(Path(folder) / result, step, span)
+        if done:
+            trips[first:first + done] = fold_trip_pairs(Path(folder) / result, done, step, stopped=True, span=span)
         stopped = first + done
         for attempt, walk in enumerate(FOLD_WALKS[1:], start=1):
             alone = f"{name}_setting{stopped}_walk{attempt}"
@@ -225,19 +239,19 @@ def walked_midpoints(run, deck_of, settings, name, folder):
                 run(f"{alone}.sp", deck_of([settings[stopped]], f"{alone}.txt", walk), f"{alone}.txt")
             except BenchError:
                 continue
-            midpoints[stopped] = fold_midpoints(Path(folder) / f"{alone}.txt", 1, walk[0])[0]
+            trips[stopped] = fold_trip_pairs(Path(folder) / f"{alone}.txt", 1, walk[0], span=span)[0]
             break
         first, part = stopped + 1, part + 1
-    return midpoints
+    return trips
 
 
-def finished_settings(path, step):
+def finished_settings(path, step, span=FOLD_SPAN):
     """Settings that a stopped fold deck walked to the end before it stopped."""
     try:
         table = read_sweep(path, ["v-sweep", "diff", "v(target)"])
     except measure.MeasureError:
         return 0
-    return max(len(table["diff"]) - 1, 0) // (CODE_RAMP + fold_points(step))
+    return max(len(table["diff"]) - 1, 0) // (CODE_RAMP + fold_points(step, span))
 
 
 # RESULTS
@@ -285,7 +299,7 @@ def extreme(target, level, index, sign):
     window = slice(index - 2, index + 3)
     offsets = target[window] - target[index]
     if len(offsets) != 5:
-        raise measure.MeasureError("fold walk: a trip point lies within two points of the end of the a - b span")
+        raise FoldAtEnd("fold walk: a trip point lies within two points of the end of the a - b span")
     poly = np.polyfit(offsets, sign * level[window], 4)
     low, high = offsets[1], offsets[3]
     roots = np.roots(np.polyder(poly))
@@ -296,10 +310,12 @@ def extreme(target, level, index, sign):
 def fold_trips(target, diff):
     """Up and down trip points of one hysteresis code from the input along the a - b walk.
 
-    On both stable branches the input falls as a - b rises. The up trip is the input's largest value, where the
-    branch of low outp (high a - b) ends, and the down trip its smallest, at lower a - b, where the other ends. A
-    mismatched copy can hold a third stable branch between them, near a = b, which a ramp from either side never
-    reaches, so the walk may rise and fall more than once in between.
+    On both stable branches the input falls as a - b rises, and between them it rises. The up trip is the input's
+    largest turning value, where the branch of low outp (high a - b) ends, and the down trip its smallest turning
+    value at lower a - b, where the other ends. A mismatched copy can hold a third stable branch between them, near
+    a = b, which a ramp from either side never reaches, so the walk may turn four times. The ends of the walk are no
+    trip points: away from balance the front end's gain falls to about 2, and at 100 mV of a - b the walk's far end
+    can stand above the up trip. A walk that turns more than four times is no such curve and fails.
     """
     target, diff = measure._vector(target, "target"), measure._vector(diff, "diff")
     if len(target) != len(diff) or len(target) < 5:
@@ -308,16 +324,24 @@ def fold_trips(target, diff):
     target, diff = target[order], diff[order]
     if np.any(np.diff(target) <= 0):
         raise measure.MeasureError("fold walk: targets repeat")
-    up_index = int(np.argmax(diff))
-    down_index = int(np.argmin(diff[:up_index])) if up_index > 0 else 0
-    if down_index == 0 or up_index == len(target) - 1:
+    inner = np.arange(1, len(diff) - 1)
+    maxima = inner[(diff[inner] >= diff[inner - 1]) & (diff[inner] > diff[inner + 1])]
+    minima = inner[(diff[inner] <= diff[inner - 1]) & (diff[inner] < diff[inner + 1])]
+    if len(maxima) + len(minima) > MAX_TURNS:
+        raise measure.MeasureError(f"fold walk: the input turns {len(maxima) + len(minima)} times, more than {MAX_TURNS}")
+    if len(maxima) == 0:
         raise measure.MeasureError("fold walk: no hysteresis within the a - b span")
+    up_index = int(maxima[np.argmax(diff[maxima])])
+    minima = minima[minima < up_index]
+    if len(minima) == 0:
+        raise measure.MeasureError("fold walk: no hysteresis within the a - b span")
+    down_index = int(minima[np.argmin(diff[minima])])
     return extreme(target, diff, up_index, 1), extreme(target, diff, down_index, -1)
 
 
-def fold_segments(table, count, step):
+def fold_segments(table, count, step, span=FOLD_SPAN):
     """Each setting's (target, diff) from a fold deck's sweep, the control ramps left out."""
-    points = CODE_RAMP + fold_points(step)
+    points = CODE_RAMP + fold_points(step, span)
     if len(table["diff"]) != count * points:
         raise measure.MeasureError(f"{len(table['diff'])} sweep points for {count} settings of {points}")
     segments = []
@@ -327,15 +351,24 @@ def fold_segments(table, count, step):
     return segments
 
 
-def fold_midpoints(path, count, step, stopped=False):
-    """Midpoints of each setting of a fold deck's result file, or with stopped of the first count settings of a
-    deck that stopped."""
+def fold_trip_pairs(path, count, step, stopped=False, span=FOLD_SPAN):
+    """(up, down) trip points of each setting of a fold deck's result file, or with stopped of the first count
+    settings of a deck that stopped."""
     table = read_sweep(path, ["v-sweep", "diff", "v(target)"])
     if stopped:
-        points = count * (CODE_RAMP + fold_points(step))
+        points = count * (CODE_RAMP + fold_points(step, span))
         table = {name: values[:points] for name, values in table.items()}
-    midpoints = []
-    for target, diff in fold_segments(table, count, step):
-        up, down = fold_trips(target, diff)
-        midpoints.append(0.5 * (up + down))
-    return np.array(midpoints)
+    pairs = [fold_trips(target, diff) for target, diff in fold_segments(table, count, step, span)]
+    return np.array(pairs).reshape(count, 2)
+
+
+def fold_midpoints(path, count, step, stopped=False, span=FOLD_SPAN):
+    """Midpoints of each setting of a fold deck's result file (see fold_trip_pairs)."""
+    return fold_trip_pairs(path, count, step, stopped, span).mean(axis=1)
+
+
+def balance_points(path, count):
+    """a - b at the last settled point of each code of a threshold deck's sweep, where the comparison stage sits at
+    its balance: the middle of the S-shaped transfer that a fold deck walks."""
+    table = read_sweep(path, ["v-sweep", "abdiff"])
+    return settled(table["abdiff"], count)

@@ -59,6 +59,10 @@ Rlb b vdd {31k*res_scale} $ as Rla
 * Hysteresis comes from the restored outputs: outp feeds current into b and outn into a through resistors, so each trip point
 * lies where the input cancels a resistor current with the front end and the comparison in the same state as in calibration.
 * hyst[1:0] adds resistors in parallel; the transmission gates carry a few uA, so their mismatch moves no trip point.
+* A branch that is not fed from the outputs is tied to its twin across the pair instead of floating: 2R from a to b loads
+* each side with R for a difference, as the branch fed from the rails does, and carries no current at a = b. So a and b see
+* the same conductance in calibration and at every hysteresis code, the front end has one gain, and a comparison device's
+* threshold error reaches the input with the same weight at the calibration threshold and at each midpoint.
 Nfpn outp fb fp vss nmos_slvt l=20n nfin=1 $ devices.csv typical nmos_slvt vgs=0.7: 42 uA a fin, well above the feedback current
 Nfpp outp fbb fp vdd pmos_slvt l=20n nfin=1 $ devices.csv typical pmos_slvt vgs=0.7: 34 uA a fin
 Rfp fp b {89k*res_scale} $ about 19 mV of hysteresis at code 0 at typical and 24 at slow, where the pulse side of the budget binds
@@ -77,36 +81,44 @@ Rfn0 fn0 a {140k*res_scale} $ as Rfp0
 Nfn1n fn hyst1 fn1 vss nmos_slvt l=20n nfin=1 $ as Nfpn
 Nfn1p fn hystb1 fn1 vdd pmos_slvt l=20n nfin=1 $ as Nfpp
 Rfn1 fn1 a {82k*res_scale} $ as Rfp1
+Nzbn fp fbb fn vss nmos_slvt l=20n nfin=1 $ as Nfpn, ties the base branches while the feedback is off
+Nzbp fp fb fn vdd pmos_slvt l=20n nfin=1 $ as Nfpp
+Nz0n fp0 hystb0 fn0 vss nmos_slvt l=20n nfin=1 $ as Nfpn, ties the hyst0 branches while hyst0 is low; with the feedback off and hyst0 high they meet through the base tie
+Nz0p fp0 hyst0 fn0 vdd pmos_slvt l=20n nfin=1 $ as Nfpp
+Nz1n fp1 hystb1 fn1 vss nmos_slvt l=20n nfin=1 $ as Nfpn, ties the hyst1 branches as Nz0n does
+Nz1p fp1 hyst1 fn1 vdd pmos_slvt l=20n nfin=1 $ as Nfpp
 
 * TRIM CURRENT
 * Binary resistor weights from vdd, switched at the supply end into a or b. Only the resistors set the ratios, so the trim is
 * monotonic at any mismatch. Switch width follows the weight to keep its on-resistance at the same 1 % of the resistor.
 Nu0a ua0 trim0 vdd vdd pmos_slvt l=20n nfin=1 $ devices.csv typical pmos_slvt vgs=0.7: 34 uA a fin, on-resistance under 1 % of the unit
-Ru0a ua0 a {690k*res_scale} $ one unit, about 0.6 uA and 4.3 mV a code at typical, 5.0 at slow and 3.9 at fast
+Ru0a ua0 a {620k*res_scale} $ one unit, about 0.65 uA: 31 codes of 4.4 mV at fast reach +-64 mV with the nominal offset, 4.8 at typical and 5.7 at slow
 Nu0b ub0 trimb0 vdd vdd pmos_slvt l=20n nfin=1 $ as Nu0a
-Ru0b ub0 b {690k*res_scale} $ as Ru0a
+Ru0b ub0 b {620k*res_scale} $ as Ru0a
 Nu1a ua1 trim1 vdd vdd pmos_slvt l=20n nfin=2 $ as Nu0a, two units
-Ru1a ua1 a {345k*res_scale}
+Ru1a ua1 a {310k*res_scale}
 Nu1b ub1 trimb1 vdd vdd pmos_slvt l=20n nfin=2 $ as Nu1a
-Ru1b ub1 b {345k*res_scale}
+Ru1b ub1 b {310k*res_scale}
 Nu2a ua2 trim2 vdd vdd pmos_slvt l=20n nfin=4 $ as Nu0a, four units
-Ru2a ua2 a {172.5k*res_scale}
+Ru2a ua2 a {155k*res_scale}
 Nu2b ub2 trimb2 vdd vdd pmos_slvt l=20n nfin=4 $ as Nu2a
-Ru2b ub2 b {172.5k*res_scale}
+Ru2b ub2 b {155k*res_scale}
 Nu3a ua3 trim3 vdd vdd pmos_slvt l=20n nfin=8 $ as Nu0a, eight units
-Ru3a ua3 a {86.25k*res_scale}
+Ru3a ua3 a {77.5k*res_scale}
 Nu3b ub3 trimb3 vdd vdd pmos_slvt l=20n nfin=8 $ as Nu3a
-Ru3b ub3 b {86.25k*res_scale}
+Ru3b ub3 b {77.5k*res_scale}
 Nu4a ua4 trim4 vdd vdd pmos_slvt l=20n nfin=16 $ as Nu0a, sixteen units
-Ru4a ua4 a {43.125k*res_scale}
+Ru4a ua4 a {38.75k*res_scale}
 Nu4b ub4 trimb4 vdd vdd pmos_slvt l=20n nfin=16 $ as Nu4a
-Ru4b ub4 b {43.125k*res_scale}
+Ru4b ub4 b {38.75k*res_scale}
 
 * CALIBRATION ROUNDING
-* One more unit into b with hyst_en low moves the calibration threshold by half a code, so the first code of an upward
-* sweep at which cal_out flips is the nearest code, not the next one up.
+* A unit into b with hyst_en low moves the calibration threshold by half a code, so the first code of an upward sweep at
+* which cal_out flips is the nearest code, not the next one up. Its resistor is 1/0.885 of a unit's: the other 0.115 of
+* half a code is the mean of the calibration threshold's difference from the midpoint over the mismatch run, 0.27, 0.46
+* and 0.26 mV at typical, slow and fast with the feedback branches tied (design notes, Calibration mode).
 Nuh uh hyst_en vdd vdd pmos_slvt l=20n nfin=1 $ as Nu0a
-Ruh uh b {690k*res_scale}
+Ruh uh b {700k*res_scale}
 
 * LEVEL RESTORE
 * Each output compares a against b through a mirror, so that the trip point in calibration is a = b and not an inverter threshold.

@@ -238,46 +238,105 @@ data at -89.6 mV, against the 87.8 mV it measured.
   0.5 LSB the project row sets at the locked corners. At ss, 0.665 V, -40 °C both the characterisation deck
   and the offset bench found no operating point for their first transient, so the cell was not judged there
   (listed in the pending list).
+- Fix, range: trim units of 620 kohm instead of 690 kohm, 11 % more current, give steps of 4.80, 5.66 and
+  4.38 mV and a range of +71.4 to -76.0, +82.3 to -88.1 and +65.2 to -69.3 mV at typical, slow and fast (the
+  offset bench's nominal calibration thresholds at codes 0 and 31, schematic, signoff sim of 2026-12-21; the
+  project row offset_trim_range holds the narrower side at 64 mV).
 
 Residual offset after trim
 --------------------------
 
-The offset after trim is the midpoint with hysteresis on at the code that calibration keeps. Its terms at slow,
-where the step is largest (offset bench, schematic, 20 seeds on a data and a clock pre-amplifier, signoff sim of
-2026-12-21 on the cell with resistor-shared loads and four-fin tails):
+The offset after trim is the static midpoint with hysteresis on at the code that calibration keeps. Its terms at
+slow, where the step is largest (offset bench, schematic, 20 seeds on a data and a clock pre-amplifier, signoff
+sim of 2026-12-21 on the cell with tied feedback branches and static trip points; the clean-clone CI run in the
+README gives the same figures):
 
 .. list-table::
    :header-rows: 1
 
    * - Term
      - Figure at slow
-   * - Rounded step, ±½ LSB of 5.16 mV
-     - ±2.6 mV
+   * - Rounded step, ±½ LSB of 5.66 mV
+     - ±2.8 mV
    * - Trim DNL, worst over 32 codes and 40 pre-amplifiers
-     - 0.32 LSB (1.7 mV)
+     - 0.27 LSB (1.5 mV)
    * - Calibration mode against the midpoint, rounding taken out, worst of 40 over the four hysteresis codes
-     - 4.3 mV (2.8 mV at fast)
-   * - Spread of the midpoint over hysteresis codes, one-at-a-time sensitivities at typical (earlier cell)
-     - 0.4 to 0.7 mV rms
+     - 2.85 mV (2.12 at typical, 1.70 at fast); 1.1 to 1.3 mV rms
+   * - Spread of the midpoint over the hysteresis codes at the kept code, worst of 40 (rms about each mean)
+     - 1.19 mV (0.22 mV)
    * - Noise of the 16-sample majority, 1 mV rms assumed
      - under 0.5 mV
    * - Worst offset after trim
-     - 4.2 mV (4.4 mV at fast), against the specification's 10 mV
+     - 4.61 mV (2.98 at typical, 3.47 at fast), against the specification's 10 mV and the plan's 5 mV
 
 The terms do not add at their worsts: the worst offset after trim is one pre-amplifier's sum. The plan's 2.5 mV
-for the calibration mode and the spread together is missed at slow by the calibration mode's error, which comes
-mostly from the comparison stage: its devices weigh about a quarter more at the trip points than in calibration,
-because at a trip point the comparison sits where the output feedback's loop gain reaches one rather than at its
-own threshold. The front end's higher gain with the resistor-shared loads brought it from 4.7 to 4.3 mV at slow
-and from 3.7 to 2.8 mV at fast.
+for the calibration mode and the spread together is missed at slow, where the calibration mode alone reaches
+2.85 mV; the project row's 3 mV is met at every corner (Calibration mode, below).
 
-One-at-a-time sensitivities at slow on the resistor-shared cell (schematic, dc sweeps of a script run by hand, not kept) show why more
-front-end gain does not close it: each comparison device weighs 0.15 to 0.19 of a pair device in calibration and
-0.18 to 0.27 at the hysteresis-code-3 midpoint, 0.03 to 0.08 apart, about 1.3 mV rms over the eight devices.
-With 40 kohm instead of 31 kohm beside the loads (more gain, hysteresis ±20 to ±55 mV at slow) the weights stayed
-within 0.02 of those, so the difference comes from the front end's lower gain away from balance, where the
-output feedback holds it at a trip point, not from its gain at balance. The next remedy is a comparison stage
-whose devices weigh less against the front end, by a lower gm/ID or a gain stage before it.
+Calibration mode
+----------------
+
+Calibration runs with hyst_en low, and the row holds the calibration threshold, less the half step the rounding
+unit adds, within 3 mV of the hysteresis-on midpoint at the kept code. It stood at 3.09, 4.29 and 2.80 mV at
+typical, slow and fast on the cell with resistor-shared loads. Three causes were found in turn.
+
+- The front end had another gain in calibration. With the feedback off the branches floated, and with it on
+  each selected branch loaded a and b through its resistor to a rail: 11 µS more a side at hysteresis code 0
+  and 31 µS more at code 3, beside about 55 µS of load. One-at-a-time sensitivities at slow put each comparison
+  device at 0.15 to 0.19 of a pair device in calibration and 0.18 to 0.27 at the code-3 midpoint. Fix: a
+  branch that the outputs do not feed is tied to its twin across the pair by a transmission gate. 2R from a to
+  b loads each side with R for a difference, as a branch fed from the rails does, and carries nothing at a = b,
+  so a and b see one conductance in calibration and at every hysteresis code. The comparison devices' weights
+  now agree within 0.03 between calibration and the midpoints (the model's trim fit at slow). Hysteresis at
+  slow went from ±24.1, ±37.9, ±45.7 and ±56.7 mV to ±23.0, ±37.2, ±45.2 and ±57.0 mV, and the delay at code
+  3 from 11.1 to 11.5 ps (``rx_preamp_tb.sp`` through ``benches/block_deck.py`` at the three corners, before
+  and after, 2026-12-21); the current stayed at 108 to 109 µA at slow.
+- The bench measured on ramps (Offset measured on ramps, below), which put 0.8 mV more into the figure at slow.
+- Over the mismatch run the calibration threshold less half a step stood 0.27, 0.46 and 0.26 mV below the
+  midpoint on average at typical, slow and fast, where the nominal device's stands within about 0.1 mV. It is
+  an even-order effect of mismatch: the comparison stage's own offset puts calibration at an a - b of up to
+  ±20 mV, away from the front end's symmetric point, and the trip points lie either side of it. On seed 7 data
+  at slow, with the draws kept on the comparison devices only, calibration and midpoint differed by 1.1 mV
+  (dc runs of a script run by hand, not kept). Fix: the rounding unit's resistor is 1/0.885 of a unit's, so it
+  moves calibration by 0.885 of a half step and the mean difference is 0.0, -0.16 and 0.0 mV.
+
+Result (offset bench, schematic, signoff sim of 2026-12-21): 2.12, 2.85 and 1.70 mV at typical, slow and fast.
+What remains is each pre-amplifier's own difference, 0.6 to 1.3 mV rms. The model's linear sensitivities give
+0.64 to 0.81 mV rms of it at slow, from the output inverters (36 % of the variance), the calibration readout's
+pair and mirror (34 %) and the comparison devices (30 %), and the transistors add 0.6 mV rms that is not linear
+in the draws. A readout that compares outp with outn instead of op with on took the readout out but weighed the
+two comparison halves unequally in calibration, 0.88 mV rms in the model at slow against 0.81 (trim fit on a
+copy, not kept). Slow keeps 0.15 mV of room.
+
+At the crossings (``benches/crossed.py --crossing X --bench offset``, outside CI, 2026-12-21) the calibration mode
+is 6.85 mV at ff, 0.665 V, 125 °C and 3.25 mV at ss with fast passives, and at ff, -40 °C with slow passives and
+at ss, 0.665 V, -40 °C the nominal device's walk at trim code 0 and hysteresis code 3 got through no walk; all
+are listed in the pending list.
+
+Offset measured on ramps
+------------------------
+
+The offset bench took each trip point from a ramp of 0.05 V/ns, slowed inside a window about the expected trip.
+A ramp lags the trip by the time the loop takes to regenerate, and the up and down trips lag unequally when
+mismatch makes the two regenerations unequal. Walked statically on eight pre-amplifiers at slow, the ramp
+midpoints stood 0.05 to 2.0 mV above the static ones (fold walks of ``benches/preamp_dc.py``, dc, a script run by
+hand, not kept), which put up to 2 mV into the offset after trim and the calibration mode, and set the model,
+whose fit is static, 22 to 33 % off the transistors at slow and fast.
+
+- Fix: the bench now walks a - b through each setting's S-shaped transfer with the servo of the model's fit and
+  takes each trip as a turning point of the input, centred on the a - b at which the pre-amplifier's comparison
+  balanced in calibration. On the cell with tied branches the calibration mode at slow went from 3.90 to 3.11 mV
+  and the offset agreement from 26.5 to 12.3 % (42.1 % at typical, where one pre-amplifier 2.45 mV from its
+  midpoint kept a code a step from the model's, and 9.8 % at fast), and the bench's CPU time at slow from 325 to
+  194 s. With the rounding unit of Calibration mode and the wider trim the agreement is 6.2, 2.2 and 18.9 %.
+- The folds of the mismatch run lie up to 55 mV from zero and up to 43 mV from that centre, against 21 mV for
+  the nominal device: a walk whose trip lies at its end is walked again over ±80 mV (one or two pre-amplifiers a
+  corner). Far from balance the front end's gain falls to about 2, so a walk's far end can stand above the up
+  trip; the trips are the walk's largest and smallest turning points, not its extremes.
+- At fast, walks stopped on most pre-amplifiers at points where Newton, gmin and source stepping all failed
+  with the 1 Tohm shunt, and each retry fell back on a transient operating point: the run at fast had done six
+  of 20 seeds after 24 minutes. A 1 Gohm shunt on every node got every walk through, and moved the midpoints at
+  slow by at most 0.014 mV.
 
 Bring-up of the lane
 --------------------
@@ -510,6 +569,12 @@ a 6 dB deck and 27 to a 9 dB one: the eight pulse decks at slow took 107 CPU sec
 - On the 650 fF pulse the clock lane's 0101 pad has a flat top, so the model's peak time for a clock edge
   wandered by up to 5 ps with the phase of its time grid. Edges now come from the trip-point crossing, not the
   peak, and the agreement test of lone pulses passes.
+- With the feedback branches tied, the slow delay deck's operating point came out at the balanced solution
+  (outp 0.12 V, outn 0.19 V) although its nodeset named the low state, so its first test switched 0.15 mV short
+  of the trip point and the delay table's log-spaced bins got a negative overdrive: the model and lane benches
+  stopped at slow on an empty delay table. The pre-amplifier decks now start from initial conditions on the
+  outputs and comparison nodes, which hold the low state through the operating point, and the delay fit fails
+  on any test that switches short of the trip point.
 
 Budget
 ------

@@ -264,11 +264,12 @@ master. Each finding below was shown with numbers.
      - The weights are binary resistors from vdd, switched at the supply end into either load node, with each
        switch's width following its weight. Only the resistors set the ratios. A resistor beside single-fin
        load devices and four-fin tails at a higher gate keep the untrimmed offset inside the trim range at fast
-       (87.8 mV before, 51.0 mV after).
+       (87.8 mV before, 47.7 mV after), and 620 kohm units give at least ±64 mV there.
      - Offset bench at every corner: dnl_lsb over 32 codes and 40 pre-amplifiers (project row
-       offset_trim_dnl, below 0.5 LSB; 0.026, 0.32 and 0.014 LSB) and trimmed_mv (the specification's 10 mV;
-       3.70, 4.22 and 4.37 mV at typical, slow and fast, clean-clone CI run of 3ca59a9). Planted fault
-       preamp_trim_weight_digit (a dropped decimal point in one trim resistor): DNL 4.47 LSB at typical.
+       offset_trim_dnl, below 0.5 LSB; 0.025, 0.27 and 0.018 LSB), trim_range_mv (project row
+       offset_trim_range, at least 64 mV; 71.4, 82.3 and 65.2 mV) and trimmed_mv (the specification's 10 mV;
+       2.98, 4.61 and 3.47 mV at typical, slow and fast, RUNREF). Planted fault preamp_trim_weight_digit (a
+       dropped decimal point in one trim resistor) fails offset_trim_dnl.
    * - DR-19
      - With hyst_en low the calibration threshold differed from the hysteresis-on midpoint by 19.2 mV rms,
        because the calibration diodes and the comparison stage entered with another gain than in operation,
@@ -277,10 +278,12 @@ master. Each finding below was shown with numbers.
      - Hysteresis comes from resistive feedback of the restored outputs into the load nodes, and hyst_en low
        switches that feedback off. Each trip point then lies where the input cancels a resistor current with
        the front end and the comparison in the state they have in calibration. cal_out compares the two
-       comparison halves, as both trip points do.
-     - Offset bench at every corner: mode_difference_mv (project row offset_calibration_mode, 3 mV, unmet: 3.09
-       and 4.29 mV at typical and slow, 2.80 mV at fast, clean-clone CI run of 3ca59a9, see ``signoff/pending``)
-       and trimmed_mv worst over all four hysteresis codes.
+       comparison halves, as both trip points do. A feedback branch that the outputs do not feed is tied to
+       its twin across the pair, so a and b see one conductance in calibration and at every hysteresis code,
+       and the comparison devices weigh the same in both (design notes, Calibration mode).
+     - Offset bench at every corner, on static trip points: mode_difference_mv (project row
+       offset_calibration_mode, 3 mV: 2.12, 2.85 and 1.70 mV at typical, slow and fast, RUNREF) and
+       trimmed_mv worst over all four hysteresis codes.
    * - DR-20
      - The budget trimmed each lane with an ideal linear DAC, so its offset after trim was one step plus 0 to
        3 mV against the transistors' 19.6 to 41.1 mV.
@@ -290,8 +293,9 @@ master. Each finding below was shown with numbers.
        sensitivity to every transistor. Each lane draws a threshold shift a transistor and is calibrated
        through them by the logic's rule.
      - Offset bench at every corner: model_error_pct, the model's worst offset after trim on the same seeds
-       against the transistors' (project row offset_model_agreement, 20 %: 19.0 % at typical, unmet at slow and
-       fast with 22.0 and 32.7 %, clean-clone CI run of 3ca59a9, see ``signoff/pending``). The model bench's
+       against the transistors' (project row offset_model_agreement, 20 %: 6.2, 2.2 and 18.9 % at typical,
+       slow and fast, RUNREF). The transistors' midpoints are static, walked as the fit walks them; on 0.05
+       V/ns ramps they stood up to 2 mV high (design notes, Offset measured on ramps). The model bench's
        margins use the drawn lanes.
    * - DR-21
      - Peak distortion summed lone-transition pulses, but a transition 1 UI after another gives a smaller
@@ -344,13 +348,12 @@ Findings of the review of the revised plan
      - Calibration kept the first code of an upward sweep where cal_out flipped, so the residual was 0 to a
        whole step, all of one sign.
      - high
-     - One more trim unit flows into the b side while hyst_en is low. It moves the calibration threshold by
-       half a code, so the kept code is the nearest one. The model calibrates through the same fitted
-       threshold.
+     - A rounding unit flows into the b side while hyst_en is low. It moves the calibration threshold by 0.885
+       of half a code, the rest being the calibration mode's mean difference over the mismatch run, so the kept
+       code is the nearest one. The model calibrates through the same fitted threshold.
      - Offset bench trimmed_mv at every corner, and the model's draw through the same rule
        (``tests/test_model.py``, test_fitted_trim_rounds_to_the_nearest_code). Planted fault
-       preamp_rounding_side (the unit on the a side) takes mode_difference_mv at slow from 4.29 to 7.40 mV; it is
-       listed as pending, since that row is unmet without it.
+       preamp_rounding_side (the unit on the a side) fails offset_calibration_mode.
    * - DR-27
      - Counted to the end of the re-centring after the selects, the landed bring-up reached 10.3 µs at fast.
      - high

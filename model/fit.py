@@ -227,10 +227,14 @@ def slot_time(slot):
 
 # The pre-amplifier holds either state at zero input, so the operating point has three solutions, and with the
 # drivers and the channel around it no one start finds it at every corner and code. Each deck tries these in
-# turn: a nodeset on the outputs and comparison nodes, one on the outputs, and none. A start can also be one from
-# which the first time steps fail: the fast delay deck at hysteresis code 3 stopped at 14.6 ps on "Timestep too
-# small" from the first start, and ran from the other two.
-PREAMP_NODESETS = ([".nodeset v(preamp_outp)=0 v(preamp_outn)={vdd} v(xpreamp.op)={vdd} v(xpreamp.on)=0"],
+# turn: initial conditions on the outputs and comparison nodes, a nodeset on them, one on the outputs, and none.
+# A nodeset only starts Newton: with the feedback branches tied, the slow delay deck's operating point came out
+# at the balanced solution, both outputs near 0.15 V, and its first test switched 0.15 mV below the trip point;
+# initial conditions hold the low state through the operating point. A start can also be one from which the first
+# time steps fail: the fast delay deck at hysteresis code 3 stopped at 14.6 ps on "Timestep too small" from the
+# first start, and ran from the other two.
+PREAMP_NODESETS = ([".ic v(preamp_outp)=0 v(preamp_outn)={vdd} v(xpreamp.op)={vdd} v(xpreamp.on)=0"],
+                   [".nodeset v(preamp_outp)=0 v(preamp_outn)={vdd} v(xpreamp.op)={vdd} v(xpreamp.on)=0"],
                    [".nodeset v(preamp_outp)=0 v(preamp_outn)={vdd}"], [])
 OPERATING_POINT_FAILURE = "Transient op failed"
 START_FAILURES = (OPERATING_POINT_FAILURE, "Timestep too small")
@@ -428,7 +432,8 @@ def trip_deck(corner):
 
 
 # the characterisation deck's pre-amplifier, started from either held state or from none, as PREAMP_NODESETS
-DECK_NODESETS = ([".nodeset v(outp)=0 v(outn)={vdd} v(xpreamp.op)={vdd} v(xpreamp.on)=0"],
+DECK_NODESETS = ([".ic v(outp)=0 v(outn)={vdd} v(xpreamp.op)={vdd} v(xpreamp.on)=0"],
+                 [".nodeset v(outp)=0 v(outn)={vdd} v(xpreamp.op)={vdd} v(xpreamp.on)=0"],
                  [".nodeset v(outp)=0 v(outn)={vdd}"], [])
 
 
@@ -509,6 +514,9 @@ def delay_fit(points, count=7):
     overdrive, delay = np.array(sorted(points)).T
     if len(overdrive) < 3:
         raise FitError("fewer than 3 pre-amplifier delay points")
+    if overdrive[0] <= 0:
+        raise FitError(f"a test switched {-overdrive[0]:.2f} mV short of the trip point: the deck did not start "
+                       "from a held state")
     edges = np.geomspace(overdrive[0], overdrive[-1] * 1.0001, count + 1)
     bins = np.digitize(overdrive, edges) - 1
     filled = [index for index in range(count) if np.any(bins == index)]

@@ -404,6 +404,15 @@ def test_switch_threshold_in_both_orders():
         fit.switch_threshold([(70.0, None)])
 
 
+def test_a_test_that_switched_below_the_trip_point_fails_the_delay_fit():
+    points = [(-0.15, -2.5), (26.3, 31.4), (34.1, 23.2), (60.0, 15.0)]
+    with pytest.raises(fit.FitError, match="short of the trip point"):
+        fit.delay_fit(points)
+    with pytest.raises(fit.FitError, match="short of the trip point"):
+        fit.delay_fit(points[::-1])
+    assert len(fit.delay_fit(points[1:])[0]) == 3
+
+
 def test_delay_fit_follows_log_law_and_never_rises():
     overdrive = np.geomspace(30, 200, 20)
     centres, delays = fit.delay_fit(list(zip(overdrive, 50 - 10 * np.log(overdrive))))

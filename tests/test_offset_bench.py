@@ -151,16 +151,6 @@ def test_garbled_records_fail():
             offset.read_ramp(case(name))
 
 
-def test_window_guard_is_on_the_entry_side():
-    window = (0.040, 0.090)
-    assert offset.in_window(0.050, window, True)
-    assert not offset.in_window(0.045, window, True)
-    assert offset.in_window(0.045, window, False)
-    assert not offset.in_window(0.085, window, False)
-    assert not offset.in_window(0.095, window, True)
-    assert not offset.in_window(None, window, True)
-
-
 def test_both_states_must_be_reached():
     assert offset.states_exist((0.0, VDD, 0.0), VDD)
     assert not offset.states_exist((0.0, 0.0, 0.0), VDD)
@@ -246,40 +236,96 @@ def test_shifts_are_fixed_and_have_the_stated_sigma():
     assert np.std(large) * np.sqrt(2) == pytest.approx(12e-3, rel=0.02)
 
 
-# RAMP SCHEDULE
-def test_ramps_are_slow_inside_windows_only():
-    segment = offset.windowed(16, 3, 0.08, -0.08, 0.02, -0.15)
-    diff, controls, marks, stop = offset.ramp_schedule([segment], VDD)
+# STEP SCHEDULE
+def test_steps_reach_both_ends_at_the_sweep_rate_and_hold():
+    diff, controls, marks, stop = offset.ramp_schedule([offset.sweep(16)], VDD)
     points = np.array(diff)
+    assert max(points[:, 1]) == pytest.approx(offset.SWEEP_LIMIT)
+    assert min(points[:, 1]) == pytest.approx(-offset.SWEEP_LIMIT)
     for (t0, v0), (t1, v1) in zip(points[:-1], points[1:]):
-        if v1 == v0:
-            continue
-        rate = abs(v1 - v0) / (t1 - t0)
-        inside = 0.06 - 1e-9 <= min(v0, v1) and max(v0, v1) <= 0.10 + 1e-9 or \
-            -0.10 - 1e-9 <= min(v0, v1) and max(v0, v1) <= -0.06 + 1e-9
-        assert rate == pytest.approx(offset.SLOW_RATE if inside else offset.FAST_RATE)
+        if v1 != v0:
+            assert abs(v1 - v0) / (t1 - t0) == pytest.approx(offset.SWEEP_RATE)
     mark = marks[0]
     assert mark["low_before"] < mark["top"] < mark["low_after"] <= stop
-    assert max(points[:, 1]) == pytest.approx(0.08 + 0.02 + offset.OVERSHOOT)
-    assert min(points[:, 1]) == pytest.approx(-0.15)
+    assert np.interp(mark["top"], *points.T) == pytest.approx(offset.SWEEP_LIMIT)
+    assert np.interp(mark["top"] - offset.SWEEP_HOLD / 2, *points.T) == pytest.approx(offset.SWEEP_LIMIT)
+    assert np.interp(mark["low_after"], *points.T) == pytest.approx(-offset.SWEEP_LIMIT)
 
 
 def test_codes_change_while_the_input_is_low():
-    segments = [offset.windowed(5, 1, 0.05, -0.05, 0.02, -0.2), offset.windowed(26, 2, 0.07, -0.07, 0.02, -0.2)]
-    diff, controls, marks, stop = offset.ramp_schedule(segments, VDD)
-    for name, bit in (("trim0", 1), ("trim2", 1), ("trim4", 0), ("hyst0", 1), ("hyst1", 0)):
+    diff, controls, marks, stop = offset.ramp_schedule([offset.sweep(5), offset.sweep(26)], VDD)
+    for name, bit in (("trim0", 1), ("trim2", 1), ("trim4", 0), ("hyst0", 1), ("hyst1", 1)):
         assert np.interp(marks[0]["low_before"], *np.array(controls[name]).T) == pytest.approx(bit * VDD)
-    for name, bit in (("trim0", 0), ("trim1", 1), ("trim3", 1), ("trim4", 1), ("hyst0", 0), ("hyst1", 1)):
+    for name, bit in (("trim0", 0), ("trim1", 1), ("trim3", 1), ("trim4", 1), ("hyst0", 1), ("hyst1", 1)):
         assert np.interp(marks[1]["low_before"], *np.array(controls[name]).T) == pytest.approx(bit * VDD)
     times, levels = np.array(diff).T
     for name, points in controls.items():
         for time, _ in points[1:]:
-            assert np.interp(time, times, levels) == pytest.approx(-0.2)
+            assert np.interp(time, times, levels) == pytest.approx(-offset.SWEEP_LIMIT)
+
+
+# STATIC TRIP POINTS
+def test_static_trips_keep_the_order_of_the_settings_and_mark_a_walk_that_failed(tmp_path, monkeypatch):
+    corner = {"folder": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
+              "name": "typical", "vdd": VDD}
+    instance = {"label": "seed01_data", "unit": "rx_preamp_seed01_data", "includes": [], "centre": -0.012}
+    settings = [(16, 3), (11, 0), (11, 1)]
+    texts = []
+
+    def walked(run, deck_of, asked, name, folder, span):
+        assert asked == settings and name == "seed01_data_trips" and folder == tmp_path and span == offset.WALK_SPANS[0]
+        texts.extend([deck_of(asked, "first.txt", preamp_dc.FOLD_WALKS[0]),
+                      deck_of(asked[1:], "second.txt", preamp_dc.FOLD_WALKS[0])])
+        return np.array([[0.031, -0.025], [np.nan, np.nan], [0.012, -0.016]])
+
+    monkeypatch.setattr(offset.preamp_dc, "walked_trips", walked)
+    trips = offset.static_trips(corner, instance, settings, "trips", nodes_file="fold_op.txt")
+    assert [(trip["trim"], trip["hyst"]) for trip in trips] == settings
+    assert (trips[0]["up"], trips[0]["down"]) == (pytest.approx(0.031), pytest.approx(-0.025))
+    assert trips[1]["up"] is None and trips[1]["down"] is None
+    assert offset.midpoint(trips[2]["up"], trips[2]["down"]) == pytest.approx(-0.002)
+    # only the deck that starts from the first setting writes the operating point
+    assert "print all > fold_op.txt" in texts[0] and "fold_op.txt" not in texts[1]
+    # every walk crosses the span about the pre-amplifier's own centre
+    table = next(line for line in texts[0].splitlines() if line.startswith("Btarget "))
+    targets = [float(value) for value in table.split("pwl(v(step),")[1].rstrip(")").split(",")[1::2]]
+    assert min(targets) == pytest.approx(-0.012 - offset.WALK_SPANS[0])
+    assert max(targets) == pytest.approx(-0.012 + offset.WALK_SPANS[0])
+
+
+def test_a_trip_at_the_end_of_a_walk_is_walked_again_wider_and_then_fails(tmp_path, monkeypatch):
+    corner = {"folder": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
+              "name": "fast", "vdd": VDD}
+    instance = {"label": "seed02_clock", "unit": "rx_preamp_seed02_clock", "includes": [], "centre": 0.004}
+    spans, names = [], []
+
+    def walked(run, deck_of, asked, name, folder, span):
+        spans.append(span)
+        names.append(name)
+        text = deck_of(asked, "walk.txt", preamp_dc.FOLD_WALKS[0])
+        table = next(line for line in text.splitlines() if line.startswith("Btarget "))
+        targets = [float(value) for value in table.split("pwl(v(step),")[1].rstrip(")").split(",")[1::2]]
+        assert max(targets) == pytest.approx(0.004 + span)
+        if span < max(offset.WALK_SPANS):
+            raise preamp_dc.FoldAtEnd("fold walk: a trip point lies within two points of the end of the a - b span")
+        return np.array([[0.03, -0.02]])
+
+    monkeypatch.setattr(offset.preamp_dc, "walked_trips", walked)
+    trips = offset.static_trips(corner, instance, [(16, 3)], "trips")
+    assert spans == list(offset.WALK_SPANS) and names == ["seed02_clock_trips", "seed02_clock_trips_wide"]
+    assert trips[0]["up"] == pytest.approx(0.03) and instance["wide_walks"] == 1
+
+    def always_at_end(run, deck_of, asked, name, folder, span):
+        raise preamp_dc.FoldAtEnd("fold walk: a trip point lies within two points of the end of the a - b span")
+
+    monkeypatch.setattr(offset.preamp_dc, "walked_trips", always_at_end)
+    with pytest.raises(MeasureError):
+        offset.static_trips(corner, instance, [(16, 3)], "trips")
 
 
 # FIGURES
 def trip(up, down, trim=16, hyst=3, exists=True):
-    return {"trim": trim, "hyst": hyst, "up": up, "down": down, "exists": exists, "accurate": True}
+    return {"trim": trim, "hyst": hyst, "up": up, "down": down, "exists": exists}
 
 
 def instances_with(trimmed_values, untrimmed_values, calibrated=0.002):
@@ -302,6 +348,7 @@ def uniform_thresholds(code_zero, step=0.0048):
 def nominal_record():
     return {"code": 16, "slope": -4.8e-3, "untrimmed": {hyst: trip(0.05 + 0.01 * hyst, -0.05 - 0.01 * hyst, hyst=hyst)
                                                       for hyst in range(4)},
+            "thresholds": uniform_thresholds(0.0768),
             "all_codes": [trip(0.1, -0.1, code) for code in range(32)]}
 
 
@@ -317,6 +364,10 @@ def test_figures_of_a_known_run():
     assert results["untrimmed_mv"] == pytest.approx(31.0)
     assert results["untrimmed_data_mv"] == pytest.approx(20.0)
     assert results["trim_step_mv"] == pytest.approx(4.8)
+    # 76.8 mV at code 0 and 76.8 - 31 * 4.8 = -72.0 mV at code 31
+    assert results["trim_range_high_mv"] == pytest.approx(76.8)
+    assert results["trim_range_low_mv"] == pytest.approx(-72.0)
+    assert results["trim_range_mv"] == pytest.approx(72.0)
     assert results["trip_points_missing"] == 0
     assert results["trim_codes_checked"] == 64
     assert results["calibration_failures"] == 0
@@ -380,6 +431,23 @@ def test_largest_dnl_is_picked_in_either_order(capsys):
         assert results["dnl_lsb"] == pytest.approx(np.max(np.abs(offset.dnl(narrow))))
         assert results["dnl_lsb"] == pytest.approx(0.70, abs=0.01)
         assert "code 19 to 20" in capsys.readouterr().out
+
+
+# TRIM RANGE
+def test_trim_range_is_the_threshold_at_either_end_with_its_sign():
+    assert offset.trim_range(uniform_thresholds(0.07, 0.0045)) == (pytest.approx(0.07), pytest.approx(0.07 - 31 * 0.0045))
+    for first in (0.1, 0.05):  # the narrower side sets the range, whichever side it is
+        high, low = offset.trim_range(uniform_thresholds(first, 0.0048))
+        assert min(high, -low) == pytest.approx(min(first, 31 * 0.0048 - first))
+
+
+def test_a_trim_range_that_misses_zero_or_is_garbled_fails():
+    with pytest.raises(MeasureError):
+        offset.trim_range(uniform_thresholds(0.2, 0.004))  # never below zero
+    with pytest.raises(MeasureError):
+        offset.trim_range(-uniform_thresholds(0.07))  # rising
+    with pytest.raises(MeasureError):
+        offset.trim_range(uniform_thresholds(0.07)[:31])
 
 
 # CALIBRATION MODE

@@ -228,6 +228,16 @@ def test_a_third_branch_between_the_trips_is_passed_over():
     assert down == pytest.approx(0.002 - half, abs=2e-6)
 
 
+def test_the_ends_of_a_wide_walk_are_no_trip_points():
+    # a walk so wide that its far ends stand beyond both trips, as on the transistors at 100 mV of a - b
+    target, diff, half = s_curve(0.001, 0.03, span=0.1, slope=0.6)
+    assert diff[0] > 0.001 + half and diff[-1] < 0.001 - half
+    for order in (slice(None), slice(None, None, -1)):
+        up, down = preamp_dc.fold_trips(target[order], diff[order])
+        assert up == pytest.approx(0.001 + half, abs=2e-6)
+        assert down == pytest.approx(0.001 - half, abs=2e-6)
+
+
 def test_a_walk_without_hysteresis_fails():
     target = np.linspace(-0.06, 0.06, 61)
     with pytest.raises(MeasureError):
@@ -270,7 +280,8 @@ def write_walk(path, settings, step, trips, stop_in=None):
     rows = [" v-sweep diff v(target) v(outp)"]
     point = 0
     for index, setting in enumerate(settings):
-        target, diff, _ = s_curve(*trips[setting], span=preamp_dc.FOLD_SPAN, step=step)
+        # the front end's gain of about 5 on the branches, as on the transistors
+        target, diff, _ = s_curve(*trips[setting], span=preamp_dc.FOLD_SPAN, step=step, slope=0.2)
         if index % 2:
             target, diff = target[::-1], diff[::-1]
         walk = [(diff[0], target[0])] * preamp_dc.CODE_RAMP + list(zip(diff, target))
@@ -314,6 +325,16 @@ def test_a_stopped_walk_keeps_what_it_finished_and_retries_the_rest(tmp_path):
     found = preamp_dc.walked_midpoints(run, deck_of, list(TRIPS), "walk", tmp_path)
     assert found == pytest.approx([0.001, -0.002, 0.0005, 0.0012], abs=3e-6)
     assert ran == ["walk_part0.sp", "walk_setting1_walk1.sp", "walk_setting1_walk2.sp", "walk_part1.sp"]
+
+
+def test_walked_trips_give_the_up_trip_first_and_the_down_trip_second(tmp_path):
+    deck_of, run, ran = fake_decks(tmp_path, {"walk_part0.sp": 2})
+    found = preamp_dc.walked_trips(run, deck_of, list(TRIPS), "walk", tmp_path)
+    for (middle, height), (up, down) in zip(TRIPS.values(), found):
+        half = s_curve(middle, height, slope=0.2)[2]
+        assert half > 0.02
+        assert up == pytest.approx(middle + half, abs=3e-6)
+        assert down == pytest.approx(middle - half, abs=3e-6)
 
 
 def test_a_walk_that_never_gets_through_is_nan(tmp_path):
@@ -407,3 +428,22 @@ def test_the_trim_group_loads_and_checks_its_sizes(tmp_path):
     path.write_text(source + "\n" + "\n".join(line for line in lines if not line.startswith("cal_code0_mv")) + "\n")
     with pytest.raises(ParameterError):
         load_parameters("typical", path)
+
+
+def test_balance_points_are_the_settled_a_minus_b_of_each_code(tmp_path):
+    count = 3
+    settled = [0.004, -0.011, 0.0]
+    rows = [" v-sweep diff v(cal_out) abdiff"]
+    for code in range(count):
+        for point in range(preamp_dc.CODE_POINTS):
+            # the control ramp passes other values before the servo settles on the code's last point
+            value = settled[code] if point == preamp_dc.CODE_POINTS - 1 else 0.05
+            rows.append(f" {code * preamp_dc.CODE_POINTS + point} 0.001 0.35 {value:.6e}")
+    path = tmp_path / "thresholds.txt"
+    path.write_text("\n".join(rows) + "\n")
+    assert preamp_dc.balance_points(path, count) == pytest.approx(settled)
+    with pytest.raises(MeasureError):
+        preamp_dc.balance_points(path, count + 1)
+    path.write_text("\n".join(row.rsplit(" ", 1)[0] for row in rows) + "\n")
+    with pytest.raises(MeasureError):
+        preamp_dc.balance_points(path, count)

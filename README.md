@@ -41,10 +41,11 @@ not built yet are listed in `signoff/pending`.
 | Delay line step, slow | at most 5 ps | 4.22 ps (worst at code 28), 4.11 ps with half high | delay bench |
 | Delay line range, fast | at least 90 ps | 120.5 ps | delay bench |
 | Delay line half, fast (the project's rows) | 33.3 to 50 ps at every code | 38.8 to 39.0 ps | delay bench |
-| Offset after trim, worst of 20 seeds on the data and clock pre-amplifiers, all four hysteresis codes | at most 10 mV | 3.70, 4.22, 4.37 mV at typical, slow, fast (untrimmed 37.7, 36.0, 51.0 mV), no calibration failure | offset bench |
-| Trim DNL over 32 codes and 40 pre-amplifiers (project row) | below 0.5 LSB | 0.026, 0.32, 0.014 LSB at typical, slow, fast | offset bench |
-| Calibration threshold against the hysteresis-on midpoint, rounding taken out (project row) | at most 3 mV | 3.09, 4.29, 2.80 mV at typical, slow, fast; typical and slow unmet | offset bench |
-| Model against transistors on the worst offset after trim (project row) | within 20 % | 19.0, 22.0, 32.7 % at typical, slow, fast; slow and fast unmet | offset bench |
+| Offset after trim, worst of 20 seeds on the data and clock pre-amplifiers, all four hysteresis codes, static trip points | at most 10 mV | 2.98, 4.61, 3.47 mV at typical, slow, fast (untrimmed 33.9, 35.0, 47.7 mV), no calibration failure | offset bench |
+| Trim DNL over 32 codes and 40 pre-amplifiers (project row) | below 0.5 LSB | 0.025, 0.27, 0.018 LSB at typical, slow, fast | offset bench |
+| Trim range of the nominal pre-amplifier, the narrower side (project row) | at least 64 mV | 71.4, 82.3, 65.2 mV at typical, slow, fast | offset bench |
+| Calibration threshold against the hysteresis-on midpoint, rounding taken out (project row) | at most 3 mV | 2.12, 2.85, 1.70 mV at typical, slow, fast | offset bench |
+| Model against transistors on the worst offset after trim (project row) | within 20 % | 6.2, 2.2, 18.9 % at typical, slow, fast | offset bench |
 | Voltage margin at 1e-12 over 16 lanes, 6 dB | at least 20 mV | 35.7, 25.1, 31.1 mV at typical, slow, fast | model bench |
 | Timing margin at 1e-12 over 16 lanes, 6 dB | at least 0.2 UI | 0.264, 0.208, 0.299 UI at typical, slow, fast | model bench |
 | Margins at 9 dB (stretch) | positive | 20.1, 8.5, 33.3 mV and 0.233, 0.151, 0.245 UI at typical, slow, fast | model bench |
@@ -66,29 +67,32 @@ The pre-amplifier was rebuilt so that its trim is monotonic under mismatch and i
 hysteresis-on midpoint lies (`doc/design_notes.rst`, Trim and calibration):
 
 - The five trim weights are binary resistors from vdd, switched at the supply end into either load node, so
-  only ideal resistors set their ratios. 12 kohm of degeneration makes the step 4.36, 5.16 and 3.96 mV at
-  typical, slow and fast (offset bench, schematic, clean-clone CI run of 4c19068), and the range +64.7 to
-  -69.3, +74.9 to -80.8 and +58.9 to -63.0 mV (DC sweeps of the schematic at codes 0 and 31 by a script run
-  by hand, 2026-12-21), so fast falls about 3 mV short of the planned ±64 mV (listed in
-  `signoff/pending`); the worst untrimmed offset there is 51.0 mV.
+  only ideal resistors set their ratios. With 620 kohm units and 12 kohm of degeneration the step is 4.80, 5.66
+  and 4.38 mV at typical, slow and fast, and the range +71.4 to -76.0, +82.3 to -88.1 and +65.2 to -69.3 mV
+  (offset bench, schematic, RUNREF); the worst untrimmed offset is 47.7 mV, at fast.
 - Each load is a one-fin diode and a one-fin cross-coupled device beside a 31 kohm resistor, which carries a
   third of the current with no threshold of its own, and the split tails are four fins at a gate 70 mV higher
   than six fins needed. Each load device now weighs 0.44 of a pair device in the offset at fast and each tail
   0.55, where the three-fin diodes weighed 1.24 and the six-fin tails 1.22, so the untrimmed offset at fast fell
   from 87.8 to 51.0 mV (`doc/design_notes.rst`, Untrimmed offset at fast).
 - Hysteresis comes from resistive feedback of the restored outputs into the load nodes, switched by hyst[1:0]
-  (about ±19 to ±51 mV at typical and ±24 to ±57 mV at slow), and hyst_en low switches it off. Each trip point then lies where the input
-  cancels a resistor current with the front end and the comparison in their calibration state, so the midpoint
-  moves under 0.5 mV rms between hysteresis codes.
+  (about ±18 to ±51 mV at typical and ±23 to ±57 mV at slow), and hyst_en low switches it off. Each trip point
+  then lies where the input cancels a resistor current with the front end and the comparison in their
+  calibration state. A branch that the outputs do not feed is tied to its twin across the pair, so the load
+  nodes see one conductance in calibration and at every hysteresis code and the comparison weighs the same in
+  both (`doc/design_notes.rst`, Calibration mode).
 - cal_out compares the two comparison halves (op with on), as both trip points do.
-- One more trim unit flows into b while hyst_en is low, so calibration's upward sweep keeps the nearest code.
+- A rounding unit flows into b while hyst_en is low, so calibration's upward sweep keeps the nearest code; it is
+  0.885 of a unit, the rest being the calibration mode's mean difference over the mismatch run.
 
 The model fits the trim at the corner (`model/trim.py`: each weight's step and its switches' sensitivity, the
 calibration threshold's and each hysteresis code's midpoint sensitivity to every transistor, by DC runs of the
 cell and of one copy a transistor), and the budget and the bit-level model draw each lane's transistors at
-8.5 mV and trim them by the logic's rule through that fit. The residual at slow (offset bench, 40
-pre-amplifiers, clean-clone CI run of 3ca59a9) is a rounded step of ±2.6 mV, a DNL of 0.32 LSB (1.7 mV), and
-the calibration mode's error, worst 4.3 mV; the worst pre-amplifier's sum is 4.2 mV.
+8.5 mV and trim them by the logic's rule through that fit. The offset bench takes static trip points, walked
+through the S-shaped transfer as the fit walks them; slow ramps had put the midpoints up to 2 mV high
+(`doc/design_notes.rst`, Offset measured on ramps). The residual at slow (offset bench, 40 pre-amplifiers,
+RUNREF) is a rounded step of ±2.8 mV, a DNL of 0.27 LSB (1.5 mV), the calibration mode's error, worst 2.85 mV,
+and the midpoint's spread over hysteresis codes, worst 1.19 mV; the worst pre-amplifier's sum is 4.61 mV.
 
 The model bench (`benches/link.py model`) fits the model at the corner from block runs through signoff's
 header and netlist: the pulse response of driver, coupler, channel and termination at the four slew codes for
@@ -184,8 +188,8 @@ Four planted faults are patches that `signoff run` applies to a copy of the proj
 |---|---|---|
 | coupler_dropped_zero | the n-side coupling capacitor 65 fF instead of 650 fF | pulse_peak at slow |
 | deskew_run_at_range_end | deskew takes a run that touches an end of the delay range | logic bench case repeated_and_cut_eyes |
-| preamp_rounding_side | the calibration rounding unit drawn into a instead of b | offset_calibration_mode, 7.40 mV at slow against 4.29 mV; listed as pending, since the row is unmet without the fault (offset bench on a patched copy, `signoff sim`, 2026-12-21) |
-| preamp_trim_weight_digit | a dropped decimal point in the a-side resistor of the 8-unit trim weight | offset_trim_dnl, 4.47 LSB at typical against 0.026 (offset bench on a patched copy, `signoff sim`, 2026-12-21) |
+| preamp_rounding_side | the calibration rounding unit drawn into a instead of b | offset_calibration_mode (FAULTREF) |
+| preamp_trim_weight_digit | a dropped decimal point in the a-side resistor of the 8-unit trim weight | offset_trim_dnl (FAULTREF) |
 
 ![Lane eye at typical](doc/lane_eye_typical.png)
 
