@@ -709,6 +709,11 @@ at the code and half, the duty-cycle error on falling edges and the TX launch sk
   2.4 ps later at typical and 4.6 ps later at slow than after a rest, and in the lane the pre-amplifier is 1.4
   to 3.6 ps slower than in its test bench, which the lone tests do not see. Both move clock and data edges
   alike, but they leave the model's eye wider than the transistors' (0.80 against 0.74 UI at typical).
+- On the cell with resistor-shared loads the sampling margin at slow agreed within 25.5 % only (model 21.8 ps
+  against 17.4 ps). With the feedback branches tied and the fit's decks started from initial conditions it agrees
+  within 2.3, 13.3 and 6.4 % at typical, slow and fast (lane bench, schematic, signoff sim of 2026-12-21); the
+  model's charge law still has no memory of the pulse before, and which of the two changes closed it was not
+  separated.
 
 Logic on the model at a corner
 ------------------------------
