@@ -247,9 +247,8 @@ Residual offset after trim
 --------------------------
 
 The offset after trim is the static midpoint with hysteresis on at the code that calibration keeps. Its terms at
-slow, where the step is largest (offset bench, schematic, 20 seeds on a data and a clock pre-amplifier, signoff
-sim of 2026-12-21 on the cell with tied feedback branches and static trip points; the clean-clone CI run in the
-README gives the same figures):
+slow, where the step is largest (offset bench, schematic, 20 seeds on a data and a clock pre-amplifier,
+clean-clone CI run of c75c54d on 2026-12-21, the cell with tied feedback branches and static trip points):
 
 .. list-table::
    :header-rows: 1
@@ -300,7 +299,7 @@ typical, slow and fast on the cell with resistor-shared loads. Three causes were
   (dc runs of a script run by hand, not kept). Fix: the rounding unit's resistor is 1/0.885 of a unit's, so it
   moves calibration by 0.885 of a half step and the mean difference is 0.0, -0.16 and 0.0 mV.
 
-Result (offset bench, schematic, signoff sim of 2026-12-21): 2.12, 2.85 and 1.70 mV at typical, slow and fast.
+Result (offset bench, schematic, clean-clone CI run of c75c54d): 2.12, 2.85 and 1.70 mV at typical, slow and fast.
 What remains is each pre-amplifier's own difference, 0.6 to 1.3 mV rms. The model's linear sensitivities give
 0.64 to 0.81 mV rms of it at slow, from the output inverters (36 % of the variance), the calibration readout's
 pair and mirror (34 %) and the comparison devices (30 %), and the transistors add 0.6 mV rms that is not linear

@@ -268,7 +268,7 @@ master. Each finding below was shown with numbers.
      - Offset bench at every corner: dnl_lsb over 32 codes and 40 pre-amplifiers (project row
        offset_trim_dnl, below 0.5 LSB; 0.025, 0.27 and 0.018 LSB), trim_range_mv (project row
        offset_trim_range, at least 64 mV; 71.4, 82.3 and 65.2 mV) and trimmed_mv (the specification's 10 mV;
-       2.98, 4.61 and 3.47 mV at typical, slow and fast, RUNREF). Planted fault preamp_trim_weight_digit (a
+       2.98, 4.61 and 3.47 mV at typical, slow and fast, clean-clone CI run of c75c54d). Planted fault preamp_trim_weight_digit (a
        dropped decimal point in one trim resistor) fails offset_trim_dnl.
    * - DR-19
      - With hyst_en low the calibration threshold differed from the hysteresis-on midpoint by 19.2 mV rms,
@@ -282,7 +282,7 @@ master. Each finding below was shown with numbers.
        its twin across the pair, so a and b see one conductance in calibration and at every hysteresis code,
        and the comparison devices weigh the same in both (design notes, Calibration mode).
      - Offset bench at every corner, on static trip points: mode_difference_mv (project row
-       offset_calibration_mode, 3 mV: 2.12, 2.85 and 1.70 mV at typical, slow and fast, RUNREF) and
+       offset_calibration_mode, 3 mV: 2.12, 2.85 and 1.70 mV at typical, slow and fast, clean-clone CI run of c75c54d) and
        trimmed_mv worst over all four hysteresis codes.
    * - DR-20
      - The budget trimmed each lane with an ideal linear DAC, so its offset after trim was one step plus 0 to
@@ -294,7 +294,7 @@ master. Each finding below was shown with numbers.
        through them by the logic's rule.
      - Offset bench at every corner: model_error_pct, the model's worst offset after trim on the same seeds
        against the transistors' (project row offset_model_agreement, 20 %: 6.2, 2.2 and 18.9 % at typical,
-       slow and fast, RUNREF). The transistors' midpoints are static, walked as the fit walks them; on 0.05
+       slow and fast, clean-clone CI run of c75c54d). The transistors' midpoints are static, walked as the fit walks them; on 0.05
        V/ns ramps they stood up to 2 mV high (design notes, Offset measured on ramps). The model bench's
        margins use the drawn lanes.
    * - DR-21

@@ -28,7 +28,7 @@ vtt_source (one a die), bias_source (one a slice)
 
 Every circuit figure below is from the schematic (no layout is drawn on ASAP7), and the model's and logic's
 come from the model fitted from block runs at the same corner. Every figure comes from the `signoff run` of the
-clean-clone `.ci/run` of commit 4c19068 on 2026-12-21, which ended SIGNOFF OPEN (exit 0). Unmet rows and parts
+clean-clone `.ci/run` of commit c75c54d on 2026-12-21, which ended SIGNOFF OPEN (exit 0). Unmet rows and parts
 not built yet are listed in `signoff/pending`.
 
 | Row of the specification | Limit | Figure | Run |
@@ -36,7 +36,7 @@ not built yet are listed in `signoff/pending`.
 | PRBS7 bit errors at 12 Gb/s, 6 dB channel, on transistors, on the logic's codes | 0, with at least 127 bits | 0 errors in 128 bits at typical, slow and fast | lane bench |
 | Differential pulse peak at the receiver pad, slow | at least 80 mV | 114.9 mV (650 fF) | pulse bench |
 | Energy per bit, whole clock path charged to the bit, typical | at most 1.2 pJ/bit | 0.882 pJ/bit (parts in the lane table) | lane bench |
-| Eye width at the pre-amplifier output, slow (stretch) | at least 0.7 UI | 0.775 UI | lane bench |
+| Eye width at the pre-amplifier output, slow (stretch) | at least 0.7 UI | 0.802 UI | lane bench |
 | Delay line monotonic (every corner) | smallest step at least 0 | 1.48, 2.21, 1.06 ps at typical, slow, fast; 1.40, 2.01, 1.00 ps with half high | delay bench |
 | Delay line step, slow | at most 5 ps | 4.22 ps (worst at code 28), 4.11 ps with half high | delay bench |
 | Delay line range, fast | at least 90 ps | 120.5 ps | delay bench |
@@ -46,20 +46,21 @@ not built yet are listed in `signoff/pending`.
 | Trim range of the nominal pre-amplifier, the narrower side (project row) | at least 64 mV | 71.4, 82.3, 65.2 mV at typical, slow, fast | offset bench |
 | Calibration threshold against the hysteresis-on midpoint, rounding taken out (project row) | at most 3 mV | 2.12, 2.85, 1.70 mV at typical, slow, fast | offset bench |
 | Model against transistors on the worst offset after trim (project row) | within 20 % | 6.2, 2.2, 18.9 % at typical, slow, fast | offset bench |
-| Voltage margin at 1e-12 over 16 lanes, 6 dB | at least 20 mV | 35.7, 25.1, 31.1 mV at typical, slow, fast | model bench |
-| Timing margin at 1e-12 over 16 lanes, 6 dB | at least 0.2 UI | 0.264, 0.208, 0.299 UI at typical, slow, fast | model bench |
-| Margins at 9 dB (stretch) | positive | 20.1, 8.5, 33.3 mV and 0.233, 0.151, 0.245 UI at typical, slow, fast | model bench |
-| Calibration and deskew of every lane | at most 10 µs | 3.47, 3.47, 5.70 µs (whole bring-up 8.12, 7.73, 10.80 µs) | model bench |
+| Voltage margin at 1e-12 over 16 lanes, 6 dB | at least 20 mV | 35.4, 23.7, 31.4 mV at typical, slow, fast | model bench |
+| Timing margin at 1e-12 over 16 lanes, 6 dB | at least 0.2 UI | 0.256, 0.2002, 0.300 UI at typical, slow, fast | model bench |
+| Margins at 9 dB (stretch) | positive | 19.7, 6.9, 34.0 mV and 0.243, 0.093, 0.257 UI at typical, slow, fast | model bench |
+| Calibration and deskew of every lane | at most 10 µs | 3.47, 3.47, 5.70 µs (whole bring-up 8.12, 7.66, 10.77 µs) | model bench |
 | One full margin scan | at most 100 µs | 82.0 µs at every corner | model bench |
 | Model against transistors on the pulse peak | within 20 % | 0.4, 2.4, 0.5 % at typical, slow, fast | lane bench |
-| Budget's worst peak over every edge history against the transistors' worst pulse (project row) | at most 3 % above | -0.6, 1.6, -0.6 % at typical, slow, fast | lane bench |
-| Model against transistors on the sampling margin | within 20 % | 3.0, 25.5, 16.1 % at typical, slow, fast; slow unmet | lane bench |
+| Budget's worst peak over every edge history against the transistors' worst pulse (project row) | at most 3 % above | -0.6, 1.6, -0.7 % at typical, slow, fast | lane bench |
+| Model against transistors on the sampling margin | within 20 % | 2.3, 13.3, 6.4 % at typical, slow, fast | lane bench |
 | Logic bench on the model (21 cases, Verilator) and reset test in Icarus | no failure, the trim time-out flagged, no unknown output | 0 failures of 21, stuck_lane_flagged 1, unknown_outputs 0 | logic |
 | Flow of the logic | no violation, no negative slack | not built yet | flow |
 
-The margins at slow are 25.1 mV and 0.208 UI on the codes the logic picks (hysteresis code 2, slew code 2), with
-each lane's offset after trim drawn through the fitted trim. At fast the hold side binds (31.1 mV against a
-pulse side of 95.0 mV), since the hysteresis there is ±18 to ±51 mV.
+The margins at slow are 23.7 mV and 0.2002 UI on the codes the logic picks for each lane (lane 0: hysteresis
+code 1, slew code 2), with each lane's offset after trim drawn through the fitted trim; the timing margin there
+clears its 0.2 UI by 0.0002 UI. At every corner the hold side binds (23.7, 35.4 and 31.4 mV against pulse sides
+of 29.4, 59.1 and 94.4 mV at slow, typical and fast).
 
 ### Pre-amplifier trim and calibration
 
@@ -69,7 +70,7 @@ hysteresis-on midpoint lies (`doc/design_notes.rst`, Trim and calibration):
 - The five trim weights are binary resistors from vdd, switched at the supply end into either load node, so
   only ideal resistors set their ratios. With 620 kohm units and 12 kohm of degeneration the step is 4.80, 5.66
   and 4.38 mV at typical, slow and fast, and the range +71.4 to -76.0, +82.3 to -88.1 and +65.2 to -69.3 mV
-  (offset bench, schematic, RUNREF); the worst untrimmed offset is 47.7 mV, at fast.
+  (offset bench, schematic, clean-clone CI run of c75c54d); the worst untrimmed offset is 47.7 mV, at fast.
 - Each load is a one-fin diode and a one-fin cross-coupled device beside a 31 kohm resistor, which carries a
   third of the current with no threshold of its own, and the split tails are four fins at a gate 70 mV higher
   than six fins needed. Each load device now weighs 0.44 of a pair device in the offset at fast and each tail
@@ -91,7 +92,7 @@ cell and of one copy a transistor), and the budget and the bit-level model draw 
 8.5 mV and trim them by the logic's rule through that fit. The offset bench takes static trip points, walked
 through the S-shaped transfer as the fit walks them; slow ramps had put the midpoints up to 2 mV high
 (`doc/design_notes.rst`, Offset measured on ramps). The residual at slow (offset bench, 40 pre-amplifiers,
-RUNREF) is a rounded step of ±2.8 mV, a DNL of 0.27 LSB (1.5 mV), the calibration mode's error, worst 2.85 mV,
+clean-clone CI run of c75c54d) is a rounded step of ±2.8 mV, a DNL of 0.27 LSB (1.5 mV), the calibration mode's error, worst 2.85 mV,
 and the midpoint's spread over hysteresis codes, worst 1.19 mV; the worst pre-amplifier's sum is 4.61 mV.
 
 The model bench (`benches/link.py model`) fits the model at the corner from block runs through signoff's
@@ -131,15 +132,15 @@ and `benches/record_clock_path.py` copies a run's table into `runs/clock_path_<c
 | Lane bench (schematic, 128 compared bits) | typical | slow | fast |
 |---|---|---|---|
 | Errors in compared bits | 0 of 128 | 0 of 128 | 0 of 128 |
-| Energy (pJ/bit): total | 0.882 | 0.820 | 1.040 |
-| lane deck's supplies, TX spines | 0.543, 0.144 | 0.491, 0.142 | 0.628, 0.145 |
+| Energy (pJ/bit): total | 0.882 | 0.821 | 1.040 |
+| lane deck's supplies, TX spines | 0.543, 0.144 | 0.492, 0.142 | 0.628, 0.145 |
 | 15 more lanes' RX clock load, TX clock load | 0.165, 0.030 | 0.155, 0.032 | 0.235, 0.031 |
 | Worst pulse at the RX pad, transistors and model (mV) | 139.8, 140.4 | 106.3, 108.8 | 176.6, 177.5 |
-| Sampling margin at the pre-amplifier output, transistors and model (ps) | 25.1, 24.3 | 17.4, 21.8 | 29.7, 24.9 |
-| Eye at the pre-amplifier output (UI) | 0.800 | 0.775 | 0.803 |
-| Codes of lane 0 from the logic: trim, delay, half, hysteresis, slew | 15, 33, 0, 3, 1 | 15, 34, 0, 2, 2 | 15, 39, 1, 3, 0 |
-| Codes of the clock lane from the logic: trim, hysteresis, slew | 12, 0, 1 | 12, 0, 2 | 12, 0, 0 |
-| CPU seconds a simulated bit (292 bits in two decks, shared machine) | 5.0 | 4.6 | 5.4 |
+| Sampling margin at the pre-amplifier output, transistors and model (ps) | 22.5, 23.1 | 24.4, 27.7 | 27.7, 25.9 |
+| Eye at the pre-amplifier output (UI) | 0.782 | 0.802 | 0.802 |
+| Codes of lane 0 from the logic: trim, delay, half, hysteresis, slew | 16, 33, 0, 3, 1 | 15, 34, 0, 1, 2 | 15, 39, 1, 3, 0 |
+| Codes of the clock lane from the logic: trim, hysteresis, slew | 13, 0, 1 | 13, 0, 2 | 12, 0, 0 |
+| CPU seconds a simulated bit (292 bits in two decks, shared machine) | 5.0 | 4.6 | 5.3 |
 
 The lane runs as two decks side by side, with gear integration at every corner. At fast the trapezoidal rule
 stops at 7.55 ns ("Timestep too small", where a sampler's clock edge kicks the pre-amplifier output). At typical
@@ -148,31 +149,31 @@ pulse and 0.07 % on the energy, and the two decks against one within 0.66 ps (`d
 compares 128 bits after an idle start, the preamble and 40 settling bits (16 PRBS bits ahead of the second
 deck's 64). A run this short proves no low error rate, and ngspice's devices carry no noise in transient.
 
-The model agrees with the transistors within 2.4 % on the worst pulse at every corner, and on the sampling
-margin within 3.0 % at typical and 16.1 % at fast, but by 25.5 % at slow (model 21.8 ps against 17.4 ps on
-transistors), where the pre-amplifier's delay depends on the pulse before and the model's charge law, fitted on
-lone test pulses, has no such memory (listed in `signoff/pending`). The model first missed by 17.5 % and 36 %
+The model agrees with the transistors within 2.4 % on the worst pulse and within 13.3 % on the sampling margin
+at every corner. On the cell before the feedback branches were tied it missed the sampling margin by 25.5 % at
+slow (model 21.8 ps against 17.4 ps); its charge law, fitted on lone test pulses, still has no memory of the
+pulse before (`doc/design_notes.rst`, Agreement). The model first missed by 17.5 % and 36 %
 at typical: its pre-amplifier edges were timed from the pulse's peak rather than from the trip-point crossing,
 it summed lone-transition pulses where the driver at slew code 0 has not settled 1 UI after an edge, and its
 clock path was fitted from a slower input edge than the clock pre-amplifier gives (`doc/design_notes.rst`,
 Agreement).
 
-The lane costs 4.6 to 5.4 CPU seconds a simulated bit with the six TX clock spines and 15 lane positions'
+The lane costs 4.6 to 5.3 CPU seconds a simulated bit with the six TX clock spines and 15 lane positions'
 clock buffers in the deck (about 2,245 BSIM-CMG transistors at a 2 ps step limit), on a machine shared by the
 whole signoff run. The two decks simulate 158 and 134 bits against one deck's 222, which shortens the bench's
 wall time for 32 % more deck CPU. The model and lane benches each fit for themselves (no store), and every bench but
 the lane runs at a lower priority, since the lane sets the run's wall time.
 
-The clean-clone `.ci/run` of commit 4c19068 on 2026-12-21 (704 pytest tests, then `signoff run` with four
-faults) ended SIGNOFF OPEN, exit 0, after 48.4 minutes of wall time and 18,247 CPU seconds (user and system) on
-eight cores (spec check 2,077 s, faults 719 s), against about 30 minutes and 12,000 CPU seconds aimed at; an
-offset run at the crossed corners shared the machine at a lower priority for the whole run. The fits (580 to
-968 CPU s, six a run), the lane decks, the delay bench (about 900 CPU s a corner) and the offset bench at fast
-(772 CPU s) dominate.
+The clean-clone `.ci/run` of commit c75c54d on 2026-12-21 (711 pytest tests, then `signoff run` with four
+faults) ended SIGNOFF OPEN, exit 0, after 36.0 minutes of wall time and 15,298 CPU seconds (user and system) on
+eight cores with nothing else running (spec check 1,773 s, faults 286 s), against about 30 minutes and 12,000
+CPU seconds aimed at. The fits (632 to 756 CPU s, six a run), the lane decks (1,469 to 1,694 CPU s a corner with
+the fit) and the delay bench (about 900 CPU s a corner) dominate; the offset bench on static trip points takes
+206 to 370 CPU s a corner, where on ramps it took up to 772 s.
 
-The clean-clone `.ci/run` of commit 6560beb, which changed only the README, the pending list and the design
-notes after it, ended SIGNOFF OPEN, exit 0, after 34.7 minutes of wall time and 13,093 CPU seconds on eight
-cores with nothing else running (spec check 1,437 s, faults 528 s), with the same figures.
+Earlier clean-clone runs: commit 4c19068 (48.4 minutes, 18,247 CPU seconds, an offset run at the crossed
+corners sharing the machine) and 6560beb (34.7 minutes, 13,093 CPU seconds) ended SIGNOFF OPEN on the cell
+before the feedback branches were tied.
 
 Two clean-clone runs before them ended SIGNOFF FAIL. That of commit 85a3581 (60.0 minutes, 18,408 CPU seconds):
 the lane at slow received 48 of the 64 bits it compares, because the lane decks started the channels at 0 V,
@@ -188,8 +189,8 @@ Four planted faults are patches that `signoff run` applies to a copy of the proj
 |---|---|---|
 | coupler_dropped_zero | the n-side coupling capacitor 65 fF instead of 650 fF | pulse_peak at slow |
 | deskew_run_at_range_end | deskew takes a run that touches an end of the delay range | logic bench case repeated_and_cut_eyes |
-| preamp_rounding_side | the calibration rounding unit drawn into a instead of b | offset_calibration_mode (FAULTREF) |
-| preamp_trim_weight_digit | a dropped decimal point in the a-side resistor of the 8-unit trim weight | offset_trim_dnl (FAULTREF) |
+| preamp_rounding_side | the calibration rounding unit drawn into a instead of b | offset_calibration_mode, 5.49 to 7.70 mV over the three corners against 1.70 to 2.85 mV without it |
+| preamp_trim_weight_digit | a dropped decimal point in the a-side resistor of the 8-unit trim weight | offset_trim_dnl, 4.42 to 4.95 LSB over the three corners against 0.018 to 0.27 LSB |
 
 ![Lane eye at typical](doc/lane_eye_typical.png)
 
