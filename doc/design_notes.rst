@@ -281,27 +281,31 @@ typical, slow and fast on the cell with resistor-shared loads. Three causes were
 
 - The front end had another gain in calibration. With the feedback off the branches floated, and with it on
   each selected branch loaded a and b through its resistor to a rail: 11 µS more a side at hysteresis code 0
-  and 31 µS more at code 3, beside about 55 µS of load. One-at-a-time sensitivities at slow put each comparison
-  device at 0.15 to 0.19 of a pair device in calibration and 0.18 to 0.27 at the code-3 midpoint. Fix: a
+  and 31 µS more at code 3, beside about 55 µS of load. One-at-a-time sensitivities at slow (schematic, dc
+  sweeps of a script run by hand, not kept) put each comparison device at 0.15 to 0.19 of a pair device in calibration and 0.18 to 0.27 at the code-3 midpoint. Fix: a
   branch that the outputs do not feed is tied to its twin across the pair by a transmission gate. 2R from a to
   b loads each side with R for a difference, as a branch fed from the rails does, and carries nothing at a = b,
   so a and b see one conductance in calibration and at every hysteresis code. The comparison devices' weights
-  now agree within 0.03 between calibration and the midpoints (the model's trim fit at slow). Hysteresis at
+  now agree within 0.03 between calibration and the midpoints (the model's trim fit on the schematic at slow,
+  run by hand, 2026-12-21). Hysteresis at
   slow went from ±24.1, ±37.9, ±45.7 and ±56.7 mV to ±23.0, ±37.2, ±45.2 and ±57.0 mV, and the delay at code
   3 from 11.1 to 11.5 ps (``rx_preamp_tb.sp`` through ``benches/block_deck.py`` at the three corners, before
-  and after, 2026-12-21); the current stayed at 108 to 109 µA at slow.
-- The bench measured on ramps (Offset measured on ramps, below), which put 0.8 mV more into the figure at slow.
-- Over the mismatch run the calibration threshold less half a step stood 0.27, 0.46 and 0.26 mV below the
-  midpoint on average at typical, slow and fast, where the nominal device's stands within about 0.1 mV. It is
+  and after, schematic, 2026-12-21); the current stayed at 108 to 109 µA at slow.
+- The bench measured on ramps (Offset measured on ramps, below), which put 0.8 mV more into the figure at slow
+  (3.90 against 3.11 mV, offset bench on the schematic with tied branches, signoff sims of 2026-12-21).
+- Over the mismatch run (offset bench, schematic, signoff sims of 2026-12-21 before the rounding unit changed)
+  the calibration threshold less half a step stood 0.27, 0.46 and 0.26 mV below the midpoint on average at typical, slow and fast, where the nominal device's stands within about 0.1 mV. It is
   an even-order effect of mismatch: the comparison stage's own offset puts calibration at an a - b of up to
   ±20 mV, away from the front end's symmetric point, and the trip points lie either side of it. On seed 7 data
   at slow, with the draws kept on the comparison devices only, calibration and midpoint differed by 1.1 mV
-  (dc runs of a script run by hand, not kept). Fix: the rounding unit's resistor is 1/0.885 of a unit's, so it
-  moves calibration by 0.885 of a half step and the mean difference is 0.0, -0.16 and 0.0 mV.
+  (schematic, dc runs of a script run by hand, not kept). Fix: the rounding unit's resistor is 1/0.885 of a unit's, so it
+  moves calibration by 0.885 of a half step and the mean difference is 0.0, -0.16 and 0.0 mV (clean-clone CI
+  run of c75c54d).
 
 Result (offset bench, schematic, clean-clone CI run of c75c54d): 2.12, 2.85 and 1.70 mV at typical, slow and fast.
 What remains is each pre-amplifier's own difference, 0.6 to 1.3 mV rms. The model's linear sensitivities give
-0.64 to 0.81 mV rms of it at slow, from the output inverters (36 % of the variance), the calibration readout's
+0.64 to 0.81 mV rms of it at slow (the model's trim fit on the schematic, run by hand, 2026-12-21), from the
+output inverters (36 % of the variance), the calibration readout's
 pair and mirror (34 %) and the comparison devices (30 %), and the transistors add 0.6 mV rms that is not linear
 in the draws. A readout that compares outp with outn instead of op with on took the readout out but weighed the
 two comparison halves unequally in calibration, 0.88 mV rms in the model at slow against 0.81 (trim fit on a
@@ -318,8 +322,8 @@ Offset measured on ramps
 The offset bench took each trip point from a ramp of 0.05 V/ns, slowed inside a window about the expected trip.
 A ramp lags the trip by the time the loop takes to regenerate, and the up and down trips lag unequally when
 mismatch makes the two regenerations unequal. Walked statically on eight pre-amplifiers at slow, the ramp
-midpoints stood 0.05 to 2.0 mV above the static ones (fold walks of ``benches/preamp_dc.py``, dc, a script run by
-hand, not kept), which put up to 2 mV into the offset after trim and the calibration mode, and set the model,
+midpoints stood 0.05 to 2.0 mV above the static ones (schematic, fold walks of ``benches/preamp_dc.py``, dc, a
+script run by hand, not kept), which put up to 2 mV into the offset after trim and the calibration mode, and set the model,
 whose fit is static, 22 to 33 % off the transistors at slow and fast.
 
 - Fix: the bench now walks a - b through each setting's S-shaped transfer with the servo of the model's fit and
@@ -709,8 +713,8 @@ at the code and half, the duty-cycle error on falling edges and the TX launch sk
   to 3.6 ps slower than in its test bench, which the lone tests do not see. Both move clock and data edges
   alike, but they leave the model's eye wider than the transistors' (0.80 against 0.74 UI at typical).
 - On the cell with resistor-shared loads the sampling margin at slow agreed within 25.5 % only (model 21.8 ps
-  against 17.4 ps). With the feedback branches tied and the fit's decks started from initial conditions it agrees
-  within 2.3, 13.3 and 6.4 % at typical, slow and fast (lane bench, schematic, signoff sim of 2026-12-21); the
+  against 17.4 ps on the schematic, lane bench, clean-clone CI run of 3ca59a9). With the feedback branches tied and the fit's decks started from initial conditions it agrees
+  within 2.3, 13.3 and 6.4 % at typical, slow and fast (lane bench, schematic, clean-clone CI run of c75c54d); the
   model's charge law still has no memory of the pulse before, and which of the two changes closed it was not
   separated.
 

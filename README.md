@@ -77,7 +77,8 @@ hysteresis-on midpoint lies (`doc/design_notes.rst`, Trim and calibration):
   0.55, where the three-fin diodes weighed 1.24 and the six-fin tails 1.22, so the untrimmed offset at fast fell
   from 87.8 to 51.0 mV (`doc/design_notes.rst`, Untrimmed offset at fast).
 - Hysteresis comes from resistive feedback of the restored outputs into the load nodes, switched by hyst[1:0]
-  (about ±18 to ±51 mV at typical and ±23 to ±57 mV at slow), and hyst_en low switches it off. Each trip point
+  (about ±18 to ±51 mV at typical and ±23 to ±57 mV at slow, `rx_preamp_tb.sp` on the schematic through
+  `benches/block_deck.py`, 2026-12-21), and hyst_en low switches it off. Each trip point
   then lies where the input cancels a resistor current with the front end and the comparison in their
   calibration state. A branch that the outputs do not feed is tied to its twin across the pair, so the load
   nodes see one conductance in calibration and at every hysteresis code and the comparison weighs the same in
@@ -151,7 +152,7 @@ deck's 64). A run this short proves no low error rate, and ngspice's devices car
 
 The model agrees with the transistors within 2.4 % on the worst pulse and within 13.3 % on the sampling margin
 at every corner. On the cell before the feedback branches were tied it missed the sampling margin by 25.5 % at
-slow (model 21.8 ps against 17.4 ps); its charge law, fitted on lone test pulses, still has no memory of the
+slow (model 21.8 ps against 17.4 ps on the schematic, clean-clone CI run of 3ca59a9); its charge law, fitted on lone test pulses, still has no memory of the
 pulse before (`doc/design_notes.rst`, Agreement). The model first missed by 17.5 % and 36 %
 at typical: its pre-amplifier edges were timed from the pulse's peak rather than from the trip-point crossing,
 it summed lone-transition pulses where the driver at slew code 0 has not settled 1 UI after an edge, and its
