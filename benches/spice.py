@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -40,6 +41,23 @@ def corner_from_environment():
         "name": os.environ["SIGNOFF_CORNER"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
     }
+
+
+# CPU ALLOTMENTS
+# CPU seconds a bench may take at one corner, so that a whole signoff run with the flow and four faults fits about
+# 12,000 CPU seconds, 30 minutes on 8 cores. Fit and training take about 350 s of the model and lane benches, the
+# margin scan about 200 s more, and the lane deck about 950 s near its 183-bit minimum.
+CPU_ALLOTMENT_S = {"model": 550, "lane": 1300, "delay": 450, "pulse": 100, "offset": 200, "logic": 1100,
+                   "clock_load": 200}
+
+
+def cpu_lines(name):
+    """The CPU seconds that this process and every child it has waited for used, beside the bench's allotment."""
+    used = sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+    if name not in CPU_ALLOTMENT_S:
+        raise BenchError(f"{name} has no CPU allotment")
+    return [f"cpu_total_s = {used:.1f}", f"cpu_allotment_s = {CPU_ALLOTMENT_S[name]}"]
 
 
 # NGSPICE
@@ -117,4 +135,5 @@ def run_bench(name, figures_of, yielding=True):
         return 1
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
+    print("\n".join(cpu_lines(name)))
     return 0

@@ -11,7 +11,7 @@ TB = Path(__file__).resolve().parent
 ROOT = TB.parent
 sys.path[:0] = [str(TB), str(ROOT / "benches")]
 from results import case_outcome, read_figures  # noqa: E402
-from spice import yield_to_lane  # noqa: E402
+from spice import cpu_lines, yield_to_lane  # noqa: E402
 from simulation import SIMULATORS, build, missing_tools, run_test  # noqa: E402
 
 WORKERS = int(os.environ.get("LOGIC_WORKERS", "3"))  # simulator processes at once
@@ -174,6 +174,7 @@ def main():
             print(f"logic: {key} not measured, its case did not pass")
         else:
             print(f"{key} = {value}")
+    print("\n".join(cpu_lines("logic")))
     (work / "summary.json").write_text(json.dumps({name: {"outcome": outcome, "figures": figures}
                                                   for name, (outcome, figures) in results.items()}, indent=1))
     return 1 if arguments.strict and failures else 0
