@@ -24,12 +24,12 @@ def test_every_signoff_bench_has_an_allotment():
 
 
 def test_a_child_that_burns_cpu_is_counted():
-    before = figures(cpu_lines("pulse"))["cpu_total_s"]
+    before = figures(cpu_lines("offset"))["cpu_total_s"]
     subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.6\n"
                     "while time.process_time() < end: pass"], check=True)
-    after = figures(cpu_lines("pulse"))
+    after = figures(cpu_lines("offset"))
     assert 0.5 < after["cpu_total_s"] - before < 1.5
-    assert after["cpu_allotment_s"] == CPU_ALLOTMENT_S["pulse"]
+    assert after["cpu_allotment_s"] == CPU_ALLOTMENT_S["offset"]
 
 
 def test_a_bench_with_no_allotment_fails():
