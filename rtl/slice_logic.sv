@@ -462,17 +462,17 @@ module slice_logic (
         // Training checks the FIFO output, which is shorter than the aligned path and needs no
         // alignment; the aligned words are checked against the reference.
         prbs_checker lane_checker (
-            .clk           (clk),
-            .rst_n         (clk_rst_n),
-            .data          (use_reference ? aligned[16*lane +: 16] : raw[16*lane +: 16]),
-            .reference     (reference_word),
-            .use_reference (use_reference),
-            .seed          (seed),
-            .poly          (tx_poly),
-            .count_enable  (count_enable && lane_enable[lane]),
-            .clear         (clear_errors[lane]),
-            .word_error    (word_error[lane]),
-            .error_count   (error_count[32*lane +: 32])
+            .clk            (clk),
+            .rst_n          (clk_rst_n),
+            .data           (use_reference ? aligned[16*lane +: 16] : raw[16*lane +: 16]),
+            .reference_word (reference_word),
+            .use_reference  (use_reference),
+            .seed           (seed),
+            .poly           (tx_poly),
+            .count_enable   (count_enable && lane_enable[lane]),
+            .clear          (clear_errors[lane]),
+            .word_error     (word_error[lane]),
+            .error_count    (error_count[32*lane +: 32])
         );
     end
 

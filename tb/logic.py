@@ -30,6 +30,8 @@ CASES = {
     "drift_with_retraining": ("test_alignment", "drift_with_retraining"),
     "drift_without_retraining": ("test_alignment", "drift_without_retraining"),
     "drift_toward_code_0": ("test_alignment", "drift_toward_code_0"),
+    "prbs15_seed_word_error": ("test_prbs", "prbs15_seed_word_error"),
+    "register_reset_values": ("test_reset", "register_reset_values"),
     "drift_toward_code_63": ("test_alignment", "drift_toward_code_63"),
     "calibration_idle": ("test_training", "calibration_idle"),
     "trim_out_of_range": ("test_training", "trim_out_of_range"),
