@@ -478,6 +478,22 @@ eye with no channel), then on the bit-level model in the logic bench.
   when no run holds its trimmed point. The sweep checks every second trim code, so a trimmed code of 31 is
   taken as 30. A unit test (``tb/unit/test_hysteresis_select.py``) drives a scripted error map in which the
   widest run is off-centre on several lanes; the widest-run rule fails it on 14 lanes.
+- A checker seeded from a word with a bit error kept a wrong state and charged every later word until the next
+  seed: 87 errors and all 18 words of a hysteresis point in a PRBS15 retrain, from one bit error (case
+  prbs15_seed_word_error on the bit-level model, on the checker of 1aa6738). Until a word matches the state,
+  the checker now seeds again from a word that mismatches the state but follows from the word before it, and
+  that word counts one error. The same case then charges 4 errors on 3 words. A genuine error breaks the data's
+  own sequence too, so it never seeds, and the unit test charges an error in the word after a good seed once
+  (figures from the logic bench run of f28d463). The rule costs each lane 15 flops for the previous word, a
+  flag and a second PRBS step. Yosys maps slice_logic to 47,306 generic cells and 8,095 flops, against 45,359
+  and 7,839 before (``make rtl-synth``).
+- The register table gave reset values from the RTL text. Read over APB after reset, LANE_CODES gives
+  0x2000_0010 on every lane, because the outputs take the engines' codes (hysteresis 0, slew 2) in the first
+  cycle after reset, and RX_STATUS gives 0x0000_FFFF from the 7th word cycle once the receive clocks run.
+  The case register_reset_values reads every register and the table now gives those values (logic bench
+  run of f28d463).
+- Verilator's -Wall flagged the checker's port ``reference`` as a C++ word once the checker grew, so the port
+  is ``reference_word``.
 
 Bit-level model
 ---------------

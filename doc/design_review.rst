@@ -328,9 +328,14 @@ master. Each finding below was shown with numbers.
      - The register table gave 0 as the reset value of RX_STATUS and LANE_CODES, and a PRBS15 checker seeded
        from a word with a bit error counted errors until the next training.
      - low
-     - The table gives the values as read, and the checker seeds again when the words after seeding don't
-       match.
-     - Not built yet (listed in ``signoff/pending``).
+     - The table gives the values as read over APB after reset. Until a word matches the state, the checker
+       seeds again from a word that mismatches the state but follows from the word before it, and every word
+       that seeds counts one error.
+     - Logic bench cases register_reset_values (LANE_CODES 0x2000_0010, RX_STATUS 0x0000_FFFF from the 7th
+       word cycle with the receive clocks running) and prbs15_seed_word_error (one bit error in the seed word
+       of a PRBS15 retrain: 4 errors on 3 words, against 87 on all 18 words up to the next seed before), both
+       on the bit-level model, logic bench run of f28d463, the earlier figures with the checker of 1aa6738;
+       the checker's unit test (``tb/unit/test_prbs_checker.py``).
 
 Findings of the review of the revised plan
 ------------------------------------------

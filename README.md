@@ -210,7 +210,21 @@ and word alignment against the TX seed. Every delay code moves one step at a tim
 that holds the current code, and every retrain and scan ends with the alignment check. The logic is proved on
 the bit-level model (`model/`) by the cocotb bench `logic` (`tb/`).
 
-The registers are on APB3 (byte addresses, 32-bit words, `pready` tied high, `pslverr` on any other address):
+Each lane's PRBS checker seeds from the data during training and, once aligned, compares with a reference
+generator restarted from the TX seed at the aligned latency. A word that seeds the checker counts one error, and
+so does every word checked against a state that predicts only zeros, so a lane stuck at 0 never looks
+error-free. A seed word with a bit error leaves a wrong state that mismatches every later word, so until a word
+matches the state, a word that mismatches it but follows from the word before it seeds the checker again. A
+genuine error breaks the data's own sequence as well, so it is counted and seeds nothing. Because the first
+mismatch after a seed is flagged as before and every word that seeds counts, no run of words with an error reads
+clean. With one bit error in the seed word of a PRBS15 retrain, the checker charges the seed word, the error's
+two-bit footprint in the next word and the word that seeds again (4 errors, 3 words flagged); without seeding
+again it charged 87 errors and flagged all 18 words up to the next seed (case prbs15_seed_word_error on the
+bit-level model, logic bench run of f28d463, and the same case on the checker of 1aa6738).
+
+The registers are on APB3 (byte addresses, 32-bit words, `pready` tied high, `pslverr` on any other address).
+The reset column gives each register as read over APB after reset (case register_reset_values, logic bench run
+of f28d463):
 
 | Address | Name | Fields | Reset | Access |
 |---|---|---|---|---|
@@ -224,13 +238,13 @@ The registers are on APB3 (byte addresses, 32-bit words, `pready` tied high, `ps
 | 0x01C | RETRAIN_INTERVAL | [31:0] word cycles between retrains in ready (0 never) | 750,000 (1 ms) | RW |
 | 0x020 | SLEW_TARGET | [4:0] error-free offset range wanted, in trim codes | 10 | RW |
 | 0x024 | SCAN_CONTROL | [3:0] lane, [8] START, [16] busy, [17] done (cleared by a start) | 0 | [3:0] RW, [8] write 1, [17:16] RO |
-| 0x028 | RX_STATUS | [15:0] lane FIFO read side started | 0 | RO |
-| 0x100 + 4k (k 0 to 16) | LANE_CODES | [4:0] trim, [9:8] hyst, [21:16] delay, [24] half, [29:28] slew, [31] override; reads give the codes on the outputs, writes set the override codes; lane 16 has no delay or half | 0 (override codes trim 16, hyst 2, slew 1, delay 0) | RW |
+| 0x028 | RX_STATUS | [15:0] lane FIFO read side started | 0 while the receive clocks are stopped; 0x0000_FFFF from the 7th word cycle after reset while they run | RO |
+| 0x100 + 4k (k 0 to 16) | LANE_CODES | [4:0] trim, [9:8] hyst, [21:16] delay, [24] half, [29:28] slew, [31] override; reads give the codes on the outputs, writes set the override codes; lane 16 has no delay or half | 0x2000_0010 (trim 16, hyst 0, slew 2) on every lane | RW |
 | 0x200 + 4k (k 0 to 15) | ERROR_COUNT | [31:0] bit errors in ready, saturating | 0 | RO, a write clears it |
 | 0x300 + 4r (r 0 to 31) | SCAN_RESULT | [5:0] low and [13:8] high delay code of the error-free run that holds the trained delay at trim code r, [16] valid | 0 | RO |
 
 The logic bench (`tb/logic.py`, `make logic`) runs slice_logic under cocotb, closed around the bit-level model
-one 1.5 GHz cycle at a time, with each of its 21 cases in its own simulator process, at most three at once. The
+one 1.5 GHz cycle at a time, with each of its 23 cases in its own simulator process, at most three at once. The
 cases run in Verilator, built once a run with `--x-initial-edge` (`tb/simulation.py`), and the reset test in
 Icarus, since it must see unknowns. Its model runs on `model/parameters.toml`, which `make parameters` fits at the three corners.
 The specification's training and scan rows are judged by the model bench, which trains the logic on the model
@@ -254,9 +268,11 @@ it. Its cases:
 | drift_toward_code_0, drift_toward_code_63 | a retrain that reaches a range end falls back to a full deskew and alignment, checked against the TX seed |
 | scan_keeps_alignment | a scan moves codes one step at a time, restores the trained codes and leaves the lane aligned |
 | prbs15_injected_errors | injected errors on PRBS15 are counted exactly |
+| prbs15_seed_word_error | one bit error in the word that seeds a checker in a PRBS15 retrain: the checker seeds again and charges only the seed word, the error's footprint and the new seed word |
 | hysteresis_moves_eye | after hysteresis select the edge is re-centred on the final code's eye |
 | slew_select_slow, slew_select_fast | the chosen slew code closes both voltage sides at slow and at fast |
 | reset_outputs | no output of slice_logic is unknown after reset (Icarus) |
+| register_reset_values | every register reads its reset value after reset, and RX_STATUS once the receive clocks run |
 
 STATUS[4:0] counts the steps: 0 idle, 1 calibrate, 2 clock, 3 preamble, 4 PRBS, 5 deskew, 6 slew select,
 7 hysteresis select, 8 re-centre, 9 full deskew, 10 alignment, 11 check, 12 ready, 13 retrain hysteresis,
