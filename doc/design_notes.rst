@@ -475,9 +475,102 @@ eye with no channel), then on the bit-level model in the logic bench.
 - Hysteresis select kept the code with the widest error-free run of trim points, which left five lanes at
   slow on code 0 (see Slow-corner margins). It now keeps, per lane, the code whose run holding the trimmed
   point leaves the larger of the two distances to the run's ends, the higher code on a tie, and a lane fails
-  when no run holds its trimmed point. The sweep checks every second trim code, so a trimmed code of 31 is
-  taken as 30. A unit test (``tb/unit/test_hysteresis_select.py``) drives a scripted error map in which the
-  widest run is off-centre on several lanes; the widest-run rule fails it on 14 lanes.
+  when no run holds its trimmed point. The sweep checked every second trim code, so a trimmed code of 31 was
+  taken as 30; the range is now found by bisection (see Training on both margins). A unit test
+  (``tb/unit/test_hysteresis_select.py``) drives a scripted error map in which the widest range is off-centre on
+  several lanes; the widest-range rule fails it on ten lanes.
+
+Training on both margins
+------------------------
+
+Slew select kept the weakest code whose error-free offset range reached the target, so it never weighed
+timing. At slow it kept slew 2 (0.174 UI) where slew 3 gives 0.203 UI, and the two codes' delay runs differ by
+about one delay code, so they tie on the code grid in about one clock phase in ten. Training now weighs both
+margins, and its time is counted to the end of the last deskew step, since that sets the code in use.
+
+For each slew code, every data lane and the clock lane take the code together, and the logic measures two
+things on every lane:
+
+- the error-free offset range through the trimmed point at the trained delay, at hysteresis code 1, in trim
+  codes;
+- the error-free delay run around the trained delay code at the trimmed point, in delay codes.
+
+A lane's score is the smaller of the two excesses over their targets: SLEW_TARGET (10 trim codes at reset) for
+the offset range and 17 delay codes for the run. The run target stands for the timing row at slow: 0.2 UI on
+each side (2 × 16.7 ps), the random jitter from a run's edge (the first error in 128 bits, 2.7 σ) out to 1e-12
+(2 × 4.3 × 0.7 ps), the budget's drift share (2 × 6 ps) and a code at each end of the run (2 × 3.4 ps), which is
+58.2 ps or 17 codes of 3.42 ps. The slice keeps the code with the highest worst-lane score. Codes are swept from
+the slowest edge up, and a later code whose offset ranges all meet their target also takes an equal score or an
+equal shortest delay run, so a tie on the grid goes to the faster code.
+
+- The slice takes one slew code for all lanes. The first version chose per lane and put the clock lane on the
+  highest lane's code. On the typical fit of the current main (``tb/corner.py``, model, seed 20261220) lanes 1
+  and 6 kept slew 1 under a clock lane on slew 3. Their eyes moved by about ten delay codes, hysteresis select
+  ran off their eyes and left them on hysteresis code 0, the re-centring lost their runs, and a full deskew of
+  the two took training to 9.71 µs. The clock lane has one code, so a lane on another code is never measured
+  where it ends up.
+- Both selects share one offset-range engine (``rtl/offset_range.sv``). It checks the trimmed point, then
+  bisects for each edge: at most five points below and five above, each 8 words after the settling time,
+  against 16 points a code for the sweep it replaces. Bisection assumes one error-free range through the
+  trimmed point, so an erroneous gap inside the range is not seen; the unit test keeps such a lane.
+- Slew select's delay run comes from deskew's probe. Each lane walks to the edge that the full sweep found on
+  one side of its run and probes it: from a clean code it steps outward while codes stay clean, from an
+  erroneous one inward until a code is clean. More than 8 codes from the sweep's edge, or with the trained code
+  itself in error, the run counts as lost, since a clean code that far out may belong to the copy one UI away.
+  With the clock lane on the swept code the eye moves by a few codes at most, so a probe takes two to four
+  points a side.
+- The re-centring after hysteresis select uses the same probe with 16 words a point and walks to the centre of
+  the run found. A lost run, or one within a code of a range end, goes to a full deskew and alignment as before.
+  Retraining keeps its walk from the current code, which drift moves by a few codes only.
+- The forwarded clock's slew code moves one step a cycle, so no step shortens a clock half period by more than
+  one code's change of driver latency (24 ps at slow, between codes 1 and 2).
+- Hysteresis select weighs both sides of the voltage margin about the trimmed point, measured at the trained
+  delay code, where a pulse too weak to switch the pre-amplifier before the sampling edge is an error. It does
+  not probe the delay run. On the model the run at the codes of the first deskew changed by a code or less
+  between the four hysteresis codes at every corner (16 to 20 codes at slow and slew 3, 23 to 26 at typical and
+  slew 1, over 16 lanes; a model_eye script run by hand, not kept), while its centre moved by up to three
+  codes, which the re-centring recovers.
+
+Training on the fits of the current main at each corner (``tb/corner.py --scan-lane 3``, model, Verilator, seed
+20261220), to the end of the re-centring and to ready:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Training (µs)
+     - Bring-up (µs)
+     - Slew select, hysteresis select, re-centring (word cycles)
+     - Codes of lane 0: trim, delay, half, hysteresis, slew
+   * - typical
+     - 6.82
+     - 6.98
+     - 1,513, 767, 237
+     - 16, 33, 0, 3, 3
+   * - slow
+     - 6.67
+     - 6.83
+     - 1,447, 731, 224
+     - 15, 34, 0, 2, 3
+   * - fast
+     - 9.24
+     - 9.40
+     - 1,623, 803, 234
+     - 15, 39, 1, 3, 3
+
+Every lane ended on slew 3 at every corner, and no lane counted an error in 1,000 words once ready. The
+deskew at fast sweeps twice (half), which makes fast the longest. On the same codes the budget gives 33.1,
+23.1 and 27.3 mV and 0.2436, 0.1972 and 0.3091 UI at typical, slow and fast (6 dB, model, seed of the
+training), against 35.4, 23.7 and 31.4 mV and 0.256, 0.2002 and 0.300 UI on the earlier logic's codes (clean-clone
+CI run of c75c54d).
+
+- The slow timing margin is short of 0.2 UI by 0.003 UI on lane 9, whose delay code (35) sits 3.4 ps, one code,
+  late of the budget's eye centre. The re-centring found codes 27 to 43 clean (trace of lane 9, ``tb/corner.py
+  --trace-lane 9`` at slow), where the model's eye on copies of the final codes with unequal patterns on the
+  neighbours is 26 to 42. In training every lane carries the same PRBS7 word, so the neighbours' crosstalk is
+  in step, and a run's edges come from 256 bits a code. An earlier run of the same rule, whose slew probes took
+  16 words a point, gave 0.2012 UI with every lane on hysteresis code 1. The code taken is still the lower
+  middle of the run found, as before the change; the shortfall is left open.
 
 Bit-level model
 ---------------
@@ -619,6 +712,14 @@ lanes they were found on.
 - The model bench first gave 17.6 mV and 0.110 UI at typical on the logic's codes, because the budget drew
   its lanes with another seed than the model the logic trained on. With the same seed it gives 30.0 mV and
   0.222 UI.
+- The budget's own codes (``make budget``, and the 9 dB margins of the model bench) take slew by the logic's
+  rule on the model's figures: each code's offset range at hysteresis code 1 with both neighbours on the same
+  code, in whole trim codes, and its delay run, which is the eye at the pre-amplifier output of a lane with no
+  offset, less the sampling edges' spread, the aperture and 2 × 2.7 σ of random jitter, in whole delay codes of
+  the mean step at half off. On the fits of the current main it keeps slew 1 at typical (offset ranges of 11,
+  11, 10 and 10 codes, runs of 23, 23, 24 and 24), slew 3 at slow (runs of 16 on codes 2 and 3, the tie going
+  to code 3) and slew 2 at fast, for 32.6, 28.6 and 27.8 mV and 0.273, 0.2004 and 0.339 UI (model, seed 1). The
+  hysteresis code is taken as before.
 
 Slow-corner margins
 -------------------
@@ -637,11 +738,12 @@ offset, crosstalk and noise, so no code choice closes it. Three attempts are rec
    but 0.190 UI at slow and slew 3, since the slower output stage raised the edge spread, and the offset bench
    stopped on a convergence failure at seed 11. Not kept.
 
-Slew select takes the weakest code whose error-free offset range at hysteresis code 1 reaches 10 trim codes,
-so a larger pulse only moves it to a weaker code (11.9 mV at slow with 650 fF on the budget's own codes). A
+Slew select took the weakest code whose error-free offset range at hysteresis code 1 reached 10 trim codes,
+so a larger pulse only moved it to a weaker code (11.9 mV at slow with 650 fF on the budget's own codes). A
 target of 16 codes, where no code reaches it and the widest range wins, gave 18.3 mV at slow on the budget's
 own codes, but on the model with its hysteresis scaled by 0.6 at typical, hysteresis select then found no
-error-free point on 11 lanes (logic bench case hysteresis_scale_low), so the target stays at 10.
+error-free point on 11 lanes (logic bench case hysteresis_scale_low), so the target stays at 10. Slew select
+now weighs the delay run as well (see Training on both margins), and at slow it keeps slew 3.
 
 On the logic's own codes the model bench first gave 6.0 mV and 0.182 UI at slow. Hysteresis select kept the
 code with the widest error-free offset range, but that width is the pulse less the switching overdrive and

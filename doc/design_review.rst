@@ -310,8 +310,13 @@ master. Each finding below was shown with numbers.
      - Slew select keeps the weakest code whose error-free offset range reaches 10 trim codes and never weighs
        timing, so at slow it took slew 2 (0.174 UI) where slew 3 gives 0.203 UI.
      - high
-     - Training chooses slew and hysteresis on both margins.
-     - Not built yet (listed in ``signoff/pending``).
+     - Slew select scores every code on each lane's offset range and delay run against their targets and keeps
+       the code of the highest worst-lane score, one code for the slice. Hysteresis select weighs both sides of
+       the voltage margin at the trained delay.
+     - Logic bench case slew_both_margins. The budget's own codes by the same rule (``tests/test_budget.py``).
+       On the model fitted at each corner from the current main, slew 3 at every corner and 23.1 mV and
+       0.2012 UI at slow (design notes, Training on both margins); the model bench's margin_voltage and
+       margin_timing on the logic's codes.
    * - DR-23
      - ``benches/fit_store.py`` handed one bench's fit to the other bench at the same corner.
      - medium
@@ -357,8 +362,12 @@ Findings of the review of the revised plan
    * - DR-27
      - Counted to the end of the re-centring after the selects, the landed bring-up reached 10.3 µs at fast.
      - high
-     - training_us counts to the end of the last deskew step, with bisection in the selects.
-     - Not built yet (listed in ``signoff/pending``).
+     - training_us counts to the end of the last deskew step. The selects find offset-range edges by bisection,
+       slew select probes each code's delay run from the edges the full sweep found, and re-centring uses the
+       same probe.
+     - Model bench training_us at every corner: 6.82, 6.67 and 9.24 µs at typical, slow and fast on the model
+       fitted at each corner from the current main (design notes, Training on both margins). The deskew unit test
+       probes_find_the_edges_near_those_of_the_sweep.
    * - DR-28
      - Fit and training run nine times in a whole run, 7,400 to 8,400 CPU seconds, so cutting the lane deck
        alone can't close CI's budget.
@@ -369,8 +378,11 @@ Findings of the review of the revised plan
      - At slow two slew codes' delay runs tie in about one clock phase in ten, and a rule on both margins
        could still keep the weaker one.
      - high
-     - Equal runs go to the faster slew code whose offset range meets its target.
-     - Not built yet (listed in ``signoff/pending``).
+     - Equal scores or equal shortest delay runs go to the faster slew code whose offset ranges all meet their
+       target.
+     - Logic bench case slew_tied_runs. The budget's own codes at slow tie at 16 codes on slews 2 and 3 and
+       keep slew 3. The model bench's margin_timing at slow on the logic's codes (0.2012 UI on slew 3 on the
+       model fitted at slow from the current main).
 
 Findings from the landed lane's waveforms
 -----------------------------------------

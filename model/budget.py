@@ -29,6 +29,7 @@ RETRAIN_REGISTER_MAX = 2**32 - 1
 # THE LOGIC'S CHOICES MIMICKED
 SLEW_TARGET_CODES = 10  # error-free offset range slew select wants, in trim codes (its reset value)
 SLEW_SELECT_HYST = 1  # hysteresis code in force while slew select sweeps
+RUN_Q = 2.7  # a delay run's edge is its first code with an error in 128 bits
 CLOCK_HYST = 0  # the clock lane keeps the weakest code
 CALIBRATION_NOISE_SIGMAS = 3.0
 
@@ -261,6 +262,18 @@ def drift_ps(parameters, interval_cycles, supply_change_pct=SUPPLY_CHANGE_PCT,
 
 
 REGISTERS = Path(__file__).resolve().parent.parent / "rtl" / "registers.sv"
+SLICE_LOGIC = Path(__file__).resolve().parent.parent / "rtl" / "slice_logic.sv"
+
+
+def run_target_codes(logic=SLICE_LOGIC):
+    """The error-free delay run that slew select wants, in delay codes, as the logic states it."""
+    try:
+        found = re.search(r"RUN_TARGET\s*=\s*6'd(\d+)", Path(logic).read_text())
+    except OSError as error:
+        raise BudgetError(f"{logic}: {error.strerror or error}")
+    if not found:
+        raise BudgetError(f"no RUN_TARGET in {logic}")
+    return int(found.group(1))
 
 
 def retrain_default_cycles(registers=REGISTERS):
@@ -361,16 +374,49 @@ def _offset_range_mv(parameters, distortion, hysteresis_mv, crosstalk_mv):
     return 2 * max(min(pulse, hold), 0.0)
 
 
-def budget_slew(parameters, channel):
-    """Slew select: at hysteresis code 1 and both neighbours on the same code, the lowest slew code whose
-    error-free offset range reaches the target, else the widest (the lower code on a tie)."""
-    ranges = []
+def _delay_run_codes(parameters, channel, code, crosstalk_mv):
+    """Error-free delay run of a lane with no offset at one slew code, the clock lane on the same code, as slew
+    select measures it: the eye at the pre-amplifier output less the sampling edges' spread, the aperture and
+    the random jitter out to a run's edge, in whole delay codes at half off."""
+    clock = {"slew": code, "hyst": CLOCK_HYST, "offset_mv": 0.0, "crosstalk_mv": crosstalk_mv}
+    fastest, slowest, sampling, _ = _eye_and_edges(parameters, channel, 0, code, SLEW_SELECT_HYST, 0.0,
+                                                   crosstalk_mv, 0.0, clock)
+    run_ps = (UI_PS + fastest - slowest - (sampling.max() - sampling.min()) - parameters.aperture_ps
+              - 2 * RUN_Q * parameters.jitter_ps_rms)
+    step_ps = float(np.mean(np.abs(np.diff(parameters.clock_path_ps[0]))))
+    return max(int(math.floor(run_ps / step_ps)), 0)
+
+
+def slew_choice(offset_codes, run_codes, offset_target=SLEW_TARGET_CODES, run_target=None):
+    """Slew select's rule on each code's error-free offset range (trim codes) and delay run (delay codes): the
+    code with the largest smaller excess over the two targets. Codes are taken from the slowest edge up, and a
+    later code whose offset range meets its target also takes an equal score or an equal delay run."""
+    run_target = run_target_codes() if run_target is None else run_target
+    chosen = best_score = best_run = None
+    for code, (offset, run) in enumerate(zip(offset_codes, run_codes)):
+        score = min(offset - offset_target, run - run_target)
+        meets = offset >= offset_target
+        if chosen is None or score > best_score or (meets and (score == best_score or run == best_run)):
+            chosen, best_score, best_run = code, score, run
+    return chosen
+
+
+def slew_figures(parameters, channel):
+    """Each slew code's error-free offset range in trim codes and delay run in delay codes, as slew select sees
+    them: hysteresis code 1 and both neighbours and the clock lane on the same code."""
+    offsets, runs = [], []
     for code in range(SLEW_CODES):
         crosstalk = 2 * worst_crosstalk(channel["crosstalk"][code])[0]
-        ranges.append(_offset_range_mv(parameters, channel["distortion"][code],
-                                       parameters.hysteresis_mv[SLEW_SELECT_HYST], crosstalk))
-    met = [code for code, width in enumerate(ranges) if width >= SLEW_TARGET_CODES * parameters.trim_step_mv]
-    return met[0] if met else int(np.argmax(ranges))
+        width = _offset_range_mv(parameters, channel["distortion"][code], parameters.hysteresis_mv[SLEW_SELECT_HYST],
+                                 crosstalk)
+        offsets.append(int(math.floor(width / parameters.trim_step_mv)))
+        runs.append(_delay_run_codes(parameters, channel, code, crosstalk))
+    return offsets, runs
+
+
+def budget_slew(parameters, channel):
+    """Slew select: both margins of every code, by the logic's rule (slew_choice)."""
+    return slew_choice(*slew_figures(parameters, channel))
 
 
 def budget_hysteresis(parameters, distortion, crosstalk_mv):

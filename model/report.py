@@ -9,7 +9,8 @@ from types import SimpleNamespace
 import numpy as np
 
 from .budget import (CALIBRATION_NOISE_SIGMAS, CLOCK_HYST, SLEW_SELECT_HYST, SLEW_TARGET_CODES, TARGET_BER,
-                     BudgetError, bathtub_ber, budget, retrain_default_cycles, retrain_interval_cycles)
+                     BudgetError, bathtub_ber, budget, retrain_default_cycles, retrain_interval_cycles,
+                     run_target_codes)
 from .lane import UI_PS
 from .parameters import DEFAULT_FILE, ParameterError, load_parameters
 
@@ -82,7 +83,8 @@ def report(result, source, stand_in, loss_db):
     if result["codes_from"] == "budget":
         lines.append(f"   codes are the budget's own, not the logic's: trim by the calibration rule (residual plus "
                      f"{CALIBRATION_NOISE_SIGMAS:g} sigma of calibration noise), slew at hysteresis code "
-                     f"{SLEW_SELECT_HYST} against a {SLEW_TARGET_CODES}-code target, the hysteresis code of the "
+                     f"{SLEW_SELECT_HYST} on both margins (offset range against {SLEW_TARGET_CODES} trim codes, delay "
+                     f"run against {run_target_codes()} delay codes), the hysteresis code of the "
                      f"offset range best centred on the trim, the clock lane at code {CLOCK_HYST} and the highest slew, delay nearest "
                      f"the eye centre")
     elif result["recentred"]:

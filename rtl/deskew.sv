@@ -1,13 +1,17 @@
-// Per-lane deskew by delay code, by full sweep or by retraining around the current run.
+// Per-lane deskew by delay code: full sweep, retraining around the current run, and probes of the run's edges.
 module deskew #(
-    parameter int LANES  = 16,
-    parameter int SETTLE = 10,  // path latency plus 2 word cycles
-    parameter int WORDS  = 16
+    parameter int LANES       = 16,
+    parameter int SETTLE      = 10,  // path latency plus 2 word cycles
+    parameter int WORDS       = 16,
+    parameter int PROBE_WORDS = 8,   // a point of slew select's probe, as many words as its offset points
+    parameter int PROBES      = 8    // most codes an edge probe moves from the edge the full sweep found
 ) (
     input  logic               clk,
     input  logic               rst_n,
     input  logic               start_full,
     input  logic               start_retrain,
+    input  logic               start_probe,    // measure the run around the current code, then walk back
+    input  logic               start_recentre, // measure the run around the current code, then walk to its centre
     input  logic [LANES-1:0]   lane_select,    // lanes taken by this run
     input  logic [LANES-1:0]   word_error,     // from each lane's checker
     output logic               seed,
@@ -16,19 +20,29 @@ module deskew #(
     output logic               busy,
     output logic               done,
     output logic [LANES-1:0]   fail,           // no run clear of both ends, with half off and on
-    output logic [LANES-1:0]   range_end       // retrain found the run at a range end or lost it
+    output logic [LANES-1:0]   range_end,      // retrain or re-centring found the run at a range end or lost it
+    output logic [6*LANES-1:0] probe_low,      // the run found by the last probe
+    output logic [6*LANES-1:0] probe_high,
+    output logic [LANES-1:0]   probe_lost      // the current code itself was in error, or an edge lay beyond PROBES
 );
 
     localparam int POINT_CYCLES = SETTLE + WORDS;
+    localparam int PROBE_CYCLES = SETTLE + PROBE_WORDS;
     localparam int TIMER_WIDTH  = $clog2(POINT_CYCLES);
+    localparam int STEP_WIDTH   = $clog2(PROBES + 1);
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         IDLE,
         TO_START,
         SWEEP_UP,
         SWEEP_DOWN,
         WALK,
-        RETRAIN
+        RETRAIN,
+        TO_LOW,
+        PROBE_LOW,
+        TO_HIGH,
+        PROBE_HIGH,
+        RETURN
     } phase_t;
 
     typedef enum logic [2:0] {
@@ -36,7 +50,10 @@ module deskew #(
         LANE_SWEEP,
         LANE_WALK,
         LANE_DOWN,
-        LANE_UP
+        LANE_UP,
+        LANE_EDGE,
+        LANE_OUT,
+        LANE_IN
     } lane_state_t;
 
     phase_t                 phase;
@@ -63,10 +80,29 @@ module deskew #(
     logic [LANES-1:0]       walking;
     logic [LANES-1:0]       at_start;
     logic [LANES-1:0]       sweeping;
+    logic                   measuring;
+    logic                   short_points;
+    logic                   recentring;
+    logic [STEP_WIDTH-1:0]  steps [LANES];
+    logic [5:0]             found_low [LANES];
+    logic [5:0]             found_high [LANES];
+    logic [LANES-1:0]       at_end;         // the probe reached a code within one of a range end
+    logic [LANES-1:0]       probe_lanes;
+    logic [LANES-1:0]       probing;
+    logic [LANES-1:0]       to_edge;
+    logic [LANES-1:0]       edge_closed;    // this point ends the lane's probe on this side
+    logic [LANES-1:0]       edge_lost;
+    logic [LANES-1:0]       edge_at_end;
+    logic [5:0]             edge_next [LANES];
+    lane_state_t            edge_state [LANES];
+    logic [5:0]             centre [LANES];
 
     // POINT TIMING
-    assign point_end = timer == TIMER_WIDTH'(POINT_CYCLES - 1);
-    assign seed = (phase == SWEEP_UP || phase == SWEEP_DOWN || phase == RETRAIN) && timer == TIMER_WIDTH'(SETTLE - 2);
+    assign measuring = phase == SWEEP_UP || phase == SWEEP_DOWN || phase == RETRAIN || phase == PROBE_LOW ||
+                       phase == PROBE_HIGH;
+    assign point_end = timer == TIMER_WIDTH'(short_points ? PROBE_CYCLES - 1 : POINT_CYCLES - 1);
+    assign short_points = (phase == PROBE_LOW || phase == PROBE_HIGH) && !recentring;
+    assign seed      = measuring && timer == TIMER_WIDTH'(SETTLE - 2);
 
     always_comb begin
         for (int lane = 0; lane < LANES; lane++) begin
@@ -75,6 +111,10 @@ module deskew #(
             sweeping[lane]   = lane_state[lane] == LANE_SWEEP;
             walking[lane]    = lane_state[lane] == LANE_WALK && code[lane] != target[lane];
             at_start[lane]   = lane_state[lane] != LANE_SWEEP || code[lane] == '0;
+            probing[lane]    = lane_state[lane] == LANE_EDGE || lane_state[lane] == LANE_OUT ||
+                               lane_state[lane] == LANE_IN;
+            to_edge[lane]    = lane_state[lane] == LANE_EDGE && code[lane] != target[lane];
+            centre[lane]     = found_low[lane] + ((found_high[lane] - found_low[lane]) >> 1);
 
             // a run closed by this point, if it clears both range ends by a code and is the widest so
             // far; one error missed at an end code would otherwise pass a run that the end cuts
@@ -85,6 +125,58 @@ module deskew #(
             next_valid[lane] = best_valid[lane] || closing[lane];
             next_low[lane]   = closing[lane] ? run_low[lane] : best_low[lane];
             next_high[lane]  = closing[lane] ? run_high[lane] : best_high[lane];
+        end
+    end
+
+    // EDGE PROBES
+    // Each lane walks to the edge that the full sweep found on its side of the run and probes it. From a
+    // clean code it steps outward while the codes stay clean, from an erroneous one inward until a code is
+    // clean, and an inward step never passes the current code. With the current code itself in error, or an
+    // edge more than PROBES codes from the sweep's, the run counts as lost: a clean code that far out may
+    // belong to the copy of the run one UI away.
+    always_comb begin
+        for (int lane = 0; lane < LANES; lane++) begin
+            logic       downward;
+            logic [5:0] outward;
+            logic [5:0] inward;
+            logic       range_limit;
+            logic       past_origin;
+            logic       capped;
+
+            downward    = phase == PROBE_LOW;
+            outward     = downward ? code[lane] - 6'd1 : code[lane] + 6'd1;
+            inward      = downward ? code[lane] + 6'd1 : code[lane] - 6'd1;
+            range_limit = downward ? code[lane] <= 6'd1 : code[lane] >= 6'd62;
+            past_origin = downward ? code[lane] >= origin[lane] : code[lane] <= origin[lane];
+            capped      = steps[lane] == STEP_WIDTH'(PROBES);
+
+            edge_closed[lane] = 1'b0;
+            edge_lost[lane]   = 1'b0;
+            edge_at_end[lane] = 1'b0;
+            edge_next[lane]   = code[lane];
+            edge_state[lane]  = lane_state[lane];
+            if (clean[lane] && lane_state[lane] != LANE_IN) begin
+                if (range_limit) begin
+                    edge_closed[lane] = 1'b1;
+                    edge_at_end[lane] = 1'b1;
+                end else if (capped) begin
+                    edge_closed[lane] = 1'b1;
+                    edge_lost[lane]   = 1'b1;
+                end else begin
+                    edge_next[lane]  = outward;
+                    edge_state[lane] = LANE_OUT;
+                end
+            end else if (clean[lane]) begin
+                edge_closed[lane] = 1'b1;
+            end else if (lane_state[lane] == LANE_OUT) begin
+                edge_closed[lane] = 1'b1;
+            end else if (past_origin || capped) begin
+                edge_closed[lane] = 1'b1;
+                edge_lost[lane]   = 1'b1;
+            end else begin
+                edge_next[lane]  = inward;
+                edge_state[lane] = LANE_IN;
+            end
         end
     end
 
@@ -100,8 +192,15 @@ module deskew #(
             range_end  <= '0;
             half       <= '0;
             best_valid <= '0;
+            recentring <= 1'b0;
+            at_end     <= '0;
+            probe_lost <= '0;
+            probe_lanes <= '0;
             for (int lane = 0; lane < LANES; lane++) begin
                 lane_state[lane] <= LANE_IDLE;
+                steps[lane]      <= '0;
+                found_low[lane]  <= '0;
+                found_high[lane] <= '0;
                 code[lane]       <= '0;
                 origin[lane]     <= '0;
                 target[lane]     <= '0;
@@ -115,7 +214,7 @@ module deskew #(
             done <= 1'b0;
 
             // point timer and error collection
-            if (phase == SWEEP_UP || phase == SWEEP_DOWN || phase == RETRAIN) begin
+            if (measuring) begin
                 timer <= point_end ? '0 : timer + 1'b1;
                 if (point_end || timer < TIMER_WIDTH'(SETTLE))
                     errored <= '0;
@@ -151,6 +250,25 @@ module deskew #(
                                 run_low[lane]    <= code[lane];
                                 run_high[lane]   <= code[lane];
                                 range_end[lane]  <= 1'b0;
+                            end
+                        end
+                    end else if (start_probe || start_recentre) begin
+                        phase       <= TO_LOW;
+                        busy        <= 1'b1;
+                        recentring  <= start_recentre;
+                        probe_lanes <= lane_select;
+                        for (int lane = 0; lane < LANES; lane++) begin
+                            if (lane_select[lane]) begin
+                                lane_state[lane] <= LANE_EDGE;
+                                origin[lane]     <= code[lane];
+                                target[lane]     <= best_low[lane];
+                                steps[lane]      <= '0;
+                                found_low[lane]  <= code[lane];
+                                found_high[lane] <= code[lane];
+                                at_end[lane]     <= 1'b0;
+                                probe_lost[lane] <= 1'b0;
+                                if (start_recentre)
+                                    range_end[lane] <= 1'b0;
                             end
                         end
                     end
@@ -306,14 +424,81 @@ module deskew #(
                     end
                 end
 
+                TO_LOW, TO_HIGH: begin
+                    for (int lane = 0; lane < LANES; lane++)
+                        if (to_edge[lane])
+                            code[lane] <= code[lane] > target[lane] ? code[lane] - 6'd1 : code[lane] + 6'd1;
+                    if (to_edge == '0 && phase == TO_LOW)
+                        phase <= PROBE_LOW;
+                    else if (to_edge == '0)
+                        phase <= PROBE_HIGH;
+                end
+
+                PROBE_LOW, PROBE_HIGH: begin
+                    if (point_end) begin
+                        for (int lane = 0; lane < LANES; lane++) begin
+                            if (probing[lane]) begin
+                                code[lane]       <= edge_next[lane];
+                                if (edge_closed[lane])
+                                    lane_state[lane] <= LANE_IDLE;
+                                else
+                                    lane_state[lane] <= edge_state[lane];
+                                steps[lane]      <= steps[lane] + 1'b1;
+                                if (edge_lost[lane])
+                                    probe_lost[lane] <= 1'b1;
+                                if (edge_at_end[lane])
+                                    at_end[lane] <= 1'b1;
+                                if (clean[lane] && phase == PROBE_LOW)
+                                    found_low[lane] <= code[lane];
+                                if (clean[lane] && phase == PROBE_HIGH)
+                                    found_high[lane] <= code[lane];
+                            end
+                        end
+
+                        if ((probing & ~edge_closed) == '0) begin
+                            for (int lane = 0; lane < LANES; lane++) begin
+                                if (probe_lanes[lane] && phase == PROBE_LOW) begin
+                                    lane_state[lane] <= LANE_EDGE;
+                                    target[lane]     <= best_high[lane];
+                                    steps[lane]      <= '0;
+                                end else if (probe_lanes[lane]) begin
+                                    lane_state[lane] <= LANE_WALK;
+                                    target[lane]     <= origin[lane];
+                                end
+                            end
+                            if (phase == PROBE_LOW)
+                                phase <= TO_HIGH;
+                            else
+                                phase <= RETURN;
+                        end
+                    end
+                end
+
+                // Re-centring walks to the centre of the run found and hands a run at a range end, or a lost
+                // one, to a full deskew; a probe for slew select walks back to the code it started from.
+                RETURN: begin
+                    phase <= WALK;
+                    for (int lane = 0; lane < LANES; lane++) begin
+                        if (probe_lanes[lane] && recentring) begin
+                            if (probe_lost[lane] || at_end[lane])
+                                range_end[lane] <= 1'b1;
+                            else
+                                target[lane] <= centre[lane];
+                        end
+                    end
+                end
+
                 default: phase <= IDLE;
             endcase
         end
     end
 
     always_comb begin
-        for (int lane = 0; lane < LANES; lane++)
-            delay[6*lane +: 6] = code[lane];
+        for (int lane = 0; lane < LANES; lane++) begin
+            delay[6*lane +: 6]      = code[lane];
+            probe_low[6*lane +: 6]  = found_low[lane];
+            probe_high[6*lane +: 6] = found_high[lane];
+        end
     end
 
 endmodule

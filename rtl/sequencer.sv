@@ -25,6 +25,7 @@ module sequencer #(
     input  logic [LANES:0]   calibration_fail,     // the clock lane at the top
     output logic             deskew_full,
     output logic             deskew_retrain,
+    output logic             deskew_recentre,
     output logic [LANES-1:0] deskew_lanes,
     input  logic             deskew_done,
     input  logic [LANES-1:0] deskew_fail,
@@ -94,8 +95,8 @@ module sequencer #(
             S_CALIBRATE:                       limit = 17'd1024;
             S_CLOCK, S_PREAMBLE, S_PRBS:       limit = 17'd256;
             S_DESKEW, S_FULL_DESKEW:           limit = 17'd4096;
-            S_SLEW, S_HYSTERESIS,
-            S_RETRAIN_HYST:                    limit = 17'd2048;
+            S_SLEW:                            limit = 17'd4096;
+            S_HYSTERESIS, S_RETRAIN_HYST:      limit = 17'd2048;
             S_RECENTRE, S_RETRAIN_DESKEW:      limit = 17'd4096;
             S_ALIGN, S_CHECK:                  limit = 17'd128;
             S_SCAN:                            limit = 17'd65535;
@@ -116,7 +117,8 @@ module sequencer #(
     assign launch            = timer == 17'd1;
     assign calibration_start = launch && state == S_CALIBRATE;
     assign deskew_full       = launch && (state == S_DESKEW || state == S_FULL_DESKEW);
-    assign deskew_retrain    = launch && (state == S_RECENTRE || state == S_RETRAIN_DESKEW);
+    assign deskew_retrain    = launch && state == S_RETRAIN_DESKEW;
+    assign deskew_recentre   = launch && state == S_RECENTRE;
     assign slew_start        = launch && state == S_SLEW;
     assign hysteresis_start  = launch && (state == S_HYSTERESIS || state == S_RETRAIN_HYST);
     assign alignment_start   = launch && state == S_ALIGN;
@@ -185,7 +187,13 @@ module sequencer #(
                         end
                     end
 
-                    S_SLEW:       if (slew_done) go(S_HYSTERESIS);
+                    // slew select probes each code's delay run through deskew
+                    S_SLEW: begin
+                        if (entered)
+                            deskew_lanes <= active_lanes;
+                        if (slew_done)
+                            go(S_HYSTERESIS);
+                    end
 
                     S_HYSTERESIS, S_RETRAIN_HYST: begin
                         if (hysteresis_done) begin

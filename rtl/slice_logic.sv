@@ -40,6 +40,11 @@ module slice_logic (
     localparam logic [1:0]  WEAKEST_HYST = 2'd0;
     localparam logic [1:0]  CALIBRATION_HYST = 2'd3;  // most front-end gain with hyst_en low, so the least offset from the output stage
     localparam logic [1:0]  SLEW_HYST    = 2'd1;  // lower middle code; on the model the upper one leaves no eye at slow
+    // Delay run slew select wants, for the timing row of 0.2 UI on each side at slow: 2 x 16.7 ps, the random
+    // jitter from a run's edge (first error in 128 bits, 2.7 sigma) to 1e-12 (7.03 sigma), 2 x 4.3 x 0.7 =
+    // 6.1 ps, the budget's drift share between retrains, 2 x 6 ps, and a code at each end of the run, whose
+    // edges are known only to a code, 2 x 3.4 ps. 58.2 ps over the slow delay step of 3.42 ps is 17 codes.
+    localparam logic [5:0]  RUN_TARGET   = 6'd17;
 
     // RESETS
     logic clk_rst_n;
@@ -105,6 +110,7 @@ module slice_logic (
 
     logic                deskew_full;
     logic                deskew_retrain;
+    logic                deskew_recentre;
     logic [LANES-1:0]    deskew_lanes;
     logic                deskew_seed;
     logic [95:0]         deskew_delay;
@@ -113,20 +119,30 @@ module slice_logic (
     logic                deskew_done;
     logic [LANES-1:0]    deskew_fail;
     logic [LANES-1:0]    deskew_range_end;
+    logic [95:0]         probe_low;
+    logic [95:0]         probe_high;
+    logic [LANES-1:0]    probe_lost;
+
+    logic                range_seed;
+    logic [79:0]         range_trim;
+    logic [79:0]         range_low;
+    logic [79:0]         range_high;
+    logic [LANES-1:0]    range_held;
+    logic                range_busy;
+    logic                range_done;
 
     logic                slew_start;
-    logic                slew_seed;
+    logic                slew_range_start;
+    logic                slew_run_start;
     logic                slew_active;
-    logic [4:0]          slew_trim;
     logic [31:0]         slew_codes;
     logic [1:0]          clock_slew;
     logic                slew_busy;
     logic                slew_done;
 
     logic                hysteresis_start;
-    logic                hysteresis_seed;
+    logic                hysteresis_range_start;
     logic                hysteresis_active;
-    logic [4:0]          hysteresis_trim;
     logic [31:0]         hysteresis_codes;
     logic                hysteresis_busy;
     logic                hysteresis_done;
@@ -197,7 +213,7 @@ module slice_logic (
         .latency          (latency),
         .poly             (sequencer_poly),
         .engine_busy      (calibration_busy || deskew_busy || slew_busy || hysteresis_busy ||
-                           alignment_busy || scan_busy),
+                           range_busy || alignment_busy || scan_busy),
         .rx_started       (started),
         .scan_busy        (scan_busy),
         .scan_done        (scan_done),
@@ -225,6 +241,7 @@ module slice_logic (
         .calibration_fail  (calibration_fail),
         .deskew_full       (deskew_full),
         .deskew_retrain    (deskew_retrain),
+        .deskew_recentre   (deskew_recentre),
         .deskew_lanes      (deskew_lanes),
         .deskew_done       (deskew_done),
         .deskew_fail       (deskew_fail),
@@ -270,49 +287,81 @@ module slice_logic (
         .fail        (calibration_fail)
     );
 
+    // Deskew done while slew select probes is the slew engine's; the sequencer waits on slew select then.
     deskew #(.LANES(LANES), .SETTLE(SETTLE)) lane_deskew (
-        .clk           (clk),
-        .rst_n         (clk_rst_n),
-        .start_full    (deskew_full),
-        .start_retrain (deskew_retrain),
-        .lane_select   (deskew_lanes),
-        .word_error    (word_error),
-        .seed          (deskew_seed),
-        .delay         (deskew_delay),
-        .half          (deskew_half),
-        .busy          (deskew_busy),
-        .done          (deskew_done),
-        .fail          (deskew_fail),
-        .range_end     (deskew_range_end)
+        .clk            (clk),
+        .rst_n          (clk_rst_n),
+        .start_full     (deskew_full),
+        .start_retrain  (deskew_retrain),
+        .start_probe    (slew_run_start),
+        .start_recentre (deskew_recentre),
+        .lane_select    (deskew_lanes),
+        .word_error     (word_error),
+        .seed           (deskew_seed),
+        .delay          (deskew_delay),
+        .half           (deskew_half),
+        .busy           (deskew_busy),
+        .done           (deskew_done),
+        .fail           (deskew_fail),
+        .range_end      (deskew_range_end),
+        .probe_low      (probe_low),
+        .probe_high     (probe_high),
+        .probe_lost     (probe_lost)
     );
 
-    slew_select #(.LANES(LANES), .SETTLE(SETTLE)) slew_choice (
+    // one offset-range engine, shared by the two selects, which never run together
+    offset_range #(.LANES(LANES), .SETTLE(SETTLE)) range_search (
+        .clk         (clk),
+        .rst_n       (clk_rst_n),
+        .start       (slew_range_start || hysteresis_range_start),
+        .lane_select (active_lanes),
+        .trimmed     (calibration_trim[5*LANES-1:0]),
+        .word_error  (word_error),
+        .seed        (range_seed),
+        .trim        (range_trim),
+        .low         (range_low),
+        .high        (range_high),
+        .held        (range_held),
+        .busy        (range_busy),
+        .done        (range_done)
+    );
+
+    slew_select #(.LANES(LANES)) slew_choice (
         .clk         (clk),
         .rst_n       (clk_rst_n),
         .start       (slew_start),
         .lane_select (active_lanes),
         .target      (slew_target),
-        .trimmed     (calibration_trim[5*LANES-1:0]),
-        .word_error  (word_error),
-        .seed        (slew_seed),
+        .run_target  (RUN_TARGET),
+        .range_start (slew_range_start),
+        .range_done  (range_done),
+        .range_low   (range_low),
+        .range_high  (range_high),
+        .range_held  (range_held),
+        .run_start   (slew_run_start),
+        .run_done    (deskew_done),
+        .run_low     (probe_low),
+        .run_high    (probe_high),
+        .run_lost    (probe_lost),
         .active      (slew_active),
-        .sweep_trim  (slew_trim),
         .slew        (slew_codes),
         .clock_slew  (clock_slew),
         .busy        (slew_busy),
         .done        (slew_done)
     );
 
-    hysteresis_select #(.LANES(LANES), .SETTLE(SETTLE)) hysteresis_choice (
+    hysteresis_select #(.LANES(LANES)) hysteresis_choice (
         .clk         (clk),
         .rst_n       (clk_rst_n),
         .start       (hysteresis_start),
         .lane_select (active_lanes),
         .trimmed     (calibration_trim[5*LANES-1:0]),
-        .word_error  (word_error),
-        .seed        (hysteresis_seed),
+        .range_start (hysteresis_range_start),
+        .range_done  (range_done),
+        .range_low   (range_low),
+        .range_high  (range_high),
+        .range_held  (range_held),
         .active      (hysteresis_active),
-        .sweep_trim  (hysteresis_trim),
         .hyst        (hysteresis_codes),
         .busy        (hysteresis_busy),
         .done        (hysteresis_done),
@@ -352,7 +401,7 @@ module slice_logic (
         .results       (scan_results)
     );
 
-    assign seed = deskew_seed || slew_seed || hysteresis_seed || scan_seed;
+    assign seed = deskew_seed || range_seed || scan_seed;
 
     // PRBS GENERATORS
     // The reference generator restarts exactly the aligned latency after the TX one, with the same
@@ -509,10 +558,8 @@ module slice_logic (
                 end else begin
                     if (scan_active && scan_lane == 4'(lane))
                         trim[5*lane +: 5] <= scan_trim;
-                    else if (hysteresis_active && active_lanes[lane])
-                        trim[5*lane +: 5] <= hysteresis_trim;
-                    else if (slew_active && active_lanes[lane])
-                        trim[5*lane +: 5] <= slew_trim;
+                    else if ((hysteresis_active || slew_active) && active_lanes[lane])
+                        trim[5*lane +: 5] <= range_trim[5*lane +: 5];
                     else
                         trim[5*lane +: 5] <= calibration_trim[5*lane +: 5];
                     hyst[2*lane +: 2] <= calibrating ? CALIBRATION_HYST :
@@ -534,7 +581,12 @@ module slice_logic (
             end else begin
                 trim[5*CLOCK_LANE +: 5] <= calibration_trim[5*CLOCK_LANE +: 5];
                 hyst[2*CLOCK_LANE +: 2] <= calibrating ? CALIBRATION_HYST : WEAKEST_HYST;
-                slew[2*CLOCK_LANE +: 2] <= clock_slew;
+                // The forwarded clock's slew code moves one step a cycle, so that no step shortens a clock
+                // half period by more than one code's change of driver latency (24 ps at slow).
+                if (clock_slew > slew[2*CLOCK_LANE +: 2])
+                    slew[2*CLOCK_LANE +: 2] <= slew[2*CLOCK_LANE +: 2] + 2'd1;
+                else if (clock_slew < slew[2*CLOCK_LANE +: 2])
+                    slew[2*CLOCK_LANE +: 2] <= slew[2*CLOCK_LANE +: 2] - 2'd1;
             end
         end
     end

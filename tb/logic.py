@@ -43,6 +43,8 @@ CASES = {
     "hysteresis_moves_eye": ("test_deskew", "hysteresis_moves_eye"),
     "slew_select_slow": ("test_training", "slew_select_slow"),
     "slew_select_fast": ("test_training", "slew_select_fast"),
+    "slew_both_margins": ("test_training", "slew_both_margins"),
+    "slew_tied_runs": ("test_training", "slew_tied_runs"),
     "previous_code_errors": ("test_deskew", "previous_code_errors"),
     "reset_outputs": ("test_reset", "reset_outputs"),
 }

@@ -138,13 +138,15 @@ class Slice(SliceBench):
         return self.word_cycle - started
 
     def training_figures(self):
-        """Calibration and deskew cycles and the whole bring-up, from the sequencer's own state changes."""
+        """Training cycles, from the start of calibration to the end of the last deskew step (the re-centring after
+        the selects, or the full deskew that follows it), and the whole bring-up to ready, from the sequencer's own
+        state changes."""
         start = self.entered(CALIBRATE)
-        slew = self.entered(SLEW)
         ready = self.entered(READY)
-        if start is None or slew is None or ready is None:
+        aligned = [cycle for cycle, state in self.state_log if state == ALIGN and start is not None and cycle > start]
+        if start is None or ready is None or not aligned:
             raise AssertionError(f"bring-up incomplete: {self.state_names()}")
-        return {"training_cycles": slew - start, "bringup_cycles": ready - start}
+        return {"training_cycles": aligned[0] - start, "bringup_cycles": ready - start}
 
     def state_names(self):
         return " ".join(f"{STATE_NAMES[state]}@{cycle}" for cycle, state in self.state_log)

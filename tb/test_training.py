@@ -1,7 +1,7 @@
 import cocotb
 import numpy as np
 
-from harness import DATA_LANES, LANES
+from harness import DATA_LANES, LANES, read_int
 from slice import (ALL_DATA, CALIBRATE, CALIBRATION_FAIL, CLOCK, HYSTERESIS, READY, TRAINING_FAIL, Slice, bits,
                    case_seed, load_model, record)
 
@@ -226,3 +226,97 @@ async def slew_select_slow(dut):
 @cocotb.test()
 async def slew_select_fast(dut):
     await slew_case(dut, "fast", "slew_select_fast")
+
+
+# SLEW SELECT ON SCRIPTED MARGINS
+OFFSET_TARGET = 2    # written to SLEW_TARGET, so that every scripted offset range lies inside the model's own
+RUN_TARGET = 17      # the logic's delay-run target, in delay codes
+
+
+class ScriptedMargins:
+    """During slew select, errors wherever a lane's trim or delay code lies outside the offset range and the delay
+    run scripted for the slew code in force, placed about the lane's trimmed and trained codes; and what the logic
+    measured for each code, read from its offset-range engine and deskew's probe."""
+
+    def __init__(self, model, script):
+        self.model = model
+        self.script = script    # slew code -> (offset range in trim codes, delay run in delay codes)
+        self.origin = None      # (trimmed, trained) code of each lane
+        self.measured = {}      # slew code -> lane -> [offset range, delay run]
+
+    def window(self, lane, code):
+        offset, run = self.script[code]
+        trimmed, trained = self.origin[lane]
+        low, first = trimmed - offset // 2, trained - run // 2
+        return (low, low + offset - 1), (first, first + run - 1)
+
+    def __call__(self, bench, tx_word, rx_bytes):
+        from slice import SLEW
+        if bench._last_state != SLEW:
+            return
+        controls = bench.controls
+        if self.origin is None:
+            self.origin = [(int(controls["trim"][lane]), int(controls["delay"][lane])) for lane in range(DATA_LANES)]
+        for lane in range(DATA_LANES):
+            (low, high), (first, last) = self.window(lane, int(controls["slew"][lane]))
+            if not (low <= controls["trim"][lane] <= high and first <= controls["delay"][lane] <= last):
+                self.model.inject_errors(lane, 8)
+        if bench.cycle & 1:
+            return
+        device = bench.dut.dut
+        code = read_int(device.slew_choice.code)
+        if read_int(device.range_search.done):
+            low, high, held = (read_int(device.range_search.low), read_int(device.range_search.high),
+                               read_int(device.range_search.held))
+            self.measured[code] = {lane: [(high >> 5 * lane & 31) - (low >> 5 * lane & 31) + 1
+                                          if held >> lane & 1 else 0, None] for lane in range(DATA_LANES)}
+        if read_int(device.slew_choice.run_done) and read_int(device.slew_choice.busy) and code in self.measured:
+            low, high, lost = (read_int(device.lane_deskew.probe_low), read_int(device.lane_deskew.probe_high),
+                               read_int(device.lane_deskew.probe_lost))
+            for lane in range(DATA_LANES):
+                self.measured[code][lane][1] = 0 if lost >> lane & 1 else \
+                    (high >> 6 * lane & 63) - (low >> 6 * lane & 63) + 1
+
+
+async def slew_on_script(dut, name, script, expected):
+    """DR-22, DR-29: every lane's offset range and delay run at each slew code are those of the script, inside the
+    typical model's own (about 11 trim codes and 25 delay codes); slew select must take the code of the rule, and
+    the lanes then train error-free on it."""
+    from slice import SLEW_TARGET, START, TIMEOUT
+    model = load_model(seed=case_seed(name))
+    bench = Slice(dut, model)
+    bench.set_rx_phase_ps([37 * lane for lane in range(DATA_LANES)])
+    scripted = ScriptedMargins(model, script)
+    bench.observers.append(scripted)
+    await bench.reset()
+    await bench.apb_write(SLEW_TARGET, OFFSET_TARGET)
+    await bench.control(START)
+    await bench.wait_state((READY, TIMEOUT), 40000)
+    codes = await bench.all_codes()
+    slews = [code["slew"] for code in codes]
+    wanted = {code: list(script[code]) for code in script}
+    off_script = {(code, lane): found for code, lanes in scripted.measured.items() for lane, found in lanes.items()
+                  if found != wanted[code]}
+    windows = [scripted.window(lane, code) for lane in range(DATA_LANES) for code in script] if scripted.origin else []
+    record(script=wanted, expected_slew=expected, slew=slews, lane0_measured={code: lanes[0] for code, lanes in
+                                                                              scripted.measured.items()},
+           off_script=len(off_script), **bench.training_figures())
+    assert windows and all(0 <= low and high <= 31 for (low, high), _ in windows), "an offset range leaves the trim range"
+    assert sorted(scripted.measured) == [0, 1, 2, 3], f"codes measured: {sorted(scripted.measured)}"
+    assert not off_script, f"measured against scripted (offset, run) by (code, lane): {off_script}"
+    assert slews == [expected] * LANES, f"slew codes {slews}, {expected} expected on every lane and the clock lane"
+    await trained_without_errors(bench)
+
+
+@cocotb.test()
+async def slew_both_margins(dut):
+    """The widest offset range (code 0) and the widest delay run (code 2) on different codes: code 1 leaves the
+    most of both (scores -3, 1, 0, -1 against targets of 2 and 17 codes)."""
+    await slew_on_script(dut, "slew_both_margins", {0: (8, 14), 1: (4, 18), 2: (2, 19), 3: (1, 17)}, 1)
+
+
+@cocotb.test()
+async def slew_tied_runs(dut):
+    """Codes 2 and 3 have equal delay runs and code 3's offset range just meets its target: code 3 is kept,
+    although code 2 scores higher (1 against 0)."""
+    await slew_on_script(dut, "slew_tied_runs", {0: (4, 14), 1: (4, 15), 2: (7, 18), 3: (2, 18)}, 3)

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from model import SliceModel, load_parameters  # noqa: E402
 from model.budget import (BudgetError, alternating_peak, bathtub_ber, budget, drift_ps, edge_responses,  # noqa: E402
                           lane_draws, peak_distortion, q_at, retrain_default_cycles, retrain_interval_cycles,
-                          sampling_margin_ps, worst_crosstalk)
+                          run_target_codes, sampling_margin_ps, slew_choice, slew_figures, worst_crosstalk)
 from model.lane import UI_PS, preamp_delay_ps  # noqa: E402
 from model import report  # noqa: E402
 
@@ -348,12 +348,56 @@ def test_own_codes_pick_hysteresis_and_slew_as_the_logic():
         result = budget(flat(hysteresis_mv=np.array(hysteresis)), lanes=2)
         assert list(result["codes"]["hyst"]) == [chosen, chosen]
         assert result["codes_from"] == "budget"
-    # at hysteresis code 1 (40 mV) the ranges are 20, 50, 80 and 80 mV against 10 codes of 4 mV
+    # at hysteresis code 1 (40 mV) the ranges are 20, 50, 80 and 80 mV, 5, 12, 20 and 20 codes of 4 mV against
+    # 10; every delay run is the whole UI over 2 ps steps, 41 codes, so codes 2 and 3 tie and the faster wins
     cursors = np.zeros((4, 10))
     cursors[:, 1] = [50.0, 65.0, 80.0, 100.0]
-    result = budget(flat(pulse_cursors_mv=cursors), lanes=2)
-    assert list(result["codes"]["slew"]) == [1, 1]
-    assert result["codes"]["clock"]["slew"] == 1
+    parameters = flat(pulse_cursors_mv=cursors)
+    result = budget(parameters, lanes=2)
+    assert list(result["codes"]["slew"]) == [3, 3]
+    assert result["codes"]["clock"]["slew"] == 3
+
+
+def test_slew_figures_of_a_known_eye():
+    cursors = np.zeros((4, 10))
+    cursors[:, 1] = [50.0, 65.0, 80.0, 100.0]
+    parameters = flat(pulse_cursors_mv=cursors, aperture_ps=4.0, jitter_ps_rms=1.0)
+    channel = {"crosstalk": parameters.crosstalk_cursors_mv, "latency": parameters.pulse_latency_ps}
+    channel["distortion"] = [peak_distortion(edge_responses(parameters)[code]) for code in range(4)]
+    channel["clock_peak"] = [alternating_peak(edge_responses(parameters)[code]) for code in range(4)]
+    offsets, runs = slew_figures(parameters, channel)
+    assert offsets == [5, 12, 20, 20]
+    # 83.3 ps less the 4 ps aperture and 2 x 2.7 x 1 ps of jitter, over 2 ps: 36 codes
+    assert runs == [36] * 4
+
+
+@pytest.mark.parametrize("offsets, runs, chosen", [
+    # the widest offset range (code 0) and the widest delay run (code 2) on different codes: code 1 leaves the
+    # most of both, in either order of the codes
+    ([24, 14, 11, 8], [14, 19, 23, 21], 1),
+    ([8, 11, 14, 24], [21, 23, 19, 14], 2),
+    # equal delay runs go to the faster code whose offset range meets its target, even on a lower score
+    ([9, 9, 14, 11], [12, 12, 19, 19], 3),
+    ([9, 9, 14, 9], [12, 12, 19, 19], 2),
+    # equal scores go to the faster code
+    ([12, 12, 12, 12], [20, 21, 22, 23], 3),
+    # no code meets either target: the least short
+    ([4, 9, 6, 2], [10, 12, 16, 16], 2),
+])
+def test_slew_choice_weighs_both_margins(offsets, runs, chosen):
+    assert slew_choice(offsets, runs, offset_target=10, run_target=17) == chosen
+
+
+def test_run_target_read_from_the_rtl(tmp_path):
+    assert run_target_codes() == 17
+    logic = tmp_path / "slice_logic.sv"
+    logic.write_text("    localparam logic [5:0]  RUN_TARGET   = 6'd21;\n")
+    assert run_target_codes(logic) == 21
+    logic.write_text("    localparam logic [5:0]  RUN_TARGET   = 21;\n")
+    with pytest.raises(BudgetError):
+        run_target_codes(logic)
+    with pytest.raises(BudgetError):
+        run_target_codes(tmp_path / "missing.sv")
 
 
 def test_own_trim_follows_calibration():

@@ -19,8 +19,9 @@ UNITS = {
     "registers": ("test_registers", ["registers.sv"], {}),
     "hysteresis_select": (
         "test_hysteresis_select",
-        ["hysteresis_select.sv"],
+        ["offset_range.sv", "hysteresis_select.sv", os.path.join(UNIT, "hysteresis_unit.sv")],
         {"HYSTERESIS_CASES": os.path.join(ROOT, "tests", "cases", "rtl", "hysteresis_runs.csv")},
+        "hysteresis_unit",
     ),
     "offset_calibration": (
         "test_offset_calibration",
@@ -34,8 +35,10 @@ def run_unit(toplevel):
     runner_module = pytest.importorskip("cocotb_tools.runner")
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not on the path, so the RTL unit tests cannot run")
-    test_module, sources, environment = UNITS[toplevel]
+    test_module, sources, environment, *wrapper = UNITS[toplevel]
     build_dir = os.path.join(BUILD, toplevel)
+    if wrapper:
+        toplevel = wrapper[0]
     runner = runner_module.get_runner("icarus")
     runner.build(
         sources=[os.path.join(RTL, name) for name in sources],
@@ -80,9 +83,18 @@ def test_hysteresis_cases_read():
     assert [case["lane"] for case in cases] == list(range(16))
     assert cases[3]["clean"][0] == set(range(0, 15)) | set(range(18, 31))
     assert cases[0]["clean"][3] == set()
-    assert module.swept_runs(cases[3]["clean"][2]) == [(0, 16), (20, 24)]
     assert module.centred_choice(cases[0]) == (1, False) and module.widest_choice(cases[0]) == 0
     assert module.centred_choice(cases[4]) == (2, True)
+
+
+def test_bisection_finds_both_edges_of_a_known_range():
+    module = hysteresis_cases_module()
+    below, above, found = module.bisection(set(range(9, 24)), 16)
+    assert found == (9, 23)
+    assert below == [7, 11, 9, 8] and above == [24, 20, 22, 23]
+    assert module.bisection({4, 5}, 5) == ([2, 3, 4], [18, 11, 8, 6], (4, 5))
+    assert module.bisection(set(range(32)), 31)[2] == (0, 31)
+    assert module.bisection({3, 4}, 10)[2] is None
 
 
 @pytest.mark.parametrize("change", [

@@ -6,6 +6,7 @@ from clocks import CLK_FS, reset, start_clock
 LANES = 16
 SETTLE = 10
 POINT = SETTLE + 16
+PROBES = 8
 
 
 class Lanes:
@@ -70,6 +71,8 @@ async def prepare(dut):
     start_clock(dut.clk, CLK_FS)
     dut.start_full.value = 0
     dut.start_retrain.value = 0
+    dut.start_probe.value = 0
+    dut.start_recentre.value = 0
     dut.lane_select.value = 0
     dut.word_error.value = 0
     await reset(dut.rst_n, dut.clk)
@@ -133,4 +136,52 @@ async def retrain_walks_to_the_centre_of_the_run_it_is_in(dut):
     assert codes[:8] == [13] * 8, codes
     assert codes[8:15] == [20] * 7, codes
     assert int(dut.range_end.value) == 1 << 15
+    assert not lanes.jumps
+
+
+def probed_runs(dut):
+    low, high = int(dut.probe_low.value), int(dut.probe_high.value)
+    return [((low >> (6 * lane)) & 63, (high >> (6 * lane)) & 63) for lane in range(LANES)]
+
+
+@cocotb.test()
+async def probes_find_the_edges_near_those_of_the_sweep(dut):
+    # the full sweep finds codes 20 to 40 on every lane but lane 9, which finds 3 to 25
+    await prepare(dut)
+    swept = {lane: {0: runs((20, 40))} for lane in range(LANES)}
+    swept[9] = {0: runs((3, 25))}
+    lanes = Lanes(dut, swept, 8)
+    codes, _, _ = await start(dut, lanes)
+    assert codes == [30] * 9 + [14] + [30] * 6, codes
+
+    # then the runs move: down by 3 (lane 4), up by 3 at the low end and 4 at the high end (lane 5), narrower
+    # (lane 6), a high end 12 codes out, past the probes' reach (lane 7), the current code in error (lane 8),
+    # and a run that reaches code 0 (lane 9)
+    moved = dict(swept)
+    moved[4] = {0: runs((17, 37))}
+    moved[5] = {0: runs((23, 44))}
+    moved[6] = {0: runs((21, 39))}
+    moved[7] = {0: runs((6, 18), (26, 52))}
+    moved[8] = {0: runs((0, 10), (40, 60))}
+    moved[9] = {0: runs((0, 25))}
+    lanes.clean = moved
+    wanted = {lane: (20, 40) for lane in range(LANES)}
+    wanted.update({4: (17, 37), 5: (23, 44), 6: (21, 39)})
+
+    codes, _, cycles = await start(dut, lanes, "probe")
+    found = probed_runs(dut)
+    lost = int(dut.probe_lost.value)
+    assert codes == [30] * 9 + [14] + [30] * 6, f"a probe walks back to the code it started from: {codes}"
+    assert lost == 1 << 7 | 1 << 8, f"lost lanes {lost:016b}"
+    misses = {lane: found[lane] for lane in wanted if lane not in (7, 8, 9) and found[lane] != wanted[lane]}
+    assert not misses, f"runs found by lane: {misses}"
+    assert found[9] == (1, 25), found[9]
+    assert int(dut.range_end.value) == 0
+    assert cycles <= 2 * (PROBES + 1) * POINT + 4 * 64, cycles
+
+    codes, _, _ = await start(dut, lanes, "recentre")
+    centres = [30] * 9 + [14] + [30] * 6
+    centres[4], centres[5], centres[6] = 27, 33, 30
+    assert codes == centres, codes
+    assert int(dut.range_end.value) == 1 << 7 | 1 << 8 | 1 << 9, f"range ends {int(dut.range_end.value):016b}"
     assert not lanes.jumps

@@ -9,10 +9,9 @@ from clocks import CLK_FS, reset, start_clock
 
 LANES = 16
 CODES = 4
-POINTS = 16            # even trim codes 0 to 30
 POINT_CYCLES = 18      # SETTLE 10 and 8 words
 PATH_LATENCY = 8       # word cycles from a code change to the first error flag it causes
-LAST_POINT = 30
+MOST_POINTS = 11       # the trimmed point and five bisection steps on each side
 
 
 # CASES
@@ -51,35 +50,51 @@ def load_cases(path):
     return cases
 
 
-def swept_runs(clean):
-    """Runs of error-free swept points as (low, high) trim codes."""
-    runs, low = [], None
-    for point in range(0, LAST_POINT + 3, 2):
-        if point <= LAST_POINT and point in clean:
-            low = point if low is None else low
-        elif low is not None:
-            runs.append((low, point - 2))
-            low = None
-    return runs
+def bisection(clean, trimmed):
+    """The codes the search probes after the trimmed point, below it and above it, and the range it finds, or
+    None when the trimmed point is in error. Below, the lower middle of the open codes is probed, above the
+    upper middle."""
+    if trimmed not in clean:
+        return [], [], None
+    below, above = [], []
+    floor, low = 0, trimmed
+    while floor != low:
+        middle = (floor + low - 1) // 2
+        below.append(middle)
+        if middle in clean:
+            low = middle
+        else:
+            floor = middle + 1
+    high, ceiling = trimmed, 31
+    while ceiling != high:
+        middle = (high + ceiling + 1) // 2
+        above.append(middle)
+        if middle in clean:
+            high = middle
+        else:
+            ceiling = middle - 1
+    return below, above, (low, high)
 
 
 def centred_choice(case):
-    """(code, failed) by the centring rule: the largest smaller distance from the trimmed point to the ends of
-    the run that holds it, the higher code on a tie."""
-    centre = min(case["trimmed"], LAST_POINT)
+    """(code, failed) by the centring rule on the ranges the bisection finds: the largest smaller distance from
+    the trimmed point to the range's ends, the higher code on a tie."""
     best = None
     for code in range(CODES):
-        for low, high in swept_runs(case["clean"][code]):
-            if low <= centre <= high:
-                centring = min(centre - low, high - centre)
-                if best is None or centring >= best[1]:
-                    best = (code, centring)
+        found = bisection(case["clean"][code], case["trimmed"])[2]
+        if found is not None:
+            centring = min(case["trimmed"] - found[0], found[1] - case["trimmed"])
+            if best is None or centring >= best[1]:
+                best = (code, centring)
     return (2, True) if best is None else (best[0], False)
 
 
 def widest_choice(case):
-    """The code with the widest run of error-free points, the lower code on a tie."""
-    widths = [max(((high - low) // 2 + 1 for low, high in swept_runs(clean)), default=0) for clean in case["clean"]]
+    """The code with the widest range through the trimmed point, the lower code on a tie."""
+    widths = []
+    for code in range(CODES):
+        found = bisection(case["clean"][code], case["trimmed"])[2]
+        widths.append(0 if found is None else found[1] - found[0] + 1)
     return widths.index(max(widths))
 
 
@@ -91,11 +106,12 @@ async def drive_errors(dut, cases):
     while True:
         await RisingEdge(dut.clk)
         await ReadOnly()
-        trim = int(dut.sweep_trim.value)
+        trims = int(dut.trim.value)
         hyst = int(dut.hyst.value)
         errors = 0
         for case in cases:
             code = hyst >> (2 * case["lane"]) & 3
+            trim = trims >> (5 * case["lane"]) & 31
             errors |= int(trim not in case["clean"][code]) << case["lane"]
         line.append(errors)
         await Timer(CLK_FS // 3, unit="fs")
@@ -103,20 +119,22 @@ async def drive_errors(dut, cases):
 
 
 async def sweep(dut):
+    """Cycles to done and, for every point, the hysteresis code and each lane's trim code."""
     dut.start.value = 1
     await RisingEdge(dut.clk)
     dut.start.value = 0
-    rows = []
-    for cycle in range(CODES * POINTS * POINT_CYCLES + 8):
+    points = []
+    for cycle in range(CODES * MOST_POINTS * POINT_CYCLES + 16):
         await RisingEdge(dut.clk)
         await ReadOnly()
-        if int(dut.active.value) and cycle % POINT_CYCLES == 0:
-            rows.append((int(dut.hyst.value) & 3, int(dut.sweep_trim.value)))
+        if int(dut.seed.value):
+            trims = int(dut.trim.value)
+            points.append((int(dut.hyst.value) & 3, [trims >> (5 * lane) & 31 for lane in range(LANES)]))
         if int(dut.done.value):
             await Timer(1, unit="fs")
-            return cycle, rows
+            return cycle, points
         await Timer(1, unit="fs")
-    raise AssertionError("no done after the whole sweep")
+    raise AssertionError("no done after the longest search")
 
 
 @cocotb.test()
@@ -136,14 +154,32 @@ async def keeps_the_code_best_centred_on_the_trimmed_point(dut):
             assert centred_choice(case) == (case["expected_hyst"], bool(case["expected_fail"])), \
                 f"lane {case['lane']}: case file disagrees with the centring rule"
     differ = [case["lane"] for case in cases if case["selected"] and widest_choice(case) != case["expected_hyst"]]
-    assert {0, 1, 3, 11, 15} <= set(differ), f"the widest run picks the expected code on lanes {differ}"
+    assert {0, 1, 11, 15} <= set(differ), f"the widest range picks the expected code on lanes {differ}"
 
     for attempt in range(2):
-        cycles, rows = await sweep(dut)
-        assert cycles <= CODES * POINTS * POINT_CYCLES + 2, f"{cycles} cycles"
-        order = [(code, 2 * point if code % 2 == 0 else LAST_POINT - 2 * point)
-                 for code in range(CODES) for point in range(POINTS)]
-        assert [(code, trim) for code, trim in rows] == order, "sweep order"
+        cycles, points = await sweep(dut)
+
+        # each lane probes its trimmed point, then exactly the bisection's codes, and holds its trimmed point
+        # while other lanes search
+        expected_points = 0
+        misses = {}
+        for code in range(CODES):
+            rows = [trims for hyst, trims in points if hyst == code]
+            searches = {case["lane"]: bisection(case["clean"][code], case["trimmed"]) for case in cases
+                        if case["selected"]}
+            below = max(len(search[0]) for search in searches.values())
+            above = max(len(search[1]) for search in searches.values())
+            expected_points += 1 + below + above
+            assert len(rows) == 1 + below + above, f"code {code}: {len(rows)} points, {1 + below + above} expected"
+            for lane, (probes_below, probes_above, _) in searches.items():
+                trimmed = next(case["trimmed"] for case in cases if case["lane"] == lane)
+                probed = [row[lane] for row in rows]
+                wanted = ([trimmed] + probes_below + [trimmed] * (below - len(probes_below)) + probes_above
+                          + [trimmed] * (above - len(probes_above)))
+                if probed != wanted:
+                    misses[(code, lane)] = (probed, wanted)
+        assert not misses, f"sweep {attempt}: probed and bisection's codes by (code, lane): {misses}"
+        assert cycles <= expected_points * POINT_CYCLES + 4 * CODES + 2, f"{cycles} cycles"
 
         hyst = int(dut.hyst.value)
         fail = int(dut.fail.value)

@@ -62,6 +62,15 @@ code 1, slew code 2), with each lane's offset after trim drawn through the fitte
 clears its 0.2 UI by 0.0002 UI. At every corner the hold side binds (23.7, 35.4 and 31.4 mV against pulse sides
 of 29.4, 59.1 and 94.4 mV at slow, typical and fast).
 
+Training has since been changed to weigh both margins in slew select and to count training_us to the end of the
+re-centring after the selects (Logic below), so the training, margin and logic bench rows above describe the
+earlier logic. The new logic has not had a CI run yet. On the model fitted from the current main at each corner
+(`tb/corner.py --scan-lane 3`, Verilator, seed 20261220) it keeps slew code 3 on every lane at every corner and
+trains in 6.82, 6.67 and 9.24 µs at typical, slow and fast (whole bring-up 6.98, 6.83 and 9.40 µs), with no
+error in 1,000 words a lane once ready. The budget on those codes gives 33.1, 23.1 and 27.3 mV and 0.2436,
+0.1972 and 0.3091 UI. At slow the timing margin is held by lane 9, whose delay code sits 3.4 ps, one code, off
+the budget's eye centre; an earlier run of the same rule gave 0.2012 UI there.
+
 ### Pre-amplifier trim and calibration
 
 The pre-amplifier was rebuilt so that its trim is monotonic under mismatch and its calibration lands where the
@@ -103,8 +112,8 @@ before, which comes before the driver has settled), the pre-amplifier's trip poi
 trim step, switching overdrive and delay against overdrive, the SAFF aperture, the clock path from the clock
 pre-amplifier through the RX spine, every delay code and half to the SAFF clock pin, the duty-cycle error there,
 the TX path from the spine input through each lane's tap, buffer and serializer, and the untracked path's
-sensitivity to supply and temperature. It then trains the logic on that model in Verilator (training_us is
-calibration and deskew, as the row defines it), runs one scan of lane 3, and budgets all 16 lanes on the codes
+sensitivity to supply and temperature. It then trains the logic on that model in Verilator (training_us runs from
+the start of calibration to the end of the last deskew step, the re-centring after the selects), runs one scan of lane 3, and budgets all 16 lanes on the codes
 the logic ended with. Every lane is held to 1e-12 with 1 mV rms of voltage noise and 0.7 ps rms of random
 jitter assumed, and the worst lane is reported. These are estimates, not measured error rates. The drift term
 is the untracked path's movement over the 1 ms retraining interval (750,000 word cycles, the register's reset
@@ -206,7 +215,14 @@ calibrates all 17 pre-amplifiers together with every driver idle and hysteresis 
 through a two-flop synchronizer, so it needs no forwarded clock. It then starts the clock lane, sends the
 preamble and PRBS7, and trains each data lane in turn: deskew by delay code (with half when no error-free run
 clears both range ends), slew select, hysteresis select, a re-centring deskew on the final hysteresis code,
-and word alignment against the TX seed. Every delay code moves one step at a time. A retrain keeps to the run
+and word alignment against the TX seed. Slew select weighs both margins. Every lane and the clock lane take
+each slew code in turn, and on every lane the logic finds the error-free offset range through the trimmed
+point by bisection and probes the error-free delay run around the trained code from the edges that deskew
+found. A lane's score is the smaller of the two excesses over their targets (SLEW_TARGET in trim codes, and 17
+delay codes, which stand for the 0.2 UI timing row at slow), and the slice keeps the code with the highest
+worst-lane score. A faster code whose offset ranges all meet their target also wins an equal score or an equal
+shortest delay run. Hysteresis select weighs both sides of the voltage margin at the trained delay, and the
+re-centring probes the run's edges in the same way as slew select. Every delay code moves one step at a time. A retrain keeps to the run
 that holds the current code, and every retrain and scan ends with the alignment check. The logic is proved on
 the bit-level model (`model/`) by the cocotb bench `logic` (`tb/`).
 
@@ -230,7 +246,7 @@ The registers are on APB3 (byte addresses, 32-bit words, `pready` tied high, `ps
 | 0x300 + 4r (r 0 to 31) | SCAN_RESULT | [5:0] low and [13:8] high delay code of the error-free run that holds the trained delay at trim code r, [16] valid | 0 | RO |
 
 The logic bench (`tb/logic.py`, `make logic`) runs slice_logic under cocotb, closed around the bit-level model
-one 1.5 GHz cycle at a time, with each of its 21 cases in its own simulator process, at most three at once. The
+one 1.5 GHz cycle at a time, with each of its 23 cases in its own simulator process, at most three at once. The
 cases run in Verilator, built once a run with `--x-initial-edge` (`tb/simulation.py`), and the reset test in
 Icarus, since it must see unknowns. Its model runs on `model/parameters.toml`, which `make parameters` fits at the three corners.
 The specification's training and scan rows are judged by the model bench, which trains the logic on the model
@@ -256,6 +272,8 @@ it. Its cases:
 | prbs15_injected_errors | injected errors on PRBS15 are counted exactly |
 | hysteresis_moves_eye | after hysteresis select the edge is re-centred on the final code's eye |
 | slew_select_slow, slew_select_fast | the chosen slew code closes both voltage sides at slow and at fast |
+| slew_both_margins | scripted offset ranges and delay runs, the widest of each on another code: slew select keeps the code that leaves the most of both |
+| slew_tied_runs | scripted equal delay runs on slew codes 2 and 3: the faster code wins while its offset range meets its target |
 | reset_outputs | no output of slice_logic is unknown after reset (Icarus) |
 
 STATUS[4:0] counts the steps: 0 idle, 1 calibrate, 2 clock, 3 preamble, 4 PRBS, 5 deskew, 6 slew select,
