@@ -85,7 +85,7 @@ def report(result, source, stand_in, loss_db):
                      f"{CALIBRATION_NOISE_SIGMAS:g} sigma of calibration noise), slew at hysteresis code "
                      f"{SLEW_SELECT_HYST} on both margins (offset range against {SLEW_TARGET_CODES} trim codes, delay "
                      f"run against {run_target_codes()} delay codes), the hysteresis code of the "
-                     f"offset range best centred on the trim, the clock lane at code {CLOCK_HYST} and the highest slew, delay nearest "
+                     f"offset range best centred on the trim, the clock lane at code {CLOCK_HYST} and the lanes' slew code, delay nearest "
                      f"the eye centre")
     elif result["recentred"]:
         lines.append("   codes are the logic's, with delay and half re-centred on this channel's eye")
