@@ -504,15 +504,16 @@ the slowest edge up, and a later code whose offset ranges all meet their target 
 equal shortest delay run, so a tie on the grid goes to the faster code.
 
 - The slice takes one slew code for all lanes. The first version chose per lane and put the clock lane on the
-  highest lane's code. On the typical fit of the current main (``tb/corner.py``, model, seed 20261220) lanes 1
-  and 6 kept slew 1 under a clock lane on slew 3. Their eyes moved by about ten delay codes, hysteresis select
-  ran off their eyes and left them on hysteresis code 0, the re-centring lost their runs, and a full deskew of
-  the two took training to 9.71 µs. The clock lane has one code, so a lane on another code is never measured
-  where it ends up.
+  highest lane's code. On the model fitted at typical in a clean-clone CI run of 1aa6738 (``tb/corner.py``,
+  seed 20261220) lanes 1 and 6 kept slew 1 under a clock lane on slew 3. Their eyes moved by about ten delay
+  codes, hysteresis select ran off their eyes and left them on hysteresis code 0, the re-centring lost their
+  runs, and a full deskew of the two took training to 9.71 µs. The clock lane has one code, so a lane on
+  another code is never measured where it ends up.
 - Both selects share one offset-range engine (``rtl/offset_range.sv``). It checks the trimmed point, then
   bisects for each edge: at most five points below and five above, each 8 words after the settling time,
   against 16 points a code for the sweep it replaces. Bisection assumes one error-free range through the
-  trimmed point, so an erroneous gap inside the range is not seen; the unit test keeps such a lane.
+  trimmed point, so an erroneous gap inside the range is not seen; the hysteresis select unit test keeps such
+  a lane (lane 3).
 - Slew select's delay run comes from deskew's probe. Each lane walks to the edge that the full sweep found on
   one side of its run and probes it: from a clean code it steps outward while codes stay clean, from an
   erroneous one inward until a code is clean. More than 8 codes from the sweep's edge, or with the trained code
@@ -531,8 +532,8 @@ equal shortest delay run, so a tie on the grid goes to the faster code.
   slew 1, over 16 lanes; a model_eye script run by hand, not kept), while its centre moved by up to three
   codes, which the re-centring recovers.
 
-Training on the fits of the current main at each corner (``tb/corner.py --scan-lane 3``, model, Verilator, seed
-20261220), to the end of the re-centring and to ready:
+Training on the model fitted at each corner in a clean-clone CI run of 1aa6738 (``tb/corner.py --scan-lane 3``,
+Verilator, seed 20261220), to the end of the re-centring and to ready:
 
 .. list-table::
    :header-rows: 1
@@ -716,10 +717,10 @@ lanes they were found on.
   rule on the model's figures: each code's offset range at hysteresis code 1 with both neighbours on the same
   code, in whole trim codes, and its delay run, which is the eye at the pre-amplifier output of a lane with no
   offset, less the sampling edges' spread, the aperture and 2 × 2.7 σ of random jitter, in whole delay codes of
-  the mean step at half off. On the fits of the current main it keeps slew 1 at typical (offset ranges of 11,
-  11, 10 and 10 codes, runs of 23, 23, 24 and 24), slew 3 at slow (runs of 16 on codes 2 and 3, the tie going
-  to code 3) and slew 2 at fast, for 32.6, 28.6 and 27.8 mV and 0.273, 0.2004 and 0.339 UI (model, seed 1). The
-  hysteresis code is taken as before.
+  the mean step at half off. On the fits of a clean-clone CI run of 1aa6738 it keeps slew 1 at typical (offset
+  ranges of 11, 11, 10 and 10 codes, runs of 23, 23, 24 and 24), slew 3 at slow (runs of 16 on codes 2 and 3,
+  the tie going to code 3) and slew 2 at fast, for 32.6, 28.6 and 27.8 mV and 0.273, 0.2004 and 0.339 UI
+  (model, seed 1). The hysteresis code is taken as before.
 
 Slow-corner margins
 -------------------

@@ -314,9 +314,9 @@ master. Each finding below was shown with numbers.
        the code of the highest worst-lane score, one code for the slice. Hysteresis select weighs both sides of
        the voltage margin at the trained delay.
      - Logic bench case slew_both_margins. The budget's own codes by the same rule (``tests/test_budget.py``).
-       On the model fitted at each corner from the current main, slew 3 at every corner and 23.1 mV and
-       0.2012 UI at slow (design notes, Training on both margins); the model bench's margin_voltage and
-       margin_timing on the logic's codes.
+       On the model fitted at each corner in a clean-clone CI run of 1aa6738, slew 3 at every corner, and
+       23.1 mV and 0.1972 UI at slow, where one lane's delay code sits a code off the budget's eye centre (design
+       notes, Training on both margins); the model bench's margin_voltage and margin_timing on the logic's codes.
    * - DR-23
      - ``benches/fit_store.py`` handed one bench's fit to the other bench at the same corner.
      - medium
@@ -366,8 +366,8 @@ Findings of the review of the revised plan
        slew select probes each code's delay run from the edges the full sweep found, and re-centring uses the
        same probe.
      - Model bench training_us at every corner: 6.82, 6.67 and 9.24 µs at typical, slow and fast on the model
-       fitted at each corner from the current main (design notes, Training on both margins). The deskew unit test
-       probes_find_the_edges_near_those_of_the_sweep.
+       fitted at each corner in a clean-clone CI run of 1aa6738 (design notes, Training on both margins). The
+       deskew unit test probes_find_the_edges_near_those_of_the_sweep.
    * - DR-28
      - Fit and training run nine times in a whole run, 7,400 to 8,400 CPU seconds, so cutting the lane deck
        alone can't close CI's budget.
@@ -381,8 +381,8 @@ Findings of the review of the revised plan
      - Equal scores or equal shortest delay runs go to the faster slew code whose offset ranges all meet their
        target.
      - Logic bench case slew_tied_runs. The budget's own codes at slow tie at 16 codes on slews 2 and 3 and
-       keep slew 3. The model bench's margin_timing at slow on the logic's codes (0.2012 UI on slew 3 on the
-       model fitted at slow from the current main).
+       keep slew 3. The model bench's margin_timing at slow on the logic's codes (0.1972 UI on slew 3 on the
+       model fitted at slow in a clean-clone CI run of 1aa6738, 0.2012 UI on an earlier run of the same rule).
 
 Findings from the landed lane's waveforms
 -----------------------------------------
