@@ -510,10 +510,15 @@ equal shortest delay run, so a tie on the grid goes to the faster code.
   runs, and a full deskew of the two took training to 9.71 µs. The clock lane has one code, so a lane on
   another code is never measured where it ends up.
 - Both selects share one offset-range engine (``rtl/offset_range.sv``). It checks the trimmed point, then
-  bisects for each edge: at most five points below and five above, each 8 words after the settling time,
-  against 16 points a code for the sweep it replaces. Bisection assumes one error-free range through the
-  trimmed point, so an erroneous gap inside the range is not seen; the hysteresis select unit test keeps such
-  a lane (lane 3).
+  bisects for each edge: five points below and five above, stepping 16, 8, 4, 2 and 1 codes out from the
+  farthest error-free code so far and keeping a step whose code is error-free, each point 8 words after the
+  settling time, against 16 points a code for the sweep it replaces. The bisection assumes one error-free
+  range through the trimmed point, so an erroneous gap inside the range is not seen; the hysteresis select
+  unit test keeps such a lane (lane 3). A first engine that kept both ends of the open interval of every lane
+  mapped to 4,098 cells; with one step shared by the lanes it maps to 2,035.
+- With the engine shared, deskew's probes on the run registers of retraining, and slew select's worst-lane
+  search taken one lane a cycle, Yosys maps slice_logic to 46,843 cells and 7,626 flops, against 47,306 and
+  8,095 before the change.
 - Slew select's delay run comes from deskew's probe. Each lane walks to the edge that the full sweep found on
   one side of its run and probes it: from a clean code it steps outward while codes stay clean, from an
   erroneous one inward until a code is clean. More than 8 codes from the sweep's edge, or with the trained code
@@ -544,34 +549,35 @@ Verilator, seed 20261220), to the end of the re-centring and to ready:
      - Slew select, hysteresis select, re-centring (word cycles)
      - Codes of lane 0: trim, delay, half, hysteresis, slew
    * - typical
-     - 6.82
-     - 6.98
-     - 1,513, 767, 237
+     - 6.91
+     - 7.07
+     - 1,516, 803, 263
      - 16, 33, 0, 3, 3
    * - slow
-     - 6.67
-     - 6.83
-     - 1,447, 731, 224
+     - 6.93
+     - 7.09
+     - 1,575, 803, 223
      - 15, 34, 0, 2, 3
    * - fast
-     - 9.24
-     - 9.40
-     - 1,623, 803, 234
+     - 9.25
+     - 9.41
+     - 1,606, 803, 259
      - 15, 39, 1, 3, 3
 
 Every lane ended on slew 3 at every corner, and no lane counted an error in 1,000 words once ready. The
 deskew at fast sweeps twice (half), which makes fast the longest. On the same codes the budget gives 33.1,
-23.1 and 27.3 mV and 0.2436, 0.1972 and 0.3091 UI at typical, slow and fast (6 dB, model, seed of the
+23.1 and 27.3 mV and 0.2411, 0.2012 and 0.3091 UI at typical, slow and fast (6 dB, model, seed of the
 training), against 35.4, 23.7 and 31.4 mV and 0.256, 0.2002 and 0.300 UI on the earlier logic's codes (clean-clone
 CI run of c75c54d).
 
-- The slow timing margin is short of 0.2 UI by 0.003 UI on lane 9, whose delay code (35) sits 3.4 ps, one code,
-  late of the budget's eye centre. The re-centring found codes 27 to 43 clean (trace of lane 9, ``tb/corner.py
+- The slow timing margin clears 0.2 UI by a single delay code's worth of centring. A run of the same rule
+  with the first offset-range engine gave 0.1972 UI at slow: lane 9's delay code (35) sat 3.4 ps, one code,
+  late of the budget's eye centre. Its re-centring found codes 27 to 43 clean (trace of lane 9, ``tb/corner.py
   --trace-lane 9`` at slow), where the model's eye on copies of the final codes with unequal patterns on the
   neighbours is 26 to 42. In training every lane carries the same PRBS7 word, so the neighbours' crosstalk is
-  in step, and a run's edges come from 256 bits a code. An earlier run of the same rule, whose slew probes took
-  16 words a point, gave 0.2012 UI with every lane on hysteresis code 1. The code taken is still the lower
-  middle of the run found, as before the change; the shortfall is left open.
+  in step, and a run's edges come from 256 bits a code. The code taken is still the lower middle of the run
+  found, as before the change, so the slow timing margin moves by about 0.04 UI with one lane's centring and
+  stays open as a risk.
 
 Bit-level model
 ---------------

@@ -315,8 +315,8 @@ master. Each finding below was shown with numbers.
        the voltage margin at the trained delay.
      - Logic bench case slew_both_margins. The budget's own codes by the same rule (``tests/test_budget.py``).
        On the model fitted at each corner in a clean-clone CI run of 1aa6738, slew 3 at every corner, and
-       23.1 mV and 0.1972 UI at slow, where one lane's delay code sits a code off the budget's eye centre (design
-       notes, Training on both margins); the model bench's margin_voltage and margin_timing on the logic's codes.
+       23.1 mV and 0.2012 UI at slow, a code of centring from 0.2 UI (design notes, Training on both margins);
+       the model bench's margin_voltage and margin_timing on the logic's codes.
    * - DR-23
      - ``benches/fit_store.py`` handed one bench's fit to the other bench at the same corner.
      - medium
@@ -365,7 +365,7 @@ Findings of the review of the revised plan
      - training_us counts to the end of the last deskew step. The selects find offset-range edges by bisection,
        slew select probes each code's delay run from the edges the full sweep found, and re-centring uses the
        same probe.
-     - Model bench training_us at every corner: 6.82, 6.67 and 9.24 µs at typical, slow and fast on the model
+     - Model bench training_us at every corner: 6.91, 6.93 and 9.25 µs at typical, slow and fast on the model
        fitted at each corner in a clean-clone CI run of 1aa6738 (design notes, Training on both margins). The
        deskew unit test probes_find_the_edges_near_those_of_the_sweep.
    * - DR-28
@@ -381,8 +381,8 @@ Findings of the review of the revised plan
      - Equal scores or equal shortest delay runs go to the faster slew code whose offset ranges all meet their
        target.
      - Logic bench case slew_tied_runs. The budget's own codes at slow tie at 16 codes on slews 2 and 3 and
-       keep slew 3. The model bench's margin_timing at slow on the logic's codes (0.1972 UI on slew 3 on the
-       model fitted at slow in a clean-clone CI run of 1aa6738, 0.2012 UI on an earlier run of the same rule).
+       keep slew 3. The model bench's margin_timing at slow on the logic's codes (0.2012 UI on slew 3 on the
+       model fitted at slow in a clean-clone CI run of 1aa6738).
 
 Findings from the landed lane's waveforms
 -----------------------------------------

@@ -84,8 +84,6 @@ module deskew #(
     logic                   short_points;
     logic                   recentring;
     logic [STEP_WIDTH-1:0]  steps [LANES];
-    logic [5:0]             found_low [LANES];
-    logic [5:0]             found_high [LANES];
     logic [LANES-1:0]       at_end;         // the probe reached a code within one of a range end
     logic [LANES-1:0]       probe_lanes;
     logic [LANES-1:0]       probing;
@@ -114,7 +112,7 @@ module deskew #(
             probing[lane]    = lane_state[lane] == LANE_EDGE || lane_state[lane] == LANE_OUT ||
                                lane_state[lane] == LANE_IN;
             to_edge[lane]    = lane_state[lane] == LANE_EDGE && code[lane] != target[lane];
-            centre[lane]     = found_low[lane] + ((found_high[lane] - found_low[lane]) >> 1);
+            centre[lane]     = run_low[lane] + ((run_high[lane] - run_low[lane]) >> 1);
 
             // a run closed by this point, if it clears both range ends by a code and is the widest so
             // far; one error missed at an end code would otherwise pass a run that the end cuts
@@ -199,8 +197,6 @@ module deskew #(
             for (int lane = 0; lane < LANES; lane++) begin
                 lane_state[lane] <= LANE_IDLE;
                 steps[lane]      <= '0;
-                found_low[lane]  <= '0;
-                found_high[lane] <= '0;
                 code[lane]       <= '0;
                 origin[lane]     <= '0;
                 target[lane]     <= '0;
@@ -263,8 +259,8 @@ module deskew #(
                                 origin[lane]     <= code[lane];
                                 target[lane]     <= best_low[lane];
                                 steps[lane]      <= '0;
-                                found_low[lane]  <= code[lane];
-                                found_high[lane] <= code[lane];
+                                run_low[lane]    <= code[lane];
+                                run_high[lane]   <= code[lane];
                                 at_end[lane]     <= 1'b0;
                                 probe_lost[lane] <= 1'b0;
                                 if (start_recentre)
@@ -449,9 +445,9 @@ module deskew #(
                                 if (edge_at_end[lane])
                                     at_end[lane] <= 1'b1;
                                 if (clean[lane] && phase == PROBE_LOW)
-                                    found_low[lane] <= code[lane];
+                                    run_low[lane] <= code[lane];
                                 if (clean[lane] && phase == PROBE_HIGH)
-                                    found_high[lane] <= code[lane];
+                                    run_high[lane] <= code[lane];
                             end
                         end
 
@@ -496,8 +492,8 @@ module deskew #(
     always_comb begin
         for (int lane = 0; lane < LANES; lane++) begin
             delay[6*lane +: 6]      = code[lane];
-            probe_low[6*lane +: 6]  = found_low[lane];
-            probe_high[6*lane +: 6] = found_high[lane];
+            probe_low[6*lane +: 6]  = run_low[lane];
+            probe_high[6*lane +: 6] = run_high[lane];
         end
     end
 

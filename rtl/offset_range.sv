@@ -19,8 +19,9 @@ module offset_range #(
     output logic               done
 );
 
-    localparam int POINT_CYCLES = SETTLE + WORDS;
-    localparam int TIMER_WIDTH  = $clog2(POINT_CYCLES);
+    localparam int         POINT_CYCLES = SETTLE + WORDS;
+    localparam int         TIMER_WIDTH  = $clog2(POINT_CYCLES);
+    localparam logic [4:0] FIRST_STEP   = 5'd16;
 
     typedef enum logic [1:0] {
         IDLE,
@@ -34,69 +35,36 @@ module offset_range #(
     logic [LANES-1:0]       errored;
     logic [LANES-1:0]       clean;
     logic                   point_end;
-
-    // Below the trimmed point, codes from low_clean up are error-free and codes under low_floor are not;
-    // above it, codes up to high_clean are error-free and codes over high_ceiling are not.
-    logic [4:0]             low_floor [LANES];
+    logic [4:0]             step;
     logic [4:0]             low_clean [LANES];
     logic [4:0]             high_clean [LANES];
-    logic [4:0]             high_ceiling [LANES];
-    logic [4:0]             centre [LANES];
-    logic [4:0]             low_middle [LANES];
-    logic [4:0]             high_middle [LANES];
-    logic [4:0]             low_floor_next [LANES];
-    logic [4:0]             low_clean_next [LANES];
-    logic [4:0]             high_clean_next [LANES];
-    logic [4:0]             high_ceiling_next [LANES];
-    logic [LANES-1:0]       below_open;
-    logic [LANES-1:0]       above_open;
-    logic [LANES-1:0]       below_open_next;
-    logic [LANES-1:0]       above_open_next;
-    logic [LANES-1:0]       below_from_centre;
-    logic [LANES-1:0]       above_from_centre;
+    logic [4:0]             candidate [LANES];
+    logic [LANES-1:0]       fits;
 
     assign point_end = phase != IDLE && timer == TIMER_WIDTH'(POINT_CYCLES - 1);
     assign seed      = phase != IDLE && timer == TIMER_WIDTH'(SETTLE - 2);
 
     // BISECTION STEP
-    // The lower middle is taken below the trimmed point and the upper middle above it, so that every
-    // point narrows the open interval by at least one code.
+    // Each side is searched by steps of 16, 8, 4, 2 and 1 codes out from the farthest code found
+    // error-free so far, a step being kept when its code is error-free. A step that would leave the trim
+    // range is not taken, and the lane holds its last error-free code for that point.
     always_comb begin
         for (int lane = 0; lane < LANES; lane++) begin
-            logic [5:0] below_sum;
-            logic [5:0] above_sum;
+            logic       borrow;
+            logic       carry;
+            logic [4:0] below;
+            logic [4:0] above;
 
-            clean[lane]       = !(errored[lane] || word_error[lane]);
-            centre[lane]      = trimmed[5*lane +: 5];
-            below_open[lane]  = low_floor[lane] != low_clean[lane];
-            above_open[lane]  = high_ceiling[lane] != high_clean[lane];
-            below_sum         = {1'b0, low_floor[lane]} + {1'b0, low_clean[lane]} - 6'd1;
-            above_sum         = {1'b0, high_clean[lane]} + {1'b0, high_ceiling[lane]} + 6'd1;
-            low_middle[lane]  = 5'(below_sum >> 1);
-            high_middle[lane] = 5'(above_sum >> 1);
-
-            low_floor_next[lane]    = low_floor[lane];
-            low_clean_next[lane]    = low_clean[lane];
-            high_clean_next[lane]   = high_clean[lane];
-            high_ceiling_next[lane] = high_ceiling[lane];
-            if (phase == BELOW && below_open[lane]) begin
-                if (clean[lane])
-                    low_clean_next[lane] = low_middle[lane];
-                else
-                    low_floor_next[lane] = low_middle[lane] + 5'd1;
+            clean[lane]     = !(errored[lane] || word_error[lane]);
+            {borrow, below} = {1'b0, low_clean[lane]} - {1'b0, step};
+            {carry, above}  = {1'b0, high_clean[lane]} + {1'b0, step};
+            if (phase == BELOW) begin
+                candidate[lane] = below;
+                fits[lane]      = held[lane] && !borrow;
+            end else begin
+                candidate[lane] = above;
+                fits[lane]      = held[lane] && !carry;
             end
-            if (phase == ABOVE && above_open[lane]) begin
-                if (clean[lane])
-                    high_clean_next[lane] = high_middle[lane];
-                else
-                    high_ceiling_next[lane] = high_middle[lane] - 5'd1;
-            end
-            below_open_next[lane] = low_floor_next[lane] != low_clean_next[lane];
-            above_open_next[lane] = high_ceiling_next[lane] != high_clean_next[lane];
-
-            // a lane whose trimmed point failed, or that is not selected, searches nothing
-            below_from_centre[lane] = lane_select[lane] && clean[lane] && centre[lane] != 5'd0;
-            above_from_centre[lane] = lane_select[lane] && clean[lane] && centre[lane] != 5'd31;
         end
     end
 
@@ -106,14 +74,13 @@ module offset_range #(
             phase   <= IDLE;
             timer   <= '0;
             errored <= '0;
+            step    <= FIRST_STEP;
             held    <= '0;
             busy    <= 1'b0;
             done    <= 1'b0;
             for (int lane = 0; lane < LANES; lane++) begin
-                low_floor[lane]    <= '0;
-                low_clean[lane]    <= '0;
-                high_clean[lane]   <= '0;
-                high_ceiling[lane] <= '0;
+                low_clean[lane]  <= '0;
+                high_clean[lane] <= '0;
             end
         end else begin
             done <= 1'b0;
@@ -135,10 +102,8 @@ module offset_range #(
                         busy  <= 1'b1;
                         held  <= '0;
                         for (int lane = 0; lane < LANES; lane++) begin
-                            low_floor[lane]    <= centre[lane];
-                            low_clean[lane]    <= centre[lane];
-                            high_clean[lane]   <= centre[lane];
-                            high_ceiling[lane] <= centre[lane];
+                            low_clean[lane]  <= trimmed[5*lane +: 5];
+                            high_clean[lane] <= trimmed[5*lane +: 5];
                         end
                     end
                 end
@@ -146,35 +111,33 @@ module offset_range #(
                 CENTRE: begin
                     if (point_end) begin
                         held <= lane_select & clean;
-                        for (int lane = 0; lane < LANES; lane++) begin
-                            if (below_from_centre[lane])
-                                low_floor[lane] <= '0;
-                            if (above_from_centre[lane])
-                                high_ceiling[lane] <= 5'd31;
-                        end
-                        if (below_from_centre != '0)
+                        step <= FIRST_STEP;
+                        if ((lane_select & clean) != '0) begin
                             phase <= BELOW;
-                        else if (above_from_centre != '0)
-                            phase <= ABOVE;
-                        else
-                            finish();
+                        end else begin
+                            phase <= IDLE;
+                            busy  <= 1'b0;
+                            done  <= 1'b1;
+                        end
                     end
                 end
 
                 BELOW, ABOVE: begin
                     if (point_end) begin
                         for (int lane = 0; lane < LANES; lane++) begin
-                            low_floor[lane]    <= low_floor_next[lane];
-                            low_clean[lane]    <= low_clean_next[lane];
-                            high_clean[lane]   <= high_clean_next[lane];
-                            high_ceiling[lane] <= high_ceiling_next[lane];
+                            if (fits[lane] && clean[lane] && phase == BELOW)
+                                low_clean[lane] <= candidate[lane];
+                            if (fits[lane] && clean[lane] && phase == ABOVE)
+                                high_clean[lane] <= candidate[lane];
                         end
-                        if (phase == BELOW && below_open_next != '0)
-                            phase <= BELOW;
-                        else if (above_open_next != '0)
+                        step <= step == 5'd1 ? FIRST_STEP : step >> 1;
+                        if (step == 5'd1 && phase == BELOW) begin
                             phase <= ABOVE;
-                        else
-                            finish();
+                        end else if (step == 5'd1) begin
+                            phase <= IDLE;
+                            busy  <= 1'b0;
+                            done  <= 1'b1;
+                        end
                     end
                 end
 
@@ -183,18 +146,12 @@ module offset_range #(
         end
     end
 
-    task automatic finish();
-        phase <= IDLE;
-        busy  <= 1'b0;
-        done  <= 1'b1;
-    endtask
-
     always_comb begin
         for (int lane = 0; lane < LANES; lane++) begin
             case (phase)
-                BELOW:   trim[5*lane +: 5] = below_open[lane] ? low_middle[lane] : centre[lane];
-                ABOVE:   trim[5*lane +: 5] = above_open[lane] ? high_middle[lane] : centre[lane];
-                default: trim[5*lane +: 5] = centre[lane];
+                BELOW:   trim[5*lane +: 5] = fits[lane] ? candidate[lane] : low_clean[lane];
+                ABOVE:   trim[5*lane +: 5] = fits[lane] ? candidate[lane] : high_clean[lane];
+                default: trim[5*lane +: 5] = trimmed[5*lane +: 5];
             endcase
             low[5*lane +: 5]  = low_clean[lane];
             high[5*lane +: 5] = high_clean[lane];

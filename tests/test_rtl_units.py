@@ -91,8 +91,8 @@ def test_bisection_finds_both_edges_of_a_known_range():
     module = hysteresis_cases_module()
     below, above, found = module.bisection(set(range(9, 24)), 16)
     assert found == (9, 23)
-    assert below == [7, 11, 9, 8] and above == [24, 20, 22, 23]
-    assert module.bisection({4, 5}, 5) == ([2, 3, 4], [18, 11, 8, 6], (4, 5))
+    assert below == [0, 8, 12, 10, 9] and above == [16, 24, 20, 22, 23]
+    assert module.bisection({4, 5}, 5) == ([5, 5, 1, 3, 4], [21, 13, 9, 7, 6], (4, 5))
     assert module.bisection(set(range(32)), 31)[2] == (0, 31)
     assert module.bisection({3, 4}, 10)[2] is None
 

@@ -11,7 +11,8 @@ LANES = 16
 CODES = 4
 POINT_CYCLES = 18      # SETTLE 10 and 8 words
 PATH_LATENCY = 8       # word cycles from a code change to the first error flag it causes
-MOST_POINTS = 11       # the trimmed point and five bisection steps on each side
+STEPS = 5              # bisection steps on each side
+MOST_POINTS = 1 + 2 * STEPS
 
 
 # CASES
@@ -51,28 +52,28 @@ def load_cases(path):
 
 
 def bisection(clean, trimmed):
-    """The codes the search probes after the trimmed point, below it and above it, and the range it finds, or
-    None when the trimmed point is in error. Below, the lower middle of the open codes is probed, above the
-    upper middle."""
+    """The codes the search probes after the trimmed point, five below it and five above, and the range it
+    finds, or None when the trimmed point is in error. Each side steps 16, 8, 4, 2 and 1 codes out from the
+    farthest error-free code so far, keeping a step whose code is error-free; a step past the trim range is not
+    taken and the lane holds its last error-free code."""
     if trimmed not in clean:
-        return [], [], None
+        return [trimmed] * STEPS, [trimmed] * STEPS, None
     below, above = [], []
-    floor, low = 0, trimmed
-    while floor != low:
-        middle = (floor + low - 1) // 2
-        below.append(middle)
-        if middle in clean:
-            low = middle
+    low = high = trimmed
+    for step in (16, 8, 4, 2, 1):
+        if low - step >= 0:
+            below.append(low - step)
+            if low - step in clean:
+                low -= step
         else:
-            floor = middle + 1
-    high, ceiling = trimmed, 31
-    while ceiling != high:
-        middle = (high + ceiling + 1) // 2
-        above.append(middle)
-        if middle in clean:
-            high = middle
+            below.append(low)
+    for step in (16, 8, 4, 2, 1):
+        if high + step <= 31:
+            above.append(high + step)
+            if high + step in clean:
+                high += step
         else:
-            ceiling = middle - 1
+            above.append(high)
     return below, above, (low, high)
 
 
@@ -159,23 +160,24 @@ async def keeps_the_code_best_centred_on_the_trimmed_point(dut):
     for attempt in range(2):
         cycles, points = await sweep(dut)
 
-        # each lane probes its trimmed point, then exactly the bisection's codes, and holds its trimmed point
-        # while other lanes search
+        # each lane probes its trimmed point, then exactly the bisection's codes, five on each side, unless no
+        # lane holds its trimmed point
         expected_points = 0
         misses = {}
         for code in range(CODES):
             rows = [trims for hyst, trims in points if hyst == code]
             searches = {case["lane"]: bisection(case["clean"][code], case["trimmed"]) for case in cases
                         if case["selected"]}
-            below = max(len(search[0]) for search in searches.values())
-            above = max(len(search[1]) for search in searches.values())
-            expected_points += 1 + below + above
-            assert len(rows) == 1 + below + above, f"code {code}: {len(rows)} points, {1 + below + above} expected"
-            for lane, (probes_below, probes_above, _) in searches.items():
-                trimmed = next(case["trimmed"] for case in cases if case["lane"] == lane)
+            searched = any(search[2] is not None for search in searches.values())
+            count = MOST_POINTS if searched else 1
+            expected_points += count
+            assert len(rows) == count, f"code {code}: {len(rows)} points, {count} expected"
+            for case in cases:
+                lane = case["lane"]
+                unsearched = ([case["trimmed"]] * STEPS, [case["trimmed"]] * STEPS, None)
+                below, above, _ = searches.get(lane, unsearched)
+                wanted = ([case["trimmed"]] + below + above)[:count]
                 probed = [row[lane] for row in rows]
-                wanted = ([trimmed] + probes_below + [trimmed] * (below - len(probes_below)) + probes_above
-                          + [trimmed] * (above - len(probes_above)))
                 if probed != wanted:
                     misses[(code, lane)] = (probed, wanted)
         assert not misses, f"sweep {attempt}: probed and bisection's codes by (code, lane): {misses}"

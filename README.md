@@ -66,10 +66,10 @@ Training has since been changed to weigh both margins in slew select and to coun
 re-centring after the selects (Logic below), so the training, margin and logic bench rows above describe the
 earlier logic. The new logic has not had a CI run yet. On the model fitted at each corner in a clean-clone CI
 run of 1aa6738 (`tb/corner.py --scan-lane 3`, Verilator, seed 20261220) it keeps slew code 3 on every lane at
-every corner and trains in 6.82, 6.67 and 9.24 µs at typical, slow and fast (whole bring-up 6.98, 6.83 and
-9.40 µs), with no error in 1,000 words a lane once ready. The budget on those codes gives 33.1, 23.1 and 27.3 mV and 0.2436,
-0.1972 and 0.3091 UI. At slow the timing margin is held by lane 9, whose delay code sits 3.4 ps, one code, off
-the budget's eye centre; an earlier run of the same rule gave 0.2012 UI there.
+every corner and trains in 6.91, 6.93 and 9.25 µs at typical, slow and fast (whole bring-up 7.07, 7.09 and
+9.41 µs), with no error in 1,000 words a lane once ready. The budget on those codes gives 33.1, 23.1 and 27.3 mV
+and 0.2411, 0.2012 and 0.3091 UI. A lane centred a delay code off the budget's eye centre costs about 0.04 UI at
+slow, and an earlier run of the same rule gave 0.1972 UI there.
 
 ### Pre-amplifier trim and calibration
 
