@@ -1,6 +1,5 @@
 import re
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -16,83 +15,50 @@ from spice import (BIT_RATE, CLOCK_PERIOD, EDGE, MAX_STEP, POWER_UP, ROOT, SOLVE
 
 
 # TIMING OF THE RUN
+# Nothing is compared before the first compared bit or after the RX word that holds the last one, so the run
+# starts sending the preamble at the first word clock after reset and stops once that word is sampled.
 CLOCK_START = 50e-12
-TX_RESET_END = 0.43e-9  # mid low phase of ck, between two rising edges
-CLOCK_LANE_START = 0.75e-9
-RX_RESET_END = 1.9e-9
-IDLE_WORDS = 1  # words of zeros before the preamble
+TX_RESET_END = 0.43e-9 - CLOCK_PERIOD  # between the second and third ck rises, the first with the supplies up
+CLOCK_LANE_START = 0.75e-9 - CLOCK_PERIOD
+RX_RESET_END = 1.9e-9 - CLOCK_PERIOD
 CK15_FIRST_RISE = 0  # ck cycles from the first ck rise after reset to the first ck15 rise
-SETTLING_BITS = 40
-COMPARED_BITS = 128
-TAIL_BITS = 8
 PREAMBLE = [0] * 8 + [1] * 8
+SETTLING_BITS = 40
+COMPARED_BITS = 127
+FIRST_COMPARED = len(PREAMBLE) + SETTLING_BITS  # serial position of the first compared bit
+# The RX divider's word boundary falls anywhere against the data, so the RX word that holds the last compared bit
+# can end up to 7 bits after it. From the TX capture time of a word's last bit to the RX sampling that word
+# (ck15 rise and half a word) took 1.45, 1.49 and 1.54 ns at fast, typical and slow on trained codes.
+ALIGNMENT_BITS = 7
+RECEIVE_LATENCY = 1.65e-9
 OTHER_TX_LANES = 15  # TX lane positions loaded with a clock buffer and pin loads alone
 METHOD = "gear"  # the integration method of the lane's runs at every corner
 RETRY_STEPS = (MAX_STEP, MAX_STEP / 2)  # step limits a deck tries in turn
 
 
 # STREAMS
-def data_words(prbs_words, prbs_start=0):
-    """Serial bits of the data lane word by word: idle zeros, preamble, PRBS7 from bit prbs_start of the sequence."""
-    sequence = list(prbs.prbs7(prbs_start + 8 * prbs_words, seed=0x7F))[prbs_start:]
-    stream = [0] * (8 * IDLE_WORDS) + PREAMBLE + sequence
-    return [stream[8 * k:8 * k + 8] for k in range(len(stream) // 8)]
-
-
-# PIECES
-# The whole deck compares 128 bits after 40 settling bits. It may instead run as two decks side by side, each
-# comparing half of the same 128 bits: both start as the whole deck does (idle word, preamble, clock lane start),
-# the first goes on as the whole deck for the first 64 compared bits, and the second sends PRBS7 from
-# HISTORY_BITS before its own 64, so that every compared bit has at least 16 bits of its real PRBS history
-# before it (the pulse response dies within 8 UI: the model's cursors reach +8). The neighbours' PRBS moves with
-# the data's, so each compared bit meets the same neighbour bits as in the whole deck. A piece starts its PRBS
-# on a word boundary, so every compared bit keeps its place in the word, its sampler and its demultiplexer output.
-HISTORY_BITS = 16
-
-
-@dataclass(frozen=True)
-class Piece:
-    name: str  # the deck's file name
-    prbs_start: int  # the bit of the PRBS7 sequence sent first, after the preamble
-    lead_bits: int  # PRBS bits sent ahead of the first compared bit
-    compared_bits: int
-
-    @property
-    def prbs_words(self):
-        return (self.lead_bits + self.compared_bits + TAIL_BITS) // 8
-
-    @property
-    def compared_range(self):
-        """The compared bits' indices in the PRBS7 sequence."""
-        return range(self.prbs_start + self.lead_bits, self.prbs_start + self.lead_bits + self.compared_bits)
-
-
-WHOLE = Piece("lane", 0, SETTLING_BITS, COMPARED_BITS)
-
-
-def split_pieces():
-    """The two pieces that compare the whole deck's bits, half each."""
-    half = COMPARED_BITS // 2
-    second = SETTLING_BITS + half - HISTORY_BITS
-    return [Piece("lane_a", 0, SETTLING_BITS, half), Piece("lane_b", second, HISTORY_BITS, COMPARED_BITS - half)]
-
-
-def check_pieces(pieces):
-    """The pieces must compare the whole deck's bits once each, with enough history, on word boundaries."""
-    compared = sorted(bit for piece in pieces for bit in piece.compared_range)
-    if compared != list(WHOLE.compared_range):
-        raise BenchError("the lane pieces do not compare the whole deck's bits once each")
-    for piece in pieces:
-        if piece.prbs_start % 8 or (piece.lead_bits + piece.compared_bits + TAIL_BITS) % 8:
-            raise BenchError(f"{piece.name} does not start and end on word boundaries")
-        if piece.lead_bits < min(HISTORY_BITS, SETTLING_BITS):
-            raise BenchError(f"{piece.name} sends {piece.lead_bits} PRBS bits before its first compared bit")
+def data_words():
+    """Serial bits of the data lane word by word: preamble, then PRBS7 to the last bit that can share an RX word
+    with the last compared bit, filled to a whole word."""
+    bits = FIRST_COMPARED + COMPARED_BITS + ALIGNMENT_BITS
+    words = -(-bits // 8)
+    stream = PREAMBLE + list(prbs.prbs7(8 * words - len(PREAMBLE), seed=0x7F))
+    return [stream[8 * k:8 * k + 8] for k in range(words)]
 
 
 def first_capture():
     """The first rising edge of the TX ck15 after reset, by the divider's documented start."""
     first_ck_rise = CLOCK_START + EDGE / 2 + np.ceil((TX_RESET_END - CLOCK_START) / CLOCK_PERIOD) * CLOCK_PERIOD
     return first_ck_rise + CK15_FIRST_RISE * CLOCK_PERIOD
+
+
+def deck_timing():
+    """The data words, their TX capture times and the stop time of the run."""
+    words = data_words()
+    first = first_capture()
+    capture_times = [first + k * WORD_PERIOD for k in range(len(words))]
+    last = FIRST_COMPARED + COMPARED_BITS - 1 + ALIGNMENT_BITS
+    return words, capture_times, first + last * UI + RECEIVE_LATENCY
 
 
 # LANE DECK
@@ -144,8 +110,7 @@ def channel_initial_conditions(root=ROOT):
             for start in range(0, len(names), 8)]
 
 
-def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file, method="trap", neighbour_start=0,
-              max_step=MAX_STEP):
+def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file, method="trap", max_step=MAX_STEP):
     vdd = corner["vdd"]
     lines = [f"* pawpulselane lane at {corner['name']}",
              f".include {corner['header']}",
@@ -193,7 +158,7 @@ def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file, meth
         levels = [word[bit] for word in words]
         times = [t - WORD_PERIOD / 2 for t in capture_times[:len(words)]]
         lines += pwl(f"d{bit}", f"d{bit}_src", f"tx_d{bit}", times, levels, vdd, 200)
-    lines += pwl("idle_data", "idle_data_src", "idle_data", [0, capture_times[IDLE_WORDS]], [1, 0], vdd, 200)
+    lines += pwl("idle_data", "idle_data_src", "idle_data", [0, capture_times[0]], [1, 0], vdd, 200)
     lines += tx_lane_lines("data", [f"tx_d{bit}" for bit in range(8)], codes["slew_data"], "tx_padp tx_padn", TX_TAP[0])
 
     lines.append("* CLOCK LANE TX")
@@ -206,7 +171,7 @@ def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file, meth
     lines.append("* NEIGHBOURS")
     neighbour_bits = int(np.ceil(tstop / UI)) + 2
     for index, seed in ((1, 0x25), (3, 0x5A)):
-        bits = list(prbs.prbs7(neighbour_start + neighbour_bits, seed=seed))[neighbour_start:]
+        bits = list(prbs.prbs7(neighbour_bits, seed=seed))
         lines += bit_source(f"agg{index}p", f"agg{index}_outp", bits, CLOCK_LANE_START, vdd, 25)
         lines += bit_source(f"agg{index}n", f"agg{index}_outn", bits, CLOCK_LANE_START, vdd, 25, complement=True)
         lines.append(f"Xcoupler_agg{index} agg{index}_outp agg{index}_outn vtt_tx agg{index}_padp agg{index}_padn 0 tx_coupler")
@@ -267,23 +232,15 @@ def circular_phase(times):
 AGREEMENT_SAVES = ["v(tx_padp)", "v(tx_padn)", "v(txc_padp)", "v(txc_padn)", "v(rxc_padp)", "v(rxc_padn)",
                    "v(xrx_clock.outp)", "v(xrx_clock.outn)", f"v(tap{LANE_TAP})"]
 SAVES = (["v(tx_ck15)", "v(rx_ck15)", "v(rx_padp)", "v(rx_padn)", "v(xrx.outp)", "v(xrx.outn)", "v(xrx.ck)",
-          "i(vdd_tx)", "i(vdd_rx)", "i(vdd_txclk)", "i(vdd_txload)"]
+          "v(xrx.ckb)", "i(vdd_tx)", "i(vdd_rx)", "i(vdd_txclk)", "i(vdd_txload)"]
          + [f"v(tx_d{bit})" for bit in range(8)] + [f"v(rx_q{bit})" for bit in range(8)]
          + AGREEMENT_SAVES)
 
 
-def piece_timing(piece):
-    words = data_words(piece.prbs_words, piece.prbs_start)
-    first = first_capture()
-    capture_times = [first + k * WORD_PERIOD for k in range(len(words))]
-    return words, capture_times, capture_times[-1] + 3 * WORD_PERIOD
-
-
-def simulate_lane(corner, codes, name=None, piece=WHOLE):
-    """Runs one lane deck (the whole deck or a piece of it) and returns its waveforms, words, capture times, stop
-    time and the CPU seconds of its ngspice runs."""
-    name = name or piece.name
-    words, capture_times, tstop = piece_timing(piece)
+def simulate_lane(corner, codes, name="lane"):
+    """Runs the lane deck and returns its waveforms, words, capture times, stop time and the CPU seconds of its
+    ngspice runs."""
+    words, capture_times, tstop = deck_timing()
     folder = corner["folder"]
     # gear integration at every corner: the trapezoidal rule stops at fast ("Timestep too small" at 7.55 ns), and
     # the two agree at typical on every figure the bench prints (doc/lane_cost.md)
@@ -295,7 +252,7 @@ def simulate_lane(corner, codes, name=None, piece=WHOLE):
     for max_step in RETRY_STEPS:
         (folder / data_file).unlink(missing_ok=True)
         deck.write_text(lane_deck(corner, codes, words, capture_times, tstop, SAVES, data_file, METHOD,
-                                  neighbour_start=piece.prbs_start, max_step=max_step))
+                                  max_step=max_step))
         try:
             run_ngspice(deck, minutes=55)
             cpu += CPU_SECONDS[deck.name]
@@ -341,24 +298,73 @@ def serial_stream(words):
     return np.array([bit for word in words for bit in word], dtype=np.uint8)
 
 
-def piece_measures(table, words, capture_times, vdd, lead_bits=SETTLING_BITS, compared_bits=COMPARED_BITS):
-    """One run's bit counts, energy per bit, worst pulse, and the eye crossings and sampling edges in its compared
-    window, which analyse sums or pools over every run of the lane."""
+def align(received, compared):
+    """(lag, errors): where the compared bits begin in the received stream, found on their first half, and the
+    errors over all of them there. A stream that ends before the last compared bit fails."""
+    half = len(compared) // 2
+    if half < 8 or len(received) < half:
+        raise BenchError(f"{len(received)} bits received against {len(compared)} to compare")
+    lag, _, _ = measure.compare_bits(received, compared[:half], max_lag=len(received) - half)
+    missing = lag + len(compared) - len(received)
+    if missing > 0:
+        raise BenchError(f"the run stopped {missing} bits short of the RX word that holds the last compared bit")
+    return lag, int(np.count_nonzero(received[lag:lag + len(compared)] != compared))
+
+
+# SAMPLING INSTANT
+def circular_phase(times):
+    angles = 2 * np.pi * (np.asarray(times) % UI) / UI
+    return (np.angle(np.mean(np.exp(1j * angles))) % (2 * np.pi)) * UI / (2 * np.pi)
+
+
+def sampling_instants(time, ck, ckb, vdd, aperture_centre):
+    """Where the SAFFs decide: the rising mid-supply crossings of each one's clock pin (ck for the even SAFF, ckb
+    for the odd one), later by the aperture centre in s that the SAFF deck gives against that crossing."""
+    if aperture_centre is None or isinstance(aperture_centre, bool) \
+            or not isinstance(aperture_centre, (int, float, np.floating)) or not np.isfinite(aperture_centre):
+        raise BenchError(f"the SAFF's aperture centre is {aperture_centre!r}")
+    if abs(aperture_centre) >= UI / 2:
+        raise BenchError(f"an aperture centre of {aperture_centre * 1e12:.3g} ps lies half a UI or more from the "
+                         "clock crossing")
+    edges = np.concatenate([measure.crossings(time, ck, vdd / 2, "rise"), measure.crossings(time, ckb, vdd / 2, "rise")])
+    return np.sort(edges) + float(aperture_centre)
+
+
+def sampling_figures(crossings, instants, window):
+    """(offset, margin, before, after) in s, from the pre-amplifier output's zero crossings and the sampling
+    instants inside the window. offset is the instants' mean phase against the middle of the eye, negative when
+    they come early; before and after are the worst distances back and on to the eye's edges, margin the smaller."""
+    start, stop = window
+    crossings = np.asarray(crossings, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    instants = instants[(instants >= start) & (instants <= stop)]
+    if len(instants) < 4:
+        raise BenchError(f"{len(instants)} sampling instants in the compared window, at least 4 needed")
+    if len(crossings) < 2:
+        raise measure.MeasureError(f"{len(crossings)} eye crossings in the compared window, at least 2 needed")
+    offset = (circular_phase(instants) - circular_phase(crossings)) % UI - UI / 2
+    return (offset, *agreement.eye_edge_distances(crossings, instants, UI))
+
+
+# FIGURES
+def analyse(table, words, capture_times, vdd, aperture_centre):
+    """The lane's figures from the run's waveforms: errors over the compared bits, energy per bit over them, the
+    worst pulse at the receiver pad, and the eye at the pre-amplifier output with the SAFFs' sampling instants in
+    it, each at its aperture centre (s after the clock crossing, from the fit at the same corner)."""
     time = table["time"]
     check_capture_timing(table, vdd)
 
     # bits
     sent = serial_stream(words)
-    first = 8 * IDLE_WORDS + len(PREAMBLE) + lead_bits
-    compared = sent[first:first + compared_bits]
-    received = received_bits(table, vdd)
-    if len(received) < len(compared):
-        raise BenchError(f"{len(received)} bits received, fewer than the {len(compared)} to compare")
-    lag, errors, bits = measure.compare_bits(received, compared, max_lag=len(received) - len(compared))
+    compared = sent[FIRST_COMPARED:FIRST_COMPARED + COMPARED_BITS]
+    if len(compared) < COMPARED_BITS:
+        raise BenchError(f"the run sends {len(compared)} of the {COMPARED_BITS} bits to compare")
+    lag, errors = align(received_bits(table, vdd), compared)
 
     # energy over the compared bits at the transmitter
-    window_start = capture_times[0] + first * UI
-    window_stop = window_start + compared_bits * UI
+    window_start = capture_times[0] + FIRST_COMPARED * UI
+    window_stop = window_start + COMPARED_BITS * UI
     energy = {name: measure.energy_pj_per_bit(time, -vdd * sum(table[f"i({supply})"] for supply in supplies),
                                               window_start, window_stop, BIT_RATE)
               for name, supplies in (("lane_deck_pj", ("vdd_tx", "vdd_rx")), ("tx_spine_pj", ("vdd_txclk",)),
@@ -371,56 +377,16 @@ def piece_measures(table, words, capture_times, vdd, lead_bits=SETTLING_BITS, co
     latency = measure.find_latency(time, pad, edge_times[keep], signs[keep], np.arange(0, 1.5e-9, 1e-12))
     peak_mv = measure.worst_pulse_peak_mv(time, pad, edge_times[keep] + latency - UI / 4, signs[keep], UI / 2)
 
-    # the eye at the pre-amplifier output and the sampling edges in it, on the run's time base, which every run of
-    # the lane shares
-    start, stop = window_start + latency, window_stop + latency
-    preamp = table["v(xrx.outp)"] - table["v(xrx.outn)"]
-    crossings = measure.crossings(time, preamp, 0.0, "both")
-    clock = measure.crossings(time, table["v(xrx.ck)"], vdd / 2, "both")
-    inside = (time >= start) & (time <= stop)
-    if not inside.any():
-        raise measure.MeasureError(f"window {start:.6e} to {stop:.6e} s holds no sample of the record")
-    return {"errors": errors, "bits": bits, "lag_from_first": lag - first, "compared_bits": compared_bits,
-            "energy": energy, "peak_mv": peak_mv,
-            "eye_crossings": crossings[(crossings >= start) & (crossings <= stop)],
-            "offset_crossings": crossings[(crossings > start) & (crossings < stop)],
-            "offset_clock": clock[(clock > start) & (clock < stop)],
-            "margin_clock": clock[(clock >= start) & (clock <= stop)]}
-
-
-def pooled(runs):
-    """The lane's figures from the measures of one run or of the pieces run side by side: errors and bits summed,
-    energy per bit over every compared bit, the worst pulse of all, and the eye, sampling offset and margins of
-    the crossings and sampling edges of every run together."""
-    lags = {run["lag_from_first"] for run in runs}
-    if len(lags) != 1:
-        raise BenchError(f"the runs of the lane disagree on the received bits' alignment: {sorted(lags)}")
-    compared = sum(run["compared_bits"] for run in runs)
-    energy = {name: sum(run["energy"][name] * run["compared_bits"] for run in runs) / compared
-              for name in runs[0]["energy"]}
-    offset_clock = np.concatenate([run["offset_clock"] for run in runs])
-    if len(offset_clock) < 4:
-        raise BenchError("the sampling clock shows fewer than 4 edges in the compared window")
-    eye_crossings = np.concatenate([run["eye_crossings"] for run in runs])
-    if len(eye_crossings) < 2:
-        raise measure.MeasureError(f"eye width: {len(eye_crossings)} zero crossings in the compared windows, "
-                                   "at least 2 needed")
-    eye = measure.eye_width_of_crossings(eye_crossings, UI)
-    offset = (circular_phase(offset_clock) - circular_phase(np.concatenate([run["offset_crossings"] for run in runs]))) \
-        % UI - UI / 2
-    margin, before, after = agreement.eye_edge_distances(eye_crossings,
-                                                         np.concatenate([run["margin_clock"] for run in runs]), UI)
+    # eye at the pre-amplifier output and the sampling instants in it
+    window = (window_start + latency, window_stop + latency)
+    crossings = measure.crossings(time, table["v(xrx.outp)"] - table["v(xrx.outn)"], 0.0, "both")
+    eye = measure.eye_width_of_crossings(crossings[(crossings >= window[0]) & (crossings <= window[1])], UI)
+    instants = sampling_instants(time, table["v(xrx.ck)"], table["v(xrx.ckb)"], vdd, aperture_centre)
+    offset, margin, before, after = sampling_figures(crossings, instants, window)
 
     # the other lanes' TX clock buffers sit on their own supply, one fifteenth of it a lane
     tx_clock_fj = energy.pop("tx_clock_loads_pj") * 1e3 / OTHER_TX_LANES
-    return energy | {"tx_clock_fj": tx_clock_fj, "errors": sum(run["errors"] for run in runs),
-                     "bits": sum(run["bits"] for run in runs), "eye_width_ui": eye,
-                     "peak_mv": min(run["peak_mv"] for run in runs), "sample_offset_ps": offset * 1e12,
-                     "sampling_margin_ps": margin * 1e12, "sampling_before_ps": before * 1e12,
-                     "sampling_after_ps": after * 1e12,
-                     "alignment_lag_bits": lags.pop() + 8 * IDLE_WORDS + len(PREAMBLE) + SETTLING_BITS}
-
-
-def analyse(table, words, capture_times, vdd):
-    """The lane's figures from one run of the whole deck's waveforms."""
-    return pooled([piece_measures(table, words, capture_times, vdd)])
+    return energy | {"tx_clock_fj": tx_clock_fj, "errors": errors, "bits": len(compared), "eye_width_ui": eye,
+                     "peak_mv": peak_mv, "sample_offset_ps": offset * 1e12, "sampling_margin_ps": margin * 1e12,
+                     "sampling_before_ps": before * 1e12, "sampling_after_ps": after * 1e12,
+                     "alignment_lag_bits": lag}

@@ -22,7 +22,6 @@ from model.budget import (BudgetError, budget, edge_responses, peak_distortion, 
 from model.fit import FitError, development_corner, fit_corner, write_parameters  # noqa: E402
 
 FIT_JOBS = 4  # ngspice processes of the fit at once
-LANE_DECKS = 2  # the lane as one deck, or as two decks side by side that each compare half of its bits
 SCAN_LANE = 3
 CLOCK = 16  # the clock lane's index in the model and the TX path table
 DECK_LANE = 0  # the logic lane that the transistor deck carries
@@ -84,32 +83,28 @@ def deck_codes(codes):
 def run_lane(corner):
     model, parameters, codes = model_figures(corner, scan=False)
     deck = deck_codes(codes)
+    if parameters.aperture_centre_ps is None:
+        raise BenchError(f"the fit at {corner['name']} gave no aperture centre of the SAFF")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    pieces = lane.split_pieces() if LANE_DECKS == 2 else [lane.WHOLE]
-    lane.check_pieces(pieces)
-    # the lane's decks and the RX clock load deck need only the codes, so they run side by side
-    with ThreadPoolExecutor(max_workers=len(pieces) + 1) as pool:
-        runs = [pool.submit(lane.simulate_lane, corner, deck, piece=piece) for piece in pieces]
+    # the lane deck and the RX clock load deck need only the codes, so they run side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        run = pool.submit(lane.simulate_lane, corner, deck)
         load = pool.submit(rx_clock_load_energy, corner, deck["delay"], deck["half"])
-        runs = [run.result() for run in runs]
+        table, words, capture_times, tstop, deck_cpu = run.result()
         rx_load = load.result()
-    figures = lane.pooled([lane.piece_measures(table, words, capture_times, corner["vdd"], piece.lead_bits,
-                                               piece.compared_bits)
-                           for piece, (table, words, capture_times, _, _) in zip(pieces, runs)])
-    simulated_bits = sum(int(tstop / UI) for *_, tstop, _ in runs)
-    deck_cpu = sum(cpu for *_, cpu in runs)
+    figures = lane.analyse(table, words, capture_times, corner["vdd"], parameters.aperture_centre_ps * 1e-12)
+    simulated_bits = int(tstop / UI)
 
     # the whole clock path charged to the bit
     energy = energy_parts(figures["lane_deck_pj"], figures["tx_spine_pj"], rx_load["fj_per_bit"],
                           figures["tx_clock_fj"]) | {"rx_clock_fj": rx_load["fj_per_bit"]}
 
-    # the model on the whole deck's bits and codes
-    words, _, _ = lane.piece_timing(lane.WHOLE)
+    # the model on the deck's bits and codes
     data_bits = lane.serial_stream(words)
-    first = 8 * lane.IDLE_WORDS + len(lane.PREAMBLE) + lane.SETTLING_BITS
     tx_skew = parameters.tx_path_ps[CLOCK] - parameters.tx_path_ps[DECK_LANE]
-    modelled = model_lane(parameters, data_bits, np.arange(len(data_bits)) % 2, (first, first + lane.COMPARED_BITS),
-                          deck, tx_skew_ps=float(tx_skew))
+    modelled = model_lane(parameters, data_bits, np.arange(len(data_bits)) % 2,
+                          (lane.FIRST_COMPARED, lane.FIRST_COMPARED + lane.COMPARED_BITS), deck,
+                          tx_skew_ps=float(tx_skew))
 
     # the budget's worst peak over every history, at the deck's slew code
     budget_peak = peak_distortion(edge_responses(parameters)[deck["slew_data"]]).worst_peak_mv
@@ -119,10 +114,11 @@ def run_lane(corner):
         "peak_excess_pct": peak_excess_pct(budget_peak, figures["peak_mv"]), "budget_peak_mv": budget_peak,
         "margin_error_pct": margin_error_pct(modelled["margin_ps"], figures["sampling_margin_ps"]),
         "model_peak_mv": modelled["peak_mv"], "model_margin_ps": modelled["margin_ps"],
-        "cpu_s_per_bit": deck_cpu / simulated_bits, "simulated_bits": simulated_bits,
-        "gear_integration": int(any(table["gear"] for table, *_ in runs)),
+        "model_before_ps": modelled["before_ps"], "model_after_ps": modelled["after_ps"],
+        "aperture_centre_ps": parameters.aperture_centre_ps,
+        "cpu_s_per_bit": deck_cpu / simulated_bits, "simulated_bits": simulated_bits, "deck_cpu_s": deck_cpu,
+        "gear_integration": int(table["gear"]),
         "bench_cpu_s": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime),
-        "lane_decks": len(pieces),
         **{f"{name}_code": value for name, value in deck.items()},
     }
 

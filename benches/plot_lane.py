@@ -22,11 +22,9 @@ def main():
 
     table = measure.read_table(args.run / "lane.txt", lane.SAVES)
     time = table["time"]
-    words = lane.data_words((lane.SETTLING_BITS + lane.COMPARED_BITS + lane.TAIL_BITS) // 8)
-    captures = [lane.first_capture() + k * lane.WORD_PERIOD for k in range(len(words))]
+    words, captures, _ = lane.deck_timing()
     sent = lane.serial_stream(words)
-    prbs_start = 8 * lane.IDLE_WORDS + len(lane.PREAMBLE)
-    start = captures[0] + (prbs_start + lane.SETTLING_BITS) * lane.UI
+    start = captures[0] + lane.FIRST_COMPARED * lane.UI
     stop = start + lane.COMPARED_BITS * lane.UI
 
     pad = table["v(rx_padp)"] - table["v(rx_padn)"]

@@ -242,6 +242,8 @@ while done = 0
   end
 end
 let aperture = setup + hold
+* The SAFF decides at the aperture's centre, this long after its clock crossing.
+let aperture_centre = (hold - setup)/2
 
 * RESULTS
 echo "clock_to_q_rise = $tcq_rise"
@@ -249,6 +251,7 @@ echo "clock_to_q_fall = $tcq_fall"
 echo "setup = $&setup"
 echo "hold = $&hold"
 echo "aperture = $&aperture"
+echo "aperture_centre = $&aperture_centre"
 echo "power = $power"
 echo "cin_d = $cd"
 echo "cin_ck = $cck"

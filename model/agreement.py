@@ -172,10 +172,9 @@ def model_lane(parameters, data_bits, clock_bits, window, codes, *, tx_skew_ps):
     """The lane's pulse peak and sampling margin from the fitted parameters, for the bits both lanes sent.
 
     Bit k of either lane leaves the TX at k UI; window is the (first, stop) bit range that is compared. The
-    sampling edge is the clock lane's pre-amplifier edge plus the clock path at the delay code and half to the
+    sampling instant is the clock lane's pre-amplifier edge plus the clock path at the delay code and half to the
     SAFF clock pin (falling edges later by the duty-cycle error), plus tx_skew_ps, the clock lane's TX launch
-    after the data lane's. The margin is measured at the SAFF clock pin, as on transistors, so the SAFF's own
-    decision point (data_path_ps) is reported beside it and not added.
+    after the data lane's, plus the SAFF's aperture centre after its clock crossing, as on transistors.
     """
     missing = [name for name in CODE_NAMES if name not in codes]
     if missing:
@@ -183,6 +182,9 @@ def model_lane(parameters, data_bits, clock_bits, window, codes, *, tx_skew_ps):
     if tx_skew_ps is None or isinstance(tx_skew_ps, bool) or not isinstance(tx_skew_ps, (int, float)) \
             or not math.isfinite(tx_skew_ps):
         raise AgreementError(f"tx_skew_ps must be a number of ps, got {tx_skew_ps!r}")
+    centre = parameters.aperture_centre_ps
+    if centre is None or not math.isfinite(centre):
+        raise AgreementError(f"the {parameters.corner} parameters hold no aperture centre of the SAFF")
     data_bits = np.asarray(data_bits)
     clock_bits = np.asarray(clock_bits)
     first, stop = window
@@ -211,7 +213,7 @@ def model_lane(parameters, data_bits, clock_bits, window, codes, *, tx_skew_ps):
                                                 clock_signs, codes["trim_clock"], codes["hyst_clock"], 1)
     clock_path = parameters.clock_path_ps[half, delay]
     duty = np.where(clock_signs < 0, parameters.duty_error_ps, 0.0)
-    sampling = clock_edges + (clock_path + duty + tx_skew_ps) * 1e-12
+    sampling = clock_edges + (clock_path + duty + tx_skew_ps + centre) * 1e-12
     clock_compared = (clock_times >= first * UI) & (clock_times < stop * UI)
 
     margin, before, after = eye_edge_distances(data_edges[compared], sampling[clock_compared], UI)
@@ -226,4 +228,4 @@ def model_lane(parameters, data_bits, clock_bits, window, codes, *, tx_skew_ps):
             "clock_edge_ps": float(np.mean(clock_delay)) * 1e12,
             "clock_overdrive_mv": float(np.median(clock_overdrive[clock_compared])),
             "clock_path_ps": float(clock_path), "duty_error_ps": parameters.duty_error_ps,
-            "tx_skew_ps": float(tx_skew_ps), "data_path_ps": parameters.data_path_ps}
+            "tx_skew_ps": float(tx_skew_ps), "aperture_centre_ps": float(centre)}

@@ -649,6 +649,18 @@ def run_saff(corner):
     return figures
 
 
+def aperture_centre_ps(saff):
+    """Where the SAFF decides against its clock crossing, later when positive: the middle of the window from the
+    latest data that it still takes ahead of the crossing (setup) to the earliest that it still holds after it."""
+    try:
+        setup, hold = float(saff["setup"]), float(saff["hold"])
+    except (KeyError, TypeError, ValueError):
+        raise FitError(f"the SAFF deck gave no setup and hold: {saff!r}")
+    if not (np.isfinite(setup) and np.isfinite(hold)) or not 0 < setup + hold < UI:
+        raise FitError(f"the SAFF deck's setup {setup!r} and hold {hold!r} do not make an aperture")
+    return (hold - setup) / 2 * 1e12
+
+
 # CLOCK PATH
 # One transient steps the delay line through its codes on the clock path deck's circuit, since a power-up and a
 # settling time for every code would cost more than twice as much. Each code holds for whole input periods from
@@ -943,7 +955,7 @@ def groups_of(corner, results):
     low, residual, check = fit_clock_path(clock["low"])
     path = np.array([low, half_table(low, clock["high"])])
     tap = np.array(clock["tap_ps"])
-    aperture_centre = (saff["hold"] - saff["setup"]) / 2 * 1e12
+    aperture_centre = aperture_centre_ps(saff)
     supply = (results[("drift", "supply", 1)] - results[("drift", "supply", -1)]) / (2 * SUPPLY_STEP_PCT)
     temperature = ((results[("drift", "temperature", 1)] - results[("drift", "temperature", -1)])
                    / (2 * TEMPERATURE_STEP_C))
@@ -972,6 +984,7 @@ def groups_of(corner, results):
             "aperture_ps": round(saff["aperture"] * 1e12, 2),
             "clock_to_q_ps": round(max(saff["clock_to_q_rise"], saff["clock_to_q_fall"]) * 1e12, 2),
             "data_path_ps": round(WIRE_PS - aperture_centre, 2),
+            "aperture_centre_ps": round(aperture_centre, 2),
         },
         "clock": {
             "run": f"path_ps fitted by model/fit.py to one run of the clock path circuit of benches/clock_path.py "

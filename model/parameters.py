@@ -63,6 +63,7 @@ OPTIONAL_FIELDS = [
     ("preamp", "regeneration_per_ps", "regeneration_per_ps", (HYSTERESIS_CODES,)),
     ("preamp", "charge_mv_ps", "charge_mv_ps", (HYSTERESIS_CODES,)),
     ("preamp", "charge_delay_ps", "charge_delay_ps", (HYSTERESIS_CODES, 2, 2)),
+    ("sampler", "aperture_centre_ps", "aperture_centre_ps", None),
 ]
 # the trim fitted by model/trim.py; a file without the group loads with None in each
 TRIM_FIELDS = [
@@ -116,6 +117,7 @@ class Parameters:
     regeneration_per_ps: np.ndarray | None = None  # latch feedback on the integrated overdrive, by hysteresis code
     charge_mv_ps: np.ndarray | None = None  # integrated overdrive that switches the latch, by hysteresis code
     charge_delay_ps: np.ndarray | None = None  # hysteresis code x data, clock x rising, falling output
+    aperture_centre_ps: float | None = None  # the SAFF's decision point after its clock crossing
     trim_devices: np.ndarray | None = None  # weight x switch, transistor positions in the netlist
     trim_weight_mv: np.ndarray | None = None  # step of each weight at the calibration threshold
     trim_weight_sensitivity: np.ndarray | None = None  # weight x switch, mV of step per mV of threshold shift

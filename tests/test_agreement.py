@@ -163,12 +163,13 @@ CODES = {"slew_data": 1, "slew_clock": 1, "hyst_data": 3, "hyst_clock": 3, "trim
 @pytest.fixture(scope="module")
 def typical():
     """The typical parameters with a known charge law: no regeneration, 1000 mV ps, 8 ps after it for a rising and
-    6 ps for a falling data edge, and the lone bit's second edge as a lone transition."""
+    6 ps for a falling data edge, the lone bit's second edge as a lone transition, and the SAFF deciding at its
+    clock crossing."""
     fitted = load_parameters("typical")
     delays = np.tile([[8.0, 6.0], [8.0, 6.0]], (4, 1, 1))
     return dataclasses.replace(fitted, regeneration_per_ps=np.zeros(4), charge_mv_ps=np.full(4, 1000.0),
                                charge_delay_ps=delays, bit_shape_mv=fitted.pulse_shape_mv,
-                               bit_cursors_mv=fitted.pulse_cursors_mv)
+                               bit_cursors_mv=fitted.pulse_cursors_mv, aperture_centre_ps=0.0)
 
 
 def lone_pulses(count=8, run=24):
@@ -226,6 +227,26 @@ def test_tx_skew_moves_the_sampling_edge_one_for_one(typical):
     later = model_lane(typical, data, clock, window, CODES, tx_skew_ps=3.0)
     assert later["after_ps"] - base["after_ps"] == pytest.approx(-3.0, abs=0.3)
     assert later["before_ps"] - base["before_ps"] == pytest.approx(3.0, abs=0.3)
+
+
+@pytest.mark.parametrize("centre", [4.0, -4.0])
+def test_the_aperture_centre_moves_the_sampling_instant_one_for_one(typical, centre):
+    data, clock = lone_pulses()
+    window = (24, len(data) - 24)
+    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0)
+    moved = model_lane(dataclasses.replace(typical, aperture_centre_ps=centre), data, clock, window, CODES,
+                       tx_skew_ps=0.0)
+    assert moved["after_ps"] - base["after_ps"] == pytest.approx(-centre, abs=0.3)
+    assert moved["before_ps"] - base["before_ps"] == pytest.approx(centre, abs=0.3)
+    assert moved["aperture_centre_ps"] == centre
+
+
+def test_model_side_fails_without_the_aperture_centre(typical):
+    data, clock = lone_pulses()
+    for centre in (None, float("nan")):
+        with pytest.raises(AgreementError, match="aperture centre"):
+            model_lane(dataclasses.replace(typical, aperture_centre_ps=centre), data, clock, (24, len(data) - 24),
+                       CODES, tx_skew_ps=0.0)
 
 
 def test_a_later_delay_code_moves_the_edge_by_its_clock_path_step(typical):

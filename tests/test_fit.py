@@ -430,6 +430,19 @@ def test_trim_fit_step_and_mid_code():
         fit.trim_fit({name: -value for name, value in run.items()})
 
 
+@pytest.mark.parametrize("setup, hold, centre", [(-1.5e-12, 8.5e-12, 5.0), (8.5e-12, -1.5e-12, -5.0),
+                                                  (3e-12, 3e-12, 0.0)])
+def test_aperture_centre_lies_after_the_clock_crossing_when_the_hold_is_longer(setup, hold, centre):
+    assert fit.aperture_centre_ps({"setup": setup, "hold": hold}) == pytest.approx(centre)
+
+
+@pytest.mark.parametrize("saff", [{"setup": 1e-12}, {"setup": 1e-12, "hold": None}, {"setup": 1.0, "hold": 1.0},
+                                  {"setup": float("nan"), "hold": 1e-12}, {"setup": -3e-12, "hold": 2e-12}])
+def test_aperture_centre_refuses_a_missing_or_impossible_aperture(saff):
+    with pytest.raises(fit.FitError):
+        fit.aperture_centre_ps(saff)
+
+
 def test_echoed_figures_empty_log_and_missing_figure():
     log = "Circuit: x\naperture = 6.58e-12\nnote = text\nclock_to_q_rise = 1.4e-11\ntrim_trip_c31 = \n"
     figures = fit.echoed(log, "deck")
@@ -505,6 +518,17 @@ def test_written_edge_responses_load_for_both_channels(tmp_path):
     (tmp_path / "nan.toml").write_text("\n".join(lines))
     with pytest.raises(ParameterError, match="not finite"):
         load_parameters("typical", tmp_path / "nan.toml")
+
+
+def test_the_aperture_centre_loads_with_the_sampler_and_a_garbled_one_fails(tmp_path):
+    table = tomllib.loads((ROOT / "model" / "parameters.toml").read_text())
+    table["typical"]["sampler"]["aperture_centre_ps"] = 5.0
+    fit.write_parameters(tmp_path / "centre.toml", {"typical": table["typical"]})
+    assert load_parameters("typical", tmp_path / "centre.toml").aperture_centre_ps == 5.0
+    text = (tmp_path / "centre.toml").read_text()
+    (tmp_path / "garbled.toml").write_text(text.replace("aperture_centre_ps = 5.0", "aperture_centre_ps = [5.0, 1.0]"))
+    with pytest.raises(ParameterError, match="aperture_centre_ps"):
+        load_parameters("typical", tmp_path / "garbled.toml")
 
 
 def without(lines, group, field=None):

@@ -1,14 +1,20 @@
+import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 import lane  # noqa: E402
+import measure  # noqa: E402
 import spice  # noqa: E402
 
 UI = lane.UI
+PS = 1e-12
+WORD = lane.WORD_PERIOD
 
 
 # SAMPLING PHASE
@@ -70,14 +76,188 @@ def test_capture_timing_rejects_data_near_the_capture_edge():
         lane.check_capture_timing(capture_table(50e-12), 0.7)
 
 
-# STREAMS AND INPUTS
+# STREAMS AND TIMING
 def test_data_words_hold_preamble_then_prbs():
-    words = lane.data_words(3)
-    stream = [bit for word in words for bit in word]
-    start = 8 * lane.IDLE_WORDS
-    assert stream[:start] == [0] * start
-    assert stream[start:start + 16] == [0] * 8 + [1] * 8
-    assert stream[start + 16:] == list(lane.prbs.prbs7(24, seed=0x7F))
+    stream = list(lane.serial_stream(lane.data_words()))
+    assert stream[:16] == [0] * 8 + [1] * 8
+    assert stream[16:] == list(lane.prbs.prbs7(len(stream) - 16, seed=0x7F))
+    assert lane.FIRST_COMPARED == 16 + lane.SETTLING_BITS
+
+
+def test_the_run_sends_every_bit_that_can_share_an_rx_word_with_the_last_compared_one():
+    words, captures, stop = lane.deck_timing()
+    last = lane.FIRST_COMPARED + lane.COMPARED_BITS - 1
+    assert lane.COMPARED_BITS >= 127 and lane.SETTLING_BITS >= 40
+    assert 8 * len(words) - 8 < last + 1 + lane.ALIGNMENT_BITS <= 8 * len(words)
+    assert np.diff(captures) == pytest.approx(WORD)
+    assert stop == pytest.approx(captures[0] + (last + lane.ALIGNMENT_BITS) * UI + lane.RECEIVE_LATENCY)
+    assert int(stop / UI) == 213
+
+
+def test_the_first_word_clock_follows_the_tx_reset_by_less_than_a_clock_period():
+    first = lane.first_capture()
+    assert 0 < first - lane.TX_RESET_END < lane.CLOCK_PERIOD
+    assert first == pytest.approx(lane.CLOCK_START + lane.EDGE / 2 + 2 * lane.CLOCK_PERIOD)
+
+
+# ALIGNMENT
+def test_align_finds_the_compared_bits_and_counts_their_errors():
+    compared = np.array(lane.prbs.prbs7(127, seed=0x11))
+    received = np.concatenate([np.zeros(30, np.uint8), compared, [1, 0, 1]])
+    assert lane.align(received, compared) == (30, 0)
+    received[30 + 100] ^= 1
+    assert lane.align(received, compared) == (30, 1)
+
+
+def test_align_fails_when_the_run_stops_before_the_last_compared_bit():
+    compared = np.array(lane.prbs.prbs7(127, seed=0x11))
+    received = np.concatenate([np.zeros(30, np.uint8), compared[:-3]])
+    with pytest.raises(lane.BenchError, match="3 bits short"):
+        lane.align(received, compared)
+    with pytest.raises(lane.BenchError):
+        lane.align(compared[:40], compared)
+
+
+# SAMPLING INSTANTS
+def square(time, rises, high, vdd=0.7, ramp=10 * PS):
+    """A clock that rises through vdd/2 at each time in rises and falls high later."""
+    points = sorted([(rise - ramp / 2, 0.0) for rise in rises] + [(rise + ramp / 2, vdd) for rise in rises]
+                    + [(rise + high - ramp / 2, vdd) for rise in rises] + [(rise + high + ramp / 2, 0.0) for rise in rises])
+    return np.interp(time, [point[0] for point in points], [point[1] for point in points])
+
+
+def saff_clocks(time, first, count, duty=0.0):
+    """ck rising every 2 UI from first, ckb rising duty late against the middle of two ck rises."""
+    rises = first + 2 * UI * np.arange(count)
+    return square(time, rises, UI), square(time, rises + UI + duty, UI), rises
+
+
+def test_sampling_instants_are_both_clock_pins_rising_crossings_moved_by_the_aperture_centre():
+    time = np.arange(0, 3e-9, 0.5 * PS)
+    ck, ckb, rises = saff_clocks(time, 0.5e-9, 10, duty=2 * PS)
+    expected = np.sort(np.concatenate([rises, rises + UI + 2 * PS]))
+    assert lane.sampling_instants(time, ck, ckb, 0.7, 0.0) == pytest.approx(expected, abs=0.01 * PS)
+    assert lane.sampling_instants(time, ck, ckb, 0.7, 5 * PS) == pytest.approx(expected + 5 * PS, abs=0.01 * PS)
+    assert lane.sampling_instants(time, ck, ckb, 0.7, -5 * PS) == pytest.approx(expected - 5 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("centre", [None, float("nan"), True, "5p", 5.0, UI / 2])
+def test_sampling_instants_refuse_a_missing_or_misscaled_aperture_centre(centre):
+    time = np.arange(0, 3e-9, 0.5 * PS)
+    ck, ckb, _ = saff_clocks(time, 0.5e-9, 10)
+    with pytest.raises(lane.BenchError):
+        lane.sampling_instants(time, ck, ckb, 0.7, centre)
+
+
+@pytest.mark.parametrize("offset", [3 * PS, -3 * PS])
+def test_sampling_figures_of_a_known_offset_in_either_direction(offset):
+    crossings = 1e-9 + UI * np.arange(40)
+    instants = crossings + UI / 2 + offset
+    found, margin, before, after = lane.sampling_figures(crossings, instants, (0.9e-9, 1e-9 + 41 * UI))
+    assert found == pytest.approx(offset, abs=0.01 * PS)
+    assert (before, after) == pytest.approx((UI / 2 + offset, UI / 2 - offset), abs=0.01 * PS)
+    assert margin == pytest.approx(UI / 2 - abs(offset), abs=0.01 * PS)
+
+
+def test_sampling_figures_need_instants_and_crossings_in_the_window():
+    crossings = 1e-9 + UI * np.arange(40)
+    with pytest.raises(lane.BenchError):
+        lane.sampling_figures(crossings, crossings[:3] + UI / 2, (0.9e-9, 5e-9))
+    with pytest.raises(measure.MeasureError):
+        lane.sampling_figures(crossings[:1], crossings + UI / 2, (0.9e-9, 5e-9))
+
+
+# THE LANE'S FIGURES FROM ONE RECORD
+def lane_record(offset, centre, duty=0.0, lag=30, vdd=0.7, latency=0.8e-9):
+    """The waveforms the lane bench reads, drawn for the deck's own bits: the TX word clock and parallel data; the
+    RX word clock and outputs carrying the sent stream with the first compared bit at received position lag;
+    triangular pulses of 100 mV at the receiver pad latency after each transition; a pre-amplifier output that
+    crosses 20 ps after each pulse; SAFF clocks whose rising crossings plus centre fall offset after the middle of
+    the eye (odd ones duty later); 1 mA from the TX supply and 15 uA from the other lanes' clock loads."""
+    words, captures, stop = lane.deck_timing()
+    sent = lane.serial_stream(words)
+    time = np.arange(0, stop, 1 * PS)
+    table = {"time": time}
+    first = captures[0]
+
+    # TX word clock and parallel data
+    table["v(tx_ck15)"] = np.where(((time - first) % WORD) < WORD / 2, vdd, 0.0)
+    word_index = np.clip(np.floor((time - first + WORD / 2) / WORD).astype(int), 0, len(words) - 1)
+    for bit in range(8):
+        table[f"v(tx_d{bit})"] = np.array([word[bit] for word in words])[word_index] * vdd
+
+    # RX word clock and outputs
+    received = np.concatenate([sent[lane.FIRST_COMPARED - lag:], np.zeros(64, np.uint8)])
+    rx_start = lane.RX_RESET_END + 2 * WORD + 100 * PS
+    table["v(rx_ck15)"] = np.where(((time - rx_start) % WORD) < WORD / 2, vdd, 0.0)
+    rx_index = np.clip(np.floor((time - rx_start - 100 * PS) / WORD).astype(int), 0, None)
+    for bit in range(8):
+        table[f"v(rx_q{bit})"] = received[8 * rx_index + bit] * vdd
+
+    # pad pulses and pre-amplifier output
+    edges, signs = measure.transitions(sent, first, UI)
+    pad = np.zeros_like(time)
+    for edge, sign in zip(edges, signs):
+        pad += sign * 0.1 * np.clip(1 - np.abs(time - edge - latency) / (UI / 4), 0, None)
+    table["v(rx_padp)"], table["v(rx_padn)"] = vdd / 2 + pad / 2, vdd / 2 - pad / 2
+    levels = np.where(sent == 1, 0.3, -0.3)
+    bounds = first + np.arange(len(sent)) * UI + latency + 20 * PS
+    preamp = np.interp(time, np.ravel(np.column_stack([bounds - 4 * PS, bounds + 4 * PS])),
+                       np.ravel(np.column_stack([np.concatenate([[-0.3], levels[:-1]]), levels])))
+    table["v(xrx.outp)"], table["v(xrx.outn)"] = vdd / 2 + preamp / 2, vdd / 2 - preamp / 2
+
+    # SAFF clocks
+    ck, ckb, _ = saff_clocks(time, bounds[0] + UI / 2 + offset - centre, len(sent) // 2, duty)
+    table["v(xrx.ck)"], table["v(xrx.ckb)"] = ck, ckb
+
+    # supplies
+    table["i(vdd_tx)"] = np.full_like(time, -1e-3)
+    table["i(vdd_rx)"] = np.zeros_like(time)
+    table["i(vdd_txclk)"] = np.zeros_like(time)
+    table["i(vdd_txload)"] = np.full_like(time, -15e-6)
+    return table, words, captures
+
+
+@pytest.fixture(scope="module")
+def record():
+    return lane_record(3 * PS, 5 * PS, duty=2 * PS)
+
+
+def test_analyse_gives_the_record_s_bits_energy_pulse_and_eye(record):
+    figures = lane.analyse(*record, 0.7, 5 * PS)
+    assert (figures["errors"], figures["bits"], figures["alignment_lag_bits"]) == (0, 127, 30)
+    assert figures["lane_deck_pj"] == pytest.approx(0.7e-3 / 12e9 * 1e12, rel=1e-6)
+    assert figures["tx_clock_fj"] == pytest.approx(0.7 * 1e-6 / 12e9 * 1e15, rel=1e-6)
+    assert figures["peak_mv"] == pytest.approx(100.0, abs=2.0)  # the triangle sampled on a 1 ps grid
+    assert figures["eye_width_ui"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_analyse_measures_from_the_aperture_centre(record):
+    # even instants 3 ps and odd ones 5 ps after the middle of the eye
+    figures = lane.analyse(*record, 0.7, 5 * PS)
+    assert figures["sample_offset_ps"] == pytest.approx(4.0, abs=0.05)
+    assert figures["sampling_before_ps"] == pytest.approx(UI / PS / 2 + 3.0, abs=0.05)
+    assert figures["sampling_after_ps"] == pytest.approx(UI / PS / 2 - 5.0, abs=0.05)
+    assert figures["sampling_margin_ps"] == pytest.approx(UI / PS / 2 - 5.0, abs=0.05)
+    # from the clock crossings alone, 5 ps earlier; with the centre's sign swapped, 10 ps earlier
+    assert lane.analyse(*record, 0.7, 0.0)["sample_offset_ps"] == pytest.approx(-1.0, abs=0.05)
+    assert lane.analyse(*record, 0.7, -5 * PS)["sample_offset_ps"] == pytest.approx(-6.0, abs=0.05)
+
+
+def test_analyse_counts_an_error_in_the_last_compared_bit():
+    table, words, captures = lane_record(0.0, 0.0)
+    received = lane.received_bits(table, 0.7)
+    last = 30 + lane.COMPARED_BITS - 1
+    word, bit = divmod(last, 8)
+    rx_start = lane.RX_RESET_END + 2 * WORD + 100 * PS
+    inside = (table["time"] >= rx_start + word * WORD + 100 * PS) & (table["time"] < rx_start + (word + 1) * WORD)
+    table[f"v(rx_q{bit})"] = np.where(inside, 0.7 * (1 - received[last]), table[f"v(rx_q{bit})"])
+    assert lane.analyse(table, words, captures, 0.7, 0.0)["errors"] == 1
+
+
+def test_analyse_fails_without_the_aperture_centre(record):
+    with pytest.raises(lane.BenchError):
+        lane.analyse(*record, 0.7, None)
 
 
 def test_corner_needs_signoff_environment(monkeypatch):
@@ -98,3 +278,83 @@ def test_run_bench_prints_figures_and_fails_on_a_bench_error(monkeypatch, capsys
 
     assert spice.run_bench("lane", broken) == 1
     assert "lane bench failed: ngspice failed" in capsys.readouterr().err
+
+
+# RUNS
+def test_the_lane_runs_once_with_gear_integration(tmp_path, monkeypatch):
+    runs = []
+
+    def fake_run(deck, minutes=30):
+        runs.append(deck.name)
+        text = deck.read_text()
+        assert [line for line in text.splitlines() if line.startswith(".options")] == \
+            [".options rshunt=1e12 klu method=gear"]
+        spice.CPU_SECONDS[deck.name] = 1.0
+        return ""
+
+    stop = lane.deck_timing()[2]
+    monkeypatch.setattr(lane, "run_ngspice", fake_run)
+    monkeypatch.setattr(lane.measure, "read_table", lambda path, columns: {"time": np.array([0.0, 1e-9, stop])})
+    corner = {"folder": tmp_path, "header": tmp_path / "h", "netlist": tmp_path / "n", "name": "fast", "vdd": 0.735}
+    codes = {"hyst_data": 3, "hyst_clock": 0, "slew_data": 0, "slew_clock": 0, "trim_data": 16, "trim_clock": 16,
+             "delay": 37, "half": 1}
+    table, words, captures, tstop, cpu = lane.simulate_lane(corner, codes)
+    assert table["gear"] and cpu == 1.0 and tstop == stop
+    assert runs == ["lane.sp"]
+
+
+def test_a_run_that_stops_early_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane, "run_ngspice", lambda deck, minutes=30: spice.CPU_SECONDS.update({deck.name: 1.0}))
+    monkeypatch.setattr(lane.measure, "read_table", lambda path, columns: {"time": np.array([0.0, 1e-9, 5e-9])})
+    corner = {"folder": tmp_path, "header": tmp_path / "h", "netlist": tmp_path / "n", "name": "slow", "vdd": 0.665}
+    codes = {"hyst_data": 1, "hyst_clock": 0, "slew_data": 2, "slew_clock": 2, "trim_data": 15, "trim_clock": 13,
+             "delay": 34, "half": 0}
+    with pytest.raises(lane.BenchError, match="stopped at 5.000 ns"):
+        lane.simulate_lane(corner, codes)
+
+
+def test_ngspice_runs_side_by_side_each_get_their_own_cpu_time(tmp_path):
+    decks = []
+    for name, stop in (("short", "1n"), ("long", "40n")):
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text(f"* {name}\nV1 a 0 SIN(0 1 1G)\nR1 a b 1k\nC1 b 0 1p\n.tran 1p {stop}\n.control\nrun\n.endc\n.end\n")
+        decks.append(deck)
+    threads = [threading.Thread(target=spice.run_ngspice, args=(deck,)) for deck in decks]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert spice.CPU_SECONDS["long.sp"] > spice.CPU_SECONDS["short.sp"] >= 0
+    assert (tmp_path / "long.log").exists()
+
+
+def test_ngspice_failure_is_a_bench_error(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* broken\nV1 a 0 1\nR1 a 0 -\n.tran 1p 1n\n.control\nrun\n.endc\n.end\n")
+    with pytest.raises(spice.BenchError):
+        spice.run_ngspice(deck)
+
+
+# PRIORITY
+def test_every_bench_but_the_lane_yields(monkeypatch):
+    import link
+    calls = []
+    monkeypatch.setattr(spice, "yield_to_lane", lambda: calls.append("yield"))
+    monkeypatch.setattr(spice, "corner_from_environment", lambda: {"name": "typical"})
+    assert spice.run_bench("offset", lambda corner: {"x": 1.0}) == 0
+    assert calls == ["yield"]
+    calls.clear()
+    assert spice.run_bench("lane", lambda corner: {"x": 1.0}, yielding=False) == 0
+    assert calls == []
+    source = (spice.ROOT / "benches" / "link.py").read_text()
+    assert 'yielding=bench != "lane"' in source
+    assert link.run_bench is spice.run_bench
+
+
+def test_yield_lowers_the_priority_of_the_process_and_its_simulations():
+    script = ("import os, subprocess, sys; sys.path.insert(0, sys.argv[1]); import spice; before = os.nice(0); "
+              "spice.yield_to_lane(); child = subprocess.run(['sh', '-c', 'nice'], capture_output=True, text=True); "
+              "print(os.nice(0) - before, int(child.stdout) - before)")
+    done = subprocess.run([sys.executable, "-c", script, str(ROOT / "benches")], capture_output=True, text=True,
+                          check=True)
+    assert done.stdout.split() == ["3", "3"]

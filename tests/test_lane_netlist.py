@@ -99,9 +99,8 @@ def deck(tmp_path_factory):
     corner = {"folder": folder, "header": header, "netlist": netlist, "name": "typical", "vdd": 0.7}
     codes = {"hyst_data": 1, "hyst_clock": 0, "slew_data": 2, "slew_clock": 2, "trim_data": 16, "trim_clock": 16,
              "delay": 0, "half": 0}
-    words = lane.data_words(2)
-    captures = [lane.first_capture() + k * lane.WORD_PERIOD for k in range(len(words))]
-    text = lane.lane_deck(corner, codes, words, captures, captures[-1] + 1e-9, lane.SAVES, "lane.txt")
+    words, captures, stop = lane.deck_timing()
+    text = lane.lane_deck(corner, codes, words, captures, stop, lane.SAVES, "lane.txt")
     included = [Path(path) for path in re.findall(r"(?m)^\.include (\S+)", text)]
     library = "\n".join(path.read_text() for path in included if path.exists())
     return text, read_subcircuits(library), included
@@ -229,9 +228,8 @@ def test_lane_deck_integrates_with_the_trapezoidal_rule_unless_gear_is_asked(dec
     corner = {"folder": tmp_path, "header": tmp_path / "h", "netlist": tmp_path / "n", "name": "fast", "vdd": 0.735}
     codes = {"hyst_data": 3, "hyst_clock": 0, "slew_data": 0, "slew_clock": 0, "trim_data": 16, "trim_clock": 16,
              "delay": 37, "half": 1}
-    words = lane.data_words(2)
-    captures = [lane.first_capture() + k * lane.WORD_PERIOD for k in range(len(words))]
-    gear = lane.lane_deck(corner, codes, words, captures, captures[-1] + 1e-9, lane.SAVES, "lane.txt", "gear")
+    words, captures, stop = lane.deck_timing()
+    gear = lane.lane_deck(corner, codes, words, captures, stop, lane.SAVES, "lane.txt", "gear")
     assert [line for line in gear.splitlines() if line.startswith(".options")] == [".options rshunt=1e12 klu method=gear"]
     assert "Rhalf half vdd_rx 1k" in gear.splitlines() and "Rhalf half 0 1k" in text.splitlines()
 
