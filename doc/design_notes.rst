@@ -419,11 +419,31 @@ Lane testbench
   lane now runs with gear at every corner. At typical both methods on the same deck gave the same errors and
   alignment, the pulse within 0.12 %, the eye within 0.0033 UI, the sampling edges within 1.43 ps and the
   energy within 0.07 %; gear takes 7 % more time points (``doc/lane_cost.md`` has both runs).
-- One deck of 222 bits took 20 to 31 minutes of one core and set the wall time of CI. The lane now runs as two
-  decks side by side that each compare 64 of the 128 bits. Both start with the idle word and the preamble, and
-  the second sends PRBS7 from 16 bits before its own 64, with the neighbours' PRBS moved with it. That costs
-  70 more simulated bits (32 % more deck CPU), and moves the sampling margin by 0.66 ps against one gear deck,
-  since the second deck's bits arrive 88 bits earlier after power-up. The RX clock-load deck runs beside them.
+- One deck of 222 bits took 20 to 31 minutes of one core and set the wall time of CI. The lane then ran as two
+  decks side by side that each compared 64 of the 128 bits, the second sending PRBS7 from 16 bits before its
+  own 64. That cost 70 more simulated bits (292 in all, 1,460 to 1,680 CPU seconds a corner in the clean-clone
+  CI run of c75c54d) and moved the sampling margin by 0.66 ps against one gear deck.
+- The lane now runs as one deck near its minimum, since the CPU budget of the whole run can't carry 292 bits a
+  corner. Nothing is compared before the first compared bit or after the RX word that holds the last one. The
+  data lane leaves idle at the first word clock and sends the preamble at once, with no idle word ahead of it.
+  The TX reset ends one ck period earlier, after the first ck rise with the supplies up, and the clock lane's
+  start, the neighbours' start and the RX reset move with it. The deck compares 127 bits after the preamble and the 40
+  settling bits, and stops when the RX word that can hold the last compared bit has been sampled. That word can
+  end up to 7 bits after it, whatever the RX divider's phase, and the deck allows 1.65 ns from the TX capture of
+  a word's last bit to the sampling of its RX word, where 1.45, 1.49 and 1.54 ns were measured at fast, typical
+  and slow.
+- The deck simulates 213 bits: 4.7 UI of reset ahead of the first word clock, 183 bits of preamble, settling
+  and compared bits, 7 bits for the RX word's alignment and 19.8 UI of latency through the serializer, the
+  channel, the SAFFs, the demultiplexer and half a word of sampling. On the codes of the clean-clone CI run of
+  c75c54d it took 865, 813 and 881 CPU seconds (3.8 to 4.1 CPU seconds a bit) and 15, 14 and 15 minutes at
+  typical, slow and fast (lane decks alone on development corners, schematic, one or two ngspice on a lightly
+  loaded machine), with 0 errors in 127 bits at every corner. In the lane bench (signoff sim of e879fdf,
+  schematic, two cores shared with other work) the logic found the same codes, and the deck took 790, 747 and
+  1,092 CPU seconds and 13.2, 12.5 and 18.2 minutes, the whole bench 18.2, 17.5 and 25.5 minutes. A deck that
+  stops short of the last compared word fails with the number of bits it lacks.
+- The eye at the pre-amplifier output came out 0.798, 0.810 and 0.791 UI at typical, slow and fast against
+  0.782, 0.802 and 0.802 UI from the two decks. The deck compares the same PRBS7 bits less the last, but they
+  arrive 10 UI sooner after power-up, and each meets the neighbours' bits 8 places earlier in their sequences.
 
 Logic
 -----
@@ -676,17 +696,22 @@ taken off. At typical one lane's RX clock load is 7.3, 10.9 and 14.4 fJ/bit at c
 Agreement
 ---------
 
-The sampling margin is the distance from the SAFF clock pin's edge to the nearer edge of the eye at the
-pre-amplifier output. Every crossing in the compared window is folded onto one UI after each sampling edge (both
-ck edges sample), and each side of the eye takes its worst sampling edge. The model uses the same measure on
-its own edges: the pad as the sum of one fitted pulse a transition, each data edge at its pulse's peak plus the
-delay that its overdrive gives, and the sampling edge at the clock lane's pre-amplifier edge plus the clock path
-at the code and half, the duty-cycle error on falling edges and the TX launch skew of the two lanes.
+The sampling margin is the distance from the SAFF's sampling instant to the nearer edge of the eye at the
+pre-amplifier output. The instant is the rising crossing of the SAFF's clock pin (ck for the even SAFF, ckb for
+the odd one) plus the aperture centre, (hold - setup)/2 from the SAFF deck at the same corner. Every crossing
+in the compared window is folded onto one UI after each instant, and each side of the eye takes its worst
+instant. The model uses the same measure on its own edges: the pad as the sum of one fitted pulse a transition,
+each data edge at its pulse's peak plus the delay that its overdrive gives, and the instant at the clock lane's
+pre-amplifier edge plus the clock path at the code and half, the duty-cycle error on falling edges, the TX
+launch skew of the two lanes and the aperture centre.
 
 - The lane bench at first saved neither the clock lane's pads nor its pre-amplifier output, so the sampling
   edge could not be split into terms. Nine saves were added.
-- The SAFF's decision point (data_path_ps) is reported but not added, since the transistor side measures at
-  the clock pin.
+- Both sides first measured from the SAFF clock pin's crossing, where the SAFF does not decide. Its aperture
+  centre lies 5.00, 6.72 and 3.65 ps after the crossing at typical, slow and fast (setup -1.55, -2.26 and
+  -0.67 ps, hold 8.46, 11.19 and 6.64 ps, ``rx_saff_tb.sp`` through the fit, schematic). The bit-level model
+  already placed its decision there, so training centred the eye on it while the lane bench reported the
+  clock edge 3.4 to 6.9 ps early. Both now measure from the aperture centre (see Sampling instant).
 - With 500 fF and the lane's first codes the model agreed within 12.3 % on the peak and 1.9 % on the sampling
   margin at typical. With 650 fF and the logic's codes (slew 0) it put the worst PRBS7 pulse at 134.3 mV
   against 114.3 mV on transistors and the sampling margin at 29.0 ps against 21.3 ps (36 %). Three faults of
@@ -717,6 +742,28 @@ at the code and half, the duty-cycle error on falling edges and the TX launch sk
   within 2.3, 13.3 and 6.4 % at typical, slow and fast (lane bench, schematic, clean-clone CI run of c75c54d); the
   model's charge law still has no memory of the pulse before, and which of the two changes closed it was not
   separated.
+
+Sampling instant
+----------------
+
+The lane bench prints sample_offset_ps, the mean phase of the SAFFs' sampling instants against the middle of
+the eye at the pre-amplifier output, negative when they come early. From the aperture centre it is -1.9, +3.1
+and +0.2 ps at typical, slow and fast, where the clock crossings gave -6.9, -3.7 and -3.4 ps (lane bench,
+signoff sim of e879fdf, schematic, on the codes of the clean-clone CI run of c75c54d). The margins move with it,
+and the model's margin moves alike: margin_error_pct is 5.2, 15.8 and 4.4 % against 6.2, 12.6 and 5.0 % from
+the clock crossings (the lane decks alone on the same codes, measured both ways).
+
+- The two SAFFs do not sample one UI apart. ckb rises 79.6, 74.2 and 80.9 ps after ck at typical, slow and fast,
+  so the odd SAFF's instants lie 3.7, 9.1 and 2.4 ps early against the middle of the even SAFF's. At slow the
+  even SAFF samples 7.6 ps late and the odd one 1.6 ps early. Most of the split is the clock pre-amplifier's:
+  its outp falls 7.1, 11.7 and 5.9 ps early against the middle of its rises, and the spine and delay line give
+  back 3.0, 2.2 and 3.1 ps against a fitted duty error of 2.7, 3.1 and 1.7 ps. The model's lane puts the whole
+  split at 4.7, 7.3 and 6.5 ps.
+- Deskew keeps a whole delay code, 2.5 to 3.1 ps a step at typical and 3.4 to 4.2 ps at slow around the trained
+  codes. The model's own lane puts the trained instant 1.9 ps late at slow, where the transistors give 3.1 ps,
+  so about 2 ps of the slow offset is deskew's rounding and the rest lies between the model's and the
+  transistors' edges. Centred, the slow lane's margin would be 28.3 ps against 26.5 ps. Deskew's centre was
+  left unchanged.
 
 Logic on the model at a corner
 ------------------------------

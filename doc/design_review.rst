@@ -364,7 +364,9 @@ Findings of the review of the revised plan
        alone can't close CI's budget.
      - medium
      - A CPU allotment for each bench, fit and training first.
-     - Not built yet (listed in ``signoff/pending``).
+     - The lane deck runs as one deck of 213 simulated bits: 790, 747 and 1,092 deck CPU seconds in the lane
+       bench at typical, slow and fast (signoff sim of e879fdf). The fit and training allotments are not built
+       yet (listed in ``signoff/pending``).
    * - DR-29
      - At slow two slew codes' delay runs tie in about one clock phase in ten, and a rule on both margins
        could still keep the weaker one.
@@ -390,7 +392,10 @@ Findings from the landed lane's waveforms
      - medium
      - The SAFF bench gives its aperture centre against the clock crossing, and the model and the lane measure
        the sampling margin from it, or deskew's centre is corrected.
-     - Not built yet (listed in ``signoff/pending``).
+     - Lane bench at every corner (signoff sim of e879fdf): sample_offset_ps -1.9, +3.1 and +0.2 ps at
+       typical, slow and fast from the aperture centre (5.00, 6.72 and 3.65 ps after the clock crossing), and
+       margin_error_pct 5.2, 15.8 and 4.4 % on the same instant in the model. Deskew's centre is not corrected
+       (listed in ``signoff/pending``).
 
 Findings from a trial run of the logic through the stock flow
 -------------------------------------------------------------

@@ -115,12 +115,13 @@ The lane bench (`benches/link.py lane`) fits and trains in the same way, then ru
 transistor deck on the codes the logic found for lane 0 and the clock lane: one data lane and the clock lane
 through the 6 dB channel, both neighbours driven with their own PRBS7, the six TX clock spines with the other
 15 lane positions' clock buffers on their taps, and the RX spine with the other delay lines' first stages. The
-deck runs as two decks side by side, each comparing 64 of the 128 bits: both start with the idle word and the
-preamble, the first goes on as the whole deck did, and the second sends PRBS7 from 16 bits before its own 64,
-with the neighbours' PRBS moved with it. Errors and bits are summed over the two, the energy is over all 128
-bits, and the eye and margins are those of both runs' crossings and sampling edges together. The RX clock-load
-deck runs beside them, and the fit runs four ngspice processes at once. Every lane run uses gear integration
-(`doc/lane_cost.md` has the trapezoidal rule's stop at fast and both methods' figures at typical).
+deck sends the preamble at the first word clock after reset, compares 127 bits after it and 40 settling bits,
+and stops once the RX word that can hold the last compared bit has been sampled, 213 simulated bits in all.
+Errors, energy, eye and margins are taken over the compared bits. The sampling margin and the sample offset are
+measured from each SAFF's aperture centre, which the bench's own fit takes from the SAFF deck at the corner,
+and the model's lane measures from the same instant. The RX clock-load deck runs beside the lane deck, and the
+fit runs four ngspice processes at once. Every lane run uses gear integration (`doc/lane_cost.md` has the
+trapezoidal rule's stop at fast and both methods' figures at typical).
 
 The delay bench measures the clock path from the spine input through tap 15 and the delay line to the SAFF
 clock pin at all 64 codes with half low and again with half high (the spine adds a constant), with the line's
@@ -130,7 +131,7 @@ processes side by side. Its step figures agree with one run per code from power-
 takes 870 to 940 CPU seconds a corner against about 2,000. The bench writes `clock_path.csv` in its run folder,
 and `benches/record_clock_path.py` copies a run's table into `runs/clock_path_<corner>.csv`.
 
-| Lane bench (schematic, 128 compared bits) | typical | slow | fast |
+| Lane bench (schematic, clean-clone CI run of c75c54d, two decks of 128 compared bits) | typical | slow | fast |
 |---|---|---|---|
 | Errors in compared bits | 0 of 128 | 0 of 128 | 0 of 128 |
 | Energy (pJ/bit): total | 0.882 | 0.821 | 1.040 |
@@ -143,15 +144,33 @@ and `benches/record_clock_path.py` copies a run's table into `runs/clock_path_<c
 | Codes of the clock lane from the logic: trim, hysteresis, slew | 13, 0, 1 | 13, 0, 2 | 12, 0, 0 |
 | CPU seconds a simulated bit (292 bits in two decks, shared machine) | 5.0 | 4.6 | 5.3 |
 
-The lane runs as two decks side by side, with gear integration at every corner. At fast the trapezoidal rule
-stops at 7.55 ns ("Timestep too small", where a sampler's clock edge kicks the pre-amplifier output). At typical
-the two methods on one deck agree within 1.43 ps on the sampling edges, 0.0033 UI on the eye, 0.12 % on the
-pulse and 0.07 % on the energy, and the two decks against one within 0.66 ps (`doc/lane_cost.md`). The lane
-compares 128 bits after an idle start, the preamble and 40 settling bits (16 PRBS bits ahead of the second
-deck's 64). A run this short proves no low error rate, and ngspice's devices carry no noise in transient.
+The table above comes from two decks that measured from the SAFF clock crossing. The single deck on the same
+codes gives the figures below (`signoff sim` of the lane bench at each corner, commit e879fdf, schematic).
+
+| Lane bench (schematic, one deck of 127 compared bits, commit e879fdf) | typical | slow | fast |
+|---|---|---|---|
+| Errors in compared bits | 0 of 127 | 0 of 127 | 0 of 127 |
+| Energy (pJ/bit) | 0.883 | 0.821 | 1.042 |
+| Eye at the pre-amplifier output (UI) | 0.798 | 0.810 | 0.791 |
+| Worst pulse at the RX pad, transistors and model (mV) | 139.3, 140.4 | 106.9, 108.8 | 174.5, 177.5 |
+| SAFF aperture centre after its clock crossing (ps) | 5.00 | 6.72 | 3.65 |
+| Sampling margin from the aperture centre, transistors and model (ps) | 29.6, 28.1 | 26.5, 30.7 | 30.9, 29.5 |
+| Sample offset from the aperture centre (ps) | -1.9 | +3.1 | +0.2 |
+| Agreement on the peak and on the sampling margin (%) | 0.8, 5.2 | 1.8, 15.8 | 1.7, 4.4 |
+| Budget's worst peak above the transistors' worst pulse (%) | -0.2 | 0.9 | 0.5 |
+| Deck CPU seconds, a simulated bit (213 bits) | 790, 3.7 | 747, 3.5 | 1,092, 5.1 |
+
+Every lane run uses gear integration. At fast the trapezoidal rule stops at 7.55 ns ("Timestep too small", where
+a sampler's clock edge kicks the pre-amplifier output). At typical the two methods on one deck agree within
+1.43 ps on the sampling edges, 0.0033 UI on the eye, 0.12 % on the pulse and 0.07 % on the energy
+(`doc/lane_cost.md`). A run this short proves no low error rate, and ngspice's devices carry no noise in
+transient. The even and odd SAFFs sample 3.7, 9.1 and 2.4 ps off one UI apart at typical, slow and fast, mostly
+through the clock pre-amplifier's duty-cycle error, and deskew keeps a whole delay code, so the sample offset at
+slow stays at +3.1 ps (`doc/design_notes.rst`, Sampling instant).
 
 The model agrees with the transistors within 2.4 % on the worst pulse and within 13.3 % on the sampling margin
-at every corner. On the cell before the feedback branches were tied it missed the sampling margin by 25.5 % at
+at every corner in the CI run, and within 1.8 % and 15.8 % on the single deck, measured from the aperture
+centre. On the cell before the feedback branches were tied it missed the sampling margin by 25.5 % at
 slow (model 21.8 ps against 17.4 ps on the schematic, clean-clone CI run of 3ca59a9); its charge law, fitted on lone test pulses, still has no memory of the
 pulse before (`doc/design_notes.rst`, Agreement). The model first missed by 17.5 % and 36 %
 at typical: its pre-amplifier edges were timed from the pulse's peak rather than from the trip-point crossing,
@@ -159,11 +178,12 @@ it summed lone-transition pulses where the driver at slew code 0 has not settled
 clock path was fitted from a slower input edge than the clock pre-amplifier gives (`doc/design_notes.rst`,
 Agreement).
 
-The lane costs 4.6 to 5.3 CPU seconds a simulated bit with the six TX clock spines and 15 lane positions'
-clock buffers in the deck (about 2,245 BSIM-CMG transistors at a 2 ps step limit), on a machine shared by the
-whole signoff run. The two decks simulate 158 and 134 bits against one deck's 222, which shortens the bench's
-wall time for 32 % more deck CPU. The model and lane benches each fit for themselves (no store), and every bench but
-the lane runs at a lower priority, since the lane sets the run's wall time.
+The lane costs 3.5 to 5.3 CPU seconds a simulated bit with the six TX clock spines and 15 lane positions'
+clock buffers in the deck (about 2,245 BSIM-CMG transistors at a 2 ps step limit), depending on the machine's
+load. The single deck simulates 213 bits against the 292 of the two decks it replaces. In the runs above its
+deck took 12.5 to 18.2 minutes and the whole bench, fit and training included, 17.5 to 25.5 minutes on two
+cores shared with other work. The model and lane benches each fit for themselves (no store), and every bench
+but the lane runs at a lower priority, since the lane sets the run's wall time.
 
 The clean-clone `.ci/run` of commit c75c54d on 2026-12-21 (711 pytest tests, then `signoff run` with four
 faults) ended SIGNOFF OPEN, exit 0, after 36.0 minutes of wall time and 15,298 CPU seconds (user and system) on
