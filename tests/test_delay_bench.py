@@ -178,19 +178,72 @@ def test_first_edge_delays_reject_a_bad_table(rows):
         clock_path.first_edge_delays(rows, [0, 1], "log")
 
 
+# UNIT PLACEMENT
+UNITS = Path(__file__).resolve().parent / "cases" / "delay" / "rx_delay_line_units.sp"
+# the placement of rx_delay_line's units, bit by bit
+STAGES = {0: [1], 1: [7, 8], 2: [3, 5, 10, 12], 3: [2, 4, 6, 9, 11, 13, 14, 15], 4: list(range(1, 17)),
+          5: [stage for stage in range(1, 17) for _ in range(2)]}
+
+
+def test_units_are_read_from_the_delay_line_alone():
+    assert delay.unit_stages(UNITS.read_text()) == {0: [1], 1: [7, 8], 2: [9], 3: [2], 4: [4, 12], 5: [1, 16]}
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("Xload2_1 d9 on2", "Xload2_1 e on2"),
+    lambda text: text.replace("Xload2_1 d9 on2", "Xload2_1 d17 on2"),
+    lambda text: text.replace("Xload2_1 d9 on2", "Xload2_1 d9 on6"),
+    lambda text: text.replace("Xload2_1 d9 on2 on2b vdd vss rx_delay_line_load\n", ""),
+    lambda text: text.replace(".subckt rx_delay_line in", ".subckt rx_delay_line_old in"),
+], ids=["unit off the line", "unit past the last stage", "no such bit", "bit without units", "no delay line"])
+def test_a_spoilt_unit_placement_fails(change):
+    with pytest.raises(BenchError):
+        delay.unit_stages(change(UNITS.read_text()))
+
+
+def test_watched_stages_end_every_group_from_d2():
+    assert delay.watched_stages(STAGES) == [2, 8, 12, 15, 16]
+    assert delay.watched_stages({0: [1], 1: [3], 2: [3], 3: [5], 4: [9], 5: [9]}) == [2, 3, 5, 9, 16]
+
+
+@pytest.mark.parametrize("previous, code, stage", [
+    (0, 1, 2), (1, 2, 8), (3, 4, 12), (7, 8, 15), (15, 16, 16), (31, 32, 16), (32, 31, 16), (62, 63, 2),
+    (5, 5, 2), (63, None, 16)])
+def test_a_change_waits_for_the_last_stage_it_switches(previous, code, stage):
+    assert delay.changed_stage(STAGES, previous, code) == stage
+
+
+def test_load_share_counts_the_units_up_to_a_stage():
+    assert delay.load_share(STAGES, 63, 5) == pytest.approx(1.0)
+    assert delay.load_share(STAGES, 0, 16) == pytest.approx(0.0)
+    assert delay.load_share(STAGES, 32, 16) == pytest.approx(32 / 63)
+    assert delay.load_share(STAGES, 1, 2) == pytest.approx(1 / 8)
+    assert delay.load_share(STAGES, 2, 2) == pytest.approx(0.0)
+    assert delay.load_share(STAGES, 2, 8) == pytest.approx(2 / 32)
+
+
 # STEPPED RUN
 CODE_RANGE = [(0, 0)] + [(code, 0) for code in range(64)]
+COLUMNS = ["v(in)", "v(ck)"] + [delay.stage_node(stage) for stage in [0] + delay.watched_stages(STAGES)]
 
 
 def timing_law(code, half):
-    """enter, leave and delay from the rising input edge of a made-up line, in s."""
-    delay_ps = 150 + 40 * half + 2 * code
-    return 60e-12 + 40e-12 * half, (83.3 + delay_ps - 25) * 1e-12, delay_ps * 1e-12
+    """Input to d0, one loaded stage, and d16 to ck of a made-up line, in s."""
+    return (60 + 40 * half) * 1e-12, (4 + 0.1 * code) * 1e-12, 25e-12
 
 
-def waveform(time, edges, vdd):
-    """A square wave starting low that toggles at every edge time with a 10 ps ramp."""
-    points_time, points_level, level = [0.0], [0.0], 0.0
+def law_enter(code, half):
+    return timing_law(code, half)[0]
+
+
+def law_leave(code, half, following):
+    first, stage, _ = timing_law(code, half)
+    return delay.CLOCK_PERIOD / 2 + first + delay.changed_stage(STAGES, code, following) * stage + 1e-12
+
+
+def waveform(time, edges, vdd, high):
+    """A square wave that starts high or low and toggles at every edge time with a 10 ps ramp."""
+    points_time, points_level, level = [0.0], [vdd if high else 0.0], vdd if high else 0.0
     for edge in sorted(edges):
         points_time += [edge - 5e-12, edge + 5e-12]
         points_level += [level, vdd - level]
@@ -199,22 +252,24 @@ def waveform(time, edges, vdd):
 
 
 def made_up_run(settings, vdd=0.7, change=None):
-    """The waveforms a line following timing_law would give on the stepped schedule, with change(edges) applied
-    to the edges of each node."""
-    enter, leave = (lambda code, half: timing_law(code, half)[0]), (lambda code, half: timing_law(code, half)[1])
-    schedule, stop = delay.stepped_schedule(settings, enter, leave)
-    edges = {"v(in)": [], "v(ck)": [], delay.FIRST_LOADED: [], delay.LAST_LOADED: []}
+    """The waveforms a line following timing_law would give on the stepped schedule, with change(edges,
+    schedule) applied to the edges of each node."""
+    schedule, stop = delay.stepped_schedule(settings, law_enter, law_leave, delay.REST)
+    edges = {column: [] for column in COLUMNS}
     for code, half, _, rise in schedule:
-        first, last, path = timing_law(code, half)
+        first, stage, out = timing_law(code, half)
         for start in (rise, rise + delay.CLOCK_PERIOD / 2):
             edges["v(in)"].append(start)
-            edges["v(ck)"].append(start + path)
-            edges[delay.FIRST_LOADED].append(start + first)
-            edges[delay.LAST_LOADED].append(start + last - delay.CLOCK_PERIOD / 2)
+            edges["v(ck)"].append(start + first + delay.LAST_STAGE * stage + out)
+            for number in [0] + delay.watched_stages(STAGES):
+                edges[delay.stage_node(number)].append(start + first + number * stage)
     if change:
         change(edges, schedule)
     time = np.arange(0.0, stop, 0.5e-12)
-    table = {"time": time} | {name: waveform(time, times, vdd) for name, times in edges.items()}
+    table = {"time": time}
+    for column, times in edges.items():
+        number = int(column[len("v(xdelay.d"):-1]) if column.startswith("v(xdelay") else None
+        table[column] = waveform(time, times, vdd, number is not None and number % 2 == 0)
     return table, schedule, stop
 
 
@@ -226,42 +281,59 @@ def test_settling_grows_with_the_widest_group_that_switches():
     assert delay.settle(32, 31) == pytest.approx(252e-12)
 
 
-def test_schedule_changes_code_after_the_falling_edge_leaves_and_settles_before_the_next():
-    enter, leave = (lambda code, half: 50e-12), (lambda code, half: 200e-12 + code * 1e-12)
-    schedule, stop = delay.stepped_schedule([(0, 0), (0, 0), (1, 0), (2, 0), (31, 0), (32, 0)], enter, leave)
+def test_schedule_changes_code_once_the_falling_edge_has_passed_the_switched_units():
+    settings = [(0, 0), (0, 0), (1, 0), (2, 0), (31, 0), (32, 0)]
+    schedule, stop = delay.stepped_schedule(settings, law_enter, law_leave, delay.REST)
     assert [code for code, *_ in schedule] == [0, 0, 1, 2, 31, 32]
     assert schedule[0][2:] == (0.0, pytest.approx(350e-12))
     for (previous, _, _, rise), (code, _, switch, next_rise) in zip(schedule[:-1], schedule[1:]):
-        assert switch == pytest.approx(rise + leave(previous, 0) + delay.GUARD)
-        assert next_rise + 50e-12 - switch == pytest.approx(delay.settle(previous, code))
-    assert schedule[5][3] - schedule[5][2] == pytest.approx(252e-12 - 50e-12)
-    assert stop == pytest.approx(schedule[-1][3] + leave(32, 0) + delay.GUARD + delay.TAIL)
+        assert switch == pytest.approx(rise + law_leave(previous, 0, code) + delay.GUARD)
+        assert next_rise + law_enter(code, 0) - switch >= delay.settle(previous, code) - 1e-15
+        assert next_rise - rise >= delay.CLOCK_PERIOD / 2 + delay.REST - 1e-15
+    assert schedule[2][3] - schedule[1][3] == pytest.approx(delay.CLOCK_PERIOD / 2 + delay.REST)
+    assert schedule[5][3] - schedule[5][2] == pytest.approx(252e-12 - 60e-12)
+    assert stop == pytest.approx(schedule[-1][3] + law_leave(32, 0, None) + delay.GUARD + delay.TAIL)
 
 
-def test_schedule_keeps_a_period_between_rising_edges():
-    schedule, _ = delay.stepped_schedule([(0, 1), (1, 1)], lambda code, half: 300e-12, lambda code, half: 10e-12)
-    assert schedule[1][3] - schedule[0][3] == pytest.approx(delay.CLOCK_PERIOD)
+def test_a_change_of_a_late_group_waits_longer():
+    schedule, _ = delay.stepped_schedule([(0, 0), (1, 0), (2, 0), (3, 0)], law_enter, law_leave, 0.0)
+    one, two, three = [switch - previous[3] for previous, (*_, switch, _) in zip(schedule, schedule[1:])]
+    assert two - one == pytest.approx((8 * 4.1 - 2 * 4.0) * 1e-12, abs=0.01e-12)
+    assert three - one == pytest.approx((2 * 4.2 - 2 * 4.0) * 1e-12, abs=0.01e-12)
 
 
 def test_stepped_timing_reads_the_made_up_line():
     table, schedule, stop = made_up_run(CODE_RANGE)
-    timing = delay.stepped_timing(table, schedule, stop, 0.7)
+    timing = delay.stepped_timing(table, schedule, stop, 0.7, STAGES)
     assert sorted(timing) == [(code, 0) for code in range(64)]
     for code in (0, 1, 31, 32, 63):
-        path, enter, leave = timing[code, 0]
-        assert path == pytest.approx(timing_law(code, 0)[2], abs=0.01e-12)
-        assert enter == pytest.approx(60e-12, abs=0.01e-12)
-        assert leave == pytest.approx(timing_law(code, 0)[1], abs=0.01e-12)
+        path, enter, passed = timing[code, 0]
+        first, stage, out = timing_law(code, 0)
+        assert path == pytest.approx(first + 16 * stage + out, abs=0.01e-12)
+        assert enter == pytest.approx(first, abs=0.01e-12)
+        assert sorted(passed) == [0, 2, 8, 12, 15, 16]
+        assert passed[12] == pytest.approx(delay.CLOCK_PERIOD / 2 + first + 12 * stage, abs=0.01e-12)
     delays = {code: values[0] for (code, _), values in timing.items()}
     figures = delay.delay_figures(delays, {code: value + 40e-12 for code, value in delays.items()})
-    assert figures["min_step_ps"] == pytest.approx(2.0, abs=0.01)
-    assert figures["range_ps"] == pytest.approx(126.0, abs=0.01)
+    assert figures["min_step_ps"] == pytest.approx(1.6, abs=0.01)
+    assert figures["range_ps"] == pytest.approx(100.8, abs=0.01)
 
 
 def test_stepped_timing_reads_half_high():
-    timing = delay.stepped_timing(*made_up_run([(0, 1)] + [(code, 1) for code in range(8)]), 0.7)
-    assert timing[7, 1][0] == pytest.approx(204e-12, abs=0.01e-12)
+    timing = delay.stepped_timing(*made_up_run([(0, 1)] + [(code, 1) for code in range(8)]), 0.7, STAGES)
+    assert timing[7, 1][0] == pytest.approx((100 + 16 * 4.7 + 25) * 1e-12, abs=0.01e-12)
     assert timing[0, 1][1] == pytest.approx(100e-12, abs=0.01e-12)
+
+
+def half_change_pulse(edges, schedule):
+    edges[delay.stage_node(0)] += [schedule[1][2] + 25e-12, schedule[1][2] + 31e-12]
+
+
+def test_stepped_timing_takes_d0_after_a_change_of_half():
+    table, schedule, stop = made_up_run(list(delay.PROBE), change=half_change_pulse)
+    timing = delay.stepped_timing(table, schedule, stop, 0.7, STAGES)
+    assert timing[63, 1][1] == pytest.approx(100e-12, abs=0.01e-12)
+    assert timing[63, 1][0] == pytest.approx((100 + 16 * 10.3 + 25) * 1e-12, abs=0.01e-12)
 
 
 def drop_ck_edge(edges, schedule):
@@ -269,53 +341,69 @@ def drop_ck_edge(edges, schedule):
 
 
 def add_ck_glitch(edges, schedule):
-    edges["v(ck)"] += [schedule[10][3] + 30e-12, schedule[10][3] + 50e-12]
+    edges["v(ck)"] += [schedule[10][3] + 30e-12, schedule[10][3] + 34e-12]
 
 
 def late_fall(edges, schedule):
-    edges[delay.LAST_LOADED][2 * 12 + 1] = schedule[13][2] + 2e-12
+    # code 11 changes to 12 once its falling edge has passed d12
+    passed = schedule[13][2] + 2e-12
+    edges[delay.stage_node(12)][2 * 12 + 1] = passed
+    for stage in (15, 16):
+        edges[delay.stage_node(stage)][2 * 12 + 1] = passed + (stage - 12) * 5e-12
 
 
 def early_rise(edges, schedule):
-    edges[delay.FIRST_LOADED][2 * 12] = schedule[12][2] + 20e-12
+    # code 16 waits 156 ps for the 16-unit group, so its rising edge is due at d0 96 ps after the input's
+    edges[delay.stage_node(0)][2 * 17] = schedule[17][3] + 5e-12
 
 
 def swapped_ck(edges, schedule):
     edges["v(ck)"][2 * 12], edges["v(ck)"][2 * 12 + 1] = edges["v(ck)"][2 * 12] - 60e-12, edges["v(ck)"][2 * 12]
 
 
-@pytest.mark.parametrize("change", [drop_ck_edge, add_ck_glitch, late_fall, early_rise, swapped_ck],
+def pulse_in_the_line(edges, schedule):
+    edges[delay.stage_node(8)] += [schedule[6][2] + 5e-12, schedule[6][2] + 9e-12]
+
+
+@pytest.mark.parametrize("change", [drop_ck_edge, add_ck_glitch, late_fall, early_rise, swapped_ck,
+                                    pulse_in_the_line],
                          ids=["ck edge missing", "ck glitch", "held too short", "too little settling",
-                              "fall far from rise"])
+                              "fall far from rise", "pulse in the line"])
 def test_stepped_timing_rejects_a_bad_run(change):
     table, schedule, stop = made_up_run(CODE_RANGE[:20], change=change)
     with pytest.raises(BenchError):
-        delay.stepped_timing(table, schedule, stop, 0.7)
+        delay.stepped_timing(table, schedule, stop, 0.7, STAGES)
 
 
 def test_stepped_timing_rejects_a_short_run():
     table, schedule, stop = made_up_run(CODE_RANGE[:20])
     short = {name: values[:len(values) // 2] for name, values in table.items()}
     with pytest.raises(BenchError):
-        delay.stepped_timing(short, schedule, stop, 0.7)
+        delay.stepped_timing(short, schedule, stop, 0.7, STAGES)
 
 
-def test_corner_timing_takes_the_chord_through_codes_0_and_63():
-    probe = {(0, 0): (135e-12, 50e-12, 190e-12), (0, 1): (185e-12, 100e-12, 240e-12),
-             (63, 1): (345e-12, 100e-12, 400e-12)}
-    enter, leave = delay.corner_timing(probe)
+def test_corner_timing_takes_the_chords_through_codes_0_and_63():
+    def passing(start, per_stage):
+        return {stage: (start + stage * per_stage) * 1e-12 for stage in [0] + delay.watched_stages(STAGES)}
+
+    probe = {(0, 0): (135e-12, 50e-12, passing(135, 4)), (63, 1): (345e-12, 101e-12, passing(185, 14))}
+    enter, leave = delay.corner_timing(probe, STAGES)
     assert enter(5, 0) == pytest.approx(50e-12)
-    assert enter(5, 1) == pytest.approx(100e-12)
-    assert leave(0, 0) == pytest.approx(190e-12 + delay.MARGIN)
-    assert leave(63, 1) == pytest.approx(400e-12 + delay.MARGIN)
-    assert leave(63, 0) == pytest.approx(350e-12 + delay.MARGIN)
+    assert enter(5, 1) == pytest.approx(101e-12)
+    margin = delay.MARGIN
+    assert leave(0, 0, 1) == pytest.approx((135 + 2 * 4) * 1e-12 + margin)
+    assert leave(0, 1, 1) == pytest.approx((185 + 2 * 4) * 1e-12 + margin)
+    assert leave(63, 1, None) == pytest.approx((185 + 16 * 14) * 1e-12 + margin)
+    assert leave(63, 0, None) == pytest.approx((135 + 16 * 14) * 1e-12 + margin)
+    assert leave(32, 0, 33) == pytest.approx((135 + 2 * 4 + 4 / 8 * 2 * 10) * 1e-12 + margin)
+    assert leave(31, 1, 32) == pytest.approx((185 + 16 * 4 + 31 / 63 * 16 * 10) * 1e-12 + margin)
 
 
 def test_stepped_deck_steps_every_source(tmp_path):
     corner = {"name": "typical", "vdd": 0.7, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
     schedule, stop = delay.stepped_schedule([(0, 0), (0, 0), (1, 0), (2, 0)], lambda code, half: 50e-12,
-                                            lambda code, half: 250e-12)
-    text = delay.stepped_deck(corner, schedule, stop, "data.txt")
+                                            lambda code, half, following: 250e-12, delay.REST)
+    text = delay.stepped_deck(corner, schedule, stop, "data.txt", COLUMNS)
     lines = text.splitlines()
     source = {line.split()[0]: line for line in lines if line.startswith("V")}
     assert "PULSE" not in text
@@ -324,7 +412,8 @@ def test_stepped_deck_steps_every_source(tmp_path):
     assert source["Vcode0"].count("0.7000") == 2 and source["Vcode1"].count("0.7000") == 1
     assert "0.7000" not in source["Vhalf"] and "0.7000" not in source["Vcode5"]
     assert f"tran 1p {stop * 1e12:.0f}p 0 1.0p uic" in lines
-    assert any(line.startswith("wrdata data.txt v(in) v(ck)") for line in lines)
+    assert "wrdata data.txt v(in) v(ck) v(xdelay.d0) v(xdelay.d2) v(xdelay.d8) v(xdelay.d12) v(xdelay.d15) " \
+           "v(xdelay.d16)" in lines
 
 
 # STEPPED RUN AGAINST RUNS FROM POWER-UP
