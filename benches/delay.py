@@ -80,10 +80,10 @@ GUARD = 10e-12  # falling edge through the last stage whose units switch to the 
 MARGIN = 5e-12  # on the chords through codes 0 and 63, which lie above every code
 # Input low between codes. A rising edge reads shorter the sooner it follows the falling one: with half high the
 # half step's NOR keeps charge on its stack node from the falling edge, and two edges in the loaded stages at
-# once pull on the same code lines. At slow and code 63 a rest of 150 ps reads 0.03 to 0.07 ps short of one of
-# 500 ps, 130 ps 0.1 ps short and a running clock (83 ps) 1.1 to 2.0 ps short. With 110 ps (half low) and 130 ps
-# (half high) at typical, codes above 31 read up to 0.07 ps long or short by the rest before them, which moved
-# the largest step by 0.11 ps.
+# once pull on the same code lines. At slow and code 63 a rest of 150 ps reads 0.03 to 0.05 ps short of one of
+# 500 ps, 130 ps 0.1 ps short and a running clock (83 ps) 1.1 to 1.9 ps short. With 110 ps (half low) and 130 ps
+# (half high) at typical, codes above 31 read up to 0.1 ps long or short by how soon their neighbours' edges
+# came, which moved the largest step by 0.11 ps.
 REST = 150e-12
 TAIL = 80e-12  # last falling edge from the loaded stages out to ck
 PROBE = ((0, 0), (63, 1))

@@ -770,3 +770,73 @@ power-up, which halves its CPU time (943 against 2,014 CPU seconds at typical).
   at slow, because the 32-unit group was still switching. The settling time now grows with the widest group
   that switches.
 - A 2 ps step limit saved only 15 % of the CPU and moved the delays by 1.4 ps, so the bench keeps 1 ps.
+
+Delay bench cost
+----------------
+
+The delay bench now changes the code once the falling edge has passed the last loaded stage whose units
+switch, instead of once it has left the line, and paces the codes by a rest of 150 ps at the input between one
+code's falling edge and the next code's rising edge. Its runs at typical, slow and fast (schematic, ``signoff
+sim signoff/pawpulselane.toml delay`` on 1aa6738 and on this change, same machine) take these time points
+and CPU seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Time points before
+     - Time points after
+     - CPU s before
+     - CPU s after
+     - New deck against the old, side by side
+   * - typical
+     - 46,134
+     - 38,750 (-16 %)
+     - 521
+     - 537
+     - 0.86, 0.83
+   * - slow
+     - 52,625
+     - 40,838 (-22 %)
+     - 585
+     - 572
+     - 0.75, 0.72
+   * - fast
+     - 42,011
+     - 37,496 (-11 %)
+     - 472
+     - 498
+     - 0.93, 0.90
+
+The after runs met a busier machine, which cost 13.3 to 14.0 ms a time point against 11.1 to 11.3 ms before,
+so the bench's own CPU seconds do not show the saving. The last column ran the old and the new deck of one
+half setting at the same time and gives the new one's CPU time as a share of the old one's (half low, half
+high). At the earlier 11.2 ms a time point the bench would take about 438, 455 and 420 CPU seconds.
+
+Every figure the bench prints in ps moved by 0.09 ps or less (largest: the largest step with half high at
+slow, 4.113 to 4.204 ps, and at typical, 3.000 to 3.078 ps). Table entries moved by 0.13 ps or less. The
+largest step now falls at code 44 or 60 where it fell at 28, because those steps were within 0.07 ps of it
+before.
+
+- The units of bit 0 sit on d1 and those of bit 1 on d7 and d8, so 48 of the 63 code changes switch nothing
+  beyond d8. The bench reads where each bit's units sit from rx_delay_line in the netlist and writes the
+  crossings of d0 and of the last stage of each group (d2, d8, d12, d15, d16), so the next code's edges can
+  enter while the falling edge is still in the later stages.
+- A rising edge reads shorter the sooner it follows the falling one. In a sweep of the rest before an edge
+  (schematic, outside the bench), at slow and code 63 a rest of 150 ps read 0.03 ps (half low) and 0.05 ps
+  (half high) short of a 500 ps rest, 130 ps read 0.10 and 0.13 ps short, and a running clock (83 ps) read 1.2
+  and 1.9 ps short. With half high the half step's NOR keeps charge on its stack node from the falling edge,
+  and at typical the rising edge's path to d0 alone read 0.15 ps short after 150 ps. The bench's tables hold
+  isolated edges, so the clock path on a running clock is up to 2 ps shorter at slow.
+- Two edges in the loaded stages at once pull on the same code lines, so above code 31 an entry reads long or
+  short by how soon its neighbours' edges come. With rests of 110 ps (half low) and 130 ps (half high) at
+  typical this reached 0.1 ps and moved the largest step by 0.11 ps, so the rest stays at 150 ps at every
+  corner. At fast, 85 ps and 130 ps kept every figure within 0.07 ps.
+- Both half settings in one run, half high first and half switched at every code, cost 34,649 time points in
+  its main deck at typical but moved half's smallest by 0.25 ps there and half's largest by 0.72 ps at slow.
+  Half fell 60 ps before the half-low edge reached d0, and that edge read 0.41 ps long between the input and
+  d0 with the select still settling. The next half-high edge read up to 0.24 ps short, which we take to be the
+  NOR's stack node charged by the half-low edge. The two settings stay in two runs side by side.
+- The probe runs code 0 with half low and code 63 with half high. Half adds its delay ahead of d0, so code 0
+  with half high is taken as code 0 with half low later by the difference at d0, 0.8 ps short of a run at slow
+  and inside the 5 ps margin.

@@ -445,3 +445,26 @@ def test_stepped_run_agrees_with_the_runs_from_power_up(corner):
         new, old = np.array(list(new.values())) * 1e12, np.array(list(old.values())) * 1e12
         assert np.abs(np.diff(new) - np.diff(old)).max() <= STEP_AGREEMENT_PS
         assert np.abs(new - old).max() <= DELAY_AGREEMENT_PS
+
+
+# RESTED RUN AGAINST THE STEPPED RUN
+# The same corner's table from the run paced by the rest between codes and from the run that let every falling
+# edge leave the line before the code changed. Every figure the bench prints in ps must agree within 0.1 ps.
+# Above code 31 an entry reads up to 0.13 ps long or short (slow) by how soon its neighbours' edges come, and the
+# largest step can move to a code whose step was within 0.1 ps of it.
+PRINTED_FIGURES = STEP_FIGURES + ("range_ps", "delay_code0_ps", "half_ps", "half_max_ps")
+REST_FIGURE_AGREEMENT_PS = 0.1
+REST_ENTRY_AGREEMENT_PS = 0.15
+
+
+@pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
+def test_rested_run_agrees_with_the_stepped_run(corner):
+    rested, stepped = recorded("rested", corner), recorded("stepped", corner)
+    rested_figures, stepped_figures = delay.delay_figures(*rested), delay.delay_figures(*stepped)
+    for figure in PRINTED_FIGURES:
+        assert rested_figures[figure] == pytest.approx(stepped_figures[figure], abs=REST_FIGURE_AGREEMENT_PS)
+    for new, old in zip(rested, stepped):
+        new, old = np.array(list(new.values())) * 1e12, np.array(list(old.values())) * 1e12
+        assert np.abs(new - old).max() <= REST_ENTRY_AGREEMENT_PS
+        worst = int(np.argmax(np.diff(new)))
+        assert np.diff(old).max() - np.diff(old)[worst] <= REST_FIGURE_AGREEMENT_PS
