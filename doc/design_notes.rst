@@ -777,7 +777,7 @@ Delay bench cost
 The delay bench now changes the code once the falling edge has passed the last loaded stage whose units
 switch, instead of once it has left the line, and paces the codes by a rest of 150 ps at the input between one
 code's falling edge and the next code's rising edge. Its runs at typical, slow and fast (schematic, ``signoff
-sim signoff/pawpulselane.toml delay`` on 1aa6738 and on this change, same machine) take these time points
+sim signoff/pawpulselane.toml delay`` on 1aa6738 and on 0d0deb4, same machine) take these time points
 and CPU seconds:
 
 .. list-table::
