@@ -18,9 +18,12 @@ LANE_WIRE_FF = 0.15
 # TIMING OF THE DECKS
 CLOCK_START = 50e-12
 RESET_END = 0.43e-9  # mid low phase of ck, as in the lane deck
-PATH_START = 1.4e-9  # the serializer's pipeline is full and q toggles every UI
-PATH_STOP = 2.1e-9
-PATH_STEP = 1e-12
+PATH_START = 0.8e-9  # the serializer's pipeline is full and q toggles every UI
+PATH_STOP = 1.3e-9
+# The path deck runs at a 2 ps step limit and again at 1 ps if that stops. Against 1 ps, 2 ps moved every lane's
+# path by up to 0.28 ps and the lanes' skews to the clock lane, which is what the model reads, by up to 0.08 ps,
+# at half the CPU time.
+PATH_STEPS = (2e-12, 1e-12)
 LOAD_START = 1.5e-9
 LOAD_WINDOW = 96 * UI  # 8 ns, twelve words
 SERIALIZER_POSITION = TX_TAP[0]  # data lane 0, at the end of the slice
@@ -93,7 +96,7 @@ def path_saves():
     return saves
 
 
-def path_deck(corner, data_file):
+def path_deck(corner, data_file, max_step=PATH_STEPS[0]):
     """The six spines from the 6 GHz source and the divider, a local buffer on every tap, and one serializer with
     its driver on the buffer at SERIALIZER_POSITION; the other buffers drive the serializer's clock pins as
     capacitances."""
@@ -115,7 +118,7 @@ def path_deck(corner, data_file):
             lines += pin_load_lines(outputs, str(position))
     saves = path_saves()
     lines += [SOLVER_OPTIONS, ".ic v(vtt)={vdd/2}", ".save " + " ".join(saves),
-              f".tran 1p {PATH_STOP * 1e12:.0f}p 0 {PATH_STEP * 1e12:.0f}p uic",
+              f".tran 1p {PATH_STOP * 1e12:.0f}p 0 {max_step * 1e12:.0f}p uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {data_file} " + " ".join(saves), ".endc", ".end", ""]
     return "\n".join(lines)
@@ -234,8 +237,14 @@ def measure_tx_path(corner, name="tx_clock_path"):
     data_file = f"{name}.txt"
     (folder / data_file).unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
-    deck.write_text(path_deck(corner, data_file))
-    run_ngspice(deck, minutes=20)
+    for max_step in PATH_STEPS:
+        deck.write_text(path_deck(corner, data_file, max_step))
+        try:
+            run_ngspice(deck, minutes=20)
+            break
+        except BenchError as error:
+            if "Timestep too small" not in str(error) or max_step == PATH_STEPS[-1]:
+                raise
     return path_from_file(folder / data_file, corner["vdd"])
 
 

@@ -18,12 +18,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from clock_path import LANE_TAP, delay_table_deck  # noqa: E402
 from codes import SLEW_CODE  # noqa: E402
-from spice import CLOCK_PERIOD, POWER_UP, UI, bit_source, pwl, tie  # noqa: E402
+from spice import CLOCK_PERIOD, EDGE, POWER_UP, UI, bit_source, pwl, tie  # noqa: E402
 from tx_clock_path import measure_tx_path  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 from model.lane import charge_time_ps  # noqa: E402
-from model.trim import TrimError, fit_trim, group_fields  # noqa: E402
+from model.trim import WALKED_HYST, TrimError, fit_trim, group_fields, nominal_runs  # noqa: E402
 
 BUILD = ROOT / "build" / "fit"
 LIMITS = ROOT / "signoff" / "pawpulselane.limits.toml"
@@ -199,30 +199,42 @@ def peak_time(time, signal, index):
 
 
 # PULSE RESPONSE
-# Every driver starts active from the operating point, except the 6 dB victim, which starts idle. Both
-# neighbours rise together first, so the crosstalk of one neighbour is half of what the quiet victim sees. The
-# victim then rises and falls once, and the 6 dB one leaves idle before and enters it after. Rise and fall are
-# averaged, since their peaks differ by up to 3 ps at slew code 3. Events are 12 UI apart, where the pulse's
-# tail is under 0.5 % of its peak. As in the pulse bench, the neighbours' pads carry their terminations but no
-# pre-amplifiers, which move the victim's pad by under 0.01 mV.
-# The victim then sends two lone bits, 1 and 2 UI long, each 12 UI after the edge before. A bit's second edge
-# comes while the driver may still be on its first, and at the low slew codes the pulse of an edge 1 UI after the
-# one before is up to 26 % smaller at the lone transition's peak (slow, slew code 0) and 8 ps earlier, which no
-# sum of lone transitions gives. Each second edge's own pulse is the bit's less the lone rising transition's, taken for either sign and
-# for every transition that far after the one before.
-# From 3 UI on the driver has settled: at slow and slew code 0, the slowest edge, a 3 UI bit added to this deck
-# gave the lone transition's pulse within 0.6 mV at every cursor, and within 0.3 mV at slew code 1 and at
-# typical. The lone transition therefore stands for every spacing of 3 UI or more.
+# Every driver starts active from the operating point, except the 6 dB victim, which starts idle and leaves it
+# first. The victim rises and falls once, sends lone bits and the 6 dB one enters idle last. Rise and fall are
+# averaged, since their peaks differ by up to 3 ps at slew code 3. The neighbours hold their outputs on their own
+# drivers throughout, and the crosstalk of one neighbour is read on their pads from the victim's rise and fall:
+# the coupled channel is the same from either end and each lane is terminated alike, so the victim puts on a
+# neighbour what that neighbour would put on the victim. As in the pulse bench, the neighbours' pads carry their
+# terminations but no pre-amplifiers, which move the victim's pad by under 0.01 mV.
+# A bit's second edge comes while the driver may still be on its first, and at the low slew codes the pulse of an
+# edge 1 UI after the one before is up to 26 % smaller at the lone transition's peak (slow, slew code 0) and 8 ps
+# earlier, which no sum of lone transitions gives. Each second edge's own pulse is the bit's less the lone rising
+# transition's, taken for either sign and for every transition that far after the one before.
+# An edge 2 UI after the one before gave the lone transition's pulse within 0.5 % of the peak at slew codes 1 to 3
+# at every corner, against 1.8 % at slow and slew code 0, so the 2 UI bit is sent at slew code 0 only.
+# From 3 UI on the driver has settled: at slow and slew code 0, the slowest edge, a 3 UI bit gave the lone
+# transition's pulse within 0.6 mV at every cursor, and within 0.3 mV at slew code 1 and at typical. The lone
+# transition therefore stands for every spacing of 3 UI or more, and at slew codes 1 to 3 for 2 UI.
+# Events are 10 UI apart: the last cursor lies at most 10.4 UI after an edge and the next edge's pulse starts
+# over 1 UI after that edge. The lone rise is read up to 8 UI past the second edge's peak of each bit, so the
+# fall comes 10 UI plus the widest bit after it.
 START = 0.1e-9
-EVENTS = {"pulse": {"neighbours": 1, "release": 13, "rise": 25, "fall": 37, "bits": {1: 49, 2: 62}, "enter": 76,
-                    "slots": 88},
-          "pulse_9db": {"neighbours": 1, "rise": 13, "fall": 25, "bits": {1: 37, 2: 50}, "slots": 64}}
 EDGE_SPACINGS = (1, 2)  # UI after the transition before
+TWO_UI_SLEW_CODES = (0,)
+EVENTS = {("pulse", (1, 2)): {"release": 1, "rise": 11, "fall": 23, "bits": {1: 33, 2: 44}, "enter": 56,
+                              "slots": 61},
+          ("pulse", (1,)): {"release": 1, "rise": 11, "fall": 22, "bits": {1: 32}, "enter": 43, "slots": 48},
+          ("pulse_9db", (1, 2)): {"rise": 1, "fall": 13, "bits": {1: 23, 2: 34}, "slots": 48},
+          ("pulse_9db", (1,)): {"rise": 1, "fall": 12, "bits": {1: 22}, "slots": 35}}
 PULSE_STEP = 2e-12
 
 
 def slot_time(slot):
     return START + slot * UI
+
+
+def pulse_events(group, slew):
+    return EVENTS[group, EDGE_SPACINGS if slew in TWO_UI_SLEW_CODES else EDGE_SPACINGS[:1]]
 
 
 # The pre-amplifier holds either state at zero input, so the operating point has three solutions, and with the
@@ -233,11 +245,17 @@ def slot_time(slot):
 # initial conditions hold the low state through the operating point. A start can also be one from which the first
 # time steps fail: the fast delay deck at hysteresis code 3 stopped at 14.6 ps on "Timestep too small" from the
 # first start, and ran from the other two.
-PREAMP_NODESETS = ([".ic v(preamp_outp)=0 v(preamp_outn)={vdd} v(xpreamp.op)={vdd} v(xpreamp.on)=0"],
+# The first start goes straight to source stepping: in the pulse decks gmin stepping took 2.5 of the operating
+# point's 2.9 CPU seconds, and source stepping found the same point in 0.75.
+SOURCE_STEPPING = ".options gminsteps=0"
+PREAMP_NODESETS = ([".ic v(preamp_outp)=0 v(preamp_outn)={vdd} v(xpreamp.op)={vdd} v(xpreamp.on)=0",
+                    SOURCE_STEPPING],
+                   [".ic v(preamp_outp)=0 v(preamp_outn)={vdd} v(xpreamp.op)={vdd} v(xpreamp.on)=0"],
                    [".nodeset v(preamp_outp)=0 v(preamp_outn)={vdd} v(xpreamp.op)={vdd} v(xpreamp.on)=0"],
                    [".nodeset v(preamp_outp)=0 v(preamp_outn)={vdd}"], [])
 OPERATING_POINT_FAILURE = "Transient op failed"
 START_FAILURES = (OPERATING_POINT_FAILURE, "Timestep too small")
+PULSE_SAVES = ["v(rxp_v)", "v(rxn_v)", "v(rxp_a1)", "v(rxn_a1)", "v(rxp_a3)", "v(rxn_a3)"]
 
 
 def start_failed(error):
@@ -248,7 +266,7 @@ def start_failed(error):
 def pulse_deck(corner, group, slew, data_file, nodeset=0):
     vdd = corner["vdd"]
     channel = CHANNELS[group]
-    events = EVENTS[group]
+    events = pulse_events(group, slew)
     slots = range(events["slots"])
     lines = [f"* pawpulselane pulse response through {channel} at {corner['name']}, slew code {slew}",
              f".include {corner['header']}", f".include {corner['netlist']}",
@@ -256,10 +274,10 @@ def pulse_deck(corner, group, slew, data_file, nodeset=0):
              "Vdd_tx vdd_tx 0 {vdd}", "Vdd_rx vdd_rx 0 {vdd}",
              "Xvtt_tx vtt_tx vdd_tx 0 vtt_source", "Xvtt_rx vtt_rx vdd_rx 0 vtt_source",
              "Xbias vbn vbp vdd_rx 0 bias_source", "", "* TRANSMITTERS"]
-    for lane, rise, fall in (("v", events["rise"], events["fall"]), ("a1", events["neighbours"], len(slots)),
-                             ("a3", events["neighbours"], len(slots))):
-        bits = [1 if rise <= slot < fall or (lane == "v" and any(start <= slot < start + spacing
-                                                                 for spacing, start in events["bits"].items()))
+    for lane in ("v", "a1", "a3"):
+        bits = [1 if lane == "v" and (events["rise"] <= slot < events["fall"]
+                                      or any(start <= slot < start + spacing
+                                             for spacing, start in events["bits"].items()))
                 else 0 for slot in slots]
         lines += bit_source(f"d_{lane}", f"d_{lane}", bits, START, vdd, 200)
         lines += bit_source(f"db_{lane}", f"db_{lane}", bits, START, vdd, 200, complement=True)
@@ -288,19 +306,18 @@ def pulse_deck(corner, group, slew, data_file, nodeset=0):
               "Cload_p preamp_outp 0 {2f*cap_scale}", "Cload_n preamp_outn 0 {2f*cap_scale}",
               "Ccal cal 0 {0.6f*cap_scale}"]
     lines += PREAMP_NODESETS[nodeset]
-    saves = ["v(rxp_v)", "v(rxn_v)"]
-    lines += ["", "* ANALYSIS", ".options rshunt=1e12 klu", ".save " + " ".join(saves),
+    lines += ["", "* ANALYSIS", ".options rshunt=1e12 klu", ".save " + " ".join(PULSE_SAVES),
               f".tran 1p {slot_time(events['slots']) * 1e12:.1f}p 0 {PULSE_STEP * 1e12:.0f}p", ".control",
-              "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data_file} " + " ".join(saves), ".endc",
-              ".end", ""]
+              "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data_file} " + " ".join(PULSE_SAVES),
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def pulse_figures(time, pad, group="pulse"):
-    """Cursors, shape and latency of the victim's own pulse, the crosstalk of one neighbour, and with the 6 dB
-    channel the idle half pulses."""
-    events = EVENTS[group]
-    at = lambda when: np.interp(when, time, pad) * 1e3  # noqa: E731
+def pulse_figures(time, pad, neighbour, group="pulse", slew=0):
+    """Cursors, shape and latency of the victim's own pulse, the crosstalk of one neighbour from neighbour (the
+    mean of both neighbours' pads), the second edges and with the 6 dB channel the idle half pulses."""
+    events = pulse_events(group, slew)
+    at = lambda when, signal=pad: np.interp(when, time, signal) * 1e3  # noqa: E731
     if time[-1] < slot_time(events["slots"]) - 1e-12:
         raise FitError(f"the pulse run stopped at {time[-1] * 1e9:.3f} ns")
 
@@ -311,23 +328,24 @@ def pulse_figures(time, pad, group="pulse"):
 
     rise, fall = slot_time(events["rise"]), slot_time(events["fall"])
     latency_rise, latency_fall = peak_after(events["rise"], +1), peak_after(events["fall"], -1)
-    cursors = (at(rise + latency_rise + CURSORS * UI) - at(fall + latency_fall + CURSORS * UI)) / 2
+
+    def averaged(offsets, signal=pad):
+        return (at(rise + latency_rise + offsets, signal) - at(fall + latency_fall + offsets, signal)) / 2
+
+    cursors = averaged(CURSORS * UI)
     if cursors[1] <= 0:
         raise FitError("the victim's pulse has no positive peak")
     latency = (latency_rise + latency_fall) / 2
-    figures = {"cursors_mv": cursors.tolist(),
-               "shape_mv": ((at(rise + latency_rise + SHAPE_PS * 1e-12)
-                             - at(fall + latency_fall + SHAPE_PS * 1e-12)) / 2).tolist(),
+    figures = {"cursors_mv": cursors.tolist(), "shape_mv": averaged(SHAPE_PS * 1e-12).tolist(),
                "latency_ps": latency * 1e12, "latency_rise_ps": latency_rise * 1e12,
-               "latency_fall_ps": latency_fall * 1e12,
-               "crosstalk_mv": (at(slot_time(events["neighbours"]) + latency + CURSORS * UI) / 2).tolist()}
-    # the lone rise comes 12 UI after the release and each bit 12 UI after the edge before, whose tails there
-    # differ by under 0.5 mV
+               "latency_fall_ps": latency_fall * 1e12, "crosstalk_mv": averaged(CURSORS * UI, neighbour).tolist()}
+
     def second_edge(spacing, offsets):
         second = slot_time(events["bits"][spacing] + spacing) + latency
         return -(at(second + offsets) - at(rise + latency + spacing * UI + offsets))
 
-    figures["edge_cursors_mv"] = [second_edge(spacing, CURSORS * UI).tolist() for spacing in EDGE_SPACINGS]
+    figures["edge_cursors_mv"] = [second_edge(spacing, CURSORS * UI).tolist() if spacing in events["bits"]
+                                  else cursors.tolist() for spacing in EDGE_SPACINGS]
     if group == "pulse":
         figures["bit_cursors_mv"] = figures["edge_cursors_mv"][0]
         figures["bit_shape_mv"] = second_edge(1, SHAPE_PS * 1e-12).tolist()
@@ -351,14 +369,17 @@ def run_pulse(corner, group, slew):
         except FitError as error:
             if not start_failed(error) or nodeset == len(PREAMP_NODESETS) - 1:
                 raise
-    table = read_waveforms(data, ["v(rxp_v)", "v(rxn_v)"], slot_time(EVENTS[group]["slots"]))
-    return pulse_figures(table["time"], table["v(rxp_v)"] - table["v(rxn_v)"], group)
+    table = read_waveforms(data, PULSE_SAVES, slot_time(pulse_events(group, slew)["slots"]))
+    neighbour = (table["v(rxp_a1)"] - table["v(rxn_a1)"] + table["v(rxp_a3)"] - table["v(rxn_a3)"]) / 2
+    return pulse_figures(table["time"], table["v(rxp_v)"] - table["v(rxn_v)"], neighbour, group, slew)
 
 
 # PRE-AMPLIFIER
-# The bench deck's dc sweeps give the trip points at each hysteresis code and the trim step. The delay runs then
-# put test pulses in the channel's own pulse shape on the pad, at set overdrives past the trip points just
-# found, at the lowest and highest hysteresis codes. Tests alternate in sign so each one finds the output in the
+# The trim fit's nominal walks give the static trip points at each hysteresis code and its servo the calibration
+# threshold at every trim code, from which the trim step comes. A dc sweep of the bench deck at 1 mV steps cost 55
+# CPU seconds for the same figures, and every walked trip point lay inside the sweep's own 1 mV step at typical
+# and fast. The delay runs then put test pulses in the channel's own pulse shape on the pad, at set overdrives
+# past those trip points, at every hysteresis code. Tests alternate in sign so each one finds the output in the
 # state it must leave; a test that finds it in the other state (the test before did not switch) tells nothing.
 PULSE_SPACING = 350e-12
 TRAIN_START = 0.2e-9
@@ -370,7 +391,6 @@ CHARGE_CODES = (0, 1, 2, 3)  # the delay table pools the first two, the charge f
 OVERDRIVES_MV = {0: (2, 5, 8, 16, 24, 32, 40, 60, 90, 140, 200), 1: (2, 5, 10, 18, 26, 34, 42, 64, 100, 150),
                  2: (2, 5, 11, 19, 27, 35, 43, 67, 105, 160), 3: (2, 5, 12, 20, 28, 36, 44, 70, 110, 170)}
 SETTLED_BEFORE = 70e-12  # the output is judged this long before the next test's centre, ahead of its pulse
-SWEEP = (-0.2, 0.2, 0.001)  # V; every trip point lies within 0.15 V
 
 
 def train_times(count):
@@ -403,32 +423,6 @@ def preamp_circuit(corner, source):
     """The bench deck's circuit with its slow ramp after 4 ns taken out, which the delay runs outlast."""
     lines = bench_circuit("rx_preamp_tb.sp", corner, drop=(".param peak", ".param drive", "Vpulse", "Vramp"))
     return lines + ["Vramp ramp 0 dc 0", source]
-
-
-def trip_deck(corner):
-    sweep = "{} {} {}".format(*SWEEP)
-    lines = preamp_circuit(corner, "Vpulse sum ramp 0")
-    lines += [".control", "op", "let supply = v(vdd)", 'set vhi = "$&supply"', "let half = v(vdd)/2",
-              'set vmid = "$&half"', "", "* TRIP POINTS WITH HYSTERESIS",
-              "foreach code 0 1 2 3",
-              "  let bit0 = $code - 2*floor($code/2)", "  let bit1 = floor($code/2)",
-              "  let level = bit0*$vhi", "  alter vh0 dc = $&level", "  let level = bit1*$vhi",
-              "  alter vh1 dc = $&level",
-              f"  dc vramp {sweep}", "  let pad = v(padp) - v(padn)", "  meas dc up find pad when v(outp)=$vmid rise=1", '  set upper = "$&up"',
-              "  dc vramp {1} {0} -{2}".format(*SWEEP), "  let pad = v(padp) - v(padn)",
-              "  meas dc down find pad when v(outp)=$vmid fall=1", '  set lower = "$&down"',
-              "  let hyst = ($upper - $lower)/2*1000", "  let upper_mv = $upper*1000", "  let lower_mv = $lower*1000",
-              '  echo "trip_up_h$code = $&upper_mv"', '  echo "trip_down_h$code = $&lower_mv"',
-              '  echo "hysteresis_h$code = $&hyst"', "end", "", "* TRIM STEP",
-              "alter vh0 dc = 0", "alter vh1 dc = 0", "alter vhen dc = 0",
-              "foreach code " + " ".join(map(str, TRIM_CODES))]
-    for bit in range(5):
-        lines += [f"  let level = (floor($code/{1 << bit}) - 2*floor($code/{2 << bit}))*$vhi",
-                  f"  alter vt{bit} dc = $&level"]
-    # with hysteresis off the logic reads cal_out, which compares both comparison halves
-    lines += [f"  dc vramp {sweep}", "  let pad = v(padp) - v(padn)", "  meas dc up find pad when v(cal_out)=$vmid rise=1",
-              "  let trip_mv = up*1000", '  echo "trim_trip_c$code = $&trip_mv"', "end", ".endc", ".end", ""]
-    return "\n".join(lines)
 
 
 # the characterisation deck's pre-amplifier, started from either held state or from none, as PREAMP_NODESETS
@@ -474,38 +468,43 @@ def train_points(time, pad, out, vdd, peaks_mv, trip_up_mv, trip_down_mv):
     return points
 
 
-def run_preamp(corner, shape_mv):
-    folder = Path(corner["folder"])
-    deck = folder / "fit_preamp_trips.sp"
-    deck.write_text(trip_deck(corner))
-    figures = echoed(run_ngspice(deck), deck)
-    require(figures, [f"{kind}_h{code}" for kind in ("trip_up", "trip_down", "hysteresis") for code in range(4)]
-            + [f"trim_trip_c{code}" for code in TRIM_CODES], deck)
-    points, tests = [], {}
-    for code in CHARGE_CODES:
-        up, down = figures[f"trip_up_h{code}"], figures[f"trip_down_h{code}"]
-        peaks = train_peaks(OVERDRIVES_MV[code], up, down)
-        deck = folder / f"fit_preamp_delay_h{code}.sp"
-        data = deck.with_suffix(".txt")
-        for nodeset in range(len(DECK_NODESETS)):
-            data.unlink(missing_ok=True)
-            deck.write_text(delay_deck(corner, shape_mv, code, peaks, data.name, nodeset))
-            try:
-                run_ngspice(deck)
-                break
-            except FitError as error:
-                if not start_failed(error) or nodeset == len(DECK_NODESETS) - 1:
-                    raise
-        table = read_waveforms(data, ["v(padp)", "v(padn)", "v(outp)", "v(outn)"], train_stop(len(peaks)))
-        pad = table["v(padp)"] - table["v(padn)"]
-        found = train_points(table["time"], pad, table["v(outp)"], corner["vdd"], peaks, up, down)
-        if len(found) < len(peaks) // 2:
-            raise FitError(f"{deck}: only {len(found)} of {len(peaks)} tests found the output in the state to leave")
-        if code in DELAY_CODES:
-            points += found
-        tests[code] = charge_tests(table["time"], pad, table["v(outp)"], table["v(outn)"], corner["vdd"], peaks,
-                                   up, down)
-    return figures, points, tests
+def nominal_figures(nominal):
+    """Trip points and hysteresis at every hysteresis code (trim code 16) and the calibration threshold at the trim
+    codes of TRIM_CODES, in mV, from the trim fit's nominal runs."""
+    figures = {}
+    for code in range(4):
+        up, down = np.asarray(nominal.trip_points(code), dtype=float) * 1e3
+        if not (np.isfinite(up) and np.isfinite(down)) or up <= down:
+            raise FitError(f"the nominal trip points at hysteresis code {code} are missing or crossed "
+                           f"(up {up:.3f} mV, down {down:.3f} mV)")
+        figures.update({f"trip_up_h{code}": up, f"trip_down_h{code}": down, f"hysteresis_h{code}": (up - down) / 2})
+    thresholds = np.asarray(nominal.thresholds, dtype=float) * 1e3
+    if thresholds.shape != (32,) or not np.all(np.isfinite(thresholds)):
+        raise FitError("the nominal calibration thresholds are missing or garbled")
+    figures.update({f"trim_trip_c{code}": float(thresholds[code]) for code in TRIM_CODES})
+    return figures
+
+
+def run_preamp(corner, shape_mv, code, up, down):
+    """The delay run at one hysteresis code: (overdrive, delay) points and the charge fit's tests."""
+    deck = Path(corner["folder"]) / f"fit_preamp_delay_h{code}.sp"
+    data = deck.with_suffix(".txt")
+    peaks = train_peaks(OVERDRIVES_MV[code], up, down)
+    for nodeset in range(len(DECK_NODESETS)):
+        data.unlink(missing_ok=True)
+        deck.write_text(delay_deck(corner, shape_mv, code, peaks, data.name, nodeset))
+        try:
+            run_ngspice(deck)
+            break
+        except FitError as error:
+            if not start_failed(error) or nodeset == len(DECK_NODESETS) - 1:
+                raise
+    table = read_waveforms(data, ["v(padp)", "v(padn)", "v(outp)", "v(outn)"], train_stop(len(peaks)))
+    pad = table["v(padp)"] - table["v(padn)"]
+    found = train_points(table["time"], pad, table["v(outp)"], corner["vdd"], peaks, up, down)
+    if len(found) < len(peaks) // 2:
+        raise FitError(f"{deck}: only {len(found)} of {len(peaks)} tests found the output in the state to leave")
+    return found, charge_tests(table["time"], pad, table["v(outp)"], table["v(outn)"], corner["vdd"], peaks, up, down)
 
 
 def delay_fit(points, count=7):
@@ -653,7 +652,15 @@ def run_saff(corner):
 # One transient steps the delay line through its codes on the clock path deck's circuit, since a power-up and a
 # settling time for every code would cost more than twice as much. Each code holds for whole input periods from
 # a quarter period before a rising input edge, so that edge and the falling one after it pass the whole line on
-# that code; a pair whose ck edge comes after the next code change fails the run.
+# that code; a pair whose ck edge comes after the next code change fails the run. Holds of half periods, with the
+# falling edge first on every other code, would cut the run by 8 %, but read codes 0.1 ps and half 0.5 ps short
+# of the rising edge first at typical.
+#
+# Each hold covers the longest path the code may have. The path at any code and half, over the path at the middle
+# code, stood within 1 % of the same share at all three corners (0.64 at code 0, 1.40 at code 63, 1.65 at code 63
+# with half high), so the holds scale with the heated drift run's delay at the middle code, which is about 2 %
+# longer than the corner's own. Without that delay, or when a code comes out held too short, the run takes the
+# bound that holds at every corner, whose run is 16 % longer at typical and 27 % longer at fast.
 #
 # The switched loads are binary groups, but a unit adds more delay behind slow edges than behind fast ones, so
 # the bit weights do not add: a sum of the six weights measured alone misses code 63 by 17 to 26 ps. The delay
@@ -667,20 +674,32 @@ MIDDLE_CODE = 32
 CODE_BITS = ((np.arange(64)[:, None] >> np.arange(6)) & 1).astype(float)
 FIRST_EDGE = POWER_UP + 250e-12  # the clock path deck's first input edge
 PATH_BOUND = (230e-12, 3.6e-12, 75e-12)  # longest path at code 0, per code and for half, with slow's own margin
+PATH_SHARE = (0.66, 0.0122, 0.26)  # path at code 0, per code and for half over the middle code's, with 2 % margin
+SHARE_MARGIN = 10e-12
 CLOCK_STEP = 1e-12  # as the delay bench and the lane, since 2 ps stops in the power-up at fast and -60 C
 TAIL = 30e-12
 PREAMP_OUTPUT_FINS = 3  # rx_preamp's outp inverter, which drives the clock spine in the clock lane
 
 
-def hold_periods(code, half, extra=0):
+def path_bound(code, half, middle=None):
+    """The longest path a code may have with the ck edge's tail after it: the bound of every corner, or the
+    smaller of that and the bound from the middle code's delay (s) when given."""
     bound = PATH_BOUND[0] + code * PATH_BOUND[1] + half * PATH_BOUND[2]
-    return int(np.ceil((0.75 * CLOCK_PERIOD + bound) / CLOCK_PERIOD)) + extra
+    if middle is None:
+        return bound
+    return min(bound, middle * (PATH_SHARE[0] + code * PATH_SHARE[1] + half * PATH_SHARE[2]) + TAIL + SHARE_MARGIN)
+
+
+def hold_periods(code, half, extra=0, middle=None):
+    """Input periods that a code holds: its rising edge and the falling one after it must pass the line."""
+    return int(np.ceil((0.75 * CLOCK_PERIOD + path_bound(code, half, middle)) / CLOCK_PERIOD)) + extra
 
 
 def clock_schedule(settings):
-    """(code, half, switch time, first input rise) for each (code, half, periods) held in turn."""
+    """(code, half, switch time, first input rise) for each (code, half, periods) or (code, half, periods, supply)
+    held in turn."""
     schedule, rise = [], FIRST_EDGE
-    for code, half, periods in settings:
+    for code, half, periods, *_ in settings:
         schedule.append((code, half, 0.0 if not schedule else rise - CLOCK_PERIOD / 4, rise))
         rise += periods * CLOCK_PERIOD
     return schedule, rise - CLOCK_PERIOD / 4
@@ -695,36 +714,82 @@ def step_source(name, node, levels, switches, vdd):
     return f"V{name} {node}_src 0 PWL({text})"
 
 
+def supply_factors(settings):
+    """Each setting's supply as a share of the corner's, 1 where a setting gives none."""
+    return [setting[3] if len(setting) > 3 else 1.0 for setting in settings]
+
+
+def supply_source(switches, factors, vdd):
+    """The supply: a ramp from 0 over POWER_UP, then each setting's share of vdd from its switch time on."""
+    points = [(0.0, 0.0), (POWER_UP, factors[0])]
+    for time, factor in zip(switches[1:], factors[1:]):
+        if factor != points[-1][1]:
+            points += [(time - 10e-12, points[-1][1]), (time + 10e-12, factor)]
+    return "Vdd vdd 0 PWL(" + " ".join(f"{time * 1e12:.3f}p {factor * vdd:.5f}" for time, factor in points) + ")"
+
+
+def inverted_clock(switches, factors, vdd, stop):
+    """The inverted input clock as a PWL source: falling at FIRST_EDGE - EDGE / 2 and every period after, low for
+    half a period less one edge, its high level the supply's at the time."""
+    def high(time):
+        if len(switches) < 2:
+            return vdd * factors[0]
+        return vdd * np.interp(time, [point for switch in switches[1:] for point in (switch - 10e-12, switch + 10e-12)],
+                               [factor for pair in zip(factors[:-1], factors[1:]) for factor in pair],
+                               left=factors[0], right=factors[-1])
+
+    times = [0.0]
+    start = FIRST_EDGE - EDGE / 2
+    while start < stop:
+        times += [start, start + EDGE, start + CLOCK_PERIOD / 2, start + CLOCK_PERIOD / 2 + EDGE]
+        start += CLOCK_PERIOD
+    times += [switch + offset for switch in switches[1:] for offset in (-10e-12, 10e-12)]
+    times = sorted(time for time in set(times) if time <= stop)
+    low = [(start, start + CLOCK_PERIOD / 2 + EDGE) for start in np.arange(FIRST_EDGE - EDGE / 2, stop, CLOCK_PERIOD)]
+
+    def level(time):
+        for first, last in low:
+            if first <= time <= last:
+                share = min(time - first, last - time, EDGE) / EDGE
+                return high(time) * (1 - share)
+        return high(time)
+
+    return "Vin in_src 0 PWL(" + " ".join(f"{time * 1e12:.3f}p {level(time):.5f}" for time in times) + ")"
+
+
 def clock_deck(corner, settings, data_file, max_step=CLOCK_STEP):
     """The clock path deck's circuit (spine with its loads, the lane's delay line, both SAFFs and the divider)
-    with its code and half sources stepped through the settings, and the input, every tap, ck and ckb written."""
+    with its code and half sources stepped through the settings, and the input, every tap, ck, ckb and the supply
+    written. A setting with a supply share moves the supply and every source's high level with it."""
     circuit = delay_table_deck(corner, [0], "unused.txt", False).split("\n.control", 1)[0].splitlines()
     schedule, stop = clock_schedule(settings)
     switches = [switch for *_, switch, _ in schedule]
-    sources = {f"Vcode{bit}": step_source(f"code{bit}", f"code{bit}", [code >> bit & 1 for code, *_ in schedule],
-                                          switches, corner["vdd"]) for bit in range(6)}
-    sources["Vhalf"] = step_source("half", "half", [half for _, half, *_ in schedule], switches, corner["vdd"])
+    factors = supply_factors(settings)
+    vdd = corner["vdd"]
+    sources = {f"Vcode{bit}": step_source(f"code{bit}", f"code{bit}",
+                                          [(code >> bit & 1) * factor for (code, *_), factor in zip(schedule, factors)],
+                                          switches, vdd) for bit in range(6)}
+    sources["Vhalf"] = step_source("half", "half", [half * factor for (_, half, *_), factor in zip(schedule, factors)],
+                                   switches, vdd)
+    sources["Vdd"] = supply_source(switches, factors, vdd)
     # The spine input is driven as the clock pre-amplifier drives it, through an inverter of its output stage's
     # size, from an inverted source. Its edge then follows the corner as the pre-amplifier's does (20 to 80 % in
     # 5 ps at typical against 12 ps from the bench's ramp), and the spine's first stages switch 1.4 to 2.1 ps
     # sooner than from the ramp, as in the lane.
-    inverted = f"PULSE(0 {corner['vdd']} "
-    sources["Vin"] = next((line.replace(inverted, f"PULSE({corner['vdd']} 0 ", 1) for line in circuit
-                           if line.startswith("Vin ") and inverted in line), None)
+    if not any(line.startswith("Vin ") and f"PULSE(0 {vdd} " in line for line in circuit):
+        raise FitError("the clock path deck has no ramp source Vin to invert")
+    sources["Vin"] = inverted_clock(switches, factors, vdd, stop)
     sources["Rin"] = "\n".join([f"Nin_n in in_src 0 0 nmos_slvt l=20n nfin={PREAMP_OUTPUT_FINS}",
                                 f"Nin_p in in_src vdd vdd pmos_slvt l=20n nfin={PREAMP_OUTPUT_FINS}",
                                 "Cw_in in 0 {0.15f*cap_scale*wire_scale}"])
-    if sources["Vin"] is None:
-        raise FitError("the clock path deck has no ramp source Vin to invert")
     lines = []
     for line in circuit:
         name = line.split(" ", 1)[0]
         lines.append(sources.pop(name) if name in sources else line)
     if sources:
         raise FitError(f"the clock path deck has no source {', '.join(sources)}")
-    vectors = " ".join(["v(in)"] + [f"v(tap{tap})" for tap in range(16)] + ["v(ck)", "v(ckb)"])
     lines += [".control", f"tran 1p {stop * 1e12:.0f}p 0 {max_step * 1e12:.1f}p uic", "set wr_singlescale",
-              "set wr_vecnames", f"wrdata {data_file} {vectors}", ".endc", ".end", ""]
+              "set wr_vecnames", f"wrdata {data_file} {' '.join(CLOCK_COLUMNS)}", ".endc", ".end", ""]
     return "\n".join(lines), schedule, stop
 
 
@@ -747,16 +812,22 @@ def paired_edges(inputs, outputs, what):
 
 
 def clock_pair_delays(table, schedule, stop, vdd):
-    """{(code, half): delay in ps} of the first rising and falling input edges after each code change to their
-    own ck edges, the two averaged. Rise and fall must agree, so that an edge of the settling line is not taken
-    for the input's."""
+    """{(code, half): delay in ps} of each setting of the schedule (see setting_delays)."""
+    return dict(zip([(code, half) for code, half, *_ in schedule], setting_delays(table, schedule, stop, vdd)))
+
+
+def setting_delays(table, schedule, stop, vdd):
+    """The delay in ps of each setting of the schedule: the first rising and falling input edges after its change
+    to their own ck edges, the two averaged. Rise and fall must agree, so that an edge of the settling line is not
+    taken for the input's. Edges are taken at half the supply, the run's own where it holds v(vdd)."""
     time = table["time"]
-    rising = paired_edges(measure.crossings(time, table["v(in)"], vdd / 2, "rise"),
-                          measure.crossings(time, table["v(ck)"], vdd / 2, "rise"), "rising")
-    falling = paired_edges(measure.crossings(time, table["v(in)"], vdd / 2, "fall"),
-                           measure.crossings(time, table["v(ck)"], vdd / 2, "fall"), "falling")
+    level = table["v(vdd)"] / 2 if "v(vdd)" in table else vdd / 2
+    rising = paired_edges(measure.crossings(time, table["v(in)"] - level, 0.0, "rise"),
+                          measure.crossings(time, table["v(ck)"] - level, 0.0, "rise"), "rising")
+    falling = paired_edges(measure.crossings(time, table["v(in)"] - level, 0.0, "fall"),
+                           measure.crossings(time, table["v(ck)"] - level, 0.0, "fall"), "falling")
     ends = [switch for _, _, switch, _ in schedule[1:]] + [stop]
-    delays = {}
+    delays = []
     for (code, half, _, rise), end in zip(schedule, ends):
         name = f"code {code} with half {'high' if half else 'low'}"
         rise_index = np.flatnonzero(rising[0] > rise - CLOCK_PERIOD / 4)
@@ -771,7 +842,7 @@ def clock_pair_delays(table, schedule, stop, vdd):
         if abs((fall_out - fall_in) - (rise_out - rise_in)) > UI / 4:
             raise FitError(f"{name}: ck's fall is {abs((fall_out - fall_in) - (rise_out - rise_in)) * 1e12:.0f} ps "
                            "from its rise, so one of them is not the input's")
-        delays[(code, half)] = ((rise_out - rise_in) + (fall_out - fall_in)) / 2 * 1e12
+        delays.append(((rise_out - rise_in) + (fall_out - fall_in)) / 2 * 1e12)
     return delays
 
 
@@ -852,16 +923,23 @@ def tap_delays(table, vdd, within):
     return delays
 
 
-CLOCK_COLUMNS = ["v(in)"] + [f"v(tap{tap})" for tap in range(16)] + ["v(ck)", "v(ckb)"]
+CLOCK_COLUMNS = ["v(in)"] + [f"v(tap{tap})" for tap in range(16)] + ["v(ck)", "v(ckb)", "v(vdd)"]
 DUTY_PERIODS = 2  # more periods at the middle code, for ck's rises around ckb's
 
 
-def clock_settings():
+def clock_settings(middle=None):
     """Half high at code 0 first, as the delay bench starts its half table, then the codes with half low in
-    rising order, then half high at code 63, so that no change moves the delay by more than about 70 ps."""
-    settings = [(code, 0, hold_periods(code, 0, DUTY_PERIODS if code == MIDDLE_CODE else 0))
-                for code in sorted(FIT_CODES + (CHECK_CODE,))]
-    return [(0, 1, hold_periods(0, 1))] + settings + [(63, 1, hold_periods(63, 1))]
+    rising order, the middle code again at either side of the supply after its own, then half high at code 63, so
+    that no change moves the delay by more than about 70 ps. Holds scale with the middle code's delay (s) when
+    given. Half goes low only at the first change: at slow a change from half high at code 63 to the middle code
+    put an extra pulse on ck."""
+    settings = [(0, 1, hold_periods(0, 1, 0, middle))]
+    for code in sorted(FIT_CODES + (CHECK_CODE,)):
+        settings.append((code, 0, hold_periods(code, 0, DUTY_PERIODS if code == MIDDLE_CODE else 0, middle)))
+        if code == MIDDLE_CODE:
+            settings += [(code, 0, hold_periods(code, 0, 0, middle), 1 + side * SUPPLY_STEP_PCT / 100)
+                         for side in (1, -1)]
+    return settings + [(63, 1, hold_periods(63, 1, 0, middle))]
 
 
 def run_clock(corner, settings, name):
@@ -875,35 +953,64 @@ def run_clock(corner, settings, name):
     return log, table, schedule, stop
 
 
-def run_clock_path(corner):
-    _, table, schedule, stop = run_clock(corner, clock_settings(), "fit_clock_path")
+HELD_TOO_SHORT = "is held too short"
+
+
+def run_clock_path(corner, middle_ps=None):
+    """The clock path run, its holds scaled with the middle code's delay middle_ps when given; run again on the
+    bound of every corner when a code comes out held too short."""
+    settings = clock_settings(None if middle_ps is None else middle_ps * 1e-12)
+    try:
+        return clock_path_run(corner, settings)
+    except FitError as error:
+        if HELD_TOO_SHORT not in str(error) or settings == clock_settings():
+            raise
+        print(f"clock path at {corner['name']}: {error}; run again on the bound of every corner", flush=True)
+        return clock_path_run(corner, clock_settings())
+
+
+def clock_path_run(corner, settings):
+    _, table, schedule, stop = run_clock(corner, settings, "fit_clock_path")
     vdd = corner["vdd"]
-    delays = clock_pair_delays(table, schedule, stop, vdd)
+    delays = setting_delays(table, schedule, stop, vdd)
+    factors = supply_factors(settings)
     ends = [switch for _, _, switch, _ in schedule[1:]] + [stop]
-    middle = [(rise, end) for (code, half, _, rise), end in zip(schedule, ends) if (code, half) == (MIDDLE_CODE, 0)][0]
+    nominal = [(entry, setting[2], delay, end) for entry, setting, delay, end, factor
+               in zip(schedule, settings, delays, ends, factors) if factor == 1.0]
+    moved = {factor: delay for delay, factor in zip(delays, factors) if factor != 1.0}
+    rise, periods, middle, end = [(entry[3], periods, delay, end) for entry, periods, delay, end in nominal
+                                  if entry[:2] == (MIDDLE_CODE, 0)][0]
     # the ck rises of the middle code's last periods, after the edges launched on the code before it
-    within = (middle[0] + hold_periods(MIDDLE_CODE, 0) * CLOCK_PERIOD - CLOCK_PERIOD, middle[1])
-    return {"low": {code: value for (code, half), value in delays.items() if not half},
-            "high": {code: value for (code, half), value in delays.items() if half},
-            "tap_ps": tap_delays(table, vdd, (FIRST_EDGE, stop - CLOCK_PERIOD)),
-            "duty_error_ps": duty_error_ps(table["time"], table["v(ck)"], table["v(ckb)"], vdd, within) * 1e12}
+    within = (rise + (periods - DUTY_PERIODS - 1) * CLOCK_PERIOD, end)
+    # taps while the supply is the corner's
+    moved_at = [entry[2] for entry, factor in zip(schedule, factors) if factor != 1.0]
+    taps = (FIRST_EDGE, moved_at[0] - CLOCK_PERIOD)
+    return {"low": {entry[0]: delay for entry, _, delay, _ in nominal if not entry[1]},
+            "high": {entry[0]: delay for entry, _, delay, _ in nominal if entry[1]},
+            "tap_ps": tap_delays(table, vdd, taps),
+            "duty_error_ps": duty_error_ps(table["time"], table["v(ck)"], table["v(ckb)"], vdd, within) * 1e12,
+            "middle_ps": middle,
+            "supply_ps": {side: moved[1 + side * SUPPLY_STEP_PCT / 100] for side in (1, -1)}}
 
 
 # DRIFT
 # The untracked path is the RX spine and the delay line to the SAFF clock pin, at the middle code with half low.
+# Supply moves within the clock path run, at the middle code on either side of the corner's supply. Temperature
+# can't move within a run, so one run at the corner's temperature plus TEMPERATURE_STEP_C is set against the
+# clock path run. The delay curves with supply, and a difference on one side missed the two-sided one by 11 % at
+# typical and 15 % at fast, while on temperature it missed by 2 % and 3 %. The heated run reads the second pair
+# of edges after power-up, as the clock path run reads edges that follow others.
 SUPPLY_STEP_PCT = 2.0
 TEMPERATURE_STEP_C = 20.0
 
 
-def run_drift(corner, side, quantity):
-    name = f"fit_drift_{quantity}_{'high' if side > 0 else 'low'}"
-    if quantity == "supply":
-        moved = retargeted_corner(corner, name, vdd=corner["vdd"] * (1 + side * SUPPLY_STEP_PCT / 100))
-    else:
-        moved = retargeted_corner(corner, name, temperature=corner_temperature(corner) + side * TEMPERATURE_STEP_C)
-    log, table, schedule, stop = run_clock(moved, [(MIDDLE_CODE, 0, hold_periods(MIDDLE_CODE, 0))], name)
+def run_drift(corner):
+    name = "fit_drift_temperature"
+    moved = retargeted_corner(corner, name, temperature=corner_temperature(corner) + TEMPERATURE_STEP_C)
+    settings = [(MIDDLE_CODE, 0, 1), (MIDDLE_CODE, 0, hold_periods(MIDDLE_CODE, 0))]
+    log, table, schedule, stop = run_clock(moved, settings, name)
     check_retargeted(log, moved, name)
-    return clock_pair_delays(table, schedule, stop, moved["vdd"])[(MIDDLE_CODE, 0)]
+    return setting_delays(table, schedule[1:], stop, moved["vdd"])[0]
 
 
 # GROUPS
@@ -944,17 +1051,18 @@ def groups_of(corner, results):
     path = np.array([low, half_table(low, clock["high"])])
     tap = np.array(clock["tap_ps"])
     aperture_centre = (saff["hold"] - saff["setup"]) / 2 * 1e12
-    supply = (results[("drift", "supply", 1)] - results[("drift", "supply", -1)]) / (2 * SUPPLY_STEP_PCT)
-    temperature = ((results[("drift", "temperature", 1)] - results[("drift", "temperature", -1)])
-                   / (2 * TEMPERATURE_STEP_C))
+    supply = (clock["supply_ps"][1] - clock["supply_ps"][-1]) / (2 * SUPPLY_STEP_PCT)
+    temperature = (results["drift"] - clock["middle_ps"]) / TEMPERATURE_STEP_C
     schematic = f"{name}, {today()}, schematic"
     return {
         "pulse": pulse_group([results[("pulse", slew)] for slew in SLEW_CODES], "pulse", name),
         "pulse_9db": pulse_group([results[("pulse_9db", slew)] for slew in SLEW_CODES], "pulse_9db", name),
         "preamp": {
-            "run": f"rx_preamp_tb.sp circuit through model/fit.py: dc trip points, and test pulses of both signs "
-                   f"in the channel's pulse shape at slew code {SLEW_CODE[name]} at hysteresis codes "
-                   f"{', '.join(map(str, CHARGE_CODES))}, {schematic}; delay table from codes "
+            "run": f"static trip points at trim code 16 and calibration thresholds at trim codes "
+                   f"{', '.join(map(str, TRIM_CODES))} from the nominal runs of model/trim.py; rx_preamp_tb.sp circuit "
+                   f"through model/fit.py with test pulses of both signs in the channel's pulse shape at slew code "
+                   f"{SLEW_CODE[name]} at hysteresis codes {', '.join(map(str, CHARGE_CODES))}, {schematic}; delay "
+                   f"table from codes "
                    f"{' and '.join(map(str, DELAY_CODES))}, switching overdrive bracketed within {bracket:.1f} mV, "
                    f"charge fitted at each code within {max(charge[3] for charge in charges):.2f} ps rms",
             "hysteresis_mv": [round(preamp[f"hysteresis_h{code}"], 2) for code in range(4)],
@@ -986,9 +1094,10 @@ def groups_of(corner, results):
             "routing_skew_ps": ROUTING_SKEW_PS,
         },
         "drift": {
-            "run": f"clock path circuit of benches/clock_path.py at code {MIDDLE_CODE} with half low, header "
-                   f"retargeted to vdd +-{SUPPLY_STEP_PCT:g} % and to the corner's temperature "
-                   f"+-{TEMPERATURE_STEP_C:g} C, through model/fit.py, {schematic}",
+            "run": f"clock path circuit of benches/clock_path.py at code {MIDDLE_CODE} with half low through "
+                   f"model/fit.py: supply stepped to vdd +-{SUPPLY_STEP_PCT:g} % within the clock path run, and "
+                   f"one run with the header retargeted to the corner's temperature +{TEMPERATURE_STEP_C:g} C "
+                   f"against the clock path run's delay at that code, {schematic}",
             "supply_ps_per_pct": round(supply, 3),
             "temperature_ps_per_c": round(temperature, 4),
         },
@@ -1022,40 +1131,51 @@ def fit_corner(corner, jobs=2):
     if corner["name"] not in SLEW_CODE:
         raise FitError(f"no slew code for the pre-amplifier runs at corner '{corner['name']}'")
     slew = SLEW_CODE[corner["name"]]
-    # the longest runs first (clock path about 160 CPU seconds, TX path about 80), so that they set the wall time
-    # alone once there are four jobs
-    work = [(("pulse", slew), run_pulse, (corner, "pulse", slew)), ("clock", run_clock_path, (corner,)),
+    # the trim fit's nominal runs give the trip points that the delay runs test against
+    try:
+        nominal = nominal_runs(corner, jobs)
+    except (TrimError, measure.MeasureError) as error:
+        raise FitError(f"trim: {error}")
+    preamp = nominal_figures(nominal)
+
+    # the longest runs first, so that they set the wall time alone once there are four jobs; the heated drift run
+    # sets the clock path run's holds, so that run is queued once it is done
+    work = [("drift", run_drift, (corner,)), (("pulse", slew), run_pulse, (corner, "pulse", slew)),
             ("tx", measure_tx_path, (corner, "fit_tx_clock_path"))]
     work += [(("pulse", code), run_pulse, (corner, "pulse", code)) for code in SLEW_CODES if code != slew]
     work += [(("pulse_9db", code), run_pulse, (corner, "pulse_9db", code)) for code in SLEW_CODES]
     work += [("saff", run_saff, (corner,))]
-    work += [(("drift", quantity, side), run_drift, (corner, side, quantity))
-             for quantity in ("supply", "temperature") for side in (1, -1)]
     results = {}
-    # the pre-amplifier runs in the pulse shape of the lane's slew code, so it is queued once that is known
+    # the pre-amplifier runs in the pulse shape of the lane's slew code, so they are queued once that is known
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {key: pool.submit(function, *args) for key, function, args in work[:jobs]}
-        shape = futures[("pulse", slew)].result()
-        futures["preamp"] = pool.submit(run_preamp, corner, shape["shape_mv"])
-        futures.update({key: pool.submit(function, *args) for key, function, args in work[jobs:]})
+        first = max(jobs - 1, 2)
+        futures = {key: pool.submit(function, *args) for key, function, args in work[:first]}
+        futures["clock"] = pool.submit(lambda: run_clock_path(corner, futures["drift"].result()))
+        shape = futures[("pulse", slew)].result()["shape_mv"]
+        futures.update({("preamp", code): pool.submit(run_preamp, corner, shape, code, preamp[f"trip_up_h{code}"],
+                                                      preamp[f"trip_down_h{code}"]) for code in CHARGE_CODES})
+        futures.update({key: pool.submit(function, *args) for key, function, args in work[first:]})
         for key, future in futures.items():
             results[key] = future.result()
+    results["preamp"] = (preamp, [point for code in DELAY_CODES for point in results[("preamp", code)][0]],
+                         {code: results[("preamp", code)][1] for code in CHARGE_CODES})
     groups = groups_of(corner, results)
-    groups["trim"] = trim_group(corner, jobs)
+    groups["trim"] = trim_group(corner, jobs, nominal)
     decks = ", ".join(f"{name[4:-3]} {seconds:.0f}" for name, seconds in CPU_SECONDS.items())
     print(f"model fit at {corner['name']}: {cpu_seconds() - start:.0f} CPU seconds ({decks})", flush=True)
     return groups
 
 
-def trim_group(corner, jobs):
+def trim_group(corner, jobs, nominal):
     """The pre-amplifier's trim, fitted by model/trim.py from DC runs of the block and of one copy a transistor."""
     try:
-        fit, details = fit_trim(corner, jobs)
+        fit, details = fit_trim(corner, jobs, nominal=nominal)
     except (TrimError, measure.MeasureError) as error:
         raise FitError(f"trim: {error}")
     run = (f"model/trim.py: DC runs of rx_preamp and of one copy a transistor shifted by 3 mV, calibration "
            f"thresholds at every code with a servo on cal_out, trip points at every code and hysteresis code with a "
-           f"servo on a - b, midpoints of {len(details['selected'])} of {len(details['names'])} transistors, "
+           f"servo on a - b, midpoints of {len(details['selected'])} of {len(details['names'])} transistors walked at "
+           f"hysteresis codes {' and '.join(map(str, WALKED_HYST))} and taken on the line between them at the others, "
            f"{corner['name']}, {today()}, schematic")
     return {"run": run, **group_fields(fit)}
 

@@ -24,12 +24,18 @@ FIT_CODE = 16
 OFFSET_CODES = (8, 12, 16, 20, 24)
 DELTA = 3e-3  # V of threshold shift on the one device of a perturbed copy
 # Midpoint sensitivities are run for the devices whose calibration sensitivity is at least MID_SELECT, and for the
-# output inverters and feedback switches, which carry signal only with hysteresis on. The others are the trim
-# switches, the rounding unit, the readout's inverters and the static control logic: in a run of every device at
-# typical their sensitivities stayed below 0.003 in both modes and matched within 0.001, so their midpoint
-# sensitivity is taken equal to the calibration one.
+# output inverters and the feedback pass gates on outp and outn, which carry signal only with hysteresis on. The
+# others are the trim switches, the rounding unit, the readout's inverters, the static control logic and the
+# hysteresis select switches behind the pass gates: in a run of every device at typical their sensitivities stayed
+# below 0.003 in both modes and matched within 0.001, and the select switches' midpoint sensitivity stayed within
+# 0.0008 of their calibration one at all three corners, so their midpoint sensitivity is taken equal to the
+# calibration one.
 MID_SELECT = 0.01
-HYSTERESIS_PATH = ("outp", "outn", "fp", "fn")  # nodes of the output inverters and feedback switches
+HYSTERESIS_PATH = ("outp", "outn")  # nodes of the output inverters and feedback pass gates
+# A copy's midpoint is walked at the two end hysteresis codes and taken on the straight line between them at the
+# others. Against walks at every code that line was within 0.0022 of each sensitivity at the three corners, 0.05 mV
+# rms of midpoint at 8.5 mV a device, and it halves the copies' walks.
+WALKED_HYST = (0, 3)
 
 
 class TrimError(BenchError):
@@ -213,6 +219,15 @@ def offset_curve(codes, offsets):
     return np.polyval(np.polyfit(codes[known], offsets[known], degree), CODES)
 
 
+def midpoint_sensitivities(ends, cal):
+    """A copy's midpoint sensitivity at every hysteresis code, on the line through its walks at WALKED_HYST; a walk
+    that no retry got through counts as the calibration sensitivity cal."""
+    ends = np.asarray(ends, dtype=float)
+    if ends.shape != (len(WALKED_HYST),):
+        raise TrimError(f"{ends.size} walked midpoints, expected {len(WALKED_HYST)}")
+    return np.interp(HYST_CODES, WALKED_HYST, np.where(np.isnan(ends), cal, ends))
+
+
 def centred_pair(thresholds, bit):
     """The two codes that differ in one bit only and whose thresholds lie most evenly about zero."""
     step = 1 << bit
@@ -222,27 +237,47 @@ def centred_pair(thresholds, bit):
 
 
 # FIT
-def fit_trim(corner, jobs=4, every_device=False):
-    """The trim fitted at the corner from DC runs of the rx_preamp block and its perturbed copies. Prints the CPU
-    seconds of its ngspice runs."""
+def fit_trim(corner, jobs=4, every_device=False, nominal=None):
+    """The trim fitted at the corner from DC runs of the rx_preamp block and its perturbed copies, on the nominal runs
+    of nominal_runs when given. Prints the CPU seconds of its ngspice runs."""
     try:
-        return fit_runs(corner, jobs, every_device)
+        return fit_runs(corner, jobs, every_device, nominal or nominal_runs(corner, jobs))
     except TrimError:
         raise
     except BenchError as error:
         raise TrimError(str(error)) from error
 
 
-def fit_runs(corner, jobs, every_device):
+@dataclass(frozen=True)
+class Nominal:
+    thresholds: np.ndarray  # V, calibration threshold at every trim code
+    walked: tuple  # trim codes of the walks, FIT_CODE first
+    trips: np.ndarray  # V, hysteresis code x walked code x (up, down), NaN where no walk got through
+    decks: tuple  # names of the decks run
+    cpu_s: float
+
+    def trip_points(self, hyst):
+        """(up, down) trip points in V at FIT_CODE and the hysteresis code."""
+        return self.trips[HYST_CODES.index(hyst), 0]
+
+
+def nominal_runs(corner, jobs=4):
+    """Calibration thresholds of the nominal rx_preamp at every code, and its trip points at the walked codes and
+    every hysteresis code. The operating points at FIT_CODE are written for the shifted copies to start from."""
+    try:
+        return nominal_decks(corner, jobs)
+    except TrimError:
+        raise
+    except BenchError as error:
+        raise TrimError(str(error)) from error
+
+
+def nominal_decks(corner, jobs):
     runner = Runner(corner, jobs)
     vdd = corner["vdd"]
-    body = preamp_dc.preamp_subcircuit(Path(corner["netlist"]).read_text())
-    names = preamp_dc.device_names(body)
-    switches = switch_devices(body, names)
     title = f"rx_preamp trim fit at {corner['name']}"
 
-    # nominal thresholds at every code and trip points at a few, code 16 first so that its operating points start
-    # every shifted copy
+    # code 16 first, so that its operating points start every shifted copy
     order = [FIT_CODE] + [code for code in preamp_dc.GRAY_CODES if code != FIT_CODE]
     walked = [FIT_CODE] + [code for code in OFFSET_CODES if code != FIT_CODE]
 
@@ -260,16 +295,29 @@ def fit_runs(corner, jobs, every_device):
             return preamp_dc.fold_deck(corner, f"{title}: nominal trip points, hysteresis code {hyst}", "rx_preamp",
                                        [], settings, result, nodes_file=nodes, walk=walk)
 
-        return preamp_dc.walked_midpoints(runner.run, deck_of, [(code, hyst) for code in walked],
-                                          f"trim_nominal_folds_h{hyst}", runner.folder)
+        return preamp_dc.walked_trips(runner.run, deck_of, [(code, hyst) for code in walked],
+                                      f"trim_nominal_folds_h{hyst}", runner.folder)
 
     runs = runner.each(nominal_run, [None] + list(HYST_CODES))
-    nominal = np.empty(len(CODES))
-    nominal[order] = runs[0]
-    walked_mid = np.array(runs[1:])
-    missing = int(np.count_nonzero(np.isnan(walked_mid)))
-    if np.any(np.isnan(walked_mid[:, 0])):
+    thresholds = np.empty(len(CODES))
+    thresholds[order] = runs[0]
+    trips = np.array(runs[1:])
+    if np.any(np.isnan(trips[:, 0])):
         raise TrimError(f"no walk got through the nominal trip points at code {FIT_CODE}")
+    return Nominal(thresholds=thresholds, walked=tuple(walked), trips=trips, decks=tuple(runner.decks),
+                   cpu_s=runner.cpu())
+
+
+def fit_runs(corner, jobs, every_device, nominal_fit):
+    runner = Runner(corner, jobs)
+    body = preamp_dc.preamp_subcircuit(Path(corner["netlist"]).read_text())
+    names = preamp_dc.device_names(body)
+    switches = switch_devices(body, names)
+    title = f"rx_preamp trim fit at {corner['name']}"
+    vdd = corner["vdd"]
+    nominal, walked = nominal_fit.thresholds, list(nominal_fit.walked)
+    walked_mid = nominal_fit.trips.mean(axis=2)
+    missing = int(np.count_nonzero(np.isnan(walked_mid)))
     mid_minus_cal = np.array([offset_curve(walked, row - nominal[walked]) for row in walked_mid])
     nominal_mid16 = walked_mid[:, 0]
     cal_start = preamp_dc.nodesets(runner.folder / "trim_nominal_cal_op.txt")
@@ -320,23 +368,22 @@ def fit_runs(corner, jobs, every_device):
             return preamp_dc.fold_deck(corner, f"{title}: {names[index]} shifted", unit, includes, settings, result,
                                        start=fold_start, walk=walk)
 
-        found = preamp_dc.walked_midpoints(runner.run, deck_of, [(FIT_CODE, hyst) for hyst in HYST_CODES],
+        found = preamp_dc.walked_midpoints(runner.run, deck_of, [(FIT_CODE, hyst) for hyst in WALKED_HYST],
                                            f"trim_{unit}_folds", runner.folder)
-        return (found - nominal_mid16) / DELTA
+        return (found - nominal_mid16[list(WALKED_HYST)]) / DELTA
 
     # a copy whose walk stopped keeps the calibration sensitivity at that hysteresis code
     mid_sensitivity = np.tile(cal_sensitivity, (len(HYST_CODES), 1))
-    for index, column in zip(selected, runner.each(second_pass, selected)):
-        known = ~np.isnan(column)
-        mid_sensitivity[known, index] = column[known]
-        missing += int(np.count_nonzero(~known))
+    for index, ends in zip(selected, runner.each(second_pass, selected)):
+        missing += int(np.count_nonzero(np.isnan(ends)))
+        mid_sensitivity[:, index] = midpoint_sensitivities(ends, cal_sensitivity[index])
 
+    details = {"names": names, "pairs": pairs, "selected": selected, "nominal_mv": nominal * 1e3,
+               "walked_mid_mv": walked_mid * 1e3, "decks": len(runner.decks) + len(nominal_fit.decks),
+               "cpu_s": runner.cpu() + nominal_fit.cpu_s, "walks_missing": missing}
     fit = TrimFit(trim_devices=switches, trim_weight_mv=weights * 1e3, trim_weight_sensitivity=weight_sensitivity,
                   cal_sensitivity=cal_sensitivity, mid_sensitivity=mid_sensitivity, cal_code0_mv=float(cal_code0 * 1e3),
                   mid_minus_cal_mv=mid_minus_cal * 1e3)
-    details = {"names": names, "pairs": pairs, "selected": selected, "nominal_mv": nominal * 1e3,
-               "walked_mid_mv": walked_mid * 1e3, "decks": len(runner.decks), "cpu_s": runner.cpu(),
-               "walks_missing": missing}
     print(f"trim fit at {corner['name']}: {details['cpu_s']:.1f} CPU seconds, {details['decks']} decks, "
           f"midpoints of {len(selected)} of {len(names)} devices, {missing} walks that no retry got through",
           flush=True)

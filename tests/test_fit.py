@@ -1,6 +1,7 @@
 import sys
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -104,20 +105,21 @@ def test_duty_error_rejects_a_missing_edge():
 
 
 def stepped_table(delays, settings, duty=0.0):
-    """Input, taps and ck of a clock path whose delay follows each setting's own delay from the edge on."""
+    """Input, taps and ck of a clock path whose delay for each input edge is that of the setting in force when the
+    edge comes, ck's falls duty later still."""
     schedule, stop = fit.clock_schedule(settings)
     time = np.arange(0, stop + 1e-12, 0.5e-12)
     table = {"time": time, "v(in)": square(time, fit.FIRST_EDGE, PERIOD / 2, PERIOD)}
-    ck = np.zeros_like(time)
-    edges = fit.FIRST_EDGE + np.arange(int((stop - fit.FIRST_EDGE) / PERIOD) + 1) * PERIOD
-    for edge in edges:
-        setting = [index for index, (_, _, switch, _) in enumerate(schedule) if switch <= edge][-1]
-        delay = delays[schedule[setting][:2]] * 1e-12
-        pulse = square(time, edge, PERIOD / 2 + duty, 10 * PERIOD, delay)
-        pulse[time > edge + delay + PERIOD - 2e-12] = 0.0
-        ck = np.maximum(ck, pulse)
-    table["v(ck)"] = ck
-    table["v(ckb)"] = 0.7 - ck
+    switches = np.array([switch for _, _, switch, _ in schedule])
+    points = [(0.0, 0.0)]
+    for edge in fit.FIRST_EDGE + np.arange(0, stop - fit.FIRST_EDGE, PERIOD / 2):
+        rising = round((edge - fit.FIRST_EDGE) / (PERIOD / 2)) % 2 == 0
+        setting = schedule[int(np.flatnonzero(switches <= edge)[-1])]
+        at = edge + delays[setting[:2]] * 1e-12 + (0.0 if rising else duty)
+        points += [(at, points[-1][1]), (at + 10e-12, 0.7 if rising else 0.0)]
+    points.sort()
+    table["v(ck)"] = np.interp(time, *zip(*points))
+    table["v(ckb)"] = 0.7 - table["v(ck)"]
     for tap in range(16):
         table[f"v(tap{tap})"] = square(time, fit.FIRST_EDGE, PERIOD / 2, PERIOD, (20 + tap) * 1e-12)
     return table, schedule, stop
@@ -129,7 +131,12 @@ def test_clock_deck_drives_the_spine_through_the_pre_amplifier_output_size(tmp_p
     text, schedule, stop = fit.clock_deck(corner, [(0, 0, 4), (32, 0, 4)], "clock.txt")
     lines = text.splitlines()
     source = [line for line in lines if line.startswith("Vin ")]
-    assert len(source) == 1 and "PULSE(0.7 0 " in source[0]
+    # inverted: low from just after each input rise to just before its fall
+    edge = fit.FIRST_EDGE + np.arange(6) * PERIOD
+    assert len(source) == 1
+    assert pwl_levels(source[0], edge - 20e-12) == pytest.approx(0.7)
+    assert pwl_levels(source[0], edge + 40e-12) == pytest.approx(0.0)
+    assert pwl_levels(source[0], edge + 120e-12) == pytest.approx(0.7)
     assert not any(line.startswith("Rin ") for line in lines)
     assert "Nin_n in in_src 0 0 nmos_slvt l=20n nfin=3" in lines
     assert "Nin_p in in_src vdd vdd pmos_slvt l=20n nfin=3" in lines
@@ -138,6 +145,33 @@ def test_clock_deck_drives_the_spine_through_the_pre_amplifier_output_size(tmp_p
     monkeypatch.setattr(fit, "delay_table_deck", lambda *args: text.replace("Vin in_src", "Vother in_src"))
     with pytest.raises(FitError, match="Vin"):
         fit.clock_deck(corner, [(0, 0, 4)], "clock.txt")
+
+
+def test_a_supply_setting_moves_the_supply_and_every_source_with_it(tmp_path):
+    corner = {"name": "typical", "vdd": 0.7, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
+              "folder": tmp_path}
+    settings = [(0, 0, 3), (32, 0, 3), (32, 0, 3, 1.02), (32, 0, 3, 0.98)]
+    text, schedule, stop = fit.clock_deck(corner, settings, "clock.txt")
+    lines = {line.split(" ", 1)[0]: line for line in text.splitlines() if line[:1] == "V"}
+    switches = [switch for _, _, switch, _ in schedule]
+    inside = np.array([switches[1] + 40e-12, switches[2] + 40e-12, switches[3] + 40e-12])
+    assert pwl_levels(lines["Vdd"], np.r_[50e-12, inside]) == pytest.approx([0.35, 0.7, 0.714, 0.686])
+    assert pwl_levels(lines["Vcode5"], inside) == pytest.approx([0.7, 0.714, 0.686])
+    assert pwl_levels(lines["Vcode0"], inside) == pytest.approx([0.0, 0.0, 0.0])
+    # the inverted input's high level follows the supply, between its edges
+    highs = np.array([first - 20e-12 for *_, first in schedule[1:]])
+    assert pwl_levels(lines["Vin"], highs) == pytest.approx([0.7, 0.714, 0.686])
+    assert fit.supply_factors(settings) == [1.0, 1.0, 1.02, 0.98]
+
+
+def test_holds_scale_with_the_middle_code_but_never_pass_the_common_bound():
+    # 0.75 of a period and a 230 ps bound take 2.13 periods, so 3; 63 with half high, 3.9 and so 4
+    assert fit.hold_periods(0, 0) == 3 and fit.hold_periods(63, 1) == 4 and fit.hold_periods(63, 1, 2) == 6
+    short = fit.path_bound(63, 1, 160e-12)
+    assert short == pytest.approx(160e-12 * (0.66 + 63 * 0.0122 + 0.26) + fit.TAIL + fit.SHARE_MARGIN)
+    assert short < fit.path_bound(63, 1) and fit.path_bound(63, 1, 400e-12) == fit.path_bound(63, 1)
+    assert fit.hold_periods(32, 0, 0, 160e-12) < fit.hold_periods(32, 0)
+    assert len(fit.clock_settings(160e-12)) == len(fit.clock_settings())
 
 
 def test_clock_pair_delays_follow_paths_longer_than_a_period():
@@ -165,26 +199,27 @@ def test_clock_pair_delays_reject_a_fall_that_is_not_the_inputs():
 
 
 # PULSE RUN
-def synthetic_pad(group="pulse", peak_mv=160.0, fall_mv=None, crosstalk_mv=-3.0, latency=150e-12, width=25e-12,
-                  end_slot=None, edge_mv=None, edge_shift=0.0):
-    """Gaussian pulses where the pulse deck puts its events, with known heights and latency; the second edge of the
-    lone bit of each spacing edge_mv[spacing] high and edge_shift late."""
-    events = fit.EVENTS[group]
+def synthetic_pad(group="pulse", slew=0, peak_mv=160.0, fall_mv=None, crosstalk_mv=-3.0, latency=150e-12,
+                  width=25e-12, end_slot=None, edge_mv=None, edge_shift=0.0):
+    """Gaussian pulses where the pulse deck puts its events, with known heights and latency, and on the
+    neighbours' pads crosstalk_mv for each of the victim's edges; the second edge of the lone bit of each spacing
+    edge_mv[spacing] high and edge_shift late."""
+    events = fit.pulse_events(group, slew)
     fall_mv = peak_mv if fall_mv is None else fall_mv
     edge_mv = edge_mv or {}
     end = fit.slot_time(end_slot or events["slots"])
     time = np.arange(0.0, end + 1e-12, 0.5e-12)
-    pad = np.zeros_like(time)
-    heights = [(events["neighbours"], 2 * crosstalk_mv, 0.0), (events["rise"], peak_mv, 0.0),
-               (events["fall"], -fall_mv, 0.0)]
+    pad, neighbour = np.zeros_like(time), np.zeros_like(time)
+    heights = [(events["rise"], peak_mv, 0.0), (events["fall"], -fall_mv, 0.0)]
     if "release" in events:
         heights += [(events["release"], -0.5 * peak_mv, 0.0), (events["enter"], 0.15 * peak_mv, 0.0)]
     for spacing, start in events["bits"].items():
         heights += [(start, peak_mv, 0.0), (start + spacing, -edge_mv.get(spacing, fall_mv), edge_shift)]
     for slot, height, shift in heights:
-        centre = fit.slot_time(slot) + latency + shift
-        pad += height * 1e-3 * np.exp(-0.5 * ((time - centre) / width) ** 2)
-    return time, pad
+        pulse = np.exp(-0.5 * ((time - fit.slot_time(slot) - latency - shift) / width) ** 2)
+        pad += height * 1e-3 * pulse
+        neighbour += np.sign(height) * crosstalk_mv * 1e-3 * pulse
+    return time, pad, neighbour
 
 
 def test_pulse_figures_known_pulses():
@@ -213,28 +248,44 @@ def test_pulse_figures_lone_bit_second_edge():
 @pytest.mark.parametrize("group", ["pulse", "pulse_9db"])
 @pytest.mark.parametrize("one, two", [(130.0, 150.0), (150.0, 130.0)])
 def test_pulse_figures_edge_of_each_spacing_in_both_orders(group, one, two):
-    figures = fit.pulse_figures(*synthetic_pad(group, edge_mv={1: one, 2: two}, edge_shift=-8e-12), group)
+    slew = fit.TWO_UI_SLEW_CODES[0]
+    figures = fit.pulse_figures(*synthetic_pad(group, slew, edge_mv={1: one, 2: two}, edge_shift=-8e-12), group,
+                                slew)
     edges = np.array(figures["edge_cursors_mv"])
     assert edges.shape == (len(fit.EDGE_SPACINGS), len(fit.CURSORS))
     shrink = np.exp(-0.5 * (8 / 25) ** 2)
     assert edges[:, 1] == pytest.approx([one * shrink, two * shrink], rel=1e-3)
     assert np.abs(edges[:, 3:]).max() < 0.05
-    linear = np.array(fit.pulse_figures(*synthetic_pad(group), group)["edge_cursors_mv"])
-    assert linear == pytest.approx(np.tile(fit.pulse_figures(*synthetic_pad(group), group)["cursors_mv"], (2, 1)),
-                                   abs=0.05)
+    linear = fit.pulse_figures(*synthetic_pad(group, slew), group, slew)
+    assert np.array(linear["edge_cursors_mv"]) == pytest.approx(np.tile(linear["cursors_mv"], (2, 1)), abs=0.05)
+
+
+@pytest.mark.parametrize("group", ["pulse", "pulse_9db"])
+def test_without_the_2_ui_bit_the_lone_pulse_stands_for_2_ui(group):
+    slew = next(code for code in range(4) if code not in fit.TWO_UI_SLEW_CODES)
+    assert tuple(fit.pulse_events(group, slew)["bits"]) == fit.EDGE_SPACINGS[:1]
+    figures = fit.pulse_figures(*synthetic_pad(group, slew, edge_mv={1: 130.0}, edge_shift=-8e-12), group, slew)
+    edges = np.array(figures["edge_cursors_mv"])
+    assert edges[0, 1] == pytest.approx(130.0 * np.exp(-0.5 * (8 / 25) ** 2), rel=1e-3)
+    assert edges[1] == pytest.approx(figures["cursors_mv"])
 
 
 def test_pulse_events_leave_every_measured_pulse_clear_of_the_next():
-    for group, events in fit.EVENTS.items():
-        spans = [(events[name], events[name]) for name in ("neighbours", "release", "rise", "fall", "enter", "slots")
-                 if name in events]
+    for (group, spacings), events in fit.EVENTS.items():
+        spans = [(events[name], events[name]) for name in ("release", "rise", "fall", "enter") if name in events]
         spans += [(start, start + spacing) for spacing, start in events["bits"].items()]
         spans.sort()
-        assert all(later[0] - earlier[1] >= 12 for earlier, later in zip(spans, spans[1:])), group
-        assert tuple(events["bits"]) == fit.EDGE_SPACINGS
+        assert all(later[0] - earlier[1] >= 10 for earlier, later in zip(spans, spans[1:])), group
+        # the idle half pulse is read within 4 UI of its edge
+        assert "enter" not in events or events["slots"] - events["enter"] >= 5, group
+        assert tuple(events["bits"]) == spacings and spacings[0] == fit.EDGE_SPACINGS[0]
+        # the last cursor lies at most 10.4 UI after its edge
+        assert events["slots"] - max(start + spacing for spacing, start in events["bits"].items()) >= 11, group
         # the lone rise is read up to 8 UI past the peak of the widest bit's second edge, at most 2.4 UI after it,
         # which must stay 1.5 UI ahead of the lone fall's own peak
-        assert events["fall"] - events["rise"] >= max(fit.EDGE_SPACINGS) + 10, group
+        assert events["fall"] - events["rise"] >= max(spacings) + 10, group
+    assert set(fit.EVENTS) == {(group, spacings) for group in fit.CHANNELS
+                               for spacings in (fit.EDGE_SPACINGS, fit.EDGE_SPACINGS[:1])}
 
 
 def pwl_levels(line, times):
@@ -243,21 +294,25 @@ def pwl_levels(line, times):
                      [float(level) for level in values[1::2]])
 
 
-@pytest.mark.parametrize("group", list(fit.EVENTS))
-def test_pulse_deck_sends_each_lone_bit_on_the_victim_only(tmp_path, group):
+@pytest.mark.parametrize("group", list(fit.CHANNELS))
+@pytest.mark.parametrize("slew", [0, 3])
+def test_pulse_deck_sends_each_lone_bit_on_the_victim_only(tmp_path, group, slew):
     corner = {"name": "slow", "vdd": 0.7, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
-    events = fit.EVENTS[group]
-    lines = fit.pulse_deck(corner, group, 1, "pulse.txt").splitlines()
+    events = fit.pulse_events(group, slew)
+    lines = fit.pulse_deck(corner, group, slew, "pulse.txt").splitlines()
     middles = fit.slot_time(np.arange(events["slots"])) + UI / 2
     victim = [pwl_levels(line, middles) for line in lines if line.startswith("Vd_v ")]
-    neighbour = [pwl_levels(line, middles) for line in lines if line.startswith("Vd_a1 ")]
+    neighbours = [pwl_levels(line, middles) for line in lines if line.startswith(("Vd_a1 ", "Vd_a3 "))]
     expected = np.zeros(events["slots"])
     expected[events["rise"]:events["fall"]] = 0.7
     for spacing, start in events["bits"].items():
         expected[start:start + spacing] = 0.7
     assert len(victim) == 1 and victim[0] == pytest.approx(expected)
-    assert len(neighbour) == 1 and neighbour[0] == pytest.approx(np.where(np.arange(events["slots"])
-                                                                          >= events["neighbours"], 0.7, 0.0))
+    assert len(neighbours) == 2 and all(levels == pytest.approx(0.0) for levels in neighbours)
+    assert any(line.startswith("Xdriver_a1 ") for line in lines) and any(line.startswith("Xdriver_a3 ")
+                                                                        for line in lines)
+    saved = [line for line in lines if line.startswith("wrdata ")]
+    assert len(saved) == 1 and all(vector in saved[0] for vector in fit.PULSE_SAVES)
 
 
 def test_pulse_figures_average_unequal_edges_in_both_orders():
@@ -270,6 +325,11 @@ def test_pulse_figures_average_unequal_edges_in_both_orders():
 def test_pulse_figures_of_the_9db_run_and_opposite_crosstalk():
     figures = fit.pulse_figures(*synthetic_pad("pulse_9db", peak_mv=110.0, crosstalk_mv=2.5, latency=180e-12),
                                 "pulse_9db")
+    assert figures["crosstalk_mv"][1] == pytest.approx(2.5, abs=0.01)
+    # the neighbours' pads, not the victim's, give the crosstalk
+    time, pad, neighbour = synthetic_pad("pulse_9db", peak_mv=110.0, crosstalk_mv=2.5, latency=180e-12)
+    assert fit.pulse_figures(time, pad, 2 * neighbour, "pulse_9db")["crosstalk_mv"][1] == pytest.approx(5.0, abs=0.02)
+    assert fit.pulse_figures(time, pad, -neighbour, "pulse_9db")["crosstalk_mv"][1] == pytest.approx(-2.5, abs=0.01)
     assert figures["cursors_mv"][1] == pytest.approx(110.0, rel=1e-3)
     assert figures["latency_ps"] == pytest.approx(180.0, abs=0.1)
     assert figures["crosstalk_mv"][1] == pytest.approx(2.5, abs=0.01)
@@ -277,9 +337,9 @@ def test_pulse_figures_of_the_9db_run_and_opposite_crosstalk():
 
 
 def test_pulse_figures_reject_inverted_and_short_runs():
-    time, pad = synthetic_pad()
+    time, pad, neighbour = synthetic_pad()
     with pytest.raises(FitError, match="no positive peak"):
-        fit.pulse_figures(time, -pad)
+        fit.pulse_figures(time, -pad, neighbour)
     with pytest.raises(FitError, match="stopped"):
         fit.pulse_figures(*synthetic_pad(end_slot=30))
 
@@ -430,6 +490,29 @@ def test_trim_fit_step_and_mid_code():
         fit.trim_fit({name: -value for name, value in run.items()})
 
 
+def nominal_runs(trips, thresholds):
+    return SimpleNamespace(trip_points=lambda code: trips[code], thresholds=np.asarray(thresholds))
+
+
+def test_nominal_runs_give_trip_points_hysteresis_and_the_trim_step_in_mv():
+    trips = {0: (0.0165, -0.0205), 1: (0.0295, -0.0335), 2: (0.0375, -0.0425), 3: (0.0485, -0.0535)}
+    thresholds = 0.0771 - 0.0048 * np.arange(32)
+    figures = fit.nominal_figures(nominal_runs(trips, thresholds))
+    assert figures["trip_up_h2"] == pytest.approx(37.5) and figures["trip_down_h2"] == pytest.approx(-42.5)
+    assert [figures[f"hysteresis_h{code}"] for code in range(4)] == pytest.approx([18.5, 31.5, 40.0, 51.0])
+    assert figures["trim_trip_c24"] == pytest.approx(77.1 - 4.8 * 24)
+    assert fit.trim_fit(figures) == pytest.approx((4.8, 77.1 / 4.8))
+
+
+@pytest.mark.parametrize("trips, thresholds, message", [
+    ({1: (-0.0335, 0.0295)}, None, "crossed"), ({3: (np.nan, -0.0535)}, None, "missing"),
+    ({}, np.arange(31), "thresholds"), ({}, np.r_[np.arange(31), np.nan], "thresholds")])
+def test_nominal_runs_with_crossed_missing_or_garbled_figures_fail(trips, thresholds, message):
+    good = {code: (0.02 + 0.01 * code, -0.02 - 0.01 * code) for code in range(4)}
+    with pytest.raises(FitError, match=message):
+        fit.nominal_figures(nominal_runs(good | trips, np.arange(32.0) if thresholds is None else thresholds))
+
+
 def test_echoed_figures_empty_log_and_missing_figure():
     log = "Circuit: x\naperture = 6.58e-12\nnote = text\nclock_to_q_rise = 1.4e-11\ntrim_trip_c31 = \n"
     figures = fit.echoed(log, "deck")
@@ -483,14 +566,15 @@ def test_written_file_loads_one_corner_and_three(tmp_path):
 def test_written_edge_responses_load_for_both_channels(tmp_path):
     table = tomllib.loads((ROOT / "model" / "parameters.toml").read_text())["typical"]
     for group in ("pulse", "pulse_9db"):
-        pulses = [fit.pulse_figures(*synthetic_pad(group, edge_mv={1: 120.0 + slew, 2: 150.0 + slew}), group)
-                  for slew in range(4)]
+        pulses = [fit.pulse_figures(*synthetic_pad(group, slew, edge_mv={1: 120.0 + slew, 2: 150.0 + slew}), group,
+                                    slew) for slew in range(4)]
         table[group] = fit.pulse_group(pulses, group, "typical")
     fit.write_parameters(tmp_path / "edges.toml", {"typical": table})
     loaded = load_parameters("typical", tmp_path / "edges.toml")
     for edges in (loaded.edge_cursors_mv, loaded.edge_cursors_9db_mv):
         assert edges.shape == (4, 2, 10)
-        expected = np.array([[120.0 + slew, 150.0 + slew] for slew in range(4)])
+        expected = np.array([[120.0 + slew, 150.0 + slew if slew in fit.TWO_UI_SLEW_CODES else 160.0]
+                             for slew in range(4)])
         assert edges[:, :, 1] == pytest.approx(expected, rel=1e-3)
     assert loaded.bit_cursors_mv == pytest.approx(loaded.edge_cursors_mv[:, 0])
 

@@ -147,6 +147,7 @@ Nu{bit}b ub{bit} trimb{bit} vdd vdd pmos_slvt l=20n nfin={1 << bit}
 Ru{bit}b ub{bit} b {{{500 >> bit}k*res_scale}}
 """ for bit in range(5)) + """Noutpn outp op vss vss nmos_slvt l=20n nfin=3
 Nfpn outp fb fp vss nmos_slvt l=20n nfin=1
+Nfp0n fp hyst0 fp0 vss nmos_slvt l=20n nfin=1
 .ends rx_preamp
 """
 
@@ -157,6 +158,25 @@ def test_switches_of_each_weight_are_found_in_netlist_order():
     switches = trim.switch_devices(body, names)
     assert [[names[index] for index in row] for row in switches] == [[f"Nu{bit}a", f"Nu{bit}b"] for bit in range(5)]
     assert [names[index] for index in trim.on_hysteresis_path(body, names)] == ["Noutpn", "Nfpn"]
+
+
+def test_the_nominal_trip_points_are_those_of_the_fit_code():
+    trips = np.zeros((4, 5, 2))
+    trips[2, 0] = (0.0373, -0.0420)
+    trips[2, 1] = (0.0300, -0.0500)
+    nominal = trim.Nominal(thresholds=np.zeros(32), walked=(16, 8, 12, 20, 24), trips=trips, decks=(), cpu_s=0.0)
+    assert nominal.walked[0] == trim.FIT_CODE
+    assert nominal.trip_points(2) == pytest.approx([0.0373, -0.0420])
+
+
+def test_midpoints_between_the_walked_hysteresis_codes_lie_on_their_line():
+    assert trim.WALKED_HYST == (0, 3)
+    assert trim.midpoint_sensitivities([0.20, 0.14], 0.5) == pytest.approx([0.20, 0.18, 0.16, 0.14])
+    assert trim.midpoint_sensitivities([0.14, 0.20], 0.5) == pytest.approx([0.14, 0.16, 0.18, 0.20])
+    # a walk that did not get through takes the calibration sensitivity at its end
+    assert trim.midpoint_sensitivities([np.nan, 0.20], 0.5) == pytest.approx([0.5, 0.4, 0.3, 0.2])
+    with pytest.raises(trim.TrimError):
+        trim.midpoint_sensitivities([0.2, 0.18, 0.16], 0.5)
 
 
 def test_a_weight_without_its_switches_fails():

@@ -106,11 +106,34 @@ def test_path_rejects_a_missing_tap_edge():
 
 def test_path_rejects_a_short_run(tmp_path):
     table = path_table(BUFFER_PS, TAP_PS, 14.0, 11.0)
-    keep = table["time"] < 1.6e-9
+    keep = table["time"] < tx_clock_path.PATH_STOP - 0.2e-9
     path = write_table(tmp_path / "path.txt", {name: values[keep] for name, values in table.items()},
                        tx_clock_path.path_saves())
     with pytest.raises(BenchError, match="stops at"):
         tx_clock_path.path_from_file(path, VDD)
+
+
+def test_the_path_deck_runs_again_at_the_finer_step_only_after_a_step_failure(tmp_path, monkeypatch):
+    corner = {"name": "typical", "vdd": VDD, "folder": tmp_path, "header": tmp_path / "header.spice",
+              "netlist": tmp_path / "cells.spice"}
+    steps = []
+
+    def run(deck, minutes):
+        steps.append(deck.read_text().split(".tran 1p ")[1].split()[2])
+        if len(steps) == 1:
+            raise BenchError(f"ngspice failed on {deck.name}: doAnalyses: TRAN:  Timestep too small")
+
+    monkeypatch.setattr(tx_clock_path, "run_ngspice", run)
+    monkeypatch.setattr(tx_clock_path, "path_from_file", lambda path, vdd: {"path_ps": [1.0]})
+    assert tx_clock_path.measure_tx_path(corner, "path") == {"path_ps": [1.0]}
+    assert steps == ["2p", "1p"]
+
+    def fail(deck, minutes):
+        raise BenchError(f"ngspice failed on {deck.name}: exit code 1")
+
+    monkeypatch.setattr(tx_clock_path, "run_ngspice", fail)
+    with pytest.raises(BenchError, match="exit code 1"):
+        tx_clock_path.measure_tx_path(corner, "path")
 
 
 def test_path_rejects_missing_columns():
