@@ -386,10 +386,14 @@ TRAIN_START = 0.2e-9
 PREAMP_STEP = 2e-12
 DELAY_CODES = (0, 3)
 CHARGE_CODES = (0, 1, 2, 3)  # the delay table pools the first two, the charge fit takes each code alone
-# The first two overdrives of each code bracket the switching threshold at fast, where the pre-amplifier with
-# resistor-shared loads switched on every test from 8 mV up.
-OVERDRIVES_MV = {0: (2, 5, 8, 16, 24, 32, 40, 60, 90, 140, 200), 1: (2, 5, 10, 18, 26, 34, 42, 64, 100, 150),
-                 2: (2, 5, 11, 19, 27, 35, 43, 67, 105, 160), 3: (2, 5, 12, 20, 28, 36, 44, 70, 110, 170)}
+OVERDRIVES_MV = {0: (8, 16, 24, 32, 40, 60, 90, 140, 200), 1: (10, 18, 26, 34, 42, 64, 100, 150),
+                 2: (11, 19, 27, 35, 43, 67, 105, 160), 3: (12, 20, 28, 36, 44, 70, 110, 170)}
+# At the delay table's codes two positive tests come first, which bracket the switching threshold at fast, where
+# the pre-amplifier with resistor-shared loads switched on every test from 8 mV up. No test this small switched
+# at any corner (the switching overdrive is 8.7 to 19.4 mV), so a negative test after one always found the output
+# low and told nothing, and the other codes' charge fits take only tests that switch; without those tests the
+# delay runs hold 12 fewer tests in 82.
+BRACKET_MV = (2, 5)
 SETTLED_BEFORE = 70e-12  # the output is judged this long before the next test's centre, ahead of its pulse
 
 
@@ -404,6 +408,13 @@ def train_stop(count):
 def train_peaks(overdrives_mv, trip_up_mv, trip_down_mv):
     """Pad peaks in mV of the tests, each overdrive first positive and then negative."""
     return [peak for overdrive in overdrives_mv for peak in (trip_up_mv + overdrive, trip_down_mv - overdrive)]
+
+
+def code_peaks(code, trip_up_mv, trip_down_mv):
+    """Pad peaks in mV of one hysteresis code's delay run: the positive bracket tests at the delay table's codes,
+    then every overdrive of the code in both signs."""
+    bracket = [trip_up_mv + overdrive for overdrive in BRACKET_MV] if code in DELAY_CODES else []
+    return bracket + train_peaks(OVERDRIVES_MV[code], trip_up_mv, trip_down_mv)
 
 
 def train_source(shape_mv, peaks_mv):
@@ -489,7 +500,7 @@ def run_preamp(corner, shape_mv, code, up, down):
     """The delay run at one hysteresis code: (overdrive, delay) points and the charge fit's tests."""
     deck = Path(corner["folder"]) / f"fit_preamp_delay_h{code}.sp"
     data = deck.with_suffix(".txt")
-    peaks = train_peaks(OVERDRIVES_MV[code], up, down)
+    peaks = code_peaks(code, up, down)
     for nodeset in range(len(DECK_NODESETS)):
         data.unlink(missing_ok=True)
         deck.write_text(delay_deck(corner, shape_mv, code, peaks, data.name, nodeset))

@@ -371,6 +371,17 @@ def train(peaks_mv, switches, delay=20e-12, vdd=0.7, start_high=False):
     return time, pad, out
 
 
+def test_the_bracket_tests_come_first_and_positive_at_the_delay_table_codes_only():
+    for code in fit.CHARGE_CODES:
+        peaks = fit.code_peaks(code, 30.0, -28.0)
+        pairs = fit.train_peaks(fit.OVERDRIVES_MV[code], 30.0, -28.0)
+        bracket = [30.0 + overdrive for overdrive in fit.BRACKET_MV] if code in fit.DELAY_CODES else []
+        assert peaks == bracket + pairs
+        assert min(fit.OVERDRIVES_MV[code]) > max(fit.BRACKET_MV)
+    assert fit.code_peaks(0, 30.0, -28.0)[:4] == [32.0, 35.0, 38.0, -36.0]
+    assert len(fit.code_peaks(1, 30.0, -28.0)) == 2 * len(fit.OVERDRIVES_MV[1])
+
+
 def test_train_points_both_signs_and_void_tests():
     peaks = fit.train_peaks([10.0, 40.0], 30.0, -28.0)
     assert peaks == [40.0, -38.0, 70.0, -68.0]
