@@ -579,6 +579,179 @@ a 6 dB deck and 27 to a 9 dB one: the eight pulse decks at slow took 107 CPU sec
   outputs and comparison nodes, which hold the low state through the operating point, and the delay fit fails
   on any test that switches short of the trip point.
 
+Cost of the model fit
+---------------------
+
+The model and lane benches each fit the model at their corner, and fit and training must fit about 350 CPU
+seconds a corner. Training in Verilator takes 62 to 78, which leaves the fit (``model/fit.py`` and the trim
+fit) about 280. The fit of commit 1aa6738 cost 525 to 756 CPU seconds a corner in its clean-clone CI run. We
+cut it deck by deck and held each parameter group against the fit of that CI run at the same corner.
+
+CPU seconds on a shared machine move by up to 40 % with what runs beside them, so the figures below come from
+the old and the new fit run side by side under the same load, two ngspice processes each (schematic,
+2026-12-21; the new fit on commit 25a2c1a at typical and on 379aba8 at fast). Time points are given where the
+step limit sets them, since they do not depend on the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decks
+     - Before, CPU s (typical, fast)
+     - After, CPU s (typical, fast)
+     - What changed
+   * - 8 pulse decks
+     - 198, 266
+     - 118, 131
+     - 608 slots to 358, source stepping for the operating point
+   * - pre-amplifier trip points
+     - 61, 72
+     - none
+     - taken from the trim fit's nominal runs
+   * - 4 pre-amplifier delay decks
+     - 56, 60
+     - 59, 46
+     - 12 fewer tests in 82 at fast
+   * - clock path and drift
+     - 175, 165
+     - 143, 136
+     - holds scaled by the heated run, supply inside the clock path run, one heated run instead of four
+   * - TX clock path
+     - 50, 61
+     - 24, 20
+     - 2 ps step limit and a 0.5 ns window, 2,263 time points to 765
+   * - SAFF
+     - 16, 19
+     - 16, 19
+     - unchanged
+   * - trim fit
+     - 59, 103
+     - 34, 71
+     - copies walked at two hysteresis codes, 10 select switches no longer walked
+   * - whole fit
+     - 614, 747
+     - 393, 424
+     -
+
+What each cut did to the parameter groups is set against the stored fits of the CI run, with scripts run by
+hand and not kept:
+
+- Trip points. The fit no longer sweeps the bench deck for the trip points and the trim step. The trim fit
+  walks the nominal pre-amplifier's S-shaped transfer at every hysteresis code and holds cal_out with its servo
+  at every trim code anyway, and the fit takes the trip points at trim code 16 and the calibration thresholds
+  at codes 0, 8, 16, 24 and 31 from those runs before the delay runs start. The sweep's values sat in the middle
+  of its 1 mV steps (1.07 mV at fast), and every walked value lies inside the sweep's own step at typical and
+  fast, so the hysteresis moved by up to 0.44 mV (fast, code 3) and the trim step by up to 0.018 mV.
+- The delay runs test against the walked trip points, so each test's overdrive moved by as much. Above 25 mV of
+  overdrive the charge law's edges moved by up to 0.52 ps at typical and 0.71 ps at fast, where both laws miss
+  the measured clock edges by about 1.3 ps rms. Nearer the switching threshold they moved by up to 4 ps at
+  typical and 5.5 ps at fast, and the law on the walked trip points lies nearer the measured edges there (0.98
+  against 2.18 ps rms at fast, code 3). The delay table's lowest bins moved by 1.3 ps at typical and 1.9 ps at
+  fast.
+- At slow a test on hysteresis code 3 at 33.7 mV of overdrive sits at the edge of switching: on the swept trip
+  point it switched after 63.5 ps, on the walked one 0.21 mV further in it did not switch in its window. The
+  delay table pools codes 0 and 3, so its 34 mV bin fell from 40.4 to 32.0 ps, and code 3's charge law went
+  from 2.4 to 0.5 ps rms. At slow the table and the charge laws of codes 2 and 3 rest on tests this close to
+  switching, and 0.2 mV of trip point moves them by several picoseconds.
+- Pulse decks. Events are 10 UI apart instead of 12, since the last cursor lies at most 10.4 UI after its edge
+  and the next edge's pulse starts over 1 UI after that edge. Only the lone rise, against which each bit's
+  second edge is read, keeps 11 or 12 UI after it, and the 6 dB deck ends 5 UI after entering idle. The
+  neighbours hold their outputs, and the crosstalk is read on their pads from the victim's rise and fall. The 2
+  UI bit is sent at slew code 0 only. Slots fell from 608 to 358. Cursors and shapes moved by up to 0.12 % of
+  the peak and latencies by 0.01 ps.
+- Crosstalk. Through 9 dB, where the victim was active in both decks, the crosstalk read on the neighbours'
+  pads agreed with the one read on the victim's within 0.004 mV. Through 6 dB the victim was idle while the
+  neighbours rose, and with it active, as in operation, the crosstalk is up to 0.31 % of the peak smaller (fast,
+  slew code 3, 7.46 against 6.58 mV). On the budget's own codes at slow that alone raised the timing margin from
+  0.185 to 0.193 UI.
+- The edge 2 UI after the one before now equals the lone pulse at slew codes 1 to 3. In the stored fits it was
+  within 0.5 % of the peak there at every corner, against 1.8 and 2.5 % at slow and slew code 0. The edge
+  cursors moved by up to 0.58 % of the peak (slow, 9 dB, slew code 1).
+- The pulse decks' operating point spent 2.5 of its 2.9 CPU seconds in gmin stepping. Source stepping, tried
+  first, found the same point in 0.75 s, and every figure of the deck came out the same.
+- Clock path. The two supply points became two more holds of code 32 in the clock path run, with the supply and
+  every source's high level stepped, and temperature became one run at 20 °C above the corner against the clock
+  path run's code 32. The holds scale with that heated run's delay at code 32, which cut the clock path run with
+  its supply holds from 8.6 to 7.5 ns at typical and to 6.8 ns at fast, and left slow as it was. Time points of
+  the clock path and drift runs fell from 11,663 to 9,117 at typical. Delays moved by up to 0.11 ps, the duty
+  error by 0.02 ps, the supply sensitivity by up to 0.9 % and the temperature sensitivity by up to 2.4 %.
+- The first order put the supply holds after half high at code 63. At slow that change put an extra pulse on ck,
+  the edge pairing slipped, and the run stopped on a code held too short. The supply holds now follow code 32,
+  and half goes low only at the first change.
+- TX clock path. The window is 0.8 to 1.3 ns instead of 1.4 to 2.1 ns (q toggles every UI from 0.7 ns), which
+  moved the paths by up to 0.055 ps, and the step limit is 2 ps, with 1 ps after a step failure. That moved the
+  paths by up to 0.28 ps and the lanes' skews to the clock lane, which is all the model reads, by up to 0.08 ps.
+  Time points fell from 2,263 to 765.
+- Trim fit. The copies are walked at hysteresis codes 0 and 3, and their midpoint sensitivity at codes 1 and 2
+  is taken on the line between. The ten hysteresis select switches behind the feedback pass gates are no
+  longer walked, since their midpoint sensitivity stayed within 0.0008 of the calibration one at every corner.
+  Walked copies fell from 38 to 28 (41 to 31 at slow). Over the offset bench's 40 pre-amplifiers and 2,000
+  more draws the trimmed midpoints stayed within 0.08, 0.17 and 0.09 mV of the stored fit at typical, slow and
+  fast, and no kept code changed.
+- Delay runs. The negative tests at 2 and 5 mV of overdrive are gone, and so are the 2 and 5 mV tests at
+  hysteresis codes 1 and 2. No test this small switched at any corner, so those negative tests always found the
+  output low, and codes 1 and 2 feed only the charge fit, which takes tests that switch. The fit came out the
+  same at typical and slow; at fast the delay table's 17 mV bin moved by 0.86 ps, from the changed order of the
+  tests before it.
+
+The model bench on the cut fit (``signoff sim`` at each corner, commit 379aba8, schematic, 2026-12-21) against
+the clean-clone CI run of c75c54d:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - margin_mv
+     - 35.92 (35.4)
+     - 24.06 (23.7)
+     - 31.87 (31.4)
+   * - margin_ui
+     - 0.268 (0.256)
+     - 0.207 (0.2002)
+     - 0.296 (0.300)
+   * - margin_9db_mv
+     - 20.02 (19.7)
+     - 7.01 (6.9)
+     - 33.51 (34.0)
+   * - margin_9db_ui
+     - 0.243 (0.243)
+     - 0.141 (0.093)
+     - 0.257 (0.257)
+   * - training_us, bringup_us
+     - 3.47, 8.12 (3.47, 8.12)
+     - 3.47, 7.73 (3.47, 7.66)
+     - 5.70, 10.80 (5.70, 10.77)
+   * - fit, CPU s
+     - 289
+     - 260
+     - 440
+
+The 6 dB margins moved by 1.4 to 4.6 %. On the budget's own codes (the budget run by hand on each fit) the
+timing margin moved by 1.5 % at typical, most of it from the crosstalk, and at slow the crosstalk alone raised it
+by 4.5 % and the delay table alone by 10 %; on the logic's codes the bench moved by 4.6 and 3.2 %. The 9 dB
+timing margin at slow rose from 0.093 to 0.141 UI, all of it from the delay table's 34 mV bin, which the test at
+the edge of switching above sets: the stored fit with only that table swapped reads 0.141 UI on the budget's own
+codes. The fit's CPU seconds in these runs came from a machine shared with other benches, whose load rose during
+the run at fast; the same fit run outside signoff an hour before took 328 CPU seconds.
+
+Under the same load the cut fit costs 0.57 to 0.64 of the old one, which on the CI run's 525 to 756 CPU seconds
+is about 340 to 430 a corner, short of the 280 aimed at. The clock path run and the pulse decks are now about
+30 % each. Both run at the step limit that their accuracy needs, and the pulse decks hold the fewest slots that
+leave every cursor clear of the next event; the clock path run holds each code only as long as its path.
+
+Tried and not kept:
+
+- Holds of half periods, with the falling edge first on every other code, would have cut the clock path run by
+  8 %. They read codes 0.1 ps and half 0.48 ps short of the rising edge first at typical.
+- A 1.5 ps step limit on the clock path moved code 0 by 0.63 ps, and 2 ps moved it by 1.5 ps.
+- Dropping code 24 or code 48 from the ten fitted clock codes moved the fitted table by 1.4 to 5.6 ps against
+  the delay bench's tables.
+- On the pulse decks a 4 ps step limit moved the latency by 1.3 ps, and by 1.1 ps with trtol=1.
+- In the fold walks source stepping took 12 times the Newton iterations, and no iteration limit helped: the
+  walks' cost is the few points where Newton fails and gmin stepping takes over.
+
 Budget
 ------
 

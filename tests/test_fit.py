@@ -174,6 +174,35 @@ def test_holds_scale_with_the_middle_code_but_never_pass_the_common_bound():
     assert len(fit.clock_settings(160e-12)) == len(fit.clock_settings())
 
 
+def test_a_code_held_too_short_on_the_scaled_holds_runs_again_on_the_common_bound(monkeypatch):
+    runs = []
+
+    def run(corner, settings):
+        runs.append(settings)
+        if len(runs) == 1:
+            raise FitError("code 63 with half high is held too short: ck's edge at 6.1 ns comes after 6.0 ns")
+        return {"low": {}}
+
+    monkeypatch.setattr(fit, "clock_path_run", run)
+    assert fit.run_clock_path({"name": "typical"}, 160.0) == {"low": {}}
+    assert runs == [fit.clock_settings(160e-12), fit.clock_settings()]
+    # no second run where the scaled holds were the common ones, nor after another failure
+    runs.clear()
+    with pytest.raises(FitError, match="held too short"):
+        fit.run_clock_path({"name": "slow"}, 400.0)
+    assert len(runs) == 1
+
+    def broken(corner, settings):
+        runs.append(settings)
+        raise FitError("the input has no rising edge")
+
+    runs.clear()
+    monkeypatch.setattr(fit, "clock_path_run", broken)
+    with pytest.raises(FitError, match="no rising edge"):
+        fit.run_clock_path({"name": "typical"}, 160.0)
+    assert len(runs) == 1
+
+
 def test_clock_pair_delays_follow_paths_longer_than_a_period():
     settings = [(0, 1, 3), (0, 0, 2), (16, 0, 3), (63, 0, 4), (63, 1, 4)]
     delays = {(0, 1): 200.0, (0, 0): 150.0, (16, 0): 230.0, (63, 0): 390.0, (63, 1): 440.0}
