@@ -15,7 +15,9 @@ venv: .venv/.installed
 	touch $@
 
 # TESTS AND SIGN-OFF
-check: test signoff
+# pytest and signoff run side by side, because they share nothing and signoff sets CI's wall time
+check: venv
+	$(MAKE) --no-print-directory -j2 test signoff
 
 test: venv
 	$(PYTHON) -m pytest -q tests

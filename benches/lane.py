@@ -1,5 +1,6 @@
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -36,13 +37,42 @@ METHOD = "gear"  # the integration method of the lane's runs at every corner
 RETRY_STEPS = (MAX_STEP, MAX_STEP / 2)  # step limits a deck tries in turn
 
 
+# PIECES
+# The lane runs as two decks side by side, each with its own reset, preamble and 40 settling bits, that compare
+# the first 64 and the last 63 of the 127 bits. The deck's run is the longest chain of a signoff run, and two
+# decks of about 152 simulated bits each end in 71 % of the wall time of one deck of 213.
+@dataclass(frozen=True)
+class Piece:
+    name: str  # the deck's file name
+    prbs_start: int  # the bit of the PRBS7 sequence sent first after the preamble
+    compared_bits: int
+
+    @property
+    def compared_range(self):
+        """The compared bits' indices in the PRBS7 sequence."""
+        start = self.prbs_start + SETTLING_BITS
+        return range(start, start + self.compared_bits)
+
+
+WHOLE = Piece("lane", 0, COMPARED_BITS)
+PIECES = (Piece("lane_a", 0, 64), Piece("lane_b", 64, COMPARED_BITS - 64))
+
+
+def check_pieces(pieces):
+    """The pieces must compare the whole deck's bits once each."""
+    compared = sorted(bit for piece in pieces for bit in piece.compared_range)
+    if compared != list(WHOLE.compared_range):
+        raise BenchError("the lane pieces do not compare the whole deck's bits once each")
+
+
 # STREAMS
-def data_words():
-    """Serial bits of the data lane word by word: preamble, then PRBS7 to the last bit that can share an RX word
-    with the last compared bit, filled to a whole word."""
-    bits = FIRST_COMPARED + COMPARED_BITS + ALIGNMENT_BITS
+def data_words(piece=WHOLE):
+    """Serial bits of the data lane word by word: preamble, then PRBS7 from the piece's start to the last bit that
+    can share an RX word with its last compared bit, filled to a whole word."""
+    bits = FIRST_COMPARED + piece.compared_bits + ALIGNMENT_BITS
     words = -(-bits // 8)
-    stream = PREAMBLE + list(prbs.prbs7(8 * words - len(PREAMBLE), seed=0x7F))
+    sequence = list(prbs.prbs7(piece.prbs_start + 8 * words - len(PREAMBLE), seed=0x7F))[piece.prbs_start:]
+    stream = PREAMBLE + sequence
     return [stream[8 * k:8 * k + 8] for k in range(words)]
 
 
@@ -52,12 +82,12 @@ def first_capture():
     return first_ck_rise + CK15_FIRST_RISE * CLOCK_PERIOD
 
 
-def deck_timing():
+def deck_timing(piece=WHOLE):
     """The data words, their TX capture times and the stop time of the run."""
-    words = data_words()
+    words = data_words(piece)
     first = first_capture()
     capture_times = [first + k * WORD_PERIOD for k in range(len(words))]
-    last = FIRST_COMPARED + COMPARED_BITS - 1 + ALIGNMENT_BITS
+    last = FIRST_COMPARED + piece.compared_bits - 1 + ALIGNMENT_BITS
     return words, capture_times, first + last * UI + RECEIVE_LATENCY
 
 
@@ -237,10 +267,11 @@ SAVES = (["v(tx_ck15)", "v(rx_ck15)", "v(rx_padp)", "v(rx_padn)", "v(xrx.outp)",
          + AGREEMENT_SAVES)
 
 
-def simulate_lane(corner, codes, name="lane"):
-    """Runs the lane deck and returns its waveforms, words, capture times, stop time and the CPU seconds of its
-    ngspice runs."""
-    words, capture_times, tstop = deck_timing()
+def simulate_lane(corner, codes, piece=WHOLE):
+    """Runs one deck of the lane and returns its waveforms, words, capture times, stop time and the CPU seconds of
+    its ngspice runs."""
+    name = piece.name
+    words, capture_times, tstop = deck_timing(piece)
     folder = corner["folder"]
     # gear integration at every corner: the trapezoidal rule stops at fast ("Timestep too small" at 7.55 ns), and
     # the two agree at typical on every figure the bench prints (doc/lane_cost.md)
@@ -348,23 +379,23 @@ def sampling_figures(crossings, instants, window):
 
 
 # FIGURES
-def analyse(table, words, capture_times, vdd, aperture_centre):
-    """The lane's figures from the run's waveforms: errors over the compared bits, energy per bit over them, the
-    worst pulse at the receiver pad, and the eye at the pre-amplifier output with the SAFFs' sampling instants in
-    it, each at its aperture centre (s after the clock crossing, from the fit at the same corner)."""
+def measures(table, words, capture_times, vdd, aperture_centre, compared_bits=COMPARED_BITS):
+    """One run's errors over its compared bits, energy per bit over them, worst pulse at the receiver pad, and the
+    eye crossings at the pre-amplifier output with the SAFFs' sampling instants among them, each at its aperture
+    centre (s after the clock crossing, from the fit at the same corner). pooled turns them into figures."""
     time = table["time"]
     check_capture_timing(table, vdd)
 
     # bits
     sent = serial_stream(words)
-    compared = sent[FIRST_COMPARED:FIRST_COMPARED + COMPARED_BITS]
-    if len(compared) < COMPARED_BITS:
-        raise BenchError(f"the run sends {len(compared)} of the {COMPARED_BITS} bits to compare")
+    compared = sent[FIRST_COMPARED:FIRST_COMPARED + compared_bits]
+    if len(compared) < compared_bits:
+        raise BenchError(f"the run sends {len(compared)} of the {compared_bits} bits to compare")
     lag, errors = align(received_bits(table, vdd), compared)
 
     # energy over the compared bits at the transmitter
     window_start = capture_times[0] + FIRST_COMPARED * UI
-    window_stop = window_start + COMPARED_BITS * UI
+    window_stop = window_start + compared_bits * UI
     energy = {name: measure.energy_pj_per_bit(time, -vdd * sum(table[f"i({supply})"] for supply in supplies),
                                               window_start, window_stop, BIT_RATE)
               for name, supplies in (("lane_deck_pj", ("vdd_tx", "vdd_rx")), ("tx_spine_pj", ("vdd_txclk",)),
@@ -377,16 +408,41 @@ def analyse(table, words, capture_times, vdd, aperture_centre):
     latency = measure.find_latency(time, pad, edge_times[keep], signs[keep], np.arange(0, 1.5e-9, 1e-12))
     peak_mv = measure.worst_pulse_peak_mv(time, pad, edge_times[keep] + latency - UI / 4, signs[keep], UI / 2)
 
-    # eye at the pre-amplifier output and the sampling instants in it
-    window = (window_start + latency, window_stop + latency)
+    # eye crossings at the pre-amplifier output and the sampling instants, inside the compared window
+    start, stop = window_start + latency, window_stop + latency
     crossings = measure.crossings(time, table["v(xrx.outp)"] - table["v(xrx.outn)"], 0.0, "both")
-    eye = measure.eye_width_of_crossings(crossings[(crossings >= window[0]) & (crossings <= window[1])], UI)
     instants = sampling_instants(time, table["v(xrx.ck)"], table["v(xrx.ckb)"], vdd, aperture_centre)
-    offset, margin, before, after = sampling_figures(crossings, instants, window)
+    return {"errors": errors, "bits": len(compared), "lag": lag, "energy": energy, "peak_mv": peak_mv,
+            "crossings": crossings[(crossings >= start) & (crossings <= stop)],
+            "instants": instants[(instants >= start) & (instants <= stop)]}
+
+
+def pooled(runs):
+    """The lane's figures from the measures of its runs: errors and bits summed, energy per bit over every compared
+    bit, the worst pulse of all, and the eye and sampling figures of every run's crossings and instants together.
+    The runs share one time base (the same reset, clocks and preamble), so their crossings fold on one UI."""
+    lags = {run["lag"] for run in runs}
+    if len(lags) != 1:
+        raise BenchError(f"the runs of the lane disagree on the received bits' alignment: {sorted(lags)}")
+    bits = sum(run["bits"] for run in runs)
+    energy = {name: sum(run["energy"][name] * run["bits"] for run in runs) / bits for name in runs[0]["energy"]}
+    crossings = np.concatenate([run["crossings"] for run in runs])
+    instants = np.concatenate([run["instants"] for run in runs])
+    if len(crossings) < 2:
+        raise measure.MeasureError(f"eye width: {len(crossings)} zero crossings in the compared windows, "
+                                   "at least 2 needed")
+    eye = measure.eye_width_of_crossings(crossings, UI)
+    offset, margin, before, after = sampling_figures(crossings, instants, (-np.inf, np.inf))
 
     # the other lanes' TX clock buffers sit on their own supply, one fifteenth of it a lane
     tx_clock_fj = energy.pop("tx_clock_loads_pj") * 1e3 / OTHER_TX_LANES
-    return energy | {"tx_clock_fj": tx_clock_fj, "errors": errors, "bits": len(compared), "eye_width_ui": eye,
-                     "peak_mv": peak_mv, "sample_offset_ps": offset * 1e12, "sampling_margin_ps": margin * 1e12,
+    return energy | {"tx_clock_fj": tx_clock_fj, "errors": sum(run["errors"] for run in runs), "bits": bits,
+                     "eye_width_ui": eye, "peak_mv": min(run["peak_mv"] for run in runs),
+                     "sample_offset_ps": offset * 1e12, "sampling_margin_ps": margin * 1e12,
                      "sampling_before_ps": before * 1e12, "sampling_after_ps": after * 1e12,
-                     "alignment_lag_bits": lag}
+                     "alignment_lag_bits": lags.pop()}
+
+
+def analyse(table, words, capture_times, vdd, aperture_centre):
+    """The lane's figures from one run of the whole deck."""
+    return pooled([measures(table, words, capture_times, vdd, aperture_centre)])

@@ -86,20 +86,25 @@ def run_lane(corner):
     if parameters.aperture_centre_ps is None:
         raise BenchError(f"the fit at {corner['name']} gave no aperture centre of the SAFF")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    # the lane deck and the RX clock load deck need only the codes, so they run side by side
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        run = pool.submit(lane.simulate_lane, corner, deck)
+    lane.check_pieces(lane.PIECES)
+    # the lane's decks and the RX clock load deck need only the codes, so they run side by side
+    with ThreadPoolExecutor(max_workers=len(lane.PIECES) + 1) as pool:
+        runs = [pool.submit(lane.simulate_lane, corner, deck, piece) for piece in lane.PIECES]
         load = pool.submit(rx_clock_load_energy, corner, deck["delay"], deck["half"])
-        table, words, capture_times, tstop, deck_cpu = run.result()
+        runs = [run.result() for run in runs]
         rx_load = load.result()
-    figures = lane.analyse(table, words, capture_times, corner["vdd"], parameters.aperture_centre_ps * 1e-12)
-    simulated_bits = int(tstop / UI)
+    figures = lane.pooled([lane.measures(table, words, capture_times, corner["vdd"],
+                                         parameters.aperture_centre_ps * 1e-12, piece.compared_bits)
+                           for piece, (table, words, capture_times, _, _) in zip(lane.PIECES, runs)])
+    simulated_bits = sum(int(tstop / UI) for *_, tstop, _ in runs)
+    deck_cpu = sum(cpu for *_, cpu in runs)
 
     # the whole clock path charged to the bit
     energy = energy_parts(figures["lane_deck_pj"], figures["tx_spine_pj"], rx_load["fj_per_bit"],
                           figures["tx_clock_fj"]) | {"rx_clock_fj": rx_load["fj_per_bit"]}
 
-    # the model on the deck's bits and codes
+    # the model on the whole deck's bits and codes
+    words, _, _ = lane.deck_timing()
     data_bits = lane.serial_stream(words)
     tx_skew = parameters.tx_path_ps[CLOCK] - parameters.tx_path_ps[DECK_LANE]
     modelled = model_lane(parameters, data_bits, np.arange(len(data_bits)) % 2,
@@ -117,7 +122,7 @@ def run_lane(corner):
         "model_before_ps": modelled["before_ps"], "model_after_ps": modelled["after_ps"],
         "aperture_centre_ps": parameters.aperture_centre_ps,
         "cpu_s_per_bit": deck_cpu / simulated_bits, "simulated_bits": simulated_bits, "deck_cpu_s": deck_cpu,
-        "gear_integration": int(table["gear"]),
+        "gear_integration": int(all(table["gear"] for table, *_ in runs)), "lane_decks": len(runs),
         "bench_cpu_s": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime),
         **{f"{name}_code": value for name, value in deck.items()},
     }

@@ -15,17 +15,19 @@ import measure  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description="Eye plot of a lane run: receiver pad and pre-amplifier output")
-    parser.add_argument("run", type=Path, help="the lane bench's run folder (holds lane.txt)")
+    parser.add_argument("run", type=Path, help="the lane bench's run folder (holds lane_a.txt and lane_b.txt)")
+    parser.add_argument("--piece", default=lane.PIECES[0].name, choices=[piece.name for piece in lane.PIECES])
     parser.add_argument("out", type=Path)
     parser.add_argument("--title", default="")
     args = parser.parse_args()
 
-    table = measure.read_table(args.run / "lane.txt", lane.SAVES)
+    piece = next(piece for piece in lane.PIECES if piece.name == args.piece)
+    table = measure.read_table(args.run / f"{piece.name}.txt", lane.SAVES)
     time = table["time"]
-    words, captures, _ = lane.deck_timing()
+    words, captures, _ = lane.deck_timing(piece)
     sent = lane.serial_stream(words)
     start = captures[0] + lane.FIRST_COMPARED * lane.UI
-    stop = start + lane.COMPARED_BITS * lane.UI
+    stop = start + piece.compared_bits * lane.UI
 
     pad = table["v(rx_padp)"] - table["v(rx_padn)"]
     edges, signs = measure.transitions(sent, captures[0], lane.UI)
@@ -51,7 +53,7 @@ def main():
     for edge in np.unique(np.round(((sampling - origin) % (2 * lane.UI)) * 1e12, 0)):
         axes[1].axvline(edge, color="tab:red", linewidth=0.8, alpha=0.2)
     axes[1].set_xlabel("time in two UI (ps); red: SAFF clock edges")
-    axes[0].set_title(args.title or f"{lane.COMPARED_BITS} PRBS7 bits at 12 Gb/s, 6 dB channel")
+    axes[0].set_title(args.title or f"{piece.compared_bits} PRBS7 bits at 12 Gb/s, 6 dB channel")
     figure.tight_layout()
     figure.savefig(args.out, dpi=72)
 

@@ -444,6 +444,18 @@ Lane testbench
 - The eye at the pre-amplifier output came out 0.798, 0.810 and 0.791 UI at typical, slow and fast against
   0.782, 0.802 and 0.802 UI from the two decks. The deck compares the same PRBS7 bits less the last, but they
   arrive 10 UI sooner after power-up, and each meets the neighbours' bits 8 places earlier in their sequences.
+- In the clean-clone CI run of 990f220 the single deck set CI's wall time. The lane bench's fit and training
+  took 6 minutes, and its deck then ran 19 to 22 minutes at 4.8 to 5.3 CPU seconds a bit, against 3.5 to 3.7
+  alone, because the other benches share the cores' execution units for its first 15 minutes. The spec check
+  took 1,648 s and the whole run 33.5 minutes. The lane now runs as two decks side by side, each with its own
+  reset, preamble and 40 settling bits, that compare the first 64 and the last 63 of the same 127 PRBS7 bits
+  (the second deck sends the sequence from bit 64, so its 40 settling bits are the 40 before its first compared
+  bit). Each deck simulates about 150 bits, so the deck's wall time falls to about 71 % for about 42 % more deck
+  CPU. The runs share one time base, and the bench pools their crossings and sampling instants on one UI. On
+  the CI run's codes the two decks (150.5 and 149.5 simulated bits) took 704 and 691 CPU seconds and 11.7
+  minutes at fast, 676 and 673 and 11.3 minutes at typical, with four ngspice on the machine, and gave 0 errors
+  in 127 bits, the same worst pulse, an eye within 0.006 UI, a sampling margin within 0.5 ps and a sample
+  offset within 0.05 ps of the single deck's (lane decks alone on development corners, schematic).
 
 Logic
 -----

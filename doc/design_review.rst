@@ -321,14 +321,17 @@ master. Each finding below was shown with numbers.
      - ``benches/fit_store.py`` handed one bench's fit to the other bench at the same corner.
      - medium
      - Each of the model and lane benches fits for itself, and the fit gets cheaper.
-     - The store is gone: ``benches/link.py`` fits at the corner in each bench. The fit is not cheaper yet, so a
-       whole run fits six times (about 360 to 530 CPU seconds each, signoff sim runs of 2026-12-21), listed under
-       ci_time in ``signoff/pending``.
+     - The store is gone: ``benches/link.py`` fits at the corner in each bench. The fit costs 289, 260 and 440
+       CPU seconds at typical, slow and fast on a lightly loaded machine (signoff sim of the model bench at
+       379aba8, schematic) and 470 to 540 in the clean-clone CI run of 990f220, where the other benches share the
+       cores, against 525 to 756 before (``doc/design_notes.rst``, Cost of the model fit).
    * - DR-24
      - CI took 53.5 and 81 minutes against 30.
      - medium
      - A CPU budget for the whole run, printed beside its wall time.
-     - Not built yet (listed in ``signoff/pending``).
+     - ``.ci/run`` prints its wall time and the CPU seconds of every process it waited for, and every bench
+       prints cpu_total_s beside its allotment (``tests/test_cpu_report.py``). The clean-clone run of 990f220
+       took 33.5 minutes and 12,883 CPU seconds; the README gives the latest run.
    * - DR-25
      - The register table gave 0 as the reset value of RX_STATUS and LANE_CODES, and a PRBS15 checker seeded
        from a word with a bit error counted errors until the next training.
@@ -378,9 +381,12 @@ Findings of the review of the revised plan
        alone can't close CI's budget.
      - medium
      - A CPU allotment for each bench, fit and training first.
-     - The lane deck runs as one deck of 213 simulated bits: 790, 747 and 1,092 deck CPU seconds in the lane
-       bench at typical, slow and fast (signoff sim of e879fdf). The fit and training allotments are not built
-       yet (listed in ``signoff/pending``).
+     - Allotments in ``benches/spice.py`` (model 550, lane 1,300, delay 450, offset 280, pulse 60 a corner,
+       logic 1,100), each bench printing its CPU beside its allotment. The fit costs 260 to 440 CPU seconds a
+       corner on a lightly loaded machine and the delay bench 304 to 387 (signoff sim runs at 379aba8 and
+       0d0deb4); under the load of a whole run they take about 1.5 times as much. One lane deck of 213 bits
+       saved CPU but set the run's wall time (33.5 minutes in the clean-clone run of 990f220), so the lane runs
+       as two decks of about 150 bits side by side (``doc/design_notes.rst``, Lane testbench).
    * - DR-29
      - At slow two slew codes' delay runs tie in about one clock phase in ten, and a rule on both margins
        could still keep the weaker one.
@@ -411,8 +417,11 @@ Findings from the landed lane's waveforms
        the sampling margin from it, or deskew's centre is corrected.
      - Lane bench at every corner (signoff sim of e879fdf): sample_offset_ps -1.9, +3.1 and +0.2 ps at
        typical, slow and fast from the aperture centre (5.00, 6.72 and 3.65 ps after the clock crossing), and
-       margin_error_pct 5.2, 15.8 and 4.4 % on the same instant in the model. Deskew's centre is not corrected
-       (listed in ``signoff/pending``).
+       margin_error_pct 5.2, 15.8 and 4.4 % on the same instant in the model. On the codes that training on
+       both margins picks (slew 3 at typical and slow), the clean-clone CI run of 990f220 gives -0.4, +0.6 and
+       +0.2 ps and 2.7, 6.7 and 4.9 %, so deskew's centre needs no correction. The even and odd SAFFs still
+       sample up to 9.1 ps off one UI apart at slow, mostly through the clock pre-amplifier's duty-cycle error,
+       which the model carries (``doc/design_notes.rst``, Sampling instant).
 
 Findings from a trial run of the logic through the stock flow
 -------------------------------------------------------------

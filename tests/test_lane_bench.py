@@ -94,6 +94,26 @@ def test_the_run_sends_every_bit_that_can_share_an_rx_word_with_the_last_compare
     assert int(stop / UI) == 213
 
 
+def test_the_pieces_compare_the_whole_deck_s_bits_once_each():
+    whole = lane.serial_stream(lane.data_words())
+    first = lane.FIRST_COMPARED
+    pooled = []
+    for piece in lane.PIECES:
+        stream = lane.serial_stream(lane.data_words(piece))
+        assert list(stream[:16]) == [0] * 8 + [1] * 8
+        pooled += list(stream[first:first + piece.compared_bits])
+    assert pooled == list(whole[first:first + lane.COMPARED_BITS])
+    lane.check_pieces(lane.PIECES)
+    assert [int(lane.deck_timing(piece)[2] / UI) for piece in lane.PIECES] == [150, 149]
+
+
+@pytest.mark.parametrize("pieces", [(lane.Piece("a", 0, 64), lane.Piece("b", 56, 63)),
+                                    (lane.Piece("a", 0, 64),), (lane.Piece("a", 0, 64), lane.Piece("b", 64, 64))])
+def test_pieces_that_miss_or_repeat_a_bit_fail(pieces):
+    with pytest.raises(lane.BenchError):
+        lane.check_pieces(pieces)
+
+
 def test_the_first_word_clock_follows_the_tx_reset_by_less_than_a_clock_period():
     first = lane.first_capture()
     assert 0 < first - lane.TX_RESET_END < lane.CLOCK_PERIOD
@@ -253,6 +273,32 @@ def test_analyse_counts_an_error_in_the_last_compared_bit():
     inside = (table["time"] >= rx_start + word * WORD + 100 * PS) & (table["time"] < rx_start + (word + 1) * WORD)
     table[f"v(rx_q{bit})"] = np.where(inside, 0.7 * (1 - received[last]), table[f"v(rx_q{bit})"])
     assert lane.analyse(table, words, captures, 0.7, 0.0)["errors"] == 1
+
+
+def run_measures(errors, bits, lag, energy, peak, crossings, instants):
+    return {"errors": errors, "bits": bits, "lag": lag, "energy": {"lane_deck_pj": energy, "tx_spine_pj": 0.1,
+            "tx_clock_loads_pj": 0.15}, "peak_mv": peak, "crossings": np.asarray(crossings),
+            "instants": np.asarray(instants)}
+
+
+def test_pooled_sums_bits_weighs_energy_and_keeps_the_worst_pulse():
+    crossings = np.arange(40) * UI
+    first = run_measures(1, 64, 30, 0.8, 110.0, crossings, crossings + UI / 2)
+    second = run_measures(2, 63, 30, 1.0, 105.0, crossings + 0.3e-12, crossings + UI / 2 + 2e-12)
+    for runs in ((first, second), (second, first)):
+        figures = lane.pooled(list(runs))
+        assert (figures["errors"], figures["bits"], figures["alignment_lag_bits"]) == (3, 127, 30)
+        assert figures["lane_deck_pj"] == pytest.approx((0.8 * 64 + 1.0 * 63) / 127)
+        assert figures["peak_mv"] == 105.0
+        assert figures["sampling_after_ps"] == pytest.approx(UI / PS / 2 - 2.0, abs=0.05)
+
+
+def test_pooled_runs_that_disagree_on_alignment_fail():
+    crossings = np.arange(40) * UI
+    runs = [run_measures(0, 64, 30, 0.8, 110.0, crossings, crossings + UI / 2),
+            run_measures(0, 63, 31, 0.8, 110.0, crossings, crossings + UI / 2)]
+    with pytest.raises(lane.BenchError):
+        lane.pooled(runs)
 
 
 def test_analyse_fails_without_the_aperture_centre(record):

@@ -28,48 +28,44 @@ vtt_source (one a die), bias_source (one a slice)
 
 Every circuit figure below is from the schematic (no layout is drawn on ASAP7), and the model's and logic's
 come from the model fitted from block runs at the same corner. Every figure comes from the `signoff run` of the
-clean-clone `.ci/run` of commit c75c54d on 2026-12-21, which ended SIGNOFF OPEN (exit 0). Unmet rows and parts
+clean-clone `.ci/run` of commit 990f220 on 2026-12-21, which ended SIGNOFF OPEN (exit 0), but the lane's,
+which come from the clean-clone run of CI_COMMIT (the lane in two decks, below). Unmet rows and parts
 not built yet are listed in `signoff/pending`.
 
 | Row of the specification | Limit | Figure | Run |
 |---|---|---|---|
-| PRBS7 bit errors at 12 Gb/s, 6 dB channel, on transistors, on the logic's codes | 0, with at least 127 bits | 0 errors in 128 bits at typical, slow and fast | lane bench |
+| PRBS7 bit errors at 12 Gb/s, 6 dB channel, on transistors, on the logic's codes | 0, with at least 127 bits | 0 errors in 127 bits at typical, slow and fast | lane bench |
 | Differential pulse peak at the receiver pad, slow | at least 80 mV | 114.9 mV (650 fF) | pulse bench |
-| Energy per bit, whole clock path charged to the bit, typical | at most 1.2 pJ/bit | 0.882 pJ/bit (parts in the lane table) | lane bench |
-| Eye width at the pre-amplifier output, slow (stretch) | at least 0.7 UI | 0.802 UI | lane bench |
-| Delay line monotonic (every corner) | smallest step at least 0 | 1.48, 2.21, 1.06 ps at typical, slow, fast; 1.40, 2.01, 1.00 ps with half high | delay bench |
-| Delay line step, slow | at most 5 ps | 4.22 ps (worst at code 28), 4.11 ps with half high | delay bench |
+| Energy per bit, whole clock path charged to the bit, typical | at most 1.2 pJ/bit | ENERGY_TYP pJ/bit at slew code 3 (parts in the lane table) | lane bench |
+| Eye width at the pre-amplifier output, slow (stretch) | at least 0.7 UI | EYE_SLOW UI | lane bench |
+| Delay line monotonic (every corner) | smallest step at least 0 | 1.48, 2.22, 1.07 ps at typical, slow, fast; 1.38, 2.02, 1.00 ps with half high | delay bench |
+| Delay line step, slow | at most 5 ps | 4.25 ps (worst at code 60), 4.20 ps with half high | delay bench |
 | Delay line range, fast | at least 90 ps | 120.5 ps | delay bench |
 | Delay line half, fast (the project's rows) | 33.3 to 50 ps at every code | 38.8 to 39.0 ps | delay bench |
 | Offset after trim, worst of 20 seeds on the data and clock pre-amplifiers, all four hysteresis codes, static trip points | at most 10 mV | 2.98, 4.61, 3.47 mV at typical, slow, fast (untrimmed 33.9, 35.0, 47.7 mV), no calibration failure | offset bench |
 | Trim DNL over 32 codes and 40 pre-amplifiers (project row) | below 0.5 LSB | 0.025, 0.27, 0.018 LSB at typical, slow, fast | offset bench |
 | Trim range of the nominal pre-amplifier, the narrower side (project row) | at least 64 mV | 71.4, 82.3, 65.2 mV at typical, slow, fast | offset bench |
 | Calibration threshold against the hysteresis-on midpoint, rounding taken out (project row) | at most 3 mV | 2.12, 2.85, 1.70 mV at typical, slow, fast | offset bench |
-| Model against transistors on the worst offset after trim (project row) | within 20 % | 6.2, 2.2, 18.9 % at typical, slow, fast | offset bench |
-| Voltage margin at 1e-12 over 16 lanes, 6 dB | at least 20 mV | 35.4, 23.7, 31.4 mV at typical, slow, fast | model bench |
-| Timing margin at 1e-12 over 16 lanes, 6 dB | at least 0.2 UI | 0.256, 0.2002, 0.300 UI at typical, slow, fast | model bench |
-| Margins at 9 dB (stretch) | positive | 19.7, 6.9, 34.0 mV and 0.243, 0.093, 0.257 UI at typical, slow, fast | model bench |
-| Calibration and deskew of every lane | at most 10 µs | 3.47, 3.47, 5.70 µs (whole bring-up 8.12, 7.66, 10.77 µs) | model bench |
+| Model against transistors on the worst offset after trim (project row) | within 20 % | 6.1, 2.4, 18.9 % at typical, slow, fast | offset bench |
+| Voltage margin at 1e-12 over 16 lanes, 6 dB | at least 20 mV | 34.1, 23.7, 31.9 mV at typical, slow, fast | model bench |
+| Timing margin at 1e-12 over 16 lanes, 6 dB | at least 0.2 UI | 0.245, 0.224, 0.301 UI at typical, slow, fast | model bench |
+| Margins at 9 dB (stretch) | positive | 21.7, 7.0, 33.2 mV and 0.283, 0.141, 0.281 UI at typical, slow, fast | model bench |
+| Calibration and deskew of every lane | at most 10 µs | 6.94, 6.84, 9.25 µs to the end of re-centring (whole bring-up 7.10, 7.00, 9.41 µs) | model bench |
 | One full margin scan | at most 100 µs | 82.0 µs at every corner | model bench |
-| Model against transistors on the pulse peak | within 20 % | 0.4, 2.4, 0.5 % at typical, slow, fast | lane bench |
-| Budget's worst peak over every edge history against the transistors' worst pulse (project row) | at most 3 % above | -0.6, 1.6, -0.7 % at typical, slow, fast | lane bench |
-| Model against transistors on the sampling margin | within 20 % | 2.3, 13.3, 6.4 % at typical, slow, fast | lane bench |
-| Logic bench on the model (21 cases, Verilator) and reset test in Icarus | no failure, the trim time-out flagged, no unknown output | 0 failures of 21, stuck_lane_flagged 1, unknown_outputs 0 | logic |
+| Model against transistors on the pulse peak | within 20 % | PEAK_AGREE % at typical, slow, fast | lane bench |
+| Budget's worst peak over every edge history against the transistors' worst pulse (project row) | at most 3 % above | PEAK_EXCESS % at typical, slow, fast | lane bench |
+| Model against transistors on the sampling margin | within 20 % | MARGIN_AGREE % at typical, slow, fast | lane bench |
+| Logic bench on the model (25 cases, Verilator) and reset test in Icarus | no failure, the trim time-out flagged, no unknown output | 0 failures of 25, stuck_lane_flagged 1, unknown_outputs 0 | logic |
 | Flow of the logic | no violation, no negative slack | not built yet | flow |
 
-The margins at slow are 23.7 mV and 0.2002 UI on the codes the logic picks for each lane (lane 0: hysteresis
-code 1, slew code 2), with each lane's offset after trim drawn through the fitted trim; the timing margin there
-clears its 0.2 UI by 0.0002 UI. At every corner the hold side binds (23.7, 35.4 and 31.4 mV against pulse sides
-of 29.4, 59.1 and 94.4 mV at slow, typical and fast).
-
-Training has since been changed to weigh both margins in slew select and to count training_us to the end of the
-re-centring after the selects (Logic below), so the training, margin and logic bench rows above describe the
-earlier logic. The new logic has not had a CI run yet. On the model fitted at each corner in a clean-clone CI
-run of 1aa6738 (`tb/corner.py --scan-lane 3`, Verilator, seed 20261220) it keeps slew code 3 on every lane at
-every corner and trains in 6.91, 6.93 and 9.25 µs at typical, slow and fast (whole bring-up 7.07, 7.09 and
-9.41 µs), with no error in 1,000 words a lane once ready. The budget on those codes gives 33.1, 23.1 and 27.3 mV
-and 0.2411, 0.2012 and 0.3091 UI. A lane centred a delay code off the budget's eye centre costs about 0.04 UI at
-slow, and an earlier run of the same rule gave 0.1972 UI there.
+Training weighs both margins (Logic below): the slice keeps one slew code for every lane, the one whose worst
+lane leaves the most of its offset range and its delay run against their targets. In the clean-clone CI run of
+990f220 it kept slew code 3 at typical and slow and slew code 0 at fast. The margins at slow are 23.7 mV and
+0.224 UI on the codes the logic picks for each lane (lane 0: hysteresis code 2, slew code 3), with each lane's
+offset after trim drawn through the fitted trim, where the earlier rule kept slew code 2 and left 0.2002 UI. At
+every corner the hold side binds (34.1, 23.7 and 31.9 mV against pulse sides of 78.1, 36.6 and 95.8 mV at
+typical, slow and fast). training_us now runs to the end of the re-centring after the selects, which sets the
+code in use; the whole bring-up adds word alignment.
 
 ### Pre-amplifier trim and calibration
 
@@ -351,7 +347,7 @@ The project needs these on the machine:
 
 | Command | What it does |
 |---|---|
-| `make check` | the test command: pytest, then `signoff run signoff/pawpulselane.toml` whole, then prints `signoff/pending` |
+| `make check` | the test command: pytest and `signoff run signoff/pawpulselane.toml` whole side by side, then prints `signoff/pending` |
 | `make lane CORNER=typical` | the lane bench at one corner (also `slow`, `fast`) |
 | `make pulse CORNER=slow` | the pulse bench at one corner |
 | `make delay CORNER=fast` | the delay bench at one corner |
