@@ -456,6 +456,11 @@ Lane testbench
   minutes at fast, 676 and 673 and 11.3 minutes at typical, with four ngspice on the machine, and gave 0 errors
   in 127 bits, the same worst pulse, an eye within 0.006 UI, a sampling margin within 0.5 ps and a sample
   offset within 0.05 ps of the single deck's (lane decks alone on development corners, schematic).
+- ``make check`` now runs pytest beside signoff, which takes about 1.5 minutes off CI's wall time. In the first
+  clean-clone run that way (47fe540, 29.4 minutes) the test of the bit-level model's speed timed 500 steps in
+  wall time and found 4.7 ms a step against its 2 ms, with the lane decks on every core, so the run exited 2
+  although signoff ended SIGNOFF OPEN. The test now takes the step's CPU time, 0.67 ms on a lightly loaded
+  machine.
 
 Logic
 -----

@@ -499,10 +499,12 @@ def test_step_is_fast():
     settings = controls(delay=1)
     for _ in range(20):
         model.step(np.full(17, 0x55), settings)
-    start = time.perf_counter()
+    # CPU time of this process, since wall time also counts the other processes of a run (pytest runs beside
+    # signoff in make check, and a step took 4.7 ms of wall time under that load)
+    start = time.process_time()
     for _ in range(500):
         model.step(np.full(17, 0x5A), settings)
-    assert (time.perf_counter() - start) / 500 < 2e-3
+    assert (time.process_time() - start) / 500 < 2e-3
 
 
 # FITTED TRIM

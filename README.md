@@ -28,16 +28,16 @@ vtt_source (one a die), bias_source (one a slice)
 
 Every circuit figure below is from the schematic (no layout is drawn on ASAP7), and the model's and logic's
 come from the model fitted from block runs at the same corner. Every figure comes from the `signoff run` of the
-clean-clone `.ci/run` of commit 990f220 on 2026-12-21, which ended SIGNOFF OPEN (exit 0), but the lane's,
-which come from the clean-clone run of CI_COMMIT (the lane in two decks, below). Unmet rows and parts
+clean-clone `.ci/run` of commit 47fe540 on 2026-12-21, which ended SIGNOFF OPEN (the run's own exit and its
+wall time are below). Unmet rows and parts
 not built yet are listed in `signoff/pending`.
 
 | Row of the specification | Limit | Figure | Run |
 |---|---|---|---|
 | PRBS7 bit errors at 12 Gb/s, 6 dB channel, on transistors, on the logic's codes | 0, with at least 127 bits | 0 errors in 127 bits at typical, slow and fast | lane bench |
 | Differential pulse peak at the receiver pad, slow | at least 80 mV | 114.9 mV (650 fF) | pulse bench |
-| Energy per bit, whole clock path charged to the bit, typical | at most 1.2 pJ/bit | ENERGY_TYP pJ/bit at slew code 3 (parts in the lane table) | lane bench |
-| Eye width at the pre-amplifier output, slow (stretch) | at least 0.7 UI | EYE_SLOW UI | lane bench |
+| Energy per bit, whole clock path charged to the bit, typical | at most 1.2 pJ/bit | 0.980 pJ/bit at slew code 3 (parts in the lane table) | lane bench |
+| Eye width at the pre-amplifier output, slow (stretch) | at least 0.7 UI | 0.809 UI | lane bench |
 | Delay line monotonic (every corner) | smallest step at least 0 | 1.48, 2.22, 1.07 ps at typical, slow, fast; 1.38, 2.02, 1.00 ps with half high | delay bench |
 | Delay line step, slow | at most 5 ps | 4.25 ps (worst at code 60), 4.20 ps with half high | delay bench |
 | Delay line range, fast | at least 90 ps | 120.5 ps | delay bench |
@@ -52,9 +52,9 @@ not built yet are listed in `signoff/pending`.
 | Margins at 9 dB (stretch) | positive | 21.7, 7.0, 33.2 mV and 0.283, 0.141, 0.281 UI at typical, slow, fast | model bench |
 | Calibration and deskew of every lane | at most 10 µs | 6.94, 6.84, 9.25 µs to the end of re-centring (whole bring-up 7.10, 7.00, 9.41 µs) | model bench |
 | One full margin scan | at most 100 µs | 82.0 µs at every corner | model bench |
-| Model against transistors on the pulse peak | within 20 % | PEAK_AGREE % at typical, slow, fast | lane bench |
-| Budget's worst peak over every edge history against the transistors' worst pulse (project row) | at most 3 % above | PEAK_EXCESS % at typical, slow, fast | lane bench |
-| Model against transistors on the sampling margin | within 20 % | MARGIN_AGREE % at typical, slow, fast | lane bench |
+| Model against transistors on the pulse peak | within 20 % | 4.9, 2.6, 1.8 % at typical, slow, fast | lane bench |
+| Budget's worst peak over every edge history against the transistors' worst pulse (project row) | at most 3 % above | 2.6, 2.0, 0.5 % at typical, slow, fast | lane bench |
+| Model against transistors on the sampling margin | within 20 % | 4.0, 9.8, 4.9 % at typical, slow, fast | lane bench |
 | Logic bench on the model (25 cases, Verilator) and reset test in Icarus | no failure, the trim time-out flagged, no unknown output | 0 failures of 25, stuck_lane_flagged 1, unknown_outputs 0 | logic |
 | Flow of the logic | no violation, no negative slack | not built yet | flow |
 
@@ -120,11 +120,12 @@ The lane bench (`benches/link.py lane`) fits and trains in the same way, then ru
 transistor deck on the codes the logic found for lane 0 and the clock lane: one data lane and the clock lane
 through the 6 dB channel, both neighbours driven with their own PRBS7, the six TX clock spines with the other
 15 lane positions' clock buffers on their taps, and the RX spine with the other delay lines' first stages. The
-deck sends the preamble at the first word clock after reset, compares 127 bits after it and 40 settling bits,
-and stops once the RX word that can hold the last compared bit has been sampled, 213 simulated bits in all.
+lane runs as two decks side by side, each with its own reset, preamble and 40 settling bits, that compare the
+first 64 and the last 63 of 127 PRBS7 bits; each sends the preamble at the first word clock after reset and
+stops once the RX word that can hold its last compared bit has been sampled, about 150 simulated bits a deck.
 Errors, energy, eye and margins are taken over the compared bits. The sampling margin and the sample offset are
 measured from each SAFF's aperture centre, which the bench's own fit takes from the SAFF deck at the corner,
-and the model's lane measures from the same instant. The RX clock-load deck runs beside the lane deck, and the
+and the model's lane measures from the same instant. The RX clock-load deck runs beside the lane decks, and the
 fit runs four ngspice processes at once. Every lane run uses gear integration (`doc/lane_cost.md` has the
 trapezoidal rule's stop at fast and both methods' figures at typical).
 
@@ -132,38 +133,25 @@ The delay bench measures the clock path from the spine input through tap 15 and 
 clock pin at all 64 codes with half low and again with half high (the spine adds a constant), with the line's
 own samplers and divider as load. A short probe run at codes 0 and 63 times the schedule. One transient per
 half setting then steps the code from 0 to 63, with one clock period per code, and the two run as two ngspice
-processes side by side. Its step figures agree with one run per code from power-up within 0.072 ps, and it
-takes 870 to 940 CPU seconds a corner against about 2,000. The bench writes `clock_path.csv` in its run folder,
+processes side by side. A code changes once the falling edge has passed the last stage whose units switch,
+and codes are paced by a 150 ps rest. It took 304 to 387 CPU seconds a corner on a lightly loaded machine
+(signoff sim of 0d0deb4) and 528 to 535 in the clean-clone CI run of 47fe540. The bench writes `clock_path.csv` in its run folder,
 and `benches/record_clock_path.py` copies a run's table into `runs/clock_path_<corner>.csv`.
 
-| Lane bench (schematic, clean-clone CI run of c75c54d, two decks of 128 compared bits) | typical | slow | fast |
-|---|---|---|---|
-| Errors in compared bits | 0 of 128 | 0 of 128 | 0 of 128 |
-| Energy (pJ/bit): total | 0.882 | 0.821 | 1.040 |
-| lane deck's supplies, TX spines | 0.543, 0.144 | 0.492, 0.142 | 0.628, 0.145 |
-| 15 more lanes' RX clock load, TX clock load | 0.165, 0.030 | 0.155, 0.032 | 0.235, 0.031 |
-| Worst pulse at the RX pad, transistors and model (mV) | 139.8, 140.4 | 106.3, 108.8 | 176.6, 177.5 |
-| Sampling margin at the pre-amplifier output, transistors and model (ps) | 22.5, 23.1 | 24.4, 27.7 | 27.7, 25.9 |
-| Eye at the pre-amplifier output (UI) | 0.782 | 0.802 | 0.802 |
-| Codes of lane 0 from the logic: trim, delay, half, hysteresis, slew | 16, 33, 0, 3, 1 | 15, 34, 0, 1, 2 | 15, 39, 1, 3, 0 |
-| Codes of the clock lane from the logic: trim, hysteresis, slew | 13, 0, 1 | 13, 0, 2 | 12, 0, 0 |
-| CPU seconds a simulated bit (292 bits in two decks, shared machine) | 5.0 | 4.6 | 5.3 |
-
-The table above comes from two decks that measured from the SAFF clock crossing. The single deck on the same
-codes gives the figures below (`signoff sim` of the lane bench at each corner, commit e879fdf, schematic).
-
-| Lane bench (schematic, one deck of 127 compared bits, commit e879fdf) | typical | slow | fast |
+| Lane bench (schematic, clean-clone CI run of 47fe540, two decks, 127 compared bits) | typical | slow | fast |
 |---|---|---|---|
 | Errors in compared bits | 0 of 127 | 0 of 127 | 0 of 127 |
-| Energy (pJ/bit) | 0.883 | 0.821 | 1.042 |
-| Eye at the pre-amplifier output (UI) | 0.798 | 0.810 | 0.791 |
-| Worst pulse at the RX pad, transistors and model (mV) | 139.3, 140.4 | 106.9, 108.8 | 174.5, 177.5 |
+| Energy (pJ/bit): total | 0.980 | 0.854 | 1.042 |
+| lane decks' supplies, TX spines | 0.640, 0.145 | 0.525, 0.142 | 0.629, 0.146 |
+| 15 more lanes' RX clock load, TX clock load | 0.165, 0.030 | 0.155, 0.032 | 0.235, 0.032 |
+| Worst pulse at the RX pad, transistors and model (mV) | 155.5, 163.2 | 112.2, 115.2 | 174.5, 177.7 |
 | SAFF aperture centre after its clock crossing (ps) | 5.00 | 6.72 | 3.65 |
-| Sampling margin from the aperture centre, transistors and model (ps) | 29.6, 28.1 | 26.5, 30.7 | 30.9, 29.5 |
-| Sample offset from the aperture centre (ps) | -1.9 | +3.1 | +0.2 |
-| Agreement on the peak and on the sampling margin (%) | 0.8, 5.2 | 1.8, 15.8 | 1.7, 4.4 |
-| Budget's worst peak above the transistors' worst pulse (%) | -0.2 | 0.9 | 0.5 |
-| Deck CPU seconds, a simulated bit (213 bits) | 790, 3.7 | 747, 3.5 | 1,092, 5.1 |
+| Sampling margin from the aperture centre, transistors and model (ps) | 34.8, 33.4 | 29.0, 31.9 | 30.9, 29.4 |
+| Sample offset from the aperture centre (ps) | -0.4 | +0.7 | +0.3 |
+| Eye at the pre-amplifier output (UI) | 0.866 | 0.809 | 0.792 |
+| Codes of lane 0 from the logic: trim, delay, half, hysteresis, slew | 16, 33, 0, 3, 3 | 15, 34, 0, 2, 3 | 15, 39, 1, 3, 0 |
+| Codes of the clock lane from the logic: trim, hysteresis, slew | 13, 0, 3 | 13, 0, 3 | 12, 0, 0 |
+| Deck CPU seconds, a simulated bit (299 bits in two decks) | 1,412, 4.7 | 1,293, 4.3 | 1,508, 5.0 |
 
 Every lane run uses gear integration. At fast the trapezoidal rule stops at 7.55 ns ("Timestep too small", where
 a sampler's clock edge kicks the pre-amplifier output). At typical the two methods on one deck agree within
@@ -171,10 +159,10 @@ a sampler's clock edge kicks the pre-amplifier output). At typical the two metho
 (`doc/lane_cost.md`). A run this short proves no low error rate, and ngspice's devices carry no noise in
 transient. The even and odd SAFFs sample 3.7, 9.1 and 2.4 ps off one UI apart at typical, slow and fast, mostly
 through the clock pre-amplifier's duty-cycle error, and deskew keeps a whole delay code, so the sample offset at
-slow stays at +3.1 ps (`doc/design_notes.rst`, Sampling instant).
+slow stood at +3.1 ps on slew code 2 (`doc/design_notes.rst`, Sampling instant).
 
-The model agrees with the transistors within 2.4 % on the worst pulse and within 13.3 % on the sampling margin
-at every corner in the CI run, and within 1.8 % and 15.8 % on the single deck, measured from the aperture
+The model agrees with the transistors within 4.9 % on the worst pulse and within 9.8 % on the sampling margin
+at every corner, measured from the aperture
 centre. On the cell before the feedback branches were tied it missed the sampling margin by 25.5 % at
 slow (model 21.8 ps against 17.4 ps on the schematic, clean-clone CI run of 3ca59a9); its charge law, fitted on lone test pulses, still has no memory of the
 pulse before (`doc/design_notes.rst`, Agreement). The model first missed by 17.5 % and 36 %
@@ -183,19 +171,35 @@ it summed lone-transition pulses where the driver at slew code 0 has not settled
 clock path was fitted from a slower input edge than the clock pre-amplifier gives (`doc/design_notes.rst`,
 Agreement).
 
-The lane costs 3.5 to 5.3 CPU seconds a simulated bit with the six TX clock spines and 15 lane positions'
-clock buffers in the deck (about 2,245 BSIM-CMG transistors at a 2 ps step limit), depending on the machine's
-load. The single deck simulates 213 bits against the 292 of the two decks it replaces. In the runs above its
-deck took 12.5 to 18.2 minutes and the whole bench, fit and training included, 17.5 to 25.5 minutes on two
-cores shared with other work. The model and lane benches each fit for themselves (no store), and every bench
-but the lane runs at a lower priority, since the lane sets the run's wall time.
+The lane costs 4.3 to 5.0 CPU seconds a simulated bit in a whole run, with the six TX clock spines and 15 lane positions'
+clock buffers in the deck (about 2,245 BSIM-CMG transistors at a 2 ps step limit), and 3.5 to 3.7 on a lightly
+loaded machine. One deck of 213 bits (commit 990f220) set the run's wall time, so the lane runs as two decks of
+about 150 bits side by side (`doc/design_notes.rst`, Lane testbench). The model and lane benches each fit for
+themselves (no store), and every bench but the lane runs at a lower priority, since the lane sets the run's wall
+time.
 
-The clean-clone `.ci/run` of commit c75c54d on 2026-12-21 (711 pytest tests, then `signoff run` with four
-faults) ended SIGNOFF OPEN, exit 0, after 36.0 minutes of wall time and 15,298 CPU seconds (user and system) on
-eight cores with nothing else running (spec check 1,773 s, faults 286 s), against about 30 minutes and 12,000
-CPU seconds aimed at. The fits (632 to 756 CPU s, six a run), the lane decks (1,469 to 1,694 CPU s a corner with
-the fit) and the delay bench (about 900 CPU s a corner) dominate; the offset bench on static trip points takes
-206 to 370 CPU s a corner, where on ramps it took up to 772 s.
+The clean-clone `.ci/run` of commit 47fe540 on 2026-12-21 (789 pytest tests beside `signoff run` with four
+faults) took 29.4 minutes of wall time and 12,927 CPU seconds (user and system, as `.ci/run` prints them) on
+eight cores with nothing else running (spec check 1,437 s, faults 295 s), against about 30 minutes and 12,000
+CPU seconds aimed at. `signoff run` ended SIGNOFF OPEN, but the run exited 2, because one pytest case timed the
+bit-level model's step in wall time (4.7 ms a step against 2 ms, with signoff beside it); it now takes the
+step's CPU time (0.67 ms on a lightly loaded machine). Each bench prints cpu_total_s beside its allotment in
+`benches/spice.py`; in a whole run the benches share the cores' execution units and take about 1.5 times the CPU
+they take alone. The lane's allotment was set for one deck of 213 bits, and its two decks take about 40 % more
+deck CPU:
+
+| Bench, CPU seconds a corner | allotment | typical | slow | fast |
+|---|---|---|---|---|
+| model | 550 | 591 | 609 | 596 |
+| lane | 1,300 | 1,975 | 1,859 | 2,126 |
+| delay | 450 | 535 | 535 | 528 |
+| offset | 280 | 255 | 205 | 315 |
+| pulse (slow only) | 60 | | 39 | |
+| logic (no corner) | 1,100 | 842 | | |
+
+The clean-clone run of 990f220, with the lane in one deck of 213 bits, took 33.5 minutes and 12,883 CPU seconds
+(spec check 1,648 s, faults 234 s), and that of c75c54d, before the fit and the delay bench were made cheaper,
+36.0 minutes and 15,298 CPU seconds.
 
 Earlier clean-clone runs: commit 4c19068 (48.4 minutes, 18,247 CPU seconds, an offset run at the crossed
 corners sharing the machine) and 6560beb (34.7 minutes, 13,093 CPU seconds) ended SIGNOFF OPEN on the cell
