@@ -28,8 +28,8 @@ vtt_source (one a die), bias_source (one a slice)
 
 Every circuit figure below is from the schematic (no layout is drawn on ASAP7), and the model's and logic's
 come from the model fitted from block runs at the same corner. Every figure comes from the `signoff run` of the
-clean-clone `.ci/run` of commit 47fe540 on 2026-12-21, which ended SIGNOFF OPEN (the run's own exit and its
-wall time are below). Unmet rows and parts
+clean-clone `.ci/run` of commit f89d140 on 2026-12-21, which ended SIGNOFF OPEN, exit 0, after 29.5 minutes of
+wall time (CI below). Unmet rows and parts
 not built yet are listed in `signoff/pending`.
 
 | Row of the specification | Limit | Figure | Run |
@@ -177,6 +177,10 @@ loaded machine. One deck of 213 bits (commit 990f220) set the run's wall time, s
 about 150 bits side by side (`doc/design_notes.rst`, Lane testbench). The model and lane benches each fit for
 themselves (no store), and every bench but the lane runs at a lower priority, since the lane sets the run's wall
 time.
+
+The clean-clone `.ci/run` of commit f89d140 on 2026-12-21 (790 pytest tests beside `signoff run` with four
+faults, every figure the same as below) ended SIGNOFF OPEN, exit 0, after 29.5 minutes of wall time and
+12,907 CPU seconds on eight cores with nothing else running (spec check 1,450 s, faults 290 s).
 
 The clean-clone `.ci/run` of commit 47fe540 on 2026-12-21 (789 pytest tests beside `signoff run` with four
 faults) took 29.4 minutes of wall time and 12,927 CPU seconds (user and system, as `.ci/run` prints them) on
