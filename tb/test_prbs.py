@@ -8,7 +8,7 @@ from test_training import trained_without_errors
 SPACING = 40  # word cycles between two injected errors of a lane
 SEED_LANE = 5
 SEED_ATTEMPTS = 24
-FIRST_LEAD = 11  # tx_clk15 cycles from an injection to its byte at the checker, a guess the first attempt corrects
+FIRST_ADVANCE = 11  # tx_clk15 cycles from an injection to its byte at the checker, a guess the first attempt corrects
 
 
 def next_prbs15(word):
@@ -112,8 +112,8 @@ async def prbs15_seed_word_error(dut):
     await bench.control(RETRAIN)
 
     # Two seeds give the period of the points and the next seed is aimed at, in the later byte of its word, which
-    # PRBS15 reads into the state. Each attempt measures where its error landed and corrects the lead.
-    lead = FIRST_LEAD
+    # PRBS15 reads into the state. Each attempt measures where its error landed and corrects how far ahead it injects.
+    advance = FIRST_ADVANCE
     hit = None
     for attempt in range(1, SEED_ATTEMPTS + 1):
         known = len(watch.seeds)
@@ -124,7 +124,7 @@ async def prbs15_seed_word_error(dut):
             assert waited < 400, f"no seed request for 400 word cycles: {bench.state_names()}"
         previous, last = watch.seeds[-2:]
         target = 2 * last - previous
-        watch.inject_at = 2 * target + 1 - lead
+        watch.inject_at = 2 * target + 1 - advance
         while bench.word_cycle < target + (last - previous) + 3:
             await bench.word_cycles(1)
         injected = watch.injected[-1] if watch.injected else None
@@ -135,7 +135,7 @@ async def prbs15_seed_word_error(dut):
         if word is None or bin(broken).count("1") != 1:
             continue
         bit = broken.bit_length() - 1
-        lead = 2 * word + (bit >= 8) - injected
+        advance = 2 * word + (bit >= 8) - injected
         following = [seed for seed in watch.seeds if seed > target]
         if word != target or target not in watch.seeds or not following or bit == 0:
             continue
