@@ -1,4 +1,5 @@
 import argparse
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -51,6 +52,17 @@ def recorded_error(path_ps, recorded):
 
 
 # PARAMETER FILE
+def source_commit():
+    """The commit the fit ran on, and whether the work tree differed from it, for the file's first line."""
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    try:
+        commit, changes = git("rev-parse", "--short=12", "HEAD"), git("status", "--porcelain", "--untracked-files=no")
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise CharacteriseError(f"git can't name the commit the fit runs on: {error}")
+    return commit + (" with uncommitted changes" if changes else "")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Fit the model's parameters at each corner and write "
                                                  "model/parameters.toml. Corners left out keep their groups.")
@@ -60,6 +72,7 @@ def main():
     names = list(corner_table())
     chosen = arguments.corner or names
     try:
+        commit = source_commit()
         kept = tomllib.loads(OUTPUT.read_text()) if set(chosen) != set(names) else {}
         missing = [name for name in names if name not in chosen and name not in kept]
         if missing:
@@ -74,7 +87,7 @@ def main():
             print(f"{name}: clock path fit within {worst:.2f} ps of {recorded_path}", flush=True)
             fitted[name] = groups
         write_parameters(OUTPUT, {name: fitted.get(name, kept.get(name)) for name in names},
-                         generator="model/characterise.py")
+                         generator=f"model/characterise.py at commit {commit}")
     except (FitError, CharacteriseError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
