@@ -165,7 +165,8 @@ def typical():
     """The typical parameters with a known charge law: no regeneration, 1000 mV ps, 8 ps after it for a rising and
     6 ps for a falling data edge, the lone bit's second edge as a lone transition, and the SAFF deciding at its
     clock crossing."""
-    fitted = load_parameters("typical")
+    # the nominal cell's linear trim, so that a lane without offset sits symmetric at every code
+    fitted = dataclasses.replace(load_parameters("typical"), cal_sensitivity=None)
     delays = np.tile([[8.0, 6.0], [8.0, 6.0]], (4, 1, 1))
     return dataclasses.replace(fitted, regeneration_per_ps=np.zeros(4), charge_mv_ps=np.full(4, 1000.0),
                                charge_delay_ps=delays, bit_shape_mv=fitted.pulse_shape_mv,

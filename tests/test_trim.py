@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -434,7 +435,9 @@ def test_garbled_sweeps_fail(tmp_path, text):
 # PARAMETER FILE
 def test_the_trim_group_loads_and_checks_its_sizes(tmp_path):
     fit = ideal_fit()
-    source = (ROOT / "model" / "parameters.toml").read_text()
+    # the committed file with its own typical trim group taken out, so the test's group stands alone
+    source = re.sub(r"^\[typical\.trim\]\n(?:[^\[].*\n|\n)*", "", (ROOT / "model" / "parameters.toml").read_text(),
+                    flags=re.MULTILINE)
     group = trim.group_fields(fit)
     lines = ["[typical.trim]", 'run = "hand-made, typical"'] + [f"{name} = {value}" for name, value in group.items()]
     path = tmp_path / "parameters.toml"
