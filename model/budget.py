@@ -23,6 +23,10 @@ TARGET_BER = 1e-12
 SUPPLY_CHANGE_PCT = 2.0
 TEMPERATURE_SLEW_C_PER_MS = 2.0
 DRIFT_SHARE_PS = 6.0  # the timing budget's share for drift at slow
+# The drift sensitivities are fitted at delay code 32 with half low (model/fit.py, MIDDLE_CODE). The untracked
+# path is a chain of CMOS stages, the RX spine and the delay line, whose delay is taken to scale as one with supply
+# and temperature, so each lane is charged the fitted drift times its own path's delay over the fitted code's.
+DRIFT_FIT_CODE = 32
 WORD_CLOCK_HZ = 750e6
 RETRAIN_REGISTER_MAX = 2**32 - 1
 
@@ -287,6 +291,19 @@ def retrain_default_cycles(registers=REGISTERS):
     return int(found.group(1))
 
 
+def lane_drift_ps(parameters, fitted_drift_ps, half, delay):
+    """Drift of the untracked path at each lane's own half and delay code: the drift fitted at DRIFT_FIT_CODE with
+    half low, scaled by the path's delay at the lane's codes over its delay at the fitted code."""
+    path = _checked(parameters, "clock_path_ps", (2, DELAY_CODES))
+    half, delay = np.asarray(half, dtype=int), np.asarray(delay, dtype=int)
+    if np.any((half < 0) | (half > 1)) or np.any((delay < 0) | (delay >= DELAY_CODES)):
+        raise BudgetError(f"drift: half {half!r} or delay {delay!r} outside the delay line's codes")
+    fitted_path = path[0, DRIFT_FIT_CODE]
+    if not fitted_path > 0:
+        raise BudgetError(f"drift: the clock path at code {DRIFT_FIT_CODE} is {fitted_path} ps")
+    return fitted_drift_ps * path[half, delay] / fitted_path
+
+
 def retrain_interval_cycles(parameters, share_ps=DRIFT_SHARE_PS, supply_change_pct=SUPPLY_CHANGE_PCT,
                             temperature_slew_c_per_ms=TEMPERATURE_SLEW_C_PER_MS):
     """Longest interval in word cycles whose drift fits share_ps; 0 when the supply term alone exceeds it."""
@@ -355,15 +372,26 @@ def _eye_and_edges(parameters, channel, lane, slew, hyst, offset_mv, crosstalk_m
     return fastest, slowest, sampling, parts
 
 
+def _away_from_centre(parameters, edges, centre_ps):
+    """Half x delay code 1 to 62: the distance of the sampling edges' midpoint from the eye centre, over copies of
+    the eye one UI apart."""
+    placed = edges[None, None, :] + parameters.clock_path_ps[:, 1:-1, None]
+    middle = (placed.min(axis=2) + placed.max(axis=2)) / 2
+    return np.abs((middle - centre_ps + UI_PS / 2) % UI_PS - UI_PS / 2)
+
+
 def _centred_code(parameters, edges, centre_ps):
     """Ideal deskew: the delay code whose sampling edges' midpoint lies nearest the eye centre, on codes that
     clear both range ends, with half set only when no code without it comes within half a step."""
-    placed = edges[None, None, :] + parameters.clock_path_ps[:, 1:-1, None]
-    middle = (placed.min(axis=2) + placed.max(axis=2)) / 2
-    away = np.abs((middle - centre_ps + UI_PS / 2) % UI_PS - UI_PS / 2)
+    away = _away_from_centre(parameters, edges, centre_ps)
     steps = np.abs(np.diff(parameters.clock_path_ps, axis=1)).max(axis=1)
     half = 0 if away[0].min() <= steps[0] / 2 else int(np.argmin(away.min(axis=1)))
     return half, int(np.argmin(away[half])) + 1
+
+
+def _centred_code_at_half(parameters, edges, centre_ps, half):
+    """The delay code nearest the eye centre with half as given, on codes that clear both range ends."""
+    return int(np.argmin(_away_from_centre(parameters, edges, centre_ps)[half])) + 1
 
 
 # SLEW AND HYSTERESIS AS THE LOGIC PICKS THEM
@@ -496,26 +524,32 @@ def budget(parameters, codes=None, loss_db=6, lanes=DATA_LANES, seed=1, retrain_
     drift_cycles = retrain_interval_cycles(parameters) if retrain_cycles is None else retrain_cycles
     if not 0 <= drift_cycles <= RETRAIN_REGISTER_MAX:
         raise BudgetError(f"retrain interval {drift_cycles} word cycles outside the register's range")
-    drift = drift_ps(parameters, drift_cycles)
+    fitted_drift = drift_ps(parameters, drift_cycles)
     jitter = q * parameters.jitter_ps_rms
-    closing = parameters.aperture_ps / 2 + jitter + drift
     timing = {key: np.zeros(lanes) for key in ("eye_ps", "isi_ps", "offset_ps", "crosstalk_ps", "clock_spread_ps",
-                                               "position_ps", "left_ps", "right_ps")}
+                                               "position_ps", "drift_ps", "left_ps", "right_ps")}
+    centred_delay = np.zeros(lanes, dtype=int)
     for lane in data:
         fastest, slowest, edges, parts = _eye_and_edges(parameters, channel, lane, slew[lane], hyst[lane],
                                                         offset[lane], crosstalk[lane], routing_ps[lane], clock)
         width = UI_PS + fastest - slowest
+        centre = slowest + width / 2
         if recentre:
-            half[lane], delay_codes[lane] = _centred_code(parameters, edges, slowest + width / 2)
+            half[lane], delay_codes[lane] = _centred_code(parameters, edges, centre)
+        centred_delay[lane] = _centred_code_at_half(parameters, edges, centre, half[lane])
+        drift = float(lane_drift_ps(parameters, fitted_drift, half[lane], delay_codes[lane]))
         sampling = edges + parameters.clock_path_ps[half[lane], delay_codes[lane]]
-        left, right = sampling_margin_ps(slowest, fastest, sampling, closing)
+        left, right = sampling_margin_ps(slowest, fastest, sampling, parameters.aperture_ps / 2 + jitter + drift)
         timing["eye_ps"][lane] = width
         timing["clock_spread_ps"][lane] = sampling.max() - sampling.min()
         timing["position_ps"][lane] = (left - right) / 2
+        timing["drift_ps"][lane] = drift
         timing["left_ps"][lane], timing["right_ps"][lane] = left, right
         for key, value in parts.items():
             timing[key][lane] = value
     margin_ps = np.minimum(timing["left_ps"], timing["right_ps"])
+    # the logic's delay code less the one nearest the eye centre on the same half, positive when late
+    code_offset = delay_codes - centred_delay
     unswitched = [str(lane) for lane in data if pulse_side[lane] + noise_mv <= 0]
     if clock_pulse_side + noise_mv <= 0:
         unswitched.append("clock")
@@ -543,8 +577,10 @@ def budget(parameters, codes=None, loss_db=6, lanes=DATA_LANES, seed=1, retrain_
                     "pulse_side_mv": pulse_side, "hold_side_mv": hold_side, "clock_pulse_side_mv": clock_pulse_side,
                     "clock_peak_mv": channel["clock_peak"][clock["slew"]]},
         "timing": dict(timing, margin_ps=margin_ps, margin_ui=margin_ps / UI_PS, aperture_ps=parameters.aperture_ps,
-                       jitter_ps=jitter, drift_ps=drift, closing_ps=closing, ui_ps=UI_PS),
-        "retrain": {"interval_cycles": drift_cycles, "drift_ps": drift, "share_ps": DRIFT_SHARE_PS,
+                       jitter_ps=jitter, closing_ps=parameters.aperture_ps / 2 + jitter + timing["drift_ps"],
+                       centred_delay=centred_delay, code_offset=code_offset, ui_ps=UI_PS),
+        "retrain": {"interval_cycles": drift_cycles, "drift_ps": float(timing["drift_ps"].max()),
+                    "fitted_drift_ps": fitted_drift, "fit_code": DRIFT_FIT_CODE, "share_ps": DRIFT_SHARE_PS,
                     "supply_change_pct": SUPPLY_CHANGE_PCT,
                     "temperature_slew_c_per_ms": TEMPERATURE_SLEW_C_PER_MS},
         "eye": {"slew": worst_slew, "distortion": distortion,

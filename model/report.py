@@ -125,14 +125,14 @@ def report(result, source, stand_in, loss_db):
     rows = [[lane, codes["half"][lane], codes["delay"][lane]]
             + [f"{timing[key][lane]:.1f}" for key in ("eye_ps", "isi_ps", "offset_ps", "crosstalk_ps",
                                                        "clock_spread_ps", "position_ps")]
-            + [f"{timing['aperture_ps'] / 2:.1f}", f"{timing['jitter_ps']:.1f}", f"{timing['drift_ps']:.1f}",
+            + [f"{timing['aperture_ps'] / 2:.1f}", f"{timing['jitter_ps']:.1f}", f"{timing['drift_ps'][lane]:.1f}",
                f"{timing['left_ps'][lane]:.1f}", f"{timing['right_ps'][lane]:.1f}", f"{timing['margin_ps'][lane]:.1f}",
                f"{timing['margin_ui'][lane]:.3f}"] for lane in lanes]
     jitter_rms = timing["jitter_ps"] / result["q"]
     lines += [f"Timing budget (ps, UI {UI_PS:.1f}; eye at the pre-amplifier output = UI less isi, offset and xtalk "
               f"in time; clock = spread of the sampling edges from the clock lane's duty-cycle error and crosstalk; "
               f"each side loses half the clock spread, half the aperture, jitter {jitter_rms:g} ps rms x "
-              f"{result['q']:.2f} and the drift)",
+              f"{result['q']:.2f} and the drift at the lane's own delay code)",
               table(header, rows)]
 
     if result["unswitched"]:
@@ -150,10 +150,11 @@ def report(result, source, stand_in, loss_db):
 
 
 def retrain_lines(retrain, intervals, interval):
-    lines = [f"Retrain interval: drift of the untracked clock path = supply sensitivity x "
-             f"{retrain['supply_change_pct']:g} % + temperature sensitivity x "
-             f"{retrain['temperature_slew_c_per_ms']:g} degC/ms x interval; the longest interval that holds it "
-             f"within {retrain['share_ps']:g} ps:"]
+    lines = [f"Retrain interval: drift of the untracked clock path at delay code {retrain['fit_code']} = supply "
+             f"sensitivity x {retrain['supply_change_pct']:g} % + temperature sensitivity x "
+             f"{retrain['temperature_slew_c_per_ms']:g} degC/ms x interval, charged to each lane in proportion to "
+             f"its path's delay at its own code; the longest interval that holds it within {retrain['share_ps']:g} "
+             f"ps at code {retrain['fit_code']}:"]
     for corner, cycles in intervals.items():
         note = " (the supply term alone exceeds the share)" if cycles == 0 else ""
         lines.append(f"  {corner:8s} {cycles:>12,d} word cycles ({cycles / 750e3:.3f} ms){note}")

@@ -12,8 +12,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import SliceModel, load_parameters  # noqa: E402
-from model.budget import (BudgetError, alternating_peak, bathtub_ber, budget, drift_ps, edge_responses,  # noqa: E402
-                          lane_draws, peak_distortion, q_at, retrain_default_cycles, retrain_interval_cycles,
+from model.budget import (DRIFT_FIT_CODE, BudgetError, alternating_peak, bathtub_ber, budget, drift_ps,  # noqa: E402
+                          edge_responses, lane_draws, lane_drift_ps, peak_distortion, q_at, retrain_default_cycles, retrain_interval_cycles,
                           run_target_codes, sampling_margin_ps, slew_choice, slew_figures, worst_crosstalk)
 from model.lane import UI_PS, preamp_delay_ps  # noqa: E402
 from model import report  # noqa: E402
@@ -504,12 +504,46 @@ def test_retrain_interval_known_answer():
 def test_drift_closes_both_sides():
     parameters = flat(drift_supply_ps_per_pct=1.0, drift_temperature_ps_per_c=0.5)
     quiet = flat()
-    drifting = budget(parameters, codes(trim=trimmed(parameters), delay=5), lanes=2, retrain_cycles=3_000_000)
-    still = budget(quiet, codes(trim=trimmed(quiet), delay=5), lanes=2, retrain_cycles=3_000_000)
+    drifting = budget(parameters, codes(trim=trimmed(parameters), delay=32), lanes=2, retrain_cycles=3_000_000)
+    still = budget(quiet, codes(trim=trimmed(quiet), delay=32), lanes=2, retrain_cycles=3_000_000)
     drifting, still = drifting["timing"], still["timing"]
-    assert drifting["drift_ps"] == pytest.approx(6.0)
+    assert drifting["drift_ps"] == pytest.approx([6.0, 6.0])
     assert drifting["left_ps"] - still["left_ps"] == pytest.approx([-6.0, -6.0])
     assert drifting["right_ps"] - still["right_ps"] == pytest.approx([-6.0, -6.0])
+
+
+# The flat clock path is 100 ps + 2 ps a code, 164 ps at the fitted code 32, and half adds UI/2.
+@pytest.mark.parametrize("delays", [(48, 16), (16, 48)])
+def test_drift_follows_each_lane_own_code_in_either_order(delays):
+    parameters = flat(drift_supply_ps_per_pct=1.0, drift_temperature_ps_per_c=0.5)
+    quiet = flat()
+    given = dict(trim=trimmed(parameters), delay=list(delays))
+    drifting = budget(parameters, codes(**given), lanes=2, retrain_cycles=3_000_000)
+    still = budget(quiet, codes(trim=trimmed(quiet), delay=list(delays)), lanes=2, retrain_cycles=3_000_000)
+    expected = [6.0 * (100 + 2 * delay) / 164 for delay in delays]
+    assert drifting["timing"]["drift_ps"] == pytest.approx(expected)
+    assert drifting["timing"]["left_ps"] - still["timing"]["left_ps"] == pytest.approx([-value for value in expected])
+    long_lane = delays.index(48)
+    assert drifting["timing"]["drift_ps"][long_lane] > 6.0 > drifting["timing"]["drift_ps"][1 - long_lane]
+    assert drifting["retrain"]["drift_ps"] == pytest.approx(6.0 * 196 / 164)
+    assert drifting["retrain"]["fitted_drift_ps"] == pytest.approx(6.0)
+
+
+def test_drift_at_the_fitted_code_is_the_fitted_figure_and_half_adds_its_delay():
+    parameters = flat()
+    assert lane_drift_ps(parameters, 6.0, [0, 0, 1], [32, 0, 32]) == pytest.approx(
+        [6.0, 6.0 * 100 / 164, 6.0 * (164 + UI_PS / 2) / 164])
+
+
+@pytest.mark.parametrize("half, delay", [(2, 32), (0, 64), (0, -1)])
+def test_drift_at_a_code_off_the_line_fails(half, delay):
+    with pytest.raises(BudgetError):
+        lane_drift_ps(flat(), 6.0, [half], [delay])
+
+
+def test_drift_fit_code_is_the_fit_middle_code():
+    from model.fit import MIDDLE_CODE
+    assert DRIFT_FIT_CODE == MIDDLE_CODE
 
 
 # DRAWS
@@ -646,3 +680,22 @@ def test_report_fails_on_garbled_or_missing_codes(name, corners, stand_in_file, 
     arguments = ["--parameters", str(stand_in_file), "--codes", str(CASES / "budget" / name), "--corner", *corners]
     assert report.main(arguments) == 1
     assert capsys.readouterr().err.startswith("budget:")
+
+
+# CODES AGAINST THE EYE CENTRE
+@pytest.mark.parametrize("moves", [(2, -1), (-1, 2)])
+def test_lanes_off_the_centred_code_are_named_with_their_signed_difference(moves):
+    parameters = flat()
+    trims = trimmed(parameters)
+    centred = budget(parameters, codes(trim=trims, delay=20), lanes=2)["timing"]["centred_delay"]
+    moved = budget(parameters, codes(trim=trims, delay=list(centred + np.array(moves))), lanes=2)["timing"]
+    assert list(moved["centred_delay"]) == list(centred)
+    assert list(moved["code_offset"]) == list(moves)
+    # a late code puts the sampling edge after the eye centre by about its steps of 2 ps
+    assert moved["position_ps"] == pytest.approx([2.0 * move for move in moves], abs=1.0)
+
+
+def test_centred_codes_give_no_offset_on_the_budget_own_codes():
+    result = budget(flat(), lanes=2)
+    assert list(result["timing"]["code_offset"]) == [0, 0]
+    assert np.all(np.abs(result["timing"]["position_ps"]) <= 1.0)
