@@ -11,14 +11,14 @@ ROOT = HERE.parent
 sys.path[:0] = [str(HERE), str(ROOT), str(ROOT / "tb")]
 import lane  # noqa: E402
 from clock_load import energy_parts, rx_clock_load_energy  # noqa: E402
-from corner import CornerRunError, train_at_corner  # noqa: E402
+from corner import DRAW_SEEDS, CornerRunError, train_draws  # noqa: E402
 from spice import UI, BenchError, run_bench  # noqa: E402
 
 from model import ParameterError, load_parameters  # noqa: E402
 from model.agreement import (AgreementError, margin_error_pct, model_lane, peak_error_pct,  # noqa: E402
                              peak_excess_pct)
-from model.budget import (BudgetError, budget, edge_responses, peak_distortion, retrain_default_cycles,  # noqa: E402
-                          retrain_interval_cycles)
+from model.budget import (BudgetError, budget, check_parameters, drift_ps, edge_responses, peak_distortion,  # noqa: E402
+                          retrain_default_cycles, retrain_interval_cycles)
 from model.fit import FitError, development_corner, fit_corner, write_parameters  # noqa: E402
 
 FIT_JOBS = 4  # ngspice processes of the fit at once
@@ -37,36 +37,79 @@ def fitted_parameters(corner):
     return path, load_parameters(corner["name"], path)
 
 
-def trained(corner, path, scan):
+def trained(corner, path, scan, seeds=DRAW_SEEDS[:1], jobs=1):
     # the run fails when bring-up does not reach ready or a lane counts an error once ready
-    return train_at_corner(path, corner["name"], corner["folder"] / "logic", scan_lane=SCAN_LANE if scan else None)
+    return train_draws(path, corner["name"], corner["folder"] / "logic", seeds=seeds,
+                       scan_lane=SCAN_LANE if scan else None, jobs=jobs)
 
 
-def model_figures(corner, scan):
-    path, parameters = fitted_parameters(corner)
-    logic = trained(corner, path, scan)
-    # the budget draws the offsets and routing skews of the model instance that the logic trained on
-    codes, interval = logic["codes"], retrain_default_cycles()
-    six = budget(parameters, codes, loss_db=6, seed=logic["seed"], retrain_cycles=interval)
+def draw_figures(parameters, logic, interval):
+    """Margins of one draw on the codes the logic trained on it, the 9 dB channel on the budget's own codes, and
+    where its lanes sample against their eye centres."""
+    six = budget(parameters, logic["codes"], loss_db=6, seed=logic["seed"], retrain_cycles=interval)
     nine = budget(parameters, None, loss_db=9, seed=logic["seed"], retrain_cycles=interval)
+    timing = six["timing"]
+    lane = six["worst_lane_timing"]
+    # the same draw with every lane on the delay code nearest its eye centre, for comparison only
+    centred_codes = dict(six["codes"], delay=timing["centred_delay"])
+    centred = budget(parameters, centred_codes, loss_db=6, seed=logic["seed"], retrain_cycles=interval)
     figures = {
-        "margin_mv": six["margin_mv"], "margin_ui": six["margin_ui"],
+        "seed": logic["seed"], "margin_mv": six["margin_mv"], "margin_ui": six["margin_ui"],
         "margin_9db_mv": nine["margin_mv"], "margin_9db_ui": nine["margin_ui"],
         "pulse_side_mv": six["pulse_side_mv"], "hold_side_mv": six["hold_side_mv"],
         "training_us": logic["training_us"], "bringup_us": logic["bringup_us"],
         "training_cycles": logic["training_cycles"], "bringup_cycles": logic["bringup_cycles"],
-        "retrain_interval_cycles": interval, "drift_ps": float(six["retrain"]["drift_ps"]),
-        "drift_bound_interval_cycles": retrain_interval_cycles(parameters),
-        "errors_once_ready": sum(logic["errors"]), "error_words": logic["error_words"],
-        "logic_cpu_s": logic["cpu_s"],
+        "worst_lane": lane, "worst_lane_position_ps": float(timing["position_ps"][lane]),
+        "worst_lane_delay": int(six["codes"]["delay"][lane]), "worst_lane_half": int(six["codes"]["half"][lane]),
+        "worst_lane_drift_ps": float(timing["drift_ps"][lane]), "drift_ps": six["retrain"]["drift_ps"],
+        "centred_margin_ui": centred["margin_ui"],
+        "lanes_off_centre": int(np.count_nonzero(timing["code_offset"])),
+        "errors_once_ready": sum(logic["errors"]), "logic_cpu_s": logic["cpu_s"],
     }
+    figures |= {f"lane{lane}_code_offset": int(offset) for lane, offset in enumerate(timing["code_offset"]) if offset}
+    return figures, six
+
+
+def worst_of_draws(draws):
+    """The specification's figures as the worst over the draws: the smallest margins, the longest times."""
+    smallest = ("margin_mv", "margin_ui", "margin_9db_mv", "margin_9db_ui", "pulse_side_mv", "hold_side_mv")
+    largest = ("training_us", "bringup_us", "training_cycles", "bringup_cycles", "drift_ps")
+    figures = {name: min(draw[name] for draw in draws) for name in smallest}
+    figures |= {name: max(draw[name] for draw in draws) for name in largest}
+    for name in ("margin_mv", "margin_ui", "training_us"):
+        pick = min if name.startswith("margin") else max
+        figures[f"{name}_draw"] = 1 + [draw[name] for draw in draws].index(pick(draw[name] for draw in draws))
+    figures["errors_once_ready"] = sum(draw["errors_once_ready"] for draw in draws)
+    return figures
+
+
+def draws_figures(parameters, draws, built, interval):
+    """The worst of the draws, then each draw's own figures under draw1_ to drawN_."""
+    each = [draw_figures(parameters, logic, interval)[0] for logic in draws]
+    figures = {"draws": len(each)} | worst_of_draws(each)
+    for number, draw in enumerate(each, 1):
+        figures |= {f"draw{number}_{name}": value for name, value in draw.items()}
+    figures |= {"logic_build_cpu_s": built.cpu_s, "logic_cpu_s": built.cpu_s + sum(draw["cpu_s"] for draw in draws)}
+    return figures
+
+
+def model_figures(corner, scan, seeds=DRAW_SEEDS[:1]):
+    """The fit at the corner and the logic trained on each draw of seeds; the figures are the worst over them, and
+    the codes are the first draw's."""
+    path, parameters = fitted_parameters(corner)
+    draws, built = trained(corner, path, scan, seeds)
+    interval = retrain_default_cycles()
+    figures = draws_figures(parameters, draws, built, interval)
+    figures |= {"retrain_interval_cycles": interval, "drift_fit_ps": drift_ps(parameters, interval),
+                "drift_bound_interval_cycles": retrain_interval_cycles(parameters),
+                "error_words": draws[0]["error_words"]}
     if scan:
-        figures |= {"scan_us": logic["scan_us"], "scan_cycles": logic["scan_cycles"]}
-    return figures, parameters, codes
+        figures |= {"scan_us": draws[0]["scan_us"], "scan_cycles": draws[0]["scan_cycles"]}
+    return figures, parameters, draws[0]["codes"]
 
 
 def run_model(corner):
-    figures, _, _ = model_figures(corner, scan=True)
+    figures, _, _ = model_figures(corner, scan=True, seeds=DRAW_SEEDS)
     return figures
 
 
@@ -138,6 +181,34 @@ def run_budget(corner):
             "hold_side_mv": six["hold_side_mv"], "unswitched_lanes": len(six["unswitched"])}
 
 
+# DRAWS ON A GIVEN PARAMETER FILE
+def run_draws(path, corner_name, work_dir, seeds=DRAW_SEEDS, jobs=1):
+    """The logic trained on each draw on a parameter file, with no fit, and the budget on its codes."""
+    parameters = load_parameters(corner_name, path)
+    for loss_db in (6, 9):
+        check_parameters(parameters, loss_db)  # a file the budget can't read fails before the logic runs
+    draws, built = train_draws(path, corner_name, work_dir, seeds=seeds, jobs=jobs)
+    interval = retrain_default_cycles()
+    return draws_figures(parameters, draws, built, interval) | {"drift_fit_ps": drift_ps(parameters, interval)}
+
+
+def draws_table(figures):
+    """One line a draw, for reading at a glance beside the figures."""
+    header = ("draw", "seed", "margin_mv", "margin_ui", "centred_ui", "9db_mv", "9db_ui", "training_us",
+              "worst_lane", "from_centre_ps", "lanes_off_centre")
+    rows = [header]
+    for number in range(1, figures["draws"] + 1):
+        draw = {name[len(f"draw{number}_"):]: value for name, value in figures.items()
+                if name.startswith(f"draw{number}_")}
+        off = " ".join(f"{name[4:-12]}:{value:+d}" for name, value in draw.items() if name.endswith("_code_offset"))
+        rows.append((str(number), str(draw["seed"]), f"{draw['margin_mv']:.1f}", f"{draw['margin_ui']:.3f}",
+                     f"{draw['centred_margin_ui']:.3f}", f"{draw['margin_9db_mv']:.1f}", f"{draw['margin_9db_ui']:.3f}",
+                     f"{draw['training_us']:.2f}", str(draw["worst_lane"]), f"{draw['worst_lane_position_ps']:+.2f}",
+                     off or "-"))
+    widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
+    return "\n".join("  ".join(cell.rjust(width) for cell, width in zip(row, widths)) for row in rows)
+
+
 def print_figures(figures):
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
@@ -145,9 +216,13 @@ def print_figures(figures):
 
 def main():
     parser = argparse.ArgumentParser(description="The model fitted at the corner, its margins and the logic on it; "
-                                                 "as lane, the transistor lane on the logic's codes")
-    parser.add_argument("bench", choices=("model", "lane", "budget"))
-    parser.add_argument("--corner", help="budget: a corner of the specification, outside signoff")
+                                                 "as lane, the transistor lane on the logic's codes; as draws, the "
+                                                 "logic and the budget on the draws of a given parameter file")
+    parser.add_argument("bench", choices=("model", "lane", "budget", "draws"))
+    parser.add_argument("--corner", help="budget and draws: a corner of the specification, outside signoff")
+    parser.add_argument("--parameters", type=Path, default=ROOT / "model" / "parameters.toml",
+                        help="draws: the parameter file")
+    parser.add_argument("--jobs", type=int, default=1, help="draws: logic runs at once")
     arguments = parser.parse_args()
     bench = arguments.bench
     try:
@@ -156,8 +231,18 @@ def main():
             corner = development_corner(name, ROOT / "build" / "link" / name)
             print_figures(run_budget(corner))
             return 0
+        if bench == "draws":
+            name = arguments.corner or "slow"
+            figures = run_draws(arguments.parameters, name, ROOT / "build" / "draws" / name, jobs=arguments.jobs)
+            print(f"parameters = {arguments.parameters}")
+            print(f"corner = {name}")
+            print_figures(figures)
+            print(draws_table(figures))
+            used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+            print(f"cpu_total_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
+            return 0
         return run_bench(bench, run_model if bench == "model" else run_lane, yielding=bench != "lane")
-    except (FitError, CornerRunError, BudgetError, ParameterError, AgreementError, BenchError) as error:
+    except (FitError, CornerRunError, BudgetError, ParameterError, AgreementError, BenchError, ValueError) as error:
         print(f"{bench} bench failed: {error}", file=sys.stderr)
         return 1
 

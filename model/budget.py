@@ -389,9 +389,14 @@ def _centred_code(parameters, edges, centre_ps):
     return half, int(np.argmin(away[half])) + 1
 
 
-def _centred_code_at_half(parameters, edges, centre_ps, half):
-    """The delay code nearest the eye centre with half as given, on codes that clear both range ends."""
-    return int(np.argmin(_away_from_centre(parameters, edges, centre_ps)[half])) + 1
+def _centred_code_near(parameters, edges, centre_ps, half, delay):
+    """The delay code, at the same half and on codes that clear both range ends, nearest the centre of the copy of
+    the eye that the given code samples in. The line spans more than one UI, so another copy's centre may lie
+    nearer in time but belongs to another code far away."""
+    path = parameters.clock_path_ps[half]
+    middle = (edges.min() + edges.max()) / 2 + path
+    shift = (middle[delay] - centre_ps + UI_PS / 2) % UI_PS - UI_PS / 2
+    return int(np.argmin(np.abs(middle[1:-1] - (middle[delay] - shift)))) + 1
 
 
 # SLEW AND HYSTERESIS AS THE LOGIC PICKS THEM
@@ -536,7 +541,7 @@ def budget(parameters, codes=None, loss_db=6, lanes=DATA_LANES, seed=1, retrain_
         centre = slowest + width / 2
         if recentre:
             half[lane], delay_codes[lane] = _centred_code(parameters, edges, centre)
-        centred_delay[lane] = _centred_code_at_half(parameters, edges, centre, half[lane])
+        centred_delay[lane] = _centred_code_near(parameters, edges, centre, half[lane], delay_codes[lane])
         drift = float(lane_drift_ps(parameters, fitted_drift, half[lane], delay_codes[lane]))
         sampling = edges + parameters.clock_path_ps[half[lane], delay_codes[lane]]
         left, right = sampling_margin_ps(slowest, fastest, sampling, parameters.aperture_ps / 2 + jitter + drift)

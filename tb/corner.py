@@ -7,6 +7,8 @@ import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 TB = Path(__file__).resolve().parent
@@ -20,6 +22,8 @@ from simulation import build, missing_tools, run_test  # noqa: E402
 SIMULATOR = "verilator"
 MODULE, TESTCASE = "test_corner", "train_at_corner"
 SEED = 20261220
+# Five fixed mismatch draws, the first the one that the lane bench trains on
+DRAW_SEEDS = tuple(SEED + draw for draw in range(5))
 WORD_CLOCK_MHZ = 750.0
 DATA_LANES = 16
 SCAN_CODES = (32, 64)  # offset (trim) codes, delay codes
@@ -173,9 +177,10 @@ def failure_message(results_xml):
     return None
 
 
-def collect(run_dir, corner, returncode, scan=False, trace=False):
+def collect(run_dir, corner, returncode, scan=False, trace=False, seed=None):
     """The figures of a finished run from its xUnit file and results file; CornerRunError when the case did not
-    pass, whatever the results file holds, or when the results file is missing, garbled or short of a figure."""
+    pass, whatever the results file holds, or when the results file is missing, garbled, short of a figure or
+    from another corner or seed."""
     run_dir = Path(run_dir)
     xml_path = run_dir / "results.xml"
     results_path = run_dir / "corner.json"
@@ -197,6 +202,8 @@ def collect(run_dir, corner, returncode, scan=False, trace=False):
         raise CornerRunError(f"{corner}: {error} ({results_path})", stored) from None
     if results["corner"] != corner:
         raise CornerRunError(f"{corner}: the results file is from a run at {results['corner']}", stored)
+    if seed is not None and results["seed"] != seed:
+        raise CornerRunError(f"{corner}: the results file is from seed {results['seed']}, not {seed}", stored)
     return results
 
 
@@ -208,40 +215,67 @@ def simulate(build_dir, run_dir):
     run_test(SIMULATOR, build_dir, run_dir, MODULE, TESTCASE, SEED, {"CORNER_RUN": os.environ["CORNER_RUN"]})
 
 
-def train_at_corner(parameters_path, corner, work_dir, scan_lane=None, trace_lane=None, seed=SEED):
-    """slice_logic from reset to ready on SliceModel(load_parameters(corner, parameters_path)) in Verilator, then an
-    error check, and with scan_lane a margin scan of that lane, with trace_lane a trace of its codes and errors.
-    Returns the figures of parse_results with the run's CPU and wall seconds (the compile included, and given alone
-    as well); raises CornerRunError when the logic does not reach ready, the case fails or a figure is missing."""
+@dataclass(frozen=True)
+class Build:
+    """slice_logic and its harness compiled for Verilator, and what the compile cost."""
+    folder: Path
+    cpu_s: float
+    wall_s: float
+
+
+def build_logic(work_dir):
+    """Compiles slice_logic and its harness into work_dir/sim_build, once for every run that shares it."""
     missing = missing_tools(SIMULATOR)
     if missing:
         raise CornerRunError(f"{', '.join(missing)} not installed, so the logic can't run in {SIMULATOR}")
-    for lane, name in ((scan_lane, "scan_lane"), (trace_lane, "trace_lane")):
-        if lane is not None and not 0 <= lane < DATA_LANES:
-            raise ValueError(f"{name} {lane} is not a data lane")
+    build_dir = Path(work_dir).resolve() / "sim_build"
+    # the compiler's CPU time is that of the children reaped while it runs
+    began, before = time.perf_counter(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        build(SIMULATOR, build_dir)
+    except Exception as error:  # the runner raises on a compiler error
+        raise CornerRunError(f"the RTL did not build ({error}), see {build_dir / 'build.log'}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return Build(build_dir, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime),
+                 time.perf_counter() - began)
+
+
+def _checked_file(parameters_path, corner):
     parameters_path = Path(parameters_path).resolve()
     from model import ParameterError, load_parameters
     try:
         load_parameters(corner, parameters_path)  # a bad file fails here, before the simulator starts
     except ParameterError as error:
         raise CornerRunError(f"{corner}: {error}") from None
+    return parameters_path
+
+
+def _checked_lanes(scan_lane, trace_lane):
+    for lane, name in ((scan_lane, "scan_lane"), (trace_lane, "trace_lane")):
+        if lane is not None and not 0 <= lane < DATA_LANES:
+            raise ValueError(f"{name} {lane} is not a data lane")
+
+
+def train_at_corner(parameters_path, corner, work_dir, scan_lane=None, trace_lane=None, seed=SEED, built=None):
+    """slice_logic from reset to ready on SliceModel(load_parameters(corner, parameters_path), seed) in Verilator,
+    then an error check, and with scan_lane a margin scan of that lane, with trace_lane a trace of its codes and
+    errors. Without built, the logic is compiled first and its cost is charged to this run. Returns the figures of
+    parse_results with the run's CPU and wall seconds (the compile included, and given alone as well); raises
+    CornerRunError when the logic does not reach ready, the case fails or a figure is missing."""
+    if built is None and missing_tools(SIMULATOR):
+        raise CornerRunError(f"{', '.join(missing_tools(SIMULATOR))} not installed, so the logic can't run in "
+                             f"{SIMULATOR}")
+    _checked_lanes(scan_lane, trace_lane)
+    parameters_path = _checked_file(parameters_path, corner)
 
     work_dir = Path(work_dir).resolve()
-    build_dir = work_dir / "sim_build"
-    run_dir = work_dir / f"run_{corner}"
+    run_dir = work_dir / f"run_{corner}_{seed}"
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    # the compiler's CPU time is that of the children reaped while it runs
-    build_began, compiled_before = time.perf_counter(), resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        build(SIMULATOR, build_dir)
-    except Exception as error:  # the runner raises on a compiler error
-        raise CornerRunError(f"the RTL did not build ({error}), see {build_dir / 'build.log'}") from None
-
-    compiled = resource.getrusage(resource.RUSAGE_CHILDREN)
-    build_cpu = (compiled.ru_utime - compiled_before.ru_utime) + (compiled.ru_stime - compiled_before.ru_stime)
-    build_wall = time.perf_counter() - build_began
+    own_build = built is None
+    if own_build:
+        built = build_logic(work_dir)
 
     results_path = run_dir / "corner.json"
     settings = {"parameters": str(parameters_path), "corner": corner, "seed": int(seed), "scan_lane": scan_lane,
@@ -250,19 +284,43 @@ def train_at_corner(parameters_path, corner, work_dir, scan_lane=None, trace_lan
     began = time.perf_counter()
     with open(run_dir / "simulation.log", "w") as log:
         process = subprocess.Popen([sys.executable, str(Path(__file__).resolve()), "--simulate",
-                                    "--build-dir", str(build_dir), "--run-dir", str(run_dir)],
+                                    "--build-dir", str(built.folder), "--run-dir", str(run_dir)],
                                    stdout=log, stderr=subprocess.STDOUT, cwd=ROOT, env=environment)
         # wait4 charges the run its own CPU time and that of the simulator under it, and nothing else
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     wall = time.perf_counter() - began
 
-    results = collect(run_dir, corner, process.returncode, scan=scan_lane is not None, trace=trace_lane is not None)
+    results = collect(run_dir, corner, process.returncode, scan=scan_lane is not None, trace=trace_lane is not None,
+                      seed=int(seed))
+    build_cpu, build_wall = (built.cpu_s, built.wall_s) if own_build else (0.0, 0.0)
     results["build_cpu_s"] = build_cpu
     results["build_wall_s"] = build_wall
     results["cpu_s"] = build_cpu + usage.ru_utime + usage.ru_stime
     results["wall_s"] = build_wall + wall
     return results
+
+
+def train_draws(parameters_path, corner, work_dir, seeds=DRAW_SEEDS, scan_lane=None, jobs=1):
+    """The logic trained on each mismatch draw (the model's seed) on one build, at most jobs runs at once, with the
+    scan on the first draw only. Returns (results of each draw in the order of seeds, the build); each draw's
+    cpu_s is its own run's, and the build's is given once."""
+    seeds = [int(seed) for seed in seeds]
+    if not seeds or len(set(seeds)) != len(seeds):
+        raise ValueError(f"draws {seeds}: at least one, each seed once")
+    if jobs < 1:
+        raise ValueError(f"jobs {jobs}: at least 1")
+    _checked_lanes(scan_lane, None)
+    _checked_file(parameters_path, corner)
+    built = build_logic(work_dir)
+
+    def one(index):
+        return train_at_corner(parameters_path, corner, work_dir, scan_lane=scan_lane if index == 0 else None,
+                               seed=seeds[index], built=built)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = [pool.submit(one, index) for index in range(len(seeds))]
+        return [run.result() for run in runs], built
 
 
 # PRINTING

@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import SliceModel, load_parameters  # noqa: E402
+from model import ParameterError, SliceModel, load_parameters  # noqa: E402
 from model.budget import (DRIFT_FIT_CODE, BudgetError, alternating_peak, bathtub_ber, budget, drift_ps,  # noqa: E402
                           edge_responses, lane_draws, lane_drift_ps, peak_distortion, q_at, retrain_default_cycles, retrain_interval_cycles,
                           run_target_codes, sampling_margin_ps, slew_choice, slew_figures, worst_crosstalk)
@@ -695,7 +695,83 @@ def test_lanes_off_the_centred_code_are_named_with_their_signed_difference(moves
     assert moved["position_ps"] == pytest.approx([2.0 * move for move in moves], abs=1.0)
 
 
+def test_centred_code_is_taken_in_the_eye_copy_the_lane_samples_in():
+    # the flat line spans 126 ps, so codes 12 and 54 both sit near an eye centre, one UI apart
+    parameters = flat()
+    trims = trimmed(parameters)
+    assert list(budget(parameters, codes(trim=trims, delay=20), lanes=2)["timing"]["centred_delay"]) == [12, 12]
+    timing = budget(parameters, codes(trim=trims, delay=[55, 11]), lanes=2)["timing"]
+    assert list(timing["centred_delay"]) == [54, 12] and list(timing["code_offset"]) == [1, -1]
+
+
 def test_centred_codes_give_no_offset_on_the_budget_own_codes():
     result = budget(flat(), lanes=2)
     assert list(result["timing"]["code_offset"]) == [0, 0]
     assert np.all(np.abs(result["timing"]["position_ps"]) <= 1.0)
+
+
+# WORST OF THE DRAWS
+def link_bench():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import link
+    return link
+
+
+def draw(margin_mv, margin_ui, training_us, **changes):
+    return dict(dict(margin_mv=margin_mv, margin_ui=margin_ui, margin_9db_mv=margin_mv - 10,
+                     margin_9db_ui=margin_ui - 0.05, pulse_side_mv=margin_mv + 5, hold_side_mv=margin_mv,
+                     training_us=training_us, bringup_us=training_us + 0.2, training_cycles=int(training_us * 750),
+                     bringup_cycles=int(training_us * 750) + 150, drift_ps=4.0, errors_once_ready=0), **changes)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_of_draws_takes_the_smallest_margins_and_longest_times_in_either_order(reverse):
+    draws = [draw(24.0, 0.197, 6.9), draw(21.5, 0.224, 7.4, drift_ps=4.6)]
+    if reverse:
+        draws.reverse()
+    worst = link_bench().worst_of_draws(draws)
+    assert (worst["margin_mv"], worst["margin_ui"], worst["training_us"]) == (21.5, 0.197, 7.4)
+    assert worst["margin_9db_ui"] == pytest.approx(0.147) and worst["bringup_us"] == pytest.approx(7.6)
+    assert worst["drift_ps"] == 4.6
+    first, second = (2, 1) if reverse else (1, 2)
+    assert (worst["margin_ui_draw"], worst["margin_mv_draw"], worst["training_us_draw"]) == (first, second, second)
+
+
+def logic_run(codes, seed=1, training_us=7.0):
+    return {"codes": codes, "seed": seed, "training_us": training_us, "bringup_us": training_us + 0.2,
+            "training_cycles": int(training_us * 750), "bringup_cycles": int(training_us * 750) + 150,
+            "errors": [0] * 16, "error_words": 1000, "cpu_s": 60.0}
+
+
+def test_each_draw_names_its_lanes_off_the_centred_code():
+    link = link_bench()
+    parameters = flat()
+    own = budget(parameters, seed=1)["codes"]
+    assert list(own["delay"]) == list(budget(parameters, own, seed=1)["timing"]["centred_delay"])
+    moved = dict(own, delay=own["delay"] + np.isin(np.arange(16), [3, 11]) - 2 * (np.arange(16) == 5))
+    figures, six = link.draw_figures(parameters, logic_run(moved), 750_000)
+    assert figures["lanes_off_centre"] == 3
+    assert {name: value for name, value in figures.items() if name.endswith("_code_offset")} == {
+        "lane3_code_offset": 1, "lane5_code_offset": -2, "lane11_code_offset": 1}
+    assert figures["worst_lane"] == 5 and figures["worst_lane_position_ps"] == pytest.approx(-4.0, abs=1.0)
+    assert figures["centred_margin_ui"] > figures["margin_ui"]
+    built = SimpleNamespace(cpu_s=50.0)
+    table = link.draws_figures(parameters, [logic_run(own, seed=1), logic_run(moved, seed=2, training_us=8.0)],
+                               built, 750_000)
+    assert table["draws"] == 2 and table["draw2_lane5_code_offset"] == -2 and "draw1_lane5_code_offset" not in table
+    assert table["margin_ui"] == table["draw2_margin_ui"] < table["draw1_margin_ui"]
+    assert table["training_us"] == 8.0 and table["logic_cpu_s"] == 170.0
+    printed = link.draws_table(table).splitlines()
+    assert len(printed) == 3 and printed[2].rstrip().endswith("3:+1 5:-2 11:+1") and printed[1].rstrip().endswith("-")
+
+
+def test_draws_on_a_file_the_budget_cannot_read_fail_before_the_logic_runs(tmp_path):
+    link = link_bench()
+    stripped = tmp_path / "parameters.toml"
+    stripped.write_text("".join(line for line in (ROOT / "model" / "parameters.toml").read_text()
+                                .splitlines(keepends=True) if not line.startswith("edge_cursors_mv")))
+    with pytest.raises(BudgetError, match="edge_cursors_mv"):
+        link.run_draws(stripped, "slow", tmp_path / "work")
+    with pytest.raises(ParameterError):
+        link.run_draws(CASES / "model" / "garbled.toml", "slow", tmp_path / "work")
+    assert not (tmp_path / "work").exists()

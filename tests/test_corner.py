@@ -7,8 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
-from corner import (CornerRunError, collect, failure_message, format_map, parse_results, scan_map,  # noqa: E402
-                    train_at_corner)
+from corner import (DRAW_SEEDS, SEED, CornerRunError, collect, failure_message, format_map, parse_results,  # noqa: E402
+                    scan_map, train_at_corner, train_draws)
 
 CASES = Path(__file__).resolve().parent / "cases" / "corner"
 
@@ -187,6 +187,16 @@ def test_results_of_another_corner_fail(tmp_path):
         collect(run_folder(tmp_path, stored=known()), "typical", 0)
 
 
+@pytest.mark.parametrize("seed, fails", [(1, False), (2, True)])
+def test_results_of_another_seed_fail(tmp_path, seed, fails):
+    stored = dict(known(), seed=1)
+    if fails:
+        with pytest.raises(CornerRunError, match="seed 1, not 2"):
+            collect(run_folder(tmp_path, stored=stored), "slow", 0, seed=seed)
+    else:
+        assert collect(run_folder(tmp_path, stored=stored), "slow", 0, seed=seed)["seed"] == 1
+
+
 def test_failure_message_is_taken_from_the_xunit_file():
     assert failure_message((CASES / "failed.xml").read_text()) == "AssertionError: not ready: trained [0, 1, 2], failed [3]"
     assert failure_message((CASES / "passed.xml").read_text()) is None
@@ -200,6 +210,25 @@ def test_bad_parameters_fail_before_the_simulator_starts(tmp_path):
         train_at_corner(tmp_path / "absent.toml", "typical", tmp_path)
     with pytest.raises(ValueError, match="not a data lane"):
         train_at_corner(ROOT / "model" / "parameters.toml", "typical", tmp_path, scan_lane=16)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"seeds": []}, "at least one"), ({"seeds": [5, 6, 5]}, "each seed once"), ({"jobs": 0}, "jobs 0"),
+    ({"scan_lane": 16}, "not a data lane")])
+def test_bad_draws_fail_before_the_build(tmp_path, arguments, message):
+    with pytest.raises(ValueError, match=message):
+        train_draws(ROOT / "model" / "parameters.toml", "typical", tmp_path, **arguments)
+    assert not (tmp_path / "sim_build").exists()
+
+
+def test_draws_on_a_missing_file_fail_before_the_build(tmp_path):
+    with pytest.raises(CornerRunError, match="No such file"):
+        train_draws(tmp_path / "absent.toml", "typical", tmp_path)
+    assert not (tmp_path / "sim_build").exists()
+
+
+def test_first_draw_is_the_lane_bench_seed():
+    assert DRAW_SEEDS[0] == SEED == 20261220 and len(set(DRAW_SEEDS)) == 5
 
 
 # ONE REAL RUN
