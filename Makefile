@@ -104,6 +104,14 @@ trace: venv
 	$(PYTHON) tb/training_trace.py --lane $(TRACE_LANE) --corner slow --parameters $(MODEL_PARAMETERS) \
 		--png doc/training_trace_slow.png
 
+# THE LOGIC AND ITS BUDGET ON THE FIVE MISMATCH DRAWS OF A PARAMETER FILE, NO FIT
+# make draws CORNER=slow, with MODEL_PARAMETERS= for another file and JOBS=2 for two logic runs at once
+.PHONY: draws
+JOBS ?= 1
+
+draws: venv
+	$(PYTHON) benches/link.py draws --corner $(CORNER) --parameters $(MODEL_PARAMETERS) --jobs $(JOBS)
+
 # NOT BUILT YET
 wireload2x datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

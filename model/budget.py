@@ -382,11 +382,19 @@ def _away_from_centre(parameters, edges, centre_ps):
 
 def _centred_code(parameters, edges, centre_ps):
     """Ideal deskew: the delay code whose sampling edges' midpoint lies nearest the eye centre, on codes that
-    clear both range ends, with half set only when no code without it comes within half a step."""
+    clear both range ends, with half set only when no code without it comes within half a step. The line spans
+    more than one UI, and of the eye copies whose centre a code meets within half a step, the earliest is taken,
+    since its path is the shortest and drifts least."""
     away = _away_from_centre(parameters, edges, centre_ps)
     steps = np.abs(np.diff(parameters.clock_path_ps, axis=1)).max(axis=1)
     half = 0 if away[0].min() <= steps[0] / 2 else int(np.argmin(away.min(axis=1)))
-    return half, int(np.argmin(away[half])) + 1
+    code = int(np.argmin(away[half]))
+    near = np.flatnonzero(away[half] <= steps[half] / 2)
+    if len(near):
+        # the nearest code of the earliest copy: codes within half a step of one centre are at most two apart
+        copy = near[near - near[0] <= 2]
+        code = int(copy[np.argmin(away[half][copy])])
+    return half, code + 1
 
 
 def _centred_code_near(parameters, edges, centre_ps, half, delay):

@@ -120,9 +120,9 @@ def report(result, source, stand_in, loss_db):
               table(header, rows)]
 
     # timing
-    header = ["lane", "half", "delay", "eye", "isi", "offset", "xtalk", "clock", "position", "aperture/2", "jitter",
-              "drift", "left", "right", "margin_ps", "margin_ui"]
-    rows = [[lane, codes["half"][lane], codes["delay"][lane]]
+    header = ["lane", "half", "delay", "off", "eye", "isi", "offset", "xtalk", "clock", "position", "aperture/2",
+              "jitter", "drift", "left", "right", "margin_ps", "margin_ui"]
+    rows = [[lane, codes["half"][lane], codes["delay"][lane], f"{timing['code_offset'][lane]:+d}"]
             + [f"{timing[key][lane]:.1f}" for key in ("eye_ps", "isi_ps", "offset_ps", "crosstalk_ps",
                                                        "clock_spread_ps", "position_ps")]
             + [f"{timing['aperture_ps'] / 2:.1f}", f"{timing['jitter_ps']:.1f}", f"{timing['drift_ps'][lane]:.1f}",
@@ -130,7 +130,8 @@ def report(result, source, stand_in, loss_db):
                f"{timing['margin_ui'][lane]:.3f}"] for lane in lanes]
     jitter_rms = timing["jitter_ps"] / result["q"]
     lines += [f"Timing budget (ps, UI {UI_PS:.1f}; eye at the pre-amplifier output = UI less isi, offset and xtalk "
-              f"in time; clock = spread of the sampling edges from the clock lane's duty-cycle error and crosstalk; "
+              f"in time; off = delay code less the code nearest the eye centre; clock = spread of the sampling "
+              f"edges from the clock lane's duty-cycle error and crosstalk; "
               f"each side loses half the clock spread, half the aperture, jitter {jitter_rms:g} ps rms x "
               f"{result['q']:.2f} and the drift at the lane's own delay code)",
               table(header, rows)]

@@ -702,6 +702,8 @@ def test_centred_code_is_taken_in_the_eye_copy_the_lane_samples_in():
     assert list(budget(parameters, codes(trim=trims, delay=20), lanes=2)["timing"]["centred_delay"]) == [12, 12]
     timing = budget(parameters, codes(trim=trims, delay=[55, 11]), lanes=2)["timing"]
     assert list(timing["centred_delay"]) == [54, 12] and list(timing["code_offset"]) == [1, -1]
+    # the budget's own deskew takes the earlier copy, whose shorter path drifts less
+    assert list(budget(parameters, lanes=2)["codes"]["delay"]) == [12, 12]
 
 
 def test_centred_codes_give_no_offset_on_the_budget_own_codes():
