@@ -50,7 +50,7 @@ def draw_figures(parameters, logic, interval):
     nine = budget(parameters, None, loss_db=9, seed=logic["seed"], retrain_cycles=interval)
     timing = six["timing"]
     lane = six["worst_lane_timing"]
-    # the same draw with every lane on the delay code nearest its eye centre, for comparison only
+    # for comparison only: every lane on the delay code nearest its eye centre, and sampling at the centre itself
     centred_codes = dict(six["codes"], delay=timing["centred_delay"])
     centred = budget(parameters, centred_codes, loss_db=6, seed=logic["seed"], retrain_cycles=interval)
     figures = {
@@ -62,7 +62,8 @@ def draw_figures(parameters, logic, interval):
         "worst_lane": lane, "worst_lane_position_ps": float(timing["position_ps"][lane]),
         "worst_lane_delay": int(six["codes"]["delay"][lane]), "worst_lane_half": int(six["codes"]["half"][lane]),
         "worst_lane_drift_ps": float(timing["drift_ps"][lane]), "drift_ps": six["retrain"]["drift_ps"],
-        "centred_margin_ui": centred["margin_ui"],
+        "nearest_code_margin_ui": centred["margin_ui"],
+        "eye_centre_margin_ui": float(np.min(timing["left_ps"] + timing["right_ps"]) / 2 / timing["ui_ps"]),
         "lanes_off_centre": int(np.count_nonzero(timing["code_offset"])),
         "errors_once_ready": sum(logic["errors"]), "logic_cpu_s": logic["cpu_s"],
     }
@@ -194,7 +195,7 @@ def run_draws(path, corner_name, work_dir, seeds=DRAW_SEEDS, jobs=1):
 
 def draws_table(figures):
     """One line a draw, for reading at a glance beside the figures."""
-    header = ("draw", "seed", "margin_mv", "margin_ui", "centred_ui", "9db_mv", "9db_ui", "training_us",
+    header = ("draw", "seed", "margin_mv", "margin_ui", "nearest_ui", "centre_ui", "9db_mv", "9db_ui", "training_us",
               "worst_lane", "from_centre_ps", "lanes_off_centre")
     rows = [header]
     for number in range(1, figures["draws"] + 1):
@@ -202,7 +203,8 @@ def draws_table(figures):
                 if name.startswith(f"draw{number}_")}
         off = " ".join(f"{name[4:-12]}:{value:+d}" for name, value in draw.items() if name.endswith("_code_offset"))
         rows.append((str(number), str(draw["seed"]), f"{draw['margin_mv']:.1f}", f"{draw['margin_ui']:.3f}",
-                     f"{draw['centred_margin_ui']:.3f}", f"{draw['margin_9db_mv']:.1f}", f"{draw['margin_9db_ui']:.3f}",
+                     f"{draw['nearest_code_margin_ui']:.3f}", f"{draw['eye_centre_margin_ui']:.3f}",
+                     f"{draw['margin_9db_mv']:.1f}", f"{draw['margin_9db_ui']:.3f}",
                      f"{draw['training_us']:.2f}", str(draw["worst_lane"]), f"{draw['worst_lane_position_ps']:+.2f}",
                      off or "-"))
     widths = [max(len(row[column]) for row in rows) for column in range(len(header))]

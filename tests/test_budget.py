@@ -756,7 +756,7 @@ def test_each_draw_names_its_lanes_off_the_centred_code():
     assert {name: value for name, value in figures.items() if name.endswith("_code_offset")} == {
         "lane3_code_offset": 1, "lane5_code_offset": -2, "lane11_code_offset": 1}
     assert figures["worst_lane"] == 5 and figures["worst_lane_position_ps"] == pytest.approx(-4.0, abs=1.0)
-    assert figures["centred_margin_ui"] > figures["margin_ui"]
+    assert figures["eye_centre_margin_ui"] >= figures["nearest_code_margin_ui"] > figures["margin_ui"]
     built = SimpleNamespace(cpu_s=50.0)
     table = link.draws_figures(parameters, [logic_run(own, seed=1), logic_run(moved, seed=2, training_us=8.0)],
                                built, 750_000)
