@@ -46,8 +46,9 @@ def corner_from_environment():
 # CPU ALLOTMENTS
 # CPU seconds a bench may take at one corner, so that a whole signoff run with the flow and four faults fits about
 # 12,000 CPU seconds, 30 minutes on 8 cores. Fit and training take about 350 s of the model and lane benches, the
-# margin scan about 200 s more, and the lane deck about 950 s near its 183-bit minimum.
-CPU_ALLOTMENT_S = {"model": 550, "lane": 1300, "delay": 450, "pulse": 60, "offset": 280, "logic": 1100,
+# margin scan about 200 s more, and the lane deck about 950 s near its 183-bit minimum. The model bench's four
+# further mismatch draws took 63 s in all at slow on the shared build.
+CPU_ALLOTMENT_S = {"model": 615, "lane": 1300, "delay": 450, "pulse": 60, "offset": 280, "logic": 1100,
                    "clock_load": 200}
 
 

@@ -1202,3 +1202,103 @@ before.
 - The probe runs code 0 with half low and code 63 with half high. Half adds its delay ahead of d0, so code 0
   with half high is taken as code 0 with half low later by the difference at d0, 0.8 ps short of a run at slow
   and inside the 5 ps margin.
+
+Margins over five draws
+-----------------------
+
+One slice's mismatch draw is not a margin, so the model bench trains the logic on five fixed draws at each
+corner and reports the worst of them as margin_mv, margin_ui, the 9 dB rows, training_us and bringup_us. The
+draws are the seeds 20261220 to 20261224 of the bit-level model, which set each lane's offsets, trim curves,
+initial latch states and routing skew. The budget draws the same from the same seed, so each draw is budgeted on
+the codes the logic found on it. The first draw is the one the lane bench trains on. All five share one
+Verilator build and the margin scan runs on the first draw only. Each draw prints its own figures under
+draw1\_ to draw5\_: its margins, training time, seed, worst timing lane with its distance from the eye centre
+(the budget's position, positive when late), and each lane whose delay code differs from the code nearest its
+eye centre, with the signed difference. ``make draws CORNER=slow`` (``benches/link.py draws``) does the same on
+a given parameter file without fitting, in about one to two minutes at a corner with two logic runs at once.
+
+The line spans more than one UI, so the code nearest a lane's eye centre is taken in the copy of the eye that
+the lane's own code samples in. Each draw also gives its margin with every lane on that code
+(nearest_code_margin_ui) and with every lane sampled at the eye centre itself (eye_centre_margin_ui), for
+comparison only.
+
+On the parameter file refitted at the three corners at commit 81dc288 (model, ``benches/link.py draws`` at
+each corner on 3e36d91 and later, two logic runs at once):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, draw
+     - margin_mv
+     - margin_ui
+     - Nearest code, centre (UI)
+     - training_us
+     - Worst lane, from its eye centre (ps)
+     - Lanes off the nearest code
+   * - typical 1 to 5
+     - 34.1, 35.1, 35.3, 34.2, 33.7
+     - 0.245, 0.242, 0.244, 0.244, 0.246
+     - 0.247 to 0.254, 0.263 to 0.269
+     - 6.91 to 6.95
+     - 0 (-1.90), 0 (-1.88), 5 (-2.14), 0 (-1.90), 0 (-1.90)
+     - two to four a draw, all -1 but lanes 2, 9 and 11 at +1
+   * - slow 1 to 5
+     - 23.7, 24.1, 22.8, 23.7, 23.6
+     - 0.224, 0.205, 0.214, 0.215, 0.195
+     - 0.216 to 0.229, 0.235 to 0.240
+     - 6.84 to 6.90
+     - 14 (-1.34), 9 (+3.09), 3 (+2.38), 12 (+2.47), 1 (+4.06)
+     - none; 3, 8, 9, 12, 15; 3; 8, 12; 1, 7, 12; all +1
+   * - fast 1 to 5
+     - 31.9, 27.8, 27.9, 28.3, 27.2
+     - 0.293, 0.298, 0.303, 0.303, 0.304
+     - 0.310 to 0.322, 0.317 to 0.335
+     - 9.16 to 9.25
+     - 5 (-2.29), 5 (-3.17), 11 (-2.68), 1 (-2.81), 8 (-2.64)
+     - 7 to 14 a draw, all -1 but lane 5 of draw 2 at -2
+
+The worst of the five is 33.7, 22.8 and 27.2 mV, 0.242, 0.195 and 0.293 UI, and 6.95, 6.90 and 9.25 µs of
+training (7.11, 7.06 and 9.41 µs of bring-up) at typical, slow and fast. The 9 dB stretch rows give 21.3, 6.6
+and 32.3 mV and 0.274, 0.148 and 0.274 UI. The first draw gives the clean-clone CI run's voltage margins,
+training times and 6 dB timing margins at typical and slow. The fast timing margin moves with the drift at
+each lane's own code (below), and the 9 dB timing rows with that and the budget's own deskew (0.282, 0.153
+and 0.285 UI on the first draw against 0.283, 0.141 and 0.281).
+
+``signoff sim signoff/pawpulselane.toml model --corner slow`` on this branch fitted the model afresh and gave
+the same figures as the draws on the refitted file: 22.76 mV (draw 3), 0.1949 UI (draw 5), 6.60 mV and
+0.148 UI at 9 dB, 6.90 µs of training and 82.0 µs of scan (model, schematic fit). It took 726 CPU seconds
+and 9.5 minutes. The four further draws took 15.3 to 16.1 CPU seconds each on the shared build, 63 in all,
+against 179 for the first draw with its scan and 67 for the build, so the model bench's allotment rises from
+550 to 615 CPU seconds.
+
+- The slow timing margin misses on the fifth draw, 0.195 UI against 0.2. Lane 1 samples 4.1 ps late of its
+  eye centre on delay code 34, one code late, and its right side is 16.2 ps against 24.4 on the left. Its
+  eye (74.2 ps at the pre-amplifier output) is among the widest of the draw, so the position alone sets it.
+  The other terms on each side are half the clock lane's edge spread (5.5 ps), half the aperture (4.5),
+  jitter (4.9) and drift (4.7). On code 33, 4.17 ps earlier, lane 1 samples 0.1 ps early and keeps 0.243 UI,
+  and the draw falls to lane 7 at 0.215 UI, also one code late. With every lane on the code nearest its centre
+  every draw at slow keeps 0.216 UI or more, and at the centre itself 0.235 or more, so the slow row is lost
+  to where deskew places the sampling point, not to the delay step. Drift at lane 1's own code costs 0.12 ps
+  (4.68 against 4.56 ps at code 32), and without it the draw would still give 0.196 UI.
+- At slow the logic's codes lie late of the budget's eye centre on one to five lanes a draw, and at typical and
+  fast early. Deskew takes the centre of the error-free run in codes, rounded down, which puts it early by up
+  to half a code. A late bias must come from the run itself: training sends the same word on every lane, so
+  the neighbours' crosstalk is in step with the victim's edges, and PRBS7 on the bit-level model need not
+  reach the budget's fastest edge history, either of which moves the run's closing end later than the
+  budget's. The two were not separated here.
+
+Drift at each lane's own code
+-----------------------------
+
+The drift sensitivities are fitted on the untracked path (RX spine and delay line) at delay code 32 with half
+low. The path is a chain of CMOS stages, and we take its delay to scale as one with supply and temperature, so
+the budget charges each lane the fitted drift times its path's delay at its own half and code over the path at
+code 32. A lane on a shorter path is charged less and one on a longer path more. Over the five draws the lanes
+sit on codes 32 to 36 at typical and slow, charged 3.2 to 3.3 and 4.6 to 4.7 ps against the fitted 3.16 and
+4.56 ps. At fast every lane trains with half high on codes 36 to 42, where the path is about 214 ps against
+158.6 ps at code 32, so the drift is 2.7 to 2.8 ps against 2.07 and the first draw's timing margin falls from
+0.301 to 0.293 UI. The longest retraining interval is still printed for the path at code 32.
+
+The budget's own deskew (``make budget`` and the 9 dB rows) took the code nearest the eye centre over every copy
+of the eye in the line's range, often a late copy by a fraction of a ps. With drift charged by path, it now
+takes the earliest copy whose centre a code meets within half a step, which drifts least.
