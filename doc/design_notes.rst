@@ -1223,7 +1223,7 @@ the lane's own code samples in. Each draw also gives its margin with every lane 
 comparison only.
 
 On the parameter file refitted at the three corners at commit 81dc288 (model, ``benches/link.py draws`` at
-each corner on 3e36d91 and later, two logic runs at once):
+each corner on 1eb64cc, two logic runs at once):
 
 .. list-table::
    :header-rows: 1
@@ -1264,7 +1264,7 @@ training times and 6 dB timing margins at typical and slow. The fast timing marg
 each lane's own code (below), and the 9 dB timing rows with that and the budget's own deskew (0.282, 0.153
 and 0.285 UI on the first draw against 0.283, 0.141 and 0.281).
 
-``signoff sim signoff/pawpulselane.toml model --corner slow`` on this branch fitted the model afresh and gave
+``signoff sim signoff/pawpulselane.toml model --corner slow`` on 1eb64cc fitted the model afresh and gave
 the same figures as the draws on the refitted file: 22.76 mV (draw 3), 0.1949 UI (draw 5), 6.60 mV and
 0.148 UI at 9 dB, 6.90 µs of training and 82.0 µs of scan (model, schematic fit). It took 726 CPU seconds
 and 9.5 minutes. The four further draws took 15.3 to 16.1 CPU seconds each on the shared build, 63 in all,
