@@ -11,9 +11,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import SliceModel, load_parameters  # noqa: E402
-from model.budget import (BudgetError, alternating_peak, bathtub_ber, budget, drift_ps, edge_responses,  # noqa: E402
-                          lane_draws, peak_distortion, q_at, retrain_default_cycles, retrain_interval_cycles,
+from model import ParameterError, SliceModel, load_parameters  # noqa: E402
+from model.budget import (DRIFT_FIT_CODE, BudgetError, alternating_peak, bathtub_ber, budget, drift_ps,  # noqa: E402
+                          edge_responses, lane_draws, lane_drift_ps, peak_distortion, q_at, retrain_default_cycles, retrain_interval_cycles,
                           run_target_codes, sampling_margin_ps, slew_choice, slew_figures, worst_crosstalk)
 from model.lane import UI_PS, preamp_delay_ps  # noqa: E402
 from model import report  # noqa: E402
@@ -504,12 +504,46 @@ def test_retrain_interval_known_answer():
 def test_drift_closes_both_sides():
     parameters = flat(drift_supply_ps_per_pct=1.0, drift_temperature_ps_per_c=0.5)
     quiet = flat()
-    drifting = budget(parameters, codes(trim=trimmed(parameters), delay=5), lanes=2, retrain_cycles=3_000_000)
-    still = budget(quiet, codes(trim=trimmed(quiet), delay=5), lanes=2, retrain_cycles=3_000_000)
+    drifting = budget(parameters, codes(trim=trimmed(parameters), delay=32), lanes=2, retrain_cycles=3_000_000)
+    still = budget(quiet, codes(trim=trimmed(quiet), delay=32), lanes=2, retrain_cycles=3_000_000)
     drifting, still = drifting["timing"], still["timing"]
-    assert drifting["drift_ps"] == pytest.approx(6.0)
+    assert drifting["drift_ps"] == pytest.approx([6.0, 6.0])
     assert drifting["left_ps"] - still["left_ps"] == pytest.approx([-6.0, -6.0])
     assert drifting["right_ps"] - still["right_ps"] == pytest.approx([-6.0, -6.0])
+
+
+# The flat clock path is 100 ps + 2 ps a code, 164 ps at the fitted code 32, and half adds UI/2.
+@pytest.mark.parametrize("delays", [(48, 16), (16, 48)])
+def test_drift_follows_each_lane_own_code_in_either_order(delays):
+    parameters = flat(drift_supply_ps_per_pct=1.0, drift_temperature_ps_per_c=0.5)
+    quiet = flat()
+    given = dict(trim=trimmed(parameters), delay=list(delays))
+    drifting = budget(parameters, codes(**given), lanes=2, retrain_cycles=3_000_000)
+    still = budget(quiet, codes(trim=trimmed(quiet), delay=list(delays)), lanes=2, retrain_cycles=3_000_000)
+    expected = [6.0 * (100 + 2 * delay) / 164 for delay in delays]
+    assert drifting["timing"]["drift_ps"] == pytest.approx(expected)
+    assert drifting["timing"]["left_ps"] - still["timing"]["left_ps"] == pytest.approx([-value for value in expected])
+    long_lane = delays.index(48)
+    assert drifting["timing"]["drift_ps"][long_lane] > 6.0 > drifting["timing"]["drift_ps"][1 - long_lane]
+    assert drifting["retrain"]["drift_ps"] == pytest.approx(6.0 * 196 / 164)
+    assert drifting["retrain"]["fitted_drift_ps"] == pytest.approx(6.0)
+
+
+def test_drift_at_the_fitted_code_is_the_fitted_figure_and_half_adds_its_delay():
+    parameters = flat()
+    assert lane_drift_ps(parameters, 6.0, [0, 0, 1], [32, 0, 32]) == pytest.approx(
+        [6.0, 6.0 * 100 / 164, 6.0 * (164 + UI_PS / 2) / 164])
+
+
+@pytest.mark.parametrize("half, delay", [(2, 32), (0, 64), (0, -1)])
+def test_drift_at_a_code_off_the_line_fails(half, delay):
+    with pytest.raises(BudgetError):
+        lane_drift_ps(flat(), 6.0, [half], [delay])
+
+
+def test_drift_fit_code_is_the_fit_middle_code():
+    from model.fit import MIDDLE_CODE
+    assert DRIFT_FIT_CODE == MIDDLE_CODE
 
 
 # DRAWS
@@ -646,3 +680,100 @@ def test_report_fails_on_garbled_or_missing_codes(name, corners, stand_in_file, 
     arguments = ["--parameters", str(stand_in_file), "--codes", str(CASES / "budget" / name), "--corner", *corners]
     assert report.main(arguments) == 1
     assert capsys.readouterr().err.startswith("budget:")
+
+
+# CODES AGAINST THE EYE CENTRE
+@pytest.mark.parametrize("moves", [(2, -1), (-1, 2)])
+def test_lanes_off_the_centred_code_are_named_with_their_signed_difference(moves):
+    parameters = flat()
+    trims = trimmed(parameters)
+    centred = budget(parameters, codes(trim=trims, delay=20), lanes=2)["timing"]["centred_delay"]
+    moved = budget(parameters, codes(trim=trims, delay=list(centred + np.array(moves))), lanes=2)["timing"]
+    assert list(moved["centred_delay"]) == list(centred)
+    assert list(moved["code_offset"]) == list(moves)
+    # a late code puts the sampling edge after the eye centre by about its steps of 2 ps
+    assert moved["position_ps"] == pytest.approx([2.0 * move for move in moves], abs=1.0)
+
+
+def test_centred_code_is_taken_in_the_eye_copy_the_lane_samples_in():
+    # the flat line spans 126 ps, so codes 12 and 54 both sit near an eye centre, one UI apart
+    parameters = flat()
+    trims = trimmed(parameters)
+    assert list(budget(parameters, codes(trim=trims, delay=20), lanes=2)["timing"]["centred_delay"]) == [12, 12]
+    timing = budget(parameters, codes(trim=trims, delay=[55, 11]), lanes=2)["timing"]
+    assert list(timing["centred_delay"]) == [54, 12] and list(timing["code_offset"]) == [1, -1]
+    # the budget's own deskew takes the earlier copy, whose shorter path drifts less
+    assert list(budget(parameters, lanes=2)["codes"]["delay"]) == [12, 12]
+
+
+def test_centred_codes_give_no_offset_on_the_budget_own_codes():
+    result = budget(flat(), lanes=2)
+    assert list(result["timing"]["code_offset"]) == [0, 0]
+    assert np.all(np.abs(result["timing"]["position_ps"]) <= 1.0)
+
+
+# WORST OF THE DRAWS
+def link_bench():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import link
+    return link
+
+
+def draw(margin_mv, margin_ui, training_us, **changes):
+    return dict(dict(margin_mv=margin_mv, margin_ui=margin_ui, margin_9db_mv=margin_mv - 10,
+                     margin_9db_ui=margin_ui - 0.05, pulse_side_mv=margin_mv + 5, hold_side_mv=margin_mv,
+                     training_us=training_us, bringup_us=training_us + 0.2, training_cycles=int(training_us * 750),
+                     bringup_cycles=int(training_us * 750) + 150, drift_ps=4.0, errors_once_ready=0), **changes)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_of_draws_takes_the_smallest_margins_and_longest_times_in_either_order(reverse):
+    draws = [draw(24.0, 0.197, 6.9), draw(21.5, 0.224, 7.4, drift_ps=4.6)]
+    if reverse:
+        draws.reverse()
+    worst = link_bench().worst_of_draws(draws)
+    assert (worst["margin_mv"], worst["margin_ui"], worst["training_us"]) == (21.5, 0.197, 7.4)
+    assert worst["margin_9db_ui"] == pytest.approx(0.147) and worst["bringup_us"] == pytest.approx(7.6)
+    assert worst["drift_ps"] == 4.6
+    first, second = (2, 1) if reverse else (1, 2)
+    assert (worst["margin_ui_draw"], worst["margin_mv_draw"], worst["training_us_draw"]) == (first, second, second)
+
+
+def logic_run(codes, seed=1, training_us=7.0):
+    return {"codes": codes, "seed": seed, "training_us": training_us, "bringup_us": training_us + 0.2,
+            "training_cycles": int(training_us * 750), "bringup_cycles": int(training_us * 750) + 150,
+            "errors": [0] * 16, "error_words": 1000, "cpu_s": 60.0}
+
+
+def test_each_draw_names_its_lanes_off_the_centred_code():
+    link = link_bench()
+    parameters = flat()
+    own = budget(parameters, seed=1)["codes"]
+    assert list(own["delay"]) == list(budget(parameters, own, seed=1)["timing"]["centred_delay"])
+    moved = dict(own, delay=own["delay"] + np.isin(np.arange(16), [3, 11]) - 2 * (np.arange(16) == 5))
+    figures, six = link.draw_figures(parameters, logic_run(moved), 750_000)
+    assert figures["lanes_off_centre"] == 3
+    assert {name: value for name, value in figures.items() if name.endswith("_code_offset")} == {
+        "lane3_code_offset": 1, "lane5_code_offset": -2, "lane11_code_offset": 1}
+    assert figures["worst_lane"] == 5 and figures["worst_lane_position_ps"] == pytest.approx(-4.0, abs=1.0)
+    assert figures["eye_centre_margin_ui"] >= figures["nearest_code_margin_ui"] > figures["margin_ui"]
+    built = SimpleNamespace(cpu_s=50.0)
+    table = link.draws_figures(parameters, [logic_run(own, seed=1), logic_run(moved, seed=2, training_us=8.0)],
+                               built, 750_000)
+    assert table["draws"] == 2 and table["draw2_lane5_code_offset"] == -2 and "draw1_lane5_code_offset" not in table
+    assert table["margin_ui"] == table["draw2_margin_ui"] < table["draw1_margin_ui"]
+    assert table["training_us"] == 8.0 and table["logic_cpu_s"] == 170.0
+    printed = link.draws_table(table).splitlines()
+    assert len(printed) == 3 and printed[2].rstrip().endswith("3:+1 5:-2 11:+1") and printed[1].rstrip().endswith("-")
+
+
+def test_draws_on_a_file_the_budget_cannot_read_fail_before_the_logic_runs(tmp_path):
+    link = link_bench()
+    stripped = tmp_path / "parameters.toml"
+    stripped.write_text("".join(line for line in (ROOT / "model" / "parameters.toml").read_text()
+                                .splitlines(keepends=True) if not line.startswith("edge_cursors_mv")))
+    with pytest.raises(BudgetError, match="edge_cursors_mv"):
+        link.run_draws(stripped, "slow", tmp_path / "work")
+    with pytest.raises(ParameterError):
+        link.run_draws(CASES / "model" / "garbled.toml", "slow", tmp_path / "work")
+    assert not (tmp_path / "work").exists()
