@@ -1202,3 +1202,72 @@ before.
 - The probe runs code 0 with half low and code 63 with half high. Half adds its delay ahead of d0, so code 0
   with half high is taken as code 0 with half low later by the difference at d0, 0.8 ps short of a run at slow
   and inside the 5 ps margin.
+
+Fault on a row of the model
+---------------------------
+
+The specification asks that one of the two circuit faults move a row of the model. The rounding-side fault
+moves the calibration threshold by about one step, which took the slow voltage margin from 24.0 to 19.7 mV on
+the cell before. A step (4.4 to 5.7 mV) is less than the hold side's room over the row at typical and fast
+(14.1 and 11.9 mV), so that fault is judged by the offset bench. A fault for the model's rows has to take
+more than 14.1 mV from the hold side at typical, where every lane is already on the largest hysteresis code,
+and still leave every lane an eye, since the model bench fails outright when the logic does not reach ready or
+counts an error once ready, and a crash is no catch.
+
+Candidates were judged on a patched copy by ``benches/link.py budget`` (the model fitted at one corner and
+budgeted on the budget's own codes, seed 1, schematic):
+
+- The gates of the transmission gate from outp into the feedback swapped (fb and fbb). Only outn feeds back
+  with hysteresis on, so the hysteresis codes fell to 9.7, 16.0, 19.6 and 24.8 mV at slow, and the
+  one-sided feedback moved each midpoint with the trim code and the lane's mismatch: offsets after trim of
+  3.7 to 28.4 mV. The slow margins were -12.8 mV and 0.113 UI. A lane whose offset exceeds its hysteresis
+  can't hold a level, so the logic would not reach ready, and this fault was not run further.
+- The n-channel device of the same gate switched by fbb, so the gate passes outp's low level through its
+  p-channel device only: 41.8 mV of hysteresis at code 3, offsets of 12.5 to 19.5 mV and margins of 11.6 mV
+  and 0.215 UI at typical. It was not run through the model bench.
+- A dropped zero in the rounding unit (70 kohm for 700 kohm). Calibration moves by about four and a half
+  codes where the unit gives less than half of one, so every lane keeps a code about four below the nearest
+  one (the nominal pre-amplifier at code 12 in every run, where the cell without the fault trims at 16, 15
+  and 15 at typical, slow and fast). The slow margins were 7.7 mV and 0.097 UI, with offsets after trim of
+  20.4 to 27.3 mV at hysteresis code 2. This is the fault kept (``preamp_rounding_zero``).
+
+The model bench on the copy with the dropped zero (``signoff sim ... model``, schematic, fit and logic at the
+corner, seed 20261220), against the clean-clone CI run of f89d140 without it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - margin_mv with the fault
+     - without
+     - margin_ui with the fault
+     - without
+     - Offset after trim, lanes 0 to 15
+   * - typical
+     - 17.58
+     - 34.1
+     - 0.253
+     - 0.245
+     - 14.0 to 20.2 mV
+   * - slow
+     - 5.93
+     - 23.7
+     - 0.097
+     - 0.224
+     - 15.1 to 21.4 mV
+   * - fast
+     - 12.56
+     - 31.9
+     - 0.294
+     - 0.301
+     - 14.2 to 17.9 mV
+
+Every lane stays on hysteresis code 3 at typical and fast, so the offset comes straight off the hold side. At
+slow the logic splits the lanes between codes 1 and 2, and the timing margin fails as well, since the offset
+spreads the pre-amplifier's edges. The typical corner fails by the least, 2.4 mV, because its hold side has the
+most room and its fitted step is 4.6 mV against 5.2 mV at slow. The logic still reaches ready with
+no error once ready at every corner, but training takes 10.77 µs at typical and 14.54 µs at fast, so
+training_time fails there as well. The bench cost 696, 605 and 637 CPU seconds at typical, slow and fast (its
+own cpu_total_s, on a machine shared with other runs). Over 200 draws of the fitted fast model no lane
+calibrates at trim code 0 (lowest code 1), so the fault does not turn into a calibration failure at the range
+end there.
