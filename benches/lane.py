@@ -8,11 +8,16 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import agreement  # noqa: E402
 import measure  # noqa: E402
+import offset  # noqa: E402
 import prbs  # noqa: E402
+import preamp_dc  # noqa: E402
 from clock_path import LANE_TAP  # noqa: E402
 from tx_clock_path import TX_TAP, clock_load_lines, spine_lines, tap_nets  # noqa: E402
 from spice import (BIT_RATE, CLOCK_PERIOD, EDGE, MAX_STEP, POWER_UP, ROOT, SOLVER_OPTIONS, UI,  # noqa: E402
                    WORD_PERIOD, CPU_SECONDS, BenchError, bit_source, pwl, run_ngspice, tie)
+
+sys.path.insert(0, str(ROOT))
+from model.lane import DECK_SEED, deck_shifts_mv  # noqa: E402
 
 
 # TIMING OF THE RUN
@@ -140,14 +145,66 @@ def channel_initial_conditions(root=ROOT):
             for start in range(0, len(names), 8)]
 
 
-def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file, method="trap", max_step=MAX_STEP):
+# DECK PRE-AMPLIFIERS
+# The deck's data and clock pre-amplifiers are copies of the corner's rx_preamp whose transistors carry the offset
+# bench's draw of seed DECK_SEED, as model lanes 0 and 16 do, and the RX lane levels above them are copies that
+# hold them.
+KINDS = ("data", "clock")
+DECK_PREAMPS = {"data": "rx_preamp_deck_data", "clock": "rx_preamp_deck_clock"}
+DECK_LEVELS = {"data": ("rx_lane", "rx_lane_deck"), "clock": ("rx_clock_lane", "rx_clock_lane_deck")}
+DECK_COPIES = {copy: cell for cell, copy in DECK_LEVELS.values()} | {unit: "rx_preamp" for unit in DECK_PREAMPS.values()}
+
+
+def deck_shifts(netlist_text):
+    """The rx_preamp body of the netlist and the deck pre-amplifiers' threshold shifts in V, netlist order, drawn as
+    the offset bench draws seed DECK_SEED; the model's lanes 0 and 16 must carry the same in mV."""
+    body = preamp_dc.preamp_subcircuit(netlist_text)
+    count = len(preamp_dc.device_names(body))
+    shifts = offset.draw_shifts(DECK_SEED, count)
+    for kind, model in zip(KINDS, deck_shifts_mv(count)):
+        if not np.allclose(shifts[kind] * 1e3, model, rtol=0, atol=1e-9):
+            raise BenchError(f"the model's {kind} lane does not carry the deck's threshold shifts")
+    return body, shifts
+
+
+def level_copy(text, cell, copy, preamp):
+    """The subcircuit cell of text renamed copy, with its one rx_preamp instance on the subcircuit preamp."""
+    lines, named, placed = [], 0, 0
+    for line in text.splitlines():
+        words = re.sub(r"\s\$\s.*$", "", line).split()
+        if len(words) >= 2 and words[0].lower() in (".subckt", ".ends") and words[1] == cell:
+            named += words[0].lower() == ".subckt"
+            line = line.replace(cell, copy, 1)
+        elif words and words[0][0].upper() == "X" and words[-1] == "rx_preamp":
+            placed += 1
+            line = line[:line.rindex("rx_preamp")] + preamp + line[line.rindex("rx_preamp") + len("rx_preamp"):]
+        lines.append(line)
+    if (named, placed) != (1, 1):
+        raise BenchError(f"{cell}: {named} subcircuits and {placed} rx_preamp instances, expected one of each")
+    return "\n".join(lines) + "\n"
+
+
+def write_deck_cells(corner):
+    """The deck's mismatched pre-amplifiers and the RX lane levels that hold them, written to the corner's folder:
+    {"preamps": path, "levels": path, "shifts": {kind: V a transistor}}."""
+    body, shifts = deck_shifts(Path(corner["netlist"]).read_text())
+    folder = Path(corner["folder"])
+    preamps, levels = folder / "deck_preamps.sp", folder / "deck_levels.sp"
+    preamps.write_text("".join(preamp_dc.mismatched_copy(body, DECK_PREAMPS[kind], shifts[kind]) for kind in KINDS))
+    levels.write_text("".join(level_copy((ROOT / "cells" / f"{cell}.sp").read_text(), cell, copy, DECK_PREAMPS[kind])
+                              for kind, (cell, copy) in DECK_LEVELS.items()))
+    return {"preamps": preamps, "levels": levels, "shifts": shifts}
+
+
+def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file, method="trap", max_step=MAX_STEP, *,
+              cells):
     vdd = corner["vdd"]
     lines = [f"* pawpulselane lane at {corner['name']}",
              f".include {corner['header']}",
              f".include {corner['netlist']}",
              f".include {ROOT}/cells/tx_lane.sp",
-             f".include {ROOT}/cells/rx_lane.sp",
-             f".include {ROOT}/cells/rx_clock_lane.sp",
+             f".include {cells['preamps']}",
+             f".include {cells['levels']}",
              f".include {ROOT}/channel/channel_6db.sp",
              f".include {ROOT}/channel/pair_6db.sp",
              "",
@@ -224,10 +281,12 @@ def lane_deck(corner, codes, words, capture_times, tstop, saves, data_file, meth
     lines += pwl("rst_rx", "rst_rx_src", "rst_rx", [0, RX_RESET_END], [1, 0], vdd, 200)
     taps = " ".join(f"tap{k}" for k in range(16))
     lines += ["Xrx_clock rxc_padp rxc_padn vtt_rx vbn " + " ".join(f"trim{bit}_clock" for bit in range(5)) +
-              " hyst0_clock hyst1_clock hyst_en_clock en_rx_clock " + taps + " cal_clock vdd_rx 0 rx_clock_lane",
+              " hyst0_clock hyst1_clock hyst_en_clock en_rx_clock " + taps + " cal_clock vdd_rx 0 "
+              + DECK_LEVELS["clock"][1],
               "Xrx rx_padp rx_padn vtt_rx vbn " + f"tap{LANE_TAP} " + " ".join(f"trim{bit}_data" for bit in range(5)) +
               " hyst0_data hyst1_data hyst_en_data en_rx_data " + " ".join(f"code{bit}" for bit in range(6)) +
-              " half rst_rx " + " ".join(f"rx_q{bit}" for bit in range(8)) + " rx_ck15 cal_data vdd_rx 0 rx_lane"]
+              " half rst_rx " + " ".join(f"rx_q{bit}" for bit in range(8)) + " rx_ck15 cal_data vdd_rx 0 "
+              + DECK_LEVELS["data"][1]]
     # the other fifteen delay lines load the spine with their first stage
     for tap in range(16):
         if tap != LANE_TAP:
@@ -267,9 +326,9 @@ SAVES = (["v(tx_ck15)", "v(rx_ck15)", "v(rx_padp)", "v(rx_padn)", "v(xrx.outp)",
          + AGREEMENT_SAVES)
 
 
-def simulate_lane(corner, codes, piece=WHOLE):
-    """Runs one deck of the lane and returns its waveforms, words, capture times, stop time and the CPU seconds of
-    its ngspice runs."""
+def simulate_lane(corner, codes, cells, piece=WHOLE):
+    """Runs one deck of the lane on the deck's own pre-amplifiers (write_deck_cells) and returns its waveforms,
+    words, capture times, stop time and the CPU seconds of its ngspice runs."""
     name = piece.name
     words, capture_times, tstop = deck_timing(piece)
     folder = corner["folder"]
@@ -283,7 +342,7 @@ def simulate_lane(corner, codes, piece=WHOLE):
     for max_step in RETRY_STEPS:
         (folder / data_file).unlink(missing_ok=True)
         deck.write_text(lane_deck(corner, codes, words, capture_times, tstop, SAVES, data_file, METHOD,
-                                  max_step=max_step))
+                                  max_step=max_step, cells=cells))
         try:
             run_ngspice(deck, minutes=55)
             cpu += CPU_SECONDS[deck.name]
@@ -297,6 +356,46 @@ def simulate_lane(corner, codes, piece=WHOLE):
         raise BenchError(f"{name} stopped at {table['time'][-1] * 1e9:.3f} ns of {tstop * 1e9:.3f} ns")
     table["gear"] = METHOD == "gear"
     return table, words, capture_times, tstop, cpu
+
+
+# OFFSET AFTER TRIM
+# Each deck pre-amplifier is measured on transistors as the offset bench measures its seeds: calibration, which
+# centres the walks and gives the transistors' own code, then the static trip points with hysteresis on at the
+# trained trim and hysteresis codes, and untrimmed at code 16 and hysteresis code 3.
+UNTRIMMED = (offset.MID_CODE, offset.UNTRIMMED_HYST)
+
+
+def offset_figures(kind, trips, calibration_code, failure):
+    """Figures of one deck pre-amplifier from its trips at its trained codes and untrimmed, in that order (up and
+    down in V): magnitudes and signed midpoints in mV, and the transistors' own calibration code."""
+    if len(trips) != 2:
+        raise measure.MeasureError(f"{kind} pre-amplifier: {len(trips)} trip settings, expected 2")
+    midpoints = []
+    for trip in trips:
+        value = offset.midpoint(trip["up"], trip["down"])
+        if value is None or not np.isfinite(value):
+            raise measure.MeasureError(f"{kind} pre-amplifier: no trip point at trim code {trip['trim']}, "
+                                       f"hysteresis code {trip['hyst']}")
+        midpoints.append(value * 1e3)
+    after, untrimmed = midpoints
+    return {f"{kind}_offset_after_trim_mv": abs(after), f"{kind}_midpoint_after_trim_mv": after,
+            f"{kind}_offset_untrimmed_mv": abs(untrimmed), f"{kind}_midpoint_untrimmed_mv": untrimmed,
+            f"{kind}_calibration_code": int(calibration_code), f"{kind}_calibration_failure": int(failure is not None)}
+
+
+def preamp_offsets(corner, cells, codes):
+    """Each deck pre-amplifier's offset after trim at its trained codes and untrimmed, on transistors at the corner,
+    one DC run at a time. The delvtrand check comes first, since the shifts must reach the devices."""
+    offset.check_delvtrand(corner)
+    figures = {}
+    for kind in KINDS:
+        instance = {"label": f"deck_{kind}", "kind": kind, "unit": DECK_PREAMPS[kind], "includes": [cells["preamps"]]}
+        offset.calibrate(corner, instance)
+        trained = (codes[f"trim_{kind}"], codes[f"hyst_{kind}"])
+        trips = offset.static_trips(corner, instance, [trained, UNTRIMMED], "trips")
+        figures |= offset_figures(kind, trips, instance["code"], instance["failure"])
+    decks = [name for name in CPU_SECONDS if name.startswith("deck_") or name == "delvtrand.sp"]
+    return figures | {"deck_seed": DECK_SEED, "preamp_dc_cpu_s": sum(CPU_SECONDS[name] for name in decks)}
 
 
 def check_capture_timing(table, vdd):

@@ -20,6 +20,7 @@ from model.agreement import (AgreementError, margin_error_pct, model_lane, peak_
 from model.budget import (BudgetError, budget, edge_responses, peak_distortion, retrain_default_cycles,  # noqa: E402
                           retrain_interval_cycles)
 from model.fit import FitError, development_corner, fit_corner, write_parameters  # noqa: E402
+from model.lane import fitted_trim, trim_curves  # noqa: E402
 
 FIT_JOBS = 4  # ngspice processes of the fit at once
 SCAN_LANE = 3
@@ -80,19 +81,36 @@ def deck_codes(codes):
             "slew_clock": clock["slew"]}
 
 
+def model_preamps(parameters, deck, shifts_mv):
+    """The signed midpoint after trim (mV) that the model gives each deck pre-amplifier at its trained codes."""
+    offsets, curves, modes = trim_curves(parameters, np.stack([shifts_mv[kind] for kind in lane.KINDS]))
+    figures = {}
+    for kind, offset, curve, mode in zip(lane.KINDS, offsets, curves, modes):
+        trim, hyst = deck[f"trim_{kind}"], deck[f"hyst_{kind}"]
+        figures[f"model_{kind}_midpoint_after_trim_mv"] = float(offset + curve[trim] + mode[hyst, trim])
+    return figures
+
+
 def run_lane(corner):
     model, parameters, codes = model_figures(corner, scan=False)
     deck = deck_codes(codes)
     if parameters.aperture_centre_ps is None:
         raise BenchError(f"the fit at {corner['name']} gave no aperture centre of the SAFF")
+    if not fitted_trim(parameters):
+        raise BenchError(f"the fit at {corner['name']} gave no trim to carry the deck's pre-amplifiers")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     lane.check_pieces(lane.PIECES)
-    # the lane's decks and the RX clock load deck need only the codes, so they run side by side
-    with ThreadPoolExecutor(max_workers=len(lane.PIECES) + 1) as pool:
-        runs = [pool.submit(lane.simulate_lane, corner, deck, piece) for piece in lane.PIECES]
+    cells = lane.write_deck_cells(corner)
+    shifts_mv = {kind: cells["shifts"][kind] * 1e3 for kind in lane.KINDS}
+    # the lane's decks, the RX clock load deck and the pre-amplifiers' DC runs need only the codes, so they run
+    # side by side
+    with ThreadPoolExecutor(max_workers=len(lane.PIECES) + 2) as pool:
+        runs = [pool.submit(lane.simulate_lane, corner, deck, cells, piece) for piece in lane.PIECES]
         load = pool.submit(rx_clock_load_energy, corner, deck["delay"], deck["half"])
+        preamps = pool.submit(lane.preamp_offsets, corner, cells, deck)
         runs = [run.result() for run in runs]
         rx_load = load.result()
+        preamps = preamps.result()
     figures = lane.pooled([lane.measures(table, words, capture_times, corner["vdd"],
                                          parameters.aperture_centre_ps * 1e-12, piece.compared_bits)
                            for piece, (table, words, capture_times, _, _) in zip(lane.PIECES, runs)])
@@ -109,12 +127,12 @@ def run_lane(corner):
     tx_skew = parameters.tx_path_ps[CLOCK] - parameters.tx_path_ps[DECK_LANE]
     modelled = model_lane(parameters, data_bits, np.arange(len(data_bits)) % 2,
                           (lane.FIRST_COMPARED, lane.FIRST_COMPARED + lane.COMPARED_BITS), deck,
-                          tx_skew_ps=float(tx_skew))
+                          tx_skew_ps=float(tx_skew), shifts_mv=shifts_mv)
 
     # the budget's worst peak over every history, at the deck's slew code
     budget_peak = peak_distortion(edge_responses(parameters)[deck["slew_data"]]).worst_peak_mv
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return model | figures | energy | {
+    return model | figures | energy | preamps | model_preamps(parameters, deck, shifts_mv) | {
         "peak_error_pct": peak_error_pct(modelled["peak_mv"], figures["peak_mv"]),
         "peak_excess_pct": peak_excess_pct(budget_peak, figures["peak_mv"]), "budget_peak_mv": budget_peak,
         "margin_error_pct": margin_error_pct(modelled["margin_ps"], figures["sampling_margin_ps"]),

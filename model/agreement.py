@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .lane import UI_PS, charge_time_ps, pulse_response, trip_points_mv
+from .lane import UI_PS, charge_time_ps, fitted_trim, pulse_response, trim_curves, trip_points_mv
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
@@ -123,16 +123,16 @@ def pad_waveform(parameters, bits, slew, latency, time):
     return pad, edge_times, signs
 
 
-def preamp_edges(parameters, time, pad, edge_times, signs, trim_code, hyst_code, kind):
+def preamp_edges(parameters, time, pad, edge_times, signs, trim_code, hyst_code, kind, shifts_mv):
     """Each transition's pre-amplifier output edge (kind 0 for the differential data output, 1 for the clock
-    lane's outp at mid-supply) and its pulse's overdrive at the peak. The pad's overdrive past the far trip point
-    is integrated from where it passes it until the fitted charge is reached, then the fitted delay follows. A
-    pulse short of the switching overdrive, or whose integral never reaches the charge, does not switch the latch,
-    which fails the comparison."""
+    lane's outp at mid-supply) and its pulse's overdrive at the peak, for a pre-amplifier whose transistors carry
+    shifts_mv (mV, netlist order). The pad's overdrive past the far trip point is integrated from where it passes
+    it until the fitted charge is reached, then the fitted delay follows. A pulse short of the switching overdrive,
+    or whose integral never reaches the charge, does not switch the latch, which fails the comparison."""
     if parameters.charge_mv_ps is None or parameters.regeneration_per_ps is None \
             or parameters.charge_delay_ps is None:
         raise AgreementError(f"the {parameters.corner} parameters hold no charge fit of the pre-amplifier")
-    up, down = trip_points_mv(parameters, hyst_code, trim_code, 0.0)
+    up, down = own_trip_points_mv(parameters, hyst_code, trim_code, shifts_mv)
     charge, rate = parameters.charge_mv_ps[hyst_code], parameters.regeneration_per_ps[hyst_code]
     step = time[1] - time[0]
     edges, overdrives = np.empty(len(edge_times)), np.empty(len(edge_times))
@@ -167,18 +167,40 @@ def preamp_edges(parameters, time, pad, edge_times, signs, trim_code, hyst_code,
     return edges, overdrives
 
 
+def own_trip_points_mv(parameters, hyst_code, trim_code, shifts_mv):
+    """(up, down) of one pre-amplifier whose transistors carry shifts_mv, at its codes. Only a fitted trim can carry
+    them, so a parameter set without it takes no shift but zeros."""
+    try:
+        shifts = np.asarray(shifts_mv, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise AgreementError(f"threshold shifts: {error}") from error
+    if shifts.ndim != 1 or not np.all(np.isfinite(shifts)):
+        raise AgreementError(f"threshold shifts must be one finite value a transistor, got shape {shifts.shape}")
+    if not fitted_trim(parameters):
+        if np.any(shifts != 0):
+            raise AgreementError(f"the {parameters.corner} parameters hold no fitted trim to carry threshold shifts")
+        return trip_points_mv(parameters, hyst_code, trim_code, 0.0)
+    if len(shifts) != len(parameters.cal_sensitivity):
+        raise AgreementError(f"{len(shifts)} threshold shifts for {len(parameters.cal_sensitivity)} transistors")
+    offset, curve, mode = trim_curves(parameters, shifts)
+    return trip_points_mv(parameters, hyst_code, trim_code, offset[0], curve_mv=curve[0], mode_mv=mode[0])
+
+
 # MODEL SIDE OF THE AGREEMENT
-def model_lane(parameters, data_bits, clock_bits, window, codes, *, tx_skew_ps):
+def model_lane(parameters, data_bits, clock_bits, window, codes, *, tx_skew_ps, shifts_mv):
     """The lane's pulse peak and sampling margin from the fitted parameters, for the bits both lanes sent.
 
     Bit k of either lane leaves the TX at k UI; window is the (first, stop) bit range that is compared. The
     sampling instant is the clock lane's pre-amplifier edge plus the clock path at the delay code and half to the
     SAFF clock pin (falling edges later by the duty-cycle error), plus tx_skew_ps, the clock lane's TX launch
     after the data lane's, plus the SAFF's aperture centre after its clock crossing, as on transistors.
+    shifts_mv holds the "data" and "clock" pre-amplifiers' threshold shifts (mV, netlist order), the deck's own.
     """
     missing = [name for name in CODE_NAMES if name not in codes]
     if missing:
         raise AgreementError(f"codes: {', '.join(missing)} missing")
+    if not isinstance(shifts_mv, dict) or not {"data", "clock"} <= set(shifts_mv):
+        raise AgreementError(f"shifts_mv must hold the data and the clock pre-amplifier's shifts, got {shifts_mv!r}")
     if tx_skew_ps is None or isinstance(tx_skew_ps, bool) or not isinstance(tx_skew_ps, (int, float)) \
             or not math.isfinite(tx_skew_ps):
         raise AgreementError(f"tx_skew_ps must be a number of ps, got {tx_skew_ps!r}")
@@ -204,13 +226,14 @@ def model_lane(parameters, data_bits, clock_bits, window, codes, *, tx_skew_ps):
     found = measure.find_latency(time, pad, edge_times[compared], signs[compared], LATENCY_SEARCH)
     peak_mv = measure.worst_pulse_peak_mv(time, pad, edge_times[compared] + found - UI / 4, signs[compared], UI / 2)
     data_edges, data_overdrive = preamp_edges(parameters, time, pad, edge_times + latency, signs,
-                                              codes["trim_data"], hyst, 0)
+                                              codes["trim_data"], hyst, 0, shifts_mv["data"])
 
     # clock lane and the sampling edges
     clock_pad, clock_times, clock_signs = pad_waveform(parameters, clock_bits, codes["slew_clock"], clock_latency,
                                                        time)
     clock_edges, clock_overdrive = preamp_edges(parameters, time, clock_pad, clock_times + clock_latency,
-                                                clock_signs, codes["trim_clock"], codes["hyst_clock"], 1)
+                                                clock_signs, codes["trim_clock"], codes["hyst_clock"], 1,
+                                                shifts_mv["clock"])
     clock_path = parameters.clock_path_ps[half, delay]
     duty = np.where(clock_signs < 0, parameters.duty_error_ps, 0.0)
     sampling = clock_edges + (clock_path + duty + tx_skew_ps + centre) * 1e-12

@@ -227,8 +227,8 @@ def worst_crosstalk(cursors_mv, peak_index=1):
 # OFFSET AND SKEW DRAWS
 def lane_draws(parameters, seed, trims=False):
     """Offset (17 lanes) and routing skew (16 data lanes), drawn as the bit-level model draws them, so that the
-    logic's codes found on the model fit; lane 0 is the transistor deck's and draws neither. With trims, the
-    lanes' trim curves and midpoint modes come too (lane_trims)."""
+    logic's codes found on the model fit; lanes 0 and 16 carry the transistor deck's own pre-amplifiers, and lane 0
+    draws no routing skew. With trims, the lanes' trim curves and midpoint modes come too (lane_trims)."""
     draw = np.random.default_rng([seed, 0])
     offset_mv, curve_mv, mode_mv = lane_trims(parameters, draw)
     draw.integers(0, 2, LANES)  # the model's initial latch states

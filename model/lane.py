@@ -68,17 +68,38 @@ def trim_curves(parameters, shifts_mv=None):
     return offset, curve, mode
 
 
+# The lane bench's data and clock pre-amplifiers carry the offset bench's draw of this seed, and model lanes 0 and 16
+# carry the same shifts. Seed 9 leaves both cells about 1.5 sigma off, on opposite sides (+15 to +18 mV and -20 to
+# -23 mV untrimmed over the corners), so their trims move several codes each way from 16 and a slip in sign or device
+# order shows, with neither cell at the run's extremes.
+DECK_SEED = 9
+
+
+def deck_shifts_mv(count, seed=DECK_SEED):
+    """(data, clock): threshold shifts in mV, netlist order, of the transistor lane's two pre-amplifiers, drawn as
+    the offset bench draws one seed's pair."""
+    draw = np.random.default_rng(seed)
+    return draw.normal(0.0, DEVICE_SIGMA_MV, count), draw.normal(0.0, DEVICE_SIGMA_MV, count)
+
+
+def lane_shifts_mv(parameters, setup):
+    """Threshold shifts (lanes x transistors, mV) of the 17 lanes: seeded draws from setup, with lanes 0 and 16
+    replaced by the transistor deck's own data and clock pre-amplifiers."""
+    shifts = setup.normal(0.0, DEVICE_SIGMA_MV, (LANES, len(parameters.cal_sensitivity)))
+    shifts[0], shifts[CLOCK] = deck_shifts_mv(shifts.shape[1])
+    return shifts
+
+
 def lane_trims(parameters, setup):
-    """Offset, curve and mode of the 17 lanes, drawn from setup; lane 0 is the transistor deck's own pre-amplifier
-    and draws no mismatch."""
+    """Offset, curve and mode of the 17 lanes, drawn from setup; lanes 0 and 16 are the transistor deck's own data
+    and clock pre-amplifiers. A parameter set without the fitted trim can't carry the deck's devices, and its lane 0
+    draws no offset."""
     if not fitted_trim(parameters):
         offset = setup.normal(0.0, OFFSET_SIGMA_MV, LANES)
         offset[0] = 0.0
         _, curve, mode = trim_curves(parameters)
         return offset, np.repeat(curve, LANES, axis=0), np.repeat(mode, LANES, axis=0)
-    shifts = setup.normal(0.0, DEVICE_SIGMA_MV, (LANES, len(parameters.cal_sensitivity)))
-    shifts[0] = 0.0
-    return trim_curves(parameters, shifts)
+    return trim_curves(parameters, lane_shifts_mv(parameters, setup))
 
 
 def calibrated_code(offset_mv, curve_mv):
@@ -170,7 +191,7 @@ class SliceModel:
 
         # knobs
         # each lane's calibration threshold is offset_mv + trim_curve_mv[code], and its midpoint with hysteresis
-        # adds mode_mv[hysteresis code]; lane 0 is the transistor deck's own pre-amplifier, no mismatch drawn
+        # adds mode_mv[hysteresis code]; lanes 0 and 16 carry the transistor deck's own pre-amplifiers' shifts
         self.offset_mv, self.trim_curve_mv, self.mode_mv = lane_trims(parameters, setup)
         self.hysteresis_scale = 1.0
         self.rotation = np.zeros(DATA_LANES, dtype=int)

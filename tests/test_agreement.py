@@ -158,6 +158,7 @@ def test_budget_peak_excess_fails_on_a_missing_or_garbled_figure(budget_mv, tran
 # MODEL SIDE
 CODES = {"slew_data": 1, "slew_clock": 1, "hyst_data": 3, "hyst_clock": 3, "trim_data": 16, "trim_clock": 16,
          "delay": 20, "half": 0}
+NOMINAL = {"data": np.zeros(60), "clock": np.zeros(60)}  # pre-amplifiers without mismatch
 
 
 @pytest.fixture(scope="module")
@@ -189,7 +190,7 @@ def lone_edge_ps(parameters, slew, far_mv, delay_ps, charge_mv_ps=1000.0):
 
 def test_lone_pulses_peak_at_the_fitted_peak_and_switch_after_the_charge(typical):
     data, clock = lone_pulses()
-    figures = model_lane(typical, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0)
+    figures = model_lane(typical, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     peak = typical.pulse_cursors_mv[1][1]
     assert figures["peak_mv"] == pytest.approx(peak, abs=0.3)
     up, down = trip_points_mv(typical, 3, 16, 0.0)
@@ -204,7 +205,7 @@ def test_lone_pulses_open_the_whole_ui_less_the_duty_cycle_error(typical):
     # edges switch alike
     symmetric = dataclasses.replace(typical, trim_step_mv=0.0, charge_delay_ps=np.full((4, 2, 2), 7.0))
     data, clock = lone_pulses()
-    figures = model_lane(symmetric, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0)
+    figures = model_lane(symmetric, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     assert figures["eye_width_ui"] == pytest.approx(1.0, abs=0.002)
     assert figures["before_ps"] + figures["after_ps"] == pytest.approx(
         UI / PS - figures["duty_error_ps"], abs=0.3)
@@ -214,7 +215,7 @@ def test_lone_pulses_open_the_ui_less_the_edge_spreads(typical):
     # no trim step, so both trip points sit symmetric and the eye narrows by the data edges' rise-fall split alone
     symmetric = dataclasses.replace(typical, trim_step_mv=0.0)
     data, clock = lone_pulses()
-    figures = model_lane(symmetric, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0)
+    figures = model_lane(symmetric, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     assert figures["eye_width_ui"] == pytest.approx(1.0 - 2.0 / (UI / PS), abs=0.002)
     clock_split = abs(figures["duty_error_ps"] - 2.0)
     assert figures["before_ps"] + figures["after_ps"] == pytest.approx(UI / PS - 2.0 - clock_split, abs=0.3)
@@ -223,8 +224,8 @@ def test_lone_pulses_open_the_ui_less_the_edge_spreads(typical):
 def test_tx_skew_moves_the_sampling_edge_one_for_one(typical):
     data, clock = lone_pulses()
     window = (24, len(data) - 24)
-    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0)
-    later = model_lane(typical, data, clock, window, CODES, tx_skew_ps=3.0)
+    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
+    later = model_lane(typical, data, clock, window, CODES, tx_skew_ps=3.0, shifts_mv=NOMINAL)
     assert later["after_ps"] - base["after_ps"] == pytest.approx(-3.0, abs=0.3)
     assert later["before_ps"] - base["before_ps"] == pytest.approx(3.0, abs=0.3)
 
@@ -233,9 +234,9 @@ def test_tx_skew_moves_the_sampling_edge_one_for_one(typical):
 def test_the_aperture_centre_moves_the_sampling_instant_one_for_one(typical, centre):
     data, clock = lone_pulses()
     window = (24, len(data) - 24)
-    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0)
+    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     moved = model_lane(dataclasses.replace(typical, aperture_centre_ps=centre), data, clock, window, CODES,
-                       tx_skew_ps=0.0)
+                       tx_skew_ps=0.0, shifts_mv=NOMINAL)
     assert moved["after_ps"] - base["after_ps"] == pytest.approx(-centre, abs=0.3)
     assert moved["before_ps"] - base["before_ps"] == pytest.approx(centre, abs=0.3)
     assert moved["aperture_centre_ps"] == centre
@@ -246,14 +247,14 @@ def test_model_side_fails_without_the_aperture_centre(typical):
     for centre in (None, float("nan")):
         with pytest.raises(AgreementError, match="aperture centre"):
             model_lane(dataclasses.replace(typical, aperture_centre_ps=centre), data, clock, (24, len(data) - 24),
-                       CODES, tx_skew_ps=0.0)
+                       CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
 
 
 def test_a_later_delay_code_moves_the_edge_by_its_clock_path_step(typical):
     data, clock = lone_pulses()
     window = (24, len(data) - 24)
-    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0)
-    later = model_lane(typical, data, clock, window, CODES | {"delay": 21}, tx_skew_ps=0.0)
+    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
+    later = model_lane(typical, data, clock, window, CODES | {"delay": 21}, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     step = typical.clock_path_ps[0, 21] - typical.clock_path_ps[0, 20]
     assert later["before_ps"] - base["before_ps"] == pytest.approx(step, abs=0.3)
     assert later["after_ps"] - base["after_ps"] == pytest.approx(-step, abs=0.3)
@@ -263,11 +264,11 @@ def test_model_side_fails_on_missing_codes_skew_or_window(typical):
     data, clock = lone_pulses()
     window = (24, len(data) - 24)
     with pytest.raises(AgreementError):
-        model_lane(typical, data, clock, window, {key: CODES[key] for key in CODES if key != "half"}, tx_skew_ps=0.0)
+        model_lane(typical, data, clock, window, {key: CODES[key] for key in CODES if key != "half"}, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     with pytest.raises(AgreementError):
-        model_lane(typical, data, clock, window, CODES, tx_skew_ps=None)
+        model_lane(typical, data, clock, window, CODES, tx_skew_ps=None, shifts_mv=NOMINAL)
     with pytest.raises(AgreementError):
-        model_lane(typical, data, clock, (0, len(data) + 8), CODES, tx_skew_ps=0.0)
+        model_lane(typical, data, clock, (0, len(data) + 8), CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     with pytest.raises(TypeError):
         model_lane(typical, data, clock, window, CODES)
 
@@ -277,17 +278,17 @@ def test_model_side_fails_without_the_charge_law_or_the_second_edge_pulse(typica
     window = (24, len(data) - 24)
     for missing in ("charge_mv_ps", "regeneration_per_ps", "charge_delay_ps"):
         with pytest.raises(AgreementError, match="charge"):
-            model_lane(dataclasses.replace(typical, **{missing: None}), data, clock, window, CODES, tx_skew_ps=0.0)
+            model_lane(dataclasses.replace(typical, **{missing: None}), data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     with pytest.raises(AgreementError, match="second edge"):
-        model_lane(dataclasses.replace(typical, bit_shape_mv=None), data, clock, window, CODES, tx_skew_ps=0.0)
+        model_lane(dataclasses.replace(typical, bit_shape_mv=None), data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
 
 
 def test_a_larger_charge_delays_the_data_edges_by_the_longer_sum(typical):
     data, clock = lone_pulses()
     window = (24, len(data) - 24)
-    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0)
+    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     later = model_lane(dataclasses.replace(typical, charge_mv_ps=np.full(4, 1500.0)), data, clock, window, CODES,
-                       tx_skew_ps=0.0)
+                       tx_skew_ps=0.0, shifts_mv=NOMINAL)
     up, down = trip_points_mv(typical, 3, 16, 0.0)
     shift = np.mean([lone_edge_ps(typical, 1, far, 0.0, 1500.0) - lone_edge_ps(typical, 1, far, 0.0)
                      for far in (up, -down)])
@@ -302,8 +303,8 @@ def test_second_edge_pulse_takes_the_place_of_a_lone_pulse_after_a_single_bit(ty
                                 bit_cursors_mv=typical.pulse_cursors_mv * 0.8)
     data, clock = lone_pulses()
     window = (24, len(data) - 24)
-    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0)
-    lowered = model_lane(lower, data, clock, window, CODES, tx_skew_ps=0.0)
+    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
+    lowered = model_lane(lower, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     assert lowered["peak_mv"] == pytest.approx(base["peak_mv"], abs=0.01)
     assert lowered["data_edge_ps"] == pytest.approx(base["data_edge_ps"], abs=0.01)
     clock_peak = base["clock_overdrive_mv"] + trip_points_mv(typical, 3, 16, 0.0)[0]
@@ -351,7 +352,7 @@ def test_charge_time_rejects_garbled_input():
 def test_model_side_fails_when_a_pulse_cannot_switch_the_latch(typical):
     # a switching overdrive 150 mV larger than fitted leaves every lone pulse short of it
     data, clock = lone_pulses()
-    model_lane(typical, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0)
+    model_lane(typical, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     slow_latch = dataclasses.replace(typical, switch_overdrive_mv=typical.switch_overdrive_mv + 150.0)
     with pytest.raises(AgreementError):
-        model_lane(slow_latch, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0)
+        model_lane(slow_latch, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)

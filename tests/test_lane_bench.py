@@ -327,6 +327,9 @@ def test_run_bench_prints_figures_and_fails_on_a_bench_error(monkeypatch, capsys
 
 
 # RUNS
+CELLS = {"preamps": Path("deck_preamps.sp"), "levels": Path("deck_levels.sp"), "shifts": {}}
+
+
 def test_the_lane_runs_once_with_gear_integration(tmp_path, monkeypatch):
     runs = []
 
@@ -344,7 +347,7 @@ def test_the_lane_runs_once_with_gear_integration(tmp_path, monkeypatch):
     corner = {"folder": tmp_path, "header": tmp_path / "h", "netlist": tmp_path / "n", "name": "fast", "vdd": 0.735}
     codes = {"hyst_data": 3, "hyst_clock": 0, "slew_data": 0, "slew_clock": 0, "trim_data": 16, "trim_clock": 16,
              "delay": 37, "half": 1}
-    table, words, captures, tstop, cpu = lane.simulate_lane(corner, codes)
+    table, words, captures, tstop, cpu = lane.simulate_lane(corner, codes, CELLS)
     assert table["gear"] and cpu == 1.0 and tstop == stop
     assert runs == ["lane.sp"]
 
@@ -356,7 +359,7 @@ def test_a_run_that_stops_early_fails(tmp_path, monkeypatch):
     codes = {"hyst_data": 1, "hyst_clock": 0, "slew_data": 2, "slew_clock": 2, "trim_data": 15, "trim_clock": 13,
              "delay": 34, "half": 0}
     with pytest.raises(lane.BenchError, match="stopped at 5.000 ns"):
-        lane.simulate_lane(corner, codes)
+        lane.simulate_lane(corner, codes, CELLS)
 
 
 def test_ngspice_runs_side_by_side_each_get_their_own_cpu_time(tmp_path):

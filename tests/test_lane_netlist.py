@@ -100,15 +100,21 @@ def deck(tmp_path_factory):
     codes = {"hyst_data": 1, "hyst_clock": 0, "slew_data": 2, "slew_clock": 2, "trim_data": 16, "trim_clock": 16,
              "delay": 0, "half": 0}
     words, captures, stop = lane.deck_timing()
-    text = lane.lane_deck(corner, codes, words, captures, stop, lane.SAVES, "lane.txt")
+    cells = lane.write_deck_cells(corner)
+    text = lane.lane_deck(corner, codes, words, captures, stop, lane.SAVES, "lane.txt", cells=cells)
     included = [Path(path) for path in re.findall(r"(?m)^\.include (\S+)", text)]
     library = "\n".join(path.read_text() for path in included if path.exists())
     return text, read_subcircuits(library), included
 
 
+def cell_of(name):
+    """The block a subcircuit stands for: itself, or the block that a deck copy was made from."""
+    return lane.DECK_COPIES.get(name, name)
+
+
 def blocks_in(subcircuits):
     own = {path.stem for path in (ROOT / "cells").glob("*.sp")}
-    return {name for name in subcircuits if name in own}
+    return {name for name in subcircuits if cell_of(name) in own}
 
 
 def test_every_include_exists(deck):
@@ -131,18 +137,18 @@ def test_every_lane_cell_is_instantiated(deck):
         if words[0][0].upper() == "X" and words[-1].lower() in subcircuits:
             used.add(words[-1].lower())
             walk(words[-1].lower())
-    absent = [cell for cell in lane_cells() if cell not in used]
+    absent = [cell for cell in lane_cells() if cell not in {cell_of(name) for name in used}]
     assert not absent, f"the lane deck never instantiates {absent}"
 
 
 def test_every_block_instance_is_transistors(deck):
     text, subcircuits, _ = deck
     blocks = blocks_in(subcircuits)
-    empty = [name for name in blocks if name not in PASSIVE and not holds_transistor(name, subcircuits)]
+    empty = [name for name in blocks if cell_of(name) not in PASSIVE and not holds_transistor(name, subcircuits)]
     assert not empty, f"blocks with no transistor in the lane deck: {empty}"
     foreign = [item for name in blocks for item in foreign_elements(name, subcircuits)]
     assert not foreign, f"blocks holding sources, switches or behavioural elements: {foreign}"
-    passive_active = [name for name in PASSIVE & blocks if holds_transistor(name, subcircuits)]
+    passive_active = [name for name in blocks if cell_of(name) in PASSIVE and holds_transistor(name, subcircuits)]
     assert not passive_active, f"passive blocks holding transistors: {passive_active}"
 
 
@@ -214,8 +220,8 @@ X2 mid2 out vdd 0 blk
 
 def test_lane_deck_holds_half_low(deck):
     text, subcircuits, _ = deck
-    lane_call = next(words for words in top_elements(text) if words[-1].lower() == "rx_lane")
-    net = lane_call[1:-1][subcircuits["rx_lane"][0].index("half")].lower()
+    lane_call = next(words for words in top_elements(text) if cell_of(words[-1].lower()) == "rx_lane")
+    net = lane_call[1:-1][subcircuits[lane_call[-1].lower()][0].index("half")].lower()
     ties = [words for words in top_elements(text) if net in (word.lower() for word in words[1:3])]
     assert ties, "nothing drives the lane's half input"
     assert all(words[0][0].upper() == "R" and "0" in words[1:3] for words in ties), f"half is not tied low: {ties}"
@@ -229,7 +235,8 @@ def test_lane_deck_integrates_with_the_trapezoidal_rule_unless_gear_is_asked(dec
     codes = {"hyst_data": 3, "hyst_clock": 0, "slew_data": 0, "slew_clock": 0, "trim_data": 16, "trim_clock": 16,
              "delay": 37, "half": 1}
     words, captures, stop = lane.deck_timing()
-    gear = lane.lane_deck(corner, codes, words, captures, stop, lane.SAVES, "lane.txt", "gear")
+    gear = lane.lane_deck(corner, codes, words, captures, stop, lane.SAVES, "lane.txt", "gear",
+                          cells={"preamps": tmp_path / "p", "levels": tmp_path / "l"})
     assert [line for line in gear.splitlines() if line.startswith(".options")] == [".options rshunt=1e12 klu method=gear"]
     assert "Rhalf half vdd_rx 1k" in gear.splitlines() and "Rhalf half 0 1k" in text.splitlines()
 
