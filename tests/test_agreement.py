@@ -356,3 +356,76 @@ def test_model_side_fails_when_a_pulse_cannot_switch_the_latch(typical):
     slow_latch = dataclasses.replace(typical, switch_overdrive_mv=typical.switch_overdrive_mv + 150.0)
     with pytest.raises(AgreementError):
         model_lane(slow_latch, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
+
+
+# THE DECK'S OWN PRE-AMPLIFIERS
+def with_fitted_trim(parameters, devices=4):
+    """The parameters with a fitted trim that gives the nominal cell the plain trim line's trip points, and
+    transistor 0 moving the threshold and midpoint 1 mV a mV, transistor 1 0.5 mV a mV."""
+    cal = np.zeros(devices)
+    cal[0], cal[1] = 1.0, 0.5
+    return dataclasses.replace(
+        parameters, trim_devices=np.arange(2, 7).reshape(5, 1) % devices,
+        trim_weight_mv=parameters.trim_step_mv * 2.0 ** np.arange(5), trim_weight_sensitivity=np.zeros((5, 1)),
+        cal_sensitivity=cal, mid_sensitivity=np.tile(cal, (4, 1)),
+        cal_code0_mv=parameters.trim_step_mv * parameters.trim_mid_code, mid_minus_cal_mv=np.zeros((4, 32)))
+
+
+def test_own_trip_points_move_with_each_transistor_s_shift(typical):
+    from model.agreement import own_trip_points_mv
+    fitted = with_fitted_trim(typical)
+    plain = trip_points_mv(typical, 2, 16, 0.0)
+    assert own_trip_points_mv(fitted, 2, 16, np.zeros(4)) == pytest.approx(plain)
+    moved = own_trip_points_mv(fitted, 2, 16, [3.0, 0.0, 0.0, 0.0])
+    assert np.subtract(moved, plain) == pytest.approx([3.0, 3.0])
+    moved = own_trip_points_mv(fitted, 2, 16, [0.0, -4.0, 0.0, 0.0])
+    assert np.subtract(moved, plain) == pytest.approx([-2.0, -2.0])
+    assert own_trip_points_mv(typical, 2, 16, np.zeros(4)) == pytest.approx(plain)
+
+
+@pytest.mark.parametrize("shifts", [[1.0, 0.0, 0.0], [np.nan, 0, 0, 0], [[0.0] * 4], "none", None])
+def test_own_trip_points_refuse_garbled_shifts(typical, shifts):
+    from model.agreement import own_trip_points_mv
+    with pytest.raises(AgreementError):
+        own_trip_points_mv(with_fitted_trim(typical), 2, 16, shifts)
+
+
+def test_a_parameter_set_without_the_fitted_trim_takes_no_shift(typical):
+    from model.agreement import own_trip_points_mv
+    with pytest.raises(AgreementError, match="no fitted trim"):
+        own_trip_points_mv(typical, 2, 16, [1.0, 0.0, 0.0, 0.0])
+
+
+def test_the_model_side_takes_each_pre_amplifier_s_own_shifts(typical):
+    fitted = with_fitted_trim(typical)
+    data, clock = lone_pulses()
+    window = (24, len(data) - 24)
+    zeros = np.zeros(4)
+    base = model_lane(fitted, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv={"data": zeros, "clock": zeros})
+    assert base["data_overdrive_min_mv"] == pytest.approx(
+        model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)["data_overdrive_min_mv"])
+    # the data cell 10 mV high is the plain cell with its trim line 10 mV higher
+    raised = model_lane(fitted, data, clock, window, CODES, tx_skew_ps=0.0,
+                        shifts_mv={"data": np.array([10.0, 0, 0, 0]), "clock": zeros})
+    line = dataclasses.replace(typical, trim_mid_code=typical.trim_mid_code + 10.0 / typical.trim_step_mv)
+    plain = model_lane(line, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
+    for figure in ("data_overdrive_min_mv", "data_edge_ps", "data_edge_spread_ps"):
+        assert raised[figure] == pytest.approx(plain[figure]), figure
+    assert raised["data_overdrive_min_mv"] != pytest.approx(base["data_overdrive_min_mv"], abs=1.0)
+    assert raised["clock_overdrive_mv"] == pytest.approx(base["clock_overdrive_mv"])
+    # the clock cell 10 mV high delays its rising edges and hastens its falling ones, which moves the sampling
+    # instants of the odd SAFF against the even one's, and leaves the data cell alone
+    shifted = model_lane(fitted, data, clock, window, CODES, tx_skew_ps=0.0,
+                         shifts_mv={"data": zeros, "clock": np.array([0.0, 20.0, 0, 0])})
+    assert shifted["data_overdrive_min_mv"] == pytest.approx(base["data_overdrive_min_mv"])
+    assert shifted["data_edge_ps"] == pytest.approx(base["data_edge_ps"])
+    moved = (shifted["before_ps"] - base["before_ps"], shifted["after_ps"] - base["after_ps"])
+    assert max(abs(value) for value in moved) > 0.2, moved
+
+
+def test_the_model_side_fails_without_both_pre_amplifiers_shifts(typical):
+    data, clock = lone_pulses()
+    window = (24, len(data) - 24)
+    for shifts in ({"data": np.zeros(4)}, {"clock": np.zeros(4)}, None, [np.zeros(4), np.zeros(4)]):
+        with pytest.raises(AgreementError):
+            model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=shifts)

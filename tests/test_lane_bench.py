@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 import threading
@@ -407,3 +408,94 @@ def test_yield_lowers_the_priority_of_the_process_and_its_simulations():
     done = subprocess.run([sys.executable, "-c", script, str(ROOT / "benches")], capture_output=True, text=True,
                           check=True)
     assert done.stdout.split() == ["3", "3"]
+
+
+# DECK PRE-AMPLIFIERS
+def trip(trim, hyst, up_mv, down_mv):
+    return {"trim": trim, "hyst": hyst, "up": None if up_mv is None else up_mv * 1e-3,
+            "down": None if down_mv is None else down_mv * 1e-3}
+
+
+def test_offset_figures_of_known_trips():
+    figures = lane.offset_figures("clock", [trip(12, 0, 17.0, -23.0), trip(16, 3, 20.0, -80.0)], 11, None)
+    assert figures["clock_midpoint_after_trim_mv"] == pytest.approx(-3.0)
+    assert figures["clock_offset_after_trim_mv"] == pytest.approx(3.0)
+    assert figures["clock_midpoint_untrimmed_mv"] == pytest.approx(-30.0)
+    assert figures["clock_offset_untrimmed_mv"] == pytest.approx(30.0)
+    assert figures["clock_calibration_code"] == 11 and figures["clock_calibration_failure"] == 0
+
+
+def test_offset_figures_take_the_trained_setting_first_in_either_order():
+    trained, untrimmed = trip(19, 2, 45.0, -35.0), trip(16, 3, 70.0, -40.0)
+    forward = lane.offset_figures("data", [trained, untrimmed], 19, None)
+    backward = lane.offset_figures("data", [untrimmed, trained], 19, "high at code 0")
+    assert forward["data_midpoint_after_trim_mv"] == pytest.approx(5.0)
+    assert forward["data_midpoint_untrimmed_mv"] == pytest.approx(15.0)
+    assert backward["data_midpoint_after_trim_mv"] == pytest.approx(15.0)
+    assert backward["data_midpoint_untrimmed_mv"] == pytest.approx(5.0)
+    assert backward["data_calibration_failure"] == 1
+
+
+@pytest.mark.parametrize("trips", [
+    [trip(19, 2, None, -35.0), trip(16, 3, 70.0, -40.0)],     # no up trip at the trained code
+    [trip(19, 2, 45.0, -35.0), trip(16, 3, 70.0, None)],      # no down trip untrimmed
+    [trip(19, 2, -35.0, 45.0), trip(16, 3, 70.0, -40.0)],     # trips out of order
+    [trip(19, 2, float("nan"), -35.0), trip(16, 3, 70.0, -40.0)],
+    [trip(19, 2, 45.0, -35.0)],                               # one setting
+])
+def test_offset_figures_of_missing_or_garbled_trips_fail(trips):
+    with pytest.raises(measure.MeasureError):
+        lane.offset_figures("data", trips, 19, None)
+
+
+LEVEL = """* a lane level
+.subckt rx_lane padp padn vdd vss
+Xtermination padp padn vtt vss rx_termination
+Xpreamp padp padn outp outn vdd vss rx_preamp
+Xeven outp outn ck even evenb vdd vss rx_saff
+.ends rx_lane
+"""
+
+
+def test_a_level_copy_renames_the_level_and_its_pre_amplifier_only():
+    copy = lane.level_copy(LEVEL, "rx_lane", "rx_lane_deck", "rx_preamp_deck_data")
+    assert ".subckt rx_lane_deck padp padn vdd vss" in copy and ".ends rx_lane_deck" in copy
+    assert "Xpreamp padp padn outp outn vdd vss rx_preamp_deck_data" in copy
+    assert "rx_termination" in copy and "vss rx_saff" in copy and " rx_preamp\n" not in copy
+
+
+@pytest.mark.parametrize("text", [LEVEL.replace("Xpreamp", "* Xpreamp"),
+                                  LEVEL.replace("Xeven", "Xpreamp2 padp padn outp outn vdd vss rx_preamp\nXeven"),
+                                  LEVEL.replace("rx_lane", "rx_other")])
+def test_a_level_without_exactly_one_pre_amplifier_fails(text):
+    with pytest.raises(lane.BenchError):
+        lane.level_copy(text, "rx_lane", "rx_lane_deck", "rx_preamp_deck_data")
+
+
+PREAMP = """.subckt rx_preamp inp inn outp vdd vss
+N1 a inp s vss nmos_slvt l=20n nfin=8 $ input
+N2 b inn s vss nmos_slvt l=20n nfin=8
+Rload a vdd 10k
+N3 outp a vss vss nmos_slvt l=20n nfin=1
+.ends rx_preamp
+"""
+
+
+def test_the_deck_s_pre_amplifiers_carry_the_offset_bench_s_draw_in_volts(tmp_path):
+    corner = {"folder": tmp_path, "netlist": tmp_path / "cells.spice"}
+    corner["netlist"].write_text(PREAMP)
+    cells = lane.write_deck_cells(corner)
+    drawn = lane.offset.draw_shifts(lane.DECK_SEED, 3)
+    text = cells["preamps"].read_text()
+    for kind in lane.KINDS:
+        body = text.split(f".subckt {lane.DECK_PREAMPS[kind]} ")[1].split(".ends")[0]
+        found = [float(value) for value in re.findall(r"delvtrand=(\S+)", body)]
+        assert found == pytest.approx(drawn[kind], abs=1e-7)
+        assert cells["shifts"][kind] == pytest.approx(drawn[kind])
+    assert "rx_preamp_deck_data" in cells["levels"].read_text() and "rx_clock_lane_deck" in cells["levels"].read_text()
+
+
+def test_a_model_that_does_not_carry_the_deck_s_shifts_fails(monkeypatch):
+    monkeypatch.setattr(lane, "deck_shifts_mv", lambda count: (np.zeros(count), np.zeros(count)))
+    with pytest.raises(lane.BenchError, match="does not carry"):
+        lane.deck_shifts(PREAMP)

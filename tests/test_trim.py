@@ -467,3 +467,68 @@ def test_balance_points_are_the_settled_a_minus_b_of_each_code(tmp_path):
     path.write_text("\n".join(row.rsplit(" ", 1)[0] for row in rows) + "\n")
     with pytest.raises(MeasureError):
         preamp_dc.balance_points(path, count)
+
+
+# THE TRANSISTOR LANE'S PRE-AMPLIFIERS
+def deck_fit(devices):
+    """A fitted trim of devices transistors whose calibration threshold moves by 1 + k/10 mV a mV on transistor k,
+    so that every transistor's shift shows in the offset with its own weight."""
+    from model.lane import HYSTERESIS_CODES
+    cal = 1.0 + np.arange(devices) / 10
+    return SimpleNamespace(trim_devices=np.arange(5).reshape(5, 1), trim_weight_mv=5.0 * 2.0 ** np.arange(5),
+                           trim_weight_sensitivity=np.zeros((5, 1)), cal_sensitivity=cal,
+                           mid_sensitivity=np.tile(cal, (HYSTERESIS_CODES, 1)), cal_code0_mv=77.5,
+                           mid_minus_cal_mv=np.full((HYSTERESIS_CODES, 32), 2.5), hysteresis_mv=np.full(4, 30.0),
+                           routing_skew_ps=5.0)
+
+
+def test_the_deck_shifts_are_the_offset_bench_s_draw_of_its_seed_in_mv():
+    import offset
+    from model.lane import DECK_SEED, deck_shifts_mv
+    data, clock = deck_shifts_mv(60)
+    drawn = offset.draw_shifts(DECK_SEED, 60)
+    assert DECK_SEED in offset.SEEDS
+    assert data == pytest.approx(drawn["data"] * 1e3, rel=1e-12)
+    assert clock == pytest.approx(drawn["clock"] * 1e3, rel=1e-12)
+    assert np.std(data) == pytest.approx(8.5, rel=0.25) and not np.allclose(data, clock)
+
+
+@pytest.mark.parametrize("seed", [1, 2, 7])
+def test_model_lanes_0_and_16_carry_the_deck_s_shifts_in_every_draw(seed):
+    from model.budget import lane_draws
+    from model.lane import CLOCK, DEVICE_SIGMA_MV, LANES, deck_shifts_mv, lane_trims, trim_curves
+    devices = 60
+    parameters = deck_fit(devices)
+    data, clock = deck_shifts_mv(devices)
+    offset, curve, mode = lane_trims(parameters, np.random.default_rng([seed, 0]))
+    own = trim_curves(parameters, np.stack([data, clock]))
+    assert [offset[0], offset[CLOCK]] == pytest.approx(own[0])
+    assert curve[[0, CLOCK]] == pytest.approx(own[1]) and mode[[0, CLOCK]] == pytest.approx(own[2])
+
+    # the other lanes keep the seed's own draws
+    drawn = np.random.default_rng([seed, 0]).normal(0.0, DEVICE_SIGMA_MV, (LANES, devices))
+    others = [lane for lane in range(LANES) if lane not in (0, CLOCK)]
+    assert offset[others] == pytest.approx(trim_curves(parameters, drawn[others])[0])
+
+    # the budget draws the same lanes
+    budget_offset, routing, budget_curve, budget_mode = lane_draws(parameters, seed, trims=True)
+    assert budget_offset == pytest.approx(offset) and budget_curve == pytest.approx(curve)
+    assert routing[0] == 0.0
+
+
+def test_the_bit_level_model_trims_lanes_0_and_16_on_the_deck_s_cells():
+    import dataclasses
+    from model import SliceModel
+    from model.lane import CLOCK, deck_shifts_mv
+    devices = 60
+    fit = deck_fit(devices)
+    fields = ("trim_devices", "trim_weight_mv", "trim_weight_sensitivity", "cal_sensitivity", "mid_sensitivity",
+              "cal_code0_mv", "mid_minus_cal_mv")
+    parameters = dataclasses.replace(load_parameters("typical"), **{name: getattr(fit, name) for name in fields})
+    data, clock = deck_shifts_mv(devices)
+    # each cell's offset is the sum of its shifts weighed by each transistor's sensitivity, whatever the seed
+    for seed in (1, 5):
+        model = SliceModel(parameters, seed=seed)
+        assert model.offset_mv[0] == pytest.approx(data @ fit.cal_sensitivity)
+        assert model.offset_mv[CLOCK] == pytest.approx(clock @ fit.cal_sensitivity)
+        assert model.trim_curve_mv[0] == pytest.approx(77.5 - 5.0 * np.arange(32))
