@@ -3,6 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -260,3 +261,56 @@ def test_subckt_nodes_reads_ports_and_internal_nodes():
     assert lane.subckt_nodes(text, "pair") == (["a", "b", "c"], ["x"])
     with pytest.raises(lane.BenchError):
         lane.subckt_nodes(text, "nopair")
+
+
+# THE DECK'S PRE-AMPLIFIERS ON TRANSISTORS
+NAMED = {"data": ("N1", 10.0), "clock": ("Nda", 10.0)}  # the input device on padp, and the diode load on a
+
+
+def test_a_shift_on_one_named_device_moves_the_model_as_it_moves_the_transistors(tmp_path, monkeypatch):
+    """The deck's cells with one named transistor shifted each: calibration threshold at code 16 on transistors
+    at typical, against the model's on the fitted trim of the same corner with the same shift at that device's
+    place in the model's order."""
+    sys.path.insert(0, str(ROOT))
+    import preamp_dc
+    import spice
+    from model import load_parameters
+    from model.fit import development_corner
+    from model.lane import trim_curves
+
+    corner = development_corner("typical", tmp_path)
+    names = preamp_dc.device_names(preamp_dc.preamp_subcircuit(corner["netlist"].read_text()))
+    case = tmp_path / "parameters.toml"
+    case.write_text((ROOT / "model/parameters.toml").read_text() + "\n" +
+                    (ROOT / "tests/cases/trim/typical_trim.toml").read_text())
+    parameters = load_parameters("typical", case)
+    assert len(parameters.cal_sensitivity) == len(names)
+
+    shifts_mv = {kind: np.zeros(len(names)) for kind in lane.KINDS}
+    for kind, (device, value) in NAMED.items():
+        shifts_mv[kind][names.index(device)] = value
+    monkeypatch.setattr(lane.offset, "draw_shifts",
+                        lambda seed, count: {kind: shifts_mv[kind] * 1e-3 for kind in lane.KINDS})
+    monkeypatch.setattr(lane, "deck_shifts_mv", lambda count: (shifts_mv["data"], shifts_mv["clock"]))
+    cells = lane.write_deck_cells(corner)
+
+    def threshold_mv(unit, includes):
+        deck = tmp_path / f"{unit}.sp"
+        deck.write_text(preamp_dc.threshold_deck(corner, f"{unit} at code 16", unit, includes, [16], f"{unit}.txt"))
+        spice.run_ngspice(deck, minutes=5)
+        table = preamp_dc.read_sweep(tmp_path / f"{unit}.txt", ["v-sweep", "diff", "v(cal_out)"])
+        return preamp_dc.thresholds(table["diff"], table["v(cal_out)"], 1, corner["vdd"])[0] * 1e3
+
+    nominal = threshold_mv("rx_preamp", [])
+    offsets, curves, _ = trim_curves(parameters, np.stack([shifts_mv[kind] for kind in lane.KINDS]))
+    plain_offset, plain_curve, _ = trim_curves(parameters)
+    for index, kind in enumerate(lane.KINDS):
+        transistors = threshold_mv(lane.DECK_PREAMPS[kind], [cells["preamps"]]) - nominal
+        model = offsets[index] + curves[index, 16] - plain_offset[0] - plain_curve[0, 16]
+        assert np.sign(model) == np.sign(transistors) and abs(transistors) > 2.0, (kind, model, transistors)
+        assert model == pytest.approx(transistors, rel=0.15), (kind, model, transistors)
+
+    # +10 mV of DELVTRAND acts as 10 mV more gate voltage (the offset bench's delvtrand check), so on the padp
+    # side's input device it is made up by about 10 mV less padp
+    data = threshold_mv(lane.DECK_PREAMPS["data"], [cells["preamps"]]) - nominal
+    assert -1.3 * NAMED["data"][1] < data < -0.7 * NAMED["data"][1]
