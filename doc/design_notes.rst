@@ -1202,3 +1202,40 @@ before.
 - The probe runs code 0 with half low and code 63 with half high. Half adds its delay ahead of d0, so code 0
   with half high is taken as code 0 with half low later by the difference at d0, 0.8 ps short of a run at slow
   and inside the 5 ps margin.
+
+Lane on its own trained cells
+-----------------------------
+
+The transistor lane's clock pre-amplifier ran 11 to 15 mV off its trim. Model lane 16 drew mismatch while the
+deck's clock pre-amplifier was the nominal cell, and the deck took lane 16's trim code (13, 13 and 12 at typical,
+slow and fast, where the nominal cell trims at 16, 15 and 15). Lane 0 drew nothing and the deck's data
+pre-amplifier was nominal, so only the clock lane was off. The model's side of the sampling-margin agreement used
+the nominal cell at the same code, so the agreement did not show it.
+
+The deck's data and clock pre-amplifiers are now copies of the corner's rx_preamp whose transistors carry the
+offset bench's draw of seed 9 (DELVTRAND, 8.5 mV a device), and the lane bench places them in copies of rx_lane
+and rx_clock_lane. Model lanes 0 and 16 carry the same shifts in mV, in the order of the netlist, in every draw of
+the bit-level model and of the budget, and the other lanes keep their seeded draws. The model's side of the
+agreement takes each pre-amplifier's own trip points from those shifts at its trained codes.
+
+- We picked seed 9 because both of its cells sit about 1.5 sigma off, on opposite sides, and neither is at the
+  extremes of the 20 seeds. Calibration thresholds at code 16 against the nominal cell's were +14.9, +16.0 and
+  +18.1 mV (data) and -22.8, -22.1 and -20.2 mV (clock) at typical, slow and fast, where the 40 cells of the
+  offset bench's seeds spread from -44 to +31 mV (schematic, DC sweeps by a script run by hand). Both trims then
+  move several codes from 16, in opposite directions, so a slip in sign or device order shows in the trained
+  codes.
+- DELVTRAND of +10 mV acts as 10 mV more gate voltage, as the offset bench's delvtrand check requires. On the
+  padp side's input device (N1) it moved the calibration threshold at code 16 by -10.1 mV at typical, and the
+  model on the trim fitted at typical gives the same move within 15 %, as it does for the diode load on node a
+  (test of the deck's cells, schematic).
+- The lane bench measures each deck pre-amplifier's offset as the offset bench measures its seeds:
+  calibration, then static trip points with hysteresis on at the trained trim and hysteresis codes, and at code
+  16 and hysteresis code 3 untrimmed. It runs beside the lane decks, one DC deck at a time, in about 8 CPU
+  seconds.
+
+At typical (``signoff sim signoff/pawpulselane.toml lane --corner typical`` on 64fdaa9, schematic) the logic
+trained the data cell at trim code 19 and hysteresis code 3 and the clock cell at trim code 11 and hysteresis
+code 0, the codes the transistors' own calibration keeps. The data cell is 1.66 mV off after trim (12.8 mV
+untrimmed) and the clock cell 0.28 mV (24.6 mV untrimmed), against the model's -1.40 and -1.19 mV. The lane
+had 0 errors in 127 bits, and the sampling margin agreed within 0.66 % (model 34.80 ps, transistors 34.57 ps),
+where it agreed within 4.0 % with the clock cell 11 to 15 mV off.
