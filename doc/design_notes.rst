@@ -1221,7 +1221,8 @@ agreement takes each pre-amplifier's own trip points from those shifts at its tr
 - We picked seed 9 because both of its cells sit about 1.5 sigma off, on opposite sides, and neither is at the
   extremes of the 20 seeds. Calibration thresholds at code 16 against the nominal cell's were +14.9, +16.0 and
   +18.1 mV (data) and -22.8, -22.1 and -20.2 mV (clock) at typical, slow and fast, where the 40 cells of the
-  offset bench's seeds spread from -44 to +31 mV (schematic, DC sweeps by a script run by hand). Both trims then
+  offset bench's seeds spread from -44 to +31 mV over the three corners (schematic, DC sweeps by a script run by
+  hand). Both trims then
   move several codes from 16, in opposite directions, so a slip in sign or device order shows in the trained
   codes.
 - DELVTRAND of +10 mV acts as 10 mV more gate voltage, as the offset bench's delvtrand check requires. On the
@@ -1235,7 +1236,8 @@ agreement takes each pre-amplifier's own trip points from those shifts at its tr
 
 At typical (``signoff sim signoff/pawpulselane.toml lane --corner typical`` on 64fdaa9, schematic) the logic
 trained the data cell at trim code 19 and hysteresis code 3 and the clock cell at trim code 11 and hysteresis
-code 0, the codes the transistors' own calibration keeps. The data cell is 1.66 mV off after trim (12.8 mV
-untrimmed) and the clock cell 0.28 mV (24.6 mV untrimmed), against the model's -1.40 and -1.19 mV. The lane
-had 0 errors in 127 bits, and the sampling margin agreed within 0.66 % (model 34.80 ps, transistors 34.57 ps),
-where it agreed within 4.0 % with the clock cell 11 to 15 mV off.
+code 0, the codes that the transistors' own calibration keeps. The data cell's midpoint lies at -1.66 mV after
+trim (+12.8 mV untrimmed) and the clock cell's at -0.28 mV (-24.6 mV untrimmed), against the model's -1.40 and
+-1.19 mV. The lane had 0 errors in 127 bits, and the sampling margin agreed within 0.66 % (model 34.80 ps,
+transistors 34.57 ps), where it agreed within 4.0 % with the clock cell 11 to 15 mV off (clean-clone CI run of
+f89d140).
