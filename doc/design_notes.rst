@@ -1226,18 +1226,75 @@ agreement takes each pre-amplifier's own trip points from those shifts at its tr
   move several codes from 16, in opposite directions, so a slip in sign or device order shows in the trained
   codes.
 - DELVTRAND of +10 mV acts as 10 mV more gate voltage, as the offset bench's delvtrand check requires. On the
-  padp side's input device (N1) it moved the calibration threshold at code 16 by -10.1 mV at typical, and the
-  model on the trim fitted at typical gives the same move within 15 %, as it does for the diode load on node a
-  (test of the deck's cells, schematic).
+  padp side's input device (N1) it moved the calibration threshold at code 16 by -10.09 mV at typical, and the
+  model on the trim fitted at typical gives -10.09 mV. On the diode load on node a (Nda) the two give +2.69 and
+  +2.67 mV (test of the deck's cells, schematic, with the trim group of the typical lane run below).
 - The lane bench measures each deck pre-amplifier's offset as the offset bench measures its seeds:
   calibration, then static trip points with hysteresis on at the trained trim and hysteresis codes, and at code
   16 and hysteresis code 3 untrimmed. It runs beside the lane decks, one DC deck at a time, in about 8 CPU
   seconds.
 
-At typical (``signoff sim signoff/pawpulselane.toml lane --corner typical`` on 64fdaa9, schematic) the logic
-trained the data cell at trim code 19 and hysteresis code 3 and the clock cell at trim code 11 and hysteresis
-code 0, the codes that the transistors' own calibration keeps. The data cell's midpoint lies at -1.66 mV after
-trim (+12.8 mV untrimmed) and the clock cell's at -0.28 mV (-24.6 mV untrimmed), against the model's -1.40 and
--1.19 mV. The lane had 0 errors in 127 bits, and the sampling margin agreed within 0.66 % (model 34.80 ps,
-transistors 34.57 ps), where it agreed within 4.0 % with the clock cell 11 to 15 mV off (clean-clone CI run of
-f89d140).
+Each corner ran as ``signoff sim signoff/pawpulselane.toml lane --corner NAME`` on 64fdaa9 (schematic, one
+corner at a time, with other benches sharing the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane bench
+     - typical
+     - slow
+     - fast
+   * - Data cell: trained trim and hysteresis codes, transistors' own calibration code
+     - 19, 3, 19
+     - 19, 1, 18
+     - 20, 3, 20
+   * - Clock cell: trained trim and hysteresis codes, transistors' own calibration code
+     - 11, 0, 11
+     - 11, 0, 12
+     - 11, 0, 11
+   * - Data cell midpoint after trim, transistors and model (mV)
+     - -1.66, -1.40
+     - -3.12, -2.65
+     - -1.39, -1.34
+   * - Clock cell midpoint after trim, transistors and model (mV)
+     - -0.28, -1.19
+     - +2.79, +1.77
+     - +1.16, -1.49
+   * - Untrimmed midpoints at code 16, hysteresis code 3, data and clock (mV)
+     - +12.8, -24.6
+     - +13.4, -24.5
+     - +16.4, -21.4
+   * - Errors in compared bits
+     - 0 of 127
+     - 0 of 127
+     - 0 of 127
+   * - Slew code of both lanes
+     - 3
+     - 2
+     - 3
+   * - Sampling margin, transistors and model (ps), error
+     - 34.57, 34.80, 0.66 %
+     - 28.63, 33.41, 16.7 %
+     - 33.83, 36.22, 7.1 %
+   * - Pulse peak error, budget peak excess
+     - 4.9 %, +2.6 %
+     - 3.1 %, +2.3 %
+     - 0.48 %, -5.8 %
+   * - DC runs of the two cells (CPU s), bench (cpu_total_s)
+     - 7.9, 2,023
+     - 8.8, 1,684
+     - 8.7, 2,011
+
+Every offset after trim lies within 3.2 mV on transistors, and the model's midpoint within 1.1 mV of the
+transistors' at the trained codes except the clock cell at fast (2.7 mV). At slow the model trains each cell one
+code off the transistors' own calibration, in opposite directions, which leaves 3.1 and 2.8 mV. Before the change
+the clock cell ran 11 to 15 mV off, and the sampling margin agreed within 4.0, 9.8 and 4.9 % (clean-clone CI run
+of f89d140).
+
+The new draws of lanes 0 and 16 moved the logic's choices. At fast the slice now keeps slew code 3 where it kept
+0, so the pulse is 210.7 mV against 174.5 mV, the energy 1.203 pJ/bit against 1.042 (the energy row is judged at
+typical only), and the budget's worst peak stands 5.8 % below the transistors' worst pulse. The budget row has no
+lower bound, but signoff counts a figure that meets a lone maximum only by its sign as a failure unless the bench
+lists it as printed. At slow the slice keeps slew code 2 where it kept 3, and the sampling margin's agreement
+moved from 9.8 to 16.7 %: the transistors leave 35.0 ps before the sampling instant and 28.6 ps after it, the
+model 35.7 and 33.4 ps.
