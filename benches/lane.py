@@ -152,7 +152,8 @@ def channel_initial_conditions(root=ROOT):
 KINDS = ("data", "clock")
 DECK_PREAMPS = {"data": "rx_preamp_deck_data", "clock": "rx_preamp_deck_clock"}
 DECK_LEVELS = {"data": ("rx_lane", "rx_lane_deck"), "clock": ("rx_clock_lane", "rx_clock_lane_deck")}
-DECK_COPIES = {copy: cell for cell, copy in DECK_LEVELS.values()} | {unit: "rx_preamp" for unit in DECK_PREAMPS.values()}
+DECK_COPIES = ({copy: cell for cell, copy in DECK_LEVELS.values()}
+               | {unit: "rx_preamp" for unit in DECK_PREAMPS.values()})
 
 
 def deck_shifts(netlist_text):

@@ -264,7 +264,8 @@ def test_model_side_fails_on_missing_codes_skew_or_window(typical):
     data, clock = lone_pulses()
     window = (24, len(data) - 24)
     with pytest.raises(AgreementError):
-        model_lane(typical, data, clock, window, {key: CODES[key] for key in CODES if key != "half"}, tx_skew_ps=0.0, shifts_mv=NOMINAL)
+        model_lane(typical, data, clock, window, {key: CODES[key] for key in CODES if key != "half"}, tx_skew_ps=0.0,
+                   shifts_mv=NOMINAL)
     with pytest.raises(AgreementError):
         model_lane(typical, data, clock, window, CODES, tx_skew_ps=None, shifts_mv=NOMINAL)
     with pytest.raises(AgreementError):
@@ -278,9 +279,11 @@ def test_model_side_fails_without_the_charge_law_or_the_second_edge_pulse(typica
     window = (24, len(data) - 24)
     for missing in ("charge_mv_ps", "regeneration_per_ps", "charge_delay_ps"):
         with pytest.raises(AgreementError, match="charge"):
-            model_lane(dataclasses.replace(typical, **{missing: None}), data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
+            model_lane(dataclasses.replace(typical, **{missing: None}), data, clock, window, CODES, tx_skew_ps=0.0,
+                       shifts_mv=NOMINAL)
     with pytest.raises(AgreementError, match="second edge"):
-        model_lane(dataclasses.replace(typical, bit_shape_mv=None), data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
+        model_lane(dataclasses.replace(typical, bit_shape_mv=None), data, clock, window, CODES, tx_skew_ps=0.0,
+                   shifts_mv=NOMINAL)
 
 
 def test_a_larger_charge_delays_the_data_edges_by_the_longer_sum(typical):
