@@ -1256,6 +1256,40 @@ budgeted on the budget's own codes, seed 1, schematic):
 The model bench on the copy with the dropped zero (``signoff sim ... model``, schematic, fit and logic at the
 corner, seed 20261220), against the clean-clone CI run of f89d140 without it:
 
+Lane on its own trained cells
+-----------------------------
+
+The transistor lane's clock pre-amplifier ran 11 to 15 mV off its trim. Model lane 16 drew mismatch while the
+deck's clock pre-amplifier was the nominal cell, and the deck took lane 16's trim code (13, 13 and 12 at typical,
+slow and fast, where the nominal cell trims at 16, 15 and 15). Lane 0 drew nothing and the deck's data
+pre-amplifier was nominal, so only the clock lane was off. The model's side of the sampling-margin agreement used
+the nominal cell at the same code, so the agreement did not show it.
+
+The deck's data and clock pre-amplifiers are now copies of the corner's rx_preamp whose transistors carry the
+offset bench's draw of seed 9 (DELVTRAND, 8.5 mV a device), and the lane bench places them in copies of rx_lane
+and rx_clock_lane. Model lanes 0 and 16 carry the same shifts in mV, in the order of the netlist, in every draw of
+the bit-level model and of the budget, and the other lanes keep their seeded draws. The model's side of the
+agreement takes each pre-amplifier's own trip points from those shifts at its trained codes.
+
+- We picked seed 9 because both of its cells sit about 1.5 sigma off, on opposite sides, and neither is at the
+  extremes of the 20 seeds. Calibration thresholds at code 16 against the nominal cell's were +14.9, +16.0 and
+  +18.1 mV (data) and -22.8, -22.1 and -20.2 mV (clock) at typical, slow and fast, where the 40 cells of the
+  offset bench's seeds spread from -44 to +31 mV over the three corners (schematic, DC sweeps by a script run by
+  hand). Both trims then
+  move several codes from 16, in opposite directions, so a slip in sign or device order shows in the trained
+  codes.
+- DELVTRAND of +10 mV acts as 10 mV more gate voltage, as the offset bench's delvtrand check requires. On the
+  padp side's input device (N1) it moved the calibration threshold at code 16 by -10.09 mV at typical, and the
+  model on the trim fitted at typical gives -10.09 mV. On the diode load on node a (Nda) the two give +2.69 and
+  +2.67 mV (test of the deck's cells, schematic, with the trim group of the typical lane run below).
+- The lane bench measures each deck pre-amplifier's offset as the offset bench measures its seeds:
+  calibration, then static trip points with hysteresis on at the trained trim and hysteresis codes, and at code
+  16 and hysteresis code 3 untrimmed. It runs beside the lane decks, one DC deck at a time, in about 8 CPU
+  seconds.
+
+Each corner ran as ``signoff sim signoff/pawpulselane.toml lane --corner NAME`` on 64fdaa9 (schematic, one
+corner at a time, with other benches sharing the machine):
+
 .. list-table::
    :header-rows: 1
 
@@ -1368,3 +1402,62 @@ training_time fails there as well. The bench cost 696, 605 and 637 CPU seconds a
 own cpu_total_s, on a machine shared with other runs). Over 200 draws of the fitted fast model no lane
 calibrates at trim code 0 (lowest code 1), so the fault does not turn into a calibration failure at the range
 end there.
+
+   * - Lane bench
+     - typical
+     - slow
+     - fast
+   * - Data cell: trained trim and hysteresis codes, transistors' own calibration code
+     - 19, 3, 19
+     - 19, 1, 18
+     - 20, 3, 20
+   * - Clock cell: trained trim and hysteresis codes, transistors' own calibration code
+     - 11, 0, 11
+     - 11, 0, 12
+     - 11, 0, 11
+   * - Data cell midpoint after trim, transistors and model (mV)
+     - -1.66, -1.40
+     - -3.12, -2.65
+     - -1.39, -1.34
+   * - Clock cell midpoint after trim, transistors and model (mV)
+     - -0.28, -1.19
+     - +2.79, +1.77
+     - +1.16, -1.49
+   * - Untrimmed midpoints at code 16, hysteresis code 3, data and clock (mV)
+     - +12.8, -24.6
+     - +13.4, -24.5
+     - +16.4, -21.4
+   * - Errors in compared bits
+     - 0 of 127
+     - 0 of 127
+     - 0 of 127
+   * - Slew code of both lanes
+     - 3
+     - 2
+     - 3
+   * - Sampling margin, transistors and model (ps), error
+     - 34.57, 34.80, 0.66 %
+     - 28.63, 33.41, 16.7 %
+     - 33.83, 36.22, 7.1 %
+   * - Pulse peak error, budget peak excess
+     - 4.9 %, +2.6 %
+     - 3.1 %, +2.3 %
+     - 0.48 %, -5.8 %
+   * - DC runs of the two cells (CPU s), bench (cpu_total_s)
+     - 7.9, 2,023
+     - 8.8, 1,684
+     - 8.7, 2,011
+
+Every offset after trim lies within 3.2 mV on transistors, and the model's midpoint within 1.1 mV of the
+transistors' at the trained codes except the clock cell at fast (2.7 mV). At slow the model trains each cell one
+code off the transistors' own calibration, in opposite directions, which leaves 3.1 and 2.8 mV. Before the change
+the clock cell ran 11 to 15 mV off, and the sampling margin agreed within 4.0, 9.8 and 4.9 % (clean-clone CI run
+of f89d140).
+
+The new draws of lanes 0 and 16 moved the logic's choices. At fast the slice now keeps slew code 3 where it kept
+0, so the pulse is 210.7 mV against 174.5 mV, the energy 1.203 pJ/bit against 1.042 (the energy row is judged at
+typical only), and the budget's worst peak stands 5.8 % below the transistors' worst pulse. The budget row has no
+lower bound, but signoff counts a figure that meets a lone maximum only by its sign as a failure unless the bench
+lists it as printed. At slow the slice keeps slew code 2 where it kept 3, and the sampling margin's agreement
+moved from 9.8 to 16.7 %: the transistors leave 35.0 ps before the sampling instant and 28.6 ps after it, the
+model 35.7 and 33.4 ps.

@@ -158,6 +158,7 @@ def test_budget_peak_excess_fails_on_a_missing_or_garbled_figure(budget_mv, tran
 # MODEL SIDE
 CODES = {"slew_data": 1, "slew_clock": 1, "hyst_data": 3, "hyst_clock": 3, "trim_data": 16, "trim_clock": 16,
          "delay": 20, "half": 0}
+NOMINAL = {"data": np.zeros(60), "clock": np.zeros(60)}  # pre-amplifiers without mismatch
 
 
 @pytest.fixture(scope="module")
@@ -190,7 +191,7 @@ def lone_edge_ps(parameters, slew, far_mv, delay_ps, charge_mv_ps=1000.0):
 
 def test_lone_pulses_peak_at_the_fitted_peak_and_switch_after_the_charge(typical):
     data, clock = lone_pulses()
-    figures = model_lane(typical, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0)
+    figures = model_lane(typical, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     peak = typical.pulse_cursors_mv[1][1]
     assert figures["peak_mv"] == pytest.approx(peak, abs=0.3)
     up, down = trip_points_mv(typical, 3, 16, 0.0)
@@ -205,7 +206,7 @@ def test_lone_pulses_open_the_whole_ui_less_the_duty_cycle_error(typical):
     # edges switch alike
     symmetric = dataclasses.replace(typical, trim_step_mv=0.0, charge_delay_ps=np.full((4, 2, 2), 7.0))
     data, clock = lone_pulses()
-    figures = model_lane(symmetric, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0)
+    figures = model_lane(symmetric, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     assert figures["eye_width_ui"] == pytest.approx(1.0, abs=0.002)
     assert figures["before_ps"] + figures["after_ps"] == pytest.approx(
         UI / PS - figures["duty_error_ps"], abs=0.3)
@@ -215,7 +216,7 @@ def test_lone_pulses_open_the_ui_less_the_edge_spreads(typical):
     # no trim step, so both trip points sit symmetric and the eye narrows by the data edges' rise-fall split alone
     symmetric = dataclasses.replace(typical, trim_step_mv=0.0)
     data, clock = lone_pulses()
-    figures = model_lane(symmetric, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0)
+    figures = model_lane(symmetric, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     assert figures["eye_width_ui"] == pytest.approx(1.0 - 2.0 / (UI / PS), abs=0.002)
     clock_split = abs(figures["duty_error_ps"] - 2.0)
     assert figures["before_ps"] + figures["after_ps"] == pytest.approx(UI / PS - 2.0 - clock_split, abs=0.3)
@@ -224,8 +225,8 @@ def test_lone_pulses_open_the_ui_less_the_edge_spreads(typical):
 def test_tx_skew_moves_the_sampling_edge_one_for_one(typical):
     data, clock = lone_pulses()
     window = (24, len(data) - 24)
-    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0)
-    later = model_lane(typical, data, clock, window, CODES, tx_skew_ps=3.0)
+    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
+    later = model_lane(typical, data, clock, window, CODES, tx_skew_ps=3.0, shifts_mv=NOMINAL)
     assert later["after_ps"] - base["after_ps"] == pytest.approx(-3.0, abs=0.3)
     assert later["before_ps"] - base["before_ps"] == pytest.approx(3.0, abs=0.3)
 
@@ -234,9 +235,9 @@ def test_tx_skew_moves_the_sampling_edge_one_for_one(typical):
 def test_the_aperture_centre_moves_the_sampling_instant_one_for_one(typical, centre):
     data, clock = lone_pulses()
     window = (24, len(data) - 24)
-    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0)
+    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     moved = model_lane(dataclasses.replace(typical, aperture_centre_ps=centre), data, clock, window, CODES,
-                       tx_skew_ps=0.0)
+                       tx_skew_ps=0.0, shifts_mv=NOMINAL)
     assert moved["after_ps"] - base["after_ps"] == pytest.approx(-centre, abs=0.3)
     assert moved["before_ps"] - base["before_ps"] == pytest.approx(centre, abs=0.3)
     assert moved["aperture_centre_ps"] == centre
@@ -247,14 +248,14 @@ def test_model_side_fails_without_the_aperture_centre(typical):
     for centre in (None, float("nan")):
         with pytest.raises(AgreementError, match="aperture centre"):
             model_lane(dataclasses.replace(typical, aperture_centre_ps=centre), data, clock, (24, len(data) - 24),
-                       CODES, tx_skew_ps=0.0)
+                       CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
 
 
 def test_a_later_delay_code_moves_the_edge_by_its_clock_path_step(typical):
     data, clock = lone_pulses()
     window = (24, len(data) - 24)
-    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0)
-    later = model_lane(typical, data, clock, window, CODES | {"delay": 21}, tx_skew_ps=0.0)
+    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
+    later = model_lane(typical, data, clock, window, CODES | {"delay": 21}, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     step = typical.clock_path_ps[0, 21] - typical.clock_path_ps[0, 20]
     assert later["before_ps"] - base["before_ps"] == pytest.approx(step, abs=0.3)
     assert later["after_ps"] - base["after_ps"] == pytest.approx(-step, abs=0.3)
@@ -264,11 +265,12 @@ def test_model_side_fails_on_missing_codes_skew_or_window(typical):
     data, clock = lone_pulses()
     window = (24, len(data) - 24)
     with pytest.raises(AgreementError):
-        model_lane(typical, data, clock, window, {key: CODES[key] for key in CODES if key != "half"}, tx_skew_ps=0.0)
+        model_lane(typical, data, clock, window, {key: CODES[key] for key in CODES if key != "half"}, tx_skew_ps=0.0,
+                   shifts_mv=NOMINAL)
     with pytest.raises(AgreementError):
-        model_lane(typical, data, clock, window, CODES, tx_skew_ps=None)
+        model_lane(typical, data, clock, window, CODES, tx_skew_ps=None, shifts_mv=NOMINAL)
     with pytest.raises(AgreementError):
-        model_lane(typical, data, clock, (0, len(data) + 8), CODES, tx_skew_ps=0.0)
+        model_lane(typical, data, clock, (0, len(data) + 8), CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     with pytest.raises(TypeError):
         model_lane(typical, data, clock, window, CODES)
 
@@ -278,17 +280,19 @@ def test_model_side_fails_without_the_charge_law_or_the_second_edge_pulse(typica
     window = (24, len(data) - 24)
     for missing in ("charge_mv_ps", "regeneration_per_ps", "charge_delay_ps"):
         with pytest.raises(AgreementError, match="charge"):
-            model_lane(dataclasses.replace(typical, **{missing: None}), data, clock, window, CODES, tx_skew_ps=0.0)
+            model_lane(dataclasses.replace(typical, **{missing: None}), data, clock, window, CODES, tx_skew_ps=0.0,
+                       shifts_mv=NOMINAL)
     with pytest.raises(AgreementError, match="second edge"):
-        model_lane(dataclasses.replace(typical, bit_shape_mv=None), data, clock, window, CODES, tx_skew_ps=0.0)
+        model_lane(dataclasses.replace(typical, bit_shape_mv=None), data, clock, window, CODES, tx_skew_ps=0.0,
+                   shifts_mv=NOMINAL)
 
 
 def test_a_larger_charge_delays_the_data_edges_by_the_longer_sum(typical):
     data, clock = lone_pulses()
     window = (24, len(data) - 24)
-    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0)
+    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     later = model_lane(dataclasses.replace(typical, charge_mv_ps=np.full(4, 1500.0)), data, clock, window, CODES,
-                       tx_skew_ps=0.0)
+                       tx_skew_ps=0.0, shifts_mv=NOMINAL)
     up, down = trip_points_mv(typical, 3, 16, 0.0)
     shift = np.mean([lone_edge_ps(typical, 1, far, 0.0, 1500.0) - lone_edge_ps(typical, 1, far, 0.0)
                      for far in (up, -down)])
@@ -303,8 +307,8 @@ def test_second_edge_pulse_takes_the_place_of_a_lone_pulse_after_a_single_bit(ty
                                 bit_cursors_mv=typical.pulse_cursors_mv * 0.8)
     data, clock = lone_pulses()
     window = (24, len(data) - 24)
-    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0)
-    lowered = model_lane(lower, data, clock, window, CODES, tx_skew_ps=0.0)
+    base = model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
+    lowered = model_lane(lower, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     assert lowered["peak_mv"] == pytest.approx(base["peak_mv"], abs=0.01)
     assert lowered["data_edge_ps"] == pytest.approx(base["data_edge_ps"], abs=0.01)
     clock_peak = base["clock_overdrive_mv"] + trip_points_mv(typical, 3, 16, 0.0)[0]
@@ -352,7 +356,80 @@ def test_charge_time_rejects_garbled_input():
 def test_model_side_fails_when_a_pulse_cannot_switch_the_latch(typical):
     # a switching overdrive 150 mV larger than fitted leaves every lone pulse short of it
     data, clock = lone_pulses()
-    model_lane(typical, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0)
+    model_lane(typical, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     slow_latch = dataclasses.replace(typical, switch_overdrive_mv=typical.switch_overdrive_mv + 150.0)
     with pytest.raises(AgreementError):
-        model_lane(slow_latch, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0)
+        model_lane(slow_latch, data, clock, (24, len(data) - 24), CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
+
+
+# THE DECK'S OWN PRE-AMPLIFIERS
+def with_fitted_trim(parameters, devices=4):
+    """The parameters with a fitted trim that gives the nominal cell the plain trim line's trip points, and
+    transistor 0 moving the threshold and midpoint 1 mV a mV, transistor 1 0.5 mV a mV."""
+    cal = np.zeros(devices)
+    cal[0], cal[1] = 1.0, 0.5
+    return dataclasses.replace(
+        parameters, trim_devices=np.arange(2, 7).reshape(5, 1) % devices,
+        trim_weight_mv=parameters.trim_step_mv * 2.0 ** np.arange(5), trim_weight_sensitivity=np.zeros((5, 1)),
+        cal_sensitivity=cal, mid_sensitivity=np.tile(cal, (4, 1)),
+        cal_code0_mv=parameters.trim_step_mv * parameters.trim_mid_code, mid_minus_cal_mv=np.zeros((4, 32)))
+
+
+def test_own_trip_points_move_with_each_transistor_s_shift(typical):
+    from model.agreement import own_trip_points_mv
+    fitted = with_fitted_trim(typical)
+    plain = trip_points_mv(typical, 2, 16, 0.0)
+    assert own_trip_points_mv(fitted, 2, 16, np.zeros(4)) == pytest.approx(plain)
+    moved = own_trip_points_mv(fitted, 2, 16, [3.0, 0.0, 0.0, 0.0])
+    assert np.subtract(moved, plain) == pytest.approx([3.0, 3.0])
+    moved = own_trip_points_mv(fitted, 2, 16, [0.0, -4.0, 0.0, 0.0])
+    assert np.subtract(moved, plain) == pytest.approx([-2.0, -2.0])
+    assert own_trip_points_mv(typical, 2, 16, np.zeros(4)) == pytest.approx(plain)
+
+
+@pytest.mark.parametrize("shifts", [[1.0, 0.0, 0.0], [np.nan, 0, 0, 0], [[0.0] * 4], "none", None])
+def test_own_trip_points_refuse_garbled_shifts(typical, shifts):
+    from model.agreement import own_trip_points_mv
+    with pytest.raises(AgreementError):
+        own_trip_points_mv(with_fitted_trim(typical), 2, 16, shifts)
+
+
+def test_a_parameter_set_without_the_fitted_trim_takes_no_shift(typical):
+    from model.agreement import own_trip_points_mv
+    with pytest.raises(AgreementError, match="no fitted trim"):
+        own_trip_points_mv(typical, 2, 16, [1.0, 0.0, 0.0, 0.0])
+
+
+def test_the_model_side_takes_each_pre_amplifier_s_own_shifts(typical):
+    fitted = with_fitted_trim(typical)
+    data, clock = lone_pulses()
+    window = (24, len(data) - 24)
+    zeros = np.zeros(4)
+    base = model_lane(fitted, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv={"data": zeros, "clock": zeros})
+    assert base["data_overdrive_min_mv"] == pytest.approx(
+        model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)["data_overdrive_min_mv"])
+    # the data cell 10 mV high is the plain cell with its trim line 10 mV higher
+    raised = model_lane(fitted, data, clock, window, CODES, tx_skew_ps=0.0,
+                        shifts_mv={"data": np.array([10.0, 0, 0, 0]), "clock": zeros})
+    line = dataclasses.replace(typical, trim_mid_code=typical.trim_mid_code + 10.0 / typical.trim_step_mv)
+    plain = model_lane(line, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
+    for figure in ("data_overdrive_min_mv", "data_edge_ps", "data_edge_spread_ps"):
+        assert raised[figure] == pytest.approx(plain[figure]), figure
+    assert raised["data_overdrive_min_mv"] != pytest.approx(base["data_overdrive_min_mv"], abs=1.0)
+    assert raised["clock_overdrive_mv"] == pytest.approx(base["clock_overdrive_mv"])
+    # the clock cell 10 mV high delays its rising edges and hastens its falling ones, which moves the sampling
+    # instants of the odd SAFF against the even one's, and leaves the data cell alone
+    shifted = model_lane(fitted, data, clock, window, CODES, tx_skew_ps=0.0,
+                         shifts_mv={"data": zeros, "clock": np.array([0.0, 20.0, 0, 0])})
+    assert shifted["data_overdrive_min_mv"] == pytest.approx(base["data_overdrive_min_mv"])
+    assert shifted["data_edge_ps"] == pytest.approx(base["data_edge_ps"])
+    moved = (shifted["before_ps"] - base["before_ps"], shifted["after_ps"] - base["after_ps"])
+    assert max(abs(value) for value in moved) > 0.2, moved
+
+
+def test_the_model_side_fails_without_both_pre_amplifiers_shifts(typical):
+    data, clock = lone_pulses()
+    window = (24, len(data) - 24)
+    for shifts in ({"data": np.zeros(4)}, {"clock": np.zeros(4)}, None, [np.zeros(4), np.zeros(4)]):
+        with pytest.raises(AgreementError):
+            model_lane(typical, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=shifts)

@@ -3,6 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,15 +101,21 @@ def deck(tmp_path_factory):
     codes = {"hyst_data": 1, "hyst_clock": 0, "slew_data": 2, "slew_clock": 2, "trim_data": 16, "trim_clock": 16,
              "delay": 0, "half": 0}
     words, captures, stop = lane.deck_timing()
-    text = lane.lane_deck(corner, codes, words, captures, stop, lane.SAVES, "lane.txt")
+    cells = lane.write_deck_cells(corner)
+    text = lane.lane_deck(corner, codes, words, captures, stop, lane.SAVES, "lane.txt", cells=cells)
     included = [Path(path) for path in re.findall(r"(?m)^\.include (\S+)", text)]
     library = "\n".join(path.read_text() for path in included if path.exists())
     return text, read_subcircuits(library), included
 
 
+def cell_of(name):
+    """The block a subcircuit stands for: itself, or the block that a deck copy was made from."""
+    return lane.DECK_COPIES.get(name, name)
+
+
 def blocks_in(subcircuits):
     own = {path.stem for path in (ROOT / "cells").glob("*.sp")}
-    return {name for name in subcircuits if name in own}
+    return {name for name in subcircuits if cell_of(name) in own}
 
 
 def test_every_include_exists(deck):
@@ -131,18 +138,18 @@ def test_every_lane_cell_is_instantiated(deck):
         if words[0][0].upper() == "X" and words[-1].lower() in subcircuits:
             used.add(words[-1].lower())
             walk(words[-1].lower())
-    absent = [cell for cell in lane_cells() if cell not in used]
+    absent = [cell for cell in lane_cells() if cell not in {cell_of(name) for name in used}]
     assert not absent, f"the lane deck never instantiates {absent}"
 
 
 def test_every_block_instance_is_transistors(deck):
     text, subcircuits, _ = deck
     blocks = blocks_in(subcircuits)
-    empty = [name for name in blocks if name not in PASSIVE and not holds_transistor(name, subcircuits)]
+    empty = [name for name in blocks if cell_of(name) not in PASSIVE and not holds_transistor(name, subcircuits)]
     assert not empty, f"blocks with no transistor in the lane deck: {empty}"
     foreign = [item for name in blocks for item in foreign_elements(name, subcircuits)]
     assert not foreign, f"blocks holding sources, switches or behavioural elements: {foreign}"
-    passive_active = [name for name in PASSIVE & blocks if holds_transistor(name, subcircuits)]
+    passive_active = [name for name in blocks if cell_of(name) in PASSIVE and holds_transistor(name, subcircuits)]
     assert not passive_active, f"passive blocks holding transistors: {passive_active}"
 
 
@@ -214,8 +221,8 @@ X2 mid2 out vdd 0 blk
 
 def test_lane_deck_holds_half_low(deck):
     text, subcircuits, _ = deck
-    lane_call = next(words for words in top_elements(text) if words[-1].lower() == "rx_lane")
-    net = lane_call[1:-1][subcircuits["rx_lane"][0].index("half")].lower()
+    lane_call = next(words for words in top_elements(text) if cell_of(words[-1].lower()) == "rx_lane")
+    net = lane_call[1:-1][subcircuits[lane_call[-1].lower()][0].index("half")].lower()
     ties = [words for words in top_elements(text) if net in (word.lower() for word in words[1:3])]
     assert ties, "nothing drives the lane's half input"
     assert all(words[0][0].upper() == "R" and "0" in words[1:3] for words in ties), f"half is not tied low: {ties}"
@@ -229,7 +236,8 @@ def test_lane_deck_integrates_with_the_trapezoidal_rule_unless_gear_is_asked(dec
     codes = {"hyst_data": 3, "hyst_clock": 0, "slew_data": 0, "slew_clock": 0, "trim_data": 16, "trim_clock": 16,
              "delay": 37, "half": 1}
     words, captures, stop = lane.deck_timing()
-    gear = lane.lane_deck(corner, codes, words, captures, stop, lane.SAVES, "lane.txt", "gear")
+    gear = lane.lane_deck(corner, codes, words, captures, stop, lane.SAVES, "lane.txt", "gear",
+                          cells={"preamps": tmp_path / "p", "levels": tmp_path / "l"})
     assert [line for line in gear.splitlines() if line.startswith(".options")] == [".options rshunt=1e12 klu method=gear"]
     assert "Rhalf half vdd_rx 1k" in gear.splitlines() and "Rhalf half 0 1k" in text.splitlines()
 
@@ -253,3 +261,56 @@ def test_subckt_nodes_reads_ports_and_internal_nodes():
     assert lane.subckt_nodes(text, "pair") == (["a", "b", "c"], ["x"])
     with pytest.raises(lane.BenchError):
         lane.subckt_nodes(text, "nopair")
+
+
+# THE DECK'S PRE-AMPLIFIERS ON TRANSISTORS
+NAMED = {"data": ("N1", 10.0), "clock": ("Nda", 10.0)}  # the input device on padp, and the diode load on a
+
+
+def test_a_shift_on_one_named_device_moves_the_model_as_it_moves_the_transistors(tmp_path, monkeypatch):
+    """The deck's cells with one named transistor shifted each: calibration threshold at code 16 on transistors
+    at typical, against the model's on the fitted trim of the same corner with the same shift at that device's
+    place in the model's order."""
+    sys.path.insert(0, str(ROOT))
+    import preamp_dc
+    import spice
+    from model import load_parameters
+    from model.fit import development_corner
+    from model.lane import trim_curves
+
+    corner = development_corner("typical", tmp_path)
+    names = preamp_dc.device_names(preamp_dc.preamp_subcircuit(corner["netlist"].read_text()))
+    case = tmp_path / "parameters.toml"
+    case.write_text((ROOT / "model/parameters.toml").read_text() + "\n" +
+                    (ROOT / "tests/cases/trim/typical_trim.toml").read_text())
+    parameters = load_parameters("typical", case)
+    assert len(parameters.cal_sensitivity) == len(names)
+
+    shifts_mv = {kind: np.zeros(len(names)) for kind in lane.KINDS}
+    for kind, (device, value) in NAMED.items():
+        shifts_mv[kind][names.index(device)] = value
+    monkeypatch.setattr(lane.offset, "draw_shifts",
+                        lambda seed, count: {kind: shifts_mv[kind] * 1e-3 for kind in lane.KINDS})
+    monkeypatch.setattr(lane, "deck_shifts_mv", lambda count: (shifts_mv["data"], shifts_mv["clock"]))
+    cells = lane.write_deck_cells(corner)
+
+    def threshold_mv(unit, includes):
+        deck = tmp_path / f"{unit}.sp"
+        deck.write_text(preamp_dc.threshold_deck(corner, f"{unit} at code 16", unit, includes, [16], f"{unit}.txt"))
+        spice.run_ngspice(deck, minutes=5)
+        table = preamp_dc.read_sweep(tmp_path / f"{unit}.txt", ["v-sweep", "diff", "v(cal_out)"])
+        return preamp_dc.thresholds(table["diff"], table["v(cal_out)"], 1, corner["vdd"])[0] * 1e3
+
+    nominal = threshold_mv("rx_preamp", [])
+    offsets, curves, _ = trim_curves(parameters, np.stack([shifts_mv[kind] for kind in lane.KINDS]))
+    plain_offset, plain_curve, _ = trim_curves(parameters)
+    for index, kind in enumerate(lane.KINDS):
+        transistors = threshold_mv(lane.DECK_PREAMPS[kind], [cells["preamps"]]) - nominal
+        model = offsets[index] + curves[index, 16] - plain_offset[0] - plain_curve[0, 16]
+        assert np.sign(model) == np.sign(transistors) and abs(transistors) > 2.0, (kind, model, transistors)
+        assert model == pytest.approx(transistors, rel=0.15), (kind, model, transistors)
+
+    # +10 mV of DELVTRAND acts as 10 mV more gate voltage (the offset bench's delvtrand check), so on the padp
+    # side's input device it is made up by about 10 mV less padp
+    data = threshold_mv(lane.DECK_PREAMPS["data"], [cells["preamps"]]) - nominal
+    assert -1.3 * NAMED["data"][1] < data < -0.7 * NAMED["data"][1]
