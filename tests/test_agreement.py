@@ -415,7 +415,7 @@ def test_the_model_side_takes_each_pre_amplifier_s_own_shifts(typical):
     plain = model_lane(line, data, clock, window, CODES, tx_skew_ps=0.0, shifts_mv=NOMINAL)
     for figure in ("data_overdrive_min_mv", "data_edge_ps", "data_edge_spread_ps"):
         assert raised[figure] == pytest.approx(plain[figure]), figure
-    assert raised["data_overdrive_min_mv"] != pytest.approx(base["data_overdrive_min_mv"], abs=1.0)
+    assert raised["data_edge_spread_ps"] != pytest.approx(base["data_edge_spread_ps"], abs=0.5)
     assert raised["clock_overdrive_mv"] == pytest.approx(base["clock_overdrive_mv"])
     # the clock cell 10 mV high delays its rising edges and hastens its falling ones, which moves the sampling
     # instants of the odd SAFF against the even one's, and leaves the data cell alone

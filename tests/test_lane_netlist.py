@@ -280,10 +280,7 @@ def test_a_shift_on_one_named_device_moves_the_model_as_it_moves_the_transistors
 
     corner = development_corner("typical", tmp_path)
     names = preamp_dc.device_names(preamp_dc.preamp_subcircuit(corner["netlist"].read_text()))
-    case = tmp_path / "parameters.toml"
-    case.write_text((ROOT / "model/parameters.toml").read_text() + "\n" +
-                    (ROOT / "tests/cases/trim/typical_trim.toml").read_text())
-    parameters = load_parameters("typical", case)
+    parameters = load_parameters("typical", ROOT / "model/parameters.toml")
     assert len(parameters.cal_sensitivity) == len(names)
 
     shifts_mv = {kind: np.zeros(len(names)) for kind in lane.KINDS}

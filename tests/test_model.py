@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import (ParameterError, Parameters, SliceModel, load_parameters, pulse_response,  # noqa: E402
                    sampling_phase_ps, trip_points_mv)
-from model.lane import UI_PS, preamp_delay_ps  # noqa: E402
+from model.lane import UI_PS, deck_shifts_mv, preamp_delay_ps, trim_curves  # noqa: E402
 
 import prbs  # noqa: E402
 
@@ -242,11 +242,23 @@ def test_cal_out_with_hysteresis_is_latch_state():
     assert np.all(model.cal_out(controls(trim=31, hyst_en=1, tx_idle=1)) == np.arange(17) % 2)
 
 
-def test_lane_zero_has_no_drawn_offset():
-    model = SliceModel(PARAMETERS["typical"], seed=9)
+def test_lane_zero_has_no_drawn_offset_without_the_fitted_trim():
+    parameters = dataclasses.replace(PARAMETERS["typical"], cal_sensitivity=None)
+    model = SliceModel(parameters, seed=9)
     assert model.offset_mv[0] == 0.0
     assert 4 < np.std(model.offset_mv[1:]) < 25
-    assert np.all(SliceModel(PARAMETERS["typical"], seed=9).offset_mv == model.offset_mv)
+    assert np.all(SliceModel(parameters, seed=9).offset_mv == model.offset_mv)
+
+
+def test_lanes_zero_and_sixteen_carry_the_deck_cells_in_every_draw():
+    parameters = PARAMETERS["typical"]
+    first, second = SliceModel(parameters, seed=9), SliceModel(parameters, seed=10)
+    deck = trim_curves(parameters, np.array(deck_shifts_mv(len(parameters.cal_sensitivity))))[0]
+    for model in (first, second):
+        assert model.offset_mv[[0, 16]] == pytest.approx(deck)
+    assert deck[0] != pytest.approx(deck[1], abs=1.0)
+    assert not np.allclose(first.offset_mv[1:16], second.offset_mv[1:16])
+    assert 4 < np.std(first.offset_mv[1:16]) < 25
 
 
 # SAMPLING PHASE
