@@ -8,7 +8,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 from codes import HYST_CODE, SLEW_CODE  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,7 +57,8 @@ DECKS = {
     "clock_spine": "clock_spine_tb.sp",
     "rx_delay_line": "rx_delay_line_tb.sp",
 }
-COMMANDS = ("pulse", "offset", "clock_path")
+COMMANDS = ("pulse", "offset", "clock_path", "calibration")
+DETAILED = ("calibration",)  # benches whose every figure the record lists
 BENCHES = tuple(DECKS) + COMMANDS
 OFFSET_CELLS = ("rx_preamp", "bias_source", "vtt_source", "rx_termination")
 CLOCK_PATH_CELLS = ("clock_spine", "rx_delay_line", "rx_saff", "rx_divider")
@@ -166,6 +170,12 @@ BUDGET = [
     row("rx_preamp", "offset", "trimmed_mv", high=10, unit="mV", binds=(),
         note="unmet at the locked corners after three attempts"),
     row("rx_preamp", "offset", "untrimmed_mv", unit="mV", binds=()),
+
+    row("rx_preamp", "calibration", "preamps_failed", high=0),
+    row("rx_preamp", "calibration", "trim_range_mv", 64, unit="mV", note="the nominal cell's narrower side"),
+    row("rx_preamp", "calibration", "calibration_failures", high=0),
+    row("rx_preamp", "calibration", "mode_difference_mv", high=3, unit="mV",
+        note="the project row's 3 mV at the locked corners"),
 ]
 
 
@@ -212,13 +222,13 @@ def bound_text(bound):
     return f"{text} {bound['unit']}".strip()
 
 
-def judge_block(block, crossing, runs):
-    """Verdict and figure lines of one block at one crossing, from its benches' results."""
+def judge_block(block, crossing, runs, benches=BENCHES):
+    """Verdict and figure lines of one block at one crossing, from the results of those of its benches named."""
     deck = runs.get((crossing, "rx_delay_line"))
     if block == CLOCK_PATH_BLOCK and (crossing, "clock_path") not in runs and deck and not deck.get("error"):
         return "n/a", ["    not run: rx_delay_line_tb.sp gave its figures here"]
     lines, verdict = [], "pass"
-    for bound in [item for item in BUDGET if item["block"] == block]:
+    for bound in [item for item in BUDGET if item["block"] == block and item["bench"] in benches]:
         run = runs.get((crossing, bound["bench"]))
         if run is None:
             value, result, detail = None, "fail", "not run"
@@ -237,10 +247,10 @@ def judge_block(block, crossing, runs):
     return verdict, lines
 
 
-def block_names():
+def block_names(benches=BENCHES):
     names = []
     for bound in BUDGET:
-        if bound["block"] not in names:
+        if bound["block"] not in names and bound["bench"] in benches:
             names.append(bound["block"])
     return names
 
@@ -444,6 +454,327 @@ def run_clock_path(crossing):
     return result
 
 
+# PRE-AMPLIFIER FROM POWER-UP
+# At ss, 0.665 V and -40 C no operating point is found with hysteresis on, so these decks ramp the supply from 0
+# and start from transient initial conditions, as the lane and clock path decks do. The pads and vtt start at
+# vdd/2, since vtt_source's 20 ns time constant would otherwise hold the common mode low for the whole run.
+# Each pre-amplifier runs two decks. The first steps the trim code from 0 upward with the pads at rest, as the
+# logic's calibration does, and for the nominal cell ramps the pads through the calibration threshold at codes 0
+# and 31. The second ramps through the threshold at the kept code and its neighbours, then through both trip
+# points at the kept code at each hysteresis code. A threshold is the mean of the up and down ramps' crossings,
+# which takes the ramp's lag out; with hyst_en low the front end's loop gain is below one, so both cross at one
+# static point.
+CALIBRATION_SEEDS = (1, 2, 3)  # the offset bench's seeds, a data and a clock pre-amplifier each
+CALIBRATION_WORKERS = 2
+POWER_UP_SETTLE = 2e-9
+CODE_HOLD = 500e-12
+CODE_CHECK = 0.6  # cal_out is read here in each hold as well as at its end, and both must agree
+CONTROL_EDGE = 20e-12
+RAMP_SETTLE = 300e-12
+RAMP_HOLD = 200e-12
+MOVE_RATE = 0.5e9  # V/s between ramps
+RANGE_RAMP = {"span": 0.2, "rate": 20e6}  # codes 0 and 31, hysteresis off
+NEAR_RAMP = {"span": 0.06, "rate": 10e6}  # the kept code and its neighbours, hysteresis off
+TRIP_RAMP = {"span": 0.15, "rate": 5e6}  # the kept code at each hysteresis code, hysteresis on
+CALIBRATION_STEP = 10e-12
+CALIBRATION_HYST = 3
+HYST_CODES = (0, 1, 2, 3)
+TRIM_CODES = tuple(range(32))
+DECK_CONTROLS = ("trim0", "trim1", "trim2", "trim3", "trim4", "hyst0", "hyst1", "hyst_en")
+
+
+def control_levels(trim, hyst, hyst_en):
+    levels = {f"trim{bit}": trim >> bit & 1 for bit in range(5)}
+    levels.update({f"hyst{bit}": hyst >> bit & 1 for bit in range(2)})
+    levels["hyst_en"] = int(bool(hyst_en))
+    return levels
+
+
+def code_step(trim):
+    return {"kind": "code", "trim": trim, "hyst": CALIBRATION_HYST, "hyst_en": 0}
+
+
+def ramp_step(trim, hyst, hyst_en, ramp):
+    return {"kind": "ramp", "trim": trim, "hyst": hyst, "hyst_en": hyst_en, "low": -ramp["span"],
+            "top": ramp["span"], "rate": ramp["rate"]}
+
+
+def power_up_schedule(steps, vdd):
+    """Breakpoints of the pad difference and of each control for a list of code and ramp steps, after the supply's
+    ramp and POWER_UP_SETTLE, and the marks that each step is read at.
+
+    A code step sets its codes with the pads at rest and holds them for CODE_HOLD. A ramp step moves the pads to its
+    low level, sets its codes, ramps up to its top, holds, and ramps back to its low level."""
+    from spice import POWER_UP
+
+    if not steps:
+        raise CrossedError("a power-up deck needs at least one step")
+    first = control_levels(steps[0]["trim"], steps[0]["hyst"], steps[0]["hyst_en"])
+    controls = {name: [(0.0, 0.0), (POWER_UP, first[name] * vdd)] for name in DECK_CONTROLS}
+    diff = [(0.0, 0.0)]
+    time = POWER_UP + POWER_UP_SETTLE
+    marks = []
+
+    def move(level, rate):
+        nonlocal time
+        if level != diff[-1][1]:
+            diff.append((time, diff[-1][1]))
+            time += abs(level - diff[-1][1]) / rate
+            diff.append((time, level))
+
+    def set_codes(step):
+        levels = control_levels(step["trim"], step["hyst"], step["hyst_en"])
+        for name in DECK_CONTROLS:
+            level = levels[name] * vdd
+            if controls[name][-1][1] != level:
+                controls[name] += [(time, controls[name][-1][1]), (time + CONTROL_EDGE, level)]
+
+    for index, step in enumerate(steps):
+        if step["kind"] == "code":
+            move(0.0, MOVE_RATE)
+            if index:
+                set_codes(step)
+            start = time
+            time += CODE_HOLD
+            marks.append({"step": step, "check": start + CODE_CHECK * CODE_HOLD, "end": time})
+        elif step["kind"] == "ramp":
+            move(step["low"], MOVE_RATE)
+            time += RAMP_SETTLE
+            if index:
+                set_codes(step)
+            time += RAMP_SETTLE
+            mark = {"step": step, "start": time}
+            move(step["top"], step["rate"])
+            time += RAMP_HOLD
+            mark["top"] = time
+            move(step["low"], step["rate"])
+            time += RAMP_HOLD
+            mark["end"] = time
+            marks.append(mark)
+        else:
+            raise CrossedError(f"no step of kind {step['kind']}")
+    diff.append((time, diff[-1][1]))
+    for points in controls.values():
+        points.append((time, points[-1][1]))
+    return diff, controls, marks, time
+
+
+def pwl_points(points, scale=1.0):
+    return " ".join(f"{t * 1e12:.4f}p {v * scale:.6f}" for t, v in points)
+
+
+def power_up_deck(corner, instance, steps, result_file, max_step=CALIBRATION_STEP):
+    """The offset bench's pre-amplifier circuit and loads, from power-up through a list of steps."""
+    from spice import POWER_UP, SOLVER_OPTIONS
+
+    vdd = corner["vdd"]
+    diff, controls, marks, stop = power_up_schedule(steps, vdd)
+    load = "{2f*cap_scale}" if instance["kind"] == "data" else "{1f*cap_scale}"
+    lines = [f"* {instance['label']} calibration from power-up at {corner['name']}", f".include {corner['header']}",
+             f".include {corner['netlist']}", *[f".include {path}" for path in instance["includes"]], "",
+             "* SUPPLY AND BIAS", f"Vdd vdd 0 PWL(0 0 {POWER_UP * 1e12:.0f}p {{vdd}})",
+             "Xvtt vtt vdd 0 vtt_source", "Xbias vbn vbp vdd 0 bias_source",
+             ".ic v(vtt)={vdd/2} v(padp)={vdd/2} v(padn)={vdd/2} v(srcp)={vdd/2} v(srcn)={vdd/2}", "",
+             "* DIFFERENTIAL DRIVE",
+             # the floating source sees its own 100 ohm and the two 50 ohm terminations
+             f"Vdrive srcp srcn pwl({pwl_points(diff, 2.0)})", "Rlinep srcp padp 50", "Rlinen srcn padn 50",
+             "Xterm padp padn vtt 0 rx_termination", "", "* CONTROLS THROUGH 1K"]
+    lines += [f"V{name} {name}_src 0 pwl({pwl_points(points)})" for name, points in controls.items()]
+    lines += [f"R{name} {name}_src {name} 1k" for name in DECK_CONTROLS] + ["Ren en vdd 1k", ""]
+    lines += ["* DEVICE UNDER TEST",
+              f"Xpreamp padp padn {' '.join(DECK_CONTROLS)} en vbn outp outn cal_out vdd 0 {instance['unit']}",
+              f"Cload_p outp 0 {load}", f"Cload_n outn 0 {load}", "Ccal cal_out 0 {0.6f*cap_scale}", "",
+              SOLVER_OPTIONS, ".control", f"tran 1p {stop * 1e12 + 1:.3f}p 0 {max_step * 1e12:g}p uic",
+              "let diff = v(padp) - v(padn)", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {result_file} diff v(cal_out) v(outp)", ".endc", ".end", ""]
+    return "\n".join(lines), marks, stop
+
+
+def read_power_up(path, stop):
+    table = measure.read_table(path, ["diff", "v(cal_out)", "v(outp)"])
+    if table["time"][-1] < stop:
+        raise measure.MeasureError(f"{path} stops at {table['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+    return table
+
+
+def kept_code(high):
+    """The calibration rule on cal_out's level at each code from 0 upward: the first code at which it is high.
+    Returns (code, failure) as the offset bench does: 0 when it is high at code 0 already, 31 when never."""
+    high = [bool(level) for level in high]
+    if len(high) != len(TRIM_CODES):
+        raise CrossedError(f"cal_out read at {len(high)} codes, expected {len(TRIM_CODES)}")
+    if high[0]:
+        return 0, "high at code 0"
+    if not any(high):
+        return TRIM_CODES[-1], "never high"
+    return high.index(True), None
+
+
+def code_levels(table, marks, vdd):
+    """cal_out high or low at each code step, read late in its hold and at its end, which must agree."""
+    levels = []
+    for mark in marks:
+        check, end = measure.sample(table["time"], table["v(cal_out)"], [mark["check"], mark["end"]]) > vdd / 2
+        if check != end:
+            raise measure.MeasureError(f"cal_out still moving at trim code {mark['step']['trim']}")
+        levels.append(bool(end))
+    return levels
+
+
+def ramp_crossings(table, mark, signal, vdd):
+    """The pad difference where signal first rises through vdd/2 on the up ramp and first falls on the down ramp.
+    The signal must be low at the ramp's start and end and high at its top."""
+    time, diff, level = table["time"], table["diff"], table[signal]
+    before, top, after = measure.sample(time, level, [mark["start"], mark["top"], mark["end"]])
+    step = mark["step"]
+    if not before < vdd / 2 < top or not after < vdd / 2:
+        raise measure.MeasureError(f"{signal} at trim code {step['trim']}, hysteresis code {step['hyst']}: "
+                                   f"{before:.3f}, {top:.3f} and {after:.3f} V at the ramp's start, top and end, "
+                                   f"no crossing within +-{step['top'] * 1e3:.0f} mV")
+    rising = measure.crossings(time, level, vdd / 2, "rise")
+    falling = measure.crossings(time, level, vdd / 2, "fall")
+    rising = rising[(rising >= mark["start"]) & (rising <= mark["top"])]
+    falling = falling[(falling >= mark["top"]) & (falling <= mark["end"])]
+    up, down = (float(np.interp(times[0], time, diff)) for times in (rising, falling))
+    return up, down
+
+
+def local_step(thresholds, code):
+    """The threshold's step about a code from the codes either side, one-sided at the ends of the range."""
+    low, high = max(code - 1, TRIM_CODES[0]), min(code + 1, TRIM_CODES[-1])
+    missing = [item for item in (low, code, high) if item not in thresholds]
+    if missing:
+        raise CrossedError(f"no calibration threshold at trim code {missing[0]}")
+    return (thresholds[low] - thresholds[high]) / (high - low)
+
+
+def mode_differences(thresholds, code, midpoints):
+    """The calibration threshold at the kept code with the rounding half step taken out, less the hysteresis-on
+    midpoint there, at each hysteresis code (the offset bench's calibration mode)."""
+    step = local_step(thresholds, code)
+    return {hyst: thresholds[code] + 0.5 * step - middle for hyst, middle in midpoints.items()}
+
+
+def worst_of(values):
+    """The key and value of largest magnitude; on a tie the first key in sorted order."""
+    if not values:
+        raise CrossedError("nothing to pick a worst from")
+    key = max(sorted(values), key=lambda item: abs(values[item]))
+    return key, values[key]
+
+
+def calibration_instances(body):
+    """The nominal cell and the offset bench's mismatched copies of CALIBRATION_SEEDS, each in its own file."""
+    import offset
+    import preamp_dc
+
+    instances = [{"label": "nominal", "kind": "data", "unit": "rx_preamp", "includes": []}]
+    count = len(preamp_dc.device_names(body))
+    for seed in CALIBRATION_SEEDS:
+        shifts = offset.draw_shifts(seed, count)
+        for kind in offset.KINDS:
+            unit = f"rx_preamp_seed{seed:02d}_{kind}"
+            instances.append({"label": f"seed{seed:02d}_{kind}", "kind": kind, "unit": unit, "body": body,
+                              "shifts": shifts[kind]})
+    return instances
+
+
+def run_power_up(corner, instance, name, steps):
+    """One deck of an instance; returns its table and marks."""
+    from offset import run_deck
+
+    folder = corner["folder"]
+    result = folder / f"{instance['label']}_{name}.txt"
+    text, marks, stop = power_up_deck(corner, instance, steps, result.name)
+    run_deck(folder / f"{instance['label']}_{name}.sp", text, result, minutes=60)
+    return read_power_up(result, stop), marks
+
+
+def calibrate_from_power_up(corner, instance):
+    """Kept code, calibration thresholds and trip points of one pre-amplifier; thresholds and trips in V."""
+    import preamp_dc
+
+    folder = corner["folder"]
+    if "body" in instance:
+        path = folder / f"{instance['unit']}.sp"
+        path.write_text(preamp_dc.mismatched_copy(instance["body"], instance["unit"], instance["shifts"]))
+        instance["includes"] = [path]
+    vdd = corner["vdd"]
+    nominal = instance["label"] == "nominal"
+    steps = [code_step(code) for code in TRIM_CODES]
+    if nominal:
+        steps += [ramp_step(code, CALIBRATION_HYST, 0, RANGE_RAMP) for code in (TRIM_CODES[0], TRIM_CODES[-1])]
+    table, marks = run_power_up(corner, instance, "codes", steps)
+    code, failure = kept_code(code_levels(table, marks[:len(TRIM_CODES)], vdd))
+    thresholds = {}
+    for mark in marks[len(TRIM_CODES):]:
+        thresholds[mark["step"]["trim"]] = float(np.mean(ramp_crossings(table, mark, "v(cal_out)", vdd)))
+
+    near = sorted({max(code - 1, TRIM_CODES[0]), code, min(code + 1, TRIM_CODES[-1])} - set(thresholds))
+    steps = [ramp_step(item, CALIBRATION_HYST, 0, NEAR_RAMP) for item in near]
+    steps += [ramp_step(code, hyst, 1, TRIP_RAMP) for hyst in HYST_CODES]
+    table, marks = run_power_up(corner, instance, "trips", steps)
+    for mark in marks[:len(near)]:
+        thresholds[mark["step"]["trim"]] = float(np.mean(ramp_crossings(table, mark, "v(cal_out)", vdd)))
+    trips = {mark["step"]["hyst"]: ramp_crossings(table, mark, "v(outp)", vdd) for mark in marks[len(near):]}
+    midpoints = {hyst: 0.5 * (up + down) for hyst, (up, down) in trips.items()}
+    return {"code": code, "failure": failure, "thresholds": thresholds, "trips": trips,
+            "modes": mode_differences(thresholds, code, midpoints)}
+
+
+def calibration_figures(results):
+    """The bench's figures in mV from each pre-amplifier's result, or its error as a string."""
+    mv = 1e3
+    figures = {"preamps_measured": float(sum(not isinstance(item, str) for item in results.values())),
+               "preamps_failed": float(sum(isinstance(item, str) for item in results.values()))}
+    nominal = results.get("nominal")
+    if isinstance(nominal, dict):
+        high, low = (nominal["thresholds"].get(code) for code in (TRIM_CODES[0], TRIM_CODES[-1]))
+        if high is not None and low is not None:
+            figures.update(trim_range_high_mv=high * mv, trim_range_low_mv=low * mv,
+                           trim_range_mv=min(high, -low) * mv)
+    measured = {label: item for label, item in results.items() if not isinstance(item, str)}
+    if measured:
+        figures["calibration_failures"] = float(sum(item["failure"] is not None for item in measured.values()))
+        modes = {(label, hyst): value for label, item in measured.items() for hyst, value in item["modes"].items()}
+        figures["mode_difference_mv"] = abs(worst_of(modes)[1]) * mv
+    for label, item in measured.items():
+        figures[f"{label}_trim_code"] = float(item["code"])
+        for code, value in sorted(item["thresholds"].items()):
+            figures[f"{label}_threshold_c{code}_mv"] = value * mv
+        for hyst, (up, down) in sorted(item["trips"].items()):
+            figures[f"{label}_trip_up_h{hyst}_mv"] = up * mv
+            figures[f"{label}_trip_down_h{hyst}_mv"] = down * mv
+            figures[f"{label}_mode_h{hyst}_mv"] = item["modes"][hyst] * mv
+    return figures
+
+
+def run_calibration(crossing):
+    """Trim range and calibration of the nominal pre-amplifier and the seeds' copies, every deck from power-up."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    import preamp_dc
+    import spice
+
+    corner = command_corner(crossing, "calibration", OFFSET_CELLS)
+    body = preamp_dc.preamp_subcircuit(corner["netlist"].read_text())
+    instances = calibration_instances(body)
+
+    def attempt(instance):
+        try:
+            return calibrate_from_power_up(corner, instance)
+        except (spice.BenchError, measure.MeasureError, CrossedError) as error:
+            return f"{type(error).__name__}: {error}"
+
+    with ThreadPoolExecutor(max_workers=CALIBRATION_WORKERS) as pool:
+        results = dict(zip([item["label"] for item in instances], pool.map(attempt, instances)))
+    failures = [f"{label}: {item}" for label, item in results.items() if isinstance(item, str)]
+    failures += [f"{label}: calibration {item['failure']} (kept code {item['code']})"
+                 for label, item in results.items() if not isinstance(item, str) and item["failure"]]
+    return {"figures": calibration_figures(results), "failures": failures,
+            "log": str(corner["folder"].relative_to(ROOT))}
+
+
 # RUNS
 def stored(crossing, bench):
     path = BUILD / crossing / f"{bench}.json"
@@ -462,6 +793,8 @@ def run(bench, crossing):
             result = run_offset(crossing)
         elif bench == "clock_path":
             result = run_clock_path(crossing)
+        elif bench == "calibration":
+            result = run_calibration(crossing)
         else:
             result = run_deck(bench, crossing)
     except (CrossedError, OSError, ValueError, KeyError) as error:
@@ -480,27 +813,37 @@ def describe(crossing):
             f"hysteresis {HYST_CODE[setting['base']]})")
 
 
-def report(runs, command, date):
+def report(runs, command, date, crossings=tuple(CROSSINGS), benches=BENCHES):
+    """The record of the runs of the crossings and benches named, judged against the budget."""
     lines = [f"# Written by {command}", f"# {date}, schematic", "",
              "CROSSINGS"]
-    lines += [f"  {name:<20} {describe(name)}" for name in CROSSINGS]
+    lines += [f"  {name:<20} {describe(name)}" for name in crossings]
     lines += ["", "RUNS"]
-    for crossing in CROSSINGS:
-        for bench in BENCHES:
+    for crossing in crossings:
+        for bench in benches:
             run_result = runs.get((crossing, bench))
             state = "not run" if run_result is None else run_result.get("error") or "ok"
             when = "" if run_result is None else run_result["finished"]
             lines.append(f"  {crossing:<20} {bench:<14} {when:<22} {state}")
+            lines += [f"    {failure}" for failure in (run_result or {}).get("failures", [])]
     lines += ["", "BLOCKS"]
     summary = []
-    for block in block_names():
-        for crossing in CROSSINGS:
-            verdict, figure_lines = judge_block(block, crossing, runs)
+    for block in block_names(benches):
+        for crossing in crossings:
+            verdict, figure_lines = judge_block(block, crossing, runs, benches)
             lines.append(f"  {block:<24} {crossing:<20} {verdict.upper()}")
             lines += figure_lines
             summary.append(verdict)
     judged = [item for item in summary if item != "n/a"]
     lines += ["", f"SUMMARY {judged.count('pass')} of {len(judged)} block and crossing pairs pass", ""]
+    detailed = [(crossing, bench) for crossing in crossings for bench in benches
+                if bench in DETAILED and runs.get((crossing, bench), {}).get("figures")]
+    if detailed:
+        lines.append("FIGURES")
+        for crossing, bench in detailed:
+            lines.append(f"  {crossing} {bench}")
+            lines += [f"    {name:<40} {value:.6g}" for name, value in runs[(crossing, bench)]["figures"].items()]
+        lines.append("")
     return "\n".join(lines)
 
 
@@ -509,6 +852,9 @@ def main(argv=None):
     parser.add_argument("--crossing", action="append", choices=list(CROSSINGS))
     parser.add_argument("--bench", action="append", choices=list(BENCHES))
     parser.add_argument("--report-only", action="store_true", help="judge the runs stored in build/crossed")
+    parser.add_argument("--report", type=Path,
+                        help="write the record of the crossings and benches named here, rather than of every one "
+                             f"to {REPORT.relative_to(ROOT)}")
     arguments = parser.parse_args(argv)
     crossings = arguments.crossing or list(CROSSINGS)
     benches = arguments.bench or list(BENCHES)
@@ -522,8 +868,13 @@ def main(argv=None):
                 runs[(crossing, bench)] = stored(crossing, bench)
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     command = " ".join(["benches/crossed.py", *(sys.argv[1:] if argv is None else argv)])
-    text = report(runs, command, date)
-    REPORT.write_text(text)
+    if arguments.report:
+        selected = [name for name in CROSSINGS if name in crossings], [name for name in BENCHES if name in benches]
+        text = report(runs, command, date, *selected)
+        path = arguments.report if arguments.report.is_absolute() else ROOT / arguments.report
+    else:
+        text, path = report(runs, command, date), REPORT
+    path.write_text(text)
     print(text)
     return 0 if "FAIL" not in text.split("BLOCKS", 1)[1] else 1
 
