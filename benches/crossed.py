@@ -467,7 +467,9 @@ def run_clock_path(crossing):
 CALIBRATION_SEEDS = (1, 2, 3)  # the offset bench's seeds, a data and a clock pre-amplifier each
 CALIBRATION_WORKERS = 2
 POWER_UP_SETTLE = 2e-9
-CODE_HOLD = 500e-12
+# A code change from 7 to 8 lifted seed 3 clock's cal_out for about 250 ps at ss, 0.665 V and -40 C, where its
+# threshold lies near zero, so each code is held for 2 ns; the logic waits 8 word cycles (5.3 ns) before it samples.
+CODE_HOLD = 2e-9
 CODE_CHECK = 0.6  # cal_out is read here in each hold as well as at its end, and both must agree
 CONTROL_EDGE = 20e-12
 RAMP_SETTLE = 300e-12
@@ -853,8 +855,8 @@ def main(argv=None):
     parser.add_argument("--bench", action="append", choices=list(BENCHES))
     parser.add_argument("--report-only", action="store_true", help="judge the runs stored in build/crossed")
     parser.add_argument("--report", type=Path,
-                        help="write the record of the crossings and benches named here, rather than of every one "
-                             f"to {REPORT.relative_to(ROOT)}")
+                        help="write the record of the crossings and benches named to this file, rather than that of "
+                             "every one to runs/crossed_corners.txt")
     arguments = parser.parse_args(argv)
     crossings = arguments.crossing or list(CROSSINGS)
     benches = arguments.bench or list(BENCHES)

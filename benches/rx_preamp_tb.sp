@@ -16,10 +16,14 @@ rx_preamp characterisation: trip points, trim, delay and current
 .temp 25
 
 * SUPPLIES AND BIAS
-Vdd vdd 0 {vdd}
-Vpre vdd_pre 0 {vdd}
+* The transients start from power-up, since at ss, 0.665 V and -40 C no operating point is found with hysteresis
+* on. The control section turns the supplies' flat pwl into a ramp from 0; dc analyses take the dc value. vtt and
+* the pads start at vdd/2, because vtt_source's 20 ns time constant would leave the common mode low for the run.
+Vdd vdd 0 dc {vdd} pwl(0 {vdd} 1n {vdd})
+Vpre vdd_pre 0 dc {vdd} pwl(0 {vdd} 1n {vdd})
 Xvtt vtt vdd 0 vtt_source
 Xbias vbn vbp vdd 0 bias_source
+.ic v(vtt)={vdd/2} v(padp)={vdd/2} v(padn)={vdd/2}
 
 * LINE AND TERMINATION
 * The pad difference is v(sum) only where the termination is 50 ohms, so every trip point is measured on the pads.
@@ -160,6 +164,8 @@ echo "trim_step_mv = $&step"
 
 * TRIP POINTS AT FULL TRIM AND HIGHEST HYSTERESIS
 * Both trip points must survive at trim codes 0 and 31 with hyst[1:0] = 3. A slow transient ramp is used because a dc sweep can stop at the regenerative point.
+alter vdd pwl = [ 0 0 100p $vhi ]
+alter vpre pwl = [ 0 0 100p $vhi ]
 alter vhen dc = $vhi
 alter vh0 dc = $vhi
 alter vh1 dc = $vhi
@@ -172,7 +178,7 @@ foreach code 0 31
   alter vt4 dc = $&level
   set upper = "none"
   set lower = "none"
-  tran 1p 12.1n 4n 1p
+  tran 1p 12.1n 4n 1p uic
   let pad = v(padp) - v(padn)
   meas tran start find v(outp) at=4.15n
   meas tran middle find v(outp) at=8.05n
@@ -210,7 +216,7 @@ foreach code 0 1 2 3
   alter vh0 dc = $&level
   let level = bit1*$vhi
   alter vh1 dc = $&level
-  tran 0.5p 3n 0 0.5p
+  tran 0.5p 3n 0 0.5p uic
   let diff = v(padp) - v(padn)
   meas tran pad_peak max diff from=1.9n to=2.2n
   let half_peak = pad_peak/2
@@ -225,7 +231,8 @@ foreach code 0 1 2 3
   echo "pad_peak_mv_h$code = $&peak_mv"
   echo "delay_outp_ps_h$code = $&delay"
   echo "delay_outn_ps_h$code = $&delay_n"
-  let current = -mean(i(vpre))*1e6
+  meas tran supply_mean avg i(vpre) from=200p
+  let current = -supply_mean*1e6
   echo "supply_mean_ua_h$code = $&current"
 end
 

@@ -365,3 +365,16 @@ def test_report_of_a_selection_names_only_it():
     assert "fast_hot_low_supply" not in text and "rx_saff" not in text
     assert "calibration.trim_range_mv" in text and "nominal_threshold_c0_mv" in text
     assert "SUMMARY 1 of 1" in text
+
+
+def test_record_of_a_selection_not_run_says_so_and_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(crossed, "REPORT", tmp_path / "whole.txt")
+    record = tmp_path / "selection.txt"
+    code = crossed.main(["--report-only", "--crossing", "slow_cold", "--bench", "calibration", "--report", str(record)])
+    assert code == 1
+    text = record.read_text()
+    assert text.startswith("# Written by benches/crossed.py --report-only --crossing slow_cold --bench calibration")
+    assert "slow_cold            calibration                           not run" in text
+    assert "calibration.trim_range_mv" in text and "not run" in text.split("BLOCKS", 1)[1]
+    assert not (tmp_path / "whole.txt").exists()
