@@ -1202,3 +1202,81 @@ before.
 - The probe runs code 0 with half low and code 63 with half high. Half adds its delay ahead of d0, so code 0
   with half high is taken as code 0 with half low later by the difference at d0, 0.8 ps short of a run at slow
   and inside the 5 ps margin.
+
+Pre-amplifier at the slow-cold crossing
+---------------------------------------
+
+At ss, 0.665 V and -40 °C with slow passives, ``rx_preamp_tb.sp`` found no operating point for its transients,
+so the trim range and calibration there were not known. With hysteresis on, Newton at a dc point runs to NaN
+node voltages at this crossing, and gmin stepping, source stepping and ngspice's transient operating point all
+fail after it (an operating point at -0.35 V on the pads after a converged one at 0 V, on the deck's circuit,
+schematic, run by hand, 2026-12-21). With hyst_en low the deck's dc sweeps converge there.
+
+- Fix, deck: the transients of ``rx_preamp_tb.sp`` start from power-up. The supplies carry a flat pwl that the
+  control section turns into a ramp from 0 over 100 ps, every transient runs with ``uic``, and vtt and the pads
+  start at vdd/2. The dc analyses keep the supplies' dc value. At typical the dc figures did not move, the
+  delays moved by 0.04 ps or less and the full-trim trip points by 0.18 mV or less (the deck before and after,
+  schematic, run by hand, 2026-12-21). The mean supply current of the delay runs is now a time average from
+  200 ps, 3.9 to 4.5 µA below the mean over the samples used before. ``model/fit.py`` takes the deck's circuit,
+  and its pre-amplifier deck gave the same waveforms within 4 µV on the old and the new circuit at typical.
+- At the crossing all of the deck's transients now run: the full-trim trip points at codes 0 and 31 exist
+  (+149.7 and -1.8 mV, +1.9 and -149.5 mV) and the delay at hysteresis code 2 is 7.4 ps. Its dc sweeps with
+  hysteresis on still stop, so the deck gives no hysteresis figures there and the record still fails it.
+- Measurement: the bench ``calibration`` of ``benches/crossed.py`` measures the trim range and calibration
+  from power-up on the offset bench's circuit and loads, for the nominal cell and the offset bench's copies of
+  seeds 1 to 3 (data and clock). One deck steps the trim code from 0 upward with the pads at rest, as the logic
+  does, and for the nominal cell ramps the pads through the calibration threshold at codes 0 and 31. A second
+  ramps through the threshold at the kept code and its neighbours, and through both trip points at the kept
+  code at each hysteresis code. A threshold is the mean of the up and down ramps' crossings. The calibration
+  mode is the offset bench's, the threshold at the kept code less the midpoint, with half the local step added.
+  A pre-amplifier costs about 95 CPU seconds, and the seven took 5 minutes on two ngspice processes.
+- Checks: at the locked slow corner the nominal cell's thresholds at codes 0 and 31 were +82.17 and -88.22 mV,
+  against +82.3 and -88.1 mV from the offset bench's static servo (clean-clone CI run of c75c54d), and its
+  calibration mode was -0.10 to -0.13 mV. At the crossing, halving every ramp rate moved the thresholds by
+  0.03 mV or less and the midpoints by under 0.01 mV, while each trip point moved by about 0.6 mV (the bench on
+  the nominal cell, schematic, run by hand, 2026-12-21).
+- Each code was first held for 500 ps. A change from code 7 to 8 lifted seed 3 clock's cal_out for about 250 ps,
+  and at the locked slow corner the nominal cell kept code 16 although its threshold at 15 lay at -0.16 mV.
+  Each code is now held for 2 ns and read at 1.2 ns and at 2 ns, which must agree, and the nominal cell keeps
+  code 15 at slow. The logic waits 8 word cycles before it samples.
+
+Result at the crossing (``benches/crossed.py --crossing slow_cold --bench rx_preamp --bench rx_preamp_cal
+--bench calibration --report runs/crossed_preamp_cold.txt``, schematic, 2026-12-21, outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pre-amplifier
+     - Kept code
+     - Calibration mode, hysteresis codes 0 to 3 (mV)
+   * - nominal
+     - 16
+     - 0.21, 0.23, 0.24, 0.27
+   * - seed 1 data
+     - 20
+     - 0.19, 0.47, 0.75, 1.21
+   * - seed 1 clock
+     - 14
+     - 0.23, 0.13, 0.03, -0.18
+   * - seed 2 data
+     - 17
+     - 0.57, 0.64, 0.68, 0.77
+   * - seed 2 clock
+     - 19
+     - 0.14, 0.19, 0.21, 0.26
+   * - seed 3 data
+     - 20
+     - -0.46, -0.37, -0.23, 0.04
+   * - seed 3 clock
+     - 9
+     - -0.23, -0.58, -0.88, -1.40
+
+- The nominal cell's calibration threshold is +69.05 mV at code 0 and -73.43 mV at code 31, so the narrower
+  side is 69.05 mV against the 64 mV the architecture asks. The deck's own trim sweep, with hyst_en low and outp
+  read by dc sweeps, gives +68.76 and -73.69 mV at the same codes.
+- No pre-amplifier failed calibration, and the worst calibration mode is 1.40 mV, against the 3 mV the project
+  row holds at the locked corners. ``rx_preamp_cal_tb.sp`` keeps code 16 there as well.
+- The nominal cell's hysteresis at code 16 is ±26.1, ±39.6, ±47.5 and ±58.6 mV, with its midpoint 2.3 mV below
+  zero (the same run).
+- Not run: the offset bench's 40 pre-amplifiers at this crossing, whose static walk of the nominal device at
+  trim code 0 and hysteresis code 3 still stops, so the offset after trim and the trim DNL there are not known.
