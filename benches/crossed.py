@@ -45,6 +45,11 @@ FAST_SIDE = ("fast_hot_low_supply", "fast_slow_passives")
 # The pulse at the pre-amplifier deck's input is the slow corner's at every crossing, the smallest, so its
 # delay is the longest.
 PREAMP_PEAK = 0.130
+# At ss, 0.665 V and -40 C the pre-amplifier deck's Newton runs to NaN node voltages with hysteresis on under its
+# 1 Tohm shunt, and a 1 Gohm shunt gets its dc sweeps through. The shunt draws under 1 nA a node but adds about
+# 0.11 uA to the power-down current, and at typical it moved one trip point by one 0.5 mV sweep step, so the deck
+# keeps 1 Tohm elsewhere.
+GOHM_SHUNT = ("slow_cold",)
 DECKS = {
     "tx_divider": "tx_divider_tb.sp",
     "tx_serializer": "tx_serializer_tb.sp",
@@ -292,7 +297,10 @@ def deck_replacements(bench, crossing):
         slew = SLEW_CODE[base]
         return [(".param slew0=", f".param slew0={slew & 1} slew1={slew >> 1 & 1}")]
     if bench == "rx_preamp":
-        return [(".param peak=", f".param peak={PREAMP_PEAK}")]
+        replacements = [(".param peak=", f".param peak={PREAMP_PEAK}")]
+        if crossing in GOHM_SHUNT:
+            replacements.append((".options rshunt=", ".options rshunt=1e9 itl1=500 itl2=500"))
+        return replacements
     return []
 
 

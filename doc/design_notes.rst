@@ -1207,10 +1207,11 @@ Pre-amplifier at the slow-cold crossing
 ---------------------------------------
 
 At ss, 0.665 V and -40 °C with slow passives, ``rx_preamp_tb.sp`` found no operating point for its transients,
-so the trim range and calibration there were not known. With hysteresis on, Newton at a dc point runs to NaN
+so the trim range and calibration there were not known. With hysteresis on, Newton at a dc point ran to NaN
 node voltages at this crossing, and gmin stepping, source stepping and ngspice's transient operating point all
-fail after it (an operating point at -0.35 V on the pads after a converged one at 0 V, on the deck's circuit,
-schematic, run by hand, 2026-12-21). With hyst_en low the deck's dc sweeps converge there.
+failed after it (an operating point at -0.35 V on the pads after a converged one at 0 V, on the deck's circuit,
+schematic, run by hand, 2026-12-21). With hyst_en low the deck's dc sweeps converged there. The same operating
+point converged without the deck's 1 Tohm shunt on every node and with a 1 Gohm one.
 
 - Fix, deck: the transients of ``rx_preamp_tb.sp`` start from power-up. The supplies carry a flat pwl that the
   control section turns into a ramp from 0 over 100 ps, every transient runs with ``uic``, and vtt and the pads
@@ -1219,9 +1220,15 @@ schematic, run by hand, 2026-12-21). With hyst_en low the deck's dc sweeps conve
   schematic, run by hand, 2026-12-21). The mean supply current of the delay runs is now a time average from
   200 ps, 3.9 to 4.5 µA below the mean over the samples used before. ``model/fit.py`` takes the deck's circuit,
   and its pre-amplifier deck gave the same waveforms within 4 µV on the old and the new circuit at typical.
-- At the crossing all of the deck's transients now run: the full-trim trip points at codes 0 and 31 exist
-  (+149.7 and -1.8 mV, +1.9 and -149.5 mV) and the delay at hysteresis code 2 is 7.4 ps. Its dc sweeps with
-  hysteresis on still stop, so the deck gives no hysteresis figures there and the record still fails it.
+- Fix, shunt: at this crossing alone ``benches/crossed.py`` runs the deck with a 1 Gohm shunt, under 1 nA a
+  node. At typical it moved one trip point by one 0.5 mV sweep step (the h3 midpoint by 0.25 mV), changed which
+  state the first operating point lands in (supply current 162.5 against 156.3 µA) and added 0.11 µA to the
+  power-down current (the deck on both shunts, schematic, run by hand, 2026-12-21), so the deck keeps 1 Tohm
+  elsewhere.
+- At the crossing the whole deck now runs. Hysteresis at trim code 16 is ±24.6, ±37.9, ±45.7 and ±57.2 mV about
+  a midpoint of -2.30 mV, the full-trim trip points at codes 0 and 31 exist (+149.7 and -1.8 mV, +1.8 and
+  -149.5 mV), the delay at hysteresis code 2 is 7.4 ps and the supply current at its first operating point is
+  80.9 µA.
 - Measurement: the bench ``calibration`` of ``benches/crossed.py`` measures the trim range and calibration
   from power-up on the offset bench's circuit and loads, for the nominal cell and the offset bench's copies of
   seeds 1 to 3 (data and clock). One deck steps the trim code from 0 upward with the pads at rest, as the logic
@@ -1229,7 +1236,7 @@ schematic, run by hand, 2026-12-21). With hyst_en low the deck's dc sweeps conve
   ramps through the threshold at the kept code and its neighbours, and through both trip points at the kept
   code at each hysteresis code. A threshold is the mean of the up and down ramps' crossings. The calibration
   mode is the offset bench's, the threshold at the kept code less the midpoint, with half the local step added.
-  A pre-amplifier costs about 95 CPU seconds, and the seven took 5 minutes on two ngspice processes.
+  A pre-amplifier costs about 95 CPU seconds, and the seven took about 6 minutes on two ngspice processes.
 - Checks: at the locked slow corner the nominal cell's thresholds at codes 0 and 31 were +82.17 and -88.22 mV,
   against +82.3 and -88.1 mV from the offset bench's static servo (clean-clone CI run of c75c54d), and its
   calibration mode was -0.10 to -0.13 mV. At the crossing, halving every ramp rate moved the thresholds by
@@ -1273,10 +1280,11 @@ Result at the crossing (``benches/crossed.py --crossing slow_cold --bench rx_pre
 
 - The nominal cell's calibration threshold is +69.05 mV at code 0 and -73.43 mV at code 31, so the narrower
   side is 69.05 mV against the 64 mV the architecture asks. The deck's own trim sweep, with hyst_en low and outp
-  read by dc sweeps, gives +68.76 and -73.69 mV at the same codes.
+  read by dc sweeps, gives +68.79 and -73.71 mV at the same codes.
 - No pre-amplifier failed calibration, and the worst calibration mode is 1.40 mV, against the 3 mV the project
   row holds at the locked corners. ``rx_preamp_cal_tb.sp`` keeps code 16 there as well.
-- The nominal cell's hysteresis at code 16 is ±26.1, ±39.6, ±47.5 and ±58.6 mV, with its midpoint 2.3 mV below
-  zero (the same run).
+- The nominal cell's hysteresis at code 16 on the ramps is ±26.1, ±39.6, ±47.5 and ±58.6 mV, with its
+  midpoint 2.28 to 2.34 mV below zero (the same run). The ramps' lag widens the hysteresis by about 1.5 mV
+  against the deck's dc sweeps, and the midpoints agree within 0.04 mV.
 - Not run: the offset bench's 40 pre-amplifiers at this crossing, whose static walk of the nominal device at
   trim code 0 and hysteresis code 3 still stops, so the offset after trim and the trim DNL there are not known.

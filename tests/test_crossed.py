@@ -378,3 +378,12 @@ def test_record_of_a_selection_not_run_says_so_and_fails(tmp_path, monkeypatch):
     assert "slow_cold            calibration                           not run" in text
     assert "calibration.trim_range_mv" in text and "not run" in text.split("BLOCKS", 1)[1]
     assert not (tmp_path / "whole.txt").exists()
+
+
+def test_gohm_shunt_only_at_the_slow_cold_crossing():
+    text = "title\n.param vdd=0.70 res_scale=1\n.param peak=0.158\n.options rshunt=1e12 itl1=500 itl2=500\n.end\n"
+    cold = crossed.retarget(text, "slow_cold", crossed.deck_replacements("rx_preamp", "slow_cold"))
+    hot = crossed.retarget(text, "slow_fast_passives", crossed.deck_replacements("rx_preamp", "slow_fast_passives"))
+    assert ".options rshunt=1e9 itl1=500 itl2=500" in cold and "rshunt=1e12" not in cold
+    assert ".options rshunt=1e12 itl1=500 itl2=500" in hot
+    assert ".param peak=0.13" in cold
