@@ -1215,7 +1215,7 @@ point converged without the deck's 1 Tohm shunt on every node and with a 1 Gohm 
 
 - Fix, deck: the transients of ``rx_preamp_tb.sp`` start from power-up. The supplies carry a flat pwl that the
   control section turns into a ramp from 0 over 100 ps, every transient runs with ``uic``, and vtt and the pads
-  start at vdd/2. The dc analyses keep the supplies' dc value. At typical the dc figures did not move, the
+  start at vdd/2. The dc analyses keep the supplies' dc value. At typical the dc trip points did not move, the
   delays moved by 0.04 ps or less and the full-trim trip points by 0.18 mV or less (the deck before and after,
   schematic, run by hand, 2026-12-21). The mean supply current of the delay runs is now a time average from
   200 ps, 3.9 to 4.5 µA below the mean over the samples used before. ``model/fit.py`` takes the deck's circuit,
@@ -1284,7 +1284,8 @@ Result at the crossing (``benches/crossed.py --crossing slow_cold --bench rx_pre
 - No pre-amplifier failed calibration, and the worst calibration mode is 1.40 mV, against the 3 mV the project
   row holds at the locked corners. ``rx_preamp_cal_tb.sp`` keeps code 16 there as well.
 - The nominal cell's hysteresis at code 16 on the ramps is ±26.1, ±39.6, ±47.5 and ±58.6 mV, with its
-  midpoint 2.28 to 2.34 mV below zero (the same run). The ramps' lag widens the hysteresis by about 1.5 mV
+  midpoint 2.28 to 2.34 mV below zero (the same run). The ramps' lag widens the hysteresis by 1.4 to 1.8 mV
   against the deck's dc sweeps, and the midpoints agree within 0.04 mV.
-- Not run: the offset bench's 40 pre-amplifiers at this crossing, whose static walk of the nominal device at
-  trim code 0 and hysteresis code 3 still stops, so the offset after trim and the trim DNL there are not known.
+- Not run: the offset bench at this crossing. Its static walk of the nominal device at trim code 0 and hysteresis
+  code 3 stopped there in the run of 2026-12-21, and neither the bench nor the cell has changed since, so the
+  offset after trim and the trim DNL of its 40 pre-amplifiers there are not known (listed in the pending list).
