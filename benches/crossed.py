@@ -645,6 +645,8 @@ def ramp_crossings(table, mark, signal, vdd):
     falling = measure.crossings(time, level, vdd / 2, "fall")
     rising = rising[(rising >= mark["start"]) & (rising <= mark["top"])]
     falling = falling[(falling >= mark["top"]) & (falling <= mark["end"])]
+    if not len(rising) or not len(falling):
+        raise measure.MeasureError(f"{signal} at trim code {step['trim']}: no crossing between the ramp's marks")
     up, down = (float(np.interp(times[0], time, diff)) for times in (rising, falling))
     return up, down
 

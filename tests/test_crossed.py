@@ -297,7 +297,8 @@ def test_trim_range_is_the_narrower_side_in_either_order():
     narrow_low = crossed.calibration_figures({"nominal": measured(high=0.085, low=-0.061)})
     assert narrow_high["trim_range_mv"] == pytest.approx(70.0)
     assert narrow_low["trim_range_mv"] == pytest.approx(61.0)
-    bound = next(item for item in crossed.BUDGET if item["bench"] == "calibration" and item["figure"] == "trim_range_mv")
+    bound = next(item for item in crossed.BUDGET
+                 if item["bench"] == "calibration" and item["figure"] == "trim_range_mv")
     assert crossed.judge(bound, narrow_low, CROSSING)[1] == "fail"
     assert crossed.judge(bound, narrow_high, CROSSING)[1] == "pass"
 
