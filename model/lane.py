@@ -82,11 +82,21 @@ def lane_trims(parameters, setup):
 
 
 def calibrated_code(offset_mv, curve_mv):
-    """The logic's calibration rule: the first trim code from 0 upward whose calibration threshold lies below the
-    idle input, or the last code when none does."""
+    """The logic's calibration rule: from code 0 upward, the first trim code whose calibration threshold lies below
+    the idle input after a code whose threshold lies above it. A pre-amplifier with no such code, high at code 0 or
+    never high, fails calibration (ValueError naming the lanes), as the logic flags it."""
     threshold = np.asarray(offset_mv, dtype=float)[..., None] + np.asarray(curve_mv, dtype=float)
-    below = threshold < 0
-    return np.where(below.any(axis=-1), below.argmax(axis=-1), TRIM_CODES - 1)
+    high = threshold < 0
+
+    # The sweep proves a code only by the flip it sees. High at code 0 holds for a midpoint half a step inside
+    # the range and for one far beyond it alike, since the rounding unit takes half a step off the threshold.
+    low_before = np.cumsum(~high, axis=-1) - ~high > 0
+    flips = high & low_before
+    failed = ~flips.any(axis=-1)
+    if np.any(failed):
+        lanes = np.flatnonzero(np.atleast_1d(failed)).tolist()
+        raise ValueError(f"trim calibration fails on lanes {lanes}: high at code 0 or never high")
+    return flips.argmax(axis=-1)
 
 
 # PLAIN FUNCTIONS

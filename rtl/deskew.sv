@@ -4,7 +4,8 @@ module deskew #(
     parameter int SETTLE      = 10,  // path latency plus 2 word cycles
     parameter int WORDS       = 16,
     parameter int PROBE_WORDS = 8,   // a point of slew select's probe, as many words as its offset points
-    parameter int PROBES      = 8    // most codes an edge probe moves from the edge the full sweep found
+    parameter int PROBES      = 8,   // most codes an edge probe moves from the edge the full sweep found
+    parameter int HALF_CODES  = 21   // delay codes that half adds, 18.6 to 23.3 over every code and corner
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -20,7 +21,8 @@ module deskew #(
     output logic               busy,
     output logic               done,
     output logic [LANES-1:0]   fail,           // no run clear of both ends, with half off and on
-    output logic [LANES-1:0]   range_end,      // retrain or re-centring found the run at a range end or lost it
+    output logic [LANES-1:0]   range_end,      // retrain or re-centring found the run at a range end or lost it,
+                                               // re-centring with half either way
     output logic [6*LANES-1:0] probe_low,      // the run found by the last probe
     output logic [6*LANES-1:0] probe_high,
     output logic [LANES-1:0]   probe_lost      // the current code itself was in error, or an edge lay beyond PROBES
@@ -30,6 +32,7 @@ module deskew #(
     localparam int PROBE_CYCLES = SETTLE + PROBE_WORDS;
     localparam int TIMER_WIDTH  = $clog2(POINT_CYCLES);
     localparam int STEP_WIDTH   = $clog2(PROBES + 1);
+    localparam logic signed [7:0] HALF_SHIFT = 8'(HALF_CODES);
 
     typedef enum logic [3:0] {
         IDLE,
@@ -84,7 +87,13 @@ module deskew #(
     logic                   short_points;
     logic                   recentring;
     logic [STEP_WIDTH-1:0]  steps [LANES];
-    logic [LANES-1:0]       at_end;         // the probe reached a code within one of a range end
+    logic [LANES-1:0]       at_low;         // the probe reached a code within one of code 0
+    logic [LANES-1:0]       at_top;         // the probe reached a code within one of code 63
+    logic                   turned;         // the re-centring has toggled half and probes again
+    logic [LANES-1:0]       turning;
+    logic [5:0]             moved_low [LANES];
+    logic [5:0]             moved_high [LANES];
+    logic [5:0]             moved_centre [LANES];
     logic [LANES-1:0]       probe_lanes;
     logic [LANES-1:0]       probing;
     logic [LANES-1:0]       to_edge;
@@ -178,6 +187,34 @@ module deskew #(
         end
     end
 
+    // RUN AFTER HALF TOGGLES
+    // A re-centring whose run reaches one range end toggles half and probes again, around the run it expects:
+    // the edge it found, moved HALF_CODES towards the middle of the range, and the sweep's width. Half is about
+    // half a UI at fast, where the range holds a run clear of both ends only for some clock phases, so the
+    // copy of the run that toggling half brings closest to the middle lies 19 to 23 codes away whichever way
+    // half moves. A run predicted within a code of an end, or one at both ends, goes to a full deskew.
+    always_comb begin
+        for (int lane = 0; lane < LANES; lane++) begin
+            logic signed [7:0] width;
+            logic signed [7:0] low;
+            logic signed [7:0] high;
+
+            width = $signed({2'b00, best_high[lane]}) - $signed({2'b00, best_low[lane]});
+            if (at_top[lane]) begin
+                low  = $signed({2'b00, run_low[lane]}) - HALF_SHIFT;
+                high = low + width;
+            end else begin
+                high = $signed({2'b00, run_high[lane]}) + HALF_SHIFT;
+                low  = high - width;
+            end
+            moved_low[lane]    = 6'(low);
+            moved_high[lane]   = 6'(high);
+            moved_centre[lane] = 6'(low + (width >>> 1));
+            turning[lane]      = probe_lanes[lane] && recentring && !turned && !probe_lost[lane] &&
+                                 (at_low[lane] != at_top[lane]) && low > 8'sd1 && high < 8'sd62;
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase      <= IDLE;
@@ -191,7 +228,9 @@ module deskew #(
             half       <= '0;
             best_valid <= '0;
             recentring <= 1'b0;
-            at_end     <= '0;
+            at_low     <= '0;
+            at_top     <= '0;
+            turned     <= 1'b0;
             probe_lost <= '0;
             probe_lanes <= '0;
             for (int lane = 0; lane < LANES; lane++) begin
@@ -252,6 +291,7 @@ module deskew #(
                         phase       <= TO_LOW;
                         busy        <= 1'b1;
                         recentring  <= start_recentre;
+                        turned      <= 1'b0;
                         probe_lanes <= lane_select;
                         for (int lane = 0; lane < LANES; lane++) begin
                             if (lane_select[lane]) begin
@@ -261,7 +301,8 @@ module deskew #(
                                 steps[lane]      <= '0;
                                 run_low[lane]    <= code[lane];
                                 run_high[lane]   <= code[lane];
-                                at_end[lane]     <= 1'b0;
+                                at_low[lane]     <= 1'b0;
+                                at_top[lane]     <= 1'b0;
                                 probe_lost[lane] <= 1'b0;
                                 if (start_recentre)
                                     range_end[lane] <= 1'b0;
@@ -442,8 +483,10 @@ module deskew #(
                                 steps[lane]      <= steps[lane] + 1'b1;
                                 if (edge_lost[lane])
                                     probe_lost[lane] <= 1'b1;
-                                if (edge_at_end[lane])
-                                    at_end[lane] <= 1'b1;
+                                if (edge_at_end[lane] && phase == PROBE_LOW)
+                                    at_low[lane] <= 1'b1;
+                                if (edge_at_end[lane] && phase == PROBE_HIGH)
+                                    at_top[lane] <= 1'b1;
                                 if (clean[lane] && phase == PROBE_LOW)
                                     run_low[lane] <= code[lane];
                                 if (clean[lane] && phase == PROBE_HIGH)
@@ -470,13 +513,32 @@ module deskew #(
                     end
                 end
 
-                // Re-centring walks to the centre of the run found and hands a run at a range end, or a lost
-                // one, to a full deskew; a probe for slew select walks back to the code it started from.
+                // Re-centring walks to the centre of the run found. A run at one range end toggles half and is
+                // probed again; one lost, or at an end after that, is handed to a full deskew. A probe for slew
+                // select walks back to the code it started from.
                 RETURN: begin
-                    phase <= WALK;
+                    if (turning != '0) begin
+                        phase       <= TO_LOW;
+                        turned      <= 1'b1;
+                        probe_lanes <= turning;
+                    end else begin
+                        phase <= WALK;
+                    end
                     for (int lane = 0; lane < LANES; lane++) begin
-                        if (probe_lanes[lane] && recentring) begin
-                            if (probe_lost[lane] || at_end[lane])
+                        if (turning[lane]) begin
+                            half[lane]       <= !half[lane];
+                            lane_state[lane] <= LANE_EDGE;
+                            best_low[lane]   <= moved_low[lane];
+                            best_high[lane]  <= moved_high[lane];
+                            origin[lane]     <= moved_centre[lane];
+                            target[lane]     <= moved_low[lane];
+                            run_low[lane]    <= moved_centre[lane];
+                            run_high[lane]   <= moved_centre[lane];
+                            steps[lane]      <= '0;
+                            at_low[lane]     <= 1'b0;
+                            at_top[lane]     <= 1'b0;
+                        end else if (probe_lanes[lane] && recentring) begin
+                            if (probe_lost[lane] || at_low[lane] || at_top[lane])
                                 range_end[lane] <= 1'b1;
                             else
                                 target[lane] <= centre[lane];

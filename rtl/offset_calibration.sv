@@ -83,7 +83,9 @@ module offset_calibration #(
                 end
                 if (last_cycle) begin
                     // A flip is a high majority after at least one low one, so a lane that starts
-                    // high has no flip either.
+                    // high has no flip either and fails. High at code 0 holds alike for a midpoint half
+                    // a step inside the range and for one far beyond it, since the rounding unit takes half
+                    // a step off the threshold; only a flip inside the sweep bounds the residual.
                     for (int lane = 0; lane < LANES; lane++) begin
                         if (!found[lane] && high[lane] && seen_low[lane]) begin
                             found[lane]      <= 1'b1;

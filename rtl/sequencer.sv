@@ -47,6 +47,7 @@ module sequencer #(
     output logic             calibrating,          // every driver idle, hysteresis off
     output logic             clock_active,
     output logic             data_active,
+    output logic             staggered,            // odd lanes send the sequence a word late
     output logic             rx_restart,
     output logic             check_restart,        // TX restart from the seed for the alignment check
     output logic             poly,
@@ -109,6 +110,13 @@ module sequencer #(
     assign clock_active  = state != S_IDLE && state != S_CALIBRATE && state != S_TIMEOUT;
     assign data_active   = clock_active && state != S_CLOCK;
     assign use_reference = state == S_CHECK || state == S_READY;
+
+    // Every eye measurement runs with the neighbours out of step, as in traffic; alignment, the check and
+    // ready see the lanes in step. Retraining and the scan stagger too, so that a retrain re-centres on
+    // the same eye as bring-up, and the check after them restarts the TX generator in step.
+    assign staggered     = state == S_PREAMBLE || state == S_PRBS || state == S_DESKEW || state == S_SLEW ||
+                           state == S_HYSTERESIS || state == S_RECENTRE || state == S_FULL_DESKEW ||
+                           state == S_RETRAIN_HYST || state == S_RETRAIN_DESKEW || state == S_SCAN;
     assign count_enable  = state == S_READY;
     assign ready         = state == S_READY && (lane_enable & lane_failed) == '0 && !clock_failed;
 

@@ -96,6 +96,7 @@ module slice_logic (
     logic                calibrating;
     logic                clock_active;
     logic                data_active;
+    logic                staggered;
     logic                rx_restart;
     logic                check_restart;
     logic                sequencer_poly;
@@ -261,6 +262,7 @@ module slice_logic (
         .calibrating       (calibrating),
         .clock_active      (clock_active),
         .data_active       (data_active),
+        .staggered         (staggered),
         .rx_restart        (rx_restart),
         .check_restart     (check_restart),
         .poly              (sequencer_poly),
@@ -453,7 +455,11 @@ module slice_logic (
     );
 
     // TRANSMIT WORDS
+    // In training the odd lanes send each word a word cycle after the even lanes, so that no victim's
+    // neighbours switch in step with it and the crosstalk takes both signs, as in traffic. The checkers
+    // seed from the data, so they follow either lane.
     logic [15:0] tx_words [LANES+1];
+    logic [15:0] tx_word_late;
     logic [LANES-1:0] sending;
     logic [LANES-1:0] sending_last;
 
@@ -462,6 +468,7 @@ module slice_logic (
     always_ff @(posedge clk or negedge clk_rst_n) begin
         if (!clk_rst_n) begin
             sending_last <= '0;
+            tx_word_late <= '0;
             tx_en        <= '0;
             tx_idle      <= '1;
             hyst_en      <= '1;
@@ -469,6 +476,7 @@ module slice_logic (
                 tx_words[lane] <= '0;
         end else begin
             sending_last <= sending;
+            tx_word_late <= tx_word;
             tx_en        <= {1'b1, lane_enable};
             tx_idle      <= {!clock_active, ~sending};
             hyst_en      <= calibrating ? '0 : '1;
@@ -477,6 +485,8 @@ module slice_logic (
                     tx_words[lane] <= '0;
                 else if (!sending_last[lane])
                     tx_words[lane] <= PREAMBLE;
+                else if (staggered && lane % 2 == 1)
+                    tx_words[lane] <= tx_word_late;
                 else
                     tx_words[lane] <= tx_word;
             end

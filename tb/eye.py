@@ -33,6 +33,24 @@ def touches_an_end(run, codes=CODES):
     return run[0] == 0 or run[1] == codes - 1
 
 
+# LANES IN STEP
+def byte_lags(reference, other, lags=range(5)):
+    """The lags in bytes at which other repeats reference over their common cycles: other[c] == reference[c - lag].
+    Both are the bytes one lane sent, one a 1.5 GHz cycle; a lane one word late repeats its reference at lag 2."""
+    reference = np.asarray(reference)
+    other = np.asarray(other)
+    lags = list(lags)
+    if reference.ndim != 1 or reference.shape != other.shape:
+        raise ValueError("byte_lags: two byte sequences of one length are needed")
+    if not lags or min(lags) < 0 or len(reference) < 4 * (max(lags) + 1):
+        raise ValueError(f"byte_lags: {len(reference)} bytes are too few for lags up to {max(lags, default=None)}")
+    if np.any((reference < 0) | (reference > 255)) or np.any((other < 0) | (other > 255)):
+        raise ValueError("byte_lags: a value is no byte")
+    longest = max(lags)
+    return [lag for lag in lags
+            if np.array_equal(other[longest:], reference[longest - lag:len(reference) - lag])]
+
+
 # PRBS7 ON THE MODEL
 def prbs7_bits(count, state=0x7F):
     bits = np.empty(count, dtype=np.uint8)

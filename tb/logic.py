@@ -35,6 +35,7 @@ CASES = {
     "drift_toward_code_63": ("test_alignment", "drift_toward_code_63"),
     "calibration_idle": ("test_training", "calibration_idle"),
     "trim_out_of_range": ("test_training", "trim_out_of_range"),
+    "trim_end_code_31": ("test_training", "trim_end_code_31"),
     "hysteresis_scale_low": ("test_training", "hysteresis_scale_low"),
     "hysteresis_scale_high": ("test_training", "hysteresis_scale_high"),
     "unequal_rotations": ("test_alignment", "unequal_rotations"),
@@ -43,11 +44,13 @@ CASES = {
     "stuck_lane_hysteresis": ("test_training", "stuck_lane_hysteresis"),
     "prbs15_injected_errors": ("test_prbs", "prbs15_injected_errors"),
     "hysteresis_moves_eye": ("test_deskew", "hysteresis_moves_eye"),
+    "neighbours_out_of_step": ("test_deskew", "neighbours_out_of_step"),
     "slew_select_slow": ("test_training", "slew_select_slow"),
     "slew_select_fast": ("test_training", "slew_select_fast"),
     "slew_both_margins": ("test_training", "slew_both_margins"),
     "slew_tied_runs": ("test_training", "slew_tied_runs"),
     "previous_code_errors": ("test_deskew", "previous_code_errors"),
+    "trim_end_code_0": ("test_training", "trim_end_code_0"),
     "reset_outputs": ("test_reset", "reset_outputs"),
 }
 

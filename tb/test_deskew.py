@@ -3,11 +3,12 @@ import numpy as np
 
 from eye import error_free_runs, model_eye, run_containing, touches_an_end
 from harness import DATA_LANES
-from slice import READY, SLEW, Slice, bits, case_seed, load_model, record
+from slice import FULL_DESKEW, READY, SLEW, Slice, bits, case_seed, load_model, record
 from test_alignment import CLOCK_BYTE, estimated_controls
 from test_training import trained_without_errors
 
 CENTRE_TOLERANCE = 2  # codes; the model's eye edges move by a code with its noise and jitter
+TRAINING_LIMIT = 7500  # word cycles from calibration to the end of re-centring, 10 us at 750 MHz
 
 
 def centred_runs(bench, model, half=None):
@@ -101,8 +102,9 @@ async def repeated_and_cut_eyes(dut):
 
 async def phases(dut, name, first, last):
     """R2-2: fast parameters with the clock path shifted 1 ps a phase; lane k takes phase first + 16 t + k in
-    training t. Half must be used exactly where no run at half off qualifies."""
-    summary = {"phases": 0, "with_half": [], "half_with_a_run": []}
+    training t. Half must be used exactly where no run at half off qualifies, and every training must end its
+    re-centring within TRAINING_LIMIT word cycles (DR-36)."""
+    summary = {"phases": 0, "with_half": [], "half_with_a_run": [], "training_cycles": [], "full_deskews": 0}
     bench = None
     failures = []
     for start in range(first, last + 1, DATA_LANES):
@@ -120,6 +122,12 @@ async def phases(dut, name, first, last):
         if status["state"] != READY or failed:
             failures.append((start, f"failed lanes {bits(failed)}, {bench.state_names()}"))
             continue
+        training = bench.training_figures()["training_cycles"]
+        summary["training_cycles"].append(training)
+        if bench.entered(FULL_DESKEW) is not None:
+            summary["full_deskews"] += 1
+        if training > TRAINING_LIMIT:
+            failures.append((start, f"training took {training} word cycles: {bench.state_names()}"))
         off_half = model_eye(model, bench.controls, CLOCK_BYTE, half=0)
         clean, found = centred_runs(bench, model)
         for lane in range(DATA_LANES):
@@ -139,7 +147,9 @@ async def phases(dut, name, first, last):
         summary["phases"] = int(shifts.max()) - first + 1
     record(first_phase_ps=first, last_phase_ps=last, phases=summary["phases"],
            phases_with_half=sorted(set(summary["with_half"])),
-           half_where_the_model_sees_a_run=sorted(set(summary["half_with_a_run"])), failures=len(failures))
+           half_where_the_model_sees_a_run=sorted(set(summary["half_with_a_run"])),
+           training_cycles=summary["training_cycles"], longest_training_cycles=max(summary["training_cycles"], default=None),
+           trainings_with_a_full_deskew=summary["full_deskews"], failures=len(failures))
     assert not failures, f"phases that failed (ps, why): {failures}"
 
 
@@ -240,3 +250,57 @@ async def previous_code_errors(dut):
     misses = {lane: (taken["delay"][lane], expected[lane]) for lane in range(DATA_LANES)
               if taken["delay"][lane] != expected[lane] or taken["half"][lane]}
     assert not misses, f"deskew code against the window's centre, by lane: {misses}"
+
+
+@cocotb.test()
+async def neighbours_out_of_step(dut):
+    """DR-37: in training every lane would send the same word, so each victim's neighbours would switch in step
+    with it and its crosstalk would always take one sign. The odd lanes send the sequence one word later than
+    the even lanes during deskew, the selects, re-centring and a retrain, and every lane is in step from
+    alignment on, in the check and in ready. Slow parameters, where the step leaves the least room."""
+    from slice import (ALIGN, CHECK, DESKEW, HYSTERESIS, RECENTRE, RETRAIN, RETRAIN_DESKEW, RETRAIN_HYSTERESIS,
+                       STATE_NAMES)
+    from eye import byte_lags
+    model = load_model("slow", seed=case_seed("neighbours_out_of_step"))
+    bench = Slice(dut, model)
+    bench.set_rx_phase_ps([29 * lane for lane in range(DATA_LANES)])
+    sent = []  # (sequencer state, the 16 data lanes' bytes), one a 1.5 GHz cycle
+
+    def watch(bench_, tx_word, rx_bytes):
+        sent.append((bench_._last_state, tx_word.to_bytes(17, "little")[:DATA_LANES]))
+
+    bench.observers.append(watch)
+    await bench.bring_up()
+    clean, found = centred_runs(bench, model)
+    trained = bench.training_figures()
+    await bench.control(RETRAIN)
+    await bench.wait_state(RETRAIN_DESKEW, 4000)
+    await bench.wait_state(READY, 4000)
+    await bench.word_cycles(64)
+
+    # each stretch of one state, without its first 16 and last 4 cycles, where the word register changes source
+    staggered = {DESKEW, SLEW, HYSTERESIS, RECENTRE, RETRAIN_HYSTERESIS, RETRAIN_DESKEW}
+    in_step = {ALIGN, CHECK, READY}
+    lags, wrong = {}, []
+    start = 0
+    for end in range(1, len(sent) + 1):
+        if end < len(sent) and sent[end][0] == sent[start][0]:
+            continue
+        state = sent[start][0]
+        rows = np.array([list(row) for _, row in sent[start + 16:end - 4]], dtype=int)
+        start = end
+        if state not in staggered | in_step or len(rows) < 40:
+            continue
+        found_lags = [byte_lags(rows[:, 0], rows[:, lane]) for lane in range(DATA_LANES)]
+        wanted = [[2] if lane % 2 and state in staggered else [0] for lane in range(DATA_LANES)]
+        lags.setdefault(STATE_NAMES[state], found_lags[1])
+        if found_lags != wanted:
+            wrong.append((STATE_NAMES[state], len(rows), found_lags))
+    offsets = [round(code - centre, 1) if centre is not None else None for code, _, centre in found]
+    record(odd_lane_lag_bytes=lags, stretches_wrong=len(wrong), code_minus_eye_centre=offsets, **trained)
+
+    assert set(lags) == {STATE_NAMES[state] for state in staggered | in_step}, f"states seen: {sorted(lags)}"
+    assert not wrong, f"stretches with lanes out of place (state, cycles, lags by lane): {wrong[:4]}"
+    misses = off_centre(found)
+    assert not misses, f"trained code and its traffic eye, off centre or at an end: {misses}"
+    await trained_without_errors(bench)

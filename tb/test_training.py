@@ -110,6 +110,79 @@ async def trim_out_of_range(dut):
     await trained_without_errors(bench, others)
 
 
+# TRIM ENDS
+# The lane's calibration threshold is put 0.35 of a step beyond zero at the end code, on the high side: high at
+# code 0, or low at code 30 and high at code 31. The calibration noise is 1 mV rms on the committed model, against
+# a step of 4.4 to 4.8 mV, so 16 samples take the threshold's side.
+END_LANE = 5
+END_THRESHOLD_STEPS = 0.35
+
+
+def lane_at_trim_end(model, lane, code):
+    """Moves the lane's offset so that its calibration threshold lies END_THRESHOLD_STEPS of a step below zero at
+    code; returns the step and the lane's midpoint there at each hysteresis code, in mV."""
+    curve = model.trim_curve_mv[lane]
+    step = float(abs(curve[0] - curve[-1]) / (len(curve) - 1))
+    model.offset_mv[lane] = -END_THRESHOLD_STEPS * step - curve[code]
+    midpoints = [float(model.offset_mv[lane] + curve[code] + model.mode_mv[lane, hyst, code]) for hyst in range(4)]
+    return step, midpoints
+
+
+def model_calibration(model, lane):
+    """The model's calibration rule on one lane: its code, or None when the rule fails it."""
+    from model.lane import calibrated_code
+    try:
+        return int(calibrated_code(model.offset_mv[lane], model.trim_curve_mv[lane]))
+    except ValueError:
+        return None
+
+
+@cocotb.test()
+async def trim_end_code_0(dut):
+    """DR-38: a lane high at code 0, whose midpoint there lies within half a step of zero. The sweep can't tell it
+    from a lane far beyond the range, so the logic fails it when the sweep ends and the model's rule fails it too."""
+    model = load_model(seed=case_seed("trim_end_code_0"))
+    step, midpoints = lane_at_trim_end(model, END_LANE, 0)
+    bench = Slice(dut, model)
+    bench.set_rx_phase_ps([31 * lane for lane in range(DATA_LANES)])
+    await bench.reset()
+    await bench.control(1)
+    await bench.wait_state(CLOCK, 2000)
+    calibration_fail = await bench.apb_read(CALIBRATION_FAIL)
+    codes = await bench.all_codes()
+    others = {lane: (codes[lane]["trim"], model_calibration(model, lane)) for lane in range(LANES) if lane != END_LANE}
+    record(trim_step_mv=round(step, 3), midpoints_at_code_0_mv=[round(value, 2) for value in midpoints],
+           calibration_fail=bits(calibration_fail, LANES), model_code=model_calibration(model, END_LANE))
+
+    assert max(abs(value) for value in midpoints) < step / 2, "the lane's midpoint is not within half a step: not live"
+    assert calibration_fail == 1 << END_LANE, f"calibration failed lanes {bits(calibration_fail, LANES)}"
+    assert model_calibration(model, END_LANE) is None, "the model keeps a lane that the logic fails"
+    misses = {lane: pair for lane, pair in others.items() if pair[1] is None or abs(pair[0] - pair[1]) > 1}
+    assert not misses, f"other lanes, logic and model codes: {misses}"
+
+
+@cocotb.test()
+async def trim_end_code_31(dut):
+    """DR-38: a lane that flips at code 31, whose midpoint there lies within half a step of zero: logic and model keep
+    code 31, and the lane trains and runs error-free."""
+    model = load_model(seed=case_seed("trim_end_code_31"))
+    step, midpoints = lane_at_trim_end(model, END_LANE, 31)
+    bench = Slice(dut, model)
+    bench.set_rx_phase_ps([37 * lane for lane in range(DATA_LANES)])
+    await bench.bring_up()
+    calibration_fail = await bench.apb_read(CALIBRATION_FAIL)
+    codes = await bench.all_codes()
+    record(trim_step_mv=round(step, 3), midpoints_at_code_31_mv=[round(value, 2) for value in midpoints],
+           calibration_fail=bits(calibration_fail, LANES), trim=codes[END_LANE]["trim"],
+           model_code=model_calibration(model, END_LANE), **bench.training_figures())
+
+    assert max(abs(value) for value in midpoints) < step / 2, "the lane's midpoint is not within half a step: not live"
+    assert calibration_fail == 0, f"calibration failed lanes {bits(calibration_fail, LANES)}"
+    assert codes[END_LANE]["trim"] == 31 and model_calibration(model, END_LANE) == 31, \
+        f"logic code {codes[END_LANE]['trim']}, model code {model_calibration(model, END_LANE)}"
+    await trained_without_errors(bench)
+
+
 async def hysteresis_scaled(dut, scale, name):
     model = load_model(seed=case_seed(name))
     model.hysteresis_scale = scale

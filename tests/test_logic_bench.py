@@ -142,6 +142,46 @@ def test_best_latency_finds_a_delayed_copy_and_counts_errors():
         best_match_errors(sent[:10], np.zeros(64, dtype=np.uint8), range(4))
 
 
+# LANES IN STEP
+def prbs7_bytes(count):
+    import numpy as np
+    from eye import prbs7_bits
+    return np.packbits(prbs7_bits(8 * count).reshape(count, 8), axis=1, bitorder="little")[:, 0].astype(int)
+
+
+def test_a_lane_one_word_late_repeats_its_neighbour_two_bytes_later():
+    from eye import byte_lags
+    stream = prbs7_bytes(42)
+    assert byte_lags(stream[2:], stream[2:]) == [0]
+    assert byte_lags(stream[2:], stream[:-2]) == [2]
+    # the other way round the lane is early, which no lag of 0 to 4 bytes explains
+    assert byte_lags(stream[:-2], stream[2:]) == []
+    assert byte_lags(stream[1:], stream[:-1]) == [1]
+
+
+def test_a_constant_stream_fits_every_lag_and_a_broken_byte_none():
+    import numpy as np
+    from eye import byte_lags
+    zeros = np.zeros(40, dtype=int)
+    assert byte_lags(zeros, zeros) == [0, 1, 2, 3, 4]
+    stream = prbs7_bytes(42)
+    late = stream[:-2].copy()
+    late[30] ^= 0x10
+    assert byte_lags(stream[2:], late) == []
+
+
+@pytest.mark.parametrize("reference, other", [
+    ([1, 2, 3] * 10, [1, 2, 3] * 9),      # unequal lengths
+    ([1, 2, 3], [1, 2, 3]),               # too short for lags up to 4
+    ([1, 2, 256] * 10, [1, 2, 3] * 10),   # no byte
+    ([[1, 2]] * 20, [[1, 2]] * 20),       # not one sequence
+])
+def test_byte_lags_refuses_what_it_cannot_compare(reference, other):
+    from eye import byte_lags
+    with pytest.raises(ValueError):
+        byte_lags(reference, other)
+
+
 # PULSE AND RESIDUE
 def test_a_lone_pulse_is_its_peak_and_leaves_no_residue():
     from eye import pulse_and_residue

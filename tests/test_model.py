@@ -556,10 +556,45 @@ def test_fitted_trim_weight_error_moves_its_codes_only():
     assert offset[0] + curve[0, 16:] == pytest.approx(nominal[0, 16:] - 2.0)
 
 
-def test_calibrated_code_ends_of_range():
+# The curve's step is 4 mV and the calibration threshold sits half a step below the midpoint, as the rounding
+# unit puts it: the midpoint at code c is offset + 62 - 4 c, the threshold 2 mV lower.
+ROUNDED_CURVE = 60.0 - 4.0 * np.arange(32)
+
+
+@pytest.mark.parametrize("offset_mv, code", [
+    (-57.0, 1),    # midpoints +5 and +1 mV at codes 0 and 1: low at code 0, so code 1 is kept
+    (0.0, 16),
+    (63.0, 31),    # midpoint +1 mV at code 31, threshold -1 mV: the flip comes at the last code
+])
+def test_calibrated_code_keeps_a_flip_up_to_code_31(offset_mv, code):
     from model.lane import calibrated_code
-    curve = np.linspace(60.0, -64.0, 32)
-    assert calibrated_code(np.array([-70.0, 100.0]), np.array([curve, curve])).tolist() == [0, 31]
+    assert int(calibrated_code(offset_mv, ROUNDED_CURVE)) == code
+    assert calibrated_code(np.array([0.0, offset_mv]), np.array([ROUNDED_CURVE] * 2)).tolist() == [16, code]
+
+
+@pytest.mark.parametrize("offset_mv", [
+    -61.0,   # midpoint +1 mV at code 0, within half a step, but high at code 0 as one far beyond is
+    -63.0,   # midpoint -1 mV at code 0
+    -90.0,
+    65.0,    # midpoint +3 mV at code 31, threshold +1 mV: never high
+    100.0,
+])
+def test_calibrated_code_fails_a_lane_high_at_code_0_or_never_high(offset_mv):
+    from model.lane import calibrated_code
+    with pytest.raises(ValueError, match=r"lanes \[1\]"):
+        calibrated_code(np.array([0.0, offset_mv]), np.array([ROUNDED_CURVE] * 2))
+    with pytest.raises(ValueError):
+        calibrated_code(offset_mv, ROUNDED_CURVE)
+
+
+def test_calibrated_code_takes_the_first_high_after_a_low():
+    from model.lane import calibrated_code
+    # high at code 0, low at code 1, high from code 2: the logic's sweep flags the flip at code 2
+    curve = np.array([-1.0, 1.0] + [-1.0] * 30)
+    assert int(calibrated_code(0.0, curve)) == 2
+    # and low at code 0, high at 1, low at 2: the first flip
+    curve = np.array([1.0, -1.0, 1.0] + [-1.0] * 29)
+    assert int(calibrated_code(0.0, curve)) == 1
 
 
 def test_fitted_trim_garbled_shifts_fail():

@@ -179,9 +179,45 @@ async def probes_find_the_edges_near_those_of_the_sweep(dut):
     assert int(dut.range_end.value) == 0
     assert cycles <= 2 * (PROBES + 1) * POINT + 4 * 64, cycles
 
-    codes, _, _ = await start(dut, lanes, "recentre")
-    centres = [30] * 9 + [14] + [30] * 6
+    # lane 9's run reaches code 0, so half is toggled and the run probed again around codes 24 to 46, where
+    # this lane has none: it stays at that run's centre with half on, for the full deskew
+    codes, halves, _ = await start(dut, lanes, "recentre")
+    centres = [30] * 9 + [35] + [30] * 6
     centres[4], centres[5], centres[6] = 27, 33, 30
     assert codes == centres, codes
+    assert halves == [0] * 9 + [1] + [0] * 6, halves
     assert int(dut.range_end.value) == 1 << 7 | 1 << 8 | 1 << 9, f"range ends {int(dut.range_end.value):016b}"
     assert not lanes.jumps
+
+
+@cocotb.test()
+async def recentring_at_a_range_end_toggles_half(dut):
+    # the sweep finds codes 25 to 56 with half off, and lane 2 finds no run clear of both ends but 8 to 43 with
+    # half on
+    await prepare(dut)
+    swept = {lane: {0: runs((25, 56))} for lane in range(LANES)}
+    swept[2] = {0: runs((0, 20), (44, 63)), 1: runs((8, 43))}
+    lanes = Lanes(dut, swept, 8)
+    codes, halves, _ = await start(dut, lanes)
+    assert codes == [40] * 2 + [25] + [40] * 13 and halves == [0] * 2 + [1] + [0] * 13, (codes, halves)
+
+    # The runs then reach a range end. Lane 0: 28 to 63, and 7 to 38 with half on, exactly 21 codes down. Lane 1:
+    # 30 to 63, and 5 to 36 with half on, 25 codes down. Lane 2: 0 to 36 with half on, and 20 to 56 with half off,
+    # 20 codes up. Lane 3 has no run with half on, and lane 4's low edge, 22, would move to code 1.
+    moved = dict(swept)
+    moved[0] = {0: runs((28, 63)), 1: runs((7, 38))}
+    moved[1] = {0: runs((30, 63)), 1: runs((5, 36))}
+    moved[2] = {0: runs((20, 56)), 1: runs((0, 36))}
+    moved[3] = {0: runs((28, 63)), 1: set()}
+    moved[4] = {0: runs((22, 63)), 1: runs((1, 40))}
+    lanes.clean = moved
+    codes, halves, cycles = await start(dut, lanes, "recentre")
+    found = probed_runs(dut)
+    assert found[:3] == [(7, 38), (5, 36), (20, 56)], found[:3]
+    assert codes[:3] == [22, 20, 38] and halves[:3] == [1, 1, 0], (codes[:3], halves[:3])
+    assert codes[5:] == [40] * (LANES - 5) and halves[5:] == [0] * (LANES - 5), (codes, halves)
+    assert int(dut.range_end.value) == 1 << 3 | 1 << 4, f"range ends {int(dut.range_end.value):016b}"
+    assert halves[3:5] == [1, 0], "lane 3 toggles half and loses its run, lane 4 keeps half off"
+    assert not lanes.jumps
+    # two rounds of probes of at most PROBES + 1 points a side, and the walks between them
+    assert cycles <= 4 * (PROBES + 1) * POINT + 6 * 64, cycles
