@@ -32,6 +32,7 @@ module deskew #(
     localparam int PROBE_CYCLES = SETTLE + PROBE_WORDS;
     localparam int TIMER_WIDTH  = $clog2(POINT_CYCLES);
     localparam int STEP_WIDTH   = $clog2(PROBES + 1);
+    localparam int LANE_WIDTH   = $clog2(LANES);
     localparam logic signed [7:0] HALF_SHIFT = 8'(HALF_CODES);
 
     typedef enum logic [3:0] {
@@ -45,7 +46,8 @@ module deskew #(
         PROBE_LOW,
         TO_HIGH,
         PROBE_HIGH,
-        RETURN
+        RETURN,
+        TURN
     } phase_t;
 
     typedef enum logic [2:0] {
@@ -90,10 +92,14 @@ module deskew #(
     logic [LANES-1:0]       at_low;         // the probe reached a code within one of code 0
     logic [LANES-1:0]       at_top;         // the probe reached a code within one of code 63
     logic                   turned;         // the re-centring has toggled half and probes again
-    logic [LANES-1:0]       turning;
-    logic [5:0]             moved_low [LANES];
-    logic [5:0]             moved_high [LANES];
-    logic [5:0]             moved_centre [LANES];
+    logic [LANES-1:0]       at_one_end;     // lanes whose run reached one range end, to be turned
+    logic [LANES-1:0]       turned_lanes;
+    logic [LANE_WIDTH-1:0]  turn_lane;      // lane taken this cycle
+    logic                   turn_fits;
+    logic [LANES-1:0]       turn_now;       // the lane taken this cycle, if it turns
+    logic [5:0]             moved_low;
+    logic [5:0]             moved_high;
+    logic [5:0]             moved_centre;
     logic [LANES-1:0]       probe_lanes;
     logic [LANES-1:0]       probing;
     logic [LANES-1:0]       to_edge;
@@ -192,27 +198,32 @@ module deskew #(
     // the edge it found, moved HALF_CODES towards the middle of the range, and the sweep's width. Half is about
     // half a UI at fast, where the range holds a run clear of both ends only for some clock phases, so the
     // copy of the run that toggling half brings closest to the middle lies 19 to 23 codes away whichever way
-    // half moves. A run predicted within a code of an end, or one at both ends, goes to a full deskew.
-    always_comb begin
-        for (int lane = 0; lane < LANES; lane++) begin
-            logic signed [7:0] width;
-            logic signed [7:0] low;
-            logic signed [7:0] high;
+    // half moves. A run predicted within a code of an end goes to a full deskew. The lanes are taken one a
+    // cycle, which keeps one adder chain for all of them.
+    assign at_one_end = recentring && !turned ? probe_lanes & ~probe_lost & (at_low ^ at_top) : '0;
 
-            width = $signed({2'b00, best_high[lane]}) - $signed({2'b00, best_low[lane]});
-            if (at_top[lane]) begin
-                low  = $signed({2'b00, run_low[lane]}) - HALF_SHIFT;
-                high = low + width;
-            end else begin
-                high = $signed({2'b00, run_high[lane]}) + HALF_SHIFT;
-                low  = high - width;
-            end
-            moved_low[lane]    = 6'(low);
-            moved_high[lane]   = 6'(high);
-            moved_centre[lane] = 6'(low + (width >>> 1));
-            turning[lane]      = probe_lanes[lane] && recentring && !turned && !probe_lost[lane] &&
-                                 (at_low[lane] != at_top[lane]) && low > 8'sd1 && high < 8'sd62;
+    always_comb begin
+        logic signed [7:0] width;
+        logic signed [7:0] low;
+        logic signed [7:0] high;
+
+        width = $signed({2'b00, best_high[turn_lane]}) - $signed({2'b00, best_low[turn_lane]});
+        if (at_top[turn_lane]) begin
+            low  = $signed({2'b00, run_low[turn_lane]}) - HALF_SHIFT;
+            high = low + width;
+        end else begin
+            high = $signed({2'b00, run_high[turn_lane]}) + HALF_SHIFT;
+            low  = high - width;
         end
+        moved_low    = 6'(low);
+        moved_high   = 6'(high);
+        moved_centre = 6'(low + (width >>> 1));
+        turn_fits    = low > 8'sd1 && high < 8'sd62;
+    end
+
+    always_comb begin
+        turn_now = '0;
+        turn_now[turn_lane] = at_one_end[turn_lane] && turn_fits;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -231,6 +242,8 @@ module deskew #(
             at_low     <= '0;
             at_top     <= '0;
             turned     <= 1'b0;
+            turned_lanes <= '0;
+            turn_lane  <= '0;
             probe_lost <= '0;
             probe_lanes <= '0;
             for (int lane = 0; lane < LANES; lane++) begin
@@ -513,35 +526,54 @@ module deskew #(
                     end
                 end
 
-                // Re-centring walks to the centre of the run found. A run at one range end toggles half and is
-                // probed again; one lost, or at an end after that, is handed to a full deskew. A probe for slew
-                // select walks back to the code it started from.
+                // Re-centring walks to the centre of the run found and hands a lost run to a full deskew. A run
+                // at one range end is turned, and one at an end after that goes to a full deskew. A probe for
+                // slew select walks back to the code it started from.
                 RETURN: begin
-                    if (turning != '0) begin
-                        phase       <= TO_LOW;
-                        turned      <= 1'b1;
-                        probe_lanes <= turning;
-                    end else begin
+                    if (at_one_end != '0)
+                        phase <= TURN;
+                    else
                         phase <= WALK;
-                    end
+                    turn_lane <= '0;
                     for (int lane = 0; lane < LANES; lane++) begin
-                        if (turning[lane]) begin
-                            half[lane]       <= !half[lane];
-                            lane_state[lane] <= LANE_EDGE;
-                            best_low[lane]   <= moved_low[lane];
-                            best_high[lane]  <= moved_high[lane];
-                            origin[lane]     <= moved_centre[lane];
-                            target[lane]     <= moved_low[lane];
-                            run_low[lane]    <= moved_centre[lane];
-                            run_high[lane]   <= moved_centre[lane];
-                            steps[lane]      <= '0;
-                            at_low[lane]     <= 1'b0;
-                            at_top[lane]     <= 1'b0;
-                        end else if (probe_lanes[lane] && recentring) begin
+                        if (probe_lanes[lane] && recentring && !at_one_end[lane]) begin
                             if (probe_lost[lane] || at_low[lane] || at_top[lane])
                                 range_end[lane] <= 1'b1;
                             else
                                 target[lane] <= centre[lane];
+                        end
+                    end
+                end
+
+                // Toggles half of each lane at one end whose moved run clears both ends, and probes them again.
+                TURN: begin
+                    turn_lane <= turn_lane + 1'b1;
+                    for (int lane = 0; lane < LANES; lane++) begin
+                        if (turn_now[lane]) begin
+                            turned_lanes[lane] <= 1'b1;
+                            half[lane]         <= !half[lane];
+                            lane_state[lane]   <= LANE_EDGE;
+                            best_low[lane]     <= moved_low;
+                            best_high[lane]    <= moved_high;
+                            origin[lane]       <= moved_centre;
+                            target[lane]       <= moved_low;
+                            run_low[lane]      <= moved_centre;
+                            run_high[lane]     <= moved_centre;
+                            steps[lane]        <= '0;
+                        end else if (at_one_end[lane] && LANE_WIDTH'(lane) == turn_lane) begin
+                            range_end[lane] <= 1'b1;
+                        end
+                    end
+                    if (turn_lane == LANE_WIDTH'(LANES - 1)) begin
+                        turned       <= 1'b1;
+                        turned_lanes <= '0;
+                        at_low       <= '0;
+                        at_top       <= '0;
+                        if ((turned_lanes | turn_now) != '0) begin
+                            phase       <= TO_LOW;
+                            probe_lanes <= turned_lanes | turn_now;
+                        end else begin
+                            phase <= WALK;
                         end
                     end
                 end
