@@ -45,6 +45,7 @@ CASES = {
     "prbs15_injected_errors": ("test_prbs", "prbs15_injected_errors"),
     "hysteresis_moves_eye": ("test_deskew", "hysteresis_moves_eye"),
     "neighbours_out_of_step": ("test_deskew", "neighbours_out_of_step"),
+    "recentring_at_a_range_end": ("test_deskew", "recentring_at_a_range_end"),
     "slew_select_slow": ("test_training", "slew_select_slow"),
     "slew_select_fast": ("test_training", "slew_select_fast"),
     "slew_both_margins": ("test_training", "slew_both_margins"),

@@ -304,3 +304,70 @@ async def neighbours_out_of_step(dut):
     misses = off_centre(found)
     assert not misses, f"trained code and its traffic eye, off centre or at an end: {misses}"
     await trained_without_errors(bench)
+
+
+@cocotb.test()
+async def recentring_at_a_range_end(dut):
+    """DR-36: fast parameters, every lane's run that ends below code 63 placed to end at code 60 for the first
+    deskew, which leaves it whole from about code 25 at half off. As the re-centring starts, the clock path of each
+    lane that allows it moves, so that its run now reaches code 63 and its low edge stays within the probes' reach.
+    Such a lane toggles half and re-centres by probe: no full deskew, training within TRAINING_LIMIT word cycles,
+    and every lane at the centre of its run on the model."""
+    from slice import RECENTRE
+    from test_alignment import active_controls
+    model = load_model("fast", seed=case_seed("recentring_at_a_range_end"))
+    step_ps = float(np.mean(np.diff(model.parameters.clock_path_ps[0])))
+    controls = estimated_controls(model)
+    controls["slew"][:] = 2  # the slew code of the first deskew
+    clean = model_eye(model, controls, CLOCK_BYTE, warmup_cycles=8)
+    shifts = np.zeros(DATA_LANES)
+    for lane in range(DATA_LANES):
+        runs = [run for run in error_free_runs(clean[lane]) if run[1] < 63]
+        if runs:
+            shifts[lane] = (runs[-1][1] - 60) * step_ps
+    model.clock_shift_ps = shifts
+
+    bench = Slice(dut, model)
+    bench.set_rx_phase_ps([19 * lane for lane in range(DATA_LANES)])
+    marks = {}
+
+    def move(bench_, tx_word, rx_bytes):
+        state = bench_._last_state
+        if state == SLEW and "swept" not in marks:
+            controls = active_controls(bench_)
+            eye = model_eye(model, controls, CLOCK_BYTE)
+            marks["swept"] = [run_containing(eye[lane], int(controls["delay"][lane])) for lane in range(DATA_LANES)]
+            marks["swept_half"] = [int(half) for half in controls["half"]]
+        if state == RECENTRE and "moved" not in marks:
+            controls = active_controls(bench_)
+            eye = model_eye(model, controls, CLOCK_BYTE)
+            moved = []
+            marks["before_move"] = [run_containing(eye[lane], int(controls["delay"][lane])) for lane in range(DATA_LANES)]
+            for lane in range(DATA_LANES):
+                swept, now = marks["swept"][lane], marks["before_move"][lane]
+                if swept is None or now is None or marks["swept_half"][lane] or swept[1] < 56:
+                    continue
+                up = 63 - now[1]
+                if 0 < up <= 7 and abs(now[0] + up - swept[0]) <= 7 and now[0] + up - 21 > 3:
+                    model.clock_shift_ps[lane] -= up * step_ps
+                    moved.append(lane)
+            eye = model_eye(model, controls, CLOCK_BYTE, codes=range(54, 64))
+            marks["moved"] = [lane for lane in moved if eye[lane, 62] and eye[lane, 63]]
+
+    bench.observers.append(move)
+    await bench.bring_up()
+    figures = bench.training_figures()
+    clean, found = centred_runs(bench, model)
+    halves = [int(half) for half in bench.controls["half"]]
+    moved = marks.get("moved", [])
+    record(runs_swept=marks.get("swept"), runs_at_recentring=marks.get("before_move"),
+           lanes_moved_to_code_63=moved, half=halves, delay=[code for code, _, _ in found],
+           full_deskew=int(bench.entered(FULL_DESKEW) is not None), **figures)
+
+    assert len(moved) >= 4, f"only lanes {moved} had their run moved to code 63: the case is not live"
+    assert bench.entered(FULL_DESKEW) is None, f"a full deskew ran: {bench.state_names()}"
+    assert figures["training_cycles"] <= TRAINING_LIMIT, f"training took {figures['training_cycles']} word cycles"
+    assert all(halves[lane] for lane in moved), f"half by lane {halves}, lanes moved {moved}"
+    misses = off_centre(found)
+    assert not misses, f"final code and its run, off centre or at an end: {misses}"
+    await trained_without_errors(bench)
