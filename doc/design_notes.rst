@@ -1202,3 +1202,83 @@ before.
 - The probe runs code 0 with half low and code 63 with half high. Half adds its delay ahead of d0, so code 0
   with half high is taken as code 0 with half low later by the difference at d0, 0.8 ps short of a run at slow
   and inside the 5 ps margin.
+
+Training on the traffic's eye
+-----------------------------
+
+In training every lane sent the same word, so each victim's neighbours switched in step with it and their
+crosstalk always had one sign. The run that deskew found was not the eye that traffic sees. The odd lanes now
+send the PRBS sequence one word later than the even lanes, through a one-word register of the TX generator's
+word, from the preamble to the end of re-centring, in a retrain and in the scan. Alignment, the check against
+the TX seed and ready see every lane in step. The checkers seed from the data, so they follow either lane, and
+both neighbours of a victim are of the other parity, so a victim sees all four combinations of its neighbours'
+edges within a point.
+
+- A retrain staggers too. A retrain in step would walk every lane back to the in-step eye's centre within the
+  first retraining interval. The stagger is on the TX side only, so the slip and word delay that alignment set
+  are kept, and the check after every retrain restarts the TX generator in step and compares with the
+  reference. The case neighbours_out_of_step shows the odd lanes two bytes (one word) behind in deskew, slew
+  select, hysteresis select, re-centring and both retrain steps, and every lane in step in alignment, the check
+  and ready (logic bench, model at slow from the committed parameter file).
+- Entering a staggered state repeats one word on the odd lanes. It reaches the checker about two word cycles
+  before the first point's seed, so no point sees it.
+- Every deskew path takes the centre of a run as low + (high − low) / 2 rounded down: the full sweep, the
+  retrain walk and the re-centring probes. An odd number of codes puts the code on the centre and an even
+  number half a code below it, so the code is always within half a step of the run's centre.
+- With the committed parameter file, every lane of neighbours_out_of_step ends within half a code of its run
+  on the model with the neighbours at unrelated PRBS phases (code less centre 0 or −0.5). On the parameter file
+  refitted at commit 25ed69a, the trained codes at slow sit within half a code of that run on every lane, before
+  the change as after it, while the run with every lane in step starts or ends one code later on six lanes.
+- The budget does not follow. On the refitted file and the model bench's draw, the timing margin went from
+  0.2244 to 0.2192 UI at slow, 0.2453 to 0.2357 UI at typical and 0.3012 to 0.3095 UI at fast, and on a second
+  draw at slow (seed 1) from 0.2156 to 0.2179 UI (``tb/corner.py`` and ``model.budget.budget`` on its codes). The
+  budget's sample positions against its own eye centre span −2.9 to +2.2 ps after the change, against −2.3 to
+  +1.8 ps before. The budget's edges come from peak distortion through the pre-amplifier's delay against
+  overdrive, and the logic measures the bit-level model, so a sample centred on one is up to a code off the other.
+- The stagger changes what slew select weighs: on the committed parameter file it kept slew code 2 at slow and
+  fast where it kept 3 and 0, and on the refitted file code 3 at fast where it kept 0.
+
+Re-centring at a range end
+--------------------------
+
+A re-centring after the selects whose run reached a range end fell back to a full deskew of 1,664 to 3,328
+word cycles. It now toggles half and probes again around the run it expects: the edge it found, moved 21 codes
+towards the middle of the range, and the width of the full sweep's run. Half adds 18.6 to 23.3 delay codes at
+every code and corner of the model's clock path, and it is about half a UI at fast, so the copy of the run
+nearest the middle lies 19 to 23 codes away whichever way half moves. At typical and slow the range holds more
+than two UIs and a run clear of both ends is always there. A lane whose moved run would fall within a code of
+an end, whose second probe finds its run lost or at an end, or whose run was lost in the first, still goes to
+the full deskew. Codes move one step a cycle throughout. Half itself jumps the clock path by one half, as in
+the full deskew, and alignment follows the re-centring.
+
+- The prediction takes one lane a cycle through one adder chain, 16 cycles once per re-centring. Computed for
+  all lanes at once it mapped to 53,217 generic cells against 51,238 (``make rtl-synth``).
+- The unit test ``recentring_at_a_range_end_toggles_half`` scripts runs cut at code 63 with half off and at
+  code 0 with half on, a run 4 codes from its prediction, a lane with no run after the toggle and one whose
+  moved run would reach code 1.
+- The case recentring_at_a_range_end places every lane's run at fast to end at code 60 for the first deskew
+  and moves the clock path of eight lanes as re-centring starts, so that their runs reach code 63. Every such
+  lane toggled half and ended at the centre of its run, with no full deskew: 5,698 word cycles to the end of
+  re-centring (logic bench, committed parameter file).
+- The fast phase cases now assert training within 7,500 word cycles at every phase. Their longest trainings
+  are 6,936 and 6,962 word cycles, none with a full deskew, before the change as after it.
+
+Calibration at the trim ends
+----------------------------
+
+Calibration keeps the first code of its upward sweep at which cal_out is high after a low code, and fails a
+pre-amplifier with no such code: high at code 0 or never high. The model's rule kept code 0 and code 31 for
+such a pre-amplifier, so the budget's own codes and the logic disagreed at the ends. We keep the logic's rule
+and the model now follows it (``calibrated_code`` raises for those lanes). The sweep proves a code only by the
+flip it sees. High at code 0 holds alike for a midpoint half a step inside the range and for one far beyond
+it, since the rounding unit takes half a step off the threshold, and only a flip inside the sweep bounds the
+residual to half a step. At code 31 the sweep decides exactly: a flip at code 31 keeps it, and a pre-amplifier
+low at code 31 has its midpoint about half a step or more above zero there. The rule is the specification's for the
+trim time-out and the offset bench's for a calibration failure. It costs the lanes whose offset lies within
+half a step inside code 0, about 4.5 sigma of the untrimmed offset.
+
+- trim_end_code_0: a lane with its calibration threshold 0.35 of a step below zero at code 0 (midpoint −1.54 mV
+  against a step of 4.40 mV, committed parameter file): the logic flags it in CALIBRATION_FAIL and the model's
+  rule fails it.
+- trim_end_code_31: the same lane at code 31, low at code 30: logic and model keep code 31, and the lane trains
+  and runs 1,000 words error-free.

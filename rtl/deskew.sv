@@ -21,7 +21,7 @@ module deskew #(
     output logic               busy,
     output logic               done,
     output logic [LANES-1:0]   fail,           // no run clear of both ends, with half off and on
-    output logic [LANES-1:0]   range_end,      // retrain or re-centring found the run at a range end or lost it,
+    output logic [LANES-1:0]   range_end,      // retrain found the run at a range end or lost it, and so did
                                                // re-centring with half either way
     output logic [6*LANES-1:0] probe_low,      // the run found by the last probe
     output logic [6*LANES-1:0] probe_high,
