@@ -1229,12 +1229,49 @@ edges within a point.
   on the model with the neighbours at unrelated PRBS phases (code less centre 0 or −0.5). On the parameter file
   refitted at commit 25ed69a, the trained codes at slow sit within half a code of that run on every lane, before
   the change as after it, while the run with every lane in step starts or ends one code later on six lanes.
-- The budget does not follow. On the refitted file and the model bench's draw, the timing margin went from
-  0.2244 to 0.2192 UI at slow, 0.2453 to 0.2357 UI at typical and 0.3012 to 0.3095 UI at fast, and on a second
-  draw at slow (seed 1) from 0.2156 to 0.2179 UI (``tb/corner.py`` and ``model.budget.budget`` on its codes). The
-  budget's sample positions against its own eye centre span −2.9 to +2.2 ps after the change, against −2.3 to
-  +1.8 ps before. The budget's edges come from peak distortion through the pre-amplifier's delay against
-  overdrive, and the logic measures the bit-level model, so a sample centred on one is up to a code off the other.
+- On the budget the worst of five draws at slow rose from 0.1974 to 0.2159 UI. The table gives the timing margin
+  of the budget on the codes that the logic found (``tb/corner.py`` on the refitted file, then
+  ``model.budget.budget`` on its codes and draw, 6 dB), with the largest distance of a lane's sample from the
+  budget's eye centre:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Draw (seed)
+       - Before (UI)
+       - After (UI)
+       - Largest distance before (ps)
+       - Largest distance after (ps)
+     * - 20261220 (model bench)
+       - 0.2244
+       - 0.2192
+       - 1.48
+       - 2.23
+     * - 1
+       - 0.2156
+       - 0.2179
+       - 2.17
+       - 1.98
+     * - 2
+       - 0.1974
+       - 0.2159
+       - 3.26
+       - 2.21
+     * - 3
+       - 0.2239
+       - 0.2324
+       - 2.62
+       - 1.70
+     * - 4
+       - 0.2239
+       - 0.2184
+       - 2.93
+       - 2.90
+
+  The model bench's draw at typical went from 0.2453 to 0.2357 UI and at fast from 0.3012 to 0.3095 UI. A lane
+  still sits up to 2.9 ps from the budget's centre, more than half the slow step of 3.4 ps. The budget's edges
+  come from peak distortion through the pre-amplifier's delay against overdrive, and the logic measures the
+  bit-level model, whose run it centres to half a code, so the two centres can lie a code apart.
 - The stagger changes what slew select weighs: on the committed parameter file it kept slew code 2 at slow and
   fast where it kept 3 and 0, and on the refitted file code 3 at fast where it kept 0.
 
