@@ -1298,7 +1298,8 @@ the full deskew, and alignment follows the re-centring.
   lane toggled half and ended at the centre of its run, with no full deskew: 5,698 word cycles to the end of
   re-centring (logic bench, committed parameter file).
 - The fast phase cases now assert training within 7,500 word cycles at every phase. Their longest trainings
-  are 6,936 and 6,962 word cycles, none with a full deskew, before the change as after it.
+  are 6,936 and 6,962 word cycles (6,969 and 6,983 before the change), and none of their six trainings ran a
+  full deskew, before the change or after it.
 
 Calibration at the trim ends
 ----------------------------
