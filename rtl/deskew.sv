@@ -4,7 +4,8 @@ module deskew #(
     parameter int SETTLE      = 10,  // path latency plus 2 word cycles
     parameter int WORDS       = 16,
     parameter int PROBE_WORDS = 8,   // a point of slew select's probe, as many words as its offset points
-    parameter int PROBES      = 8    // most codes an edge probe moves from the edge the full sweep found
+    parameter int PROBES      = 8,   // most codes an edge probe moves from the edge the full sweep found
+    parameter int HALF_CODES  = 21   // delay codes that half adds, 18.6 to 23.3 over every code and corner
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -20,7 +21,8 @@ module deskew #(
     output logic               busy,
     output logic               done,
     output logic [LANES-1:0]   fail,           // no run clear of both ends, with half off and on
-    output logic [LANES-1:0]   range_end,      // retrain or re-centring found the run at a range end or lost it
+    output logic [LANES-1:0]   range_end,      // retrain found the run at a range end or lost it, and so did
+                                               // re-centring with half either way
     output logic [6*LANES-1:0] probe_low,      // the run found by the last probe
     output logic [6*LANES-1:0] probe_high,
     output logic [LANES-1:0]   probe_lost      // the current code itself was in error, or an edge lay beyond PROBES
@@ -30,6 +32,8 @@ module deskew #(
     localparam int PROBE_CYCLES = SETTLE + PROBE_WORDS;
     localparam int TIMER_WIDTH  = $clog2(POINT_CYCLES);
     localparam int STEP_WIDTH   = $clog2(PROBES + 1);
+    localparam int LANE_WIDTH   = $clog2(LANES);
+    localparam logic signed [7:0] HALF_SHIFT = 8'(HALF_CODES);
 
     typedef enum logic [3:0] {
         IDLE,
@@ -42,7 +46,8 @@ module deskew #(
         PROBE_LOW,
         TO_HIGH,
         PROBE_HIGH,
-        RETURN
+        RETURN,
+        TURN
     } phase_t;
 
     typedef enum logic [2:0] {
@@ -84,7 +89,17 @@ module deskew #(
     logic                   short_points;
     logic                   recentring;
     logic [STEP_WIDTH-1:0]  steps [LANES];
-    logic [LANES-1:0]       at_end;         // the probe reached a code within one of a range end
+    logic [LANES-1:0]       at_low;         // the probe reached a code within one of code 0
+    logic [LANES-1:0]       at_top;         // the probe reached a code within one of code 63
+    logic                   turned;         // the re-centring has toggled half and probes again
+    logic [LANES-1:0]       at_one_end;     // lanes whose run reached one range end, to be turned
+    logic [LANES-1:0]       turned_lanes;
+    logic [LANE_WIDTH-1:0]  turn_lane;      // lane taken this cycle
+    logic                   turn_fits;
+    logic [LANES-1:0]       turn_now;       // the lane taken this cycle, if it turns
+    logic [5:0]             moved_low;
+    logic [5:0]             moved_high;
+    logic [5:0]             moved_centre;
     logic [LANES-1:0]       probe_lanes;
     logic [LANES-1:0]       probing;
     logic [LANES-1:0]       to_edge;
@@ -178,6 +193,39 @@ module deskew #(
         end
     end
 
+    // RUN AFTER HALF TOGGLES
+    // A re-centring whose run reaches one range end toggles half and probes again, around the run it expects:
+    // the edge it found, moved HALF_CODES towards the middle of the range, and the sweep's width. Half is about
+    // half a UI at fast, where the range holds a run clear of both ends only for some clock phases, so the
+    // copy of the run that toggling half brings closest to the middle lies 19 to 23 codes away whichever way
+    // half moves. A run predicted within a code of an end goes to a full deskew. The lanes are taken one a
+    // cycle, which keeps one adder chain for all of them.
+    assign at_one_end = recentring && !turned ? probe_lanes & ~probe_lost & (at_low ^ at_top) : '0;
+
+    always_comb begin
+        logic signed [7:0] width;
+        logic signed [7:0] low;
+        logic signed [7:0] high;
+
+        width = $signed({2'b00, best_high[turn_lane]}) - $signed({2'b00, best_low[turn_lane]});
+        if (at_top[turn_lane]) begin
+            low  = $signed({2'b00, run_low[turn_lane]}) - HALF_SHIFT;
+            high = low + width;
+        end else begin
+            high = $signed({2'b00, run_high[turn_lane]}) + HALF_SHIFT;
+            low  = high - width;
+        end
+        moved_low    = 6'(low);
+        moved_high   = 6'(high);
+        moved_centre = 6'(low + (width >>> 1));
+        turn_fits    = low > 8'sd1 && high < 8'sd62;
+    end
+
+    always_comb begin
+        turn_now = '0;
+        turn_now[turn_lane] = at_one_end[turn_lane] && turn_fits;
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase      <= IDLE;
@@ -191,7 +239,11 @@ module deskew #(
             half       <= '0;
             best_valid <= '0;
             recentring <= 1'b0;
-            at_end     <= '0;
+            at_low     <= '0;
+            at_top     <= '0;
+            turned     <= 1'b0;
+            turned_lanes <= '0;
+            turn_lane  <= '0;
             probe_lost <= '0;
             probe_lanes <= '0;
             for (int lane = 0; lane < LANES; lane++) begin
@@ -252,6 +304,7 @@ module deskew #(
                         phase       <= TO_LOW;
                         busy        <= 1'b1;
                         recentring  <= start_recentre;
+                        turned      <= 1'b0;
                         probe_lanes <= lane_select;
                         for (int lane = 0; lane < LANES; lane++) begin
                             if (lane_select[lane]) begin
@@ -261,7 +314,8 @@ module deskew #(
                                 steps[lane]      <= '0;
                                 run_low[lane]    <= code[lane];
                                 run_high[lane]   <= code[lane];
-                                at_end[lane]     <= 1'b0;
+                                at_low[lane]     <= 1'b0;
+                                at_top[lane]     <= 1'b0;
                                 probe_lost[lane] <= 1'b0;
                                 if (start_recentre)
                                     range_end[lane] <= 1'b0;
@@ -442,8 +496,10 @@ module deskew #(
                                 steps[lane]      <= steps[lane] + 1'b1;
                                 if (edge_lost[lane])
                                     probe_lost[lane] <= 1'b1;
-                                if (edge_at_end[lane])
-                                    at_end[lane] <= 1'b1;
+                                if (edge_at_end[lane] && phase == PROBE_LOW)
+                                    at_low[lane] <= 1'b1;
+                                if (edge_at_end[lane] && phase == PROBE_HIGH)
+                                    at_top[lane] <= 1'b1;
                                 if (clean[lane] && phase == PROBE_LOW)
                                     run_low[lane] <= code[lane];
                                 if (clean[lane] && phase == PROBE_HIGH)
@@ -470,16 +526,54 @@ module deskew #(
                     end
                 end
 
-                // Re-centring walks to the centre of the run found and hands a run at a range end, or a lost
-                // one, to a full deskew; a probe for slew select walks back to the code it started from.
+                // Re-centring walks to the centre of the run found and hands a lost run to a full deskew. A run
+                // at one range end is turned, and one at an end after that goes to a full deskew. A probe for
+                // slew select walks back to the code it started from.
                 RETURN: begin
-                    phase <= WALK;
+                    if (at_one_end != '0)
+                        phase <= TURN;
+                    else
+                        phase <= WALK;
+                    turn_lane <= '0;
                     for (int lane = 0; lane < LANES; lane++) begin
-                        if (probe_lanes[lane] && recentring) begin
-                            if (probe_lost[lane] || at_end[lane])
+                        if (probe_lanes[lane] && recentring && !at_one_end[lane]) begin
+                            if (probe_lost[lane] || at_low[lane] || at_top[lane])
                                 range_end[lane] <= 1'b1;
                             else
                                 target[lane] <= centre[lane];
+                        end
+                    end
+                end
+
+                // Toggles half of each lane at one end whose moved run clears both ends, and probes them again.
+                TURN: begin
+                    turn_lane <= turn_lane + 1'b1;
+                    for (int lane = 0; lane < LANES; lane++) begin
+                        if (turn_now[lane]) begin
+                            turned_lanes[lane] <= 1'b1;
+                            half[lane]         <= !half[lane];
+                            lane_state[lane]   <= LANE_EDGE;
+                            best_low[lane]     <= moved_low;
+                            best_high[lane]    <= moved_high;
+                            origin[lane]       <= moved_centre;
+                            target[lane]       <= moved_low;
+                            run_low[lane]      <= moved_centre;
+                            run_high[lane]     <= moved_centre;
+                            steps[lane]        <= '0;
+                        end else if (at_one_end[lane] && LANE_WIDTH'(lane) == turn_lane) begin
+                            range_end[lane] <= 1'b1;
+                        end
+                    end
+                    if (turn_lane == LANE_WIDTH'(LANES - 1)) begin
+                        turned       <= 1'b1;
+                        turned_lanes <= '0;
+                        at_low       <= '0;
+                        at_top       <= '0;
+                        if ((turned_lanes | turn_now) != '0) begin
+                            phase       <= TO_LOW;
+                            probe_lanes <= turned_lanes | turn_now;
+                        end else begin
+                            phase <= WALK;
                         end
                     end
                 end
