@@ -40,7 +40,7 @@ def simulators_run(monkeypatch, tmp_path, names):
 
 def test_every_case_runs_on_the_verilator_build_but_the_reset_test_on_icarus(monkeypatch, tmp_path):
     names = list(logic.CASES)
-    assert names.count("reset_outputs") == 1 and len(names) == 25
+    assert names.count("reset_outputs") == 1 and len(names) == 29
     folders = launched_build_dirs(monkeypatch, tmp_path, names)
     simulators = simulators_run(monkeypatch, tmp_path, names)
     for name in names:
