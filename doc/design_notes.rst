@@ -1663,3 +1663,21 @@ half a step inside code 0, about 4.5 sigma of the untrimmed offset.
   rule fails it.
 - trim_end_code_31: the same lane at code 31, low at code 30: logic and model keep code 31, and the lane trains
   and runs 1,000 words error-free.
+
+Sampling point against the budget's eye centre
+----------------------------------------------
+
+With the neighbours out of step the logic centres every lane within half a code of the traffic eye that the
+bit-level model shows it (case neighbours_out_of_step), but the budget's eye, from peak distortion over every
+edge history at 1e-12, puts its centre about half a code to a code later. On the refitted parameter file
+(``make draws`` on ac88681, model) the worst lane of each draw sits 2.1 to 2.7 ps early at slow, 2.0 to 2.8 ps
+at typical and 2.8 to 3.2 ps at fast, where half a step is 1.7, 1.2 and 1.0 ps, and the lanes off the budget's
+centred code are all one code early. With every lane on the budget's centred code the worst draw would give
+0.224, 0.250 and 0.321 UI instead of 0.216, 0.234 and 0.298 UI.
+
+- We tried rounding an even run's centre up instead of down in deskew (full sweep, walk and probes). At slow
+  the lanes then sat one code late (+2.3 to +3.4 ps) and the worst of the five draws fell from 0.216 to
+  0.205 UI, so the budget's centre lies between the two codes and rounding down stays.
+- The difference is that of the pattern: PRBS7 has no run longer than seven bits, while the budget's worst
+  and best peaks come from histories of ten equal bits, so the run that training sees closes on an edge
+  history a little faster than the worst the budget charges. The margins above carry that offset.

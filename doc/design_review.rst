@@ -448,3 +448,74 @@ Findings from a trial run of the logic through the stock flow
      - Register the checkers' error count and seed compare, the alignment's rotation search and deskew's run
        arithmetic.
      - Not built yet (listed in ``signoff/pending``).
+
+Findings of the review of five mismatch draws and the refitted model
+--------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-33
+     - ``make budget LOSS_DB=6`` from a clean clone stopped at "no field 'edge_cursors_mv'": the committed
+       parameter file predated the reworked pre-amplifier and the multiple edge responses, so ``make scan``,
+       ``make trace`` and the logic bench ran on the earlier cell's figures.
+     - high
+     - ``model/parameters.toml`` is refitted by ``make parameters`` at the three corners, and its first line
+       names the generator and the commit the fit ran on.
+     - ``tests/test_characterise.py`` loads the committed file through the budget's own check at every corner
+       and both channels, and fails when a file under ``cells/`` or ``channel/`` has changed since the commit
+       that the file names. ``make budget LOSS_DB=6``, ``make scan LANE=3`` and ``make trace`` run from a
+       clean clone (README, Use).
+   * - DR-34
+     - No circuit fault moved a row of the model.
+     - medium
+     - The fault preamp_rounding_zero: a dropped zero in the calibration rounding unit (70 kohm for 700 kohm),
+       so calibration keeps a code about four steps low and every lane keeps 14 to 21 mV of offset with
+       hysteresis on.
+     - ``[[fault]]`` preamp_rounding_zero on margin_voltage. One draw of the model bench gave 17.58, 5.93 and
+       12.56 mV at typical, slow and fast against 34.1, 23.7 and 31.9 mV without it (``doc/design_notes.rst``,
+       Fault on a row of the model).
+   * - DR-35
+     - The transistor lane's clock pre-amplifier ran 11 to 15 mV off its trim, because model lane 16 drew
+       mismatch while the deck's clock pre-amplifier was the nominal cell.
+     - medium
+     - The deck's data and clock pre-amplifiers carry the offset bench's draw of seed 9 (DELVTRAND), and model
+       lanes 0 and 16 carry the same shifts in every draw, so the logic trains codes for the deck's own cells.
+     - Lane bench rows lane_data_offset_after_trim and lane_clock_offset_after_trim (at most 10 mV, static
+       trip points at the trained codes): 1.66, 3.12 and 1.39 mV (data) and 0.28, 2.79 and 1.16 mV (clock) at
+       typical, slow and fast in the bench runs of 64fdaa9. ``tests/test_lane_netlist.py`` checks that a
+       shift on one named device moves the model as it moves the transistors.
+   * - DR-36
+     - A re-centring whose run reached a range end after the selects fell back to a full deskew of 1,664 to
+       3,328 word cycles, and the fast phase cases asserted no time.
+     - medium
+     - Such a re-centring toggles half and probes the run again 21 codes towards the middle. A lost run, a
+       prediction within a code of an end, or a second failed probe still falls back to a full deskew.
+     - Logic bench: fast_phases_low and fast_phases_high assert training within 7,500 word cycles (longest
+       6,962), and recentring_at_a_range_end turns eight lanes with no full deskew (5,698 cycles).
+   * - DR-37
+     - margin_timing at slow held on the CI's draw alone (0.197 UI on another draw), because training sent the
+       same word on every lane, so the neighbours' crosstalk was in step with each victim's edges.
+     - high
+     - The odd lanes send the sequence one word late in deskew, the selects, re-centring, retraining and the
+       scan, and in step from alignment on. Each run's centre is taken as low plus half the width, rounded
+       down. Drift is charged at each lane's own code and half. The model bench trains five fixed draws on one
+       build and reports the worst.
+     - Model bench: margin_voltage, margin_timing and training_time are the worst of five draws at every
+       corner (``make draws`` prints each draw). Logic bench case neighbours_out_of_step. See below for the
+       distance from the budget's eye centre.
+   * - DR-38
+     - Calibration failed a lane high at code 0 or low at code 31 where the model's calibration kept it. At
+       ss, 0.665 V and -40 °C the pre-amplifier deck found no operating point.
+     - low
+     - One rule in the logic and the model: a code is kept only where the sweep sees the output go high after
+       a low code, so a lane high at code 0 or never high fails. The pre-amplifier deck starts from power-up.
+     - Logic bench cases trim_end_code_0 and trim_end_code_31, and pytest of ``calibrated_code`` at both ends.
+       ``runs/crossed_preamp_cold.txt`` (``benches/crossed.py``, outside CI): trim range +69.05 and -73.43 mV,
+       no calibration failure on seven pre-amplifiers, calibration mode within 1.40 mV.
