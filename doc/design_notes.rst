@@ -1678,6 +1678,9 @@ centred code are all one code early. With every lane on the budget's centred cod
 - We tried rounding an even run's centre up instead of down in deskew (full sweep, walk and probes). At slow
   the lanes then sat one code late (+2.3 to +3.4 ps) and the worst of the five draws fell from 0.216 to
   0.205 UI, so the budget's centre lies between the two codes and rounding down stays.
-- The difference is that of the pattern: PRBS7 has no run longer than seven bits, while the budget's worst
-  and best peaks come from histories of ten equal bits, so the run that training sees closes on an edge
-  history a little faster than the worst the budget charges. The margins above carry that offset.
+- Over the fitted edge responses (slew codes 2 and 3, every corner, refitted parameter file) the smallest
+  rising peak of PRBS7 lies 0.6 to 1.4 mV above the budget's worst peak and its largest 0.6 to 1.8 mV below
+  the budget's best, because PRBS7 holds no history of more than seven equal bits. The slow edge, where the
+  pre-amplifier's delay is steepest against overdrive, then opens the eye training sees a little earlier than
+  the budget's. That and the rounding of a run's centre are the two causes we see; how much each contributes
+  was not separated. The margins above carry the offset.
