@@ -247,7 +247,16 @@ delay codes, which stand for the 0.2 UI timing row at slow), and the slice keeps
 worst-lane score. A faster code whose offset ranges all meet their target also wins an equal score or an equal
 shortest delay run. Hysteresis select weighs both sides of the voltage margin at the trained delay, and the
 re-centring probes the run's edges in the same way as slew select. Every delay code moves one step at a time. A retrain keeps to the run
-that holds the current code, and every retrain and scan ends with the alignment check. The logic is proved on
+that holds the current code, and every retrain and scan ends with the alignment check.
+
+During training, retraining and the scan the odd lanes send the PRBS one word later than the even lanes, so
+each victim's neighbours switch out of step with it as in traffic, and the run that deskew finds is the
+traffic's eye rather than one narrowed and moved by crosstalk in step. Alignment, the check against the TX
+seed and ready see every lane in step. A run's centre is its low code plus half its width, rounded down. A
+re-centring whose run reaches a range end toggles half and probes the run again 21 codes towards the middle,
+and falls back to a full deskew only when that probe loses the run. Calibration keeps a trim code only where
+its sweep sees cal_out go high after a low code, so a pre-amplifier already high at code 0 or never high
+fails, in the logic and in the model alike. The logic is proved on
 the bit-level model (`model/`) by the cocotb bench `logic` (`tb/`).
 
 Each lane's PRBS checker seeds from the data during training and, once aligned, compares with a reference
@@ -284,7 +293,7 @@ of f28d463):
 | 0x300 + 4r (r 0 to 31) | SCAN_RESULT | [5:0] low and [13:8] high delay code of the error-free run that holds the trained delay at trim code r, [16] valid | 0 | RO |
 
 The logic bench (`tb/logic.py`, `make logic`) runs slice_logic under cocotb, closed around the bit-level model
-one 1.5 GHz cycle at a time, with each of its 25 cases in its own simulator process, at most three at once. The
+one 1.5 GHz cycle at a time, with each of its 29 cases in its own simulator process, at most three at once. The
 cases run in Verilator, built once a run with `--x-initial-edge` (`tb/simulation.py`), and the reset test in
 Icarus, since it must see unknowns. Its model runs on `model/parameters.toml`, which `make parameters` fits at the three corners.
 The specification's training and scan rows are judged by the model bench, which trains the logic on the model
@@ -303,7 +312,7 @@ it. Its cases:
 | repeated_and_cut_eyes | deskew keeps to a run clear of both range ends when a wider one is cut by an end |
 | previous_code_errors | no error of the previous code's words is charged to the new code |
 | stuck_lane_hysteresis | a lane stuck at 0 in hysteresis select is flagged, never trained |
-| fast_phases_low, fast_phases_high | fast corner, every clock phase over one UI in 1 ps steps trains, with half where needed |
+| fast_phases_low, fast_phases_high | fast corner, every clock phase over one UI in 1 ps steps trains, with half where needed, within 7,500 word cycles |
 | drift_without_retraining, drift_with_retraining | drift of the clock path breaks a lane without retraining and not with it |
 | drift_toward_code_0, drift_toward_code_63 | a retrain that reaches a range end falls back to a full deskew and alignment, checked against the TX seed |
 | scan_keeps_alignment | a scan moves codes one step at a time, restores the trained codes and leaves the lane aligned |
@@ -315,6 +324,9 @@ it. Its cases:
 | slew_tied_runs | scripted equal delay runs on slew codes 2 and 3: the faster code wins while its offset range meets its target |
 | reset_outputs | no output of slice_logic is unknown after reset (Icarus) |
 | register_reset_values | every register reads its reset value after reset, and RX_STATUS once the receive clocks run |
+| neighbours_out_of_step | the odd lanes send a word behind in deskew, the selects, re-centring and retraining and in step from alignment on, and every lane ends within half a code of its traffic eye |
+| recentring_at_a_range_end | at fast, runs moved to code 63 as re-centring starts: each lane toggles half and re-centres by probe, with no full deskew |
+| trim_end_code_0, trim_end_code_31 | a lane whose midpoint lies just inside half a step of a trim end: high at code 0 it fails in the logic and the model, and flipping at code 31 it keeps code 31 in both and trains |
 
 STATUS[4:0] counts the steps: 0 idle, 1 calibrate, 2 clock, 3 preamble, 4 PRBS, 5 deskew, 6 slew select,
 7 hysteresis select, 8 re-centre, 9 full deskew, 10 alignment, 11 check, 12 ready, 13 retrain hysteresis,
@@ -362,12 +374,13 @@ The project needs these on the machine:
 | `make offset CORNER=typical` | the offset bench at one corner |
 | `make logic` | the logic bench on the bit-level model (no corner) |
 | `make model CORNER=slow` | the model bench at one corner: fits, margins over 16 lanes, the logic trained on the model and one scan |
-| `make parameters` | fits the model at every corner from block runs (`model/fit.py`) and writes `model/parameters.toml`, which the logic bench uses |
-| `make budget LOSS_DB=6` | the peak-distortion eye and the voltage and timing budget of all 16 lanes at every corner (`CORNER=` for one, `LOSS_DB=9` for the 9 dB channel, `CODES=` for the logic's codes), and `doc/bathtub_<loss>db.png`; it needs a parameter file with the edge pulses, which `model/parameters.toml` lacks until `make parameters` is run again |
+| `make parameters` | fits the model at every corner from block runs (`model/fit.py`) and writes `model/parameters.toml`, whose first line names the commit the fit ran on; the logic bench, `make budget`, `make scan`, `make trace` and `make draws` use it, and pytest fails it when a cell or the channel has changed since that commit |
+| `make budget LOSS_DB=6` | the peak-distortion eye and the voltage and timing budget of all 16 lanes at every corner on `model/parameters.toml` (`CORNER=` for one, `LOSS_DB=9` for the 9 dB channel, `CODES=` for the logic's codes), and `doc/bathtub_<loss>db.png` |
+| `make draws CORNER=slow` | the logic trained on the five mismatch draws of a parameter file (`MODEL_PARAMETERS=`, `model/parameters.toml` by default) and each draw budgeted, without a fit: margins, training time, the worst lane and its distance from its eye centre, and the lanes off the budget's centred code |
 | `make scan LANE=3` | the logic's margin scan of one lane on the model (`CORNER=typical` by default), printed as a map and drawn in `doc/margin_scan_lane3.png` |
 | `make trace` | the training of lane 0 on the model at slow, drawn in `doc/training_trace_slow.png` |
 | `make deck DECK=tx_clock_spine_tb.sp CORNER=slow` | one block's characterisation deck at a corner |
-| `make crossed` | every block's shortest bench at the four crossed corners, outside CI, written to `runs/crossed_corners.txt` |
+| `make crossed` | every block's shortest bench at the four crossed corners, outside CI, written to `runs/crossed_corners.txt`; `benches/crossed.py --crossing C --bench B --report FILE` writes the record of the crossings and benches named to its own file |
 | `make rtl-lint`, `make rtl-synth` | the RTL through Icarus and Verilator's lint, and through Yosys with its cell count |
 | `make rtl-loopback` | the slice logic on an ideal loopback: bring-up, failures, retraining and the scan (about 10 minutes) |
 | `make test` | pytest alone |
@@ -388,7 +401,7 @@ CI runs `.ci/run`, which installs what is missing and calls `make check`.
 | `rtl/` | the slice's logic, one SystemVerilog module a file, top `slice_logic` |
 | `tb/` | the logic bench (cocotb on Verilator, the reset test on Icarus, closed around the bit-level model) and, in `tb/unit/`, the RTL's unit tests |
 | `model/` | the bit-level slice model, its fits from block runs (`fit.py`), the budget (`budget.py`, `report.py`), the model side of the agreement, and `parameters.toml` with `characterise.py`, which writes it |
-| `runs/` | recorded results of long sweeps: the clock path table (code, half, delay) at each corner from the delay bench, copied by `benches/record_clock_path.py`, and the crossed corners from `benches/crossed.py` |
+| `runs/` | recorded results of long sweeps: the clock path table (code, half, delay) at each corner from the delay bench, copied by `benches/record_clock_path.py`, the crossed corners from `benches/crossed.py`, and the pre-amplifier at ss, 0.665 V and -40 °C from power-up (`runs/crossed_preamp_cold.txt`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, plots |
 | `tests/` | pytest, with `cases/` (inputs written here), `fixtures/` (inputs from elsewhere) and `faults/` (the planted faults' patches) |
