@@ -99,7 +99,9 @@ def model_figures(corner, scan, seeds=DRAW_SEEDS[:1]):
     """The fit at the corner and the logic trained on each draw of seeds; the figures are the worst over them, and
     the codes are the first draw's."""
     path, parameters = fitted_parameters(corner)
-    draws, built = trained(corner, path, scan, seeds)
+    # the draws run side by side, so that a planted fault's rerun of this bench at each corner waits on the
+    # scan's draw alone
+    draws, built = trained(corner, path, scan, seeds, jobs=len(seeds))
     interval = retrain_default_cycles()
     figures = draws_figures(parameters, draws, built, interval)
     figures |= {"retrain_interval_cycles": interval, "drift_fit_ps": drift_ps(parameters, interval),

@@ -28,16 +28,15 @@ vtt_source (one a die), bias_source (one a slice)
 
 Every circuit figure below is from the schematic (no layout is drawn on ASAP7), and the model's and logic's
 come from the model fitted from block runs at the same corner. Every figure comes from the `signoff run` of the
-clean-clone `.ci/run` of commit f89d140 on 2026-12-21, which ended SIGNOFF OPEN, exit 0, after 29.5 minutes of
-wall time (CI below). Unmet rows and parts
-not built yet are listed in `signoff/pending`.
+clean-clone `.ci/run` of commit ac88681 on 2026-12-21 (CI below). Unmet rows and parts not built yet are listed
+in `signoff/pending`.
 
 | Row of the specification | Limit | Figure | Run |
 |---|---|---|---|
 | PRBS7 bit errors at 12 Gb/s, 6 dB channel, on transistors, on the logic's codes | 0, with at least 127 bits | 0 errors in 127 bits at typical, slow and fast | lane bench |
-| Differential pulse peak at the receiver pad, slow | at least 80 mV | 114.9 mV (650 fF) | pulse bench |
-| Energy per bit, whole clock path charged to the bit, typical | at most 1.2 pJ/bit | 0.980 pJ/bit at slew code 3 (parts in the lane table) | lane bench |
-| Eye width at the pre-amplifier output, slow (stretch) | at least 0.7 UI | 0.809 UI | lane bench |
+| Differential pulse peak at the receiver pad, slow | at least 80 mV | 115.0 mV (650 fF) | pulse bench |
+| Energy per bit, whole clock path charged to the bit, typical | at most 1.2 pJ/bit | 0.981 pJ/bit at slew code 3 (parts in the lane table) | lane bench |
+| Eye width at the pre-amplifier output, slow (stretch) | at least 0.7 UI | 0.799 UI | lane bench |
 | Delay line monotonic (every corner) | smallest step at least 0 | 1.48, 2.22, 1.07 ps at typical, slow, fast; 1.38, 2.02, 1.00 ps with half high | delay bench |
 | Delay line step, slow | at most 5 ps | 4.25 ps (worst at code 60), 4.20 ps with half high | delay bench |
 | Delay line range, fast | at least 90 ps | 120.5 ps | delay bench |
@@ -47,25 +46,40 @@ not built yet are listed in `signoff/pending`.
 | Trim range of the nominal pre-amplifier, the narrower side (project row) | at least 64 mV | 71.4, 82.3, 65.2 mV at typical, slow, fast | offset bench |
 | Calibration threshold against the hysteresis-on midpoint, rounding taken out (project row) | at most 3 mV | 2.12, 2.85, 1.70 mV at typical, slow, fast | offset bench |
 | Model against transistors on the worst offset after trim (project row) | within 20 % | 6.1, 2.4, 18.9 % at typical, slow, fast | offset bench |
-| Voltage margin at 1e-12 over 16 lanes, 6 dB | at least 20 mV | 34.1, 23.7, 31.9 mV at typical, slow, fast | model bench |
-| Timing margin at 1e-12 over 16 lanes, 6 dB | at least 0.2 UI | 0.245, 0.224, 0.301 UI at typical, slow, fast | model bench |
-| Margins at 9 dB (stretch) | positive | 21.7, 7.0, 33.2 mV and 0.283, 0.141, 0.281 UI at typical, slow, fast | model bench |
-| Calibration and deskew of every lane | at most 10 µs | 6.94, 6.84, 9.25 µs to the end of re-centring (whole bring-up 7.10, 7.00, 9.41 µs) | model bench |
+| Offset after trim of the lane deck's own data and clock pre-amplifiers at their trained codes (project rows) | at most 10 mV | data 1.66, 3.36, 1.39 mV and clock 0.28, 2.79, 1.16 mV at typical, slow, fast | lane bench |
+| Voltage margin at 1e-12 over 16 lanes, 6 dB, worst of five mismatch draws | at least 20 mV | 33.7, 22.7, 27.2 mV at typical, slow, fast | model bench |
+| Timing margin at 1e-12 over 16 lanes, 6 dB, worst of five mismatch draws | at least 0.2 UI | 0.234, 0.220, 0.298 UI at typical, slow, fast | model bench |
+| Margins at 9 dB (stretch), worst of five draws | positive | 21.3, 6.6, 32.3 mV and 0.274, 0.181, 0.274 UI at typical, slow, fast | model bench |
+| Calibration and deskew of every lane, worst of five draws | at most 10 µs | 6.91, 6.92, 9.28 µs to the end of re-centring (whole bring-up 7.07, 7.08, 9.44 µs) | model bench |
 | One full margin scan | at most 100 µs | 82.0 µs at every corner | model bench |
-| Model against transistors on the pulse peak | within 20 % | 4.9, 2.6, 1.8 % at typical, slow, fast | lane bench |
-| Budget's worst peak over every edge history against the transistors' worst pulse (project row) | at most 3 % above | 2.6, 2.0, 0.5 % at typical, slow, fast | lane bench |
-| Model against transistors on the sampling margin | within 20 % | 4.0, 9.8, 4.9 % at typical, slow, fast | lane bench |
-| Logic bench on the model (25 cases, Verilator) and reset test in Icarus | no failure, the trim time-out flagged, no unknown output | 0 failures of 25, stuck_lane_flagged 1, unknown_outputs 0 | logic |
+| Model against transistors on the pulse peak | within 20 % | 4.9, 2.6, 0.5 % at typical, slow, fast | lane bench |
+| Budget's worst peak over every edge history against the transistors' worst pulse (project row) | at most 3 % above | 2.6, 2.0, -5.8 % at typical, slow, fast (below is conservative) | lane bench |
+| Model against transistors on the sampling margin | within 20 % | 0.7, 5.6, 7.1 % at typical, slow, fast | lane bench |
+| Logic bench on the model (29 cases, Verilator) and reset test in Icarus | no failure, the trim time-out flagged, no unknown output | 0 failures of 29, stuck_lane_flagged 1, unknown_outputs 0 | logic |
 | Flow of the logic | no violation, no negative slack | not built yet | flow |
 
-Training weighs both margins (Logic below): the slice keeps one slew code for every lane, the one whose worst
-lane leaves the most of its offset range and its delay run against their targets. In the clean-clone CI run of
-990f220 it kept slew code 3 at typical and slow and slew code 0 at fast. The margins at slow are 23.7 mV and
-0.224 UI on the codes the logic picks for each lane (lane 0: hysteresis code 2, slew code 3), with each lane's
-offset after trim drawn through the fitted trim, where the earlier rule kept slew code 2 and left 0.2002 UI. At
-every corner the hold side binds (34.1, 23.7 and 31.9 mV against pulse sides of 78.1, 36.6 and 95.8 mV at
-typical, slow and fast). training_us now runs to the end of the re-centring after the selects, which sets the
-code in use; the whole bring-up adds word alignment.
+The margins are the worst of five fixed mismatch draws (seeds 20261220 to 20261224), each a slice of 16 lanes
+and the clock lane trained by the logic on the model and budgeted on the codes it found, because one slice's
+draw is not a margin. Model lanes 0 and 16 carry the transistor deck's own data and clock pre-amplifiers in
+every draw. Each draw in the same run (model, worst lane's distance from the budget's eye centre in ps):
+
+| Draw | typical mV, UI, µs | slow mV, UI, µs | fast mV, UI, µs | worst lane from the eye centre, typical, slow, fast |
+|---|---|---|---|---|
+| 1 | 34.1, 0.236, 6.91 | 23.7, 0.230, 6.84 | 28.2, 0.302, 9.21 | -2.60, -1.96, -2.90 |
+| 2 | 35.1, 0.243, 6.88 | 24.8, 0.222, 6.84 | 27.8, 0.299, 9.21 | -1.97, -2.65, -3.15 |
+| 3 | 35.3, 0.239, 6.89 | 24.2, 0.226, 6.87 | 27.9, 0.299, 9.18 | -2.41, -2.18, -3.22 |
+| 4 | 36.0, 0.257, 6.91 | 22.7, 0.220, 6.87 | 28.3, 0.303, 9.28 | -2.10, -2.70, -2.81 |
+| 5 | 33.7, 0.234, 6.88 | 24.4, 0.226, 6.92 | 27.2, 0.298, 9.16 | -2.84, -2.09, -3.15 |
+
+Training weighs both margins (Logic below) and sees the traffic's eye: the odd lanes send the sequence a word
+late while the lanes train, so the neighbours' crosstalk is not in step with each victim. Before that, one of
+four further draws at slow gave 0.197 UI. Every lane now lands within half a code of the traffic eye on the
+bit-level model, and about one code early of the budget's eye centre, whose peak-distortion edges come from
+longer histories than PRBS7 holds (`doc/design_notes.rst`, Sampling point against the budget's eye centre).
+Drift is charged at each lane's own delay code and half, in proportion to the untracked path's delay there.
+At every corner the hold side binds (33.7, 22.7 and 27.2 mV against pulse sides of 59.5, 35.3 and 114.2 mV at
+typical, slow and fast). training_us runs to the end of the re-centring after the selects, which sets the code
+in use; the whole bring-up adds word alignment.
 
 ### Pre-amplifier trim and calibration
 
@@ -108,16 +122,26 @@ before, which comes before the driver has settled), the pre-amplifier's trip poi
 trim step, switching overdrive and delay against overdrive, the SAFF aperture, the clock path from the clock
 pre-amplifier through the RX spine, every delay code and half to the SAFF clock pin, the duty-cycle error there,
 the TX path from the spine input through each lane's tap, buffer and serializer, and the untracked path's
-sensitivity to supply and temperature. It then trains the logic on that model in Verilator (training_us runs from
-the start of calibration to the end of the last deskew step, the re-centring after the selects), runs one scan of lane 3, and budgets all 16 lanes on the codes
-the logic ended with. Every lane is held to 1e-12 with 1 mV rms of voltage noise and 0.7 ps rms of random
-jitter assumed, and the worst lane is reported. These are estimates, not measured error rates. The drift term
-is the untracked path's movement over the 1 ms retraining interval (750,000 word cycles, the register's reset
-value) with a 2 % supply change and 2 °C/ms assumed: 3.2, 4.6 and 2.1 ps at typical, slow and fast, within the
-6 ps the timing budget gives it. `make budget` prints the whole budget, and `doc/bathtub_6db.png` draws it.
+sensitivity to supply and temperature. It then builds the logic once in Verilator and trains it on that model
+for five fixed mismatch draws in turn (training_us runs from the start of calibration to the end of the last
+deskew step, the re-centring after the selects), runs one scan of lane 3 on the first draw, and budgets all 16
+lanes of each draw on the codes the logic ended with. The figures are the worst of the five draws, and each
+draw's margins, training time, worst lane and distance from the budget's eye centre are printed as well.
+Every lane is held to 1e-12 with 1 mV rms of voltage noise and 0.7 ps rms of random jitter assumed, and the
+worst lane is reported. These are estimates, not measured error rates. The drift term is the untracked path's
+movement over the 1 ms retraining interval (750,000 word cycles, the register's reset value) with a 2 % supply
+change and 2 °C/ms assumed: 3.2, 4.6 and 2.1 ps at delay code 32 at typical, slow and fast, within the 6 ps
+the timing budget gives it. Each lane is charged it in proportion to the untracked path's delay at its own code
+and half, a chain of CMOS stages whose delay scales as one with supply and temperature. `make budget` prints
+the whole budget on the committed parameter file, `doc/bathtub_6db.png` draws it, and `make draws` trains and
+budgets the five draws on that file without a fit.
 
 The lane bench (`benches/link.py lane`) fits and trains in the same way, then runs the corner's whole
-transistor deck on the codes the logic found for lane 0 and the clock lane: one data lane and the clock lane
+transistor deck on the codes the logic found for lane 0 and the clock lane. The deck's data and clock
+pre-amplifiers carry the offset bench's mismatch draw of seed 9 (DELVTRAND on every device, 8.5 mV a device),
+as model lanes 0 and 16 do in every draw, so the logic trains codes for the deck's own cells; the bench measures
+each one's offset after trim at its trained trim and hysteresis codes on transistors, as the offset bench does.
+The deck holds one data lane and the clock lane
 through the 6 dB channel, both neighbours driven with their own PRBS7, the six TX clock spines with the other
 15 lane positions' clock buffers on their taps, and the RX spine with the other delay lines' first stages. The
 lane runs as two decks side by side, each with its own reset, preamble and 40 settling bits, that compare the
@@ -138,20 +162,26 @@ and codes are paced by a 150 ps rest. It took 304 to 387 CPU seconds a corner on
 (signoff sim of 0d0deb4) and 528 to 535 in the clean-clone CI run of 47fe540. The bench writes `clock_path.csv` in its run folder,
 and `benches/record_clock_path.py` copies a run's table into `runs/clock_path_<corner>.csv`.
 
-| Lane bench (schematic, clean-clone CI run of 47fe540, two decks, 127 compared bits) | typical | slow | fast |
+| Lane bench (schematic, clean-clone CI run of ac88681, two decks, 127 compared bits) | typical | slow | fast |
 |---|---|---|---|
 | Errors in compared bits | 0 of 127 | 0 of 127 | 0 of 127 |
-| Energy (pJ/bit): total | 0.980 | 0.854 | 1.042 |
-| lane decks' supplies, TX spines | 0.640, 0.145 | 0.525, 0.142 | 0.629, 0.146 |
-| 15 more lanes' RX clock load, TX clock load | 0.165, 0.030 | 0.155, 0.032 | 0.235, 0.032 |
-| Worst pulse at the RX pad, transistors and model (mV) | 155.5, 163.2 | 112.2, 115.2 | 174.5, 177.7 |
+| Energy (pJ/bit): total | 0.981 | 0.855 | 1.203 |
+| lane decks' supplies, TX spines | 0.641, 0.145 | 0.526, 0.142 | 0.791, 0.146 |
+| 15 more lanes' RX clock load, TX clock load | 0.165, 0.030 | 0.155, 0.032 | 0.235, 0.031 |
+| Worst pulse at the RX pad, transistors and model (mV) | 155.5, 163.2 | 112.2, 115.2 | 210.7, 209.7 |
 | SAFF aperture centre after its clock crossing (ps) | 5.00 | 6.72 | 3.65 |
-| Sampling margin from the aperture centre, transistors and model (ps) | 34.8, 33.4 | 29.0, 31.9 | 30.9, 29.4 |
-| Sample offset from the aperture centre (ps) | -0.4 | +0.7 | +0.3 |
-| Eye at the pre-amplifier output (UI) | 0.866 | 0.809 | 0.792 |
-| Codes of lane 0 from the logic: trim, delay, half, hysteresis, slew | 16, 33, 0, 3, 3 | 15, 34, 0, 2, 3 | 15, 39, 1, 3, 0 |
-| Codes of the clock lane from the logic: trim, hysteresis, slew | 13, 0, 3 | 13, 0, 3 | 12, 0, 0 |
-| Deck CPU seconds, a simulated bit (299 bits in two decks) | 1,412, 4.7 | 1,293, 4.3 | 1,508, 5.0 |
+| Sampling margin from the aperture centre, transistors and model (ps) | 34.6, 34.8 | 31.4, 33.2 | 33.8, 36.2 |
+| Sample offset from the aperture centre (ps) | -0.5 | +0.3 | +1.5 |
+| Eye at the pre-amplifier output (UI) | 0.864 | 0.799 | 0.870 |
+| Deck pre-amplifiers' offset after trim at their codes, data and clock (mV) | 1.66, 0.28 | 3.36, 2.79 | 1.39, 1.16 |
+| Codes of lane 0 from the logic: trim, delay, half, hysteresis, slew | 19, 33, 0, 3, 3 | 19, 34, 0, 2, 3 | 20, 39, 1, 3, 3 |
+| Codes of the clock lane from the logic: trim, hysteresis, slew | 11, 0, 3 | 11, 0, 3 | 11, 0, 3 |
+| Deck CPU seconds, a simulated bit (299 bits in two decks) | 1,730, 5.8 | 1,620, 5.4 | 1,891, 6.3 |
+
+At fast the slice now keeps slew code 3 (code 0 before the deck's cells carried their own draw), so the lane's
+energy there is 1.203 pJ/bit; the energy row is held at typical. The budget's worst peak at fast then lies
+5.8 % below the transistors' worst pulse, on the conservative side of the project row, which the lane bench
+prints with its sign.
 
 Every lane run uses gear integration. At fast the trapezoidal rule stops at 7.55 ns ("Timestep too small", where
 a sampler's clock edge kicks the pre-amplifier output). At typical the two methods on one deck agree within
@@ -217,7 +247,7 @@ model and lane fits stopped in a delay deck on a time-step failure at 14.6 ps; t
 start after such a failure, and the fit's lowest test overdrive is 2 mV, since on the reworked cell every test
 from 8 mV up switched the pre-amplifier at fast.
 
-Four planted faults are patches that `signoff run` applies to a copy of the project (`tests/faults/`):
+Five planted faults are patches that `signoff run` applies to a copy of the project (`tests/faults/`):
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -225,6 +255,7 @@ Four planted faults are patches that `signoff run` applies to a copy of the proj
 | deskew_run_at_range_end | deskew takes a run that touches an end of the delay range | logic bench case repeated_and_cut_eyes |
 | preamp_rounding_side | the calibration rounding unit drawn into a instead of b | offset_calibration_mode, 5.49 to 7.70 mV over the three corners against 1.70 to 2.85 mV without it |
 | preamp_trim_weight_digit | a dropped decimal point in the a-side resistor of the 8-unit trim weight | offset_trim_dnl, 4.42 to 4.95 LSB over the three corners against 0.018 to 0.27 LSB |
+| preamp_rounding_zero | a dropped zero in the calibration rounding unit (70 kohm for 700 kohm), so calibration keeps a code about four steps low | margin_voltage through the model bench, 17.6, 5.9 and 12.6 mV at typical, slow and fast on one draw against 34.1, 23.7 and 31.9 mV without it |
 
 ![Lane eye at typical](doc/lane_eye_typical.png)
 
