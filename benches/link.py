@@ -38,10 +38,11 @@ def fitted_parameters(corner):
     return path, load_parameters(corner["name"], path)
 
 
-def trained(corner, path, scan, seeds=DRAW_SEEDS[:1], jobs=1):
-    # the run fails when bring-up does not reach ready or a lane counts an error once ready
+def trained(corner, path, scan, seeds=DRAW_SEEDS[:1], jobs=1, keep_failed=False):
+    # a draw fails when bring-up does not reach ready or a lane counts an error once ready; without keep_failed
+    # that ends the run
     return train_draws(path, corner["name"], corner["folder"] / "logic", seeds=seeds,
-                       scan_lane=SCAN_LANE if scan else None, jobs=jobs)
+                       scan_lane=SCAN_LANE if scan else None, jobs=jobs, keep_failed=keep_failed)
 
 
 def draw_figures(parameters, logic, interval):
@@ -86,12 +87,25 @@ def worst_of_draws(draws):
 
 
 def draws_figures(parameters, draws, built, interval):
-    """The worst of the draws, then each draw's own figures under draw1_ to drawN_."""
-    each = [draw_figures(parameters, logic, interval)[0] for logic in draws]
-    figures = {"draws": len(each)} | worst_of_draws(each)
-    for number, draw in enumerate(each, 1):
-        figures |= {f"draw{number}_{name}": value for name, value in draw.items()}
-    figures |= {"logic_build_cpu_s": built.cpu_s, "logic_cpu_s": built.cpu_s + sum(draw["cpu_s"] for draw in draws)}
+    """The worst of the draws that trained, then each draw's own figures under draw1_ to drawN_, and the count of
+    draws whose bring-up failed, each named on stderr. A slice whose logic fails a lane has no margin to give, so
+    its draw is counted, not budgeted; with no draw trained there is nothing to report."""
+    failed = [number for number, logic in enumerate(draws, 1) if logic.get("failed")]
+    for number in failed:
+        print(f"draw {number} (seed {draws[number - 1]['seed']}) failed to train: {draws[number - 1]['message']}",
+              file=sys.stderr)
+    if len(failed) == len(draws):
+        raise BenchError(f"no draw of {len(draws)} trained")
+    each = {number: draw_figures(parameters, logic, interval)[0]
+            for number, logic in enumerate(draws, 1) if number not in failed}
+    figures = {"draws": len(draws), "failed_draws": len(failed)} | worst_of_draws(list(each.values()))
+    for number in range(1, len(draws) + 1):
+        if number in failed:
+            figures |= {f"draw{number}_seed": draws[number - 1]["seed"], f"draw{number}_failed": 1}
+        else:
+            figures |= {f"draw{number}_{name}": value for name, value in each[number].items()}
+    figures |= {"logic_build_cpu_s": built.cpu_s,
+                "logic_cpu_s": built.cpu_s + sum(logic["cpu_s"] for logic in draws if not logic.get("failed"))}
     return figures
 
 
@@ -101,7 +115,10 @@ def model_figures(corner, scan, seeds=DRAW_SEEDS[:1]):
     path, parameters = fitted_parameters(corner)
     # the draws run side by side, so that a planted fault's rerun of this bench at each corner waits on the
     # scan's draw alone
-    draws, built = trained(corner, path, scan, seeds, jobs=len(seeds))
+    draws, built = trained(corner, path, scan, seeds, jobs=len(seeds), keep_failed=len(seeds) > 1)
+    if draws[0].get("failed"):
+        raise BenchError(f"the first draw, whose codes and scan the bench reports, failed to train: "
+                         f"{draws[0]['message']}")
     interval = retrain_default_cycles()
     figures = draws_figures(parameters, draws, built, interval)
     figures |= {"retrain_interval_cycles": interval, "drift_fit_ps": drift_ps(parameters, interval),
@@ -208,7 +225,7 @@ def run_draws(path, corner_name, work_dir, seeds=DRAW_SEEDS, jobs=1):
     parameters = load_parameters(corner_name, path)
     for loss_db in (6, 9):
         check_parameters(parameters, loss_db)  # a file the budget can't read fails before the logic runs
-    draws, built = train_draws(path, corner_name, work_dir, seeds=seeds, jobs=jobs)
+    draws, built = train_draws(path, corner_name, work_dir, seeds=seeds, jobs=jobs, keep_failed=True)
     interval = retrain_default_cycles()
     return draws_figures(parameters, draws, built, interval) | {"drift_fit_ps": drift_ps(parameters, interval)}
 
@@ -221,6 +238,9 @@ def draws_table(figures):
     for number in range(1, figures["draws"] + 1):
         draw = {name[len(f"draw{number}_"):]: value for name, value in figures.items()
                 if name.startswith(f"draw{number}_")}
+        if draw.get("failed"):
+            rows.append((str(number), str(draw["seed"]), "failed to train", *[""] * (len(header) - 3)))
+            continue
         off = " ".join(f"{name[4:-12]}:{value:+d}" for name, value in draw.items() if name.endswith("_code_offset"))
         rows.append((str(number), str(draw["seed"]), f"{draw['margin_mv']:.1f}", f"{draw['margin_ui']:.3f}",
                      f"{draw['nearest_code_margin_ui']:.3f}", f"{draw['eye_centre_margin_ui']:.3f}",

@@ -35,9 +35,16 @@ class CornerRunError(Exception):
     """The logic did not train on the model, the simulation failed or a figure is missing. results holds what the
     run wrote, if anything."""
 
-    def __init__(self, message, results=None):
+    def __init__(self, message, results=None, outcome=None):
         super().__init__(message)
         self.results = results
+        self.outcome = outcome
+
+    @property
+    def training_failed(self):
+        """The bring-up ran to its end and failed its assertions (a lane not trained, a time-out or an error once
+        ready), as opposed to a run that crashed or wrote nothing."""
+        return self.outcome == "failed" and isinstance(self.results, dict) and bool(self.results.get("states"))
 
 
 # RESULTS FILE
@@ -195,7 +202,7 @@ def collect(run_dir, corner, returncode, scan=False, trace=False, seed=None):
     if outcome != "passed":
         reason = failure_message(xml_text) if xml_text else None
         raise CornerRunError(f"{corner}: the corner case {outcome}" + (f": {reason}" if reason else "")
-                             + f" (log {run_dir / 'simulation.log'})", stored)
+                             + f" (log {run_dir / 'simulation.log'})", stored, outcome)
     try:
         results = parse_results(results_path.read_text() if results_path.exists() else None, scan=scan, trace=trace)
     except ValueError as error:
@@ -301,10 +308,11 @@ def train_at_corner(parameters_path, corner, work_dir, scan_lane=None, trace_lan
     return results
 
 
-def train_draws(parameters_path, corner, work_dir, seeds=DRAW_SEEDS, scan_lane=None, jobs=1):
+def train_draws(parameters_path, corner, work_dir, seeds=DRAW_SEEDS, scan_lane=None, jobs=1, keep_failed=False):
     """The logic trained on each mismatch draw (the model's seed) on one build, at most jobs runs at once, with the
     scan on the first draw only. Returns (results of each draw in the order of seeds, the build); each draw's
-    cpu_s is its own run's, and the build's is given once."""
+    cpu_s is its own run's, and the build's is given once. With keep_failed a draw whose bring-up failed stands
+    in the list as {"seed", "failed": True, "message"}; a run that crashed raises whatever keep_failed is."""
     seeds = [int(seed) for seed in seeds]
     if not seeds or len(set(seeds)) != len(seeds):
         raise ValueError(f"draws {seeds}: at least one, each seed once")
@@ -315,8 +323,13 @@ def train_draws(parameters_path, corner, work_dir, seeds=DRAW_SEEDS, scan_lane=N
     built = build_logic(work_dir)
 
     def one(index):
-        return train_at_corner(parameters_path, corner, work_dir, scan_lane=scan_lane if index == 0 else None,
-                               seed=seeds[index], built=built)
+        try:
+            return train_at_corner(parameters_path, corner, work_dir, scan_lane=scan_lane if index == 0 else None,
+                                   seed=seeds[index], built=built)
+        except CornerRunError as error:
+            if not (keep_failed and error.training_failed):
+                raise
+            return {"seed": seeds[index], "failed": True, "message": str(error)}
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = [pool.submit(one, index) for index in range(len(seeds))]

@@ -777,3 +777,36 @@ def test_draws_on_a_file_the_budget_cannot_read_fail_before_the_logic_runs(tmp_p
     with pytest.raises(ParameterError):
         link.run_draws(CASES / "model" / "garbled.toml", "slow", tmp_path / "work")
     assert not (tmp_path / "work").exists()
+
+
+def failed_run(seed):
+    return {"seed": seed, "failed": True, "message": "typical: the corner case failed: not ready"}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_draw_that_failed_to_train_is_counted_and_not_budgeted(reverse, capsys):
+    link = link_bench()
+    parameters = flat()
+    own = budget(parameters, seed=1)["codes"]
+    moved = dict(own, delay=own["delay"] + 1)
+    draws = [logic_run(own, seed=1), failed_run(2), logic_run(moved, seed=3, training_us=8.0)]
+    if reverse:
+        draws.reverse()
+    table = link.draws_figures(parameters, draws, SimpleNamespace(cpu_s=50.0), 750_000)
+    assert table["draws"] == 3 and table["failed_draws"] == 1
+    assert table["draw2_failed"] == 1 and table["draw2_seed"] == 2 and "draw2_margin_mv" not in table
+    trained = [number for number in (1, 3) if f"draw{number}_margin_ui" in table]
+    assert trained == [1, 3]
+    assert table["margin_ui"] == min(table["draw1_margin_ui"], table["draw3_margin_ui"])
+    assert table["training_us"] == 8.0 and table["logic_cpu_s"] == 170.0
+    assert "draw 2 (seed 2) failed to train" in capsys.readouterr().err
+    assert "failed to train" in link.draws_table(table).splitlines()[2]
+
+
+def test_no_trained_draw_leaves_no_figure():
+    link = link_bench()
+    with pytest.raises(link.BenchError, match="no draw of 2 trained"):
+        link.draws_figures(flat(), [failed_run(1), failed_run(2)], SimpleNamespace(cpu_s=50.0), 750_000)
+    no_failure = link.draws_figures(flat(), [logic_run(budget(flat(), seed=1)["codes"])], SimpleNamespace(cpu_s=1.0),
+                                    750_000)
+    assert no_failure["failed_draws"] == 0

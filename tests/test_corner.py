@@ -1,6 +1,7 @@
 import json
 import shutil
 import sys
+from types import SimpleNamespace
 from pathlib import Path
 
 import pytest
@@ -238,3 +239,36 @@ def test_logic_trains_on_the_typical_model(tmp_path):
     assert results["errors"] == [0] * 16 and results["error_words"] == 1000
     assert results["cpu_s"] > 1.0
     assert len(set(results["codes"]["trim"])) > 1
+
+
+# FAILED DRAWS
+def test_only_a_bring_up_that_ran_and_failed_counts_as_a_failed_training():
+    states = {"states": [[0, "calibrate"], [5000, "deskew"]], "complete": False}
+    assert CornerRunError("not ready", states, "failed").training_failed
+    assert not CornerRunError("crashed", states, "error").training_failed
+    assert not CornerRunError("no results", None, "failed").training_failed
+    assert not CornerRunError("stopped before bring-up", {"complete": False}, "failed").training_failed
+
+
+@pytest.mark.parametrize("keep_failed", [False, True])
+def test_train_draws_keeps_a_failed_draw_only_when_asked(monkeypatch, tmp_path, keep_failed):
+    import corner as corner_module
+
+    def fake_train(parameters_path, corner, work_dir, scan_lane=None, seed=None, built=None):
+        if seed == 2:
+            raise CornerRunError("not ready", {"states": [[0, "calibrate"]]}, "failed")
+        if seed == 3:
+            raise CornerRunError("crashed", {"states": [[0, "calibrate"]]}, "error")
+        return {"seed": seed}
+
+    monkeypatch.setattr(corner_module, "build_logic", lambda work_dir: SimpleNamespace(cpu_s=0.0))
+    monkeypatch.setattr(corner_module, "train_at_corner", fake_train)
+    parameters = ROOT / "model" / "parameters.toml"
+    if keep_failed:
+        draws, _ = corner_module.train_draws(parameters, "typical", tmp_path, seeds=[1, 2], keep_failed=True)
+        assert draws[0] == {"seed": 1} and draws[1]["failed"] and draws[1]["seed"] == 2
+    else:
+        with pytest.raises(CornerRunError, match="not ready"):
+            corner_module.train_draws(parameters, "typical", tmp_path, seeds=[1, 2])
+    with pytest.raises(CornerRunError, match="crashed"):
+        corner_module.train_draws(parameters, "typical", tmp_path, seeds=[1, 3], keep_failed=keep_failed)
