@@ -488,8 +488,8 @@ Findings of the review of five mismatch draws and the refitted model
      - The deck's data and clock pre-amplifiers carry the offset bench's draw of seed 9 (DELVTRAND), and model
        lanes 0 and 16 carry the same shifts in every draw, so the logic trains codes for the deck's own cells.
      - Lane bench rows lane_data_offset_after_trim and lane_clock_offset_after_trim (at most 10 mV, static
-       trip points at the trained codes): 1.66, 3.12 and 1.39 mV (data) and 0.28, 2.79 and 1.16 mV (clock) at
-       typical, slow and fast in the bench runs of 64fdaa9. ``tests/test_lane_netlist.py`` checks that a
+       trip points at the trained codes): 1.66, 3.36 and 1.39 mV (data) and 0.28, 2.79 and 1.16 mV (clock) at
+       typical, slow and fast in the clean-clone CI run of ac88681. ``tests/test_lane_netlist.py`` checks that a
        shift on one named device moves the model as it moves the transistors.
    * - DR-36
      - A re-centring whose run reached a range end after the selects fell back to a full deskew of 1,664 to
@@ -508,8 +508,11 @@ Findings of the review of five mismatch draws and the refitted model
        down. Drift is charged at each lane's own code and half. The model bench trains five fixed draws on one
        build and reports the worst.
      - Model bench: margin_voltage, margin_timing and training_time are the worst of five draws at every
-       corner (``make draws`` prints each draw). Logic bench case neighbours_out_of_step. See below for the
-       distance from the budget's eye centre.
+       corner, 33.7, 22.7 and 27.2 mV, 0.234, 0.220 and 0.298 UI and 6.91, 6.92 and 9.28 µs in the clean-clone
+       CI run of ac88681, and row training_failed_draws counts a draw whose bring-up fails. Logic bench case
+       neighbours_out_of_step. The worst lane still samples about one code early of the budget's eye centre
+       (``signoff/pending``, dr37_budget_eye_centre; ``doc/design_notes.rst``, Sampling point against the
+       budget's eye centre).
    * - DR-38
      - Calibration failed a lane high at code 0 or low at code 31 where the model's calibration kept it. At
        ss, 0.665 V and -40 °C the pre-amplifier deck found no operating point.

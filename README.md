@@ -208,29 +208,33 @@ about 150 bits side by side (`doc/design_notes.rst`, Lane testbench). The model 
 themselves (no store), and every bench but the lane runs at a lower priority, since the lane sets the run's wall
 time.
 
-The clean-clone `.ci/run` of commit f89d140 on 2026-12-21 (790 pytest tests beside `signoff run` with four
-faults, every figure the same as below) ended SIGNOFF OPEN, exit 0, after 29.5 minutes of wall time and
-12,907 CPU seconds on eight cores with nothing else running (spec check 1,450 s, faults 290 s).
+FINAL_CI_PARAGRAPH
 
-The clean-clone `.ci/run` of commit 47fe540 on 2026-12-21 (789 pytest tests beside `signoff run` with four
-faults) took 29.4 minutes of wall time and 12,927 CPU seconds (user and system, as `.ci/run` prints them) on
-eight cores with nothing else running (spec check 1,437 s, faults 295 s), against about 30 minutes and 12,000
-CPU seconds aimed at. `signoff run` ended SIGNOFF OPEN, but the run exited 2, because one pytest case timed the
-bit-level model's step in wall time (4.7 ms a step against 2 ms, with signoff beside it); it now takes the
-step's CPU time (0.67 ms on a lightly loaded machine). Each bench prints cpu_total_s beside its allotment in
-`benches/spice.py`; in a whole run the benches share the cores' execution units and take about 1.5 times the CPU
-they take alone. The lane's allotment was set for one deck of 213 bits, and its two decks take about 40 % more
-deck CPU:
+The clean-clone `.ci/run` of commit ac88681 on 2026-12-21 (907 pytest tests beside `signoff run` with five
+faults), whose figures the tables above give, took 58.7 minutes of wall time and 18,997 CPU seconds (user and
+system, as `.ci/run` prints them) on eight cores with nothing else running (spec check 2,016 s, faults
+1,467 s). Every row was met or pending, but it ended SIGNOFF FAIL on the fault preamp_rounding_zero: at
+typical one draw's bring-up failed a lane under the fault, so the model bench stopped with no figure there, and
+signoff counts a rerun that gives no value as no catch. The model bench now counts such a draw in its own row
+(training_failed_draws) and budgets the draws that trained, and trains its five draws side by side, since the
+fault reruns it at one corner after another. Against the run of f89d140 (29.5 minutes, 12,907 CPU seconds)
+the five draws, the deck pre-amplifiers' DC runs, four more logic cases and the model fault add about 6,100
+CPU seconds, and the fault's three serial reruns of the model bench most of the wall time. Each bench prints
+cpu_total_s beside its allotment in `benches/spice.py`; in a whole run the benches share the cores' execution
+units and take about 1.5 times the CPU they take alone:
 
-| Bench, CPU seconds a corner | allotment | typical | slow | fast |
+| Bench, CPU seconds a corner (run of ac88681) | allotment | typical | slow | fast |
 |---|---|---|---|---|
-| model | 550 | 591 | 609 | 596 |
-| lane | 1,300 | 1,975 | 1,859 | 2,126 |
-| delay | 450 | 535 | 535 | 528 |
-| offset | 280 | 255 | 205 | 315 |
-| pulse (slow only) | 60 | | 39 | |
-| logic (no corner) | 1,100 | 842 | | |
+| model (five draws) | 615 | 909 | 889 | 894 |
+| lane | 1,300 | 2,495 | 2,373 | 2,730 |
+| delay | 450 | 673 | 708 | 748 |
+| offset | 280 | 312 | 255 | 427 |
+| pulse (slow only) | 60 | | 47 | |
+| logic (no corner) | 1,100 | 1,115 | | |
 
+The clean-clone run of f89d140 ended SIGNOFF OPEN after 29.5 minutes and 12,907 CPU seconds (spec check
+1,450 s, faults 290 s), and that of 47fe540 after 29.4 minutes and 12,927 CPU seconds, exit 2 on a pytest case
+that timed the bit-level model's step in wall time, which now takes its CPU time.
 The clean-clone run of 990f220, with the lane in one deck of 213 bits, took 33.5 minutes and 12,883 CPU seconds
 (spec check 1,648 s, faults 234 s), and that of c75c54d, before the fit and the delay bench were made cheaper,
 36.0 minutes and 15,298 CPU seconds.
