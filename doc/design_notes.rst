@@ -1223,119 +1223,8 @@ the lane's own code samples in. Each draw also gives its margin with every lane 
 comparison only.
 
 On the parameter file refitted at the three corners at commit 81dc288 (model, ``benches/link.py draws`` at
-each corner on 1eb64cc, two logic runs at once):
-
-Fault on a row of the model
----------------------------
-
-The specification asks that one of the two circuit faults move a row of the model. The rounding-side fault
-moves the calibration threshold by about one step, which took the slow voltage margin from 24.0 to 19.7 mV on
-the cell before. A step (4.4 to 5.7 mV) is less than the hold side's room over the row at typical and fast
-(14.1 and 11.9 mV), so that fault is judged by the offset bench. A fault for the model's rows has to take
-more than 14.1 mV from the hold side at typical, where every lane is already on the largest hysteresis code,
-and still leave every lane an eye, since the model bench fails outright when the logic does not reach ready or
-counts an error once ready, and a crash is no catch.
-
-Candidates were judged on a patched copy by ``benches/link.py budget`` (the model fitted at one corner and
-budgeted on the budget's own codes, seed 1, schematic):
-
-- The gates of the transmission gate from outp into the feedback swapped (fb and fbb). Only outn feeds back
-  with hysteresis on, so the hysteresis codes fell to 9.7, 16.0, 19.6 and 24.8 mV at slow, and the
-  one-sided feedback moved each midpoint with the trim code and the lane's mismatch: offsets after trim of
-  3.7 to 28.4 mV. The slow margins were -12.8 mV and 0.113 UI. A lane whose offset exceeds its hysteresis
-  can't hold a level, so the logic would not reach ready, and this fault was not run further.
-- The n-channel device of the same gate switched by fbb, so the gate passes outp's low level through its
-  p-channel device only: 41.8 mV of hysteresis at code 3, offsets of 12.5 to 19.5 mV and margins of 11.6 mV
-  and 0.215 UI at typical. It was not run through the model bench.
-- A dropped zero in the rounding unit (70 kohm for 700 kohm). Calibration moves by about four and a half
-  codes where the unit gives less than half of one, so every lane keeps a code about four below the nearest
-  one (the nominal pre-amplifier at code 12 in every run, where the cell without the fault trims at 16, 15
-  and 15 at typical, slow and fast). The slow margins were 7.7 mV and 0.097 UI, with offsets after trim of
-  20.4 to 27.3 mV at hysteresis code 2. This is the fault kept (``preamp_rounding_zero``).
-
-The model bench on the copy with the dropped zero (``signoff sim ... model``, schematic, fit and logic at the
-corner, seed 20261220), against the clean-clone CI run of f89d140 without it:
-
-Lane on its own trained cells
------------------------------
-
-The transistor lane's clock pre-amplifier ran 11 to 15 mV off its trim. Model lane 16 drew mismatch while the
-deck's clock pre-amplifier was the nominal cell, and the deck took lane 16's trim code (13, 13 and 12 at typical,
-slow and fast, where the nominal cell trims at 16, 15 and 15). Lane 0 drew nothing and the deck's data
-pre-amplifier was nominal, so only the clock lane was off. The model's side of the sampling-margin agreement used
-the nominal cell at the same code, so the agreement did not show it.
-
-The deck's data and clock pre-amplifiers are now copies of the corner's rx_preamp whose transistors carry the
-offset bench's draw of seed 9 (DELVTRAND, 8.5 mV a device), and the lane bench places them in copies of rx_lane
-and rx_clock_lane. Model lanes 0 and 16 carry the same shifts in mV, in the order of the netlist, in every draw of
-the bit-level model and of the budget, and the other lanes keep their seeded draws. The model's side of the
-agreement takes each pre-amplifier's own trip points from those shifts at its trained codes.
-
-- We picked seed 9 because both of its cells sit about 1.5 sigma off, on opposite sides, and neither is at the
-  extremes of the 20 seeds. Calibration thresholds at code 16 against the nominal cell's were +14.9, +16.0 and
-  +18.1 mV (data) and -22.8, -22.1 and -20.2 mV (clock) at typical, slow and fast, where the 40 cells of the
-  offset bench's seeds spread from -44 to +31 mV over the three corners (schematic, DC sweeps by a script run by
-  hand). Both trims then
-  move several codes from 16, in opposite directions, so a slip in sign or device order shows in the trained
-  codes.
-- DELVTRAND of +10 mV acts as 10 mV more gate voltage, as the offset bench's delvtrand check requires. On the
-  padp side's input device (N1) it moved the calibration threshold at code 16 by -10.09 mV at typical, and the
-  model on the trim fitted at typical gives -10.09 mV. On the diode load on node a (Nda) the two give +2.69 and
-  +2.67 mV (test of the deck's cells, schematic, with the trim group of the typical lane run below).
-- The lane bench measures each deck pre-amplifier's offset as the offset bench measures its seeds:
-  calibration, then static trip points with hysteresis on at the trained trim and hysteresis codes, and at code
-  16 and hysteresis code 3 untrimmed. It runs beside the lane decks, one DC deck at a time, in about 8 CPU
-  seconds.
-
-Each corner ran as ``signoff sim signoff/pawpulselane.toml lane --corner NAME`` on 64fdaa9 (schematic, one
-corner at a time, with other benches sharing the machine):
-
-Pre-amplifier at the slow-cold crossing
----------------------------------------
-
-At ss, 0.665 V and -40 °C with slow passives, ``rx_preamp_tb.sp`` found no operating point for its transients,
-so the trim range and calibration there were not known. With hysteresis on, Newton at a dc point ran to NaN
-node voltages at this crossing, and gmin stepping, source stepping and ngspice's transient operating point all
-failed after it (an operating point at -0.35 V on the pads after a converged one at 0 V, on the deck's circuit,
-schematic, run by hand, 2026-12-21). With hyst_en low the deck's dc sweeps converged there. The same operating
-point converged without the deck's 1 Tohm shunt on every node and with a 1 Gohm one.
-
-- Fix, deck: the transients of ``rx_preamp_tb.sp`` start from power-up. The supplies carry a flat pwl that the
-  control section turns into a ramp from 0 over 100 ps, every transient runs with ``uic``, and vtt and the pads
-  start at vdd/2. The dc analyses keep the supplies' dc value. At typical the dc trip points did not move, the
-  delays moved by 0.04 ps or less and the full-trim trip points by 0.18 mV or less (the deck before and after,
-  schematic, run by hand, 2026-12-21). The mean supply current of the delay runs is now a time average from
-  200 ps, 3.9 to 4.5 µA below the mean over the samples used before. ``model/fit.py`` takes the deck's circuit,
-  and its pre-amplifier deck gave the same waveforms within 4 µV on the old and the new circuit at typical.
-- Fix, shunt: at this crossing alone ``benches/crossed.py`` runs the deck with a 1 Gohm shunt, under 1 nA a
-  node. At typical it moved one trip point by one 0.5 mV sweep step (the h3 midpoint by 0.25 mV), changed which
-  state the first operating point lands in (supply current 162.5 against 156.3 µA) and added 0.11 µA to the
-  power-down current (the deck on both shunts, schematic, run by hand, 2026-12-21), so the deck keeps 1 Tohm
-  elsewhere.
-- At the crossing the whole deck now runs. Hysteresis at trim code 16 is ±24.6, ±37.9, ±45.7 and ±57.2 mV about
-  a midpoint of -2.30 mV, the full-trim trip points at codes 0 and 31 exist (+149.7 and -1.8 mV, +1.8 and
-  -149.5 mV), the delay at hysteresis code 2 is 7.4 ps and the supply current at its first operating point is
-  80.9 µA.
-- Measurement: the bench ``calibration`` of ``benches/crossed.py`` measures the trim range and calibration
-  from power-up on the offset bench's circuit and loads, for the nominal cell and the offset bench's copies of
-  seeds 1 to 3 (data and clock). One deck steps the trim code from 0 upward with the pads at rest, as the logic
-  does, and for the nominal cell ramps the pads through the calibration threshold at codes 0 and 31. A second
-  ramps through the threshold at the kept code and its neighbours, and through both trip points at the kept
-  code at each hysteresis code. A threshold is the mean of the up and down ramps' crossings. The calibration
-  mode is the offset bench's, the threshold at the kept code less the midpoint, with half the local step added.
-  A pre-amplifier costs about 95 CPU seconds, and the seven took about 6 minutes on two ngspice processes.
-- Checks: at the locked slow corner the nominal cell's thresholds at codes 0 and 31 were +82.17 and -88.22 mV,
-  against +82.3 and -88.1 mV from the offset bench's static servo (clean-clone CI run of c75c54d), and its
-  calibration mode was -0.10 to -0.13 mV. At the crossing, halving every ramp rate moved the thresholds by
-  0.03 mV or less and the midpoints by under 0.01 mV, while each trip point moved by about 0.6 mV (the bench on
-  the nominal cell, schematic, run by hand, 2026-12-21).
-- Each code was first held for 500 ps. A change from code 7 to 8 lifted seed 3 clock's cal_out for about 250 ps,
-  and at the locked slow corner the nominal cell kept code 16 although its threshold at 15 lay at -0.16 mV.
-  Each code is now held for 2 ns and read at 1.2 ns and at 2 ns, which must agree, and the nominal cell keeps
-  code 15 at slow. The logic waits 8 word cycles before it samples.
-
-Result at the crossing (``benches/crossed.py --crossing slow_cold --bench rx_preamp --bench rx_preamp_cal
---bench calibration --report runs/crossed_preamp_cold.txt``, schematic, 2026-12-21, outside CI):
+each corner on 1eb64cc, two logic runs at once), before the training with the neighbours out of step
+(Training on the traffic's eye, below) and before lanes 0 and 16 carried the deck's own cells:
 
 .. list-table::
    :header-rows: 1
@@ -1415,6 +1304,40 @@ The budget's own deskew (``make budget`` and the 9 dB rows) took the code neares
 of the eye in the line's range, often a late copy by a fraction of a ps. With drift charged by path, it now
 takes the earliest copy whose centre a code meets within half a step, which drifts least.
 
+Fault on a row of the model
+---------------------------
+
+The specification asks that one of the two circuit faults move a row of the model. The rounding-side fault
+moves the calibration threshold by about one step, which took the slow voltage margin from 24.0 to 19.7 mV on
+the cell before. A step (4.4 to 5.7 mV) is less than the hold side's room over the row at typical and fast
+(14.1 and 11.9 mV), so that fault is judged by the offset bench. A fault for the model's rows has to take
+more than 14.1 mV from the hold side at typical, where every lane is already on the largest hysteresis code,
+and still leave every lane an eye, since the model bench fails outright when the logic does not reach ready or
+counts an error once ready, and a crash is no catch.
+
+Candidates were judged on a patched copy by ``benches/link.py budget`` (the model fitted at one corner and
+budgeted on the budget's own codes, seed 1, schematic):
+
+- The gates of the transmission gate from outp into the feedback swapped (fb and fbb). Only outn feeds back
+  with hysteresis on, so the hysteresis codes fell to 9.7, 16.0, 19.6 and 24.8 mV at slow, and the
+  one-sided feedback moved each midpoint with the trim code and the lane's mismatch: offsets after trim of
+  3.7 to 28.4 mV. The slow margins were -12.8 mV and 0.113 UI. A lane whose offset exceeds its hysteresis
+  can't hold a level, so the logic would not reach ready, and this fault was not run further.
+- The n-channel device of the same gate switched by fbb, so the gate passes outp's low level through its
+  p-channel device only: 41.8 mV of hysteresis at code 3, offsets of 12.5 to 19.5 mV and margins of 11.6 mV
+  and 0.215 UI at typical. It was not run through the model bench.
+- A dropped zero in the rounding unit (70 kohm for 700 kohm). Calibration moves by about four and a half
+  codes where the unit gives less than half of one, so every lane keeps a code about four below the nearest
+  one (the nominal pre-amplifier at code 12 in every run, where the cell without the fault trims at 16, 15
+  and 15 at typical, slow and fast). The slow margins were 7.7 mV and 0.097 UI, with offsets after trim of
+  20.4 to 27.3 mV at hysteresis code 2. This is the fault kept (``preamp_rounding_zero``).
+
+The model bench on the copy with the dropped zero (``signoff sim ... model``, schematic, fit and logic at the
+corner, seed 20261220), against the clean-clone CI run of f89d140 without it:
+
+.. list-table::
+   :header-rows: 1
+
    * - Corner
      - margin_mv with the fault
      - without
@@ -1449,6 +1372,43 @@ training_time fails there as well. The bench cost 696, 605 and 637 CPU seconds a
 own cpu_total_s, on a machine shared with other runs). Over 200 draws of the fitted fast model no lane
 calibrates at trim code 0 (lowest code 1), so the fault does not turn into a calibration failure at the range
 end there.
+
+Lane on its own trained cells
+-----------------------------
+
+The transistor lane's clock pre-amplifier ran 11 to 15 mV off its trim. Model lane 16 drew mismatch while the
+deck's clock pre-amplifier was the nominal cell, and the deck took lane 16's trim code (13, 13 and 12 at typical,
+slow and fast, where the nominal cell trims at 16, 15 and 15). Lane 0 drew nothing and the deck's data
+pre-amplifier was nominal, so only the clock lane was off. The model's side of the sampling-margin agreement used
+the nominal cell at the same code, so the agreement did not show it.
+
+The deck's data and clock pre-amplifiers are now copies of the corner's rx_preamp whose transistors carry the
+offset bench's draw of seed 9 (DELVTRAND, 8.5 mV a device), and the lane bench places them in copies of rx_lane
+and rx_clock_lane. Model lanes 0 and 16 carry the same shifts in mV, in the order of the netlist, in every draw of
+the bit-level model and of the budget, and the other lanes keep their seeded draws. The model's side of the
+agreement takes each pre-amplifier's own trip points from those shifts at its trained codes.
+
+- We picked seed 9 because both of its cells sit about 1.5 sigma off, on opposite sides, and neither is at the
+  extremes of the 20 seeds. Calibration thresholds at code 16 against the nominal cell's were +14.9, +16.0 and
+  +18.1 mV (data) and -22.8, -22.1 and -20.2 mV (clock) at typical, slow and fast, where the 40 cells of the
+  offset bench's seeds spread from -44 to +31 mV over the three corners (schematic, DC sweeps by a script run by
+  hand). Both trims then
+  move several codes from 16, in opposite directions, so a slip in sign or device order shows in the trained
+  codes.
+- DELVTRAND of +10 mV acts as 10 mV more gate voltage, as the offset bench's delvtrand check requires. On the
+  padp side's input device (N1) it moved the calibration threshold at code 16 by -10.09 mV at typical, and the
+  model on the trim fitted at typical gives -10.09 mV. On the diode load on node a (Nda) the two give +2.69 and
+  +2.67 mV (test of the deck's cells, schematic, with the trim group of the typical lane run below).
+- The lane bench measures each deck pre-amplifier's offset as the offset bench measures its seeds:
+  calibration, then static trip points with hysteresis on at the trained trim and hysteresis codes, and at code
+  16 and hysteresis code 3 untrimmed. It runs beside the lane decks, one DC deck at a time, in about 8 CPU
+  seconds.
+
+Each corner ran as ``signoff sim signoff/pawpulselane.toml lane --corner NAME`` on 64fdaa9 (schematic, one
+corner at a time, with other benches sharing the machine):
+
+.. list-table::
+   :header-rows: 1
 
    * - Lane bench
      - typical
@@ -1508,6 +1468,56 @@ lower bound, but signoff counts a figure that meets a lone maximum only by its s
 lists it as printed. At slow the slice keeps slew code 2 where it kept 3, and the sampling margin's agreement
 moved from 9.8 to 16.7 %: the transistors leave 35.0 ps before the sampling instant and 28.6 ps after it, the
 model 35.7 and 33.4 ps.
+
+Pre-amplifier at the slow-cold crossing
+---------------------------------------
+
+At ss, 0.665 V and -40 °C with slow passives, ``rx_preamp_tb.sp`` found no operating point for its transients,
+so the trim range and calibration there were not known. With hysteresis on, Newton at a dc point ran to NaN
+node voltages at this crossing, and gmin stepping, source stepping and ngspice's transient operating point all
+failed after it (an operating point at -0.35 V on the pads after a converged one at 0 V, on the deck's circuit,
+schematic, run by hand, 2026-12-21). With hyst_en low the deck's dc sweeps converged there. The same operating
+point converged without the deck's 1 Tohm shunt on every node and with a 1 Gohm one.
+
+- Fix, deck: the transients of ``rx_preamp_tb.sp`` start from power-up. The supplies carry a flat pwl that the
+  control section turns into a ramp from 0 over 100 ps, every transient runs with ``uic``, and vtt and the pads
+  start at vdd/2. The dc analyses keep the supplies' dc value. At typical the dc trip points did not move, the
+  delays moved by 0.04 ps or less and the full-trim trip points by 0.18 mV or less (the deck before and after,
+  schematic, run by hand, 2026-12-21). The mean supply current of the delay runs is now a time average from
+  200 ps, 3.9 to 4.5 µA below the mean over the samples used before. ``model/fit.py`` takes the deck's circuit,
+  and its pre-amplifier deck gave the same waveforms within 4 µV on the old and the new circuit at typical.
+- Fix, shunt: at this crossing alone ``benches/crossed.py`` runs the deck with a 1 Gohm shunt, under 1 nA a
+  node. At typical it moved one trip point by one 0.5 mV sweep step (the h3 midpoint by 0.25 mV), changed which
+  state the first operating point lands in (supply current 162.5 against 156.3 µA) and added 0.11 µA to the
+  power-down current (the deck on both shunts, schematic, run by hand, 2026-12-21), so the deck keeps 1 Tohm
+  elsewhere.
+- At the crossing the whole deck now runs. Hysteresis at trim code 16 is ±24.6, ±37.9, ±45.7 and ±57.2 mV about
+  a midpoint of -2.30 mV, the full-trim trip points at codes 0 and 31 exist (+149.7 and -1.8 mV, +1.8 and
+  -149.5 mV), the delay at hysteresis code 2 is 7.4 ps and the supply current at its first operating point is
+  80.9 µA.
+- Measurement: the bench ``calibration`` of ``benches/crossed.py`` measures the trim range and calibration
+  from power-up on the offset bench's circuit and loads, for the nominal cell and the offset bench's copies of
+  seeds 1 to 3 (data and clock). One deck steps the trim code from 0 upward with the pads at rest, as the logic
+  does, and for the nominal cell ramps the pads through the calibration threshold at codes 0 and 31. A second
+  ramps through the threshold at the kept code and its neighbours, and through both trip points at the kept
+  code at each hysteresis code. A threshold is the mean of the up and down ramps' crossings. The calibration
+  mode is the offset bench's, the threshold at the kept code less the midpoint, with half the local step added.
+  A pre-amplifier costs about 95 CPU seconds, and the seven took about 6 minutes on two ngspice processes.
+- Checks: at the locked slow corner the nominal cell's thresholds at codes 0 and 31 were +82.17 and -88.22 mV,
+  against +82.3 and -88.1 mV from the offset bench's static servo (clean-clone CI run of c75c54d), and its
+  calibration mode was -0.10 to -0.13 mV. At the crossing, halving every ramp rate moved the thresholds by
+  0.03 mV or less and the midpoints by under 0.01 mV, while each trip point moved by about 0.6 mV (the bench on
+  the nominal cell, schematic, run by hand, 2026-12-21).
+- Each code was first held for 500 ps. A change from code 7 to 8 lifted seed 3 clock's cal_out for about 250 ps,
+  and at the locked slow corner the nominal cell kept code 16 although its threshold at 15 lay at -0.16 mV.
+  Each code is now held for 2 ns and read at 1.2 ns and at 2 ns, which must agree, and the nominal cell keeps
+  code 15 at slow. The logic waits 8 word cycles before it samples.
+
+Result at the crossing (``benches/crossed.py --crossing slow_cold --bench rx_preamp --bench rx_preamp_cal
+--bench calibration --report runs/crossed_preamp_cold.txt``, schematic, 2026-12-21, outside CI):
+
+.. list-table::
+   :header-rows: 1
 
    * - Pre-amplifier
      - Kept code
