@@ -332,10 +332,10 @@ one 1.5 GHz cycle at a time, with each of its 29 cases in its own simulator proc
 cases run in Verilator, built once a run with `--x-initial-edge` (`tb/simulation.py`), and the reset test in
 Icarus, since it must see unknowns. Its model runs on `model/parameters.toml`, which `make parameters` fits at the three corners.
 The specification's training and scan rows are judged by the model bench, which trains the logic on the model
-fitted at its own corner through `tb/corner.py` (the same harness, one run from reset to ready, 1,000 words a
-lane checked once ready, and one scan of lane 3). The logic bench takes about 7 minutes of wall time on three
-cores (1,078 CPU seconds, against 2,316 in Icarus); the model's step and the harness in Python are now most of
-it. Its cases:
+fitted at its own corner through `tb/corner.py` (the same harness, one run from reset to ready for each of the
+five draws on one build, 1,000 words a lane checked once ready, and one scan of lane 3 on the first draw). The
+logic bench takes about 8 minutes of wall time on three cores (1,115 CPU seconds in the clean-clone CI run of
+ac88681); the model's step and the harness in Python are most of it. Its cases:
 
 | Case | What it shows |
 |---|---|
