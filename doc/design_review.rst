@@ -478,9 +478,10 @@ Findings of the review of five mismatch draws and the refitted model
      - The fault preamp_rounding_zero: a dropped zero in the calibration rounding unit (70 kohm for 700 kohm),
        so calibration keeps a code about four steps low and every lane keeps 14 to 21 mV of offset with
        hysteresis on.
-     - ``[[fault]]`` preamp_rounding_zero on margin_voltage. One draw of the model bench gave 17.58, 5.93 and
-       12.56 mV at typical, slow and fast against 34.1, 23.7 and 31.9 mV without it (``doc/design_notes.rst``,
-       Fault on a row of the model).
+     - ``[[fault]]`` preamp_rounding_zero on margin_voltage, caught in the clean-clone CI run of 4067666: the
+       model bench gave 17.6, 3.4 and 9.4 mV at typical, slow and fast over the draws that trained (three of
+       five failed to train at typical, counted by row training_failed_draws) against 33.7, 22.7 and 27.2 mV
+       without it (``doc/design_notes.rst``, Fault on a row of the model).
    * - DR-35
      - The transistor lane's clock pre-amplifier ran 11 to 15 mV off its trim, because model lane 16 drew
        mismatch while the deck's clock pre-amplifier was the nominal cell.

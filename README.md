@@ -28,8 +28,8 @@ vtt_source (one a die), bias_source (one a slice)
 
 Every circuit figure below is from the schematic (no layout is drawn on ASAP7), and the model's and logic's
 come from the model fitted from block runs at the same corner. Every figure comes from the `signoff run` of the
-clean-clone `.ci/run` of commit ac88681 on 2026-12-21 (CI below). Unmet rows and parts not built yet are listed
-in `signoff/pending`.
+clean-clone `.ci/run` of commit ac88681 on 2026-12-21, and the clean-clone run of 4067666 gave every one of them
+again (CI below). Unmet rows and parts not built yet are listed in `signoff/pending`.
 
 | Row of the specification | Limit | Figure | Run |
 |---|---|---|---|
@@ -208,7 +208,12 @@ about 150 bits side by side (`doc/design_notes.rst`, Lane testbench). The model 
 themselves (no store), and every bench but the lane runs at a lower priority, since the lane sets the run's wall
 time.
 
-FINAL_CI_PARAGRAPH
+The clean-clone `.ci/run` of commit 4067666 on 2026-12-22 (913 pytest tests beside `signoff run` with five
+faults) ended SIGNOFF OPEN, exit 0, after 52.8 minutes of wall time and 19,549 CPU seconds (user and system, as
+`.ci/run` prints them) on eight cores with nothing else running: spec check 2,003 s with every row met but the
+five flow rows, which are pending, and faults 1,128 s with all five caught. Its figures are those of the run of
+ac88681 row for row. The fault preamp_rounding_zero reruns the model bench at the three corners one after
+another, and gave 17.6, 3.4 and 9.4 mV there (three of five draws failed to train at typical).
 
 The clean-clone `.ci/run` of commit ac88681 on 2026-12-21 (907 pytest tests beside `signoff run` with five
 faults), whose figures the tables above give, took 58.7 minutes of wall time and 18,997 CPU seconds (user and
@@ -223,14 +228,14 @@ CPU seconds, and the fault's three serial reruns of the model bench most of the 
 cpu_total_s beside its allotment in `benches/spice.py`; in a whole run the benches share the cores' execution
 units and take about 1.5 times the CPU they take alone:
 
-| Bench, CPU seconds a corner (run of ac88681) | allotment | typical | slow | fast |
+| Bench, CPU seconds a corner (run of 4067666) | allotment | typical | slow | fast |
 |---|---|---|---|---|
-| model (five draws) | 615 | 909 | 889 | 894 |
-| lane | 1,300 | 2,495 | 2,373 | 2,730 |
-| delay | 450 | 673 | 708 | 748 |
-| offset | 280 | 312 | 255 | 427 |
-| pulse (slow only) | 60 | | 47 | |
-| logic (no corner) | 1,100 | 1,115 | | |
+| model (five draws) | 615 | 935 | 938 | 993 |
+| lane | 1,300 | 2,540 | 2,385 | 2,861 |
+| delay | 450 | 688 | 699 | 734 |
+| offset | 280 | 320 | 237 | 421 |
+| pulse (slow only) | 60 | | 45 | |
+| logic (no corner) | 1,100 | 1,336 | | |
 
 The clean-clone run of f89d140 ended SIGNOFF OPEN after 29.5 minutes and 12,907 CPU seconds (spec check
 1,450 s, faults 290 s), and that of 47fe540 after 29.4 minutes and 12,927 CPU seconds, exit 2 on a pytest case
@@ -259,7 +264,7 @@ Five planted faults are patches that `signoff run` applies to a copy of the proj
 | deskew_run_at_range_end | deskew takes a run that touches an end of the delay range | logic bench case repeated_and_cut_eyes |
 | preamp_rounding_side | the calibration rounding unit drawn into a instead of b | offset_calibration_mode, 5.49 to 7.70 mV over the three corners against 1.70 to 2.85 mV without it |
 | preamp_trim_weight_digit | a dropped decimal point in the a-side resistor of the 8-unit trim weight | offset_trim_dnl, 4.42 to 4.95 LSB over the three corners against 0.018 to 0.27 LSB |
-| preamp_rounding_zero | a dropped zero in the calibration rounding unit (70 kohm for 700 kohm), so calibration keeps a code about four steps low | margin_voltage through the model bench, 17.6, 5.9 and 12.6 mV at typical, slow and fast on one draw against 34.1, 23.7 and 31.9 mV without it |
+| preamp_rounding_zero | a dropped zero in the calibration rounding unit (70 kohm for 700 kohm), so calibration keeps a code about four steps low | margin_voltage through the model bench, worst of the draws that trained 17.6, 3.4 and 9.4 mV at typical, slow and fast against 33.7, 22.7 and 27.2 mV without it; at typical three of five draws fail to train (training_failed_draws) |
 
 ![Lane eye at typical](doc/lane_eye_typical.png)
 
@@ -334,8 +339,8 @@ Icarus, since it must see unknowns. Its model runs on `model/parameters.toml`, w
 The specification's training and scan rows are judged by the model bench, which trains the logic on the model
 fitted at its own corner through `tb/corner.py` (the same harness, one run from reset to ready for each of the
 five draws on one build, 1,000 words a lane checked once ready, and one scan of lane 3 on the first draw). The
-logic bench takes about 8 minutes of wall time on three cores (1,115 CPU seconds in the clean-clone CI run of
-ac88681); the model's step and the harness in Python are most of it. Its cases:
+logic bench takes about 8 minutes of wall time on three cores (1,115 and 1,336 CPU seconds in the clean-clone CI
+runs of ac88681 and 4067666); the model's step and the harness in Python are most of it. Its cases:
 
 | Case | What it shows |
 |---|---|
